@@ -1,0 +1,388 @@
+#!/usr/bin/env python3
+"""Transistor lane bench"""
+
+import argparse
+import os
+import resource
+import sys
+import tempfile
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from rxlane import measure, spice  # noqa: E402
+from rxlane.prbs import prbs7  # noqa: E402
+
+UI = 62.5e-12
+BIT_RATE = 16e9
+PREAMBLE_BITS = 32
+COMPARED_BITS = 128
+LATENCY_WINDOW = (0.1e-9, 3.0e-9)
+EYE_DELAYS = np.arange(0.0, 8 * UI, 0.25e-12)
+
+OSDI = "/opt/pdk/asap7/models/osdi/bsimcmg.osdi"
+MODELS = "/opt/pdk/asap7/models/ngspice/7nm_{}.pm"
+CORNERS = {
+    "tt": {"models": "TT", "vdd": 0.70, "temp": 25, "rscale": 1.0, "cscale": 1.0},
+    "slow": {"models": "SS", "vdd": 0.665, "temp": 110, "rscale": 1.2, "cscale": 1.2},
+    "fast": {"models": "FF", "vdd": 0.735, "temp": 0, "rscale": 0.8, "cscale": 0.8},
+}
+CWIRE = 0.15e-15
+
+LANE_BLOCKS = ["tia", "s2d", "ctle", "la", "dcoc", "slicer", "demux", "clkbuf", "bias"]
+STANDIN_BLOCKS = LANE_BLOCKS + ["sar_dac"]
+OUTPUTS = ["qa0", "qa1", "qa2", "qa3", "qb0", "qb1", "qb2", "qb3"]
+PROBES = ["clk8", "clk8b", "clk2a", "clk2b", "la_p", "la_n", "lpf"]
+SUPPLIES = ["tia", "s2d", "ctle", "la", "dcoc", "slicer", "demux", "clk", "bias"]
+
+# Photodiode
+RESPONSIVITY = 0.4
+BREAKDOWN = 10.0
+CURRENT_ONE = 66.7e-6
+CURRENT_ZERO = 16.7e-6
+APD_POLE = 3.5e9
+EDGE = 15e-12
+
+# Clock phases in seconds after the 0 degree clock, one UI apart for the two demuxes
+PHASES = {"clk8": 0.0, "clk8b": UI, "clk4a": 94e-12, "clk2a": 281e-12,
+          "clk4b": 94e-12 + UI, "clk2b": 281e-12 + UI}
+PERIODS = {"clk8": 125e-12, "clk8b": 125e-12, "clk4a": 250e-12, "clk2a": 500e-12,
+           "clk4b": 250e-12, "clk2b": 500e-12}
+CLOCK_EDGE = 10e-12
+DATA_START = 0.319e-9
+
+# Newton finds the closed offset loop only from a starting lpf near its 41.7 uA point,
+# and then not with every solver setting, so the settings below are tried in turn on
+# the operating point alone and the transient takes the first that converges
+LPF_NODESET = 0.07
+OPERATING_POINT_AIDS = ["rshunt=1e12", "klu rshunt=1e12", "rshunt=1e10", "klu",
+                        "rshunt=1e12 gmin=1e-11"]
+
+
+def apd_gain(code):
+    """Return the Miller gain of the photodiode at a bias code."""
+    voltage = 4.05 + 0.023 * code
+    return 1.0 / (1.0 - (voltage / BREAKDOWN) ** 2)
+
+
+def signed_bits(code):
+    """Return the six trim bits of a signed code, trim5 first."""
+    if not -32 <= code <= 31:
+        raise ValueError(f"trim code {code} is outside -32 .. 31")
+    word = code & 0x3F
+    return [(word >> bit) & 1 for bit in range(5, -1, -1)]
+
+
+def compose_header(corner):
+    """Return the corner header that signoff would write."""
+    values = CORNERS[corner]
+    return "\n".join([
+        f"* {corner}",
+        f".include {MODELS.format(values['models'])}",
+        ".option seed=1",
+        f".temp {values['temp']}",
+        f".param vdd={values['vdd']}",
+        f".param rscale={values['rscale']}",
+        f".param cscale={values['cscale']}",
+        f".param cwire={CWIRE}",
+    ]) + "\n"
+
+
+def swap_standins(netlist, standins):
+    """Replace the listed blocks of a netlist by their behavioural stand-ins."""
+    texts = [(ROOT / "benches" / "standins" / f"{block}.sp").read_text() for block in standins]
+    names = [name for text in texts for name in spice.subckt_names(text)]
+    return spice.remove_subckts(netlist, names) + "\n".join(texts)
+
+
+def set_phases(text):
+    """Take clock phases in ps from a list such as clk4a=94,clk2a=281."""
+    for item in filter(None, (part.strip() for part in text.split(","))):
+        name, _, value = item.partition("=")
+        if name not in PHASES or not value:
+            raise SystemExit(f"cannot read clock phase {item}")
+        PHASES[name] = float(value) * 1e-12
+    for name, value in PHASES.items():
+        report(f"phase_{name}_ps", value * 1e12)
+
+
+def parse_standins(text):
+    if not text:
+        return []
+    if text == "all":
+        return list(STANDIN_BLOCKS)
+    blocks = [block.strip() for block in text.split(",") if block.strip()]
+    unknown = [block for block in blocks if block not in STANDIN_BLOCKS]
+    if unknown:
+        raise SystemExit(f"unknown stand-in blocks: {', '.join(unknown)}")
+    return blocks
+
+
+def photocurrent_pwl(bits, start):
+    """Return PWL points of the photocurrent, held at its average before the data."""
+    average = 0.5 * (CURRENT_ONE + CURRENT_ZERO)
+    points = [(0.0, average)]
+    previous = average
+    for index, bit in enumerate(bits):
+        level = CURRENT_ONE if bit else CURRENT_ZERO
+        begin = start + index * UI
+        if level != previous:
+            points.append((begin, previous))
+            points.append((begin + EDGE, level))
+        previous = level
+    return points
+
+
+def pulse(name, vdd):
+    """Return a clock source and its 50 ohm line into a clock buffer input."""
+    period = PERIODS[name]
+    delay = PHASES[name] % period
+    width = period / 2 - CLOCK_EDGE
+    return (f"V{name} {name}_source 0 PULSE(0 {vdd} {delay:.4e} {CLOCK_EDGE:.1e} {CLOCK_EDGE:.1e} "
+            f"{width:.4e} {period:.4e})\n"
+            f"R{name} {name}_source {name}_in 50\n")
+
+
+def write_deck(path, header, netlist, settings):
+    """Write the lane transient deck."""
+    vdd = settings["vdd"]
+    lines = ["* Lane transient", f".include {header}", f".include {netlist}",
+             f".include {ROOT / 'analog' / 'lane.sp'}", ""]
+
+    lines.append("* Photodiode current through its pole")
+    points = photocurrent_pwl(settings["bits"], settings["data_start"])
+    body = " ".join(f"{time:.6e} {value:.6e}" for time, value in points)
+    lines.append("Iphoto 0 photo PWL(" + body + ")")
+    lines.append("Rphoto photo 0 1")
+    lines.append(f"Cphoto photo 0 {1 / (2 * np.pi * APD_POLE):.6e}")
+    lines.append("Gphoto 0 pad photo 0 1")
+    lines.append("Cjunction pad 0 80f")
+    lines.append("Cpad pad 0 {150f*cscale}")
+    lines.append("")
+
+    lines.append("* Clocks")
+    for name in PERIODS:
+        lines.append(pulse(name, vdd).rstrip())
+    lines.append("")
+
+    lines.append("* Supplies and reference")
+    for group in SUPPLIES:
+        lines.append(f"Vsupply_{group} vdd_{group} 0 {vdd}")
+    lines.append("Ireference vdd_bias iref 20u")
+    lines.append("")
+
+    lines.append("* Control levels")
+    levels = {"z1": settings["z_code"] >> 1 & 1, "z0": settings["z_code"] & 1, "zero": 0}
+    for prefix, code in (("dcoc_trim", settings["dcoc_trim"]),
+                         ("slice_a_trim", settings["slice_a_trim"]),
+                         ("slice_b_trim", settings["slice_b_trim"])):
+        for bit, value in zip(range(5, -1, -1), signed_bits(code)):
+            levels[f"{prefix}{bit}"] = value
+    for name, value in levels.items():
+        lines.append(f"Vlevel_{name} {name}_level 0 {vdd * value}")
+        lines.append(f"Rlevel_{name} {name}_level {name} 1k")
+    lines.append("")
+
+    lines.append("* Lane")
+    ports = ("pad clk8_in clk8b_in clk4a_in clk2a_in clk4b_in clk2b_in iref z1 z0 zero "
+             + " ".join(f"dcoc_trim{bit}" for bit in range(5, -1, -1)) + " "
+             + " ".join(f"slice_a_trim{bit}" for bit in range(5, -1, -1)) + " "
+             + " ".join(f"slice_b_trim{bit}" for bit in range(5, -1, -1)) + " "
+             + "qa0 qa1 qa2 qa3 qb0 qb1 qb2 qb3 "
+             + " ".join(f"vdd_{group}" for group in SUPPLIES) + " 0")
+    lines.append(f"Xlane {ports} lane")
+    lines.append("")
+
+    lines.append("* Start the offset loop near its operating point")
+    lines.append(f".nodeset v(xlane.lpf)={LPF_NODESET}")
+    lines.append(f".option {settings['aid']}")
+    lines.append("")
+
+    lines.append("* Logic input load")
+    for name in OUTPUTS:
+        lines.append(f"Cload_{name} {name} 0 1f")
+    lines.append("")
+
+    vectors = [f"let {name} = v({name})" for name in OUTPUTS]
+    vectors += [f"let {name} = v(xlane.{name})" for name in PROBES]
+    vectors += ["let pad_voltage = v(pad)"]
+    vectors += [f"let supply_{group} = i(vsupply_{group})" for group in SUPPLIES]
+    names = OUTPUTS + PROBES + ["pad_voltage"] + [f"supply_{group}" for group in SUPPLIES]
+    if settings.get("operating_point_only"):
+        lines += [".control", f"pre_osdi {OSDI}", "set num_threads=1", "op",
+                  "print v(xlane.lpf)", "quit", ".endc", ".end"]
+        Path(path).write_text("\n".join(lines) + "\n")
+        return names
+    lines += [".control", f"pre_osdi {OSDI}", "set num_threads=1",
+              f"tran 1p {settings['stop']:.6e} 0 {settings['max_step']:.3e}",
+              *vectors, "set wr_singlescale", "set wr_vecnames", "option numdgt=9",
+              f"wrdata {settings['waves']} {' '.join(names)}", "quit", ".endc", ".end"]
+    Path(path).write_text("\n".join(lines) + "\n")
+    return names
+
+
+def report(name, value, digits=4):
+    print(f"{name} = {value + 0.0:.{digits}g}", flush=True)
+
+
+def measure_lane(waves, settings):
+    """Print the lane figures from its waveforms."""
+    vdd = settings["vdd"]
+    time = waves["time"]
+    sent = settings["bits"]
+    sent_times = settings["data_start"] + UI * np.arange(sent.size)
+
+    # Recover the bits in transmission order
+    edges_a, bits_a = measure.sample_outputs(time, [waves[f"qa{i}"] for i in range(4)],
+                                             waves["clk2a"], vdd)
+    edges_b, bits_b = measure.sample_outputs(time, [waves[f"qb{i}"] for i in range(4)],
+                                             waves["clk2b"], vdd)
+    stream, stream_times = measure.interleave(edges_a, bits_a, edges_b, bits_b,
+                                              PHASES["clk2b"] - PHASES["clk2a"])
+    result = measure.align(stream, stream_times, sent, sent_times, PREAMBLE_BITS,
+                           settings["compared"], *LATENCY_WINDOW)
+    report("bit_errors", result["errors"])
+    report("bits_compared", result["compared"])
+    report("latency_min_ps", result["latency_min"] * 1e12)
+
+    # Measure the eye at the slicer input
+    difference = waves["la_p"] - waves["la_n"]
+    opening = measure.eye(time, difference, sent, sent_times, PREAMBLE_BITS,
+                          settings["compared"], UI, EYE_DELAYS)
+    report("eye_width_ui", opening["width"])
+    report("eye_height_mv", opening["height"] * 1e3)
+    report("eye_centre_delay_ps", opening["centre"] * 1e12)
+
+    # Compare the slicer clocks with the eye centre
+    for clock, parity in (("clk8", 0), ("clk8b", 1)):
+        rises = measure.rising_edges(time, waves[clock], vdd / 2)
+        index = np.arange(PREAMBLE_BITS + parity, PREAMBLE_BITS + settings["compared"], 2)
+        centres = sent_times[index] + opening["centre"]
+        nearest = rises[np.searchsorted(rises, centres).clip(0, rises.size - 1)]
+        earlier = rises[(np.searchsorted(rises, centres) - 1).clip(0, rises.size - 1)]
+        offset = np.where(np.abs(nearest - centres) < np.abs(earlier - centres),
+                          nearest - centres, earlier - centres)
+        report(f"{clock}_from_eye_centre_ps", np.mean(offset) * 1e12)
+
+    # Sum the supply power
+    start = sent_times[PREAMBLE_BITS]
+    stop = start + settings["compared"] * UI
+    total = 0.0
+    for group in SUPPLIES:
+        power = measure.average_power(time, waves[f"supply_{group}"], vdd, start, stop)
+        report(f"power_{group}_mw", power * 1e3)
+        total += power
+    report("power_total_mw", total * 1e3)
+    report("energy_pj_per_bit", total / BIT_RATE * 1e12)
+
+    # Report the operating point
+    report("tia_input_v", waves["pad_voltage"][0])
+    report("lpf_start_v", waves["lpf"][0])
+    report("lpf_end_v", waves["lpf"][-1])
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corner", choices=sorted(CORNERS), help="compose the corner here (development)")
+    parser.add_argument("--standins", default=os.environ.get("LANE_STANDINS", ""),
+                        help="all, or blocks to replace by behavioural stand-ins")
+    parser.add_argument("--out", help="run folder (development)")
+    parser.add_argument("--code", type=int, default=250, help="photodiode bias code")
+    parser.add_argument("--dcoc-trim", type=int, default=0)
+    parser.add_argument("--slice-a-trim", type=int, default=0)
+    parser.add_argument("--slice-b-trim", type=int, default=0)
+    parser.add_argument("--z-code", type=int, default=1, choices=range(4))
+    parser.add_argument("--compared", type=int, default=COMPARED_BITS)
+    parser.add_argument("--max-step", type=float, default=1e-12)
+    parser.add_argument("--data-start", type=float, default=DATA_START)
+    parser.add_argument("--phases", default=os.environ.get("LANE_PHASES", ""),
+                        help="clock phases in ps after clk8, as clk4a=94,clk2a=281")
+    arguments = parser.parse_args()
+    standins = parse_standins(arguments.standins)
+    set_phases(arguments.phases)
+
+    # Compose or take the header and netlist
+    if arguments.corner:
+        workdir = Path(arguments.out or tempfile.mkdtemp(prefix="lane_")).resolve()
+        workdir.mkdir(parents=True, exist_ok=True)
+        vdd = CORNERS[arguments.corner]["vdd"]
+        header = workdir / "header.sp"
+        header.write_text(compose_header(arguments.corner))
+        parts = []
+        for block in LANE_BLOCKS:
+            source = ROOT / "analog" / f"{block}.sp"
+            if block in standins:
+                continue
+            if not source.exists():
+                raise SystemExit(f"analog/{block}.sp does not exist; give it with --standins")
+            parts.append(source.read_text())
+        netlist_text = swap_standins("\n".join(parts), standins)
+    else:
+        try:
+            workdir = Path(os.environ["SIGNOFF_DIR"]).resolve()
+            header = Path(os.environ["SIGNOFF_HEADER"]).resolve()
+            netlist_text = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+            vdd = float(os.environ["SIGNOFF_VDD"])
+        except KeyError as error:
+            raise SystemExit(f"{error.args[0]} is not set; give --corner to run outside signoff")
+        netlist_text = swap_standins(netlist_text, standins)
+    missing = [block for block in LANE_BLOCKS if block not in spice.subckt_names(netlist_text)]
+    if missing:
+        raise SystemExit(f"the netlist lacks {', '.join(missing)}")
+    netlist = workdir / "lane_netlist.sp"
+    netlist.write_text(netlist_text)
+    if standins:
+        print(f"stand-ins: {', '.join(standins)}", file=sys.stderr)
+
+    # Set the drive
+    gain = apd_gain(arguments.code)
+    average = 0.5 * (CURRENT_ONE + CURRENT_ZERO)
+    report("bias_code", arguments.code)
+    report("apd_gain", gain)
+    report("optical_average_dbm", 10 * np.log10(average / (gain * RESPONSIVITY) / 1e-3))
+    data_bits = PREAMBLE_BITS + arguments.compared
+    stop = arguments.data_start + data_bits * UI + LATENCY_WINDOW[1] + 0.5e-9
+    bits = prbs7(int(np.ceil((stop - arguments.data_start) / UI)) + 1)
+    settings = {"vdd": vdd, "bits": bits, "data_start": arguments.data_start, "stop": stop,
+                "max_step": arguments.max_step, "z_code": arguments.z_code,
+                "dcoc_trim": arguments.dcoc_trim, "slice_a_trim": arguments.slice_a_trim,
+                "slice_b_trim": arguments.slice_b_trim, "compared": arguments.compared,
+                "waves": workdir / "lane.dat"}
+
+    # Find solver settings that reach the operating point
+    operating_deck = workdir / "lane_op.sp"
+    for aid in OPERATING_POINT_AIDS:
+        settings["aid"] = aid
+        write_deck(operating_deck, header, netlist, {**settings, "operating_point_only": True})
+        try:
+            spice.run(operating_deck, workdir, workdir / "lane_op.log")
+            break
+        except spice.SimulationError:
+            print(f"operating point failed with {aid}", file=sys.stderr, flush=True)
+    else:
+        print("lane failed: no solver setting reached the operating point", file=sys.stderr)
+        return 1
+    print(f"operating point reached with {aid}", file=sys.stderr, flush=True)
+
+    # Simulate
+    deck = workdir / "lane.sp"
+    names = write_deck(deck, header, netlist, settings)
+    print(f"simulating {stop * 1e9:.2f} ns in {workdir}", file=sys.stderr, flush=True)
+    try:
+        spice.run(deck, workdir, workdir / "lane.log")
+        waves = spice.read_wrdata(settings["waves"], names)
+        spice.check_end_time(waves, stop)
+        measure_lane(waves, settings)
+        usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+        report("simulation_cpu_s", usage.ru_utime + usage.ru_stime)
+    except (spice.SimulationError, measure.MeasurementError) as error:
+        print(f"lane failed: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,67 @@
+#!/usr/bin/env python3
+"""Logic bench."""
+
+import importlib.util
+import os
+import shutil
+import subprocess
+import sys
+import tempfile
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+TABLE = ROOT / "model" / "dcoc_transfer_tt.csv"
+STANDIN = ROOT / "tests" / "cases" / "dcoc_transfer_standin.csv"
+
+
+def load_runner():
+    spec = importlib.util.spec_from_file_location("logic_runner", ROOT / "tb" / "logic" / "runner.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def main():
+    # Keep bytecode out of the repository
+    sys.dont_write_bytecode = True
+    os.environ["PYTHONDONTWRITEBYTECODE"] = "1"
+
+    # Work only in the sign-off folder or a temporary one
+    given = os.environ.get("SIGNOFF_DIR")
+    work_dir = Path(given) if given else Path(tempfile.mkdtemp(prefix="logic_"))
+    work_dir.mkdir(parents=True, exist_ok=True)
+    os.chdir(work_dir)
+    print(f"logic: working in {work_dir}", flush=True)
+
+    for tool in ("iverilog", "vvp"):
+        if shutil.which(tool) is None:
+            print(f"logic: {tool} not found", flush=True)
+            return 2
+    version = subprocess.run(["iverilog", "-V"], capture_output=True, text=True).stdout.splitlines()
+    print(f"logic: {shutil.which('iverilog')}, {version[0] if version else 'no version'}", flush=True)
+
+    table = TABLE if TABLE.exists() else STANDIN
+    if table == STANDIN:
+        print("logic: no dcoc transfer from the block runs, using the linear stand-in", flush=True)
+
+    runner = load_runner()
+    passed, failed, crashed = runner.run_cases(work_dir, table)
+    print(f"logic: {len(passed)} cases passed, {len(failed)} failed, {len(crashed)} crashed", flush=True)
+    for name in failed:
+        print(f"logic: failed {name}", flush=True)
+
+    # Stop without figures when a case could not run to its checks
+    if crashed:
+        for name in crashed:
+            print(f"logic: crashed or missing {name}", flush=True)
+        return 1
+
+    unknown = runner.run_reset(work_dir)
+
+    print(f"failures = {len(failed)}")
+    print(f"unknown_outputs = {unknown}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

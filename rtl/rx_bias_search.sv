@@ -1,0 +1,199 @@
+// APD bias search
+
+module rx_bias_search (
+    input  logic        clk,
+    input  logic        rst_n,
+    input  logic        start,
+    input  logic [7:0]  start_code,
+    input  logic [9:0]  limit,
+    input  logic [8:0]  ceiling,
+    input  logic [15:0] step_wait,
+    input  logic [23:0] timeout,
+    input  logic        reading_done,
+    input  logic [8:0]  reading,
+    output logic        reading_start,
+    output logic [7:0]  bias_code,
+    output logic [2:0]  state,
+    output logic        waiting,
+    output logic        parked,
+    output logic        no_limit,
+    output logic        timed_out
+);
+
+    localparam logic [2:0] IDLE   = 3'd0;
+    localparam logic [2:0] SETTLE = 3'd1;
+    localparam logic [2:0] READ   = 3'd2;
+    localparam logic [2:0] DECIDE = 3'd3;
+    localparam logic [2:0] WAIT   = 3'd4;
+    localparam logic [2:0] PARK   = 3'd5;
+
+    // Lowest usable start code, so that start minus 4 exists
+    localparam logic signed [9:0] CODE_FLOOR = 10'sd4;
+
+    // A start code that already reaches the limit restarts this many codes lower.
+    // The second difference grows by 1.4 to 1.8 times a code near the top of the
+    // range, so eight codes down it is far below half the limit again.
+    localparam logic signed [9:0] RESTART_DROP = 10'sd8;
+
+    // Code register and step plan
+    logic signed [9:0] code;
+    logic signed [9:0] base;
+    logic signed [9:0] leave_code;
+    logic              one_code;
+    logic              climbing;
+    logic              first_difference;
+    logic [1:0]        valid;
+    logic [15:0]       wait_count;
+    logic [23:0]       elapsed;
+
+    // Readings by the low three bits of their code
+    logic [8:0] history [0:7];
+
+    logic signed [11:0] difference;
+    logic signed [11:0] limit_wide;
+    logic signed [9:0]  next_code;
+    logic signed [9:0]  start_wide;
+    logic               at_ceiling;
+    logic               reaches_limit;
+    logic               reaches_half;
+
+    // Form x(c) - 2 x(c-2) + x(c-4)
+    logic [2:0] slot_now;
+    logic [2:0] slot_two;
+    logic [2:0] slot_four;
+
+    assign slot_now   = code[2:0];
+    assign slot_two   = slot_now - 3'd2;
+    assign slot_four  = slot_now - 3'd4;
+    assign difference = $signed({3'b000, history[slot_now]})
+                      - $signed({2'b00, history[slot_two], 1'b0})
+                      + $signed({3'b000, history[slot_four]});
+
+    assign limit_wide    = $signed({2'b00, limit});
+    assign reaches_limit = difference >= limit_wide;
+    assign reaches_half  = (difference <<< 1) >= limit_wide;
+    assign at_ceiling    = history[slot_now] >= ceiling;
+    assign start_wide    = ($signed({2'b00, start_code}) < CODE_FLOOR) ? CODE_FLOOR
+                                                                        : $signed({2'b00, start_code});
+
+    // Choose the next code of the climb
+    always_comb begin
+        if (!one_code || !climbing && code == leave_code - 10'sd3) next_code = code + 10'sd2;
+        else next_code = code + 10'sd1;
+    end
+
+    assign bias_code = code[7:0];
+    assign waiting   = state == WAIT;
+    assign parked    = state == PARK;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            state            <= IDLE;
+            code             <= 10'sd0;
+            base             <= 10'sd0;
+            leave_code       <= 10'sd0;
+            one_code         <= 1'b0;
+            climbing         <= 1'b0;
+            first_difference <= 1'b0;
+            valid            <= 2'd0;
+            wait_count       <= 16'd0;
+            elapsed          <= 24'd0;
+            reading_start    <= 1'b0;
+            no_limit         <= 1'b0;
+            timed_out        <= 1'b0;
+            for (int i = 0; i < 8; i++) history[i] <= 9'd0;
+        end else begin
+            reading_start <= 1'b0;
+
+            // Begin at start minus 4 so that the start code has its own difference
+            if (start) begin
+                state            <= SETTLE;
+                base             <= start_wide;
+                code             <= start_wide - 10'sd4;
+                one_code         <= 1'b0;
+                climbing         <= 1'b0;
+                first_difference <= 1'b1;
+                valid            <= 2'd0;
+                wait_count       <= 16'd0;
+                elapsed          <= 24'd0;
+                no_limit         <= 1'b0;
+                timed_out        <= 1'b0;
+            end else if (state == SETTLE || state == READ || state == DECIDE) begin
+                elapsed <= elapsed + 24'd1;
+
+                // Park on the time-out
+                if (elapsed >= timeout) begin
+                    state     <= PARK;
+                    code      <= $signed({2'b00, start_code});
+                    timed_out <= 1'b1;
+                end else begin
+                    case (state)
+                        SETTLE: begin
+                            wait_count <= wait_count + 16'd1;
+                            if (wait_count >= step_wait) begin
+                                wait_count    <= 16'd0;
+                                reading_start <= 1'b1;
+                                state         <= READ;
+                            end
+                        end
+
+                        READ: begin
+                            if (reading_done) begin
+                                history[code[2:0]] <= reading;
+                                state              <= DECIDE;
+                            end
+                        end
+
+                        default: begin
+                            state <= SETTLE;
+
+                            // Treat the lpf ceiling as the limit
+                            if (at_ceiling) begin
+                                state <= WAIT;
+                                if (code > 10'sd0) code <= code - 10'sd1;
+
+                            // Collect start minus 4 and start minus 2
+                            end else if (!one_code && valid != 2'd2) begin
+                                valid <= valid + 2'd1;
+                                code  <= code + 10'sd2;
+
+                            // Restart lower when the start code already reaches the limit
+                            end else if (!one_code && first_difference && reaches_limit) begin
+                                if (base - RESTART_DROP < CODE_FLOOR) begin
+                                    state <= WAIT;
+                                end else begin
+                                    base  <= base - RESTART_DROP;
+                                    code  <= base - RESTART_DROP - 10'sd4;
+                                    valid <= 2'd0;
+                                end
+
+                            // Leave two-code steps at half the limit
+                            end else if (!one_code && reaches_half) begin
+                                one_code         <= 1'b1;
+                                first_difference <= 1'b0;
+                                leave_code       <= code;
+                                code             <= code - 10'sd3;
+
+                            // Stop at the first code that reaches the limit
+                            end else if (climbing && reaches_limit) begin
+                                state <= WAIT;
+
+                            // Park past the top of the range
+                            end else if (next_code > 10'sd255) begin
+                                state    <= PARK;
+                                code     <= $signed({2'b00, start_code});
+                                no_limit <= 1'b1;
+
+                            end else begin
+                                first_difference <= 1'b0;
+                                if (one_code && code == leave_code - 10'sd1) climbing <= 1'b1;
+                                code <= next_code;
+                            end
+                        end
+                    endcase
+                end
+            end
+        end
+    end
+
+endmodule

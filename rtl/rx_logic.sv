@@ -1,0 +1,157 @@
+// Receive lane logic top
+
+module rx_logic (
+    input  logic        clk_word,
+    input  logic        clk_des,
+    input  logic        rst_n,
+
+    input  logic [4:0]  addr,
+    input  logic [31:0] wdata,
+    input  logic        we,
+    output logic [31:0] rdata,
+
+    input  logic        cmp,
+    output logic [6:0]  sar_code,
+    output logic [1:0]  sar_dither,
+
+    input  logic [3:0]  demux0,
+    input  logic [3:0]  demux1,
+
+    output logic [5:0]  trim_dcoc,
+    output logic [5:0]  trim_slicer0,
+    output logic [5:0]  trim_slicer1,
+    output logic        z1,
+    output logic        z0,
+    output logic        zero,
+    output logic [7:0]  bias_code,
+    output logic        locked,
+    output logic [31:0] word,
+    output logic [31:0] pattern
+);
+
+    // Synchronise reset release to clk_word
+    logic [1:0] word_reset;
+    logic       rst_word_n;
+
+    always_ff @(posedge clk_word or negedge rst_n) begin
+        if (!rst_n) word_reset <= 2'b00;
+        else word_reset <= {word_reset[0], 1'b1};
+    end
+
+    assign rst_word_n = word_reset[1];
+
+    // Register outputs
+    logic        forced_mode;
+    logic [7:0]  forced_code;
+    logic        prbs31;
+    logic        train_start;
+    logic [9:0]  limit;
+    logic [8:0]  ceiling;
+    logic [7:0]  start_code;
+    logic [15:0] step_wait;
+    logic [15:0] drift_wait;
+    logic [23:0] timeout_dcoc;
+    logic [23:0] timeout_slicer0;
+    logic [23:0] timeout_slicer1;
+    logic [23:0] timeout_search;
+    logic [1:0]  ctle_zero;
+    logic [5:0]  reg_trim_dcoc;
+    logic [5:0]  reg_trim_slicer0;
+    logic [5:0]  reg_trim_slicer1;
+    logic        clear_errors;
+
+    // Engine signals
+    logic        reading_start;
+    logic        reading_done;
+    logic [8:0]  reading;
+    logic        trim_reading_start;
+    logic        search_reading_start;
+    logic [5:0]  trim_code;
+    logic        trim_done;
+    logic        trim_start;
+    logic        trim_abort;
+    logic        trim_slicer;
+    logic        trim_odd;
+    logic        search_start;
+    logic [7:0]  search_code;
+    logic [2:0]  search_state;
+    logic        search_waiting;
+    logic        search_parked;
+    logic        no_limit;
+    logic        search_timed_out;
+    logic [2:0]  train_state;
+    logic        load_dcoc;
+    logic        load_slicer0;
+    logic        load_slicer1;
+    logic        flag_dcoc;
+    logic        flag_slicer0;
+    logic        flag_slicer1;
+    logic        prbs_locked;
+    logic [31:0] prbs_errors;
+
+    rx_regs regs (
+        .clk(clk_word), .rst_n(rst_word_n),
+        .addr, .wdata, .we, .rdata,
+        .forced_mode, .forced_code, .prbs31, .train_start, .limit, .ceiling, .start_code,
+        .step_wait, .drift_wait, .timeout_dcoc, .timeout_slicer0, .timeout_slicer1,
+        .timeout_search, .ctle_zero,
+        .trim_dcoc(reg_trim_dcoc), .trim_slicer0(reg_trim_slicer0), .trim_slicer1(reg_trim_slicer1),
+        .clear_errors,
+        .load_dcoc, .load_slicer0, .load_slicer1, .trim_result(trim_code),
+        .locked, .no_limit, .flag_dcoc, .flag_slicer0, .flag_slicer1,
+        .flag_search(search_timed_out), .search_wait(search_waiting), .prbs_locked,
+        .train_state, .bias_code, .prbs_errors
+    );
+
+    // Share the SAR between trim and search
+    assign reading_start = trim_reading_start | search_reading_start;
+
+    rx_sar sar (
+        .clk(clk_word), .rst_n(rst_word_n),
+        .start(reading_start), .cmp, .sar_code, .sar_dither,
+        .done(reading_done), .reading
+    );
+
+    rx_trim trim (
+        .clk(clk_word), .rst_n(rst_word_n),
+        .start(trim_start), .abort(trim_abort), .slicer(trim_slicer), .odd_bits(trim_odd),
+        .drift_wait, .reading_done, .reading, .word,
+        .reading_start(trim_reading_start), .trim_code, .busy(), .done(trim_done)
+    );
+
+    rx_bias_search search (
+        .clk(clk_word), .rst_n(rst_word_n),
+        .start(search_start), .start_code, .limit, .ceiling, .step_wait,
+        .timeout(timeout_search), .reading_done, .reading,
+        .reading_start(search_reading_start), .bias_code(search_code), .state(search_state),
+        .waiting(search_waiting), .parked(search_parked), .no_limit, .timed_out(search_timed_out)
+    );
+
+    rx_train train (
+        .clk(clk_word), .rst_n(rst_word_n),
+        .start(train_start), .forced_mode, .timeout_dcoc, .timeout_slicer0, .timeout_slicer1,
+        .trim_done, .search_waiting, .search_parked,
+        .state(train_state), .zero, .trim_start, .trim_abort, .trim_slicer, .trim_odd,
+        .search_start, .load_dcoc, .load_slicer0, .load_slicer1,
+        .flag_dcoc, .flag_slicer0, .flag_slicer1, .locked
+    );
+
+    rx_deser deser (
+        .clk_des, .clk_word, .rst_n,
+        .demux0, .demux1, .word
+    );
+
+    rx_prbs prbs (
+        .clk(clk_word), .rst_n(rst_word_n),
+        .prbs31, .word, .clear_errors,
+        .pattern, .locked(prbs_locked), .errors(prbs_errors)
+    );
+
+    // Drive the analog lane, trial trims while a trim step runs
+    assign trim_dcoc    = train_state == 3'd1 ? trim_code : reg_trim_dcoc;
+    assign trim_slicer0 = train_state == 3'd2 ? trim_code : reg_trim_slicer0;
+    assign trim_slicer1 = train_state == 3'd3 ? trim_code : reg_trim_slicer1;
+    assign {z1, z0}     = ctle_zero;
+    assign bias_code    = forced_mode ? forced_code : search_code;
+
+endmodule

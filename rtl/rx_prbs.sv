@@ -1,0 +1,100 @@
+// PRBS generator and checker
+
+module rx_prbs #(
+    parameter int LOCK_WORDS = 4
+) (
+    input  logic        clk,
+    input  logic        rst_n,
+    input  logic        prbs31,
+    input  logic [31:0] word,
+    input  logic        clear_errors,
+    output logic [31:0] pattern,
+    output logic        locked,
+    output logic [31:0] errors
+);
+
+    // Dependence of each bit of the next word on the previous word, earliest bit at bit 0.
+    // Each output bit is then one XOR over a fixed mask, which keeps the simulator fast.
+    function automatic logic [1023:0] step_masks(input int tap_near, input int tap_far);
+        logic [2047:0] rows;
+        rows = '0;
+        for (int j = 0; j < 32; j++) rows[32 * j + j] = 1'b1;
+        for (int j = 32; j < 64; j++)
+            rows[32 * j +: 32] = rows[32 * (j - tap_near) +: 32] ^ rows[32 * (j - tap_far) +: 32];
+        return rows[2047:1024];
+    endfunction
+
+    localparam logic [1023:0] MASKS7  = step_masks(6, 7);
+    localparam logic [1023:0] MASKS31 = step_masks(28, 31);
+
+    function automatic logic [5:0] ones(input logic [31:0] value);
+        logic [5:0] total;
+        total = 6'd0;
+        for (int i = 0; i < 32; i++) total = total + {5'd0, value[i]};
+        return total;
+    endfunction
+
+    // Extend a sequence by one word
+    logic [31:0] pattern_next;
+    logic [31:0] predicted;
+    logic [31:0] reference;
+
+    for (genvar i = 0; i < 32; i++) begin : step
+        assign pattern_next[i] = ^(pattern & (prbs31 ? MASKS31[32 * i +: 32] : MASKS7[32 * i +: 32]));
+        assign predicted[i]    = ^(reference & (prbs31 ? MASKS31[32 * i +: 32] : MASKS7[32 * i +: 32]));
+    end
+
+    // Generator
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) pattern <= 32'hFFFF_FFFF;
+        else pattern <= pattern_next;
+    end
+
+    // Checker
+    logic [31:0] previous;
+    logic [31:0] expected;
+    logic [2:0]  good_words;
+
+    // Predict from the received word until locked, then run free
+    assign reference = locked ? expected : previous;
+    logic [5:0] mismatches;
+    assign mismatches = ones(word ^ predicted);
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            previous   <= 32'd0;
+            expected   <= 32'd0;
+            locked     <= 1'b0;
+            good_words <= 3'd0;
+            errors     <= 32'd0;
+        end else begin
+            previous <= word;
+            if (!locked) begin
+                expected <= word;
+                if (mismatches != 6'd0 || word == 32'd0) begin
+                    good_words <= 3'd0;
+                end else if (good_words == 3'(LOCK_WORDS - 1)) begin
+                    locked <= 1'b1;
+                end else begin
+                    good_words <= good_words + 3'd1;
+                end
+            end else begin
+                expected <= predicted;
+
+                // Drop lock when half the word is wrong
+                if (mismatches >= 6'd16) begin
+                    locked     <= 1'b0;
+                    good_words <= 3'd0;
+                end
+            end
+
+            // Count errors while locked, saturating
+            if (clear_errors) errors <= 32'd0;
+            else if (locked && errors != 32'hFFFF_FFFF) begin
+                if ({26'd0, mismatches} > ~errors) errors <= 32'hFFFF_FFFF;
+                else errors <= errors + {26'd0, mismatches};
+            end
+        end
+    end
+
+endmodule

@@ -1,0 +1,166 @@
+// Lane register block
+
+module rx_regs (
+    input  logic        clk,
+    input  logic        rst_n,
+    input  logic [4:0]  addr,
+    input  logic [31:0] wdata,
+    input  logic        we,
+    output logic [31:0] rdata,
+
+    output logic        forced_mode,
+    output logic [7:0]  forced_code,
+    output logic        prbs31,
+    output logic        train_start,
+    output logic [9:0]  limit,
+    output logic [8:0]  ceiling,
+    output logic [7:0]  start_code,
+    output logic [15:0] step_wait,
+    output logic [15:0] drift_wait,
+    output logic [23:0] timeout_dcoc,
+    output logic [23:0] timeout_slicer0,
+    output logic [23:0] timeout_slicer1,
+    output logic [23:0] timeout_search,
+    output logic [1:0]  ctle_zero,
+    output logic [5:0]  trim_dcoc,
+    output logic [5:0]  trim_slicer0,
+    output logic [5:0]  trim_slicer1,
+    output logic        clear_errors,
+
+    input  logic        load_dcoc,
+    input  logic        load_slicer0,
+    input  logic        load_slicer1,
+    input  logic [5:0]  trim_result,
+    input  logic        locked,
+    input  logic        no_limit,
+    input  logic        flag_dcoc,
+    input  logic        flag_slicer0,
+    input  logic        flag_slicer1,
+    input  logic        flag_search,
+    input  logic        search_wait,
+    input  logic        prbs_locked,
+    input  logic [2:0]  train_state,
+    input  logic [7:0]  bias_code,
+    input  logic [31:0] prbs_errors
+);
+
+    // Addresses
+    localparam logic [4:0] CONTROL         = 5'd0;
+    localparam logic [4:0] FORCED_CODE     = 5'd1;
+    localparam logic [4:0] LIMIT           = 5'd2;
+    localparam logic [4:0] CEILING         = 5'd3;
+    localparam logic [4:0] START_CODE      = 5'd4;
+    localparam logic [4:0] STEP_WAIT       = 5'd5;
+    localparam logic [4:0] DRIFT_WAIT      = 5'd6;
+    localparam logic [4:0] TIMEOUT_DCOC    = 5'd7;
+    localparam logic [4:0] TIMEOUT_SLICER0 = 5'd8;
+    localparam logic [4:0] TIMEOUT_SLICER1 = 5'd9;
+    localparam logic [4:0] TIMEOUT_SEARCH  = 5'd10;
+    localparam logic [4:0] CTLE_ZERO       = 5'd11;
+    localparam logic [4:0] TRIM_DCOC       = 5'd12;
+    localparam logic [4:0] TRIM_SLICER0    = 5'd13;
+    localparam logic [4:0] TRIM_SLICER1    = 5'd14;
+    localparam logic [4:0] STATUS          = 5'd15;
+    localparam logic [4:0] PRBS_ERRORS     = 5'd16;
+
+    // Second-difference limit in quarter LSB (sums of four dithered conversions).
+    // The second difference grows as P*M^3 near the top of the range, and at M_opt the
+    // product P*M^3 is i_n^2/(q*k*R*B_n) whatever the optical power, so the
+    // second difference at the code of M_opt is one value for a given front end.
+    // The model with the typical dcoc transfer gives 7.4, 8.5 and 10.0 there at
+    // -22, -20 and -17 dBm for i_n = 1.2 uA. At -20 dBm the limit falls between
+    // codes 249 and 250 (7.1 and 9.5), so the search stops at 250, within two
+    // codes of M_opt for i_n from 1.0 to 2.0 uA (codes 248 to 252).
+    localparam logic [9:0] LIMIT_RESET = 10'd8;
+
+    // lpf ceiling at 120 LSB, below SAR full scale at 127
+    localparam logic [8:0] CEILING_RESET = 9'd480;
+
+    // Step wait of 3 us at 500 MHz
+    localparam logic [15:0] STEP_WAIT_RESET = 16'd1500;
+
+    // Registers
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            forced_mode     <= 1'b0;
+            forced_code     <= 8'd0;
+            prbs31          <= 1'b0;
+            train_start     <= 1'b0;
+            limit           <= LIMIT_RESET;
+            ceiling         <= CEILING_RESET;
+            start_code      <= 8'd128;
+            step_wait       <= STEP_WAIT_RESET;
+            drift_wait      <= 16'd500;
+            timeout_dcoc    <= 24'd25_000;
+            timeout_slicer0 <= 24'd5_000;
+            timeout_slicer1 <= 24'd5_000;
+            timeout_search  <= 24'd250_000;
+            ctle_zero       <= 2'b01;
+            trim_dcoc       <= 6'd0;
+            trim_slicer0    <= 6'd0;
+            trim_slicer1    <= 6'd0;
+            clear_errors    <= 1'b0;
+        end else begin
+            train_start  <= 1'b0;
+            clear_errors <= 1'b0;
+
+            // Take trim results from the training
+            if (load_dcoc) trim_dcoc <= trim_result;
+            if (load_slicer0) trim_slicer0 <= trim_result;
+            if (load_slicer1) trim_slicer1 <= trim_result;
+
+            if (we) begin
+                case (addr)
+                    CONTROL: begin
+                        forced_mode <= wdata[0];
+                        prbs31      <= wdata[1];
+                        train_start <= wdata[8];
+                    end
+                    FORCED_CODE:     forced_code     <= wdata[7:0];
+                    LIMIT:           limit           <= wdata[9:0];
+                    CEILING:         ceiling         <= wdata[8:0];
+                    START_CODE:      start_code      <= wdata[7:0];
+                    STEP_WAIT:       step_wait       <= wdata[15:0];
+                    DRIFT_WAIT:      drift_wait      <= wdata[15:0];
+                    TIMEOUT_DCOC:    timeout_dcoc    <= wdata[23:0];
+                    TIMEOUT_SLICER0: timeout_slicer0 <= wdata[23:0];
+                    TIMEOUT_SLICER1: timeout_slicer1 <= wdata[23:0];
+                    TIMEOUT_SEARCH:  timeout_search  <= wdata[23:0];
+                    CTLE_ZERO:       ctle_zero       <= wdata[1:0];
+                    TRIM_DCOC:       trim_dcoc       <= wdata[5:0];
+                    TRIM_SLICER0:    trim_slicer0    <= wdata[5:0];
+                    TRIM_SLICER1:    trim_slicer1    <= wdata[5:0];
+                    PRBS_ERRORS:     clear_errors    <= 1'b1;
+                    default: ;
+                endcase
+            end
+        end
+    end
+
+    // Read port
+    always_comb begin
+        case (addr)
+            CONTROL:         rdata = {30'd0, prbs31, forced_mode};
+            FORCED_CODE:     rdata = {24'd0, forced_code};
+            LIMIT:           rdata = {22'd0, limit};
+            CEILING:         rdata = {23'd0, ceiling};
+            START_CODE:      rdata = {24'd0, start_code};
+            STEP_WAIT:       rdata = {16'd0, step_wait};
+            DRIFT_WAIT:      rdata = {16'd0, drift_wait};
+            TIMEOUT_DCOC:    rdata = {8'd0, timeout_dcoc};
+            TIMEOUT_SLICER0: rdata = {8'd0, timeout_slicer0};
+            TIMEOUT_SLICER1: rdata = {8'd0, timeout_slicer1};
+            TIMEOUT_SEARCH:  rdata = {8'd0, timeout_search};
+            CTLE_ZERO:       rdata = {30'd0, ctle_zero};
+            TRIM_DCOC:       rdata = {26'd0, trim_dcoc};
+            TRIM_SLICER0:    rdata = {26'd0, trim_slicer0};
+            TRIM_SLICER1:    rdata = {26'd0, trim_slicer1};
+            STATUS:          rdata = {8'd0, bias_code, 5'd0, train_state,
+                                      prbs_locked, search_wait, flag_search, flag_slicer1,
+                                      flag_slicer0, flag_dcoc, no_limit, locked};
+            PRBS_ERRORS:     rdata = prbs_errors;
+            default:         rdata = 32'd0;
+        endcase
+    end
+
+endmodule

@@ -1,0 +1,126 @@
+// Lane training sequencer
+
+module rx_train (
+    input  logic        clk,
+    input  logic        rst_n,
+    input  logic        start,
+    input  logic        forced_mode,
+    input  logic [23:0] timeout_dcoc,
+    input  logic [23:0] timeout_slicer0,
+    input  logic [23:0] timeout_slicer1,
+    input  logic        trim_done,
+    input  logic        search_waiting,
+    input  logic        search_parked,
+    output logic [2:0]  state,
+    output logic        zero,
+    output logic        trim_start,
+    output logic        trim_abort,
+    output logic        trim_slicer,
+    output logic        trim_odd,
+    output logic        search_start,
+    output logic        load_dcoc,
+    output logic        load_slicer0,
+    output logic        load_slicer1,
+    output logic        flag_dcoc,
+    output logic        flag_slicer0,
+    output logic        flag_slicer1,
+    output logic        locked
+);
+
+    localparam logic [2:0] IDLE    = 3'd0;
+    localparam logic [2:0] DCOC    = 3'd1;
+    localparam logic [2:0] SLICER0 = 3'd2;
+    localparam logic [2:0] SLICER1 = 3'd3;
+    localparam logic [2:0] SEARCH  = 3'd4;
+    localparam logic [2:0] LOCKED  = 3'd5;
+    localparam logic [2:0] HALTED  = 3'd6;
+
+    logic [23:0] elapsed;
+    logic [23:0] step_timeout;
+    logic        trimming;
+
+    assign trimming     = state == DCOC || state == SLICER0 || state == SLICER1;
+    assign zero         = trimming;
+    assign trim_slicer  = state != DCOC;
+    assign trim_odd     = state == SLICER1;
+    assign step_timeout = state == DCOC ? timeout_dcoc
+                        : state == SLICER0 ? timeout_slicer0 : timeout_slicer1;
+    assign locked       = state == LOCKED;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            state        <= IDLE;
+            elapsed      <= 24'd0;
+            trim_start   <= 1'b0;
+            trim_abort   <= 1'b0;
+            search_start <= 1'b0;
+            load_dcoc    <= 1'b0;
+            load_slicer0 <= 1'b0;
+            load_slicer1 <= 1'b0;
+            flag_dcoc    <= 1'b0;
+            flag_slicer0 <= 1'b0;
+            flag_slicer1 <= 1'b0;
+        end else begin
+            trim_start   <= 1'b0;
+            trim_abort   <= 1'b0;
+            search_start <= 1'b0;
+            load_dcoc    <= 1'b0;
+            load_slicer0 <= 1'b0;
+            load_slicer1 <= 1'b0;
+
+            // Restart from any state
+            if (start) begin
+                state        <= DCOC;
+                elapsed      <= 24'd0;
+                trim_start   <= 1'b1;
+                trim_abort   <= 1'b0;
+                flag_dcoc    <= 1'b0;
+                flag_slicer0 <= 1'b0;
+                flag_slicer1 <= 1'b0;
+            end else if (trimming) begin
+                elapsed <= elapsed + 24'd1;
+
+                // Halt on the step's own time-out
+                if (elapsed >= step_timeout) begin
+                    state      <= HALTED;
+                    trim_abort <= 1'b1;
+                    case (state)
+                        DCOC:    flag_dcoc    <= 1'b1;
+                        SLICER0: flag_slicer0 <= 1'b1;
+                        default: flag_slicer1 <= 1'b1;
+                    endcase
+
+                // Keep the result and move on
+                end else if (trim_done) begin
+                    elapsed <= 24'd0;
+                    case (state)
+                        DCOC: begin
+                            load_dcoc  <= 1'b1;
+                            state      <= SLICER0;
+                            trim_start <= 1'b1;
+                        end
+                        SLICER0: begin
+                            load_slicer0 <= 1'b1;
+                            state        <= SLICER1;
+                            trim_start   <= 1'b1;
+                        end
+                        default: begin
+                            load_slicer1 <= 1'b1;
+                            if (forced_mode) begin
+                                state <= LOCKED;
+                            end else begin
+                                state        <= SEARCH;
+                                search_start <= 1'b1;
+                            end
+                        end
+                    endcase
+                end
+            // Skip the cycle in which the search takes its start
+            end else if (state == SEARCH && !search_start) begin
+                if (search_waiting) state <= LOCKED;
+                else if (search_parked) state <= HALTED;
+            end
+        end
+    end
+
+endmodule

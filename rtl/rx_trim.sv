@@ -1,0 +1,153 @@
+// Offset trim engine
+
+module rx_trim #(
+    parameter int SETTLE_CYCLES = 16,
+    parameter int COUNT_WORDS   = 32
+) (
+    input  logic        clk,
+    input  logic        rst_n,
+    input  logic        start,
+    input  logic        abort,
+    input  logic        slicer,
+    input  logic        odd_bits,
+    input  logic [15:0] drift_wait,
+    input  logic        reading_done,
+    input  logic [8:0]  reading,
+    input  logic [31:0] word,
+    output logic        reading_start,
+    output logic [5:0]  trim_code,
+    output logic        busy,
+    output logic        done
+);
+
+    localparam logic [2:0] IDLE   = 3'd0;
+    localparam logic [2:0] FIRST  = 3'd1;
+    localparam logic [2:0] DRIFT  = 3'd2;
+    localparam logic [2:0] SECOND = 3'd3;
+    localparam logic [2:0] SETTLE = 3'd4;
+    localparam logic [2:0] COUNT  = 3'd5;
+    localparam logic [2:0] DECIDE = 3'd6;
+
+    // Reading of an lpf at SAR full scale, four conversions
+    localparam logic [8:0] READING_FULL = 9'd508;
+    localparam logic [15:0] ONES_HALF = 16'(COUNT_WORDS * 8);
+
+    logic [2:0]  state;
+    logic [5:0]  offset_code;
+    logic [2:0]  bit_index;
+    logic [8:0]  first_reading;
+    logic [15:0] count;
+    logic [15:0] ones;
+    logic        positive;
+
+    // Count this slicer's bits in the word
+    function automatic logic [4:0] slicer_ones(input logic [31:0] value, input logic odd);
+        logic [4:0] total;
+        total = 5'd0;
+        for (int i = 0; i < 16; i++) total = total + {4'd0, value[2 * i + (odd ? 1 : 0)]};
+        return total;
+    endfunction
+
+    // Convert offset binary to two's complement
+    assign trim_code = offset_code ^ 6'b100000;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            state         <= IDLE;
+            offset_code   <= 6'b100000;
+            bit_index     <= 3'd5;
+            first_reading <= 9'd0;
+            count         <= 16'd0;
+            ones          <= 16'd0;
+            positive      <= 1'b0;
+            reading_start <= 1'b0;
+            busy          <= 1'b0;
+            done          <= 1'b0;
+        end else begin
+            reading_start <= 1'b0;
+            done          <= 1'b0;
+            if (abort) begin
+                state <= IDLE;
+                busy  <= 1'b0;
+            end else case (state)
+                IDLE: begin
+                    if (start) begin
+                        busy        <= 1'b1;
+                        offset_code <= 6'b100000;
+                        bit_index   <= 3'd5;
+                        count       <= 16'd0;
+                        if (slicer) begin
+                            state <= SETTLE;
+                        end else begin
+                            state         <= FIRST;
+                            reading_start <= 1'b1;
+                        end
+                    end
+                end
+
+                // Read lpf twice, drift_wait apart
+                FIRST: begin
+                    if (reading_done) begin
+                        first_reading <= reading;
+                        count         <= 16'd0;
+                        state         <= DRIFT;
+                    end
+                end
+
+                DRIFT: begin
+                    count <= count + 16'd1;
+                    if (count >= drift_wait) begin
+                        reading_start <= 1'b1;
+                        state         <= SECOND;
+                    end
+                end
+
+                // Take a railed high lpf as a rising drift
+                SECOND: begin
+                    if (reading_done) begin
+                        positive <= reading > first_reading
+                                 || first_reading >= READING_FULL && reading >= READING_FULL;
+                        state    <= DECIDE;
+                    end
+                end
+
+                // Let the trim reach the word before counting
+                SETTLE: begin
+                    count <= count + 16'd1;
+                    if (count >= 16'(SETTLE_CYCLES)) begin
+                        count <= 16'd0;
+                        ones  <= 16'd0;
+                        state <= COUNT;
+                    end
+                end
+
+                COUNT: begin
+                    ones  <= ones + {11'd0, slicer_ones(word, odd_bits)};
+                    count <= count + 16'd1;
+                    if (count == 16'(COUNT_WORDS - 1)) state <= DECIDE;
+                end
+
+                // Keep or clear the trial bit
+                default: begin
+                    if (slicer ? ones > ONES_HALF : positive) offset_code[bit_index] <= 1'b0;
+                    if (bit_index == 3'd0) begin
+                        state <= IDLE;
+                        busy  <= 1'b0;
+                        done  <= 1'b1;
+                    end else begin
+                        offset_code[bit_index - 3'd1] <= 1'b1;
+                        bit_index                     <= bit_index - 3'd1;
+                        count                         <= 16'd0;
+                        if (slicer) begin
+                            state <= SETTLE;
+                        end else begin
+                            state         <= FIRST;
+                            reading_start <= 1'b1;
+                        end
+                    end
+                end
+            endcase
+        end
+    end
+
+endmodule

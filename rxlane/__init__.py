@@ -1,0 +1,1 @@
+"""Receive lane bench helpers"""

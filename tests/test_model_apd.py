@@ -1,0 +1,96 @@
+"""APD and lpf model tests."""
+
+import math
+from pathlib import Path
+
+import pytest
+
+from model import apd, lpf
+
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+# Check the Miller gain against the code table
+@pytest.mark.parametrize("code, gain", [(0, 1.2), (250, 25.0), (252, 33.0), (255, 59.0)])
+def test_gain_table(code, gain):
+    assert apd.gain(code) == pytest.approx(gain, rel=0.02)
+
+
+def test_gain_rises_with_code():
+    assert apd.gain(251) > apd.gain(250)
+    assert apd.gain(250) / apd.gain(249) == pytest.approx(1.12, abs=0.03)
+
+
+def test_gain_at_breakdown_fails():
+    with pytest.raises(ValueError):
+        apd.gain_at_voltage(10.0)
+
+
+def test_no_limit_breakdown():
+    assert apd.gain(255, breakdown=10.8) == pytest.approx(6.3, abs=0.1)
+
+
+# Check M_opt at -20 dBm and 1.2 uA, typed from the formula by hand
+def test_optimum_gain():
+    power = apd.dbm_to_watts(-20.0)
+    assert power == pytest.approx(10e-6)
+    assert apd.optimum_gain(power, 1.2e-6) == pytest.approx(24.13, abs=0.05)
+
+
+def test_optimum_gain_scaling():
+    power = apd.dbm_to_watts(-20.0)
+    base = apd.optimum_gain(power, 1.2e-6)
+    assert apd.optimum_gain(power, 2.4e-6) / base == pytest.approx(2.0 ** (2.0 / 3.0))
+    assert apd.optimum_gain(2.0 * power, 1.2e-6) / base == pytest.approx(2.0 ** (-1.0 / 3.0))
+
+
+def test_optimum_gain_needs_light():
+    with pytest.raises(ValueError):
+        apd.optimum_gain(0.0, 1.2e-6)
+
+
+def test_code_for_gain_inverts_gain():
+    for code in (100, 249, 252):
+        assert apd.code_for_gain(apd.gain(code)) == pytest.approx(code, abs=1e-9)
+    assert apd.optimum_code(apd.dbm_to_watts(-20.0), 1.2e-6) == pytest.approx(249.6, abs=0.1)
+
+
+def test_excess_noise():
+    assert apd.excess_noise(1.0) == pytest.approx(1.0)
+    assert apd.excess_noise(24.13) == pytest.approx(2.402, abs=0.002)
+
+
+def test_photocurrent():
+    assert apd.photocurrent(250, 10e-6) == pytest.approx(25.25 * 0.4 * 10e-6, rel=1e-3)
+
+
+# Check the lpf table reader on the linear stand-in
+def test_lpf_interpolation():
+    transfer = lpf.DcocTransfer(CASES / "dcoc_transfer_standin.csv")
+    assert transfer.lpf_volts(100.0) == pytest.approx(0.300)
+    assert transfer.lpf_volts(125.0) == pytest.approx(0.3375)
+    assert transfer.lpf_lsb(100.0) == pytest.approx(0.300 / (0.5 / 128))
+
+
+def test_lpf_for_code():
+    transfer = lpf.DcocTransfer(CASES / "dcoc_transfer_standin.csv")
+    sink_ua = 1e6 * apd.photocurrent(250, 10e-6)
+    assert lpf.lpf_for_code(transfer, 250, 10e-6) == pytest.approx(0.15 + 1.5e-3 * sink_ua)
+
+
+def test_lpf_missing_table(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        lpf.DcocTransfer(tmp_path / "absent.csv")
+
+
+@pytest.mark.parametrize("text", [
+    "# garbled\nsink_ua,lpf_v\n0,0.1\n50,abc\n",
+    "# wrong columns\nlpf_v,sink_ua\n0,0.1\n50,0.2\n",
+    "# falling current\nsink_ua,lpf_v\n50,0.1\n0,0.2\n",
+    "# one row\nsink_ua,lpf_v\n0,0.1\n",
+])
+def test_lpf_garbled_table(tmp_path, text):
+    path = tmp_path / "table.csv"
+    path.write_text(text)
+    with pytest.raises(ValueError):
+        lpf.DcocTransfer(path)
