@@ -99,7 +99,7 @@ Nswitch5 trimnode5 trim5 vss vss nmos_lvt nfin=4  $ 4 fins keep its resistance u
 * Integrate into the branch gate
 Nintegrate vint drive vss vss nmos_lvt nfin=2  $ second stage for a DC gain above 60 dB
 Nintegrateload vint pbiasl vdd vdd pmos_lvt nfin=2  $ 20 uA load
-Cint vint miller {7.5p*cscale}  $ sets the crossover near 0.9 MHz at slow
+Cint vint miller {8.5p*cscale}  $ sets the crossover near 0.9 MHz at slow
 Rzero miller drive {2k*rscale}  $ near the inverse second stage transconductance, cancels the Miller zero
 
 * Make the local pmos bias
@@ -107,31 +107,20 @@ Npsource pbiasl ibias vss vss nmos_lvt nfin=1  $ 10 uA
 Npdiode pbiasl pbiasl vdd vdd pmos_lvt nfin=1  $ local pmos bias at 10 uA a fin
 
 * Convert to the branch current
-Nbranch bdrain vint bsource vss nmos_lvt nfin=8  $ 6 uA a fin at the 50 uA branch maximum
+Nbranch bdrain vint bsource vss nmos_lvt nfin=16  $ 3 uA a fin at the 50 uA branch maximum, stays saturated at slow
 Rdegen bsource vss {4k*rscale}  $ 0.2 V at the 50 uA branch maximum
-Nbload bdrain pgate vdd vdd pmos_lvt nfin=8  $ 6 uA a fin at the branch maximum
+Nbload bdrain bdrain bloadstack vdd pmos_lvt nfin=32  $ diode load, stacked for a longer channel
+Nbloadtop bloadstack bdrain vdd vdd pmos_lvt nfin=32  $ 1.6 uA a fin at the branch maximum
 
 * Mirror into the sink
-* Two amplifiers hold the branch drain and the mirror drain at the sink voltage, so every copy sees the drain voltage of the sink.
-Nbcopy ndrain pgate vdd vdd pmos_lvt nfin=8  $ copies the branch current
-Nndiode ndrain ngate vss vss nmos_lvt nfin=4  $ 12.5 uA a fin at the maximum, like the sink
-Nsink sink ngate vss vss nmos_lvt nfin=32  $ 8 times the branch, 400 uA at 12.5 uA a fin
-
-* Hold the branch drain at the mirror drain
-Nmtail mtail ibias vss vss nmos_lvt nfin=1  $ 10 uA tail
-Nmbranch mdiode bdrain mtail vss nmos_slvt nfin=4  $ low threshold for inputs near 0.3 V
-Nmcopy pgate ndrain mtail vss nmos_slvt nfin=4  $ low threshold for inputs near 0.3 V
-Nmdiode mdiode mdiode vdd vdd pmos_lvt nfin=1  $ mirror load
-Nmout pgate mdiode vdd vdd pmos_lvt nfin=1  $ mirror load
-Cmatch bdrain pgate {500f*cscale}  $ Miller compensation of the branch loop
-
-* Hold the mirror drain at the sink voltage
-Nstail stail ibias vss vss nmos_lvt nfin=1  $ 10 uA tail
-Nsmirror sdiode ndrain stail vss nmos_slvt nfin=4  $ low threshold for inputs near 0.3 V
-Nssense ngate sink stail vss nmos_slvt nfin=4  $ senses the sink drain, 0.3 fF on the TIA input
-Nsdiode sdiode sdiode vdd vdd pmos_lvt nfin=1  $ mirror load
-Nsout ngate sdiode vdd vdd pmos_lvt nfin=1  $ mirror load
-Csink ndrain ngate {500f*cscale}  $ Miller compensation of the mirror loop
+* Both mirrors are plain diodes, so each always carries the branch current and the sink cannot turn off while the branch conducts.
+* The sink drain sits at the TIA input while the diode sits at its own gate voltage. Stacked pairs act as longer channels and reduce the ratio error this leaves, and the transfer table carries the rest.
+Nbcopy ndrain bdrain copystack vdd pmos_lvt nfin=32  $ copies the branch current, stacked like the load
+Nbcopytop copystack bdrain vdd vdd pmos_lvt nfin=32  $ same as the load
+Nndiode ndrain ndrain diodestack vss nmos_lvt nfin=8  $ diode input, stacked like the sink
+Nndiodebottom diodestack ndrain vss vss nmos_lvt nfin=8  $ 6.25 uA a fin at the maximum, like the sink
+Nsink sink ndrain sinkstack vss nmos_lvt nfin=64  $ stacked so the TIA input voltage moves the current less
+Nsinkbottom sinkstack ndrain vss vss nmos_lvt nfin=64  $ 8 times the diode, 400 uA at 6.25 uA a fin
 
 * Amplify the degeneration voltage into lpf
 Noptail optail pbiasl vdd vdd pmos_lvt nfin=1  $ 10 uA amplifier tail
@@ -146,13 +135,11 @@ Nreadout lpf rgate vdd vdd pmos_lvt nfin=4  $ drives lpf to within 60 mV of vdd
 Rupper lpf tap {42k*rscale}  $ sets the lpf gain with Rlower
 Rlower tap vss {20k*rscale}  $ lpf divider bottom, 10 uA at the top of the range
 
-Cw_mtail mtail vss {cwire}
-Cw_mdiode mdiode vss {cwire}
-Cw_pgate pgate vss {cwire}
 Cw_ndrain ndrain vss {cwire}
-Cw_ngate ngate vss {cwire}
-Cw_stail stail vss {cwire}
-Cw_sdiode sdiode vss {cwire}
+Cw_bloadstack bloadstack vss {cwire}
+Cw_copystack copystack vss {cwire}
+Cw_diodestack diodestack vss {cwire}
+Cw_sinkstack sinkstack vss {cwire}
 Cw_tail tail vss {cwire}
 Cw_left left vss {cwire}
 Cw_right right vss {cwire}

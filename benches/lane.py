@@ -20,7 +20,7 @@ UI = 62.5e-12
 BIT_RATE = 16e9
 PREAMBLE_BITS = 32
 COMPARED_BITS = 128
-LATENCY_WINDOW = (0.1e-9, 3.0e-9)
+LATENCY_WINDOW = (0.1e-9, 1.5e-9)
 EYE_DELAYS = np.arange(0.0, 8 * UI, 0.25e-12)
 
 OSDI = "/opt/pdk/asap7/models/osdi/bsimcmg.osdi"
@@ -47,8 +47,9 @@ APD_POLE = 3.5e9
 EDGE = 15e-12
 
 # Clock phases in seconds after the 0 degree clock, one UI apart for the two demuxes
-PHASES = {"clk8": 0.0, "clk8b": UI, "clk4a": 94e-12, "clk2a": 281e-12,
-          "clk4b": 94e-12 + UI, "clk2b": 281e-12 + UI}
+# These centre both demux stages on the transistor slicer output at typical.
+PHASES = {"clk8": 0.0, "clk8b": UI, "clk4a": 90e-12, "clk2a": 210e-12,
+          "clk4b": 90e-12 + UI, "clk2b": 210e-12 + UI}
 PERIODS = {"clk8": 125e-12, "clk8b": 125e-12, "clk4a": 250e-12, "clk2a": 500e-12,
            "clk4b": 250e-12, "clk2b": 500e-12}
 CLOCK_EDGE = 10e-12

@@ -74,3 +74,59 @@ Plan review
      - Wrong state at high power
      - A reading at the ``lpf`` ceiling counts as the limit.
      - ``logic`` bench at -12 dBm.
+
+Second review
+-------------
+
+A second reading of the plan and the specification, with no simulation, gave five more cases. Each was
+run on the shortest bench that shows it where the part exists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 11
+     - With 15 mV of threshold sigma on every device whatever its size, the TIA-to-replica and S2D offsets
+       come to about 74 uA at the TIA input, and a sink-only loop cannot cancel an offset of the wrong
+       sign. Read as 15 mV for one fin scaled by the square root of the fin count, the S2D offset is about
+       2 mV (5.5 uA at the TIA input), which the 41.7 uA average covers.
+     - Closes the eye on part of the dice if the first reading holds
+     - Not fixed yet. The S2D keeps its own offset low by size. A signed S2D trim set before the bias
+       search is the fix if the mismatch bench shows the need.
+     - Pending: the lane DC balance with mismatch on every device comes with the offset bench.
+   * - 12
+     - Shorting the LA outputs through a transmission gate leaves the last stage's driven offset across the
+       gate, about 15 mV, and both slicers trim to it.
+     - Breaks the slicer offset row on a real die
+     - While ``zero`` is asserted the second LA tail is switched off and two matched sinks hold the shorted
+       outputs at the working common mode.
+     - ``la_zero`` bench and its ``la_zero_residual`` row at every corner (75 mV of input offset, under
+       0.06 mV left).
+   * - 13
+     - A search started at the code it last found reads two codes above it before it can test it, and WAITs
+       four codes past the limit.
+     - Passes the limit
+     - The search reads start - 4 and start - 2 first, so the start code itself is tested, and restarts
+       eight codes lower if the start code already reaches the limit.
+     - ``logic`` bench, start code 250 at -20 dBm.
+   * - 14
+     - Nothing in training selects the CTLE zero, and a bench that sets it from the known corner hides the
+       wrong equalisation of slow and fast parts.
+     - Costs sensitivity at slow and fast
+     - Not built yet. A training step on PRBS that tries the four settings and keeps the one with the widest
+       trim margin is planned.
+     - Pending with the corners. The lane at typical runs at the register default, 01.
+   * - 15
+     - The handoff from the demux to the 2 GHz logic has no defined capture edge, so some of the eight bits
+       can be captured a cycle late.
+     - Scrambles the word
+     - Every demux output is retimed to the rising 2 GHz edge, and ``rx_deser`` captures on the falling
+       edge of its 2 GHz clock.
+     - ``benches/blocks/demux_tran.sp`` (skew 3.1 ps at typical), the lane bench, which samples at the
+       falling 2 GHz edge, and the ``logic`` bench's deserialiser case. The flow's input delays are pending
+       with the flow.

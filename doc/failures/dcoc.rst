@@ -54,3 +54,23 @@ nulls it near code -8, which leaves about 24 mV of range on that side. At slow
 the residual at the sense inputs moves by 10.5 mV between 10 µA and 400 µA of
 sink current, so a trim found at one current does not hold across the range.
 A higher gain first stage (cascoded folds) is the fix.
+
+Regulated mirror collapsed to zero current
+------------------------------------------
+
+In the transistor lane at typical, about 1.4 ns into the data, the two
+amplifiers that held the branch drain and the mirror drain at the sink voltage
+fell into a state with no current. With the pmos gate high the copy carried
+nothing, the mirror drain fell, and its amplifier drove the sink gate to 1 mV.
+The sink turned off, the TIA input moved, and the lane made 59 errors in 128
+bits. Both amplifiers are gone. The branch load and the mirror input are plain
+diodes, so every mirror carries the branch current and the sink cannot turn
+off while the branch conducts. The diodes, the copy and the sink are stacked
+pairs of equal devices, which act as longer channels. The ratio from sink to branch
+now moves from 9.3 at 20 µA to 7.7 at 400 µA at typical, and the model reads
+it from the transfer table. The sink drain capacitance falls from 13.7 fF to
+6.9 fF. The higher ratio at low current raised the loop gain, so the
+integrator capacitor went from 7.5 pF to 8.5 pF to keep the crossover at
+0.89 MHz at slow. The slope window is missed by more than before. The slope
+runs from 0.34 to 0.42 LSB/µA at typical with 300 µA at 120 LSB, its minimum
+is 0.35 LSB/µA at slow with 300 µA at 136 LSB, and 0.31 LSB/µA at fast.
