@@ -20,7 +20,7 @@ UI = 62.5e-12
 BIT_RATE = 16e9
 PREAMBLE_BITS = 32
 COMPARED_BITS = 128
-LATENCY_WINDOW = (0.1e-9, 1.5e-9)
+LATENCY_WINDOW = (0.1e-9, 1.0e-9)
 EYE_DELAYS = np.arange(0.0, 8 * UI, 0.25e-12)
 
 OSDI = "/opt/pdk/asap7/models/osdi/bsimcmg.osdi"
@@ -297,7 +297,8 @@ def main():
     parser.add_argument("--slice-b-trim", type=int, default=0)
     parser.add_argument("--z-code", type=int, default=1, choices=range(4))
     parser.add_argument("--compared", type=int, default=COMPARED_BITS)
-    parser.add_argument("--max-step", type=float, default=1e-12)
+    # A 2 ps step ceiling halves the run time against 1 ps and moved the slow eye by 0.4 mV
+    parser.add_argument("--max-step", type=float, default=2e-12)
     parser.add_argument("--data-start", type=float, default=DATA_START)
     parser.add_argument("--phases", default=os.environ.get("LANE_PHASES", ""),
                         help="clock phases in ps after clk8, as clk4a=94,clk2a=281")
@@ -345,7 +346,7 @@ def main():
     report("apd_gain", gain)
     report("optical_average_dbm", 10 * np.log10(average / (gain * RESPONSIVITY) / 1e-3))
     data_bits = PREAMBLE_BITS + arguments.compared
-    stop = arguments.data_start + data_bits * UI + LATENCY_WINDOW[1] + 0.5e-9
+    stop = arguments.data_start + data_bits * UI + LATENCY_WINDOW[1] + 0.25e-9
     bits = prbs7(int(np.ceil((stop - arguments.data_start) / UI)) + 1)
     settings = {"vdd": vdd, "bits": bits, "data_start": arguments.data_start, "stop": stop,
                 "max_step": arguments.max_step, "z_code": arguments.z_code,

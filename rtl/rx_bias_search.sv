@@ -35,6 +35,14 @@ module rx_bias_search (
     // range, so eight codes down it is far below half the limit again.
     localparam logic signed [9:0] RESTART_DROP = 10'sd8;
 
+    // Four conversions dithered up by 0, 1/4, 1/2 and 3/4 LSB sum to floor(4 lpf) - 3,
+    // so the ceiling test adds the 3 back to compare lpf itself with the ceiling.
+    localparam logic [9:0] DITHER_SUM_OFFSET = 10'd3;
+
+    // The first code follows a jump of up to 255 codes from the code held before the
+    // start, about a hundred two-code steps, so it settles for four step waits.
+    localparam logic [1:0] FIRST_EXTRA_WAITS = 2'd3;
+
     // Code register and step plan
     logic signed [9:0] code;
     logic signed [9:0] base;
@@ -44,6 +52,7 @@ module rx_bias_search (
     logic              first_difference;
     logic [1:0]        valid;
     logic [15:0]       wait_count;
+    logic [1:0]        extra_waits;
     logic [23:0]       elapsed;
 
     // Readings by the low three bits of their code
@@ -72,7 +81,7 @@ module rx_bias_search (
     assign limit_wide    = $signed({2'b00, limit});
     assign reaches_limit = difference >= limit_wide;
     assign reaches_half  = (difference <<< 1) >= limit_wide;
-    assign at_ceiling    = history[slot_now] >= ceiling;
+    assign at_ceiling    = {1'b0, history[slot_now]} + DITHER_SUM_OFFSET >= {1'b0, ceiling};
     assign start_wide    = ($signed({2'b00, start_code}) < CODE_FLOOR) ? CODE_FLOOR
                                                                         : $signed({2'b00, start_code});
 
@@ -97,6 +106,7 @@ module rx_bias_search (
             first_difference <= 1'b0;
             valid            <= 2'd0;
             wait_count       <= 16'd0;
+            extra_waits      <= 2'd0;
             elapsed          <= 24'd0;
             reading_start    <= 1'b0;
             no_limit         <= 1'b0;
@@ -115,6 +125,7 @@ module rx_bias_search (
                 first_difference <= 1'b1;
                 valid            <= 2'd0;
                 wait_count       <= 16'd0;
+                extra_waits      <= FIRST_EXTRA_WAITS;
                 elapsed          <= 24'd0;
                 no_limit         <= 1'b0;
                 timed_out        <= 1'b0;
@@ -131,9 +142,13 @@ module rx_bias_search (
                         SETTLE: begin
                             wait_count <= wait_count + 16'd1;
                             if (wait_count >= step_wait) begin
-                                wait_count    <= 16'd0;
-                                reading_start <= 1'b1;
-                                state         <= READ;
+                                wait_count <= 16'd0;
+                                if (extra_waits != 2'd0) begin
+                                    extra_waits <= extra_waits - 2'd1;
+                                end else begin
+                                    reading_start <= 1'b1;
+                                    state         <= READ;
+                                end
                             end
                         end
 
@@ -147,18 +162,19 @@ module rx_bias_search (
                         default: begin
                             state <= SETTLE;
 
-                            // Treat the lpf ceiling as the limit
-                            if (at_ceiling) begin
+                            // Step down from the ceiling in one-code steps
+                            if (at_ceiling && one_code) begin
                                 state <= WAIT;
                                 if (code > 10'sd0) code <= code - 10'sd1;
 
                             // Collect start minus 4 and start minus 2
-                            end else if (!one_code && valid != 2'd2) begin
+                            end else if (!one_code && valid != 2'd2 && !at_ceiling) begin
                                 valid <= valid + 2'd1;
                                 code  <= code + 10'sd2;
 
-                            // Restart lower when the start code already reaches the limit
-                            end else if (!one_code && first_difference && reaches_limit) begin
+                            // Restart lower from a first reading at the ceiling or a start code at the limit
+                            end else if (!one_code && (at_ceiling ? valid == 2'd0
+                                                                  : first_difference && reaches_limit)) begin
                                 if (base - RESTART_DROP < CODE_FLOOR) begin
                                     state <= WAIT;
                                 end else begin
@@ -167,8 +183,10 @@ module rx_bias_search (
                                     valid <= 2'd0;
                                 end
 
-                            // Leave two-code steps at half the limit
-                            end else if (!one_code && reaches_half) begin
+                            // Leave two-code steps at half the limit or at the ceiling.
+                            // The code below a two-code step was never read, so the step
+                            // down from the ceiling waits for the one-code climb.
+                            end else if (!one_code && (at_ceiling || reaches_half)) begin
                                 one_code         <= 1'b1;
                                 first_difference <= 1'b0;
                                 leave_code       <= code;

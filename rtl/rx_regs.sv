@@ -67,10 +67,13 @@ module rx_regs (
     // The second difference grows as P*M^3 near the top of the range, and at M_opt the
     // product P*M^3 is i_n^2/(q*k*R*B_n) whatever the optical power, so the
     // second difference at the code of M_opt is one value for a given front end.
-    // The model with the typical dcoc transfer gives 7.4, 8.5 and 10.0 there at
+    // The model with the typical dcoc transfer gives 7.6, 8.5 and 9.6 there at
     // -22, -20 and -17 dBm for i_n = 1.2 uA. At -20 dBm the limit falls between
     // codes 249 and 250 (7.1 and 9.5), so the search stops at 250, within two
     // codes of M_opt for i_n from 1.0 to 2.0 uA (codes 248 to 252).
+    // Its margins of 0.9 and 1.5 quarter LSB are the widest of any whole value,
+    // yet a difference of three readings carries up to 2 quarter LSB of
+    // quantization, so a stop one code either side of 250 stays possible.
     localparam logic [9:0] LIMIT_RESET = 10'd8;
 
     // lpf ceiling at 120 LSB, below SAR full scale at 127

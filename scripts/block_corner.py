@@ -1,0 +1,69 @@
+#!/usr/bin/env python3
+"""Run a block deck at a corner"""
+
+import argparse
+import re
+import subprocess
+import sys
+import tempfile
+from pathlib import Path
+
+# Corners of the specification's lock
+CORNERS = {
+    "tt": {"models": "TT", "vdd": 0.70, "temp": 25, "scale": 1.0},
+    "slow": {"models": "SS", "vdd": 0.665, "temp": 110, "scale": 1.2},
+    "fast": {"models": "FF", "vdd": 0.735, "temp": 0, "scale": 0.8},
+}
+FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(-?[0-9.]+(?:e[-+]?[0-9]+)?)\s*$", re.I)
+
+
+def retarget(text, deck, corner):
+    """Return the deck text with the corner's models, temperature, supply and passive scales."""
+    values = CORNERS[corner]
+    text = text.replace("7nm_TT.pm", f"7nm_{values['models']}.pm")
+    text = re.sub(r"^\.temp\s+\S+", f".temp {values['temp']}", text, flags=re.M)
+
+    def parameter(match):
+        name = match.group(1)
+        if name in ("rscale", "cscale"):
+            return f"{name}={values['scale']}"
+        return f"{name}={values['vdd']}"
+
+    text = re.sub(r"\b(rscale|cscale|supply|vsup)\s*=\s*[0-9.]+", parameter, text)
+    folder = deck.resolve().parent
+    return re.sub(r"^(\.include\s+)(\.\.?/\S+)",
+                  lambda match: match.group(1) + str((folder / match.group(2)).resolve()),
+                  text, flags=re.M)
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("deck", type=Path)
+    parser.add_argument("corner", choices=sorted(CORNERS))
+    parser.add_argument("--out", type=Path, help="run folder (default: a new temporary folder)")
+    arguments = parser.parse_args()
+
+    # Write the corner's copy of the deck
+    out = arguments.out or Path(tempfile.mkdtemp(prefix="block_"))
+    out.mkdir(parents=True, exist_ok=True)
+    text = arguments.deck.read_text()
+    if "7nm_TT.pm" not in text:
+        sys.exit(f"{arguments.deck} does not include the typical models, so it cannot be moved to a corner")
+    copy = out / f"{arguments.deck.stem}_{arguments.corner}.sp"
+    copy.write_text(retarget(text, arguments.deck, arguments.corner))
+    print(f"running {copy}", file=sys.stderr)
+
+    # Run it and keep the figures
+    result = subprocess.run(["ngspice", "-b", str(copy)], cwd=out, capture_output=True, text=True)
+    (out / f"{copy.stem}.log").write_text(result.stdout + result.stderr)
+    figures = [line.strip() for line in result.stdout.splitlines() if FIGURE.match(line)]
+    failed = result.returncode != 0 or re.search(r"^(Error|.*simulation\(s\) aborted)", result.stdout,
+                                                 flags=re.M)
+    for line in figures:
+        print(line)
+    if failed or not figures:
+        sys.exit(f"{copy} failed or printed no figure; see {out / (copy.stem + '.log')}")
+
+
+if __name__ == "__main__":
+    main()
