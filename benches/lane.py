@@ -291,7 +291,8 @@ def main():
     parser.add_argument("--standins", default=os.environ.get("LANE_STANDINS", ""),
                         help="all, or blocks to replace by behavioural stand-ins")
     parser.add_argument("--out", help="run folder (development)")
-    parser.add_argument("--code", type=int, default=250, help="photodiode bias code")
+    # Bias code where the logic bench stops at -20 dBm on the typical model
+    parser.add_argument("--code", type=int, default=249, help="photodiode bias code")
     parser.add_argument("--dcoc-trim", type=int, default=0)
     parser.add_argument("--slice-a-trim", type=int, default=0)
     parser.add_argument("--slice-b-trim", type=int, default=0)

@@ -25,7 +25,7 @@ Plan review
      - Blocks the eye, sensitivity and timing margin rows
      - TIA at least 8 GHz with its real input, S2D and each LA stage at least 20 GHz, chain gain at least
        3.5 kOhm, swing plan written as a pulse-response eye.
-     - ``lane`` eye rows (typical now, slow pending with the corners); ``model`` rows pending with the model.
+     - ``lane`` eye rows at slow (0.924 UI and 299.5 mV); ``model`` rows pending with the model.
    * - 2
      - A CTLE zero at 3.5 GHz gives at most 7.9 dB at 8 GHz, and 4.7 to 5.8 dB with its poles.
      - Breaks the CTLE

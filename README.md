@@ -23,25 +23,29 @@ Python.
 
 ## Results
 
-Every figure below is from schematic transistors (no layout exists yet) and names the run that made it. The
-runs were made on 2026-12-20 with the committed netlists. Rates are counts of simulated bits, not error-rate
-estimates.
+Every figure below is from schematic transistors (no layout exists yet) and names the bench that made it.
+The runs were made on 2026-12-20 with the committed netlists.
 
-| Figure | Value | Limit | Corner | Run |
-|---|---|---|---|---|
-| PRBS7 bit errors at 16 Gb/s | 0 in 128 bits | 0 in at least 127 | typical | `make lane` |
-| Eye width at the slicer input | 0.94 UI | at least 0.55 UI (slow) | typical | `make lane` |
-| Eye height at the slicer input, differential | 416.6 mV | at least 60 mV (slow) | typical | `make lane` |
-| Energy per bit, block by block with clock buffers | 0.238 pJ/b | at most 0.6 pJ/b (stretch) | typical | `make lane` |
-| Front-end input noise to 16 GHz | 1.54 µA rms | at most 3.5 µA | slow | `signoff sim signoff/lane.toml noise --corner slow` |
-| LA residual with `zero` asserted and 75 mV of input offset | 0.049 mV | at most 1 mV | slow | `signoff sim signoff/lane.toml la_zero --corner slow` |
-| Logic bench, failed cases | see below | 0 | none | `make logic` |
-| Outputs unknown after reset in Icarus | 0 | 0 | none | `make logic` |
+| Figure | Typical | Slow | Fast | Limit | Run |
+|---|---|---|---|---|---|
+| PRBS7 bit errors at 16 Gb/s | 0 in 128 bits | 0 in 128 bits | 0 in 128 bits | 0 in at least 127 | `lane` bench |
+| Eye width at the slicer input | 0.94 UI | 0.924 UI | 0.956 UI | at least 0.55 UI at slow | `lane` bench |
+| Eye height at the slicer input, differential | 416.6 mV | 299.5 mV | 386.5 mV | at least 60 mV at slow | `lane` bench |
+| Energy per bit, block by block with clock buffers | 0.238 pJ/b | 0.194 pJ/b | 0.305 pJ/b | at most 0.6 pJ/b at typical (stretch) | `lane` bench |
+| Front-end input noise to 16 GHz | | 1.54 µA rms | | at most 3.5 µA at slow | `noise` deck |
+| LA residual with `zero` asserted and 75 mV of input offset | | 0.049 mV | | at most 1 mV | `la_zero` deck |
+| Logic bench, failed cases of 11 | 0 | | | 0 | `logic` bench |
+| Outputs unknown after reset in Icarus | 0 | | | 0 | `logic` bench |
 
-The typical lane runs the APD at bias code 250 (M = 25.3), the stop code of the bias search on the typical
-model at -20 dBm, with every trim at zero because the typical lane has no mismatch. Its eye is shown in
-`doc/eye_tt.png`. The slow and fast corners, the model rows, the offset bench and the flow are not met yet and
-stand in `signoff/pending` with their reasons. The datasheet (`doc/datasheet.md`) gives the block figures and
+A bench at a corner is run with `signoff sim signoff/lane.toml BENCH --corner CORNER`, and the logic bench,
+which has no corner, with `signoff sim signoff/lane.toml logic`. The lane figures are from 128 simulated bits
+at each corner.
+
+The lane runs the APD at bias code 249 (M = 22.7), where the logic bench's search stops at -20 dBm on the
+typical model, with every trim at zero because the lane has no mismatch yet. The drive is the same
+16.7/66.7 µA at every code, so the code sets only the optical power that the printed figures refer to. Its eye is shown in
+`doc/eye_tt.png`. The model rows, the offset bench, the crossed corners and the flow are not built yet and stand in
+`signoff/pending` with their reasons, together with the block budgets that are still missed. The datasheet (`doc/datasheet.md`) gives the block figures and
 the power of each block.
 
 ## Set-up

@@ -1,0 +1,179 @@
+# Receive lane datasheet
+
+The lane receives 16 Gb/s NRZ from a silicon APD at its pad and hands eight 2 Gb/s streams to the logic,
+which assembles the 32-bit word at 500 MHz. All figures here are from schematic transistors on ASAP7 in
+ngspice 45, with ideal passives at their corner spread and 0.15 fF of wire load on every local net. No
+layout exists yet. Each figure names the run that made it, and every run was made on 2026-12-20 from the
+committed netlists.
+
+## Operation
+
+The APD current enters the shunt-feedback TIA at the pad. A quarter-size replica TIA with no input current
+gives the trip point, which the S2D low-passes below 2 MHz and subtracts from the TIA output. The CTLE
+restores the high frequencies lost to the APD pole and the pad, and the two-stage LA drives both StrongARM
+slicers. The slicers sample on the two phases of the 8 GHz clock, and each feeds a 1:4 demultiplexer whose
+four outputs change together on the rising edge of its 2 GHz clock.
+
+The offset loop integrates the LA output's differential DC and sinks the average photocurrent at the pad, so
+the TIA output sits at the replica's trip point. Its low-pass output `lpf` is a linear measure of that current.
+The bias search reads `lpf` through the 7-bit SAR monitor and raises the APD bias code until the second
+difference of the readings reaches the register limit, which places the avalanche gain near its noise
+optimum.
+
+## Lane ports
+
+| Port | Direction | Level | Function |
+|---|---|---|---|
+| `pad` | in | 0.33 to 0.35 V | APD anode, photocurrent into the pin |
+| `clk8_in`, `clk8b_in` | in | CMOS | 8 GHz clocks at 0° and 180° for slicers A and B |
+| `clk4a_in`, `clk2a_in` | in | CMOS | 4 GHz and 2 GHz clocks of demux A |
+| `clk4b_in`, `clk2b_in` | in | CMOS | 4 GHz and 2 GHz clocks of demux B |
+| `iref` | in | 20 µA | Reference current into the bias block |
+| `z1`, `z0` | in | CMOS | CTLE zero, 00 highest and 11 lowest, reset 01 |
+| `zero` | in | CMOS | Shorts the LA outputs for offset trimming |
+| `dcoc_trim5` to `dcoc_trim0` | in | CMOS | Integrator offset trim, two's complement |
+| `slice_a_trim5` to `slice_a_trim0`, `slice_b_trim5` to `slice_b_trim0` | in | CMOS | Slicer offset trims, two's complement |
+| `qa0` to `qa3`, `qb0` to `qb3` | out | CMOS | Demux outputs at 2 Gb/s, `qa0` earliest, A even bits and B odd bits |
+| `vdd_tia`, `vdd_s2d`, `vdd_ctle`, `vdd_la`, `vdd_dcoc`, `vdd_slicer`, `vdd_demux`, `vdd_clk`, `vdd_bias` | supply | 0.7 V | One supply a block group, so that energy is measured block by block |
+
+In transmission order a 2 GHz cycle carries `qa0`, `qb0`, `qa1`, `qb1`, `qa2`, `qb2`, `qa3`, `qb3`. The logic
+captures the demux outputs on the falling edge of its 2 GHz clock.
+
+## Lane figures
+
+The `lane` bench drives PRBS7 at 6 dB extinction (16.7 and 66.7 µA, 15 ps edges) through the APD pole at
+3.5 GHz, the 80 fF junction and the pad, and starts from the closed loop's operating point at the 41.7 µA
+average. It compares 128 bits after a 32-bit preamble at the demux outputs and measures the eye at the slicer
+input over the same bits. The APD runs at bias code 249 (M = 22.7), where the logic bench's search stops at -20 dBm, with every trim at zero and the CTLE at
+its reset code 01. The clock sources run through 50 Ω with 10 ps edges, and the data phase is set so that
+the slicer clocks sit at the eye centre, because clock recovery is not part of this lane.
+
+Run: `signoff sim signoff/lane.toml lane --corner CORNER` (the same bench that `make lane` runs at typical).
+
+| Figure | Typical | Slow | Fast | Limit |
+|---|---|---|---|---|
+| Bit errors in bits compared | 0 in 128 | 0 in 128 | 0 in 128 | 0 in at least 127 |
+| Eye width at the slicer input | 0.94 UI | 0.924 UI | 0.956 UI | at least 0.55 UI at slow |
+| Eye height at the slicer input | 416.6 mV | 299.5 mV | 386.5 mV | at least 60 mV at slow |
+| Energy per bit | 0.238 pJ/b | 0.194 pJ/b | 0.305 pJ/b | at most 0.6 pJ/b at typical (stretch) |
+| Demux latency, first bit | 479 ps | 485 ps | 475 ps | |
+| TIA input | 0.337 V | 0.326 V | 0.351 V | 0.30 to 0.40 V |
+
+With every wire load doubled (0.3 fF on every local net) the eye moves as below, from the same runs.
+
+| Figure | Typical | Slow | Fast |
+|---|---|---|---|
+| Eye width, doubled wire load | 0.94 UI (no change) | 0.908 UI (-0.016) | 0.964 UI (+0.008) |
+| Eye height, doubled wire load | 416.5 mV (-0.1 mV) | 313.3 mV (+13.8 mV) | 385.7 mV (-0.8 mV) |
+
+The eye at typical is in `eye_tt.png`, made by `python3 scripts/plot_eye.py RUN doc/eye_tt.png` from the
+typical run folder. The eye is limited by the LA, whose outputs swing 416 mV differential at typical, so
+the height at each corner is close to the LA's limited swing.
+
+## Power at typical
+
+From the typical lane run, averaged over the compared bits.
+
+| Block group | Power |
+|---|---|
+| TIA and replica | 1.087 mW |
+| S2D | 0.602 mW |
+| CTLE | 0.799 mW |
+| LA | 1.090 mW |
+| DCOC, besides the sunk current | 0.051 mW |
+| Slicers | 0.080 mW |
+| Demuxes | 0.025 mW |
+| Clock buffers | 0.052 mW |
+| Bias | 0.021 mW |
+| Total | 3.806 mW, 0.238 pJ/b |
+
+## Block figures
+
+Each block deck in `benches/blocks/` was run at each corner with
+`python3 scripts/block_corner.py benches/blocks/DECK.sp CORNER`, which sets the corner's models, supply,
+temperature and passive scales. A figure in bold misses the plan's budget and stands in `signoff/pending`.
+
+| Block | Figure | Typical | Slow | Fast | Budget |
+|---|---|---|---|---|---|
+| TIA (`tia_ac`) | Transimpedance | 357 Ω | 415 Ω | **288 Ω** | at least 350 Ω |
+| | Bandwidth with its real input | 15.2 GHz | 9.8 GHz | 22.1 GHz | at least 8 GHz |
+| | Input noise to 8 GHz | 0.79 µA | 1.00 µA | 0.75 µA | at most 2 µA |
+| | Trip point | 0.337 V | 0.326 V | 0.351 V | 0.30 to 0.40 V |
+| | Power, TIA and replica | 1.09 mW | 0.81 mW | 1.76 mW | at most 1.9 mW |
+| S2D (`s2d_ac`, `s2d_cm`) | Gain | 3.23 | 2.74 | 3.22 | at least 2.5 |
+| | Bandwidth | 28.8 GHz | 25.6 GHz | 34.3 GHz | at least 20 GHz |
+| | Output common mode, input at 0.30 and 0.40 V | 0.511, 0.498 V | 0.471, 0.451 V | 0.547, 0.539 V | 0.45 to 0.55 V |
+| | Power | 0.58 mW | 0.48 mW | 0.72 mW | at most 0.8 mW |
+| CTLE (`ctle_ac`) | Code that puts the zero in its window | 01 | 01 | 10 | |
+| | Zero at that code | 1.94 GHz | 1.78 GHz | 1.93 GHz | 1.5 to 2.5 GHz |
+| | Peak over DC at that code | 13.9 dB | 12.8 dB | 13.7 dB | 12 to 14 dB |
+| | Zero and peak at the reset code 01 | 1.94 GHz, 13.9 dB | 1.78 GHz, 12.8 dB | 2.61 GHz, 13.3 dB | |
+| | DC gain | 0.52 | 0.57 | 0.49 | at least 0.4 |
+| | Power | 0.74 mW | 0.67 mW | 0.81 mW | at most 1.0 mW |
+| LA (`la_ac`) | Gain | 22.5 dB | 18.3 dB | 23.8 dB | at least 18 dB |
+| | Bandwidth, first and second stage | 26.5, 28.2 GHz | 31.3, 26.1 GHz | 26.2, 31.4 GHz | at least 20 GHz each |
+| | Output common mode | 0.497 V | 0.470 V | 0.524 V | 0.45 to 0.55 V |
+| | Power | 1.03 mW | 0.84 mW | 1.17 mW | at most 2.0 mW |
+| DCOC (`dcoc_transfer`, `dcoc_step`) | `lpf` slope, lowest over 20 to 300 µA | **0.34 LSB/µA** | **0.35 LSB/µA** | **0.31 LSB/µA** | at least 0.38 LSB/µA |
+| | `lpf` at 300 µA | 119.7 LSB | **135.8 LSB** | 109.0 LSB | inside 120 LSB |
+| | Largest sink current | 422 µA | 413 µA | 422 µA | at least 400 µA |
+| | Crossover | 2.03 MHz | 0.89 MHz | 4.55 MHz | 0.7 to 1 MHz at slow |
+| | `lpf` error at the end of the 3 µs wait | 0.010 LSB | 0.016 LSB | 0.008 LSB | at most 0.25 LSB |
+| | Sink capacitance on the pad | 6.9 fF | 6.1 fF | 7.5 fF | |
+| Slicer (`slicer_tran`) | Time to resolve 1 mV | **42.1 ps** | **55.2 ps** | 34.9 ps | at most 40 ps |
+| | Trim range | 84.8 mV | **74.4 mV** | 96.1 mV | about 90 mV |
+| | Largest trim step | **3.10 mV** | 2.65 mV | **3.55 mV** | at most 3 mV |
+| | Power at 8 GHz | 0.054 mW | 0.047 mW | 0.067 mW | at most 0.2 mW |
+| Demux (`demux_tran`) | Output delay after the buffered 2 GHz edge | 31.1 ps | 43.1 ps | 24.3 ps | at most 100 ps |
+| | Skew of the four outputs | 3.1 ps | 4.5 ps | 2.3 ps | |
+| | Power | 0.014 mW | 0.013 mW | 0.016 mW | at most 0.4 mW |
+| SAR DAC (`sar_dac_dc`) | LSB | 3.93 mV | 4.24 mV | 3.38 mV | |
+| | Top of the string | 0.503 V | **0.543 V** | **0.432 V** | 0.5 V at typical, 0.6 V at slow |
+| | DNL | 0.0003 LSB | 0.002 LSB | 0.0001 LSB | at most 0.5 LSB |
+| | Settling of a full-scale step | 0.66 ns | 0.90 ns | 0.54 ns | at most 1 ns |
+| Clock buffer (`clkbuf_tran`) | 8 GHz duty cycle | 50.5 % | 50.9 % | 50.4 % | 50 ± 3 % |
+| | Power, six buffers | 0.050 mW | 0.042 mW | 0.064 mW | at most 0.8 mW |
+| Bias (`bias_dc`) | nbias unit at 0.15 and 0.35 V drain | 9.0, 10.6 µA | 8.7, 10.8 µA | 9.1, 10.5 µA | 10 µA |
+| | Power | 0.021 mW | 0.020 mW | 0.022 mW | at most 0.1 mW |
+
+The front-end input noise, the TIA and S2D output noise to 16 GHz over the midband transimpedance, is
+1.54 µA rms at slow against 3.5 µA (`signoff sim signoff/lane.toml noise --corner slow`). With `zero`
+asserted and 75 mV of offset at the LA input, 0.049 mV is left across the LA outputs at slow
+(`signoff sim signoff/lane.toml la_zero --corner slow`).
+
+## Clock phases
+
+The bench sets each clock source's rising edge after the 0° 8 GHz edge as below. These phases centre both
+demux stages on the slicer output. The B side runs one UI later than the A side.
+
+| Clock | Phase |
+|---|---|
+| `clk8_in` | 0 ps |
+| `clk8b_in` | 62.5 ps |
+| `clk4a_in`, `clk2a_in` | 90 ps, 210 ps |
+| `clk4b_in`, `clk2b_in` | 152.5 ps, 272.5 ps |
+
+## Registers
+
+The logic's register port is at `clk_word`. Addresses are word addresses.
+
+| Address | Register | Reset | Function |
+|---|---|---|---|
+| 0 | CONTROL | 0 | Bit 0 forced-bias mode, bit 1 PRBS31 in place of PRBS7, bit 8 starts training |
+| 1 | FORCED_CODE | 0 | Bias code in forced-bias mode |
+| 2 | LIMIT | 8 | Second-difference limit in quarter LSB |
+| 3 | CEILING | 480 | `lpf` ceiling in quarter LSB |
+| 4 | START_CODE | 128 | First code of the bias search |
+| 5 | STEP_WAIT | 1500 | Wait after each code step, in `clk_word` cycles (3 µs) |
+| 6 | DRIFT_WAIT | 500 | Wait between the two readings of the `dcoc` trim |
+| 7 to 10 | TIMEOUT_DCOC, TIMEOUT_SLICER0, TIMEOUT_SLICER1, TIMEOUT_SEARCH | 25000, 5000, 5000, 250000 | Time-out of each training step in cycles |
+| 11 | CTLE_ZERO | 01 | `z1 z0` |
+| 12 to 14 | TRIM_DCOC, TRIM_SLICER0, TRIM_SLICER1 | 0 | Trim codes, written by training or by the user |
+| 15 | STATUS | | Locked, no-limit, step time-out flags, search WAIT, PRBS lock, training state, bias code |
+| 16 | PRBS_ERRORS | 0 | PRBS error count, cleared by a write |
+
+## Not run yet
+
+The bit-by-bit model, the mismatch bench, the crossed corners and the OpenROAD flow are not built, so
+sensitivity, timing margin, the search rows, slicer offset after trim and slack have no figure yet. They are
+listed in `signoff/pending`.
