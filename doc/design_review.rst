@@ -41,14 +41,17 @@ Plan review
      - With the sink degenerated at the TIA input the ``lpf`` slope changes 3 times over corners, the search
        can stop three codes early, and ``lpf`` clips at 222 uA.
      - Breaks ``dcoc``
-     - ``lpf`` drives its own degenerated branch mirrored into a plain sink, and the SAR string carries a
-       mirrored reference current through the same resistor type.
-     - ``benches/blocks/dcoc_transfer.sp`` (slope and code at 300 uA).
+     - The integrator drives its own degenerated branch, mirrored into a plain sink, and ``lpf`` is the
+       amplified degeneration voltage. The SAR string carries a mirrored reference current through the
+       same resistor type.
+     - ``benches/blocks/dcoc_transfer.sp`` (slope and code at 300 uA). The slope window is still missed
+       (0.31 to 0.35 LSB/uA, 136 LSB at slow) and stands in the pending list.
    * - 5
      - A 0.3 MHz crossover cannot settle a two-code step to a quarter LSB within the wait.
      - Costs margin and search time
      - Crossover 0.7 to 1 MHz at slow, settling counted from the code change with the supply.
-     - Pending: a ``dcoc`` step bench with the supply's response.
+     - ``benches/blocks/dcoc_step.sp``: 0.89 MHz crossover at slow and 0.016 LSB left after the wait,
+       computed from its small-signal response and the supply's first-order settling.
    * - 6
      - With no limit in range the code wraps from 254 to 0 and the search WAITs at M = 1.17 with no flag.
      - Wrong state

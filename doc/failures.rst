@@ -162,7 +162,9 @@ The first cut mirrored the branch current through a pmos diode and an nmos
 diode. Their drain voltages differ from the copies by up to 0.2 V, and the
 ratio from sink to branch moved from 9.8 at 30 µA to 7.1 at 420 µA. Two small
 amplifiers now hold the branch drain and the mirror drain at the sink drain
-voltage. The ratio stays within 8.07 to 7.98 from 20 µA to 420 µA at typical.
+voltage. The ratio stayed within 8.07 to 7.98 from 20 µA to 420 µA at typical,
+but the amplifiers could collapse to zero current in the lane and were removed
+again (see the last entry of this section).
 
 Slope window missed
 ~~~~~~~~~~~~~~~~~~~
@@ -172,8 +174,10 @@ every error together. The readout amplifier offset moves by about 2 mV over its
 input range, which lowers the slope below 40 µA (0.373 LSB/µA minimum at
 typical). The SAR string current and the sink current come from different
 mirrors of the reference, and their drain-induced barrier lowering differs by
-corner, so the slope in LSB moves by 11 % at slow and 6 % at fast. At slow
-300 µA reads 132 LSB and at fast the slope is 0.35 LSB/µA. The fix is a
+corner, so the slope in LSB moves by about 10 % at slow and fast. With the
+plain mirrors of the last entry, ``benches/blocks/dcoc_transfer.sp`` gives a
+lowest slope of 0.34 LSB/µA at typical and 0.31 LSB/µA at fast, and 300 µA
+reads 136 LSB at slow. This is not fixed. The fix is a
 string current that copies the nmos reference at a matched drain voltage, or
 a readout gain set from the string current itself.
 
@@ -184,8 +188,10 @@ The two-stage integrator uses a Miller capacitor for more than 60 dB of DC
 gain. With the full pair current folded onto the drive node, the Miller
 feed-forward path gave a proportional loop gain above one, and the closed loop
 did not roll off near 1 MHz. The folds now copy one eighth of each side, so the
-capacitor is 7.5 pF and the right-half-plane zero sits about ten times above
-the crossover (0.89 MHz at slow, 1.95 MHz at typical, no peaking at slow).
+capacitor is small and the right-half-plane zero sits about ten times above
+the crossover. With the plain mirrors of the last entry the capacitor is 8.5 pF,
+and ``benches/blocks/dcoc_step.sp`` gives 0.89 MHz at slow and 2.03 MHz at typical
+with no peaking.
 
 Integrator offset and gain at slow
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -417,7 +423,8 @@ Ceiling missed by the offset of the dithered sum
 The four conversions are dithered upward by 0 to 3/4 LSB, so their sum is floor(4 ``lpf``)
 minus 3 quarter LSB. At -12 dBm code 240 has an ``lpf`` of 482 quarter LSB, which read as 478
 against the ceiling of 480, and the search stopped at 240 on its second difference
-instead of stepping down. The ceiling test now adds the 3 back. At -10 dBm the first code at
+instead of stepping down. ``rx_sar`` now adds the 3 back, so every reading is floor(4 ``lpf``)
+in quarter LSB and the ceiling compares with ``lpf`` itself. At -10 dBm the first code at
 the ceiling is the odd code 229. Where the search was still in two-code steps it read 228 and
 then 230, and the step down from 230 stopped at 229 itself (one draw in five of the replica). A ceiling reading in two-code steps now leaves them as half the limit
 does, so the step down comes from the one-code climb, and a first reading at the ceiling

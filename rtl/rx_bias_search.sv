@@ -35,10 +35,6 @@ module rx_bias_search (
     // range, so eight codes down it is far below half the limit again.
     localparam logic signed [9:0] RESTART_DROP = 10'sd8;
 
-    // Four conversions dithered up by 0, 1/4, 1/2 and 3/4 LSB sum to floor(4 lpf) - 3,
-    // so the ceiling test adds the 3 back to compare lpf itself with the ceiling.
-    localparam logic [9:0] DITHER_SUM_OFFSET = 10'd3;
-
     // The first code follows a jump of up to 255 codes from the code held before the
     // start, about a hundred two-code steps, so it settles for four step waits.
     localparam logic [1:0] FIRST_EXTRA_WAITS = 2'd3;
@@ -81,7 +77,7 @@ module rx_bias_search (
     assign limit_wide    = $signed({2'b00, limit});
     assign reaches_limit = difference >= limit_wide;
     assign reaches_half  = (difference <<< 1) >= limit_wide;
-    assign at_ceiling    = {1'b0, history[slot_now]} + DITHER_SUM_OFFSET >= {1'b0, ceiling};
+    assign at_ceiling    = history[slot_now] >= ceiling;
     assign start_wide    = ($signed({2'b00, start_code}) < CODE_FLOOR) ? CODE_FLOOR
                                                                         : $signed({2'b00, start_code});
 

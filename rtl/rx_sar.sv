@@ -56,7 +56,10 @@ module rx_sar (
             end else if (conversion == 2'd3) begin
                 busy    <= 1'b0;
                 done    <= 1'b1;
-                reading <= sum;
+
+                // Add back the dither, so the reading is floor(4 lpf) in quarter LSB.
+                // Codes taken 0, 1/4, 1/2 and 3/4 LSB up sum to floor(4 lpf) - 3.
+                reading <= sum + 9'd3;
             end else begin
                 conversion <= conversion + 2'd1;
                 sar_dither <= conversion + 2'd1;
