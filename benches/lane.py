@@ -5,7 +5,6 @@ import argparse
 import os
 import resource
 import sys
-import tempfile
 from pathlib import Path
 
 import numpy as np
@@ -23,14 +22,7 @@ COMPARED_BITS = 128
 LATENCY_WINDOW = (0.1e-9, 1.0e-9)
 EYE_DELAYS = np.arange(0.0, 8 * UI, 0.25e-12)
 
-OSDI = "/opt/pdk/asap7/models/osdi/bsimcmg.osdi"
-MODELS = "/opt/pdk/asap7/models/ngspice/7nm_{}.pm"
-CORNERS = {
-    "tt": {"models": "TT", "vdd": 0.70, "temp": 25, "rscale": 1.0, "cscale": 1.0},
-    "slow": {"models": "SS", "vdd": 0.665, "temp": 110, "rscale": 1.2, "cscale": 1.2},
-    "fast": {"models": "FF", "vdd": 0.735, "temp": 0, "rscale": 0.8, "cscale": 0.8},
-}
-CWIRE = 0.15e-15
+OSDI = Path(os.environ.get("PDK_ROOT", "")) / "asap7" / "models" / "osdi" / "bsimcmg.osdi"
 
 LANE_BLOCKS = ["tia", "s2d", "ctle", "la", "dcoc", "slicer", "demux", "clkbuf", "bias"]
 STANDIN_BLOCKS = LANE_BLOCKS + ["sar_dac"]
@@ -75,21 +67,6 @@ def signed_bits(code):
         raise ValueError(f"trim code {code} is outside -32 .. 31")
     word = code & 0x3F
     return [(word >> bit) & 1 for bit in range(5, -1, -1)]
-
-
-def compose_header(corner):
-    """Return the corner header that signoff would write."""
-    values = CORNERS[corner]
-    return "\n".join([
-        f"* {corner}",
-        f".include {MODELS.format(values['models'])}",
-        ".option seed=1",
-        f".temp {values['temp']}",
-        f".param vdd={values['vdd']}",
-        f".param rscale={values['rscale']}",
-        f".param cscale={values['cscale']}",
-        f".param cwire={CWIRE}",
-    ]) + "\n"
 
 
 def swap_standins(netlist, standins):
@@ -287,10 +264,8 @@ def measure_lane(waves, settings):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--corner", choices=sorted(CORNERS), help="compose the corner here (development)")
     parser.add_argument("--standins", default=os.environ.get("LANE_STANDINS", ""),
                         help="all, or blocks to replace by behavioural stand-ins")
-    parser.add_argument("--out", help="run folder (development)")
     # Bias code where the logic bench stops at -20 dBm on the typical model
     parser.add_argument("--code", type=int, default=249, help="photodiode bias code")
     parser.add_argument("--dcoc-trim", type=int, default=0)
@@ -307,31 +282,17 @@ def main():
     standins = parse_standins(arguments.standins)
     set_phases(arguments.phases)
 
-    # Compose or take the header and netlist
-    if arguments.corner:
-        workdir = Path(arguments.out or tempfile.mkdtemp(prefix="lane_")).resolve()
-        workdir.mkdir(parents=True, exist_ok=True)
-        vdd = CORNERS[arguments.corner]["vdd"]
-        header = workdir / "header.sp"
-        header.write_text(compose_header(arguments.corner))
-        parts = []
-        for block in LANE_BLOCKS:
-            source = ROOT / "analog" / f"{block}.sp"
-            if block in standins:
-                continue
-            if not source.exists():
-                raise SystemExit(f"analog/{block}.sp does not exist; give it with --standins")
-            parts.append(source.read_text())
-        netlist_text = swap_standins("\n".join(parts), standins)
-    else:
-        try:
-            workdir = Path(os.environ["SIGNOFF_DIR"]).resolve()
-            header = Path(os.environ["SIGNOFF_HEADER"]).resolve()
-            netlist_text = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
-            vdd = float(os.environ["SIGNOFF_VDD"])
-        except KeyError as error:
-            raise SystemExit(f"{error.args[0]} is not set; give --corner to run outside signoff")
-        netlist_text = swap_standins(netlist_text, standins)
+    # Take the corner's header and netlist from sign-off
+    try:
+        workdir = Path(os.environ["SIGNOFF_DIR"]).resolve()
+        header = Path(os.environ["SIGNOFF_HEADER"]).resolve()
+        netlist_text = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+        vdd = float(os.environ["SIGNOFF_VDD"])
+    except KeyError as error:
+        raise SystemExit(f"{error.args[0]} is not set; run the bench with signoff sim")
+    if not OSDI.is_file():
+        raise SystemExit(f"no BSIM-CMG model at {OSDI}; set PDK_ROOT to the kit's root")
+    netlist_text = swap_standins(netlist_text, standins)
     missing = [block for block in LANE_BLOCKS if block not in spice.subckt_names(netlist_text)]
     if missing:
         raise SystemExit(f"the netlist lacks {', '.join(missing)}")

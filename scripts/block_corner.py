@@ -6,27 +6,34 @@ import re
 import subprocess
 import sys
 import tempfile
+import tomllib
 from pathlib import Path
 
-# Corners of the specification's lock
-CORNERS = {
-    "tt": {"models": "TT", "vdd": 0.70, "temp": 25, "scale": 1.0},
-    "slow": {"models": "SS", "vdd": 0.665, "temp": 110, "scale": 1.2},
-    "fast": {"models": "FF", "vdd": 0.735, "temp": 0, "scale": 0.8},
-}
+ROOT = Path(__file__).resolve().parent.parent
+LIMITS = ROOT / "signoff" / "lane.limits.toml"
+
+
+def read_corners():
+    """Return the corners of the locked limits, keyed by name."""
+    with LIMITS.open("rb") as handle:
+        corners = tomllib.load(handle)["corner"]
+    return {corner["name"]: corner for corner in corners}
+
+
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(-?[0-9.]+(?:e[-+]?[0-9]+)?)\s*$", re.I)
 
 
 def retarget(text, deck, corner):
     """Return the deck text with the corner's models, temperature, supply and passive scales."""
-    values = CORNERS[corner]
-    text = text.replace("7nm_TT.pm", f"7nm_{values['models']}.pm")
+    values = read_corners()[corner]
+    scale = {"rscale": values["params"]["rscale"], "cscale": values["params"]["cscale"]}
+    text = text.replace("7nm_TT.pm", f"7nm_{values['process'].upper()}.pm")
     text = re.sub(r"^\.temp\s+\S+", f".temp {values['temp']}", text, flags=re.M)
 
     def parameter(match):
         name = match.group(1)
-        if name in ("rscale", "cscale"):
-            return f"{name}={values['scale']}"
+        if name in scale:
+            return f"{name}={scale[name]}"
         return f"{name}={values['vdd']}"
 
     text = re.sub(r"\b(rscale|cscale|supply|vsup)\s*=\s*[0-9.]+", parameter, text)
@@ -39,7 +46,7 @@ def retarget(text, deck, corner):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("deck", type=Path)
-    parser.add_argument("corner", choices=sorted(CORNERS))
+    parser.add_argument("corner", choices=sorted(read_corners()))
     parser.add_argument("--out", type=Path, help="run folder (default: a new temporary folder)")
     arguments = parser.parse_args()
 

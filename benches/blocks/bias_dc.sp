@@ -3,7 +3,7 @@
 .param rscale=1 cscale=1 cwire=0.15f
 .param supply=0.7
 .temp 25
-.include /opt/pdk/asap7/models/ngspice/7nm_TT.pm
+.include $PDK_ROOT/asap7/models/ngspice/7nm_TT.pm
 .include ../../analog/bias.sp
 
 * Supply and reference
@@ -24,7 +24,7 @@ Vphigh phigh 0 {supply-0.35}
 Nphigh phigh pbias vdd vdd pmos_lvt nfin=1
 
 .control
-pre_osdi /opt/pdk/asap7/models/osdi/bsimcmg.osdi
+pre_osdi $PDK_ROOT/asap7/models/osdi/bsimcmg.osdi
 set num_threads=1
 op
 let nunit_lo = -i(Vnlow)*1e6

@@ -3,7 +3,7 @@
 .param rscale=1 cscale=1 cwire=0.15f
 .param supply=0.7
 .temp 25
-.include /opt/pdk/asap7/models/ngspice/7nm_TT.pm
+.include $PDK_ROOT/asap7/models/ngspice/7nm_TT.pm
 .include ../../analog/ctle.sp
 .include ../../analog/la.sp
 
@@ -35,7 +35,7 @@ Cload_p la_p 0 6f
 Cload_n la_n 0 6f
 
 .control
-pre_osdi /opt/pdk/asap7/models/osdi/bsimcmg.osdi
+pre_osdi $PDK_ROOT/asap7/models/osdi/bsimcmg.osdi
 set num_threads=1
 op
 let supply = v(vdd)

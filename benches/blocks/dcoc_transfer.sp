@@ -3,7 +3,7 @@
 .param rscale=1 cscale=1 cwire=0.15f
 .param supply=0.7 frontend=2.8k
 .temp 25
-.include /opt/pdk/asap7/models/ngspice/7nm_TT.pm
+.include $PDK_ROOT/asap7/models/ngspice/7nm_TT.pm
 .include ../../analog/dcoc.sp
 .include ../../analog/bias.sp
 .include ../../analog/sar_dac.sp
@@ -32,7 +32,7 @@ Vsinkmeter tia sinkd 0
 Ccomparator lpf 0 1f
 
 .control
-pre_osdi /opt/pdk/asap7/models/osdi/bsimcmg.osdi
+pre_osdi $PDK_ROOT/asap7/models/osdi/bsimcmg.osdi
 set num_threads=1
 set wr_singlescale
 set wr_vecnames

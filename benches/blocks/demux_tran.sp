@@ -2,7 +2,7 @@
 
 .param rscale=1 cscale=1 cwire=0.15f vsup=0.7
 .param vcm=0.5 d4=90p d2=210p
-.include /opt/pdk/asap7/models/ngspice/7nm_TT.pm
+.include $PDK_ROOT/asap7/models/ngspice/7nm_TT.pm
 .include ../../analog/slicer.sp
 .include ../../analog/demux.sp
 .include ../../analog/clkbuf.sp
@@ -66,7 +66,7 @@ Cq3 q3 0 2f
 
 .control
 set num_threads=1
-pre_osdi /opt/pdk/asap7/models/osdi/bsimcmg.osdi
+pre_osdi $PDK_ROOT/asap7/models/osdi/bsimcmg.osdi
 let half = vs/2
 * Start from zero node voltages with uic, because the latch operating point at a
 * balanced input does not converge.

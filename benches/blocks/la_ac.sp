@@ -3,7 +3,7 @@
 .param rscale=1 cscale=1 cwire=0.15f
 .param supply=0.7
 .temp 25
-.include /opt/pdk/asap7/models/ngspice/7nm_TT.pm
+.include $PDK_ROOT/asap7/models/ngspice/7nm_TT.pm
 .include ../../analog/la.sp
 
 * Supply the block
@@ -30,7 +30,7 @@ Cload_p outp 0 6f
 Cload_n outn 0 6f
 
 .control
-pre_osdi /opt/pdk/asap7/models/osdi/bsimcmg.osdi
+pre_osdi $PDK_ROOT/asap7/models/osdi/bsimcmg.osdi
 set num_threads=1
 
 * Report the operating point

@@ -1,5 +1,5 @@
 * S2D across the input common mode range
-.include /opt/pdk/asap7/models/ngspice/7nm_TT.pm
+.include $PDK_ROOT/asap7/models/ngspice/7nm_TT.pm
 .include ../../analog/s2d.sp
 .param rscale=1 cscale=1 cwire=0.15f supply=0.7 common=0.30
 .temp 25
@@ -20,7 +20,7 @@ Cloadp outp 0 8f
 Cloadn outn 0 8f
 
 .control
-pre_osdi /opt/pdk/asap7/models/osdi/bsimcmg.osdi
+pre_osdi $PDK_ROOT/asap7/models/osdi/bsimcmg.osdi
 set num_threads=1
 
 * Step the input common mode over its range

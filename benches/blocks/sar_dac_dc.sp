@@ -3,7 +3,7 @@
 .param rscale=1 cscale=1 cwire=0.15f
 .param supply=0.7
 .temp 25
-.include /opt/pdk/asap7/models/ngspice/7nm_TT.pm
+.include $PDK_ROOT/asap7/models/ngspice/7nm_TT.pm
 .include ../../analog/sar_dac.sp
 .include ../../analog/bias.sp
 
@@ -28,7 +28,7 @@ Xdac c6 c5 c4 c3 c2 c1 c0 d1 d0 out pbias vdd 0 sar_dac
 Ccomparator out 0 1f
 
 .control
-pre_osdi /opt/pdk/asap7/models/osdi/bsimcmg.osdi
+pre_osdi $PDK_ROOT/asap7/models/osdi/bsimcmg.osdi
 set num_threads=1
 
 * Read the string taps

@@ -4,7 +4,7 @@
 .param vcm=0.5 vdiff=1m
 .param ramp_lo=0 ramp_hi=0 ramp_time=8n
 .param b5=0 b4=0 b3=0 b2=0 b1=0 b0=0
-.include /opt/pdk/asap7/models/ngspice/7nm_TT.pm
+.include $PDK_ROOT/asap7/models/ngspice/7nm_TT.pm
 .include ../../analog/slicer.sp
 .include ../../analog/clkbuf.sp
 .temp 25
@@ -46,7 +46,7 @@ Cloadn outn 0 2f
 
 .control
 set num_threads=1
-pre_osdi /opt/pdk/asap7/models/osdi/bsimcmg.osdi
+pre_osdi $PDK_ROOT/asap7/models/osdi/bsimcmg.osdi
 let half = vs/2
 echo slicer_tran: supply $&vs V
 

@@ -1,5 +1,5 @@
 * TIA transimpedance, bandwidth and noise
-.include /opt/pdk/asap7/models/ngspice/7nm_TT.pm
+.include $PDK_ROOT/asap7/models/ngspice/7nm_TT.pm
 .include ../../analog/tia.sp
 .include ../../analog/s2d.sp
 .param rscale=1 cscale=1 cwire=0.15f supply=0.7
@@ -29,7 +29,7 @@ Xreplica replica_in ref vdd_replica 0 tia size=0.25
 Creplica replica_in 0 58f
 
 .control
-pre_osdi /opt/pdk/asap7/models/osdi/bsimcmg.osdi
+pre_osdi $PDK_ROOT/asap7/models/osdi/bsimcmg.osdi
 set num_threads=1
 
 * Measure the operating point
