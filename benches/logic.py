@@ -10,8 +10,7 @@ import tempfile
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
-TABLE = ROOT / "model" / "dcoc_transfer_tt.csv"
-STANDIN = ROOT / "tests" / "cases" / "dcoc_transfer_standin.csv"
+CORNERS = {corner: ROOT / "tests" / "cases" / f"corner_parameters_{corner}.json" for corner in ("tt", "slow", "fast")}
 
 
 def load_runner():
@@ -40,12 +39,14 @@ def main():
     version = subprocess.run(["iverilog", "-V"], capture_output=True, text=True).stdout.splitlines()
     print(f"logic: {shutil.which('iverilog')}, {version[0] if version else 'no version'}", flush=True)
 
-    table = TABLE if TABLE.exists() else STANDIN
-    if table == STANDIN:
-        print("logic: no dcoc transfer from the block runs, using the linear stand-in", flush=True)
+    # Stop on a missing input, with no stand-in in its place
+    missing = [str(path) for path in CORNERS.values() if not path.exists()]
+    if missing:
+        print(f"logic: corner parameters missing: {', '.join(missing)}", flush=True)
+        return 2
 
     runner = load_runner()
-    passed, failed, crashed = runner.run_cases(work_dir, table)
+    passed, failed, crashed = runner.run_cases(work_dir, CORNERS)
     print(f"logic: {len(passed)} cases passed, {len(failed)} failed, {len(crashed)} crashed", flush=True)
     for name in failed:
         print(f"logic: failed {name}", flush=True)

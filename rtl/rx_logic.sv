@@ -20,6 +20,7 @@ module rx_logic (
     output logic [5:0]  trim_dcoc,
     output logic [5:0]  trim_slicer0,
     output logic [5:0]  trim_slicer1,
+    output logic [6:0]  trim_front,
     output logic        z1,
     output logic        z0,
     output logic        zero,
@@ -44,6 +45,7 @@ module rx_logic (
     logic        forced_mode;
     logic [7:0]  forced_code;
     logic        prbs31;
+    logic        prbs_enable;
     logic        train_start;
     logic [9:0]  limit;
     logic [8:0]  ceiling;
@@ -54,10 +56,13 @@ module rx_logic (
     logic [23:0] timeout_slicer0;
     logic [23:0] timeout_slicer1;
     logic [23:0] timeout_search;
+    logic [23:0] timeout_front;
+    logic [8:0]  front_target;
     logic [1:0]  ctle_zero;
     logic [5:0]  reg_trim_dcoc;
     logic [5:0]  reg_trim_slicer0;
     logic [5:0]  reg_trim_slicer1;
+    logic [6:0]  reg_trim_front;
     logic        clear_errors;
 
     // Engine signals
@@ -66,11 +71,12 @@ module rx_logic (
     logic [8:0]  reading;
     logic        trim_reading_start;
     logic        search_reading_start;
-    logic [5:0]  trim_code;
+    logic [6:0]  trim_code;
     logic        trim_done;
     logic        trim_start;
     logic        trim_abort;
     logic        trim_slicer;
+    logic        trim_front_step;
     logic        trim_odd;
     logic        search_start;
     logic [7:0]  search_code;
@@ -83,22 +89,26 @@ module rx_logic (
     logic        load_dcoc;
     logic        load_slicer0;
     logic        load_slicer1;
+    logic        load_front;
     logic        flag_dcoc;
     logic        flag_slicer0;
     logic        flag_slicer1;
+    logic        flag_front;
     logic        prbs_locked;
+    logic [7:0]  search_code_floor;
+    logic [7:0]  front_code;
     logic [31:0] prbs_errors;
 
     rx_regs regs (
         .clk(clk_word), .rst_n(rst_word_n),
         .addr, .wdata, .we, .rdata,
-        .forced_mode, .forced_code, .prbs31, .train_start, .limit, .ceiling, .start_code,
+        .forced_mode, .forced_code, .prbs31, .prbs_enable, .train_start, .limit, .ceiling, .start_code,
         .step_wait, .drift_wait, .timeout_dcoc, .timeout_slicer0, .timeout_slicer1,
-        .timeout_search, .ctle_zero,
+        .timeout_search, .timeout_front, .front_target, .ctle_zero,
         .trim_dcoc(reg_trim_dcoc), .trim_slicer0(reg_trim_slicer0), .trim_slicer1(reg_trim_slicer1),
-        .clear_errors,
-        .load_dcoc, .load_slicer0, .load_slicer1, .trim_result(trim_code),
-        .locked, .no_limit, .flag_dcoc, .flag_slicer0, .flag_slicer1,
+        .trim_front(reg_trim_front), .clear_errors,
+        .load_dcoc, .load_slicer0, .load_slicer1, .load_front, .trim_result(trim_code),
+        .locked, .no_limit, .flag_dcoc, .flag_slicer0, .flag_slicer1, .flag_front,
         .flag_search(search_timed_out), .search_wait(search_waiting), .prbs_locked,
         .train_state, .bias_code, .prbs_errors
     );
@@ -114,8 +124,9 @@ module rx_logic (
 
     rx_trim trim (
         .clk(clk_word), .rst_n(rst_word_n),
-        .start(trim_start), .abort(trim_abort), .slicer(trim_slicer), .odd_bits(trim_odd),
-        .drift_wait, .reading_done, .reading, .word,
+        .start(trim_start), .abort(trim_abort), .slicer(trim_slicer), .front(trim_front_step),
+        .odd_bits(trim_odd), .drift_wait, .step_wait, .target(front_target),
+        .reading_done, .reading, .word,
         .reading_start(trim_reading_start), .trim_code, .busy(), .done(trim_done)
     );
 
@@ -130,10 +141,11 @@ module rx_logic (
     rx_train train (
         .clk(clk_word), .rst_n(rst_word_n),
         .start(train_start), .forced_mode, .timeout_dcoc, .timeout_slicer0, .timeout_slicer1,
-        .trim_done, .search_waiting, .search_parked,
-        .state(train_state), .zero, .trim_start, .trim_abort, .trim_slicer, .trim_odd,
-        .search_start, .load_dcoc, .load_slicer0, .load_slicer1,
-        .flag_dcoc, .flag_slicer0, .flag_slicer1, .locked
+        .timeout_front, .trim_done, .search_waiting, .search_parked,
+        .state(train_state), .zero, .trim_start, .trim_abort, .trim_slicer,
+        .trim_front(trim_front_step), .trim_odd,
+        .search_start, .load_dcoc, .load_slicer0, .load_slicer1, .load_front,
+        .flag_dcoc, .flag_slicer0, .flag_slicer1, .flag_front, .locked
     );
 
     rx_deser deser (
@@ -143,15 +155,22 @@ module rx_logic (
 
     rx_prbs prbs (
         .clk(clk_word), .rst_n(rst_word_n),
-        .prbs31, .word, .clear_errors,
+        .enable(prbs_enable), .prbs31, .word, .clear_errors,
         .pattern, .locked(prbs_locked), .errors(prbs_errors)
     );
 
     // Drive the analog lane, trial trims while a trim step runs
-    assign trim_dcoc    = train_state == 3'd1 ? trim_code : reg_trim_dcoc;
-    assign trim_slicer0 = train_state == 3'd2 ? trim_code : reg_trim_slicer0;
-    assign trim_slicer1 = train_state == 3'd3 ? trim_code : reg_trim_slicer1;
+    assign trim_dcoc    = train_state == 3'd1 ? trim_code[5:0] : reg_trim_dcoc;
+    assign trim_slicer0 = train_state == 3'd2 ? trim_code[5:0] : reg_trim_slicer0;
+    assign trim_slicer1 = train_state == 3'd3 ? trim_code[5:0] : reg_trim_slicer1;
+    assign trim_front   = train_state == 3'd7 ? trim_code : reg_trim_front;
     assign {z1, z0}     = ctle_zero;
-    assign bias_code    = forced_mode ? forced_code : search_code;
+
+    // Hold the search's first code while the front end is trimmed, in forced mode too,
+    // so that the trim is found at the smallest photocurrent of the search range
+    assign search_code_floor = start_code < 8'd4 ? 8'd4 : start_code;
+    assign front_code        = search_code_floor - 8'd4;
+    assign bias_code         = train_state == 3'd7 ? front_code
+                             : forced_mode ? forced_code : search_code;
 
 endmodule

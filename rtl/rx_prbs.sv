@@ -5,6 +5,7 @@ module rx_prbs #(
 ) (
     input  logic        clk,
     input  logic        rst_n,
+    input  logic        enable,
     input  logic        prbs31,
     input  logic [31:0] word,
     input  logic        clear_errors,
@@ -47,7 +48,7 @@ module rx_prbs #(
     // Generator
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) pattern <= 32'hFFFF_FFFF;
-        else pattern <= pattern_next;
+        else if (enable) pattern <= pattern_next;
     end
 
     // Checker
@@ -67,6 +68,10 @@ module rx_prbs #(
             locked     <= 1'b0;
             good_words <= 3'd0;
             errors     <= 32'd0;
+        end else if (!enable) begin
+            locked     <= 1'b0;
+            good_words <= 3'd0;
+            if (clear_errors) errors <= 32'd0;
         end else begin
             previous <= word;
             if (!locked) begin

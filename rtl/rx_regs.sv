@@ -11,6 +11,7 @@ module rx_regs (
     output logic        forced_mode,
     output logic [7:0]  forced_code,
     output logic        prbs31,
+    output logic        prbs_enable,
     output logic        train_start,
     output logic [9:0]  limit,
     output logic [8:0]  ceiling,
@@ -21,21 +22,26 @@ module rx_regs (
     output logic [23:0] timeout_slicer0,
     output logic [23:0] timeout_slicer1,
     output logic [23:0] timeout_search,
+    output logic [23:0] timeout_front,
+    output logic [8:0]  front_target,
     output logic [1:0]  ctle_zero,
     output logic [5:0]  trim_dcoc,
     output logic [5:0]  trim_slicer0,
     output logic [5:0]  trim_slicer1,
+    output logic [6:0]  trim_front,
     output logic        clear_errors,
 
     input  logic        load_dcoc,
     input  logic        load_slicer0,
     input  logic        load_slicer1,
-    input  logic [5:0]  trim_result,
+    input  logic        load_front,
+    input  logic [6:0]  trim_result,
     input  logic        locked,
     input  logic        no_limit,
     input  logic        flag_dcoc,
     input  logic        flag_slicer0,
     input  logic        flag_slicer1,
+    input  logic        flag_front,
     input  logic        flag_search,
     input  logic        search_wait,
     input  logic        prbs_locked,
@@ -62,22 +68,24 @@ module rx_regs (
     localparam logic [4:0] TRIM_SLICER1    = 5'd14;
     localparam logic [4:0] STATUS          = 5'd15;
     localparam logic [4:0] PRBS_ERRORS     = 5'd16;
+    localparam logic [4:0] TRIM_FRONT      = 5'd17;
+    localparam logic [4:0] FRONT_TARGET    = 5'd18;
+    localparam logic [4:0] TIMEOUT_FRONT   = 5'd19;
 
     // Second-difference limit in quarter LSB (sums of four dithered conversions).
-    // The second difference grows as P*M^3 near the top of the range, and at M_opt the
-    // product P*M^3 is i_n^2/(q*k*R*B_n) whatever the optical power, so the
-    // second difference at the code of M_opt is one value for a given front end.
-    // The model with the typical dcoc transfer gives 7.6, 8.5 and 9.6 there at
-    // -22, -20 and -17 dBm for i_n = 1.2 uA. At -20 dBm the limit falls between
-    // codes 249 and 250 (7.1 and 9.5), so the search stops at 250, within two
-    // codes of M_opt for i_n from 1.0 to 2.0 uA (codes 248 to 252).
-    // Its margins of 0.9 and 1.5 quarter LSB are the widest of any whole value,
-    // yet a difference of three readings carries up to 2 quarter LSB of
-    // quantization, so a stop one code either side of 250 stays possible.
-    localparam logic [9:0] LIMIT_RESET = 10'd8;
+    // At M_opt the product P*M^3 is i_n^2/(q*k*R*B_n) whatever the optical power, so the
+    // second difference at the code of M_opt is one value for a given front end. With the
+    // dcoc sink's own noise counted, i_n is 4.6 to 6.6 uA over the corners and M_opt at
+    // -20 dBm falls on codes 255.0 to 255.8. The noiseless second difference there is
+    // 20 to 27 at the code below the window and 66 to 82 at code 255, and 40 keeps at
+    // least 13 quarter LSB from both at every corner.
+    localparam logic [9:0] LIMIT_RESET = 10'd40;
 
     // lpf ceiling at 120 LSB, below SAR full scale at 127
     localparam logic [8:0] CEILING_RESET = 9'd480;
+
+    // lpf target of the front-end trim at the search's first code, 8 LSB
+    localparam logic [8:0] FRONT_TARGET_RESET = 9'd32;
 
     // Step wait of 3 us at 500 MHz
     localparam logic [15:0] STEP_WAIT_RESET = 16'd1500;
@@ -88,6 +96,7 @@ module rx_regs (
             forced_mode     <= 1'b0;
             forced_code     <= 8'd0;
             prbs31          <= 1'b0;
+            prbs_enable     <= 1'b0;
             train_start     <= 1'b0;
             limit           <= LIMIT_RESET;
             ceiling         <= CEILING_RESET;
@@ -98,25 +107,30 @@ module rx_regs (
             timeout_slicer0 <= 24'd5_000;
             timeout_slicer1 <= 24'd5_000;
             timeout_search  <= 24'd250_000;
+            timeout_front   <= 24'd25_000;
+            front_target    <= FRONT_TARGET_RESET;
             ctle_zero       <= 2'b01;
             trim_dcoc       <= 6'd0;
             trim_slicer0    <= 6'd0;
             trim_slicer1    <= 6'd0;
+            trim_front      <= 7'd0;
             clear_errors    <= 1'b0;
         end else begin
             train_start  <= 1'b0;
             clear_errors <= 1'b0;
 
             // Take trim results from the training
-            if (load_dcoc) trim_dcoc <= trim_result;
-            if (load_slicer0) trim_slicer0 <= trim_result;
-            if (load_slicer1) trim_slicer1 <= trim_result;
+            if (load_dcoc) trim_dcoc <= trim_result[5:0];
+            if (load_front) trim_front <= trim_result;
+            if (load_slicer0) trim_slicer0 <= trim_result[5:0];
+            if (load_slicer1) trim_slicer1 <= trim_result[5:0];
 
             if (we) begin
                 case (addr)
                     CONTROL: begin
                         forced_mode <= wdata[0];
                         prbs31      <= wdata[1];
+                        prbs_enable <= wdata[2];
                         train_start <= wdata[8];
                     end
                     FORCED_CODE:     forced_code     <= wdata[7:0];
@@ -134,6 +148,9 @@ module rx_regs (
                     TRIM_SLICER0:    trim_slicer0    <= wdata[5:0];
                     TRIM_SLICER1:    trim_slicer1    <= wdata[5:0];
                     PRBS_ERRORS:     clear_errors    <= 1'b1;
+                    TRIM_FRONT:      trim_front      <= wdata[6:0];
+                    FRONT_TARGET:    front_target    <= wdata[8:0];
+                    TIMEOUT_FRONT:   timeout_front   <= wdata[23:0];
                     default: ;
                 endcase
             end
@@ -143,7 +160,7 @@ module rx_regs (
     // Read port
     always_comb begin
         case (addr)
-            CONTROL:         rdata = {30'd0, prbs31, forced_mode};
+            CONTROL:         rdata = {29'd0, prbs_enable, prbs31, forced_mode};
             FORCED_CODE:     rdata = {24'd0, forced_code};
             LIMIT:           rdata = {22'd0, limit};
             CEILING:         rdata = {23'd0, ceiling};
@@ -158,10 +175,13 @@ module rx_regs (
             TRIM_DCOC:       rdata = {26'd0, trim_dcoc};
             TRIM_SLICER0:    rdata = {26'd0, trim_slicer0};
             TRIM_SLICER1:    rdata = {26'd0, trim_slicer1};
-            STATUS:          rdata = {8'd0, bias_code, 5'd0, train_state,
+            STATUS:          rdata = {8'd0, bias_code, 4'd0, flag_front, train_state,
                                       prbs_locked, search_wait, flag_search, flag_slicer1,
                                       flag_slicer0, flag_dcoc, no_limit, locked};
             PRBS_ERRORS:     rdata = prbs_errors;
+            TRIM_FRONT:      rdata = {25'd0, trim_front};
+            FRONT_TARGET:    rdata = {23'd0, front_target};
+            TIMEOUT_FRONT:   rdata = {8'd0, timeout_front};
             default:         rdata = 32'd0;
         endcase
     end

@@ -8,6 +8,7 @@ module rx_train (
     input  logic [23:0] timeout_dcoc,
     input  logic [23:0] timeout_slicer0,
     input  logic [23:0] timeout_slicer1,
+    input  logic [23:0] timeout_front,
     input  logic        trim_done,
     input  logic        search_waiting,
     input  logic        search_parked,
@@ -16,14 +17,17 @@ module rx_train (
     output logic        trim_start,
     output logic        trim_abort,
     output logic        trim_slicer,
+    output logic        trim_front,
     output logic        trim_odd,
     output logic        search_start,
     output logic        load_dcoc,
     output logic        load_slicer0,
     output logic        load_slicer1,
+    output logic        load_front,
     output logic        flag_dcoc,
     output logic        flag_slicer0,
     output logic        flag_slicer1,
+    output logic        flag_front,
     output logic        locked
 );
 
@@ -34,16 +38,20 @@ module rx_train (
     localparam logic [2:0] SEARCH  = 3'd4;
     localparam logic [2:0] LOCKED  = 3'd5;
     localparam logic [2:0] HALTED  = 3'd6;
+    localparam logic [2:0] FRONT   = 3'd7;
 
     logic [23:0] elapsed;
     logic [23:0] step_timeout;
     logic        trimming;
 
-    assign trimming     = state == DCOC || state == SLICER0 || state == SLICER1;
-    assign zero         = trimming;
-    assign trim_slicer  = state != DCOC;
+    // Release zero for the front-end trim, which reads the closed loop
+    assign trimming     = state == DCOC || state == FRONT || state == SLICER0 || state == SLICER1;
+    assign zero         = state == DCOC || state == SLICER0 || state == SLICER1;
+    assign trim_slicer  = state == SLICER0 || state == SLICER1;
+    assign trim_front   = state == FRONT;
     assign trim_odd     = state == SLICER1;
     assign step_timeout = state == DCOC ? timeout_dcoc
+                        : state == FRONT ? timeout_front
                         : state == SLICER0 ? timeout_slicer0 : timeout_slicer1;
     assign locked       = state == LOCKED;
 
@@ -57,9 +65,11 @@ module rx_train (
             load_dcoc    <= 1'b0;
             load_slicer0 <= 1'b0;
             load_slicer1 <= 1'b0;
+            load_front   <= 1'b0;
             flag_dcoc    <= 1'b0;
             flag_slicer0 <= 1'b0;
             flag_slicer1 <= 1'b0;
+            flag_front   <= 1'b0;
         end else begin
             trim_start   <= 1'b0;
             trim_abort   <= 1'b0;
@@ -67,6 +77,7 @@ module rx_train (
             load_dcoc    <= 1'b0;
             load_slicer0 <= 1'b0;
             load_slicer1 <= 1'b0;
+            load_front   <= 1'b0;
 
             // Restart from any state
             if (start) begin
@@ -77,6 +88,7 @@ module rx_train (
                 flag_dcoc    <= 1'b0;
                 flag_slicer0 <= 1'b0;
                 flag_slicer1 <= 1'b0;
+                flag_front   <= 1'b0;
             end else if (trimming) begin
                 elapsed <= elapsed + 24'd1;
 
@@ -86,6 +98,7 @@ module rx_train (
                     trim_abort <= 1'b1;
                     case (state)
                         DCOC:    flag_dcoc    <= 1'b1;
+                        FRONT:   flag_front   <= 1'b1;
                         SLICER0: flag_slicer0 <= 1'b1;
                         default: flag_slicer1 <= 1'b1;
                     endcase
@@ -96,6 +109,11 @@ module rx_train (
                     case (state)
                         DCOC: begin
                             load_dcoc  <= 1'b1;
+                            state      <= FRONT;
+                            trim_start <= 1'b1;
+                        end
+                        FRONT: begin
+                            load_front <= 1'b1;
                             state      <= SLICER0;
                             trim_start <= 1'b1;
                         end

@@ -9,13 +9,16 @@ module rx_trim #(
     input  logic        start,
     input  logic        abort,
     input  logic        slicer,
+    input  logic        front,
     input  logic        odd_bits,
     input  logic [15:0] drift_wait,
+    input  logic [15:0] step_wait,
+    input  logic [8:0]  target,
     input  logic        reading_done,
     input  logic [8:0]  reading,
     input  logic [31:0] word,
     output logic        reading_start,
-    output logic [5:0]  trim_code,
+    output logic [6:0]  trim_code,
     output logic        busy,
     output logic        done
 );
@@ -27,18 +30,25 @@ module rx_trim #(
     localparam logic [2:0] SETTLE = 3'd4;
     localparam logic [2:0] COUNT  = 3'd5;
     localparam logic [2:0] DECIDE = 3'd6;
+    localparam logic [2:0] WAIT   = 3'd7;
 
     // Reading of an lpf at SAR full scale, four conversions
     localparam logic [8:0] READING_FULL = 9'd508;
     localparam logic [15:0] ONES_HALF = 16'(COUNT_WORDS * 8);
 
+    // The front-end trim's first reading follows the jump of the bias code to the
+    // search's first code, so it waits four step waits as the search does there.
+    localparam logic [1:0] FIRST_EXTRA_WAITS = 2'd3;
+
     logic [2:0]  state;
-    logic [5:0]  offset_code;
+    logic [6:0]  offset_code;
     logic [2:0]  bit_index;
     logic [8:0]  first_reading;
     logic [15:0] count;
     logic [15:0] ones;
+    logic [1:0]  extra_waits;
     logic        positive;
+    logic        wide;
 
     // Count this slicer's bits in the word
     function automatic logic [4:0] slicer_ones(input logic [31:0] value, input logic odd);
@@ -48,18 +58,21 @@ module rx_trim #(
         return total;
     endfunction
 
-    // Convert offset binary to two's complement
-    assign trim_code = offset_code ^ 6'b100000;
+    // Convert offset binary to two's complement, sign-extending the 6-bit trims
+    assign trim_code = wide ? offset_code ^ 7'b1000000
+                            : {~offset_code[5], ~offset_code[5], offset_code[4:0]};
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             state         <= IDLE;
-            offset_code   <= 6'b100000;
+            offset_code   <= 7'b0100000;
             bit_index     <= 3'd5;
             first_reading <= 9'd0;
             count         <= 16'd0;
             ones          <= 16'd0;
+            extra_waits   <= 2'd0;
             positive      <= 1'b0;
+            wide          <= 1'b0;
             reading_start <= 1'b0;
             busy          <= 1'b0;
             done          <= 1'b0;
@@ -73,10 +86,14 @@ module rx_trim #(
                 IDLE: begin
                     if (start) begin
                         busy        <= 1'b1;
-                        offset_code <= 6'b100000;
-                        bit_index   <= 3'd5;
+                        wide        <= front;
+                        offset_code <= front ? 7'b1000000 : 7'b0100000;
+                        bit_index   <= front ? 3'd6 : 3'd5;
                         count       <= 16'd0;
-                        if (slicer) begin
+                        extra_waits <= FIRST_EXTRA_WAITS;
+                        if (front) begin
+                            state <= WAIT;
+                        end else if (slicer) begin
                             state <= SETTLE;
                         end else begin
                             state         <= FIRST;
@@ -102,11 +119,13 @@ module rx_trim #(
                     end
                 end
 
-                // Take a railed high lpf as a rising drift
+                // Take a railed high lpf as a rising drift, and a front-end
+                // reading above the target as too high
                 SECOND: begin
                     if (reading_done) begin
-                        positive <= reading > first_reading
-                                 || first_reading >= READING_FULL && reading >= READING_FULL;
+                        positive <= wide ? reading > target
+                                         : reading > first_reading
+                                           || first_reading >= READING_FULL && reading >= READING_FULL;
                         state    <= DECIDE;
                     end
                 end
@@ -127,6 +146,20 @@ module rx_trim #(
                     if (count == 16'(COUNT_WORDS - 1)) state <= DECIDE;
                 end
 
+                // Let the offset loop settle on the trial front-end trim
+                WAIT: begin
+                    count <= count + 16'd1;
+                    if (count >= step_wait) begin
+                        count <= 16'd0;
+                        if (extra_waits != 2'd0) begin
+                            extra_waits <= extra_waits - 2'd1;
+                        end else begin
+                            reading_start <= 1'b1;
+                            state         <= SECOND;
+                        end
+                    end
+                end
+
                 // Keep or clear the trial bit
                 default: begin
                     if (slicer ? ones > ONES_HALF : positive) offset_code[bit_index] <= 1'b0;
@@ -138,7 +171,9 @@ module rx_trim #(
                         offset_code[bit_index - 3'd1] <= 1'b1;
                         bit_index                     <= bit_index - 3'd1;
                         count                         <= 16'd0;
-                        if (slicer) begin
+                        if (wide) begin
+                            state <= WAIT;
+                        end else if (slicer) begin
                             state <= SETTLE;
                         end else begin
                             state         <= FIRST;

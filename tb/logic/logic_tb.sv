@@ -20,6 +20,7 @@ module logic_tb;
     logic [5:0]  trim_dcoc;
     logic [5:0]  trim_slicer0;
     logic [5:0]  trim_slicer1;
+    logic [6:0]  trim_front;
     logic        z1;
     logic        z0;
     logic        zero;

@@ -20,6 +20,7 @@ module reset_tb;
     logic [5:0]  trim_dcoc;
     logic [5:0]  trim_slicer0;
     logic [5:0]  trim_slicer1;
+    logic [6:0]  trim_front;
     logic        z1;
     logic        z0;
     logic        zero;
@@ -35,11 +36,11 @@ module reset_tb;
     always #1000 clk_word = ~clk_word;
 
     // Every output bit in one vector
-    logic [136:0] outputs;
-    assign outputs = {rdata, sar_code, sar_dither, trim_dcoc, trim_slicer0, trim_slicer1,
+    logic [143:0] outputs;
+    assign outputs = {rdata, sar_code, sar_dither, trim_dcoc, trim_slicer0, trim_slicer1, trim_front,
                       z1, z0, zero, bias_code, locked, word, pattern};
 
-    logic [136:0] unknown;
+    logic [143:0] unknown;
     int           unknown_outputs;
     int           checks;
 

@@ -11,8 +11,12 @@ ROOT = HERE.parents[1]
 RTL = sorted((ROOT / "rtl").glob("*.sv"))
 
 
-def run_cases(work_dir, table):
-    """Run the cocotb cases in Icarus and return the passed, failed and crashed case names."""
+def run_cases(work_dir, corners):
+    """Run the cocotb cases in Icarus and return the passed, failed and crashed case names.
+
+    corners maps tt, slow and fast to their corner parameters; the cases run on tt and take
+    the input noise of the other two.
+    """
     from cocotb_tools.runner import get_runner
 
     work_dir = Path(work_dir)
@@ -24,7 +28,7 @@ def run_cases(work_dir, table):
     results = work_dir / "cases.xml"
     if results.exists():
         results.unlink()
-    print(f"logic: running the cases with the dcoc transfer {table}", flush=True)
+    print(f"logic: running the cases on {corners['tt']}", flush=True)
 
     # The runner passes this process's module path to the simulator's Python
     for path in (str(ROOT), str(HERE)):
@@ -32,7 +36,9 @@ def run_cases(work_dir, table):
             sys.path.insert(0, path)
     runner.test(test_module="logic_cases", hdl_toplevel="logic_tb", build_dir=build_dir,
                 test_dir=work_dir, results_xml=str(results), timescale=("1ps", "1ps"),
-                extra_env={"LOGIC_DCOC_TABLE": str(table)})
+                extra_env={"LOGIC_PARAMETERS": str(corners["tt"]),
+                           "LOGIC_PARAMETERS_SLOW": str(corners["slow"]),
+                           "LOGIC_PARAMETERS_FAST": str(corners["fast"])})
     return read_results(results)
 
 
@@ -49,6 +55,8 @@ def read_results(path):
     A case that ends on anything but a failed assertion, or that is missing from
     the file, counts as crashed.
     """
+    if not Path(path).exists():
+        raise RuntimeError(f"the cases wrote no results file {path}")
     tree = ElementTree.parse(path)
     passed, failed, crashed = [], [], []
     for case in tree.iter("testcase"):

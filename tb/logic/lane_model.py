@@ -1,0 +1,345 @@
+"""Lane model around the logic."""
+
+import json
+import math
+import sys
+from pathlib import Path
+
+import numpy
+
+ROOT = Path(__file__).resolve().parents[2]
+if str(ROOT) not in sys.path:
+    sys.path.insert(0, str(ROOT))
+
+from model import apd  # noqa: E402
+
+SUBSTEP_S = 20e-9
+COMPARE_DELAY_PS = 200
+BIT_RATE = 16e9
+
+# Keys read from the corner parameters, with the list length where one is fixed
+REQUIRED = {
+    ("corner",): None,
+    ("sar", "lsb_v"): None,
+    ("sar", "offset_v"): None,
+    ("sar", "noise_v"): None,
+    ("dcoc_transfer", "sink_ua"): 0,
+    ("dcoc_transfer", "lpf_v"): 0,
+    ("front", "sink_offset_ua"): 128,
+    ("dcoc", "offset_mv"): None,
+    ("dcoc", "trim_mv"): 64,
+    ("dcoc", "drift_lsb_per_us_per_mv"): None,
+    ("slicer", "offset_mv"): 2,
+    ("slicer", "trim_mv"): 64,
+    ("slicer", "noise_mv"): None,
+    ("loop", "tau_s"): None,
+    ("supply", "tau_s"): None,
+    ("input_noise_a",): None,
+}
+
+
+def load_parameters(path):
+    """Read and check the corner parameters; a missing or garbled file raises."""
+    path = Path(path)
+    try:
+        data = json.loads(path.read_text())
+    except FileNotFoundError as error:
+        raise FileNotFoundError(f"corner parameters {path} not found") from error
+    except json.JSONDecodeError as error:
+        raise ValueError(f"corner parameters {path} are not JSON: {error}") from error
+
+    for keys, length in REQUIRED.items():
+        value = data
+        for key in keys:
+            if not isinstance(value, dict) or key not in value:
+                raise ValueError(f"{path} has no {'.'.join(keys)}")
+            value = value[key]
+        name = ".".join(keys)
+        if keys == ("corner",):
+            if value not in ("tt", "slow", "fast"):
+                raise ValueError(f"{path}: corner {value!r} is not tt, slow or fast")
+        elif length is None:
+            if not isinstance(value, (int, float)) or not math.isfinite(value):
+                raise ValueError(f"{path}: {name} is not a number")
+        else:
+            if not isinstance(value, list) or not all(isinstance(v, (int, float)) for v in value):
+                raise ValueError(f"{path}: {name} is not a list of numbers")
+            if length and len(value) != length:
+                raise ValueError(f"{path}: {name} holds {len(value)} values, not {length}")
+
+    # Check the transfer table
+    sink = numpy.array(data["dcoc_transfer"]["sink_ua"], dtype=float)
+    lpf = numpy.array(data["dcoc_transfer"]["lpf_v"], dtype=float)
+    if len(sink) < 2 or len(sink) != len(lpf):
+        raise ValueError(f"{path}: dcoc_transfer needs two equal lists of at least two values")
+    if numpy.any(numpy.diff(sink) <= 0.0):
+        raise ValueError(f"{path}: dcoc_transfer.sink_ua is not rising")
+    for name in ("lsb_v", "noise_v"):
+        if data["sar"][name] < 0.0 or name == "lsb_v" and data["sar"][name] == 0.0:
+            raise ValueError(f"{path}: sar.{name} out of range")
+    for name in ("loop", "supply"):
+        if data[name]["tau_s"] <= 0.0:
+            raise ValueError(f"{path}: {name}.tau_s must be positive")
+    if data["input_noise_a"] <= 0.0:
+        raise ValueError(f"{path}: input_noise_a must be positive")
+    data["path"] = str(path)
+    return data
+
+
+def read_photocurrent_transfer(path):
+    """Read an lpf against photocurrent table (columns photocurrent_ua, lpf_v)."""
+    path = Path(path)
+    if not path.exists():
+        raise FileNotFoundError(f"lpf transfer {path} not found")
+    rows = []
+    header = None
+    for number, line in enumerate(path.read_text().splitlines(), start=1):
+        text = line.strip()
+        if not text or text.startswith("#"):
+            continue
+        fields = [field.strip() for field in text.split(",")]
+        if header is None:
+            header = fields
+            if "photocurrent_ua" not in header or "lpf_v" not in header:
+                raise ValueError(f"{path}:{number} expected columns photocurrent_ua and lpf_v, found {text}")
+            continue
+        try:
+            rows.append((float(fields[header.index("photocurrent_ua")]), float(fields[header.index("lpf_v")])))
+        except (ValueError, IndexError) as error:
+            raise ValueError(f"{path}:{number} unreadable row {text}") from error
+    if len(rows) < 2:
+        raise ValueError(f"{path} holds fewer than two rows")
+    table = numpy.array(sorted(rows))
+    if numpy.any(numpy.diff(table[:, 0]) <= 0.0):
+        raise ValueError(f"{path} repeats a photocurrent")
+    return table[:, 0], table[:, 1]
+
+
+def prbs7_ripple(peak_to_peak_lsb, bits_in_window=16):
+    """Ripple of lpf against the PRBS7 bit index, a running mean of the last bits scaled to its span."""
+    state = [1] * 7
+    bits = []
+    for _ in range(127):
+        bit = state[5] ^ state[6]
+        bits.append(bit)
+        state = [bit] + state[:6]
+    signs = numpy.array(bits, dtype=float) * 2.0 - 1.0
+    mean = numpy.array([signs[[(i - k) % 127 for k in range(bits_in_window)]].mean() for i in range(127)])
+    span = mean.max() - mean.min()
+    return (mean - 0.5 * (mean.max() + mean.min())) / span * peak_to_peak_lsb
+
+
+class Lane:
+    """Bias supply, offset loop, front-end trim, SAR monitor and slicers around the logic.
+
+    The sink follows max(0, photocurrent + front.sink_offset_ua[trim]) through the loop time
+    constant, and lpf is the dcoc transfer of that sink. A reading compares lpf + sar.offset_v
+    plus fresh noise with the string code and its dither. Pass lpf_of_photocurrent to replace
+    the transfer by a table of lpf against photocurrent at front-end trim 0 (a mismatch seed).
+    """
+
+    def __init__(self, dut, parameters, power_dbm=-20.0, breakdown=apd.BREAKDOWN_V, seed=1,
+                 dcoc_offset_mv=None, slicer_offsets_mv=None, lpf_of_photocurrent=None,
+                 ripple_lsb=0.0):
+        self.dut = dut
+        self.parameters = parameters
+        self.power_w = apd.dbm_to_watts(power_dbm)
+        self.breakdown = breakdown
+        self.random = numpy.random.default_rng(seed)
+        self.lsb_v = parameters["sar"]["lsb_v"]
+        self.offset_v = parameters["sar"]["offset_v"]
+        self.noise_lsb = parameters["sar"]["noise_v"] / self.lsb_v
+        self.sink_table = numpy.array(parameters["dcoc_transfer"]["sink_ua"], dtype=float)
+        self.lpf_table = numpy.array(parameters["dcoc_transfer"]["lpf_v"], dtype=float)
+        self.sink_offset_ua = list(parameters["front"]["sink_offset_ua"])
+        self.dcoc_offset_mv = parameters["dcoc"]["offset_mv"] if dcoc_offset_mv is None else dcoc_offset_mv
+        self.dcoc_trim_mv = list(parameters["dcoc"]["trim_mv"])
+        self.drift_rate = parameters["dcoc"]["drift_lsb_per_us_per_mv"]
+        self.slicer_offsets_mv = (tuple(parameters["slicer"]["offset_mv"]) if slicer_offsets_mv is None
+                                  else tuple(slicer_offsets_mv))
+        self.slicer_trim_mv = list(parameters["slicer"]["trim_mv"])
+        self.slicer_noise_mv = parameters["slicer"]["noise_mv"]
+        self.loop_tau_s = parameters["loop"]["tau_s"]
+        self.supply_tau_s = parameters["supply"]["tau_s"]
+        self.input_noise_a = parameters["input_noise_a"]
+        self.lpf_of_photocurrent = lpf_of_photocurrent
+        self.ripple = prbs7_ripple(ripple_lsb) if ripple_lsb > 0.0 else None
+
+        self.time = self.now()
+        self.target_v = apd.reverse_voltage(0)
+        self.supply_v = self.target_v
+        self.front_trim = 0
+        self.dcoc_trim = 0
+        self.zero = False
+        self.drift_lsb = 64.0
+        self.loop_ua = self.loop_target_ua()
+        self.codes = []
+        self.readings = []
+        self.search_states = set()
+        self.train_states = []
+        self.state_times = []
+        self.search_start_s = None
+        self.search_end_s = None
+
+    @staticmethod
+    def now():
+        from cocotb.utils import get_sim_time
+        return get_sim_time("ns") * 1e-9
+
+    def photocurrent_ua(self, voltage):
+        return 1e6 * apd.gain_at_voltage(voltage, self.breakdown) * apd.RESPONSIVITY * self.power_w
+
+    # Sink current, or photocurrent with the trim's shift for a photocurrent table
+    def loop_target_ua(self):
+        photo = self.photocurrent_ua(self.supply_v)
+        shift = self.sink_offset_ua[self.front_trim + 64]
+        if self.lpf_of_photocurrent is not None:
+            return photo + shift - self.sink_offset_ua[64]
+        return max(0.0, photo + shift)
+
+    def lpf_volts(self, loop_ua):
+        if self.lpf_of_photocurrent is not None:
+            table_ua, table_v = self.lpf_of_photocurrent
+            return float(numpy.interp(loop_ua, table_ua, table_v))
+        return float(numpy.interp(loop_ua, self.sink_table, self.lpf_table))
+
+    # Advance the supply, the loop and the zeroed integrator
+    def advance(self, time):
+        while self.time < time:
+            step = min(SUBSTEP_S, time - self.time)
+            self.supply_v += (self.target_v - self.supply_v) * (1.0 - math.exp(-step / self.supply_tau_s))
+            self.loop_ua += (self.loop_target_ua() - self.loop_ua) * (1.0 - math.exp(-step / self.loop_tau_s))
+            if self.zero:
+                net_mv = self.dcoc_offset_mv + self.dcoc_trim_mv[self.dcoc_trim + 32]
+                self.drift_lsb += self.drift_rate * net_mv * step * 1e6
+                self.drift_lsb = min(max(self.drift_lsb, 0.0), 127.9)
+            self.time += step
+
+    def lpf_lsb(self):
+        if self.zero:
+            value = self.drift_lsb
+        else:
+            value = self.lpf_volts(self.loop_ua) / self.lsb_v
+            if self.ripple is not None:
+                value += self.ripple[int(self.time * BIT_RATE) % 127]
+        return value + self.offset_v / self.lsb_v + self.noise_lsb * self.random.standard_normal()
+
+    def start(self):
+        import cocotb
+        self.tasks = [cocotb.start_soon(routine()) for routine in (
+            self.comparator, self.bias_supply, self.trim_watch, self.zero_watch, self.slicers,
+            self.state_watch, self.reading_watch)]
+
+    def stop(self):
+        for task in getattr(self, "tasks", []):
+            task.cancel()
+        self.tasks = []
+
+    # Compare lpf with the string once the DAC has settled
+    async def comparator(self):
+        from cocotb.triggers import First, Timer, ValueChange
+        dut = self.dut
+        while True:
+            await First(ValueChange(dut.sar_code), ValueChange(dut.sar_dither))
+            await Timer(COMPARE_DELAY_PS, "ps")
+            self.advance(self.now())
+            dac_lsb = int(dut.sar_code.value) + int(dut.sar_dither.value) / 4.0
+            dut.cmp.value = 1 if self.lpf_lsb() > dac_lsb else 0
+
+    async def bias_supply(self):
+        from cocotb.triggers import ValueChange
+        while True:
+            await ValueChange(self.dut.bias_code)
+            self.advance(self.now())
+            code = int(self.dut.bias_code.value)
+            self.target_v = apd.reverse_voltage(code)
+            self.codes.append((self.now(), code))
+
+    async def trim_watch(self):
+        from cocotb.triggers import First, ValueChange
+        dut = self.dut
+        while True:
+            await First(ValueChange(dut.trim_dcoc), ValueChange(dut.trim_front))
+            self.advance(self.now())
+            self.dcoc_trim = signed(int(dut.trim_dcoc.value), 6)
+            self.front_trim = signed(int(dut.trim_front.value), 7)
+
+    async def zero_watch(self):
+        from cocotb.triggers import ValueChange
+        while True:
+            await ValueChange(self.dut.zero)
+            self.advance(self.now())
+            self.zero = bool(int(self.dut.zero.value))
+            if self.zero:
+                self.drift_lsb = 64.0
+
+    # Slicer bits from offset, trim and noise while zero is asserted
+    async def slicers(self):
+        from cocotb.triggers import RisingEdge
+        dut = self.dut
+        while True:
+            if not int(dut.zero.value):
+                await RisingEdge(dut.zero)
+            await RisingEdge(dut.clk_des)
+            words = []
+            for offset_mv, trim in zip(self.slicer_offsets_mv,
+                                       (int(dut.trim_slicer0.value), int(dut.trim_slicer1.value))):
+                net = offset_mv + self.slicer_trim_mv[signed(trim, 6) + 32]
+                noise = self.slicer_noise_mv * self.random.standard_normal(4)
+                bits = [(net + n) > 0.0 for n in noise]
+                words.append(sum(int(b) << i for i, b in enumerate(bits)))
+            dut.demux0.value = words[0]
+            dut.demux1.value = words[1]
+
+    async def state_watch(self):
+        from cocotb.triggers import First, ValueChange
+        dut = self.dut
+        search = dut.logic_top.search.state
+        train = dut.logic_top.train.state
+        self.search_states.add(int(search.value))
+        self.train_states.append(int(train.value))
+        self.state_times.append((self.now(), int(train.value)))
+        while True:
+            await First(ValueChange(search), ValueChange(train))
+            step = int(search.value)
+            self.search_states.add(step)
+            if step == 1 and self.search_start_s is None:
+                self.search_start_s = self.now()
+            if step in (4, 5) and self.search_end_s is None:
+                self.search_end_s = self.now()
+            state = int(train.value)
+            if state != self.train_states[-1]:
+                self.train_states.append(state)
+                self.state_times.append((self.now(), state))
+
+    # Keep every reading with its bias code for the training trace
+    async def reading_watch(self):
+        from cocotb.triggers import ReadOnly, RisingEdge
+        dut = self.dut
+        while True:
+            await RisingEdge(dut.logic_top.reading_done)
+            await ReadOnly()
+            self.readings.append((self.now(), int(dut.bias_code.value), int(dut.logic_top.reading.value)))
+
+
+def signed(value, bits):
+    return value - (1 << bits) if value & (1 << (bits - 1)) else value
+
+
+def model_reading(parameters, code, power_w, breakdown=apd.BREAKDOWN_V, front_trim=0):
+    """Noiseless reading in quarter LSB at a bias code, with the loop settled."""
+    photo = 1e6 * apd.photocurrent(code, power_w, breakdown)
+    sink = max(0.0, photo + parameters["front"]["sink_offset_ua"][front_trim + 64])
+    lpf = float(numpy.interp(sink, parameters["dcoc_transfer"]["sink_ua"], parameters["dcoc_transfer"]["lpf_v"]))
+    return 4.0 * (lpf + parameters["sar"]["offset_v"]) / parameters["sar"]["lsb_v"]
+
+
+def model_first_limit_code(parameters, power_w, limit, breakdown=apd.BREAKDOWN_V, front_trim=0):
+    """First code whose noiseless second difference, in quarter LSB, reaches the limit."""
+    def reading(code):
+        return model_reading(parameters, code, power_w, breakdown, front_trim)
+
+    for code in range(4, 256):
+        if reading(code) - 2.0 * reading(code - 2) + reading(code - 4) >= limit:
+            return code
+    return None

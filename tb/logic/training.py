@@ -1,0 +1,92 @@
+"""Training harness of the model and lane benches."""
+
+import json
+import resource
+import sys
+from pathlib import Path
+
+HERE = Path(__file__).resolve().parent
+ROOT = HERE.parents[1]
+RTL = sorted((ROOT / "rtl").glob("*.sv"))
+
+RESULT_KEYS = ("seed", "finished", "stop_code", "search_time_us", "trims", "ctle_code", "flags",
+               "train_state", "states", "trace")
+
+
+def build(work_dir):
+    """Build the RTL and the bench top in Icarus and return the build folder."""
+    from cocotb_tools.runner import get_runner
+
+    build_dir = Path(work_dir) / "cocotb_build"
+    runner = get_runner("icarus")
+    print(f"training: building {len(RTL)} RTL files and the bench top in {build_dir}", flush=True)
+    runner.build(sources=RTL + [HERE / "logic_tb.sv"], hdl_toplevel="logic_tb",
+                 build_dir=build_dir, build_args=["-g2012"], timescale=("1ps", "1ps"), always=True)
+    return runner, build_dir
+
+
+def run_training(work_dir, params_path, seeds, power_dbm, breakdown=10.0, registers=()):
+    """Run the whole training once per seed on the corner parameters and return one dict per seed.
+
+    Each dict holds seed, finished, stop_code, search_time_us, trims (dcoc, front, slicer0, slicer1,
+    signed), ctle_code, flags (locked, no_limit, timeout_dcoc, timeout_front, timeout_slicer0,
+    timeout_slicer1, timeout_search, search_wait), train_state, states [(time_us, state)] and
+    trace [(time_us, bias_code, reading in quarter LSB)], times from the training start.
+    registers is a list of (address, value) written after reset. A crash, a missing seed or a
+    seed that reaches neither LOCKED nor HALTED raises RuntimeError.
+    """
+    work_dir = Path(work_dir).resolve()
+    work_dir.mkdir(parents=True, exist_ok=True)
+    params_path = Path(params_path).resolve()
+    if not params_path.exists():
+        raise FileNotFoundError(f"corner parameters {params_path} not found")
+    seeds = [int(seed) for seed in seeds]
+    if not seeds:
+        raise ValueError("no seeds given")
+
+    runner, build_dir = build(work_dir)
+    results_path = work_dir / "training_results.json"
+    if results_path.exists():
+        results_path.unlink()
+    request = work_dir / "training_request.json"
+    request.write_text(json.dumps({
+        "parameters": str(params_path), "seeds": seeds, "power_dbm": float(power_dbm),
+        "breakdown": float(breakdown), "registers": [[int(a), int(v)] for a, v in registers],
+        "results": str(results_path),
+    }))
+
+    # The runner passes this process's module path to the simulator's Python
+    for path in (str(ROOT), str(HERE)):
+        if path not in sys.path:
+            sys.path.insert(0, path)
+    print(f"training: {len(seeds)} seeds at {power_dbm} dBm, V_BR {breakdown} V, on {params_path}", flush=True)
+    started = resource.getrusage(resource.RUSAGE_CHILDREN)
+    runner.test(test_module="training_run", hdl_toplevel="logic_tb", build_dir=build_dir,
+                test_dir=work_dir, results_xml=str(work_dir / "training.xml"), timescale=("1ps", "1ps"),
+                extra_env={"TRAINING_REQUEST": str(request)})
+    ended = resource.getrusage(resource.RUSAGE_CHILDREN)
+    seconds = ended.ru_utime + ended.ru_stime - started.ru_utime - started.ru_stime
+    print(f"training: simulation took {seconds:.1f} CPU seconds", flush=True)
+    return read_results(results_path, seeds)
+
+
+def read_results(path, seeds):
+    """Read the per-seed results and fail on a missing, garbled or unfinished seed."""
+    path = Path(path)
+    if not path.exists():
+        raise RuntimeError(f"training wrote no results ({path}); the simulation crashed or stopped early")
+    try:
+        data = json.loads(path.read_text())
+        results = data["seeds"]
+    except (json.JSONDecodeError, KeyError, TypeError) as error:
+        raise RuntimeError(f"training results {path} unreadable: {error}") from error
+    found = [result.get("seed") for result in results]
+    if found != list(seeds):
+        raise RuntimeError(f"training results hold seeds {found}, expected {list(seeds)}")
+    for result in results:
+        missing = [key for key in RESULT_KEYS if key not in result]
+        if missing:
+            raise RuntimeError(f"seed {result['seed']} lacks {', '.join(missing)}")
+        if not result["finished"]:
+            raise RuntimeError(f"seed {result['seed']} reached neither LOCKED nor HALTED")
+    return results
