@@ -438,3 +438,74 @@ whole range. After one step wait of 3 µs the reading at code 246 was 2 quarter 
 climb from start code 250 reuses that reading in the difference at 250, which then read 7
 against the limit of 8, and the search stopped at 251, one code past the model's first code at
 the limit. The first code now settles for four step waits, which adds 9 µs to a search.
+
+Input noise raised by the dcoc sink
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The limit of 8 assumed about 1.2 µA of front-end input noise. The noise deck holds the
+``dcoc`` sink as a capacitor, so the sink's own noise was missing. ``benches/blocks/dcoc_sink_noise.sp``
+integrates the sink current noise from 10 MHz, above the loop, to 16 GHz. It gives 3.71 µA at
+103 µA of sink current at typical, 5.14 µA at 253 µA, and 4.33 µA and 6.11 µA at 253 µA at slow and
+fast. The plain mirrors copy the noise of the branch load, the copy and the diode into the sink
+eight times over, and no node of the mirror is filtered below 16 GHz. This is an estimate until the
+model's own figure exists. Added in quadrature to the noise deck's TIA and S2D figure, and solved
+together with the sink current at M_opt, the input noise at -20 dBm is 5.37 µA at typical
+(262 µA), 4.56 µA at slow (235 µA) and 6.58 µA at fast (300 µA, the end of the runs). M_opt then
+falls on codes 255.37, 254.98 and 255.79, at the top of the code range. The limit now follows that
+estimate (next entry). A low-pass on the sink mirror's gate, well above the loop's crossover, should
+remove the copied noise and leave the sink device's own. That has not been run. If it is done, the
+limit must be set again.
+
+Search margin at every corner
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The corner parameters in ``tests/cases`` carry the ``dcoc`` transfer, the SAR LSB and the input
+noise of each corner. With the front-end trim set as training sets it, the noiseless second
+difference at -20 dBm, in quarter LSB, is as below. The window is the range of limits whose first
+code at the limit lies within two codes of M_opt.
+
+======== ========== =========== =========== =========== =========== ================
+Corner   M_opt code code 252    code 253    code 254    code 255    Window
+======== ========== =========== =========== =========== =========== ================
+typical  255.37     18.1        26.8        42.1        72.1        26.8 to 72.1
+slow     254.98     20.1        29.9        47.3        82.1        20.1 to 82.1
+fast     255.79     16.6        24.5        38.5        65.8        24.5 to 65.8
+======== ========== =========== =========== =========== =========== ================
+
+The limit is now 40, which leaves 13.2 quarter LSB to the code below the window at typical and
+25.8 to code 255 at fast, far above the 2 quarter LSB of quantization. The training harness, run
+for seeds 1 to 20 at each corner, stopped at 254 on all 20 seeds at typical and at slow, and at 255
+on 19 seeds and 254 on one at fast, with searches of 221 to 224 µs. Every stop is within two codes
+of M_opt.
+
+Two other limits were worked out from the same tables. The limit of 8, set for 1.2 µA, puts the
+first code at the limit at 250 at every corner, four to six codes below M_opt once the sink's noise
+is counted. With the TIA and S2D noise alone (1.44 to 1.54 µA), the windows are 5.5 to 18.1, 6.0 to
+20.1 and 5.0 to 16.6, and a limit of 10 would keep 4.0 and 6.6 quarter LSB of margin. That is the
+limit to return to if the sink's noise is filtered.
+
+Stop below M_opt at -17 dBm
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+This is not fixed, and ``case02_minus17dbm`` of the ``logic`` bench stays in as a miss. At -17 dBm
+and typical, with the input noise of -20 dBm, M_opt falls on code 254.50. The reading reaches the
+``lpf`` ceiling of 480 at code 253 (497), before the second difference at 252 (38.0) reaches the
+limit, so the search steps down and stops at 252. The high M_opt comes from the sink's noise
+(previous entries). The sink current there is about 300 µA, so the ``dcoc`` slope window
+(300 µA inside 120 LSB) also bounds it.
+
+PRBS generator running through training
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The PRBS generator and checker ran on every word cycle from reset, whether the PRBS was in use or
+not. They toggled 32 bits a cycle through training and took about two thirds of the logic's
+simulation time. 250 µs of the logic alone took 12.8 s in Icarus, so twenty trainings would take
+about five CPU minutes. ``CONTROL`` bit 2 now enables them, and they hold their state while it is clear. Its
+reset is 0, so you must set it before you read ``PRBS_ERRORS``. The same 250 µs now take 4.0 s.
+
+Worst balance seed not yet run
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``case13_balance_worst_seed`` reads ``tests/cases/balance_worst_seed_tt.csv``, the ``lpf`` of the
+worst mismatch seed of the ``balance`` bench against photocurrent (columns ``photocurrent_ua`` and
+``lpf_v``) with the front-end trim at 0. That file does not exist yet, so the case fails as missing.
