@@ -450,7 +450,7 @@ fast. The plain mirrors copy the noise of the branch load, the copy and the diod
 eight times over, and no node of the mirror is filtered below 16 GHz. This is an estimate until the
 model's own figure exists. Added in quadrature to the noise deck's TIA and S2D figure, and solved
 together with the sink current at M_opt, the input noise at -20 dBm is 5.37 µA at typical
-(262 µA), 4.56 µA at slow (235 µA) and 6.58 µA at fast (300 µA, the end of the runs). M_opt then
+(262 µA), 4.56 µA at slow (235 µA) and 6.58 µA at fast (300 µA). M_opt then
 falls on codes 255.37, 254.98 and 255.79, at the top of the code range. The limit now follows that
 estimate (next entry). A low-pass on the sink mirror's gate, well above the loop's crossover, should
 remove the copied noise and leave the sink device's own. That has not been run. If it is done, the

@@ -36,7 +36,7 @@ pre_osdi /opt/pdk/asap7/models/osdi/bsimcmg.osdi
 set num_threads=1
 
 * Integrate the sink current noise from 10 MHz, above the loop, to 16 GHz at each current
-foreach photo 20u 50u 100u 150u 200u 250u 300u
+foreach photo 20u 50u 100u 150u 200u 250u 300u 350u 400u
   alter Iphoto dc = -$photo
   op
   let sink = i(Vsinkmeter)*1e6
