@@ -3,7 +3,7 @@
 .param rscale=1 cscale=1 cwire=0.15f
 .param supply=0.7 frontend=2.8k
 .temp 25
-.include /opt/pdk/asap7/models/ngspice/7nm_TT.pm
+.include $PDK_ROOT/asap7/models/ngspice/7nm_TT.pm
 .include ../../analog/dcoc.sp
 .include ../../analog/bias.sp
 
@@ -32,7 +32,7 @@ Iinject 0 meter 0 AC 1
 Rmeter meter 0 1g
 
 .control
-pre_osdi /opt/pdk/asap7/models/osdi/bsimcmg.osdi
+pre_osdi $PDK_ROOT/asap7/models/osdi/bsimcmg.osdi
 set num_threads=1
 
 * Integrate the sink current noise from 10 MHz, above the loop, to 16 GHz at each current
