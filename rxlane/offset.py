@@ -2,6 +2,7 @@
 
 import os
 import re
+import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -18,19 +19,19 @@ SENTINEL = "offset_bench_done"
 
 # Slicer timing at 8 GHz
 CLOCK_PERIOD = 125e-12
-CLOCK_DELAY = 50e-12
+CLOCK_DELAY = 0.0
 CLOCK_EDGE = 10e-12
-FIRST_EDGE = 75e-12
+FIRST_EDGE = 25e-12
 SAMPLE_AFTER_EDGE = 100e-12
 TRAN_STEP = "1p"
 TRAN_MAX_STEP = "2p"
-TRIM_DECISIONS = 3
+TRIM_DECISIONS = 1
 THRESHOLD_DECISIONS = 1
 
 # Search windows in volts, the narrow one centred on the trim code times the nominal step
 BEFORE_WINDOW = 0.128
-BEFORE_NARROW_WINDOW = 0.008
-AFTER_WINDOW = 0.006
+BEFORE_NARROW_WINDOW = 0.0064
+AFTER_WINDOW = 0.0064
 NOMINAL_STEP = 2.8e-3
 RESOLUTION = 0.1e-3
 DCOC_WINDOW = 0.128
@@ -357,8 +358,13 @@ class SlicerPair:
         self.session.command("\n".join(commands))
 
     def decisions(self, count):
-        """Clock the slicers from a cold start and return count decisions of each."""
-        samples = [FIRST_EDGE + cycle * CLOCK_PERIOD + SAMPLE_AFTER_EDGE for cycle in range(count)]
+        """Clock the slicers from a cold start and return count decisions of each.
+
+        The first decision after the cold start is dropped, because it flips about
+        0.2 mV away from every later one at the same input.
+        """
+        samples = [FIRST_EDGE + cycle * CLOCK_PERIOD + SAMPLE_AFTER_EDGE
+                   for cycle in range(1, count + 1)]
         stop = samples[-1] + 5e-12
         self.session.command(f"tran {TRAN_STEP} {stop:.6g} 0 {TRAN_MAX_STEP} uic")
         self.transients += 1
@@ -450,9 +456,11 @@ class Integrator:
         """Return the sense difference at which the drift reverses, in volts."""
         self.set_code(code)
         difference, integrator = self.sweep(-window, window, DCOC_COARSE_STEP)
-        coarse = crossing(difference, integrator, self.vdd / 2)
-        low = coarse - DCOC_COARSE_STEP
-        difference, integrator = self.sweep(low, low + 2 * DCOC_COARSE_STEP, DCOC_FINE_STEP)
+        above = np.nonzero(integrator > self.vdd / 2)[0]
+        crossing(difference, integrator, self.vdd / 2)
+        low = difference[above[0] - 1] - DCOC_FINE_STEP
+        high = difference[above[0]] + DCOC_FINE_STEP
+        difference, integrator = self.sweep(low, high, DCOC_FINE_STEP)
         return crossing(difference, integrator, self.vdd / 2)
 
 
@@ -506,6 +514,11 @@ def crossing(inputs, outputs, level):
 
 # Runs
 
+def child_cpu():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
 def _prepare(workdir, netlist_text, mismatch):
     workdir = Path(workdir).resolve()
     workdir.mkdir(parents=True, exist_ok=True)
@@ -557,12 +570,16 @@ def run_seed(header, netlist, vdd, workdir, seed):
     record = {"seed": seed}
     slicer_deck = workdir / f"offset_slicer_seed{seed}.sp"
     write_deck(slicer_deck, f"Slicer offset, seed {seed}", header, netlist, seed, ["slicer"])
+    start = child_cpu()
     with Session(slicer_deck, workdir, workdir / f"offset_slicer_seed{seed}.log") as session:
         record.update(trim_slicers(session, vdd))
+    record["slicer_cpu_s"] = child_cpu() - start
     dcoc_deck = workdir / f"offset_dcoc_seed{seed}.sp"
     write_deck(dcoc_deck, f"Offset loop integrator, seed {seed}", header, netlist, seed, ["dcoc"])
+    start = child_cpu()
     with Session(dcoc_deck, workdir, workdir / f"offset_dcoc_seed{seed}.log") as session:
         record.update(trim_integrator(session, vdd, workdir))
+    record["dcoc_cpu_s"] = child_cpu() - start
     return record
 
 
@@ -581,7 +598,8 @@ def run_seeds(header, netlist_text, vdd, workdir, seeds=SEEDS, progress=print):
                  f"before {record['slicer_before_mv'][0]:+.2f} {record['slicer_before_mv'][1]:+.2f} mV, "
                  f"after {record['slicer_after_mv'][0]:+.2f} {record['slicer_after_mv'][1]:+.2f} mV; "
                  f"dcoc code {record['dcoc_code']:+d}, before {record['dcoc_before_mv']:+.2f} mV, "
-                 f"after {record['dcoc_after_mv']:+.2f} mV")
+                 f"after {record['dcoc_after_mv']:+.2f} mV; "
+                 f"{record['slicer_cpu_s']:.0f} s and {record['dcoc_cpu_s']:.0f} s of CPU")
         records.append(record)
     return records
 
@@ -599,7 +617,7 @@ def summarize(records):
             "dcoc_before_trim_mv": abs(worst(dcoc_before)[1]),
             "dcoc_after_trim_mv": abs(worst(dcoc_after)[1]),
             "slicer_sigma_mv": float(np.std(before, ddof=1)),
-            "dcoc_sigma_mv": float(np.std(dcoc_before, ddof=1)),
+            "dcoc_sigma_mv": float(np.std(dcoc_before, ddof=1)) if len(records) > 1 else 0.0,
             "slicer_code_min": min(codes), "slicer_code_max": max(codes),
             "dcoc_code_min": min(dcoc_codes), "dcoc_code_max": max(dcoc_codes)}
 
