@@ -48,6 +48,8 @@ def main():
     parser.add_argument("--seeds", help="comma-separated seeds (development)")
     parser.add_argument("--nominal", action="store_true",
                         help="print the nominal tables of the model as JSON instead")
+    parser.add_argument("--dcoc-codes", help="print the integrator offset of each seed at these "
+                        "comma-separated trim codes instead (development)")
     arguments = parser.parse_args()
 
     # Take or compose the header and netlist
@@ -80,6 +82,15 @@ def main():
         if arguments.nominal:
             tables = offset.nominal(header, netlist_text, vdd, workdir, progress=progress)
             print(json.dumps(tables, indent=1))
+            return 0
+
+        # Map the integrator trim of each seed
+        if arguments.dcoc_codes:
+            codes = [int(code) for code in arguments.dcoc_codes.split(",")]
+            for seed in seeds:
+                offsets = offset.integrator_codes(header, netlist_text, vdd, workdir, seed, codes)
+                print(f"seed {seed}: " + ", ".join(f"{code:+d} {value:+.2f} mV"
+                                                   for code, value in offsets.items()), flush=True)
             return 0
 
         # Trim and measure every seed

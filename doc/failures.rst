@@ -383,6 +383,52 @@ B source. ngspice pastes the value without brackets, so ``1-{2*edge-1}*x``
 became ``1-2*1-1*x`` and the track and hold had negative conductance, which
 stopped the transient at 1.36 ns. The parameter is now bracketed.
 
+Offset bench
+------------
+
+First decision after the cold start
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Each slicer transient starts from zero node voltages (``uic``), because the latch
+operating point does not converge at a balanced input. The first decision after
+that start flipped at a different input from every later one: on seed 4 at
+typical, slicer A flipped at 1.85 mV on its first decision and at 1.67 mV on its
+second and third. The bench now drops the first decision of every transient, and
+the trim trials and the bisection read the second.
+
+Integrator operating point slowed by the SAR string
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the SAR string in the integrator deck, every operating point needed gmin
+stepping and took about 6 s, and a seed took 435 s of CPU. With the slicer pair
+in the same deck it took 2.5 s. The integrator deck of each seed now holds the
+bias and ``dcoc`` only, and the nominal run reads the string top from a deck of
+its own. The two decks of a seed use the same seed, so the integrator's devices
+repeat the draws of the slicer deck's first devices. No figure combines the two.
+
+Time step ceiling
+~~~~~~~~~~~~~~~~~
+
+The slicer transients run with a 2 ps step ceiling. Against 1 ps it moved the
+thresholds of seed 1 at typical by 0.12 to 0.14 mV and took 40 % less CPU time.
+This is below the 10 mV row by two orders and is accepted.
+
+Integrator trim not monotonic with mismatch
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+This is not fixed, and it belongs to the ``dcoc`` block. With 15 mV on every
+device the integrator offset does not follow its trim code. Seed 1 at typical
+reads +30.2 mV at code 0, +56.2 mV at -1, +30.5 mV at -16 and +10.2 mV at -32
+(``benches/offset.py --corner tt --seeds 1 --dcoc-codes=-32,-16,-1,0``). The
+likely cause is that every set bit draws its current through a diode load, which
+the fold copies with 1:8 mirrors of two single-fin devices. Their ratio errors
+turn the trim current into an offset that changes from seed to seed. At code -1
+the loads carry 4.4 and 5.2 µA of trim current beside about 5 µA of pair
+current, and the offset steps by 26 mV from code 0. The binary search of the
+logic then stops far from zero. A trim that draws its current from one side only
+(sign and magnitude, decoded inside the block from the two's complement code),
+or one that is injected after the fold, would keep the code monotonic.
+
 Logic
 -----
 

@@ -583,6 +583,17 @@ def run_seed(header, netlist, vdd, workdir, seed):
     return record
 
 
+def integrator_codes(header, netlist_text, vdd, workdir, seed, codes):
+    """Return the integrator offset of one seed at each listed trim code, in millivolts."""
+    workdir, netlist = _prepare(workdir, netlist_text, mismatch=True)
+    deck = workdir / f"offset_dcoc_codes_seed{seed}.sp"
+    write_deck(deck, f"Offset loop integrator trim codes, seed {seed}", Path(header).resolve(),
+               netlist, seed, ["dcoc"])
+    with Session(deck, workdir, workdir / f"offset_dcoc_codes_seed{seed}.log") as session:
+        integrator = Integrator(session, vdd, workdir)
+        return {code: -1e3 * integrator.threshold(code) for code in codes}
+
+
 def run_seeds(header, netlist_text, vdd, workdir, seeds=SEEDS, progress=print):
     """Run the trimmed offset method on a list of seeds and return one record a seed.
 
