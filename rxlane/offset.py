@@ -28,11 +28,14 @@ TRAN_MAX_STEP = "2p"
 TRIM_DECISIONS = 1
 THRESHOLD_DECISIONS = 1
 
-# Search windows in volts, the narrow one centred on the trim code times the nominal step
+# Search windows in volts
+# The trim step is 2.3 mV at slow and 2.8 mV at typical, so a window found from the
+# trim code widens with the code.
 BEFORE_WINDOW = 0.128
-BEFORE_NARROW_WINDOW = 0.0064
 AFTER_WINDOW = 0.0064
-NOMINAL_STEP = 2.8e-3
+NOMINAL_STEP = 2.6e-3
+WINDOW_BASE = 4.8e-3
+WINDOW_PER_CODE = 0.5e-3
 RESOLUTION = 0.1e-3
 DCOC_WINDOW = 0.128
 DCOC_COARSE_STEP = 4e-3
@@ -399,11 +402,15 @@ class SlicerPair:
         first, second = self.decisions(THRESHOLD_DECISIONS)
         return [majority(first), majority(second)]
 
-    def thresholds(self, codes, centres, window):
+    def thresholds(self, codes, centres, windows):
         """Return the differential input at which each slicer flips, in volts."""
         self.set_codes(codes)
-        return find_thresholds(self.decide, [centre - window for centre in centres],
-                               [centre + window for centre in centres], RESOLUTION)
+        if np.isscalar(windows):
+            windows = [windows] * len(centres)
+        return find_thresholds(self.decide,
+                               [centre - window for centre, window in zip(centres, windows)],
+                               [centre + window for centre, window in zip(centres, windows)],
+                               RESOLUTION)
 
 
 # Offset loop integrator
@@ -527,6 +534,15 @@ def _prepare(workdir, netlist_text, mismatch):
     return workdir, netlist
 
 
+def code_window(code):
+    """Return the centre and half width of the window where a threshold is expected.
+
+    code is the trim code that cancels the threshold, so the threshold at code 0 lies
+    near code steps above zero.
+    """
+    return code * NOMINAL_STEP, WINDOW_BASE + WINDOW_PER_CODE * abs(code)
+
+
 def pair_thresholds(pair, codes, centres, window):
     """Return both thresholds in volts, widening the window once if a flip lies outside."""
     try:
@@ -540,8 +556,9 @@ def trim_slicers(session, vdd):
     """Trim both slicers, then return their offsets before and after trim in millivolts."""
     pair = SlicerPair(session, vdd)
     codes = lockstep_trims(2, pair.too_high)
-    before = pair_thresholds(pair, [0, 0], [code * NOMINAL_STEP for code in codes],
-                             BEFORE_NARROW_WINDOW)
+    windows = [code_window(code) for code in codes]
+    before = pair_thresholds(pair, [0, 0], [centre for centre, _ in windows],
+                             [width for _, width in windows])
     after = pair_thresholds(pair, codes, [0.0, 0.0], AFTER_WINDOW)
     return {"slicer_codes": codes,
             "slicer_before_mv": [-1e3 * value for value in before],
@@ -646,9 +663,9 @@ def slicer_table(session, vdd, codes=SLICER_TABLE_CODES):
     measured = {0: sum(offsets) / 2}
     others = [code for code in codes if code != 0]
     for first, second in zip(others[0::2], others[1::2] + others[-1:]):
-        thresholds = pair_thresholds(pair, [first, second],
-                                     [-first * NOMINAL_STEP, -second * NOMINAL_STEP],
-                                     BEFORE_NARROW_WINDOW)
+        windows = [code_window(-first), code_window(-second)]
+        thresholds = pair_thresholds(pair, [first, second], [centre for centre, _ in windows],
+                                     [width for _, width in windows])
         for code, threshold in zip((first, second), thresholds):
             measured[code] = -1e3 * threshold
     ordered = sorted(measured)
