@@ -29,13 +29,13 @@ TRIM_DECISIONS = 1
 THRESHOLD_DECISIONS = 1
 
 # Search windows in volts
-# The trim step is 2.3 mV at slow and 2.8 mV at typical, so a window found from the
+# The trim step is 2.3 mV at slow and 3.3 mV at fast, so a window found from the
 # trim code widens with the code.
 BEFORE_WINDOW = 0.128
 AFTER_WINDOW = 0.0064
 NOMINAL_STEP = 2.6e-3
 WINDOW_BASE = 4.8e-3
-WINDOW_PER_CODE = 0.5e-3
+WINDOW_PER_CODE = 0.8e-3
 RESOLUTION = 0.1e-3
 DCOC_WINDOW = 0.128
 DCOC_COARSE_STEP = 4e-3
