@@ -223,7 +223,7 @@ def slicer_lines():
 
 
 def dcoc_lines():
-    """Return the offset loop integrator with its bias, SAR string and level sources."""
+    """Return the offset loop integrator with its bias and level sources."""
     lines = ["* Bias", "Iref vdd iref 20u", "Xbias iref nbias pbias vdd 0 bias", "",
              "* Sense inputs at the zeroed LA output, sink at the TIA input",
              "Vdifference difference 0 0",
@@ -308,17 +308,11 @@ class Session:
         try:
             numbers = [float(value) for value in found]
         except ValueError as error:
-            raise spice.SimulationError(f"ngspice printed a value that is not a number: {error}")
+            raise spice.SimulationError(
+                f"ngspice printed a value that is not a number: {error}") from error
         if not all(np.isfinite(numbers)):
             raise spice.SimulationError("ngspice printed a value that is not finite")
         return numbers
-
-    def close(self):
-        if self.process.poll() is None:
-            self.process.stdin.write("quit\n")
-            self.process.stdin.close()
-            self.process.wait()
-        self.log.close()
 
     def __enter__(self):
         return self
@@ -339,7 +333,6 @@ class SlicerPair:
         self.session = session
         self.vdd = vdd
         self.codes = [None, None]
-        self.cm = None
         self.transients = 0
 
     def set_codes(self, codes):
