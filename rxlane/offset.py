@@ -157,6 +157,16 @@ def lockstep_trims(count, evaluate, bits=6, search=binary_trim):
             answers[index].append(bool(result))
 
 
+def input_offsets_mv(thresholds):
+    """Turn flip points in volts into input offsets in millivolts.
+
+    An input offset is the voltage that adds to the signal, so a slicer with a
+    positive offset gives more ones with its inputs shorted and flips at minus
+    that offset.
+    """
+    return [-1e3 * float(threshold) for threshold in thresholds]
+
+
 def signed_bits(code, bits=6):
     """Return the bits of a signed trim code, top bit first."""
     if not -(1 << (bits - 1)) <= code < (1 << (bits - 1)):
@@ -554,8 +564,8 @@ def trim_slicers(session, vdd):
                              [width for _, width in windows])
     after = pair_thresholds(pair, codes, [0.0, 0.0], AFTER_WINDOW)
     return {"slicer_codes": codes,
-            "slicer_before_mv": [-1e3 * value for value in before],
-            "slicer_after_mv": [-1e3 * value for value in after],
+            "slicer_before_mv": input_offsets_mv(before),
+            "slicer_after_mv": input_offsets_mv(after),
             "transients": pair.transients}
 
 
@@ -565,7 +575,8 @@ def trim_integrator(session, vdd, workdir):
     code = lockstep_trims(1, integrator.too_high)[0]
     before = integrator.threshold(0)
     after = integrator.threshold(code)
-    return {"dcoc_code": code, "dcoc_before_mv": -1e3 * before, "dcoc_after_mv": -1e3 * after,
+    before, after = input_offsets_mv([before, after])
+    return {"dcoc_code": code, "dcoc_before_mv": before, "dcoc_after_mv": after,
             "analyses": integrator.analyses}
 
 
@@ -601,7 +612,7 @@ def integrator_codes(header, netlist_text, vdd, workdir, seed, codes):
                netlist, seed, ["dcoc"])
     with Session(deck, workdir, workdir / f"offset_dcoc_codes_seed{seed}.log") as session:
         integrator = Integrator(session, vdd, workdir)
-        return {code: -1e3 * integrator.threshold(code) for code in codes}
+        return {code: input_offsets_mv([integrator.threshold(code)])[0] for code in codes}
 
 
 def run_seeds(header, netlist_text, vdd, workdir, seeds=SEEDS, progress=print):
@@ -652,15 +663,15 @@ def slicer_table(session, vdd, codes=SLICER_TABLE_CODES):
     measured codes is interpolated linearly.
     """
     pair = SlicerPair(session, vdd)
-    offsets = [-1e3 * value for value in pair_thresholds(pair, [0, 0], [0.0, 0.0], AFTER_WINDOW)]
+    offsets = input_offsets_mv(pair_thresholds(pair, [0, 0], [0.0, 0.0], AFTER_WINDOW))
     measured = {0: sum(offsets) / 2}
     others = [code for code in codes if code != 0]
     for first, second in zip(others[0::2], others[1::2] + others[-1:]):
         windows = [code_window(-first), code_window(-second)]
         thresholds = pair_thresholds(pair, [first, second], [centre for centre, _ in windows],
                                      [width for _, width in windows])
-        for code, threshold in zip((first, second), thresholds):
-            measured[code] = -1e3 * threshold
+        for code, value in zip((first, second), input_offsets_mv(thresholds)):
+            measured[code] = value
     ordered = sorted(measured)
     shifts = [measured[code] - measured[0] for code in ordered]
     return {"offset_mv": offsets,
@@ -671,7 +682,7 @@ def slicer_table(session, vdd, codes=SLICER_TABLE_CODES):
 def integrator_table(session, vdd, workdir, codes=DCOC_TABLE_CODES):
     """Return the nominal integrator offset and the offset added at every trim code."""
     integrator = Integrator(session, vdd, workdir)
-    measured = {code: -1e3 * integrator.threshold(code) for code in codes}
+    measured = {code: input_offsets_mv([integrator.threshold(code)])[0] for code in codes}
     ordered = sorted(measured)
     shifts = [measured[code] - measured[0] for code in ordered]
     balance = -measured[0] * 1e-3

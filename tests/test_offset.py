@@ -167,3 +167,7 @@ def test_mismatch_on_every_transistor():
     assert "delvtrand" not in lines[4]
     with pytest.raises(ValueError):
         offset.add_mismatch("* no devices\nRload a b 1k\n")
+
+
+def test_input_offset_sign_and_scale():
+    assert offset.input_offsets_mv([0.0123, -0.0207]) == pytest.approx([-12.3, 20.7])
