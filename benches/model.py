@@ -1,0 +1,181 @@
+#!/usr/bin/env python3
+"""Bit-by-bit model bench"""
+
+import argparse
+import importlib
+import json
+import os
+import resource
+import sys
+import tempfile
+import time
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from model import apd, corner  # noqa: E402
+from rxlane import blocks  # noqa: E402
+
+SEEDS = range(1, 21)
+CORNERS = {
+    "tt": {"models": "TT", "vdd": 0.70, "temp": 25, "scale": 1.0},
+    "slow": {"models": "SS", "vdd": 0.665, "temp": 110, "scale": 1.2},
+    "fast": {"models": "FF", "vdd": 0.735, "temp": 0, "scale": 0.8},
+}
+CELLS = ["tia", "s2d", "ctle", "la", "dcoc", "slicer", "clkbuf", "bias", "sar_dac"]
+
+
+class LogicHarnessMissing(RuntimeError):
+    """The logic harness that runs training and the search on the parameters is not there."""
+
+
+def report(name, value, digits=4):
+    print(f"{name} = {value + 0.0:.{digits}g}", flush=True)
+
+
+def compose(corner_name, folder):
+    """Header and netlist text for a run outside signoff."""
+    kit = os.environ.get("PDK_ROOT")
+    if not kit:
+        raise SystemExit("PDK_ROOT is not set")
+    values = CORNERS[corner_name]
+    header = folder / "header.sp"
+    header.write_text("\n".join([
+        f"* {corner_name}",
+        f".include {kit}/asap7/models/ngspice/7nm_{values['models']}.pm",
+        ".option seed=1",
+        f".temp {values['temp']}",
+        f".param vdd={values['vdd']}",
+        f".param rscale={values['scale']}",
+        f".param cscale={values['scale']}",
+        ".param cwire=0.15e-15",
+    ]) + "\n")
+    netlist = "\n".join((ROOT / "analog" / f"{cell}.sp").read_text() for cell in CELLS)
+    return header, netlist
+
+
+def signoff_inputs():
+    try:
+        folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
+        header = Path(os.environ["SIGNOFF_HEADER"]).resolve()
+        netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+        corner_name = os.environ["SIGNOFF_CORNER"]
+    except KeyError as error:
+        raise SystemExit(f"{error.args[0]} is not set; give --corner to run outside signoff")
+    return folder, header, netlist, corner_name
+
+
+def run_logic(parameters_path, power_dbm, seeds, folder):
+    """Training and the bias search in the RTL on the corner parameters, one result a seed."""
+    try:
+        harness = importlib.import_module("tb.logic.harness")
+    except ImportError as error:
+        raise LogicHarnessMissing(
+            "tb/logic/harness.py is missing, so training and the search cannot run on the "
+            f"corner parameters ({error})") from error
+    results = []
+    for seed in seeds:
+        print(f"model: training and search at {power_dbm:g} dBm, seed {seed}", flush=True)
+        result = harness.run_training(parameters_path, power_dbm=power_dbm, seed=seed,
+                                      work_dir=folder / f"logic_seed{seed}")
+        for key in ("stop_code", "search_time_s", "trims"):
+            if key not in result:
+                raise RuntimeError(f"the logic harness returned no {key} for seed {seed}")
+        results.append(result)
+    return results
+
+
+def lane_inputs(header, netlist_text, folder, corner_name):
+    """Block runs, the model's noiseless eye and the codes that training finds, for the lane bench."""
+    folder = Path(folder)
+    parameters, path = blocks.run(header, netlist_text, folder, corner_name)
+    eye = corner.noiseless_eye(parameters)
+    found = run_logic(path, corner.SEARCH_POWER_DBM, [SEEDS[0]], folder)[0]
+    return {"parameters": parameters, "parameters_path": path,
+            "model_eye_height_mv": eye["height"] * 1e3, "codes": found}
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corner", choices=sorted(CORNERS), help="compose the corner here (development)")
+    parser.add_argument("--out", help="run folder (development)")
+    arguments = parser.parse_args()
+    started = time.time()
+
+    # Take or compose the corner
+    if arguments.corner:
+        folder = Path(arguments.out or tempfile.mkdtemp(prefix="model_")).resolve()
+        folder.mkdir(parents=True, exist_ok=True)
+        header, netlist = compose(arguments.corner, folder)
+        corner_name = arguments.corner
+    else:
+        folder, header, netlist, corner_name = signoff_inputs()
+    print(f"model: corner {corner_name} in {folder}", flush=True)
+
+    # Run the blocks
+    try:
+        parameters, path = blocks.run(header, netlist, folder, corner_name)
+    except (blocks.BlockRunError, blocks.spice.SimulationError, ValueError) as error:
+        print(f"model failed: {error}", file=sys.stderr)
+        return 1
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    report("block_cpu_s", usage.ru_utime + usage.ru_stime)
+
+    # Report the block figures
+    model = parameters["model"]
+    real_code, nearest = corner.optimum_code(parameters)
+    report("input_noise_ua", parameters["input_noise_a"] * 1e6)
+    report("chain_input_noise_ua", model["chain_input_noise_a"] * 1e6)
+    report("operating_sink_ua", model["operating_sink_ua"])
+    report("chain_gain_kohm", model["chain_mid_ohm"] * 1e-3)
+    report("optimum_gain", apd.optimum_gain(apd.dbm_to_watts(corner.SEARCH_POWER_DBM),
+                                            parameters["input_noise_a"]))
+    report("optimum_code", real_code)
+    report("sar_lsb_mv", parameters["sar"]["lsb_v"] * 1e3)
+    report("loop_tau_us", parameters["loop"]["tau_s"] * 1e6)
+    report("drift_lsb_per_us_per_mv", parameters["dcoc"]["drift_lsb_per_us_per_mv"])
+
+    # Run training and the search
+    try:
+        results = run_logic(path, corner.SEARCH_POWER_DBM, SEEDS, folder)
+    except LogicHarnessMissing as error:
+        print(f"model: {error}", file=sys.stderr, flush=True)
+        provisional = corner.figures(parameters, nearest)
+        print("model: figures at the code nearest M_opt, not at a searched code:", flush=True)
+        report("eye_height_mv", provisional["model_eye_height_mv"])
+        report("sensitivity_at_optimum_dbm", provisional["sensitivity_dbm"])
+        report("timing_margin_at_optimum_ui", provisional["timing_margin_ui"])
+        print("model failed: no searched code, so sensitivity_dbm, timing_margin_ui, "
+              "search_code_error and search_time_us are not printed", file=sys.stderr)
+        return 1
+    codes = [int(result["stop_code"]) for result in results]
+    times = [float(result["search_time_s"]) for result in results]
+    errors = [abs(code - nearest) for code in codes]
+    worst = max(range(len(codes)), key=lambda index: (errors[index], codes[index]))
+    searched = codes[worst]
+    (folder / "logic_results.json").write_text(json.dumps(
+        [{"seed": seed, "stop_code": code, "search_time_s": seconds}
+         for seed, code, seconds in zip(SEEDS, codes, times)], indent=1))
+
+    # Evaluate the model at the worst seed's code
+    result = corner.figures(parameters, searched)
+    print(f"model: {result['bits']}-bit PRBS7 pattern, Gaussian tails per bit, estimates with "
+          f"{result['ber_noise_a'] * 1e6:.3g} uA rms input noise, shot noise at M = {result['gain']:.3g}, "
+          f"{parameters['slicer']['noise_mv']:g} mV slicer noise, "
+          f"{result['threshold_offset_mv']:.3g} mV threshold offset and 0.01 UI rms jitter", flush=True)
+    report("searched_code", searched)
+    report("sensitivity_dbm", result["sensitivity_dbm"])
+    report("timing_margin_ui", result["timing_margin_ui"])
+    report("search_code_error", max(errors))
+    report("search_time_us", max(times) * 1e6)
+    report("eye_height_mv", result["model_eye_height_mv"])
+    report("bits_simulated", result["bits"])
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    report("cpu_s", usage.ru_utime + usage.ru_stime + time.process_time())
+    print(f"model: done in {time.time() - started:.0f} s", flush=True)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

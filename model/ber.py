@@ -1,0 +1,156 @@
+"""Bit error rate from Gaussian tails over the pattern"""
+
+import math
+
+import numpy
+
+from model import apd, pulse
+
+TARGET_BER = 1e-12
+EXTINCTION_DB = 6.0
+JITTER_UI = 0.01
+POWER_RANGE_DBM = (-40.0, 0.0)
+
+_erfc = numpy.frompyfunc(math.erfc, 1, 1)
+
+
+def tail(x):
+    """Gaussian tail probability Q(x)."""
+    return 0.5 * numpy.asarray(_erfc(numpy.asarray(x, dtype=float) / math.sqrt(2.0)), dtype=float)
+
+
+def q_for_ber(ber):
+    if not 0.0 < ber < 0.5:
+        raise ValueError(f"BER {ber} is outside (0, 0.5)")
+    low, high = 0.0, 40.0
+    for _ in range(200):
+        middle = 0.5 * (low + high)
+        if tail(middle) > ber:
+            low = middle
+        else:
+            high = middle
+    return 0.5 * (low + high)
+
+
+def shot_noise_variance(level_current_a, multiplication, k=apd.IONISATION_RATIO,
+                        bandwidth=apd.NOISE_BANDWIDTH):
+    """Multiplied shot noise 2 q M^2 F I_p B_n of one level, I_p unmultiplied."""
+    if level_current_a < 0.0:
+        raise ValueError("photocurrent must not be negative")
+    return (2.0 * apd.ELECTRON_CHARGE * multiplication ** 2 * apd.excess_noise(multiplication, k)
+            * level_current_a * bandwidth)
+
+
+def optical_levels(average_w, extinction_db=EXTINCTION_DB):
+    """Powers of the one and zero levels for an average power and extinction ratio."""
+    ratio = 10.0 ** (extinction_db / 10.0)
+    return 2.0 * average_w * ratio / (ratio + 1.0), 2.0 * average_w / (ratio + 1.0)
+
+
+class Link:
+    """Input-referred signal, noise and threshold of one lane at one bias.
+
+    The pulse is the chain's small-signal response to a one-UI input current
+    pulse, divided by the pulse amplitude and the midband chain gain, so that a
+    photocurrent step of one ampere reads as one ampere at the slicer.
+    """
+
+    def __init__(self, input_pulse, bits, multiplication, input_noise_a, slicer_noise_a=0.0,
+                 offset_a=0.0, jitter_ui=JITTER_UI, extinction_db=EXTINCTION_DB):
+        if input_noise_a < 0.0 or slicer_noise_a < 0.0 or jitter_ui < 0.0:
+            raise ValueError("noise and jitter must not be negative")
+        self.pulse = input_pulse
+        self.bits = numpy.asarray(bits, dtype=int)
+        self.multiplication = multiplication
+        self.input_noise_a = input_noise_a
+        self.slicer_noise_a = slicer_noise_a
+        self.offset_a = offset_a
+        self.jitter_ui = jitter_ui
+        self.extinction_db = extinction_db
+        wave = pulse.pattern_wave(input_pulse.values, self.bits, input_pulse.samples_per_ui)
+        self.unit_wave = wave - wave.mean()
+        lowest_one, highest_zero = pulse.eye_opening(self.unit_wave, self.bits,
+                                                     input_pulse.samples_per_ui)
+        self.centre_index = int(numpy.argmax(lowest_one - highest_zero))
+
+    def _samples(self, delay_steps):
+        """Unit wave of every bit at fractional delays, bits along the last axis."""
+        spu = self.pulse.samples_per_ui
+        size = self.unit_wave.size
+        position = (numpy.arange(self.bits.size) * spu)[None, :] + numpy.asarray(delay_steps)[:, None]
+        below = numpy.floor(position)
+        fraction = position - below
+        below = below.astype(int) % size
+        above = (below + 1) % size
+        return self.unit_wave[below] * (1.0 - fraction) + self.unit_wave[above] * fraction
+
+    def ber(self, average_w, delay_steps, offset_sign=1.0):
+        """Estimated BER at each delay (grid steps after the bit start) for one offset sign."""
+        power_one, power_zero = optical_levels(average_w, self.extinction_db)
+        swing = self.multiplication * apd.RESPONSIVITY * (power_one - power_zero)
+        base = self.input_noise_a ** 2 + self.slicer_noise_a ** 2
+        shot_one = shot_noise_variance(apd.RESPONSIVITY * power_one, self.multiplication)
+        shot_zero = shot_noise_variance(apd.RESPONSIVITY * power_zero, self.multiplication)
+        delay_steps = numpy.atleast_1d(numpy.asarray(delay_steps, dtype=float))
+        signal = swing * self._samples(delay_steps) - offset_sign * self.offset_a
+
+        # Convert jitter to noise through the local slope of each bit
+        # A Gaussian quadrature over the jitter has no nodes out at 7 sigma, where a 1e-12
+        # bathtub lives, so the jitter is linearised on each bit's slope instead.
+        slope = swing * 0.5 * (self._samples(delay_steps + 1.0) - self._samples(delay_steps - 1.0))
+        jitter = (slope * self.jitter_ui * self.pulse.samples_per_ui) ** 2
+        sigma_one = numpy.sqrt(base + shot_one + jitter)
+        sigma_zero = numpy.sqrt(base + shot_zero + jitter)
+        ones = self.bits == 1
+        errors = numpy.where(ones, tail(signal / sigma_one), tail(-signal / sigma_zero))
+        return errors.mean(axis=1)
+
+    def worst_ber(self, average_w, delay_steps):
+        """BER at each delay with the threshold offset of the worse sign."""
+        return numpy.maximum(self.ber(average_w, delay_steps, 1.0),
+                             self.ber(average_w, delay_steps, -1.0))
+
+    def search_delays(self):
+        """Delays from one UI before to one UI after the noiseless eye centre."""
+        spu = self.pulse.samples_per_ui
+        return self.centre_index + numpy.arange(-spu, spu + 1)
+
+    def best_ber(self, average_w):
+        return float(self.worst_ber(average_w, self.search_delays()).min())
+
+    def sensitivity_dbm(self, target=TARGET_BER, power_range_dbm=POWER_RANGE_DBM):
+        """Average power at which the best phase reaches the target BER."""
+        low, high = power_range_dbm
+        if self.best_ber(apd.dbm_to_watts(high)) > target:
+            raise ValueError(f"BER stays above {target:g} up to {high} dBm")
+        if self.best_ber(apd.dbm_to_watts(low)) <= target:
+            raise ValueError(f"BER is below {target:g} already at {low} dBm")
+        for _ in range(40):
+            middle = 0.5 * (low + high)
+            if self.best_ber(apd.dbm_to_watts(middle)) > target:
+                low = middle
+            else:
+                high = middle
+        return high
+
+    def bathtub(self, average_w):
+        """Delays in UI from the eye centre and the worst-sign BER at each."""
+        delays = self.search_delays()
+        rates = self.worst_ber(average_w, delays)
+        return (delays - self.centre_index) / self.pulse.samples_per_ui, rates
+
+    def timing_margin_ui(self, average_w, target=TARGET_BER):
+        """Width of the bathtub at the target around its lowest point, in UI."""
+        positions, rates = self.bathtub(average_w)
+        best = int(numpy.argmin(rates))
+        if rates[best] > target:
+            return 0.0
+        low = best
+        while low > 0 and rates[low - 1] <= target:
+            low -= 1
+        high = best
+        while high < rates.size - 1 and rates[high + 1] <= target:
+            high += 1
+        if low == 0 or high == rates.size - 1:
+            raise ValueError("the bathtub is open across the whole search window")
+        return (high - low + 1) / self.pulse.samples_per_ui

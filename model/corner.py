@@ -1,0 +1,148 @@
+"""Lane figures from the corner parameters"""
+
+import json
+import math
+from pathlib import Path
+
+import numpy
+
+from model import apd, ber, chain, pulse
+from rxlane.prbs import prbs7
+from rxlane.trim import binary_trim
+
+PATTERN_BITS = 127
+SEARCH_POWER_DBM = -20.0
+MARGIN_POWER_DBM = -17.0
+LA_TAUS_S = numpy.arange(0.0, 30.5e-12, 0.5e-12)
+LA_DELAYS_S = numpy.arange(0.0, 15.5e-12, 0.5e-12)
+
+REQUIRED = {
+    "corner": str,
+    "sar": dict, "dcoc_transfer": dict, "front": dict, "dcoc": dict, "slicer": dict,
+    "loop": dict, "supply": dict, "input_noise_a": float, "model": dict,
+}
+MODEL_KEYS = ["pulse_step_s", "chain_mid_ohm", "chain_input_noise_a", "ctle_pulse_large_v_per_a",
+              "ctle_pulse_small_v_per_a", "la_pulse_small_v_per_a", "la_in_v", "la_out_v",
+              "large_swing_a"]
+
+
+def load(path):
+    """Read a corner parameters file; a missing key or a garbled value fails."""
+    try:
+        parameters = json.loads(Path(path).read_text())
+    except json.JSONDecodeError as error:
+        raise ValueError(f"{path} is not JSON: {error}") from error
+    check(parameters, str(path))
+    return parameters
+
+
+def check(parameters, source="corner parameters"):
+    if not isinstance(parameters, dict):
+        raise ValueError(f"{source} is not a table")
+    for key, kind in REQUIRED.items():
+        if key not in parameters:
+            raise ValueError(f"{source} lacks {key}")
+        value = parameters[key]
+        if kind is float:
+            if not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0.0:
+                raise ValueError(f"{source} holds an unusable {key}: {value!r}")
+        elif not isinstance(value, kind):
+            raise ValueError(f"{source} holds an unusable {key}: {value!r}")
+    for key in MODEL_KEYS:
+        if key not in parameters["model"]:
+            raise ValueError(f"{source} lacks model.{key}")
+    for table, size in (("dcoc", 64), ("slicer", 64)):
+        if len(parameters[table].get("trim_mv", [])) != size:
+            raise ValueError(f"{source} holds no {size}-code {table}.trim_mv")
+    if len(parameters["slicer"].get("offset_mv", [])) != 2:
+        raise ValueError(f"{source} holds no slicer.offset_mv for both slicers")
+
+
+def _pulse(values, step):
+    values = numpy.asarray(values, dtype=float)
+    samples_per_ui = int(round(pulse.UI / step))
+    if abs(samples_per_ui * step - pulse.UI) > 1e-3 * step:
+        raise ValueError("the pulse step is not a whole fraction of a UI")
+    return pulse.PulseResponse(step * numpy.arange(values.size), values,
+                               samples_per_ui=samples_per_ui)
+
+
+def trimmed_residual_mv(offset_mv, trim_mv):
+    """Offset left after the binary trim on a nominal offset, and the code it stops at."""
+    table = numpy.asarray(trim_mv, dtype=float)
+    code = binary_trim(lambda trial: offset_mv + table[trial + 32] > 0.0, bits=6)
+    return offset_mv + table[code + 32], code
+
+
+def threshold_offset_mv(parameters):
+    """Worst slicer residual plus the dcoc residual, both taken at their larger magnitude."""
+    slicer = max(abs(trimmed_residual_mv(offset, parameters["slicer"]["trim_mv"])[0])
+                 for offset in parameters["slicer"]["offset_mv"])
+    dcoc = abs(trimmed_residual_mv(parameters["dcoc"]["offset_mv"], parameters["dcoc"]["trim_mv"])[0])
+    return slicer + dcoc
+
+
+def amplifier(parameters):
+    """The LA from its DC transfer, with the pole and delay fitted to the small pulses."""
+    model = parameters["model"]
+    step = model["pulse_step_s"]
+    ctle_small = _pulse(model["ctle_pulse_small_v_per_a"], step).values
+    la_small = _pulse(model["la_pulse_small_v_per_a"], step).values
+    gain, tau, delay = chain.fit_pole(step, ctle_small, la_small, LA_TAUS_S, LA_DELAYS_S)
+    limiter = chain.LimitingAmplifier(model["la_in_v"], model["la_out_v"], tau, delay)
+    return limiter, gain
+
+
+def noiseless_eye(parameters):
+    """Eye at the slicer input for the lane drive, without noise or offsets."""
+    model = parameters["model"]
+    limiter, _ = amplifier(parameters)
+    large = _pulse(model["ctle_pulse_large_v_per_a"], model["pulse_step_s"]).scaled(
+        model["large_swing_a"])
+    return chain.noiseless_eye(large, prbs7(PATTERN_BITS), limiter)
+
+
+def noise_for_ber(parameters):
+    """Larger of the front-end and the whole-chain input noise."""
+    return max(parameters["input_noise_a"], parameters["model"]["chain_input_noise_a"])
+
+
+def link(parameters, code, breakdown=apd.BREAKDOWN_V):
+    model = parameters["model"]
+    gain = model["chain_mid_ohm"]
+    input_pulse = _pulse(model["la_pulse_small_v_per_a"], model["pulse_step_s"]).scaled(1.0 / gain)
+    return ber.Link(input_pulse, prbs7(PATTERN_BITS), apd.gain(code, breakdown),
+                    noise_for_ber(parameters),
+                    slicer_noise_a=parameters["slicer"]["noise_mv"] * 1e-3 / gain,
+                    offset_a=threshold_offset_mv(parameters) * 1e-3 / gain)
+
+
+def optimum_code(parameters, power_dbm=SEARCH_POWER_DBM):
+    """Real code of M_opt and the nearest whole code."""
+    code = apd.optimum_code(apd.dbm_to_watts(power_dbm), parameters["input_noise_a"])
+    return code, int(round(code))
+
+
+def figures(parameters, searched_code):
+    """Sensitivity, timing margin and eye of the lane at the searched bias code."""
+    lane = link(parameters, searched_code)
+    margin_power = apd.dbm_to_watts(MARGIN_POWER_DBM)
+    eye = noiseless_eye(parameters)
+    positions, rates = lane.bathtub(margin_power)
+    real_code, nearest = optimum_code(parameters)
+    return {
+        "sensitivity_dbm": lane.sensitivity_dbm(),
+        "timing_margin_ui": lane.timing_margin_ui(margin_power),
+        "model_eye_height_mv": eye["height"] * 1e3,
+        "model_eye_width_ui": eye["width"],
+        "bathtub_ui": positions,
+        "bathtub_ber": rates,
+        "gain": apd.gain(searched_code),
+        "optimum_gain": apd.optimum_gain(apd.dbm_to_watts(SEARCH_POWER_DBM),
+                                         parameters["input_noise_a"]),
+        "optimum_code": real_code,
+        "optimum_code_nearest": nearest,
+        "threshold_offset_mv": threshold_offset_mv(parameters),
+        "ber_noise_a": noise_for_ber(parameters),
+        "bits": PATTERN_BITS,
+    }

@@ -1,0 +1,528 @@
+"""Block runs of the model at one corner"""
+
+import concurrent.futures
+import importlib
+import json
+import math
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy
+
+from rxlane import spice
+
+ROOT = Path(__file__).resolve().parent.parent
+if str(ROOT) not in sys.path:
+    sys.path.insert(0, str(ROOT))
+
+from model import apd, pulse  # noqa: E402
+
+UI = pulse.UI
+EDGE = 15e-12
+APD_POLE = 3.5e9
+LANE_ZERO_A = 16.7e-6
+LANE_SWING_A = 50e-6
+SMALL_SWING_A = 5e-6
+PULSE_START = 0.1e-9
+PULSE_STOP = 1.1e-9
+MIDBAND_HZ = 500e6
+LOOP_HZ = 100e6
+NOISE_CURRENTS_UA = (50.0, 125.0, 200.0, 300.0)
+TRANSFER_CURRENTS_UA = (-420.0, 0.0, 2.0)
+LOOP_GAIN_OHM = 2.8e3
+DRIFT_OFFSET_MV = 1.0
+DRIFT_WINDOW_S = (0.3e-6, 1.3e-6)
+SUPPLY_TAU_S = 2e-6 / math.log(100.0)
+FRONT_TRIM_CODES = 128
+FRONT_PLACEHOLDER_STEP_UA = 4.0
+DCOC_PLACEHOLDER_STEP_MV = 2.9
+SLICER_PLACEHOLDER_STEP_MV = 2.8
+SLICER_NOISE_ASSUMED_MV = 1.0
+PARALLEL_RUNS = 2
+
+FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
+BLOCKS = ["tia", "s2d", "ctle", "la", "dcoc", "bias", "sar_dac"]
+
+
+class BlockRunError(RuntimeError):
+    """A block run that failed, stopped short or printed too little."""
+
+
+def osdi_line():
+    kit = os.environ.get("PDK_ROOT")
+    if not kit:
+        raise BlockRunError("PDK_ROOT is not set, so the ASAP7 device models cannot be loaded")
+    return f"pre_osdi {kit}/asap7/models/osdi/bsimcmg.osdi"
+
+
+# Deck texts
+
+def front_end(header, netlist, swing=0.0, base=LANE_ZERO_A, frozen=False):
+    """Photodiode, pad, TIA through LA, and the dcoc sink closed by a bench loop.
+
+    The loop's error passes a 160 MHz pole that keeps the sink's own capacitive
+    current out of it. A frozen loop has the pole at 160 Hz instead, for the
+    transients, because the fast loop stops the transient on the data edges.
+    """
+    loop_filter_ohm = 1e9 if frozen else 1e3
+    return f"""\
+.include {header}
+.include {netlist}
+.param ibase={base:.4e} swing={swing:.4e} frontend={LOOP_GAIN_OHM}
+
+* Supply and bias
+Vdd vdd 0 {{vdd}}
+Iref vdd iref 20u
+Xbias iref nbias pbias vdd 0 bias
+
+* Photodiode through its pole into junction and pad
+Iphoto 0 photo PWL(0 {{ibase}} {PULSE_START:.4e} {{ibase}} {PULSE_START + EDGE:.4e} {{ibase+swing}}
++ {PULSE_START + UI:.4e} {{ibase+swing}} {PULSE_START + UI + EDGE:.4e} {{ibase}})
+Rphoto photo 0 1 noisy=0
+Cphoto photo 0 {1.0 / (2.0 * math.pi * APD_POLE):.6e}
+Gphoto 0 pad photo 0 1
+Cjunction pad 0 80f
+Cpad pad 0 {{150f*cscale}}
+Itest 0 pad DC 0 AC 1
+
+* Front end and replica as placed in the lane
+Xtia pad tia_out vdd 0 tia size=1
+Xreplica replica_in replica_out vdd 0 tia size=0.25
+Creplica replica_in 0 {{58f*cscale}}
+Xs2d tia_out replica_out s2d_p s2d_n nbias vdd 0 s2d
+
+* Equaliser at code 01 and LA
+Vz1 z1 0 0
+Vz0 z0 0 {{vdd}}
+Xctle s2d_p s2d_n z1 z0 ctle_p ctle_n nbias vdd 0 ctle
+Xla ctle_p ctle_n 0 la_p la_n nbias vdd 0 la
+Cslicer_p la_p 0 6f
+Cslicer_n la_n 0 6f
+
+* Sink the base photocurrent through the dcoc
+* The bench closes the loop on the sink current itself, so the operating point needs no search,
+* and the loop is far too slow to answer a single pulse.
+Iloop 0 loop DC {{ibase}}
+Floop loop 0 Vsinkmeter 1
+Rloopgain loop 0 {{frontend}} noisy=0
+Rloop loop loop_low {loop_filter_ohm:g} noisy=0
+Cloop loop_low 0 1p
+Vcommon common 0 0.5
+Esense_p sense_p common loop_low 0 0.5
+Esense_n sense_n common loop_low 0 -0.5
+Xdcoc sense_p sense_n 0 0 0 0 0 0 0 sinkd lpf nbias vdd 0 dcoc
+Vsinkmeter pad sinkd 0
+Ccomparator lpf 0 1f
+
+* Wire load
+Cw_tia_out tia_out 0 {{cwire}}
+Cw_replica_in replica_in 0 {{cwire}}
+Cw_replica_out replica_out 0 {{cwire}}
+Cw_s2d_p s2d_p 0 {{cwire}}
+Cw_s2d_n s2d_n 0 {{cwire}}
+Cw_ctle_p ctle_p 0 {{cwire}}
+Cw_ctle_n ctle_n 0 {{cwire}}
+Cw_la_p la_p 0 {{cwire}}
+Cw_la_n la_n 0 {{cwire}}
+Cw_lpf lpf 0 {{cwire}}
+Cw_nbias nbias 0 {{cwire}}
+Cw_pbias pbias 0 {{cwire}}
+"""
+
+
+def pulse_deck(header, netlist, swing, waves, with_transfer):
+    lines = ["* Front-end and chain pulse response", front_end(header, netlist, swing, frozen=True),
+             "* The default solver stops the transient within its first femtoseconds, and KLU does not.",
+             ".option klu",
+             ".control", osdi_line(), "set num_threads=1", "op",
+             "let sink_op_ua = i(Vsinkmeter)*1e6",
+             "let pad_v = v(pad)",
+             "let la_dc_mv = (v(la_p)-v(la_n))*1e3",
+             "let lpf_op_v = v(lpf)",
+             'echo "sink_op_ua = $&sink_op_ua"',
+             'echo "pad_v = $&pad_v"',
+             'echo "la_dc_mv = $&la_dc_mv"',
+             'echo "lpf_op_v = $&lpf_op_v"']
+    if with_transfer:
+        lines += [
+            "* Measure the chain gain",
+            f"ac lin 1 {MIDBAND_HZ:.4e} {MIDBAND_HZ:.4e}",
+            "let chain_mid_ohm = abs(v(la_p)-v(la_n))",
+            "let ctle_mid_ohm = abs(v(ctle_p)-v(ctle_n))",
+            "let s2d_mid_ohm = abs(v(s2d_p)-v(s2d_n))",
+            'echo "chain_mid_ohm = $&chain_mid_ohm"',
+            'echo "ctle_mid_ohm = $&ctle_mid_ohm"',
+            'echo "s2d_mid_ohm = $&s2d_mid_ohm"',
+            f"ac lin 1 {LOOP_HZ:.4e} {LOOP_HZ:.4e}",
+            "let chain_low_ohm = abs(v(la_p)-v(la_n))",
+            'echo "chain_low_ohm = $&chain_low_ohm"',
+        ]
+    lines += [
+        "* Drive one bit",
+        f"tran 1p {PULSE_STOP:.4e} 0 1p",
+        "let ctle_v = v(ctle_p)-v(ctle_n)",
+        "let la_v = v(la_p)-v(la_n)",
+        "set wr_singlescale", "set wr_vecnames", "option numdgt=9",
+        f"wrdata {waves}.dat ctle_v la_v",
+        "quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def la_deck(header, netlist, table):
+    return f"""\
+* LA DC transfer
+.include {header}
+.include {netlist}
+
+* Supply and bias
+Vdd vdd 0 {{vdd}}
+Iref vdd iref 20u
+Xbias iref nbias pbias vdd 0 bias
+
+* Drive about the equaliser's output common mode
+Vcommon common 0 {{vdd*5/7}}
+Vdiff diff 0 0
+Einp inp common diff 0 0.5
+Einn inn common diff 0 -0.5
+Xla inp inn 0 outp outn nbias vdd 0 la
+Cslicer_p outp 0 6f
+Cslicer_n outn 0 6f
+
+.control
+{osdi_line()}
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=9
+dc Vdiff -0.3 0.3 2m
+let la_in_v = v(inp)-v(inn)
+let la_out_v = v(outp)-v(outn)
+wrdata {table} la_in_v la_out_v
+quit
+.endc
+.end
+"""
+
+
+def noise_deck(header, netlist):
+    # Each noise analysis adds a spectrum plot and a total plot, so the totals are noise2, noise4 ...
+    lines = ["* Front-end input noise with the dcoc sink in place", front_end(header, netlist),
+             ".control", osdi_line(), "set num_threads=1"]
+    for index, current in enumerate(NOISE_CURRENTS_UA):
+        lines += [
+            f"* Sink {current:g} uA",
+            f"alterparam ibase={current:g}u", "reset", "op",
+            f"let sink_{index} = i(Vsinkmeter)*1e6",
+            f'echo "noise_sink_{index}_ua = $&sink_{index}"',
+            f"ac lin 1 {MIDBAND_HZ:.4e} {MIDBAND_HZ:.4e}",
+            "let zs2d = abs(v(s2d_p)-v(s2d_n))",
+            "let zchain = abs(v(la_p)-v(la_n))",
+            f"set zs2d_{index} = $&zs2d",
+            f"set zchain_{index} = $&zchain",
+            "noise v(s2d_p,s2d_n) Itest dec 40 1meg 16g",
+            f"setplot noise{4 * index + 2}",
+            f"let front_{index} = onoise_total/$zs2d_{index}*1e6",
+            f'echo "noise_front_{index}_ua = $&front_{index}"',
+            "noise v(la_p,la_n) Itest dec 40 1meg 16g",
+            f"setplot noise{4 * index + 4}",
+            f"let chain_{index} = onoise_total/$zchain_{index}*1e6",
+            f'echo "noise_chain_{index}_ua = $&chain_{index}"',
+        ]
+    lines += [
+        "* lpf noise at the comparator",
+        "noise v(lpf) Itest dec 20 1k 1g",
+        f"setplot noise{4 * len(NOISE_CURRENTS_UA) + 2}",
+        "let lpf_noise_mv = onoise_total*1e3",
+        'echo "lpf_noise_mv = $&lpf_noise_mv"',
+        "quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def dcoc_deck(header, netlist, table):
+    start, stop, step = TRANSFER_CURRENTS_UA
+    return f"""\
+* Offset loop transfer, crossover, drift and SAR string
+.include {header}
+.include {netlist}
+.param frontend={LOOP_GAIN_OHM} ibase=100u open=1 offset={DRIFT_OFFSET_MV}m
+
+* Supply, bias and string
+Vdd vdd 0 {{vdd}}
+Iref vdd iref 20u
+Xbias iref nbias pbias vdd 0 bias
+Xsar 0 0 0 0 0 0 0 0 0 sarout pbias vdd 0 sar_dac
+Csarout sarout 0 1f
+
+* Hold the TIA input at its trip point
+Vtia tia 0 DC 0.35
+
+* Close the loop on the sink current, or open it with a fixed offset
+Iphoto photo 0 0
+Rphoto photo 0 1 noisy=0
+Bsense_p sense_p 0 V = 0.5 + 0.5*(time < 10n ? frontend*(v(photo) - i(Vsinkmeter)) : offset)
+Bsense_n sense_n 0 V = 0.5 - 0.5*(time < 10n ? frontend*(v(photo) - i(Vsinkmeter)) : offset)
+Xdcoc sense_p sense_n 0 0 0 0 0 0 0 sinkd lpf nbias vdd 0 dcoc
+Vsinkmeter tia sinkd 0
+Ccomparator lpf 0 1f
+
+.control
+{osdi_line()}
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=9
+
+* Read the string
+op
+let lsb = (v(xsar.tap128) - v(xsar.tap0))/128
+let sar_lsb_v = lsb
+echo "sar_lsb_v = $&sar_lsb_v"
+
+* Sweep the photocurrent over the sink range
+dc Iphoto {start:g}u {stop:g}u {step:g}u
+let sink_ua = i(Vsinkmeter)*1e6
+let lpf_v = v(lpf)
+wrdata {table} sink_ua lpf_v
+
+* Find the crossover at 100 uA
+alter Iphoto dc = -100u
+alter Iphoto ac = 1
+op
+ac dec 40 1k 1g
+let closed_db = db(mag(i(Vsinkmeter)))
+meas ac dc_gain find closed_db at=1k
+let target = dc_gain - 3
+meas ac bandwidth when closed_db=target fall=1
+let crossover_hz = bandwidth
+echo "crossover_hz = $&crossover_hz"
+
+* Open the loop on a fixed offset and watch lpf drift
+alter Iphoto ac = 0
+tran 5n {DRIFT_WINDOW_S[1] + 0.1e-6:.4e}
+meas tran lpf_early find v(lpf) at={DRIFT_WINDOW_S[0]:.4e}
+meas tran lpf_late find v(lpf) at={DRIFT_WINDOW_S[1]:.4e}
+let drift_v_per_s = (lpf_late - lpf_early)/{DRIFT_WINDOW_S[1] - DRIFT_WINDOW_S[0]:.4e}
+echo "drift_v_per_s = $&drift_v_per_s"
+quit
+.endc
+.end
+"""
+
+
+# Runs
+
+def read_figures(output, names, deck):
+    figures = {}
+    for line in output.splitlines():
+        match = FIGURE.match(line)
+        if match:
+            try:
+                figures[match.group(1)] = float(match.group(2))
+            except ValueError:
+                continue
+    missing = [name for name in names if name not in figures]
+    if missing:
+        raise BlockRunError(f"{deck} printed no {', '.join(missing)}")
+    bad = [name for name in names if not math.isfinite(figures[name])]
+    if bad:
+        raise BlockRunError(f"{deck} printed a value that is not finite for {', '.join(bad)}")
+    return figures
+
+
+def run_deck(name, text, folder):
+    deck = folder / f"{name}.sp"
+    deck.write_text(text)
+    print(f"blocks: running {name}", flush=True)
+    try:
+        output = spice.run(deck, folder, folder / f"{name}.log")
+    except spice.SimulationError as error:
+        raise BlockRunError(f"{name}: {error}") from error
+    return output
+
+
+def read_table(path, names):
+    try:
+        return spice.read_wrdata(path, names)
+    except spice.SimulationError as error:
+        raise BlockRunError(str(error)) from error
+
+
+def pulse_from_waves(waves, name, swing):
+    time = waves["time"]
+    spice.check_end_time(waves, PULSE_STOP)
+    before = time <= PULSE_START
+    if numpy.count_nonzero(before) < 2:
+        raise BlockRunError("the pulse run holds no baseline before the pulse")
+    baseline = waves[name][before].mean()
+    keep = time >= PULSE_START
+    return pulse.PulseResponse(time[keep] - PULSE_START, (waves[name][keep] - baseline) / swing)
+
+
+def offset_functions():
+    """Nominal trim tables from the offset bench, or None while it offers none."""
+    try:
+        module = importlib.import_module("benches.offset")
+    except ImportError:
+        return None
+    function = getattr(module, "nominal_trims", None)
+    return function if callable(function) else None
+
+
+def front_trim_function():
+    """Front-end trim table from the fetrim block's runs, or None while there is none."""
+    if not (ROOT / "analog" / "fetrim.sp").exists():
+        return None
+    try:
+        module = importlib.import_module("benches.fetrim")
+    except ImportError:
+        return None
+    function = getattr(module, "sink_offset_table", None)
+    return function if callable(function) else None
+
+
+def placeholder_trims():
+    codes = numpy.arange(-32, 32)
+    return {
+        "dcoc": {"offset_mv": 0.0, "trim_mv": list(DCOC_PLACEHOLDER_STEP_MV * codes)},
+        "slicer": {"offset_mv": [0.0, 0.0], "trim_mv": list(SLICER_PLACEHOLDER_STEP_MV * codes)},
+    }
+
+
+def run(header, netlist_text, folder, corner):
+    """Run every block deck at the corner and return the corner parameters."""
+    folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    header = Path(header).resolve()
+    missing = [block for block in BLOCKS if block not in spice.subckt_names(netlist_text)]
+    if missing:
+        raise BlockRunError(f"the netlist lacks {', '.join(missing)}")
+    netlist = folder / "blocks_netlist.sp"
+    netlist.write_text(netlist_text)
+    notes = []
+
+    # Run the decks two at a time
+    decks = {
+        "pulse_large": pulse_deck(header, netlist, LANE_SWING_A, folder / "pulse_large", True),
+        "pulse_small": pulse_deck(header, netlist, SMALL_SWING_A, folder / "pulse_small", False),
+        "noise": noise_deck(header, netlist),
+        "la": la_deck(header, netlist, folder / "la_transfer.dat"),
+        "dcoc": dcoc_deck(header, netlist, folder / "dcoc_transfer.dat"),
+    }
+    with concurrent.futures.ThreadPoolExecutor(PARALLEL_RUNS) as pool:
+        futures = {name: pool.submit(run_deck, name, text, folder) for name, text in decks.items()}
+        outputs = {name: future.result() for name, future in futures.items()}
+
+    # Read the pulses and the LA
+    large = read_figures(outputs["pulse_large"], ["sink_op_ua", "pad_v", "la_dc_mv", "lpf_op_v",
+                                                  "chain_mid_ohm", "ctle_mid_ohm", "s2d_mid_ohm",
+                                                  "chain_low_ohm"], "pulse_large")
+    small = read_figures(outputs["pulse_small"], ["sink_op_ua"], "pulse_small")
+    large_waves = read_table(folder / "pulse_large.dat", ["ctle_v", "la_v"])
+    small_waves = read_table(folder / "pulse_small.dat", ["ctle_v", "la_v"])
+    la_table = read_table(folder / "la_transfer.dat", ["la_in_v", "la_out_v"])
+    order = numpy.argsort(la_table["la_in_v"])
+    large_ctle = pulse_from_waves(large_waves, "ctle_v", LANE_SWING_A)
+    small_ctle = pulse_from_waves(small_waves, "ctle_v", SMALL_SWING_A)
+    small_la = pulse_from_waves(small_waves, "la_v", SMALL_SWING_A)
+
+    # Read the noise at each sink current
+    names = []
+    for index in range(len(NOISE_CURRENTS_UA)):
+        names += [f"noise_sink_{index}_ua", f"noise_front_{index}_ua", f"noise_chain_{index}_ua"]
+    noise = read_figures(outputs["noise"], names + ["lpf_noise_mv"], "noise")
+
+    # Read the dcoc transfer, loop and string
+    dcoc = read_figures(outputs["dcoc"], ["sar_lsb_v", "crossover_hz", "drift_v_per_s"], "dcoc")
+    transfer = read_table(folder / "dcoc_transfer.dat", ["sink_ua", "lpf_v"])
+    sink = transfer["sink_ua"]
+    rising = numpy.argsort(sink)
+    sink, lpf_v = sink[rising], transfer["lpf_v"][rising]
+    keep = numpy.concatenate(([True], numpy.diff(sink) > 1e-3))
+    sink, lpf_v = sink[keep], lpf_v[keep]
+    if sink.size < 20 or sink[-1] < 300.0:
+        raise BlockRunError(f"the dcoc transfer is short: {sink.size} points up to {sink[-1]:.0f} uA")
+
+    # Take the trims from the offset bench
+    trims_function = offset_functions()
+    if trims_function is None:
+        trims = placeholder_trims()
+        notes.append("trims: benches/offset.py offers no nominal_trims yet, so the dcoc and slicer "
+                     "trim tables are linear placeholders with zero offset")
+    else:
+        trims = trims_function(header, netlist_text, folder)
+    front_function = front_trim_function()
+    if front_function is None:
+        codes = numpy.arange(-64, 64)
+        front = list(FRONT_PLACEHOLDER_STEP_UA * codes)
+        notes.append("front: analog/fetrim.sp has no table run yet, so front.sink_offset_ua is a "
+                     f"linear placeholder of {FRONT_PLACEHOLDER_STEP_UA:g} uA a code")
+    else:
+        front = list(front_function(header, netlist_text, folder))
+    if len(front) != FRONT_TRIM_CODES:
+        raise BlockRunError(f"the front-end trim table holds {len(front)} codes, not {FRONT_TRIM_CODES}")
+    notes.append(f"slicer noise: {SLICER_NOISE_ASSUMED_MV:g} mV rms is assumed, no block run "
+                 "measures it because transient devices are silent")
+    notes.append("sar offset: no comparator run is placed on lpf yet, so sar.offset_v is 0")
+
+    # Solve the input noise at the -20 dBm operating current
+    sinks = numpy.array([noise[f"noise_sink_{index}_ua"] for index in range(len(NOISE_CURRENTS_UA))])
+    front_noise = numpy.array([noise[f"noise_front_{index}_ua"] for index in range(len(NOISE_CURRENTS_UA))])
+    chain_noise = numpy.array([noise[f"noise_chain_{index}_ua"] for index in range(len(NOISE_CURRENTS_UA))])
+    power = apd.dbm_to_watts(-20.0)
+    input_noise = float(front_noise[1]) * 1e-6
+    for _ in range(20):
+        operating_ua = 1e6 * apd.optimum_gain(power, input_noise) * apd.RESPONSIVITY * power
+        input_noise = float(numpy.interp(operating_ua, sinks, front_noise)) * 1e-6
+    chain_input_noise = float(numpy.interp(operating_ua, sinks, chain_noise)) * 1e-6
+
+    lsb = dcoc["sar_lsb_v"]
+    loop_crossover = dcoc["crossover_hz"] * large["chain_low_ohm"] / LOOP_GAIN_OHM
+    lpf_noise_v = noise["lpf_noise_mv"] * 1e-3
+    slicer_noise_v = SLICER_NOISE_ASSUMED_MV * 1e-3
+    parameters = {
+        "corner": corner,
+        "sar": {"lsb_v": lsb, "offset_v": 0.0,
+                "noise_v": math.sqrt(lpf_noise_v ** 2 + slicer_noise_v ** 2)},
+        "dcoc_transfer": {"sink_ua": list(sink), "lpf_v": list(lpf_v)},
+        "front": {"sink_offset_ua": front},
+        "dcoc": {"offset_mv": float(trims["dcoc"]["offset_mv"]),
+                 "trim_mv": [float(value) for value in trims["dcoc"]["trim_mv"]],
+                 "drift_lsb_per_us_per_mv": dcoc["drift_v_per_s"] * 1e-6 / lsb / DRIFT_OFFSET_MV},
+        "slicer": {"offset_mv": [float(value) for value in trims["slicer"]["offset_mv"]],
+                   "trim_mv": [float(value) for value in trims["slicer"]["trim_mv"]],
+                   "noise_mv": SLICER_NOISE_ASSUMED_MV},
+        "loop": {"tau_s": 1.0 / (2.0 * math.pi * loop_crossover)},
+        "supply": {"tau_s": SUPPLY_TAU_S},
+        "input_noise_a": input_noise,
+        "model": {
+            "operating_sink_ua": operating_ua,
+            "chain_input_noise_a": chain_input_noise,
+            "noise_sink_ua": list(sinks),
+            "noise_front_ua": list(front_noise),
+            "noise_chain_ua": list(chain_noise),
+            "chain_mid_ohm": large["chain_mid_ohm"],
+            "ctle_mid_ohm": large["ctle_mid_ohm"],
+            "s2d_mid_ohm": large["s2d_mid_ohm"],
+            "chain_low_ohm": large["chain_low_ohm"],
+            "tia_input_v": large["pad_v"],
+            "la_dc_mv": large["la_dc_mv"],
+            "lpf_noise_v": lpf_noise_v,
+            "pulse_step_s": large_ctle.step,
+            "large_swing_a": LANE_SWING_A,
+            "small_swing_a": SMALL_SWING_A,
+            "ctle_pulse_large_v_per_a": list(large_ctle.values),
+            "ctle_pulse_small_v_per_a": list(small_ctle.values),
+            "la_pulse_small_v_per_a": list(small_la.values),
+            "la_in_v": list(la_table["la_in_v"][order]),
+            "la_out_v": list(la_table["la_out_v"][order]),
+            "notes": notes,
+        },
+    }
+    path = folder / f"corner_parameters_{corner}.json"
+    path.write_text(json.dumps(parameters, indent=1))
+    print(f"blocks: wrote {path}", flush=True)
+    for note in notes:
+        print(f"blocks: {note}", flush=True)
+    return parameters, path
