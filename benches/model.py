@@ -2,7 +2,7 @@
 """Bit-by-bit model bench"""
 
 import argparse
-import importlib
+import importlib.util
 import json
 import os
 import resource
@@ -27,7 +27,7 @@ CELLS = ["tia", "s2d", "ctle", "la", "dcoc", "slicer", "clkbuf", "bias", "sar_da
 
 
 class LogicHarnessMissing(RuntimeError):
-    """The logic harness that runs training and the search on the parameters is not there."""
+    """The training harness that runs the RTL on the corner parameters is not there."""
 
 
 def report(name, value, digits=4):
@@ -61,37 +61,46 @@ def signoff_inputs():
         header = Path(os.environ["SIGNOFF_HEADER"]).resolve()
         netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
         corner_name = os.environ["SIGNOFF_CORNER"]
+        vdd = float(os.environ["SIGNOFF_VDD"])
     except KeyError as error:
         raise SystemExit(f"{error.args[0]} is not set; give --corner to run outside signoff")
-    return folder, header, netlist, corner_name
+    return folder, header, netlist, corner_name, vdd
+
+
+def load_training():
+    path = ROOT / "tb" / "logic" / "training.py"
+    if not path.exists():
+        raise LogicHarnessMissing("tb/logic/training.py is missing, so training and the search "
+                                  "cannot run on the corner parameters")
+    spec = importlib.util.spec_from_file_location("training", path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    if not callable(getattr(module, "run_training", None)):
+        raise LogicHarnessMissing("tb/logic/training.py has no run_training")
+    return module
 
 
 def run_logic(parameters_path, power_dbm, seeds, folder):
     """Training and the bias search in the RTL on the corner parameters, one result a seed."""
-    try:
-        harness = importlib.import_module("tb.logic.harness")
-    except ImportError as error:
-        raise LogicHarnessMissing(
-            "tb/logic/harness.py is missing, so training and the search cannot run on the "
-            f"corner parameters ({error})") from error
-    results = []
-    for seed in seeds:
-        print(f"model: training and search at {power_dbm:g} dBm, seed {seed}", flush=True)
-        result = harness.run_training(parameters_path, power_dbm=power_dbm, seed=seed,
-                                      work_dir=folder / f"logic_seed{seed}")
-        for key in ("stop_code", "search_time_s", "trims"):
-            if key not in result:
-                raise RuntimeError(f"the logic harness returned no {key} for seed {seed}")
-        results.append(result)
+    training = load_training()
+    print(f"model: training and search at {power_dbm:g} dBm on seeds {seeds[0]} to {seeds[-1]}",
+          flush=True)
+    results = training.run_training(Path(folder) / "training", parameters_path, list(seeds), power_dbm)
+    for result in results:
+        if result["search_time_us"] is None:
+            raise RuntimeError(f"seed {result['seed']} has no search time: the search never "
+                               f"reached WAIT or PARK (state {result['train_state']})")
+        if not result["flags"].get("locked"):
+            print(f"model: seed {result['seed']} did not lock, flags {result['flags']}", flush=True)
     return results
 
 
-def lane_inputs(header, netlist_text, folder, corner_name):
+def lane_inputs(header, netlist_text, folder, corner_name, vdd):
     """Block runs, the model's noiseless eye and the codes that training finds, for the lane bench."""
     folder = Path(folder)
-    parameters, path = blocks.run(header, netlist_text, folder, corner_name)
+    parameters, path = blocks.run(header, netlist_text, folder, corner_name, vdd)
     eye = corner.noiseless_eye(parameters)
-    found = run_logic(path, corner.SEARCH_POWER_DBM, [SEEDS[0]], folder)[0]
+    found = run_logic(path, corner.SEARCH_POWER_DBM, list(SEEDS)[:1], folder)[0]
     return {"parameters": parameters, "parameters_path": path,
             "model_eye_height_mv": eye["height"] * 1e3, "codes": found}
 
@@ -109,13 +118,14 @@ def main():
         folder.mkdir(parents=True, exist_ok=True)
         header, netlist = compose(arguments.corner, folder)
         corner_name = arguments.corner
+        vdd = CORNERS[corner_name]["vdd"]
     else:
-        folder, header, netlist, corner_name = signoff_inputs()
+        folder, header, netlist, corner_name, vdd = signoff_inputs()
     print(f"model: corner {corner_name} in {folder}", flush=True)
 
     # Run the blocks
     try:
-        parameters, path = blocks.run(header, netlist, folder, corner_name)
+        parameters, path = blocks.run(header, netlist, folder, corner_name, vdd)
     except (blocks.BlockRunError, blocks.spice.SimulationError, ValueError) as error:
         print(f"model failed: {error}", file=sys.stderr)
         return 1
@@ -138,8 +148,8 @@ def main():
 
     # Run training and the search
     try:
-        results = run_logic(path, corner.SEARCH_POWER_DBM, SEEDS, folder)
-    except LogicHarnessMissing as error:
+        results = run_logic(path, corner.SEARCH_POWER_DBM, list(SEEDS), folder)
+    except (LogicHarnessMissing, RuntimeError) as error:
         print(f"model: {error}", file=sys.stderr, flush=True)
         provisional = corner.figures(parameters, nearest)
         print("model: figures at the code nearest M_opt, not at a searched code:", flush=True)
@@ -150,12 +160,12 @@ def main():
               "search_code_error and search_time_us are not printed", file=sys.stderr)
         return 1
     codes = [int(result["stop_code"]) for result in results]
-    times = [float(result["search_time_s"]) for result in results]
+    times = [float(result["search_time_us"]) for result in results]
     errors = [abs(code - nearest) for code in codes]
     worst = max(range(len(codes)), key=lambda index: (errors[index], codes[index]))
     searched = codes[worst]
     (folder / "logic_results.json").write_text(json.dumps(
-        [{"seed": seed, "stop_code": code, "search_time_s": seconds}
+        [{"seed": seed, "stop_code": code, "search_time_us": seconds}
          for seed, code, seconds in zip(SEEDS, codes, times)], indent=1))
 
     # Evaluate the model at the worst seed's code
@@ -168,7 +178,7 @@ def main():
     report("sensitivity_dbm", result["sensitivity_dbm"])
     report("timing_margin_ui", result["timing_margin_ui"])
     report("search_code_error", max(errors))
-    report("search_time_us", max(times) * 1e6)
+    report("search_time_us", max(times))
     report("eye_height_mv", result["model_eye_height_mv"])
     report("bits_simulated", result["bits"])
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)

@@ -7,6 +7,7 @@ import math
 import os
 import re
 import sys
+import time
 from pathlib import Path
 
 import numpy
@@ -26,7 +27,7 @@ LANE_ZERO_A = 16.7e-6
 LANE_SWING_A = 50e-6
 SMALL_SWING_A = 5e-6
 PULSE_START = 0.1e-9
-PULSE_STOP = 1.1e-9
+PULSE_STOP = 0.8e-9
 MIDBAND_HZ = 500e6
 LOOP_HZ = 100e6
 NOISE_CURRENTS_UA = (50.0, 125.0, 200.0, 300.0)
@@ -36,7 +37,10 @@ DRIFT_OFFSET_MV = 1.0
 DRIFT_WINDOW_S = (0.3e-6, 1.3e-6)
 SUPPLY_TAU_S = 2e-6 / math.log(100.0)
 FRONT_TRIM_CODES = 128
-FRONT_PLACEHOLDER_STEP_UA = 4.0
+FRONT_PLACEHOLDER_STEP_UA = 2.5
+FRONT_TRIM_BASE_A = 100e-6
+# Every eighth code and both ends; the steps change by under 0.1 uA across eight codes
+FRONT_TABLE_CODES = list(range(-64, 64, 8)) + [63]
 DCOC_PLACEHOLDER_STEP_MV = 2.9
 SLICER_PLACEHOLDER_STEP_MV = 2.8
 SLICER_NOISE_ASSUMED_MV = 1.0
@@ -206,6 +210,64 @@ quit
 """
 
 
+def fetrim_deck(header, netlist):
+    """Front end with the trim DAC on the replica input, one operating point a code."""
+    text = front_end(header, netlist, base=FRONT_TRIM_BASE_A)
+    levels = "\n".join(f"Vfe_trim{bit} fe_trim{bit} 0 0" for bit in range(6, -1, -1))
+    ports = " ".join(f"fe_trim{bit}" for bit in range(6, -1, -1))
+    lines = ["* Front-end trim table", text, "* Trim DAC on the replica input", levels,
+             f"Xfetrim {ports} replica_in nbias pbias vdd 0 fetrim", "",
+             ".control", osdi_line(), "set num_threads=1",
+             "* Find the DC transimpedances with 1 uA more at the pad",
+             "op",
+             "let s2d_zero = v(s2d_p)-v(s2d_n)",
+             "let la_zero = v(la_p)-v(la_n)",
+             "let null_v = v(loop_low)",
+             "let excess_ua = i(Vsinkmeter)*1e6 - {:.6g}".format(FRONT_TRIM_BASE_A * 1e6),
+             "let supply = v(vdd)",
+             'echo "fe_s2d_zero_v = $&s2d_zero"',
+             'echo "fe_la_zero_v = $&la_zero"',
+             'echo "fe_null_v = $&null_v"',
+             'echo "fe_excess_ua = $&excess_ua"',
+             'set s2d_zero = "$&s2d_zero"',
+             'set la_zero = "$&la_zero"',
+             'set supply = "$&supply"',
+             "alter Itest dc = 1u",
+             "op",
+             "let s2d_dc_ohm = (v(s2d_p)-v(s2d_n) - $s2d_zero)/1u",
+             "let la_dc_ohm = (v(la_p)-v(la_n) - $la_zero)/1u",
+             'echo "fe_s2d_dc_ohm = $&s2d_dc_ohm"',
+             'echo "fe_la_dc_ohm = $&la_dc_ohm"',
+             "alter Itest dc = 0"]
+    for code in FRONT_TABLE_CODES:
+        word = code & 0x7F
+        lines.append(f"* Code {code}")
+        for bit in range(6, -1, -1):
+            level = "$supply" if (word >> bit) & 1 else "0"
+            lines.append(f"alter Vfe_trim{bit} dc = {level}")
+        lines += ["op", "let s2d_code = v(s2d_p)-v(s2d_n)",
+                  f'echo "fe_s2d_{code + 64}_v = $&s2d_code"']
+    lines += ["quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def front_table(figures):
+    """Sink current minus photocurrent at each code, as the closed loop would set it.
+
+    The loop nulls the LA output at the integrator's own null, so the S2D output
+    that it would hold is found at code 0 through the DC gains, and every code's
+    S2D output is referred to the pad through the S2D's DC transimpedance.
+    """
+    s2d_ohm = figures["fe_s2d_dc_ohm"]
+    la_ohm = figures["fe_la_dc_ohm"]
+    if abs(s2d_ohm) < 1.0 or abs(la_ohm) < 1.0:
+        raise BlockRunError("the front-end trim run found no DC transimpedance")
+    held = figures["fe_s2d_zero_v"] - (figures["fe_la_zero_v"] - figures["fe_null_v"]) * s2d_ohm / la_ohm
+    measured = [1e6 * (figures[f"fe_s2d_{code + 64}_v"] - held) / s2d_ohm + figures["fe_excess_ua"]
+                for code in FRONT_TABLE_CODES]
+    return list(numpy.interp(numpy.arange(-64, 64), FRONT_TABLE_CODES, measured))
+
+
 def noise_deck(header, netlist):
     # Each noise analysis adds a spectrum plot and a total plot, so the totals are noise2, noise4 ...
     lines = ["* Front-end input noise with the dcoc sink in place", front_end(header, netlist),
@@ -259,7 +321,7 @@ Csarout sarout 0 1f
 Vtia tia 0 DC 0.35
 
 * Close the loop on the sink current, or open it with a fixed offset
-Iphoto photo 0 0
+Iphoto photo 0 DC {{-ibase}}
 Rphoto photo 0 1 noisy=0
 Bsense_p sense_p 0 V = 0.5 + 0.5*(time < 10n ? frontend*(v(photo) - i(Vsinkmeter)) : offset)
 Bsense_n sense_n 0 V = 0.5 - 0.5*(time < 10n ? frontend*(v(photo) - i(Vsinkmeter)) : offset)
@@ -287,7 +349,6 @@ let lpf_v = v(lpf)
 wrdata {table} sink_ua lpf_v
 
 * Find the crossover at 100 uA
-alter Iphoto dc = -100u
 alter Iphoto ac = 1
 op
 ac dec 40 1k 1g
@@ -298,12 +359,21 @@ meas ac bandwidth when closed_db=target fall=1
 let crossover_hz = bandwidth
 echo "crossover_hz = $&crossover_hz"
 
-* Open the loop on a fixed offset and watch lpf drift
+* Open the loop on a fixed offset either side of its null and watch lpf drift
+* The closed loop holds the integrator at its own offset, so the two signs are
+* differenced to leave the drift of the added offset alone.
 alter Iphoto ac = 0
 tran 5n {DRIFT_WINDOW_S[1] + 0.1e-6:.4e}
-meas tran lpf_early find v(lpf) at={DRIFT_WINDOW_S[0]:.4e}
-meas tran lpf_late find v(lpf) at={DRIFT_WINDOW_S[1]:.4e}
-let drift_v_per_s = (lpf_late - lpf_early)/{DRIFT_WINDOW_S[1] - DRIFT_WINDOW_S[0]:.4e}
+meas tran rise_early find v(lpf) at={DRIFT_WINDOW_S[0]:.4e}
+meas tran rise_late find v(lpf) at={DRIFT_WINDOW_S[1]:.4e}
+let rise = rise_late - rise_early
+set rise = "$&rise"
+alterparam offset=-{DRIFT_OFFSET_MV}m
+reset
+tran 5n {DRIFT_WINDOW_S[1] + 0.1e-6:.4e}
+meas tran fall_early find v(lpf) at={DRIFT_WINDOW_S[0]:.4e}
+meas tran fall_late find v(lpf) at={DRIFT_WINDOW_S[1]:.4e}
+let drift_v_per_s = ($rise - (fall_late - fall_early))/2/{DRIFT_WINDOW_S[1] - DRIFT_WINDOW_S[0]:.4e}
 echo "drift_v_per_s = $&drift_v_per_s"
 quit
 .endc
@@ -335,10 +405,12 @@ def run_deck(name, text, folder):
     deck = folder / f"{name}.sp"
     deck.write_text(text)
     print(f"blocks: running {name}", flush=True)
+    started = time.time()
     try:
         output = spice.run(deck, folder, folder / f"{name}.log")
     except spice.SimulationError as error:
         raise BlockRunError(f"{name}: {error}") from error
+    print(f"blocks: {name} took {time.time() - started:.0f} s", flush=True)
     return output
 
 
@@ -360,25 +432,13 @@ def pulse_from_waves(waves, name, swing):
     return pulse.PulseResponse(time[keep] - PULSE_START, (waves[name][keep] - baseline) / swing)
 
 
-def offset_functions():
-    """Nominal trim tables from the offset bench, or None while it offers none."""
+def offset_nominal():
+    """Nominal trim tables of the offset method, or None while rxlane/offset.py offers none."""
     try:
-        module = importlib.import_module("benches.offset")
+        module = importlib.import_module("rxlane.offset")
     except ImportError:
         return None
-    function = getattr(module, "nominal_trims", None)
-    return function if callable(function) else None
-
-
-def front_trim_function():
-    """Front-end trim table from the fetrim block's runs, or None while there is none."""
-    if not (ROOT / "analog" / "fetrim.sp").exists():
-        return None
-    try:
-        module = importlib.import_module("benches.fetrim")
-    except ImportError:
-        return None
-    function = getattr(module, "sink_offset_table", None)
+    function = getattr(module, "nominal", None)
     return function if callable(function) else None
 
 
@@ -390,7 +450,7 @@ def placeholder_trims():
     }
 
 
-def run(header, netlist_text, folder, corner):
+def run(header, netlist_text, folder, corner, vdd):
     """Run every block deck at the corner and return the corner parameters."""
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
@@ -410,6 +470,9 @@ def run(header, netlist_text, folder, corner):
         "la": la_deck(header, netlist, folder / "la_transfer.dat"),
         "dcoc": dcoc_deck(header, netlist, folder / "dcoc_transfer.dat"),
     }
+    has_front_trim = "fetrim" in spice.subckt_names(netlist_text)
+    if has_front_trim:
+        decks["fetrim"] = fetrim_deck(header, netlist)
     with concurrent.futures.ThreadPoolExecutor(PARALLEL_RUNS) as pool:
         futures = {name: pool.submit(run_deck, name, text, folder) for name, text in decks.items()}
         outputs = {name: future.result() for name, future in futures.items()}
@@ -444,22 +507,29 @@ def run(header, netlist_text, folder, corner):
     if sink.size < 20 or sink[-1] < 300.0:
         raise BlockRunError(f"the dcoc transfer is short: {sink.size} points up to {sink[-1]:.0f} uA")
 
-    # Take the trims from the offset bench
-    trims_function = offset_functions()
-    if trims_function is None:
+    # Take the nominal trims from the offset method
+    nominal = offset_nominal()
+    if nominal is None:
         trims = placeholder_trims()
-        notes.append("trims: benches/offset.py offers no nominal_trims yet, so the dcoc and slicer "
+        trims["dcoc"]["drift_lsb_per_us_per_mv"] = None
+        notes.append("trims: rxlane/offset.py offers no nominal tables yet, so the dcoc and slicer "
                      "trim tables are linear placeholders with zero offset")
     else:
-        trims = trims_function(header, netlist_text, folder)
-    front_function = front_trim_function()
-    if front_function is None:
-        codes = numpy.arange(-64, 64)
-        front = list(FRONT_PLACEHOLDER_STEP_UA * codes)
-        notes.append("front: analog/fetrim.sp has no table run yet, so front.sink_offset_ua is a "
-                     f"linear placeholder of {FRONT_PLACEHOLDER_STEP_UA:g} uA a code")
+        print("blocks: running the offset method's nominal tables", flush=True)
+        trims = nominal(header, netlist_text, vdd, folder / "offset_nominal",
+                        progress=lambda text: print(f"blocks: {text}", flush=True))
+    if trims["dcoc"].get("drift_lsb_per_us_per_mv") is None:
+        trims["dcoc"]["drift_lsb_per_us_per_mv"] = dcoc["drift_v_per_s"] * 1e-6 / dcoc["sar_lsb_v"] / DRIFT_OFFSET_MV
+
+    # Take the front-end trim table
+    if has_front_trim:
+        names = ["fe_s2d_dc_ohm", "fe_la_dc_ohm", "fe_s2d_zero_v", "fe_la_zero_v", "fe_null_v",
+                 "fe_excess_ua"] + [f"fe_s2d_{code + 64}_v" for code in FRONT_TABLE_CODES]
+        front = front_table(read_figures(outputs["fetrim"], names, "fetrim"))
     else:
-        front = list(front_function(header, netlist_text, folder))
+        front = list(FRONT_PLACEHOLDER_STEP_UA * numpy.arange(-64, 64))
+        notes.append("front: the netlist holds no fetrim, so front.sink_offset_ua is a linear "
+                     f"placeholder of {FRONT_PLACEHOLDER_STEP_UA:g} uA a code and no offset")
     if len(front) != FRONT_TRIM_CODES:
         raise BlockRunError(f"the front-end trim table holds {len(front)} codes, not {FRONT_TRIM_CODES}")
     notes.append(f"slicer noise: {SLICER_NOISE_ASSUMED_MV:g} mV rms is assumed, no block run "
@@ -489,7 +559,7 @@ def run(header, netlist_text, folder, corner):
         "front": {"sink_offset_ua": front},
         "dcoc": {"offset_mv": float(trims["dcoc"]["offset_mv"]),
                  "trim_mv": [float(value) for value in trims["dcoc"]["trim_mv"]],
-                 "drift_lsb_per_us_per_mv": dcoc["drift_v_per_s"] * 1e-6 / lsb / DRIFT_OFFSET_MV},
+                 "drift_lsb_per_us_per_mv": float(trims["dcoc"]["drift_lsb_per_us_per_mv"])},
         "slicer": {"offset_mv": [float(value) for value in trims["slicer"]["offset_mv"]],
                    "trim_mv": [float(value) for value in trims["slicer"]["trim_mv"]],
                    "noise_mv": SLICER_NOISE_ASSUMED_MV},

@@ -147,4 +147,4 @@ def test_netlist_without_blocks_fails(tmp_path):
     header = tmp_path / "header.sp"
     header.write_text("* header\n")
     with pytest.raises(blocks.BlockRunError):
-        blocks.run(header, ".subckt tia in out vdd vss\n.ends tia\n", tmp_path, "tt")
+        blocks.run(header, ".subckt tia in out vdd vss\n.ends tia\n", tmp_path, "tt", 0.7)
