@@ -24,6 +24,7 @@ CORNERS = {
     "fast": {"models": "FF", "vdd": 0.735, "temp": 0, "scale": 0.8},
 }
 CELLS = ["tia", "s2d", "ctle", "la", "dcoc", "slicer", "clkbuf", "bias", "sar_dac"]
+OPTIONAL_CELLS = ["fetrim"]
 
 
 class LogicHarnessMissing(RuntimeError):
@@ -51,7 +52,8 @@ def compose(corner_name, folder):
         f".param cscale={values['scale']}",
         ".param cwire=0.15e-15",
     ]) + "\n")
-    netlist = "\n".join((ROOT / "analog" / f"{cell}.sp").read_text() for cell in CELLS)
+    cells = CELLS + [cell for cell in OPTIONAL_CELLS if (ROOT / "analog" / f"{cell}.sp").exists()]
+    netlist = "\n".join((ROOT / "analog" / f"{cell}.sp").read_text() for cell in cells)
     return header, netlist
 
 

@@ -438,3 +438,62 @@ whole range. After one step wait of 3 µs the reading at code 246 was 2 quarter 
 climb from start code 250 reuses that reading in the difference at 250, which then read 7
 against the limit of 8, and the search stopped at 251, one code past the model's first code at
 the limit. The first code now settles for four step waits, which adds 9 µs to a search.
+
+Model
+-----
+
+Bench resistor noise in the input noise
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first noise run of the model's block runs gave 9.2 µA at the TIA input at typical. The
+photodiode pole was a 1 ohm resistor driving a unit transconductance, and the resistor's own
+thermal noise reached the pad as 130 pA/√Hz. The pole resistor and the bench's sink loop
+resistors are now written with ``noisy=0``, because they stand for the photodiode and the bench,
+not for devices of the lane.
+
+Sink noise with the dcoc in place
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the ``dcoc`` sink in place at its operating current, the input noise of the ``noise``
+deck's method is 3.8 µA at typical, 3.2 µA at slow and 4.4 µA at fast (``model`` bench), against
+1.4 to 1.5 µA with the sink held as 15 fF. Most of it is the sink mirror, whose 1:8 ratio
+multiplies the noise current of its diode. M_opt at -20 dBm then moves to 47 to 57, at codes
+254 to 255, at the top of the code range. This is a finding for the ``dcoc`` block and is not
+fixed in the model. The M_opt that the search is held to uses this noise.
+
+Transient stopped at its start
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the ``dcoc`` in place, the pulse transient stopped within its first 20 fs with the
+default solver, on a branch of the bench loop or of the ``ctle`` control sources. It runs with
+KLU. KLU is kept out of the noise deck, where it is known to break ``.noise``. The bench loop
+that holds the sink at the photocurrent also stopped the transient on the data edges, because
+the sink's own capacitive current passed through it. The loop's error is now low-passed at
+160 Hz in the transients and at 160 MHz elsewhere. The loop is too slow to answer one pulse in
+either case.
+
+Drift read with the integrator's own offset
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first drift run opened the loop onto 1 mV and read 10 LSB/µs/mV at typical, about eight
+times the rate that the loop's crossover implies. The closed loop had held the integrator at
+its own offset of about 8 mV, so the step went from -8 mV to +1 mV. The run now opens the loop
+onto +1 mV and -1 mV and takes half the difference. A ``reset`` between the two runs also
+dropped an ``alter`` of the photocurrent, which is now a parameter. The run reads
+1.16 LSB/µs/mV at typical.
+
+Jitter out in the tails
+~~~~~~~~~~~~~~~~~~~~~~~
+
+A 15-point Gauss-Hermite average over the sampling jitter has its outer nodes at 6.4 sigma,
+short of the 7 sigma where a 1e-12 bathtub lies, so it understated the jitter's share there.
+The jitter is now turned into noise on each bit through the slope of that bit's waveform.
+
+Model eye below the transistor eye
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The model's noiseless eye at the slicer is 370 mV at typical, 275 mV at slow and 340 mV at fast
+(``model`` bench), 8 to 12 % below the 417, 300 and 387 mV of the ``lane`` bench figures in
+the README. The model loads the LA with 6 fF a side in place of the slicers and ``dcoc`` sense
+inputs, and it applies the LA's DC transfer before one fitted pole. The error is inside the 20 %
+that the specification allows and is not corrected.

@@ -120,7 +120,7 @@ def link(parameters, code, breakdown=apd.BREAKDOWN_V):
 def optimum_code(parameters, power_dbm=SEARCH_POWER_DBM):
     """Real code of M_opt and the nearest whole code."""
     code = apd.optimum_code(apd.dbm_to_watts(power_dbm), parameters["input_noise_a"])
-    return code, int(round(code))
+    return code, int(math.floor(code + 0.5))
 
 
 def figures(parameters, searched_code):
