@@ -97,6 +97,19 @@ def run_logic(parameters_path, power_dbm, seeds, folder):
     return results
 
 
+def worst_seed(results, nearest):
+    """Code of the seed farthest from the code nearest M_opt, that distance, and the longest search.
+
+    Of two seeds equally far, the higher code is taken, because it has the larger shot noise.
+    """
+    if not results:
+        raise RuntimeError("training returned no seeds")
+    codes = [int(result["stop_code"]) for result in results]
+    errors = [abs(code - nearest) for code in codes]
+    worst = max(range(len(codes)), key=lambda index: (errors[index], codes[index]))
+    return codes[worst], errors[worst], max(float(result["search_time_us"]) for result in results)
+
+
 def lane_inputs(header, netlist_text, folder, corner_name, vdd):
     """Block runs, the model's noiseless eye and the codes that training finds, for the lane bench."""
     folder = Path(folder)
@@ -161,14 +174,11 @@ def main():
         print("model failed: no searched code, so sensitivity_dbm, timing_margin_ui, "
               "search_code_error and search_time_us are not printed", file=sys.stderr)
         return 1
-    codes = [int(result["stop_code"]) for result in results]
-    times = [float(result["search_time_us"]) for result in results]
-    errors = [abs(code - nearest) for code in codes]
-    worst = max(range(len(codes)), key=lambda index: (errors[index], codes[index]))
-    searched = codes[worst]
+    searched, code_error, search_time = worst_seed(results, nearest)
     (folder / "logic_results.json").write_text(json.dumps(
-        [{"seed": seed, "stop_code": code, "search_time_us": seconds}
-         for seed, code, seconds in zip(SEEDS, codes, times)], indent=1))
+        [{"seed": result["seed"], "stop_code": result["stop_code"],
+          "search_time_us": result["search_time_us"], "trims": result["trims"]}
+         for result in results], indent=1))
 
     # Evaluate the model at the worst seed's code
     result = corner.figures(parameters, searched)
@@ -179,8 +189,8 @@ def main():
     report("searched_code", searched)
     report("sensitivity_dbm", result["sensitivity_dbm"])
     report("timing_margin_ui", result["timing_margin_ui"])
-    report("search_code_error", max(errors))
-    report("search_time_us", max(times))
+    report("search_code_error", code_error)
+    report("search_time_us", search_time)
     report("eye_height_mv", result["model_eye_height_mv"])
     report("bits_simulated", result["bits"])
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)

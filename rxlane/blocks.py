@@ -294,7 +294,7 @@ def noise_deck(header, netlist):
         ]
     lines += [
         "* lpf noise at the comparator",
-        "noise v(lpf) Itest dec 20 1k 1g",
+        "noise v(lpf) Itest dec 20 1k 10g",
         f"setplot noise{4 * len(NOISE_CURRENTS_UA) + 2}",
         "let lpf_noise_mv = onoise_total*1e3",
         'echo "lpf_noise_mv = $&lpf_noise_mv"',

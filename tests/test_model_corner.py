@@ -148,3 +148,51 @@ def test_netlist_without_blocks_fails(tmp_path):
     header.write_text("* header\n")
     with pytest.raises(blocks.BlockRunError):
         blocks.run(header, ".subckt tia in out vdd vss\n.ends tia\n", tmp_path, "tt", 0.7)
+
+
+# Check that the bench refuses to run without the training harness
+def load_bench():
+    import importlib.util
+    from pathlib import Path
+
+    path = Path(__file__).resolve().parent.parent / "benches" / "model.py"
+    spec = importlib.util.spec_from_file_location("model_bench", path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def test_missing_training_harness_fails(tmp_path):
+    bench = load_bench()
+    bench.ROOT = tmp_path
+    with pytest.raises(bench.LogicHarnessMissing):
+        bench.run_logic(tmp_path / "parameters.json", -20.0, [1], tmp_path)
+
+
+def test_unfinished_search_fails(tmp_path):
+    bench = load_bench()
+
+    class Training:
+        @staticmethod
+        def run_training(work_dir, params_path, seeds, power_dbm):
+            return [{"seed": 1, "stop_code": 250, "search_time_us": None, "trims": {},
+                     "flags": {"locked": 0}, "train_state": 6}]
+
+    bench.load_training = lambda: Training
+    with pytest.raises(RuntimeError):
+        bench.run_logic(tmp_path / "parameters.json", -20.0, [1], tmp_path)
+
+
+def test_worst_seed_in_both_orders():
+    bench = load_bench()
+    results = [{"seed": 1, "stop_code": 252, "search_time_us": 230.0},
+               {"seed": 2, "stop_code": 255, "search_time_us": 210.0},
+               {"seed": 3, "stop_code": 254, "search_time_us": 190.0}]
+    assert bench.worst_seed(results, 254) == (252, 2, 230.0)
+    assert bench.worst_seed(results[::-1], 254) == (252, 2, 230.0)
+    # Equally far either side, the higher code is taken
+    results[0]["stop_code"] = 253
+    assert bench.worst_seed(results, 254)[:2] == (255, 1)
+    assert bench.worst_seed(results[::-1], 254)[:2] == (255, 1)
+    with pytest.raises(RuntimeError):
+        bench.worst_seed([], 254)
