@@ -497,3 +497,14 @@ The model's noiseless eye at the slicer is 370 mV at typical, 275 mV at slow and
 the README. The model loads the LA with 6 fF a side in place of the slicers and ``dcoc`` sense
 inputs, and it applies the LA's DC transfer before one fitted pole. The error is inside the 20 %
 that the specification allows and is not corrected.
+
+Wideband noise on lpf at the comparator
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The ``lpf`` output carries about 0.1 µV/√Hz from its readout amplifier and divider, flat to
+1 GHz, because nothing low-passes the node. Integrated from 1 kHz to 1 GHz it is 4.7 mV rms at
+typical (``model`` bench), about 1.2 SAR LSB, where the search was planned on under 0.1 LSB.
+The model passes it to the logic harness as ``sar.noise_v``. The training runs on the
+parameters still stop within one code of M_opt at every corner, but the margin of the second
+difference rests on this noise. This is a finding for the ``dcoc`` readout and is not fixed in
+the model.
