@@ -501,10 +501,9 @@ that the specification allows and is not corrected.
 Wideband noise on lpf at the comparator
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The ``lpf`` output carries about 0.1 µV/√Hz from its readout amplifier and divider, flat to
-1 GHz, because nothing low-passes the node. Integrated from 1 kHz to 1 GHz it is 4.7 mV rms at
-typical (``model`` bench), about 1.2 SAR LSB, where the search was planned on under 0.1 LSB.
-The model passes it to the logic harness as ``sar.noise_v``. The training runs on the
-parameters still stop within one code of M_opt at every corner, but the margin of the second
-difference rests on this noise. This is a finding for the ``dcoc`` readout and is not fixed in
-the model.
+The ``lpf`` output carries about 0.1 µV/√Hz from its readout amplifier and divider, flat past
+1 GHz, because nothing low-passes the node and the comparator samples its whole band.
+Integrated from 1 kHz to 10 GHz it is 7.2 mV rms at typical (1.8 SAR LSB), 2.0 mV at slow
+(0.5 LSB) and 7.9 mV at fast (2.3 LSB), where the search was planned on under 0.1 LSB. The
+model passes it to the logic harness as ``sar.noise_v``. This is a finding for the ``dcoc``
+readout and is not fixed in the model.

@@ -516,8 +516,11 @@ def run(header, netlist_text, folder, corner, vdd):
                      "trim tables are linear placeholders with zero offset")
     else:
         print("blocks: running the offset method's nominal tables", flush=True)
-        trims = nominal(header, netlist_text, vdd, folder / "offset_nominal",
-                        progress=lambda text: print(f"blocks: {text}", flush=True))
+        try:
+            trims = nominal(header, netlist_text, vdd, folder / "offset_nominal",
+                            progress=lambda text: print(f"blocks: {text}", flush=True))
+        except Exception as error:
+            raise BlockRunError(f"the offset method's nominal tables failed: {error}") from error
     if trims["dcoc"].get("drift_lsb_per_us_per_mv") is None:
         trims["dcoc"]["drift_lsb_per_us_per_mv"] = dcoc["drift_v_per_s"] * 1e-6 / dcoc["sar_lsb_v"] / DRIFT_OFFSET_MV
 
