@@ -47,7 +47,7 @@ SLICER_NOISE_ASSUMED_MV = 1.0
 PARALLEL_RUNS = 2
 
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
-BLOCKS = ["tia", "s2d", "ctle", "la", "dcoc", "bias", "sar_dac"]
+BLOCKS = ["tia", "s2d", "ctle", "la", "dcoc", "slicer", "bias", "sar_dac"]
 
 
 class BlockRunError(RuntimeError):
@@ -63,7 +63,7 @@ def osdi_line():
 
 # Deck texts
 
-def front_end(header, netlist, swing=0.0, base=LANE_ZERO_A, frozen=False):
+def front_end(header, netlist, load_f, swing=0.0, base=LANE_ZERO_A, frozen=False):
     """Photodiode, pad, TIA through LA, and the dcoc sink closed by a bench loop.
 
     The loop's error passes a 160 MHz pole that keeps the sink's own capacitive
@@ -102,8 +102,8 @@ Vz1 z1 0 0
 Vz0 z0 0 {{vdd}}
 Xctle s2d_p s2d_n z1 z0 ctle_p ctle_n nbias vdd 0 ctle
 Xla ctle_p ctle_n 0 la_p la_n nbias vdd 0 la
-Cslicer_p la_p 0 6f
-Cslicer_n la_n 0 6f
+Cslicer_p la_p 0 {load_f:.4e}
+Cslicer_n la_n 0 {load_f:.4e}
 
 * Sink the base photocurrent through the dcoc
 * The bench closes the loop on the sink current itself, so the operating point needs no search,
@@ -136,8 +136,9 @@ Cw_pbias pbias 0 {{cwire}}
 """
 
 
-def pulse_deck(header, netlist, swing, waves, with_transfer):
-    lines = ["* Front-end and chain pulse response", front_end(header, netlist, swing, frozen=True),
+def pulse_deck(header, netlist, load_f, swing, waves, with_transfer):
+    lines = ["* Front-end and chain pulse response",
+             front_end(header, netlist, load_f, swing, frozen=True),
              "* The default solver stops the transient within its first femtoseconds, and KLU does not.",
              ".option klu",
              ".control", osdi_line(), "set num_threads=1", "op",
@@ -174,6 +175,49 @@ def pulse_deck(header, netlist, swing, waves, with_transfer):
     return "\n".join(lines) + "\n"
 
 
+def load_deck(header, netlist):
+    """Input capacitance of both slicers and the dcoc sense pair, as the LA sees them."""
+    return f"""\
+* LA output load
+.include {header}
+.include {netlist}
+
+* Supply and bias
+Vdd vdd 0 {{vdd}}
+Iref vdd iref 20u
+Xbias iref nbias pbias vdd 0 bias
+
+* Hold the inputs at the LA's output common mode, 10 mV apart so the latches settle
+Vinp inp 0 DC {{vdd*5/7}} AC 1
+Vinn inn 0 DC {{vdd*5/7-10m}}
+Vclk clk 0 DC 0
+Xslice_a inp inn clk 0 0 0 0 0 0 outa_p outa_n vdd 0 slicer
+Xslice_b inp inn clk 0 0 0 0 0 0 outb_p outb_n vdd 0 slicer
+Xdcoc inp inn 0 0 0 0 0 0 0 sinkd lpf nbias vdd 0 dcoc
+Vsink sinkd 0 0.35
+
+.control
+{osdi_line()}
+set num_threads=1
+op
+let supply = v(vdd)
+set supply = "$&supply"
+ac lin 1 8g 8g
+let reset_f = imag(-i(Vinp))/(2*pi*8e9)
+set reset_f = "$&reset_f"
+alter Vclk dc = $supply
+op
+ac lin 1 8g 8g
+let evaluate_f = imag(-i(Vinp))/(2*pi*8e9)
+* One slicer evaluates while the other resets, so the load is the mean of the two states.
+let load_f = ($reset_f + evaluate_f)/2
+echo "load_f = $&load_f"
+quit
+.endc
+.end
+"""
+
+
 def la_deck(header, netlist, table):
     return f"""\
 * LA DC transfer
@@ -191,8 +235,6 @@ Vdiff diff 0 0
 Einp inp common diff 0 0.5
 Einn inn common diff 0 -0.5
 Xla inp inn 0 outp outn nbias vdd 0 la
-Cslicer_p outp 0 6f
-Cslicer_n outn 0 6f
 
 .control
 {osdi_line()}
@@ -210,9 +252,9 @@ quit
 """
 
 
-def fetrim_deck(header, netlist):
+def fetrim_deck(header, netlist, load_f):
     """Front end with the trim DAC on the replica input, one operating point a code."""
-    text = front_end(header, netlist, base=FRONT_TRIM_BASE_A)
+    text = front_end(header, netlist, load_f, base=FRONT_TRIM_BASE_A)
     levels = "\n".join(f"Vfe_trim{bit} fe_trim{bit} 0 0" for bit in range(6, -1, -1))
     ports = " ".join(f"fe_trim{bit}" for bit in range(6, -1, -1))
     lines = ["* Front-end trim table", text, "* Trim DAC on the replica input", levels,
@@ -268,9 +310,9 @@ def front_table(figures):
     return list(numpy.interp(numpy.arange(-64, 64), FRONT_TABLE_CODES, measured))
 
 
-def noise_deck(header, netlist):
+def noise_deck(header, netlist, load_f):
     # Each noise analysis adds a spectrum plot and a total plot, so the totals are noise2, noise4 ...
-    lines = ["* Front-end input noise with the dcoc sink in place", front_end(header, netlist),
+    lines = ["* Front-end input noise with the dcoc sink in place", front_end(header, netlist, load_f),
              ".control", osdi_line(), "set num_threads=1"]
     for index, current in enumerate(NOISE_CURRENTS_UA):
         lines += [
@@ -462,17 +504,23 @@ def run(header, netlist_text, folder, corner, vdd):
     netlist.write_text(netlist_text)
     notes = []
 
+    # Find the LA's load
+    load = read_figures(run_deck("load", load_deck(header, netlist), folder), ["load_f"], "load")
+    load_f = load["load_f"]
+    if not 0.0 < load_f < 100e-15:
+        raise BlockRunError(f"the LA load of {load_f * 1e15:.3g} fF is not a capacitance")
+
     # Run the decks two at a time
     decks = {
-        "pulse_large": pulse_deck(header, netlist, LANE_SWING_A, folder / "pulse_large", True),
-        "pulse_small": pulse_deck(header, netlist, SMALL_SWING_A, folder / "pulse_small", False),
-        "noise": noise_deck(header, netlist),
+        "pulse_large": pulse_deck(header, netlist, load_f, LANE_SWING_A, folder / "pulse_large", True),
+        "pulse_small": pulse_deck(header, netlist, load_f, SMALL_SWING_A, folder / "pulse_small", False),
+        "noise": noise_deck(header, netlist, load_f),
         "la": la_deck(header, netlist, folder / "la_transfer.dat"),
         "dcoc": dcoc_deck(header, netlist, folder / "dcoc_transfer.dat"),
     }
     has_front_trim = "fetrim" in spice.subckt_names(netlist_text)
     if has_front_trim:
-        decks["fetrim"] = fetrim_deck(header, netlist)
+        decks["fetrim"] = fetrim_deck(header, netlist, load_f)
     with concurrent.futures.ThreadPoolExecutor(PARALLEL_RUNS) as pool:
         futures = {name: pool.submit(run_deck, name, text, folder) for name, text in decks.items()}
         outputs = {name: future.result() for name, future in futures.items()}
@@ -580,6 +628,7 @@ def run(header, netlist_text, folder, corner, vdd):
             "s2d_mid_ohm": large["s2d_mid_ohm"],
             "chain_low_ohm": large["chain_low_ohm"],
             "tia_input_v": large["pad_v"],
+            "la_load_f": load_f,
             "la_dc_mv": large["la_dc_mv"],
             "lpf_noise_v": lpf_noise_v,
             "pulse_step_s": large_ctle.step,
