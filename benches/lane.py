@@ -2,6 +2,7 @@
 """Transistor lane bench"""
 
 import argparse
+import importlib.util
 import os
 import resource
 import sys
@@ -53,6 +54,14 @@ DATA_START = 0.319e-9
 LPF_NODESET = 0.07
 OPERATING_POINT_AIDS = ["rshunt=1e12", "klu rshunt=1e12", "rshunt=1e10", "klu",
                         "rshunt=1e12 gmin=1e-11"]
+
+
+def load_model_bench():
+    """Import the model bench, whose block runs and training give the lane its codes."""
+    spec = importlib.util.spec_from_file_location("model_bench", ROOT / "benches" / "model.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
 
 
 def apd_gain(code):
@@ -260,18 +269,13 @@ def measure_lane(waves, settings):
     report("tia_input_v", waves["pad_voltage"][0])
     report("lpf_start_v", waves["lpf"][0])
     report("lpf_end_v", waves["lpf"][-1])
+    return opening["height"] * 1e3
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--standins", default=os.environ.get("LANE_STANDINS", ""),
                         help="all, or blocks to replace by behavioural stand-ins")
-    # Bias code where the logic bench stops at -20 dBm on the typical model
-    parser.add_argument("--code", type=int, default=249, help="photodiode bias code")
-    parser.add_argument("--dcoc-trim", type=int, default=0)
-    parser.add_argument("--slice-a-trim", type=int, default=0)
-    parser.add_argument("--slice-b-trim", type=int, default=0)
-    parser.add_argument("--z-code", type=int, default=1, choices=range(4))
     parser.add_argument("--compared", type=int, default=COMPARED_BITS)
     # A 2 ps step ceiling halves the run time against 1 ps and moved the slow eye by 0.4 mV
     parser.add_argument("--max-step", type=float, default=2e-12)
@@ -301,19 +305,35 @@ def main():
     if standins:
         print(f"stand-ins: {', '.join(standins)}", file=sys.stderr)
 
+    # Find the codes on the model of this corner
+    model_bench = load_model_bench()
+    found = model_bench.lane_inputs(header, netlist_text, workdir / "model", os.environ["SIGNOFF_CORNER"], vdd)
+    codes = found["codes"]
+    if not codes["flags"].get("locked"):
+        print(f"lane failed: training did not lock on the model, flags {codes['flags']}", file=sys.stderr)
+        return 1
+    trims = codes["trims"]
+    code = int(codes["stop_code"])
+    report("dcoc_trim", trims["dcoc"])
+    report("front_trim", trims["front"])
+    report("slice_a_trim", trims["slicer0"])
+    report("slice_b_trim", trims["slicer1"])
+    report("ctle_code", codes["ctle_code"])
+
     # Set the drive
-    gain = apd_gain(arguments.code)
+    gain = apd_gain(code)
     average = 0.5 * (CURRENT_ONE + CURRENT_ZERO)
-    report("bias_code", arguments.code)
+    report("bias_code", code)
     report("apd_gain", gain)
     report("optical_average_dbm", 10 * np.log10(average / (gain * RESPONSIVITY) / 1e-3))
     data_bits = PREAMBLE_BITS + arguments.compared
     stop = arguments.data_start + data_bits * UI + LATENCY_WINDOW[1] + 0.25e-9
     bits = prbs7(int(np.ceil((stop - arguments.data_start) / UI)) + 1)
     settings = {"vdd": vdd, "bits": bits, "data_start": arguments.data_start, "stop": stop,
-                "max_step": arguments.max_step, "z_code": arguments.z_code,
-                "dcoc_trim": arguments.dcoc_trim, "slice_a_trim": arguments.slice_a_trim,
-                "slice_b_trim": arguments.slice_b_trim, "compared": arguments.compared,
+                "max_step": arguments.max_step, "z_code": int(codes["ctle_code"]),
+                "dcoc_trim": trims["dcoc"], "front_trim": trims["front"],
+                "slice_a_trim": trims["slicer0"], "slice_b_trim": trims["slicer1"],
+                "compared": arguments.compared,
                 "waves": workdir / "lane.dat"}
 
     # Find solver settings that reach the operating point
@@ -339,7 +359,9 @@ def main():
         spice.run(deck, workdir, workdir / "lane.log")
         waves = spice.read_wrdata(settings["waves"], names)
         spice.check_end_time(waves, stop)
-        measure_lane(waves, settings)
+        eye_height_mv = measure_lane(waves, settings)
+        report("model_eye_height_mv", found["model_eye_height_mv"])
+        report("model_eye_error_pct", abs(found["model_eye_height_mv"] - eye_height_mv) / eye_height_mv * 100)
         usage = resource.getrusage(resource.RUSAGE_CHILDREN)
         report("simulation_cpu_s", usage.ru_utime + usage.ru_stime)
     except (spice.SimulationError, measure.MeasurementError) as error:
