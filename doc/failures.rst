@@ -391,7 +391,7 @@ First decision after the cold start
 
 Each slicer transient starts from zero node voltages (``uic``), because the latch
 operating point does not converge at a balanced input. The first decision after
-that start flipped at a different input from every later one: on seed 4 at
+that start flipped at a different input from every later one. On seed 4 at
 typical, slicer A flipped at 1.85 mV on its first decision and at 1.67 mV on its
 second and third. The bench now drops the first decision of every transient, and
 the trim trials and the bisection read the second.
@@ -400,8 +400,8 @@ Integrator operating point slowed by the SAR string
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 With the SAR string in the integrator deck, every operating point needed gmin
-stepping and took about 6 s, and a seed took 435 s of CPU. With the slicer pair
-in the same deck it took 2.5 s. The integrator deck of each seed now holds the
+stepping and took about 6 s, so the first version of the bench took 435 s of CPU
+for one seed. With the slicer pair in the same deck an operating point took 2.5 s. The integrator deck of each seed now holds the
 bias and ``dcoc`` only, and the nominal run reads the string top from a deck of
 its own. The two decks of a seed use the same seed, so the integrator's devices
 repeat the draws of the slicer deck's first devices. No figure combines the two.
@@ -428,6 +428,13 @@ current, and the offset steps by 26 mV from code 0. The binary search of the
 logic then stops far from zero. A trim that draws its current from one side only
 (sign and magnitude, decoded inside the block from the two's complement code),
 or one that is injected after the fold, would keep the code monotonic.
+
+The trim range is also short of the spread. Over the 20 seeds the integrator
+offset before trim reaches 51.3, 52.9 and 51.8 mV at typical, slow and fast,
+with a sigma of 22.2 to 23.0 mV, while the nominal trim spans -29.5 to +32.6 mV at
+typical. After the search, seed 9 keeps +32.2, +31.9 and +30.1 mV at code -32
+and seed 5 keeps up to 19.4 mV at code 31. A range of about ±90 mV (four sigma
+of the offset) in monotonic steps of about 3 mV would hold every seed.
 
 Logic
 -----
