@@ -425,7 +425,9 @@ the fold copies with 1:8 mirrors of two single-fin devices. Their ratio errors
 turn the trim current into an offset that changes from seed to seed. At code -1
 the loads carry 4.4 and 5.2 µA of trim current beside about 5 µA of pair
 current, and the offset steps by 26 mV from code 0. The binary search of the
-logic then stops far from zero. A trim that draws its current from one side only
+logic then stops far from zero. Seeds 14 and 17 start within 2.3 mV of zero and
+end at code -1 with -3.6 and -3.5 mV at typical, because that one step is about
+4.5 mV. A trim that draws its current from one side only
 (sign and magnitude, decoded inside the block from the two's complement code),
 or one that is injected after the fold, would keep the code monotonic.
 
