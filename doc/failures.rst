@@ -492,18 +492,9 @@ The jitter is now turned into noise on each bit through the slope of that bit's 
 Model eye below the transistor eye
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The model's noiseless eye at the slicer is 370 mV at typical, 275 mV at slow and 340 mV at fast
-(``model`` bench), 8 to 12 % below the 417, 300 and 387 mV of the ``lane`` bench figures in
-the README. The model loads the LA with 6 fF a side in place of the slicers and ``dcoc`` sense
-inputs, and it applies the LA's DC transfer before one fitted pole. The error is inside the 20 %
-that the specification allows and is not corrected.
-
-Wideband noise on lpf at the comparator
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-
-The ``lpf`` output carries about 0.1 µV/√Hz from its readout amplifier and divider, flat past
-1 GHz, because nothing low-passes the node and the comparator samples its whole band.
-Integrated from 1 kHz to 10 GHz it is 7.2 mV rms at typical (1.8 SAR LSB), 2.0 mV at slow
-(0.5 LSB) and 7.9 mV at fast (2.3 LSB), where the search was planned on under 0.1 LSB. The
-model passes it to the logic harness as ``sar.noise_v``. This is a finding for the ``dcoc``
-readout and is not fixed in the model.
+The model's noiseless eye at the slicer is 370 mV at typical, 283 mV at slow and 340 mV at fast
+(``model`` bench), 6 to 12 % below the 417, 300 and 387 mV of the ``lane`` bench figures in
+the README. Loading the LA with the measured 1.6 fF of the slicers and the ``dcoc`` sense pair
+in place of 6 fF moved the typical eye by under 1 mV, so the load is not the cause. The model
+applies the LA's DC transfer before one fitted pole, which cannot swing past the DC limit. The
+error is inside the 20 % that the specification allows and is not corrected.
