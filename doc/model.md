@@ -1,0 +1,88 @@
+# Bit-by-bit model
+
+The model estimates the lane's error rate from block simulations made at the same corner. It
+takes the pulse response of the front end and chain, the LA's DC transfer and the input noise
+from transistor runs, adds the photodiode's shot noise, the slicer's residual offset and
+sampling jitter, and sums Gaussian tails over every bit of the PRBS7 pattern. Every rate it
+gives is an estimate from a 127-bit pattern, never a count of errors.
+
+You run it at one corner with
+
+```
+signoff sim signoff/lane.toml model --corner slow
+```
+
+or outside sign-off with `python3 benches/model.py --corner slow --out build/model_slow`.
+
+## Block runs
+
+`rxlane/blocks.py` writes and runs these decks in the run folder, two at a time.
+
+| Deck | What it gives |
+|---|---|
+| `load` | Input capacitance of both slicers and the `dcoc` sense pair, the mean of the clock's two states |
+| `pulse_large`, `pulse_small` | Response at the CTLE and LA outputs to one 62.5 ps bit of 50 µA and of 5 µA, photodiode pole, junction and pad included, CTLE code 01, and the chain gain at 500 MHz and 100 MHz |
+| `la` | LA differential DC transfer about the CTLE output common mode |
+| `noise` | Input noise at 50, 125, 200 and 300 µA of sink current, at the S2D output (the `noise` deck's method) and at the LA output, and the `lpf` noise from 1 kHz to 10 GHz |
+| `dcoc` | `lpf` against sink current, the SAR string LSB, the loop crossover and the `lpf` drift per mV of integrator input |
+| `fetrim` | Sink current minus photocurrent at every front-end trim code, where the netlist holds `fetrim` |
+
+The `dcoc` sink stays in place in every deck. A bench loop sets the sink to the photocurrent
+through the `dcoc`'s own integrator, so the operating point needs no search, and the loop is
+far too slow to answer a single bit. The nominal slicer and `dcoc` trim tables come from the
+offset method in `rxlane/offset.py`. The results are written as `corner_parameters_CORNER.json`
+in the run folder, which the training harness in `tb/logic/training.py` reads.
+
+## Equations
+
+The APD gain follows the Miller form of `model/apd.py`. Each bit level carries shot noise
+2qM²F·I_p·B_n with F = kM + (1 - k)(2 - 1/M), k = 0.02, B_n = 8 GHz and I_p the unmultiplied
+photocurrent of that level. The optical levels are set by the average power and a 6 dB
+extinction ratio.
+
+Signal, noise and threshold offset are referred to the TIA input current through the chain
+gain at 500 MHz. The signal is the 5 µA pulse at the LA output over its amplitude and that
+gain, repeated over the pattern with its mean removed, because the offset loop holds the LA
+output's average at zero. The thermal noise is the larger of two figures at the -20 dBm
+operating current: the `noise` deck's method with the sink in place, and the whole chain's
+noise at the LA output over the same gain. The second includes the CTLE's high-frequency
+boost and is the larger at every corner. The threshold offset is the worse slicer's residual
+after its binary trim plus the `dcoc` residual, and both signs are evaluated. Jitter of
+0.01 UI rms adds to each bit's noise through the slope of that bit's waveform.
+
+For a bit b at sampling phase t the error probability is Q(s/σ₁) for a one and Q(-s/σ₀) for a
+zero, where s is the signal minus the offset and σ the level's noise. The BER at t is the mean
+over the 127 bits.
+
+| Figure | Definition |
+|---|---|
+| `sensitivity_dbm` | Average power at which the best phase reaches 1e-12, at the searched bias |
+| `timing_margin_ui` | Width of the bathtub at 1e-12 and -17 dBm, at the bias searched at -20 dBm |
+| `search_code_error` | Worst seed's searched code minus the code nearest M_opt, in codes |
+| `search_time_us` | Longest search of the 20 seeds |
+| `eye_height_mv` | Noiseless eye at the slicer input for the lane's 50 µA drive |
+
+M_opt = (i_n²/(q·k·R·P_in·B_n))^(1/3) uses the `noise` deck's figure with the sink, solved
+together with the sink current that M_opt sets at -20 dBm.
+
+The noiseless eye is built from the 50 µA CTLE pulse, passed through the LA's DC transfer and
+then through one pole and delay fitted to the two small pulses. It is measured as the `lane`
+bench measures the transistor eye, lowest one minus highest zero at the best delay.
+
+## Assumptions
+
+The slicer's decision noise is taken as 1 mV rms, because ngspice's devices are silent in
+transient and no block run measures it. The SAR comparator's offset is taken as zero until a
+comparator run on `lpf` gives it. Without `fetrim` in the netlist the front-end trim table is a
+line of 2.5 µA a code, and without the offset method the trim tables are lines with zero
+offset. The bench prints a line for each of these.
+
+The pulse responses are small-signal at the CTLE output, so the model does not follow the
+CTLE's compression at powers far above the lane drive.
+
+## Plots
+
+`scripts/plot_model.py` draws the noiseless eye and the -17 dBm bathtub from a run folder.
+`doc/model_eye_slow.png` and `doc/model_bathtub_slow.png` are from
+`signoff sim signoff/lane.toml model --corner slow` at the commit that added them. That run
+had no training harness, so its bathtub is at the code nearest M_opt and its title says so.
