@@ -484,6 +484,31 @@ def offset_nominal():
     return function if callable(function) else None
 
 
+def operating_noise(sinks_ua, noise_ua, power_dbm=-20.0):
+    """Input noise and sink current that agree with each other at M_opt.
+
+    The sink's own noise grows with its current, and the current is M_opt times the
+    unmultiplied photocurrent, so the two are found together.
+    """
+    sinks_ua = numpy.asarray(sinks_ua, dtype=float)
+    noise_ua = numpy.asarray(noise_ua, dtype=float)
+    if sinks_ua.size < 2 or sinks_ua.shape != noise_ua.shape or numpy.any(numpy.diff(sinks_ua) <= 0.0):
+        raise BlockRunError("the noise runs need at least two rising sink currents")
+    if numpy.any(noise_ua <= 0.0):
+        raise BlockRunError("a noise run gave no noise")
+    power = apd.dbm_to_watts(power_dbm)
+    noise = float(noise_ua[0]) * 1e-6
+    for _ in range(50):
+        sink = 1e6 * apd.optimum_gain(power, noise) * apd.RESPONSIVITY * power
+        updated = float(numpy.interp(sink, sinks_ua, noise_ua)) * 1e-6
+        if abs(updated - noise) < 1e-6 * noise:
+            break
+        noise = updated
+    else:
+        raise BlockRunError("the input noise and the sink current at M_opt do not settle")
+    return updated, sink
+
+
 def placeholder_trims():
     codes = numpy.arange(-32, 32)
     return {
@@ -591,11 +616,7 @@ def run(header, netlist_text, folder, corner, vdd):
     sinks = numpy.array([noise[f"noise_sink_{index}_ua"] for index in range(len(NOISE_CURRENTS_UA))])
     front_noise = numpy.array([noise[f"noise_front_{index}_ua"] for index in range(len(NOISE_CURRENTS_UA))])
     chain_noise = numpy.array([noise[f"noise_chain_{index}_ua"] for index in range(len(NOISE_CURRENTS_UA))])
-    power = apd.dbm_to_watts(-20.0)
-    input_noise = float(front_noise[1]) * 1e-6
-    for _ in range(20):
-        operating_ua = 1e6 * apd.optimum_gain(power, input_noise) * apd.RESPONSIVITY * power
-        input_noise = float(numpy.interp(operating_ua, sinks, front_noise)) * 1e-6
+    input_noise, operating_ua = operating_noise(sinks, front_noise)
     chain_input_noise = float(numpy.interp(operating_ua, sinks, chain_noise)) * 1e-6
 
     lsb = dcoc["sar_lsb_v"]

@@ -5,7 +5,7 @@ import json
 import numpy
 import pytest
 
-from model import corner, pulse
+from model import apd, corner, pulse
 from rxlane import blocks
 
 UI = pulse.UI
@@ -196,3 +196,46 @@ def test_worst_seed_in_both_orders():
     assert bench.worst_seed(results[::-1], 254)[:2] == (255, 1)
     with pytest.raises(RuntimeError):
         bench.worst_seed([], 254)
+
+
+# Check the front-end trim table and the noise at the operating current
+def test_front_table_known():
+    figures = {"fe_s2d_dc_ohm": 1000.0, "fe_la_dc_ohm": 8000.0, "fe_s2d_zero_v": 0.0,
+               "fe_la_zero_v": 0.008, "fe_null_v": 0.0, "fe_excess_ua": 0.5}
+    for code in blocks.FRONT_TABLE_CODES:
+        figures[f"fe_s2d_{code + 64}_v"] = 0.002 * code
+    table = blocks.front_table(figures)
+    # 2 uA a code, 1 uA from the LA standing off its null, 0.5 uA of loop excess
+    assert len(table) == 128
+    assert table[64] == pytest.approx(1.5)
+    assert table[0] == pytest.approx(-126.5)
+    assert table[127] == pytest.approx(127.5)
+
+
+def test_front_table_without_gain_fails():
+    figures = {"fe_s2d_dc_ohm": 0.0, "fe_la_dc_ohm": 8000.0, "fe_s2d_zero_v": 0.0,
+               "fe_la_zero_v": 0.0, "fe_null_v": 0.0, "fe_excess_ua": 0.0}
+    with pytest.raises(blocks.BlockRunError):
+        blocks.front_table(figures)
+
+
+def test_operating_noise_flat():
+    # With 1.2 uA at every current, M_opt is 24.13 and the sink carries 96.5 uA at -20 dBm
+    noise, sink = blocks.operating_noise([50.0, 300.0], [1.2, 1.2])
+    assert noise == pytest.approx(1.2e-6)
+    assert sink == pytest.approx(24.13 * 0.4 * 10.0, rel=2e-3)
+
+
+def test_operating_noise_agrees_with_itself():
+    sinks, values = [50.0, 125.0, 200.0, 300.0], [2.1, 2.8, 3.2, 3.6]
+    noise, sink = blocks.operating_noise(sinks, values)
+    assert noise == pytest.approx(numpy.interp(sink, sinks, values) * 1e-6, rel=1e-5)
+    assert sink == pytest.approx(1e6 * apd.optimum_gain(1e-5, noise) * 0.4 * 1e-5,
+                                 rel=1e-5)
+
+
+@pytest.mark.parametrize("sinks, values", [([50.0], [1.0]), ([100.0, 50.0], [1.0, 2.0]),
+                                           ([50.0, 100.0], [1.0, 0.0])])
+def test_operating_noise_garbled_fails(sinks, values):
+    with pytest.raises(blocks.BlockRunError):
+        blocks.operating_noise(sinks, values)
