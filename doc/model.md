@@ -47,7 +47,8 @@ output's average at zero. The thermal noise is the larger of two figures at the 
 operating current: the `noise` deck's method with the sink in place, and the whole chain's
 noise at the LA output over the same gain. The second includes the CTLE's high-frequency
 boost and is the larger at every corner. The threshold offset is the worse slicer's residual
-after its binary trim plus the `dcoc` residual, and both signs are evaluated. Jitter of
+after its binary trim plus the `dcoc` residual, both from the nominal tables with no mismatch,
+and both signs are evaluated. Jitter of
 0.01 UI rms adds to each bit's noise through the slope of that bit's waveform.
 
 For a bit b at sampling phase t the error probability is Q(s/σ₁) for a one and Q(-s/σ₀) for a
