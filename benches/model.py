@@ -7,7 +7,6 @@ import json
 import os
 import resource
 import sys
-import tempfile
 import time
 from pathlib import Path
 
@@ -18,13 +17,6 @@ from model import apd, corner  # noqa: E402
 from rxlane import blocks  # noqa: E402
 
 SEEDS = range(1, 21)
-CORNERS = {
-    "tt": {"models": "TT", "vdd": 0.70, "temp": 25, "scale": 1.0},
-    "slow": {"models": "SS", "vdd": 0.665, "temp": 110, "scale": 1.2},
-    "fast": {"models": "FF", "vdd": 0.735, "temp": 0, "scale": 0.8},
-}
-CELLS = ["tia", "s2d", "ctle", "la", "dcoc", "slicer", "clkbuf", "bias", "sar_dac"]
-OPTIONAL_CELLS = ["fetrim"]
 
 
 class LogicHarnessMissing(RuntimeError):
@@ -35,28 +27,6 @@ def report(name, value, digits=4):
     print(f"{name} = {value + 0.0:.{digits}g}", flush=True)
 
 
-def compose(corner_name, folder):
-    """Header and netlist text for a run outside signoff."""
-    kit = os.environ.get("PDK_ROOT")
-    if not kit:
-        raise SystemExit("PDK_ROOT is not set")
-    values = CORNERS[corner_name]
-    header = folder / "header.sp"
-    header.write_text("\n".join([
-        f"* {corner_name}",
-        f".include {kit}/asap7/models/ngspice/7nm_{values['models']}.pm",
-        ".option seed=1",
-        f".temp {values['temp']}",
-        f".param vdd={values['vdd']}",
-        f".param rscale={values['scale']}",
-        f".param cscale={values['scale']}",
-        ".param cwire=0.15e-15",
-    ]) + "\n")
-    cells = CELLS + [cell for cell in OPTIONAL_CELLS if (ROOT / "analog" / f"{cell}.sp").exists()]
-    netlist = "\n".join((ROOT / "analog" / f"{cell}.sp").read_text() for cell in cells)
-    return header, netlist
-
-
 def signoff_inputs():
     try:
         folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
@@ -65,7 +35,7 @@ def signoff_inputs():
         corner_name = os.environ["SIGNOFF_CORNER"]
         vdd = float(os.environ["SIGNOFF_VDD"])
     except KeyError as error:
-        raise SystemExit(f"{error.args[0]} is not set; give --corner to run outside signoff")
+        raise SystemExit(f"{error.args[0]} is not set; run the bench with signoff sim")
     return folder, header, netlist, corner_name, vdd
 
 
@@ -121,21 +91,11 @@ def lane_inputs(header, netlist_text, folder, corner_name, vdd):
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--corner", choices=sorted(CORNERS), help="compose the corner here (development)")
-    parser.add_argument("--out", help="run folder (development)")
-    arguments = parser.parse_args()
+    argparse.ArgumentParser(description=__doc__).parse_args()
     started = time.time()
 
-    # Take or compose the corner
-    if arguments.corner:
-        folder = Path(arguments.out or tempfile.mkdtemp(prefix="model_")).resolve()
-        folder.mkdir(parents=True, exist_ok=True)
-        header, netlist = compose(arguments.corner, folder)
-        corner_name = arguments.corner
-        vdd = CORNERS[corner_name]["vdd"]
-    else:
-        folder, header, netlist, corner_name, vdd = signoff_inputs()
+    # Take the corner from sign-off
+    folder, header, netlist, corner_name, vdd = signoff_inputs()
     print(f"model: corner {corner_name} in {folder}", flush=True)
 
     # Run the blocks
