@@ -12,8 +12,6 @@ You run it at one corner with
 signoff sim signoff/lane.toml model --corner slow
 ```
 
-or outside sign-off with `python3 benches/model.py --corner slow --out build/model_slow`.
-
 ## Block runs
 
 `rxlane/blocks.py` writes and runs these decks in the run folder, two at a time.
