@@ -3,10 +3,67 @@
 .subckt ctle inp inn z1 z0 outp outn ibias vdd vss
 
 * Amplify the input
-Nin_p outn inp source_p vss nmos_lvt nfin=320  $ 1.6 uA a fin, low vgs keeps the tails saturated at slow
-Nin_n outp inn source_n vss nmos_lvt nfin=320  $ matches Nin_p
-Ntail_p source_p ibias vss vss nmos_lvt nfin=56  $ 560 uA for gm, the load drop still reaches the fast corner
-Ntail_n source_n ibias vss vss nmos_lvt nfin=56  $ matches Ntail_p
+* Large matched devices are split into parallel instances so that their mismatch averages like one large device.
+Nin_p0 outn inp source_p vss nmos_lvt nfin=20  $ one of 16, 1.6 uA a fin and a low vgs keep the tails saturated at slow
+Nin_p1 outn inp source_p vss nmos_lvt nfin=20  $ one of 16, 1.6 uA a fin and a low vgs keep the tails saturated at slow
+Nin_p2 outn inp source_p vss nmos_lvt nfin=20  $ one of 16, 1.6 uA a fin and a low vgs keep the tails saturated at slow
+Nin_p3 outn inp source_p vss nmos_lvt nfin=20  $ one of 16, 1.6 uA a fin and a low vgs keep the tails saturated at slow
+Nin_p4 outn inp source_p vss nmos_lvt nfin=20  $ one of 16, 1.6 uA a fin and a low vgs keep the tails saturated at slow
+Nin_p5 outn inp source_p vss nmos_lvt nfin=20  $ one of 16, 1.6 uA a fin and a low vgs keep the tails saturated at slow
+Nin_p6 outn inp source_p vss nmos_lvt nfin=20  $ one of 16, 1.6 uA a fin and a low vgs keep the tails saturated at slow
+Nin_p7 outn inp source_p vss nmos_lvt nfin=20  $ one of 16, 1.6 uA a fin and a low vgs keep the tails saturated at slow
+Nin_p8 outn inp source_p vss nmos_lvt nfin=20  $ one of 16, 1.6 uA a fin and a low vgs keep the tails saturated at slow
+Nin_p9 outn inp source_p vss nmos_lvt nfin=20  $ one of 16, 1.6 uA a fin and a low vgs keep the tails saturated at slow
+Nin_p10 outn inp source_p vss nmos_lvt nfin=20  $ one of 16, 1.6 uA a fin and a low vgs keep the tails saturated at slow
+Nin_p11 outn inp source_p vss nmos_lvt nfin=20  $ one of 16, 1.6 uA a fin and a low vgs keep the tails saturated at slow
+Nin_p12 outn inp source_p vss nmos_lvt nfin=20  $ one of 16, 1.6 uA a fin and a low vgs keep the tails saturated at slow
+Nin_p13 outn inp source_p vss nmos_lvt nfin=20  $ one of 16, 1.6 uA a fin and a low vgs keep the tails saturated at slow
+Nin_p14 outn inp source_p vss nmos_lvt nfin=20  $ one of 16, 1.6 uA a fin and a low vgs keep the tails saturated at slow
+Nin_p15 outn inp source_p vss nmos_lvt nfin=20  $ one of 16, 1.6 uA a fin and a low vgs keep the tails saturated at slow
+Nin_n0 outp inn source_n vss nmos_lvt nfin=20  $ one of 16, matches Nin_p
+Nin_n1 outp inn source_n vss nmos_lvt nfin=20  $ one of 16, matches Nin_p
+Nin_n2 outp inn source_n vss nmos_lvt nfin=20  $ one of 16, matches Nin_p
+Nin_n3 outp inn source_n vss nmos_lvt nfin=20  $ one of 16, matches Nin_p
+Nin_n4 outp inn source_n vss nmos_lvt nfin=20  $ one of 16, matches Nin_p
+Nin_n5 outp inn source_n vss nmos_lvt nfin=20  $ one of 16, matches Nin_p
+Nin_n6 outp inn source_n vss nmos_lvt nfin=20  $ one of 16, matches Nin_p
+Nin_n7 outp inn source_n vss nmos_lvt nfin=20  $ one of 16, matches Nin_p
+Nin_n8 outp inn source_n vss nmos_lvt nfin=20  $ one of 16, matches Nin_p
+Nin_n9 outp inn source_n vss nmos_lvt nfin=20  $ one of 16, matches Nin_p
+Nin_n10 outp inn source_n vss nmos_lvt nfin=20  $ one of 16, matches Nin_p
+Nin_n11 outp inn source_n vss nmos_lvt nfin=20  $ one of 16, matches Nin_p
+Nin_n12 outp inn source_n vss nmos_lvt nfin=20  $ one of 16, matches Nin_p
+Nin_n13 outp inn source_n vss nmos_lvt nfin=20  $ one of 16, matches Nin_p
+Nin_n14 outp inn source_n vss nmos_lvt nfin=20  $ one of 16, matches Nin_p
+Nin_n15 outp inn source_n vss nmos_lvt nfin=20  $ one of 16, matches Nin_p
+Ntail_p0 source_p ibias vss vss nmos_lvt nfin=4  $ one of 14, 560 uA together for gm while the load drop still reaches the fast corner
+Ntail_p1 source_p ibias vss vss nmos_lvt nfin=4  $ one of 14, 560 uA together for gm while the load drop still reaches the fast corner
+Ntail_p2 source_p ibias vss vss nmos_lvt nfin=4  $ one of 14, 560 uA together for gm while the load drop still reaches the fast corner
+Ntail_p3 source_p ibias vss vss nmos_lvt nfin=4  $ one of 14, 560 uA together for gm while the load drop still reaches the fast corner
+Ntail_p4 source_p ibias vss vss nmos_lvt nfin=4  $ one of 14, 560 uA together for gm while the load drop still reaches the fast corner
+Ntail_p5 source_p ibias vss vss nmos_lvt nfin=4  $ one of 14, 560 uA together for gm while the load drop still reaches the fast corner
+Ntail_p6 source_p ibias vss vss nmos_lvt nfin=4  $ one of 14, 560 uA together for gm while the load drop still reaches the fast corner
+Ntail_p7 source_p ibias vss vss nmos_lvt nfin=4  $ one of 14, 560 uA together for gm while the load drop still reaches the fast corner
+Ntail_p8 source_p ibias vss vss nmos_lvt nfin=4  $ one of 14, 560 uA together for gm while the load drop still reaches the fast corner
+Ntail_p9 source_p ibias vss vss nmos_lvt nfin=4  $ one of 14, 560 uA together for gm while the load drop still reaches the fast corner
+Ntail_p10 source_p ibias vss vss nmos_lvt nfin=4  $ one of 14, 560 uA together for gm while the load drop still reaches the fast corner
+Ntail_p11 source_p ibias vss vss nmos_lvt nfin=4  $ one of 14, 560 uA together for gm while the load drop still reaches the fast corner
+Ntail_p12 source_p ibias vss vss nmos_lvt nfin=4  $ one of 14, 560 uA together for gm while the load drop still reaches the fast corner
+Ntail_p13 source_p ibias vss vss nmos_lvt nfin=4  $ one of 14, 560 uA together for gm while the load drop still reaches the fast corner
+Ntail_n0 source_n ibias vss vss nmos_lvt nfin=4  $ one of 14, matches Ntail_p
+Ntail_n1 source_n ibias vss vss nmos_lvt nfin=4  $ one of 14, matches Ntail_p
+Ntail_n2 source_n ibias vss vss nmos_lvt nfin=4  $ one of 14, matches Ntail_p
+Ntail_n3 source_n ibias vss vss nmos_lvt nfin=4  $ one of 14, matches Ntail_p
+Ntail_n4 source_n ibias vss vss nmos_lvt nfin=4  $ one of 14, matches Ntail_p
+Ntail_n5 source_n ibias vss vss nmos_lvt nfin=4  $ one of 14, matches Ntail_p
+Ntail_n6 source_n ibias vss vss nmos_lvt nfin=4  $ one of 14, matches Ntail_p
+Ntail_n7 source_n ibias vss vss nmos_lvt nfin=4  $ one of 14, matches Ntail_p
+Ntail_n8 source_n ibias vss vss nmos_lvt nfin=4  $ one of 14, matches Ntail_p
+Ntail_n9 source_n ibias vss vss nmos_lvt nfin=4  $ one of 14, matches Ntail_p
+Ntail_n10 source_n ibias vss vss nmos_lvt nfin=4  $ one of 14, matches Ntail_p
+Ntail_n11 source_n ibias vss vss nmos_lvt nfin=4  $ one of 14, matches Ntail_p
+Ntail_n12 source_n ibias vss vss nmos_lvt nfin=4  $ one of 14, matches Ntail_p
+Ntail_n13 source_n ibias vss vss nmos_lvt nfin=4  $ one of 14, matches Ntail_p
 
 * Degenerate the sources
 Rdegen source_p source_n {2.8k*rscale}  $ dc gain near 0.5 and a 13 to 14 dB peak
@@ -31,8 +88,26 @@ Rz1_n z1_n source_n {100k*rscale}  $ matches Rz1_p
 * takes part of its load current from pmos sources set by a common-mode loop.
 Rload_p vdd outp {650*rscale}  $ load pole near 38 GHz into the la input
 Rload_n vdd outn {650*rscale}  $ matches Rload_p
-Ninject_p outp control vdd vdd pmos_lvt nfin=40  $ up to 320 uA so the slow corner keeps its common mode
-Ninject_n outn control vdd vdd pmos_lvt nfin=40  $ matches Ninject_p
+Ninject_p0 outp control vdd vdd pmos_lvt nfin=4  $ one of 10, up to 320 uA together so the slow corner keeps its common mode
+Ninject_p1 outp control vdd vdd pmos_lvt nfin=4  $ one of 10, up to 320 uA together so the slow corner keeps its common mode
+Ninject_p2 outp control vdd vdd pmos_lvt nfin=4  $ one of 10, up to 320 uA together so the slow corner keeps its common mode
+Ninject_p3 outp control vdd vdd pmos_lvt nfin=4  $ one of 10, up to 320 uA together so the slow corner keeps its common mode
+Ninject_p4 outp control vdd vdd pmos_lvt nfin=4  $ one of 10, up to 320 uA together so the slow corner keeps its common mode
+Ninject_p5 outp control vdd vdd pmos_lvt nfin=4  $ one of 10, up to 320 uA together so the slow corner keeps its common mode
+Ninject_p6 outp control vdd vdd pmos_lvt nfin=4  $ one of 10, up to 320 uA together so the slow corner keeps its common mode
+Ninject_p7 outp control vdd vdd pmos_lvt nfin=4  $ one of 10, up to 320 uA together so the slow corner keeps its common mode
+Ninject_p8 outp control vdd vdd pmos_lvt nfin=4  $ one of 10, up to 320 uA together so the slow corner keeps its common mode
+Ninject_p9 outp control vdd vdd pmos_lvt nfin=4  $ one of 10, up to 320 uA together so the slow corner keeps its common mode
+Ninject_n0 outn control vdd vdd pmos_lvt nfin=4  $ one of 10, matches Ninject_p
+Ninject_n1 outn control vdd vdd pmos_lvt nfin=4  $ one of 10, matches Ninject_p
+Ninject_n2 outn control vdd vdd pmos_lvt nfin=4  $ one of 10, matches Ninject_p
+Ninject_n3 outn control vdd vdd pmos_lvt nfin=4  $ one of 10, matches Ninject_p
+Ninject_n4 outn control vdd vdd pmos_lvt nfin=4  $ one of 10, matches Ninject_p
+Ninject_n5 outn control vdd vdd pmos_lvt nfin=4  $ one of 10, matches Ninject_p
+Ninject_n6 outn control vdd vdd pmos_lvt nfin=4  $ one of 10, matches Ninject_p
+Ninject_n7 outn control vdd vdd pmos_lvt nfin=4  $ one of 10, matches Ninject_p
+Ninject_n8 outn control vdd vdd pmos_lvt nfin=4  $ one of 10, matches Ninject_p
+Ninject_n9 outn control vdd vdd pmos_lvt nfin=4  $ one of 10, matches Ninject_p
 
 * Sense the output common mode
 Rsense_p outp sense {10k*rscale}  $ 15 times the load, little gain loss

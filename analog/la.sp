@@ -7,24 +7,121 @@ Ninvert_up zero_b zero vdd vdd pmos_lvt nfin=2  $ drives only switch gates
 Ninvert_down zero_b zero vss vss nmos_lvt nfin=2  $ drives only switch gates
 
 * Amplify in the first stage
+* Large matched devices are split into parallel instances so that their mismatch averages like one large device.
 * The loads spread 20 % with the corner while the tails hold their current, so each stage
 * takes part of its load current from pmos sources set by a common-mode loop.
-Nfirst_p middle_n inp first_tail vss nmos_lvt nfin=64  $ 4.5 mS at 5 uA a fin
-Nfirst_n middle_p inn first_tail vss nmos_lvt nfin=64  $ matches Nfirst_p
+Nfirst_p0 middle_n inp first_tail vss nmos_lvt nfin=4  $ one of 16, 4.5 mS together at 5 uA a fin
+Nfirst_p1 middle_n inp first_tail vss nmos_lvt nfin=4  $ one of 16, 4.5 mS together at 5 uA a fin
+Nfirst_p2 middle_n inp first_tail vss nmos_lvt nfin=4  $ one of 16, 4.5 mS together at 5 uA a fin
+Nfirst_p3 middle_n inp first_tail vss nmos_lvt nfin=4  $ one of 16, 4.5 mS together at 5 uA a fin
+Nfirst_p4 middle_n inp first_tail vss nmos_lvt nfin=4  $ one of 16, 4.5 mS together at 5 uA a fin
+Nfirst_p5 middle_n inp first_tail vss nmos_lvt nfin=4  $ one of 16, 4.5 mS together at 5 uA a fin
+Nfirst_p6 middle_n inp first_tail vss nmos_lvt nfin=4  $ one of 16, 4.5 mS together at 5 uA a fin
+Nfirst_p7 middle_n inp first_tail vss nmos_lvt nfin=4  $ one of 16, 4.5 mS together at 5 uA a fin
+Nfirst_p8 middle_n inp first_tail vss nmos_lvt nfin=4  $ one of 16, 4.5 mS together at 5 uA a fin
+Nfirst_p9 middle_n inp first_tail vss nmos_lvt nfin=4  $ one of 16, 4.5 mS together at 5 uA a fin
+Nfirst_p10 middle_n inp first_tail vss nmos_lvt nfin=4  $ one of 16, 4.5 mS together at 5 uA a fin
+Nfirst_p11 middle_n inp first_tail vss nmos_lvt nfin=4  $ one of 16, 4.5 mS together at 5 uA a fin
+Nfirst_p12 middle_n inp first_tail vss nmos_lvt nfin=4  $ one of 16, 4.5 mS together at 5 uA a fin
+Nfirst_p13 middle_n inp first_tail vss nmos_lvt nfin=4  $ one of 16, 4.5 mS together at 5 uA a fin
+Nfirst_p14 middle_n inp first_tail vss nmos_lvt nfin=4  $ one of 16, 4.5 mS together at 5 uA a fin
+Nfirst_p15 middle_n inp first_tail vss nmos_lvt nfin=4  $ one of 16, 4.5 mS together at 5 uA a fin
+Nfirst_n0 middle_p inn first_tail vss nmos_lvt nfin=4  $ one of 16, matches Nfirst_p
+Nfirst_n1 middle_p inn first_tail vss nmos_lvt nfin=4  $ one of 16, matches Nfirst_p
+Nfirst_n2 middle_p inn first_tail vss nmos_lvt nfin=4  $ one of 16, matches Nfirst_p
+Nfirst_n3 middle_p inn first_tail vss nmos_lvt nfin=4  $ one of 16, matches Nfirst_p
+Nfirst_n4 middle_p inn first_tail vss nmos_lvt nfin=4  $ one of 16, matches Nfirst_p
+Nfirst_n5 middle_p inn first_tail vss nmos_lvt nfin=4  $ one of 16, matches Nfirst_p
+Nfirst_n6 middle_p inn first_tail vss nmos_lvt nfin=4  $ one of 16, matches Nfirst_p
+Nfirst_n7 middle_p inn first_tail vss nmos_lvt nfin=4  $ one of 16, matches Nfirst_p
+Nfirst_n8 middle_p inn first_tail vss nmos_lvt nfin=4  $ one of 16, matches Nfirst_p
+Nfirst_n9 middle_p inn first_tail vss nmos_lvt nfin=4  $ one of 16, matches Nfirst_p
+Nfirst_n10 middle_p inn first_tail vss nmos_lvt nfin=4  $ one of 16, matches Nfirst_p
+Nfirst_n11 middle_p inn first_tail vss nmos_lvt nfin=4  $ one of 16, matches Nfirst_p
+Nfirst_n12 middle_p inn first_tail vss nmos_lvt nfin=4  $ one of 16, matches Nfirst_p
+Nfirst_n13 middle_p inn first_tail vss nmos_lvt nfin=4  $ one of 16, matches Nfirst_p
+Nfirst_n14 middle_p inn first_tail vss nmos_lvt nfin=4  $ one of 16, matches Nfirst_p
+Nfirst_n15 middle_p inn first_tail vss nmos_lvt nfin=4  $ one of 16, matches Nfirst_p
 Nfirst_tail first_tail ibias vss vss nmos_lvt nfin=70  $ 700 uA so the load drop reaches the fast corner
 Rfirst_p vdd middle_p {1.3k*rscale}  $ gain near 3 at slow and pole near 30 GHz into the second stage
 Rfirst_n vdd middle_n {1.3k*rscale}  $ matches Rfirst_p
-Nfirst_source_p middle_p first_control vdd vdd pmos_lvt nfin=32  $ up to 230 uA for the slow corner
-Nfirst_source_n middle_n first_control vdd vdd pmos_lvt nfin=32  $ matches Nfirst_source_p
+Nfirst_source_p0 middle_p first_control vdd vdd pmos_lvt nfin=4  $ one of 8, up to 230 uA together for the slow corner
+Nfirst_source_p1 middle_p first_control vdd vdd pmos_lvt nfin=4  $ one of 8, up to 230 uA together for the slow corner
+Nfirst_source_p2 middle_p first_control vdd vdd pmos_lvt nfin=4  $ one of 8, up to 230 uA together for the slow corner
+Nfirst_source_p3 middle_p first_control vdd vdd pmos_lvt nfin=4  $ one of 8, up to 230 uA together for the slow corner
+Nfirst_source_p4 middle_p first_control vdd vdd pmos_lvt nfin=4  $ one of 8, up to 230 uA together for the slow corner
+Nfirst_source_p5 middle_p first_control vdd vdd pmos_lvt nfin=4  $ one of 8, up to 230 uA together for the slow corner
+Nfirst_source_p6 middle_p first_control vdd vdd pmos_lvt nfin=4  $ one of 8, up to 230 uA together for the slow corner
+Nfirst_source_p7 middle_p first_control vdd vdd pmos_lvt nfin=4  $ one of 8, up to 230 uA together for the slow corner
+Nfirst_source_n0 middle_n first_control vdd vdd pmos_lvt nfin=4  $ one of 8, matches Nfirst_source_p
+Nfirst_source_n1 middle_n first_control vdd vdd pmos_lvt nfin=4  $ one of 8, matches Nfirst_source_p
+Nfirst_source_n2 middle_n first_control vdd vdd pmos_lvt nfin=4  $ one of 8, matches Nfirst_source_p
+Nfirst_source_n3 middle_n first_control vdd vdd pmos_lvt nfin=4  $ one of 8, matches Nfirst_source_p
+Nfirst_source_n4 middle_n first_control vdd vdd pmos_lvt nfin=4  $ one of 8, matches Nfirst_source_p
+Nfirst_source_n5 middle_n first_control vdd vdd pmos_lvt nfin=4  $ one of 8, matches Nfirst_source_p
+Nfirst_source_n6 middle_n first_control vdd vdd pmos_lvt nfin=4  $ one of 8, matches Nfirst_source_p
+Nfirst_source_n7 middle_n first_control vdd vdd pmos_lvt nfin=4  $ one of 8, matches Nfirst_source_p
 
 * Amplify in the second stage
-Nsecond_p outn middle_p second_tail vss nmos_lvt nfin=64  $ 6 mS at 8 uA a fin, light load on the first stage
-Nsecond_n outp middle_n second_tail vss nmos_lvt nfin=64  $ matches Nsecond_p
+Nsecond_p0 outn middle_p second_tail vss nmos_lvt nfin=4  $ one of 16, 6 mS together at 8 uA a fin, light load on the first stage
+Nsecond_p1 outn middle_p second_tail vss nmos_lvt nfin=4  $ one of 16, 6 mS together at 8 uA a fin, light load on the first stage
+Nsecond_p2 outn middle_p second_tail vss nmos_lvt nfin=4  $ one of 16, 6 mS together at 8 uA a fin, light load on the first stage
+Nsecond_p3 outn middle_p second_tail vss nmos_lvt nfin=4  $ one of 16, 6 mS together at 8 uA a fin, light load on the first stage
+Nsecond_p4 outn middle_p second_tail vss nmos_lvt nfin=4  $ one of 16, 6 mS together at 8 uA a fin, light load on the first stage
+Nsecond_p5 outn middle_p second_tail vss nmos_lvt nfin=4  $ one of 16, 6 mS together at 8 uA a fin, light load on the first stage
+Nsecond_p6 outn middle_p second_tail vss nmos_lvt nfin=4  $ one of 16, 6 mS together at 8 uA a fin, light load on the first stage
+Nsecond_p7 outn middle_p second_tail vss nmos_lvt nfin=4  $ one of 16, 6 mS together at 8 uA a fin, light load on the first stage
+Nsecond_p8 outn middle_p second_tail vss nmos_lvt nfin=4  $ one of 16, 6 mS together at 8 uA a fin, light load on the first stage
+Nsecond_p9 outn middle_p second_tail vss nmos_lvt nfin=4  $ one of 16, 6 mS together at 8 uA a fin, light load on the first stage
+Nsecond_p10 outn middle_p second_tail vss nmos_lvt nfin=4  $ one of 16, 6 mS together at 8 uA a fin, light load on the first stage
+Nsecond_p11 outn middle_p second_tail vss nmos_lvt nfin=4  $ one of 16, 6 mS together at 8 uA a fin, light load on the first stage
+Nsecond_p12 outn middle_p second_tail vss nmos_lvt nfin=4  $ one of 16, 6 mS together at 8 uA a fin, light load on the first stage
+Nsecond_p13 outn middle_p second_tail vss nmos_lvt nfin=4  $ one of 16, 6 mS together at 8 uA a fin, light load on the first stage
+Nsecond_p14 outn middle_p second_tail vss nmos_lvt nfin=4  $ one of 16, 6 mS together at 8 uA a fin, light load on the first stage
+Nsecond_p15 outn middle_p second_tail vss nmos_lvt nfin=4  $ one of 16, 6 mS together at 8 uA a fin, light load on the first stage
+Nsecond_n0 outp middle_n second_tail vss nmos_lvt nfin=4  $ one of 16, matches Nsecond_p
+Nsecond_n1 outp middle_n second_tail vss nmos_lvt nfin=4  $ one of 16, matches Nsecond_p
+Nsecond_n2 outp middle_n second_tail vss nmos_lvt nfin=4  $ one of 16, matches Nsecond_p
+Nsecond_n3 outp middle_n second_tail vss nmos_lvt nfin=4  $ one of 16, matches Nsecond_p
+Nsecond_n4 outp middle_n second_tail vss nmos_lvt nfin=4  $ one of 16, matches Nsecond_p
+Nsecond_n5 outp middle_n second_tail vss nmos_lvt nfin=4  $ one of 16, matches Nsecond_p
+Nsecond_n6 outp middle_n second_tail vss nmos_lvt nfin=4  $ one of 16, matches Nsecond_p
+Nsecond_n7 outp middle_n second_tail vss nmos_lvt nfin=4  $ one of 16, matches Nsecond_p
+Nsecond_n8 outp middle_n second_tail vss nmos_lvt nfin=4  $ one of 16, matches Nsecond_p
+Nsecond_n9 outp middle_n second_tail vss nmos_lvt nfin=4  $ one of 16, matches Nsecond_p
+Nsecond_n10 outp middle_n second_tail vss nmos_lvt nfin=4  $ one of 16, matches Nsecond_p
+Nsecond_n11 outp middle_n second_tail vss nmos_lvt nfin=4  $ one of 16, matches Nsecond_p
+Nsecond_n12 outp middle_n second_tail vss nmos_lvt nfin=4  $ one of 16, matches Nsecond_p
+Nsecond_n13 outp middle_n second_tail vss nmos_lvt nfin=4  $ one of 16, matches Nsecond_p
+Nsecond_n14 outp middle_n second_tail vss nmos_lvt nfin=4  $ one of 16, matches Nsecond_p
+Nsecond_n15 outp middle_n second_tail vss nmos_lvt nfin=4  $ one of 16, matches Nsecond_p
 Nsecond_tail second_tail tail_gate vss vss nmos_lvt nfin=100  $ 1 mA so the load drop reaches the fast corner
 Rsecond_p vdd outp {1.2k*rscale}  $ gain near 3 at slow and pole near 30 GHz into 6 fF
 Rsecond_n vdd outn {1.2k*rscale}  $ matches Rsecond_p
-Nsecond_source_p outp second_control vdd vdd pmos_lvt nfin=48  $ up to 370 uA for the slow corner
-Nsecond_source_n outn second_control vdd vdd pmos_lvt nfin=48  $ matches Nsecond_source_p
+Nsecond_source_p0 outp second_control vdd vdd pmos_lvt nfin=4  $ one of 12, up to 370 uA together for the slow corner
+Nsecond_source_p1 outp second_control vdd vdd pmos_lvt nfin=4  $ one of 12, up to 370 uA together for the slow corner
+Nsecond_source_p2 outp second_control vdd vdd pmos_lvt nfin=4  $ one of 12, up to 370 uA together for the slow corner
+Nsecond_source_p3 outp second_control vdd vdd pmos_lvt nfin=4  $ one of 12, up to 370 uA together for the slow corner
+Nsecond_source_p4 outp second_control vdd vdd pmos_lvt nfin=4  $ one of 12, up to 370 uA together for the slow corner
+Nsecond_source_p5 outp second_control vdd vdd pmos_lvt nfin=4  $ one of 12, up to 370 uA together for the slow corner
+Nsecond_source_p6 outp second_control vdd vdd pmos_lvt nfin=4  $ one of 12, up to 370 uA together for the slow corner
+Nsecond_source_p7 outp second_control vdd vdd pmos_lvt nfin=4  $ one of 12, up to 370 uA together for the slow corner
+Nsecond_source_p8 outp second_control vdd vdd pmos_lvt nfin=4  $ one of 12, up to 370 uA together for the slow corner
+Nsecond_source_p9 outp second_control vdd vdd pmos_lvt nfin=4  $ one of 12, up to 370 uA together for the slow corner
+Nsecond_source_p10 outp second_control vdd vdd pmos_lvt nfin=4  $ one of 12, up to 370 uA together for the slow corner
+Nsecond_source_p11 outp second_control vdd vdd pmos_lvt nfin=4  $ one of 12, up to 370 uA together for the slow corner
+Nsecond_source_n0 outn second_control vdd vdd pmos_lvt nfin=4  $ one of 12, matches Nsecond_source_p
+Nsecond_source_n1 outn second_control vdd vdd pmos_lvt nfin=4  $ one of 12, matches Nsecond_source_p
+Nsecond_source_n2 outn second_control vdd vdd pmos_lvt nfin=4  $ one of 12, matches Nsecond_source_p
+Nsecond_source_n3 outn second_control vdd vdd pmos_lvt nfin=4  $ one of 12, matches Nsecond_source_p
+Nsecond_source_n4 outn second_control vdd vdd pmos_lvt nfin=4  $ one of 12, matches Nsecond_source_p
+Nsecond_source_n5 outn second_control vdd vdd pmos_lvt nfin=4  $ one of 12, matches Nsecond_source_p
+Nsecond_source_n6 outn second_control vdd vdd pmos_lvt nfin=4  $ one of 12, matches Nsecond_source_p
+Nsecond_source_n7 outn second_control vdd vdd pmos_lvt nfin=4  $ one of 12, matches Nsecond_source_p
+Nsecond_source_n8 outn second_control vdd vdd pmos_lvt nfin=4  $ one of 12, matches Nsecond_source_p
+Nsecond_source_n9 outn second_control vdd vdd pmos_lvt nfin=4  $ one of 12, matches Nsecond_source_p
+Nsecond_source_n10 outn second_control vdd vdd pmos_lvt nfin=4  $ one of 12, matches Nsecond_source_p
+Nsecond_source_n11 outn second_control vdd vdd pmos_lvt nfin=4  $ one of 12, matches Nsecond_source_p
 
 * Share the common-mode reference
 Rref_top vdd reference {20k*rscale}  $ reference at 5/7 of vdd, 0.5 V at typical
@@ -60,8 +157,20 @@ Ntail_off tail_gate zero vss vss nmos_lvt nfin=2  $ holds the tail off
 Nzero_pass_down zero_gate zero ibias vss nmos_lvt nfin=2  $ gate switch, no dc current
 Nzero_pass_up zero_gate zero_b ibias vdd pmos_lvt nfin=2  $ gate switch, no dc current
 Nzero_off zero_gate zero_b vss vss nmos_lvt nfin=2  $ holds the sinks off in use
-Nzero_sink_p outp zero_gate vss vss nmos_lvt nfin=35  $ near the slow tail current, the common-mode loop trims the rest
-Nzero_sink_n outn zero_gate vss vss nmos_lvt nfin=35  $ matches Nzero_sink_p
+Nzero_sink_p0 outp zero_gate vss vss nmos_lvt nfin=5  $ one of 7, near the slow tail current together, the common-mode loop trims the rest
+Nzero_sink_p1 outp zero_gate vss vss nmos_lvt nfin=5  $ one of 7, near the slow tail current together, the common-mode loop trims the rest
+Nzero_sink_p2 outp zero_gate vss vss nmos_lvt nfin=5  $ one of 7, near the slow tail current together, the common-mode loop trims the rest
+Nzero_sink_p3 outp zero_gate vss vss nmos_lvt nfin=5  $ one of 7, near the slow tail current together, the common-mode loop trims the rest
+Nzero_sink_p4 outp zero_gate vss vss nmos_lvt nfin=5  $ one of 7, near the slow tail current together, the common-mode loop trims the rest
+Nzero_sink_p5 outp zero_gate vss vss nmos_lvt nfin=5  $ one of 7, near the slow tail current together, the common-mode loop trims the rest
+Nzero_sink_p6 outp zero_gate vss vss nmos_lvt nfin=5  $ one of 7, near the slow tail current together, the common-mode loop trims the rest
+Nzero_sink_n0 outn zero_gate vss vss nmos_lvt nfin=5  $ one of 7, matches Nzero_sink_p
+Nzero_sink_n1 outn zero_gate vss vss nmos_lvt nfin=5  $ one of 7, matches Nzero_sink_p
+Nzero_sink_n2 outn zero_gate vss vss nmos_lvt nfin=5  $ one of 7, matches Nzero_sink_p
+Nzero_sink_n3 outn zero_gate vss vss nmos_lvt nfin=5  $ one of 7, matches Nzero_sink_p
+Nzero_sink_n4 outn zero_gate vss vss nmos_lvt nfin=5  $ one of 7, matches Nzero_sink_p
+Nzero_sink_n5 outn zero_gate vss vss nmos_lvt nfin=5  $ one of 7, matches Nzero_sink_p
+Nzero_sink_n6 outn zero_gate vss vss nmos_lvt nfin=5  $ one of 7, matches Nzero_sink_p
 
 * Short the outputs
 Nshort_down outp zero outn vss nmos_lvt nfin=8  $ carries no driven differential, size sets only settling

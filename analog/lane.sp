@@ -2,6 +2,7 @@
 
 .subckt lane pad clk8_in clk8b_in clk4a_in clk2a_in clk4b_in clk2b_in iref z1 z0 zero
 + dcoc_trim5 dcoc_trim4 dcoc_trim3 dcoc_trim2 dcoc_trim1 dcoc_trim0
++ fe_trim6 fe_trim5 fe_trim4 fe_trim3 fe_trim2 fe_trim1 fe_trim0
 + slice_a_trim5 slice_a_trim4 slice_a_trim3 slice_a_trim2 slice_a_trim1 slice_a_trim0
 + slice_b_trim5 slice_b_trim4 slice_b_trim3 slice_b_trim2 slice_b_trim1 slice_b_trim0
 + qa0 qa1 qa2 qa3 qb0 qb1 qb2 qb3
@@ -11,6 +12,8 @@
 Xtia pad tia_out vdd_tia vss tia size=1  $ full size on the photodiode pad
 Xreplica replica_in replica_out vdd_tia vss tia size=0.25  $ quarter size tracks the trip point at a quarter of the power
 Creplica replica_in vss {58f*cscale}  $ a quarter of the pad and junction on the full-size input
+Xfetrim fe_trim6 fe_trim5 fe_trim4 fe_trim3 fe_trim2 fe_trim1 fe_trim0 replica_in nbias pbias
++ vdd_tia vss fetrim  $ balances the front-end offset in both signs, on the replica's supply
 
 * Differential gain chain
 Xs2d tia_out replica_out s2d_p s2d_n nbias vdd_s2d vss s2d  $ single ended to differential

@@ -24,8 +24,8 @@ EYE_DELAYS = np.arange(0.0, 8 * UI, 0.25e-12)
 
 OSDI = Path(os.environ.get("PDK_ROOT", "")) / "asap7" / "models" / "osdi" / "bsimcmg.osdi"
 
-LANE_BLOCKS = ["tia", "s2d", "ctle", "la", "dcoc", "slicer", "demux", "clkbuf", "bias"]
-STANDIN_BLOCKS = LANE_BLOCKS + ["sar_dac"]
+LANE_BLOCKS = ["tia", "fetrim", "s2d", "ctle", "la", "dcoc", "slicer", "demux", "clkbuf", "bias"]
+STANDIN_BLOCKS = [block for block in LANE_BLOCKS if block != "fetrim"] + ["sar_dac"]
 OUTPUTS = ["qa0", "qa1", "qa2", "qa3", "qb0", "qb1", "qb2", "qb3"]
 PROBES = ["clk8", "clk8b", "clk2a", "clk2b", "la_p", "la_n", "lpf"]
 SUPPLIES = ["tia", "s2d", "ctle", "la", "dcoc", "slicer", "demux", "clk", "bias"]
@@ -61,12 +61,13 @@ def apd_gain(code):
     return 1.0 / (1.0 - (voltage / BREAKDOWN) ** 2)
 
 
-def signed_bits(code):
-    """Return the six trim bits of a signed code, trim5 first."""
-    if not -32 <= code <= 31:
-        raise ValueError(f"trim code {code} is outside -32 .. 31")
-    word = code & 0x3F
-    return [(word >> bit) & 1 for bit in range(5, -1, -1)]
+def signed_bits(code, bits=6):
+    """Return the trim bits of a signed code, top bit first."""
+    half = 1 << (bits - 1)
+    if not -half <= code < half:
+        raise ValueError(f"trim code {code} is outside {-half} .. {half - 1}")
+    word = code & ((1 << bits) - 1)
+    return [(word >> bit) & 1 for bit in range(bits - 1, -1, -1)]
 
 
 def swap_standins(netlist, standins):
@@ -154,6 +155,8 @@ def write_deck(path, header, netlist, settings):
 
     lines.append("* Control levels")
     levels = {"z1": settings["z_code"] >> 1 & 1, "z0": settings["z_code"] & 1, "zero": 0}
+    for bit, value in zip(range(6, -1, -1), signed_bits(settings["fe_trim"], 7)):
+        levels[f"fe_trim{bit}"] = value
     for prefix, code in (("dcoc_trim", settings["dcoc_trim"]),
                          ("slice_a_trim", settings["slice_a_trim"]),
                          ("slice_b_trim", settings["slice_b_trim"])):
@@ -167,6 +170,7 @@ def write_deck(path, header, netlist, settings):
     lines.append("* Lane")
     ports = ("pad clk8_in clk8b_in clk4a_in clk2a_in clk4b_in clk2b_in iref z1 z0 zero "
              + " ".join(f"dcoc_trim{bit}" for bit in range(5, -1, -1)) + " "
+             + " ".join(f"fe_trim{bit}" for bit in range(6, -1, -1)) + " "
              + " ".join(f"slice_a_trim{bit}" for bit in range(5, -1, -1)) + " "
              + " ".join(f"slice_b_trim{bit}" for bit in range(5, -1, -1)) + " "
              + "qa0 qa1 qa2 qa3 qb0 qb1 qb2 qb3 "
@@ -261,6 +265,10 @@ def measure_lane(waves, settings):
     report("lpf_start_v", waves["lpf"][0])
     report("lpf_end_v", waves["lpf"][-1])
 
+    # Measure the pattern on lpf over the compared bits
+    window = (time >= start) & (time <= stop)
+    report("lpf_ripple_mv", np.ptp(waves["lpf"][window]) * 1e3)
+
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
@@ -269,6 +277,7 @@ def main():
     # Bias code where the logic bench stops at -20 dBm on the typical model
     parser.add_argument("--code", type=int, default=249, help="photodiode bias code")
     parser.add_argument("--dcoc-trim", type=int, default=0)
+    parser.add_argument("--fe-trim", type=int, default=0)
     parser.add_argument("--slice-a-trim", type=int, default=0)
     parser.add_argument("--slice-b-trim", type=int, default=0)
     parser.add_argument("--z-code", type=int, default=1, choices=range(4))
@@ -312,7 +321,7 @@ def main():
     bits = prbs7(int(np.ceil((stop - arguments.data_start) / UI)) + 1)
     settings = {"vdd": vdd, "bits": bits, "data_start": arguments.data_start, "stop": stop,
                 "max_step": arguments.max_step, "z_code": arguments.z_code,
-                "dcoc_trim": arguments.dcoc_trim, "slice_a_trim": arguments.slice_a_trim,
+                "dcoc_trim": arguments.dcoc_trim, "fe_trim": arguments.fe_trim, "slice_a_trim": arguments.slice_a_trim,
                 "slice_b_trim": arguments.slice_b_trim, "compared": arguments.compared,
                 "waves": workdir / "lane.dat"}
 
