@@ -84,13 +84,14 @@ Nright15 right right right_source vdd pmos_lvt nfin=1  $ diode load, 0.3 uA each
 
 * Degenerate the loads and folds
 * The folds copy 2 fins of 16 in weak inversion, where each fold device alone gave about 11 mV of input offset.
-* A 0.1 V drop in every source cuts the mirror errors about four times and keeps the pair out of triode.
-Rleft_source vdd left_source {20k*rscale}  $ 0.1 V at the 5 uA side current
-Rright_source vdd right_source {20k*rscale}  $ matches Rleft_source
-Rrightout_source vdd rightout_source {160k*rscale}  $ eight times the load for the one to eight copy
-Rleftcopy_source vdd leftcopy_source {160k*rscale}  $ matches Rrightout_source
-Rturn_source turn_source vss {160k*rscale}  $ 0.1 V at the copied 0.63 uA
-Rleftout_source leftout_source vss {160k*rscale}  $ matches Rturn_source
+* A 40 mV drop in every source halves the mirror errors. A larger drop starves the pair when the trim
+* doubles the current of one diode load.
+Rleft_source vdd left_source {8k*rscale}  $ 40 mV at the 5 uA side current, 84 mV at full trim
+Rright_source vdd right_source {8k*rscale}  $ matches Rleft_source
+Rrightout_source vdd rightout_source {64k*rscale}  $ eight times the load for the one to eight copy
+Rleftcopy_source vdd leftcopy_source {64k*rscale}  $ matches Rrightout_source
+Rturn_source turn_source vss {64k*rscale}  $ 40 mV at the copied 0.63 uA
+Rleftout_source leftout_source vss {64k*rscale}  $ matches Rturn_source
 
 * Fold both sides onto the integrator node
 * The folds copy one eighth of each side, so the integrator needs only a few pF and its Miller zero sits far above the crossover.
@@ -103,21 +104,48 @@ Nturn1 turn turn turn_source vss nmos_lvt nfin=1  $ turns the left copy
 Nleftout0 drive turn leftout_source vss nmos_lvt nfin=1  $ sinks the left copy from the drive node
 Nleftout1 drive turn leftout_source vss nmos_lvt nfin=1  $ sinks the left copy from the drive node
 
-* Trim the offset with resistor currents
-* Each set bit pulls V/R out of one diode load, and trim5 weighs 32 units on the other side, so the code is two's complement.
-* The values are scaled for the diode nodes at 0.38 V behind the source degeneration.
-Rtrim0 left trimnode0 {2.56meg*rscale}  $ 1 units of 0.14 uA, about 1 mV at the input
-Nswitch0 trimnode0 trim0 vss vss nmos_lvt nfin=1  $ on resistance far below the resistor
-Rtrim1 left trimnode1 {1.28meg*rscale}  $ 2 units of 0.14 uA, about 2 mV at the input
-Nswitch1 trimnode1 trim1 vss vss nmos_lvt nfin=1  $ on resistance far below the resistor
-Rtrim2 left trimnode2 {640k*rscale}  $ 4 units of 0.14 uA, about 4 mV at the input
-Nswitch2 trimnode2 trim2 vss vss nmos_lvt nfin=1  $ on resistance far below the resistor
-Rtrim3 left trimnode3 {320k*rscale}  $ 8 units of 0.14 uA, about 8 mV at the input
-Nswitch3 trimnode3 trim3 vss vss nmos_lvt nfin=1  $ on resistance far below the resistor
-Rtrim4 left trimnode4 {160k*rscale}  $ 16 units of 0.14 uA, about 16 mV at the input
-Nswitch4 trimnode4 trim4 vss vss nmos_lvt nfin=1  $ on resistance far below the resistor
-Rtrim5 right trimnode5 {68.8k*rscale}  $ 32 units on the opposite side, trimmed for its switch and the lower node voltage
-Nswitch5 trimnode5 trim5 vss vss nmos_lvt nfin=4  $ 4 fins keep its resistance under 2 % of 100k
+* Invert the trim bits
+* Every bit steers its own current to one diode load or the other, so the total drawn stays constant.
+* A sink-only trim changed the fold currents at the major carry and left a 5.7 mV step there.
+Ntrim0_up trim0_b trim0 vdd vdd pmos_lvt nfin=1  $ drives two switch gates
+Ntrim0_down trim0_b trim0 vss vss nmos_lvt nfin=1  $ drives two switch gates
+Ntrim1_up trim1_b trim1 vdd vdd pmos_lvt nfin=1  $ drives two switch gates
+Ntrim1_down trim1_b trim1 vss vss nmos_lvt nfin=1  $ drives two switch gates
+Ntrim2_up trim2_b trim2 vdd vdd pmos_lvt nfin=1  $ drives two switch gates
+Ntrim2_down trim2_b trim2 vss vss nmos_lvt nfin=1  $ drives two switch gates
+Ntrim3_up trim3_b trim3 vdd vdd pmos_lvt nfin=1  $ drives two switch gates
+Ntrim3_down trim3_b trim3 vss vss nmos_lvt nfin=1  $ drives two switch gates
+Ntrim4_up trim4_b trim4 vdd vdd pmos_lvt nfin=1  $ drives two switch gates
+Ntrim4_down trim4_b trim4 vss vss nmos_lvt nfin=1  $ drives two switch gates
+Ntrim5_up trim5_b trim5 vdd vdd pmos_lvt nfin=1  $ drives two switch gates
+Ntrim5_down trim5_b trim5 vss vss nmos_lvt nfin=1  $ drives two switch gates
+
+* Steer the trim currents
+* The code is two's complement, so trim5 steers the other way. One code moves one unit of 0.14 uA, about 1 mV at the input.
+Rtrim0_left left trimleft0 {4.8meg*rscale}  $ 1 half unit of 0.07 uA at the 0.4 V diode node
+Nswitch0_left trimleft0 trim0 vss vss nmos_lvt nfin=1  $ on resistance under 1 % of its arm
+Rtrim0_right right trimright0 {4.8meg*rscale}  $ matches the left arm
+Nswitch0_right trimright0 trim0_b vss vss nmos_lvt nfin=1  $ matches the left switch
+Rtrim1_left left trimleft1 {2.4meg*rscale}  $ 2 half units of 0.07 uA at the 0.4 V diode node
+Nswitch1_left trimleft1 trim1 vss vss nmos_lvt nfin=1  $ on resistance under 1 % of its arm
+Rtrim1_right right trimright1 {2.4meg*rscale}  $ matches the left arm
+Nswitch1_right trimright1 trim1_b vss vss nmos_lvt nfin=1  $ matches the left switch
+Rtrim2_left left trimleft2 {1.2meg*rscale}  $ 4 half units of 0.07 uA at the 0.4 V diode node
+Nswitch2_left trimleft2 trim2 vss vss nmos_lvt nfin=1  $ on resistance under 1 % of its arm
+Rtrim2_right right trimright2 {1.2meg*rscale}  $ matches the left arm
+Nswitch2_right trimright2 trim2_b vss vss nmos_lvt nfin=1  $ matches the left switch
+Rtrim3_left left trimleft3 {600k*rscale}  $ 8 half units of 0.07 uA at the 0.4 V diode node
+Nswitch3_left trimleft3 trim3 vss vss nmos_lvt nfin=1  $ on resistance under 1 % of its arm
+Rtrim3_right right trimright3 {600k*rscale}  $ matches the left arm
+Nswitch3_right trimright3 trim3_b vss vss nmos_lvt nfin=1  $ matches the left switch
+Rtrim4_left left trimleft4 {300k*rscale}  $ 16 half units of 0.07 uA at the 0.4 V diode node
+Nswitch4_left trimleft4 trim4 vss vss nmos_lvt nfin=2  $ on resistance under 1 % of its arm
+Rtrim4_right right trimright4 {300k*rscale}  $ matches the left arm
+Nswitch4_right trimright4 trim4_b vss vss nmos_lvt nfin=2  $ matches the left switch
+Rtrim5_left left trimleft5 {150k*rscale}  $ 32 half units of 0.07 uA at the 0.4 V diode node
+Nswitch5_left trimleft5 trim5_b vss vss nmos_lvt nfin=4  $ on resistance under 1 % of its arm
+Rtrim5_right right trimright5 {150k*rscale}  $ matches the left arm
+Nswitch5_right trimright5 trim5 vss vss nmos_lvt nfin=4  $ matches the left switch
 
 * Integrate into the branch gate
 Nintegrate vint drive vss vss nmos_lvt nfin=2  $ second stage for a DC gain above 60 dB
@@ -228,11 +256,23 @@ Cw_miller miller vss {cwire}
 Cw_pbiasl pbiasl vss {cwire}
 Cw_bdrain bdrain vss {cwire}
 Cw_bsource bsource vss {cwire}
-Cw_trimnode0 trimnode0 vss {cwire}
-Cw_trimnode1 trimnode1 vss {cwire}
-Cw_trimnode2 trimnode2 vss {cwire}
-Cw_trimnode3 trimnode3 vss {cwire}
-Cw_trimnode4 trimnode4 vss {cwire}
-Cw_trimnode5 trimnode5 vss {cwire}
+Cw_trimleft0 trimleft0 vss {cwire}
+Cw_trimright0 trimright0 vss {cwire}
+Cw_trim0_b trim0_b vss {cwire}
+Cw_trimleft1 trimleft1 vss {cwire}
+Cw_trimright1 trimright1 vss {cwire}
+Cw_trim1_b trim1_b vss {cwire}
+Cw_trimleft2 trimleft2 vss {cwire}
+Cw_trimright2 trimright2 vss {cwire}
+Cw_trim2_b trim2_b vss {cwire}
+Cw_trimleft3 trimleft3 vss {cwire}
+Cw_trimright3 trimright3 vss {cwire}
+Cw_trim3_b trim3_b vss {cwire}
+Cw_trimleft4 trimleft4 vss {cwire}
+Cw_trimright4 trimright4 vss {cwire}
+Cw_trim4_b trim4_b vss {cwire}
+Cw_trimleft5 trimleft5 vss {cwire}
+Cw_trimright5 trimright5 vss {cwire}
+Cw_trim5_b trim5_b vss {cwire}
 
 .ends dcoc

@@ -27,6 +27,10 @@ SEEDS = range(1, 21)
 # Smallest photocurrent of the search at -22 dBm, and the top of the sink range
 LOW_CURRENT = 5e-6
 HIGH_CURRENT = 300e-6
+
+# The integrator's gates are shorted while zeroing, so its decision does not depend on the photocurrent.
+# Its operating points solve about twice as fast at this current as at 5 uA.
+ZEROING_CURRENT = 150e-6
 SWEEP_STEP = 5e-6
 
 # Proposed FRONT_TARGET default in quarter LSB: 6 LSB leaves the 4 LSB floor after a trim step of about 1 LSB
@@ -208,10 +212,11 @@ class FrontEnd:
         return values
 
 
-def settle(front, current):
+def settle(front, current, point=None):
     """Return the figures of one balanced point, or None without an operating point."""
-    front.set_current(current)
-    point = front.operating_point()
+    if point is None:
+        front.set_current(current)
+        point = front.operating_point()
     if point is None:
         return None
     vint = point["v(xdcoc.vint)"]
@@ -227,7 +232,7 @@ class NoOperatingPoint(Exception):
 
 def train(front, target):
     """Trim the dcoc integrator with zero asserted, then the front end against the target."""
-    front.set_current(LOW_CURRENT)
+    front.set_current(ZEROING_CURRENT)
     front.set_zero(True)
 
     # Trim the integrator on the side its output drifts to
@@ -242,17 +247,27 @@ def train(front, target):
     front.set_levels("dcoc_trim", DCOC_BITS, dcoc_code)
     front.set_zero(False)
 
+    # Measure the untrimmed offset at the top current, where the sink is far from its stop
+    untrimmed = settle(front, HIGH_CURRENT)
+    if untrimmed is None:
+        raise NoOperatingPoint("untrimmed front end")
+    offset = None if untrimmed["sink_at_end"] else untrimmed["sink_ua"] - HIGH_CURRENT * 1e6
+
     # Trim the front end on the reading at the smallest current
+    front.set_current(LOW_CURRENT)
+    points = {}
+
     def reading_high(code):
         front.set_levels("fe_trim", FE_BITS, code)
         point = front.operating_point()
         if point is None:
             raise NoOperatingPoint(f"front-end trim {code}")
+        points[code] = point
         return balance.reading(point["v(lpf)"], front.lsb) > target
 
     fe_code = binary_trim(reading_high, bits=FE_BITS)
     front.set_levels("fe_trim", FE_BITS, fe_code)
-    return dcoc_code, fe_code
+    return dcoc_code, fe_code, offset, points.get(fe_code)
 
 
 def string_lsb(workdir, header, netlist, vdd):
@@ -277,15 +292,11 @@ def run_seed(seed, workdir, header, netlist, vdd, target, lsb):
     front = FrontEnd(session, vdd, lsb)
     record = {"seed": seed, "converged": False, "lsb_v": lsb}
     try:
-        # Measure the untrimmed offset at the top current, where the sink is far from its stop
-        front.set_current(HIGH_CURRENT)
-        untrimmed = settle(front, HIGH_CURRENT)
-        if untrimmed is not None and not untrimmed["sink_at_end"]:
-            record["offset_ua"] = untrimmed["sink_ua"] - HIGH_CURRENT * 1e6
-
-        record["dcoc_code"], record["fe_code"] = train(front, target)
+        record["dcoc_code"], record["fe_code"], offset, low = train(front, target)
+        if offset is not None:
+            record["offset_ua"] = offset
         for name, current in (("low", LOW_CURRENT), ("high", HIGH_CURRENT)):
-            point = settle(front, current)
+            point = settle(front, current, low if name == "low" else None)
             if point is None:
                 raise NoOperatingPoint(f"{name} current after training")
             for key, value in point.items():

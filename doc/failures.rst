@@ -223,6 +223,112 @@ integrator capacitor went from 7.5 pF to 8.5 pF to keep the crossover at
 runs from 0.34 to 0.42 LSB/µA at typical with 300 µA at 120 LSB, its minimum
 is 0.35 LSB/µA at slow with 300 µA at 136 LSB, and 0.31 LSB/µA at fast.
 
+Readout clamp near zero
+~~~~~~~~~~~~~~~~~~~~~~~
+
+With 15 mV of threshold mismatch on every device, ``lpf`` read zero on two
+seeds of twenty while the sink carried 29 and 75 µA. The readout amplifier
+had a 2-fin pmos pair and mirror loads, so its input offset was about 25 mV
+sigma, and its output cannot go below ground. A positive offset therefore
+hid the bottom of the transfer, and a negative one would have lifted it. The
+amplifier is gone. A pmos copy of the branch load (eight stacked pairs of 4
+fins, split so that its ratio averages) drives ``Rlpf`` (12.4 kohm, the
+string's resistor type). A copy carries no current when the branch carries
+none, so ``lpf`` is zero at zero current on every seed and has no offset to
+clamp it. Mismatch now moves only the slope. ``lpf`` is a 12.4 kohm node with
+4 pF, so you must count its 50 ns time constant when you load it with the SAR
+comparator.
+
+Integrator zeroed through a mismatched LA
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+While ``zero`` is asserted, the LA outputs were meant to be equal. With
+mismatch on every device the zeroing sinks and the pmos sources of the second
+stage drive tens of µA of differential current through the output short, and
+one seed showed -41 mV between ``la_p`` and ``la_n``. The ``dcoc`` trim then
+nulled that residual rather than the integrator's own offset, ran to its end
+on some seeds, and left the LA output at about -40 mV once ``zero`` was
+released. The integrator is now zeroed at its own gates. Each sense input
+passes through 200 kohm, and a transmission gate shorts the two gates while
+``zero`` is asserted. The gates draw no current in use, so the resistors add
+no offset, and of a 41 mV residual only about 0.3 mV reaches the pair. The
+zeroing sinks of the LA were also split into seven instances to cut the
+residual that the slicers see.
+
+Fold mirror offset
+~~~~~~~~~~~~~~~~~~
+
+The folds copy 2 fins of each 16-fin diode load in weak inversion. Every fold
+device has its own 15 mV draw, and four of them (two pmos copies, the nmos
+diode and its copy) gave the integrator an input offset of about 20 mV sigma
+against a trim of ±32 mV. Each diode load, fold copy and nmos turn now has a
+source resistor with 0.1 V across it (20 kohm for the loads and 160 kohm for
+the one-to-eight copies), which cuts each mirror error about four times. The
+trim resistors were scaled by 0.8 to keep the 1 mV step on the lower diode
+nodes.
+
+Data pattern on lpf
+~~~~~~~~~~~~~~~~~~~
+
+During PRBS7 at slow, ``lpf`` moved 2.4 mV peak to peak with the bits just
+received. The lane run showed the integrator output ``vint`` following the LA
+output directly (13 mV peak to peak, correlation -0.97 one UI late), the
+branch source 4.9 mV and the sink mirror gate 10 mV, so the sink current
+carried the pattern too. The integrator pair saw the full LA swing and its
+Miller and zero network passed the steered current to ``vint`` without
+integrating it. Two poles now keep the pattern out. The series resistors of
+the previous entry form 32 MHz with 25 fF on each gate, so the pair works
+on the averaged signal, and 100 kohm with 270 fF between ``vint`` and the
+branch gate (5.9 MHz at typical, 4.1 MHz at slow) removes what remains. The
+same lane at slow now gives ``lpf_ripple_mv`` of 0.007 with no bit errors.
+``benches/blocks/dcoc_step.sp`` gives a crossover of 1.59 MHz at typical with
+no peaking.
+
+Front-end offset trim
+---------------------
+
+Sink-only loop at its end stop
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The offset loop can only sink current. With 15 mV of threshold mismatch on
+every device, the front end (TIA against its replica, S2D, CTLE and LA)
+carried an offset of about 90 µA sigma referred to the pad, and on nine seeds
+of twenty its sign asked the sink for less than nothing. The sink then sat at
+zero with the LA output at -121 to -488 mV. Two changes fix it.
+
+The large matched devices of ``tia``, ``s2d``, ``ctle`` and ``la`` are split
+into parallel instances (16 for the TIA inverters, the S2D pair and the CTLE
+and LA pairs, 8 to 14 for the tails and pmos sources), so that each averages
+its mismatch like one large device. An open-loop sweep of twelve seeds at
+typical gave 8.5 µA rms from the TIA and replica, 16 µA from ``s2d``, 21 µA
+from ``ctle`` and 6.5 µA from ``la`` after the split, against 33, 49, 72 and
+39 µA before. The CTLE's two tails remain the largest part.
+
+``fetrim`` then corrects the rest in both signs. It is a signed 7-bit current
+DAC on the replica TIA input, built from resistors, which carry no threshold
+mismatch, so its steps stay monotonic at the major carry. A 9.3 kohm resistor
+from the supply sources 64 units, and binary arms of 540 kohm down to
+8.4 kohm sink 1 to 64 units through switches whose fins follow their weight.
+The 64-unit arm is on for codes 0 and up, so code 0 carries no net current.
+A positive code sinks current from the replica input, which raises the
+replica output and with it the sink current that balances the loop. The unit
+is 0.62 µA at the replica (2.5 µA at the pad, about 0.9 LSB of ``lpf``) at
+typical, so the range is ±160 µA at the pad, 4 sigma of the offset that the
+balance bench measures. The DAC draws from ``vdd_tia``.
+
+The DAC's noise reaches the signal only through the replica output, which the
+S2D low-passes at 2 MHz. With every arm on, the resistors give about
+2.4 pA/√Hz at the replica input, 3.4 nV/√Hz at its output and about 6 µV rms
+after the low-pass, which is 17 nA rms referred to the pad against 1 to 2 µA
+of front-end noise.
+
+Training sets the trim at the smallest photocurrent of the search (5 µA), so
+that the reading floor(4 ``lpf`` / LSB) is at most ``FRONT_TARGET`` and the
+next code up reads above it. The final ``lpf`` therefore lies less than one
+trim step (about 4 quarter LSB) below the target. A target of 24 quarter LSB
+keeps ``lpf`` at least 4 LSB above zero, and 3 of those 4 LSB are kept for
+the offset of the SAR comparator, which is designed for about 1 LSB sigma.
+
 Slicer
 ------
 
