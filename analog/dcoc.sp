@@ -15,75 +15,140 @@ Nshort_up gate_p zero_b gate_n vdd pmos_lvt nfin=4  $ about 3 kohm at the 0.5 V 
 Nshort_down gate_p zero gate_n vss nmos_lvt nfin=2  $ helps the pmos where the common mode is low
 
 * Compare the sense pair
-* Matched devices are split into 16 parallel instances so that their mismatch averages like one large device.
+* Matched devices are split into 32 parallel instances so that their mismatch averages like one large device.
 Ntail tail ibias vss vss nmos_lvt nfin=1  $ 10 uA tail from the bias line
-Ninp0 left gate_p tail vss nmos_lvt nfin=1  $ 0.3 uA each, weak inversion for gm
-Ninp1 left gate_p tail vss nmos_lvt nfin=1  $ 0.3 uA each, weak inversion for gm
-Ninp2 left gate_p tail vss nmos_lvt nfin=1  $ 0.3 uA each, weak inversion for gm
-Ninp3 left gate_p tail vss nmos_lvt nfin=1  $ 0.3 uA each, weak inversion for gm
-Ninp4 left gate_p tail vss nmos_lvt nfin=1  $ 0.3 uA each, weak inversion for gm
-Ninp5 left gate_p tail vss nmos_lvt nfin=1  $ 0.3 uA each, weak inversion for gm
-Ninp6 left gate_p tail vss nmos_lvt nfin=1  $ 0.3 uA each, weak inversion for gm
-Ninp7 left gate_p tail vss nmos_lvt nfin=1  $ 0.3 uA each, weak inversion for gm
-Ninp8 left gate_p tail vss nmos_lvt nfin=1  $ 0.3 uA each, weak inversion for gm
-Ninp9 left gate_p tail vss nmos_lvt nfin=1  $ 0.3 uA each, weak inversion for gm
-Ninp10 left gate_p tail vss nmos_lvt nfin=1  $ 0.3 uA each, weak inversion for gm
-Ninp11 left gate_p tail vss nmos_lvt nfin=1  $ 0.3 uA each, weak inversion for gm
-Ninp12 left gate_p tail vss nmos_lvt nfin=1  $ 0.3 uA each, weak inversion for gm
-Ninp13 left gate_p tail vss nmos_lvt nfin=1  $ 0.3 uA each, weak inversion for gm
-Ninp14 left gate_p tail vss nmos_lvt nfin=1  $ 0.3 uA each, weak inversion for gm
-Ninp15 left gate_p tail vss nmos_lvt nfin=1  $ 0.3 uA each, weak inversion for gm
-Ninn0 right gate_n tail vss nmos_lvt nfin=1  $ 0.3 uA each, weak inversion for gm
-Ninn1 right gate_n tail vss nmos_lvt nfin=1  $ 0.3 uA each, weak inversion for gm
-Ninn2 right gate_n tail vss nmos_lvt nfin=1  $ 0.3 uA each, weak inversion for gm
-Ninn3 right gate_n tail vss nmos_lvt nfin=1  $ 0.3 uA each, weak inversion for gm
-Ninn4 right gate_n tail vss nmos_lvt nfin=1  $ 0.3 uA each, weak inversion for gm
-Ninn5 right gate_n tail vss nmos_lvt nfin=1  $ 0.3 uA each, weak inversion for gm
-Ninn6 right gate_n tail vss nmos_lvt nfin=1  $ 0.3 uA each, weak inversion for gm
-Ninn7 right gate_n tail vss nmos_lvt nfin=1  $ 0.3 uA each, weak inversion for gm
-Ninn8 right gate_n tail vss nmos_lvt nfin=1  $ 0.3 uA each, weak inversion for gm
-Ninn9 right gate_n tail vss nmos_lvt nfin=1  $ 0.3 uA each, weak inversion for gm
-Ninn10 right gate_n tail vss nmos_lvt nfin=1  $ 0.3 uA each, weak inversion for gm
-Ninn11 right gate_n tail vss nmos_lvt nfin=1  $ 0.3 uA each, weak inversion for gm
-Ninn12 right gate_n tail vss nmos_lvt nfin=1  $ 0.3 uA each, weak inversion for gm
-Ninn13 right gate_n tail vss nmos_lvt nfin=1  $ 0.3 uA each, weak inversion for gm
-Ninn14 right gate_n tail vss nmos_lvt nfin=1  $ 0.3 uA each, weak inversion for gm
-Ninn15 right gate_n tail vss nmos_lvt nfin=1  $ 0.3 uA each, weak inversion for gm
-Nleft0 left left left_source vdd pmos_lvt nfin=1  $ diode load, 0.3 uA each
-Nleft1 left left left_source vdd pmos_lvt nfin=1  $ diode load, 0.3 uA each
-Nleft2 left left left_source vdd pmos_lvt nfin=1  $ diode load, 0.3 uA each
-Nleft3 left left left_source vdd pmos_lvt nfin=1  $ diode load, 0.3 uA each
-Nleft4 left left left_source vdd pmos_lvt nfin=1  $ diode load, 0.3 uA each
-Nleft5 left left left_source vdd pmos_lvt nfin=1  $ diode load, 0.3 uA each
-Nleft6 left left left_source vdd pmos_lvt nfin=1  $ diode load, 0.3 uA each
-Nleft7 left left left_source vdd pmos_lvt nfin=1  $ diode load, 0.3 uA each
-Nleft8 left left left_source vdd pmos_lvt nfin=1  $ diode load, 0.3 uA each
-Nleft9 left left left_source vdd pmos_lvt nfin=1  $ diode load, 0.3 uA each
-Nleft10 left left left_source vdd pmos_lvt nfin=1  $ diode load, 0.3 uA each
-Nleft11 left left left_source vdd pmos_lvt nfin=1  $ diode load, 0.3 uA each
-Nleft12 left left left_source vdd pmos_lvt nfin=1  $ diode load, 0.3 uA each
-Nleft13 left left left_source vdd pmos_lvt nfin=1  $ diode load, 0.3 uA each
-Nleft14 left left left_source vdd pmos_lvt nfin=1  $ diode load, 0.3 uA each
-Nleft15 left left left_source vdd pmos_lvt nfin=1  $ diode load, 0.3 uA each
-Nright0 right right right_source vdd pmos_lvt nfin=1  $ diode load, 0.3 uA each
-Nright1 right right right_source vdd pmos_lvt nfin=1  $ diode load, 0.3 uA each
-Nright2 right right right_source vdd pmos_lvt nfin=1  $ diode load, 0.3 uA each
-Nright3 right right right_source vdd pmos_lvt nfin=1  $ diode load, 0.3 uA each
-Nright4 right right right_source vdd pmos_lvt nfin=1  $ diode load, 0.3 uA each
-Nright5 right right right_source vdd pmos_lvt nfin=1  $ diode load, 0.3 uA each
-Nright6 right right right_source vdd pmos_lvt nfin=1  $ diode load, 0.3 uA each
-Nright7 right right right_source vdd pmos_lvt nfin=1  $ diode load, 0.3 uA each
-Nright8 right right right_source vdd pmos_lvt nfin=1  $ diode load, 0.3 uA each
-Nright9 right right right_source vdd pmos_lvt nfin=1  $ diode load, 0.3 uA each
-Nright10 right right right_source vdd pmos_lvt nfin=1  $ diode load, 0.3 uA each
-Nright11 right right right_source vdd pmos_lvt nfin=1  $ diode load, 0.3 uA each
-Nright12 right right right_source vdd pmos_lvt nfin=1  $ diode load, 0.3 uA each
-Nright13 right right right_source vdd pmos_lvt nfin=1  $ diode load, 0.3 uA each
-Nright14 right right right_source vdd pmos_lvt nfin=1  $ diode load, 0.3 uA each
-Nright15 right right right_source vdd pmos_lvt nfin=1  $ diode load, 0.3 uA each
+Ninp0 left gate_p tail vss nmos_lvt nfin=1  $ 0.15 uA each, weak inversion for gm
+Ninp1 left gate_p tail vss nmos_lvt nfin=1  $ 0.15 uA each, weak inversion for gm
+Ninp2 left gate_p tail vss nmos_lvt nfin=1  $ 0.15 uA each, weak inversion for gm
+Ninp3 left gate_p tail vss nmos_lvt nfin=1  $ 0.15 uA each, weak inversion for gm
+Ninp4 left gate_p tail vss nmos_lvt nfin=1  $ 0.15 uA each, weak inversion for gm
+Ninp5 left gate_p tail vss nmos_lvt nfin=1  $ 0.15 uA each, weak inversion for gm
+Ninp6 left gate_p tail vss nmos_lvt nfin=1  $ 0.15 uA each, weak inversion for gm
+Ninp7 left gate_p tail vss nmos_lvt nfin=1  $ 0.15 uA each, weak inversion for gm
+Ninp8 left gate_p tail vss nmos_lvt nfin=1  $ 0.15 uA each, weak inversion for gm
+Ninp9 left gate_p tail vss nmos_lvt nfin=1  $ 0.15 uA each, weak inversion for gm
+Ninp10 left gate_p tail vss nmos_lvt nfin=1  $ 0.15 uA each, weak inversion for gm
+Ninp11 left gate_p tail vss nmos_lvt nfin=1  $ 0.15 uA each, weak inversion for gm
+Ninp12 left gate_p tail vss nmos_lvt nfin=1  $ 0.15 uA each, weak inversion for gm
+Ninp13 left gate_p tail vss nmos_lvt nfin=1  $ 0.15 uA each, weak inversion for gm
+Ninp14 left gate_p tail vss nmos_lvt nfin=1  $ 0.15 uA each, weak inversion for gm
+Ninp15 left gate_p tail vss nmos_lvt nfin=1  $ 0.15 uA each, weak inversion for gm
+Ninp16 left gate_p tail vss nmos_lvt nfin=1  $ 0.15 uA each, weak inversion for gm
+Ninp17 left gate_p tail vss nmos_lvt nfin=1  $ 0.15 uA each, weak inversion for gm
+Ninp18 left gate_p tail vss nmos_lvt nfin=1  $ 0.15 uA each, weak inversion for gm
+Ninp19 left gate_p tail vss nmos_lvt nfin=1  $ 0.15 uA each, weak inversion for gm
+Ninp20 left gate_p tail vss nmos_lvt nfin=1  $ 0.15 uA each, weak inversion for gm
+Ninp21 left gate_p tail vss nmos_lvt nfin=1  $ 0.15 uA each, weak inversion for gm
+Ninp22 left gate_p tail vss nmos_lvt nfin=1  $ 0.15 uA each, weak inversion for gm
+Ninp23 left gate_p tail vss nmos_lvt nfin=1  $ 0.15 uA each, weak inversion for gm
+Ninp24 left gate_p tail vss nmos_lvt nfin=1  $ 0.15 uA each, weak inversion for gm
+Ninp25 left gate_p tail vss nmos_lvt nfin=1  $ 0.15 uA each, weak inversion for gm
+Ninp26 left gate_p tail vss nmos_lvt nfin=1  $ 0.15 uA each, weak inversion for gm
+Ninp27 left gate_p tail vss nmos_lvt nfin=1  $ 0.15 uA each, weak inversion for gm
+Ninp28 left gate_p tail vss nmos_lvt nfin=1  $ 0.15 uA each, weak inversion for gm
+Ninp29 left gate_p tail vss nmos_lvt nfin=1  $ 0.15 uA each, weak inversion for gm
+Ninp30 left gate_p tail vss nmos_lvt nfin=1  $ 0.15 uA each, weak inversion for gm
+Ninp31 left gate_p tail vss nmos_lvt nfin=1  $ 0.15 uA each, weak inversion for gm
+Ninn0 right gate_n tail vss nmos_lvt nfin=1  $ 0.15 uA each, weak inversion for gm
+Ninn1 right gate_n tail vss nmos_lvt nfin=1  $ 0.15 uA each, weak inversion for gm
+Ninn2 right gate_n tail vss nmos_lvt nfin=1  $ 0.15 uA each, weak inversion for gm
+Ninn3 right gate_n tail vss nmos_lvt nfin=1  $ 0.15 uA each, weak inversion for gm
+Ninn4 right gate_n tail vss nmos_lvt nfin=1  $ 0.15 uA each, weak inversion for gm
+Ninn5 right gate_n tail vss nmos_lvt nfin=1  $ 0.15 uA each, weak inversion for gm
+Ninn6 right gate_n tail vss nmos_lvt nfin=1  $ 0.15 uA each, weak inversion for gm
+Ninn7 right gate_n tail vss nmos_lvt nfin=1  $ 0.15 uA each, weak inversion for gm
+Ninn8 right gate_n tail vss nmos_lvt nfin=1  $ 0.15 uA each, weak inversion for gm
+Ninn9 right gate_n tail vss nmos_lvt nfin=1  $ 0.15 uA each, weak inversion for gm
+Ninn10 right gate_n tail vss nmos_lvt nfin=1  $ 0.15 uA each, weak inversion for gm
+Ninn11 right gate_n tail vss nmos_lvt nfin=1  $ 0.15 uA each, weak inversion for gm
+Ninn12 right gate_n tail vss nmos_lvt nfin=1  $ 0.15 uA each, weak inversion for gm
+Ninn13 right gate_n tail vss nmos_lvt nfin=1  $ 0.15 uA each, weak inversion for gm
+Ninn14 right gate_n tail vss nmos_lvt nfin=1  $ 0.15 uA each, weak inversion for gm
+Ninn15 right gate_n tail vss nmos_lvt nfin=1  $ 0.15 uA each, weak inversion for gm
+Ninn16 right gate_n tail vss nmos_lvt nfin=1  $ 0.15 uA each, weak inversion for gm
+Ninn17 right gate_n tail vss nmos_lvt nfin=1  $ 0.15 uA each, weak inversion for gm
+Ninn18 right gate_n tail vss nmos_lvt nfin=1  $ 0.15 uA each, weak inversion for gm
+Ninn19 right gate_n tail vss nmos_lvt nfin=1  $ 0.15 uA each, weak inversion for gm
+Ninn20 right gate_n tail vss nmos_lvt nfin=1  $ 0.15 uA each, weak inversion for gm
+Ninn21 right gate_n tail vss nmos_lvt nfin=1  $ 0.15 uA each, weak inversion for gm
+Ninn22 right gate_n tail vss nmos_lvt nfin=1  $ 0.15 uA each, weak inversion for gm
+Ninn23 right gate_n tail vss nmos_lvt nfin=1  $ 0.15 uA each, weak inversion for gm
+Ninn24 right gate_n tail vss nmos_lvt nfin=1  $ 0.15 uA each, weak inversion for gm
+Ninn25 right gate_n tail vss nmos_lvt nfin=1  $ 0.15 uA each, weak inversion for gm
+Ninn26 right gate_n tail vss nmos_lvt nfin=1  $ 0.15 uA each, weak inversion for gm
+Ninn27 right gate_n tail vss nmos_lvt nfin=1  $ 0.15 uA each, weak inversion for gm
+Ninn28 right gate_n tail vss nmos_lvt nfin=1  $ 0.15 uA each, weak inversion for gm
+Ninn29 right gate_n tail vss nmos_lvt nfin=1  $ 0.15 uA each, weak inversion for gm
+Ninn30 right gate_n tail vss nmos_lvt nfin=1  $ 0.15 uA each, weak inversion for gm
+Ninn31 right gate_n tail vss nmos_lvt nfin=1  $ 0.15 uA each, weak inversion for gm
+Nleft0 left left left_source vdd pmos_lvt nfin=1  $ diode load, 0.15 uA each
+Nleft1 left left left_source vdd pmos_lvt nfin=1  $ diode load, 0.15 uA each
+Nleft2 left left left_source vdd pmos_lvt nfin=1  $ diode load, 0.15 uA each
+Nleft3 left left left_source vdd pmos_lvt nfin=1  $ diode load, 0.15 uA each
+Nleft4 left left left_source vdd pmos_lvt nfin=1  $ diode load, 0.15 uA each
+Nleft5 left left left_source vdd pmos_lvt nfin=1  $ diode load, 0.15 uA each
+Nleft6 left left left_source vdd pmos_lvt nfin=1  $ diode load, 0.15 uA each
+Nleft7 left left left_source vdd pmos_lvt nfin=1  $ diode load, 0.15 uA each
+Nleft8 left left left_source vdd pmos_lvt nfin=1  $ diode load, 0.15 uA each
+Nleft9 left left left_source vdd pmos_lvt nfin=1  $ diode load, 0.15 uA each
+Nleft10 left left left_source vdd pmos_lvt nfin=1  $ diode load, 0.15 uA each
+Nleft11 left left left_source vdd pmos_lvt nfin=1  $ diode load, 0.15 uA each
+Nleft12 left left left_source vdd pmos_lvt nfin=1  $ diode load, 0.15 uA each
+Nleft13 left left left_source vdd pmos_lvt nfin=1  $ diode load, 0.15 uA each
+Nleft14 left left left_source vdd pmos_lvt nfin=1  $ diode load, 0.15 uA each
+Nleft15 left left left_source vdd pmos_lvt nfin=1  $ diode load, 0.15 uA each
+Nleft16 left left left_source vdd pmos_lvt nfin=1  $ diode load, 0.15 uA each
+Nleft17 left left left_source vdd pmos_lvt nfin=1  $ diode load, 0.15 uA each
+Nleft18 left left left_source vdd pmos_lvt nfin=1  $ diode load, 0.15 uA each
+Nleft19 left left left_source vdd pmos_lvt nfin=1  $ diode load, 0.15 uA each
+Nleft20 left left left_source vdd pmos_lvt nfin=1  $ diode load, 0.15 uA each
+Nleft21 left left left_source vdd pmos_lvt nfin=1  $ diode load, 0.15 uA each
+Nleft22 left left left_source vdd pmos_lvt nfin=1  $ diode load, 0.15 uA each
+Nleft23 left left left_source vdd pmos_lvt nfin=1  $ diode load, 0.15 uA each
+Nleft24 left left left_source vdd pmos_lvt nfin=1  $ diode load, 0.15 uA each
+Nleft25 left left left_source vdd pmos_lvt nfin=1  $ diode load, 0.15 uA each
+Nleft26 left left left_source vdd pmos_lvt nfin=1  $ diode load, 0.15 uA each
+Nleft27 left left left_source vdd pmos_lvt nfin=1  $ diode load, 0.15 uA each
+Nleft28 left left left_source vdd pmos_lvt nfin=1  $ diode load, 0.15 uA each
+Nleft29 left left left_source vdd pmos_lvt nfin=1  $ diode load, 0.15 uA each
+Nleft30 left left left_source vdd pmos_lvt nfin=1  $ diode load, 0.15 uA each
+Nleft31 left left left_source vdd pmos_lvt nfin=1  $ diode load, 0.15 uA each
+Nright0 right right right_source vdd pmos_lvt nfin=1  $ diode load, 0.15 uA each
+Nright1 right right right_source vdd pmos_lvt nfin=1  $ diode load, 0.15 uA each
+Nright2 right right right_source vdd pmos_lvt nfin=1  $ diode load, 0.15 uA each
+Nright3 right right right_source vdd pmos_lvt nfin=1  $ diode load, 0.15 uA each
+Nright4 right right right_source vdd pmos_lvt nfin=1  $ diode load, 0.15 uA each
+Nright5 right right right_source vdd pmos_lvt nfin=1  $ diode load, 0.15 uA each
+Nright6 right right right_source vdd pmos_lvt nfin=1  $ diode load, 0.15 uA each
+Nright7 right right right_source vdd pmos_lvt nfin=1  $ diode load, 0.15 uA each
+Nright8 right right right_source vdd pmos_lvt nfin=1  $ diode load, 0.15 uA each
+Nright9 right right right_source vdd pmos_lvt nfin=1  $ diode load, 0.15 uA each
+Nright10 right right right_source vdd pmos_lvt nfin=1  $ diode load, 0.15 uA each
+Nright11 right right right_source vdd pmos_lvt nfin=1  $ diode load, 0.15 uA each
+Nright12 right right right_source vdd pmos_lvt nfin=1  $ diode load, 0.15 uA each
+Nright13 right right right_source vdd pmos_lvt nfin=1  $ diode load, 0.15 uA each
+Nright14 right right right_source vdd pmos_lvt nfin=1  $ diode load, 0.15 uA each
+Nright15 right right right_source vdd pmos_lvt nfin=1  $ diode load, 0.15 uA each
+Nright16 right right right_source vdd pmos_lvt nfin=1  $ diode load, 0.15 uA each
+Nright17 right right right_source vdd pmos_lvt nfin=1  $ diode load, 0.15 uA each
+Nright18 right right right_source vdd pmos_lvt nfin=1  $ diode load, 0.15 uA each
+Nright19 right right right_source vdd pmos_lvt nfin=1  $ diode load, 0.15 uA each
+Nright20 right right right_source vdd pmos_lvt nfin=1  $ diode load, 0.15 uA each
+Nright21 right right right_source vdd pmos_lvt nfin=1  $ diode load, 0.15 uA each
+Nright22 right right right_source vdd pmos_lvt nfin=1  $ diode load, 0.15 uA each
+Nright23 right right right_source vdd pmos_lvt nfin=1  $ diode load, 0.15 uA each
+Nright24 right right right_source vdd pmos_lvt nfin=1  $ diode load, 0.15 uA each
+Nright25 right right right_source vdd pmos_lvt nfin=1  $ diode load, 0.15 uA each
+Nright26 right right right_source vdd pmos_lvt nfin=1  $ diode load, 0.15 uA each
+Nright27 right right right_source vdd pmos_lvt nfin=1  $ diode load, 0.15 uA each
+Nright28 right right right_source vdd pmos_lvt nfin=1  $ diode load, 0.15 uA each
+Nright29 right right right_source vdd pmos_lvt nfin=1  $ diode load, 0.15 uA each
+Nright30 right right right_source vdd pmos_lvt nfin=1  $ diode load, 0.15 uA each
+Nright31 right right right_source vdd pmos_lvt nfin=1  $ diode load, 0.15 uA each
 
 * Degenerate the loads and folds
-* The folds copy 2 fins of 16 in weak inversion, where each fold device alone gave about 11 mV of input offset.
+* The folds copy 4 fins of 32 in weak inversion, where each fold device alone gave about 11 mV of input offset
+* when it was 2 fins of 16.
 * A 40 mV drop in every source halves the mirror errors. A larger drop starves the pair when the trim
 * doubles the current of one diode load.
 Rleft_source vdd left_source {8k*rscale}  $ 40 mV at the 5 uA side current, 84 mV at full trim
@@ -97,12 +162,20 @@ Rleftout_source leftout_source vss {64k*rscale}  $ matches Rturn_source
 * The folds copy one eighth of each side, so the integrator needs only a few pF and its Miller zero sits far above the crossover.
 Nrightout0 drive right rightout_source vdd pmos_lvt nfin=1  $ 1 to 8 copy of the right side
 Nrightout1 drive right rightout_source vdd pmos_lvt nfin=1  $ 1 to 8 copy of the right side
+Nrightout2 drive right rightout_source vdd pmos_lvt nfin=1  $ 1 to 8 copy of the right side
+Nrightout3 drive right rightout_source vdd pmos_lvt nfin=1  $ 1 to 8 copy of the right side
 Nleftcopy0 turn left leftcopy_source vdd pmos_lvt nfin=1  $ 1 to 8 copy of the left side
 Nleftcopy1 turn left leftcopy_source vdd pmos_lvt nfin=1  $ 1 to 8 copy of the left side
+Nleftcopy2 turn left leftcopy_source vdd pmos_lvt nfin=1  $ 1 to 8 copy of the left side
+Nleftcopy3 turn left leftcopy_source vdd pmos_lvt nfin=1  $ 1 to 8 copy of the left side
 Nturn0 turn turn turn_source vss nmos_lvt nfin=1  $ turns the left copy
 Nturn1 turn turn turn_source vss nmos_lvt nfin=1  $ turns the left copy
+Nturn2 turn turn turn_source vss nmos_lvt nfin=1  $ turns the left copy
+Nturn3 turn turn turn_source vss nmos_lvt nfin=1  $ turns the left copy
 Nleftout0 drive turn leftout_source vss nmos_lvt nfin=1  $ sinks the left copy from the drive node
 Nleftout1 drive turn leftout_source vss nmos_lvt nfin=1  $ sinks the left copy from the drive node
+Nleftout2 drive turn leftout_source vss nmos_lvt nfin=1  $ sinks the left copy from the drive node
+Nleftout3 drive turn leftout_source vss nmos_lvt nfin=1  $ sinks the left copy from the drive node
 
 * Invert the trim bits
 * Every bit steers its own current to one diode load or the other, so the total drawn stays constant.
@@ -147,6 +220,10 @@ Nswitch5_left trimleft5 trim5_b vss vss nmos_lvt nfin=4  $ on resistance under 1
 Rtrim5_right right trimright5 {150k*rscale}  $ matches the left arm
 Nswitch5_right trimright5 trim5 vss vss nmos_lvt nfin=4  $ matches the left switch
 
+* Centre the trim range
+* The folded pair sits about 4 mV off with no mismatch, which used four codes of the negative range.
+Rcentre right vss {600k*rscale}  $ four units of 0.14 uA from the right diode load
+
 * Integrate into the branch gate
 Nintegrate vint drive vss vss nmos_lvt nfin=2  $ second stage for a DC gain above 60 dB
 Nintegrateload vint pbiasl vdd vdd pmos_lvt nfin=2  $ 20 uA load
@@ -187,12 +264,64 @@ Nbloadtop7 bloadstack7 bdrain vdd vdd pmos_lvt nfin=4  $ stacked for a longer ch
 * Mirror into the sink
 * Both mirrors are plain diodes, so each always carries the branch current and the sink cannot turn off while the branch conducts.
 * The sink drain sits at the TIA input while the diode sits at its own gate voltage. Stacked pairs act as longer channels and reduce the ratio error this leaves, and the transfer table carries the rest.
-Nbcopy ndrain bdrain copystack vdd pmos_lvt nfin=32  $ copies the branch current, stacked like the load
-Nbcopytop copystack bdrain vdd vdd pmos_lvt nfin=32  $ same as the load
-Nndiode ndrain ndrain diodestack vss nmos_lvt nfin=8  $ diode input, stacked like the sink
-Nndiodebottom diodestack ndrain vss vss nmos_lvt nfin=8  $ 6.25 uA a fin at the maximum, like the sink
-Nsink sink ndrain sinkstack vss nmos_lvt nfin=64  $ stacked so the TIA input voltage moves the current less
-Nsinkbottom sinkstack ndrain vss vss nmos_lvt nfin=64  $ 8 times the diode, 400 uA at 6.25 uA a fin
+* The copy, the diode and the sink are split into parallel stacks as well. Single devices let the
+* ratio spread by about 20 % and on some seeds ended the sink range below 300 uA.
+Nbcopy0 ndrain bdrain copystack0 vdd pmos_lvt nfin=4  $ one of 8 stacked pairs, copies the branch current
+Nbcopytop0 copystack0 bdrain vdd vdd pmos_lvt nfin=4  $ stacked like the load
+Nbcopy1 ndrain bdrain copystack1 vdd pmos_lvt nfin=4  $ one of 8 stacked pairs, copies the branch current
+Nbcopytop1 copystack1 bdrain vdd vdd pmos_lvt nfin=4  $ stacked like the load
+Nbcopy2 ndrain bdrain copystack2 vdd pmos_lvt nfin=4  $ one of 8 stacked pairs, copies the branch current
+Nbcopytop2 copystack2 bdrain vdd vdd pmos_lvt nfin=4  $ stacked like the load
+Nbcopy3 ndrain bdrain copystack3 vdd pmos_lvt nfin=4  $ one of 8 stacked pairs, copies the branch current
+Nbcopytop3 copystack3 bdrain vdd vdd pmos_lvt nfin=4  $ stacked like the load
+Nbcopy4 ndrain bdrain copystack4 vdd pmos_lvt nfin=4  $ one of 8 stacked pairs, copies the branch current
+Nbcopytop4 copystack4 bdrain vdd vdd pmos_lvt nfin=4  $ stacked like the load
+Nbcopy5 ndrain bdrain copystack5 vdd pmos_lvt nfin=4  $ one of 8 stacked pairs, copies the branch current
+Nbcopytop5 copystack5 bdrain vdd vdd pmos_lvt nfin=4  $ stacked like the load
+Nbcopy6 ndrain bdrain copystack6 vdd pmos_lvt nfin=4  $ one of 8 stacked pairs, copies the branch current
+Nbcopytop6 copystack6 bdrain vdd vdd pmos_lvt nfin=4  $ stacked like the load
+Nbcopy7 ndrain bdrain copystack7 vdd pmos_lvt nfin=4  $ one of 8 stacked pairs, copies the branch current
+Nbcopytop7 copystack7 bdrain vdd vdd pmos_lvt nfin=4  $ stacked like the load
+Nndiode0 ndrain ndrain diodestack0 vss nmos_lvt nfin=2  $ one of 4 stacked diode pairs, stacked like the sink
+Nndiodebottom0 diodestack0 ndrain vss vss nmos_lvt nfin=2  $ 6.25 uA a fin at the maximum, like the sink
+Nndiode1 ndrain ndrain diodestack1 vss nmos_lvt nfin=2  $ one of 4 stacked diode pairs, stacked like the sink
+Nndiodebottom1 diodestack1 ndrain vss vss nmos_lvt nfin=2  $ 6.25 uA a fin at the maximum, like the sink
+Nndiode2 ndrain ndrain diodestack2 vss nmos_lvt nfin=2  $ one of 4 stacked diode pairs, stacked like the sink
+Nndiodebottom2 diodestack2 ndrain vss vss nmos_lvt nfin=2  $ 6.25 uA a fin at the maximum, like the sink
+Nndiode3 ndrain ndrain diodestack3 vss nmos_lvt nfin=2  $ one of 4 stacked diode pairs, stacked like the sink
+Nndiodebottom3 diodestack3 ndrain vss vss nmos_lvt nfin=2  $ 6.25 uA a fin at the maximum, like the sink
+Nsink0 sink ndrain sinkstack0 vss nmos_lvt nfin=4  $ one of 16 stacked pairs, so the TIA input voltage moves the current less
+Nsinkbottom0 sinkstack0 ndrain vss vss nmos_lvt nfin=4  $ 8 times the diode together, 400 uA at 6.25 uA a fin
+Nsink1 sink ndrain sinkstack1 vss nmos_lvt nfin=4  $ one of 16 stacked pairs, so the TIA input voltage moves the current less
+Nsinkbottom1 sinkstack1 ndrain vss vss nmos_lvt nfin=4  $ 8 times the diode together, 400 uA at 6.25 uA a fin
+Nsink2 sink ndrain sinkstack2 vss nmos_lvt nfin=4  $ one of 16 stacked pairs, so the TIA input voltage moves the current less
+Nsinkbottom2 sinkstack2 ndrain vss vss nmos_lvt nfin=4  $ 8 times the diode together, 400 uA at 6.25 uA a fin
+Nsink3 sink ndrain sinkstack3 vss nmos_lvt nfin=4  $ one of 16 stacked pairs, so the TIA input voltage moves the current less
+Nsinkbottom3 sinkstack3 ndrain vss vss nmos_lvt nfin=4  $ 8 times the diode together, 400 uA at 6.25 uA a fin
+Nsink4 sink ndrain sinkstack4 vss nmos_lvt nfin=4  $ one of 16 stacked pairs, so the TIA input voltage moves the current less
+Nsinkbottom4 sinkstack4 ndrain vss vss nmos_lvt nfin=4  $ 8 times the diode together, 400 uA at 6.25 uA a fin
+Nsink5 sink ndrain sinkstack5 vss nmos_lvt nfin=4  $ one of 16 stacked pairs, so the TIA input voltage moves the current less
+Nsinkbottom5 sinkstack5 ndrain vss vss nmos_lvt nfin=4  $ 8 times the diode together, 400 uA at 6.25 uA a fin
+Nsink6 sink ndrain sinkstack6 vss nmos_lvt nfin=4  $ one of 16 stacked pairs, so the TIA input voltage moves the current less
+Nsinkbottom6 sinkstack6 ndrain vss vss nmos_lvt nfin=4  $ 8 times the diode together, 400 uA at 6.25 uA a fin
+Nsink7 sink ndrain sinkstack7 vss nmos_lvt nfin=4  $ one of 16 stacked pairs, so the TIA input voltage moves the current less
+Nsinkbottom7 sinkstack7 ndrain vss vss nmos_lvt nfin=4  $ 8 times the diode together, 400 uA at 6.25 uA a fin
+Nsink8 sink ndrain sinkstack8 vss nmos_lvt nfin=4  $ one of 16 stacked pairs, so the TIA input voltage moves the current less
+Nsinkbottom8 sinkstack8 ndrain vss vss nmos_lvt nfin=4  $ 8 times the diode together, 400 uA at 6.25 uA a fin
+Nsink9 sink ndrain sinkstack9 vss nmos_lvt nfin=4  $ one of 16 stacked pairs, so the TIA input voltage moves the current less
+Nsinkbottom9 sinkstack9 ndrain vss vss nmos_lvt nfin=4  $ 8 times the diode together, 400 uA at 6.25 uA a fin
+Nsink10 sink ndrain sinkstack10 vss nmos_lvt nfin=4  $ one of 16 stacked pairs, so the TIA input voltage moves the current less
+Nsinkbottom10 sinkstack10 ndrain vss vss nmos_lvt nfin=4  $ 8 times the diode together, 400 uA at 6.25 uA a fin
+Nsink11 sink ndrain sinkstack11 vss nmos_lvt nfin=4  $ one of 16 stacked pairs, so the TIA input voltage moves the current less
+Nsinkbottom11 sinkstack11 ndrain vss vss nmos_lvt nfin=4  $ 8 times the diode together, 400 uA at 6.25 uA a fin
+Nsink12 sink ndrain sinkstack12 vss nmos_lvt nfin=4  $ one of 16 stacked pairs, so the TIA input voltage moves the current less
+Nsinkbottom12 sinkstack12 ndrain vss vss nmos_lvt nfin=4  $ 8 times the diode together, 400 uA at 6.25 uA a fin
+Nsink13 sink ndrain sinkstack13 vss nmos_lvt nfin=4  $ one of 16 stacked pairs, so the TIA input voltage moves the current less
+Nsinkbottom13 sinkstack13 ndrain vss vss nmos_lvt nfin=4  $ 8 times the diode together, 400 uA at 6.25 uA a fin
+Nsink14 sink ndrain sinkstack14 vss nmos_lvt nfin=4  $ one of 16 stacked pairs, so the TIA input voltage moves the current less
+Nsinkbottom14 sinkstack14 ndrain vss vss nmos_lvt nfin=4  $ 8 times the diode together, 400 uA at 6.25 uA a fin
+Nsink15 sink ndrain sinkstack15 vss nmos_lvt nfin=4  $ one of 16 stacked pairs, so the TIA input voltage moves the current less
+Nsinkbottom15 sinkstack15 ndrain vss vss nmos_lvt nfin=4  $ 8 times the diode together, 400 uA at 6.25 uA a fin
 
 * Copy the branch current into lpf
 * A current copy is zero at zero current, so lpf has no offset to clamp it near zero. The resistor is the string's type.
@@ -243,9 +372,34 @@ Cw_lpfstack5 lpfstack5 vss {cwire}
 Cw_lpfstack6 lpfstack6 vss {cwire}
 Cw_lpfstack7 lpfstack7 vss {cwire}
 Cw_bgate bgate vss {cwire}
-Cw_copystack copystack vss {cwire}
-Cw_diodestack diodestack vss {cwire}
-Cw_sinkstack sinkstack vss {cwire}
+Cw_copystack0 copystack0 vss {cwire}
+Cw_copystack1 copystack1 vss {cwire}
+Cw_copystack2 copystack2 vss {cwire}
+Cw_copystack3 copystack3 vss {cwire}
+Cw_copystack4 copystack4 vss {cwire}
+Cw_copystack5 copystack5 vss {cwire}
+Cw_copystack6 copystack6 vss {cwire}
+Cw_copystack7 copystack7 vss {cwire}
+Cw_diodestack0 diodestack0 vss {cwire}
+Cw_diodestack1 diodestack1 vss {cwire}
+Cw_diodestack2 diodestack2 vss {cwire}
+Cw_diodestack3 diodestack3 vss {cwire}
+Cw_sinkstack0 sinkstack0 vss {cwire}
+Cw_sinkstack1 sinkstack1 vss {cwire}
+Cw_sinkstack2 sinkstack2 vss {cwire}
+Cw_sinkstack3 sinkstack3 vss {cwire}
+Cw_sinkstack4 sinkstack4 vss {cwire}
+Cw_sinkstack5 sinkstack5 vss {cwire}
+Cw_sinkstack6 sinkstack6 vss {cwire}
+Cw_sinkstack7 sinkstack7 vss {cwire}
+Cw_sinkstack8 sinkstack8 vss {cwire}
+Cw_sinkstack9 sinkstack9 vss {cwire}
+Cw_sinkstack10 sinkstack10 vss {cwire}
+Cw_sinkstack11 sinkstack11 vss {cwire}
+Cw_sinkstack12 sinkstack12 vss {cwire}
+Cw_sinkstack13 sinkstack13 vss {cwire}
+Cw_sinkstack14 sinkstack14 vss {cwire}
+Cw_sinkstack15 sinkstack15 vss {cwire}
 Cw_tail tail vss {cwire}
 Cw_left left vss {cwire}
 Cw_right right vss {cwire}

@@ -117,6 +117,8 @@ def write_deck(path, seed, header, netlist, vdd, string=False):
     levels.update({name: 0 for name in bit_names("fe_trim", FE_BITS) + bit_names("dcoc_trim", DCOC_BITS)})
     for name, value in levels.items():
         lines.append(f"Vlevel_{name} {name} 0 {vdd * value}")
+    # Newton alone never reaches the closed loop from zero, so skip it. Fewer gmin steps than the
+    # default ten were faster on most points but failed on several seeds.
     lines += ["", ".control", f"pre_osdi {OSDI}", "set num_threads=1", "option klu noopiter", ".endc", ".end"]
     Path(path).write_text("\n".join(lines) + "\n")
 

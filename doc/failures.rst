@@ -262,10 +262,25 @@ The folds copy 2 fins of each 16-fin diode load in weak inversion. Every fold
 device has its own 15 mV draw, and four of them (two pmos copies, the nmos
 diode and its copy) gave the integrator an input offset of about 20 mV sigma
 against a trim of ±32 mV. Each diode load, fold copy and nmos turn now has a
-source resistor with 0.1 V across it (20 kohm for the loads and 160 kohm for
-the one-to-eight copies), which cuts each mirror error about four times. The
-trim resistors were scaled by 0.8 to keep the 1 mV step on the lower diode
-nodes.
+source resistor with 40 mV across it (8 kohm for the loads and 64 kohm for the
+one-to-eight copies), which halves each mirror error. A first try with 0.1 V
+across the loads failed, because the trim can double the current of one
+diode load and the larger drop then pushed the input pair into triode.
+
+Trim step at the major carry
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The trim pulled current out of one diode load for trim0 to trim4 and out of
+the other for trim5, so between codes -1 and 0 the total drawn jumped from
+zero to 63 units. The fold currents and their systematic offset moved with
+it, and the step between those two codes was 5.7 mV instead of 1 mV (26 mV
+with the first degeneration). On the balance bench five seeds of twenty
+landed on code -1 with 23 to 51 mV left at the LA output. Every bit now steers
+its own current to one diode load or the other through a pair of switches, so
+the total drawn is constant, and one code moves one unit of 0.14 uA. The
+nominal typical step is then 0.85 mV at every code with the first values, and
+the resistors were scaled to give 1 mV. The nominal code with zero asserted
+is -4 at typical.
 
 Data pattern on lpf
 ~~~~~~~~~~~~~~~~~~~
