@@ -238,11 +238,14 @@ def train(front, target):
     front.set_zero(True)
 
     # Trim the integrator on the side its output drifts to
+    residuals = []
+
     def drift_up(code):
         front.set_levels("dcoc_trim", DCOC_BITS, code)
         point = front.operating_point()
         if point is None:
             raise NoOperatingPoint(f"dcoc trim {code}")
+        residuals.append(abs(point["v(la_p)"] - point["v(la_n)"]) * 1e3)
         return point["v(lpf)"] > 64 * front.lsb
 
     dcoc_code = binary_trim(drift_up, bits=DCOC_BITS)
@@ -269,7 +272,7 @@ def train(front, target):
 
     fe_code = binary_trim(reading_high, bits=FE_BITS)
     front.set_levels("fe_trim", FE_BITS, fe_code)
-    return dcoc_code, fe_code, offset, points.get(fe_code)
+    return dcoc_code, fe_code, offset, points.get(fe_code), max(residuals)
 
 
 def string_lsb(workdir, header, netlist, vdd):
@@ -294,7 +297,7 @@ def run_seed(seed, workdir, header, netlist, vdd, target, lsb):
     front = FrontEnd(session, vdd, lsb)
     record = {"seed": seed, "converged": False, "lsb_v": lsb}
     try:
-        record["dcoc_code"], record["fe_code"], offset, low = train(front, target)
+        record["dcoc_code"], record["fe_code"], offset, low, record["zero_residual_mv"] = train(front, target)
         if offset is not None:
             record["offset_ua"] = offset
         for name, current in (("low", LOW_CURRENT), ("high", HIGH_CURRENT)):
@@ -437,6 +440,7 @@ def main():
         report("front_offset_sigma_ua", np.std(offsets, ddof=1))
         report("front_offset_mean_ua", np.mean(offsets))
     report("lsb_mv", np.mean([record["lsb_v"] for record in trained]) * 1e3)
+    report("worst_zero_residual_mv", max(record["zero_residual_mv"] for record in trained))
 
     # Write the lowest seed's transfer for the logic bench
     if arguments.write_worst:

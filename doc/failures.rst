@@ -258,14 +258,16 @@ residual that the slicers see.
 Fold mirror offset
 ~~~~~~~~~~~~~~~~~~
 
-The folds copy 2 fins of each 16-fin diode load in weak inversion. Every fold
-device has its own 15 mV draw, and four of them (two pmos copies, the nmos
-diode and its copy) gave the integrator an input offset of about 20 mV sigma
-against a trim of ±32 mV. Each diode load, fold copy and nmos turn now has a
-source resistor with 40 mV across it (8 kohm for the loads and 64 kohm for the
-one-to-eight copies), which halves each mirror error. A first try with 0.1 V
-across the loads failed, because the trim can double the current of one
-diode load and the larger drop then pushed the input pair into triode.
+The folds copied 2 fins of each 16-fin diode load in weak inversion. Every
+fold device has its own 15 mV draw, and four of them (two pmos copies, the
+nmos diode and its copy) gave the integrator an input offset of about 20 mV
+sigma against a trim of ±32 mV. The pair and the diode loads are now 32
+instances a side and the folds 4 instances each, which keeps the one-to-eight
+ratio. Each diode load, fold copy and nmos turn also has a source resistor
+with 40 mV across it (8 kohm for the loads and 64 kohm for the copies), which
+halves each mirror error. A first try with 0.1 V across the loads failed,
+because the trim can double the current of one diode load and the larger
+drop then pushed the input pair into triode.
 
 Trim step at the major carry
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -277,10 +279,20 @@ it, and the step between those two codes was 5.7 mV instead of 1 mV (26 mV
 with the first degeneration). On the balance bench five seeds of twenty
 landed on code -1 with 23 to 51 mV left at the LA output. Every bit now steers
 its own current to one diode load or the other through a pair of switches, so
-the total drawn is constant, and one code moves one unit of 0.14 uA. The
-nominal typical step is then 0.85 mV at every code with the first values, and
-the resistors were scaled to give 1 mV. The nominal code with zero asserted
-is -4 at typical.
+the total drawn is constant and one code moves one unit of 0.14 µA. The
+nominal typical step is 0.96 mV at every code. The folded pair sits about
+4 mV off without mismatch, so a fixed 600 kohm draws four units from the right
+diode load, and the nominal code with ``zero`` asserted is 0 at typical.
+
+Sink range short on some seeds
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The branch copy, the nmos diode and the sink were single stacked pairs. With
+their own draws the sink-to-branch ratio spread by about 20 % at the top of
+the range and much more in weak inversion, so on one seed the sink reached
+its end stop at 285 µA, and on another the sink carried only 2 µA for 1 µA of
+branch at the smallest current, which made one front-end trim code move
+``lpf`` by about 3 LSB. They are now 8, 4 and 16 parallel stacked pairs.
 
 Data pattern on lpf
 ~~~~~~~~~~~~~~~~~~~
