@@ -242,7 +242,7 @@ Cfilter bgate vss {270f*cscale}
 
 * Convert to the branch current
 * The branch load and its lpf copy are split into parallel stacks so that their ratio averages like large devices.
-Nbranch bdrain bgate bsource vss nmos_lvt nfin=16  $ 3 uA a fin at the 50 uA branch maximum, stays saturated at slow
+Nbranch bdrain bgate bsource vss nmos_rvt nfin=16  $ regular threshold keeps vint above 0.23 V at slow and 2 uA, where the integrator still has gain
 Rdegen bsource vss {4k*rscale}  $ 0.2 V at the 50 uA branch maximum
 Nbload0 bdrain bdrain bloadstack0 vdd pmos_lvt nfin=4  $ one of 8 stacked diode pairs, 1.6 uA a fin at the branch maximum
 Nbloadtop0 bloadstack0 bdrain vdd vdd pmos_lvt nfin=4  $ stacked for a longer channel
