@@ -2,99 +2,227 @@
 
 .subckt dcoc sense_p sense_n zero trim5 trim4 trim3 trim2 trim1 trim0 sink lpf ibias vdd vss
 
+* Low-pass and short the sense inputs
+* The LA outputs keep tens of mV of mismatch residual while zeroed, so the integrator is zeroed at its own gates.
+* The series resistors carry no current in use, and the pole keeps the data pattern out of the pair.
+Rsense_p sense_p gate_p {200k*rscale}  $ 32 MHz with the gate capacitance, drops 0.3 mV of a 41 mV residual while zeroed
+Rsense_n sense_n gate_n {200k*rscale}  $ matches Rsense_p
+Cgate_p gate_p vss {25f*cscale}
+Cgate_n gate_n vss {25f*cscale}
+Nzero_invert_up zero_b zero vdd vdd pmos_lvt nfin=1  $ drives only switch gates
+Nzero_invert_down zero_b zero vss vss nmos_lvt nfin=1  $ drives only switch gates
+Nshort_up gate_p zero_b gate_n vdd pmos_lvt nfin=4  $ about 3 kohm at the 0.5 V common mode
+Nshort_down gate_p zero gate_n vss nmos_lvt nfin=2  $ helps the pmos where the common mode is low
+
 * Compare the sense pair
-* Matched devices are split into 16 parallel instances so that their mismatch averages like one large device.
+* Matched devices are split into 32 parallel instances so that their mismatch averages like one large device.
 Ntail tail ibias vss vss nmos_lvt nfin=1  $ 10 uA tail from the bias line
-Ninp0 left sense_p tail vss nmos_lvt nfin=1  $ 0.3 uA each, weak inversion for gm
-Ninp1 left sense_p tail vss nmos_lvt nfin=1  $ 0.3 uA each, weak inversion for gm
-Ninp2 left sense_p tail vss nmos_lvt nfin=1  $ 0.3 uA each, weak inversion for gm
-Ninp3 left sense_p tail vss nmos_lvt nfin=1  $ 0.3 uA each, weak inversion for gm
-Ninp4 left sense_p tail vss nmos_lvt nfin=1  $ 0.3 uA each, weak inversion for gm
-Ninp5 left sense_p tail vss nmos_lvt nfin=1  $ 0.3 uA each, weak inversion for gm
-Ninp6 left sense_p tail vss nmos_lvt nfin=1  $ 0.3 uA each, weak inversion for gm
-Ninp7 left sense_p tail vss nmos_lvt nfin=1  $ 0.3 uA each, weak inversion for gm
-Ninp8 left sense_p tail vss nmos_lvt nfin=1  $ 0.3 uA each, weak inversion for gm
-Ninp9 left sense_p tail vss nmos_lvt nfin=1  $ 0.3 uA each, weak inversion for gm
-Ninp10 left sense_p tail vss nmos_lvt nfin=1  $ 0.3 uA each, weak inversion for gm
-Ninp11 left sense_p tail vss nmos_lvt nfin=1  $ 0.3 uA each, weak inversion for gm
-Ninp12 left sense_p tail vss nmos_lvt nfin=1  $ 0.3 uA each, weak inversion for gm
-Ninp13 left sense_p tail vss nmos_lvt nfin=1  $ 0.3 uA each, weak inversion for gm
-Ninp14 left sense_p tail vss nmos_lvt nfin=1  $ 0.3 uA each, weak inversion for gm
-Ninp15 left sense_p tail vss nmos_lvt nfin=1  $ 0.3 uA each, weak inversion for gm
-Ninn0 right sense_n tail vss nmos_lvt nfin=1  $ 0.3 uA each, weak inversion for gm
-Ninn1 right sense_n tail vss nmos_lvt nfin=1  $ 0.3 uA each, weak inversion for gm
-Ninn2 right sense_n tail vss nmos_lvt nfin=1  $ 0.3 uA each, weak inversion for gm
-Ninn3 right sense_n tail vss nmos_lvt nfin=1  $ 0.3 uA each, weak inversion for gm
-Ninn4 right sense_n tail vss nmos_lvt nfin=1  $ 0.3 uA each, weak inversion for gm
-Ninn5 right sense_n tail vss nmos_lvt nfin=1  $ 0.3 uA each, weak inversion for gm
-Ninn6 right sense_n tail vss nmos_lvt nfin=1  $ 0.3 uA each, weak inversion for gm
-Ninn7 right sense_n tail vss nmos_lvt nfin=1  $ 0.3 uA each, weak inversion for gm
-Ninn8 right sense_n tail vss nmos_lvt nfin=1  $ 0.3 uA each, weak inversion for gm
-Ninn9 right sense_n tail vss nmos_lvt nfin=1  $ 0.3 uA each, weak inversion for gm
-Ninn10 right sense_n tail vss nmos_lvt nfin=1  $ 0.3 uA each, weak inversion for gm
-Ninn11 right sense_n tail vss nmos_lvt nfin=1  $ 0.3 uA each, weak inversion for gm
-Ninn12 right sense_n tail vss nmos_lvt nfin=1  $ 0.3 uA each, weak inversion for gm
-Ninn13 right sense_n tail vss nmos_lvt nfin=1  $ 0.3 uA each, weak inversion for gm
-Ninn14 right sense_n tail vss nmos_lvt nfin=1  $ 0.3 uA each, weak inversion for gm
-Ninn15 right sense_n tail vss nmos_lvt nfin=1  $ 0.3 uA each, weak inversion for gm
-Nleft0 left left vdd vdd pmos_lvt nfin=1  $ diode load, 0.3 uA each
-Nleft1 left left vdd vdd pmos_lvt nfin=1  $ diode load, 0.3 uA each
-Nleft2 left left vdd vdd pmos_lvt nfin=1  $ diode load, 0.3 uA each
-Nleft3 left left vdd vdd pmos_lvt nfin=1  $ diode load, 0.3 uA each
-Nleft4 left left vdd vdd pmos_lvt nfin=1  $ diode load, 0.3 uA each
-Nleft5 left left vdd vdd pmos_lvt nfin=1  $ diode load, 0.3 uA each
-Nleft6 left left vdd vdd pmos_lvt nfin=1  $ diode load, 0.3 uA each
-Nleft7 left left vdd vdd pmos_lvt nfin=1  $ diode load, 0.3 uA each
-Nleft8 left left vdd vdd pmos_lvt nfin=1  $ diode load, 0.3 uA each
-Nleft9 left left vdd vdd pmos_lvt nfin=1  $ diode load, 0.3 uA each
-Nleft10 left left vdd vdd pmos_lvt nfin=1  $ diode load, 0.3 uA each
-Nleft11 left left vdd vdd pmos_lvt nfin=1  $ diode load, 0.3 uA each
-Nleft12 left left vdd vdd pmos_lvt nfin=1  $ diode load, 0.3 uA each
-Nleft13 left left vdd vdd pmos_lvt nfin=1  $ diode load, 0.3 uA each
-Nleft14 left left vdd vdd pmos_lvt nfin=1  $ diode load, 0.3 uA each
-Nleft15 left left vdd vdd pmos_lvt nfin=1  $ diode load, 0.3 uA each
-Nright0 right right vdd vdd pmos_lvt nfin=1  $ diode load, 0.3 uA each
-Nright1 right right vdd vdd pmos_lvt nfin=1  $ diode load, 0.3 uA each
-Nright2 right right vdd vdd pmos_lvt nfin=1  $ diode load, 0.3 uA each
-Nright3 right right vdd vdd pmos_lvt nfin=1  $ diode load, 0.3 uA each
-Nright4 right right vdd vdd pmos_lvt nfin=1  $ diode load, 0.3 uA each
-Nright5 right right vdd vdd pmos_lvt nfin=1  $ diode load, 0.3 uA each
-Nright6 right right vdd vdd pmos_lvt nfin=1  $ diode load, 0.3 uA each
-Nright7 right right vdd vdd pmos_lvt nfin=1  $ diode load, 0.3 uA each
-Nright8 right right vdd vdd pmos_lvt nfin=1  $ diode load, 0.3 uA each
-Nright9 right right vdd vdd pmos_lvt nfin=1  $ diode load, 0.3 uA each
-Nright10 right right vdd vdd pmos_lvt nfin=1  $ diode load, 0.3 uA each
-Nright11 right right vdd vdd pmos_lvt nfin=1  $ diode load, 0.3 uA each
-Nright12 right right vdd vdd pmos_lvt nfin=1  $ diode load, 0.3 uA each
-Nright13 right right vdd vdd pmos_lvt nfin=1  $ diode load, 0.3 uA each
-Nright14 right right vdd vdd pmos_lvt nfin=1  $ diode load, 0.3 uA each
-Nright15 right right vdd vdd pmos_lvt nfin=1  $ diode load, 0.3 uA each
+Ninp0 left gate_p tail vss nmos_lvt nfin=1  $ 0.15 uA each, weak inversion for gm
+Ninp1 left gate_p tail vss nmos_lvt nfin=1  $ 0.15 uA each, weak inversion for gm
+Ninp2 left gate_p tail vss nmos_lvt nfin=1  $ 0.15 uA each, weak inversion for gm
+Ninp3 left gate_p tail vss nmos_lvt nfin=1  $ 0.15 uA each, weak inversion for gm
+Ninp4 left gate_p tail vss nmos_lvt nfin=1  $ 0.15 uA each, weak inversion for gm
+Ninp5 left gate_p tail vss nmos_lvt nfin=1  $ 0.15 uA each, weak inversion for gm
+Ninp6 left gate_p tail vss nmos_lvt nfin=1  $ 0.15 uA each, weak inversion for gm
+Ninp7 left gate_p tail vss nmos_lvt nfin=1  $ 0.15 uA each, weak inversion for gm
+Ninp8 left gate_p tail vss nmos_lvt nfin=1  $ 0.15 uA each, weak inversion for gm
+Ninp9 left gate_p tail vss nmos_lvt nfin=1  $ 0.15 uA each, weak inversion for gm
+Ninp10 left gate_p tail vss nmos_lvt nfin=1  $ 0.15 uA each, weak inversion for gm
+Ninp11 left gate_p tail vss nmos_lvt nfin=1  $ 0.15 uA each, weak inversion for gm
+Ninp12 left gate_p tail vss nmos_lvt nfin=1  $ 0.15 uA each, weak inversion for gm
+Ninp13 left gate_p tail vss nmos_lvt nfin=1  $ 0.15 uA each, weak inversion for gm
+Ninp14 left gate_p tail vss nmos_lvt nfin=1  $ 0.15 uA each, weak inversion for gm
+Ninp15 left gate_p tail vss nmos_lvt nfin=1  $ 0.15 uA each, weak inversion for gm
+Ninp16 left gate_p tail vss nmos_lvt nfin=1  $ 0.15 uA each, weak inversion for gm
+Ninp17 left gate_p tail vss nmos_lvt nfin=1  $ 0.15 uA each, weak inversion for gm
+Ninp18 left gate_p tail vss nmos_lvt nfin=1  $ 0.15 uA each, weak inversion for gm
+Ninp19 left gate_p tail vss nmos_lvt nfin=1  $ 0.15 uA each, weak inversion for gm
+Ninp20 left gate_p tail vss nmos_lvt nfin=1  $ 0.15 uA each, weak inversion for gm
+Ninp21 left gate_p tail vss nmos_lvt nfin=1  $ 0.15 uA each, weak inversion for gm
+Ninp22 left gate_p tail vss nmos_lvt nfin=1  $ 0.15 uA each, weak inversion for gm
+Ninp23 left gate_p tail vss nmos_lvt nfin=1  $ 0.15 uA each, weak inversion for gm
+Ninp24 left gate_p tail vss nmos_lvt nfin=1  $ 0.15 uA each, weak inversion for gm
+Ninp25 left gate_p tail vss nmos_lvt nfin=1  $ 0.15 uA each, weak inversion for gm
+Ninp26 left gate_p tail vss nmos_lvt nfin=1  $ 0.15 uA each, weak inversion for gm
+Ninp27 left gate_p tail vss nmos_lvt nfin=1  $ 0.15 uA each, weak inversion for gm
+Ninp28 left gate_p tail vss nmos_lvt nfin=1  $ 0.15 uA each, weak inversion for gm
+Ninp29 left gate_p tail vss nmos_lvt nfin=1  $ 0.15 uA each, weak inversion for gm
+Ninp30 left gate_p tail vss nmos_lvt nfin=1  $ 0.15 uA each, weak inversion for gm
+Ninp31 left gate_p tail vss nmos_lvt nfin=1  $ 0.15 uA each, weak inversion for gm
+Ninn0 right gate_n tail vss nmos_lvt nfin=1  $ 0.15 uA each, weak inversion for gm
+Ninn1 right gate_n tail vss nmos_lvt nfin=1  $ 0.15 uA each, weak inversion for gm
+Ninn2 right gate_n tail vss nmos_lvt nfin=1  $ 0.15 uA each, weak inversion for gm
+Ninn3 right gate_n tail vss nmos_lvt nfin=1  $ 0.15 uA each, weak inversion for gm
+Ninn4 right gate_n tail vss nmos_lvt nfin=1  $ 0.15 uA each, weak inversion for gm
+Ninn5 right gate_n tail vss nmos_lvt nfin=1  $ 0.15 uA each, weak inversion for gm
+Ninn6 right gate_n tail vss nmos_lvt nfin=1  $ 0.15 uA each, weak inversion for gm
+Ninn7 right gate_n tail vss nmos_lvt nfin=1  $ 0.15 uA each, weak inversion for gm
+Ninn8 right gate_n tail vss nmos_lvt nfin=1  $ 0.15 uA each, weak inversion for gm
+Ninn9 right gate_n tail vss nmos_lvt nfin=1  $ 0.15 uA each, weak inversion for gm
+Ninn10 right gate_n tail vss nmos_lvt nfin=1  $ 0.15 uA each, weak inversion for gm
+Ninn11 right gate_n tail vss nmos_lvt nfin=1  $ 0.15 uA each, weak inversion for gm
+Ninn12 right gate_n tail vss nmos_lvt nfin=1  $ 0.15 uA each, weak inversion for gm
+Ninn13 right gate_n tail vss nmos_lvt nfin=1  $ 0.15 uA each, weak inversion for gm
+Ninn14 right gate_n tail vss nmos_lvt nfin=1  $ 0.15 uA each, weak inversion for gm
+Ninn15 right gate_n tail vss nmos_lvt nfin=1  $ 0.15 uA each, weak inversion for gm
+Ninn16 right gate_n tail vss nmos_lvt nfin=1  $ 0.15 uA each, weak inversion for gm
+Ninn17 right gate_n tail vss nmos_lvt nfin=1  $ 0.15 uA each, weak inversion for gm
+Ninn18 right gate_n tail vss nmos_lvt nfin=1  $ 0.15 uA each, weak inversion for gm
+Ninn19 right gate_n tail vss nmos_lvt nfin=1  $ 0.15 uA each, weak inversion for gm
+Ninn20 right gate_n tail vss nmos_lvt nfin=1  $ 0.15 uA each, weak inversion for gm
+Ninn21 right gate_n tail vss nmos_lvt nfin=1  $ 0.15 uA each, weak inversion for gm
+Ninn22 right gate_n tail vss nmos_lvt nfin=1  $ 0.15 uA each, weak inversion for gm
+Ninn23 right gate_n tail vss nmos_lvt nfin=1  $ 0.15 uA each, weak inversion for gm
+Ninn24 right gate_n tail vss nmos_lvt nfin=1  $ 0.15 uA each, weak inversion for gm
+Ninn25 right gate_n tail vss nmos_lvt nfin=1  $ 0.15 uA each, weak inversion for gm
+Ninn26 right gate_n tail vss nmos_lvt nfin=1  $ 0.15 uA each, weak inversion for gm
+Ninn27 right gate_n tail vss nmos_lvt nfin=1  $ 0.15 uA each, weak inversion for gm
+Ninn28 right gate_n tail vss nmos_lvt nfin=1  $ 0.15 uA each, weak inversion for gm
+Ninn29 right gate_n tail vss nmos_lvt nfin=1  $ 0.15 uA each, weak inversion for gm
+Ninn30 right gate_n tail vss nmos_lvt nfin=1  $ 0.15 uA each, weak inversion for gm
+Ninn31 right gate_n tail vss nmos_lvt nfin=1  $ 0.15 uA each, weak inversion for gm
+Nleft0 left left left_source vdd pmos_lvt nfin=1  $ diode load, 0.15 uA each
+Nleft1 left left left_source vdd pmos_lvt nfin=1  $ diode load, 0.15 uA each
+Nleft2 left left left_source vdd pmos_lvt nfin=1  $ diode load, 0.15 uA each
+Nleft3 left left left_source vdd pmos_lvt nfin=1  $ diode load, 0.15 uA each
+Nleft4 left left left_source vdd pmos_lvt nfin=1  $ diode load, 0.15 uA each
+Nleft5 left left left_source vdd pmos_lvt nfin=1  $ diode load, 0.15 uA each
+Nleft6 left left left_source vdd pmos_lvt nfin=1  $ diode load, 0.15 uA each
+Nleft7 left left left_source vdd pmos_lvt nfin=1  $ diode load, 0.15 uA each
+Nleft8 left left left_source vdd pmos_lvt nfin=1  $ diode load, 0.15 uA each
+Nleft9 left left left_source vdd pmos_lvt nfin=1  $ diode load, 0.15 uA each
+Nleft10 left left left_source vdd pmos_lvt nfin=1  $ diode load, 0.15 uA each
+Nleft11 left left left_source vdd pmos_lvt nfin=1  $ diode load, 0.15 uA each
+Nleft12 left left left_source vdd pmos_lvt nfin=1  $ diode load, 0.15 uA each
+Nleft13 left left left_source vdd pmos_lvt nfin=1  $ diode load, 0.15 uA each
+Nleft14 left left left_source vdd pmos_lvt nfin=1  $ diode load, 0.15 uA each
+Nleft15 left left left_source vdd pmos_lvt nfin=1  $ diode load, 0.15 uA each
+Nleft16 left left left_source vdd pmos_lvt nfin=1  $ diode load, 0.15 uA each
+Nleft17 left left left_source vdd pmos_lvt nfin=1  $ diode load, 0.15 uA each
+Nleft18 left left left_source vdd pmos_lvt nfin=1  $ diode load, 0.15 uA each
+Nleft19 left left left_source vdd pmos_lvt nfin=1  $ diode load, 0.15 uA each
+Nleft20 left left left_source vdd pmos_lvt nfin=1  $ diode load, 0.15 uA each
+Nleft21 left left left_source vdd pmos_lvt nfin=1  $ diode load, 0.15 uA each
+Nleft22 left left left_source vdd pmos_lvt nfin=1  $ diode load, 0.15 uA each
+Nleft23 left left left_source vdd pmos_lvt nfin=1  $ diode load, 0.15 uA each
+Nleft24 left left left_source vdd pmos_lvt nfin=1  $ diode load, 0.15 uA each
+Nleft25 left left left_source vdd pmos_lvt nfin=1  $ diode load, 0.15 uA each
+Nleft26 left left left_source vdd pmos_lvt nfin=1  $ diode load, 0.15 uA each
+Nleft27 left left left_source vdd pmos_lvt nfin=1  $ diode load, 0.15 uA each
+Nleft28 left left left_source vdd pmos_lvt nfin=1  $ diode load, 0.15 uA each
+Nleft29 left left left_source vdd pmos_lvt nfin=1  $ diode load, 0.15 uA each
+Nleft30 left left left_source vdd pmos_lvt nfin=1  $ diode load, 0.15 uA each
+Nleft31 left left left_source vdd pmos_lvt nfin=1  $ diode load, 0.15 uA each
+Nright0 right right right_source vdd pmos_lvt nfin=1  $ diode load, 0.15 uA each
+Nright1 right right right_source vdd pmos_lvt nfin=1  $ diode load, 0.15 uA each
+Nright2 right right right_source vdd pmos_lvt nfin=1  $ diode load, 0.15 uA each
+Nright3 right right right_source vdd pmos_lvt nfin=1  $ diode load, 0.15 uA each
+Nright4 right right right_source vdd pmos_lvt nfin=1  $ diode load, 0.15 uA each
+Nright5 right right right_source vdd pmos_lvt nfin=1  $ diode load, 0.15 uA each
+Nright6 right right right_source vdd pmos_lvt nfin=1  $ diode load, 0.15 uA each
+Nright7 right right right_source vdd pmos_lvt nfin=1  $ diode load, 0.15 uA each
+Nright8 right right right_source vdd pmos_lvt nfin=1  $ diode load, 0.15 uA each
+Nright9 right right right_source vdd pmos_lvt nfin=1  $ diode load, 0.15 uA each
+Nright10 right right right_source vdd pmos_lvt nfin=1  $ diode load, 0.15 uA each
+Nright11 right right right_source vdd pmos_lvt nfin=1  $ diode load, 0.15 uA each
+Nright12 right right right_source vdd pmos_lvt nfin=1  $ diode load, 0.15 uA each
+Nright13 right right right_source vdd pmos_lvt nfin=1  $ diode load, 0.15 uA each
+Nright14 right right right_source vdd pmos_lvt nfin=1  $ diode load, 0.15 uA each
+Nright15 right right right_source vdd pmos_lvt nfin=1  $ diode load, 0.15 uA each
+Nright16 right right right_source vdd pmos_lvt nfin=1  $ diode load, 0.15 uA each
+Nright17 right right right_source vdd pmos_lvt nfin=1  $ diode load, 0.15 uA each
+Nright18 right right right_source vdd pmos_lvt nfin=1  $ diode load, 0.15 uA each
+Nright19 right right right_source vdd pmos_lvt nfin=1  $ diode load, 0.15 uA each
+Nright20 right right right_source vdd pmos_lvt nfin=1  $ diode load, 0.15 uA each
+Nright21 right right right_source vdd pmos_lvt nfin=1  $ diode load, 0.15 uA each
+Nright22 right right right_source vdd pmos_lvt nfin=1  $ diode load, 0.15 uA each
+Nright23 right right right_source vdd pmos_lvt nfin=1  $ diode load, 0.15 uA each
+Nright24 right right right_source vdd pmos_lvt nfin=1  $ diode load, 0.15 uA each
+Nright25 right right right_source vdd pmos_lvt nfin=1  $ diode load, 0.15 uA each
+Nright26 right right right_source vdd pmos_lvt nfin=1  $ diode load, 0.15 uA each
+Nright27 right right right_source vdd pmos_lvt nfin=1  $ diode load, 0.15 uA each
+Nright28 right right right_source vdd pmos_lvt nfin=1  $ diode load, 0.15 uA each
+Nright29 right right right_source vdd pmos_lvt nfin=1  $ diode load, 0.15 uA each
+Nright30 right right right_source vdd pmos_lvt nfin=1  $ diode load, 0.15 uA each
+Nright31 right right right_source vdd pmos_lvt nfin=1  $ diode load, 0.15 uA each
+
+* Degenerate the loads and folds
+* The folds copy 4 fins of 32 in weak inversion, where each fold device alone gave about 11 mV of input offset
+* when it was 2 fins of 16.
+* A 40 mV drop in every source halves the mirror errors. A larger drop starves the pair when the trim
+* doubles the current of one diode load.
+Rleft_source vdd left_source {8k*rscale}  $ 40 mV at the 5 uA side current, 84 mV at full trim
+Rright_source vdd right_source {8k*rscale}  $ matches Rleft_source
+Rrightout_source vdd rightout_source {64k*rscale}  $ eight times the load for the one to eight copy
+Rleftcopy_source vdd leftcopy_source {64k*rscale}  $ matches Rrightout_source
+Rturn_source turn_source vss {64k*rscale}  $ 40 mV at the copied 0.63 uA
+Rleftout_source leftout_source vss {64k*rscale}  $ matches Rturn_source
 
 * Fold both sides onto the integrator node
 * The folds copy one eighth of each side, so the integrator needs only a few pF and its Miller zero sits far above the crossover.
-Nrightout0 drive right vdd vdd pmos_lvt nfin=1  $ 1 to 8 copy of the right side
-Nrightout1 drive right vdd vdd pmos_lvt nfin=1  $ 1 to 8 copy of the right side
-Nleftcopy0 turn left vdd vdd pmos_lvt nfin=1  $ 1 to 8 copy of the left side
-Nleftcopy1 turn left vdd vdd pmos_lvt nfin=1  $ 1 to 8 copy of the left side
-Nturn0 turn turn vss vss nmos_lvt nfin=1  $ turns the left copy
-Nturn1 turn turn vss vss nmos_lvt nfin=1  $ turns the left copy
-Nleftout0 drive turn vss vss nmos_lvt nfin=1  $ sinks the left copy from the drive node
-Nleftout1 drive turn vss vss nmos_lvt nfin=1  $ sinks the left copy from the drive node
+Nrightout0 drive right rightout_source vdd pmos_lvt nfin=1  $ 1 to 8 copy of the right side
+Nrightout1 drive right rightout_source vdd pmos_lvt nfin=1  $ 1 to 8 copy of the right side
+Nrightout2 drive right rightout_source vdd pmos_lvt nfin=1  $ 1 to 8 copy of the right side
+Nrightout3 drive right rightout_source vdd pmos_lvt nfin=1  $ 1 to 8 copy of the right side
+Nleftcopy0 turn left leftcopy_source vdd pmos_lvt nfin=1  $ 1 to 8 copy of the left side
+Nleftcopy1 turn left leftcopy_source vdd pmos_lvt nfin=1  $ 1 to 8 copy of the left side
+Nleftcopy2 turn left leftcopy_source vdd pmos_lvt nfin=1  $ 1 to 8 copy of the left side
+Nleftcopy3 turn left leftcopy_source vdd pmos_lvt nfin=1  $ 1 to 8 copy of the left side
+Nturn0 turn turn turn_source vss nmos_lvt nfin=1  $ turns the left copy
+Nturn1 turn turn turn_source vss nmos_lvt nfin=1  $ turns the left copy
+Nturn2 turn turn turn_source vss nmos_lvt nfin=1  $ turns the left copy
+Nturn3 turn turn turn_source vss nmos_lvt nfin=1  $ turns the left copy
+Nleftout0 drive turn leftout_source vss nmos_lvt nfin=1  $ sinks the left copy from the drive node
+Nleftout1 drive turn leftout_source vss nmos_lvt nfin=1  $ sinks the left copy from the drive node
+Nleftout2 drive turn leftout_source vss nmos_lvt nfin=1  $ sinks the left copy from the drive node
+Nleftout3 drive turn leftout_source vss nmos_lvt nfin=1  $ sinks the left copy from the drive node
 
-* Trim the offset with resistor currents
-* Each set bit pulls V/R out of one diode load, and trim5 weighs 32 units on the other side, so the code is two's complement.
-Rtrim0 left trimnode0 {3.2meg*rscale}  $ 1 units of 0.14 uA, about 1 mV at the input
-Nswitch0 trimnode0 trim0 vss vss nmos_lvt nfin=1  $ on resistance far below the resistor
-Rtrim1 left trimnode1 {1.6meg*rscale}  $ 2 units of 0.14 uA, about 2 mV at the input
-Nswitch1 trimnode1 trim1 vss vss nmos_lvt nfin=1  $ on resistance far below the resistor
-Rtrim2 left trimnode2 {800k*rscale}  $ 4 units of 0.14 uA, about 4 mV at the input
-Nswitch2 trimnode2 trim2 vss vss nmos_lvt nfin=1  $ on resistance far below the resistor
-Rtrim3 left trimnode3 {400k*rscale}  $ 8 units of 0.14 uA, about 8 mV at the input
-Nswitch3 trimnode3 trim3 vss vss nmos_lvt nfin=1  $ on resistance far below the resistor
-Rtrim4 left trimnode4 {200k*rscale}  $ 16 units of 0.14 uA, about 16 mV at the input
-Nswitch4 trimnode4 trim4 vss vss nmos_lvt nfin=1  $ on resistance far below the resistor
-Rtrim5 right trimnode5 {86k*rscale}  $ 32 units on the opposite side, trimmed for its switch and the lower node voltage
-Nswitch5 trimnode5 trim5 vss vss nmos_lvt nfin=4  $ 4 fins keep its resistance under 2 % of 100k
+* Invert the trim bits
+* Every bit steers its own current to one diode load or the other, so the total drawn stays constant.
+* A sink-only trim changed the fold currents at the major carry and left a 5.7 mV step there.
+Ntrim0_up trim0_b trim0 vdd vdd pmos_lvt nfin=1  $ drives two switch gates
+Ntrim0_down trim0_b trim0 vss vss nmos_lvt nfin=1  $ drives two switch gates
+Ntrim1_up trim1_b trim1 vdd vdd pmos_lvt nfin=1  $ drives two switch gates
+Ntrim1_down trim1_b trim1 vss vss nmos_lvt nfin=1  $ drives two switch gates
+Ntrim2_up trim2_b trim2 vdd vdd pmos_lvt nfin=1  $ drives two switch gates
+Ntrim2_down trim2_b trim2 vss vss nmos_lvt nfin=1  $ drives two switch gates
+Ntrim3_up trim3_b trim3 vdd vdd pmos_lvt nfin=1  $ drives two switch gates
+Ntrim3_down trim3_b trim3 vss vss nmos_lvt nfin=1  $ drives two switch gates
+Ntrim4_up trim4_b trim4 vdd vdd pmos_lvt nfin=1  $ drives two switch gates
+Ntrim4_down trim4_b trim4 vss vss nmos_lvt nfin=1  $ drives two switch gates
+Ntrim5_up trim5_b trim5 vdd vdd pmos_lvt nfin=1  $ drives two switch gates
+Ntrim5_down trim5_b trim5 vss vss nmos_lvt nfin=1  $ drives two switch gates
+
+* Steer the trim currents
+* The code is two's complement, so trim5 steers the other way. One code moves one unit of 0.14 uA, about 1 mV at the input.
+Rtrim0_left left trimleft0 {4.8meg*rscale}  $ 1 half unit of 0.07 uA at the 0.4 V diode node
+Nswitch0_left trimleft0 trim0 vss vss nmos_lvt nfin=1  $ on resistance under 1 % of its arm
+Rtrim0_right right trimright0 {4.8meg*rscale}  $ matches the left arm
+Nswitch0_right trimright0 trim0_b vss vss nmos_lvt nfin=1  $ matches the left switch
+Rtrim1_left left trimleft1 {2.4meg*rscale}  $ 2 half units of 0.07 uA at the 0.4 V diode node
+Nswitch1_left trimleft1 trim1 vss vss nmos_lvt nfin=1  $ on resistance under 1 % of its arm
+Rtrim1_right right trimright1 {2.4meg*rscale}  $ matches the left arm
+Nswitch1_right trimright1 trim1_b vss vss nmos_lvt nfin=1  $ matches the left switch
+Rtrim2_left left trimleft2 {1.2meg*rscale}  $ 4 half units of 0.07 uA at the 0.4 V diode node
+Nswitch2_left trimleft2 trim2 vss vss nmos_lvt nfin=1  $ on resistance under 1 % of its arm
+Rtrim2_right right trimright2 {1.2meg*rscale}  $ matches the left arm
+Nswitch2_right trimright2 trim2_b vss vss nmos_lvt nfin=1  $ matches the left switch
+Rtrim3_left left trimleft3 {600k*rscale}  $ 8 half units of 0.07 uA at the 0.4 V diode node
+Nswitch3_left trimleft3 trim3 vss vss nmos_lvt nfin=1  $ on resistance under 1 % of its arm
+Rtrim3_right right trimright3 {600k*rscale}  $ matches the left arm
+Nswitch3_right trimright3 trim3_b vss vss nmos_lvt nfin=1  $ matches the left switch
+Rtrim4_left left trimleft4 {300k*rscale}  $ 16 half units of 0.07 uA at the 0.4 V diode node
+Nswitch4_left trimleft4 trim4 vss vss nmos_lvt nfin=2  $ on resistance under 1 % of its arm
+Rtrim4_right right trimright4 {300k*rscale}  $ matches the left arm
+Nswitch4_right trimright4 trim4_b vss vss nmos_lvt nfin=2  $ matches the left switch
+Rtrim5_left left trimleft5 {150k*rscale}  $ 32 half units of 0.07 uA at the 0.4 V diode node
+Nswitch5_left trimleft5 trim5_b vss vss nmos_lvt nfin=4  $ on resistance under 1 % of its arm
+Rtrim5_right right trimright5 {150k*rscale}  $ matches the left arm
+Nswitch5_right trimright5 trim5 vss vss nmos_lvt nfin=4  $ matches the left switch
+
+* Centre the trim range
+* The folded pair sits about 4 mV off with no mismatch, which used four codes of the negative range.
+Rcentre right vss {600k*rscale}  $ four units of 0.14 uA from the right diode load
 
 * Integrate into the branch gate
 Nintegrate vint drive vss vss nmos_lvt nfin=2  $ second stage for a DC gain above 60 dB
@@ -106,40 +234,172 @@ Rzero miller drive {2k*rscale}  $ near the inverse second stage transconductance
 Npsource pbiasl ibias vss vss nmos_lvt nfin=1  $ 10 uA
 Npdiode pbiasl pbiasl vdd vdd pmos_lvt nfin=1  $ local pmos bias at 10 uA a fin
 
+* Filter the branch gate
+* The integrator passes the LA output pattern to vint through its Miller zero, about 13 mV peak to peak at slow.
+* This pole keeps the pattern out of the sink and lpf and sits above four times the slow crossover.
+Rfilter vint bgate {100k*rscale}  $ 5.9 MHz with Cfilter at typical and 4.1 MHz at slow
+Cfilter bgate vss {270f*cscale}
+
 * Convert to the branch current
-Nbranch bdrain vint bsource vss nmos_lvt nfin=16  $ 3 uA a fin at the 50 uA branch maximum, stays saturated at slow
+* The branch load and its lpf copy are split into parallel stacks so that their ratio averages like large devices.
+Nbranch bdrain bgate bsource vss nmos_rvt nfin=16  $ regular threshold keeps vint above 0.23 V at slow and 2 uA, where the integrator still has gain
 Rdegen bsource vss {4k*rscale}  $ 0.2 V at the 50 uA branch maximum
-Nbload bdrain bdrain bloadstack vdd pmos_lvt nfin=32  $ diode load, stacked for a longer channel
-Nbloadtop bloadstack bdrain vdd vdd pmos_lvt nfin=32  $ 1.6 uA a fin at the branch maximum
+Nbload0 bdrain bdrain bloadstack0 vdd pmos_lvt nfin=4  $ one of 8 stacked diode pairs, 1.6 uA a fin at the branch maximum
+Nbloadtop0 bloadstack0 bdrain vdd vdd pmos_lvt nfin=4  $ stacked for a longer channel
+Nbload1 bdrain bdrain bloadstack1 vdd pmos_lvt nfin=4  $ one of 8 stacked diode pairs, 1.6 uA a fin at the branch maximum
+Nbloadtop1 bloadstack1 bdrain vdd vdd pmos_lvt nfin=4  $ stacked for a longer channel
+Nbload2 bdrain bdrain bloadstack2 vdd pmos_lvt nfin=4  $ one of 8 stacked diode pairs, 1.6 uA a fin at the branch maximum
+Nbloadtop2 bloadstack2 bdrain vdd vdd pmos_lvt nfin=4  $ stacked for a longer channel
+Nbload3 bdrain bdrain bloadstack3 vdd pmos_lvt nfin=4  $ one of 8 stacked diode pairs, 1.6 uA a fin at the branch maximum
+Nbloadtop3 bloadstack3 bdrain vdd vdd pmos_lvt nfin=4  $ stacked for a longer channel
+Nbload4 bdrain bdrain bloadstack4 vdd pmos_lvt nfin=4  $ one of 8 stacked diode pairs, 1.6 uA a fin at the branch maximum
+Nbloadtop4 bloadstack4 bdrain vdd vdd pmos_lvt nfin=4  $ stacked for a longer channel
+Nbload5 bdrain bdrain bloadstack5 vdd pmos_lvt nfin=4  $ one of 8 stacked diode pairs, 1.6 uA a fin at the branch maximum
+Nbloadtop5 bloadstack5 bdrain vdd vdd pmos_lvt nfin=4  $ stacked for a longer channel
+Nbload6 bdrain bdrain bloadstack6 vdd pmos_lvt nfin=4  $ one of 8 stacked diode pairs, 1.6 uA a fin at the branch maximum
+Nbloadtop6 bloadstack6 bdrain vdd vdd pmos_lvt nfin=4  $ stacked for a longer channel
+Nbload7 bdrain bdrain bloadstack7 vdd pmos_lvt nfin=4  $ one of 8 stacked diode pairs, 1.6 uA a fin at the branch maximum
+Nbloadtop7 bloadstack7 bdrain vdd vdd pmos_lvt nfin=4  $ stacked for a longer channel
 
 * Mirror into the sink
 * Both mirrors are plain diodes, so each always carries the branch current and the sink cannot turn off while the branch conducts.
 * The sink drain sits at the TIA input while the diode sits at its own gate voltage. Stacked pairs act as longer channels and reduce the ratio error this leaves, and the transfer table carries the rest.
-Nbcopy ndrain bdrain copystack vdd pmos_lvt nfin=32  $ copies the branch current, stacked like the load
-Nbcopytop copystack bdrain vdd vdd pmos_lvt nfin=32  $ same as the load
-Nndiode ndrain ndrain diodestack vss nmos_lvt nfin=8  $ diode input, stacked like the sink
-Nndiodebottom diodestack ndrain vss vss nmos_lvt nfin=8  $ 6.25 uA a fin at the maximum, like the sink
-Nsink sink ndrain sinkstack vss nmos_lvt nfin=64  $ stacked so the TIA input voltage moves the current less
-Nsinkbottom sinkstack ndrain vss vss nmos_lvt nfin=64  $ 8 times the diode, 400 uA at 6.25 uA a fin
+* The copy, the diode and the sink are split into parallel stacks as well. Single devices let the
+* ratio spread by about 20 % and on some seeds ended the sink range below 300 uA.
+Nbcopy0 ndrain bdrain copystack0 vdd pmos_lvt nfin=4  $ one of 8 stacked pairs, copies the branch current
+Nbcopytop0 copystack0 bdrain vdd vdd pmos_lvt nfin=4  $ stacked like the load
+Nbcopy1 ndrain bdrain copystack1 vdd pmos_lvt nfin=4  $ one of 8 stacked pairs, copies the branch current
+Nbcopytop1 copystack1 bdrain vdd vdd pmos_lvt nfin=4  $ stacked like the load
+Nbcopy2 ndrain bdrain copystack2 vdd pmos_lvt nfin=4  $ one of 8 stacked pairs, copies the branch current
+Nbcopytop2 copystack2 bdrain vdd vdd pmos_lvt nfin=4  $ stacked like the load
+Nbcopy3 ndrain bdrain copystack3 vdd pmos_lvt nfin=4  $ one of 8 stacked pairs, copies the branch current
+Nbcopytop3 copystack3 bdrain vdd vdd pmos_lvt nfin=4  $ stacked like the load
+Nbcopy4 ndrain bdrain copystack4 vdd pmos_lvt nfin=4  $ one of 8 stacked pairs, copies the branch current
+Nbcopytop4 copystack4 bdrain vdd vdd pmos_lvt nfin=4  $ stacked like the load
+Nbcopy5 ndrain bdrain copystack5 vdd pmos_lvt nfin=4  $ one of 8 stacked pairs, copies the branch current
+Nbcopytop5 copystack5 bdrain vdd vdd pmos_lvt nfin=4  $ stacked like the load
+Nbcopy6 ndrain bdrain copystack6 vdd pmos_lvt nfin=4  $ one of 8 stacked pairs, copies the branch current
+Nbcopytop6 copystack6 bdrain vdd vdd pmos_lvt nfin=4  $ stacked like the load
+Nbcopy7 ndrain bdrain copystack7 vdd pmos_lvt nfin=4  $ one of 8 stacked pairs, copies the branch current
+Nbcopytop7 copystack7 bdrain vdd vdd pmos_lvt nfin=4  $ stacked like the load
+Nndiode0 ndrain ndrain diodestack0 vss nmos_lvt nfin=2  $ one of 4 stacked diode pairs, stacked like the sink
+Nndiodebottom0 diodestack0 ndrain vss vss nmos_lvt nfin=2  $ 6.25 uA a fin at the maximum, like the sink
+Nndiode1 ndrain ndrain diodestack1 vss nmos_lvt nfin=2  $ one of 4 stacked diode pairs, stacked like the sink
+Nndiodebottom1 diodestack1 ndrain vss vss nmos_lvt nfin=2  $ 6.25 uA a fin at the maximum, like the sink
+Nndiode2 ndrain ndrain diodestack2 vss nmos_lvt nfin=2  $ one of 4 stacked diode pairs, stacked like the sink
+Nndiodebottom2 diodestack2 ndrain vss vss nmos_lvt nfin=2  $ 6.25 uA a fin at the maximum, like the sink
+Nndiode3 ndrain ndrain diodestack3 vss nmos_lvt nfin=2  $ one of 4 stacked diode pairs, stacked like the sink
+Nndiodebottom3 diodestack3 ndrain vss vss nmos_lvt nfin=2  $ 6.25 uA a fin at the maximum, like the sink
+Nsink0 sink ndrain sinkstack0 vss nmos_lvt nfin=4  $ one of 16 stacked pairs, so the TIA input voltage moves the current less
+Nsinkbottom0 sinkstack0 ndrain vss vss nmos_lvt nfin=4  $ 8 times the diode together, 400 uA at 6.25 uA a fin
+Nsink1 sink ndrain sinkstack1 vss nmos_lvt nfin=4  $ one of 16 stacked pairs, so the TIA input voltage moves the current less
+Nsinkbottom1 sinkstack1 ndrain vss vss nmos_lvt nfin=4  $ 8 times the diode together, 400 uA at 6.25 uA a fin
+Nsink2 sink ndrain sinkstack2 vss nmos_lvt nfin=4  $ one of 16 stacked pairs, so the TIA input voltage moves the current less
+Nsinkbottom2 sinkstack2 ndrain vss vss nmos_lvt nfin=4  $ 8 times the diode together, 400 uA at 6.25 uA a fin
+Nsink3 sink ndrain sinkstack3 vss nmos_lvt nfin=4  $ one of 16 stacked pairs, so the TIA input voltage moves the current less
+Nsinkbottom3 sinkstack3 ndrain vss vss nmos_lvt nfin=4  $ 8 times the diode together, 400 uA at 6.25 uA a fin
+Nsink4 sink ndrain sinkstack4 vss nmos_lvt nfin=4  $ one of 16 stacked pairs, so the TIA input voltage moves the current less
+Nsinkbottom4 sinkstack4 ndrain vss vss nmos_lvt nfin=4  $ 8 times the diode together, 400 uA at 6.25 uA a fin
+Nsink5 sink ndrain sinkstack5 vss nmos_lvt nfin=4  $ one of 16 stacked pairs, so the TIA input voltage moves the current less
+Nsinkbottom5 sinkstack5 ndrain vss vss nmos_lvt nfin=4  $ 8 times the diode together, 400 uA at 6.25 uA a fin
+Nsink6 sink ndrain sinkstack6 vss nmos_lvt nfin=4  $ one of 16 stacked pairs, so the TIA input voltage moves the current less
+Nsinkbottom6 sinkstack6 ndrain vss vss nmos_lvt nfin=4  $ 8 times the diode together, 400 uA at 6.25 uA a fin
+Nsink7 sink ndrain sinkstack7 vss nmos_lvt nfin=4  $ one of 16 stacked pairs, so the TIA input voltage moves the current less
+Nsinkbottom7 sinkstack7 ndrain vss vss nmos_lvt nfin=4  $ 8 times the diode together, 400 uA at 6.25 uA a fin
+Nsink8 sink ndrain sinkstack8 vss nmos_lvt nfin=4  $ one of 16 stacked pairs, so the TIA input voltage moves the current less
+Nsinkbottom8 sinkstack8 ndrain vss vss nmos_lvt nfin=4  $ 8 times the diode together, 400 uA at 6.25 uA a fin
+Nsink9 sink ndrain sinkstack9 vss nmos_lvt nfin=4  $ one of 16 stacked pairs, so the TIA input voltage moves the current less
+Nsinkbottom9 sinkstack9 ndrain vss vss nmos_lvt nfin=4  $ 8 times the diode together, 400 uA at 6.25 uA a fin
+Nsink10 sink ndrain sinkstack10 vss nmos_lvt nfin=4  $ one of 16 stacked pairs, so the TIA input voltage moves the current less
+Nsinkbottom10 sinkstack10 ndrain vss vss nmos_lvt nfin=4  $ 8 times the diode together, 400 uA at 6.25 uA a fin
+Nsink11 sink ndrain sinkstack11 vss nmos_lvt nfin=4  $ one of 16 stacked pairs, so the TIA input voltage moves the current less
+Nsinkbottom11 sinkstack11 ndrain vss vss nmos_lvt nfin=4  $ 8 times the diode together, 400 uA at 6.25 uA a fin
+Nsink12 sink ndrain sinkstack12 vss nmos_lvt nfin=4  $ one of 16 stacked pairs, so the TIA input voltage moves the current less
+Nsinkbottom12 sinkstack12 ndrain vss vss nmos_lvt nfin=4  $ 8 times the diode together, 400 uA at 6.25 uA a fin
+Nsink13 sink ndrain sinkstack13 vss nmos_lvt nfin=4  $ one of 16 stacked pairs, so the TIA input voltage moves the current less
+Nsinkbottom13 sinkstack13 ndrain vss vss nmos_lvt nfin=4  $ 8 times the diode together, 400 uA at 6.25 uA a fin
+Nsink14 sink ndrain sinkstack14 vss nmos_lvt nfin=4  $ one of 16 stacked pairs, so the TIA input voltage moves the current less
+Nsinkbottom14 sinkstack14 ndrain vss vss nmos_lvt nfin=4  $ 8 times the diode together, 400 uA at 6.25 uA a fin
+Nsink15 sink ndrain sinkstack15 vss nmos_lvt nfin=4  $ one of 16 stacked pairs, so the TIA input voltage moves the current less
+Nsinkbottom15 sinkstack15 ndrain vss vss nmos_lvt nfin=4  $ 8 times the diode together, 400 uA at 6.25 uA a fin
 
-* Amplify the degeneration voltage into lpf
-Noptail optail pbiasl vdd vdd pmos_lvt nfin=1  $ 10 uA amplifier tail
-Nopin1 opmirror bsource optail vdd pmos_lvt nfin=2  $ pmos pair works down to 0 V
-Nopin2 opout tap optail vdd pmos_lvt nfin=2  $ pmos pair works down to 0 V
-Nopload1 opmirror opmirror vss vss nmos_slvt nfin=8  $ low threshold keeps the pair in saturation with inputs at 0 V
-Nopload2 opout opmirror vss vss nmos_slvt nfin=8  $ mirror load
-Nopstage rgate opout vss vss nmos_slvt nfin=16  $ same density as the load for a small systematic offset
-Nopstageload rgate pbiasl vdd vdd pmos_lvt nfin=1  $ 10 uA load
-Ccompensate rgate opout {1p*cscale}  $ Miller pole splitting for the three stage loop
-Nreadout lpf rgate vdd vdd pmos_lvt nfin=4  $ drives lpf to within 60 mV of vdd
-Rupper lpf tap {42k*rscale}  $ sets the lpf gain with Rlower
-Rlower tap vss {20k*rscale}  $ lpf divider bottom, 10 uA at the top of the range
+* Copy the branch current into lpf
+* A current copy is zero at zero current, so lpf has no offset to clamp it near zero. The resistor is the string's type.
+Nlpfcopy0 lpf bdrain lpfstack0 vdd pmos_lvt nfin=4  $ one of 8 stacked pairs, copies the branch load one to one
+Nlpfcopytop0 lpfstack0 bdrain vdd vdd pmos_lvt nfin=4  $ stacked like the load
+Nlpfcopy1 lpf bdrain lpfstack1 vdd pmos_lvt nfin=4  $ one of 8 stacked pairs, copies the branch load one to one
+Nlpfcopytop1 lpfstack1 bdrain vdd vdd pmos_lvt nfin=4  $ stacked like the load
+Nlpfcopy2 lpf bdrain lpfstack2 vdd pmos_lvt nfin=4  $ one of 8 stacked pairs, copies the branch load one to one
+Nlpfcopytop2 lpfstack2 bdrain vdd vdd pmos_lvt nfin=4  $ stacked like the load
+Nlpfcopy3 lpf bdrain lpfstack3 vdd pmos_lvt nfin=4  $ one of 8 stacked pairs, copies the branch load one to one
+Nlpfcopytop3 lpfstack3 bdrain vdd vdd pmos_lvt nfin=4  $ stacked like the load
+Nlpfcopy4 lpf bdrain lpfstack4 vdd pmos_lvt nfin=4  $ one of 8 stacked pairs, copies the branch load one to one
+Nlpfcopytop4 lpfstack4 bdrain vdd vdd pmos_lvt nfin=4  $ stacked like the load
+Nlpfcopy5 lpf bdrain lpfstack5 vdd pmos_lvt nfin=4  $ one of 8 stacked pairs, copies the branch load one to one
+Nlpfcopytop5 lpfstack5 bdrain vdd vdd pmos_lvt nfin=4  $ stacked like the load
+Nlpfcopy6 lpf bdrain lpfstack6 vdd pmos_lvt nfin=4  $ one of 8 stacked pairs, copies the branch load one to one
+Nlpfcopytop6 lpfstack6 bdrain vdd vdd pmos_lvt nfin=4  $ stacked like the load
+Nlpfcopy7 lpf bdrain lpfstack7 vdd pmos_lvt nfin=4  $ one of 8 stacked pairs, copies the branch load one to one
+Nlpfcopytop7 lpfstack7 bdrain vdd vdd pmos_lvt nfin=4  $ stacked like the load
+Rlpf lpf vss {12.4k*rscale}  $ 12.4 mV per uA of branch, about 1.55 mV per uA of sink
+Clpf lpf vss {4p*cscale}  $ holds lpf against comparator kickback, 50 ns with the resistor
 
+* Load local nets
 Cw_ndrain ndrain vss {cwire}
-Cw_bloadstack bloadstack vss {cwire}
-Cw_copystack copystack vss {cwire}
-Cw_diodestack diodestack vss {cwire}
-Cw_sinkstack sinkstack vss {cwire}
+Cw_gate_p gate_p vss {cwire}
+Cw_left_source left_source vss {cwire}
+Cw_right_source right_source vss {cwire}
+Cw_rightout_source rightout_source vss {cwire}
+Cw_leftcopy_source leftcopy_source vss {cwire}
+Cw_turn_source turn_source vss {cwire}
+Cw_leftout_source leftout_source vss {cwire}
+Cw_gate_n gate_n vss {cwire}
+Cw_zero_b zero_b vss {cwire}
+Cw_bloadstack0 bloadstack0 vss {cwire}
+Cw_bloadstack1 bloadstack1 vss {cwire}
+Cw_bloadstack2 bloadstack2 vss {cwire}
+Cw_bloadstack3 bloadstack3 vss {cwire}
+Cw_bloadstack4 bloadstack4 vss {cwire}
+Cw_bloadstack5 bloadstack5 vss {cwire}
+Cw_bloadstack6 bloadstack6 vss {cwire}
+Cw_bloadstack7 bloadstack7 vss {cwire}
+Cw_lpfstack0 lpfstack0 vss {cwire}
+Cw_lpfstack1 lpfstack1 vss {cwire}
+Cw_lpfstack2 lpfstack2 vss {cwire}
+Cw_lpfstack3 lpfstack3 vss {cwire}
+Cw_lpfstack4 lpfstack4 vss {cwire}
+Cw_lpfstack5 lpfstack5 vss {cwire}
+Cw_lpfstack6 lpfstack6 vss {cwire}
+Cw_lpfstack7 lpfstack7 vss {cwire}
+Cw_bgate bgate vss {cwire}
+Cw_copystack0 copystack0 vss {cwire}
+Cw_copystack1 copystack1 vss {cwire}
+Cw_copystack2 copystack2 vss {cwire}
+Cw_copystack3 copystack3 vss {cwire}
+Cw_copystack4 copystack4 vss {cwire}
+Cw_copystack5 copystack5 vss {cwire}
+Cw_copystack6 copystack6 vss {cwire}
+Cw_copystack7 copystack7 vss {cwire}
+Cw_diodestack0 diodestack0 vss {cwire}
+Cw_diodestack1 diodestack1 vss {cwire}
+Cw_diodestack2 diodestack2 vss {cwire}
+Cw_diodestack3 diodestack3 vss {cwire}
+Cw_sinkstack0 sinkstack0 vss {cwire}
+Cw_sinkstack1 sinkstack1 vss {cwire}
+Cw_sinkstack2 sinkstack2 vss {cwire}
+Cw_sinkstack3 sinkstack3 vss {cwire}
+Cw_sinkstack4 sinkstack4 vss {cwire}
+Cw_sinkstack5 sinkstack5 vss {cwire}
+Cw_sinkstack6 sinkstack6 vss {cwire}
+Cw_sinkstack7 sinkstack7 vss {cwire}
+Cw_sinkstack8 sinkstack8 vss {cwire}
+Cw_sinkstack9 sinkstack9 vss {cwire}
+Cw_sinkstack10 sinkstack10 vss {cwire}
+Cw_sinkstack11 sinkstack11 vss {cwire}
+Cw_sinkstack12 sinkstack12 vss {cwire}
+Cw_sinkstack13 sinkstack13 vss {cwire}
+Cw_sinkstack14 sinkstack14 vss {cwire}
+Cw_sinkstack15 sinkstack15 vss {cwire}
 Cw_tail tail vss {cwire}
 Cw_left left vss {cwire}
 Cw_right right vss {cwire}
@@ -150,16 +410,23 @@ Cw_miller miller vss {cwire}
 Cw_pbiasl pbiasl vss {cwire}
 Cw_bdrain bdrain vss {cwire}
 Cw_bsource bsource vss {cwire}
-Cw_optail optail vss {cwire}
-Cw_opmirror opmirror vss {cwire}
-Cw_opout opout vss {cwire}
-Cw_rgate rgate vss {cwire}
-Cw_tap tap vss {cwire}
-Cw_trimnode0 trimnode0 vss {cwire}
-Cw_trimnode1 trimnode1 vss {cwire}
-Cw_trimnode2 trimnode2 vss {cwire}
-Cw_trimnode3 trimnode3 vss {cwire}
-Cw_trimnode4 trimnode4 vss {cwire}
-Cw_trimnode5 trimnode5 vss {cwire}
+Cw_trimleft0 trimleft0 vss {cwire}
+Cw_trimright0 trimright0 vss {cwire}
+Cw_trim0_b trim0_b vss {cwire}
+Cw_trimleft1 trimleft1 vss {cwire}
+Cw_trimright1 trimright1 vss {cwire}
+Cw_trim1_b trim1_b vss {cwire}
+Cw_trimleft2 trimleft2 vss {cwire}
+Cw_trimright2 trimright2 vss {cwire}
+Cw_trim2_b trim2_b vss {cwire}
+Cw_trimleft3 trimleft3 vss {cwire}
+Cw_trimright3 trimright3 vss {cwire}
+Cw_trim3_b trim3_b vss {cwire}
+Cw_trimleft4 trimleft4 vss {cwire}
+Cw_trimright4 trimright4 vss {cwire}
+Cw_trim4_b trim4_b vss {cwire}
+Cw_trimleft5 trimleft5 vss {cwire}
+Cw_trimright5 trimright5 vss {cwire}
+Cw_trim5_b trim5_b vss {cwire}
 
 .ends dcoc
