@@ -4,8 +4,9 @@
 + dcoc_trim5 dcoc_trim4 dcoc_trim3 dcoc_trim2 dcoc_trim1 dcoc_trim0
 + slice_a_trim5 slice_a_trim4 slice_a_trim3 slice_a_trim2 slice_a_trim1 slice_a_trim0
 + slice_b_trim5 slice_b_trim4 slice_b_trim3 slice_b_trim2 slice_b_trim1 slice_b_trim0
++ sar_clk_in sar_code6 sar_code5 sar_code4 sar_code3 sar_code2 sar_code1 sar_code0 sar_dither1 sar_dither0 sar_cmp
 + qa0 qa1 qa2 qa3 qb0 qb1 qb2 qb3
-+ vdd_tia vdd_s2d vdd_ctle vdd_la vdd_dcoc vdd_slicer vdd_demux vdd_clk vdd_bias vss
++ vdd_tia vdd_s2d vdd_ctle vdd_la vdd_dcoc vdd_slicer vdd_demux vdd_clk vdd_bias vdd_sar vss
 
 * Front end and replica
 Xtia pad tia_out vdd_tia vss tia size=1  $ full size on the photodiode pad
@@ -39,6 +40,12 @@ Xclk2a clk2a_in clk2a vdd_clk vss clkbuf  $ demux A second stage and retiming
 Xclk4b clk4b_in clk4b vdd_clk vss clkbuf  $ demux B first stage
 Xclk2b clk2b_in clk2b vdd_clk vss clkbuf  $ demux B second stage and retiming
 
+* SAR monitor
+Xsar_dac sar_code6 sar_code5 sar_code4 sar_code3 sar_code2 sar_code1 sar_code0 sar_dither1 sar_dither0
++ sar_level pbias vdd_sar vss sar_dac  $ string level under trial
+Xsar_cmp lpf sar_level sar_clk sar_cmp pbias vdd_sar vss sarcmp  $ lpf against the string, fires on the rising clock
+Xclk_sar sar_clk_in sar_clk vdd_sar vss clkbuf  $ comparator clock from the word clock domain
+
 * Bias
 Xbias iref nbias pbias vdd_bias vss bias  $ tails of s2d, ctle, la and dcoc
 
@@ -65,5 +72,7 @@ Cw_clk4b clk4b vss {cwire}
 Cw_clk2b clk2b vss {cwire}
 Cw_nbias nbias vss {cwire}
 Cw_pbias pbias vss {cwire}
+Cw_sar_level sar_level vss {cwire}
+Cw_sar_clk sar_clk vss {cwire}
 
 .ends lane

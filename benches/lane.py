@@ -3,6 +3,7 @@
 
 import argparse
 import os
+import re
 import resource
 import sys
 from pathlib import Path
@@ -24,11 +25,12 @@ EYE_DELAYS = np.arange(0.0, 8 * UI, 0.25e-12)
 
 OSDI = Path(os.environ.get("PDK_ROOT", "")) / "asap7" / "models" / "osdi" / "bsimcmg.osdi"
 
-LANE_BLOCKS = ["tia", "s2d", "ctle", "la", "dcoc", "slicer", "demux", "clkbuf", "bias"]
-STANDIN_BLOCKS = LANE_BLOCKS + ["sar_dac"]
+LANE_BLOCKS = ["tia", "s2d", "ctle", "la", "dcoc", "slicer", "demux", "clkbuf", "bias", "sar_dac",
+               "sarcmp"]
+STANDIN_BLOCKS = LANE_BLOCKS
 OUTPUTS = ["qa0", "qa1", "qa2", "qa3", "qb0", "qb1", "qb2", "qb3"]
-PROBES = ["clk8", "clk8b", "clk2a", "clk2b", "la_p", "la_n", "lpf"]
-SUPPLIES = ["tia", "s2d", "ctle", "la", "dcoc", "slicer", "demux", "clk", "bias"]
+PROBES = ["clk8", "clk8b", "clk2a", "clk2b", "la_p", "la_n", "lpf", "sar_clk"]
+SUPPLIES = ["tia", "s2d", "ctle", "la", "dcoc", "slicer", "demux", "clk", "bias", "sar"]
 
 # Photodiode
 RESPONSIVITY = 0.4
@@ -45,6 +47,12 @@ PHASES = {"clk8": 0.0, "clk8b": UI, "clk4a": 90e-12, "clk2a": 210e-12,
 PERIODS = {"clk8": 125e-12, "clk8b": 125e-12, "clk4a": 250e-12, "clk2a": 500e-12,
            "clk4b": 250e-12, "clk2b": 500e-12}
 CLOCK_EDGE = 10e-12
+
+# SAR comparator clock, firing 1 ns after rx_sar changes the code on the word clock
+SAR_PERIOD = 2e-9
+SAR_FIRST_EDGE = 1e-9
+SAR_LSB = 0.5 / 128
+SAR_START_CODE = 18
 DATA_START = 0.319e-9
 
 # Newton finds the closed offset loop only from a starting lpf near its 41.7 uA point,
@@ -146,6 +154,13 @@ def write_deck(path, header, netlist, settings):
         lines.append(pulse(name, vdd).rstrip())
     lines.append("")
 
+    lines.append("* SAR clock")
+    width = SAR_PERIOD / 2 - CLOCK_EDGE
+    lines.append(f"Vsar_clk sar_clk_source 0 PULSE(0 {vdd} {SAR_FIRST_EDGE:.4e} {CLOCK_EDGE:.1e} "
+                 f"{CLOCK_EDGE:.1e} {width:.4e} {SAR_PERIOD:.4e})")
+    lines.append("Rsar_clk sar_clk_source sar_clk_in 50")
+    lines.append("")
+
     lines.append("* Supplies and reference")
     for group in SUPPLIES:
         lines.append(f"Vsupply_{group} vdd_{group} 0 {vdd}")
@@ -159,6 +174,12 @@ def write_deck(path, header, netlist, settings):
                          ("slice_b_trim", settings["slice_b_trim"])):
         for bit, value in zip(range(5, -1, -1), signed_bits(code)):
             levels[f"{prefix}{bit}"] = value
+    # Hold the code that the last conversion left, near lpf, as rx_sar does while idle.
+    # The comparator keeps firing, so it sits near its threshold, where its kickback is largest.
+    for bit in range(6, -1, -1):
+        levels[f"sar_code{bit}"] = settings["sar_code"] >> bit & 1
+    levels["sar_dither1"] = 0
+    levels["sar_dither0"] = 0
     for name, value in levels.items():
         lines.append(f"Vlevel_{name} {name}_level 0 {vdd * value}")
         lines.append(f"Rlevel_{name} {name}_level {name} 1k")
@@ -169,6 +190,8 @@ def write_deck(path, header, netlist, settings):
              + " ".join(f"dcoc_trim{bit}" for bit in range(5, -1, -1)) + " "
              + " ".join(f"slice_a_trim{bit}" for bit in range(5, -1, -1)) + " "
              + " ".join(f"slice_b_trim{bit}" for bit in range(5, -1, -1)) + " "
+             + "sar_clk_in " + " ".join(f"sar_code{bit}" for bit in range(6, -1, -1))
+             + " sar_dither1 sar_dither0 sar_cmp "
              + "qa0 qa1 qa2 qa3 qb0 qb1 qb2 qb3 "
              + " ".join(f"vdd_{group}" for group in SUPPLIES) + " 0")
     lines.append(f"Xlane {ports} lane")
@@ -179,8 +202,13 @@ def write_deck(path, header, netlist, settings):
     lines.append(f".option {settings['aid']}")
     lines.append("")
 
+    # The split pairs of the SAR comparator do not converge to 1 pA of gate leakage, and the
+    # time step collapses when its latch resets unless the charge tolerance is 0.1 aC
+    lines.append(".option abstol=1e-9 chgtol=1e-16")
+    lines.append("")
+
     lines.append("* Logic input load")
-    for name in OUTPUTS:
+    for name in OUTPUTS + ["sar_cmp"]:
         lines.append(f"Cload_{name} {name} 0 1f")
     lines.append("")
 
@@ -318,11 +346,12 @@ def main():
 
     # Find solver settings that reach the operating point
     operating_deck = workdir / "lane_op.sp"
+    settings["sar_code"] = SAR_START_CODE
     for aid in OPERATING_POINT_AIDS:
         settings["aid"] = aid
         write_deck(operating_deck, header, netlist, {**settings, "operating_point_only": True})
         try:
-            spice.run(operating_deck, workdir, workdir / "lane_op.log")
+            output = spice.run(operating_deck, workdir, workdir / "lane_op.log")
             break
         except spice.SimulationError:
             print(f"operating point failed with {aid}", file=sys.stderr, flush=True)
@@ -330,6 +359,14 @@ def main():
         print("lane failed: no solver setting reached the operating point", file=sys.stderr)
         return 1
     print(f"operating point reached with {aid}", file=sys.stderr, flush=True)
+
+    # Set the SAR code to the string tap just below lpf
+    found = re.search(r"v\(xlane\.lpf\)\s*=\s*(\S+)", output)
+    if not found:
+        print("lane failed: the operating point printed no lpf", file=sys.stderr)
+        return 1
+    settings["sar_code"] = int(np.clip(np.floor(float(found.group(1)) / SAR_LSB - 0.5), 0, 127))
+    report("sar_code", settings["sar_code"])
 
     # Simulate
     deck = workdir / "lane.sp"

@@ -330,6 +330,55 @@ switch tree from the top taps and the regulation loop took over 2 ns to
 restore them. A 5 pF capacitor on the top holds it, and the full-scale step now
 settles in about 0.5 ns.
 
+SAR comparator
+--------------
+
+Slicer cell not reused
+~~~~~~~~~~~~~~~~~~~~~~
+
+The plan used the slicer cell at 500 MHz as the SAR comparator. Its nmos pair
+needs an input common mode near 0.5 V, while ``lpf`` and the string run from
+0 to 0.5 V, so near the bottom of the range the pair is off. Its offset sigma
+before trim is about 25 mV, which is six SAR LSB, and the monitor has no trim.
+The comparator (``analog/sarcmp.sp``) is therefore its own cell. Two static
+pmos stages with resistor loads come first, since a pmos pair works with its
+inputs at 0 V and a resistor load adds no threshold mismatch. A pmos-input
+StrongARM and a NAND hold latch follow. Each pair device is split into
+parallel instances with their own threshold draws (64 a side in the first
+stage), so that it averages its mismatch like one large device. The static
+stages also keep the latch's kickback off ``lpf`` and the string.
+
+Newton stalls on the split first stage
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With all 64 instances of each side on one source node, a static input took
+about 30 Newton iterations a time point, against 2 to 3 for the other
+blocks, and a 2 ns transient ran for minutes. The first stage is now four
+pairs of 16 instances a side, each with its own 10 uA tail, and the drains
+joined.
+
+Transients stop at the clock edge
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With ``pmos_slvt`` pairs the transient stopped with "timestep too small"
+at the first clock edge, even with the latch removed and the preamplifier
+static. The same circuit with ``pmos_lvt`` pairs runs at about 2 Newton
+iterations a time point once the absolute current tolerance is 1 nA instead
+of 1 pA, because the gate leakage of the split devices does not converge to
+1 pA. The whole comparator then still stopped 22 ps after a falling clock
+edge, when the latch resets, until the charge tolerance was tightened from
+10 aC to 0.1 aC. Every deck that holds the comparator (the lane and the
+``sar`` bench) sets ``abstol=1e-9 chgtol=1e-16``. The ``lvt`` pair costs
+headroom at the top of the range, where its source rises towards the supply.
+
+Hold latch balanced at the operating point
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+During reset both latch outputs are low, so the NAND hold latch has a
+balanced operating point with both of its nodes at about 0.31 V, and the
+first time steps failed while it resolved. The ``sar`` bench starts the latch
+from one side with ``.ic``.
+
 Bias mirror
 -----------
 

@@ -1,0 +1,383 @@
+#!/usr/bin/env python3
+"""SAR monitor conversion bench"""
+
+import argparse
+import os
+import re
+import resource
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from rxlane import spice  # noqa: E402
+
+OSDI = Path(os.environ.get("PDK_ROOT", "")) / "asap7" / "models" / "osdi" / "bsimcmg.osdi"
+CELLS = ["dcoc", "bias", "sar_dac", "sarcmp", "clkbuf"]
+
+PERIOD = 2e-9
+CLOCK_EDGE = 10e-12
+START_EDGE = 3e-9
+CONVERSION_CYCLES = 32
+STOP = START_EDGE + (CONVERSION_CYCLES + 3) * PERIOD
+SINKS_UA = (5, 20, 50, 100, 200, 300)
+OFFSET_SINK_UA = 50
+SEEDS = tuple(range(1, 21))
+SIGMA_V = 15e-3
+OFFSET_SPAN_V = 40e-3
+STAIR_STEPS = 12
+STAIR_STEP_V = 0.4e-3
+FRONTEND_OHM = 2.8e3
+SETTLE_LSB = 0.125
+CODE_BITS = 7
+READING = re.compile(r"sar reading (\d+) at (\d+) ps")
+PROBES = {"lpf": "lpf", "sense": "xcmp.sense", "dac": "dacout", "sar_clock": "sarclk",
+          "decision": "cmp", "code_clock": "clkword", "tap0": "xdac.tap0",
+          "tap127": "xdac.tap127"}
+
+
+class BenchError(RuntimeError):
+    """A conversion that did not give a reading."""
+
+
+def compile_control(workdir):
+    """Compile rx_sar and its co-simulation shell for d_cosim."""
+    image = Path(workdir) / "sar_cosim"
+    command = ["iverilog", "-g2012", "-o", str(image), str(ROOT / "benches" / "sar_cosim.sv"),
+               str(ROOT / "rtl" / "rx_sar.sv")]
+    result = subprocess.run(command, capture_output=True, text=True)
+    if result.returncode != 0:
+        raise BenchError(f"iverilog failed: {result.stderr.strip()}")
+    return image
+
+
+def pulse(name, vdd, delay):
+    width = PERIOD / 2 - CLOCK_EDGE
+    return f"V{name} {name}_source 0 PULSE(0 {vdd} {delay:.4e} {CLOCK_EDGE:.1e} {CLOCK_EDGE:.1e} {width:.4e} {PERIOD:.4e})"
+
+
+def write_deck(path, header, netlist, image, vdd, sink_ua, waves, sigma=0.0, seed=None):
+    """Write one conversion of lpf at a sink current through rx_sar."""
+    lines = ["* SAR conversion"]
+    if seed is not None:
+        lines.append(f".option seed={seed}")
+    lines += [f".include {header}", f".include {netlist}", ""]
+
+    # Loosen the current tolerance to 1 nA and tighten the charge tolerance to 0.1 aC
+    # Gate leakage of the split comparator pairs does not converge to 1 pA, and Newton then
+    # takes 25 iterations a time point. The charge tolerance keeps the time step from
+    # collapsing when the latch resets.
+    lines += [".option abstol=1e-9 chgtol=1e-16", ""]
+
+    lines += ["* Supplies and reference",
+              f"Vdd vdd 0 {vdd}",
+              f"Vsar vdd_sar 0 {vdd}",
+              "Iref vdd iref 20u",
+              "Xbias iref nbias pbias vdd 0 bias", ""]
+
+    lines += ["* Close the offset loop through the front-end gain",
+              f"Iphoto photo 0 {-sink_ua * 1e-6:.6e}",
+              "Rphoto photo 0 1",
+              f"Bsensep sense_p_source 0 V = 0.5 + 0.5*{FRONTEND_OHM}*(v(photo) - i(Vsinkmeter))",
+              f"Bsensen sense_n_source 0 V = 0.5 - 0.5*{FRONTEND_OHM}*(v(photo) - i(Vsinkmeter))",
+              "Rsensep sense_p_source sense_p 1k",
+              "Rsensen sense_n_source sense_n 1k",
+              "Csensep sense_p 0 1p",
+              "Csensen sense_n 0 1p",
+              "Vtia tia 0 0.35",
+              "Xdcoc sense_p sense_n 0 0 0 0 0 0 0 sinkd lpf nbias vdd 0 dcoc",
+              "Vsinkmeter tia sinkd 0", ""]
+
+    lines += ["* Clocks, the comparator firing 1 ns after each code change",
+              pulse("clkword", vdd, 1e-9),
+              "Rclkword clkword_source clkword 50",
+              pulse("sarclock", vdd, 2e-9),
+              "Rsarclock sarclock_source sarclock_in 50",
+              "Xclkbuf sarclock_in sarclk vdd_sar 0 clkbuf", ""]
+
+    lines += ["* Reset, then start one reading",
+              f"Vreset reset 0 PWL(0 0 {START_EDGE - 1e-9:.4e} 0 {START_EDGE - 0.99e-9:.4e} {vdd})",
+              f"Vstart start 0 PWL(0 0 {START_EDGE - 0.5e-9:.4e} 0 {START_EDGE - 0.49e-9:.4e} {vdd} "
+              f"{START_EDGE + 0.5e-9:.4e} {vdd} {START_EDGE + 0.51e-9:.4e} 0)", ""]
+
+    lines += ["* Logic through the co-simulation",
+              "Alogicin [clkword reset start cmp] [dclk dreset dstart dcmp] logic_in",
+              f".model logic_in adc_bridge in_low={0.3 * vdd:.4f} in_high={0.7 * vdd:.4f} rise_delay=1p fall_delay=1p",
+              f".model control d_cosim simulation=\"ivlng\" sim_args=[\"{image}\"]",
+              "Acontrol [dclk dreset dstart dcmp] [dcode6 dcode5 dcode4 dcode3 dcode2 dcode1 dcode0 "
+              "ddither1 ddither0 ddone dr8 dr7 dr6 dr5 dr4 dr3 dr2 dr1 dr0] control",
+              "Alogicout [dcode6 dcode5 dcode4 dcode3 dcode2 dcode1 dcode0 ddither1 ddither0] "
+              "[lcode6 lcode5 lcode4 lcode3 lcode2 lcode1 lcode0 ldither1 ldither0] logic_out",
+              f".model logic_out dac_bridge out_low=0 out_high={vdd} t_rise=10p t_fall=10p"]
+    for name in [f"code{bit}" for bit in range(CODE_BITS - 1, -1, -1)] + ["dither1", "dither0"]:
+        lines.append(f"Rdrive_{name} l{name} {name} 200")
+    lines.append("")
+
+    lines += ["* Monitor",
+              "Xdac code6 code5 code4 code3 code2 code1 code0 dither1 dither0 dacout pbias vdd_sar 0 sar_dac",
+              f"Xcmp lpf dacout sarclk cmp pbias vdd_sar 0 sarcmp sigma={sigma}",
+              "Ccmp cmp 0 1f", ""]
+
+    # The hold latch has a balanced operating point, so start it from one side
+    lines += ["* Start the hold latch on one side",
+              f".ic v(xcmp.state)={vdd} v(xcmp.state_bar)=0", ""]
+
+    names = list(PROBES)
+    lines += [".control", f"pre_osdi {OSDI}", "set num_threads=1",
+              f"tran 2p {STOP:.4e} 0 5p",
+              *[f"let {name} = v({node})" for name, node in PROBES.items()],
+              "let supply_sar = i(vsar)",
+              "set wr_singlescale", "set wr_vecnames", "option numdgt=9",
+              f"wrdata {waves} {' '.join(names)} supply_sar", "quit", ".endc", ".end"]
+    Path(path).write_text("\n".join(lines) + "\n")
+    return names + ["supply_sar"]
+
+
+def read_reading(output):
+    """Return the one reading that rx_sar reported in an ngspice log."""
+    found = READING.findall(output)
+    if len(found) != 1:
+        raise BenchError(f"expected one reading from rx_sar, found {len(found)}")
+    return int(found[0][0])
+
+
+def reading_error(reading, lpf_v, lsb_v):
+    """Return the reading minus floor(4 lpf / LSB), in quarter LSB."""
+    if not lsb_v > 0:
+        raise BenchError(f"the LSB must be positive, not {lsb_v}")
+    return reading - int(np.floor(4 * lpf_v / lsb_v))
+
+
+def trial_times(time, sar_clock, vdd, start, stop):
+    """Return the rising edges of the comparator clock inside a window."""
+    above = sar_clock >= vdd / 2
+    index = np.nonzero(~above[:-1] & above[1:])[0]
+    fraction = (vdd / 2 - sar_clock[index]) / (sar_clock[index + 1] - sar_clock[index])
+    edges = time[index] + fraction * (time[index + 1] - time[index])
+    return edges[(edges > start) & (edges < stop)]
+
+
+def offset_bracket(differences, decisions):
+    """Return the comparator threshold bracket from input differences and decisions.
+
+    A decision of 1 means the lpf side was taken as the higher. The threshold lies
+    above every difference that gave 0 and below every one that gave 1.
+    """
+    differences = np.asarray(differences, dtype=float)
+    decisions = np.asarray(decisions, dtype=bool)
+    if differences.size == 0 or differences.shape != decisions.shape:
+        raise BenchError("the offset needs one decision for each input difference")
+    if decisions.all() or not decisions.any():
+        raise BenchError("every decision went one way, so the threshold is not bracketed")
+    low = differences[~decisions].max()
+    high = differences[decisions].min()
+    return low, high
+
+
+def settling_margin(time, dac, changes, firings, lsb_v, final_times):
+    """Return the worst time left between the DAC settling and the firing, and the worst error.
+
+    The DAC counts as settled once it stays within SETTLE_LSB of the value it holds just
+    before the next code change.
+    """
+    margins = []
+    errors = []
+    for change, firing, final_time in zip(changes, firings, final_times):
+        final = np.interp(final_time, time, dac)
+        window = (time >= change) & (time <= final_time)
+        outside = np.nonzero(np.abs(dac[window] - final) > SETTLE_LSB * lsb_v)[0]
+        settled = time[window][outside[-1]] if outside.size else change
+        margins.append(firing - settled)
+        errors.append(abs(np.interp(firing, time, dac) - final) / lsb_v)
+    return min(margins), max(errors)
+
+
+def convert(workdir, header, netlist, vdd, sink_ua, sigma=0.0, seed=None, tag="nominal"):
+    """Convert lpf once at a sink current and return the reading and its waveforms' figures."""
+    workdir = Path(workdir)
+    image = workdir / "sar_cosim"
+    if not image.exists():
+        compile_control(workdir)
+    deck = workdir / f"sar_{tag}.sp"
+    waves_path = workdir / f"sar_{tag}.dat"
+    names = write_deck(deck, header, netlist, image, vdd, sink_ua, waves_path, sigma, seed)
+    output = spice.run(deck, workdir, workdir / f"sar_{tag}.log")
+    waves = spice.read_wrdata(waves_path, names)
+    spice.check_end_time(waves, STOP)
+    reading = read_reading(output)
+    time = waves["time"]
+
+    # Take lpf and the string before the first code step
+    before = time < START_EDGE
+    lpf_v = float(np.mean(waves["lpf"][before]))
+    lsb_v = float(np.mean(waves["tap127"][before] - waves["tap0"][before])) / 127
+    base_lsb = float(np.mean(waves["tap0"][before])) / lsb_v
+
+    # Find the trials and their decisions
+    window_start = START_EDGE
+    window_stop = START_EDGE + CONVERSION_CYCLES * PERIOD + PERIOD / 2
+    firings = trial_times(time, waves["sar_clock"], vdd, window_start, window_stop)
+    changes = firings - PERIOD / 2
+    final_times = firings + PERIOD / 2 - 20e-12
+    difference = np.interp(firings, time, waves["sense"] - waves["dac"])
+    decided = np.interp(firings + PERIOD / 2 - 20e-12, time, waves["decision"]) > vdd / 2
+    keep = np.arange(firings.size) % 8 != 7
+    low, high = offset_bracket(difference[keep], decided[keep])
+
+    # Measure the disturbance and the settling
+    during = (time >= START_EDGE) & (time <= window_stop)
+    kickback_lpf = float(np.ptp(waves["lpf"][during]))
+    kickback_sense = float(np.ptp(waves["sense"][during]))
+    margin, settle_error = settling_margin(time, waves["dac"], changes[keep], firings[keep], lsb_v,
+                                           final_times[keep])
+    power = float(-np.mean(waves["supply_sar"][during]) * vdd)
+    return {"reading": reading, "lpf_v": lpf_v, "lsb_v": lsb_v, "base_lsb": base_lsb,
+            "error_quarter_lsb": reading_error(reading, lpf_v, lsb_v),
+            "offset_low_v": float(low), "offset_high_v": float(high),
+            "kickback_lpf_v": kickback_lpf, "kickback_sense_v": kickback_sense,
+            "settling_margin_s": margin, "settling_error_lsb": settle_error, "power_w": power}
+
+
+def write_offset_decks(folder, header, netlist, vdd, level_v, seed, sigma, centre_v=None):
+    """Write the comparator-only decks: a DC sweep of its preamplifier, or a staircase around centre_v."""
+    lines = ["* SAR comparator offset", f".option seed={seed}", f".include {header}",
+             f".include {netlist}", "", ".option abstol=1e-9 chgtol=1e-16", "",
+             "* Supplies and reference",
+             f"Vdd vdd 0 {vdd}", "Iref vdd iref 20u", "Xbias iref nbias pbias vdd 0 bias", "",
+             "* lpf side at its level, string side through the switch tree resistance",
+             f"Vlevel lpf 0 {level_v}",
+             f"Vstring string 0 {level_v}" if centre_v is None else
+             "Vstring string 0 PWL(" + staircase(centre_v) + ")",
+             "Rstring string dacout 50k", "Cstring dacout 0 2f", ""]
+    if centre_v is None:
+        lines += ["* Hold the latch in reset", "Vclock clk_source 0 0"]
+    else:
+        lines += ["* Clock at 500 MHz", pulse("clk", vdd, 1e-9).replace("Vclk", "Vclock")]
+    lines += ["Rclock clk_source clk_in 50", "Xclkbuf clk_in sarclk vdd 0 clkbuf",
+              f"Xcmp lpf dacout sarclk cmp pbias vdd 0 sarcmp sigma={sigma}", "Ccmp cmp 0 1f",
+              f".ic v(xcmp.state)={vdd} v(xcmp.state_bar)=0", ""]
+    if centre_v is None:
+        sweep = f"dc Vstring {level_v - OFFSET_SPAN_V:.6f} {level_v + OFFSET_SPAN_V:.6f} 0.0005"
+        body = [sweep, "let preamp = v(xcmp.second_p) - v(xcmp.second_n)",
+                "meas dc flip find v(string) when preamp=0", "echo \"preamp_flip_v = $&flip\""]
+    else:
+        body = [f"tran 2p {STAIR_STEPS * PERIOD + 1e-9:.4e} 0 5p",
+                "set wr_singlescale", "set wr_vecnames", "option numdgt=9",
+                "wrdata offset.dat v(xcmp.sense) v(dacout) v(sarclk) v(cmp)"]
+    deck = Path(folder) / ("offset_dc.sp" if centre_v is None else "offset_tran.sp")
+    deck.write_text("\n".join(lines + [".control", f"pre_osdi {OSDI}", "set num_threads=1", *body,
+                                       "quit", ".endc", ".end"]) + "\n")
+    return deck
+
+
+def staircase(centre_v):
+    """Return PWL points that step the string side by STAIR_STEP_V each clock around centre_v."""
+    points = []
+    for step in range(STAIR_STEPS):
+        value = centre_v + (step - STAIR_STEPS / 2 + 0.5) * STAIR_STEP_V
+        start = step * PERIOD + 0.1e-9 if step else 0.0
+        points.append(f"{start:.4e} {value:.6f} {(step + 1) * PERIOD + 0.05e-9:.4e} {value:.6f}")
+    return " ".join(points)
+
+
+def comparator_offset(workdir, header, netlist, vdd, level_v, seed, sigma=SIGMA_V):
+    """Return the comparator threshold bracket (lpf minus string at the flip) for one seed."""
+    folder = Path(workdir) / f"offset_seed{seed}"
+    folder.mkdir(exist_ok=True)
+
+    # Find the preamplifier balance by a DC sweep
+    deck = write_offset_decks(folder, header, netlist, vdd, level_v, seed, sigma)
+    output = spice.run(deck, folder, folder / "offset_dc.log")
+    found = re.search(r"preamp_flip_v = (\S+)", output)
+    if not found:
+        raise BenchError(f"seed {seed}: the preamplifier does not balance within the sweep")
+    centre = float(found.group(1))
+
+    # Step the string across the balance, one decision a clock
+    deck = write_offset_decks(folder, header, netlist, vdd, level_v, seed, sigma, centre)
+    spice.run(deck, folder, folder / "offset_tran.log")
+    names = ["v(xcmp.sense)", "v(dacout)", "v(sarclk)", "v(cmp)"]
+    waves = spice.read_wrdata(folder / "offset.dat", names)
+    spice.check_end_time(waves, STAIR_STEPS * PERIOD + 1e-9)
+    time = waves["time"]
+    firings = trial_times(time, waves["v(sarclk)"], vdd, 0.5e-9, STAIR_STEPS * PERIOD + 0.5e-9)
+    difference = np.interp(firings, time, waves["v(xcmp.sense)"] - waves["v(dacout)"])
+    decided = np.interp(firings + PERIOD / 2 - 20e-12, time, waves["v(cmp)"]) > vdd / 2
+    return offset_bracket(difference, decided)
+
+
+def report(name, value, digits=4):
+    print(f"{name} = {value + 0.0:.{digits}g}", flush=True)
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--sinks", default=",".join(str(value) for value in SINKS_UA),
+                        help="sink currents in uA")
+    parser.add_argument("--seeds", type=int, default=len(SEEDS), help="mismatch seeds")
+    arguments = parser.parse_args()
+    try:
+        workdir = Path(os.environ["SIGNOFF_DIR"]).resolve()
+        header = Path(os.environ["SIGNOFF_HEADER"]).resolve()
+        netlist = Path(os.environ["SIGNOFF_NETLIST"]).resolve()
+        vdd = float(os.environ["SIGNOFF_VDD"])
+    except KeyError as error:
+        raise SystemExit(f"{error.args[0]} is not set; run the bench with signoff sim")
+    if not OSDI.is_file():
+        raise SystemExit(f"no BSIM-CMG model at {OSDI}; set PDK_ROOT to the kit's root")
+    missing = [cell for cell in CELLS if cell not in spice.subckt_names(netlist.read_text())]
+    if missing:
+        raise SystemExit(f"the netlist lacks {', '.join(missing)}")
+    sinks = [float(value) for value in arguments.sinks.split(",") if value.strip()]
+
+    try:
+        compile_control(workdir)
+
+        # Convert at each sink current without mismatch
+        results = []
+        for sink in sinks:
+            print(f"converting at {sink:g} uA", file=sys.stderr, flush=True)
+            result = convert(workdir, header, netlist, vdd, sink, tag=f"sink{sink:g}")
+            results.append(result)
+            print(f"sink {sink:g} uA: lpf {result['lpf_v'] * 1e3:.2f} mV, reading {result['reading']}, "
+                  f"error {result['error_quarter_lsb']:+d} quarter LSB", file=sys.stderr, flush=True)
+        lsb = results[0]["lsb_v"]
+        report("sar_lsb_mv", lsb * 1e3)
+        report("string_base_lsb", results[0]["base_lsb"])
+        errors = [result["error_quarter_lsb"] for result in results]
+        report("reading_error_quarter_lsb", max(abs(value) for value in errors))
+        offsets = [(result["offset_low_v"] + result["offset_high_v"]) / 2 for result in results]
+        report("nominal_offset_lsb", max(offsets, key=abs) / lsb)
+        report("kickback_lpf_mv", max(result["kickback_lpf_v"] for result in results) * 1e3)
+        report("kickback_input_lsb", max(result["kickback_sense_v"] for result in results) / lsb)
+        report("settling_margin_ps", min(result["settling_margin_s"] for result in results) * 1e12)
+        report("settling_error_lsb", max(result["settling_error_lsb"] for result in results))
+        report("power_sar_uw", max(result["power_w"] for result in results) * 1e6)
+
+        # Convert with mismatch on the comparator
+        offsets = []
+        for seed in SEEDS[:arguments.seeds]:
+            result = convert(workdir, header, netlist, vdd, OFFSET_SINK_UA, sigma=SIGMA_V, seed=seed,
+                             tag=f"seed{seed}")
+            offset = (result["offset_low_v"] + result["offset_high_v"]) / 2 / result["lsb_v"]
+            offsets.append(offset)
+            print(f"seed {seed}: offset {offset:+.2f} LSB, reading error "
+                  f"{result['error_quarter_lsb']:+d} quarter LSB", file=sys.stderr, flush=True)
+        if offsets:
+            report("offset_worst_lsb", max(abs(value) for value in offsets))
+            report("offset_sigma_lsb", float(np.std(offsets, ddof=1)) if len(offsets) > 1 else 0.0)
+            report("seeds", len(offsets))
+        usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+        report("simulation_cpu_s", usage.ru_utime + usage.ru_stime)
+    except (spice.SimulationError, BenchError) as error:
+        print(f"sar failed: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
