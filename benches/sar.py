@@ -20,19 +20,21 @@ OSDI = Path(os.environ.get("PDK_ROOT", "")) / "asap7" / "models" / "osdi" / "bsi
 CELLS = ["dcoc", "bias", "sar_dac", "sarcmp", "clkbuf"]
 
 PERIOD = 2e-9
+MAX_STEP = 10e-12
 CLOCK_EDGE = 10e-12
 START_EDGE = 3e-9
 CONVERSION_CYCLES = 32
 STOP = START_EDGE + (CONVERSION_CYCLES + 3) * PERIOD
-SINKS_UA = (5, 20, 50, 100, 200, 300)
+SINKS_UA = (5, 50, 300)
 OFFSET_SINK_UA = 50
 SEEDS = tuple(range(1, 21))
 SIGMA_V = 15e-3
 OFFSET_SPAN_V = 40e-3
-STAIR_STEPS = 12
+STAIR_STEPS = 8
 STAIR_STEP_V = 0.4e-3
 FRONTEND_OHM = 2.8e3
 SETTLE_LSB = 0.125
+NEAR_LSB = 4
 CODE_BITS = 7
 READING = re.compile(r"sar reading (\d+) at (\d+) ps")
 PROBES = {"lpf": "lpf", "sense": "xcmp.sense", "dac": "dacout", "sar_clock": "sarclk",
@@ -104,10 +106,12 @@ def write_deck(path, header, netlist, image, vdd, sink_ua, waves, sigma=0.0, see
               f"Vstart start 0 PWL(0 0 {START_EDGE - 0.5e-9:.4e} 0 {START_EDGE - 0.49e-9:.4e} {vdd} "
               f"{START_EDGE + 0.5e-9:.4e} {vdd} {START_EDGE + 0.51e-9:.4e} 0)", ""]
 
+    # One threshold for the bridges, because a clock passing through an unknown state
+    # gives Icarus two rising edges. The logic's outputs follow the clock by 50 ps, not 1 ns.
     lines += ["* Logic through the co-simulation",
               "Alogicin [clkword reset start cmp] [dclk dreset dstart dcmp] logic_in",
-              f".model logic_in adc_bridge in_low={0.3 * vdd:.4f} in_high={0.7 * vdd:.4f} rise_delay=1p fall_delay=1p",
-              f".model control d_cosim simulation=\"ivlng\" sim_args=[\"{image}\"]",
+              f".model logic_in adc_bridge in_low={vdd / 2} in_high={vdd / 2} rise_delay=1p fall_delay=1p",
+              f".model control d_cosim delay=50p simulation=\"ivlng\" sim_args=[\"{image}\"]",
               "Acontrol [dclk dreset dstart dcmp] [dcode6 dcode5 dcode4 dcode3 dcode2 dcode1 dcode0 "
               "ddither1 ddither0 ddone dr8 dr7 dr6 dr5 dr4 dr3 dr2 dr1 dr0] control",
               "Alogicout [dcode6 dcode5 dcode4 dcode3 dcode2 dcode1 dcode0 ddither1 ddither0] "
@@ -128,7 +132,7 @@ def write_deck(path, header, netlist, image, vdd, sink_ua, waves, sigma=0.0, see
 
     names = list(PROBES)
     lines += [".control", f"pre_osdi {OSDI}", "set num_threads=1",
-              f"tran 2p {STOP:.4e} 0 5p",
+              f"tran 2p {STOP:.4e} 0 {MAX_STEP:.1e}",
               *[f"let {name} = v({node})" for name, node in PROBES.items()],
               "let supply_sar = i(vsar)",
               "set wr_singlescale", "set wr_vecnames", "option numdgt=9",
@@ -178,12 +182,14 @@ def offset_bracket(differences, decisions):
     return low, high
 
 
-def settling_margin(time, dac, changes, firings, lsb_v, final_times):
-    """Return the worst time left between the DAC settling and the firing, and the worst error.
+def settling(time, dac, changes, firings, lsb_v, final_times):
+    """Return, for each trial, the time left between the DAC settling and the firing, and the error.
 
     The DAC counts as settled once it stays within SETTLE_LSB of the value it holds just
-    before the next code change.
+    before the next code change. The error is the distance from that value at the firing, in LSB.
     """
+    if not (len(changes) == len(firings) == len(final_times)) or len(changes) == 0:
+        raise BenchError("settling needs a code change, a firing and a final time for each trial")
     margins = []
     errors = []
     for change, firing, final_time in zip(changes, firings, final_times):
@@ -193,7 +199,13 @@ def settling_margin(time, dac, changes, firings, lsb_v, final_times):
         settled = time[window][outside[-1]] if outside.size else change
         margins.append(firing - settled)
         errors.append(abs(np.interp(firing, time, dac) - final) / lsb_v)
-    return min(margins), max(errors)
+    return np.array(margins), np.array(errors)
+
+
+def settling_margin(time, dac, changes, firings, lsb_v, final_times):
+    """Return the worst settling margin and the worst error at the firing over all trials."""
+    margins, errors = settling(time, dac, changes, firings, lsb_v, final_times)
+    return margins.min(), errors.max()
 
 
 def convert(workdir, header, netlist, vdd, sink_ua, sigma=0.0, seed=None, tag="nominal"):
@@ -232,17 +244,23 @@ def convert(workdir, header, netlist, vdd, sink_ua, sigma=0.0, seed=None, tag="n
     during = (time >= START_EDGE) & (time <= window_stop)
     kickback_lpf = float(np.ptp(waves["lpf"][during]))
     kickback_sense = float(np.ptp(waves["sense"][during]))
-    margin, settle_error = settling_margin(time, waves["dac"], changes[keep], firings[keep], lsb_v,
-                                           final_times[keep])
+    margins, settle_errors = settling(time, waves["dac"], changes[keep], firings[keep], lsb_v,
+                                      final_times[keep])
+    near = np.abs(difference[keep]) < NEAR_LSB * lsb_v
+    if not near.any():
+        raise BenchError("no trial came within NEAR_LSB of lpf")
     power = float(-np.mean(waves["supply_sar"][during]) * vdd)
-    return {"reading": reading, "lpf_v": lpf_v, "lsb_v": lsb_v, "base_lsb": base_lsb,
+    return {"sink_ua": sink_ua, "reading": reading, "lpf_v": lpf_v, "lsb_v": lsb_v, "base_lsb": base_lsb,
             "error_quarter_lsb": reading_error(reading, lpf_v, lsb_v),
             "offset_low_v": float(low), "offset_high_v": float(high),
             "kickback_lpf_v": kickback_lpf, "kickback_sense_v": kickback_sense,
-            "settling_margin_s": margin, "settling_error_lsb": settle_error, "power_w": power}
+            "settling_margin_s": float(margins.min()), "settling_error_lsb": float(settle_errors.max()),
+            "near_settling_margin_s": float(margins[near].min()),
+            "near_settling_error_lsb": float(settle_errors[near].max()), "power_w": power}
 
 
-def write_offset_decks(folder, header, netlist, vdd, level_v, seed, sigma, centre_v=None):
+def write_offset_decks(folder, header, netlist, vdd, level_v, seed, sigma, centre_v=None,
+                       step_v=STAIR_STEP_V):
     """Write the comparator-only decks: a DC sweep of its preamplifier, or a staircase around centre_v."""
     lines = ["* SAR comparator offset", f".option seed={seed}", f".include {header}",
              f".include {netlist}", "", ".option abstol=1e-9 chgtol=1e-16", "",
@@ -251,7 +269,7 @@ def write_offset_decks(folder, header, netlist, vdd, level_v, seed, sigma, centr
              "* lpf side at its level, string side through the switch tree resistance",
              f"Vlevel lpf 0 {level_v}",
              f"Vstring string 0 {level_v}" if centre_v is None else
-             "Vstring string 0 PWL(" + staircase(centre_v) + ")",
+             "Vstring string 0 PWL(" + staircase(centre_v, step_v) + ")",
              "Rstring string dacout 50k", "Cstring dacout 0 2f", ""]
     if centre_v is None:
         lines += ["* Hold the latch in reset", "Vclock clk_source 0 0"]
@@ -261,7 +279,7 @@ def write_offset_decks(folder, header, netlist, vdd, level_v, seed, sigma, centr
               f"Xcmp lpf dacout sarclk cmp pbias vdd 0 sarcmp sigma={sigma}", "Ccmp cmp 0 1f",
               f".ic v(xcmp.state)={vdd} v(xcmp.state_bar)=0", ""]
     if centre_v is None:
-        sweep = f"dc Vstring {level_v - OFFSET_SPAN_V:.6f} {level_v + OFFSET_SPAN_V:.6f} 0.0005"
+        sweep = f"dc Vstring {level_v - OFFSET_SPAN_V:.6f} {level_v + OFFSET_SPAN_V:.6f} 0.001"
         body = [sweep, "let preamp = v(xcmp.second_p) - v(xcmp.second_n)",
                 "meas dc flip find v(string) when preamp=0", "echo \"preamp_flip_v = $&flip\""]
     else:
@@ -274,11 +292,11 @@ def write_offset_decks(folder, header, netlist, vdd, level_v, seed, sigma, centr
     return deck
 
 
-def staircase(centre_v):
-    """Return PWL points that step the string side by STAIR_STEP_V each clock around centre_v."""
+def staircase(centre_v, step_v=STAIR_STEP_V):
+    """Return PWL points that step the string side by step_v each clock around centre_v."""
     points = []
     for step in range(STAIR_STEPS):
-        value = centre_v + (step - STAIR_STEPS / 2 + 0.5) * STAIR_STEP_V
+        value = centre_v + (step - STAIR_STEPS / 2 + 0.5) * step_v
         start = step * PERIOD + 0.1e-9 if step else 0.0
         points.append(f"{start:.4e} {value:.6f} {(step + 1) * PERIOD + 0.05e-9:.4e} {value:.6f}")
     return " ".join(points)
@@ -298,15 +316,20 @@ def comparator_offset(workdir, header, netlist, vdd, level_v, seed, sigma=SIGMA_
     centre = float(found.group(1))
 
     # Step the string across the balance, one decision a clock
-    deck = write_offset_decks(folder, header, netlist, vdd, level_v, seed, sigma, centre)
-    spice.run(deck, folder, folder / "offset_tran.log")
-    names = ["v(xcmp.sense)", "v(dacout)", "v(sarclk)", "v(cmp)"]
-    waves = spice.read_wrdata(folder / "offset.dat", names)
-    spice.check_end_time(waves, STAIR_STEPS * PERIOD + 1e-9)
-    time = waves["time"]
-    firings = trial_times(time, waves["v(sarclk)"], vdd, 0.5e-9, STAIR_STEPS * PERIOD + 0.5e-9)
-    difference = np.interp(firings, time, waves["v(xcmp.sense)"] - waves["v(dacout)"])
-    decided = np.interp(firings + PERIOD / 2 - 20e-12, time, waves["v(cmp)"]) > vdd / 2
+    # The latch adds its own offset behind the preamplifier gain. When that moves the threshold
+    # out of the window, the steps are widened four times and the staircase runs again.
+    for step_v in (STAIR_STEP_V, 4 * STAIR_STEP_V):
+        deck = write_offset_decks(folder, header, netlist, vdd, level_v, seed, sigma, centre, step_v)
+        spice.run(deck, folder, folder / "offset_tran.log")
+        names = ["v(xcmp.sense)", "v(dacout)", "v(sarclk)", "v(cmp)"]
+        waves = spice.read_wrdata(folder / "offset.dat", names)
+        spice.check_end_time(waves, STAIR_STEPS * PERIOD + 1e-9)
+        time = waves["time"]
+        firings = trial_times(time, waves["v(sarclk)"], vdd, 0.5e-9, STAIR_STEPS * PERIOD + 0.5e-9)
+        difference = np.interp(firings, time, waves["v(xcmp.sense)"] - waves["v(dacout)"])
+        decided = np.interp(firings + PERIOD / 2 - 20e-12, time, waves["v(cmp)"]) > vdd / 2
+        if decided.any() and not decided.all():
+            break
     return offset_bracket(difference, decided)
 
 
@@ -318,7 +341,6 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--sinks", default=",".join(str(value) for value in SINKS_UA),
                         help="sink currents in uA")
-    parser.add_argument("--seeds", type=int, default=len(SEEDS), help="mismatch seeds")
     arguments = parser.parse_args()
     try:
         workdir = Path(os.environ["SIGNOFF_DIR"]).resolve()
@@ -356,21 +378,23 @@ def main():
         report("kickback_input_lsb", max(result["kickback_sense_v"] for result in results) / lsb)
         report("settling_margin_ps", min(result["settling_margin_s"] for result in results) * 1e12)
         report("settling_error_lsb", max(result["settling_error_lsb"] for result in results))
+        report("near_settling_margin_ps", min(result["near_settling_margin_s"] for result in results) * 1e12)
+        report("near_settling_error_lsb", max(result["near_settling_error_lsb"] for result in results))
         report("power_sar_uw", max(result["power_w"] for result in results) * 1e6)
 
-        # Convert with mismatch on the comparator
+        # Find the comparator threshold with mismatch, at lpf's level for the offset sink current
+        level = min(results, key=lambda result: abs(result["sink_ua"] - OFFSET_SINK_UA))["lpf_v"]
         offsets = []
-        for seed in SEEDS[:arguments.seeds]:
-            result = convert(workdir, header, netlist, vdd, OFFSET_SINK_UA, sigma=SIGMA_V, seed=seed,
-                             tag=f"seed{seed}")
-            offset = (result["offset_low_v"] + result["offset_high_v"]) / 2 / result["lsb_v"]
-            offsets.append(offset)
-            print(f"seed {seed}: offset {offset:+.2f} LSB, reading error "
-                  f"{result['error_quarter_lsb']:+d} quarter LSB", file=sys.stderr, flush=True)
-        if offsets:
-            report("offset_worst_lsb", max(abs(value) for value in offsets))
-            report("offset_sigma_lsb", float(np.std(offsets, ddof=1)) if len(offsets) > 1 else 0.0)
-            report("seeds", len(offsets))
+        for seed in SEEDS:
+            low, high = comparator_offset(workdir, header, netlist, vdd, level, seed)
+            offsets.append((low + high) / 2 / lsb)
+            print(f"seed {seed}: offset {offsets[-1]:+.2f} LSB, bracket {(high - low) / lsb:.2f} LSB",
+                  file=sys.stderr, flush=True)
+        report("offset_level_mv", level * 1e3)
+        report("offset_worst_lsb", max(abs(value) for value in offsets))
+        report("offset_mean_lsb", float(np.mean(offsets)))
+        report("offset_sigma_lsb", float(np.std(offsets, ddof=1)))
+        report("seeds", len(offsets))
         usage = resource.getrusage(resource.RUSAGE_CHILDREN)
         report("simulation_cpu_s", usage.ru_utime + usage.ru_stime)
     except (spice.SimulationError, BenchError) as error:

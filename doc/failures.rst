@@ -330,6 +330,25 @@ switch tree from the top taps and the regulation loop took over 2 ns to
 restore them. A 5 pF capacitor on the top holds it, and the full-scale step now
 settles in about 0.5 ns.
 
+Readings half an LSB low
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+The bottom resistor carries the 10 uA of the string and the 10 uA of the
+replica, so tap 0 sits at half an LSB and every tap k at k + 1/2 LSB. The
+four dithered conversions then sum to floor(4 lpf / LSB) - 5, and ``rx_sar``
+adds back only the 3 of the dither, so every reading of the ``sar`` bench is
+2 quarter LSB below floor(4 lpf / LSB). This is not fixed here. Either
+``rx_sar`` adds 5, or the model reads ``lpf`` against taps at k + 1/2 LSB.
+
+Settling with the comparator on the output
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the comparator's first stage on the string output, the first step of a
+reading (code 0 to 64) is 0.3 LSB short of its final value when the
+comparator fires, and the 32 LSB step 0.12 LSB short. Both trials are decided
+with more than 12 LSB between ``lpf`` and the string. Every trial that is
+decided with less than 4 LSB is within 0.05 LSB at the firing. This stands.
+
 SAR comparator
 --------------
 
@@ -378,6 +397,17 @@ During reset both latch outputs are low, so the NAND hold latch has a
 balanced operating point with both of its nodes at about 0.31 V, and the
 first time steps failed while it resolved. The ``sar`` bench starts the latch
 from one side with ``.ic``.
+
+Logic one clock late in the conversion bench
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first conversions through ``rx_sar`` in Icarus read 233 where about 78
+was due. The ``d_cosim`` model delays its outputs by 1 ns unless told
+otherwise, so each code reached the string exactly when the comparator fired
+on it. The bench now sets a 50 ps delay. The ADC bridge of the word clock had
+two thresholds as well, and a clock that passes through the unknown state
+between them gives Icarus two rising edges. Every bridge into the logic now
+has one threshold at half the supply.
 
 Bias mirror
 -----------

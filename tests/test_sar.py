@@ -124,3 +124,11 @@ def test_trial_times_finds_rising_edges():
     clock = np.where((time % 2e-9) >= 1e-9, 0.7, 0.0)
     edges = sar.trial_times(time, clock, 0.7, 0.5e-9, 9e-9)
     assert np.allclose(edges, [1e-9, 3e-9, 5e-9, 7e-9], atol=2e-12)
+
+
+def test_settling_needs_matching_trials():
+    time, wave = rc_steps(50e-12, LSB)
+    with pytest.raises(sar.BenchError):
+        sar.settling(time, wave, np.array([0.0, 2e-9]), np.array([1e-9]), LSB, np.array([1.98e-9]))
+    with pytest.raises(sar.BenchError):
+        sar.settling(time, wave, np.array([]), np.array([]), LSB, np.array([]))
