@@ -27,7 +27,7 @@ OSDI = Path(os.environ.get("PDK_ROOT", "")) / "asap7" / "models" / "osdi" / "bsi
 
 LANE_BLOCKS = ["tia", "s2d", "ctle", "la", "dcoc", "slicer", "demux", "clkbuf", "bias", "sar_dac",
                "sarcmp"]
-STANDIN_BLOCKS = LANE_BLOCKS
+STANDIN_BLOCKS = [block for block in LANE_BLOCKS if block != "sarcmp"]
 OUTPUTS = ["qa0", "qa1", "qa2", "qa3", "qb0", "qb1", "qb2", "qb3"]
 PROBES = ["clk8", "clk8b", "clk2a", "clk2b", "la_p", "la_n", "lpf", "sar_clk"]
 SUPPLIES = ["tia", "s2d", "ctle", "la", "dcoc", "slicer", "demux", "clk", "bias", "sar"]

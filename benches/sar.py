@@ -21,6 +21,7 @@ CELLS = ["dcoc", "bias", "sar_dac", "sarcmp", "clkbuf"]
 
 PERIOD = 2e-9
 MAX_STEP = 10e-12
+SOLVER_OPTIONS = ".option abstol=1e-9 chgtol=1e-16 method=gear"
 CLOCK_EDGE = 10e-12
 START_EDGE = 3e-9
 CONVERSION_CYCLES = 32
@@ -69,11 +70,11 @@ def write_deck(path, header, netlist, image, vdd, sink_ua, waves, sigma=0.0, see
         lines.append(f".option seed={seed}")
     lines += [f".include {header}", f".include {netlist}", ""]
 
-    # Loosen the current tolerance to 1 nA and tighten the charge tolerance to 0.1 aC
+    # Loosen the current tolerance to 1 nA, tighten the charge tolerance to 0.1 aC and integrate by gear
     # Gate leakage of the split comparator pairs does not converge to 1 pA, and Newton then
     # takes 25 iterations a time point. The charge tolerance keeps the time step from
-    # collapsing when the latch resets.
-    lines += [".option abstol=1e-9 chgtol=1e-16", ""]
+    # collapsing when the latch resets, and gear when it resolves a balanced input at slow.
+    lines += [SOLVER_OPTIONS, ""]
 
     lines += ["* Supplies and reference",
               f"Vdd vdd 0 {vdd}",
@@ -263,7 +264,7 @@ def write_offset_decks(folder, header, netlist, vdd, level_v, seed, sigma, centr
                        step_v=STAIR_STEP_V):
     """Write the comparator-only decks: a DC sweep of its preamplifier, or a staircase around centre_v."""
     lines = ["* SAR comparator offset", f".option seed={seed}", f".include {header}",
-             f".include {netlist}", "", ".option abstol=1e-9 chgtol=1e-16", "",
+             f".include {netlist}", "", SOLVER_OPTIONS, "",
              "* Supplies and reference",
              f"Vdd vdd 0 {vdd}", "Iref vdd iref 20u", "Xbias iref nbias pbias vdd 0 bias", "",
              "* lpf side at its level, string side through the switch tree resistance",
@@ -331,6 +332,12 @@ def comparator_offset(workdir, header, netlist, vdd, level_v, seed, sigma=SIGMA_
         if decided.any() and not decided.all():
             break
     return offset_bracket(difference, decided)
+
+
+def nominal_offset(workdir, header, netlist, vdd, level_v):
+    """Return the comparator offset without mismatch (lpf minus string at the flip, volts)."""
+    low, high = comparator_offset(workdir, header, netlist, vdd, level_v, seed=1, sigma=0.0)
+    return (low + high) / 2
 
 
 def report(name, value, digits=4):

@@ -387,8 +387,11 @@ of 1 pA, because the gate leakage of the split devices does not converge to
 1 pA. The whole comparator then still stopped 22 ps after a falling clock
 edge, when the latch resets, until the charge tolerance was tightened from
 10 aC to 0.1 aC. Every deck that holds the comparator (the lane and the
-``sar`` bench) sets ``abstol=1e-9 chgtol=1e-16``. The ``lvt`` pair costs
-headroom at the top of the range, where its source rises towards the supply.
+``sar`` bench) sets ``abstol=1e-9 chgtol=1e-16``. At the slow corner a
+conversion still stopped when the latch fired on a balanced input (0.02 LSB
+between ``lpf`` and the string), so the ``sar`` bench integrates by gear as
+well. The ``lvt`` pair costs headroom at the top of the range, where its
+source rises towards the supply.
 
 Hold latch balanced at the operating point
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
