@@ -174,8 +174,9 @@ def write_deck(path, header, netlist, settings):
                          ("slice_b_trim", settings["slice_b_trim"])):
         for bit, value in zip(range(5, -1, -1), signed_bits(code)):
             levels[f"{prefix}{bit}"] = value
-    # Hold the code that the last conversion left, near lpf, as rx_sar does while idle.
-    # The comparator keeps firing, so it sits near its threshold, where its kickback is largest.
+    # Hold a code near lpf, as rx_sar does while idle, so the comparator keeps firing near its
+    # operating point. It is two taps below lpf rather than at it, because a latch that resolves
+    # a balanced input for a whole clock phase can stop the solver.
     for bit in range(6, -1, -1):
         levels[f"sar_code{bit}"] = settings["sar_code"] >> bit & 1
     levels["sar_dither1"] = 0
@@ -360,12 +361,12 @@ def main():
         return 1
     print(f"operating point reached with {aid}", file=sys.stderr, flush=True)
 
-    # Set the SAR code to the string tap just below lpf
+    # Set the SAR code two taps below lpf
     found = re.search(r"v\(xlane\.lpf\)\s*=\s*(\S+)", output)
     if not found:
         print("lane failed: the operating point printed no lpf", file=sys.stderr)
         return 1
-    settings["sar_code"] = int(np.clip(np.floor(float(found.group(1)) / SAR_LSB - 0.5), 0, 127))
+    settings["sar_code"] = int(np.clip(np.floor(float(found.group(1)) / SAR_LSB - 0.5) - 2, 0, 127))
     report("sar_code", settings["sar_code"])
 
     # Simulate

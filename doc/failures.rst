@@ -401,6 +401,18 @@ balanced operating point with both of its nodes at about 0.31 V, and the
 first time steps failed while it resolved. The ``sar`` bench starts the latch
 from one side with ``.ic``.
 
+Hold latch set from both sides
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The buffers between the StrongARM and the hold latch were first copied from
+the slicer, with a low trip point. In the slicer both latch nodes fall
+together before they split, and a low trip point ignores that common dip. In
+the pmos StrongARM both nodes rise together from ground, so a low trip point
+let that common rise pull both latch inputs low. The hold latch was then set
+from both sides at once on a balanced input, and a conversion at the fast
+corner stopped there. The buffers now have a strong pullup and a weak
+pulldown, so only the node that rises fully sets the latch.
+
 Logic one clock late in the conversion bench
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 

@@ -117,10 +117,12 @@ def build():
 
     # Hold
     add("* Hold the decision through the reset phase")
-    add(device("buffer_p_up", "set_n", "decide_p", "vdd", "vdd", "pmos_lvt", 1, "weak pullup, restores during reset", False))
-    add(device("buffer_p_down", "set_n", "decide_p", "vss", "vss", "nmos_lvt", 2, "strong pulldown, low trip point", False))
-    add(device("buffer_n_up", "reset_n", "decide_n", "vdd", "vdd", "pmos_lvt", 1, "weak pullup, restores during reset", False))
-    add(device("buffer_n_down", "reset_n", "decide_n", "vss", "vss", "nmos_lvt", 2, "strong pulldown, low trip point", False))
+    add("* Both latch nodes rise together before they split, so the buffers trip high and only the")
+    add("* winner sets the hold latch.")
+    add(device("buffer_p_up", "set_n", "decide_p", "vdd", "vdd", "pmos_lvt", 2, "strong pullup, high trip point", False))
+    add(device("buffer_p_down", "set_n", "decide_p", "vss", "vss", "nmos_lvt", 1, "weak pulldown, sets on a full rise", False))
+    add(device("buffer_n_up", "reset_n", "decide_n", "vdd", "vdd", "pmos_lvt", 2, "strong pullup, high trip point", False))
+    add(device("buffer_n_down", "reset_n", "decide_n", "vss", "vss", "nmos_lvt", 1, "weak pulldown, sets on a full rise", False))
     for out, inputs in (("state", ("set_n", "state_bar")), ("state_bar", ("reset_n", "state"))):
         first, second = inputs
         add(device(f"{out}_up_a", out, first, "vdd", "vdd", "pmos_lvt", 1, "nand pullup", False))
