@@ -463,6 +463,100 @@ switch tree from the top taps and the regulation loop took over 2 ns to
 restore them. A 5 pF capacitor on the top holds it, and the full-scale step now
 settles in about 0.5 ns.
 
+Readings half an LSB low
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+The bottom resistor carries the 10 uA of the string and the 10 uA of the
+replica, so tap 0 sits at half an LSB and every tap k at k + 1/2 LSB. The
+four dithered conversions then sum to floor(4 lpf / LSB) - 5, and ``rx_sar``
+adds back only the 3 of the dither, so every reading of the ``sar`` bench is
+2 quarter LSB below floor(4 lpf / LSB). This is not fixed here. Either
+``rx_sar`` adds 5, or the model reads ``lpf`` against taps at k + 1/2 LSB.
+
+Settling with the comparator on the output
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the comparator's first stage on the string output, the first step of a
+reading (code 0 to 64) is 0.3 LSB short of its final value when the
+comparator fires, and the 32 LSB step 0.12 LSB short. Both trials are decided
+with more than 12 LSB between ``lpf`` and the string. Every trial that is
+decided with less than 4 LSB is within 0.05 LSB at the firing. This stands.
+
+SAR comparator
+--------------
+
+Slicer cell not reused
+~~~~~~~~~~~~~~~~~~~~~~
+
+The plan used the slicer cell at 500 MHz as the SAR comparator. Its nmos pair
+needs an input common mode near 0.5 V, while ``lpf`` and the string run from
+0 to 0.5 V, so near the bottom of the range the pair is off. Its offset sigma
+before trim is about 25 mV, which is six SAR LSB, and the monitor has no trim.
+The comparator (``analog/sarcmp.sp``) is therefore its own cell. Two static
+pmos stages with resistor loads come first, since a pmos pair works with its
+inputs at 0 V and a resistor load adds no threshold mismatch. A pmos-input
+StrongARM and a NAND hold latch follow. Each pair device is split into
+parallel instances with their own threshold draws (64 a side in the first
+stage), so that it averages its mismatch like one large device. The static
+stages also keep the latch's kickback off ``lpf`` and the string.
+
+Newton stalls on the split first stage
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With all 64 instances of each side on one source node, a static input took
+about 30 Newton iterations a time point, against 2 to 3 for the other
+blocks, and a 2 ns transient ran for minutes. The first stage is now four
+pairs of 16 instances a side, each with its own 10 uA tail, and the drains
+joined.
+
+Transients stop at the clock edge
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With ``pmos_slvt`` pairs the transient stopped with "timestep too small"
+at the first clock edge, even with the latch removed and the preamplifier
+static. The same circuit with ``pmos_lvt`` pairs runs at about 2 Newton
+iterations a time point once the absolute current tolerance is 1 nA instead
+of 1 pA, because the gate leakage of the split devices does not converge to
+1 pA. The whole comparator then still stopped 22 ps after a falling clock
+edge, when the latch resets, until the charge tolerance was tightened from
+10 aC to 0.1 aC. Every deck that holds the comparator (the lane and the
+``sar`` bench) sets ``abstol=1e-9 chgtol=1e-16``. At the slow corner a
+conversion still stopped when the latch fired on a balanced input (0.02 LSB
+between ``lpf`` and the string), so the ``sar`` bench integrates by gear as
+well. The ``lvt`` pair costs headroom at the top of the range, where its
+source rises towards the supply.
+
+Hold latch balanced at the operating point
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+During reset both latch outputs are low, so the NAND hold latch has a
+balanced operating point with both of its nodes at about 0.31 V, and the
+first time steps failed while it resolved. The ``sar`` bench starts the latch
+from one side with ``.ic``.
+
+Hold latch set from both sides
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The buffers between the StrongARM and the hold latch were first copied from
+the slicer, with a low trip point. In the slicer both latch nodes fall
+together before they split, and a low trip point ignores that common dip. In
+the pmos StrongARM both nodes rise together from ground, so a low trip point
+let that common rise pull both latch inputs low. The hold latch was then set
+from both sides at once on a balanced input, and a conversion at the fast
+corner stopped there. The buffers now have a strong pullup and a weak
+pulldown, so only the node that rises fully sets the latch.
+
+Logic one clock late in the conversion bench
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first conversions through ``rx_sar`` in Icarus read 233 where about 78
+was due. The ``d_cosim`` model delays its outputs by 1 ns unless told
+otherwise, so each code reached the string exactly when the comparator fired
+on it. The bench now sets a 50 ps delay. The ADC bridge of the word clock had
+two thresholds as well, and a clock that passes through the unknown state
+between them gives Icarus two rising edges. Every bridge into the logic now
+has one threshold at half the supply.
+
 Bias mirror
 -----------
 
