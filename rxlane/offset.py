@@ -462,15 +462,25 @@ class Integrator:
         waves = spice.read_wrdata(path, ["sense_difference", "integrator"])
         return waves["sense_difference"], waves["integrator"]
 
+    def release(self, released):
+        """Release zero so that the sense difference reaches the pair, or assert it again.
+
+        The block shorts its own pair inputs while zero is asserted, so a sweep of the
+        sense difference reads the offset only with zero released.
+        """
+        self.session.command(f"alter vzero dc={0.0 if released else self.vdd:.6g}")
+
     def threshold(self, code, window=DCOC_WINDOW):
         """Return the sense difference at which the drift reverses, in volts."""
         self.set_code(code)
+        self.release(True)
         difference, integrator = self.sweep(-window, window, DCOC_COARSE_STEP)
         above = np.nonzero(integrator > self.vdd / 2)[0]
         crossing(difference, integrator, self.vdd / 2)
         low = difference[above[0] - 1] - DCOC_FINE_STEP
         high = difference[above[0]] + DCOC_FINE_STEP
         difference, integrator = self.sweep(low, high, DCOC_FINE_STEP)
+        self.release(False)
         return crossing(difference, integrator, self.vdd / 2)
 
 
@@ -487,7 +497,9 @@ class Integrator:
         self.session.command(
             f"alter @vdifference[pwl] = [ 0 {balance:.9g} {DRIFT_START:.6g} {balance:.9g} "
             f"{DRIFT_START + 1e-9:.6g} {balance + DRIFT_STEP:.9g} ]")
+        self.release(True)
         self.session.command(f"tran 1n {DRIFT_STOP:.6g}")
+        self.release(False)
         self.analyses += 1
         self.session.command(f"let lpf_drift = v(lpf)\nwrdata {path} lpf_drift")
         waves = spice.read_wrdata(path, ["lpf_drift"])
