@@ -227,8 +227,8 @@ Rcentre right vss {600k*rscale}  $ four units of 0.14 uA from the right diode lo
 * Integrate into the branch gate
 Nintegrate vint drive vss vss nmos_lvt nfin=2  $ second stage for a DC gain above 60 dB
 Nintegrateload vint pbiasl vdd vdd pmos_lvt nfin=2  $ 20 uA load
-Cint vint miller {8.5p*cscale}  $ sets the crossover near 0.9 MHz at slow
-Rzero miller drive {2k*rscale}  $ near the inverse second stage transconductance, cancels the Miller zero
+Cint vint miller {12p*cscale}  $ sets the crossover near 0.9 MHz at slow
+Rzero miller drive {8k*rscale}  $ cancels the feed-forward through Cint, which peaked the loop by 18 dB at typical
 
 * Make the local pmos bias
 Npsource pbiasl ibias vss vss nmos_lvt nfin=1  $ 10 uA
@@ -290,38 +290,43 @@ Nndiode2 ndrain ndrain diodestack2 vss nmos_lvt nfin=2  $ one of 4 stacked diode
 Nndiodebottom2 diodestack2 ndrain vss vss nmos_lvt nfin=2  $ 6.25 uA a fin at the maximum, like the sink
 Nndiode3 ndrain ndrain diodestack3 vss nmos_lvt nfin=2  $ one of 4 stacked diode pairs, stacked like the sink
 Nndiodebottom3 diodestack3 ndrain vss vss nmos_lvt nfin=2  $ 6.25 uA a fin at the maximum, like the sink
-Nsink0 sink ndrain sinkstack0 vss nmos_lvt nfin=4  $ one of 16 stacked pairs, so the TIA input voltage moves the current less
-Nsinkbottom0 sinkstack0 ndrain vss vss nmos_lvt nfin=4  $ 8 times the diode together, 400 uA at 6.25 uA a fin
-Nsink1 sink ndrain sinkstack1 vss nmos_lvt nfin=4  $ one of 16 stacked pairs, so the TIA input voltage moves the current less
-Nsinkbottom1 sinkstack1 ndrain vss vss nmos_lvt nfin=4  $ 8 times the diode together, 400 uA at 6.25 uA a fin
-Nsink2 sink ndrain sinkstack2 vss nmos_lvt nfin=4  $ one of 16 stacked pairs, so the TIA input voltage moves the current less
-Nsinkbottom2 sinkstack2 ndrain vss vss nmos_lvt nfin=4  $ 8 times the diode together, 400 uA at 6.25 uA a fin
-Nsink3 sink ndrain sinkstack3 vss nmos_lvt nfin=4  $ one of 16 stacked pairs, so the TIA input voltage moves the current less
-Nsinkbottom3 sinkstack3 ndrain vss vss nmos_lvt nfin=4  $ 8 times the diode together, 400 uA at 6.25 uA a fin
-Nsink4 sink ndrain sinkstack4 vss nmos_lvt nfin=4  $ one of 16 stacked pairs, so the TIA input voltage moves the current less
-Nsinkbottom4 sinkstack4 ndrain vss vss nmos_lvt nfin=4  $ 8 times the diode together, 400 uA at 6.25 uA a fin
-Nsink5 sink ndrain sinkstack5 vss nmos_lvt nfin=4  $ one of 16 stacked pairs, so the TIA input voltage moves the current less
-Nsinkbottom5 sinkstack5 ndrain vss vss nmos_lvt nfin=4  $ 8 times the diode together, 400 uA at 6.25 uA a fin
-Nsink6 sink ndrain sinkstack6 vss nmos_lvt nfin=4  $ one of 16 stacked pairs, so the TIA input voltage moves the current less
-Nsinkbottom6 sinkstack6 ndrain vss vss nmos_lvt nfin=4  $ 8 times the diode together, 400 uA at 6.25 uA a fin
-Nsink7 sink ndrain sinkstack7 vss nmos_lvt nfin=4  $ one of 16 stacked pairs, so the TIA input voltage moves the current less
-Nsinkbottom7 sinkstack7 ndrain vss vss nmos_lvt nfin=4  $ 8 times the diode together, 400 uA at 6.25 uA a fin
-Nsink8 sink ndrain sinkstack8 vss nmos_lvt nfin=4  $ one of 16 stacked pairs, so the TIA input voltage moves the current less
-Nsinkbottom8 sinkstack8 ndrain vss vss nmos_lvt nfin=4  $ 8 times the diode together, 400 uA at 6.25 uA a fin
-Nsink9 sink ndrain sinkstack9 vss nmos_lvt nfin=4  $ one of 16 stacked pairs, so the TIA input voltage moves the current less
-Nsinkbottom9 sinkstack9 ndrain vss vss nmos_lvt nfin=4  $ 8 times the diode together, 400 uA at 6.25 uA a fin
-Nsink10 sink ndrain sinkstack10 vss nmos_lvt nfin=4  $ one of 16 stacked pairs, so the TIA input voltage moves the current less
-Nsinkbottom10 sinkstack10 ndrain vss vss nmos_lvt nfin=4  $ 8 times the diode together, 400 uA at 6.25 uA a fin
-Nsink11 sink ndrain sinkstack11 vss nmos_lvt nfin=4  $ one of 16 stacked pairs, so the TIA input voltage moves the current less
-Nsinkbottom11 sinkstack11 ndrain vss vss nmos_lvt nfin=4  $ 8 times the diode together, 400 uA at 6.25 uA a fin
-Nsink12 sink ndrain sinkstack12 vss nmos_lvt nfin=4  $ one of 16 stacked pairs, so the TIA input voltage moves the current less
-Nsinkbottom12 sinkstack12 ndrain vss vss nmos_lvt nfin=4  $ 8 times the diode together, 400 uA at 6.25 uA a fin
-Nsink13 sink ndrain sinkstack13 vss nmos_lvt nfin=4  $ one of 16 stacked pairs, so the TIA input voltage moves the current less
-Nsinkbottom13 sinkstack13 ndrain vss vss nmos_lvt nfin=4  $ 8 times the diode together, 400 uA at 6.25 uA a fin
-Nsink14 sink ndrain sinkstack14 vss nmos_lvt nfin=4  $ one of 16 stacked pairs, so the TIA input voltage moves the current less
-Nsinkbottom14 sinkstack14 ndrain vss vss nmos_lvt nfin=4  $ 8 times the diode together, 400 uA at 6.25 uA a fin
-Nsink15 sink ndrain sinkstack15 vss nmos_lvt nfin=4  $ one of 16 stacked pairs, so the TIA input voltage moves the current less
-Nsinkbottom15 sinkstack15 ndrain vss vss nmos_lvt nfin=4  $ 8 times the diode together, 400 uA at 6.25 uA a fin
+* Filter the sink gate
+* The sink copies the diode eight times over, and with it the noise of the diode, the copy and the
+* branch. This pole takes that noise out of the band while staying well above the loop's crossover.
+Rsinkfilter ndrain sgate {10k*rscale}  $ 20 MHz with Csinkfilter, its own noise 0.15 uA at the pad
+Csinkfilter sgate vss {800f*cscale}  $ sets the pole with Rsinkfilter
+Nsink0 sink sgate sinkstack0 vss nmos_lvt nfin=4  $ one of 16 stacked pairs, so the TIA input voltage moves the current less
+Nsinkbottom0 sinkstack0 sgate vss vss nmos_lvt nfin=4  $ 8 times the diode together, 400 uA at 6.25 uA a fin
+Nsink1 sink sgate sinkstack1 vss nmos_lvt nfin=4  $ one of 16 stacked pairs, so the TIA input voltage moves the current less
+Nsinkbottom1 sinkstack1 sgate vss vss nmos_lvt nfin=4  $ 8 times the diode together, 400 uA at 6.25 uA a fin
+Nsink2 sink sgate sinkstack2 vss nmos_lvt nfin=4  $ one of 16 stacked pairs, so the TIA input voltage moves the current less
+Nsinkbottom2 sinkstack2 sgate vss vss nmos_lvt nfin=4  $ 8 times the diode together, 400 uA at 6.25 uA a fin
+Nsink3 sink sgate sinkstack3 vss nmos_lvt nfin=4  $ one of 16 stacked pairs, so the TIA input voltage moves the current less
+Nsinkbottom3 sinkstack3 sgate vss vss nmos_lvt nfin=4  $ 8 times the diode together, 400 uA at 6.25 uA a fin
+Nsink4 sink sgate sinkstack4 vss nmos_lvt nfin=4  $ one of 16 stacked pairs, so the TIA input voltage moves the current less
+Nsinkbottom4 sinkstack4 sgate vss vss nmos_lvt nfin=4  $ 8 times the diode together, 400 uA at 6.25 uA a fin
+Nsink5 sink sgate sinkstack5 vss nmos_lvt nfin=4  $ one of 16 stacked pairs, so the TIA input voltage moves the current less
+Nsinkbottom5 sinkstack5 sgate vss vss nmos_lvt nfin=4  $ 8 times the diode together, 400 uA at 6.25 uA a fin
+Nsink6 sink sgate sinkstack6 vss nmos_lvt nfin=4  $ one of 16 stacked pairs, so the TIA input voltage moves the current less
+Nsinkbottom6 sinkstack6 sgate vss vss nmos_lvt nfin=4  $ 8 times the diode together, 400 uA at 6.25 uA a fin
+Nsink7 sink sgate sinkstack7 vss nmos_lvt nfin=4  $ one of 16 stacked pairs, so the TIA input voltage moves the current less
+Nsinkbottom7 sinkstack7 sgate vss vss nmos_lvt nfin=4  $ 8 times the diode together, 400 uA at 6.25 uA a fin
+Nsink8 sink sgate sinkstack8 vss nmos_lvt nfin=4  $ one of 16 stacked pairs, so the TIA input voltage moves the current less
+Nsinkbottom8 sinkstack8 sgate vss vss nmos_lvt nfin=4  $ 8 times the diode together, 400 uA at 6.25 uA a fin
+Nsink9 sink sgate sinkstack9 vss nmos_lvt nfin=4  $ one of 16 stacked pairs, so the TIA input voltage moves the current less
+Nsinkbottom9 sinkstack9 sgate vss vss nmos_lvt nfin=4  $ 8 times the diode together, 400 uA at 6.25 uA a fin
+Nsink10 sink sgate sinkstack10 vss nmos_lvt nfin=4  $ one of 16 stacked pairs, so the TIA input voltage moves the current less
+Nsinkbottom10 sinkstack10 sgate vss vss nmos_lvt nfin=4  $ 8 times the diode together, 400 uA at 6.25 uA a fin
+Nsink11 sink sgate sinkstack11 vss nmos_lvt nfin=4  $ one of 16 stacked pairs, so the TIA input voltage moves the current less
+Nsinkbottom11 sinkstack11 sgate vss vss nmos_lvt nfin=4  $ 8 times the diode together, 400 uA at 6.25 uA a fin
+Nsink12 sink sgate sinkstack12 vss nmos_lvt nfin=4  $ one of 16 stacked pairs, so the TIA input voltage moves the current less
+Nsinkbottom12 sinkstack12 sgate vss vss nmos_lvt nfin=4  $ 8 times the diode together, 400 uA at 6.25 uA a fin
+Nsink13 sink sgate sinkstack13 vss nmos_lvt nfin=4  $ one of 16 stacked pairs, so the TIA input voltage moves the current less
+Nsinkbottom13 sinkstack13 sgate vss vss nmos_lvt nfin=4  $ 8 times the diode together, 400 uA at 6.25 uA a fin
+Nsink14 sink sgate sinkstack14 vss nmos_lvt nfin=4  $ one of 16 stacked pairs, so the TIA input voltage moves the current less
+Nsinkbottom14 sinkstack14 sgate vss vss nmos_lvt nfin=4  $ 8 times the diode together, 400 uA at 6.25 uA a fin
+Nsink15 sink sgate sinkstack15 vss nmos_lvt nfin=4  $ one of 16 stacked pairs, so the TIA input voltage moves the current less
+Nsinkbottom15 sinkstack15 sgate vss vss nmos_lvt nfin=4  $ 8 times the diode together, 400 uA at 6.25 uA a fin
 
 * Copy the branch current into lpf
 * A current copy is zero at zero current, so lpf has no offset to clamp it near zero. The resistor is the string's type.
@@ -346,6 +351,7 @@ Clpf lpf vss {4p*cscale}  $ holds lpf against comparator kickback, 50 ns with th
 
 * Load local nets
 Cw_ndrain ndrain vss {cwire}
+Cw_sgate sgate vss {cwire}
 Cw_gate_p gate_p vss {cwire}
 Cw_left_source left_source vss {cwire}
 Cw_right_source right_source vss {cwire}

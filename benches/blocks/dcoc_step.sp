@@ -1,7 +1,7 @@
 * DC offset loop bandwidth and code step settling
 
 .param rscale=1 cscale=1 cwire=0.15f
-.param supply=0.7 frontend=2.8k
+.param supply=0.7 frontend=8.5k
 .temp 25
 .include $PDK_ROOT/asap7/models/ngspice/7nm_TT.pm
 .include ../../analog/dcoc.sp
@@ -15,13 +15,13 @@ Xbias iref nbias pbias vdd 0 bias
 Xsar 0 0 0 0 0 0 0 0 0 sarout pbias vdd 0 sar_dac
 Csarout sarout 0 1f
 
-* Close the loop at 121 uA through a 160 MHz front end
+* Close the loop at 121 uA through a 160 MHz front end with the chain gain of the lane at typical
 Vtia tia 0 0.35
 Iphoto 0 front DC 121u AC 1
 Fsink front 0 Vsinkmeter 1
 Rfront front 0 {frontend}
 Rlow front frontlow 1k
-Clow frontlow 0 1p
+Clow frontlow 0 0.1p
 Vcommon common 0 0.5
 Esensep sense_p common frontlow 0 0.5
 Esensen sense_n common frontlow 0 -0.5
