@@ -57,9 +57,10 @@ module rx_sar (
                 busy    <= 1'b0;
                 done    <= 1'b1;
 
-                // Add back the dither, so the reading is floor(4 lpf) in quarter LSB.
-                // Codes taken 0, 1/4, 1/2 and 3/4 LSB up sum to floor(4 lpf) - 3.
-                reading <= sum + 9'd3;
+                // Add back the dither and the string's half-LSB base, so the reading is
+                // floor(4 lpf) in quarter LSB. Tap k of the string sits at k + 1/2 LSB, so
+                // codes taken 0, 1/4, 1/2 and 3/4 LSB up sum to floor(4 lpf) - 5.
+                reading <= sum + 9'd5;
             end else begin
                 conversion <= conversion + 2'd1;
                 sar_dither <= conversion + 2'd1;

@@ -243,7 +243,8 @@ class Lane:
             await First(ValueChange(dut.sar_code), ValueChange(dut.sar_dither))
             await Timer(COMPARE_DELAY_PS, "ps")
             self.advance(self.now())
-            dac_lsb = int(dut.sar_code.value) + int(dut.sar_dither.value) / 4.0
+            # Tap k of the string sits at k + 1/2 LSB
+            dac_lsb = int(dut.sar_code.value) + 0.5 + int(dut.sar_dither.value) / 4.0
             dut.cmp.value = 1 if self.lpf_lsb() > dac_lsb else 0
 
     async def bias_supply(self):
