@@ -75,11 +75,10 @@ module rx_regs (
     // Second-difference limit in quarter LSB (sums of four dithered conversions).
     // At M_opt the product P*M^3 is i_n^2/(q*k*R*B_n) whatever the optical power, so the
     // second difference at the code of M_opt is one value for a given front end. With the
-    // dcoc sink's own noise counted, i_n is 4.6 to 6.6 uA over the corners and M_opt at
-    // -20 dBm falls on codes 255.0 to 255.8. The noiseless second difference there is
-    // 20 to 27 at the code below the window and 66 to 82 at code 255, and 40 keeps at
-    // least 13 quarter LSB from both at every corner.
-    localparam logic [9:0] LIMIT_RESET = 10'd40;
+    // filtered dcoc sink, i_n is 1.70 to 1.76 uA over the corners and M_opt at -20 dBm
+    // falls on codes 251.5 to 251.7. The noiseless second difference is 11.7 to 13.8 at
+    // code 251 and 16.2 to 19.2 at code 252, so 15 stops the climb at 251 to 253.
+    localparam logic [9:0] LIMIT_RESET = 10'd15;
 
     // lpf ceiling at 120 LSB, below SAR full scale at 127
     localparam logic [8:0] CEILING_RESET = 9'd480;
