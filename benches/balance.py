@@ -327,7 +327,7 @@ def write_transfer(record, workdir, header, netlist, vdd, lsb, path):
         front.set_levels("fe_trim", FE_BITS, record["fe_code"])
         lines = session.send(["set wr_singlescale", "set wr_vecnames", "option numdgt=7",
                               f"dc iphoto {LOW_CURRENT:.6e} {HIGH_CURRENT:.6e} {SWEEP_STEP:.6e}",
-                              "let sink_ua = -i(vsinkmeter)*1e6", "let lpf_v = v(lpf)",
+                              "let sink_ua = i(vsinkmeter)*1e6", "let lpf_v = v(lpf)",
                               f"wrdata {table} sink_ua lpf_v"])
     finally:
         session.close()
@@ -369,6 +369,7 @@ def main():
     parser.add_argument("--target", type=int, default=FRONT_TARGET, help="FRONT_TARGET in quarter LSB")
     parser.add_argument("--seeds", type=int, default=len(SEEDS), help="first seeds only (development)")
     parser.add_argument("--write-worst", action="store_true",
+                        default=os.environ.get("BALANCE_WRITE_WORST") == "1",
                         help="write the lowest seed's lpf transfer into tests/cases")
     arguments = parser.parse_args()
 

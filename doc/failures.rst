@@ -131,6 +131,21 @@ and two matched sinks from ``ibias`` hold the outputs at the working common mode
 With 75 mV of differential DC at the input the residual is below 0.06 mV at
 every corner.
 
+Residual of the output short with mismatch
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+This is not fixed. With 15 mV of threshold mismatch on every device, the
+zeroing sinks and the pmos sources of the second stage drive a differential
+current through the output short, which has several hundred ohms at the
+0.5 V common mode. The balance bench reads the largest LA output difference
+while ``zero`` is asserted over its twenty seeds as 20 mV at slow and 26 mV at
+fast. The ``dcoc`` integrator no longer sees it (see the DC offset loop), but
+the slicers are trimmed with ``zero`` asserted, so each slicer trim takes in
+this residual and carries it as a threshold error once ``zero`` is released.
+The zeroing sinks were split into seven instances, which did not bring it
+below 20 mV. A short at the slicer inputs behind series resistors, as the
+``dcoc`` now has, would remove it.
+
 Common mode while zeroing at slow
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
@@ -239,6 +254,23 @@ clamp it. Mismatch now moves only the slope. ``lpf`` is a 12.4 kohm node with
 4 pF, so you must count its 50 ns time constant when you load it with the SAR
 comparator.
 
+The copy needs headroom that the amplifier did not. At slow the stacked copy
+has only 0.15 V across it at 300 µA, and ``benches/blocks/dcoc_transfer.sp``
+gives 0.45 LSB/µA up to 150 µA, 0.35 at 250 µA and 0.20 at 300 µA, with
+300 µA at 121 LSB. This is not fixed. An unstacked copy with its ratio set
+for the shorter channel, or a lower ``lpf`` swing with a matching string,
+would keep the slope to the top of the range.
+
+Integrator gain at the smallest current
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+At slow and 5 µA of photocurrent the branch carries about 2 µA, and with an
+lvt branch device the integrator output ``vint`` sat at 0.15 V. The second
+stage of the integrator was then in triode, its gate rose to 0.56 V, and the
+LA output of one seed stood at -20 mV at 5 µA against +2.6 mV at 300 µA. The
+branch device is now ``nmos_rvt``, which raises ``vint`` by about 70 mV at
+every current (0.24 V at slow and 2 µA, 0.54 V at 37 µA).
+
 Integrator zeroed through a mismatched LA
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
@@ -251,9 +283,7 @@ on some seeds, and left the LA output at about -40 mV once ``zero`` was
 released. The integrator is now zeroed at its own gates. Each sense input
 passes through 200 kohm, and a transmission gate shorts the two gates while
 ``zero`` is asserted. The gates draw no current in use, so the resistors add
-no offset, and of a 41 mV residual only about 0.3 mV reaches the pair. The
-zeroing sinks of the LA were also split into seven instances to cut the
-residual that the slicers see.
+no offset, and of a 41 mV residual only about 0.3 mV reaches the pair.
 
 Fold mirror offset
 ~~~~~~~~~~~~~~~~~~
@@ -340,8 +370,11 @@ The 64-unit arm is on for codes 0 and up, so code 0 carries no net current.
 A positive code sinks current from the replica input, which raises the
 replica output and with it the sink current that balances the loop. The unit
 is 0.62 µA at the replica (2.5 µA at the pad, about 0.9 LSB of ``lpf``) at
-typical, so the range is ±160 µA at the pad, 4 sigma of the offset that the
-balance bench measures. The DAC draws from ``vdd_tia``.
+typical. It follows the trip point over ``rscale``, so the range at the pad is
+±128 µA at slow, ±160 µA at typical and ±208 µA at fast. The balance bench
+measures a front-end offset of 19.5, 27.9 and 39.4 µA sigma at the pad at
+those corners, so the range covers 5.3 to 6.6 sigma, and the trained codes ran
+from -19 to 30. The DAC draws from ``vdd_tia``.
 
 The DAC's noise reaches the signal only through the replica output, which the
 S2D low-passes at 2 MHz. With every arm on, the resistors give about
