@@ -336,10 +336,12 @@ Miller and zero network passed the steered current to ``vint`` without
 integrating it. Two poles now keep the pattern out. The series resistors of
 the previous entry form 32 MHz with 25 fF on each gate, so the pair works
 on the averaged signal, and 100 kohm with 270 fF between ``vint`` and the
-branch gate (5.9 MHz at typical, 4.1 MHz at slow) removes what remains. The
-same lane at slow now gives ``lpf_ripple_mv`` of 0.007 with no bit errors.
-``benches/blocks/dcoc_step.sp`` gives a crossover of 1.59 MHz at typical with
-no peaking.
+branch gate (5.9 MHz at typical, 4.1 MHz at slow) removes what remains. With
+the final circuits ``signoff sim signoff/lane.toml lane`` gives
+``lpf_ripple_mv`` of 0.023 at typical and 0.009 at slow over the 128 compared
+bits, with no bit errors. ``benches/blocks/dcoc_step.sp`` gives a crossover of
+0.75 MHz at slow, 2.09 MHz at typical and 4.05 MHz at fast, with 0.02 dB of
+peaking at fast.
 
 Front-end offset trim
 ---------------------
@@ -372,9 +374,9 @@ replica output and with it the sink current that balances the loop. The unit
 is 0.62 µA at the replica (2.5 µA at the pad, about 0.9 LSB of ``lpf``) at
 typical. It follows the trip point over ``rscale``, so the range at the pad is
 ±128 µA at slow, ±160 µA at typical and ±208 µA at fast. The balance bench
-measures a front-end offset of 19.5, 27.9 and 39.4 µA sigma at the pad at
-those corners, so the range covers 5.3 to 6.6 sigma, and the trained codes ran
-from -19 to 30. The DAC draws from ``vdd_tia``.
+measures a front-end offset of 19.3, 27.9 and 39.4 µA sigma at the pad at
+those corners, so the range covers 5.3 to 6.6 sigma. The DAC draws from
+``vdd_tia``.
 
 The DAC's noise reaches the signal only through the replica output, which the
 S2D low-passes at 2 MHz. With every arm on, the resistors give about
@@ -388,6 +390,64 @@ next code up reads above it. The final ``lpf`` therefore lies less than one
 trim step (about 4 quarter LSB) below the target. A target of 24 quarter LSB
 keeps ``lpf`` at least 4 LSB above zero, and 3 of those 4 LSB are kept for
 the offset of the SAR comparator, which is designed for about 1 LSB sigma.
+
+``signoff sim signoff/lane.toml balance --corner CORNER`` gave the figures
+below with the final circuits, 20 seeds a corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - slow
+     - typical
+     - fast
+   * - Unbalanced seeds
+     - 0
+     - 0
+     - 0
+   * - Largest LA output offset after training
+     - 4.0 mV
+     - 1.4 mV
+     - 1.5 mV
+   * - Lowest ``lpf`` at 5 µA
+     - 5.29 LSB
+     - 5.41 LSB
+     - 4.99 LSB
+   * - Front-end trim codes
+     - -14 to 24
+     - -15 to 29
+     - -19 to 30
+   * - ``dcoc`` trim codes
+     - -17 to 20
+     - -18 to 23
+     - -15 to 21
+   * - Front-end offset at the pad, sigma
+     - 19.3 µA
+     - 27.9 µA
+     - 39.4 µA
+   * - CPU time
+     - 306 s
+     - 1202 s
+     - 1390 s
+
+The CPU time is well above the few minutes a corner that the bench should
+take. Every operating point needs gmin stepping, and the few points that fail
+are retried with a shunt on every node, which makes each later point of that
+seed about ten times slower.
+
+Lane eye after the balance changes
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+This is not understood yet. With ``fetrim`` in place, the split devices and
+the new ``dcoc``, ``signoff sim signoff/lane.toml lane`` gives an eye of
+367.9 mV and 0.892 UI at typical and 282.8 mV and 0.860 UI at slow, against
+416.6 mV and 0.94 UI and 299.5 mV and 0.924 UI before, and the 0 degree clock
+sits 5.6 ps after the eye centre at typical. Both corners make no bit errors
+in 128 bits. The block decks of ``tia``, ``s2d``, ``ctle`` and ``la`` give the
+same gain, bandwidth and common mode as before at all three corners, so the
+change lies in how the blocks act together in the lane. One candidate is the
+sink current, which no longer follows the data pattern and so no longer
+restores the baseline within a few bits.
 
 Slicer
 ------
