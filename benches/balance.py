@@ -33,7 +33,7 @@ HIGH_CURRENT = 300e-6
 ZEROING_CURRENT = 150e-6
 SWEEP_STEP = 5e-6
 
-# Proposed FRONT_TARGET default in quarter LSB: 6 LSB leaves the 4 LSB floor after a trim step of about 1 LSB
+# FRONT_TARGET in quarter LSB. 6 LSB keeps the 4 LSB floor after a trim step of about 1 LSB.
 FRONT_TARGET = 24
 FE_BITS = 7
 DCOC_BITS = 6
@@ -229,7 +229,7 @@ def settle(front, current, point=None):
 
 
 class NoOperatingPoint(Exception):
-    pass
+    """A training step at which ngspice found no operating point."""
 
 
 def train(front, target):
