@@ -8,7 +8,7 @@ Nsign_down trim6_b trim6 vss vss nmos_lvt nfin=1  $ drives one switch gate
 
 * Source the fixed half scale
 * Resistor units carry no threshold mismatch, so the steps stay monotonic at the major carry.
-* The replica input sits near half the supply at every corner, so the pedestal tracks the sinks within 3 %.
+* The replica input sits near half the supply at every corner, so the pedestal tracks the 64-unit arm within 4 %.
 Rpedestal vdd out {9.3k*rscale}  $ 64 units of 0.62 uA from the supply side, switch drop included
 
 * Sink the binary weights
