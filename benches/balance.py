@@ -33,7 +33,7 @@ HIGH_CURRENT = 300e-6
 ZEROING_CURRENT = 150e-6
 SWEEP_STEP = 5e-6
 
-# Proposed FRONT_TARGET default in quarter LSB: 6 LSB leaves the 4 LSB floor after a trim step of about 1 LSB
+# FRONT_TARGET in quarter LSB. 6 LSB keeps the 4 LSB floor after a trim step of about 1 LSB.
 FRONT_TARGET = 24
 FE_BITS = 7
 DCOC_BITS = 6
@@ -229,7 +229,7 @@ def settle(front, current, point=None):
 
 
 class NoOperatingPoint(Exception):
-    pass
+    """A training step at which ngspice found no operating point."""
 
 
 def train(front, target):
@@ -327,7 +327,7 @@ def write_transfer(record, workdir, header, netlist, vdd, lsb, path):
         front.set_levels("fe_trim", FE_BITS, record["fe_code"])
         lines = session.send(["set wr_singlescale", "set wr_vecnames", "option numdgt=7",
                               f"dc iphoto {LOW_CURRENT:.6e} {HIGH_CURRENT:.6e} {SWEEP_STEP:.6e}",
-                              "let sink_ua = -i(vsinkmeter)*1e6", "let lpf_v = v(lpf)",
+                              "let sink_ua = i(vsinkmeter)*1e6", "let lpf_v = v(lpf)",
                               f"wrdata {table} sink_ua lpf_v"])
     finally:
         session.close()
@@ -369,6 +369,7 @@ def main():
     parser.add_argument("--target", type=int, default=FRONT_TARGET, help="FRONT_TARGET in quarter LSB")
     parser.add_argument("--seeds", type=int, default=len(SEEDS), help="first seeds only (development)")
     parser.add_argument("--write-worst", action="store_true",
+                        default=os.environ.get("BALANCE_WRITE_WORST") == "1",
                         help="write the lowest seed's lpf transfer into tests/cases")
     arguments = parser.parse_args()
 
