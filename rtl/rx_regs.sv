@@ -83,8 +83,9 @@ module rx_regs (
     // lpf ceiling at 120 LSB, below SAR full scale at 127
     localparam logic [8:0] CEILING_RESET = 9'd480;
 
-    // lpf target of the front-end trim at the search's first code, 8 LSB
-    localparam logic [8:0] FRONT_TARGET_RESET = 9'd32;
+    // lpf target of the front-end trim at the search's first code, 6 LSB. The trim ends
+    // less than one step (about 1 LSB) below it, which keeps lpf above the 4 LSB floor.
+    localparam logic [8:0] FRONT_TARGET_RESET = 9'd24;
 
     // Step wait of 3 us at 500 MHz
     localparam logic [15:0] STEP_WAIT_RESET = 16'd1500;

@@ -87,7 +87,10 @@ def load_parameters(path):
 
 
 def read_photocurrent_transfer(path):
-    """Read an lpf against photocurrent table (columns photocurrent_ua, lpf_v)."""
+    """Read an lpf against photocurrent table (columns photocurrent_ua, front_trim, lpf_v).
+
+    Return the photocurrents, the lpf values and the front-end trim that the table was taken at.
+    """
     path = Path(path)
     if not path.exists():
         raise FileNotFoundError(f"lpf transfer {path} not found")
@@ -100,11 +103,13 @@ def read_photocurrent_transfer(path):
         fields = [field.strip() for field in text.split(",")]
         if header is None:
             header = fields
-            if "photocurrent_ua" not in header or "lpf_v" not in header:
-                raise ValueError(f"{path}:{number} expected columns photocurrent_ua and lpf_v, found {text}")
+            if any(name not in header for name in ("photocurrent_ua", "front_trim", "lpf_v")):
+                raise ValueError(f"{path}:{number} expected columns photocurrent_ua, front_trim and lpf_v, "
+                                 f"found {text}")
             continue
         try:
-            rows.append((float(fields[header.index("photocurrent_ua")]), float(fields[header.index("lpf_v")])))
+            rows.append((float(fields[header.index("photocurrent_ua")]), int(fields[header.index("front_trim")]),
+                         float(fields[header.index("lpf_v")])))
         except (ValueError, IndexError) as error:
             raise ValueError(f"{path}:{number} unreadable row {text}") from error
     if len(rows) < 2:
@@ -112,7 +117,10 @@ def read_photocurrent_transfer(path):
     table = numpy.array(sorted(rows))
     if numpy.any(numpy.diff(table[:, 0]) <= 0.0):
         raise ValueError(f"{path} repeats a photocurrent")
-    return table[:, 0], table[:, 1]
+    trims = set(int(trim) for trim in table[:, 1])
+    if len(trims) != 1:
+        raise ValueError(f"{path} mixes front-end trims {sorted(trims)}")
+    return table[:, 0], table[:, 2], trims.pop()
 
 
 def prbs7_ripple(peak_to_peak_lsb, bits_in_window=16):
@@ -135,7 +143,7 @@ class Lane:
     The sink follows max(0, photocurrent + front.sink_offset_ua[trim]) through the loop time
     constant, and lpf is the dcoc transfer of that sink. A reading compares lpf + sar.offset_v
     plus fresh noise with the string code and its dither. Pass lpf_of_photocurrent to replace
-    the transfer by a table of lpf against photocurrent at front-end trim 0 (a mismatch seed).
+    the transfer by a table of lpf against photocurrent at a front-end trim (a mismatch seed).
     """
 
     def __init__(self, dut, parameters, power_dbm=-20.0, breakdown=apd.BREAKDOWN_V, seed=1,
@@ -194,12 +202,12 @@ class Lane:
         photo = self.photocurrent_ua(self.supply_v)
         shift = self.sink_offset_ua[self.front_trim + 64]
         if self.lpf_of_photocurrent is not None:
-            return photo + shift - self.sink_offset_ua[64]
+            return photo + shift - self.sink_offset_ua[64 + self.lpf_of_photocurrent[2]]
         return max(0.0, photo + shift)
 
     def lpf_volts(self, loop_ua):
         if self.lpf_of_photocurrent is not None:
-            table_ua, table_v = self.lpf_of_photocurrent
+            table_ua, table_v, _ = self.lpf_of_photocurrent
             return float(numpy.interp(loop_ua, table_ua, table_v))
         return float(numpy.interp(loop_ua, self.sink_table, self.lpf_table))
 
