@@ -343,6 +343,36 @@ bits, with no bit errors. ``benches/blocks/dcoc_step.sp`` gives a crossover of
 0.75 MHz at slow, 2.09 MHz at typical and 4.05 MHz at fast, with 0.02 dB of
 peaking at fast.
 
+Sink mirror noise in the band
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The sink copies its diode eight times over, and with it the channel noise of
+the diode, the branch copy and the branch. ``benches/blocks/dcoc_sink_noise.sp``
+(sink current noise from 10 MHz to 16 GHz) gave 3.7 µA at 103 µA of sink
+current at typical with the plain mirrors and 2.0 µA after the mirrors were
+split into stacks, against 1.4 µA for the TIA and S2D together. It set the
+input noise of the model, which pushed M_opt to codes 254 and 255 at -20 dBm,
+and the search limit had been raised to 40 to follow it. A 10 kohm and 800 fF
+low-pass now sits between the diode and the sink gates (20 MHz at typical), so
+only the sink's own channel noise and the resistor's reach the pad. The same
+deck gives 0.57 µA at 100 µA and 0.78 µA at 250 µA at typical, and the model
+bench's input noise with the sink in place is 1.70 µA at typical.
+
+Loop peaking with the chain's real gain
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``benches/blocks/dcoc_step.sp`` closed the loop through a 2.8 kohm stand-in for
+the front end, while the chain from the pad to the LA output has 8.5 kohm at
+typical (model bench, ``chain_gain_kohm``). With 8.5 kohm the same deck peaked
+by 18 dB at typical and 28 dB at fast, because the feed-forward through the
+Miller capacitor gave a proportional loop gain that no longer fell below one
+before the input, branch and sink filters. A larger integrator capacitor alone
+did not help: 50 pF still crossed at 7.8 MHz. The zero resistor in series with
+the Miller capacitor is now 8 kohm, which cancels that path, and the capacitor is
+17 pF. The deck now uses 8.5 kohm with its stand-in pole at 160 MHz and gives a
+crossover of 0.80 MHz at slow, 1.75 MHz at typical and 3.2 MHz at fast with no
+peaking, and at most 0.017 LSB left at the end of the 3 µs wait.
+
 Front-end offset trim
 ---------------------
 
