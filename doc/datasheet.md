@@ -32,9 +32,13 @@ optimum.
 | `z1`, `z0` | in | CMOS | CTLE zero, 00 highest and 11 lowest, reset 01 |
 | `zero` | in | CMOS | Shorts the LA outputs for offset trimming |
 | `dcoc_trim5` to `dcoc_trim0` | in | CMOS | Integrator offset trim, two's complement |
+| `fe_trim6` to `fe_trim0` | in | CMOS | Front-end offset trim on the replica input, two's complement, a positive code raises the sink current |
 | `slice_a_trim5` to `slice_a_trim0`, `slice_b_trim5` to `slice_b_trim0` | in | CMOS | Slicer offset trims, two's complement |
+| `sar_clk_in` | in | CMOS | SAR comparator clock at 500 MHz, firing on its rising edge |
+| `sar_code6` to `sar_code0`, `sar_dither1`, `sar_dither0` | in | CMOS | SAR string code and quarter-LSB dither from `rx_sar` |
+| `sar_cmp` | out | CMOS | SAR decision, high when `lpf` is above the string |
 | `qa0` to `qa3`, `qb0` to `qb3` | out | CMOS | Demux outputs at 2 Gb/s, `qa0` earliest, A even bits and B odd bits |
-| `vdd_tia`, `vdd_s2d`, `vdd_ctle`, `vdd_la`, `vdd_dcoc`, `vdd_slicer`, `vdd_demux`, `vdd_clk`, `vdd_bias` | supply | 0.7 V | One supply a block group, so that energy is measured block by block |
+| `vdd_tia`, `vdd_s2d`, `vdd_ctle`, `vdd_la`, `vdd_dcoc`, `vdd_slicer`, `vdd_demux`, `vdd_clk`, `vdd_bias`, `vdd_sar` | supply | 0.7 V | One supply a block group, so that energy is measured block by block |
 
 In transmission order a 2 GHz cycle carries `qa0`, `qb0`, `qa1`, `qb1`, `qa2`, `qb2`, `qa3`, `qb3`. The logic
 captures the demux outputs on the falling edge of its 2 GHz clock.
@@ -159,9 +163,9 @@ The logic's register port is at `clk_word`. Addresses are word addresses.
 
 | Address | Register | Reset | Function |
 |---|---|---|---|
-| 0 | CONTROL | 0 | Bit 0 forced-bias mode, bit 1 PRBS31 in place of PRBS7, bit 8 starts training |
+| 0 | CONTROL | 0 | Bit 0 forced-bias mode, bit 1 PRBS31 in place of PRBS7, bit 2 enables the PRBS generator and checker (they hold while it is clear), bit 8 starts training |
 | 1 | FORCED_CODE | 0 | Bias code in forced-bias mode |
-| 2 | LIMIT | 8 | Second-difference limit in quarter LSB |
+| 2 | LIMIT | 15 | Second-difference limit in quarter LSB |
 | 3 | CEILING | 480 | `lpf` ceiling in quarter LSB |
 | 4 | START_CODE | 128 | First code of the bias search |
 | 5 | STEP_WAIT | 1500 | Wait after each code step, in `clk_word` cycles (3 µs) |
@@ -169,8 +173,11 @@ The logic's register port is at `clk_word`. Addresses are word addresses.
 | 7 to 10 | TIMEOUT_DCOC, TIMEOUT_SLICER0, TIMEOUT_SLICER1, TIMEOUT_SEARCH | 25000, 5000, 5000, 250000 | Time-out of each training step in cycles |
 | 11 | CTLE_ZERO | 01 | `z1 z0` |
 | 12 to 14 | TRIM_DCOC, TRIM_SLICER0, TRIM_SLICER1 | 0 | Trim codes, written by training or by the user |
-| 15 | STATUS | | Locked, no-limit, step time-out flags, search WAIT, PRBS lock, training state, bias code |
+| 15 | STATUS | | Bit 0 locked, 1 no limit, 2 to 5 `dcoc`, slicer 0, slicer 1 and search time-outs, 6 search WAIT, 7 PRBS lock, 10 to 8 training state, 11 front-end trim time-out, 23 to 16 bias code |
 | 16 | PRBS_ERRORS | 0 | PRBS error count, cleared by a write |
+| 17 | TRIM_FRONT | 0 | Front-end trim, 7 bits two's complement, written by training or by the user |
+| 18 | FRONT_TARGET | 24 | `lpf` reading that the front-end trim aims at, in quarter LSB (6 LSB) |
+| 19 | TIMEOUT_FRONT | 25000 | Time-out of the front-end trim step in cycles |
 
 ## Not run yet
 
