@@ -2,7 +2,7 @@
 PYTHON ?= python3
 CORNER ?= tt
 
-.PHONY: test check lane logic clean
+.PHONY: test check lane logic plots clean
 
 # Short tests, then the whole sign-off
 test: check
@@ -16,7 +16,20 @@ lane:
 	signoff sim signoff/lane.toml lane --corner $(CORNER)
 
 logic:
-	$(PYTHON) benches/logic.py
+	signoff sim signoff/lane.toml logic
+
+# Plots of doc/ from fresh runs of the model and lane benches
+REVISION = $(shell git rev-parse --short HEAD)
+plots:
+	signoff sim signoff/lane.toml model --corner slow --out build/plots/model_slow
+	signoff sim signoff/lane.toml model --corner tt --out build/plots/model_tt
+	signoff sim signoff/lane.toml lane --corner slow --out build/plots/lane_slow
+	$(PYTHON) scripts/plot_model.py build/plots/model_slow/spec/model/slow --eye doc/model_eye_slow.png \
+		--bathtub doc/model_bathtub_slow.png --label "model bench, slow, $(REVISION)"
+	$(PYTHON) scripts/plot_training.py build/plots/model_tt/spec/model/tt/training/training_results.json \
+		doc/training_tt.png --title "Training at -20 dBm, typical model, seed 1, $(REVISION)"
+	$(PYTHON) scripts/plot_eye.py build/plots/lane_slow/spec/lane/slow doc/eye_slow.png \
+		--title "Slicer input, slow corner, lane bench, $(REVISION)"
 
 clean:
 	rm -rf build spec
