@@ -99,9 +99,8 @@ run on the shortest bench that shows it where the part exists.
        sign. Read as 15 mV for one fin scaled by the square root of the fin count, the S2D offset is about
        2 mV (5.5 uA at the TIA input), which the 41.7 uA average covers.
      - Closes the eye on part of the dice if the first reading holds
-     - Not fixed yet. The S2D keeps its own offset low by size. A signed S2D trim set before the bias
-       search is the fix if the mismatch bench shows the need.
-     - Pending: the lane DC balance with mismatch on every device comes with the offset bench.
+     - Fixed by the front-end trim of the first-lane review (L1 below).
+     - ``balance`` bench at every corner.
    * - 12
      - Shorting the LA outputs through a transmission gate leaves the last stage's driven offset across the
        gate, about 15 mV, and both slicers trim to it.
@@ -133,3 +132,59 @@ run on the shortest bench that shows it where the part exists.
      - ``benches/blocks/demux_tran.sp`` (skew 3.1 ps at typical), the lane bench, which samples at the
        falling 2 GHz edge, and the ``logic`` bench's deserialiser case. The flow's input delays are pending
        with the flow.
+
+Review of the first lane
+------------------------
+
+The first lane was read as netlists and waveforms and run at its three corners, and its front end was run with
+mismatch. Each finding below was fixed in the circuits, logic or benches.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - L1
+     - With 15 mV of threshold sigma on every front-end device and every trim at zero, about half of 20
+       seeds left the sink pinned at zero and the LA output at -121 to -488 mV, two reached no operating
+       point, and on two the readout amplifier's offset clamped ``lpf`` at zero.
+     - Breaks the lane on about half the dice
+     - Large matched devices split into parallel instances; ``fetrim``, a signed 7-bit resistor DAC on the
+       replica input, set by the FRONT training step at the search's first code so that the reading ends
+       within a step below FRONT_TARGET (6 LSB); ``lpf`` read as a current copy of the branch, zero at zero
+       current.
+     - ``balance`` bench at every corner (rows ``balance_seeds`` and ``balance_la_offset``); the ``logic``
+       bench's case on the lowest seed's ``lpf`` transfer.
+   * - L2
+     - The lane ran at bias code 249, every trim zero and CTLE code 01 at every corner, codes that nothing
+       found.
+     - Hides training faults from the transistor rows
+     - The lane bench runs the model's block runs and the RTL training on them at its corner first, and runs
+       the transistor deck at the codes found.
+     - ``lane`` at every corner prints the codes it ran at.
+   * - L3
+     - ``lpf`` followed the PRBS pattern by 2.5 mV peak to peak at slow, through the integrator's Miller path
+       into the branch and the sink.
+     - Adds pattern noise to the search
+     - The integrator pair works behind 32 MHz input filters, the branch gate behind a 5.9 MHz filter and the
+       sink gate behind a 20 MHz filter.
+     - ``lane`` row ``lpf_ripple`` (at most 0.1 LSB) at every corner.
+   * - L4
+     - The noise deck held the ``dcoc`` sink as a capacitor, so its noise was missing from the model.
+     - Sensitivity optimistic
+     - The model's block runs take the noise with the ``dcoc`` in place at its operating current. That run
+       found the sink mirror at 2.0 µA against 1.4 µA for the TIA and S2D, and the sink gate filter brought
+       it to 0.57 µA at 100 µA (``benches/blocks/dcoc_sink_noise.sp``).
+     - ``model`` bench, ``input_noise_ua`` at every corner (1.70 µA at typical).
+   * - L5
+     - No comparator converted ``lpf``, so the monitor's offset, kickback and settling never reached the model
+       or the search.
+     - The search's readings were unverified at transistor level
+     - ``sarcmp`` (split pmos preamplifier, StrongARM, hold latch) placed with the string on ``lpf`` in the
+       lane. ``rx_sar`` adds back the string's half-LSB base as well as the dither.
+     - ``sar`` bench at every corner, converting through ``rx_sar`` in ``d_cosim`` with mismatch seeds on the
+       comparator.
