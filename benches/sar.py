@@ -25,7 +25,7 @@ SOLVER_OPTIONS = ".option abstol=1e-9 chgtol=1e-16 method=gear"
 CLOCK_EDGE = 10e-12
 START_EDGE = 3e-9
 CONVERSION_CYCLES = 32
-STOP = START_EDGE + (CONVERSION_CYCLES + 3) * PERIOD
+STOP = START_EDGE + (CONVERSION_CYCLES + 1.5) * PERIOD
 SINKS_UA = (5, 50, 300)
 OFFSET_SINK_UA = 50
 SEEDS = tuple(range(1, 21))
@@ -63,6 +63,18 @@ def pulse(name, vdd, delay):
     return f"V{name} {name}_source 0 PULSE(0 {vdd} {delay:.4e} {CLOCK_EDGE:.1e} {CLOCK_EDGE:.1e} {width:.4e} {PERIOD:.4e})"
 
 
+def comparator_clock(vdd):
+    """Return PWL points of the comparator clock, one firing a word clock from 2 ns to the last trial."""
+    points = ["0 0"]
+    last = START_EDGE + (CONVERSION_CYCLES - 0.5) * PERIOD
+    edge = 2e-9
+    while edge <= last:
+        points.append(f"{edge:.4e} 0 {edge + CLOCK_EDGE:.4e} {vdd} {edge + PERIOD / 2:.4e} {vdd} "
+                      f"{edge + PERIOD / 2 + CLOCK_EDGE:.4e} 0")
+        edge += PERIOD
+    return " ".join(points)
+
+
 def write_deck(path, header, netlist, image, vdd, sink_ua, waves, sigma=0.0, seed=None):
     """Write one conversion of lpf at a sink current through rx_sar."""
     lines = ["* SAR conversion"]
@@ -95,10 +107,12 @@ def write_deck(path, header, netlist, image, vdd, sink_ua, waves, sigma=0.0, see
               "Xdcoc sense_p sense_n 0 0 0 0 0 0 0 sinkd lpf nbias vdd 0 dcoc",
               "Vsinkmeter tia sinkd 0", ""]
 
+    # Stop the comparator clock after the last trial of the reading. At the fast corner a
+    # firing on the held final code, with lpf and the string balanced, stopped the solver.
     lines += ["* Clocks, the comparator firing 1 ns after each code change",
               pulse("clkword", vdd, 1e-9),
               "Rclkword clkword_source clkword 50",
-              pulse("sarclock", vdd, 2e-9),
+              f"Vsarclock sarclock_source 0 PWL({comparator_clock(vdd)})",
               "Rsarclock sarclock_source sarclock_in 50",
               "Xclkbuf sarclock_in sarclk vdd_sar 0 clkbuf", ""]
 
