@@ -413,6 +413,17 @@ from both sides at once on a balanced input, and a conversion at the fast
 corner stopped there. The buffers now have a strong pullup and a weak
 pulldown, so only the node that rises fully sets the latch.
 
+Solver stops on a held balanced code at fast
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+At the fast corner the conversion at 50 uA, and after the buffer fix the one
+at 300 uA, stopped with "timestep too small" at 68.04 ns. That is the firing
+after the reading, on the final code that ``rx_sar`` holds, with ``lpf`` and
+the string within a fraction of an LSB. The cause inside the comparator was
+not found. The ``sar`` bench stops the comparator clock after the last trial,
+and the lane holds its SAR code two taps below ``lpf``. A balanced firing can
+still stop a fast run during the last trials of a reading.
+
 Logic one clock late in the conversion bench
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
