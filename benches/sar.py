@@ -335,7 +335,7 @@ def comparator_offset(workdir, header, netlist, vdd, level_v, seed, sigma=SIGMA_
     # Step the string across the balance, one decision a clock
     # The latch adds its own offset behind the preamplifier gain. When that moves the threshold
     # out of the window, the steps are widened four times and the staircase runs again.
-    for step_v in (STAIR_STEP_V, 4 * STAIR_STEP_V):
+    for step_v in (STAIR_STEP_V, 4 * STAIR_STEP_V, 16 * STAIR_STEP_V):
         deck = write_offset_decks(folder, header, netlist, vdd, level_v, seed, sigma, centre, step_v)
         spice.run(deck, folder, folder / "offset_tran.log")
         names = ["v(xcmp.sense)", "v(dacout)", "v(sarclk)", "v(cmp)"]
