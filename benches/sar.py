@@ -22,6 +22,7 @@ CELLS = ["dcoc", "bias", "sar_dac", "sarcmp", "clkbuf"]
 PERIOD = 2e-9
 MAX_STEP = 10e-12
 SOLVER_OPTIONS = ".option abstol=1e-9 chgtol=1e-16 method=gear"
+SOLVER_FALLBACK = ".option abstol=1e-9 chgtol=1e-16"
 CLOCK_EDGE = 10e-12
 START_EDGE = 3e-9
 CONVERSION_CYCLES = 32
@@ -277,10 +278,10 @@ def convert(workdir, header, netlist, vdd, sink_ua, sigma=0.0, seed=None, tag="n
 
 
 def write_offset_decks(folder, header, netlist, vdd, level_v, seed, sigma, centre_v=None,
-                       step_v=STAIR_STEP_V):
+                       step_v=STAIR_STEP_V, solver=SOLVER_OPTIONS):
     """Write the comparator-only decks: a DC sweep of its preamplifier, or a staircase around centre_v."""
     lines = ["* SAR comparator offset", f".option seed={seed}", f".include {header}",
-             f".include {netlist}", "", SOLVER_OPTIONS, "",
+             f".include {netlist}", "", solver, "",
              "* Supplies and reference",
              f"Vdd vdd 0 {vdd}", "Iref vdd iref 20u", "Xbias iref nbias pbias vdd 0 bias", "",
              "* lpf side at its level, string side through the switch tree resistance",
@@ -335,9 +336,20 @@ def comparator_offset(workdir, header, netlist, vdd, level_v, seed, sigma=SIGMA_
     # Step the string across the balance, one decision a clock
     # The latch adds its own offset behind the preamplifier gain. When that moves the threshold
     # out of the window, the steps are widened four times and the staircase runs again.
+    # Gear stopped on some seeds where trapezoidal integration runs, and the other way round,
+    # so a staircase that stops is run once more with the other method.
     for step_v in (STAIR_STEP_V, 4 * STAIR_STEP_V, 16 * STAIR_STEP_V):
-        deck = write_offset_decks(folder, header, netlist, vdd, level_v, seed, sigma, centre, step_v)
-        spice.run(deck, folder, folder / "offset_tran.log")
+        for solver in (SOLVER_OPTIONS, SOLVER_FALLBACK):
+            deck = write_offset_decks(folder, header, netlist, vdd, level_v, seed, sigma, centre, step_v,
+                                      solver)
+            try:
+                spice.run(deck, folder, folder / "offset_tran.log")
+                break
+            except spice.SimulationError as error:
+                print(f"seed {seed}: staircase stopped ({error}), trying again", file=sys.stderr,
+                      flush=True)
+        else:
+            raise BenchError(f"seed {seed}: the staircase stopped with both integration methods")
         names = ["v(xcmp.sense)", "v(dacout)", "v(sarclk)", "v(cmp)"]
         waves = spice.read_wrdata(folder / "offset.dat", names)
         spice.check_end_time(waves, STAIR_STEPS * PERIOD + 1e-9)
