@@ -422,8 +422,8 @@ def main():
         report("kickback_input_lsb", max(result["kickback_sense_v"] for result in results) / lsb)
         report("settling_margin_ps", min(result["settling_margin_s"] for result in results) * 1e12)
         report("settling_error_lsb", max(result["settling_error_lsb"] for result in results))
-        report("near_settling_margin_ps", min(result["near_settling_margin_s"] for result in results) * 1e12)
-        report("near_settling_error_lsb", max(result["near_settling_error_lsb"] for result in results))
+        report("near_settling_margin_ps", min(result["near_settling_margin_s"] for result in inside) * 1e12)
+        report("near_settling_error_lsb", max(result["near_settling_error_lsb"] for result in inside))
         report("power_sar_uw", max(result["power_w"] for result in results) * 1e6)
 
         # Find the comparator threshold with mismatch, at lpf's level for the offset sink current
