@@ -344,10 +344,12 @@ Settling with the comparator on the output
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 With the comparator's first stage on the string output, the first step of a
-reading (code 0 to 64) is 0.3 LSB short of its final value when the
-comparator fires, and the 32 LSB step 0.12 LSB short. Both trials are decided
-with more than 12 LSB between ``lpf`` and the string. Every trial that is
-decided with less than 4 LSB is within 0.05 LSB at the firing. This stands.
+reading (code 0 to 64) is 0.34 LSB short of its final value at typical when
+the comparator fires, and 0.88 LSB short at slow. The 32 LSB step is about
+0.12 LSB short at typical. These trials are decided with more than 12 LSB
+between ``lpf`` and the string. At typical, every trial that is decided with
+less than 4 LSB is within 0.06 LSB at the firing. This stands, and the
+string's switch tree is the place to speed it up.
 
 SAR comparator
 --------------
