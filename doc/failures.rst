@@ -369,6 +369,18 @@ parallel instances with their own threshold draws (64 a side in the first
 stage), so that it averages its mismatch like one large device. The static
 stages also keep the latch's kickback off ``lpf`` and the string.
 
+Offset spread above 2 LSB on some seeds
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Over 20 fixed seeds at typical, with 15 mV of threshold sigma on every
+comparator device, the offset has a mean of +0.40 LSB and a sigma of 1.20 LSB,
+and three seeds exceed 2 LSB (worst +2.50 LSB). The preamplifier balances
+within about 1 LSB on every seed. The rest comes from the latch, whose own
+offset is divided only by the preamplifier gain of about 7 at typical (seed 9
+balances at +0.8 LSB and flips at +2.0 LSB). This stands. A third gain stage
+or more parallel instances in the latch would bring the worst seed under
+2 LSB.
+
 Newton stalls on the split first stage
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
