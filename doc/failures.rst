@@ -436,7 +436,9 @@ after the reading, on the final code that ``rx_sar`` holds, with ``lpf`` and
 the string within a fraction of an LSB. The cause inside the comparator was
 not found. The ``sar`` bench stops the comparator clock after the last trial,
 and the lane holds its SAR code two taps below ``lpf``. A balanced firing can
-still stop a fast run during the last trials of a reading.
+still stop a fast run during the last trials of a reading. At the fast corner
+the offset staircase of seed 1 stopped with gear and with trapezoidal
+integration, so the comparator offset over seeds is not measured at fast.
 
 Logic one clock late in the conversion bench
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
