@@ -600,10 +600,12 @@ Settling with the comparator on the output
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 With the comparator's first stage on the string output, the first step of a
-reading (code 0 to 64) is 0.3 LSB short of its final value when the
-comparator fires, and the 32 LSB step 0.12 LSB short. Both trials are decided
-with more than 12 LSB between ``lpf`` and the string. Every trial that is
-decided with less than 4 LSB is within 0.05 LSB at the firing. This stands.
+reading (code 0 to 64) is 0.34 LSB short of its final value at typical when
+the comparator fires, and 0.88 LSB short at slow. The 32 LSB step is about
+0.12 LSB short at typical. These trials are decided with more than 12 LSB
+between ``lpf`` and the string. At typical, every trial that is decided with
+less than 4 LSB is within 0.06 LSB at the firing. This stands, and the
+string's switch tree is the place to speed it up.
 
 SAR comparator
 --------------
@@ -622,6 +624,18 @@ StrongARM and a NAND hold latch follow. Each pair device is split into
 parallel instances with their own threshold draws (64 a side in the first
 stage), so that it averages its mismatch like one large device. The static
 stages also keep the latch's kickback off ``lpf`` and the string.
+
+Offset spread above 2 LSB on some seeds
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Over 20 fixed seeds at typical, with 15 mV of threshold sigma on every
+comparator device, the offset has a mean of +0.40 LSB and a sigma of 1.20 LSB,
+and three seeds exceed 2 LSB (worst +2.50 LSB). The preamplifier balances
+within about 1 LSB on every seed. The rest comes from the latch, whose own
+offset is divided only by the preamplifier gain of about 7 at typical (seed 9
+balances at +0.8 LSB and flips at +2.0 LSB). This stands. A third gain stage
+or more parallel instances in the latch would bring the worst seed under
+2 LSB.
 
 Newton stalls on the split first stage
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -668,6 +682,19 @@ let that common rise pull both latch inputs low. The hold latch was then set
 from both sides at once on a balanced input, and a conversion at the fast
 corner stopped there. The buffers now have a strong pullup and a weak
 pulldown, so only the node that rises fully sets the latch.
+
+Solver stops on a held balanced code at fast
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+At the fast corner the conversion at 50 uA, and after the buffer fix the one
+at 300 uA, stopped with "timestep too small" at 68.04 ns. That is the firing
+after the reading, on the final code that ``rx_sar`` holds, with ``lpf`` and
+the string within a fraction of an LSB. The cause inside the comparator was
+not found. The ``sar`` bench stops the comparator clock after the last trial,
+and the lane holds its SAR code two taps below ``lpf``. A balanced firing can
+still stop a fast run during the last trials of a reading. At the fast corner
+the offset staircase of seed 1 stopped with gear and with trapezoidal
+integration, so the comparator offset over seeds is not measured at fast.
 
 Logic one clock late in the conversion bench
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
