@@ -46,7 +46,8 @@ WORKERS = 2
 
 # Starting aids for an operating point that fails, kept for the rest of the seed once used.
 # Shunts of 1 Gohm or more leave the solved point the loop's own.
-OPERATING_POINT_AIDS = ["rshunt=1e12", "rshunt=1e10"]
+# KLU missed seed 1 at typical where Sparse solved it, so Sparse is tried first
+OPERATING_POINT_AIDS = ["sparse", "rshunt=1e12", "rshunt=1e10"]
 VALUE = re.compile(r"^\s*(\S+)\s*=\s*(\S+)\s*$")
 
 
