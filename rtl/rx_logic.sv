@@ -95,8 +95,6 @@ module rx_logic (
     logic        flag_slicer1;
     logic        flag_front;
     logic        prbs_locked;
-    logic [7:0]  search_code_floor;
-    logic [7:0]  front_code;
     logic [31:0] prbs_errors;
 
     rx_regs regs (
@@ -166,11 +164,9 @@ module rx_logic (
     assign trim_front   = train_state == 3'd7 ? trim_code : reg_trim_front;
     assign {z1, z0}     = ctle_zero;
 
-    // Hold the search's first code while the front end is trimmed, in forced mode too,
-    // so that the trim is found at the smallest photocurrent of the search range
-    assign search_code_floor = start_code < 8'd4 ? 8'd4 : start_code;
-    assign front_code        = search_code_floor - 8'd4;
-    assign bias_code         = train_state == 3'd7 ? front_code
-                             : forced_mode ? forced_code : search_code;
+    // Hold code 0 while the front end is trimmed, in forced mode too. A search that restarts
+    // lower than its first code must never read lpf below the trimmed level, where the sink
+    // would clamp at zero and inflate the second difference.
+    assign bias_code = train_state == 3'd7 ? 8'd0 : forced_mode ? forced_code : search_code;
 
 endmodule
