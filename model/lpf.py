@@ -6,14 +6,13 @@ import numpy
 
 from model import apd
 
-DEFAULT_TABLE = Path(__file__).resolve().parent / "dcoc_transfer_tt.csv"
 SAR_FULL_SCALE_V = 0.5
 SAR_CODES = 128
 SAR_LSB_V = SAR_FULL_SCALE_V / SAR_CODES
 
 
 class DcocTransfer:
-    def __init__(self, path=DEFAULT_TABLE):
+    def __init__(self, path):
         self.path = Path(path)
         self.sink_ua, self.lpf_v = self._read(self.path)
 
