@@ -15,10 +15,28 @@ slicers. The slicers sample on the two phases of the 8 GHz clock, and each feeds
 four outputs change together on the rising edge of its 2 GHz clock.
 
 The offset loop integrates the LA output's differential DC and sinks the average photocurrent at the pad, so
-the TIA output sits at the replica's trip point. Its low-pass output `lpf` is a linear measure of that current.
-The bias search reads `lpf` through the 7-bit SAR monitor and raises the APD bias code until the second
-difference of the readings reaches the register limit, which places the avalanche gain near its noise
-optimum.
+the TIA output sits at the replica's trip point. Its low-pass output `lpf` is a current copy of the loop's
+branch into a resistor of the string's type, so it is a linear measure of that current and zero at zero
+current. The front-end trim (`fetrim`) sources or sinks current at the replica input, which moves the
+replica's output and with it the sink current that balances the loop, so a front-end offset of either sign
+is corrected. The bias search reads `lpf` through the 7-bit SAR monitor (the string and its own comparator,
+`sarcmp`) and raises the APD bias code until the second difference of the readings reaches the register
+limit, which places the avalanche gain near its noise optimum.
+
+## Training
+
+Training starts when bit 8 of CONTROL is written and runs these steps, each with its own time-out and flag.
+
+| Step | State | What it does |
+|---|---|---|
+| `dcoc` trim | 1 | With `zero` asserted, a binary search on the sign of the `lpf` drift between two readings sets TRIM_DCOC |
+| Front-end trim | 7 | With `zero` released and the bias at code 0, a binary search on the reading against FRONT_TARGET sets TRIM_FRONT, so the reading ends less than one step below 6 LSB |
+| Slicer 0 and slicer 1 trims | 2, 3 | With `zero` asserted, a binary search on the ones count of each slicer's bits sets its trim |
+| Bias search | 4 | Hill-climb on the second difference of dithered `lpf` readings, ending in WAIT (locked, state 5) or parked with a flag (halted, state 6) |
+
+The front-end trim is made at bias code 0, the smallest photocurrent that a search can reach, so no later
+reading falls below the trimmed level. A training trace from the model bench at typical is in
+`training_tt.png` (`signoff sim signoff/lane.toml model --corner tt`).
 
 ## Lane ports
 
@@ -181,6 +199,5 @@ The logic's register port is at `clk_word`. Addresses are word addresses.
 
 ## Not run yet
 
-The bit-by-bit model, the mismatch bench, the crossed corners and the OpenROAD flow are not built, so
-sensitivity, timing margin, the search rows, slicer offset after trim and slack have no figure yet. They are
-listed in `signoff/pending`.
+The crossed corners, the OpenROAD flow of the logic and the planted faults are not built, and a few
+figures miss their row or budget. Each stands in `signoff/pending` with its reason.
