@@ -942,6 +942,30 @@ Worst balance seed not yet run
 worst mismatch seed of the ``balance`` bench against photocurrent (columns ``photocurrent_ua`` and
 ``lpf_v``) with the front-end trim at 0. That file does not exist yet, so the case fails as missing.
 
+Restarted search on a clamped lpf
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The front-end trim was first made at the search's first code, the start code
+minus 4. A search started at code 252 at -20 dBm then trimmed at code 248,
+where the photocurrent is about 80 µA, and the trim took about 70 µA off the
+sink to bring the reading to its target. The start code already reached the
+limit, so the search restarted eight codes lower, where the sink asked for
+less than nothing and clamped at zero. The clamped readings inflated the second
+difference, and the search stopped at 248, more than two codes from M_opt
+(logic bench, case 8). The trim is now made at bias code 0, the smallest
+photocurrent that any search reaches, so every later reading lies above the
+trimmed level. The same case now stops within two codes of M_opt.
+
+Search limit after the sink filter
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the unfiltered sink the input noise was 4.6 to 6.6 µA, M_opt sat at codes
+255.0 to 255.8 at -20 dBm and the limit was raised to 40. The sink gate filter
+brought the model bench's input noise to 1.70 to 1.76 µA and M_opt to codes
+251.5 to 251.7 at every corner, where a search at limit 40 stopped at 255 and
+missed by three codes. The limit is now 15, between the noiseless second
+differences at codes 251 and 252 of all three corners.
+
 Model
 -----
 

@@ -76,10 +76,10 @@ or SIGNOFF OPEN. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every 
 | Folder | Contents |
 |---|---|
 | `analog/` | One subcircuit a block, and `lane.sp`, which wires the lane and is included by the benches |
-| `benches/` | The `lane` and `logic` command benches, the `noise` and `la_zero` decks, and block decks in `benches/blocks/` |
+| `benches/` | The command benches `lane`, `model`, `balance`, `offset`, `sar` and `logic`, the `noise` and `la_zero` decks, and block decks in `benches/blocks/` |
 | `benches/standins/` | Behavioural stand-ins used while the lane was first closed, never by sign-off |
-| `rtl/`, `tb/logic/` | The logic and its cocotb and reset benches |
-| `model/` | The APD equations and the `lpf` transfer used by the logic bench |
-| `rxlane/` | Bit recovery, alignment, eye and power measurement of the lane bench |
+| `rtl/`, `tb/logic/` | The logic, its cocotb cases, the training harness that the model and lane benches call, and the reset test |
+| `model/` | The bit-by-bit model: APD gain and noise, pulse response, limiting amplifier, BER, and the corner parameters |
+| `rxlane/` | Measurement code of the benches: bit recovery, eye and power, block runs of the model, offset and balance methods, trim searches |
 | `signoff/` | The sign-off configuration, the locked limits and the pending list |
 | `doc/` | Datasheet, design review, design failures and plots |
