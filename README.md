@@ -23,30 +23,56 @@ Python.
 
 ## Results
 
-Every figure below is from schematic transistors (no layout exists yet) and names the bench that made it.
-The runs were made on 2026-12-20 with the committed netlists.
+Every figure below is from schematic transistors or from the model built on their block runs (no layout
+exists yet), and names the bench that made it. A bench at a corner is run with
+`signoff sim signoff/lane.toml BENCH --corner CORNER`, and the logic bench, which has no corner, with
+`signoff sim signoff/lane.toml logic`. The runs were made on 2026-12-20 and 2026-12-21 from the committed
+netlists and logic.
 
-| Figure | Typical | Slow | Fast | Limit | Run |
-|---|---|---|---|---|---|
-| PRBS7 bit errors at 16 Gb/s | 0 in 128 bits | 0 in 128 bits | 0 in 128 bits | 0 in at least 127 | `lane` bench |
-| Eye width at the slicer input | 0.94 UI | 0.924 UI | 0.956 UI | at least 0.55 UI at slow | `lane` bench |
-| Eye height at the slicer input, differential | 416.6 mV | 299.5 mV | 386.5 mV | at least 60 mV at slow | `lane` bench |
-| Energy per bit, block by block with clock buffers | 0.238 pJ/b | 0.194 pJ/b | 0.305 pJ/b | at most 0.6 pJ/b at typical (stretch) | `lane` bench |
-| Front-end input noise to 16 GHz | | 1.54 µA rms | | at most 3.5 µA at slow | `noise` deck |
-| LA residual with `zero` asserted and 75 mV of input offset | | 0.049 mV | | at most 1 mV | `la_zero` deck |
-| Logic bench, failed cases of 11 | 0 | | | 0 | `logic` bench |
-| Outputs unknown after reset in Icarus | 0 | | | 0 | `logic` bench |
+| Figure | Typical | Slow | Fast | Limit | Source | Run |
+|---|---|---|---|---|---|---|
+| PRBS7 bit errors at 16 Gb/s | LANE_ERR_TT | LANE_ERR_SLOW | LANE_ERR_FAST | 0 in at least 127 | schematic | `lane` |
+| Eye width at the slicer input | LANE_W_TT | LANE_W_SLOW | LANE_W_FAST | at least 0.55 UI at slow | schematic | `lane` |
+| Eye height at the slicer input, differential | LANE_H_TT | LANE_H_SLOW | LANE_H_FAST | at least 60 mV at slow | schematic | `lane` |
+| Model eye height against the transistor eye | LANE_M_TT | LANE_M_SLOW | LANE_M_FAST | at most 20 % | model and schematic | `lane` |
+| Peak-to-peak `lpf` at the SAR input over the compared bits | LANE_R_TT | LANE_R_SLOW | LANE_R_FAST | at most 0.1 LSB | schematic | `lane` |
+| Energy per bit, block by block with clock buffers | LANE_E_TT | LANE_E_SLOW | LANE_E_FAST | at most 0.6 pJ/b at typical (stretch) | schematic | `lane` |
+| Sensitivity at an estimated BER of 1e-12 | -22.19 dBm | -21.76 dBm | -22.29 dBm | at most -20 dBm (-22 stretch) | model | `model` |
+| Timing margin at an estimated BER of 1e-12, -17 dBm | 0.656 UI | 0.531 UI | 0.703 UI | at least 0.25 UI | model | `model` |
+| Searched code from the code nearest M_opt, worst of 20 seeds | 2 | 1 | 1 | at most 2 | model and RTL | `model` |
+| Search time at -20 dBm, worst of 20 seeds | 227.1 µs | 224 µs | 224 µs | at most 500 µs | model and RTL | `model` |
+| Input noise with the `dcoc` sink, M_opt code at -20 dBm | 1.70 µA, 251.5 | 1.76 µA, 251.7 | 1.76 µA, 251.6 | | schematic | `model` |
+| Slicer offset after trim, worst of 2 slicers and 20 seeds | 2.85 mV | 2.43 mV | 3.15 mV | at most 10 mV | schematic | `offset` |
+| Slicer offset before trim, same seeds | 65.9 mV | 68.0 mV | 65.9 mV | (stretch, reported) | schematic | `offset` |
+| `dcoc` integrator offset after and before trim, 20 seeds | 0.95, 18.9 mV | 1.06, 20.2 mV | 1.27, 20.9 mV | (stretch, reported) | schematic | `offset` |
+| Front-end seeds left unbalanced after training, of 20 | 0 (see below) | 0 | 0 | 0 | schematic | `balance` |
+| Largest LA offset after training, 5 and 300 µA | 1.36 mV | 4.03 mV | 1.50 mV | at most 10 mV | schematic | `balance` |
+| Lowest `lpf` at 5 µA after training | 5.41 LSB | 5.29 LSB | 4.99 LSB | at least 4 LSB | schematic | `balance` |
+| SAR comparator offset, worst of 20 seeds | 2.50 LSB | 3.69 LSB | no figure | at most 2 LSB | schematic | `sar` |
+| Front-end input noise to 16 GHz (TIA and S2D) | | 1.54 µA rms | | at most 3.5 µA at slow | schematic | `noise` |
+| LA residual with `zero` asserted and 75 mV of input offset | | 0.049 mV | | at most 1 mV | schematic | `la_zero` |
+| Logic bench, failed cases of 14 | 0 | | | 0 | RTL and model | `logic` |
+| Outputs unknown after reset in Icarus | 0 | | | 0 | RTL | `logic` |
 
-A bench at a corner is run with `signoff sim signoff/lane.toml BENCH --corner CORNER`, and the logic bench,
-which has no corner, with `signoff sim signoff/lane.toml logic`. The lane figures are from 128 simulated bits
-at each corner.
+Every model rate is an estimate over the 127-bit PRBS7 pattern from Gaussian tails per bit, with the input
+noise of the table, shot noise with excess noise at the searched gain, an assumed 1 mV rms of slicer noise,
+the slicer and `dcoc` residuals after their nominal trims and 0.01 UI rms of jitter. The lane compares 128
+bits after a 32-bit preamble at each corner, which proves no error rate.
 
-The lane runs the APD at bias code 249 (M = 22.7), where the logic bench's search stops at -20 dBm on the
-typical model, with every trim at zero because the lane has no mismatch yet. The drive is the same
-16.7/66.7 µA at every code, so the code sets only the optical power that the printed figures refer to. Its eye is shown in
-`doc/eye_tt.png`. The model rows, the offset bench, the crossed corners and the flow are not built yet and stand in
-`signoff/pending` with their reasons, together with the block budgets that are still missed. The datasheet (`doc/datasheet.md`) gives the block figures and
-the power of each block.
+The lane runs at the codes that training found on the model of its own corner: the lane bench runs the
+model's block runs, then the RTL training in Icarus on them at -20 dBm (seed 1), and then the transistor deck
+at the bias, `dcoc`, front-end and slicer trims that it found. The drive is the same 16.7/66.7 µA at every
+code, so the bias code sets only the optical power that the printed figures refer to. Every mismatch bench
+draws 15 mV of threshold sigma for every transistor, each instance its own draw, over seeds 1 to 20. At
+typical, 19 seeds of the `balance` run balanced and seed 1 reached no operating point under KLU. The bench now
+retries a failed point with Sparse, and seed 1 alone then balanced (`lpf` 6.0 LSB at 5 µA, LA offset
+1.1 mV), but the whole typical run was not repeated after that change.
+
+The model's eye at slow and its bathtub at -17 dBm are in `doc/model_eye_slow.png` and
+`doc/model_bathtub_slow.png`, and a training trace at typical in `doc/training_tt.png` (`make plots` makes
+them again). The datasheet (`doc/datasheet.md`) gives the block figures and the power of each block, and
+`doc/model.md` describes the model. What is not met or not built yet stands in `signoff/pending` with its
+reason, among it the SAR comparator's offset, the crossed corners, the OpenROAD flow and the planted faults.
 
 ## Set-up
 
