@@ -52,7 +52,6 @@ CLOCK_EDGE = 10e-12
 # SAR comparator clock, firing 1 ns after rx_sar changes the code on the word clock
 SAR_PERIOD = 2e-9
 SAR_FIRST_EDGE = 1e-9
-SAR_LSB = 0.5 / 128
 SAR_START_CODE = 18
 DATA_START = 0.319e-9
 
@@ -392,11 +391,11 @@ def main():
     print(f"operating point reached with {aid}", file=sys.stderr, flush=True)
 
     # Set the SAR code two taps below lpf
-    found = re.search(r"v\(xlane\.lpf\)\s*=\s*(\S+)", output)
-    if not found:
+    lpf_match = re.search(r"v\(xlane\.lpf\)\s*=\s*(\S+)", output)
+    if not lpf_match:
         print("lane failed: the operating point printed no lpf", file=sys.stderr)
         return 1
-    settings["sar_code"] = int(np.clip(np.floor(float(found.group(1)) / SAR_LSB - 0.5) - 2, 0, 127))
+    settings["sar_code"] = int(np.clip(np.floor(float(lpf_match.group(1)) / settings["sar_lsb_v"] - 0.5) - 2, 0, 127))
     report("sar_code", settings["sar_code"])
 
     # Simulate
