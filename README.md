@@ -31,12 +31,12 @@ netlists and logic.
 
 | Figure | Typical | Slow | Fast | Limit | Source | Run |
 |---|---|---|---|---|---|---|
-| PRBS7 bit errors at 16 Gb/s | LANE_ERR_TT | LANE_ERR_SLOW | LANE_ERR_FAST | 0 in at least 127 | schematic | `lane` |
-| Eye width at the slicer input | LANE_W_TT | LANE_W_SLOW | LANE_W_FAST | at least 0.55 UI at slow | schematic | `lane` |
-| Eye height at the slicer input, differential | LANE_H_TT | LANE_H_SLOW | LANE_H_FAST | at least 60 mV at slow | schematic | `lane` |
-| Model eye height against the transistor eye | LANE_M_TT | LANE_M_SLOW | LANE_M_FAST | at most 20 % | model and schematic | `lane` |
-| Peak-to-peak `lpf` at the SAR input over the compared bits | LANE_R_TT | LANE_R_SLOW | LANE_R_FAST | at most 0.1 LSB | schematic | `lane` |
-| Energy per bit, block by block with clock buffers | LANE_E_TT | LANE_E_SLOW | LANE_E_FAST | at most 0.6 pJ/b at typical (stretch) | schematic | `lane` |
+| PRBS7 bit errors at 16 Gb/s | not run to its end | 0 in 128 bits | not run to its end | 0 in at least 127 | schematic | `lane` |
+| Eye width at the slicer input | not run to its end | 0.864 UI | not run to its end | at least 0.55 UI at slow | schematic | `lane` |
+| Eye height at the slicer input, differential | not run to its end | 284.2 mV | not run to its end | at least 60 mV at slow | schematic | `lane` |
+| Model eye height against the transistor eye | 368.4 mV in the model | 279.6 mV against 284.2 mV, 1.6 % | 339.7 mV in the model | at most 20 % | model and schematic | `lane` |
+| Peak-to-peak `lpf` at the SAR input over the compared bits | not run to its end | 0.0009 LSB | not run to its end | at most 0.1 LSB | schematic | `lane` |
+| Energy per bit, block by block with clock buffers | not run to its end | 0.200 pJ/b | not run to its end | at most 0.6 pJ/b at typical (stretch) | schematic | `lane` |
 | Sensitivity at an estimated BER of 1e-12 | -22.19 dBm | -21.76 dBm | -22.29 dBm | at most -20 dBm (-22 stretch) | model | `model` |
 | Timing margin at an estimated BER of 1e-12, -17 dBm | 0.656 UI | 0.531 UI | 0.703 UI | at least 0.25 UI | model | `model` |
 | Searched code from the code nearest M_opt, worst of 20 seeds | 2 | 1 | 1 | at most 2 | model and RTL | `model` |
@@ -59,7 +59,12 @@ noise of the table, shot noise with excess noise at the searched gain, an assume
 the slicer and `dcoc` residuals after their nominal trims and 0.01 UI rms of jitter. The lane compares 128
 bits after a 32-bit preamble at each corner, which proves no error rate.
 
-The lane runs at the codes that training found on the model of its own corner: the lane bench runs the
+The last lane runs at typical and fast before this commit were stopped by the bench's time-out while eight
+other runs shared the machine, so those cells hold no figure; the time-out is now 60 minutes. The slow run
+printed every lane figure and then stopped on a fault of the bench's reporting code, fixed since, so its
+model agreement was worked out by hand from the figures that it printed. With the doubled wire load at slow the
+same run gave 0 errors in 128 bits, 0.864 UI and 288.2 mV. The lane runs at the codes that training found on
+the model of its own corner: the lane bench runs the
 model's block runs, then the RTL training in Icarus on them at -20 dBm (seed 1), and then the transistor deck
 at the bias, `dcoc`, front-end and slicer trims that it found. The drive is the same 16.7/66.7 µA at every
 code, so the bias code sets only the optical power that the printed figures refer to. Every mismatch bench
