@@ -73,8 +73,8 @@ typical, 19 seeds of the `balance` run balanced and seed 1 reached no operating 
 retries a failed point with Sparse, and seed 1 alone then balanced (`lpf` 6.0 LSB at 5 µA, LA offset
 1.1 mV), but the whole typical run was not repeated after that change.
 
-The model's eye at slow and its bathtub at -17 dBm are in `doc/model_eye_slow.png` and
-`doc/model_bathtub_slow.png`, and a training trace at typical in `doc/training_tt.png` (`make plots` makes
+The transistor eye at slow is in `doc/eye_slow.png`, the model's eye at slow and its bathtub at -17 dBm
+are in `doc/model_eye_slow.png` and `doc/model_bathtub_slow.png`, and a training trace at typical in `doc/training_tt.png` (`make plots` makes
 them again). The datasheet (`doc/datasheet.md`) gives the block figures and the power of each block, and
 `doc/model.md` describes the model. What is not met or not built yet stands in `signoff/pending` with its
 reason, among it the SAR comparator's offset, the crossed corners, the OpenROAD flow and the planted faults.

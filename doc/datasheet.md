@@ -63,51 +63,89 @@ captures the demux outputs on the falling edge of its 2 GHz clock.
 
 ## Lane figures
 
-The `lane` bench drives PRBS7 at 6 dB extinction (16.7 and 66.7 µA, 15 ps edges) through the APD pole at
-3.5 GHz, the 80 fF junction and the pad, and starts from the closed loop's operating point at the 41.7 µA
-average. It compares 128 bits after a 32-bit preamble at the demux outputs and measures the eye at the slicer
-input over the same bits. The APD runs at bias code 249 (M = 22.7), where the logic bench's search stops at -20 dBm, with every trim at zero and the CTLE at
-its reset code 01. The clock sources run through 50 Ω with 10 ps edges, and the data phase is set so that
-the slicer clocks sit at the eye centre, because clock recovery is not part of this lane.
+The `lane` bench first runs the model's block runs and the RTL training on them at its own corner, and then
+drives PRBS7 at 6 dB extinction (16.7 and 66.7 µA, 15 ps edges) through the APD pole at 3.5 GHz, the 80 fF
+junction and the pad into the transistor lane at the codes that training found. It starts from the closed
+loop's operating point at the 41.7 µA average, compares 128 bits after a 32-bit preamble at the demux outputs
+and measures the eye at the slicer input over the same bits. The clock sources run through 50 Ω with 10 ps
+edges, the SAR comparator is clocked at 500 MHz with its code held two taps below `lpf`, and the data phase
+is set so that the slicer clocks sit at the eye centre, because clock recovery is not part of this lane.
 
-Run: `signoff sim signoff/lane.toml lane --corner CORNER` (the same bench that `make lane` runs at typical).
+Run: `signoff sim signoff/lane.toml lane --corner slow`, with the committed netlists of 2026-12-21. The runs at
+typical and fast of the same netlists were stopped by the bench's old 25-minute time-out on a loaded machine,
+so their figures are not given here.
 
-| Figure | Typical | Slow | Fast | Limit |
-|---|---|---|---|---|
-| Bit errors in bits compared | 0 in 128 | 0 in 128 | 0 in 128 | 0 in at least 127 |
-| Eye width at the slicer input | 0.94 UI | 0.924 UI | 0.956 UI | at least 0.55 UI at slow |
-| Eye height at the slicer input | 416.6 mV | 299.5 mV | 386.5 mV | at least 60 mV at slow |
-| Energy per bit | 0.238 pJ/b | 0.194 pJ/b | 0.305 pJ/b | at most 0.6 pJ/b at typical (stretch) |
-| Demux latency, first bit | 479 ps | 485 ps | 475 ps | |
-| TIA input | 0.337 V | 0.326 V | 0.351 V | 0.30 to 0.40 V |
-
-With every wire load doubled (0.3 fF on every local net) the eye moves as below, from the same runs.
-
-| Figure | Typical | Slow | Fast |
+| Figure | Slow | Slow, every wire load doubled | Limit |
 |---|---|---|---|
-| Eye width, doubled wire load | 0.94 UI (no change) | 0.908 UI (-0.016) | 0.964 UI (+0.008) |
-| Eye height, doubled wire load | 416.5 mV (-0.1 mV) | 313.3 mV (+13.8 mV) | 385.7 mV (-0.8 mV) |
+| Codes found on the model: bias, `dcoc`, front end, slicer A and B, CTLE | 252, -1, 1, -1, -1, 01 | the same | |
+| Bit errors in bits compared | 0 in 128 | 0 in 128 | 0 in at least 127 |
+| Eye width at the slicer input | 0.864 UI | 0.864 UI | at least 0.55 UI |
+| Eye height at the slicer input | 284.2 mV | 288.2 mV | at least 60 mV |
+| Model eye height | 279.6 mV (1.6 % below) | | within 20 % |
+| Peak-to-peak `lpf` over the compared bits | 0.0039 mV (0.0009 LSB) | 0.0039 mV | at most 0.1 LSB |
+| Energy per bit | 0.200 pJ/b | 0.202 pJ/b | |
+| Demux latency, first bit | 484.5 ps | 490.8 ps | |
+| TIA input | 0.325 V | 0.325 V | 0.30 to 0.40 V |
 
-The eye at typical is in `eye_tt.png`, made by `python3 scripts/plot_eye.py RUN doc/eye_tt.png` from the
-typical run folder. The eye is limited by the LA, whose outputs swing 416 mV differential at typical, so
-the height at each corner is close to the LA's limited swing.
+The eye at slow is in `eye_slow.png`, made by `python3 scripts/plot_eye.py RUN doc/eye_slow.png` from the
+slow run folder, and the model's eye at slow in `model_eye_slow.png`. The eye is limited by the LA, so its
+height at each corner is close to the LA's limited swing.
 
-## Power at typical
+## Power at slow
 
-From the typical lane run, averaged over the compared bits.
+From the slow lane run, averaged over the compared bits.
 
 | Block group | Power |
 |---|---|
-| TIA and replica | 1.087 mW |
-| S2D | 0.602 mW |
-| CTLE | 0.799 mW |
-| LA | 1.090 mW |
-| DCOC, besides the sunk current | 0.051 mW |
-| Slicers | 0.080 mW |
-| Demuxes | 0.025 mW |
-| Clock buffers | 0.052 mW |
-| Bias | 0.021 mW |
-| Total | 3.806 mW, 0.238 pJ/b |
+| TIA and replica, front-end trim | 0.829 mW |
+| S2D | 0.505 mW |
+| CTLE | 0.719 mW |
+| LA | 0.872 mW |
+| DCOC, besides the sunk current | 0.043 mW |
+| Slicers | 0.065 mW |
+| Demuxes | 0.022 mW |
+| Clock buffers | 0.043 mW |
+| Bias | 0.020 mW |
+| SAR monitor (string, comparator and its clock buffer) | 0.083 mW |
+| Total | 3.201 mW, 0.200 pJ/b |
+
+## Model figures
+
+From `signoff sim signoff/lane.toml model --corner CORNER`. Every rate is an estimate over the 127-bit PRBS7
+pattern, with the input noise below, shot noise at the searched gain, 1 mV rms of slicer noise, the nominal
+trim residuals and 0.01 UI rms of jitter. The search figures are the worst of 20 noise seeds at -20 dBm.
+
+| Figure | Typical | Slow | Fast | Limit |
+|---|---|---|---|---|
+| Input noise with the `dcoc` sink at its -20 dBm current | 1.70 µA | 1.76 µA | 1.76 µA | |
+| Code of M_opt at -20 dBm | 251.5 | 251.7 | 251.6 | |
+| Searched code of the worst seed | 253 | 251 | 253 | |
+| Searched code from the code nearest M_opt | 2 | 1 | 1 | at most 2 |
+| Search time | 227.1 µs | 224 µs | 224 µs | at most 500 µs |
+| Sensitivity at an estimated 1e-12 | -22.19 dBm | -21.76 dBm | -22.29 dBm | at most -20 dBm |
+| Timing margin at -17 dBm and an estimated 1e-12 | 0.656 UI | 0.531 UI | 0.703 UI | at least 0.25 UI |
+| Noiseless eye height at the slicer input | 368.4 mV | 279.6 mV | 339.7 mV | |
+
+## Mismatch benches
+
+Each draws 15 mV of threshold sigma for every transistor, each instance its own draw, over seeds 1 to 20.
+
+| Figure | Typical | Slow | Fast | Limit | Run |
+|---|---|---|---|---|---|
+| Slicer offset before and after trim, worst of 40 slicers | 65.9, 2.85 mV | 68.0, 2.43 mV | 65.9, 3.15 mV | at most 10 mV after | `offset` |
+| `dcoc` integrator offset before and after trim | 18.9, 0.95 mV | 20.2, 1.06 mV | 20.9, 1.27 mV | | `offset` |
+| Front-end seeds left unbalanced after training | 1, see below | 0 | 0 | 0 | `balance` |
+| Largest LA offset after training, 5 and 300 µA | 1.36 mV | 4.03 mV | 1.50 mV | at most 10 mV | `balance` |
+| Lowest `lpf` at 5 µA after training | 5.41 LSB | 5.29 LSB | 4.99 LSB | at least 4 LSB | `balance` |
+| Front-end trim codes used, and the offset sigma at the pad | -15 to 29, 28.2 µA | -14 to 24, 19.3 µA | -19 to 30, 39.4 µA | | `balance` |
+| LA output residual while zeroed, worst seed | 23.6 mV | 20.2 mV | 25.6 mV | | `balance` |
+| SAR comparator offset, worst and sigma | 2.50, 1.20 LSB | 3.69, 1.56 LSB | no figure | at most 2 LSB worst | `sar` |
+
+At typical, seed 1 of the `balance` run reached no operating point at front-end trim 8 under KLU. The bench
+now retries a failed point with Sparse, and seed 1 alone then balanced with `lpf` at 6.0 LSB at 5 µA and
+1.1 mV of LA offset. The whole typical run was not repeated after that change. The SAR figures at typical
+come from a 20-seed run of the same functions outside sign-off, and at fast one seed's offset staircase
+stopped the solver.
 
 ## Block figures
 
@@ -136,11 +174,12 @@ temperature and passive scales. A figure in bold misses the plan's budget and st
 | | Bandwidth, first and second stage | 26.5, 28.2 GHz | 31.3, 26.1 GHz | 26.2, 31.4 GHz | at least 20 GHz each |
 | | Output common mode | 0.497 V | 0.470 V | 0.524 V | 0.45 to 0.55 V |
 | | Power | 1.03 mW | 0.84 mW | 1.17 mW | at most 2.0 mW |
-| DCOC (`dcoc_transfer`, `dcoc_step`) | `lpf` slope, lowest over 20 to 300 µA | **0.34 LSB/µA** | **0.35 LSB/µA** | **0.31 LSB/µA** | at least 0.38 LSB/µA |
-| | `lpf` at 300 µA | 119.7 LSB | **135.8 LSB** | 109.0 LSB | inside 120 LSB |
-| | Largest sink current | 422 µA | 413 µA | 422 µA | at least 400 µA |
-| | Crossover | 2.03 MHz | 0.89 MHz | 4.55 MHz | 0.7 to 1 MHz at slow |
-| | `lpf` error at the end of the 3 µs wait | 0.010 LSB | 0.016 LSB | 0.008 LSB | at most 0.25 LSB |
+| DCOC (`dcoc_transfer`, `dcoc_step`, `dcoc_sink_noise`) | `lpf` slope, lowest over 20 to 300 µA | **0.346 LSB/µA** | **0.214 LSB/µA** | **0.341 LSB/µA** | at least 0.38 LSB/µA |
+| | `lpf` at 300 µA | 116.5 LSB | **121.4 LSB** | 110.5 LSB | inside 120 LSB |
+| | Largest sink current | 419 µA | **385 µA** | 419 µA | at least 400 µA |
+| | Crossover, loop closed through 8.5 kΩ | 1.75 MHz | 0.80 MHz | 3.20 MHz | 0.7 to 1 MHz at slow |
+| | `lpf` error at the end of the 3 µs wait | 0.011 LSB | 0.017 LSB | 0.009 LSB | at most 0.25 LSB |
+| | Sink current noise, 10 MHz to 16 GHz, at 100 µA | 0.57 µA | | | |
 | | Sink capacitance on the pad | 6.9 fF | 6.1 fF | 7.5 fF | |
 | Slicer (`slicer_tran`) | Time to resolve 1 mV | **42.1 ps** | **55.2 ps** | 34.9 ps | at most 40 ps |
 | | Trim range | 84.8 mV | **74.4 mV** | 96.1 mV | about 90 mV |
