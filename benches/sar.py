@@ -122,12 +122,14 @@ def write_deck(path, header, netlist, image, vdd, sink_ua, waves, sigma=0.0, see
               f"Vstart start 0 PWL(0 0 {START_EDGE - 0.5e-9:.4e} 0 {START_EDGE - 0.49e-9:.4e} {vdd} "
               f"{START_EDGE + 0.5e-9:.4e} {vdd} {START_EDGE + 0.51e-9:.4e} 0)", ""]
 
+    # Name the logic image from the run folder, because ngspice lowers the case of the deck's
+    # text and an absolute path with capitals is then not found.
     # One threshold for the bridges, because a clock passing through an unknown state
     # gives Icarus two rising edges. The logic's outputs follow the clock by 50 ps, not 1 ns.
     lines += ["* Logic through the co-simulation",
               "Alogicin [clkword reset start cmp] [dclk dreset dstart dcmp] logic_in",
               f".model logic_in adc_bridge in_low={vdd / 2} in_high={vdd / 2} rise_delay=1p fall_delay=1p",
-              f".model control d_cosim delay=50p simulation=\"ivlng\" sim_args=[\"{image}\"]",
+              f".model control d_cosim delay=50p simulation=\"ivlng\" sim_args=[\"{Path(image).name}\"]",
               "Acontrol [dclk dreset dstart dcmp] [dcode6 dcode5 dcode4 dcode3 dcode2 dcode1 dcode0 "
               "ddither1 ddither0 ddone dr8 dr7 dr6 dr5 dr4 dr3 dr2 dr1 dr0] control",
               "Alogicout [dcode6 dcode5 dcode4 dcode3 dcode2 dcode1 dcode0 ddither1 ddither0] "

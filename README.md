@@ -31,12 +31,12 @@ netlists and logic.
 
 | Figure | Typical | Slow | Fast | Limit | Source | Run |
 |---|---|---|---|---|---|---|
-| PRBS7 bit errors at 16 Gb/s | not run to its end | 0 in 128 bits | not run to its end | 0 in at least 127 | schematic | `lane` |
-| Eye width at the slicer input | not run to its end | 0.864 UI | not run to its end | at least 0.55 UI at slow | schematic | `lane` |
-| Eye height at the slicer input, differential | not run to its end | 284.2 mV | not run to its end | at least 60 mV at slow | schematic | `lane` |
-| Model eye height against the transistor eye | 368.4 mV in the model | 279.6 mV against 284.2 mV, 1.6 % | 339.7 mV in the model | at most 20 % | model and schematic | `lane` |
-| Peak-to-peak `lpf` at the SAR input over the compared bits | not run to its end | 0.0009 LSB | not run to its end | at most 0.1 LSB | schematic | `lane` |
-| Energy per bit, block by block with clock buffers | not run to its end | 0.200 pJ/b | not run to its end | at most 0.6 pJ/b at typical (stretch) | schematic | `lane` |
+| PRBS7 bit errors at 16 Gb/s | 0 in 128 bits | 0 in 128 bits | 0 in 128 bits | 0 in at least 127 | schematic | `lane` |
+| Eye width at the slicer input | 0.892 UI | 0.864 UI | 0.948 UI | at least 0.55 UI at slow | schematic | `lane` |
+| Eye height at the slicer input, differential | 368.9 mV | 284.2 mV | 339.2 mV | at least 60 mV at slow | schematic | `lane` |
+| Model eye height against the transistor eye | 0.14 % | 1.6 % | 0.15 % | at most 20 % | model and schematic | `lane` |
+| Peak-to-peak `lpf` at the SAR input over the compared bits | 0.0053 LSB | 0.0009 LSB | 0.0126 LSB | at most 0.1 LSB | schematic | `lane` |
+| Energy per bit, block by block with clock buffers | 0.246 pJ/b | 0.200 pJ/b | 0.314 pJ/b | at most 0.6 pJ/b at typical (stretch) | schematic | `lane` |
 | Sensitivity at an estimated BER of 1e-12 | -22.19 dBm | -21.76 dBm | -22.29 dBm | at most -20 dBm (-22 stretch) | model | `model` |
 | Timing margin at an estimated BER of 1e-12, -17 dBm | 0.656 UI | 0.531 UI | 0.703 UI | at least 0.25 UI | model | `model` |
 | Searched code from the code nearest M_opt, worst of 20 seeds | 2 | 1 | 1 | at most 2 | model and RTL | `model` |
@@ -45,7 +45,7 @@ netlists and logic.
 | Slicer offset after trim, worst of 2 slicers and 20 seeds | 2.85 mV | 2.43 mV | 3.15 mV | at most 10 mV | schematic | `offset` |
 | Slicer offset before trim, same seeds | 65.9 mV | 68.0 mV | 65.9 mV | (stretch, reported) | schematic | `offset` |
 | `dcoc` integrator offset after and before trim, 20 seeds | 0.95, 18.9 mV | 1.06, 20.2 mV | 1.27, 20.9 mV | (stretch, reported) | schematic | `offset` |
-| Front-end seeds left unbalanced after training, of 20 | 0 (see below) | 0 | 0 | 0 | schematic | `balance` |
+| Front-end seeds left unbalanced after training, of 20 | 0 | 0 | 0 | 0 | schematic | `balance` |
 | Largest LA offset after training, 5 and 300 µA | 1.36 mV | 4.03 mV | 1.50 mV | at most 10 mV | schematic | `balance` |
 | Lowest `lpf` at 5 µA after training | 5.41 LSB | 5.29 LSB | 4.99 LSB | at least 4 LSB | schematic | `balance` |
 | SAR comparator offset, worst of 20 seeds | 2.50 LSB | 3.69 LSB | no figure | at most 2 LSB | schematic | `sar` |
@@ -59,19 +59,17 @@ noise of the table, shot noise with excess noise at the searched gain, an assume
 the slicer and `dcoc` residuals after their nominal trims and 0.01 UI rms of jitter. The lane compares 128
 bits after a 32-bit preamble at each corner, which proves no error rate.
 
-The last lane runs at typical and fast before this commit were stopped by the bench's time-out while eight
-other runs shared the machine, so those cells hold no figure; the time-out is now 60 minutes. The slow run
-printed every lane figure and then stopped on a fault of the bench's reporting code, fixed since, so its
-model agreement was worked out by hand from the figures that it printed. With the doubled wire load at slow the
-same run gave 0 errors in 128 bits, 0.864 UI and 288.2 mV. The lane runs at the codes that training found on
+The figures of the `lane`, `model`, `offset` and `balance` benches are from the whole sign-off run
+(`signoff run signoff/lane.toml`) of a clean clone at commit 9def115 on 2026-12-21, which ended in SIGNOFF OPEN;
+the later commits change only the `sar` bench and documents. The SAR figures come from the `sar` bench's own
+runs before that, because in that sign-off run every conversion of the `sar` bench failed to load its logic
+image (see `signoff/pending`). With the doubled wire load at slow the lane gave 0 errors in 128 bits,
+0.864 UI and 288.2 mV. The lane runs at the codes that training found on
 the model of its own corner: the lane bench runs the
 model's block runs, then the RTL training in Icarus on them at -20 dBm (seed 1), and then the transistor deck
 at the bias, `dcoc`, front-end and slicer trims that it found. The drive is the same 16.7/66.7 µA at every
 code, so the bias code sets only the optical power that the printed figures refer to. Every mismatch bench
-draws 15 mV of threshold sigma for every transistor, each instance its own draw, over seeds 1 to 20. At
-typical, 19 seeds of the `balance` run balanced and seed 1 reached no operating point under KLU. The bench now
-retries a failed point with Sparse, and seed 1 alone then balanced (`lpf` 6.0 LSB at 5 µA, LA offset
-1.1 mV), but the whole typical run was not repeated after that change.
+draws 15 mV of threshold sigma for every transistor, each instance its own draw, over seeds 1 to 20. 
 
 The transistor eye at slow is in `doc/eye_slow.png`, the model's eye at slow and its bathtub at -17 dBm
 are in `doc/model_eye_slow.png` and `doc/model_bathtub_slow.png`, and a training trace at typical in `doc/training_tt.png` (`make plots` makes
