@@ -227,7 +227,7 @@ Rcentre right vss {600k*rscale}  $ four units of 0.14 uA from the right diode lo
 * Integrate into the branch gate
 Nintegrate vint drive vss vss nmos_lvt nfin=2  $ second stage for a DC gain above 60 dB
 Nintegrateload vint pbiasl vdd vdd pmos_lvt nfin=2  $ 20 uA load
-Cint vint miller {17p*cscale}  $ 0.8 MHz crossover at slow with the chain's 8.5 kohm gain
+Cint vint miller {21p*cscale}  $ 0.8 MHz crossover at slow with the chain's 10.6 kohm gain
 Rzero miller drive {8k*rscale}  $ cancels the feed-forward through Cint, which peaked the loop by 18 dB at typical
 
 * Make the local pmos bias

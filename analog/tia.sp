@@ -38,7 +38,7 @@ Npullup14 out in vdd vdd pmos_lvt nfin={16*size}  $ one of 16, equal fins put th
 Npullup15 out in vdd vdd pmos_lvt nfin={16*size}  $ one of 16, equal fins put the trip point near 0.34 V
 
 * Close the loop
-Rfeedback in out {400*rscale/size}  $ 357 ohm at typical and 415 ohm at slow
+Rfeedback in out {490*rscale/size}  $ 358 ohm at fast, 444 ohm at typical and 519 ohm at slow
 
 * Shape the loop response
 Cshape out vss {20f*size*cscale}  $ places the output pole for a flat closed-loop response

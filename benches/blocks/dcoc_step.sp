@@ -1,7 +1,7 @@
 * DC offset loop bandwidth and code step settling
 
 .param rscale=1 cscale=1 cwire=0.15f
-.param supply=0.7 frontend=8.5k
+.param supply=0.7 frontend=10.6k
 .temp 25
 .include $PDK_ROOT/asap7/models/ngspice/7nm_TT.pm
 .include ../../analog/dcoc.sp
