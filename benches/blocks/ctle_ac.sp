@@ -40,6 +40,14 @@ set num_threads=1
 op
 let supply = v(vdd)
 set supply_value = "$&supply"
+let nominal_cm = v(source_p)
+set nominal_cm_value = "$&nominal_cm"
+
+* Sweep the input common mode over the s2d output range
+* The first pass is the s2d's nominal level, the other two are the ends of its range.
+foreach common $nominal_cm_value 0.45 0.55
+alter vin_p dc=$common
+alter vin_n dc=$common
 
 * Sweep the four zero codes
 foreach bit1 0 1
@@ -78,10 +86,12 @@ foreach bit0 0 1
   let f_zero_ghz = f_zero/1e9
   let f_peak_ghz = f_peak/1e9
   let f_fall_ghz = f_fall/1e9
+  echo "input_cm = $common"
   echo "code = $bit1$bit0"
   echo "out_cm = $out_cm_value"
   echo "power_mw = $power_value"
   print dc_gain ratio_db f_zero_ghz f_peak_ghz f_fall_ghz peaking_8g_db
+end
 end
 end
 .endc
