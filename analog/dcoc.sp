@@ -244,44 +244,44 @@ Cfilter bgate vss {270f*cscale}
 * The branch load and its lpf copy are split into parallel stacks so that their ratio averages like large devices.
 Nbranch bdrain bgate bsource vss nmos_rvt nfin=16  $ regular threshold keeps vint above 0.23 V at slow and 2 uA, where the integrator still has gain
 Rdegen bsource vss {4k*rscale}  $ 0.2 V at the 50 uA branch maximum
-Nbload0 bdrain bdrain bloadstack0 vdd pmos_lvt nfin=4  $ one of 8 stacked diode pairs, 1.6 uA a fin at the branch maximum
-Nbloadtop0 bloadstack0 bdrain vdd vdd pmos_lvt nfin=4  $ stacked for a longer channel
-Nbload1 bdrain bdrain bloadstack1 vdd pmos_lvt nfin=4  $ one of 8 stacked diode pairs, 1.6 uA a fin at the branch maximum
-Nbloadtop1 bloadstack1 bdrain vdd vdd pmos_lvt nfin=4  $ stacked for a longer channel
-Nbload2 bdrain bdrain bloadstack2 vdd pmos_lvt nfin=4  $ one of 8 stacked diode pairs, 1.6 uA a fin at the branch maximum
-Nbloadtop2 bloadstack2 bdrain vdd vdd pmos_lvt nfin=4  $ stacked for a longer channel
-Nbload3 bdrain bdrain bloadstack3 vdd pmos_lvt nfin=4  $ one of 8 stacked diode pairs, 1.6 uA a fin at the branch maximum
-Nbloadtop3 bloadstack3 bdrain vdd vdd pmos_lvt nfin=4  $ stacked for a longer channel
-Nbload4 bdrain bdrain bloadstack4 vdd pmos_lvt nfin=4  $ one of 8 stacked diode pairs, 1.6 uA a fin at the branch maximum
-Nbloadtop4 bloadstack4 bdrain vdd vdd pmos_lvt nfin=4  $ stacked for a longer channel
-Nbload5 bdrain bdrain bloadstack5 vdd pmos_lvt nfin=4  $ one of 8 stacked diode pairs, 1.6 uA a fin at the branch maximum
-Nbloadtop5 bloadstack5 bdrain vdd vdd pmos_lvt nfin=4  $ stacked for a longer channel
-Nbload6 bdrain bdrain bloadstack6 vdd pmos_lvt nfin=4  $ one of 8 stacked diode pairs, 1.6 uA a fin at the branch maximum
-Nbloadtop6 bloadstack6 bdrain vdd vdd pmos_lvt nfin=4  $ stacked for a longer channel
-Nbload7 bdrain bdrain bloadstack7 vdd pmos_lvt nfin=4  $ one of 8 stacked diode pairs, 1.6 uA a fin at the branch maximum
-Nbloadtop7 bloadstack7 bdrain vdd vdd pmos_lvt nfin=4  $ stacked for a longer channel
+Nbload0 bdrain bdrain bloadstack0 vdd pmos_lvt nfin=8  $ one of 8 stacked diode pairs, 0.8 uA a fin at the branch maximum leaves the branch and lpf copies their headroom at slow
+Nbloadtop0 bloadstack0 bdrain vdd vdd pmos_lvt nfin=8  $ stacked for a longer channel
+Nbload1 bdrain bdrain bloadstack1 vdd pmos_lvt nfin=8  $ one of 8 stacked diode pairs, 0.8 uA a fin at the branch maximum leaves the branch and lpf copies their headroom at slow
+Nbloadtop1 bloadstack1 bdrain vdd vdd pmos_lvt nfin=8  $ stacked for a longer channel
+Nbload2 bdrain bdrain bloadstack2 vdd pmos_lvt nfin=8  $ one of 8 stacked diode pairs, 0.8 uA a fin at the branch maximum leaves the branch and lpf copies their headroom at slow
+Nbloadtop2 bloadstack2 bdrain vdd vdd pmos_lvt nfin=8  $ stacked for a longer channel
+Nbload3 bdrain bdrain bloadstack3 vdd pmos_lvt nfin=8  $ one of 8 stacked diode pairs, 0.8 uA a fin at the branch maximum leaves the branch and lpf copies their headroom at slow
+Nbloadtop3 bloadstack3 bdrain vdd vdd pmos_lvt nfin=8  $ stacked for a longer channel
+Nbload4 bdrain bdrain bloadstack4 vdd pmos_lvt nfin=8  $ one of 8 stacked diode pairs, 0.8 uA a fin at the branch maximum leaves the branch and lpf copies their headroom at slow
+Nbloadtop4 bloadstack4 bdrain vdd vdd pmos_lvt nfin=8  $ stacked for a longer channel
+Nbload5 bdrain bdrain bloadstack5 vdd pmos_lvt nfin=8  $ one of 8 stacked diode pairs, 0.8 uA a fin at the branch maximum leaves the branch and lpf copies their headroom at slow
+Nbloadtop5 bloadstack5 bdrain vdd vdd pmos_lvt nfin=8  $ stacked for a longer channel
+Nbload6 bdrain bdrain bloadstack6 vdd pmos_lvt nfin=8  $ one of 8 stacked diode pairs, 0.8 uA a fin at the branch maximum leaves the branch and lpf copies their headroom at slow
+Nbloadtop6 bloadstack6 bdrain vdd vdd pmos_lvt nfin=8  $ stacked for a longer channel
+Nbload7 bdrain bdrain bloadstack7 vdd pmos_lvt nfin=8  $ one of 8 stacked diode pairs, 0.8 uA a fin at the branch maximum leaves the branch and lpf copies their headroom at slow
+Nbloadtop7 bloadstack7 bdrain vdd vdd pmos_lvt nfin=8  $ stacked for a longer channel
 
 * Mirror into the sink
 * Both mirrors are plain diodes, so each always carries the branch current and the sink cannot turn off while the branch conducts.
 * The sink drain sits at the TIA input while the diode sits at its own gate voltage. Stacked pairs act as longer channels and reduce the ratio error this leaves, and the transfer table carries the rest.
 * The copy, the diode and the sink are split into parallel stacks as well. Single devices let the
 * ratio spread by about 20 % and on some seeds ended the sink range below 300 uA.
-Nbcopy0 ndrain bdrain copystack0 vdd pmos_lvt nfin=4  $ one of 8 stacked pairs, copies the branch current
-Nbcopytop0 copystack0 bdrain vdd vdd pmos_lvt nfin=4  $ stacked like the load
-Nbcopy1 ndrain bdrain copystack1 vdd pmos_lvt nfin=4  $ one of 8 stacked pairs, copies the branch current
-Nbcopytop1 copystack1 bdrain vdd vdd pmos_lvt nfin=4  $ stacked like the load
-Nbcopy2 ndrain bdrain copystack2 vdd pmos_lvt nfin=4  $ one of 8 stacked pairs, copies the branch current
-Nbcopytop2 copystack2 bdrain vdd vdd pmos_lvt nfin=4  $ stacked like the load
-Nbcopy3 ndrain bdrain copystack3 vdd pmos_lvt nfin=4  $ one of 8 stacked pairs, copies the branch current
-Nbcopytop3 copystack3 bdrain vdd vdd pmos_lvt nfin=4  $ stacked like the load
-Nbcopy4 ndrain bdrain copystack4 vdd pmos_lvt nfin=4  $ one of 8 stacked pairs, copies the branch current
-Nbcopytop4 copystack4 bdrain vdd vdd pmos_lvt nfin=4  $ stacked like the load
-Nbcopy5 ndrain bdrain copystack5 vdd pmos_lvt nfin=4  $ one of 8 stacked pairs, copies the branch current
-Nbcopytop5 copystack5 bdrain vdd vdd pmos_lvt nfin=4  $ stacked like the load
-Nbcopy6 ndrain bdrain copystack6 vdd pmos_lvt nfin=4  $ one of 8 stacked pairs, copies the branch current
-Nbcopytop6 copystack6 bdrain vdd vdd pmos_lvt nfin=4  $ stacked like the load
-Nbcopy7 ndrain bdrain copystack7 vdd pmos_lvt nfin=4  $ one of 8 stacked pairs, copies the branch current
-Nbcopytop7 copystack7 bdrain vdd vdd pmos_lvt nfin=4  $ stacked like the load
+Nbcopy0 ndrain bdrain copystack0 vdd pmos_lvt nfin=8  $ one of 8 stacked pairs, copies the branch current
+Nbcopytop0 copystack0 bdrain vdd vdd pmos_lvt nfin=8  $ stacked like the load
+Nbcopy1 ndrain bdrain copystack1 vdd pmos_lvt nfin=8  $ one of 8 stacked pairs, copies the branch current
+Nbcopytop1 copystack1 bdrain vdd vdd pmos_lvt nfin=8  $ stacked like the load
+Nbcopy2 ndrain bdrain copystack2 vdd pmos_lvt nfin=8  $ one of 8 stacked pairs, copies the branch current
+Nbcopytop2 copystack2 bdrain vdd vdd pmos_lvt nfin=8  $ stacked like the load
+Nbcopy3 ndrain bdrain copystack3 vdd pmos_lvt nfin=8  $ one of 8 stacked pairs, copies the branch current
+Nbcopytop3 copystack3 bdrain vdd vdd pmos_lvt nfin=8  $ stacked like the load
+Nbcopy4 ndrain bdrain copystack4 vdd pmos_lvt nfin=8  $ one of 8 stacked pairs, copies the branch current
+Nbcopytop4 copystack4 bdrain vdd vdd pmos_lvt nfin=8  $ stacked like the load
+Nbcopy5 ndrain bdrain copystack5 vdd pmos_lvt nfin=8  $ one of 8 stacked pairs, copies the branch current
+Nbcopytop5 copystack5 bdrain vdd vdd pmos_lvt nfin=8  $ stacked like the load
+Nbcopy6 ndrain bdrain copystack6 vdd pmos_lvt nfin=8  $ one of 8 stacked pairs, copies the branch current
+Nbcopytop6 copystack6 bdrain vdd vdd pmos_lvt nfin=8  $ stacked like the load
+Nbcopy7 ndrain bdrain copystack7 vdd pmos_lvt nfin=8  $ one of 8 stacked pairs, copies the branch current
+Nbcopytop7 copystack7 bdrain vdd vdd pmos_lvt nfin=8  $ stacked like the load
 Nndiode0 ndrain ndrain diodestack0 vss nmos_lvt nfin=2  $ one of 4 stacked diode pairs, stacked like the sink
 Nndiodebottom0 diodestack0 ndrain vss vss nmos_lvt nfin=2  $ 6.25 uA a fin at the maximum, like the sink
 Nndiode1 ndrain ndrain diodestack1 vss nmos_lvt nfin=2  $ one of 4 stacked diode pairs, stacked like the sink
@@ -330,22 +330,22 @@ Nsinkbottom15 sinkstack15 sgate vss vss nmos_lvt nfin=4  $ 8 times the diode tog
 
 * Copy the branch current into lpf
 * A current copy is zero at zero current, so lpf has no offset to clamp it near zero. The resistor is the string's type.
-Nlpfcopy0 lpf bdrain lpfstack0 vdd pmos_lvt nfin=4  $ one of 8 stacked pairs, copies the branch load one to one
-Nlpfcopytop0 lpfstack0 bdrain vdd vdd pmos_lvt nfin=4  $ stacked like the load
-Nlpfcopy1 lpf bdrain lpfstack1 vdd pmos_lvt nfin=4  $ one of 8 stacked pairs, copies the branch load one to one
-Nlpfcopytop1 lpfstack1 bdrain vdd vdd pmos_lvt nfin=4  $ stacked like the load
-Nlpfcopy2 lpf bdrain lpfstack2 vdd pmos_lvt nfin=4  $ one of 8 stacked pairs, copies the branch load one to one
-Nlpfcopytop2 lpfstack2 bdrain vdd vdd pmos_lvt nfin=4  $ stacked like the load
-Nlpfcopy3 lpf bdrain lpfstack3 vdd pmos_lvt nfin=4  $ one of 8 stacked pairs, copies the branch load one to one
-Nlpfcopytop3 lpfstack3 bdrain vdd vdd pmos_lvt nfin=4  $ stacked like the load
-Nlpfcopy4 lpf bdrain lpfstack4 vdd pmos_lvt nfin=4  $ one of 8 stacked pairs, copies the branch load one to one
-Nlpfcopytop4 lpfstack4 bdrain vdd vdd pmos_lvt nfin=4  $ stacked like the load
-Nlpfcopy5 lpf bdrain lpfstack5 vdd pmos_lvt nfin=4  $ one of 8 stacked pairs, copies the branch load one to one
-Nlpfcopytop5 lpfstack5 bdrain vdd vdd pmos_lvt nfin=4  $ stacked like the load
-Nlpfcopy6 lpf bdrain lpfstack6 vdd pmos_lvt nfin=4  $ one of 8 stacked pairs, copies the branch load one to one
-Nlpfcopytop6 lpfstack6 bdrain vdd vdd pmos_lvt nfin=4  $ stacked like the load
-Nlpfcopy7 lpf bdrain lpfstack7 vdd pmos_lvt nfin=4  $ one of 8 stacked pairs, copies the branch load one to one
-Nlpfcopytop7 lpfstack7 bdrain vdd vdd pmos_lvt nfin=4  $ stacked like the load
+Nlpfcopy0 lpf bdrain lpfstack0 vdd pmos_lvt nfin=8  $ one of 8 stacked pairs, copies the branch load one to one
+Nlpfcopytop0 lpfstack0 bdrain vdd vdd pmos_lvt nfin=8  $ stacked like the load
+Nlpfcopy1 lpf bdrain lpfstack1 vdd pmos_lvt nfin=8  $ one of 8 stacked pairs, copies the branch load one to one
+Nlpfcopytop1 lpfstack1 bdrain vdd vdd pmos_lvt nfin=8  $ stacked like the load
+Nlpfcopy2 lpf bdrain lpfstack2 vdd pmos_lvt nfin=8  $ one of 8 stacked pairs, copies the branch load one to one
+Nlpfcopytop2 lpfstack2 bdrain vdd vdd pmos_lvt nfin=8  $ stacked like the load
+Nlpfcopy3 lpf bdrain lpfstack3 vdd pmos_lvt nfin=8  $ one of 8 stacked pairs, copies the branch load one to one
+Nlpfcopytop3 lpfstack3 bdrain vdd vdd pmos_lvt nfin=8  $ stacked like the load
+Nlpfcopy4 lpf bdrain lpfstack4 vdd pmos_lvt nfin=8  $ one of 8 stacked pairs, copies the branch load one to one
+Nlpfcopytop4 lpfstack4 bdrain vdd vdd pmos_lvt nfin=8  $ stacked like the load
+Nlpfcopy5 lpf bdrain lpfstack5 vdd pmos_lvt nfin=8  $ one of 8 stacked pairs, copies the branch load one to one
+Nlpfcopytop5 lpfstack5 bdrain vdd vdd pmos_lvt nfin=8  $ stacked like the load
+Nlpfcopy6 lpf bdrain lpfstack6 vdd pmos_lvt nfin=8  $ one of 8 stacked pairs, copies the branch load one to one
+Nlpfcopytop6 lpfstack6 bdrain vdd vdd pmos_lvt nfin=8  $ stacked like the load
+Nlpfcopy7 lpf bdrain lpfstack7 vdd pmos_lvt nfin=8  $ one of 8 stacked pairs, copies the branch load one to one
+Nlpfcopytop7 lpfstack7 bdrain vdd vdd pmos_lvt nfin=8  $ stacked like the load
 Rlpf lpf vss {12.4k*rscale}  $ 12.4 mV per uA of branch, about 1.55 mV per uA of sink
 Clpf lpf vss {4p*cscale}  $ holds lpf against comparator kickback, 50 ns with the resistor
 
