@@ -10,6 +10,7 @@
 
 * Supply and bias
 Vdd vdd 0 {supply}
+Vdcoc vdd_dcoc 0 {supply}
 Iref vdd iref 20u
 Xbias iref nbias pbias vdd 0 bias
 
@@ -26,8 +27,8 @@ Rphoto photo 0 1
 Bsensep sense_p 0 V = 0.5 + 0.5*frontend*(v(photo) - i(Vsinkmeter))
 Bsensen sense_n 0 V = 0.5 - 0.5*frontend*(v(photo) - i(Vsinkmeter))
 
-* Place the block with no trim
-Xdcoc sense_p sense_n 0 0 0 0 0 0 0 sinkd lpf nbias vdd 0 dcoc
+* Place the block with no trim on its own supply
+Xdcoc sense_p sense_n 0 0 0 0 0 0 0 sinkd lpf nbias vdd_dcoc 0 dcoc
 Vsinkmeter tia sinkd 0
 Ccomparator lpf 0 1f
 
@@ -44,6 +45,7 @@ let sink_ua = i(Vsinkmeter)*1e6
 let lpf_v = v(lpf)
 let residual_mv = (v(sense_p) - v(sense_n))*1e3
 let slope_lsb_per_ua = deriv(lpf_v)/deriv(sink_ua)/lsb
+let supply_mw = -i(Vdcoc)*v(vdd_dcoc)*1e3
 wrdata dcoc_transfer.txt sink_ua lpf_v
 
 * Report the figures
@@ -54,6 +56,8 @@ meas dc slope_max max slope_lsb_per_ua from=-300u to=-20u
 meas dc residual_min min residual_mv from=-400u to=-10u
 meas dc residual_max max residual_mv from=-400u to=-10u
 meas dc sink_max max sink_ua
+meas dc power_at_300 find supply_mw when sink_ua=300
+meas dc power_max max supply_mw
 let lpf_slope_lsb_per_ua = slope_min
 let lpf_slope_max_lsb_per_ua = slope_max
 let lpf_lsb_at_300ua = lpf_at_300/lsb
@@ -68,6 +72,12 @@ echo "lpf_at_41p7ua_v = $&lpf_at_41p7ua_v"
 echo "residual_spread_mv = $&residual_spread_mv"
 echo "sink_max_ua = $&sink_max_ua"
 echo "sar_lsb_mv = $&sar_lsb_mv"
+
+* Report the supply power, which leaves out the sunk current
+let power_at_300ua_mw = power_at_300
+let power_max_mw = power_max
+echo "power_at_300ua_mw = $&power_at_300ua_mw"
+echo "power_max_mw = $&power_max_mw"
 
 * Measure the sink drain capacitance at the lane operating point
 alter Iphoto dc = -41.7u
