@@ -225,10 +225,10 @@ Nswitch5_right trimright5 trim5 vss vss nmos_lvt nfin=4  $ matches the left swit
 Rcentre right vss {600k*rscale}  $ four units of 0.14 uA from the right diode load
 
 * Integrate into the branch gate
-Nintegrate vint drive vss vss nmos_lvt nfin=2  $ second stage for a DC gain above 60 dB
-Nintegrateload vint pbiasl vdd vdd pmos_lvt nfin=2  $ 20 uA load
-Cint vint miller {21p*cscale}  $ 0.8 MHz crossover at slow with the chain's 10.6 kohm gain
-Rzero miller drive {8k*rscale}  $ cancels the feed-forward through Cint, which peaked the loop by 18 dB at typical
+Nintegrate vint drive vss vss nmos_lvt nfin=1  $ second stage for a DC gain above 60 dB
+Nintegrateload vint pbiasl vdd vdd pmos_lvt nfin=1  $ 10 uA load
+Cint vint miller {20p*cscale}  $ 0.74 MHz crossover at slow with the chain's 10.6 kohm gain
+Rzero miller drive {16k*rscale}  $ cancels the feed-forward through Cint, which peaked the loop by 18 dB at typical
 
 * Make the local pmos bias
 Npsource pbiasl ibias vss vss nmos_lvt nfin=1  $ 10 uA
@@ -266,67 +266,67 @@ Nbloadtop7 bloadstack7 bdrain vdd vdd pmos_lvt nfin=8  $ stacked for a longer ch
 * The sink drain sits at the TIA input while the diode sits at its own gate voltage. Stacked pairs act as longer channels and reduce the ratio error this leaves, and the transfer table carries the rest.
 * The copy, the diode and the sink are split into parallel stacks as well. Single devices let the
 * ratio spread by about 20 % and on some seeds ended the sink range below 300 uA.
-Nbcopy0 ndrain bdrain copystack0 vdd pmos_lvt nfin=8  $ one of 8 stacked pairs, copies the branch current
-Nbcopytop0 copystack0 bdrain vdd vdd pmos_lvt nfin=8  $ stacked like the load
-Nbcopy1 ndrain bdrain copystack1 vdd pmos_lvt nfin=8  $ one of 8 stacked pairs, copies the branch current
-Nbcopytop1 copystack1 bdrain vdd vdd pmos_lvt nfin=8  $ stacked like the load
-Nbcopy2 ndrain bdrain copystack2 vdd pmos_lvt nfin=8  $ one of 8 stacked pairs, copies the branch current
-Nbcopytop2 copystack2 bdrain vdd vdd pmos_lvt nfin=8  $ stacked like the load
-Nbcopy3 ndrain bdrain copystack3 vdd pmos_lvt nfin=8  $ one of 8 stacked pairs, copies the branch current
-Nbcopytop3 copystack3 bdrain vdd vdd pmos_lvt nfin=8  $ stacked like the load
-Nbcopy4 ndrain bdrain copystack4 vdd pmos_lvt nfin=8  $ one of 8 stacked pairs, copies the branch current
-Nbcopytop4 copystack4 bdrain vdd vdd pmos_lvt nfin=8  $ stacked like the load
-Nbcopy5 ndrain bdrain copystack5 vdd pmos_lvt nfin=8  $ one of 8 stacked pairs, copies the branch current
-Nbcopytop5 copystack5 bdrain vdd vdd pmos_lvt nfin=8  $ stacked like the load
-Nbcopy6 ndrain bdrain copystack6 vdd pmos_lvt nfin=8  $ one of 8 stacked pairs, copies the branch current
-Nbcopytop6 copystack6 bdrain vdd vdd pmos_lvt nfin=8  $ stacked like the load
-Nbcopy7 ndrain bdrain copystack7 vdd pmos_lvt nfin=8  $ one of 8 stacked pairs, copies the branch current
-Nbcopytop7 copystack7 bdrain vdd vdd pmos_lvt nfin=8  $ stacked like the load
-Nndiode0 ndrain ndrain diodestack0 vss nmos_lvt nfin=2  $ one of 4 stacked diode pairs, stacked like the sink
-Nndiodebottom0 diodestack0 ndrain vss vss nmos_lvt nfin=2  $ 6.25 uA a fin at the maximum, like the sink
-Nndiode1 ndrain ndrain diodestack1 vss nmos_lvt nfin=2  $ one of 4 stacked diode pairs, stacked like the sink
-Nndiodebottom1 diodestack1 ndrain vss vss nmos_lvt nfin=2  $ 6.25 uA a fin at the maximum, like the sink
-Nndiode2 ndrain ndrain diodestack2 vss nmos_lvt nfin=2  $ one of 4 stacked diode pairs, stacked like the sink
-Nndiodebottom2 diodestack2 ndrain vss vss nmos_lvt nfin=2  $ 6.25 uA a fin at the maximum, like the sink
-Nndiode3 ndrain ndrain diodestack3 vss nmos_lvt nfin=2  $ one of 4 stacked diode pairs, stacked like the sink
-Nndiodebottom3 diodestack3 ndrain vss vss nmos_lvt nfin=2  $ 6.25 uA a fin at the maximum, like the sink
+Nbcopy0 ndrain bdrain copystack0 vdd pmos_lvt nfin=4  $ one of 8 stacked pairs, copies half the branch current to save supply power
+Nbcopytop0 copystack0 bdrain vdd vdd pmos_lvt nfin=4  $ stacked like the load
+Nbcopy1 ndrain bdrain copystack1 vdd pmos_lvt nfin=4  $ one of 8 stacked pairs, copies half the branch current to save supply power
+Nbcopytop1 copystack1 bdrain vdd vdd pmos_lvt nfin=4  $ stacked like the load
+Nbcopy2 ndrain bdrain copystack2 vdd pmos_lvt nfin=4  $ one of 8 stacked pairs, copies half the branch current to save supply power
+Nbcopytop2 copystack2 bdrain vdd vdd pmos_lvt nfin=4  $ stacked like the load
+Nbcopy3 ndrain bdrain copystack3 vdd pmos_lvt nfin=4  $ one of 8 stacked pairs, copies half the branch current to save supply power
+Nbcopytop3 copystack3 bdrain vdd vdd pmos_lvt nfin=4  $ stacked like the load
+Nbcopy4 ndrain bdrain copystack4 vdd pmos_lvt nfin=4  $ one of 8 stacked pairs, copies half the branch current to save supply power
+Nbcopytop4 copystack4 bdrain vdd vdd pmos_lvt nfin=4  $ stacked like the load
+Nbcopy5 ndrain bdrain copystack5 vdd pmos_lvt nfin=4  $ one of 8 stacked pairs, copies half the branch current to save supply power
+Nbcopytop5 copystack5 bdrain vdd vdd pmos_lvt nfin=4  $ stacked like the load
+Nbcopy6 ndrain bdrain copystack6 vdd pmos_lvt nfin=4  $ one of 8 stacked pairs, copies half the branch current to save supply power
+Nbcopytop6 copystack6 bdrain vdd vdd pmos_lvt nfin=4  $ stacked like the load
+Nbcopy7 ndrain bdrain copystack7 vdd pmos_lvt nfin=4  $ one of 8 stacked pairs, copies half the branch current to save supply power
+Nbcopytop7 copystack7 bdrain vdd vdd pmos_lvt nfin=4  $ stacked like the load
+Nndiode0 ndrain ndrain diodestack0 vss nmos_lvt nfin=1  $ one of 4 stacked diode pairs, stacked like the sink
+Nndiodebottom0 diodestack0 ndrain vss vss nmos_lvt nfin=1  $ 6.25 uA a fin at the maximum, like the sink
+Nndiode1 ndrain ndrain diodestack1 vss nmos_lvt nfin=1  $ one of 4 stacked diode pairs, stacked like the sink
+Nndiodebottom1 diodestack1 ndrain vss vss nmos_lvt nfin=1  $ 6.25 uA a fin at the maximum, like the sink
+Nndiode2 ndrain ndrain diodestack2 vss nmos_lvt nfin=1  $ one of 4 stacked diode pairs, stacked like the sink
+Nndiodebottom2 diodestack2 ndrain vss vss nmos_lvt nfin=1  $ 6.25 uA a fin at the maximum, like the sink
+Nndiode3 ndrain ndrain diodestack3 vss nmos_lvt nfin=1  $ one of 4 stacked diode pairs, stacked like the sink
+Nndiodebottom3 diodestack3 ndrain vss vss nmos_lvt nfin=1  $ 6.25 uA a fin at the maximum, like the sink
 * Filter the sink gate
-* The sink copies the diode eight times over, and with it the noise of the diode, the copy and the
+* The sink copies the diode sixteen times over, and with it the noise of the diode, the copy and the
 * branch. This pole takes that noise out of the band while staying well above the loop's crossover.
 Rsinkfilter ndrain sgate {10k*rscale}  $ 20 MHz with Csinkfilter, its own noise 0.15 uA at the pad
 Csinkfilter sgate vss {800f*cscale}  $ sets the pole with Rsinkfilter
 Nsink0 sink sgate sinkstack0 vss nmos_lvt nfin=4  $ one of 16 stacked pairs, so the TIA input voltage moves the current less
-Nsinkbottom0 sinkstack0 sgate vss vss nmos_lvt nfin=4  $ 8 times the diode together, 400 uA at 6.25 uA a fin
+Nsinkbottom0 sinkstack0 sgate vss vss nmos_lvt nfin=4  $ 16 times the diode together, 400 uA at 6.25 uA a fin
 Nsink1 sink sgate sinkstack1 vss nmos_lvt nfin=4  $ one of 16 stacked pairs, so the TIA input voltage moves the current less
-Nsinkbottom1 sinkstack1 sgate vss vss nmos_lvt nfin=4  $ 8 times the diode together, 400 uA at 6.25 uA a fin
+Nsinkbottom1 sinkstack1 sgate vss vss nmos_lvt nfin=4  $ 16 times the diode together, 400 uA at 6.25 uA a fin
 Nsink2 sink sgate sinkstack2 vss nmos_lvt nfin=4  $ one of 16 stacked pairs, so the TIA input voltage moves the current less
-Nsinkbottom2 sinkstack2 sgate vss vss nmos_lvt nfin=4  $ 8 times the diode together, 400 uA at 6.25 uA a fin
+Nsinkbottom2 sinkstack2 sgate vss vss nmos_lvt nfin=4  $ 16 times the diode together, 400 uA at 6.25 uA a fin
 Nsink3 sink sgate sinkstack3 vss nmos_lvt nfin=4  $ one of 16 stacked pairs, so the TIA input voltage moves the current less
-Nsinkbottom3 sinkstack3 sgate vss vss nmos_lvt nfin=4  $ 8 times the diode together, 400 uA at 6.25 uA a fin
+Nsinkbottom3 sinkstack3 sgate vss vss nmos_lvt nfin=4  $ 16 times the diode together, 400 uA at 6.25 uA a fin
 Nsink4 sink sgate sinkstack4 vss nmos_lvt nfin=4  $ one of 16 stacked pairs, so the TIA input voltage moves the current less
-Nsinkbottom4 sinkstack4 sgate vss vss nmos_lvt nfin=4  $ 8 times the diode together, 400 uA at 6.25 uA a fin
+Nsinkbottom4 sinkstack4 sgate vss vss nmos_lvt nfin=4  $ 16 times the diode together, 400 uA at 6.25 uA a fin
 Nsink5 sink sgate sinkstack5 vss nmos_lvt nfin=4  $ one of 16 stacked pairs, so the TIA input voltage moves the current less
-Nsinkbottom5 sinkstack5 sgate vss vss nmos_lvt nfin=4  $ 8 times the diode together, 400 uA at 6.25 uA a fin
+Nsinkbottom5 sinkstack5 sgate vss vss nmos_lvt nfin=4  $ 16 times the diode together, 400 uA at 6.25 uA a fin
 Nsink6 sink sgate sinkstack6 vss nmos_lvt nfin=4  $ one of 16 stacked pairs, so the TIA input voltage moves the current less
-Nsinkbottom6 sinkstack6 sgate vss vss nmos_lvt nfin=4  $ 8 times the diode together, 400 uA at 6.25 uA a fin
+Nsinkbottom6 sinkstack6 sgate vss vss nmos_lvt nfin=4  $ 16 times the diode together, 400 uA at 6.25 uA a fin
 Nsink7 sink sgate sinkstack7 vss nmos_lvt nfin=4  $ one of 16 stacked pairs, so the TIA input voltage moves the current less
-Nsinkbottom7 sinkstack7 sgate vss vss nmos_lvt nfin=4  $ 8 times the diode together, 400 uA at 6.25 uA a fin
+Nsinkbottom7 sinkstack7 sgate vss vss nmos_lvt nfin=4  $ 16 times the diode together, 400 uA at 6.25 uA a fin
 Nsink8 sink sgate sinkstack8 vss nmos_lvt nfin=4  $ one of 16 stacked pairs, so the TIA input voltage moves the current less
-Nsinkbottom8 sinkstack8 sgate vss vss nmos_lvt nfin=4  $ 8 times the diode together, 400 uA at 6.25 uA a fin
+Nsinkbottom8 sinkstack8 sgate vss vss nmos_lvt nfin=4  $ 16 times the diode together, 400 uA at 6.25 uA a fin
 Nsink9 sink sgate sinkstack9 vss nmos_lvt nfin=4  $ one of 16 stacked pairs, so the TIA input voltage moves the current less
-Nsinkbottom9 sinkstack9 sgate vss vss nmos_lvt nfin=4  $ 8 times the diode together, 400 uA at 6.25 uA a fin
+Nsinkbottom9 sinkstack9 sgate vss vss nmos_lvt nfin=4  $ 16 times the diode together, 400 uA at 6.25 uA a fin
 Nsink10 sink sgate sinkstack10 vss nmos_lvt nfin=4  $ one of 16 stacked pairs, so the TIA input voltage moves the current less
-Nsinkbottom10 sinkstack10 sgate vss vss nmos_lvt nfin=4  $ 8 times the diode together, 400 uA at 6.25 uA a fin
+Nsinkbottom10 sinkstack10 sgate vss vss nmos_lvt nfin=4  $ 16 times the diode together, 400 uA at 6.25 uA a fin
 Nsink11 sink sgate sinkstack11 vss nmos_lvt nfin=4  $ one of 16 stacked pairs, so the TIA input voltage moves the current less
-Nsinkbottom11 sinkstack11 sgate vss vss nmos_lvt nfin=4  $ 8 times the diode together, 400 uA at 6.25 uA a fin
+Nsinkbottom11 sinkstack11 sgate vss vss nmos_lvt nfin=4  $ 16 times the diode together, 400 uA at 6.25 uA a fin
 Nsink12 sink sgate sinkstack12 vss nmos_lvt nfin=4  $ one of 16 stacked pairs, so the TIA input voltage moves the current less
-Nsinkbottom12 sinkstack12 sgate vss vss nmos_lvt nfin=4  $ 8 times the diode together, 400 uA at 6.25 uA a fin
+Nsinkbottom12 sinkstack12 sgate vss vss nmos_lvt nfin=4  $ 16 times the diode together, 400 uA at 6.25 uA a fin
 Nsink13 sink sgate sinkstack13 vss nmos_lvt nfin=4  $ one of 16 stacked pairs, so the TIA input voltage moves the current less
-Nsinkbottom13 sinkstack13 sgate vss vss nmos_lvt nfin=4  $ 8 times the diode together, 400 uA at 6.25 uA a fin
+Nsinkbottom13 sinkstack13 sgate vss vss nmos_lvt nfin=4  $ 16 times the diode together, 400 uA at 6.25 uA a fin
 Nsink14 sink sgate sinkstack14 vss nmos_lvt nfin=4  $ one of 16 stacked pairs, so the TIA input voltage moves the current less
-Nsinkbottom14 sinkstack14 sgate vss vss nmos_lvt nfin=4  $ 8 times the diode together, 400 uA at 6.25 uA a fin
+Nsinkbottom14 sinkstack14 sgate vss vss nmos_lvt nfin=4  $ 16 times the diode together, 400 uA at 6.25 uA a fin
 Nsink15 sink sgate sinkstack15 vss nmos_lvt nfin=4  $ one of 16 stacked pairs, so the TIA input voltage moves the current less
-Nsinkbottom15 sinkstack15 sgate vss vss nmos_lvt nfin=4  $ 8 times the diode together, 400 uA at 6.25 uA a fin
+Nsinkbottom15 sinkstack15 sgate vss vss nmos_lvt nfin=4  $ 16 times the diode together, 400 uA at 6.25 uA a fin
 
 * Copy the branch current into lpf
 * A current copy is zero at zero current, so lpf has no offset to clamp it near zero. The resistor is the string's type.
