@@ -21,12 +21,23 @@ peaking.
 Transimpedance low at the fast corner
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The transimpedance is 288 ohm at the fast corner, below the 350 ohm that the
+Attempt 1. The transimpedance is 288 ohm at the fast corner, below the 350 ohm that the
 specification sets at the slow corner, because the feedback resistor follows
 ``rscale`` down to 0.8. This is not fixed. Raising the resistor until the fast
 corner reaches 350 ohm would leave the slow bandwidth at about 8.0 GHz with no
 margin. A higher loop gain would need more inverter current, and the fast
 corner already draws 1.41 mW of the 1.5 mW allowed.
+
+Attempt 2. The feedback resistor went from 400 to 490 ohm with ``Cshape`` left at
+20 fF (0, 5, 10, 30 and 40 fF gave less slow bandwidth or some peaking).
+``scripts/block_corner.py benches/blocks/tia_ac.sp`` at commit cc2cb6b gives 358 ohm
+and 20.0 GHz at fast, 444 ohm and 14.0 GHz at typical and 519 ohm and 9.0 GHz at
+slow, with no peaking and the power unchanged. The change was kept. The chain from
+the pad to the LA output gains about 24 %, so the ``dcoc`` integrator capacitor went
+from 17 to 21 pF and the front-end stand-in of ``benches/blocks/dcoc_step.sp`` from
+8.5 to 10.6 kohm (8.5 kohm scaled by 444/357 ohm, not yet read from the model
+bench). That deck then gives a crossover of 0.78 MHz at slow, 1.68 MHz at typical
+and 3.10 MHz at fast with no peaking (see Supply power for the final 20 pF).
 
 S2D
 ---
@@ -96,11 +107,29 @@ peak over DC is 12.8 dB at slow with code 01 and 13.9 dB at typical.
 Peak ratio at the lowest input common mode
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-This is not fixed. At the slow corner with the input common mode at 0.45 V, the
+Attempt 1. This is not fixed. At the slow corner with the input common mode at 0.45 V, the
 bottom of the range from ``s2d``, the tails are pushed back toward triode and the
 peak over DC falls to 11.5 to 11.7 dB against 12 dB. At 0.475 V it is 12.6 to
 13.0 dB. A cascode tail would raise the tail output resistance, but the lane allows it
 only with a matching change in ``bias``.
+
+``benches/blocks/ctle_ac.sp`` now repeats its four codes with the input common mode at
+0.45 V and 0.55 V, the ends of the ``s2d`` output range. At commit 9d85fa6 the peak
+over DC at 0.45 V is 11.49 to 11.74 dB at slow, 11.91 to 12.43 dB at typical and 11.64
+to 12.86 dB at fast. At 0.55 V it is 14.70 to 15.12 dB at slow and 14.85 to 15.07 dB
+at typical, above the 14 dB of the plan, and the DC gain at slow falls to 0.42.
+
+Attempt 2. The input pair moved to ``nmos_slvt``, which lifts the sources and keeps
+the tails saturated, and the degeneration resistor went from 2.8 to 2.35 kohm to hold
+the peak ratio near 13 dB. The same deck gives at least 12.13 dB at every corner,
+code and common mode (12.13 to 12.16 dB at fast and 0.45 V), and at most 14.42 dB
+(typical, 0.55 V), with the zero codes spanning about the same frequencies. The DC
+gain at slow and 0.55 V falls to 0.38 against 0.4, because with saturated tails the
+DC gain follows the peak ratio. A 2.25 kohm resistor gave a DC gain of 0.39 there
+and 11.86 dB at fast and 0.45 V, 2.1 kohm gave 11.42 dB at fast, and 700 ohm loads
+with 2.35 kohm lowered the ratio and left the DC gain at 0.39. The change was taken
+back, because it moves the DC gain past its budget. A tail that stays saturated
+without lifting the ratio at 0.55 V needs the cascode of Attempt 1.
 
 LA
 --
@@ -184,7 +213,7 @@ again (see the last entry of this section).
 Slope window missed
 ~~~~~~~~~~~~~~~~~~~
 
-The slope window (0.38 LSB/µA minimum, 300 µA inside 120 LSB) leaves 5 % for
+Attempt 1. The slope window (0.38 LSB/µA minimum, 300 µA inside 120 LSB) leaves 5 % for
 every error together. The readout amplifier offset moves by about 2 mV over its
 input range, which lowers the slope below 40 µA (0.373 LSB/µA minimum at
 typical). The SAR string current and the sink current come from different
@@ -195,6 +224,64 @@ lowest slope of 0.34 LSB/µA at typical and 0.31 LSB/µA at fast, and 300 µA
 reads 136 LSB at slow. This is not fixed. The fix is a
 string current that copies the nmos reference at a matched drain voltage, or
 a readout gain set from the string current itself.
+
+Attempt 2. The readout amplifier was replaced by a pmos copy of the branch load
+(see Readout clamp near zero). The same deck gave 0.20 LSB/µA at slow, where the
+copy runs out of headroom above 250 µA, and 300 µA at 121 LSB.
+
+Attempt 3. The branch load, the sink copy and the ``lpf`` copy went from 4 to 8 fins
+a device, to lower their overdrive. At commit 111bc4e the deck gives a lowest slope
+of 0.25 LSB/µA at slow, 0.348 at typical and 0.337 at fast, and 300 µA reads 123.6,
+116.4 and 110.5 LSB. The change was kept for the sink range (next entry but one) and
+does not meet this budget. At slow the ``lpf`` copy still has only 0.14 V across it at
+300 µA, because ``lpf`` must reach about 0.52 V there on a 0.665 V supply.
+
+Attempt 4. On top of Attempt 3, every sink instance got a 1.6 kohm source resistor
+and every nmos diode instance 6.4 kohm (40 mV at the top of the range), so that the
+mirror ratio follows the resistors more than the drain voltages. The deck gave
+0.247 LSB/µA at slow, 0.355 at typical and 0.343 at fast, and the largest sink at
+slow fell from 413 to 396 µA. The change was taken back. The slope falls with
+current mainly because the ``lpf`` copy's drain voltage falls as ``lpf`` rises, and
+its low-current value moves by about 7 % either way between corners with the SAR
+string current (4.24, 3.93 and 3.38 mV LSB at slow, typical and fast), which the
+``dcoc`` cannot follow. Both are outside this block.
+
+Sink range at slow
+~~~~~~~~~~~~~~~~~~
+
+Attempt 1. With the branch device on ``nmos_rvt`` (see Integrator gain at the
+smallest current), ``benches/blocks/dcoc_transfer.sp`` at commit bda9803 gives a
+largest sink of 385 µA at slow against 400 µA, and 419 µA at typical and fast. The
+branch load's diode voltage leaves the branch device too little drain voltage at
+the top of the range on the 0.665 V supply.
+
+Attempt 2. The branch load and its two copies went from 4 to 8 fins a device (the
+change of Attempt 3 above). At commit 111bc4e the deck gives 413 µA at slow and
+419 µA at typical and fast. The largest ``residual_spread_mv`` at slow fell from 43
+to 6.8 mV, ``benches/blocks/dcoc_sink_noise.sp`` gives the same noise at typical
+(0.82 µA at 300 µA), and ``benches/blocks/dcoc_step.sp`` gives 0.79, 1.71 and 3.16
+MHz with no peaking. The change was kept.
+
+Supply power
+~~~~~~~~~~~~
+
+``benches/blocks/dcoc_transfer.sp`` now puts the block on its own supply and reports
+its power at 300 µA and the largest over the sweep, both without the sunk current.
+At commit 70024c6 it gave 0.099, 0.110 and 0.119 mW at 300 µA at slow, typical and
+fast, and 0.116, 0.136 and 0.150 mW at the 413 to 419 µA end of the range. About
+three quarters is the branch and its two copies, which each carry the branch
+current.
+
+Attempt 1. The sink copy now carries half the branch current into a diode of half
+the fins (the sink is sixteen times the diode, so the ratio stays eight), and the
+integrator's second stage runs at 10 µA with its zero resistor doubled to 16 kohm.
+The integrator capacitor went from 21 to 20 pF to keep the slow crossover above
+0.7 MHz. At commit 0e9eaf2 the deck gives 0.083,
+0.091 and 0.098 mW at 300 µA and 0.098, 0.114 and 0.125 mW at the end of the range,
+with every transfer figure unchanged. ``benches/blocks/dcoc_step.sp`` gives 0.75,
+1.77 and 3.67 MHz with no peaking and at most 0.018 LSB left at the end of the wait,
+and the sink noise at typical is unchanged. The change was kept. It meets the budget
+up to 300 µA, the top of the search, and not at the end of the sink range.
 
 Miller zero in the integrator
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
