@@ -4,20 +4,8 @@
 
 * Sample on the rising clock edge
 Nmtail tail clk vss vss nmos_lvt nfin=14  $ tail switch as wide as the pair
-* The pair and the trim pair are split into two instances so that the pair offset stays that of one 14-fin pair.
-Nminp0 dn_src inp tail vss nmos_slvt nfin=7  $ one of 2, low threshold for overdrive
-Nminp1 dn_src inp tail vss nmos_slvt nfin=7  $ one of 2, low threshold for overdrive
-Nminn0 dp_src inn tail vss nmos_slvt nfin=7  $ one of 2, matches Nminp0
-Nminn1 dp_src inn tail vss nmos_slvt nfin=7  $ one of 2, matches Nminp0
-
-* Add the trim voltage through a copy of the pair
-* The copy matches the pair in size, tail and common mode, so its current balances the pair's
-* exactly at an input of minus the trim voltage, whatever the corner.
-Nmtrimtail trimtail clk vss vss nmos_lvt nfin=14  $ matches the pair's tail
-Nmtrimp0 dn_src trim_p trimtail vss nmos_slvt nfin=7  $ one of 2, matches Nminp0
-Nmtrimp1 dn_src trim_p trimtail vss nmos_slvt nfin=7  $ one of 2, matches Nminp0
-Nmtrimn0 dp_src trim_n trimtail vss nmos_slvt nfin=7  $ one of 2, matches Nminp0
-Nmtrimn1 dp_src trim_n trimtail vss nmos_slvt nfin=7  $ one of 2, matches Nminp0
+Nminp dn_src inp tail vss nmos_slvt nfin=14  $ low threshold for overdrive, sets the trim step
+Nminn dp_src inn tail vss nmos_slvt nfin=14  $ low threshold for overdrive, sets the trim step
 
 * Regenerate
 Nmlatn dn dp dn_src vss nmos_lvt nfin=6  $ sized against the set and reset inverter load
@@ -28,8 +16,8 @@ Nmlatpp dp dn vdd vdd pmos_lvt nfin=4  $ pulls the losing side back to vdd
 * Precharge while the clock is low
 Nmpren dn clk vdd vdd pmos_lvt nfin=2  $ resets dn within the 62 ps low phase
 Nmprep dp clk vdd vdd pmos_lvt nfin=2  $ resets dp within the 62 ps low phase
-Nmpresn dn_src clk vdd vdd pmos_lvt nfin=4  $ recharges the pair drain
-Nmpresp dp_src clk vdd vdd pmos_lvt nfin=4  $ recharges the pair drain
+Nmpresn dn_src clk vdd vdd pmos_lvt nfin=4  $ recharges the pair drain and its trim varactors
+Nmpresp dp_src clk vdd vdd pmos_lvt nfin=4  $ recharges the pair drain and its trim varactors
 
 * Buffer the trim bits in both polarities
 Nmtrimbp0 trimb0 trim0 vdd vdd pmos_lvt nfin=1  $ minimum size
@@ -40,47 +28,41 @@ Nmtrimbp1 trimb1 trim1 vdd vdd pmos_lvt nfin=1  $ minimum size
 Nmtrimbn1 trimb1 trim1 vss vss nmos_lvt nfin=1  $ minimum size
 Nmtrimtp1 trimt1 trimb1 vdd vdd pmos_lvt nfin=1  $ minimum size
 Nmtrimtn1 trimt1 trimb1 vss vss nmos_lvt nfin=1  $ minimum size
-Nmtrimbp2 trimb2 trim2 vdd vdd pmos_lvt nfin=2  $ on resistance under 1 % of its ladder resistor
-Nmtrimbn2 trimb2 trim2 vss vss nmos_lvt nfin=2  $ on resistance under 1 % of its ladder resistor
-Nmtrimtp2 trimt2 trimb2 vdd vdd pmos_lvt nfin=2  $ on resistance under 1 % of its ladder resistor
-Nmtrimtn2 trimt2 trimb2 vss vss nmos_lvt nfin=2  $ on resistance under 1 % of its ladder resistor
-Nmtrimbp3 trimb3 trim3 vdd vdd pmos_lvt nfin=4  $ on resistance under 1 % of its ladder resistor
-Nmtrimbn3 trimb3 trim3 vss vss nmos_lvt nfin=4  $ on resistance under 1 % of its ladder resistor
-Nmtrimtp3 trimt3 trimb3 vdd vdd pmos_lvt nfin=4  $ on resistance under 1 % of its ladder resistor
-Nmtrimtn3 trimt3 trimb3 vss vss nmos_lvt nfin=4  $ on resistance under 1 % of its ladder resistor
-Nmtrimbp4 trimb4 trim4 vdd vdd pmos_lvt nfin=8  $ on resistance under 1 % of its ladder resistor
-Nmtrimbn4 trimb4 trim4 vss vss nmos_lvt nfin=8  $ on resistance under 1 % of its ladder resistor
-Nmtrimtp4 trimt4 trimb4 vdd vdd pmos_lvt nfin=8  $ on resistance under 1 % of its ladder resistor
-Nmtrimtn4 trimt4 trimb4 vss vss nmos_lvt nfin=8  $ on resistance under 1 % of its ladder resistor
-Nmtrimbp5 trimb5 trim5 vdd vdd pmos_lvt nfin=16  $ on resistance under 1 % of its ladder resistor
-Nmtrimbn5 trimb5 trim5 vss vss nmos_lvt nfin=16  $ on resistance under 1 % of its ladder resistor
-Nmtrimtp5 trimt5 trimb5 vdd vdd pmos_lvt nfin=16  $ on resistance under 1 % of its ladder resistor
-Nmtrimtn5 trimt5 trimb5 vss vss nmos_lvt nfin=16  $ on resistance under 1 % of its ladder resistor
+Nmtrimbp2 trimb2 trim2 vdd vdd pmos_lvt nfin=2  $ holds the varactor terminals against kickback
+Nmtrimbn2 trimb2 trim2 vss vss nmos_lvt nfin=2  $ holds the varactor terminals against kickback
+Nmtrimtp2 trimt2 trimb2 vdd vdd pmos_lvt nfin=2  $ holds the varactor terminals against kickback
+Nmtrimtn2 trimt2 trimb2 vss vss nmos_lvt nfin=2  $ holds the varactor terminals against kickback
+Nmtrimbp3 trimb3 trim3 vdd vdd pmos_lvt nfin=4  $ holds the varactor terminals against kickback
+Nmtrimbn3 trimb3 trim3 vss vss nmos_lvt nfin=4  $ holds the varactor terminals against kickback
+Nmtrimtp3 trimt3 trimb3 vdd vdd pmos_lvt nfin=4  $ holds the varactor terminals against kickback
+Nmtrimtn3 trimt3 trimb3 vss vss nmos_lvt nfin=4  $ holds the varactor terminals against kickback
+Nmtrimbp4 trimb4 trim4 vdd vdd pmos_lvt nfin=8  $ holds the varactor terminals against kickback
+Nmtrimbn4 trimb4 trim4 vss vss nmos_lvt nfin=8  $ holds the varactor terminals against kickback
+Nmtrimtp4 trimt4 trimb4 vdd vdd pmos_lvt nfin=8  $ holds the varactor terminals against kickback
+Nmtrimtn4 trimt4 trimb4 vss vss nmos_lvt nfin=8  $ holds the varactor terminals against kickback
+Nmtrimbp5 trimb5 trim5 vdd vdd pmos_lvt nfin=16  $ holds the varactor terminals against kickback
+Nmtrimbn5 trimb5 trim5 vss vss nmos_lvt nfin=16  $ holds the varactor terminals against kickback
+Nmtrimtp5 trimt5 trimb5 vdd vdd pmos_lvt nfin=16  $ holds the varactor terminals against kickback
+Nmtrimtn5 trimt5 trimb5 vss vss nmos_lvt nfin=16  $ holds the varactor terminals against kickback
 
-* Set the trim voltage with switched resistors
-* Each bit drives one resistor to each side in opposite senses, so the conductance on each node stays
-* constant and the voltage is linear in the code. One step is 2 vdd / 491 (2.85 mV at 0.7 V) and the
-* common mode is 5/7 of vdd, like the limiting amplifier's output.
-Rladder0_p trimt0 trim_p {3.2meg*rscale}  $ weight 1, the unit
-Rladder0_n trimb0 trim_n {3.2meg*rscale}  $ weight 1, the unit
-Rladder1_p trimt1 trim_p {1.6meg*rscale}  $ weight 2
-Rladder1_n trimb1 trim_n {1.6meg*rscale}  $ weight 2
-Rladder2_p trimt2 trim_p {800k*rscale}  $ weight 4
-Rladder2_n trimb2 trim_n {800k*rscale}  $ weight 4
-Rladder3_p trimt3 trim_p {400k*rscale}  $ weight 8
-Rladder3_n trimb3 trim_n {400k*rscale}  $ weight 8
-Rladder4_p trimt4 trim_p {200k*rscale}  $ weight 16
-Rladder4_n trimb4 trim_n {200k*rscale}  $ weight 16
-Rladder5_p trimb5 trim_p {100k*rscale}  $ weight -32, the sign bit drives the other way
-Rladder5_n trimt5 trim_n {100k*rscale}  $ weight -32, the sign bit drives the other way
-Rcentre_p trim_p vss {3.2meg*rscale}  $ one unit that puts code zero at zero volts
-Rcentre_n vdd trim_n {3.2meg*rscale}  $ balances Rcentre_p
-Rtop_p vdd trim_p {10.04k*rscale}  $ sets the common mode with Rbottom_p
-Rbottom_p trim_p vss {29.55k*rscale}  $ 491 units in total on the node
-Rtop_n vdd trim_n {10.04k*rscale}  $ matches Rtop_p
-Rbottom_n trim_n vss {29.55k*rscale}  $ matches Rbottom_p
-Chold_p trim_p vss {100f*cscale}  $ holds the trim gates against the pair's kickback
-Chold_n trim_n vss {100f*cscale}  $ matches Chold_p
+* Trim by varactors on the pair drains
+* A positive code acts as a positive input of one step per code.
+* A varactor holds its high capacitance while its source and drain are low. Every bit
+* moves the same fin count from one side to the other, so the total load stays constant.
+Nmvarn0 trimt0 dn_src trimt0 vss nmos_slvt nfin=1  $ weight 1, loads the inp side while trim0 is low
+Nmvarp0 trimb0 dp_src trimb0 vss nmos_slvt nfin=1  $ weight 1, loads the inn side while trim0 is high
+Nmvarn1 trimt1 dn_src trimt1 vss nmos_slvt nfin=2  $ weight 2, loads the inp side while trim1 is low
+Nmvarp1 trimb1 dp_src trimb1 vss nmos_slvt nfin=2  $ weight 2, loads the inn side while trim1 is high
+Nmvarn2 trimt2 dn_src trimt2 vss nmos_slvt nfin=4  $ weight 4, loads the inp side while trim2 is low
+Nmvarp2 trimb2 dp_src trimb2 vss nmos_slvt nfin=4  $ weight 4, loads the inn side while trim2 is high
+Nmvarn3 trimt3 dn_src trimt3 vss nmos_slvt nfin=8  $ weight 8, loads the inp side while trim3 is low
+Nmvarp3 trimb3 dp_src trimb3 vss nmos_slvt nfin=8  $ weight 8, loads the inn side while trim3 is high
+Nmvarn4 trimt4 dn_src trimt4 vss nmos_slvt nfin=16  $ weight 16, loads the inp side while trim4 is low
+Nmvarp4 trimb4 dp_src trimb4 vss nmos_slvt nfin=16  $ weight 16, loads the inn side while trim4 is high
+Nmvarn5 trimb5 dn_src trimb5 vss nmos_slvt nfin=32  $ weight 32, loads the inp side for negative codes
+Nmvarp5 trimt5 dp_src trimt5 vss nmos_slvt nfin=32  $ weight 32, loads the inn side for positive and zero codes
+Nmvarnh vss dn_src vss vss nmos_slvt nfin=1  $ fixed unit that centres code zero
+Nmvarph vdd dp_src vdd vss nmos_slvt nfin=1  $ balances the fixed unit
 
 * Buffer the decision so the latch state never loads dn and dp
 * The buffers switch low so that a slow common dip of dn and dp sets neither input.
@@ -112,9 +94,6 @@ Nmoutnd outn state_p vss vss nmos_lvt nfin=4  $ pulldown into 2 fF
 
 * Load every local net with wire
 Cw_tail tail vss {cwire}
-Cw_trimtail trimtail vss {cwire}
-Cw_trim_p trim_p vss {cwire}
-Cw_trim_n trim_n vss {cwire}
 Cw_dn_src dn_src vss {cwire}
 Cw_dp_src dp_src vss {cwire}
 Cw_dn dn vss {cwire}
