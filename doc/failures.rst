@@ -611,16 +611,36 @@ from the opposite input, and the typical figure is 42 ps.
 Resolve time over its budget
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The specification's 40 ps for a 1 mV input is not met: the slicer bench gives
+Attempt 1. The specification's 40 ps for a 1 mV input is not met: the slicer bench gives
 42 ps at typical and 55 ps at the slow corner. The trim varactors (64 fins on
 each pair drain) set most of the pair drain capacitance, and the first phase of
 the decision takes about 20 ps at typical. A shorter resolve time needs either a
 smaller trim range or a trim element that does not load the pair drains.
 
+Attempt 2. The input pair and the tail went from 14 to 22 fins.
+``scripts/block_corner.py benches/blocks/slicer_tran.sp`` on the working state of
+commit cc2cb6b gave 51.1 ps at slow and 31.4 ps at fast, and the trim range at slow
+fell from 74 to 65 mV, because the larger pair drains dilute the varactors. The
+change was taken back.
+
+Attempt 3. The trim pair of the next entry replaced the varactors (commit 6025ead).
+The bench gives 47.3 ps at slow, 34.9 ps at typical and 27.7 ps at fast. With both
+tails at 20 fins instead of 14 it gave 46.8 ps at slow. The change was taken back
+with the trim (commit e2dde5d). At slow the pair drains now fall within 10 ps, and
+the rest is regeneration from the common dip and the three gates to ``outp``.
+
+Attempt 4. On top of Attempt 3, the NOR latch pulldowns driven by ``set`` and
+``reset`` went from 2 to 6 fins, because the rising output waited about 16 ps for
+the latch node. A copy of the bench's resolve transient alone gave 42.7 ps at slow
+(10 fins gave 42.9 ps, latch pmos of 6 fins 45.6 ps, latch nmos of 8 fins 43.4 ps,
+output pullups of 10 fins 42.4 ps). The full bench at slow gave the same 42.7 ps,
+with the trim figures of Attempt 3 unchanged. The change was taken back with
+Attempt 3, because it misses 40 ps at slow.
+
 Trim step and range across corners
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The varactor trim moves the threshold in proportion to the input pair's current
+Attempt 1. The varactor trim moves the threshold in proportion to the input pair's current
 over its transconductance, which rises from the slow to the fast corner. The
 mean step is 2.41 mV at slow, 2.74 mV at typical and about 3.1 mV at fast, and
 the steps grow by about 10 % toward both ends of the code range. So the range at
@@ -629,6 +649,54 @@ at typical (3.1 mV, at the ends, measured to ±0.45 mV) and at fast exceeds
 3 mV. No single unit size meets both. A step that tracks the corner less needs a
 trim referred to a voltage, for example a small auxiliary pair driven from a
 resistor ladder.
+
+Attempt 2. The varactors were removed (commit 6025ead). A second pair of the same
+size on its own clocked tail shares the pair drains, and its gates get a
+differential voltage from switched resistors driven by the trim buffers, 2 vdd/491
+a code around 5/7 of vdd. Because the two pairs match in size, tail and common mode,
+their currents balance at an input of exactly minus the trim voltage. Both pairs are
+split into two instances, so that the pair offset stays that of one 14-fin pair. The
+slicer bench gives the figures below. The mean step now moves by 9 % from slow to
+fast instead of 29 %, most of it with the supply. The change was taken back (commit
+e2dde5d), because the largest step stays above 3 mV at every corner and the range
+at slow is 87 mV.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - slow
+     - typical
+     - fast
+   * - Largest step
+     - 3.07 mV
+     - 3.10 mV
+     - 3.15 mV
+   * - Mean step
+     - 2.84 mV
+     - 2.94 mV
+     - 3.10 mV
+   * - Range
+     - ±87.0 mV
+     - ±90.7 mV
+     - ±95.7 mV
+   * - Resolve time at 1 mV
+     - 47.3 ps
+     - 34.9 ps
+     - 27.7 ps
+   * - Power
+     - 0.076 mW
+     - 0.085 mW
+     - 0.101 mW
+
+Attempt 3. The resistors of Attempt 2 were set for 516 units on each node (2.71 mV
+a code at 0.7 V). The bench at fast gave a largest step of 3.10 mV, a mean step of
+2.96 mV and ±91.6 mV, so the end steps still pass 3 mV, and the slow range would
+fall to about 83 mV. The change was taken back. The end steps are read with a
+resolution of 0.45 mV, so the largest step figure cannot tell 3.0 from 3.1 mV. A
+divider of the supply leaves ±5 % on the step, while 63 steps of at most 3 mV that
+cover ±90 mV leave about 5 % in all. A step set by the bias current would need a
+bias port on the slicer.
 
 Demultiplexer
 -------------
