@@ -128,8 +128,23 @@ gain at slow and 0.55 V falls to 0.38 against 0.4, because with saturated tails 
 DC gain follows the peak ratio. A 2.25 kohm resistor gave a DC gain of 0.39 there
 and 11.86 dB at fast and 0.45 V, 2.1 kohm gave 11.42 dB at fast, and 700 ohm loads
 with 2.35 kohm lowered the ratio and left the DC gain at 0.39. The change was taken
-back, because it moves the DC gain past its budget. A tail that stays saturated
-without lifting the ratio at 0.55 V needs the cascode of Attempt 1.
+back, because it moves the DC gain past its budget. With the input at 0.55 V the
+slvt sources sit so high that the pair itself nears triode at the 0.455 V output
+common mode of slow, so its peak gain drops.
+
+Attempt 3. The input pair stayed ``nmos_lvt``, and the tails went to 8 fins a device
+at the same 560 µA, with their gate from a local mirror of the bias line (four
+instances each of an nmos sink, a pmos diode, a pmos copy and a 2-fin nmos diode
+at the tails' 5 µA a fin), so they need less drain voltage. With the 2.8 kohm
+resistor the deck gives at least 12.52 dB at 0.45 V at every corner, but the DC
+gain at slow and 0.55 V is 0.39 and the ratio rises to 14.4 to 14.8 dB at slow and
+the nominal common mode. With 2.65 kohm it gives 12.22 to 13.76 dB at 0.45 V over
+the corners and a DC gain of at least 0.408, but the ratio at the nominal common
+mode is 14.11 to 14.49 dB at slow and 14.24 to 14.52 dB at typical, against 14 dB.
+The change was taken back, because it moves the slow ratio at the nominal common
+mode past its budget. Over the three corners, the four codes and the 0.45 to 0.55 V
+input range the ratio spans about 2.3 dB with any of these resistors, more than the
+2 dB between 12 and 14 dB.
 
 LA
 --
