@@ -648,7 +648,8 @@ Attempt 4. On top of Attempt 3, the NOR latch pulldowns driven by ``set`` and
 ``reset`` went from 2 to 6 fins, because the rising output waited about 16 ps for
 the latch node. A copy of the bench's resolve transient alone gave 42.7 ps at slow
 (10 fins gave 42.9 ps, latch pmos of 6 fins 45.6 ps, latch nmos of 8 fins 43.4 ps,
-output pullups of 10 fins 42.4 ps). The full bench at slow gave the same 42.7 ps,
+output pullups of 10 fins 42.4 ps, and set and reset inverters of 3 and 1 fins or
+1-fin precharge devices kept the output from toggling). The full bench at slow gave the same 42.7 ps,
 with the trim figures of Attempt 3 unchanged. The change was taken back with
 Attempt 3, because it misses 40 ps at slow.
 
