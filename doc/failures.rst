@@ -121,7 +121,7 @@ at typical, above the 14 dB of the plan, and the DC gain at slow falls to 0.42.
 
 Attempt 2. The input pair moved to ``nmos_slvt``, which lifts the sources and keeps
 the tails saturated, and the degeneration resistor went from 2.8 to 2.35 kohm to hold
-the peak ratio near 13 dB. The same deck gives at least 12.13 dB at every corner,
+the peak ratio near 13 dB. The same deck on that working state gives at least 12.13 dB at every corner,
 code and common mode (12.13 to 12.16 dB at fast and 0.45 V), and at most 14.42 dB
 (typical, 0.55 V), with the zero codes spanning about the same frequencies. The DC
 gain at slow and 0.55 V falls to 0.38 against 0.4, because with saturated tails the
@@ -649,8 +649,9 @@ Attempt 4. On top of Attempt 3, the NOR latch pulldowns driven by ``set`` and
 the latch node. A copy of the bench's resolve transient alone gave 42.7 ps at slow
 (10 fins gave 42.9 ps, latch pmos of 6 fins 45.6 ps, latch nmos of 8 fins 43.4 ps,
 output pullups of 10 fins 42.4 ps, and set and reset inverters of 3 and 1 fins or
-1-fin precharge devices kept the output from toggling). The full bench at slow gave the same 42.7 ps,
-with the trim figures of Attempt 3 unchanged. The change was taken back with
+1-fin precharge devices kept the output from toggling). The full bench at slow, on
+commit 6025ead with this edit, gave the same 42.7 ps with the trim figures of the
+trim pair unchanged. The change was taken back with
 Attempt 3, because it misses 40 ps at slow.
 
 Trim step and range across corners
