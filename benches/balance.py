@@ -120,7 +120,10 @@ def write_deck(path, seed, header, netlist, vdd, string=False):
         lines.append(f"Vlevel_{name} {name} 0 {vdd * value}")
     # Newton alone never reaches the closed loop from zero, so skip it. Fewer gmin steps than the
     # default ten were faster on most points but failed on several seeds.
-    lines += ["", ".control", f"pre_osdi {OSDI}", "set num_threads=1", "option klu noopiter", ".endc", ".end"]
+    # Zero optran times drop the transient that ngspice runs after failed gmin and source stepping.
+    # It took minutes on a few points, where Sparse then solved in seconds.
+    lines += ["", ".control", f"pre_osdi {OSDI}", "set num_threads=1", "option klu noopiter",
+              "optran 0 1 1 0 0 0", ".endc", ".end"]
     Path(path).write_text("\n".join(lines) + "\n")
 
 
@@ -151,6 +154,11 @@ class Session:
                 return lines
             lines.append(line)
         raise spice.SimulationError(f"ngspice ended before step {self.count} finished")
+
+    def cpu_seconds(self):
+        """Return the CPU time that the ngspice process has used so far."""
+        fields = Path(f"/proc/{self.process.pid}/stat").read_text().rpartition(")")[2].split()
+        return (int(fields[11]) + int(fields[12])) / os.sysconf("SC_CLK_TCK")
 
     def close(self):
         try:
@@ -311,6 +319,7 @@ def run_seed(seed, workdir, header, netlist, vdd, target, lsb):
     except NoOperatingPoint as error:
         record["failed_at"] = str(error)
     finally:
+        record["cpu_s"] = session.cpu_seconds()
         session.close()
     return record
 
@@ -351,13 +360,15 @@ def describe(record):
     """Print one trained seed as it finishes."""
     seed = record["seed"]
     if not record["converged"]:
-        print(f"seed {seed}: no operating point at {record.get('failed_at')}", file=sys.stderr, flush=True)
+        print(f"seed {seed}: no operating point at {record.get('failed_at')} "
+              f"after {record['cpu_s']:.0f} s of CPU", file=sys.stderr, flush=True)
         return
     reasons = balance.faults(record, FE_BITS, DCOC_BITS)
     print(f"seed {seed}: dcoc {record['dcoc_code']} front {record['fe_code']} "
           f"lpf {record['low_lpf_v'] / record['lsb_v']:.2f} LSB at 5 uA, "
           f"sink {record['low_sink_ua']:.1f} and {record['high_sink_ua']:.1f} uA, "
-          f"LA {record['low_la_mv']:.2f} and {record['high_la_mv']:.2f} mV"
+          f"LA {record['low_la_mv']:.2f} and {record['high_la_mv']:.2f} mV, "
+          f"zeroed {record['zero_residual_mv']:.2f} mV, {record['cpu_s']:.0f} s of CPU"
           + (f", unbalanced: {'; '.join(reasons)}" if reasons else ""), file=sys.stderr, flush=True)
 
 
