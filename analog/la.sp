@@ -148,29 +148,25 @@ Nsecond_error_mirror second_control second_mirror vdd vdd pmos_lvt nfin=2  $ mat
 Csecond_comp second_control vdd {50f*cscale}  $ dominant pole, the common mode settles in 1 ns without ringing
 
 * Switch off the second tail while zeroing
-* With the tail off and matched sinks in its place, the short carries no driven differential.
+* With the tail off, the short carries no driven differential.
 Ntail_pass_down tail_gate zero_b ibias vss nmos_lvt nfin=2  $ gate switch, no dc current
 Ntail_pass_up tail_gate zero ibias vdd pmos_lvt nfin=2  $ gate switch, no dc current
 Ntail_off tail_gate zero vss vss nmos_lvt nfin=2  $ holds the tail off
 
-* Replace the tail with matched sinks while zeroing
-Nzero_pass_down zero_gate zero ibias vss nmos_lvt nfin=2  $ gate switch, no dc current
-Nzero_pass_up zero_gate zero_b ibias vdd pmos_lvt nfin=2  $ gate switch, no dc current
-Nzero_off zero_gate zero_b vss vss nmos_lvt nfin=2  $ holds the sinks off in use
-Nzero_sink_p0 outp zero_gate vss vss nmos_lvt nfin=5  $ one of 7, near the slow tail current together, the common-mode loop trims the rest
-Nzero_sink_p1 outp zero_gate vss vss nmos_lvt nfin=5  $ one of 7, near the slow tail current together, the common-mode loop trims the rest
-Nzero_sink_p2 outp zero_gate vss vss nmos_lvt nfin=5  $ one of 7, near the slow tail current together, the common-mode loop trims the rest
-Nzero_sink_p3 outp zero_gate vss vss nmos_lvt nfin=5  $ one of 7, near the slow tail current together, the common-mode loop trims the rest
-Nzero_sink_p4 outp zero_gate vss vss nmos_lvt nfin=5  $ one of 7, near the slow tail current together, the common-mode loop trims the rest
-Nzero_sink_p5 outp zero_gate vss vss nmos_lvt nfin=5  $ one of 7, near the slow tail current together, the common-mode loop trims the rest
-Nzero_sink_p6 outp zero_gate vss vss nmos_lvt nfin=5  $ one of 7, near the slow tail current together, the common-mode loop trims the rest
-Nzero_sink_n0 outn zero_gate vss vss nmos_lvt nfin=5  $ one of 7, matches Nzero_sink_p
-Nzero_sink_n1 outn zero_gate vss vss nmos_lvt nfin=5  $ one of 7, matches Nzero_sink_p
-Nzero_sink_n2 outn zero_gate vss vss nmos_lvt nfin=5  $ one of 7, matches Nzero_sink_p
-Nzero_sink_n3 outn zero_gate vss vss nmos_lvt nfin=5  $ one of 7, matches Nzero_sink_p
-Nzero_sink_n4 outn zero_gate vss vss nmos_lvt nfin=5  $ one of 7, matches Nzero_sink_p
-Nzero_sink_n5 outn zero_gate vss vss nmos_lvt nfin=5  $ one of 7, matches Nzero_sink_p
-Nzero_sink_n6 outn zero_gate vss vss nmos_lvt nfin=5  $ one of 7, matches Nzero_sink_p
+* Hold the outputs on resistors while zeroing
+* Transistor currents into the shorted outputs carry their mismatch across the short, so the
+* load sources are switched off and the common mode comes from resistor dividers alone.
+Nsecond_hold second_control zero_b vdd vdd pmos_lvt nfin=2  $ switches the load sources off, fights at most the 20 uA error tail
+Rzero_p outp zero_tap_p {2.8k*rscale}  $ with the switch 5/2 of the load, so the divider sits near 5/7 of vdd
+Rzero_n outn zero_tap_n {2.8k*rscale}  $ matches Rzero_p
+Nzero_switch_p0 zero_tap_p zero vss vss nmos_lvt nfin=8  $ one of 4, about 180 ohm together, so its mismatch moves the output by about 0.1 mV
+Nzero_switch_p1 zero_tap_p zero vss vss nmos_lvt nfin=8  $ one of 4, about 180 ohm together, so its mismatch moves the output by about 0.1 mV
+Nzero_switch_p2 zero_tap_p zero vss vss nmos_lvt nfin=8  $ one of 4, about 180 ohm together, so its mismatch moves the output by about 0.1 mV
+Nzero_switch_p3 zero_tap_p zero vss vss nmos_lvt nfin=8  $ one of 4, about 180 ohm together, so its mismatch moves the output by about 0.1 mV
+Nzero_switch_n0 zero_tap_n zero vss vss nmos_lvt nfin=8  $ one of 4, matches Nzero_switch_p
+Nzero_switch_n1 zero_tap_n zero vss vss nmos_lvt nfin=8  $ one of 4, matches Nzero_switch_p
+Nzero_switch_n2 zero_tap_n zero vss vss nmos_lvt nfin=8  $ one of 4, matches Nzero_switch_p
+Nzero_switch_n3 zero_tap_n zero vss vss nmos_lvt nfin=8  $ one of 4, matches Nzero_switch_p
 
 * Short the outputs
 Nshort_down outp zero outn vss nmos_lvt nfin=8  $ carries no driven differential, size sets only settling
@@ -192,6 +188,7 @@ Cw_second_mirror second_mirror vss {cwire}
 Cw_first_error_tail first_error_tail vss {cwire}
 Cw_second_error_tail second_error_tail vss {cwire}
 Cw_tail_gate tail_gate vss {cwire}
-Cw_zero_gate zero_gate vss {cwire}
+Cw_zero_tap_p zero_tap_p vss {cwire}
+Cw_zero_tap_n zero_tap_n vss {cwire}
 
 .ends la

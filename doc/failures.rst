@@ -129,7 +129,8 @@ differential drive across the gate's resistance, about 15 mV for 230 mV of drive
 through 30 ohm. While ``zero`` is asserted the second tail is now switched off
 and two matched sinks from ``ibias`` hold the outputs at the working common mode.
 With 75 mV of differential DC at the input the residual is below 0.06 mV at
-every corner.
+every corner. The sinks later gave way to resistor dividers, because their
+mismatch left a residual across the short (below).
 
 Residual of the output short with mismatch
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -142,9 +143,43 @@ while ``zero`` is asserted over its twenty seeds as 20 mV at slow and 26 mV at
 fast. The ``dcoc`` integrator no longer sees it (see the DC offset loop), but
 the slicers are trimmed with ``zero`` asserted, so each slicer trim takes in
 this residual and carries it as a threshold error once ``zero`` is released.
-The zeroing sinks were split into seven instances, which did not bring it
-below 20 mV. A short at the slicer inputs behind series resistors, as the
-``dcoc`` now has, would remove it.
+
+What the slicer trims must cancel follows from the offset loop. Once ``zero``
+is released, the loop integrates the difference of ``la_p`` and ``la_n``, the
+nodes that both slicers sample, and drives its average to minus the
+integrator's own trimmed offset (under 1.3 mV at every corner on the offset
+bench). Every offset ahead of the slicer inputs, the LA's own and whatever the
+short leaves, is therefore gone in use, and the slicer trims must cancel the
+slicers' own offset only. Whatever residual the inputs carry while the slicers
+are trimmed becomes a threshold error of the same size once ``zero`` is
+released. The integrator's trimmed offset does stay in the slicer threshold,
+and only a slicer trim taken with the loop closed would take it in.
+
+Attempt 1. The zeroing sinks were split into seven instances. The balance
+bench still read 20 mV at slow and 26 mV at fast, and the split was kept
+because it did no harm.
+
+Attempt 2. The slicer inputs are the LA outputs in the lane, so the short
+already sits at the slicer inputs, and a short behind series resistors would
+need a switch far below the resistors, which then slow the slicer input. The
+residual comes instead from transistor currents that carry their mismatch into
+the shorted outputs. While ``zero`` is asserted the second-stage load sources
+are now switched off and the zeroing sinks are removed, and each output is
+held by its load resistor and a 2.8 kohm resistor to ground through a switch
+of four 8-fin instances. The divider of ideal resistors holds the common mode
+at 5/7 of the supply (``la_zero``: 0.499 V at typical, 0.475 V at slow, 0.523 V
+at fast), and only the switch mismatch, about 0.1 mV, reaches the outputs.
+``la_zero`` gave a residual of 0.0036, 0.057 and 0.0014 mV at typical, slow
+and fast. The LA's first stage and its output bandwidth are unchanged within
+0.3 GHz at typical and slow (``benches/blocks/la_ac.sp``, 16.2 and 16.6 GHz
+against 16.4 and 16.8 GHz), the cost of the switch capacitance behind
+``Rzero_p``. ``signoff sim signoff/lane.toml balance --corner tt`` run as
+sign-off runs it, with this LA in the working state after commit 8ca478c, gave
+a worst zeroed residual of 0.069 mV over the twenty seeds against 23.6 mV, with
+no unbalanced seed, 1.60 mV of LA offset after training and a lowest ``lpf`` of
+4.86 LSB. The draws of the blocks placed after the LA moved with its device
+count, so the ``dcoc`` trim codes of each seed differ from the earlier run. The
+change is kept.
 
 Common mode while zeroing at slow
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -153,7 +188,9 @@ The zeroing sinks first matched the nominal 1 mA of the second tail. At slow the
 tail delivers only about 690 uA, because its drain sits at 0.11 V, so the sinks
 pulled harder than the tail and the PMOS sources ran out of range. The common
 mode fell to 0.446 V. The sinks now carry 700 uA in total, the common-mode loop
-trims the rest, and the common mode while zeroing is 0.47 V at slow.
+trims the rest, and the common mode while zeroing is 0.47 V at slow. The sinks
+were later replaced by resistor dividers (see the residual of the output short
+with mismatch), which hold 0.475 V at slow.
 
 DC offset loop
 --------------
@@ -460,10 +497,23 @@ below with the final circuits, 20 seeds a corner.
      - 1202 s
      - 1390 s
 
-The CPU time is well above the few minutes a corner that the bench should
-take. Every operating point needs gmin stepping, and the few points that fail
-are retried with a shunt on every node, which makes each later point of that
-seed about ten times slower.
+The CPU time was well above the few minutes a corner that the bench should
+take, and the sign-off run at commit 9def115 took 1694 s at typical and 1587 s
+at fast against 274 s at slow. Timing each operating point of seeds 1, 3 and 4
+at typical showed that a typical point takes 0.5 to 3 s of gmin stepping, and
+that a point on which KLU failed both gmin and source stepping then ran
+ngspice's transient operating point for 150 s or more before it gave up. Sparse
+solved those points in about 1.5 s. The decks now set the optran times to
+zero, so a failed point falls to Sparse at once. With the same seeds, sigma and
+photocurrents, ``benches/balance.py`` run at typical as sign-off would run it
+(commit 8ca478c) took 762 s, and every seed trained to the same dcoc and
+front-end codes as in the sign-off run.
+
+Starting each point from the last solved one, by reloading the deck with the
+last point as a ``.nodeset`` (the draws repeat because the seed option comes
+first), was tried on seeds 3 and 4 at typical and dropped: Newton from the
+previous trim step failed on all but two points of each seed, and each failure
+cost 0.3 to 0.8 s before the gmin stepping that the point needed anyway.
 
 Lane eye after the balance changes
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
