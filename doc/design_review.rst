@@ -105,10 +105,11 @@ run on the shortest bench that shows it where the part exists.
      - Shorting the LA outputs through a transmission gate leaves the last stage's driven offset across the
        gate, about 15 mV, and both slicers trim to it.
      - Breaks the slicer offset row on a real die
-     - While ``zero`` is asserted the second LA tail is switched off and two matched sinks hold the shorted
-       outputs at the working common mode.
+     - While ``zero`` is asserted the second LA tail and its load sources are switched off, and resistor
+       dividers hold the shorted outputs at 5/7 of the supply, so no transistor current carries its
+       mismatch across the short.
      - ``la_zero`` bench and its ``la_zero_residual`` row at every corner (75 mV of input offset, under
-       0.06 mV left).
+       0.06 mV left); ``balance`` bench, ``worst_zero_residual_mv`` with mismatch (0.069 mV at typical).
    * - 13
      - A search started at the code it last found reads two codes above it before it can test it, and WAITs
        four codes past the limit.

@@ -173,13 +173,24 @@ at fast), and only the switch mismatch, about 0.1 mV, reaches the outputs.
 and fast. The LA's first stage and its output bandwidth are unchanged within
 0.3 GHz at typical and slow (``benches/blocks/la_ac.sp``, 16.2 and 16.6 GHz
 against 16.4 and 16.8 GHz), the cost of the switch capacitance behind
-``Rzero_p``. ``signoff sim signoff/lane.toml balance --corner tt`` run as
-sign-off runs it, with this LA in the working state after commit 8ca478c, gave
+``Rzero_p``. ``benches/balance.py`` at typical, run outside sign-off on the
+corner header that sign-off writes and the netlists of ``analog/``, with this LA
+in the working state after commit 8ca478c, gave
 a worst zeroed residual of 0.069 mV over the twenty seeds against 23.6 mV, with
 no unbalanced seed, 1.60 mV of LA offset after training and a lowest ``lpf`` of
-4.86 LSB. The draws of the blocks placed after the LA moved with its device
-count, so the ``dcoc`` trim codes of each seed differ from the earlier run. The
-change is kept.
+4.86 LSB. At fast the same run gave 0.045 mV against 25.6 mV, no unbalanced
+seed, 1.88 mV of LA offset and a lowest ``lpf`` of 4.59 LSB. At slow it gave 0.23 mV against 20.2 mV, but
+4 of the 20 seeds (7, 11, 16 and 19) left the integrator within 50 mV of its
+rail at 300 µA, which the bench counts as a sink at its end stop, with up to
+4.55 mV of LA offset. The draws of the blocks placed after the LA moved with its
+device count, so every seed's ``dcoc`` devices drew new thresholds. With eight
+idle transistors added to a copy of the LA, so that the ``dcoc`` draws repeat
+those of the earlier run, the same four seeds balanced with 2.2 to 3.0 mV of
+LA offset and their earlier trim codes. The end stops therefore come from the
+``dcoc`` headroom near 300 µA at slow (see the sink range and slope of the DC
+offset loop), which the new draws reach on a fifth of the seeds, and not from
+the LA. The LA change is kept, and the ``balance_seeds`` row at slow fails
+until the ``dcoc`` gains headroom at 300 µA.
 
 Common mode while zeroing at slow
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -505,9 +516,15 @@ that a point on which KLU failed both gmin and source stepping then ran
 ngspice's transient operating point for 150 s or more before it gave up. Sparse
 solved those points in about 1.5 s. The decks now set the optran times to
 zero, so a failed point falls to Sparse at once. With the same seeds, sigma and
-photocurrents, ``benches/balance.py`` run at typical as sign-off would run it
-(commit 8ca478c) took 762 s, and every seed trained to the same dcoc and
-front-end codes as in the sign-off run.
+photocurrents, ``benches/balance.py`` at typical (commit 8ca478c, run outside
+sign-off on the corner header that sign-off writes and the netlists of
+``analog/``) took 762 s, and every seed trained to the same dcoc and front-end
+codes as in the sign-off run, with the same printed figures. With the LA of
+the next section the bench took 754 s at typical and 663 s at fast. These CPU
+times were taken with a load average of 10 to 17 on the 8 cores, and the same
+seed took from 42 to 64 s in two runs, so they carry about 20 % of spread. The
+bench still takes more than the 500 s a corner that the whole sign-off can
+afford, because every point needs 1 to 3 s of gmin stepping from zero.
 
 Starting each point from the last solved one, by reloading the deck with the
 last point as a ``.nodeset`` (the draws repeat because the seed option comes
