@@ -882,6 +882,27 @@ typical. After the search, seed 9 keeps +32.2, +31.9 and +30.1 mV at code -32
 and seed 5 keeps up to 19.4 mV at code 31. A range of about ±90 mV (four sigma
 of the offset) in monotonic steps of about 3 mV would hold every seed.
 
+Bench time
+~~~~~~~~~~
+
+The sign-off run at commit 9def115 took 493 s at typical, 464 s at slow and
+518 s at fast, about 18 s a seed in 25 slicer transients and 6 s in the
+integrator's six operating points and four sweeps. Two changes cut the work
+without touching the seeds, the sigma or any trimmed figure. The untrimmed
+slicer thresholds, which feed only the reported spread, now bisect to 0.4 mV
+instead of 0.1 mV, which saves two transients a seed. The trimmed integrator
+threshold is swept over ±16 mV first, and over the full ±128 mV only where the
+drift does not reverse within that window, which cuts its coarse sweep from 65
+points to 9. ``signoff sim signoff/lane.toml offset --corner tt`` in the
+working state after commit a9f371a ran 483 slicer transients instead of 523
+and 3200 sweep points instead of 4320, and printed the same figures within
+0.14 mV (65.78 against 65.92 mV before trim, 2.85 mV after trim, the same
+integrator figures and codes). It reported 663 s of CPU, because the machine
+ran at a load average of 11 to 15 on its 8 cores, so the CPU figure of this
+run cannot be set against the 493 s of the sign-off run. By the count of
+transients and points the bench does about 12 % less work, short of the
+400 s a corner that the sign-off time needs.
+
 Logic
 -----
 

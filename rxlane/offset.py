@@ -37,7 +37,11 @@ NOMINAL_STEP = 2.6e-3
 WINDOW_BASE = 4.8e-3
 WINDOW_PER_CODE = 0.8e-3
 RESOLUTION = 0.1e-3
+# The untrimmed thresholds feed only the reported spread, so a coarser bisection serves them
+BEFORE_RESOLUTION = 0.4e-3
 DCOC_WINDOW = 0.128
+# Window of the trimmed integrator, widened to DCOC_WINDOW where the drift does not reverse in it
+DCOC_TRIMMED_WINDOW = 0.016
 DCOC_COARSE_STEP = 4e-3
 DCOC_FINE_STEP = 0.1e-3
 
@@ -405,7 +409,7 @@ class SlicerPair:
         first, second = self.decisions(THRESHOLD_DECISIONS)
         return [majority(first), majority(second)]
 
-    def thresholds(self, codes, centres, windows):
+    def thresholds(self, codes, centres, windows, resolution=RESOLUTION):
         """Return the differential input at which each slicer flips, in volts."""
         self.set_codes(codes)
         if np.isscalar(windows):
@@ -413,7 +417,7 @@ class SlicerPair:
         return find_thresholds(self.decide,
                                [centre - window for centre, window in zip(centres, windows)],
                                [centre + window for centre, window in zip(centres, windows)],
-                               RESOLUTION)
+                               resolution)
 
 
 # Offset loop integrator
@@ -558,13 +562,13 @@ def code_window(code):
     return code * NOMINAL_STEP, WINDOW_BASE + WINDOW_PER_CODE * abs(code)
 
 
-def pair_thresholds(pair, codes, centres, window):
+def pair_thresholds(pair, codes, centres, window, resolution=RESOLUTION):
     """Return both thresholds in volts, widening the window once if a flip lies outside."""
     try:
-        return pair.thresholds(codes, centres, window)
+        return pair.thresholds(codes, centres, window, resolution)
     except MeasurementError as error:
         print(f"widening the slicer window: {error}", file=sys.stderr, flush=True)
-        return pair.thresholds(codes, [0.0, 0.0], BEFORE_WINDOW)
+        return pair.thresholds(codes, [0.0, 0.0], BEFORE_WINDOW, resolution)
 
 
 def trim_slicers(session, vdd):
@@ -573,7 +577,7 @@ def trim_slicers(session, vdd):
     codes = lockstep_trims(2, pair.too_high)
     windows = [code_window(code) for code in codes]
     before = pair_thresholds(pair, [0, 0], [centre for centre, _ in windows],
-                             [width for _, width in windows])
+                             [width for _, width in windows], BEFORE_RESOLUTION)
     after = pair_thresholds(pair, codes, [0.0, 0.0], AFTER_WINDOW)
     return {"slicer_codes": codes,
             "slicer_before_mv": input_offsets_mv(before),
@@ -586,7 +590,11 @@ def trim_integrator(session, vdd, workdir):
     integrator = Integrator(session, vdd, workdir)
     code = lockstep_trims(1, integrator.too_high)[0]
     before = integrator.threshold(0)
-    after = integrator.threshold(code)
+    try:
+        after = integrator.threshold(code, DCOC_TRIMMED_WINDOW)
+    except MeasurementError as error:
+        print(f"widening the integrator window: {error}", file=sys.stderr, flush=True)
+        after = integrator.threshold(code)
     before, after = input_offsets_mv([before, after])
     return {"dcoc_code": code, "dcoc_before_mv": before, "dcoc_after_mv": after,
             "analyses": integrator.analyses}
