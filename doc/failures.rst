@@ -190,7 +190,12 @@ LA offset and their earlier trim codes. The end stops therefore come from the
 ``dcoc`` headroom near 300 µA at slow (see the sink range and slope of the DC
 offset loop), which the new draws reach on a fifth of the seeds, and not from
 the LA. The LA change is kept, and the ``balance_seeds`` row at slow fails
-until the ``dcoc`` gains headroom at 300 µA.
+until the ``dcoc`` gains headroom at 300 µA. With this LA,
+``signoff sim signoff/lane.toml lane --corner tt`` (working state after commit
+a9f371a) gave 0 errors in 128 bits, an eye of 0.892 UI and 369 mV, 0.18 % of
+model agreement, 0.2457 pJ/b and 0.0053 LSB of ``lpf`` ripple, the figures of
+the earlier LA within 0.1 mV. Its doubled-wire run was stopped by hand and
+gave no figure.
 
 Common mode while zeroing at slow
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
