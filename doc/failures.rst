@@ -135,7 +135,7 @@ mismatch left a residual across the short (below).
 Residual of the output short with mismatch
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-This is not fixed. With 15 mV of threshold mismatch on every device, the
+Attempt 2 below fixed it. With 15 mV of threshold mismatch on every device, the
 zeroing sinks and the pmos sources of the second stage drive a differential
 current through the output short, which has several hundred ohms at the
 0.5 V common mode. The balance bench reads the largest LA output difference
@@ -170,31 +170,30 @@ of four 8-fin instances. The divider of ideal resistors holds the common mode
 at 5/7 of the supply (``la_zero``: 0.499 V at typical, 0.475 V at slow, 0.523 V
 at fast), and only the switch mismatch, about 0.1 mV, reaches the outputs.
 ``la_zero`` gave a residual of 0.0036, 0.057 and 0.0014 mV at typical, slow
-and fast. The LA's first stage and its output bandwidth are unchanged within
-0.3 GHz at typical and slow (``benches/blocks/la_ac.sp``, 16.2 and 16.6 GHz
-against 16.4 and 16.8 GHz), the cost of the switch capacitance behind
-``Rzero_p``. ``benches/balance.py`` at typical, run outside sign-off on the
+and fast. The LA gain is unchanged, and its bandwidth falls by 0.2 to 0.3 GHz
+at typical and slow (``benches/blocks/la_ac.sp``, 16.2 and 16.6 GHz against
+16.4 and 16.8 GHz), the cost of the switch capacitance behind ``Rzero_p``. ``benches/balance.py`` at typical, run outside sign-off on the
 corner header that sign-off writes and the netlists of ``analog/``, with this LA
 in the working state after commit 8ca478c, gave
 a worst zeroed residual of 0.069 mV over the twenty seeds against 23.6 mV, with
 no unbalanced seed, 1.60 mV of LA offset after training and a lowest ``lpf`` of
 4.86 LSB. At fast the same run gave 0.045 mV against 25.6 mV, no unbalanced
-seed, 1.88 mV of LA offset and a lowest ``lpf`` of 4.59 LSB. At slow it gave 0.23 mV against 20.2 mV, but
-4 of the 20 seeds (7, 11, 16 and 19) left the integrator within 50 mV of its
+seed, 1.88 mV of LA offset and a lowest ``lpf`` of 4.59 LSB. At slow it gave
+0.23 mV against 20.2 mV, but 4 of the 20 seeds (7, 11, 16 and 19) left the integrator within 50 mV of its
 rail at 300 µA, which the bench counts as a sink at its end stop, with up to
 4.55 mV of LA offset. The draws of the blocks placed after the LA moved with its
 device count, so every seed's ``dcoc`` devices drew new thresholds. With eight
 idle transistors added to a copy of the LA, so that the ``dcoc`` draws repeat
 those of the earlier run, the same four seeds balanced with 2.2 to 3.0 mV of
-LA offset and their earlier trim codes. The end stops therefore come from the
+LA offset and their earlier trim codes (seed 7's ``dcoc`` code moved by one). The end stops therefore come from the
 ``dcoc`` headroom near 300 µA at slow (see the sink range and slope of the DC
 offset loop), which the new draws reach on a fifth of the seeds, and not from
 the LA. The LA change is kept, and the ``balance_seeds`` row at slow fails
 until the ``dcoc`` gains headroom at 300 µA. With this LA,
 ``signoff sim signoff/lane.toml lane --corner tt`` (working state after commit
 a9f371a) gave 0 errors in 128 bits, an eye of 0.892 UI and 369 mV, 0.18 % of
-model agreement, 0.2457 pJ/b and 0.0053 LSB of ``lpf`` ripple, the figures of
-the earlier LA within 0.1 mV. Its doubled-wire run was stopped by hand and
+model agreement, 0.2457 pJ/b and 0.0053 LSB of ``lpf`` ripple, against
+0.892 UI, 368.9 mV, 0.14 %, 0.246 pJ/b and 0.0053 LSB in the sign-off run. Its doubled-wire run was stopped by hand and
 gave no figure.
 
 Common mode while zeroing at slow
