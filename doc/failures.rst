@@ -173,12 +173,13 @@ differential drive across the gate's resistance, about 15 mV for 230 mV of drive
 through 30 ohm. While ``zero`` is asserted the second tail is now switched off
 and two matched sinks from ``ibias`` hold the outputs at the working common mode.
 With 75 mV of differential DC at the input the residual is below 0.06 mV at
-every corner.
+every corner. The sinks later gave way to resistor dividers, because their
+mismatch left a residual across the short (below).
 
 Residual of the output short with mismatch
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-This is not fixed. With 15 mV of threshold mismatch on every device, the
+Attempt 2 below fixed it. With 15 mV of threshold mismatch on every device, the
 zeroing sinks and the pmos sources of the second stage drive a differential
 current through the output short, which has several hundred ohms at the
 0.5 V common mode. The balance bench reads the largest LA output difference
@@ -186,9 +187,58 @@ while ``zero`` is asserted over its twenty seeds as 20 mV at slow and 26 mV at
 fast. The ``dcoc`` integrator no longer sees it (see the DC offset loop), but
 the slicers are trimmed with ``zero`` asserted, so each slicer trim takes in
 this residual and carries it as a threshold error once ``zero`` is released.
-The zeroing sinks were split into seven instances, which did not bring it
-below 20 mV. A short at the slicer inputs behind series resistors, as the
-``dcoc`` now has, would remove it.
+
+What the slicer trims must cancel follows from the offset loop. Once ``zero``
+is released, the loop integrates the difference of ``la_p`` and ``la_n``, the
+nodes that both slicers sample, and drives its average to minus the
+integrator's own trimmed offset (under 1.3 mV at every corner on the offset
+bench). Every offset ahead of the slicer inputs, the LA's own and whatever the
+short leaves, is therefore gone in use, and the slicer trims must cancel the
+slicers' own offset only. Whatever residual the inputs carry while the slicers
+are trimmed becomes a threshold error of the same size once ``zero`` is
+released. The integrator's trimmed offset does stay in the slicer threshold,
+and only a slicer trim taken with the loop closed would take it in.
+
+Attempt 1. The zeroing sinks were split into seven instances. The balance
+bench still read 20 mV at slow and 26 mV at fast, and the split was kept
+because it did no harm.
+
+Attempt 2. The slicer inputs are the LA outputs in the lane, so the short
+already sits at the slicer inputs, and a short behind series resistors would
+need a switch far below the resistors, which then slow the slicer input. The
+residual comes instead from transistor currents that carry their mismatch into
+the shorted outputs. While ``zero`` is asserted the second-stage load sources
+are now switched off and the zeroing sinks are removed, and each output is
+held by its load resistor and a 2.8 kohm resistor to ground through a switch
+of four 8-fin instances. The divider of ideal resistors holds the common mode
+at 5/7 of the supply (``la_zero``: 0.499 V at typical, 0.475 V at slow, 0.523 V
+at fast), and only the switch mismatch, about 0.1 mV, reaches the outputs.
+``la_zero`` gave a residual of 0.0036, 0.057 and 0.0014 mV at typical, slow
+and fast. The LA gain is unchanged, and its bandwidth falls by 0.2 to 0.3 GHz
+at typical and slow (``benches/blocks/la_ac.sp``, 16.2 and 16.6 GHz against
+16.4 and 16.8 GHz), the cost of the switch capacitance behind ``Rzero_p``. ``benches/balance.py`` at typical, run outside sign-off on the
+corner header that sign-off writes and the netlists of ``analog/``, with this LA
+in the working state after commit 8ca478c, gave
+a worst zeroed residual of 0.069 mV over the twenty seeds against 23.6 mV, with
+no unbalanced seed, 1.60 mV of LA offset after training and a lowest ``lpf`` of
+4.86 LSB. At fast the same run gave 0.045 mV against 25.6 mV, no unbalanced
+seed, 1.88 mV of LA offset and a lowest ``lpf`` of 4.59 LSB. At slow it gave
+0.23 mV against 20.2 mV, but 4 of the 20 seeds (7, 11, 16 and 19) left the integrator within 50 mV of its
+rail at 300 µA, which the bench counts as a sink at its end stop, with up to
+4.55 mV of LA offset. The draws of the blocks placed after the LA moved with its
+device count, so every seed's ``dcoc`` devices drew new thresholds. With eight
+idle transistors added to a copy of the LA, so that the ``dcoc`` draws repeat
+those of the earlier run, the same four seeds balanced with 2.2 to 3.0 mV of
+LA offset and their earlier trim codes (seed 7's ``dcoc`` code moved by one). The end stops therefore come from the
+``dcoc`` headroom near 300 µA at slow (see the sink range and slope of the DC
+offset loop), which the new draws reach on a fifth of the seeds, and not from
+the LA. The LA change is kept, and the ``balance_seeds`` row at slow fails
+until the ``dcoc`` gains headroom at 300 µA. With this LA,
+``signoff sim signoff/lane.toml lane --corner tt`` (working state after commit
+a9f371a) gave 0 errors in 128 bits, an eye of 0.892 UI and 369 mV, 0.18 % of
+model agreement, 0.2457 pJ/b and 0.0053 LSB of ``lpf`` ripple, against
+0.892 UI, 368.9 mV, 0.14 %, 0.246 pJ/b and 0.0053 LSB in the sign-off run. Its doubled-wire run was stopped by hand and
+gave no figure.
 
 Common mode while zeroing at slow
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -197,7 +247,9 @@ The zeroing sinks first matched the nominal 1 mA of the second tail. At slow the
 tail delivers only about 690 uA, because its drain sits at 0.11 V, so the sinks
 pulled harder than the tail and the PMOS sources ran out of range. The common
 mode fell to 0.446 V. The sinks now carry 700 uA in total, the common-mode loop
-trims the rest, and the common mode while zeroing is 0.47 V at slow.
+trims the rest, and the common mode while zeroing is 0.47 V at slow. The sinks
+were later replaced by resistor dividers (see the residual of the output short
+with mismatch), which hold 0.475 V at slow.
 
 DC offset loop
 --------------
@@ -562,10 +614,29 @@ below with the final circuits, 20 seeds a corner.
      - 1202 s
      - 1390 s
 
-The CPU time is well above the few minutes a corner that the bench should
-take. Every operating point needs gmin stepping, and the few points that fail
-are retried with a shunt on every node, which makes each later point of that
-seed about ten times slower.
+The CPU time was well above the few minutes a corner that the bench should
+take, and the sign-off run at commit 9def115 took 1694 s at typical and 1587 s
+at fast against 274 s at slow. Timing each operating point of seeds 1, 3 and 4
+at typical showed that a typical point takes 0.5 to 3 s of gmin stepping, and
+that a point on which KLU failed both gmin and source stepping then ran
+ngspice's transient operating point for 150 s or more before it gave up. Sparse
+solved those points in about 1.5 s. The decks now set the optran times to
+zero, so a failed point falls to Sparse at once. With the same seeds, sigma and
+photocurrents, ``benches/balance.py`` at typical (commit 8ca478c, run outside
+sign-off on the corner header that sign-off writes and the netlists of
+``analog/``) took 762 s, and every seed trained to the same dcoc and front-end
+codes as in the sign-off run, with the same printed figures. With the LA of
+the next section the bench took 754 s at typical and 663 s at fast. These CPU
+times were taken with a load average of 10 to 17 on the 8 cores, and the same
+seed took from 42 to 64 s in two runs, so they carry about 20 % of spread. The
+bench still takes more than the 500 s a corner that the whole sign-off can
+afford, because every point needs 1 to 3 s of gmin stepping from zero.
+
+Starting each point from the last solved one, by reloading the deck with the
+last point as a ``.nodeset`` (the draws repeat because the seed option comes
+first), was tried on seeds 3 and 4 at typical and dropped: Newton from the
+previous trim step failed on all but two points of each seed, and each failure
+cost 0.3 to 0.8 s before the gmin stepping that the point needed anyway.
 
 Lane eye after the balance changes
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -986,6 +1057,27 @@ with a sigma of 22.2 to 23.0 mV, while the nominal trim spans -29.5 to +32.6 mV 
 typical. After the search, seed 9 keeps +32.2, +31.9 and +30.1 mV at code -32
 and seed 5 keeps up to 19.4 mV at code 31. A range of about ±90 mV (four sigma
 of the offset) in monotonic steps of about 3 mV would hold every seed.
+
+Bench time
+~~~~~~~~~~
+
+The sign-off run at commit 9def115 took 493 s at typical, 464 s at slow and
+518 s at fast, about 18 s a seed in 25 slicer transients and 6 s in the
+integrator's six operating points and four sweeps. Two changes cut the work
+without touching the seeds, the sigma or any trimmed figure. The untrimmed
+slicer thresholds, which feed only the reported spread, now bisect to 0.4 mV
+instead of 0.1 mV, which saves two transients a seed. The trimmed integrator
+threshold is swept over ±16 mV first, and over the full ±128 mV only where the
+drift does not reverse within that window, which cuts its coarse sweep from 65
+points to 9. ``signoff sim signoff/lane.toml offset --corner tt`` in the
+working state after commit a9f371a ran 483 slicer transients instead of 523
+and 3200 sweep points instead of 4320, and printed the same figures within
+0.14 mV (65.78 against 65.92 mV before trim, 2.85 mV after trim, the same
+integrator figures and codes). It reported 663 s of CPU, because the machine
+ran at a load average of 11 to 15 on its 8 cores, so the CPU figure of this
+run cannot be set against the 493 s of the sign-off run. By the count of
+transients and points the bench does about 12 % less work, short of the
+400 s a corner that the sign-off time needs.
 
 Logic
 -----
