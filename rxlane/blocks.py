@@ -12,7 +12,7 @@ from pathlib import Path
 
 import numpy
 
-from rxlane import spice
+from rxlane import comparator, spice
 
 ROOT = Path(__file__).resolve().parent.parent
 if str(ROOT) not in sys.path:
@@ -43,11 +43,14 @@ FRONT_TRIM_BASE_A = 100e-6
 FRONT_TABLE_CODES = list(range(-64, 64, 8)) + [63]
 DCOC_PLACEHOLDER_STEP_MV = 2.9
 SLICER_PLACEHOLDER_STEP_MV = 2.8
-SLICER_NOISE_ASSUMED_MV = 1.0
+# The slicer's integration ends once dn and dp have fallen by about the lvt pmos threshold,
+# where the latch's pmos pair turns on and regeneration takes over.
+SLICER_INTEGRATION_DROP_V = 0.2
+SLICER_NOISE_BAND_HZ = (300e6, 3e9)
 PARALLEL_RUNS = 2
 
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
-BLOCKS = ["tia", "s2d", "ctle", "la", "dcoc", "slicer", "bias", "sar_dac"]
+BLOCKS = ["tia", "s2d", "ctle", "la", "dcoc", "slicer", "bias", "sar_dac", "sarcmp", "clkbuf"]
 
 
 class BlockRunError(RuntimeError):
@@ -423,6 +426,89 @@ quit
 """
 
 
+def slicer_hold_text(netlist_text):
+    """Copy of the slicer with its latch nodes dn and dp brought out as ports, for the noise run."""
+    found = re.search(r"^\s*\.subckt\s+slicer\s.*?^\s*\.ends\b[^\n]*", netlist_text,
+                      re.IGNORECASE | re.MULTILINE | re.DOTALL)
+    if not found:
+        raise BlockRunError("the netlist holds no slicer subcircuit")
+    lines = found.group(0).splitlines()
+    ports = lines[0].split()
+    if [name.lower() for name in ports[:2]] != [".subckt", "slicer"]:
+        raise BlockRunError(f"the slicer's first line is not its .subckt line: {lines[0]}")
+    text = "\n".join(lines[1:-1])
+    if not (re.search(r"\bdn\b", text) and re.search(r"\bdp\b", text)):
+        raise BlockRunError("the slicer has no latch nodes dn and dp")
+    return "\n".join([" ".join([".subckt", "slicer_hold"] + ports[2:] + ["dn", "dp"]), text,
+                      ".ends slicer_hold"]) + "\n"
+
+
+def slicer_noise_deck(header, netlist, hold, vdd):
+    """Slicer input noise in its integration phase and the length of that phase.
+
+    The clock is held in evaluate with dn and dp held at the supply, where the pair carries
+    its integration current, and the differential current into dn and dp is the output.
+    A free slicer with balanced inputs gives the time from the clock edge until dn and dp
+    have fallen by SLICER_INTEGRATION_DROP_V.
+    """
+    low, high = SLICER_NOISE_BAND_HZ
+    return f"""\
+* Slicer decision noise
+.include {header}
+.include {netlist}
+.include {hold}
+
+* Supply and the LA's output common mode
+Vdd vdd 0 {{vdd}}
+Vcommon common 0 {{vdd*5/7}}
+Vinp inp common DC 0 AC 1
+Vinn inn common 0
+
+* Evaluate with the latch nodes held at the supply
+Vclock clock 0 {{vdd}}
+Vhold hold 0 {{vdd}}
+Vhold_n hold hold_n 0
+Vhold_p hold hold_p 0
+Xhold inp inn clock 0 0 0 0 0 0 held_p held_n vdd 0 hold_n hold_p slicer_hold
+Hcurrent_n current_mid 0 Vhold_n 1k
+Hcurrent_p current current_mid Vhold_p -1k
+
+* Free slicer on one clock edge, balanced
+Vedge edge 0 PULSE(0 {{vdd}} 20p 10p 10p 100p 400p)
+Xfree common common edge 0 0 0 0 0 0 free_p free_n vdd 0 slicer
+
+.control
+{osdi_line()}
+set num_threads=1
+op
+noise v(current) Vinp dec 20 {low:.4e} {high:.4e}
+setplot noise1
+let density = mean(inoise_spectrum)
+echo "slicer_density_v = $&density"
+tran 0.5p 150p
+let common_v = (v(xfree.dn) + v(xfree.dp))/2
+meas tran edge_time when v(edge)={vdd / 2:.6f} rise=1
+meas tran end_time when common_v={vdd - SLICER_INTEGRATION_DROP_V:.6f} fall=1
+let integration_s = end_time - edge_time
+echo "slicer_integration_s = $&integration_s"
+quit
+.endc
+.end
+"""
+
+
+def slicer_noise(density_v, integration_s):
+    """Decision noise in volts rms from a white input density and the integration time.
+
+    A window of length T passes white noise with a bandwidth of 1/(2T).
+    """
+    if not density_v > 0.0 or not math.isfinite(density_v):
+        raise BlockRunError(f"the slicer noise density {density_v} is not a positive number")
+    if not integration_s > 0.0 or not math.isfinite(integration_s):
+        raise BlockRunError(f"the slicer integration time {integration_s} is not a positive number")
+    return density_v * math.sqrt(1.0 / (2.0 * integration_s))
+
+
 # Runs
 
 def read_figures(output, names, deck):
@@ -543,6 +629,9 @@ def run(header, netlist_text, folder, corner, vdd):
         "la": la_deck(header, netlist, folder / "la_transfer.dat"),
         "dcoc": dcoc_deck(header, netlist, folder / "dcoc_transfer.dat"),
     }
+    hold = folder / "slicer_hold.sp"
+    hold.write_text(slicer_hold_text(netlist_text))
+    decks["slicer_noise"] = slicer_noise_deck(header, netlist, hold, vdd)
     has_front_trim = "fetrim" in spice.subckt_names(netlist_text)
     if has_front_trim:
         decks["fetrim"] = fetrim_deck(header, netlist, load_f)
@@ -608,9 +697,11 @@ def run(header, netlist_text, folder, corner, vdd):
                      f"placeholder of {FRONT_PLACEHOLDER_STEP_UA:g} uA a code and no offset")
     if len(front) != FRONT_TRIM_CODES:
         raise BlockRunError(f"the front-end trim table holds {len(front)} codes, not {FRONT_TRIM_CODES}")
-    notes.append(f"slicer noise: {SLICER_NOISE_ASSUMED_MV:g} mV rms is assumed, no block run "
-                 "measures it because transient devices are silent")
-    notes.append("sar offset: no comparator run is placed on lpf yet, so sar.offset_v is 0")
+
+    # Read the slicer noise
+    slicer = read_figures(outputs["slicer_noise"], ["slicer_density_v", "slicer_integration_s"],
+                          "slicer_noise")
+    slicer_noise_v = slicer_noise(slicer["slicer_density_v"], slicer["slicer_integration_s"])
 
     # Solve the input noise at the -20 dBm operating current
     sinks = numpy.array([noise[f"noise_sink_{index}_ua"] for index in range(len(NOISE_CURRENTS_UA))])
@@ -619,14 +710,22 @@ def run(header, netlist_text, folder, corner, vdd):
     input_noise, operating_ua = operating_noise(sinks, front_noise)
     chain_input_noise = float(numpy.interp(operating_ua, sinks, chain_noise)) * 1e-6
 
+    # Run the SAR comparator alone at the lpf of the operating current
+    level_v = float(numpy.interp(operating_ua, sink, lpf_v))
+    print(f"blocks: running the SAR comparator at lpf {level_v * 1e3:.1f} mV", flush=True)
+    try:
+        threshold = comparator.nominal(folder / "comparator", header, netlist, vdd, level_v,
+                                       progress=lambda text: print(f"blocks: {text}", flush=True))
+    except (comparator.ComparatorError, spice.SimulationError) as error:
+        raise BlockRunError(f"the SAR comparator run failed: {error}") from error
+
     lsb = dcoc["sar_lsb_v"]
     loop_crossover = dcoc["crossover_hz"] * large["chain_low_ohm"] / LOOP_GAIN_OHM
     lpf_noise_v = noise["lpf_noise_mv"] * 1e-3
-    slicer_noise_v = SLICER_NOISE_ASSUMED_MV * 1e-3
     parameters = {
         "corner": corner,
-        "sar": {"lsb_v": lsb, "offset_v": 0.0,
-                "noise_v": math.sqrt(lpf_noise_v ** 2 + slicer_noise_v ** 2)},
+        "sar": {"lsb_v": lsb, "offset_v": threshold["offset_v"],
+                "noise_v": math.sqrt(lpf_noise_v ** 2 + threshold["noise_v"] ** 2)},
         "dcoc_transfer": {"sink_ua": list(sink), "lpf_v": list(lpf_v)},
         "front": {"sink_offset_ua": front},
         "dcoc": {"offset_mv": float(trims["dcoc"]["offset_mv"]),
@@ -634,7 +733,7 @@ def run(header, netlist_text, folder, corner, vdd):
                  "drift_lsb_per_us_per_mv": float(trims["dcoc"]["drift_lsb_per_us_per_mv"])},
         "slicer": {"offset_mv": [float(value) for value in trims["slicer"]["offset_mv"]],
                    "trim_mv": [float(value) for value in trims["slicer"]["trim_mv"]],
-                   "noise_mv": SLICER_NOISE_ASSUMED_MV},
+                   "noise_mv": slicer_noise_v * 1e3},
         "loop": {"tau_s": 1.0 / (2.0 * math.pi * loop_crossover)},
         "supply": {"tau_s": SUPPLY_TAU_S},
         "input_noise_a": input_noise,
@@ -652,6 +751,12 @@ def run(header, netlist_text, folder, corner, vdd):
             "la_load_f": load_f,
             "la_dc_mv": large["la_dc_mv"],
             "lpf_noise_v": lpf_noise_v,
+            "slicer_density_v": slicer["slicer_density_v"],
+            "slicer_integration_s": slicer["slicer_integration_s"],
+            "comparator_level_v": level_v,
+            "comparator_bracket_v": threshold["bracket_v"],
+            "comparator_preamp_gain": threshold["preamp_gain"],
+            "comparator_noise_v": threshold["noise_v"],
             "pulse_step_s": large_ctle.step,
             "large_swing_a": LANE_SWING_A,
             "small_swing_a": SMALL_SWING_A,
@@ -663,6 +768,12 @@ def run(header, netlist_text, folder, corner, vdd):
             "notes": notes,
         },
     }
+    print(f"blocks: slicer noise {slicer_noise_v * 1e3:.2f} mV rms from "
+          f"{slicer['slicer_density_v'] * 1e9:.1f} nV/rtHz over {slicer['slicer_integration_s'] * 1e12:.1f} ps "
+          f"of integration", flush=True)
+    print(f"blocks: SAR comparator threshold {threshold['offset_v'] * 1e3:+.3f} mV "
+          f"({threshold['offset_v'] / lsb:+.3f} LSB, bracket {threshold['bracket_v'] * 1e3:.2f} mV), "
+          f"noise {threshold['noise_v'] * 1e3:.2f} mV rms", flush=True)
     path = folder / f"corner_parameters_{corner}.json"
     path.write_text(json.dumps(parameters, indent=1))
     print(f"blocks: wrote {path}", flush=True)

@@ -24,6 +24,12 @@ signoff sim signoff/lane.toml model --corner slow
 | `noise` | Input noise at 50, 125, 200 and 300 µA of sink current, at the S2D output (the `noise` deck's method) and at the LA output, and the `lpf` noise from 1 kHz to 10 GHz |
 | `dcoc` | `lpf` against sink current, the SAR string LSB, the loop crossover and the `lpf` drift per mV of integrator input |
 | `fetrim` | Sink current minus photocurrent at every front-end trim code, where the netlist holds `fetrim` |
+| `slicer_noise` | Slicer input noise density in its integration phase and the length of that phase |
+| `comparator/comparator_sweep` | SAR comparator preamplifier balance, gain and input noise at the `lpf` of the operating current |
+| `comparator/comparator_staircase` | SAR comparator threshold from one decision a clock on a string staircase across that balance |
+
+The comparator runs follow the others, because their `lpf` level comes from the `dcoc`
+transfer at the operating sink current.
 
 The `dcoc` sink stays in place in every deck. A bench loop sets the sink to the photocurrent
 through the `dcoc`'s own integrator, so the operating point needs no search, and the loop is
@@ -49,6 +55,25 @@ after its binary trim plus the `dcoc` residual, both from the nominal tables wit
 and both signs are evaluated. Jitter of
 0.01 UI rms adds to each bit's noise through the slope of that bit's waveform.
 
+The slicer's decision noise comes from the `slicer_noise` deck, because ngspice's devices are
+silent in transient. With the clock held in evaluate and the latch nodes `dn` and `dp` held at
+the supply, the input pair carries its integration current, and a `.noise` run gives the
+input-referred density S from 300 MHz to 3 GHz, where it is white. A free slicer with balanced
+inputs gives the integration time T from the clock's mid edge until `dn` and `dp` have fallen
+by 0.2 V, about the pmos threshold, where the latch's pmos pair turns on and regeneration takes
+over. Integrating white noise for T passes a bandwidth of 1/(2T), so the decision noise is
+S·(2T)^-1/2. It is referred to the TIA input through the chain gain at 500 MHz.
+
+The SAR comparator's threshold (`sar.offset_v`, `lpf` minus string at the flip) comes from the
+comparator alone, without mismatch, at the `lpf` of the operating sink current. A DC sweep
+finds where its preamplifier balances, and a staircase of six string steps of 0.8 mV about
+that point, one firing a 500 MHz clock, brackets the flip. A staircase that stops the solver
+runs again with the other integration method and then with wider steps. The reading noise
+(`sar.noise_v`) is the `lpf` noise and the comparator's input noise in quadrature. The
+comparator's figure is the preamplifier's output noise from 1 kHz to 100 GHz over its DC gain,
+with the latch in reset, because the latch samples that output. The latch's own noise,
+divided by the preamplifier gain, and the string's own noise are left out.
+
 For a bit b at sampling phase t the error probability is Q(s/σ₁) for a one and Q(-s/σ₀) for a
 zero, where s is the signal minus the offset and σ the level's noise. The BER at t is the mean
 over the 127 bits.
@@ -70,9 +95,7 @@ bench measures the transistor eye, lowest one minus highest zero at the best del
 
 ## Assumptions
 
-The slicer's decision noise is taken as 1 mV rms, because ngspice's devices are silent in
-transient and no block run measures it. The SAR comparator's offset is taken as zero until a
-comparator run on `lpf` gives it. Without `fetrim` in the netlist the front-end trim table is a
+Without `fetrim` in the netlist the front-end trim table is a
 line of 2.5 µA a code, and without the offset method the trim tables are lines with zero
 offset. The bench prints a line for each of these.
 
