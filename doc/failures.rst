@@ -1025,3 +1025,39 @@ the README. Loading the LA with the measured 1.6 fF of the slicers and the ``dco
 in place of 6 fF moved the typical eye by under 1 mV, so the load is not the cause. The model
 applies the LA's DC transfer before one fitted pole, which cannot swing past the DC limit. The
 error is inside the 20 % that the specification allows and is not corrected.
+
+Slicer decision noise
+~~~~~~~~~~~~~~~~~~~~~
+
+Attempt 1. The assumed 1 mV rms was replaced by the ``slicer_noise`` deck of the block runs
+(``rxlane/blocks.py``). A DC operating point with the clock held in evaluate was tried first and
+set aside: with balanced inputs it settles with the pair drains at 24 mV and a small-signal gain
+of 0.009 to the latch nodes, the state after a decision rather than during one. The deck now
+holds ``dn`` and ``dp`` at the supply, where the pair carries its integration current, takes the
+white input-referred density from a ``.noise`` run, and takes the integration time from a free
+slicer on one clock edge, until ``dn`` and ``dp`` have fallen by 0.2 V. The ``model`` bench at
+commit 068e668 gave 19.6 nV/√Hz over 13.7 ps, so 3.73 mV rms at typical, 26.3 nV/√Hz over 16.9 ps,
+so 4.52 mV at slow, and 17.0 nV/√Hz over 11.6 ps, so 3.52 mV at fast, about 5 s of CPU a corner. The held pair sits at
+0.09 V of drain to source and works in triode, because the tail switch and the latch devices
+take most of the headroom, so its transconductance is 0.22 mS and the slicer is about four times
+noisier than the figure that was assumed. Referred to the TIA input through the 8.5 kΩ chain
+gain it adds 0.44 µA in quadrature to 5.0 µA, and the typical sensitivity moved from -22.19 to
+-22.18 dBm at the same searched code. The change was kept.
+
+SAR comparator offset
+~~~~~~~~~~~~~~~~~~~~~
+
+Attempt 1. The block runs now run the SAR comparator alone at the ``lpf`` of the operating sink
+current (``rxlane/comparator.py``), a DC sweep to the preamplifier's balance and then a staircase
+of six 0.8 mV string steps about it. With no mismatch the threshold is +0.018 mV (+0.005 LSB) at
+typical, +0.013 mV at slow and -0.045 mV at fast, each within a bracket of 0.8 mV, because the
+comparator is symmetric without mismatch. The -0.30, +0.09 and -0.26 LSB that the ``sar`` bench
+prints as its nominal offset come from whole conversions, where the string has not settled when
+the comparator fires, and are not the comparator's. The same run measures the comparator's
+input noise, 1.09 mV rms at typical, 1.93 mV at slow and 1.06 mV at fast. At slow the
+preamplifier gain falls from 7.3 to 3.5. The slow figure is about twice the 1 mV that the
+model assumed before, and with it the ``model`` bench at slow (commit 068e668) stopped seeds
+between codes 250 and 252, and one search took 316 µs after a restart. The comparator decks
+take 18 to 24 s a corner. At fast, trapezoidal integration stopped the staircase at its last
+firing, and the run with gear that followed gave the threshold, but sign-off voided that run's
+figures because its output reported the stopped transient. Gear now runs first. The change was kept.

@@ -93,7 +93,7 @@ def read_sweep(output):
     return figures
 
 
-def deck_text(header, netlist, vdd, level_v, centre_v=None, step_v=STAIR_STEP_V, solver=SOLVER_TRAPEZOIDAL):
+def deck_text(header, netlist, vdd, level_v, centre_v=None, step_v=STAIR_STEP_V, solver=SOLVER_GEAR):
     """Comparator alone on lpf and the string: a sweep and noise run, or a staircase around centre_v."""
     lines = ["* SAR comparator threshold", f".include {header}", f".include {netlist}", "", solver, "",
              "* Supplies and reference",
@@ -165,14 +165,15 @@ def nominal(folder, header, netlist, vdd, level_v, progress=print):
         step_v = widening * STAIR_STEP_V
         deck = folder / "comparator_staircase.sp"
         finished = False
-        for solver in (SOLVER_TRAPEZOIDAL, SOLVER_GEAR):
+        for method, solver in (("gear", SOLVER_GEAR), ("trapezoidal", SOLVER_TRAPEZOIDAL)):
             deck.write_text(deck_text(header, netlist, vdd, level_v, centre, step_v, solver))
+            log = folder / f"comparator_staircase_{widening}_{method}.log"
             try:
-                spice.run(deck, folder, folder / "comparator_staircase.log")
+                spice.run(deck, folder, log)
                 finished = True
                 break
             except spice.SimulationError as error:
-                progress(f"comparator: staircase of {step_v * 1e3:.1f} mV steps stopped ({error})")
+                progress(f"comparator: the {method} staircase of {step_v * 1e3:.1f} mV steps stopped ({error})")
         if not finished:
             continue
         waves = spice.read_wrdata(folder / "offset_tran.dat", names)
