@@ -35,9 +35,11 @@ module rx_bias_search (
     // range, so eight codes down it is far below half the limit again.
     localparam logic signed [9:0] RESTART_DROP = 10'sd8;
 
-    // Each code is read twice and the two readings are summed, so the difference and the
-    // ceiling are compared at twice their register values. The second reading halves the
+    // Each code is read four times and the readings are summed, so the difference and the
+    // ceiling are compared at four times their register values. The sum quarters the
     // variance that the lpf and comparator noise add to a difference.
+    localparam int SUM_SHIFT = 2;
+    localparam int SUM_WIDTH = 9 + SUM_SHIFT;
 
     // The first code follows a jump of up to 255 codes from the code held before the
     // start, about a hundred two-code steps, so it settles for four step waits.
@@ -54,14 +56,14 @@ module rx_bias_search (
     logic [15:0]       wait_count;
     logic [1:0]        extra_waits;
     logic [23:0]       elapsed;
-    logic              second_reading;
-    logic [8:0]        first_reading;
+    logic [SUM_SHIFT-1:0] readings_taken;
+    logic [SUM_WIDTH-1:0] reading_sum;
 
     // Readings by the low three bits of their code
-    logic [9:0] history [0:7];
+    logic [SUM_WIDTH-1:0] history [0:7];
 
-    logic signed [12:0] difference;
-    logic signed [12:0] limit_wide;
+    logic signed [SUM_WIDTH+2:0] difference;
+    logic signed [SUM_WIDTH+2:0] limit_wide;
     logic signed [9:0]  next_code;
     logic signed [9:0]  start_wide;
     logic               at_ceiling;
@@ -80,10 +82,10 @@ module rx_bias_search (
                       - $signed({2'b00, history[slot_two], 1'b0})
                       + $signed({3'b000, history[slot_four]});
 
-    assign limit_wide    = $signed({2'b00, limit, 1'b0});
+    assign limit_wide    = $signed({2'b00, limit, {SUM_SHIFT{1'b0}}});
     assign reaches_limit = difference >= limit_wide;
     assign reaches_half  = (difference <<< 1) >= limit_wide;
-    assign at_ceiling    = history[slot_now] >= {ceiling, 1'b0};
+    assign at_ceiling    = history[slot_now] >= {ceiling, {SUM_SHIFT{1'b0}}};
     assign start_wide    = ($signed({2'b00, start_code}) < CODE_FLOOR) ? CODE_FLOOR
                                                                         : $signed({2'b00, start_code});
 
@@ -113,9 +115,9 @@ module rx_bias_search (
             reading_start    <= 1'b0;
             no_limit         <= 1'b0;
             timed_out        <= 1'b0;
-            second_reading   <= 1'b0;
-            first_reading    <= 9'd0;
-            for (int i = 0; i < 8; i++) history[i] <= 10'd0;
+            readings_taken   <= '0;
+            reading_sum      <= '0;
+            for (int i = 0; i < 8; i++) history[i] <= '0;
         end else begin
             reading_start <= 1'b0;
 
@@ -130,7 +132,8 @@ module rx_bias_search (
                 valid            <= 2'd0;
                 wait_count       <= 16'd0;
                 extra_waits      <= FIRST_EXTRA_WAITS;
-                second_reading   <= 1'b0;
+                readings_taken   <= '0;
+                reading_sum      <= '0;
                 elapsed          <= 24'd0;
                 no_limit         <= 1'b0;
                 timed_out        <= 1'b0;
@@ -157,15 +160,16 @@ module rx_bias_search (
                             end
                         end
 
-                        // Take two readings and keep their sum
+                        // Sum four readings
                         READ: begin
-                            if (reading_done && !second_reading) begin
-                                first_reading  <= reading;
-                                second_reading <= 1'b1;
+                            if (reading_done && readings_taken != '1) begin
+                                reading_sum    <= reading_sum + SUM_WIDTH'(reading);
+                                readings_taken <= readings_taken + 1'b1;
                                 reading_start  <= 1'b1;
                             end else if (reading_done) begin
-                                history[code[2:0]] <= {1'b0, first_reading} + {1'b0, reading};
-                                second_reading     <= 1'b0;
+                                history[code[2:0]] <= reading_sum + SUM_WIDTH'(reading);
+                                reading_sum        <= '0;
+                                readings_taken     <= '0;
                                 state              <= DECIDE;
                             end
                         end
