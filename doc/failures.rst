@@ -966,6 +966,52 @@ brought the model bench's input noise to 1.70 to 1.76 µA and M_opt to codes
 missed by three codes. The limit is now 15, between the noiseless second
 differences at codes 251 and 252 of all three corners.
 
+Search margin at limit 15
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The limit of 15 (previous entry) counts as attempt 1. With the corner parameters of the
+``model`` bench at commit 068e668 (front-end trim as training set it), the noiseless second
+difference at -20 dBm, in quarter LSB, is as below. The search stops at the first code at the
+limit, so the margin is the distance from 15 to codes 251 and 252. Quantization alone can move a
+difference by up to 2 quarter LSB, and the reading noise (``sar.noise_v`` of 1.1, 1.9 and
+1.1 mV, about 0.28, 0.46 and 0.32 LSB a conversion) adds to it.
+
+======== ======== ======== ======== ======== ===============
+Corner   code 250 code 251 code 252 code 253 Margin
+======== ======== ======== ======== ======== ===============
+typical  9.2      12.4     17.2     25.0     2.6 and 2.2
+slow     10.3     13.8     19.3     27.9     1.2 and 4.3
+fast     8.7      11.7     16.2     23.5     3.3 and 1.2
+======== ======== ======== ======== ======== ===============
+
+With one reading a code, the ``model`` bench at commit 068e668 stopped the 20 seeds at 252 on
+17 seeds at typical (253 on two, 251 on one), at 252 on 13 seeds at slow (251 on six, 250 on
+one, and one search of 316 µs against 215 to 298 µs for the others), and at 252 on 14 seeds at
+fast (253 on four, 251 on two).
+
+Attempt 2. ``rx_bias_search`` read each code twice and compared the sum of the two readings
+with twice the limit and the ceiling (commit b264500). The noiseless margins stay the same in
+proportion, because the dither repeats, but the noise of a difference falls by √2. The
+``model`` bench at typical stopped 18 seeds at 252 (253 and 251 once each), with searches of up
+to 228.8 µs. The training harness of that bench (``tb/logic/training.py``, seeds 1 to 20) on the
+slow and fast corner parameters of commit 068e668 stopped all seeds within one code of M_opt
+(252 on 16 and 251 on 4 at slow, 252 on 14 and 253 on 6 at fast), with searches of up to
+228.8 µs. The change was replaced by attempt 3.
+
+Attempt 3. ``rx_bias_search`` reads each code four times and compares the sum with four times
+the limit and the ceiling (commit a8af01e). The register values and their resets are unchanged.
+The ``model`` bench at that commit stopped the 20 seeds at 252 on 18 seeds and 251 on two at
+typical, 252 on 15 and 251 on five at slow, and 252 on all 20 at fast, so every seed is within
+one code of M_opt, with searches of 231.8 to 238.3 µs. The worst seed's code moved from 253 to
+252 at typical and fast, where the model's sensitivity is -21.84 and -21.94 dBm against -22.18
+and -22.28 dBm before, and from 250 to 251 at slow (-21.73 against -21.43 dBm). At typical the
+model's sensitivity still improves up to code 255 (-22.69 dBm), because M_opt is solved with the
+``noise`` deck's 1.7 µA while the error rate uses the whole chain's 5.0 µA. The change was kept. The noiseless margins
+of the table are unchanged and still below the 2 quarter LSB of quantization at slow and fast,
+because the dither repeats in every reading, so only the noise part of the spread is narrowed.
+A difference over readings four codes apart, or a finer dither, would widen the noiseless
+margin itself.
+
 Model
 -----
 
@@ -1057,7 +1103,7 @@ the comparator fires, and are not the comparator's. The same run measures the co
 input noise, 1.09 mV rms at typical, 1.93 mV at slow and 1.06 mV at fast. At slow the
 preamplifier gain falls from 7.3 to 3.5. The slow figure is about twice the 1 mV that the
 model assumed before, and with it the ``model`` bench at slow (commit 068e668) stopped seeds
-between codes 250 and 252, and one search took 316 µs after a restart. The comparator decks
-take 18 to 24 s a corner. At fast, trapezoidal integration stopped the staircase at its last
+between codes 250 and 252, and one search took 316 µs. The comparator decks
+take 14 to 24 s a corner. At fast, trapezoidal integration stopped the staircase at its last
 firing, and the run with gear that followed gave the threshold, but sign-off voided that run's
 figures because its output reported the stopped transient. Gear now runs first. The change was kept.
