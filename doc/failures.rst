@@ -1077,33 +1077,38 @@ Slicer decision noise
 
 Attempt 1. The assumed 1 mV rms was replaced by the ``slicer_noise`` deck of the block runs
 (``rxlane/blocks.py``). A DC operating point with the clock held in evaluate was tried first and
-set aside: with balanced inputs it settles with the pair drains at 24 mV and a small-signal gain
-of 0.009 to the latch nodes, the state after a decision rather than during one. The deck now
-holds ``dn`` and ``dp`` at the supply, where the pair carries its integration current, takes the
-white input-referred density from a ``.noise`` run, and takes the integration time from a free
-slicer on one clock edge, until ``dn`` and ``dp`` have fallen by 0.2 V. The ``model`` bench at
-commit 068e668 gave 19.6 nV/√Hz over 13.7 ps, so 3.73 mV rms at typical, 26.3 nV/√Hz over 16.9 ps,
-so 4.52 mV at slow, and 17.0 nV/√Hz over 11.6 ps, so 3.52 mV at fast, about 5 s of CPU a corner. The held pair sits at
-0.09 V of drain to source and works in triode, because the tail switch and the latch devices
-take most of the headroom, so its transconductance is 0.22 mS and the slicer is about four times
-noisier than the figure that was assumed. Referred to the TIA input through the 8.5 kΩ chain
-gain it adds 0.44 µA in quadrature to 5.0 µA, and the typical sensitivity moved from -22.19 to
--22.18 dBm at the same searched code. The change was kept.
+set aside, because with balanced inputs it settles with the pair drains at 24 mV and a
+small-signal gain of 0.009 to the latch nodes, the state after a decision rather than during
+one. The deck now holds ``dn`` and ``dp`` at the supply, where the pair carries its integration
+current, takes the white input-referred density from a ``.noise`` run, and takes the
+integration time from a free slicer on one clock edge, until ``dn`` and ``dp`` have fallen by
+0.2 V. The ``model`` bench at commit 068e668 gave 19.6 nV/√Hz over 13.7 ps (3.73 mV rms) at
+typical, 26.3 nV/√Hz over 16.9 ps (4.52 mV) at slow and 17.0 nV/√Hz over 11.6 ps (3.52 mV) at
+fast, in about 5 s of CPU a corner, and the runs at commit a8af01e repeat these figures. The held
+pair sits at 0.09 V of drain to source and works in triode, because the tail switch and the
+latch devices take most of the headroom, so the differential transconductance is only 0.22 mS
+and the slicer is about four times noisier than the figure that was assumed. Referred to the
+TIA input through the 8.5 kΩ chain gain it adds 0.44 µA in quadrature to 5.0 µA, and the typical
+sensitivity moved from -22.19 dBm in the earlier model run to -22.18 dBm, both at code 253. The
+change was kept.
 
 SAR comparator offset
 ~~~~~~~~~~~~~~~~~~~~~
 
 Attempt 1. The block runs now run the SAR comparator alone at the ``lpf`` of the operating sink
 current (``rxlane/comparator.py``), a DC sweep to the preamplifier's balance and then a staircase
-of six 0.8 mV string steps about it. With no mismatch the threshold is +0.018 mV (+0.005 LSB) at
-typical, +0.013 mV at slow and -0.045 mV at fast, each within a bracket of 0.8 mV, because the
-comparator is symmetric without mismatch. The -0.30, +0.09 and -0.26 LSB that the ``sar`` bench
-prints as its nominal offset come from whole conversions, where the string has not settled when
-the comparator fires, and are not the comparator's. The same run measures the comparator's
-input noise, 1.09 mV rms at typical, 1.93 mV at slow and 1.06 mV at fast. At slow the
-preamplifier gain falls from 7.3 to 3.5. The slow figure is about twice the 1 mV that the
-model assumed before, and with it the ``model`` bench at slow (commit 068e668) stopped seeds
-between codes 250 and 252, and one search took 316 µs. The comparator decks
-take 14 to 24 s a corner. At fast, trapezoidal integration stopped the staircase at its last
-firing, and the run with gear that followed gave the threshold, but sign-off voided that run's
-figures because its output reported the stopped transient. Gear now runs first. The change was kept.
+of six 0.8 mV string steps about it. With no mismatch the ``model`` bench at commit 068e668 gave
+a threshold of +0.018 mV (+0.005 LSB) at typical, +0.013 mV at slow and -0.045 mV at fast, each
+within a bracket of 0.8 mV, so the comparator alone has no offset to speak of. The -0.30, +0.09
+and -0.26 LSB that the ``sar`` bench prints as its nominal offset are taken from whole
+conversions, where the string's settling error at the firing adds to the threshold, so they are
+not the comparator's alone. No run here separates the two. The same deck measures the
+comparator's input noise, 1.09 mV rms at typical, 1.93 mV at slow and 1.06 mV at fast, where the
+preamplifier gain is 7.3, 3.5 and 7.0. The slow figure is about twice the 1 mV that the model
+assumed before, and with it and one reading a code the ``model`` bench at slow stopped seeds
+between codes 250 and 252, and one search took 316 µs (Search margin at limit 15). At fast,
+trapezoidal integration stopped the staircase at its last firing, and the run with gear that
+followed gave the threshold, but sign-off voided that run's figures because its output reported
+the stopped transient. Gear now runs first. At commit a8af01e the thresholds are +0.005, +0.017
+and -0.045 mV, every staircase ran by gear at its first try, and the comparator decks took 15 to
+19 s a corner. The change was kept.
