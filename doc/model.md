@@ -68,8 +68,8 @@ The SAR comparator's threshold (`sar.offset_v`, `lpf` minus string at the flip) 
 comparator alone, without mismatch, at the `lpf` of the operating sink current. A DC sweep
 finds where its preamplifier balances, and a staircase of six string steps of 0.8 mV about
 that point, one firing a 500 MHz clock, brackets the flip. A staircase that stops the solver
-runs again with the other integration method and then with wider steps. The reading noise
-(`sar.noise_v`) is the `lpf` noise and the comparator's input noise in quadrature. The
+runs again by trapezoidal integration in place of gear, and then with wider steps, and sign-off
+voids that run because its output reports the stopped transient. The reading noise (`sar.noise_v`) is the `lpf` noise and the comparator's input noise in quadrature. The
 comparator's figure is the preamplifier's output noise from 1 kHz to 100 GHz over its DC gain,
 with the latch in reset, because the latch samples that output. The latch's own noise,
 divided by the preamplifier gain, and the string's own noise are left out.
