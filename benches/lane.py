@@ -14,7 +14,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from rxlane import measure, spice  # noqa: E402
+from rxlane import levels, measure, spice, wiring  # noqa: E402
 from rxlane.prbs import prbs7  # noqa: E402
 
 UI = 62.5e-12
@@ -48,6 +48,7 @@ PHASES = {"clk8": 0.0, "clk8b": UI, "clk4a": 90e-12, "clk2a": 210e-12,
 PERIODS = {"clk8": 125e-12, "clk8b": 125e-12, "clk4a": 250e-12, "clk2a": 500e-12,
            "clk4b": 250e-12, "clk2b": 500e-12}
 CLOCK_EDGE = 10e-12
+REFERENCE_CURRENT = 20e-6
 
 # SAR comparator clock, firing 1 ns after rx_sar changes the code on the word clock
 SAR_PERIOD = 2e-9
@@ -145,7 +146,7 @@ def write_deck(path, header, netlist, settings):
     """Write the lane transient deck."""
     vdd = settings["vdd"]
     lines = ["* Lane transient", f".include {header}", f".include {netlist}",
-             f".include {ROOT / 'analog' / 'lane.sp'}", ""]
+             f".include {settings['lane']}", ""]
 
     lines.append("* Photodiode current through its pole")
     points = photocurrent_pwl(settings["bits"], settings["data_start"])
@@ -173,7 +174,7 @@ def write_deck(path, header, netlist, settings):
     lines.append("* Supplies and reference")
     for group in SUPPLIES:
         lines.append(f"Vsupply_{group} vdd_{group} 0 {vdd}")
-    lines.append("Ireference vdd_bias iref 20u")
+    lines.append(f"Ireference vdd_bias iref {REFERENCE_CURRENT:g}")
     lines.append("")
 
     lines.append("* Control levels")
@@ -229,7 +230,10 @@ def write_deck(path, header, netlist, settings):
     vectors += [f"let {name} = v(xlane.{name})" for name in PROBES]
     vectors += ["let pad_voltage = v(pad)"]
     vectors += [f"let supply_{group} = i(vsupply_{group})" for group in SUPPLIES]
-    names = OUTPUTS + PROBES + ["pad_voltage"] + [f"supply_{group}" for group in SUPPLIES]
+    # Turn each meter's current to the supply sources' sign, negative while it delivers
+    vectors += [f"let meter_{name} = -i(v.xlane.vmeter_{name})" for name in settings["meters"]]
+    names = (OUTPUTS + PROBES + ["pad_voltage"] + [f"supply_{group}" for group in SUPPLIES]
+             + [f"meter_{name}" for name in settings["meters"]])
     if settings.get("operating_point_only"):
         lines += [".control", f"pre_osdi {OSDI}", "set num_threads=1", "op",
                   "print v(xlane.lpf)", "quit", ".endc", ".end"]
@@ -275,6 +279,13 @@ def measure_lane(waves, settings):
     report("eye_height_mv", opening["height"] * 1e3)
     report("eye_centre_delay_ps", opening["centre"] * 1e12)
 
+    # Measure the LA output levels at the eye centre
+    pair = levels.pair_levels(time, waves["la_p"], waves["la_n"], sent, sent_times, PREAMBLE_BITS,
+                              settings["compared"], opening["centre"])
+    for key in ("p_high", "p_low", "n_high", "n_low", "p_swing", "n_swing", "common_mode",
+                "high_difference", "low_difference"):
+        report(f"la_{key}_mv", pair[key] * 1e3)
+
     # Compare the slicer clocks with the eye centre
     for clock, parity in (("clk8", 0), ("clk8b", 1)):
         rises = measure.rising_edges(time, waves[clock], vdd / 2)
@@ -296,6 +307,21 @@ def measure_lane(waves, settings):
         total += power
     report("power_total_mw", total * 1e3)
     report("energy_pj_per_bit", total / BIT_RATE * 1e12)
+
+    # Split the supplies block by block
+    # Ireference is the bench's 20 uA into iref, drawn from vdd_bias outside any block.
+    blocks_total = 0.0
+    for name in settings["meters"]:
+        power = measure.average_power(time, waves[f"meter_{name}"], vdd, start, stop)
+        report(f"block_{name}_uw", power * 1e6)
+        report(f"block_{name}_fj_per_bit", power / BIT_RATE * 1e15)
+        blocks_total += power
+    reference = vdd * REFERENCE_CURRENT
+    report("block_reference_uw", reference * 1e6)
+    report("block_reference_fj_per_bit", reference / BIT_RATE * 1e15)
+    blocks_total += reference
+    report("block_sum_pj_per_bit", blocks_total / BIT_RATE * 1e12)
+    report("block_sum_error_pct", abs(blocks_total - total) / total * 100)
 
     # Report the operating point
     report("tia_input_v", waves["pad_voltage"][0])
@@ -320,9 +346,15 @@ def main():
     parser.add_argument("--data-start", type=float, default=DATA_START)
     parser.add_argument("--phases", default=os.environ.get("LANE_PHASES", ""),
                         help="clock phases in ps after clk8, as clk4a=94,clk2a=281")
+    parser.add_argument("--wire-doubled", default=os.environ.get("LANE_WIRE_DOUBLED", ""),
+                        help="all, or blocks whose own nets and output nets carry twice cwire")
     arguments = parser.parse_args()
     standins = parse_standins(arguments.standins)
     set_phases(arguments.phases)
+    try:
+        doubled = wiring.parse_blocks(arguments.wire_doubled)
+    except ValueError as error:
+        raise SystemExit(str(error))
 
     # Take the corner's header and netlist from sign-off
     try:
@@ -338,10 +370,20 @@ def main():
     missing = [block for block in LANE_BLOCKS if block not in spice.subckt_names(netlist_text)]
     if missing:
         raise SystemExit(f"the netlist lacks {', '.join(missing)}")
+    lane_text = (ROOT / "analog" / "lane.sp").read_text()
+    if doubled:
+        print(f"wire load doubled on: {', '.join(doubled)}", file=sys.stderr)
+        netlist_text = wiring.double_subckt_wire(netlist_text, doubled)
+        lane_text = wiring.double_lane_wire(lane_text, doubled)
     netlist = workdir / "lane_netlist.sp"
     netlist.write_text(netlist_text)
     if standins:
         print(f"stand-ins: {', '.join(standins)}", file=sys.stderr)
+
+    # Meter each instance's supply in a copy of the lane
+    lane_text, meters = wiring.meter_supplies(lane_text)
+    lane = workdir / "lane_metered.sp"
+    lane.write_text(lane_text)
 
     # Find the codes on the model of this corner
     model_bench = load_model_bench()
@@ -372,7 +414,7 @@ def main():
                 "dcoc_trim": trims["dcoc"], "fe_trim": trims["front"],
                 "slice_a_trim": trims["slicer0"], "slice_b_trim": trims["slicer1"],
                 "compared": arguments.compared, "sar_lsb_v": found["parameters"]["sar"]["lsb_v"],
-                "waves": workdir / "lane.dat"}
+                "waves": workdir / "lane.dat", "lane": lane, "meters": list(meters)}
 
     # Find solver settings that reach the operating point
     operating_deck = workdir / "lane_op.sp"
