@@ -23,10 +23,20 @@ def read_corners():
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(-?[0-9.]+(?:e[-+]?[0-9]+)?)\s*$", re.I)
 
 
-def retarget(text, deck, corner):
-    """Return the deck text with the corner's models, temperature, supply and passive scales."""
-    values = read_corners()[corner]
+def retarget(text, deck, corner, overrides=None):
+    """Return the deck text with the corner's models, temperature, supply and passive scales.
+
+    overrides may set vdd, temp, rscale or cscale away from the corner, for crossed corners.
+    """
+    values = dict(read_corners()[corner])
     scale = {"rscale": values["params"]["rscale"], "cscale": values["params"]["cscale"]}
+    for name, value in (overrides or {}).items():
+        if name in scale:
+            scale[name] = value
+        elif name in ("vdd", "temp"):
+            values[name] = value
+        else:
+            raise ValueError(f"a block deck cannot be moved in {name}")
     text = text.replace("7nm_TT.pm", f"7nm_{values['process'].upper()}.pm")
     text = re.sub(r"^\.temp\s+\S+", f".temp {values['temp']}", text, flags=re.M)
 
@@ -48,16 +58,28 @@ def main():
     parser.add_argument("deck", type=Path)
     parser.add_argument("corner", choices=sorted(read_corners()))
     parser.add_argument("--out", type=Path, help="run folder (default: a new temporary folder)")
+    parser.add_argument("--at", action="append", default=[], metavar="NAME=VALUE",
+                        help="vdd, temp, rscale or cscale away from the corner")
     arguments = parser.parse_args()
+    overrides = {}
+    for item in arguments.at:
+        name, _, value = item.partition("=")
+        try:
+            overrides[name.strip()] = float(value)
+        except ValueError:
+            sys.exit(f"cannot read --at {item}")
 
     # Write the corner's copy of the deck
-    out = arguments.out or Path(tempfile.mkdtemp(prefix="block_"))
+    out = (arguments.out or Path(tempfile.mkdtemp(prefix="block_"))).resolve()
     out.mkdir(parents=True, exist_ok=True)
     text = arguments.deck.read_text()
     if "7nm_TT.pm" not in text:
         sys.exit(f"{arguments.deck} does not include the typical models, so it cannot be moved to a corner")
     copy = out / f"{arguments.deck.stem}_{arguments.corner}.sp"
-    copy.write_text(retarget(text, arguments.deck, arguments.corner))
+    try:
+        copy.write_text(retarget(text, arguments.deck, arguments.corner, overrides))
+    except ValueError as error:
+        sys.exit(str(error))
     print(f"running {copy}", file=sys.stderr)
 
     # Run it and keep the figures
