@@ -2,7 +2,7 @@
 PYTHON ?= python3
 CORNER ?= tt
 
-.PHONY: test check lane logic plots clean
+.PHONY: test check lane logic plots clean wire2x wire2x_blocks crossings
 
 # Short tests, then the whole sign-off
 test: check
@@ -30,6 +30,23 @@ plots:
 		doc/training_tt.png --title "Training at -20 dBm, typical model, seed 1, $(REVISION)"
 	$(PYTHON) scripts/plot_eye.py build/plots/lane_slow/spec/lane/slow doc/eye_slow.png \
 		--title "Slicer input, slow corner, lane bench, $(REVISION)"
+
+# Lane at 1x and 2x wire load at every corner, with its datasheet section
+# A lane run holds two ngspice processes during its block runs, so JOBS 4 fills the 8 cores.
+JOBS ?= 4
+wire2x:
+	$(PYTHON) scripts/wire2x.py run --jobs $(JOBS)
+	$(PYTHON) scripts/wire2x.py report
+
+# Lane with one block's wire load doubled at a time
+wire2x_blocks:
+	$(PYTHON) scripts/wire2x.py blocks --corner $(CORNER) --jobs $(JOBS)
+	$(PYTHON) scripts/wire2x.py blocks-report --corner $(CORNER)
+
+# Block decks, noise, la_zero, lane and balance at the four crossed corners
+crossings:
+	$(PYTHON) scripts/crossings.py run --jobs $(JOBS)
+	$(PYTHON) scripts/crossings.py report
 
 clean:
 	rm -rf build spec
