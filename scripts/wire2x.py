@@ -106,7 +106,7 @@ def state(run):
     if run[2]:
         return f"no record: {run[2]}"
     if run[0]["exit_code"] != 0:
-        return f"run failed (exit {run[0]['exit_code']})"
+        return f"run failed, exit {run[0]['exit_code']}"
     return ""
 
 
@@ -200,7 +200,8 @@ def report(root, output, corners):
     output.write_text("\n".join(lines) + "\n")
     print(f"wrote {output}", flush=True)
     for corner, flagged in summary:
-        print(f"{corner}: " + (", ".join(flagged) + " flagged" if flagged else "no eye figure costs more than 10 %"),
+        print(f"{corner}: " + (", ".join(flagged) + " flagged or not compared" if flagged
+                               else "no eye figure costs more than 10 %"),
               flush=True)
 
 
