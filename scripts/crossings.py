@@ -2,6 +2,7 @@
 """Block and lane benches at the crossed corners"""
 
 import argparse
+import re
 import concurrent.futures
 import sys
 import tomllib
@@ -184,6 +185,17 @@ def cell(item, figure, low, high, run):
     return text, miss or failed
 
 
+def failure_note(folder):
+    """Return the first line of a failed run's output that says why, shortened."""
+    path = folder / "stdout.log"
+    if not path.is_file():
+        return "no output"
+    lines = [line.strip() for line in path.read_text(errors="replace").splitlines() if line.strip()]
+    reasons = [line for line in lines if re.search(r"error|not measured|failed|missed|cannot", line, re.I)]
+    text = (reasons or lines or ["no output"])[0].replace("|", "/")
+    return text if len(text) <= 200 else text[:197] + "..."
+
+
 def load_runs(root, crossings, items):
     runs = {}
     for crossing in crossings:
@@ -191,6 +203,9 @@ def load_runs(root, crossings, items):
             folder = root / crossing / item
             if not folder.exists():
                 runs[crossing, item] = None
+                continue
+            if not (folder / "run.json").exists():
+                runs[crossing, item] = ({}, {}, "no run record, the run is still going or was stopped")
                 continue
             try:
                 record, figures = tables.read_run(folder)
@@ -211,7 +226,12 @@ def report(root, output, crossings):
              "crossing's `--at` values, and the `noise`, `la_zero`, `lane` and `balance` benches run through "
              "`signoff sim` with the same values. A figure in bold misses its budget, and a run that failed or "
              "was not run is marked so. Where a deck prints a figure more than once, the worst value is shown.",
-             "", "| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
+             "", "| Crossing | Corner | Moved by |", "|---|---|---|"]
+    for crossing in crossings:
+        corner, overrides, _ = CROSSINGS[crossing]
+        moved = ", ".join(f"`--at {name}={value}`" for name, value in overrides.items())
+        lines.append(f"| {crossing} | {corner} | {moved} |")
+    lines += ["", "| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
     misses = 0
     for item, figure, label, unit, low, high in ROWS:
         cells = []
@@ -220,19 +240,21 @@ def report(root, output, crossings):
             misses += miss
             cells.append(text)
         lines.append(f"| `{item}` | {label} | {budget_text(low, high, unit)} | " + " | ".join(cells) + " |")
-    lines += ["", "## Runs", "", "| Crossing | Bench | Exit code | CPU s | Commit | Folder |", "|---|---|---|---|---|---|"]
+    lines += ["", "## Runs", "", "A failed run's note is the first line of its output that gives a reason.", "",
+              "| Crossing | Bench | Exit code | CPU s | Commit | Folder | Note |", "|---|---|---|---|---|---|---|"]
     for crossing in crossings:
         for item in ITEMS:
             run = runs[crossing, item]
             if run is None:
-                lines.append(f"| {crossing} | `{item}` | not run | | | |")
+                lines.append(f"| {crossing} | `{item}` | not run | | | | |")
                 continue
             record, _, error = run
             if error:
-                lines.append(f"| {crossing} | `{item}` | {error} | | | |")
+                lines.append(f"| {crossing} | `{item}` | {error} | | | | |")
                 continue
+            note = failure_note(root / crossing / item) if record["exit_code"] != 0 else ""
             lines.append(f"| {crossing} | `{item}` | {record['exit_code']} | {record['cpu_s']:.0f} | "
-                         f"{record['commit']} | `{record['folder']}` |")
+                         f"{record['commit']} | `{record['folder']}` | {note} |")
     commands = sorted({(crossing, item, runs[crossing, item][0]["command"]) for crossing in crossings
                        for item in ("lane",) if runs[crossing, item] and runs[crossing, item][0]})
     if commands:
