@@ -37,6 +37,7 @@ def run(command, folder, environment=None, signoff=False):
         (folder / stale).unlink(missing_ok=True)
     print(f"running {' '.join(command)} into {folder}", flush=True)
     started = time.time()
+    revision = commit()
 
     # Wait on this child alone, so that parallel steps keep their own CPU time
     with open(folder / "stdout.log", "w") as log:
@@ -47,7 +48,7 @@ def run(command, folder, environment=None, signoff=False):
     cpu = usage.ru_utime + usage.ru_stime
     logs = ["stdout.log"] if not signoff else signoff_logs(folder)
     record = {"command": " ".join(command), "environment": environment or {}, "exit_code": exit_code,
-              "commit": commit(), "cpu_s": round(cpu, 1), "wall_s": round(time.time() - started, 1),
+              "commit": revision, "cpu_s": round(cpu, 1), "wall_s": round(time.time() - started, 1),
               "folder": str(folder.relative_to(ROOT)) if folder.is_relative_to(ROOT) else str(folder),
               "logs": logs}
     (folder / "run.json").write_text(json.dumps(record, indent=1) + "\n")
