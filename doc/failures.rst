@@ -1025,3 +1025,30 @@ the README. Loading the LA with the measured 1.6 fF of the slicers and the ``dco
 in place of 6 fF moved the typical eye by under 1 mV, so the load is not the cause. The model
 applies the LA's DC transfer before one fitted pole, which cannot swing past the DC limit. The
 error is inside the 20 % that the specification allows and is not corrected.
+
+Corner sweeps
+-------------
+
+Second lane run at the slow corner
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first crossing run, ``signoff sim signoff/lane.toml lane --corner slow --at temp=0``, started two lane
+runs side by side, because the doubled-wire eye rows sit at the slow corner at ``cwire`` 0.3 fF and ``--at``
+keeps them. With its block runs each lane run holds two ngspice processes, so the step held four. It was
+stopped. Both sweep scripts now name the corner's own ``cwire`` at 1x, so every step is one lane run, and
+the lane steps pass ``-j 1``.
+
+Benches that cannot run at the passive crossings
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``signoff sim`` refuses ``--at rscale`` and ``--at cscale`` for the ``noise`` and ``la_zero`` decks
+(``SIGNOFF ERROR: the deck of bench noise never uses {rscale}``), although their cells carry both scales.
+The two crossings with moved passives therefore have no noise or LA zero figure, and the crossings table
+lists those runs as failed.
+
+LA zero residual below the unit check
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+At ss, 0.665 V and 0 °C the ``la_zero`` deck prints 0.00076 mV, and ``signoff sim`` marks the row not
+measured because the value looks as if it lacked its prefix, so the run exits 1. The figure is right. The
+bench needs ``as_printed = ["zero_residual_mv"]``.
