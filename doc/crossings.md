@@ -13,43 +13,43 @@ Each block's shortest deck in `benches/blocks/` runs through `scripts/block_corn
 
 | Bench | Figure | Budget | ss, 0.665 V, 0 °C | ff, 0.665 V, 110 °C | ss, 0.665 V, 110 °C, R and C x0.8 | ff, 0.735 V, 0 °C, R and C x1.2 |
 |---|---|---|---|---|---|---|
-| `tia_ac` | TIA transimpedance | at least 350 Ω | 423 | **278** miss | **262** miss | not run |
-| `tia_ac` | TIA bandwidth | at least 8 GHz | 10.79 | 17.59 | 13.6 | not run |
-| `tia_ac` | TIA input noise to 8 GHz | at most 2 µA | 0.8142 | 0.9524 | 1.092 | not run |
-| `tia_ac` | TIA trip point | 0.3 to 0.4 V | 0.3238 | 0.3217 | 0.3258 | not run |
-| `tia_ac` | TIA and replica power | at most 1.9 mW | 0.5389 | 1.384 | 0.806 | not run |
-| `s2d_ac` | S2D gain | at least 2.5 | 3.438 | not run | not run | not run |
-| `s2d_ac` | S2D bandwidth | at least 20 GHz | 24.3 | not run | not run | not run |
-| `s2d_ac` | S2D output common mode | 0.45 to 0.55 V | 0.4746 | not run | not run | not run |
-| `s2d_ac` | S2D power | at most 0.8 mW | 0.4546 | not run | not run | not run |
-| `ctle_ac` | CTLE codes with the zero at 1.5 to 2.5 GHz and 12 to 14 dB peak | at least 1 | 1 | not run | not run | not run |
-| `ctle_ac` | CTLE DC gain, lowest code | at least 0.4 | 0.6621 | not run | not run | not run |
-| `ctle_ac` | CTLE power | at most 1 mW | 0.6614 | not run | not run | not run |
-| `la_ac` | LA gain | at least 18 dB | 22.71 | not run | not run | not run |
-| `la_ac` | LA first stage bandwidth | at least 20 GHz | 25.29 | not run | not run | not run |
-| `la_ac` | LA second stage bandwidth | at least 20 GHz | 24.34 | not run | not run | not run |
-| `la_ac` | LA output common mode | 0.45 to 0.55 V | 0.4722 | not run | not run | not run |
-| `la_ac` | LA power | at most 2 mW | 0.8383 | not run | not run | not run |
-| `dcoc_step` | DCOC crossover (0.7 to 1 MHz at slow) |  | 1.168 | not run | not run | not run |
-| `dcoc_step` | DCOC lpf error after the 3 µs wait | at most 0.25 LSB | 0.01381 | not run | not run | not run |
-| `slicer_tran` | Slicer time to resolve 1 mV | at most 40 ps | **50.84** miss | not run | not run | not run |
-| `slicer_tran` | Slicer trim range (about 90 mV) |  | 71.71 | not run | not run | not run |
-| `slicer_tran` | Slicer largest trim step | at most 3 mV | 2.641 | not run | not run | not run |
-| `slicer_tran` | Slicer power at 8 GHz | at most 0.2 mW | 0.04395 | not run | not run | not run |
-| `demux_tran` | Demux bit errors | at most 0 | 0 | not run | not run | not run |
-| `demux_tran` | Demux output delay | at most 100 ps | 38.77 | not run | not run | not run |
-| `demux_tran` | Demux power | at most 0.4 mW | 0.01172 | not run | not run | not run |
-| `sar_dac_dc` | SAR DAC LSB |  | 4.26 | not run | not run | not run |
-| `sar_dac_dc` | SAR string top (0.5 V typical, 0.6 V slow) |  | 0.5453 | not run | not run | not run |
-| `sar_dac_dc` | SAR DAC DNL | at most 0.5 LSB | 6.346e-05 | not run | not run | not run |
-| `sar_dac_dc` | SAR DAC full-scale settling | at most 1 ns | 0.7844 | not run | not run | not run |
-| `clkbuf_tran` | Clock buffer 8 GHz duty cycle | 47 to 53 % | 50.7 | not run | not run | not run |
-| `clkbuf_tran` | Clock buffer power, six buffers | at most 0.8 mW | 0.03985 | not run | not run | not run |
-| `bias_dc` | Bias nbias unit at 0.15 V drain (10 µA) |  | 8.947 | not run | not run | not run |
-| `bias_dc` | Bias nbias unit at 0.35 V drain (10 µA) |  | 10.66 | not run | not run | not run |
-| `bias_dc` | Bias power | at most 100 µW | 19.79 | not run | not run | not run |
-| `noise` | Front-end input noise to 16 GHz | at most 3.5 µA | 1.26 | 1.948 | run failed, no figure | not run |
-| `la_zero` | LA output with zero asserted and 75 mV at its input | at most 1 mV | 0.0007575 (run failed) | 0.08535 | run failed, no figure | not run |
+| `tia_ac` | TIA transimpedance | at least 350 Ω | 423 | **278** miss | **262** miss | 442.4 |
+| `tia_ac` | TIA bandwidth | at least 8 GHz | 10.79 | 17.59 | 13.6 | 14.87 |
+| `tia_ac` | TIA input noise to 8 GHz | at most 2 µA | 0.8142 | 0.9524 | 1.092 | 0.6694 |
+| `tia_ac` | TIA trip point | 0.3 to 0.4 V | 0.3238 | 0.3217 | 0.3258 | 0.3509 |
+| `tia_ac` | TIA and replica power | at most 1.9 mW | 0.5389 | 1.384 | 0.806 | 1.761 |
+| `s2d_ac` | S2D gain | at least 2.5 | 3.438 | **2.378** miss | **1.968** miss | 4.494 |
+| `s2d_ac` | S2D bandwidth | at least 20 GHz | 24.3 | 35.81 | 35.86 | 24.47 |
+| `s2d_ac` | S2D output common mode | 0.45 to 0.55 V | 0.4746 | 0.482 | 0.4818 | 0.5252 |
+| `s2d_ac` | S2D power | at most 0.8 mW | 0.4546 | 0.6141 | 0.5645 | 0.6138 |
+| `ctle_ac` | CTLE codes with the zero at 1.5 to 2.5 GHz and 12 to 14 dB peak | at least 1 | 1 | 2 | **0** miss | **0** miss |
+| `ctle_ac` | CTLE DC gain, lowest code | at least 0.4 | 0.6621 | 0.4792 | 0.5578 | 0.4854 |
+| `ctle_ac` | CTLE power | at most 1 mW | 0.6614 | 0.7204 | 0.6775 | 0.8023 |
+| `la_ac` | LA gain | at least 18 dB | 22.71 | 18.85 | **15.12** miss | 27.51 |
+| `la_ac` | LA first stage bandwidth | at least 20 GHz | 25.29 | 32.84 | 41.18 | **18.58** miss |
+| `la_ac` | LA second stage bandwidth | at least 20 GHz | 24.34 | 33.37 | 31.65 | 25.66 |
+| `la_ac` | LA output common mode | 0.45 to 0.55 V | 0.4722 | 0.473 | 0.4753 | 0.5221 |
+| `la_ac` | LA power | at most 2 mW | 0.8383 | 1.002 | 0.8589 | 1.164 |
+| `dcoc_step` | DCOC crossover (0.7 to 1 MHz at slow) |  | 1.168 | 1.967 | 2.61 | 1.616 |
+| `dcoc_step` | DCOC lpf error after the 3 µs wait | at most 0.25 LSB | 0.01381 | 0.009909 | 0.01069 | 0.01031 |
+| `slicer_tran` | Slicer time to resolve 1 mV | at most 40 ps | **50.84** miss | **41.32** miss | **55.16** miss | 34.92 |
+| `slicer_tran` | Slicer trim range (about 90 mV) |  | 71.71 | 98.32 | 74.4 | 96.11 |
+| `slicer_tran` | Slicer largest trim step | at most 3 mV | 2.641 | **3.551** miss | 2.649 | **3.548** miss |
+| `slicer_tran` | Slicer power at 8 GHz | at most 0.2 mW | 0.04395 | 0.05732 | 0.04699 | 0.06716 |
+| `demux_tran` | Demux bit errors | at most 0 | 0 | 0 | 0 | 0 |
+| `demux_tran` | Demux output delay | at most 100 ps | 38.77 | 29.84 | 43.12 | 24.28 |
+| `demux_tran` | Demux power | at most 0.4 mW | 0.01172 | 0.01365 | 0.0126 | 0.01591 |
+| `sar_dac_dc` | SAR DAC LSB |  | 4.26 | 3.317 | 2.94 | 5.006 |
+| `sar_dac_dc` | SAR string top (0.5 V typical, 0.6 V slow) |  | 0.5453 | 0.4246 | 0.3763 | 0.6407 |
+| `sar_dac_dc` | SAR DAC DNL | at most 0.5 LSB | 6.346e-05 | 0.003542 | 0.001694 | 0.0001525 |
+| `sar_dac_dc` | SAR DAC full-scale settling | at most 1 ns | 0.7844 | 0.7236 | 0.7026 | 0.7382 |
+| `clkbuf_tran` | Clock buffer 8 GHz duty cycle | 47 to 53 % | 50.7 | 50.5 | 50.87 | 50.4 |
+| `clkbuf_tran` | Clock buffer power, six buffers | at most 0.8 mW | 0.03985 | 0.05238 | 0.04162 | 0.06363 |
+| `bias_dc` | Bias nbias unit at 0.15 V drain (10 µA) |  | 8.947 | 8.953 | 8.297 | 9.682 |
+| `bias_dc` | Bias nbias unit at 0.35 V drain (10 µA) |  | 10.66 | 10.7 | 10.29 | 11.22 |
+| `bias_dc` | Bias power | at most 100 µW | 19.79 | 20.17 | 19.54 | 22.84 |
+| `noise` | Front-end input noise to 16 GHz | at most 3.5 µA | 1.26 | 1.948 | run failed, no figure | run failed, no figure |
+| `la_zero` | LA output with zero asserted and 75 mV at its input | at most 1 mV | 0.0007575 (run failed) | 0.08535 | run failed, no figure | run failed, no figure |
 | `lane` | Lane PRBS7 bit errors | at most 0 | 0 | not run | not run | not run |
 | `lane` | Lane bits compared | at least 127 | 128 | not run | not run | not run |
 | `lane` | Lane eye width at the slicer input | at least 0.55 UI | 0.86 | not run | not run | not run |
@@ -85,46 +85,46 @@ A failed run's note is the first line of its output that gives a reason.
 | ss_cold | `la_zero` | 1 | 2 | 6a763b9 | `build/crossings/ss_cold/la_zero` | row la_zero_residual, not measured: zero_residual_mv is 0.00075749 against at most 1 mV, so it seems not to be printed in mV; if it is right, give the [[bench]] as_printed = ["zero_residual_mv"] |
 | ss_cold | `lane` | 0 | 1220 | cd430a2 | `build/crossings/ss_cold/lane` |  |
 | ss_cold | `balance` | not run | | | | |
-| ff_hot_low | `tia_ac` | 0 | 1 | cd430a2 | `build/crossings/ff_hot_low/tia_ac` |  |
-| ff_hot_low | `s2d_ac` | not run | | | | |
-| ff_hot_low | `ctle_ac` | not run | | | | |
-| ff_hot_low | `la_ac` | not run | | | | |
-| ff_hot_low | `dcoc_step` | not run | | | | |
-| ff_hot_low | `slicer_tran` | not run | | | | |
-| ff_hot_low | `demux_tran` | not run | | | | |
-| ff_hot_low | `sar_dac_dc` | not run | | | | |
-| ff_hot_low | `clkbuf_tran` | not run | | | | |
-| ff_hot_low | `bias_dc` | not run | | | | |
-| ff_hot_low | `noise` | 0 | 2 | cd430a2 | `build/crossings/ff_hot_low/noise` |  |
-| ff_hot_low | `la_zero` | 0 | 2 | cd430a2 | `build/crossings/ff_hot_low/la_zero` |  |
+| ff_hot_low | `tia_ac` | 0 | 1 | c77bce7 | `build/crossings/ff_hot_low/tia_ac` |  |
+| ff_hot_low | `s2d_ac` | 0 | 0 | c77bce7 | `build/crossings/ff_hot_low/s2d_ac` |  |
+| ff_hot_low | `ctle_ac` | 0 | 4 | c77bce7 | `build/crossings/ff_hot_low/ctle_ac` |  |
+| ff_hot_low | `la_ac` | 0 | 1 | c77bce7 | `build/crossings/ff_hot_low/la_ac` |  |
+| ff_hot_low | `dcoc_step` | 0 | 11 | c77bce7 | `build/crossings/ff_hot_low/dcoc_step` |  |
+| ff_hot_low | `slicer_tran` | 0 | 180 | c77bce7 | `build/crossings/ff_hot_low/slicer_tran` |  |
+| ff_hot_low | `demux_tran` | 0 | 29 | 7623835 | `build/crossings/ff_hot_low/demux_tran` |  |
+| ff_hot_low | `sar_dac_dc` | 0 | 91 | 7623835 | `build/crossings/ff_hot_low/sar_dac_dc` |  |
+| ff_hot_low | `clkbuf_tran` | 0 | 22 | 7623835 | `build/crossings/ff_hot_low/clkbuf_tran` |  |
+| ff_hot_low | `bias_dc` | 0 | 0 | 7623835 | `build/crossings/ff_hot_low/bias_dc` |  |
+| ff_hot_low | `noise` | 0 | 2 | 7623835 | `build/crossings/ff_hot_low/noise` |  |
+| ff_hot_low | `la_zero` | 0 | 2 | 7623835 | `build/crossings/ff_hot_low/la_zero` |  |
 | ff_hot_low | `lane` | not run | | | | |
 | ff_hot_low | `balance` | not run | | | | |
-| ss_rc_low | `tia_ac` | 0 | 1 | cd430a2 | `build/crossings/ss_rc_low/tia_ac` |  |
-| ss_rc_low | `s2d_ac` | not run | | | | |
-| ss_rc_low | `ctle_ac` | not run | | | | |
-| ss_rc_low | `la_ac` | not run | | | | |
-| ss_rc_low | `dcoc_step` | not run | | | | |
-| ss_rc_low | `slicer_tran` | not run | | | | |
-| ss_rc_low | `demux_tran` | not run | | | | |
-| ss_rc_low | `sar_dac_dc` | not run | | | | |
-| ss_rc_low | `clkbuf_tran` | not run | | | | |
-| ss_rc_low | `bias_dc` | not run | | | | |
-| ss_rc_low | `noise` | 2 | 1 | cd430a2 | `build/crossings/ss_rc_low/noise` | SIGNOFF ERROR: the deck of bench noise never uses {rscale}, which this row or its corners set |
-| ss_rc_low | `la_zero` | 2 | 1 | cd430a2 | `build/crossings/ss_rc_low/la_zero` | SIGNOFF ERROR: the deck of bench la_zero never uses {cscale}, which this row or its corners set |
+| ss_rc_low | `tia_ac` | 0 | 1 | 7623835 | `build/crossings/ss_rc_low/tia_ac` |  |
+| ss_rc_low | `s2d_ac` | 0 | 0 | 7623835 | `build/crossings/ss_rc_low/s2d_ac` |  |
+| ss_rc_low | `ctle_ac` | 0 | 3 | 7623835 | `build/crossings/ss_rc_low/ctle_ac` |  |
+| ss_rc_low | `la_ac` | 0 | 0 | 7623835 | `build/crossings/ss_rc_low/la_ac` |  |
+| ss_rc_low | `dcoc_step` | 0 | 13 | 7623835 | `build/crossings/ss_rc_low/dcoc_step` |  |
+| ss_rc_low | `slicer_tran` | 0 | 158 | 7623835 | `build/crossings/ss_rc_low/slicer_tran` |  |
+| ss_rc_low | `demux_tran` | 0 | 27 | 7623835 | `build/crossings/ss_rc_low/demux_tran` |  |
+| ss_rc_low | `sar_dac_dc` | 0 | 81 | 7623835 | `build/crossings/ss_rc_low/sar_dac_dc` |  |
+| ss_rc_low | `clkbuf_tran` | 0 | 18 | 7623835 | `build/crossings/ss_rc_low/clkbuf_tran` |  |
+| ss_rc_low | `bias_dc` | 0 | 0 | 7623835 | `build/crossings/ss_rc_low/bias_dc` |  |
+| ss_rc_low | `noise` | 2 | 1 | 7623835 | `build/crossings/ss_rc_low/noise` | SIGNOFF ERROR: the deck of bench noise never uses {rscale}, which this row or its corners set |
+| ss_rc_low | `la_zero` | 2 | 1 | 7623835 | `build/crossings/ss_rc_low/la_zero` | SIGNOFF ERROR: the deck of bench la_zero never uses {cscale}, which this row or its corners set |
 | ss_rc_low | `lane` | not run | | | | |
 | ss_rc_low | `balance` | not run | | | | |
-| ff_rc_high | `tia_ac` | not run | | | | |
-| ff_rc_high | `s2d_ac` | not run | | | | |
-| ff_rc_high | `ctle_ac` | not run | | | | |
-| ff_rc_high | `la_ac` | not run | | | | |
-| ff_rc_high | `dcoc_step` | not run | | | | |
-| ff_rc_high | `slicer_tran` | not run | | | | |
-| ff_rc_high | `demux_tran` | not run | | | | |
-| ff_rc_high | `sar_dac_dc` | not run | | | | |
-| ff_rc_high | `clkbuf_tran` | not run | | | | |
-| ff_rc_high | `bias_dc` | not run | | | | |
-| ff_rc_high | `noise` | not run | | | | |
-| ff_rc_high | `la_zero` | not run | | | | |
+| ff_rc_high | `tia_ac` | 0 | 2 | 7623835 | `build/crossings/ff_rc_high/tia_ac` |  |
+| ff_rc_high | `s2d_ac` | 0 | 1 | 7623835 | `build/crossings/ff_rc_high/s2d_ac` |  |
+| ff_rc_high | `ctle_ac` | 0 | 4 | 7623835 | `build/crossings/ff_rc_high/ctle_ac` |  |
+| ff_rc_high | `la_ac` | 0 | 1 | 7623835 | `build/crossings/ff_rc_high/la_ac` |  |
+| ff_rc_high | `dcoc_step` | 0 | 17 | 7623835 | `build/crossings/ff_rc_high/dcoc_step` |  |
+| ff_rc_high | `slicer_tran` | 0 | 128 | 7623835 | `build/crossings/ff_rc_high/slicer_tran` |  |
+| ff_rc_high | `demux_tran` | 0 | 18 | 7623835 | `build/crossings/ff_rc_high/demux_tran` |  |
+| ff_rc_high | `sar_dac_dc` | 0 | 94 | 7623835 | `build/crossings/ff_rc_high/sar_dac_dc` |  |
+| ff_rc_high | `clkbuf_tran` | 0 | 20 | 7623835 | `build/crossings/ff_rc_high/clkbuf_tran` |  |
+| ff_rc_high | `bias_dc` | 0 | 0 | 7623835 | `build/crossings/ff_rc_high/bias_dc` |  |
+| ff_rc_high | `noise` | 2 | 1 | 7623835 | `build/crossings/ff_rc_high/noise` | SIGNOFF ERROR: the deck of bench noise never uses {rscale}, which this row or its corners set |
+| ff_rc_high | `la_zero` | 2 | 1 | 7623835 | `build/crossings/ff_rc_high/la_zero` | SIGNOFF ERROR: the deck of bench la_zero never uses {cscale}, which this row or its corners set |
 | ff_rc_high | `lane` | not run | | | | |
 | ff_rc_high | `balance` | not run | | | | |
 
