@@ -128,6 +128,8 @@ def eye_table(base, loaded, loaded_label="2x"):
         if first is not None and second is not None:
             if figure in ("bit_errors", "bits_compared"):
                 change = f"{second - first:+g}"
+            elif figure == "model_eye_error_pct":
+                change = f"{second - first:+.2f} points"
             elif first != 0:
                 change = f"{tables.change_pct(first, second):+.1f} %"
             if figure != "model_eye_height_mv" and tables.costs(figure, first, second, COST_LIMIT_PCT):
