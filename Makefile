@@ -40,8 +40,8 @@ wire2x:
 
 # Lane with one block's wire load doubled at a time
 wire2x_blocks:
-	$(PYTHON) scripts/wire2x.py blocks --corner $(CORNER) --jobs $(JOBS)
-	$(PYTHON) scripts/wire2x.py blocks-report --corner $(CORNER)
+	$(PYTHON) scripts/wire2x.py blocks --root build/wire2x_blocks --corner $(CORNER) --jobs $(JOBS)
+	$(PYTHON) scripts/wire2x.py blocks-report --root build/wire2x_blocks --corner $(CORNER)
 
 # Block decks, noise, la_zero, lane and balance at the four crossed corners
 crossings:
