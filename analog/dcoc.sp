@@ -243,7 +243,7 @@ Cfilter bgate vss {270f*cscale}
 * Convert to the branch current
 * The branch load and its lpf copy are split into parallel stacks so that their ratio averages like large devices.
 Nbranch bdrain bgate bsource vss nmos_rvt nfin=16  $ regular threshold keeps vint above 0.23 V at slow and 2 uA, where the integrator still has gain
-Rdegen bsource vss {4k*rscale}  $ 0.2 V at the 50 uA branch maximum
+Rdegen bsource vss {3k*rscale}  $ 0.15 V at the 50 uA branch maximum, so vint stays 0.1 V under the supply at 300 uA at slow
 Nbload0 bdrain bdrain bloadstack0 vdd pmos_lvt nfin=8  $ one of 8 stacked diode pairs, 0.8 uA a fin at the branch maximum leaves the branch and lpf copies their headroom at slow
 Nbloadtop0 bloadstack0 bdrain vdd vdd pmos_lvt nfin=8  $ stacked for a longer channel
 Nbload1 bdrain bdrain bloadstack1 vdd pmos_lvt nfin=8  $ one of 8 stacked diode pairs, 0.8 uA a fin at the branch maximum leaves the branch and lpf copies their headroom at slow
