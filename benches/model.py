@@ -80,12 +80,27 @@ def worst_seed(results, nearest):
     return codes[worst], errors[worst], max(float(result["search_time_us"]) for result in results)
 
 
+def trained_ctle(results):
+    """CTLE code that most seeds chose (the lower of equal counts), the seeds that chose
+    another, and the mean margin of each code over the seeds."""
+    if not results:
+        raise RuntimeError("training returned no seeds")
+    codes = [int(result["ctle_code"]) for result in results]
+    counts = [codes.count(code) for code in range(corner.CTLE_CODES)]
+    chosen = max(range(corner.CTLE_CODES), key=lambda code: (counts[code], -code))
+    margins = []
+    for code in range(corner.CTLE_CODES):
+        values = [result["ctle_margins"][code] for result in results]
+        margins.append(sum(values) / len(values))
+    return chosen, len(codes) - counts[chosen], margins
+
+
 def lane_inputs(header, netlist_text, folder, corner_name, vdd):
     """Block runs, the model's noiseless eye and the codes that training finds, for the lane bench."""
     folder = Path(folder)
     parameters, path = blocks.run(header, netlist_text, folder, corner_name, vdd)
-    eye = corner.noiseless_eye(parameters)
     found = run_logic(path, corner.SEARCH_POWER_DBM, list(SEEDS)[:1], folder)[0]
+    eye = corner.noiseless_eye(parameters, int(found["ctle_code"]))
     return {"parameters": parameters, "parameters_path": path,
             "model_eye_height_mv": eye["height"] * 1e3, "codes": found}
 
@@ -137,11 +152,27 @@ def main():
     searched, code_error, search_time = worst_seed(results, nearest)
     (folder / "logic_results.json").write_text(json.dumps(
         [{"seed": result["seed"], "stop_code": result["stop_code"],
-          "search_time_us": result["search_time_us"], "trims": result["trims"]}
+          "search_time_us": result["search_time_us"], "trims": result["trims"],
+          "ctle_code": result["ctle_code"], "ctle_margins": result["ctle_margins"]}
          for result in results], indent=1))
 
-    # Evaluate the model at the worst seed's code
-    result = corner.figures(parameters, searched)
+    # Set each code's margin against its eye
+    ctle_code, ctle_others, margins = trained_ctle(results)
+    eyes = [corner.noiseless_eye(parameters, code)["height"] * 1e3 for code in range(corner.CTLE_CODES)]
+    widest, highest, shortfall = corner.ctle_choice_shortfall(margins, eyes)
+    report("ctle_code", ctle_code)
+    report("ctle_code_other_seeds", ctle_others)
+    for code in range(corner.CTLE_CODES):
+        report(f"ctle_boost_8g_db_code{code}", parameters["model"]["ctle_boost_8g_db"][code])
+        report(f"ctle_margin_code{code}", margins[code])
+        report(f"ctle_eye_mv_code{code}", eyes[code])
+    report("ctle_highest_eye_code", highest)
+    report("ctle_widest_margin_code", widest)
+    report("ctle_widest_margin_eye_shortfall_pct", shortfall * 100.0)
+    report("ctle_trained_eye_shortfall_pct", (eyes[highest] - eyes[ctle_code]) / eyes[highest] * 100.0)
+
+    # Evaluate the model at the worst seed's code and the trained CTLE code
+    result = corner.figures(parameters, searched, ctle_code)
     print(f"model: {result['bits']}-bit PRBS7 pattern, Gaussian tails per bit, estimates with "
           f"{result['ber_noise_a'] * 1e6:.3g} uA rms input noise, shot noise at M = {result['gain']:.3g}, "
           f"{parameters['slicer']['noise_mv']:g} mV slicer noise, "

@@ -24,6 +24,10 @@ REQUIRED = {
 MODEL_KEYS = ["pulse_step_s", "chain_mid_ohm", "chain_input_noise_a", "ctle_pulse_large_v_per_a",
               "ctle_pulse_small_v_per_a", "la_pulse_small_v_per_a", "la_in_v", "la_out_v",
               "large_swing_a"]
+CODE_KEYS = {"ctle_pulse_large_v_per_a": "ctle_pulse_large_v_per_a_by_code",
+             "ctle_pulse_small_v_per_a": "ctle_pulse_small_v_per_a_by_code",
+             "la_pulse_small_v_per_a": "la_pulse_small_v_per_a_by_code"}
+CTLE_CODES = 4
 
 
 def load(path):
@@ -67,6 +71,19 @@ def _pulse(values, step):
                                samples_per_ui=samples_per_ui)
 
 
+def ctle_pulse(parameters, name, ctle_code=None):
+    """A pulse of the model at a CTLE code; None takes the code of the pulse runs."""
+    model = parameters["model"]
+    if ctle_code is None or ctle_code == model.get("ctle_run_code"):
+        return model[name]
+    if ctle_code not in range(CTLE_CODES):
+        raise ValueError(f"CTLE code {ctle_code!r} is not 0 to 3")
+    table = model.get(CODE_KEYS[name])
+    if not isinstance(table, list) or len(table) != CTLE_CODES:
+        raise ValueError(f"the corner parameters hold no model.{CODE_KEYS[name]} for the four CTLE codes")
+    return table[ctle_code]
+
+
 def trimmed_residual_mv(offset_mv, trim_mv):
     """Offset left after the binary trim on a nominal offset, and the code it stops at."""
     table = numpy.asarray(trim_mv, dtype=float)
@@ -93,13 +110,37 @@ def amplifier(parameters):
     return limiter, gain
 
 
-def noiseless_eye(parameters):
-    """Eye at the slicer input for the lane drive, without noise or offsets."""
+def noiseless_eye(parameters, ctle_code=None, swing_a=None):
+    """Eye at the slicer input for the lane drive, or another swing, without noise or offsets."""
     model = parameters["model"]
     limiter, _ = amplifier(parameters)
-    large = _pulse(model["ctle_pulse_large_v_per_a"], model["pulse_step_s"]).scaled(
-        model["large_swing_a"])
+    large = _pulse(ctle_pulse(parameters, "ctle_pulse_large_v_per_a", ctle_code), model["pulse_step_s"]).scaled(
+        model["large_swing_a"] if swing_a is None else swing_a)
     return chain.noiseless_eye(large, prbs7(PATTERN_BITS), limiter)
+
+
+def slicer_samples(parameters, ctle_code, swing_a, bits, limiter=None):
+    """Slicer input of every bit of a repeated pattern at the eye centre, and the LA's gain there.
+
+    Returns the noiseless samples in volts and, for each bit, the LA's local DC slope at its
+    input, by which input noise at the CTLE output reaches the slicer. Pass the LA from
+    amplifier() to save its fit.
+    """
+    model = parameters["model"]
+    bits = numpy.asarray(bits, dtype=int)
+    if limiter is None:
+        limiter, _ = amplifier(parameters)
+    large = _pulse(ctle_pulse(parameters, "ctle_pulse_large_v_per_a", ctle_code),
+                   model["pulse_step_s"]).scaled(swing_a)
+    wave = pulse.pattern_wave(large.values, bits, large.samples_per_ui)
+    shift = chain.balance(wave, limiter)
+    output = limiter.filter(limiter.static(wave - shift), large.step)
+    lowest_one, highest_zero = pulse.eye_opening(output, bits, large.samples_per_ui)
+    centre = int(numpy.argmax(lowest_one - highest_zero))
+    samples = pulse.samples_at(output, bits.size, centre, large.samples_per_ui)
+    inputs = pulse.samples_at(wave - shift, bits.size, centre, large.samples_per_ui)
+    slope = numpy.gradient(limiter.output_v, limiter.input_v)
+    return samples, numpy.interp(inputs, limiter.input_v, slope)
 
 
 def noise_for_ber(parameters):
@@ -107,10 +148,11 @@ def noise_for_ber(parameters):
     return max(parameters["input_noise_a"], parameters["model"]["chain_input_noise_a"])
 
 
-def link(parameters, code, breakdown=apd.BREAKDOWN_V):
+def link(parameters, code, breakdown=apd.BREAKDOWN_V, ctle_code=None):
     model = parameters["model"]
     gain = model["chain_mid_ohm"]
-    input_pulse = _pulse(model["la_pulse_small_v_per_a"], model["pulse_step_s"]).scaled(1.0 / gain)
+    input_pulse = _pulse(ctle_pulse(parameters, "la_pulse_small_v_per_a", ctle_code),
+                         model["pulse_step_s"]).scaled(1.0 / gain)
     return ber.Link(input_pulse, prbs7(PATTERN_BITS), apd.gain(code, breakdown),
                     noise_for_ber(parameters),
                     slicer_noise_a=parameters["slicer"]["noise_mv"] * 1e-3 / gain,
@@ -123,11 +165,11 @@ def optimum_code(parameters, power_dbm=SEARCH_POWER_DBM):
     return code, int(math.floor(code + 0.5))
 
 
-def figures(parameters, searched_code):
-    """Sensitivity, timing margin and eye of the lane at the searched bias code."""
-    lane = link(parameters, searched_code)
+def figures(parameters, searched_code, ctle_code=None):
+    """Sensitivity, timing margin and eye of the lane at the searched bias code and CTLE code."""
+    lane = link(parameters, searched_code, ctle_code=ctle_code)
     margin_power = apd.dbm_to_watts(MARGIN_POWER_DBM)
-    eye = noiseless_eye(parameters)
+    eye = noiseless_eye(parameters, ctle_code)
     positions, rates = lane.bathtub(margin_power)
     real_code, nearest = optimum_code(parameters)
     return {
@@ -143,6 +185,25 @@ def figures(parameters, searched_code):
         "optimum_code": real_code,
         "optimum_code_nearest": nearest,
         "threshold_offset_mv": threshold_offset_mv(parameters),
+        "ctle_code": parameters["model"].get("ctle_run_code") if ctle_code is None else ctle_code,
         "ber_noise_a": noise_for_ber(parameters),
         "bits": PATTERN_BITS,
     }
+
+
+def ctle_choice_shortfall(margins, eyes):
+    """Code of the widest margin, code of the highest eye, and how far the first eye falls short.
+
+    The shortfall is a fraction of the highest eye. Of equal margins the lowest code is taken,
+    and of equal eyes the lowest code. Lists of four finite numbers are needed.
+    """
+    for name, values in (("margins", margins), ("eyes", eyes)):
+        if not isinstance(values, (list, tuple)) or len(values) != CTLE_CODES:
+            raise ValueError(f"{name} must list the four CTLE codes")
+        if not all(isinstance(v, (int, float)) and math.isfinite(v) for v in values):
+            raise ValueError(f"{name} holds a value that is not a finite number")
+    widest = max(range(CTLE_CODES), key=lambda code: (margins[code], -code))
+    highest = max(range(CTLE_CODES), key=lambda code: (eyes[code], -code))
+    if eyes[highest] <= 0.0:
+        raise ValueError("no CTLE code has an open eye")
+    return widest, highest, (eyes[highest] - eyes[widest]) / eyes[highest]

@@ -46,6 +46,7 @@ module rx_logic (
     logic [7:0]  forced_code;
     logic        prbs31;
     logic        prbs_enable;
+    logic        ctle_keep;
     logic        train_start;
     logic [9:0]  limit;
     logic [8:0]  ceiling;
@@ -57,6 +58,7 @@ module rx_logic (
     logic [23:0] timeout_slicer1;
     logic [23:0] timeout_search;
     logic [23:0] timeout_front;
+    logic [23:0] timeout_ctle;
     logic [8:0]  front_target;
     logic [1:0]  ctle_zero;
     logic [5:0]  reg_trim_dcoc;
@@ -85,11 +87,22 @@ module rx_logic (
     logic        search_parked;
     logic        no_limit;
     logic        search_timed_out;
-    logic [2:0]  train_state;
+    logic [3:0]  train_state;
     logic        load_dcoc;
     logic        load_slicer0;
     logic        load_slicer1;
     logic        load_front;
+    logic        load_ctle;
+    logic        ctle_start;
+    logic        ctle_abort;
+    logic        ctle_done;
+    logic [1:0]  ctle_trial;
+    logic [5:0]  ctle_trim;
+    logic [7:0]  ctle_bias;
+    logic [31:0] ctle_margins;
+    logic [1:0]  ctle_result;
+    logic [31:0] error_bits;
+    logic        flag_ctle;
     logic        flag_dcoc;
     logic        flag_slicer0;
     logic        flag_slicer1;
@@ -100,13 +113,14 @@ module rx_logic (
     rx_regs regs (
         .clk(clk_word), .rst_n(rst_word_n),
         .addr, .wdata, .we, .rdata,
-        .forced_mode, .forced_code, .prbs31, .prbs_enable, .train_start, .limit, .ceiling, .start_code,
+        .forced_mode, .forced_code, .prbs31, .prbs_enable, .ctle_keep, .train_start, .limit, .ceiling, .start_code,
         .step_wait, .drift_wait, .timeout_dcoc, .timeout_slicer0, .timeout_slicer1,
-        .timeout_search, .timeout_front, .front_target, .ctle_zero,
+        .timeout_search, .timeout_front, .timeout_ctle, .front_target, .ctle_zero,
         .trim_dcoc(reg_trim_dcoc), .trim_slicer0(reg_trim_slicer0), .trim_slicer1(reg_trim_slicer1),
         .trim_front(reg_trim_front), .clear_errors,
-        .load_dcoc, .load_slicer0, .load_slicer1, .load_front, .trim_result(trim_code),
-        .locked, .no_limit, .flag_dcoc, .flag_slicer0, .flag_slicer1, .flag_front,
+        .load_dcoc, .load_slicer0, .load_slicer1, .load_front, .load_ctle, .trim_result(trim_code),
+        .ctle_result, .ctle_margins,
+        .locked, .no_limit, .flag_dcoc, .flag_slicer0, .flag_slicer1, .flag_front, .flag_ctle,
         .flag_search(search_timed_out), .search_wait(search_waiting), .prbs_locked,
         .train_state, .bias_code, .prbs_errors
     );
@@ -139,11 +153,19 @@ module rx_logic (
     rx_train train (
         .clk(clk_word), .rst_n(rst_word_n),
         .start(train_start), .forced_mode, .timeout_dcoc, .timeout_slicer0, .timeout_slicer1,
-        .timeout_front, .trim_done, .search_waiting, .search_parked,
+        .timeout_front, .timeout_ctle, .ctle_keep, .ctle_done, .trim_done, .search_waiting, .search_parked,
         .state(train_state), .zero, .trim_start, .trim_abort, .trim_slicer,
         .trim_front(trim_front_step), .trim_odd,
-        .search_start, .load_dcoc, .load_slicer0, .load_slicer1, .load_front,
-        .flag_dcoc, .flag_slicer0, .flag_slicer1, .flag_front, .locked
+        .search_start, .ctle_start, .ctle_abort, .load_ctle,
+        .load_dcoc, .load_slicer0, .load_slicer1, .load_front,
+        .flag_dcoc, .flag_slicer0, .flag_slicer1, .flag_front, .flag_ctle, .locked
+    );
+
+    rx_ctle ctle (
+        .clk(clk_word), .rst_n(rst_word_n),
+        .start(ctle_start), .abort(ctle_abort), .written_code(ctle_zero), .trained_trim(reg_trim_slicer0),
+        .held_code(forced_mode ? forced_code : search_code), .step_wait, .error_bits, .bias_code(ctle_bias), .ctle_code(ctle_trial), .trim_code(ctle_trim), .margins(ctle_margins),
+        .result(ctle_result), .busy(), .done(ctle_done)
     );
 
     rx_deser deser (
@@ -154,19 +176,21 @@ module rx_logic (
     rx_prbs prbs (
         .clk(clk_word), .rst_n(rst_word_n),
         .enable(prbs_enable), .prbs31, .word, .clear_errors,
-        .pattern, .locked(prbs_locked), .errors(prbs_errors)
+        .pattern, .locked(prbs_locked), .errors(prbs_errors), .error_bits
     );
 
     // Drive the analog lane, trial trims while a trim step runs
-    assign trim_dcoc    = train_state == 3'd1 ? trim_code[5:0] : reg_trim_dcoc;
-    assign trim_slicer0 = train_state == 3'd2 ? trim_code[5:0] : reg_trim_slicer0;
-    assign trim_slicer1 = train_state == 3'd3 ? trim_code[5:0] : reg_trim_slicer1;
-    assign trim_front   = train_state == 3'd7 ? trim_code : reg_trim_front;
-    assign {z1, z0}     = ctle_zero;
+    assign trim_dcoc    = train_state == 4'd1 ? trim_code[5:0] : reg_trim_dcoc;
+    assign trim_slicer0 = train_state == 4'd2 ? trim_code[5:0]
+                        : train_state == 4'd8 ? ctle_trim : reg_trim_slicer0;
+    assign trim_slicer1 = train_state == 4'd3 ? trim_code[5:0] : reg_trim_slicer1;
+    assign trim_front   = train_state == 4'd7 ? trim_code : reg_trim_front;
+    assign {z1, z0}     = train_state == 4'd8 ? ctle_trial : ctle_zero;
 
     // Hold code 0 while the front end is trimmed, in forced mode too. A search that restarts
     // lower than its first code must never read lpf below the trimmed level, where the sink
     // would clamp at zero and inflate the second difference.
-    assign bias_code = train_state == 3'd7 ? 8'd0 : forced_mode ? forced_code : search_code;
+    assign bias_code = train_state == 4'd7 ? 8'd0 : train_state == 4'd8 ? ctle_bias
+                     : forced_mode ? forced_code : search_code;
 
 endmodule

@@ -11,7 +11,8 @@ module rx_prbs #(
     input  logic        clear_errors,
     output logic [31:0] pattern,
     output logic        locked,
-    output logic [31:0] errors
+    output logic [31:0] errors,
+    output logic [31:0] error_bits
 );
 
     // Dependence of each bit of the next word on the previous word, earliest bit at bit 0.
@@ -60,6 +61,9 @@ module rx_prbs #(
     assign reference = locked ? expected : previous;
     logic [5:0] mismatches;
     assign mismatches = ones(word ^ predicted);
+
+    // Wrong bits of this word, every bit while the checker is off or unlocked
+    assign error_bits = enable && locked ? word ^ predicted : 32'hFFFF_FFFF;
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin

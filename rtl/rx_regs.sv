@@ -12,6 +12,7 @@ module rx_regs (
     output logic [7:0]  forced_code,
     output logic        prbs31,
     output logic        prbs_enable,
+    output logic        ctle_keep,
     output logic        train_start,
     output logic [9:0]  limit,
     output logic [8:0]  ceiling,
@@ -23,6 +24,7 @@ module rx_regs (
     output logic [23:0] timeout_slicer1,
     output logic [23:0] timeout_search,
     output logic [23:0] timeout_front,
+    output logic [23:0] timeout_ctle,
     output logic [8:0]  front_target,
     output logic [1:0]  ctle_zero,
     output logic [5:0]  trim_dcoc,
@@ -35,17 +37,21 @@ module rx_regs (
     input  logic        load_slicer0,
     input  logic        load_slicer1,
     input  logic        load_front,
+    input  logic        load_ctle,
     input  logic [6:0]  trim_result,
+    input  logic [1:0]  ctle_result,
+    input  logic [31:0] ctle_margins,
     input  logic        locked,
     input  logic        no_limit,
     input  logic        flag_dcoc,
     input  logic        flag_slicer0,
     input  logic        flag_slicer1,
     input  logic        flag_front,
+    input  logic        flag_ctle,
     input  logic        flag_search,
     input  logic        search_wait,
     input  logic        prbs_locked,
-    input  logic [2:0]  train_state,
+    input  logic [3:0]  train_state,
     input  logic [7:0]  bias_code,
     input  logic [31:0] prbs_errors
 );
@@ -71,6 +77,8 @@ module rx_regs (
     localparam logic [4:0] TRIM_FRONT      = 5'd17;
     localparam logic [4:0] FRONT_TARGET    = 5'd18;
     localparam logic [4:0] TIMEOUT_FRONT   = 5'd19;
+    localparam logic [4:0] TIMEOUT_CTLE    = 5'd20;
+    localparam logic [4:0] CTLE_MARGINS    = 5'd21;
 
     // Second-difference limit in quarter LSB (sums of four dithered conversions).
     // At M_opt the product P*M^3 is i_n^2/(q*k*R*B_n) whatever the optical power, so the
@@ -87,6 +95,10 @@ module rx_regs (
     // less than one step (about 1 LSB) below it, which keeps lpf above the 4 LSB floor.
     localparam logic [8:0] FRONT_TARGET_RESET = 9'd24;
 
+    // CTLE step of up to 32 bias steps down and four codes, each a step wait and at most
+    // 13 trials of 44 words, about 120 000 cycles at the reset step wait
+    localparam logic [23:0] TIMEOUT_CTLE_RESET = 24'd150_000;
+
     // Step wait of 3 us at 500 MHz
     localparam logic [15:0] STEP_WAIT_RESET = 16'd1500;
 
@@ -97,6 +109,7 @@ module rx_regs (
             forced_code     <= 8'd0;
             prbs31          <= 1'b0;
             prbs_enable     <= 1'b0;
+            ctle_keep       <= 1'b0;
             train_start     <= 1'b0;
             limit           <= LIMIT_RESET;
             ceiling         <= CEILING_RESET;
@@ -108,6 +121,7 @@ module rx_regs (
             timeout_slicer1 <= 24'd5_000;
             timeout_search  <= 24'd250_000;
             timeout_front   <= 24'd25_000;
+            timeout_ctle    <= TIMEOUT_CTLE_RESET;
             front_target    <= FRONT_TARGET_RESET;
             ctle_zero       <= 2'b01;
             trim_dcoc       <= 6'd0;
@@ -124,6 +138,7 @@ module rx_regs (
             if (load_front) trim_front <= trim_result;
             if (load_slicer0) trim_slicer0 <= trim_result[5:0];
             if (load_slicer1) trim_slicer1 <= trim_result[5:0];
+            if (load_ctle) ctle_zero <= ctle_result;
 
             if (we) begin
                 case (addr)
@@ -131,6 +146,7 @@ module rx_regs (
                         forced_mode <= wdata[0];
                         prbs31      <= wdata[1];
                         prbs_enable <= wdata[2];
+                        ctle_keep   <= wdata[3];
                         train_start <= wdata[8];
                     end
                     FORCED_CODE:     forced_code     <= wdata[7:0];
@@ -151,6 +167,7 @@ module rx_regs (
                     TRIM_FRONT:      trim_front      <= wdata[6:0];
                     FRONT_TARGET:    front_target    <= wdata[8:0];
                     TIMEOUT_FRONT:   timeout_front   <= wdata[23:0];
+                    TIMEOUT_CTLE:    timeout_ctle    <= wdata[23:0];
                     default: ;
                 endcase
             end
@@ -160,7 +177,7 @@ module rx_regs (
     // Read port
     always_comb begin
         case (addr)
-            CONTROL:         rdata = {29'd0, prbs_enable, prbs31, forced_mode};
+            CONTROL:         rdata = {28'd0, ctle_keep, prbs_enable, prbs31, forced_mode};
             FORCED_CODE:     rdata = {24'd0, forced_code};
             LIMIT:           rdata = {22'd0, limit};
             CEILING:         rdata = {23'd0, ceiling};
@@ -175,13 +192,15 @@ module rx_regs (
             TRIM_DCOC:       rdata = {26'd0, trim_dcoc};
             TRIM_SLICER0:    rdata = {26'd0, trim_slicer0};
             TRIM_SLICER1:    rdata = {26'd0, trim_slicer1};
-            STATUS:          rdata = {8'd0, bias_code, 4'd0, flag_front, train_state,
+            STATUS:          rdata = {8'd0, bias_code, 2'd0, flag_ctle, train_state[3], flag_front, train_state[2:0],
                                       prbs_locked, search_wait, flag_search, flag_slicer1,
                                       flag_slicer0, flag_dcoc, no_limit, locked};
             PRBS_ERRORS:     rdata = prbs_errors;
             TRIM_FRONT:      rdata = {25'd0, trim_front};
             FRONT_TARGET:    rdata = {23'd0, front_target};
             TIMEOUT_FRONT:   rdata = {8'd0, timeout_front};
+            TIMEOUT_CTLE:    rdata = {8'd0, timeout_ctle};
+            CTLE_MARGINS:    rdata = ctle_margins;
             default:         rdata = 32'd0;
         endcase
     end

@@ -9,10 +9,13 @@ module rx_train (
     input  logic [23:0] timeout_slicer0,
     input  logic [23:0] timeout_slicer1,
     input  logic [23:0] timeout_front,
+    input  logic [23:0] timeout_ctle,
+    input  logic        ctle_keep,
+    input  logic        ctle_done,
     input  logic        trim_done,
     input  logic        search_waiting,
     input  logic        search_parked,
-    output logic [2:0]  state,
+    output logic [3:0]  state,
     output logic        zero,
     output logic        trim_start,
     output logic        trim_abort,
@@ -20,6 +23,9 @@ module rx_train (
     output logic        trim_front,
     output logic        trim_odd,
     output logic        search_start,
+    output logic        ctle_start,
+    output logic        ctle_abort,
+    output logic        load_ctle,
     output logic        load_dcoc,
     output logic        load_slicer0,
     output logic        load_slicer1,
@@ -28,17 +34,19 @@ module rx_train (
     output logic        flag_slicer0,
     output logic        flag_slicer1,
     output logic        flag_front,
+    output logic        flag_ctle,
     output logic        locked
 );
 
-    localparam logic [2:0] IDLE    = 3'd0;
-    localparam logic [2:0] DCOC    = 3'd1;
-    localparam logic [2:0] SLICER0 = 3'd2;
-    localparam logic [2:0] SLICER1 = 3'd3;
-    localparam logic [2:0] SEARCH  = 3'd4;
-    localparam logic [2:0] LOCKED  = 3'd5;
-    localparam logic [2:0] HALTED  = 3'd6;
-    localparam logic [2:0] FRONT   = 3'd7;
+    localparam logic [3:0] IDLE    = 4'd0;
+    localparam logic [3:0] DCOC    = 4'd1;
+    localparam logic [3:0] SLICER0 = 4'd2;
+    localparam logic [3:0] SLICER1 = 4'd3;
+    localparam logic [3:0] SEARCH  = 4'd4;
+    localparam logic [3:0] LOCKED  = 4'd5;
+    localparam logic [3:0] HALTED  = 4'd6;
+    localparam logic [3:0] FRONT   = 4'd7;
+    localparam logic [3:0] CTLE    = 4'd8;
 
     logic [23:0] elapsed;
     logic [23:0] step_timeout;
@@ -62,6 +70,9 @@ module rx_train (
             trim_start   <= 1'b0;
             trim_abort   <= 1'b0;
             search_start <= 1'b0;
+            ctle_start   <= 1'b0;
+            ctle_abort   <= 1'b0;
+            load_ctle    <= 1'b0;
             load_dcoc    <= 1'b0;
             load_slicer0 <= 1'b0;
             load_slicer1 <= 1'b0;
@@ -70,10 +81,14 @@ module rx_train (
             flag_slicer0 <= 1'b0;
             flag_slicer1 <= 1'b0;
             flag_front   <= 1'b0;
+            flag_ctle    <= 1'b0;
         end else begin
             trim_start   <= 1'b0;
             trim_abort   <= 1'b0;
             search_start <= 1'b0;
+            ctle_start   <= 1'b0;
+            ctle_abort   <= 1'b0;
+            load_ctle    <= 1'b0;
             load_dcoc    <= 1'b0;
             load_slicer0 <= 1'b0;
             load_slicer1 <= 1'b0;
@@ -85,10 +100,12 @@ module rx_train (
                 elapsed      <= 24'd0;
                 trim_start   <= 1'b1;
                 trim_abort   <= 1'b0;
+                ctle_abort   <= state == CTLE;
                 flag_dcoc    <= 1'b0;
                 flag_slicer0 <= 1'b0;
                 flag_slicer1 <= 1'b0;
                 flag_front   <= 1'b0;
+                flag_ctle    <= 1'b0;
             end else if (trimming) begin
                 elapsed <= elapsed + 24'd1;
 
@@ -125,7 +142,8 @@ module rx_train (
                         default: begin
                             load_slicer1 <= 1'b1;
                             if (forced_mode) begin
-                                state <= LOCKED;
+                                state      <= ctle_keep ? LOCKED : CTLE;
+                                ctle_start <= !ctle_keep;
                             end else begin
                                 state        <= SEARCH;
                                 search_start <= 1'b1;
@@ -135,8 +153,25 @@ module rx_train (
                 end
             // Skip the cycle in which the search takes its start
             end else if (state == SEARCH && !search_start) begin
-                if (search_waiting) state <= LOCKED;
-                else if (search_parked) state <= HALTED;
+                if (search_waiting) begin
+                    state      <= ctle_keep ? LOCKED : CTLE;
+                    ctle_start <= !ctle_keep;
+                    elapsed    <= 24'd0;
+                end else if (search_parked) begin
+                    state <= HALTED;
+                end
+
+            // Try the CTLE codes at the searched bias, within their own time-out
+            end else if (state == CTLE) begin
+                elapsed <= elapsed + 24'd1;
+                if (elapsed >= timeout_ctle) begin
+                    state      <= HALTED;
+                    ctle_abort <= 1'b1;
+                    flag_ctle  <= 1'b1;
+                end else if (ctle_done) begin
+                    load_ctle <= 1'b1;
+                    state     <= LOCKED;
+                end
             end
         end
     end

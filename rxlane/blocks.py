@@ -45,6 +45,12 @@ DCOC_PLACEHOLDER_STEP_MV = 2.9
 SLICER_PLACEHOLDER_STEP_MV = 2.8
 SLICER_NOISE_ASSUMED_MV = 1.0
 PARALLEL_RUNS = 2
+# Pulse runs hold the register default, z1 z0 = 01
+CTLE_RUN_CODE = 1
+CTLE_CODES = 4
+# 0.5 GHz steps to 200 GHz cover the FFT bins of the padded pulses where they carry energy
+CTLE_AC_POINTS = 400
+CTLE_AC_STOP_HZ = 200e9
 
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 BLOCKS = ["tia", "s2d", "ctle", "la", "dcoc", "slicer", "bias", "sar_dac"]
@@ -310,6 +316,84 @@ def front_table(figures):
     return list(numpy.interp(numpy.arange(-64, 64), FRONT_TABLE_CODES, measured))
 
 
+def ctle_codes_deck(header, netlist, load_f, table_stem):
+    """Small-signal transfer from the pad to the CTLE and LA outputs at each z1 z0 code."""
+    step = CTLE_AC_STOP_HZ / CTLE_AC_POINTS
+    lines = ["* Chain transfer at each CTLE code", front_end(header, netlist, load_f, frozen=True),
+             ".control", osdi_line(), "set num_threads=1",
+             "set wr_singlescale", "set wr_vecnames", "option numdgt=9", "op",
+             "let supply = v(vdd)", 'set supply = "$&supply"']
+    for code in range(CTLE_CODES):
+        lines += [f"* Code {code >> 1}{code & 1}",
+                  f"alter Vz1 dc = {'$supply' if code & 2 else '0'}",
+                  f"alter Vz0 dc = {'$supply' if code & 1 else '0'}",
+                  "op",
+                  f"ac lin {CTLE_AC_POINTS} {step:.6e} {CTLE_AC_STOP_HZ:.6e}",
+                  "let ctle_re = real(v(ctle_p)-v(ctle_n))",
+                  "let ctle_im = imag(v(ctle_p)-v(ctle_n))",
+                  "let la_re = real(v(la_p)-v(la_n))",
+                  "let la_im = imag(v(la_p)-v(la_n))",
+                  f"wrdata {table_stem}_{code}.dat ctle_re ctle_im la_re la_im"]
+    lines += ["quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def reshape_pulse(values, step, frequency, ratio):
+    """Pulse passed through a transfer ratio given at rising positive frequencies.
+
+    The pulse is padded to twice its length so that the tail does not wrap, and the
+    ratio is held at its last value above the highest frequency given.
+    """
+    values = numpy.asarray(values, dtype=float)
+    frequency = numpy.asarray(frequency, dtype=float)
+    ratio = numpy.asarray(ratio, dtype=complex)
+    if values.ndim != 1 or values.size < 2:
+        raise ValueError("the pulse needs at least two samples")
+    if frequency.ndim != 1 or frequency.shape != ratio.shape or frequency.size < 2:
+        raise ValueError("the transfer ratio needs matching frequency and ratio lists")
+    if numpy.any(numpy.diff(frequency) <= 0.0) or frequency[0] < 0.0:
+        raise ValueError("the transfer ratio's frequencies must rise from zero or above")
+    if not (numpy.all(numpy.isfinite(values)) and numpy.all(numpy.isfinite(ratio))):
+        raise ValueError("the pulse or the ratio holds a value that is not finite")
+    size = 2 * values.size
+    bins = numpy.fft.rfftfreq(size, step)
+    shaped = (numpy.interp(bins, frequency, ratio.real) + 1j * numpy.interp(bins, frequency, ratio.imag))
+    shaped[0] = shaped[0].real
+    return numpy.fft.irfft(numpy.fft.rfft(values, size) * shaped, size)[:values.size]
+
+
+def ctle_code_pulses(tables, pulses, step):
+    """Pulses at every code from the pulses at the run code and the AC ratios to it.
+
+    tables[code] holds frequency, ctle_re, ctle_im, la_re and la_im; pulses holds the
+    run code's ctle_large, ctle_small and la_small. The CTLE pulses take the CTLE ratio
+    and the LA pulse the LA ratio, both from the pad.
+    """
+    if len(tables) != CTLE_CODES:
+        raise BlockRunError(f"the CTLE code run gave {len(tables)} tables, not {CTLE_CODES}")
+    run = tables[CTLE_RUN_CODE]
+    frequency = run["frequency"]
+    ctle_run = run["ctle_re"] + 1j * run["ctle_im"]
+    la_run = run["la_re"] + 1j * run["la_im"]
+    if numpy.any(numpy.abs(ctle_run) == 0.0) or numpy.any(numpy.abs(la_run) == 0.0):
+        raise BlockRunError("the CTLE code run has no transfer at the run code")
+    result = {"ctle_large": [], "ctle_small": [], "la_small": [], "boost_db": []}
+    for code, table in enumerate(tables):
+        if table["frequency"].shape != frequency.shape or numpy.any(table["frequency"] != frequency):
+            raise BlockRunError(f"the CTLE code run at code {code} is on another frequency grid")
+        ctle = table["ctle_re"] + 1j * table["ctle_im"]
+        la = table["la_re"] + 1j * table["la_im"]
+        ctle_ratio = ctle / ctle_run
+        la_ratio = la / la_run
+        result["ctle_large"].append(list(reshape_pulse(pulses["ctle_large"], step, frequency, ctle_ratio)))
+        result["ctle_small"].append(list(reshape_pulse(pulses["ctle_small"], step, frequency, ctle_ratio)))
+        result["la_small"].append(list(reshape_pulse(pulses["la_small"], step, frequency, la_ratio)))
+        magnitude = numpy.abs(ctle)
+        result["boost_db"].append(float(20.0 * numpy.log10(numpy.interp(8e9, frequency, magnitude)
+                                                           / magnitude[0])))
+    return result
+
+
 def noise_deck(header, netlist, load_f):
     # Each noise analysis adds a spectrum plot and a total plot, so the totals are noise2, noise4 ...
     lines = ["* Front-end input noise with the dcoc sink in place", front_end(header, netlist, load_f),
@@ -542,6 +626,7 @@ def run(header, netlist_text, folder, corner, vdd):
         "noise": noise_deck(header, netlist, load_f),
         "la": la_deck(header, netlist, folder / "la_transfer.dat"),
         "dcoc": dcoc_deck(header, netlist, folder / "dcoc_transfer.dat"),
+        "ctle_codes": ctle_codes_deck(header, netlist, load_f, folder / "ctle_code"),
     }
     has_front_trim = "fetrim" in spice.subckt_names(netlist_text)
     if has_front_trim:
@@ -562,6 +647,14 @@ def run(header, netlist_text, folder, corner, vdd):
     large_ctle = pulse_from_waves(large_waves, "ctle_v", LANE_SWING_A)
     small_ctle = pulse_from_waves(small_waves, "ctle_v", SMALL_SWING_A)
     small_la = pulse_from_waves(small_waves, "la_v", SMALL_SWING_A)
+
+    # Take the pulses at every CTLE code through the AC ratios to the run code
+    code_tables = []
+    for code in range(CTLE_CODES):
+        table = read_table(folder / f"ctle_code_{code}.dat", ["frequency", "ctle_re", "ctle_im", "la_re", "la_im"])
+        code_tables.append(table)
+    code_pulses = ctle_code_pulses(code_tables, {"ctle_large": large_ctle.values, "ctle_small": small_ctle.values,
+                                                 "la_small": small_la.values}, large_ctle.step)
 
     # Read the noise at each sink current
     names = []
@@ -658,6 +751,11 @@ def run(header, netlist_text, folder, corner, vdd):
             "ctle_pulse_large_v_per_a": list(large_ctle.values),
             "ctle_pulse_small_v_per_a": list(small_ctle.values),
             "la_pulse_small_v_per_a": list(small_la.values),
+            "ctle_run_code": CTLE_RUN_CODE,
+            "ctle_boost_8g_db": code_pulses["boost_db"],
+            "ctle_pulse_large_v_per_a_by_code": code_pulses["ctle_large"],
+            "ctle_pulse_small_v_per_a_by_code": code_pulses["ctle_small"],
+            "la_pulse_small_v_per_a_by_code": code_pulses["la_small"],
             "la_in_v": list(la_table["la_in_v"][order]),
             "la_out_v": list(la_table["la_out_v"][order]),
             "notes": notes,

@@ -114,7 +114,8 @@ def test_ripple_span():
 
 def result(seed, finished=True):
     return {"seed": seed, "finished": finished, "stop_code": 254, "search_time_us": 220.0,
-            "trims": {}, "ctle_code": 1, "flags": {}, "train_state": 5, "states": [], "trace": []}
+            "trims": {}, "ctle_code": 1, "ctle_margins": [64, 64, 64, 64], "flags": {}, "train_state": 5,
+            "states": [], "trace": []}
 
 
 def test_results_read(tmp_path):
@@ -156,3 +157,19 @@ def test_results_missing_key_fails(tmp_path):
     path.write_text(json.dumps({"seeds": [broken]}))
     with pytest.raises(RuntimeError):
         training.read_results(path, [1])
+
+
+# CTLE step fields of STATUS and CTLE_MARGINS
+
+def test_margins_known_answer():
+    import logic_bus
+    assert logic_bus.margins(0x40_1A_00_2F) == [0x2F, 0x00, 0x1A, 0x40]
+    assert logic_bus.margins(0x2F_00_1A_40) == [0x40, 0x1A, 0x00, 0x2F]
+
+
+def test_status_ctle_state_and_flag():
+    import logic_bus
+    ctle = logic_bus.flags(1 << 12 | 1 << 13)
+    assert ctle["train_state"] == 8 and ctle["timeout_ctle"] == 1 and ctle["timeout_front"] == 0
+    front = logic_bus.flags(7 << 8 | 1 << 11)
+    assert front["train_state"] == 7 and front["timeout_front"] == 1 and front["timeout_ctle"] == 0

@@ -11,11 +11,17 @@ ROOT = Path(__file__).resolve().parents[2]
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
-from model import apd  # noqa: E402
+from model import apd, ber, corner  # noqa: E402
 
 SUBSTEP_S = 20e-9
 COMPARE_DELAY_PS = 200
 BIT_RATE = 16e9
+TRAIN_CTLE = 8
+# States of the CTLE step in which the checker reads data
+CTLE_COUNTING = (1, 2, 3, 4)
+PATTERN_BITS = 127
+# Slicer inputs are kept for gains 0.5 % apart
+GAIN_RATIO = 1.005
 
 # Keys read from the corner parameters, with the list length where one is fixed
 REQUIRED = {
@@ -172,6 +178,13 @@ class Lane:
         self.input_noise_a = parameters["input_noise_a"]
         self.lpf_of_photocurrent = lpf_of_photocurrent
         self.ripple = prbs7_ripple(ripple_lsb) if ripple_lsb > 0.0 else None
+        self.pattern = prbs7_bits(PATTERN_BITS)
+        self.pattern_index = 0
+        self.slicer_inputs = {}
+        self.limiter = None
+        self.data_words = 0
+        self.data_bits = []
+        self.data_gains = {}
 
         self.time = self.now()
         self.target_v = apd.reverse_voltage(0)
@@ -282,14 +295,54 @@ class Lane:
             if self.zero:
                 self.drift_lsb = 64.0
 
-    # Slicer bits from offset, trim and noise while zero is asserted
+    def slicer_input(self, ctle_code, multiplication=None):
+        """Noiseless slicer input and its noise for each pattern bit, in mV, at the present bias
+        or at a given APD gain.
+
+        The input noise (the larger of front-end and chain, plus the multiplied shot noise of
+        the bit's level) is taken to the CTLE output by its midband gain and through the LA by
+        its local slope at the bit, then the slicer noise is added.
+        """
+        if multiplication is None:
+            multiplication = apd.gain_at_voltage(self.supply_v, self.breakdown)
+            self.data_gains[ctle_code] = multiplication
+        key = (ctle_code, round(math.log(multiplication) / math.log(GAIN_RATIO)))
+        if key not in self.slicer_inputs:
+            if self.limiter is None:
+                self.limiter, _ = corner.amplifier(self.parameters)
+            one_w, zero_w = ber.optical_levels(self.power_w)
+            swing = multiplication * apd.RESPONSIVITY * (one_w - zero_w)
+            samples, slope = corner.slicer_samples(self.parameters, ctle_code, swing, self.pattern, self.limiter)
+            noise_a = corner.noise_for_ber(self.parameters)
+            levels = numpy.where(numpy.array(self.pattern) == 1, one_w, zero_w) * apd.RESPONSIVITY
+            shot = numpy.array([ber.shot_noise_variance(level, multiplication) for level in levels])
+            ctle_v = numpy.sqrt(noise_a ** 2 + shot) * self.parameters["model"]["ctle_mid_ohm"]
+            noise_mv = numpy.hypot(slope * ctle_v * 1e3, self.slicer_noise_mv)
+            self.slicer_inputs[key] = (samples * 1e3, noise_mv)
+        return self.slicer_inputs[key]
+
+    # Slicer bits from offset, trim and noise while zero is asserted, and PRBS7 through the
+    # model's eye while the CTLE step runs with the checker on
     async def slicers(self):
-        from cocotb.triggers import RisingEdge
+        from cocotb.triggers import First, RisingEdge, ValueChange
         dut = self.dut
+        train = dut.logic_top.train.state
+        checker = dut.logic_top.prbs_enable
+        step = dut.logic_top.ctle.state
         while True:
-            if not int(dut.zero.value):
-                await RisingEdge(dut.zero)
+            zero = int(dut.zero.value)
+            data = (int(train.value) == TRAIN_CTLE and int(checker.value) == 1
+                    and int(step.value) in CTLE_COUNTING)
+            if not zero and not data:
+                await First(ValueChange(dut.zero), ValueChange(train), ValueChange(checker),
+                            ValueChange(step))
+                continue
             await RisingEdge(dut.clk_des)
+            if not zero:
+                if not self.data_bits:
+                    self.advance(self.now())
+                self.drive_data()
+                continue
             words = []
             for offset_mv, trim in zip(self.slicer_offsets_mv,
                                        (int(dut.trim_slicer0.value), int(dut.trim_slicer1.value))):
@@ -299,6 +352,30 @@ class Lane:
                 words.append(sum(int(b) << i for i, b in enumerate(bits)))
             dut.demux0.value = words[0]
             dut.demux1.value = words[1]
+
+    def drive_data(self):
+        """Eight PRBS7 bits of one 2 GHz cycle, even bits to slicer A and odd bits to slicer B.
+
+        The code and trims are read once a word, since they change only on clk_word, and the
+        bits of a whole word are decided at once.
+        """
+        dut = self.dut
+        if not self.data_bits:
+            code = int(dut.z1.value) * 2 + int(dut.z0.value)
+            samples, noise = self.slicer_input(code)
+            trims = (int(dut.trim_slicer0.value), int(dut.trim_slicer1.value))
+            nets = numpy.array([offset + self.slicer_trim_mv[signed(trim, 6) + 32]
+                                for offset, trim in zip(self.slicer_offsets_mv, trims)])
+            index = (self.pattern_index + numpy.arange(32)) % PATTERN_BITS
+            values = samples[index] + noise[index] * self.random.standard_normal(32) + numpy.tile(nets, 16)
+            self.pattern_index = (self.pattern_index + 32) % PATTERN_BITS
+            ones = (values > 0.0).reshape(4, 4, 2)
+            weights = numpy.array([1, 2, 4, 8])
+            self.data_bits = [(int(ones[c, :, 0] @ weights), int(ones[c, :, 1] @ weights)) for c in range(4)]
+        even, odd = self.data_bits.pop(0)
+        self.data_words += 1
+        dut.demux0.value = even
+        dut.demux1.value = odd
 
     async def state_watch(self):
         from cocotb.triggers import First, ValueChange
@@ -329,6 +406,14 @@ class Lane:
             await RisingEdge(dut.logic_top.reading_done)
             await ReadOnly()
             self.readings.append((self.now(), int(dut.bias_code.value), int(dut.logic_top.reading.value)))
+
+
+def prbs7_bits(count, seed=0x7F):
+    """PRBS7 bits, x^7 + x^6 + 1, as the checker predicts them."""
+    bits = [(seed >> i) & 1 for i in range(7)]
+    while len(bits) < count:
+        bits.append(bits[-6] ^ bits[-7])
+    return bits[:count]
 
 
 def signed(value, bits):

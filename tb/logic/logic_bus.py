@@ -24,10 +24,17 @@ PRBS_ERRORS = 16
 TRIM_FRONT = 17
 FRONT_TARGET = 18
 TIMEOUT_FRONT = 19
+TIMEOUT_CTLE = 20
+CTLE_MARGINS = 21
+
+# Control bits
+CONTROL_PRBS_ENABLE = 0x4
+CONTROL_CTLE_KEEP = 0x8
+CONTROL_TRAIN = 0x100
 
 # Training and search states
 TRAIN_DCOC, TRAIN_SLICER0, TRAIN_SLICER1, TRAIN_SEARCH = 1, 2, 3, 4
-TRAIN_LOCKED, TRAIN_HALTED, TRAIN_FRONT = 5, 6, 7
+TRAIN_LOCKED, TRAIN_HALTED, TRAIN_FRONT, TRAIN_CTLE = 5, 6, 7, 8
 SEARCH_WAIT, SEARCH_PARK = 4, 5
 
 
@@ -82,6 +89,11 @@ async def train(dut, lane, limit_us=800.0, registers=()):
     return start
 
 
+def margins(value):
+    """Margin of each CTLE code in slicer trim codes, code 0 first."""
+    return [(value >> (8 * code)) & 0xFF for code in range(4)]
+
+
 def flags(status):
     return {
         "locked": status & 1,
@@ -92,7 +104,8 @@ def flags(status):
         "timeout_search": (status >> 5) & 1,
         "search_wait": (status >> 6) & 1,
         "prbs_locked": (status >> 7) & 1,
-        "train_state": (status >> 8) & 7,
+        "train_state": (status >> 8) & 7 | ((status >> 12) & 1) << 3,
         "timeout_front": (status >> 11) & 1,
+        "timeout_ctle": (status >> 13) & 1,
         "bias_code": (status >> 16) & 0xFF,
     }

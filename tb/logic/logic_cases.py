@@ -5,6 +5,7 @@ import sys
 from pathlib import Path
 
 import cocotb
+import numpy
 from cocotb.triggers import ReadOnly, RisingEdge, Timer
 
 HERE = Path(__file__).resolve().parent
@@ -15,15 +16,18 @@ for path in (str(ROOT), str(HERE)):
 
 import lane_model  # noqa: E402
 from lane_model import Lane, model_first_limit_code, model_reading, signed  # noqa: E402
-from logic_bus import (CEILING, CONTROL, FORCED_CODE, LIMIT, PRBS_ERRORS, SEARCH_PARK,  # noqa: E402
-                       SEARCH_WAIT, START_CODE, STATUS, TIMEOUT_DCOC, TIMEOUT_FRONT, TIMEOUT_SEARCH,
-                       TIMEOUT_SLICER0, TIMEOUT_SLICER1, TRAIN_DCOC, TRAIN_FRONT, TRAIN_HALTED,
-                       TRAIN_LOCKED, TRAIN_SEARCH, TRAIN_SLICER0, TRAIN_SLICER1, TRIM_DCOC, TRIM_FRONT,
-                       TRIM_SLICER0, TRIM_SLICER1, flags, read, reset, train, write)
+from logic_bus import (CEILING, CONTROL, CONTROL_CTLE_KEEP, CONTROL_PRBS_ENABLE,  # noqa: E402
+                       CTLE_MARGINS, CTLE_ZERO, FORCED_CODE, LIMIT, PRBS_ERRORS, SEARCH_PARK,
+                       SEARCH_WAIT, START_CODE, STATUS, TIMEOUT_CTLE, TIMEOUT_DCOC, TIMEOUT_FRONT,
+                       TIMEOUT_SEARCH, TIMEOUT_SLICER0, TIMEOUT_SLICER1, TRAIN_CTLE, TRAIN_DCOC,
+                       TRAIN_FRONT, TRAIN_HALTED, TRAIN_LOCKED, TRAIN_SEARCH, TRAIN_SLICER0,
+                       TRAIN_SLICER1, TRIM_DCOC, TRIM_FRONT, TRIM_SLICER0, TRIM_SLICER1, flags,
+                       margins, read, reset, train, write)
 from model import apd  # noqa: E402
 from rxlane.trim import binary_trim  # noqa: E402
 
-TRAINING_ORDER = [0, TRAIN_DCOC, TRAIN_FRONT, TRAIN_SLICER0, TRAIN_SLICER1, TRAIN_SEARCH, TRAIN_LOCKED]
+TRAINING_ORDER = [0, TRAIN_DCOC, TRAIN_FRONT, TRAIN_SLICER0, TRAIN_SLICER1, TRAIN_SEARCH, TRAIN_CTLE,
+                  TRAIN_LOCKED]
 RIPPLE_LSB = 0.1
 
 
@@ -260,13 +264,14 @@ async def case10_training(dut):
 
     # Force each step's own time-out
     steps = ((TIMEOUT_DCOC, TRAIN_DCOC, 2), (TIMEOUT_FRONT, TRAIN_FRONT, 11),
-             (TIMEOUT_SLICER0, TRAIN_SLICER0, 3), (TIMEOUT_SLICER1, TRAIN_SLICER1, 4))
+             (TIMEOUT_SLICER0, TRAIN_SLICER0, 3), (TIMEOUT_SLICER1, TRAIN_SLICER1, 4),
+             (TIMEOUT_CTLE, TRAIN_CTLE, 13))
     for index, (address, step, bit) in enumerate(steps):
         lane = Lane(dut, parameters(), power_dbm=-20.0, seed=12 + index)
         await reset(dut)
         await train(dut, lane, registers=[(address, 100)])
         raw = await read(dut, STATUS)
-        timeouts = raw & (0xF << 2 | 1 << 11)
+        timeouts = raw & (0xF << 2 | 1 << 11 | 1 << 13)
         dut._log.info(f"case 10 time-out on step {step}: order {lane.train_states}, "
                       f"time-out flags {timeouts:012b}")
         assert timeouts == 1 << bit
@@ -379,3 +384,111 @@ async def case14_pattern_ripple(dut):
     _, status, stop, duration, results = await search_case(
         dut, f"case 14 -20 dBm ripple {RIPPLE_LSB} LSB", -20.0, seed=41, ripple_lsb=RIPPLE_LSB)
     check_stop(status, results, duration)
+
+
+# Per-bit error probability that the model takes as error-free over the step's count of words
+CTLE_CLEAR_Q = 3.3
+# Trim codes by which the RTL's margin may miss the model's at the noisy edges
+CTLE_MARGIN_TOLERANCE = 4
+CTLE_FORCED_CODE = 226
+
+
+def model_ctle_margins(lane, trained_trim):
+    """Slicer A trim codes without errors at each CTLE code, from the model's eye at the APD gain
+    that the CTLE step compared the codes at.
+
+    A trim is clear when every pattern bit lies CTLE_CLEAR_Q of its own noise on the right side
+    of the threshold, and the margin is the run of clear trims that holds the trained trim.
+    """
+    result = []
+    for code in range(4):
+        samples, noise = lane.slicer_input(code, lane.data_gains[code])
+        bits = numpy.array(lane.pattern) * 2 - 1
+
+        def clear(trim):
+            net = lane.slicer_offsets_mv[0] + lane.slicer_trim_mv[trim + 32]
+            return bool(numpy.all(bits * (samples + net) > CTLE_CLEAR_Q * noise))
+
+        if not clear(trained_trim):
+            result.append(0)
+            continue
+        top = trained_trim
+        while top < 31 and clear(top + 1):
+            top += 1
+        bottom = trained_trim
+        while bottom > -32 and clear(bottom - 1):
+            bottom -= 1
+        result.append(top - bottom + 1)
+    return result
+
+
+def model_ctle_choice(margins_by_code, written):
+    """The RTL's rule: the written code unless another has a strictly wider margin."""
+    best = written
+    for code in range(4):
+        if margins_by_code[code] > margins_by_code[best]:
+            best = code
+    return best
+
+
+async def ctle_case(dut, name, corner, seed, power_dbm=-20.0, registers=()):
+    """Train with the checker on and return the RTL's code and margins with the model's."""
+    lane = Lane(dut, corner, power_dbm=power_dbm, seed=seed)
+    await reset(dut)
+    written = await read(dut, CTLE_ZERO)
+    await write(dut, CONTROL, CONTROL_PRBS_ENABLE)
+    await train(dut, lane, registers=registers)
+    status = flags(await read(dut, STATUS))
+    code = await read(dut, CTLE_ZERO)
+    found = margins(await read(dut, CTLE_MARGINS))
+    expected = model_ctle_margins(lane, signed(await read(dut, TRIM_SLICER0), 6))
+    choice = model_ctle_choice(expected, written)
+    gains = ", ".join(f"{lane.data_gains[code]:.2f}" for code in range(4))
+    dut._log.info(f"{name} ({corner['corner']}): bias code {status['bias_code']}, gains compared {gains}, "
+                  f"states {lane.train_states}, "
+                  f"RTL code {code} margins {found}, model code {choice} margins {expected}, "
+                  f"{lane.data_words} data cycles")
+    return status, written, code, found, expected, choice
+
+
+def check_ctle(status, code, found, expected, choice):
+    assert status["locked"] == 1, "training did not lock"
+    assert status["timeout_ctle"] == 0, "the CTLE step timed out"
+    for value, want in zip(found, expected):
+        assert abs(value - want) <= CTLE_MARGIN_TOLERANCE, f"RTL margins {found} against the model's {expected}"
+    assert expected[code] >= expected[choice] - CTLE_MARGIN_TOLERANCE, \
+        f"RTL code {code} (model margin {expected[code]}) against the model's code {choice} ({expected[choice]})"
+
+
+@cocotb.test()
+async def case15_ctle_each_corner(dut):
+    """CTLE code at the searched bias, -20 dBm, at each corner, against the model's choice"""
+    for seed, name in ((51, "LOGIC_PARAMETERS"), (52, "LOGIC_PARAMETERS_SLOW"), (53, "LOGIC_PARAMETERS_FAST")):
+        status, _, code, found, expected, choice = await ctle_case(dut, "case 15", parameters(name), seed)
+        check_ctle(status, code, found, expected, choice)
+
+
+@cocotb.test()
+async def case16_ctle_moves_default(dut):
+    """CTLE code at a forced bias where the default code 01 has the narrower margin, and the keep bit"""
+    corner = parameters()
+    registers = [(FORCED_CODE, CTLE_FORCED_CODE), (CONTROL, CONTROL_PRBS_ENABLE | 1)]
+    status, written, code, found, expected, choice = await ctle_case(
+        dut, f"case 16 forced {CTLE_FORCED_CODE}", corner, 54, registers=registers)
+    check_ctle(status, code, found, expected, choice)
+    assert written == 1, f"CTLE_ZERO resets to {written}, not 01"
+    assert expected[written] < max(expected) - CTLE_MARGIN_TOLERANCE, \
+        f"the model gives the default code a margin of {expected[written]} against {max(expected)}"
+    assert code != written, "training kept the default code"
+
+    # Keep a written code and skip the step
+    lane = Lane(dut, corner, power_dbm=-20.0, seed=55)
+    await reset(dut)
+    await write(dut, CTLE_ZERO, 2)
+    await train(dut, lane, registers=[(FORCED_CODE, CTLE_FORCED_CODE),
+                                      (CONTROL, CONTROL_PRBS_ENABLE | CONTROL_CTLE_KEEP | 1)])
+    status = flags(await read(dut, STATUS))
+    kept = await read(dut, CTLE_ZERO)
+    dut._log.info(f"case 16 keep: states {lane.train_states}, CTLE_ZERO {kept}, locked {status['locked']}")
+    assert TRAIN_CTLE not in lane.train_states
+    assert kept == 2 and status["locked"] == 1

@@ -15,10 +15,13 @@ CORNERS = ("tt", "slow", "fast")
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("corners", nargs="*", default=list(CORNERS), choices=CORNERS)
+    parser.add_argument("corners", nargs="*", help="tt, slow or fast; all three when none is given")
     arguments = parser.parse_args()
+    unknown = [corner for corner in arguments.corners if corner not in CORNERS]
+    if unknown:
+        parser.error(f"unknown corner {', '.join(unknown)}; choose from {', '.join(CORNERS)}")
 
-    for corner in arguments.corners:
+    for corner in arguments.corners or CORNERS:
         # Run the model bench at the corner through sign-off
         out = ROOT / "build" / f"corner_parameters_{corner}"
         print(f"running the model bench at {corner} in {out}", flush=True)
