@@ -109,7 +109,8 @@ module rx_ctle #(
                         start_trim <= 8'($signed(trained_trim));
                         trim       <= 8'($signed(trained_trim));
                         count      <= 8'd0;
-                        state      <= SETTLE;
+                        hold_count <= 16'd0;
+                        state      <= HOLD;
                     end
                 end
 
@@ -190,7 +191,8 @@ module rx_ctle #(
                     end
                 end
 
-                // Let the bias supply settle on the lower code
+                // Let the bias supply settle on the held code, which in forced mode has just
+                // returned from code 0 of the front-end trim, and on each lower code
                 default: begin
                     hold_count <= hold_count + 16'd1;
                     if (hold_count >= step_wait) state <= SETTLE;
