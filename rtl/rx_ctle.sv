@@ -1,10 +1,10 @@
 // CTLE zero selection on PRBS
 
 module rx_ctle #(
-    parameter int SETTLE_WORDS   = 12,
-    parameter int COUNT_WORDS    = 32,
-    parameter int BACKOFF_CODES  = 8,
-    parameter int BACKOFF_MARGIN = 32
+    parameter int SETTLE_WORDS  = 12,
+    parameter int COUNT_WORDS   = 32,
+    parameter int BACKOFF_CODES = 8,
+    parameter int SCOUT_TRIMS   = 16
 ) (
     input  logic        clk,
     input  logic        rst_n,
@@ -30,10 +30,14 @@ module rx_ctle #(
     localparam logic [2:0] DECIDE = 3'd3;
     localparam logic [2:0] NEXT   = 3'd4;
     localparam logic [2:0] HOLD   = 3'd5;
+    localparam logic [2:0] RELOCK = 3'd6;
 
     localparam logic [1:0] CENTRE = 2'd0;
     localparam logic [1:0] UP     = 2'd1;
     localparam logic [1:0] DOWN   = 2'd2;
+    localparam logic [1:0] SCOUT  = 2'd3;
+
+    localparam logic signed [7:0] SCOUT_SPAN = 8'(SCOUT_TRIMS);
 
     // One past each end of the trim range, taken as failing without a test
     localparam logic signed [7:0] ABOVE_TOP    = 8'sd32;
@@ -41,12 +45,12 @@ module rx_ctle #(
 
     logic [2:0]        state;
     logic [1:0]        phase;
-    logic              scouting;
     logic [15:0]       hold_count;
     logic [7:0]        count;
     logic              failed;
     logic signed [7:0] trim;
     logic signed [7:0] start_trim;
+    logic signed [7:0] next_trim;
     logic signed [7:0] up_pass;
     logic signed [7:0] up_fail;
     logic signed [7:0] down_pass;
@@ -54,6 +58,9 @@ module rx_ctle #(
     logic signed [7:0] up_middle;
     logic signed [7:0] down_middle;
     logic [7:0]        margin;
+    logic signed [7:0] scout_high;
+    logic signed [7:0] scout_low;
+    logic signed [7:0] start_high;
 
     // Slicer A decides the even bits of the word
     logic [15:0] even_errors;
@@ -65,6 +72,11 @@ module rx_ctle #(
     assign up_middle   = (up_pass + up_fail) >>> 1;
     assign down_middle = (down_pass + down_fail) >>> 1;
     assign margin      = 8'(up_pass - down_pass + 8'sd1);
+
+    // Trims half the range either side of the trained trim, within the range
+    assign scout_high = start_trim + SCOUT_SPAN > 8'sd31 ? 8'sd31 : start_trim + SCOUT_SPAN;
+    assign scout_low  = start_trim - SCOUT_SPAN < -8'sd32 ? -8'sd32 : start_trim - SCOUT_SPAN;
+    assign start_high = $signed(trained_trim) + SCOUT_SPAN > 8'sd31 ? 8'sd31 : $signed(trained_trim) + SCOUT_SPAN;
 
     // Keep the written code unless another code has a strictly wider margin
     always_comb begin
@@ -81,6 +93,7 @@ module rx_ctle #(
             failed     <= 1'b0;
             trim       <= 8'sd0;
             start_trim <= 8'sd0;
+            next_trim  <= 8'sd0;
             up_pass    <= 8'sd0;
             up_fail    <= 8'sd0;
             down_pass  <= 8'sd0;
@@ -89,7 +102,6 @@ module rx_ctle #(
             margins    <= 32'd0;
             busy       <= 1'b0;
             done       <= 1'b0;
-            scouting   <= 1'b0;
             hold_count <= 16'd0;
             bias_code  <= 8'd0;
         end else begin
@@ -101,13 +113,13 @@ module rx_ctle #(
                 IDLE: begin
                     if (start) begin
                         busy       <= 1'b1;
-                        scouting   <= 1'b1;
                         bias_code  <= held_code;
                         ctle_code  <= written_code;
                         margins    <= 32'd0;
-                        phase      <= CENTRE;
+                        phase      <= SCOUT;
                         start_trim <= 8'($signed(trained_trim));
                         trim       <= 8'($signed(trained_trim));
+                        next_trim  <= start_high;
                         count      <= 8'd0;
                         hold_count <= 16'd0;
                         state      <= HOLD;
@@ -131,10 +143,27 @@ module rx_ctle #(
                     if (count >= 8'(COUNT_WORDS - 1)) state <= DECIDE;
                 end
 
-                // Narrow the error-free edge above the trained trim, then the one below
+                // Lower the bias while the written code is clear half the trim range either
+                // side, then narrow each code's error-free edge above the trained trim and below
                 DECIDE: begin
                     state <= NEXT;
                     case (phase)
+                        SCOUT: begin
+                            state <= SETTLE;
+                            if (failed || trim < start_trim && bias_code < 8'(BACKOFF_CODES)) begin
+                                phase     <= CENTRE;
+                                trim      <= start_trim;
+                                ctle_code <= 2'd0;
+                            end else if (trim > start_trim) begin
+                                trim <= scout_low;
+                            end else begin
+                                bias_code  <= bias_code - 8'(BACKOFF_CODES);
+                                trim       <= start_trim;
+                                next_trim  <= scout_high;
+                                hold_count <= 16'd0;
+                                state      <= HOLD;
+                            end
+                        end
                         CENTRE: begin
                             up_pass   <= start_trim;
                             up_fail   <= ABOVE_TOP;
@@ -148,7 +177,7 @@ module rx_ctle #(
                             end
                         end
                         UP:      if (failed) up_fail <= trim; else up_pass <= trim;
-                        default: if (failed) down_fail <= trim; else down_pass <= trim;
+                        DOWN:    if (failed) down_fail <= trim; else down_pass <= trim;
                     endcase
                 end
 
@@ -166,19 +195,7 @@ module rx_ctle #(
                     end else begin
                         phase <= CENTRE;
                         trim  <= start_trim;
-
-                        // Lower the bias while the written code's eye spans the trim range
-                        if (scouting) begin
-                            if (margin > 8'(BACKOFF_MARGIN) && bias_code >= 8'(BACKOFF_CODES)) begin
-                                bias_code  <= bias_code - 8'(BACKOFF_CODES);
-                                hold_count <= 16'd0;
-                                state      <= HOLD;
-                            end else begin
-                                scouting  <= 1'b0;
-                                ctle_code <= 2'd0;
-                                state     <= SETTLE;
-                            end
-                        end else if (ctle_code == 2'd3) begin
+                        if (ctle_code == 2'd3) begin
                             margins[8 * ctle_code +: 8] <= margin;
                             state <= IDLE;
                             busy  <= 1'b0;
@@ -193,9 +210,23 @@ module rx_ctle #(
 
                 // Let the bias supply settle on the held code, which in forced mode has just
                 // returned from code 0 of the front-end trim, and on each lower code
-                default: begin
+                HOLD: begin
                     hold_count <= hold_count + 16'd1;
-                    if (hold_count >= step_wait) state <= SETTLE;
+                    if (hold_count >= step_wait) begin
+                        count <= 8'd0;
+                        state <= RELOCK;
+                    end
+                end
+
+                // Give the checker time to lock again at the trained trim, since the eye
+                // moved with the bias, before the trim leaves it
+                default: begin
+                    count <= count + 8'd1;
+                    if (count >= 8'(2 * SETTLE_WORDS - 1)) begin
+                        count <= 8'd0;
+                        trim  <= next_trim;
+                        state <= SETTLE;
+                    end
                 end
             endcase
         end

@@ -95,8 +95,8 @@ module rx_regs (
     // less than one step (about 1 LSB) below it, which keeps lpf above the 4 LSB floor.
     localparam logic [8:0] FRONT_TARGET_RESET = 9'd24;
 
-    // CTLE step of up to 32 bias steps down and four codes, each a step wait and at most
-    // 13 trials of 44 words, about 120 000 cycles at the reset step wait
+    // CTLE step: a step wait and two trials of 40 words for each of up to 32 bias steps
+    // down, then four codes of at most 13 trials, about 56 000 cycles at the reset step wait
     localparam logic [23:0] TIMEOUT_CTLE_RESET = 24'd150_000;
 
     // Step wait of 3 us at 500 MHz

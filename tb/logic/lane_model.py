@@ -18,7 +18,7 @@ COMPARE_DELAY_PS = 200
 BIT_RATE = 16e9
 TRAIN_CTLE = 8
 # States of the CTLE step in which the checker reads data
-CTLE_COUNTING = (1, 2, 3, 4)
+CTLE_COUNTING = (1, 2, 3, 4, 6)
 PATTERN_BITS = 127
 # Slicer inputs are kept for gains 0.5 % apart
 GAIN_RATIO = 1.005
@@ -337,12 +337,14 @@ class Lane:
                 await First(ValueChange(dut.zero), ValueChange(train), ValueChange(checker),
                             ValueChange(step))
                 continue
-            await RisingEdge(dut.clk_des)
             if not zero:
-                if not self.data_bits:
-                    self.advance(self.now())
-                self.drive_data()
+                # Drive a whole word before the conditions are read again
+                self.advance(self.now())
+                for _ in range(4):
+                    await RisingEdge(dut.clk_des)
+                    self.drive_data()
                 continue
+            await RisingEdge(dut.clk_des)
             words = []
             for offset_mv, trim in zip(self.slicer_offsets_mv,
                                        (int(dut.trim_slicer0.value), int(dut.trim_slicer1.value))):
