@@ -392,7 +392,7 @@ CTLE_COUNT_BITS = 512
 # Trim codes by which the model's margin at the RTL's code may miss its widest, four at each
 # edge. One count of the step is a single draw, so an edge can move by several codes.
 CTLE_MARGIN_TOLERANCE = 8
-CTLE_FORCED_CODE = 226
+CTLE_FORCED_CODE = 216
 
 
 def model_ctle_margins(lane, trained_trim):
