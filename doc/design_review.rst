@@ -120,9 +120,13 @@ run on the shortest bench that shows it where the part exists.
      - Nothing in training selects the CTLE zero, and a bench that sets it from the known corner hides the
        wrong equalisation of slow and fast parts.
      - Costs sensitivity at slow and fast
-     - Not built yet. A training step on PRBS that tries the four settings and keeps the one with the widest
-       trim margin is planned.
-     - Pending with the corners. The lane at typical runs at the register default, 01.
+     - The CTLE step of training (state 8, ``rx_ctle``) follows the search. It lowers the bias until the
+       eye of the written code fits the slicer trim range, then counts PRBS checker errors on slicer A over
+       the trim range at each of the four codes and keeps the code with the widest error-free run. The
+       model's block runs give the pulses at each code, and the model and the lane run at the trained code.
+     - ``logic`` bench cases 15 (each corner against the model's choice) and 16 (a bias where 01 has no
+       margin, and the keep bit); ``model`` figures ``ctle_margin_code0`` to ``3`` against
+       ``ctle_eye_mv_code0`` to ``3``.
    * - 15
      - The handoff from the demux to the 2 GHz logic has no defined capture edge, so some of the eight bits
        can be captured a cycle late.

@@ -966,6 +966,40 @@ brought the model bench's input noise to 1.70 to 1.76 µA and M_opt to codes
 missed by three codes. The limit is now 15, between the noiseless second
 differences at codes 251 and 252 of all three corners.
 
+CTLE margins saturated at the searched bias
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first CTLE step compared the four codes at the searched bias. There the eye after the
+limiting amplifier is about 710 mV high at -20 dBm in the model, against a slicer trim range of
+-88 to +86 mV, so no trim reached an error at any code. In the model bench run at typical
+(first version of ``rx_ctle``, stopped after 16 of its seeds) every seed measured 64 trim codes
+at all four codes, and the step kept the written code, 01, on the tie. The step now lowers the
+bias in 8-code steps from the searched code, one step wait each, for as long as the written code
+stays clear 16 trims above and below its trained trim, and compares the codes at the first bias
+where it does not. That is the smallest signal with an eye inside the trim range, near the
+sensitivity, and the bias returns to the searched code when the step ends.
+
+Checker lock lost over the bias wait
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the trial trim moved to its scout value before the bias wait, the first count after each
+wait failed, and the step compared the codes at the searched bias again (64 at every code, one
+training at typical on the logic model). The checker had dropped its lock while the model's
+data stood still during the wait, and it cannot lock again at a trim where slicer A makes errors.
+The step now holds the trained trim through the wait and 24 words after it, so that the checker
+locks on clean data before the trim moves.
+
+CTLE code within the margin noise
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+This is not fixed. Each trial is one count of 32 words, so an edge of the error-free run moves
+by a few trim codes from one draw to the next. At the bias where the step compares, the model's
+margins of codes 10 and 11 lie within about 4 trim codes of each other, and the 20 seeds of the
+model bench at typical chose code 11 nine times, 10 six times and 01 five times (first version
+of the step). Code 00 was never chosen, since at that signal it loses 13 to 16 trim codes
+against the others. The model bench reports the code most seeds chose and the mean margin of
+each code. Counting more words would narrow the spread at the cost of simulation time.
+
 Model
 -----
 
@@ -1008,6 +1042,16 @@ its own offset of about 8 mV, so the step went from -8 mV to +1 mV. The run now 
 onto +1 mV and -1 mV and takes half the difference. A ``reset`` between the two runs also
 dropped an ``alter`` of the photocurrent, which is now a parameter. The run reads
 1.16 LSB/µs/mV at typical.
+
+CTLE noise the same at every code
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+This is not fixed. The pulses at codes other than 01 come from the pulse runs at 01 through
+the ratio of the chain's AC transfer at each code to that at 01, from the pad to the CTLE and
+to the LA outputs. The input noise at the slicer uses the noise run at 01 for every code, so
+the extra noise that a higher boost passes is not in the model, and the CTLE step on the model
+leans toward the most boost. The large pulse takes the same linear ratio, so any compression of
+the CTLE that differs between codes is not in it either.
 
 Jitter out in the tails
 ~~~~~~~~~~~~~~~~~~~~~~~
