@@ -110,10 +110,12 @@ module rx_ctle #(
                 state <= IDLE;
                 busy  <= 1'b0;
             end else case (state)
+                // Follow the held code, so that the lane's bias does not move when the
+                // training state hands the bias to this step
                 IDLE: begin
+                    bias_code <= held_code;
                     if (start) begin
                         busy       <= 1'b1;
-                        bias_code  <= held_code;
                         ctle_code  <= written_code;
                         margins    <= 32'd0;
                         phase      <= SCOUT;
