@@ -989,16 +989,38 @@ data stood still during the wait, and it cannot lock again at a trim where slice
 The step now holds the trained trim through the wait and 24 words after it, so that the checker
 locks on clean data before the trim moves.
 
+Bias at code 0 for one cycle at the CTLE step
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``rx_ctle`` loaded the held bias code only on its start, in the same cycle in which the
+training state handed the bias output to it, so ``bias_code`` read 0 for one cycle when the step
+began. The logic bench's ceiling case saw the bias codes 241, 0, 241 and failed its step-down
+check. The step's own first wait hid the glitch from its counts. The step now follows the held
+code whenever it is idle, and the case passes again.
+
 CTLE code within the margin noise
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 This is not fixed. Each trial is one count of 32 words, so an edge of the error-free run moves
 by a few trim codes from one draw to the next. At the bias where the step compares, the model's
-margins of codes 10 and 11 lie within about 4 trim codes of each other, and the 20 seeds of the
-model bench at typical chose code 11 nine times, 10 six times and 01 five times (first version
-of the step). Code 00 was never chosen, since at that signal it loses 13 to 16 trim codes
-against the others. The model bench reports the code most seeds chose and the mean margin of
-each code. Counting more words would narrow the spread at the cost of simulation time.
+margins of codes 10 and 11 lie within about 4 trim codes of each other. Over the 20 seeds of the
+model bench, code 11 was chosen by 13 seeds at slow and 14 at fast, and at typical code 10 by 8
+seeds, 11 by 7 and 01 by 5. Code 00 loses 5 to 21 trim codes of mean margin against the others
+and was never the choice.
+The model bench reports the code most seeds chose and the mean margin of each code. Counting
+more words would narrow the spread at the cost of simulation time.
+
+Trained code against timing margin
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+This is not fixed. The trim margin follows the eye height, which rises with the boost, while the
+eye width falls with it. At the trained codes (10 at typical, 11 at slow and fast) the model
+bench gives -22.28, -21.80 and -22.50 dBm of sensitivity and 0.609, 0.438 and 0.672 UI of timing
+margin at -17 dBm. At code 01 the same corner parameters and searched codes give -22.19, -21.76
+and -22.29 dBm and 0.656, 0.531 and 0.703 UI (``model.corner.figures``). Training so gains up to
+0.2 dB of sensitivity and gives up to 0.09 UI of timing margin, which still clears the 0.25 UI
+row. A step that weighs the width needs a sampling phase that training can move, which the lane
+does not have.
 
 Model
 -----
