@@ -1019,8 +1019,11 @@ bench gives -22.28, -21.80 and -22.50 dBm of sensitivity and 0.609, 0.438 and 0.
 margin at -17 dBm. At code 01 the same corner parameters and searched codes give -22.19, -21.76
 and -22.29 dBm and 0.656, 0.531 and 0.703 UI (``model.corner.figures``). Training so gains up to
 0.2 dB of sensitivity and gives up to 0.09 UI of timing margin, which still clears the 0.25 UI
-row. A step that weighs the width needs a sampling phase that training can move, which the lane
-does not have.
+row. The transistor lane at slow (``lane`` bench, run at the code 11 that training found on the
+model) has no bit errors in 128 bits, a 0.724 UI eye 272.3 mV high (279.2 mV with twice the wire
+load), against 0.864 UI and 284.2 mV (288.2 mV) in the earlier run at code 01, so at slow the
+trained code narrows the eye and lowers it too. A step that weighs the width needs a sampling
+phase that training can move, which the lane does not have.
 
 Model
 -----
