@@ -1276,6 +1276,65 @@ because the dither repeats in every reading, so only the noise part of the sprea
 A difference over readings four codes apart, or a finer dither, would widen the noiseless
 margin itself.
 
+CTLE margins saturated at the searched bias
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first CTLE step compared the four codes at the searched bias. There the eye after the
+limiting amplifier is about 710 mV high at -20 dBm in the model, against a slicer trim range of
+-88 to +86 mV, so no trim reached an error at any code. In the model bench run at typical
+(first version of ``rx_ctle``, stopped after 16 of its seeds) every seed measured 64 trim codes
+at all four codes, and the step kept the written code, 01, on the tie. The step now lowers the
+bias in 8-code steps from the searched code, one step wait each, for as long as the written code
+stays clear 16 trims above and below its trained trim, and compares the codes at the first bias
+where it does not. That is the smallest signal with an eye inside the trim range, near the
+sensitivity, and the bias returns to the searched code when the step ends.
+
+Checker lock lost over the bias wait
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the trial trim moved to its scout value before the bias wait, the first count after each
+wait failed, and the step compared the codes at the searched bias again (64 at every code, one
+training at typical on the logic model). The checker had dropped its lock while the model's
+data stood still during the wait, and it cannot lock again at a trim where slicer A makes errors.
+The step now holds the trained trim through the wait and 24 words after it, so that the checker
+locks on clean data before the trim moves.
+
+Bias at code 0 for one cycle at the CTLE step
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``rx_ctle`` loaded the held bias code only on its start, in the same cycle in which the
+training state handed the bias output to it, so ``bias_code`` read 0 for one cycle when the step
+began. The logic bench's ceiling case saw the bias codes 241, 0, 241 and failed its step-down
+check. The step's own first wait hid the glitch from its counts. The step now follows the held
+code whenever it is idle, and the case passes again.
+
+CTLE code within the margin noise
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+This is not fixed. Each trial is one count of 32 words, so an edge of the error-free run moves
+by a few trim codes from one draw to the next. At the bias where the step compares, the model's
+margins of codes 10 and 11 lie within about 4 trim codes of each other. Over the 20 seeds of the
+model bench, code 11 was chosen by 13 seeds at slow and 14 at fast, and at typical code 10 by 8
+seeds, 11 by 7 and 01 by 5. Code 00 loses 5 to 21 trim codes of mean margin against the others
+and was never the choice.
+The model bench reports the code most seeds chose and the mean margin of each code. Counting
+more words would narrow the spread at the cost of simulation time.
+
+Trained code against timing margin
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+This is not fixed. The trim margin follows the eye height, which rises with the boost, while the
+eye width falls with it. At the trained codes (10 at typical, 11 at slow and fast) the model
+bench gives -22.28, -21.80 and -22.50 dBm of sensitivity and 0.609, 0.438 and 0.672 UI of timing
+margin at -17 dBm. At code 01 the same corner parameters and searched codes give -22.19, -21.76
+and -22.29 dBm and 0.656, 0.531 and 0.703 UI (``model.corner.figures``). Training so gains up to
+0.2 dB of sensitivity and gives up to 0.09 UI of timing margin, which still clears the 0.25 UI
+row. The transistor lane at slow (``lane`` bench, run at the code 11 that training found on the
+model) has no bit errors in 128 bits, a 0.724 UI eye 272.3 mV high (279.2 mV with twice the wire
+load), against 0.864 UI and 284.2 mV (288.2 mV) in the earlier run at code 01, so at slow the
+trained code narrows the eye and lowers it too. A step that weighs the width needs a sampling
+phase that training can move, which the lane does not have.
+
 Model
 -----
 
@@ -1318,6 +1377,16 @@ its own offset of about 8 mV, so the step went from -8 mV to +1 mV. The run now 
 onto +1 mV and -1 mV and takes half the difference. A ``reset`` between the two runs also
 dropped an ``alter`` of the photocurrent, which is now a parameter. The run reads
 1.16 LSB/µs/mV at typical.
+
+CTLE noise the same at every code
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+This is not fixed. The pulses at codes other than 01 come from the pulse runs at 01 through
+the ratio of the chain's AC transfer at each code to that at 01, from the pad to the CTLE and
+to the LA outputs. The input noise at the slicer uses the noise run at 01 for every code, so
+the extra noise that a higher boost passes is not in the model, and the CTLE step on the model
+leans toward the most boost. The large pulse takes the same linear ratio, so any compression of
+the CTLE that differs between codes is not in it either.
 
 Jitter out in the tails
 ~~~~~~~~~~~~~~~~~~~~~~~
