@@ -728,7 +728,7 @@ def run(header, netlist_text, folder, corner, vdd):
     large = read_figures(outputs["pulse_large"], ["sink_op_ua", "pad_v", "la_dc_mv", "lpf_op_v",
                                                   "chain_mid_ohm", "ctle_mid_ohm", "s2d_mid_ohm",
                                                   "chain_low_ohm"], "pulse_large")
-    small = read_figures(outputs["pulse_small"], ["sink_op_ua"], "pulse_small")
+    read_figures(outputs["pulse_small"], ["sink_op_ua"], "pulse_small")
     large_waves = read_table(folder / "pulse_large.dat", ["ctle_v", "la_v"])
     small_waves = read_table(folder / "pulse_small.dat", ["ctle_v", "la_v"])
     la_table = read_table(folder / "la_transfer.dat", ["la_in_v", "la_out_v"])

@@ -1,6 +1,5 @@
 """APD and lpf model tests."""
 
-import math
 from pathlib import Path
 
 import pytest

@@ -1,6 +1,5 @@
 """BER model tests."""
 
-import math
 
 import numpy
 import pytest

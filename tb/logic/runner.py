@@ -1,6 +1,5 @@
 """Logic bench runner."""
 
-import os
 import subprocess
 import sys
 from pathlib import Path
