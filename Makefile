@@ -2,7 +2,7 @@
 PYTHON ?= python3
 CORNER ?= tt
 
-.PHONY: test check lane logic plots clean
+.PHONY: test check lane logic plots sar_sweep clean
 
 # Short tests, then the whole sign-off
 test: check
@@ -17,6 +17,10 @@ lane:
 
 logic:
 	signoff sim signoff/lane.toml logic
+
+# SAR conversions at 5, 50 and 300 uA, which the sign-off run leaves out for time
+sar_sweep:
+	SAR_SINKS=5,50,300 signoff sim signoff/lane.toml sar --corner $(CORNER) --out build/sar_sweep_$(CORNER)
 
 # Plots of doc/ from fresh runs of the model and lane benches
 REVISION = $(shell git rev-parse --short HEAD)

@@ -24,16 +24,20 @@ MAX_STEP = 10e-12
 SOLVER_OPTIONS = ".option abstol=1e-9 chgtol=1e-16 method=gear"
 SOLVER_FALLBACK = ".option abstol=1e-9 chgtol=1e-16"
 CLOCK_EDGE = 10e-12
-START_EDGE = 3e-9
+START_EDGE = 1e-9
 CONVERSION_CYCLES = 32
 STOP = START_EDGE + (CONVERSION_CYCLES + 1.5) * PERIOD
-SINKS_UA = (5, 50, 300)
+
+# Convert at 50 uA only, which lies inside the string's range, because each conversion costs
+# minutes. The Makefile's sar_sweep target sets SAR_SINKS to convert at 5, 50 and 300 uA as well.
+SINKS_UA = (50,)
 OFFSET_SINK_UA = 50
 SEEDS = tuple(range(1, 21))
 SIGMA_V = 15e-3
 OFFSET_SPAN_V = 40e-3
 STAIR_STEPS = 8
 STAIR_STEP_V = 0.4e-3
+STAIR_MAX_STEP = 5e-12
 FRONTEND_OHM = 2.8e3
 SETTLE_LSB = 0.125
 NEAR_LSB = 4
@@ -65,10 +69,10 @@ def pulse(name, vdd, delay):
 
 
 def comparator_clock(vdd):
-    """Return PWL points of the comparator clock, one firing a word clock from 2 ns to the last trial."""
+    """Return PWL points of the comparator clock, one firing a word clock from the first trial to the last."""
     points = ["0 0"]
     last = START_EDGE + (CONVERSION_CYCLES - 0.5) * PERIOD
-    edge = 2e-9
+    edge = START_EDGE + PERIOD / 2
     while edge <= last:
         points.append(f"{edge:.4e} 0 {edge + CLOCK_EDGE:.4e} {vdd} {edge + PERIOD / 2:.4e} {vdd} "
                       f"{edge + PERIOD / 2 + CLOCK_EDGE:.4e} 0")
@@ -118,7 +122,7 @@ def write_deck(path, header, netlist, image, vdd, sink_ua, waves, sigma=0.0, see
               "Xclkbuf sarclock_in sarclk vdd_sar 0 clkbuf", ""]
 
     lines += ["* Reset, then start one reading",
-              f"Vreset reset 0 PWL(0 0 {START_EDGE - 1e-9:.4e} 0 {START_EDGE - 0.99e-9:.4e} {vdd})",
+              f"Vreset reset 0 PWL(0 0 {START_EDGE - 0.8e-9:.4e} 0 {START_EDGE - 0.79e-9:.4e} {vdd})",
               f"Vstart start 0 PWL(0 0 {START_EDGE - 0.5e-9:.4e} 0 {START_EDGE - 0.49e-9:.4e} {vdd} "
               f"{START_EDGE + 0.5e-9:.4e} {vdd} {START_EDGE + 0.51e-9:.4e} 0)", ""]
 
@@ -300,10 +304,10 @@ def write_offset_decks(folder, header, netlist, vdd, level_v, seed, sigma, centr
               f".ic v(xcmp.state)={vdd} v(xcmp.state_bar)=0", ""]
     if centre_v is None:
         sweep = f"dc Vstring {level_v - OFFSET_SPAN_V:.6f} {level_v + OFFSET_SPAN_V:.6f} 0.001"
-        body = [sweep, "let preamp = v(xcmp.second_p) - v(xcmp.second_n)",
+        body = [sweep, "let preamp = v(xcmp.third_p) - v(xcmp.third_n)",
                 "meas dc flip find v(string) when preamp=0", "echo \"preamp_flip_v = $&flip\""]
     else:
-        body = [f"tran 2p {STAIR_STEPS * PERIOD + 1e-9:.4e} 0 5p",
+        body = [f"tran 2p {STAIR_STEPS * PERIOD + 1e-9:.4e} 0 {STAIR_MAX_STEP:.1e}",
                 "set wr_singlescale", "set wr_vecnames", "option numdgt=9",
                 "wrdata offset.dat v(xcmp.sense) v(dacout) v(sarclk) v(cmp)"]
     deck = Path(folder) / ("offset_dc.sp" if centre_v is None else "offset_tran.sp")
@@ -376,8 +380,8 @@ def report(name, value, digits=4):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--sinks", default=",".join(str(value) for value in SINKS_UA),
-                        help="sink currents in uA")
+    parser.add_argument("--sinks", default=os.environ.get("SAR_SINKS", ",".join(str(value) for value in SINKS_UA)),
+                        help="sink currents in uA (default SAR_SINKS, else 50)")
     arguments = parser.parse_args()
     try:
         workdir = Path(os.environ["SIGNOFF_DIR"]).resolve()

@@ -8,6 +8,7 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 NETLIST = ROOT / "analog" / "sar_dac.sp"
 SEGMENTS = 128
 CODE_BITS = 7
+SWITCH_FINS = 1
 
 
 def build():
@@ -84,10 +85,11 @@ def build():
             node = "out" if len(nodes) == 2 else f"sel{level + 1}_{pair}"
             low, high = nodes[2 * pair], nodes[2 * pair + 1]
             comment = "$ low threshold for 1 ns settling at mid rail"
-            add(f"Nn{level + 1}_{pair}a {low} {bit}_bar {node} vss nmos_slvt nfin=1  {comment}")
-            add(f"Np{level + 1}_{pair}a {low} {bit} {node} vdd pmos_slvt nfin=1  {comment}")
-            add(f"Nn{level + 1}_{pair}b {high} {bit} {node} vss nmos_slvt nfin=1  {comment}")
-            add(f"Np{level + 1}_{pair}b {high} {bit}_bar {node} vdd pmos_slvt nfin=1  {comment}")
+            fins = SWITCH_FINS
+            add(f"Nn{level + 1}_{pair}a {low} {bit}_bar {node} vss nmos_slvt nfin={fins}  {comment}")
+            add(f"Np{level + 1}_{pair}a {low} {bit} {node} vdd pmos_slvt nfin={fins}  {comment}")
+            add(f"Nn{level + 1}_{pair}b {high} {bit} {node} vss nmos_slvt nfin={fins}  {comment}")
+            add(f"Np{level + 1}_{pair}b {high} {bit}_bar {node} vdd pmos_slvt nfin={fins}  {comment}")
             if node != "out":
                 selects.append(node)
             merged.append(node)

@@ -10,6 +10,7 @@ NETLIST = ROOT / "analog" / "sarcmp.sp"
 FIRST_GROUPS = 4
 FIRST_SPLIT = 16
 SECOND_SPLIT = 16
+THIRD_SPLIT = 16
 LATCH_INPUT_SPLIT = 8
 LATCH_SPLIT = 4
 
@@ -82,6 +83,19 @@ def build():
     nets += ["source2", "second_p", "second_n"]
     add("")
 
+    # Third stage
+    add("* Third gain stage")
+    add("* The latch offset is divided by the gain of all three stages.")
+    add(device("tail3", "source3", "ibias", "vdd", "vdd", "pmos_lvt", 2, "20 uA from the 10 uA a fin bias line", False))
+    extend(split("third_n", "third_n", "second_p", "source3", "vdd", "pmos_lvt", 1, THIRD_SPLIT,
+                 "16 draws divided by the gain of two stages"))
+    extend(split("third_p", "third_p", "second_n", "source3", "vdd", "pmos_lvt", 1, THIRD_SPLIT,
+                 "16 draws divided by the gain of two stages"))
+    add("Rload3n third_n vss {18k*rscale}  $ output near 0.18 V feeds the pmos latch pair")
+    add("Rload3p third_p vss {18k*rscale}  $ output near 0.18 V feeds the pmos latch pair")
+    nets += ["source3", "third_n", "third_p"]
+    add("")
+
     # Clock phases
     add("* Invert the clock for the pmos tail")
     add(device("clockp", "clock_n", "clk", "vdd", "vdd", "pmos_lvt", 2, "drives the tail and reset gates", False))
@@ -92,9 +106,9 @@ def build():
     # Latch
     add("* StrongARM latch, evaluates while clk is high")
     add(device("latchtail", "latch_tail", "clock_n", "vdd", "vdd", "pmos_lvt", 8, "tail switch", False))
-    extend(split("latch_in_p", "drain_p", "second_n", "latch_tail", "vdd", "pmos_lvt", 2, LATCH_INPUT_SPLIT,
+    extend(split("latch_in_p", "drain_p", "third_n", "latch_tail", "vdd", "pmos_lvt", 2, LATCH_INPUT_SPLIT,
                  "8 draws, divided by the preamplifier gain"))
-    extend(split("latch_in_n", "drain_n", "second_p", "latch_tail", "vdd", "pmos_lvt", 2, LATCH_INPUT_SPLIT,
+    extend(split("latch_in_n", "drain_n", "third_p", "latch_tail", "vdd", "pmos_lvt", 2, LATCH_INPUT_SPLIT,
                  "8 draws, divided by the preamplifier gain"))
     extend(split("cross_p_up", "decide_p", "decide_n", "drain_p", "vdd", "pmos_lvt", 2, LATCH_SPLIT,
                  "cross-coupled pmos"))
