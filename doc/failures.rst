@@ -571,12 +571,25 @@ triode.
 Top voltage across corners
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The replica unit and the bias diode see different drain voltages at each
+Attempt 1. The replica unit and the bias diode see different drain voltages at each
 corner, and the nmos copy that feeds the bias diode does too. The string
 current is therefore 9.4 µA at slow and 10.9 µA at fast instead of 10 µA, so
-the top misses 0.6 V at slow and 0.4 V at fast by 7 to 10 %. The fix is a
-replica whose drain is held at the bias diode voltage by a second small
-amplifier, together with a bias copy at the reference drain voltage.
+the top misses 0.6 V at slow and 0.4 V at fast by 7 to 10 %.
+
+Attempt 2. An operating point of the DAC and bias as placed in
+``benches/blocks/sar_dac_dc.sp`` (commit 91e65bf) gives tops of 0.505, 0.545
+and 0.434 V at typical, slow and fast. There the replica drain sits at 0.30,
+0.32 and 0.26 V and the bias diode at 0.26, 0.21 and 0.32 V, because the
+17 kohm head resistor follows ``rscale`` the other way from the diode, and no
+fixed resistor matches both ends (about 6 kohm at slow and 24 kohm at fast).
+The head resistor was therefore replaced by an nmos whose gate is driven by a
+pmos pair amplifier (10 uA tail, 2 pF on its output) that holds the replica
+drain at ``pbias``. With 2 fins in the nmos and the pair the tops were 0.508,
+0.556 and 0.417 V, and with 8 fins 0.512, 0.572 and 0.418 V. At slow the
+amplifier's tail runs out of headroom and holds the drain at 0.25 V instead
+of 0.21 V, so the string carries 9.5 uA. The top still
+misses 0.6 V at slow, so the change was taken back. The rest of the fix is a
+bias copy at the reference drain voltage in the bias mirror.
 
 Full-scale step settling
 ~~~~~~~~~~~~~~~~~~~~~~~~
@@ -599,13 +612,31 @@ adds back only the 3 of the dither, so every reading of the ``sar`` bench is
 Settling with the comparator on the output
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-With the comparator's first stage on the string output, the first step of a
+Attempt 1. With the comparator's first stage on the string output, the first step of a
 reading (code 0 to 64) is 0.34 LSB short of its final value at typical when
 the comparator fires, and 0.88 LSB short at slow. The 32 LSB step is about
 0.12 LSB short at typical. These trials are decided with more than 12 LSB
 between ``lpf`` and the string. At typical, every trial that is decided with
 less than 4 LSB is within 0.06 LSB at the firing. This stands, and the
 string's switch tree is the place to speed it up.
+
+With the three-stage comparator (commit 91e65bf) the ``sar`` bench gives
+0.34 LSB at typical, 0.58 LSB at slow and 0.18 LSB at fast for the first
+step, and 0.04, 0.08 and 0.02 LSB for the trials decided within 4 LSB.
+
+Attempt 2. Every switch of the tree was given 2 fins instead of 1.
+``benches/blocks/sar_dac_dc.sp`` at slow, with the code 64 output read 1 ns
+after the step from code 0, gave 0.48 LSB short against 0.41 LSB with 1 fin,
+because the added switch capacitance outweighs the lower resistance. The
+change was taken back.
+
+Attempt 3. The string current was doubled to 20 uA with half the segment
+resistance (and the replica, bottom resistor and dither currents scaled to
+match), which halves the string's impedance at the taps. The same deck at
+slow gave 0.16 LSB short, against 1/8 LSB, and about 0.11 LSB is still
+missing 1.9 ns after the step, so part of the error recovers through the
+string and its top regulation rather than the tree. The change would also
+double the string's power, so it was taken back.
 
 SAR comparator
 --------------
@@ -625,17 +656,30 @@ parallel instances with their own threshold draws (64 a side in the first
 stage), so that it averages its mismatch like one large device. The static
 stages also keep the latch's kickback off ``lpf`` and the string.
 
-Offset spread above 2 LSB on some seeds
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Offset over seeds (sar_offset)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Over 20 fixed seeds at typical, with 15 mV of threshold sigma on every
+Attempt 1. Over 20 fixed seeds at typical, with 15 mV of threshold sigma on every
 comparator device, the offset has a mean of +0.40 LSB and a sigma of 1.20 LSB,
 and three seeds exceed 2 LSB (worst +2.50 LSB). The preamplifier balances
 within about 1 LSB on every seed. The rest comes from the latch, whose own
 offset is divided only by the preamplifier gain of about 7 at typical (seed 9
-balances at +0.8 LSB and flips at +2.0 LSB). This stands. A third gain stage
-or more parallel instances in the latch would bring the worst seed under
-2 LSB.
+balances at +0.8 LSB and flips at +2.0 LSB). At slow the worst seed was
+3.69 LSB. A third gain stage or more parallel instances in the latch would
+bring the worst seed under 2 LSB.
+
+Attempt 2. A third static stage, a copy of the second (16 pmos instances a
+side, a 20 uA tail and 18 kohm loads), now sits between the second stage and
+the latch, so the latch offset is divided by the gain of three stages. The
+``sar`` bench (20 seeds, 15 mV on every comparator device, at the level of
+``lpf`` at 50 uA) gave a worst seed of 1.85 LSB at slow (mean -0.16 LSB,
+sigma 0.99 LSB, commit 91e65bf) and 1.80 LSB at typical (mean -0.06 LSB,
+sigma 0.94 LSB), against 2.50 LSB at typical before. At typical two seeds
+stopped with gear and ran with trapezoidal integration. At fast the
+conversion ran, seeds 1 to 3 gave -0.15 to +0.05 LSB, and the staircase of
+seed 4 stopped with both methods, so the offset over seeds is still not
+measured at fast. The change is kept. It adds 20 uA to the comparator, and
+the bench's SAR power is 120 uW at typical.
 
 Newton stalls on the split first stage
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -696,6 +740,34 @@ still stop a fast run during the last trials of a reading. At the fast corner
 the offset staircase of seed 1 stopped with gear and with trapezoidal
 integration, so the comparator offset over seeds is not measured at fast.
 
+Solver options (review_sar_solver)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Attempt 1. The stop was reproduced in the offset staircase of the ``sar``
+bench, which holds the comparator alone (seed 1 at typical, ``lpf`` side at
+70 mV, commit bda9803). With the bench's options and gear it stopped at
+9.049 ns with the time step at 6e-24 s and "trouble with node iref". At the
+stop the latch was resolving normally, 40 ps after the clock edge, with its
+two outputs at 0.39 and 0.25 V, and no node sat at an undefined level. Every
+stop seen fell 12 to 50 ps after a comparator clock edge, and the step
+collapsed to 6e-24 s, so Newton fails at every step size. That points at the
+current or charge of a device model rather than at a stiff or floating node.
+The named node is not the cause: 1 pF on ``iref`` did not move the stop.
+Gear at the default tolerances ran to the end, trapezoidal integration at the
+default tolerances stopped at 8.02 ns, and gear with only ``abstol`` stopped
+at 5.05 ns. A 1 fF capacitor on each latch and buffer node (``decide``,
+``drain``, ``set_n``, ``reset_n`` and the hold latch) let seed 1 run with
+every option set, and four seeds at fast ran at the default tolerances. With
+those capacitors in the three-stage comparator, seed 3 at typical still
+stopped at 2.0225 ns with gear and with trapezoidal integration at the
+default tolerances, 22 ps after the falling clock edge with the clock buffer
+output at 0.54 V. A 10 fF capacitor on the clock buffer input did not move
+that stop. The capacitors were taken back and the options stay. The cause is
+not found. With the bench's options, no offset staircase of the three-stage
+comparator stopped over the 20 seeds at slow, while 14 of the 20 seeds of
+the two-stage comparator at typical (commit bda9803) stopped with gear and
+then ran with trapezoidal integration.
+
 Logic one clock late in the conversion bench
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
@@ -706,6 +778,24 @@ on it. The bench now sets a 50 ps delay. The ADC bridge of the word clock had
 two thresholds as well, and a clock that passes through the unknown state
 between them gives Icarus two rising edges. Every bridge into the logic now
 has one threshold at half the supply.
+
+Conversion bench time
+~~~~~~~~~~~~~~~~~~~~~
+
+The ``sar`` bench converted at 5, 50 and 300 uA through ``rx_sar`` at every
+corner, and each conversion of one reading (34 word clocks) costs 8 to 11 CPU
+minutes, because the string's switch tree and the offset loop hold about
+1100 devices and the time step is held at 10 ps or below. At typical the
+whole bench took 2317 CPU seconds (commit bda9803). The sign-off run now
+converts once, at 50 uA, where ``lpf`` lies inside the string's range, and
+starts the reading 1 ns after time zero instead of 3 ns. The conversions at
+5 and 300 uA run with ``make sar_sweep``. The 20 offset seeds stay, at about
+25 CPU seconds each. The bench now takes 1028 CPU seconds at typical and 1136
+at slow (commit 91e65bf, on a loaded machine), about half of the conversion
+and half of the seeds, which is still above the 6 minutes a corner that the
+sign-off time allows. A 10 ps step limit in the staircase instead of 5 ps
+took about 21 instead of 26 CPU seconds a seed at typical, and one seed in
+five still stopped with gear, so it was not taken.
 
 Bias mirror
 -----------
