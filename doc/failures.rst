@@ -795,7 +795,11 @@ at slow (commit 91e65bf, on a loaded machine), about half of the conversion
 and half of the seeds, which is still above the 6 minutes a corner that the
 sign-off time allows. A 10 ps step limit in the staircase instead of 5 ps
 took about 21 instead of 26 CPU seconds a seed at typical, and one seed in
-five still stopped with gear, so it was not taken.
+five still stopped with gear, so it was not taken. A 20 ps step limit in the
+conversion instead of 10 ps gave the same reading and settling figures at
+typical and took 477 CPU seconds, about a tenth less, because most of the
+time steps fall within 20 ps of the clock and code edges. It was not taken
+either.
 
 Bias mirror
 -----------
