@@ -676,7 +676,7 @@ the latch, so the latch offset is divided by the gain of three stages. The
 sigma 0.99 LSB, commit 91e65bf) and 1.80 LSB at typical (mean -0.06 LSB,
 sigma 0.94 LSB), against 2.50 LSB at typical before. At typical two seeds
 stopped with gear and ran with trapezoidal integration. At fast the
-conversion ran, seeds 1 to 3 gave -0.15 to +0.05 LSB, and the staircase of
+conversion ran, seeds 1 to 3 gave -0.15, -1.58 and +0.05 LSB, and the staircase of
 seed 4 stopped with both methods, so the offset over seeds is still not
 measured at fast. The change is kept. It adds 20 uA to the comparator, and
 the bench's SAR power is 120 uW at typical.
