@@ -24,7 +24,7 @@ CROSSINGS = {
 }
 
 # Shortest block deck of each block
-BLOCK_DECKS = ["tia_ac", "s2d_ac", "ctle_ac", "la_ac", "dcoc_step", "slicer_tran", "demux_tran", "sar_dac_dc",
+BLOCK_DECKS = ["tia_ac", "s2d_ac", "ctle_ac", "la_ac", "dcoc_step", "dcoc_transfer", "slicer_tran", "demux_tran", "sar_dac_dc",
                "clkbuf_tran", "bias_dc"]
 SIGNOFF_BENCHES = ["noise", "la_zero", "lane", "balance"]
 ITEMS = BLOCK_DECKS + SIGNOFF_BENCHES
@@ -50,6 +50,10 @@ ROWS = [
     ("la_ac", "out_cm", "LA output common mode", "V", 0.45, 0.55),
     ("la_ac", "power_mw", "LA power", "mW", None, 2.0),
     ("dcoc_step", "crossover_mhz", "DCOC crossover (0.7 to 1 MHz at slow)", "MHz", None, None),
+    ("dcoc_transfer", "lpf_lsb_at_300ua", "lpf at 300 µA, inside the string's 127 LSB", "LSB", None, 127),
+    ("dcoc_transfer", "lpf_slope_lsb_per_ua", "lpf slope, lowest", "LSB/µA", 0.38, None),
+    ("dcoc_transfer", "sink_max_ua", "DCOC largest sink", "µA", 400, None),
+    ("dcoc_transfer", "power_at_300ua_mw", "DCOC power at 300 µA, besides the sunk current", "mW", None, 0.1),
     ("dcoc_step", "error_at_wait_lsb", "DCOC lpf error after the 3 µs wait", "LSB", None, 0.25),
     ("slicer_tran", "resolve_ps", "Slicer time to resolve 1 mV", "ps", None, 40),
     ("slicer_tran", "trim_range_mv", "Slicer trim range (about 90 mV)", "mV", None, None),
@@ -101,6 +105,9 @@ def step_command(crossing, item, folder):
     if item in BLOCK_DECKS:
         command = [sys.executable, "scripts/block_corner.py", f"benches/blocks/{item}.sp", corner,
                    "--out", str(folder / "deck")]
+        return command + [f"--at={name}={value}" for name, value in overrides.items()], False
+    if item in ("noise", "la_zero") and ({"rscale", "cscale"} & set(overrides)):
+        command = [sys.executable, "scripts/deck_at.py", item, corner, "--out", str(folder / "deck")]
         return command + [f"--at={name}={value}" for name, value in overrides.items()], False
     settings = dict(overrides)
     if item == "lane":
@@ -224,7 +231,9 @@ def report(root, output, crossings):
              f"under `{root.relative_to(ROOT) if root.is_relative_to(ROOT) else root}`. Do not edit it by hand.", "",
              "Each block's shortest deck in `benches/blocks/` runs through `scripts/block_corner.py` with the "
              "crossing's `--at` values, and the `noise`, `la_zero`, `lane` and `balance` benches run through "
-             "`signoff sim` with the same values. A figure in bold misses its budget, and a run that failed or "
+             "`signoff sim` with the same values. `signoff sim` refuses `rscale` and `cscale` for the `noise` and "
+             "`la_zero` decks, whose own text never names them, so at the two passive crossings "
+             "`scripts/deck_at.py` runs signoff's copy of each deck with the scales set. A figure in bold misses its budget, and a run that failed or "
              "was not run is marked so. Where a deck prints a figure more than once, the worst value is shown.",
              "", "| Crossing | Corner | Moved by |", "|---|---|---|"]
     for crossing in crossings:
