@@ -1011,6 +1011,20 @@ comparator stopped over the 20 seeds at slow, while 14 of the 20 seeds of
 the two-stage comparator at typical (commit bda9803) stopped with gear and
 then ran with trapezoidal integration.
 
+Attempt 2. The offset staircase of seed 3 at typical (three-stage comparator, commit a20d3d9) was run
+again with gear at the default tolerances and one change each: ``rshunt=1e12`` on every node, and
+``maxord=2``. Both stopped at 3.0375 ns with the step at 6.25e-24 s and "trouble with node iref", as
+the plain gear run did. Trapezoidal integration at the default tolerances ran that seed to the end.
+No option was kept.
+
+Attempt 3. The same staircase ran with gear on a private copy of the typical model card with the gate
+tunnelling current off (``igcmod = 0``), and on a second copy with gate-induced drain leakage off as
+well (``gidlmod = 0``). Both stopped at 2.0225 ns with the step at 6.25e-24 s, so the leakage
+currents of the model are not the cause. The copies were not kept, because the kit's cards are
+the product's models. The collapse to a step of 6e-24 s within 50 ps of a clock edge points at the
+charge of the BSIM-CMG model near the latch's switching point, which the design cannot change, so
+the bench keeps its options and falls back from gear to trapezoidal integration.
+
 Logic one clock late in the conversion bench
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
