@@ -16,6 +16,8 @@ CORNERS = ("tt", "slow", "fast")
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("corners", nargs="*", help="tt, slow or fast; all three when none is given")
+    parser.add_argument("--runs", type=Path, help="copy from model runs already made here, one folder a corner "
+                        "named model_CORNER, in place of running the bench")
     arguments = parser.parse_args()
     unknown = [corner for corner in arguments.corners if corner not in CORNERS]
     if unknown:
@@ -23,10 +25,14 @@ def main():
 
     for corner in arguments.corners or CORNERS:
         # Run the model bench at the corner through sign-off
-        out = ROOT / "build" / f"corner_parameters_{corner}"
-        print(f"running the model bench at {corner} in {out}", flush=True)
-        subprocess.run(["signoff", "sim", "signoff/lane.toml", "model", "--corner", corner,
-                        "--out", str(out)], cwd=ROOT, check=True, env=os.environ)
+        if arguments.runs:
+            out = arguments.runs / f"model_{corner}"
+            print(f"reading the model run at {corner} in {out}", flush=True)
+        else:
+            out = ROOT / "build" / f"corner_parameters_{corner}"
+            print(f"running the model bench at {corner} in {out}", flush=True)
+            subprocess.run(["signoff", "sim", "signoff/lane.toml", "model", "--corner", corner,
+                            "--out", str(out)], cwd=ROOT, check=True, env=os.environ)
         found = sorted(out.glob(f"spec/model/{corner}/corner_parameters_{corner}.json"))
         if len(found) != 1:
             sys.exit(f"the model run at {corner} left {len(found)} corner parameter files")
