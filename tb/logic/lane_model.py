@@ -1,5 +1,6 @@
 """Lane model around the logic."""
 
+import bisect
 import json
 import math
 import sys
@@ -129,6 +130,41 @@ def read_photocurrent_transfer(path):
     return table[:, 0], table[:, 2], trims.pop()
 
 
+class Transfer:
+    """Piecewise-linear table read at one point, with the same arithmetic as numpy.interp.
+
+    numpy.interp costs a few microseconds on a scalar and runs on every comparison, so the
+    table is read here in plain Python. Values outside the table take its end values.
+    """
+
+    def __init__(self, x_values, y_values):
+        self.x_values = [float(x) for x in x_values]
+        self.y_values = [float(y) for y in y_values]
+
+    def __call__(self, x):
+        x_values, y_values = self.x_values, self.y_values
+        if x < x_values[0]:
+            return y_values[0]
+        if x >= x_values[-1]:
+            return y_values[-1]
+        j = bisect.bisect_right(x_values, x) - 1
+        slope = (y_values[j + 1] - y_values[j]) / (x_values[j + 1] - x_values[j])
+        return slope * (x - x_values[j]) + y_values[j]
+
+
+# Fitted LA of each parameter set, kept for the later seeds of a run
+_limiters = {}
+
+
+def limiter_of(parameters):
+    """The LA of corner.amplifier, fitted once per parameter set."""
+    entry = _limiters.get(id(parameters))
+    if entry is None or entry[0] is not parameters:
+        entry = (parameters, corner.amplifier(parameters)[0])
+        _limiters[id(parameters)] = entry
+    return entry[1]
+
+
 def prbs7_ripple(peak_to_peak_lsb, bits_in_window=16):
     """Ripple of lpf against the PRBS7 bit index, a running mean of the last bits scaled to its span."""
     state = [1] * 7
@@ -177,6 +213,12 @@ class Lane:
         self.supply_tau_s = parameters["supply"]["tau_s"]
         self.input_noise_a = parameters["input_noise_a"]
         self.lpf_of_photocurrent = lpf_of_photocurrent
+        if lpf_of_photocurrent is not None:
+            self.transfer = Transfer(lpf_of_photocurrent[0], lpf_of_photocurrent[1])
+        else:
+            self.transfer = Transfer(self.sink_table, self.lpf_table)
+        self.supply_factor = 1.0 - math.exp(-SUBSTEP_S / self.supply_tau_s)
+        self.loop_factor = 1.0 - math.exp(-SUBSTEP_S / self.loop_tau_s)
         self.ripple = prbs7_ripple(ripple_lsb) if ripple_lsb > 0.0 else None
         self.pattern = prbs7_bits(PATTERN_BITS)
         self.pattern_index = 0
@@ -219,17 +261,19 @@ class Lane:
         return max(0.0, photo + shift)
 
     def lpf_volts(self, loop_ua):
-        if self.lpf_of_photocurrent is not None:
-            table_ua, table_v, _ = self.lpf_of_photocurrent
-            return float(numpy.interp(loop_ua, table_ua, table_v))
-        return float(numpy.interp(loop_ua, self.sink_table, self.lpf_table))
+        return self.transfer(loop_ua)
 
     # Advance the supply, the loop and the zeroed integrator
     def advance(self, time):
         while self.time < time:
             step = min(SUBSTEP_S, time - self.time)
-            self.supply_v += (self.target_v - self.supply_v) * (1.0 - math.exp(-step / self.supply_tau_s))
-            self.loop_ua += (self.loop_target_ua() - self.loop_ua) * (1.0 - math.exp(-step / self.loop_tau_s))
+            if step == SUBSTEP_S:
+                supply_factor, loop_factor = self.supply_factor, self.loop_factor
+            else:
+                supply_factor = 1.0 - math.exp(-step / self.supply_tau_s)
+                loop_factor = 1.0 - math.exp(-step / self.loop_tau_s)
+            self.supply_v += (self.target_v - self.supply_v) * supply_factor
+            self.loop_ua += (self.loop_target_ua() - self.loop_ua) * loop_factor
             if self.zero:
                 net_mv = self.dcoc_offset_mv + self.dcoc_trim_mv[self.dcoc_trim + 32]
                 self.drift_lsb += self.drift_rate * net_mv * step * 1e6
@@ -258,15 +302,18 @@ class Lane:
 
     # Compare lpf with the string once the DAC has settled
     async def comparator(self):
-        from cocotb.triggers import First, Timer, ValueChange
+        from cocotb.triggers import Timer, ValueChange
         dut = self.dut
+        code, dither, cmp = dut.sar_code, dut.sar_dither, dut.cmp
+        tap = ValueChange(dut.sar_tap)
+        delay = Timer(COMPARE_DELAY_PS, "ps")
         while True:
-            await First(ValueChange(dut.sar_code), ValueChange(dut.sar_dither))
-            await Timer(COMPARE_DELAY_PS, "ps")
+            await tap
+            await delay
             self.advance(self.now())
             # Tap k of the string sits at k + 1/2 LSB
-            dac_lsb = int(dut.sar_code.value) + 0.5 + int(dut.sar_dither.value) / 4.0
-            dut.cmp.value = 1 if self.lpf_lsb() > dac_lsb else 0
+            dac_lsb = int(code.value) + 0.5 + int(dither.value) / 4.0
+            cmp.value = 1 if self.lpf_lsb() > dac_lsb else 0
 
     async def bias_supply(self):
         from cocotb.triggers import ValueChange
@@ -309,7 +356,7 @@ class Lane:
         key = (ctle_code, round(math.log(multiplication) / math.log(GAIN_RATIO)))
         if key not in self.slicer_inputs:
             if self.limiter is None:
-                self.limiter, _ = corner.amplifier(self.parameters)
+                self.limiter = limiter_of(self.parameters)
             one_w, zero_w = ber.optical_levels(self.power_w)
             swing = multiplication * apd.RESPONSIVITY * (one_w - zero_w)
             samples, slope = corner.slicer_samples(self.parameters, ctle_code, swing, self.pattern, self.limiter)
@@ -329,31 +376,37 @@ class Lane:
         train = dut.logic_top.train.state
         checker = dut.logic_top.prbs_enable
         step = dut.logic_top.ctle.state
+        zero_signal, clock = dut.zero, dut.clk_des
+        trims = (dut.trim_slicer0, dut.trim_slicer1)
+        demux = (dut.demux0, dut.demux1)
+        noise_mv = self.slicer_noise_mv
+        rising = RisingEdge(clock)
         while True:
-            zero = int(dut.zero.value)
+            zero = int(zero_signal.value)
             data = (int(train.value) == TRAIN_CTLE and int(checker.value) == 1
                     and int(step.value) in CTLE_COUNTING)
             if not zero and not data:
-                await First(ValueChange(dut.zero), ValueChange(train), ValueChange(checker),
+                await First(ValueChange(zero_signal), ValueChange(train), ValueChange(checker),
                             ValueChange(step))
                 continue
             if not zero:
                 # Drive a whole word before the conditions are read again
                 self.advance(self.now())
                 for _ in range(4):
-                    await RisingEdge(dut.clk_des)
+                    await rising
                     self.drive_data()
                 continue
-            await RisingEdge(dut.clk_des)
-            words = []
-            for offset_mv, trim in zip(self.slicer_offsets_mv,
-                                       (int(dut.trim_slicer0.value), int(dut.trim_slicer1.value))):
-                net = offset_mv + self.slicer_trim_mv[signed(trim, 6) + 32]
-                noise = self.slicer_noise_mv * self.random.standard_normal(4)
-                bits = [(net + n) > 0.0 for n in noise]
-                words.append(sum(int(b) << i for i, b in enumerate(bits)))
-            dut.demux0.value = words[0]
-            dut.demux1.value = words[1]
+            await rising
+
+            # Draw slicer A's four bits, then slicer B's, from one call
+            draws = self.random.standard_normal(8).tolist()
+            for slicer in range(2):
+                net = self.slicer_offsets_mv[slicer] + self.slicer_trim_mv[signed(int(trims[slicer].value), 6) + 32]
+                word = 0
+                for i in range(4):
+                    if net + noise_mv * draws[4 * slicer + i] > 0.0:
+                        word |= 1 << i
+                demux[slicer].value = word
 
     def drive_data(self):
         """Eight PRBS7 bits of one 2 GHz cycle, even bits to slicer A and odd bits to slicer B.
@@ -371,9 +424,9 @@ class Lane:
             index = (self.pattern_index + numpy.arange(32)) % PATTERN_BITS
             values = samples[index] + noise[index] * self.random.standard_normal(32) + numpy.tile(nets, 16)
             self.pattern_index = (self.pattern_index + 32) % PATTERN_BITS
-            ones = (values > 0.0).reshape(4, 4, 2)
-            weights = numpy.array([1, 2, 4, 8])
-            self.data_bits = [(int(ones[c, :, 0] @ weights), int(ones[c, :, 1] @ weights)) for c in range(4)]
+            ones = (values > 0.0).tolist()
+            self.data_bits = [(sum(ones[8 * c + 2 * i] << i for i in range(4)),
+                               sum(ones[8 * c + 2 * i + 1] << i for i in range(4))) for c in range(4)]
         even, odd = self.data_bits.pop(0)
         self.data_words += 1
         dut.demux0.value = even

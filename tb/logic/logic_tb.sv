@@ -31,6 +31,10 @@ module logic_tb;
 
     rx_logic logic_top (.*);
 
+    // String tap under trial, so that the model's comparator waits on one signal
+    logic [8:0]  sar_tap;
+    assign sar_tap = {sar_code, sar_dither};
+
     // Clocks, 2 GHz and 500 MHz with common rising edges
     always #250 clk_des = ~clk_des;
     always #1000 clk_word = ~clk_word;
