@@ -152,17 +152,16 @@ class Transfer:
         return slope * (x - x_values[j]) + y_values[j]
 
 
-# Fitted LA of each parameter set, kept for the later seeds of a run
+# Fitted LA of each set of chain parameters, kept for the later seeds and cases of a run
 _limiters = {}
 
 
 def limiter_of(parameters):
-    """The LA of corner.amplifier, fitted once per parameter set."""
-    entry = _limiters.get(id(parameters))
-    if entry is None or entry[0] is not parameters:
-        entry = (parameters, corner.amplifier(parameters)[0])
-        _limiters[id(parameters)] = entry
-    return entry[1]
+    """The LA of corner.amplifier, fitted once per set of chain parameters."""
+    key = json.dumps(parameters["model"], sort_keys=True)
+    if key not in _limiters:
+        _limiters[key] = corner.amplifier(parameters)[0]
+    return _limiters[key]
 
 
 def prbs7_ripple(peak_to_peak_lsb, bits_in_window=16):
