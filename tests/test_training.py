@@ -5,6 +5,7 @@ import json
 import sys
 from pathlib import Path
 
+import numpy
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -173,3 +174,23 @@ def test_status_ctle_state_and_flag():
     assert ctle["train_state"] == 8 and ctle["timeout_ctle"] == 1 and ctle["timeout_front"] == 0
     front = logic_bus.flags(7 << 8 | 1 << 11)
     assert front["train_state"] == 7 and front["timeout_front"] == 1 and front["timeout_ctle"] == 0
+
+
+def test_transfer_matches_numpy_interp(typical):
+    sink = typical["dcoc_transfer"]["sink_ua"]
+    lpf = typical["dcoc_transfer"]["lpf_v"]
+    transfer = lane_model.Transfer(sink, lpf)
+
+    # Check the ends, every table point and points between them
+    points = [sink[0] - 10.0, sink[-1] + 10.0, *sink]
+    points += [low + (high - low) * share for low, high in zip(sink, sink[1:]) for share in (0.1, 0.5, 0.93)]
+    for point in points:
+        assert transfer(point) == float(numpy.interp(point, sink, lpf))
+
+
+def test_transfer_known_answer():
+    transfer = lane_model.Transfer([0.0, 10.0, 20.0], [1.0, 3.0, 2.0])
+    assert transfer(5.0) == 2.0
+    assert transfer(15.0) == 2.5
+    assert transfer(-1.0) == 1.0
+    assert transfer(25.0) == 2.0
