@@ -335,7 +335,8 @@ def write_transfer(record, workdir, header, netlist, vdd, lsb, path):
     try:
         front.set_levels("dcoc_trim", DCOC_BITS, record["dcoc_code"])
         front.set_levels("fe_trim", FE_BITS, record["fe_code"])
-        lines = session.send(["set wr_singlescale", "set wr_vecnames", "option numdgt=7",
+        # The sweep's first point runs on Sparse, which solved the operating points that KLU failed
+        lines = session.send(["option sparse", "set wr_singlescale", "set wr_vecnames", "option numdgt=7",
                               f"dc iphoto {LOW_CURRENT:.6e} {HIGH_CURRENT:.6e} {SWEEP_STEP:.6e}",
                               "let sink_ua = i(vsinkmeter)*1e6", "let lpf_v = v(lpf)",
                               f"wrdata {table} sink_ua lpf_v"])
