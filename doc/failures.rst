@@ -254,6 +254,21 @@ with mismatch), which hold 0.475 V at slow.
 DC offset loop
 --------------
 
+Integrator at its rail at 300 µA at slow
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the LA's new zeroing and the ``dcoc`` of the sink range and power entries below,
+``signoff sim signoff/lane.toml balance --corner slow`` (commit 6fd6e7c) left 2 of 20 seeds (11 and
+16) with the integrator output within 50 mV of the supply at 300 µA, although both balanced with 4.2
+and 3.5 mV of LA offset. The nominal ``dcoc_transfer.sp`` run at slow put ``vint`` at 0.549 V at
+300 µA, 66 mV under the bench's limit, and the branch's 4 kohm degeneration took 0.18 V of it. The
+degeneration is now 3 kohm, which puts ``vint`` at 0.501 V. The same balance run (commit b223e3c)
+then gave 0 unbalanced seeds and 2.57 mV of worst LA offset. The closed loop in ``dcoc_step.sp`` has
+no peaking at any corner, and its -3 dB point moved from 0.75, 1.77 and 3.67 MHz to 0.90, 2.66 and
+12.5 MHz at slow, typical and fast. The fast figure is not a real change of speed: the closed loop
+there runs flat near -3 dB from 4 to 8 MHz (-3.1 and -3.5 dB before, -2.6 and -2.7 dB after), so a
+small lift moves the crossing of -3 dB far along that shelf.
+
 Gate-referred lpf cannot reach the SAR range
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
@@ -1571,12 +1586,14 @@ Benches that cannot run at the passive crossings
 
 ``signoff sim`` refuses ``--at rscale`` and ``--at cscale`` for the ``noise`` and ``la_zero`` decks
 (``SIGNOFF ERROR: the deck of bench noise never uses {rscale}``), although their cells carry both scales.
-The two crossings with moved passives therefore have no noise or LA zero figure, and the crossings table
-lists those runs as failed.
+At the two crossings with moved passives, ``scripts/deck_at.py`` therefore runs the deck through
+``signoff sim`` at the corner, sets ``rscale`` and ``cscale`` in signoff's copy of the deck and runs that
+copy again with the same models and cells. The crossings table takes the noise and LA zero figures of
+those crossings from that copy.
 
 LA zero residual below the unit check
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 At ss, 0.665 V and 0 °C the ``la_zero`` deck prints 0.00076 mV, and ``signoff sim`` marks the row not
-measured because the value looks as if it lacked its prefix, so the run exits 1. The figure is right. The
-bench needs ``as_printed = ["zero_residual_mv"]``.
+measured because the value looks as if it lacked its prefix, so the run exits 1. The figure is right,
+because the zeroed LA leaves microvolts, so the bench now lists ``zero_residual_mv`` in ``as_printed``.
