@@ -35,8 +35,12 @@ OFFSET_SINK_UA = 50
 SEEDS = tuple(range(1, 21))
 SIGMA_V = 15e-3
 OFFSET_SPAN_V = 40e-3
-STAIR_STEPS = 8
+# Five steps from 1.5 steps below the preamplifier balance held the flip of every seed at tt,
+# and a window that misses it moves along by four steps before the steps are widened
+STAIR_STEPS = 5
 STAIR_STEP_V = 0.4e-3
+STAIR_FIRST_STEP = -1.5
+STAIR_MOVES = 2
 STAIR_MAX_STEP = 5e-12
 FRONTEND_OHM = 2.8e3
 SETTLE_LSB = 0.125
@@ -283,26 +287,26 @@ def convert(workdir, header, netlist, vdd, sink_ua, sigma=0.0, seed=None, tag="n
             "near_settling_error_lsb": float(settle_errors[near].max()), "power_w": power}
 
 
-def write_offset_decks(folder, header, netlist, vdd, level_v, seed, sigma, centre_v=None,
+def write_offset_decks(folder, header, netlist, vdd, level_v, seed, sigma, low_v=None,
                        step_v=STAIR_STEP_V, solver=SOLVER_OPTIONS):
-    """Write the comparator-only decks: a DC sweep of its preamplifier, or a staircase around centre_v."""
+    """Write the comparator-only decks: a DC sweep of its preamplifier, or a staircase up from low_v."""
     lines = ["* SAR comparator offset", f".option seed={seed}", f".include {header}",
              f".include {netlist}", "", solver, "",
              "* Supplies and reference",
              f"Vdd vdd 0 {vdd}", "Iref vdd iref 20u", "Xbias iref nbias pbias vdd 0 bias", "",
              "* lpf side at its level, string side through the switch tree resistance",
              f"Vlevel lpf 0 {level_v}",
-             f"Vstring string 0 {level_v}" if centre_v is None else
-             "Vstring string 0 PWL(" + staircase(centre_v, step_v) + ")",
+             f"Vstring string 0 {level_v}" if low_v is None else
+             "Vstring string 0 PWL(" + staircase(low_v, step_v) + ")",
              "Rstring string dacout 50k", "Cstring dacout 0 2f", ""]
-    if centre_v is None:
+    if low_v is None:
         lines += ["* Hold the latch in reset", "Vclock clk_source 0 0"]
     else:
         lines += ["* Clock at 500 MHz", pulse("clk", vdd, 1e-9).replace("Vclk", "Vclock")]
     lines += ["Rclock clk_source clk_in 50", "Xclkbuf clk_in sarclk vdd 0 clkbuf",
               f"Xcmp lpf dacout sarclk cmp pbias vdd 0 sarcmp sigma={sigma}", "Ccmp cmp 0 1f",
               f".ic v(xcmp.state)={vdd} v(xcmp.state_bar)=0", ""]
-    if centre_v is None:
+    if low_v is None:
         sweep = f"dc Vstring {level_v - OFFSET_SPAN_V:.6f} {level_v + OFFSET_SPAN_V:.6f} 0.001"
         body = [sweep, "let preamp = v(xcmp.third_p) - v(xcmp.third_n)",
                 "meas dc flip find v(string) when preamp=0", "echo \"preamp_flip_v = $&flip\""]
@@ -310,17 +314,17 @@ def write_offset_decks(folder, header, netlist, vdd, level_v, seed, sigma, centr
         body = [f"tran 2p {STAIR_STEPS * PERIOD + 1e-9:.4e} 0 {STAIR_MAX_STEP:.1e}",
                 "set wr_singlescale", "set wr_vecnames", "option numdgt=9",
                 "wrdata offset.dat v(xcmp.sense) v(dacout) v(sarclk) v(cmp)"]
-    deck = Path(folder) / ("offset_dc.sp" if centre_v is None else "offset_tran.sp")
+    deck = Path(folder) / ("offset_dc.sp" if low_v is None else "offset_tran.sp")
     deck.write_text("\n".join(lines + [".control", f"pre_osdi {OSDI}", "set num_threads=1", *body,
                                        "quit", ".endc", ".end"]) + "\n")
     return deck
 
 
-def staircase(centre_v, step_v=STAIR_STEP_V):
-    """Return PWL points that step the string side by step_v each clock around centre_v."""
+def staircase(low_v, step_v=STAIR_STEP_V):
+    """Return PWL points that step the string side up from low_v by step_v each clock."""
     points = []
     for step in range(STAIR_STEPS):
-        value = centre_v + (step - STAIR_STEPS / 2 + 0.5) * step_v
+        value = low_v + step * step_v
         start = step * PERIOD + 0.1e-9 if step else 0.0
         points.append(f"{start:.4e} {value:.6f} {(step + 1) * PERIOD + 0.05e-9:.4e} {value:.6f}")
     return " ".join(points)
@@ -340,32 +344,46 @@ def comparator_offset(workdir, header, netlist, vdd, level_v, seed, sigma=SIGMA_
     centre = float(found.group(1))
 
     # Step the string across the balance, one decision a clock
-    # The latch adds its own offset behind the preamplifier gain. When that moves the threshold
-    # out of the window, the steps are widened four times and the staircase runs again.
+    # The latch adds its own offset behind the preamplifier gain. A window whose decisions all
+    # go one way moves four steps that way, sharing one step with the last, and after
+    # STAIR_MOVES moves the steps are widened four times about the balance again.
     # Gear stopped on some seeds where trapezoidal integration runs, and the other way round,
     # so a staircase that stops is run once more with the other method.
     for step_v in (STAIR_STEP_V, 4 * STAIR_STEP_V, 16 * STAIR_STEP_V):
-        for solver in (SOLVER_OPTIONS, SOLVER_FALLBACK):
-            deck = write_offset_decks(folder, header, netlist, vdd, level_v, seed, sigma, centre, step_v,
-                                      solver)
-            try:
-                spice.run(deck, folder, folder / "offset_tran.log")
-                break
-            except spice.SimulationError as error:
-                print(f"seed {seed}: staircase stopped ({error}), trying again", file=sys.stderr,
-                      flush=True)
-        else:
-            raise BenchError(f"seed {seed}: the staircase stopped with both integration methods")
-        names = ["v(xcmp.sense)", "v(dacout)", "v(sarclk)", "v(cmp)"]
-        waves = spice.read_wrdata(folder / "offset.dat", names)
-        spice.check_end_time(waves, STAIR_STEPS * PERIOD + 1e-9)
-        time = waves["time"]
-        firings = trial_times(time, waves["v(sarclk)"], vdd, 0.5e-9, STAIR_STEPS * PERIOD + 0.5e-9)
-        difference = np.interp(firings, time, waves["v(xcmp.sense)"] - waves["v(dacout)"])
-        decided = np.interp(firings + PERIOD / 2 - 20e-12, time, waves["v(cmp)"]) > vdd / 2
-        if decided.any() and not decided.all():
+        low = centre + STAIR_FIRST_STEP * step_v
+        for move in range(STAIR_MOVES + 1):
+            decided, difference = staircase_decisions(folder, header, netlist, vdd, level_v, seed, sigma,
+                                                      low, step_v)
+            if decided.any() and not decided.all():
+                return offset_bracket(difference, decided)
+            # Move up when every decision took lpf as the higher, so the flip lies above the window
+            low += (STAIR_STEPS - 1) * step_v * (1 if decided.all() else -1)
+            print(f"seed {seed}: every decision went one way with {step_v * 1e3:.1f} mV steps",
+                  file=sys.stderr, flush=True)
+    raise BenchError(f"seed {seed}: no staircase brackets the threshold")
+
+
+def staircase_decisions(folder, header, netlist, vdd, level_v, seed, sigma, low_v, step_v):
+    """Run one staircase up from low_v and return the decisions and input differences at its firings."""
+    for solver in (SOLVER_OPTIONS, SOLVER_FALLBACK):
+        deck = write_offset_decks(folder, header, netlist, vdd, level_v, seed, sigma, low_v, step_v, solver)
+        try:
+            spice.run(deck, folder, folder / "offset_tran.log")
             break
-    return offset_bracket(difference, decided)
+        except spice.SimulationError as error:
+            print(f"seed {seed}: staircase stopped ({error}), trying again", file=sys.stderr, flush=True)
+    else:
+        raise BenchError(f"seed {seed}: the staircase stopped with both integration methods")
+    names = ["v(xcmp.sense)", "v(dacout)", "v(sarclk)", "v(cmp)"]
+    waves = spice.read_wrdata(folder / "offset.dat", names)
+    spice.check_end_time(waves, STAIR_STEPS * PERIOD + 1e-9)
+    time = waves["time"]
+    firings = trial_times(time, waves["v(sarclk)"], vdd, 0.5e-9, STAIR_STEPS * PERIOD + 0.5e-9)
+    if firings.size != STAIR_STEPS:
+        raise BenchError(f"seed {seed}: the staircase fired {firings.size} times, not {STAIR_STEPS}")
+    difference = np.interp(firings, time, waves["v(xcmp.sense)"] - waves["v(dacout)"])
+    decided = np.interp(firings + PERIOD / 2 - 20e-12, time, waves["v(cmp)"]) > vdd / 2
+    return decided, difference
 
 
 def nominal_offset(workdir, header, netlist, vdd, level_v):

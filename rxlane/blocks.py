@@ -31,7 +31,7 @@ PULSE_STOP = 0.8e-9
 MIDBAND_HZ = 500e6
 LOOP_HZ = 100e6
 NOISE_CURRENTS_UA = (50.0, 125.0, 200.0, 300.0)
-TRANSFER_CURRENTS_UA = (-420.0, 0.0, 2.0)
+TRANSFER_CURRENTS_UA = (-420.0, 0.0, 4.0)
 LOOP_GAIN_OHM = 2.8e3
 DRIFT_OFFSET_MV = 1.0
 DRIFT_WINDOW_S = (0.3e-6, 1.3e-6)
@@ -84,6 +84,11 @@ def front_end(header, netlist, load_f, swing=0.0, base=LANE_ZERO_A, frozen=False
 .include {header}
 .include {netlist}
 .param ibase={base:.4e} swing={swing:.4e} frontend={LOOP_GAIN_OHM}
+
+* Go straight to gmin stepping in small steps
+* The direct Newton attempt never converges on the closed loop, and dynamic gmin stepping
+* by 1.5 a step needs about 180 iterations where the default factor of 10 needs 600.
+.option noopiter gminfactor=1.5
 
 * Supply and bias
 Vdd vdd 0 {{vdd}}
@@ -438,6 +443,9 @@ def dcoc_deck(header, netlist, table):
 .include {header}
 .include {netlist}
 .param frontend={LOOP_GAIN_OHM} ibase=100u open=1 offset={DRIFT_OFFSET_MV}m
+
+* Go straight to gmin stepping in small steps, as the front end does
+.option noopiter gminfactor=1.5
 
 * Supply, bias and string
 Vdd vdd 0 {{vdd}}
