@@ -49,6 +49,11 @@ DCOC_FINE_STEP = 0.1e-3
 SLICER_TABLE_CODES = (-32, -24, -16, -8, -4, -1, 0, 1, 4, 8, 16, 24, 31)
 DCOC_TABLE_CODES = (-32, -16, -8, -1, 0, 1, 8, 16, 31)
 
+# Go straight to gmin stepping in small steps in the nominal integrator deck
+# Its operating points fail the direct Newton attempt, and dynamic gmin stepping by 1.5 a step
+# converges in fewer iterations than by the default factor of 10.
+NOMINAL_DCOC_OPTIONS = ("* Go straight to gmin stepping in small steps", ".option noopiter gminfactor=1.5", "")
+
 # Offset loop drift, step above the balance point and its window
 DRIFT_STEP = 1e-3
 DRIFT_START = 20e-9
@@ -252,10 +257,10 @@ def dcoc_lines():
     return lines
 
 
-def write_deck(path, title, header, netlist, seed, parts):
+def write_deck(path, title, header, netlist, seed, parts, options=()):
     """Write a deck of the slicer pair, the offset loop or both."""
     lines = [f"* {title}", *_seed_line(seed), f".include {header}", f".include {netlist}",
-             "", "Vdd vdd 0 {vdd}", ""]
+             "", *options, "Vdd vdd 0 {vdd}", ""]
     if "slicer" in parts:
         lines += slicer_lines()
     if "dcoc" in parts:
@@ -731,7 +736,8 @@ def nominal(header, netlist_text, vdd, workdir, progress=print):
     progress(f"nominal slicer offsets {slicer['offset_mv'][0]:+.2f} {slicer['offset_mv'][1]:+.2f} mV, "
              f"trim {slicer['trim_mv'][0]:+.2f} mV at -32 and {slicer['trim_mv'][-1]:+.2f} mV at 31")
     deck = workdir / "offset_nominal_dcoc.sp"
-    write_deck(deck, "Nominal integrator offset, trim and drift", header, netlist, None, ["dcoc"])
+    write_deck(deck, "Nominal integrator offset, trim and drift", header, netlist, None, ["dcoc"],
+               NOMINAL_DCOC_OPTIONS)
     with Session(deck, workdir, workdir / "offset_nominal_dcoc.log") as session:
         dcoc = integrator_table(session, vdd, workdir)
     deck = workdir / "offset_nominal_string.sp"
