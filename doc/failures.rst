@@ -1044,6 +1044,19 @@ typical and took 477 CPU seconds, about a tenth less, because most of the
 time steps fall within 20 ps of the clock and code edges. It was not taken
 either.
 
+Offset seed time
+~~~~~~~~~~~~~~~~
+
+Each of the 20 offset seeds of the ``sar`` bench took about 29 s at typical (commit fc2367e), 1 to
+2 s for the DC sweep of the preamplifier and the rest for the staircase of eight 0.4 mV steps
+around its balance. Every seed flipped between the third and the seventh step. The staircase now
+has five steps on the same grid, from 1.5 steps below the balance, and a window whose decisions all
+go one way moves four steps that way (sharing one step) up to twice before the steps are widened.
+The 20 seeds then took 432 CPU seconds in all against about 575 s, and every seed gave the same
+offset to 0.01 LSB and the same 0.10 LSB bracket (comparator_offset of benches/sar.py run on its
+own at lpf 81.87 mV, commit 7e55f35). No window had to move. The conversion at 50 uA (538 s) is
+unchanged.
+
 Bias mirror
 -----------
 
@@ -1539,6 +1552,65 @@ followed gave the threshold, but sign-off voided that run's figures because its 
 the stopped transient. Gear now runs first. At commit a8af01e the thresholds are +0.005, +0.017
 and -0.045 mV, every staircase ran by gear at its first try, and the comparator decks took 15 to
 19 s a corner. The change was kept.
+
+Block run time
+~~~~~~~~~~~~~~
+
+The block runs took 402 CPU seconds at typical (model bench, commit fc2367e), and most of it went
+into operating points. The front end's closed sink loop never converges by the direct Newton
+attempt, so every ``op`` and the operating point under every ``ac``, ``noise`` and ``tran`` spent
+100 iterations on that attempt and about 600 more on dynamic gmin stepping, about 4 s each. The
+``fetrim`` deck alone holds 19 of them, and the ``noise`` deck 17.
+
+Attempt 1. The ``fetrim`` codes were driven from one DC sweep of an index through behavioural
+sources, so that each code would start from the last one. Every sweep point still fell back to gmin
+stepping and the deck took 116 s against 89 s. It was taken back.
+
+Attempt 2. The node voltages of one front-end operating point at 16.7 µA were given to the decks
+as ``.nodeset`` lines. At its own operating point a nodeset brought an ``op`` down to 4 iterations,
+but the ``fetrim`` deck at 100 µA still needed gmin stepping for its first point and then took
+354 s in all. It was taken back.
+
+Attempt 3. The front-end and ``dcoc`` decks now set ``.option noopiter gminfactor=1.5``, so every
+operating point goes straight to gmin stepping in steps of 1.5. An operating point then takes
+about 180 iterations and 0.9 s. The spice3 gmin stepping (``gminsteps`` above 1) and source
+stepping both fail on this circuit. The ``dcoc`` transfer is swept in 4 µA steps instead of 2 µA,
+because linear interpolation of the 2 µA table from every second point is within 0.034 mV
+(0.009 LSB). The nominal integrator deck of the offset method takes the same option. The block runs
+then took 269 CPU seconds at typical (commit 7e55f35, before the nominal integrator deck took the
+option, which saves another 6 s). Every table of the corner parameters stayed
+within 0.01 % of the run before, the ``dcoc`` transfer read on the old sink points within
+0.015 LSB, and the SAR comparator threshold moved by 0.8 µV. The change was kept.
+
+.. list-table:: Block decks at typical, seconds (one process a deck)
+   :header-rows: 1
+
+   * - Deck
+     - fc2367e
+     - 7e55f35
+   * - pulse_large, pulse_small
+     - 21, 19
+     - 17, 15
+   * - noise
+     - 62
+     - 21
+   * - dcoc
+     - 57
+     - 30
+   * - ctle_codes
+     - 22
+     - 12
+   * - fetrim
+     - 89
+     - 27
+   * - nominal integrator table
+     - 36
+     - 30
+   * - load, la, slicer_noise
+     - 6, 1, 4
+     - 5, 1, 5
+
+The nominal slicer table (73 s) and the SAR comparator staircase (22 s) are unchanged.
 
 Corner sweeps
 -------------
