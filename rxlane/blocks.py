@@ -298,6 +298,10 @@ def fetrim_deck(header, netlist, load_f):
     for code in FRONT_TABLE_CODES:
         word = code & 0x7F
         lines.append(f"* Code {code}")
+        if code == 0:
+            # Take code 0 from the first operating point, which ran at code 0
+            lines.append(f'echo "fe_s2d_{code + 64}_v = $s2d_zero"')
+            continue
         for bit in range(6, -1, -1):
             level = "$supply" if (word >> bit) & 1 else "0"
             lines.append(f"alter Vfe_trim{bit} dc = {level}")
@@ -324,18 +328,19 @@ def front_table(figures):
     return list(numpy.interp(numpy.arange(-64, 64), FRONT_TABLE_CODES, measured))
 
 
-def ctle_codes_deck(header, netlist, load_f, table_stem):
-    """Small-signal transfer from the pad to the CTLE and LA outputs at each z1 z0 code."""
+def ctle_codes_deck(header, netlist, load_f, table_stem, vdd):
+    """Small-signal transfer from the pad to the CTLE and LA outputs at each z1 z0 code.
+
+    Each ac analysis finds its own operating point, so no op runs ahead of it.
+    """
     step = CTLE_AC_STOP_HZ / CTLE_AC_POINTS
     lines = ["* Chain transfer at each CTLE code", front_end(header, netlist, load_f, frozen=True),
              ".control", osdi_line(), "set num_threads=1",
-             "set wr_singlescale", "set wr_vecnames", "option numdgt=9", "op",
-             "let supply = v(vdd)", 'set supply = "$&supply"']
+             "set wr_singlescale", "set wr_vecnames", "option numdgt=9"]
     for code in range(CTLE_CODES):
         lines += [f"* Code {code >> 1}{code & 1}",
-                  f"alter Vz1 dc = {'$supply' if code & 2 else '0'}",
-                  f"alter Vz0 dc = {'$supply' if code & 1 else '0'}",
-                  "op",
+                  f"alter Vz1 dc = {vdd if code & 2 else 0:g}",
+                  f"alter Vz0 dc = {vdd if code & 1 else 0:g}",
                   f"ac lin {CTLE_AC_POINTS} {step:.6e} {CTLE_AC_STOP_HZ:.6e}",
                   "let ctle_re = real(v(ctle_p)-v(ctle_n))",
                   "let ctle_im = imag(v(ctle_p)-v(ctle_n))",
@@ -720,7 +725,7 @@ def run(header, netlist_text, folder, corner, vdd):
         "noise": noise_deck(header, netlist, load_f),
         "la": la_deck(header, netlist, folder / "la_transfer.dat"),
         "dcoc": dcoc_deck(header, netlist, folder / "dcoc_transfer.dat"),
-        "ctle_codes": ctle_codes_deck(header, netlist, load_f, folder / "ctle_code"),
+        "ctle_codes": ctle_codes_deck(header, netlist, load_f, folder / "ctle_code", vdd),
     }
     hold = folder / "slicer_hold.sp"
     hold.write_text(slicer_hold_text(netlist_text))
