@@ -1577,38 +1577,47 @@ about 180 iterations and 0.9 s. The spice3 gmin stepping (``gminsteps`` above 1)
 stepping both fail on this circuit. The ``dcoc`` transfer is swept in 4 µA steps instead of 2 µA,
 because linear interpolation of the 2 µA table from every second point is within 0.034 mV
 (0.009 LSB). The nominal integrator deck of the offset method takes the same option. The block runs
-then took 269 CPU seconds at typical (commit 7e55f35, before the nominal integrator deck took the
-option, which saves another 6 s). Every table of the corner parameters stayed
-within 0.01 % of the run before, the ``dcoc`` transfer read on the old sink points within
-0.015 LSB, and the SAR comparator threshold moved by 0.8 µV. The change was kept.
+then took 269 CPU seconds at typical (commit 7e55f35). The ``ctle_codes`` deck then dropped the
+``op`` ahead of each ``ac`` analysis, which finds its own operating point, and ``fetrim`` took code 0
+from its first operating point. At commit 3eb99fd the block runs took 248 CPU seconds at typical and
+203 at slow (``rxlane.blocks.run`` alone, on the netlist of the model bench), against 402 at typical
+(``block_cpu_s`` of the model bench) and 306 at slow (``rxlane.blocks.run`` alone) at fc2367e.
+Every table of the corner parameters stayed within 0.04 % of the run before at both corners, the
+``dcoc`` transfer read on the old sink points within 0.015 LSB at typical and 0.020 LSB at slow, and
+the SAR comparator threshold moved by 0.8 µV. The LA output offset at the operating point
+(``la_dc_mv``, 0.6 mV at typical) moved by 1.3 µV, which is the operating point's own tolerance. The
+model bench at typical gave the same sensitivity (-22.37 dBm), search code error (1), searched code
+(252), search time (235.1 µs) and eye height (441.6 mV), and its CPU time fell from 910 to 734 s
+(commit 7e55f35).
+The change was kept.
 
 .. list-table:: Block decks at typical, seconds (one process a deck)
    :header-rows: 1
 
    * - Deck
      - fc2367e
-     - 7e55f35
+     - 3eb99fd
    * - pulse_large, pulse_small
      - 21, 19
-     - 17, 15
+     - 19, 17
    * - noise
      - 62
-     - 21
+     - 26
    * - dcoc
      - 57
      - 30
    * - ctle_codes
      - 22
-     - 12
+     - 6
    * - fetrim
      - 89
-     - 27
+     - 25
    * - nominal integrator table
      - 36
      - 30
    * - load, la, slicer_noise
      - 6, 1, 4
-     - 5, 1, 5
+     - 6, 1, 4
 
 The nominal slicer table (73 s) and the SAR comparator staircase (22 s) are unchanged.
 
