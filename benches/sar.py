@@ -35,7 +35,7 @@ OFFSET_SINK_UA = 50
 SEEDS = tuple(range(1, 21))
 SIGMA_V = 15e-3
 OFFSET_SPAN_V = 40e-3
-# Five steps from 1.5 steps below the preamplifier balance held the flip of every seed at tt,
+# Five steps from 1.5 steps below the preamplifier balance held the flip of every seed at typical,
 # and a window that misses it moves along by four steps before the steps are widened
 STAIR_STEPS = 5
 STAIR_STEP_V = 0.4e-3
