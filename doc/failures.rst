@@ -1055,7 +1055,11 @@ go one way moves four steps that way (sharing one step) up to twice before the s
 The 20 seeds then took 432 CPU seconds in all against about 575 s, and every seed gave the same
 offset to 0.01 LSB and the same 0.10 LSB bracket (comparator_offset of benches/sar.py run on its
 own at lpf 81.87 mV, commit 7e55f35). No window had to move. The conversion at 50 uA (538 s) is
-unchanged.
+unchanged. The whole bench at typical then took 891 CPU seconds against 1074 (``simulation_cpu_s``,
+commit 3eb99fd), every seed within 0.01 LSB of the run before, the worst offset 1.795 LSB against
+1.796 and the spread 0.944 LSB as before. In both runs seed 3 stopped with gear and ran with
+trapezoidal integration, and sign-off voided the ``sar_offset`` row at typical because the bench
+printed that stop.
 
 Bias mirror
 -----------
