@@ -1073,6 +1073,23 @@ typical and took 477 CPU seconds, about a tenth less, because most of the
 time steps fall within 20 ps of the clock and code edges. It was not taken
 either.
 
+Offset seed time
+~~~~~~~~~~~~~~~~
+
+Each of the 20 offset seeds of the ``sar`` bench took about 29 s at typical (commit fc2367e), 1 to
+2 s for the DC sweep of the preamplifier and the rest for the staircase of eight 0.4 mV steps
+around its balance. Every seed flipped between the third and the seventh step. The staircase now
+has five steps on the same grid, from 1.5 steps below the balance, and a window whose decisions all
+go one way moves four steps that way (sharing one step) up to twice before the steps are widened.
+The 20 seeds then took 432 CPU seconds in all against about 575 s, and every seed gave the same
+offset to 0.01 LSB and the same 0.10 LSB bracket (comparator_offset of benches/sar.py run on its
+own at lpf 81.87 mV, commit 7e55f35). No window had to move. The conversion at 50 uA (538 s) is
+unchanged. The whole bench at typical then took 891 CPU seconds against 1074 (``simulation_cpu_s``,
+commit 3eb99fd), every seed within 0.01 LSB of the run before, the worst offset 1.795 LSB against
+1.796 and the spread 0.944 LSB as before. In both runs seed 3 stopped with gear and ran with
+trapezoidal integration, and sign-off voided the ``sar_offset`` row at typical because the bench
+printed that stop.
+
 Bias mirror
 -----------
 
@@ -1568,6 +1585,74 @@ followed gave the threshold, but sign-off voided that run's figures because its 
 the stopped transient. Gear now runs first. At commit a8af01e the thresholds are +0.005, +0.017
 and -0.045 mV, every staircase ran by gear at its first try, and the comparator decks took 15 to
 19 s a corner. The change was kept.
+
+Block run time
+~~~~~~~~~~~~~~
+
+The block runs took 402 CPU seconds at typical (model bench, commit fc2367e), and most of it went
+into operating points. The front end's closed sink loop never converges by the direct Newton
+attempt, so every ``op`` and the operating point under every ``ac``, ``noise`` and ``tran`` spent
+100 iterations on that attempt and about 600 more on dynamic gmin stepping, about 4 s each. The
+``fetrim`` deck alone holds 19 of them, and the ``noise`` deck 17.
+
+Attempt 1. The ``fetrim`` codes were driven from one DC sweep of an index through behavioural
+sources, so that each code would start from the last one. Every sweep point still fell back to gmin
+stepping and the deck took 116 s against 89 s. It was taken back.
+
+Attempt 2. The node voltages of one front-end operating point at 16.7 µA were given to the decks
+as ``.nodeset`` lines. At its own operating point a nodeset brought an ``op`` down to 4 iterations,
+but the ``fetrim`` deck at 100 µA still needed gmin stepping for its first point and then took
+354 s in all. It was taken back.
+
+Attempt 3. The front-end and ``dcoc`` decks now set ``.option noopiter gminfactor=1.5``, so every
+operating point goes straight to gmin stepping in steps of 1.5. An operating point then takes
+about 180 iterations and 0.9 s. The spice3 gmin stepping (``gminsteps`` above 1) and source
+stepping both fail on this circuit. The ``dcoc`` transfer is swept in 4 µA steps instead of 2 µA,
+because linear interpolation of the 2 µA table from every second point is within 0.034 mV
+(0.009 LSB). The nominal integrator deck of the offset method takes the same option. The block runs
+then took 269 CPU seconds at typical (commit 7e55f35). The ``ctle_codes`` deck then dropped the
+``op`` ahead of each ``ac`` analysis, which finds its own operating point, and ``fetrim`` took code 0
+from its first operating point. At commit 3eb99fd the block runs took 248 CPU seconds at typical and
+203 at slow (``rxlane.blocks.run`` alone, on the netlist of the model bench), against 402 at typical
+(``block_cpu_s`` of the model bench) and 306 at slow (``rxlane.blocks.run`` alone) at fc2367e.
+Every table of the corner parameters stayed within 0.04 % of the run before at both corners, the
+``dcoc`` transfer read on the old sink points within 0.015 LSB at typical and 0.020 LSB at slow, and
+the SAR comparator threshold moved by 0.8 µV. The LA output offset at the operating point
+(``la_dc_mv``, 0.6 mV at typical) moved by 1.3 µV, which is the operating point's own tolerance. The
+model bench at typical gave the same sensitivity (-22.37 dBm), search code error (1), searched code
+(252), search time (235.1 µs) and eye height (441.6 mV), and its CPU time fell from 910 to 734 s
+(commit 7e55f35).
+The change was kept.
+
+.. list-table:: Block decks at typical, seconds (one process a deck)
+   :header-rows: 1
+
+   * - Deck
+     - fc2367e
+     - 3eb99fd
+   * - pulse_large, pulse_small
+     - 21, 19
+     - 19, 17
+   * - noise
+     - 62
+     - 26
+   * - dcoc
+     - 57
+     - 30
+   * - ctle_codes
+     - 22
+     - 6
+   * - fetrim
+     - 89
+     - 25
+   * - nominal integrator table
+     - 36
+     - 30
+   * - load, la, slicer_noise
+     - 6, 1, 4
+     - 6, 1, 4
+
+The nominal slicer table (73 s) and the SAR comparator staircase (22 s) are unchanged.
 
 Corner sweeps
 -------------

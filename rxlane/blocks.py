@@ -31,7 +31,7 @@ PULSE_STOP = 0.8e-9
 MIDBAND_HZ = 500e6
 LOOP_HZ = 100e6
 NOISE_CURRENTS_UA = (50.0, 125.0, 200.0, 300.0)
-TRANSFER_CURRENTS_UA = (-420.0, 0.0, 2.0)
+TRANSFER_CURRENTS_UA = (-420.0, 0.0, 4.0)
 LOOP_GAIN_OHM = 2.8e3
 DRIFT_OFFSET_MV = 1.0
 DRIFT_WINDOW_S = (0.3e-6, 1.3e-6)
@@ -84,6 +84,11 @@ def front_end(header, netlist, load_f, swing=0.0, base=LANE_ZERO_A, frozen=False
 .include {header}
 .include {netlist}
 .param ibase={base:.4e} swing={swing:.4e} frontend={LOOP_GAIN_OHM}
+
+* Go straight to gmin stepping in small steps
+* The direct Newton attempt never converges on the closed loop, and dynamic gmin stepping
+* by 1.5 a step needs about 180 iterations where the default factor of 10 needs 600.
+.option noopiter gminfactor=1.5
 
 * Supply and bias
 Vdd vdd 0 {{vdd}}
@@ -293,6 +298,10 @@ def fetrim_deck(header, netlist, load_f):
     for code in FRONT_TABLE_CODES:
         word = code & 0x7F
         lines.append(f"* Code {code}")
+        if code == 0:
+            # Take code 0 from the first operating point, which ran at code 0
+            lines.append(f'echo "fe_s2d_{code + 64}_v = $s2d_zero"')
+            continue
         for bit in range(6, -1, -1):
             level = "$supply" if (word >> bit) & 1 else "0"
             lines.append(f"alter Vfe_trim{bit} dc = {level}")
@@ -319,18 +328,19 @@ def front_table(figures):
     return list(numpy.interp(numpy.arange(-64, 64), FRONT_TABLE_CODES, measured))
 
 
-def ctle_codes_deck(header, netlist, load_f, table_stem):
-    """Small-signal transfer from the pad to the CTLE and LA outputs at each z1 z0 code."""
+def ctle_codes_deck(header, netlist, load_f, table_stem, vdd):
+    """Small-signal transfer from the pad to the CTLE and LA outputs at each z1 z0 code.
+
+    Each ac analysis finds its own operating point, so no op runs ahead of it.
+    """
     step = CTLE_AC_STOP_HZ / CTLE_AC_POINTS
     lines = ["* Chain transfer at each CTLE code", front_end(header, netlist, load_f, frozen=True),
              ".control", osdi_line(), "set num_threads=1",
-             "set wr_singlescale", "set wr_vecnames", "option numdgt=9", "op",
-             "let supply = v(vdd)", 'set supply = "$&supply"']
+             "set wr_singlescale", "set wr_vecnames", "option numdgt=9"]
     for code in range(CTLE_CODES):
         lines += [f"* Code {code >> 1}{code & 1}",
-                  f"alter Vz1 dc = {'$supply' if code & 2 else '0'}",
-                  f"alter Vz0 dc = {'$supply' if code & 1 else '0'}",
-                  "op",
+                  f"alter Vz1 dc = {vdd if code & 2 else 0:g}",
+                  f"alter Vz0 dc = {vdd if code & 1 else 0:g}",
                   f"ac lin {CTLE_AC_POINTS} {step:.6e} {CTLE_AC_STOP_HZ:.6e}",
                   "let ctle_re = real(v(ctle_p)-v(ctle_n))",
                   "let ctle_im = imag(v(ctle_p)-v(ctle_n))",
@@ -438,6 +448,9 @@ def dcoc_deck(header, netlist, table):
 .include {header}
 .include {netlist}
 .param frontend={LOOP_GAIN_OHM} ibase=100u open=1 offset={DRIFT_OFFSET_MV}m
+
+* Go straight to gmin stepping in small steps, as the front end does
+.option noopiter gminfactor=1.5
 
 * Supply, bias and string
 Vdd vdd 0 {{vdd}}
@@ -712,7 +725,7 @@ def run(header, netlist_text, folder, corner, vdd):
         "noise": noise_deck(header, netlist, load_f),
         "la": la_deck(header, netlist, folder / "la_transfer.dat"),
         "dcoc": dcoc_deck(header, netlist, folder / "dcoc_transfer.dat"),
-        "ctle_codes": ctle_codes_deck(header, netlist, load_f, folder / "ctle_code"),
+        "ctle_codes": ctle_codes_deck(header, netlist, load_f, folder / "ctle_code", vdd),
     }
     hold = folder / "slicer_hold.sp"
     hold.write_text(slicer_hold_text(netlist_text))
