@@ -213,7 +213,12 @@ def write_deck(path, header, netlist, settings):
 
     lines.append("* Start the offset loop near its operating point")
     lines.append(f".nodeset v(xlane.lpf)={LPF_NODESET}")
-    lines.append(f".option {settings['aid']}")
+    aid = settings["aid"]
+    if not settings.get("operating_point_only"):
+        # KLU reached the operating point at ss and 0 C where Sparse did not, but its transient then
+        # stopped 27 ps after a slicer clock edge with the step at 2.5e-24 s, and Sparse ran that transient
+        aid = aid.replace("klu", "sparse")
+    lines.append(f".option {aid}")
     lines.append("")
 
     # The split pairs of the SAR comparator do not converge to 1 pA of gate leakage, and the
