@@ -1676,6 +1676,26 @@ At the two crossings with moved passives, ``scripts/deck_at.py`` therefore runs 
 copy again with the same models and cells. The crossings table takes the noise and LA zero figures of
 those crossings from that copy.
 
+Lane transient stopped at ss and 0 °C
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+At the crossing of ss, 0.665 V and 0 °C the lane's operating point converged only with KLU, and the
+transient (commit 44a87fa, ``make crossings``) stopped at 1.2775 ns with the step at 2.5e-24 s and
+"trouble with node zero", 27 ps after the rising edge of slicer A's clock, while the slicer resolves. The
+named nodes are control inputs held by the bench, so they are not the cause. Each attempt below ran the
+same deck to 2.5 ns with one change.
+
+Attempt 1. Gear in place of trapezoidal integration stopped at 1.2731 ns, and the default ``abstol`` and
+``chgtol``, ``trtol=10``, and ``chgtol=1e-14`` each stopped between 1.2725 and 1.2775 ns.
+
+Attempt 2. The bench source of ``zero`` through 10 ohm in place of 1 kohm, and KLU without ``rshunt``,
+each stopped at 1.2775 ns.
+
+Attempt 3. Sparse in place of KLU, with the same shunts, ran the deck to 2.5 ns. The lane bench now runs
+its transient on Sparse wherever only a KLU setting reached the operating point. At the three corners the
+first setting, the default solver with ``rshunt=1e12``, reaches the operating point, so their transients
+do not change.
+
 LA zero residual below the unit check
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
