@@ -1693,7 +1693,7 @@ each stopped at 1.2775 ns.
 
 Attempt 3. Sparse in place of KLU, with the same shunts, ran the deck to 2.5 ns. The lane bench now runs
 its transient on Sparse wherever only a KLU setting reached the operating point. At the three corners the
-first setting, the default solver with ``rshunt=1e12``, reaches the operating point, so their transients
+first setting, ngspice's default Sparse with ``rshunt=1e12``, reaches the operating point, so their transients
 do not change.
 
 LA zero residual below the unit check
