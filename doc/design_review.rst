@@ -25,7 +25,9 @@ Plan review
      - Blocks the eye, sensitivity and timing margin rows
      - TIA at least 8 GHz with its real input, S2D and each LA stage at least 20 GHz, chain gain at least
        3.5 kOhm, swing plan written as a pulse-response eye.
-     - ``lane`` eye rows at slow (0.924 UI and 299.5 mV); ``model`` rows pending with the model.
+     - ``lane`` eye rows at slow (0.864 UI and 284.2 mV in the sign-off run at commit 9def115);
+       ``model`` sensitivity and timing margin rows at every corner (-22.27 dBm and 0.469 UI at slow,
+       commit fc2367e).
    * - 2
      - A CTLE zero at 3.5 GHz gives at most 7.9 dB at 8 GHz, and 4.7 to 5.8 dB with its poles.
      - Breaks the CTLE
@@ -36,7 +38,8 @@ Plan review
      - The RC zero moves 2.25 times between slow and fast while the APD pole stays.
      - Costs about 2 dB of sensitivity at fast
      - Two-bit switched capacitor for the zero, set from a register.
-     - ``benches/blocks/ctle_ac.sp`` at each code; ``model`` sensitivity at fast pending with the model.
+     - ``benches/blocks/ctle_ac.sp`` at each code; ``model`` sensitivity at fast (-22.79 dBm at the
+       trained code 11, commit fc2367e).
    * - 4
      - With the sink degenerated at the TIA input the ``lpf`` slope changes 3 times over corners, the search
        can stop three codes early, and ``lpf`` clips at 222 uA.
@@ -45,13 +48,15 @@ Plan review
        amplified degeneration voltage. The SAR string carries a mirrored reference current through the
        same resistor type.
      - ``benches/blocks/dcoc_transfer.sp`` (slope and code at 300 uA). The slope window is still missed
-       (0.31 to 0.35 LSB/uA, 136 LSB at slow) and stands in the pending list.
+       (lowest slope 0.25 LSB/uA at slow and 0.34 to 0.35 LSB/uA elsewhere, 123.6 LSB at 300 uA at slow,
+       commit 111bc4e) and stands in the pending list.
    * - 5
      - A 0.3 MHz crossover cannot settle a two-code step to a quarter LSB within the wait.
      - Costs margin and search time
      - Crossover 0.7 to 1 MHz at slow, settling counted from the code change with the supply.
-     - ``benches/blocks/dcoc_step.sp``: 0.89 MHz crossover at slow and 0.016 LSB left after the wait,
-       computed from its small-signal response and the supply's first-order settling.
+     - ``benches/blocks/dcoc_step.sp``: closed-loop -3 dB point of 0.90 MHz at slow with no peaking
+       (commit b223e3c) and at most 0.018 LSB left after the wait (commit 0e9eaf2), computed from its
+       small-signal response and the supply's first-order settling.
    * - 6
      - With no limit in range the code wraps from 254 to 0 and the search WAITs at M = 1.17 with no flag.
      - Wrong state
@@ -66,12 +71,15 @@ Plan review
      - Four identical conversions keep the quantisation, so no single limit serves two corners.
      - Blocks the search rows
      - Dither the four conversions by quarter LSBs.
-     - ``logic`` bench with 1.0 and 2.0 uA of front-end noise and one limit.
+     - ``logic`` bench with 1.0 and 2.0 uA of front-end noise and one limit. The search now sums four
+       dithered readings a code, and the ``model`` bench's 20 seeds stop within one code of M_opt at
+       typical and slow and within two at fast (commit fc2367e).
    * - 9
      - After ``zero`` is released the loop drives the LA output to minus the integrator's own offset.
      - Closes the eye on a real die
      - Signed 6-bit trim on the ``dcoc`` integrator, trimmed first.
-     - ``logic`` bench training order; the ``offset`` bench is pending.
+     - ``logic`` bench training order; ``offset`` bench, integrator offset after trim at most 1.27 mV
+       over 20 seeds (sign-off run at commit 9def115, before the integrator's second stage changed).
    * - 10
      - Above -15 dBm ``lpf`` clips and the search climbs to 255 and flags a good link.
      - Wrong state at high power
@@ -109,7 +117,9 @@ run on the shortest bench that shows it where the part exists.
        dividers hold the shorted outputs at 5/7 of the supply, so no transistor current carries its
        mismatch across the short.
      - ``la_zero`` bench and its ``la_zero_residual`` row at every corner (75 mV of input offset, under
-       0.06 mV left); ``balance`` bench, ``worst_zero_residual_mv`` with mismatch (0.069 mV at typical).
+       0.06 mV left, commit d0bd352); ``balance`` bench, ``worst_zero_residual_mv`` with mismatch
+       (0.069 mV at typical, commit 44a87fa, and 0.229 mV at slow, commit b223e3c). The fast corner's
+       ``balance`` run on this LA is made only outside sign-off (0.045 mV).
    * - 13
      - A search started at the code it last found reads two codes above it before it can test it, and WAITs
        four codes past the limit.
@@ -123,11 +133,18 @@ run on the shortest bench that shows it where the part exists.
      - Costs sensitivity at slow and fast
      - The CTLE step of training (state 8, ``rx_ctle``) follows the search. It lowers the bias until the
        eye of the written code fits the slicer trim range, then counts PRBS checker errors on slicer A over
-       the trim range at each of the four codes and keeps the code with the widest error-free run. The
-       model's block runs give the pulses at each code, and the model and the lane run at the trained code.
+       the trim range at each of the four codes and keeps the code with the widest error-free run
+       (registers TIMEOUT_CTLE and CTLE_MARGINS, CONTROL bit 3 keeps the written code). The model's block
+       runs give the pulses at each code, and the model and the lane run at the trained code.
      - ``logic`` bench cases 15 (each corner against the model's choice) and 16 (a bias where 01 has no
-       margin, and the keep bit); ``model`` figures ``ctle_margin_code0`` to ``3`` against
-       ``ctle_eye_mv_code0`` to ``3``.
+       margin, and the keep bit), not yet run on the merged design; ``model`` figures
+       ``ctle_margin_code0`` to ``3`` against ``ctle_eye_mv_code0`` to ``3`` at every corner (commit
+       fc2367e). Most of the 20 seeds chose 11 at typical and fast and 10 at slow, where the chosen code's
+       eye is 0.58 % below the highest. Each count of 32 words moves the margins by a few trim codes, so
+       codes 10 and 11 are not told apart reliably, and the model's slicer noise is that of code 01 at
+       every code. At slow the transistor lane at the trained code 11 gave 0.724 UI and 272.3 mV against
+       0.864 UI and 284.2 mV at 01 (design failures, Trained code against timing margin), because the step
+       weighs the eye height and not its width.
    * - 15
      - The handoff from the demux to the 2 GHz logic has no defined capture edge, so some of the eight bits
        can be captured a cycle late.
@@ -184,12 +201,14 @@ mismatch. Each finding below was fixed in the circuits, logic or benches.
      - The model's block runs take the noise with the ``dcoc`` in place at its operating current. That run
        found the sink mirror at 2.0 µA against 1.4 µA for the TIA and S2D, and the sink gate filter brought
        it to 0.57 µA at 100 µA (``benches/blocks/dcoc_sink_noise.sp``).
-     - ``model`` bench, ``input_noise_ua`` at every corner (1.70 µA at typical).
+     - ``model`` bench, ``input_noise_ua`` at every corner (1.52 µA at typical, commit fc2367e).
    * - L5
      - No comparator converted ``lpf``, so the monitor's offset, kickback and settling never reached the model
        or the search.
      - The search's readings were unverified at transistor level
-     - ``sarcmp`` (split pmos preamplifier, StrongARM, hold latch) placed with the string on ``lpf`` in the
-       lane. ``rx_sar`` adds back the string's half-LSB base as well as the dither.
+     - ``sarcmp`` (split pmos preamplifier, two more static gain stages, StrongARM, hold latch) placed
+       with the string on ``lpf`` in the lane. ``rx_sar`` adds back the string's half-LSB base as well as
+       the dither. The model's block runs measure the comparator's threshold and noise.
      - ``sar`` bench at every corner, converting through ``rx_sar`` in ``d_cosim`` with mismatch seeds on the
-       comparator.
+       comparator (worst offset 1.80 LSB at typical and 1.85 LSB at slow, commit 91e65bf; at fast one
+       seed's staircase stops the solver).

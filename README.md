@@ -24,58 +24,71 @@ Python.
 ## Results
 
 Every figure below is from schematic transistors or from the model built on their block runs (no layout
-exists yet), and names the bench that made it. A bench at a corner is run with
+exists yet), and names the bench and the commit of its run. A bench at a corner is run with
 `signoff sim signoff/lane.toml BENCH --corner CORNER`, and the logic bench, which has no corner, with
-`signoff sim signoff/lane.toml logic`. The runs were made on 2026-12-20 and 2026-12-21 from the committed
-netlists and logic.
+`signoff sim signoff/lane.toml logic`. The runs were made on 2026-12-20 and 2026-12-21.
 
-| Figure | Typical | Slow | Fast | Limit | Source | Run |
-|---|---|---|---|---|---|---|
-| PRBS7 bit errors at 16 Gb/s | 0 in 128 bits | 0 in 128 bits | 0 in 128 bits | 0 in at least 127 | schematic | `lane` |
-| Eye width at the slicer input | 0.892 UI | 0.864 UI | 0.948 UI | at least 0.55 UI at slow | schematic | `lane` |
-| Eye height at the slicer input, differential | 368.9 mV | 284.2 mV | 339.2 mV | at least 60 mV at slow | schematic | `lane` |
-| Model eye height against the transistor eye | 0.14 % | 1.6 % | 0.15 % | at most 20 % | model and schematic | `lane` |
-| Peak-to-peak `lpf` at the SAR input over the compared bits | 0.0053 LSB | 0.0009 LSB | 0.0126 LSB | at most 0.1 LSB | schematic | `lane` |
-| Energy per bit, block by block with clock buffers | 0.246 pJ/b | 0.200 pJ/b | 0.314 pJ/b | at most 0.6 pJ/b at typical (stretch) | schematic | `lane` |
-| Sensitivity at an estimated BER of 1e-12 | -22.19 dBm | -21.76 dBm | -22.29 dBm | at most -20 dBm (-22 stretch) | model | `model` |
-| Timing margin at an estimated BER of 1e-12, -17 dBm | 0.656 UI | 0.531 UI | 0.703 UI | at least 0.25 UI | model | `model` |
-| Searched code from the code nearest M_opt, worst of 20 seeds | 2 | 1 | 1 | at most 2 | model and RTL | `model` |
-| Search time at -20 dBm, worst of 20 seeds | 227.1 µs | 224 µs | 224 µs | at most 500 µs | model and RTL | `model` |
-| Input noise with the `dcoc` sink, M_opt code at -20 dBm | 1.70 µA, 251.5 | 1.76 µA, 251.7 | 1.76 µA, 251.6 | | schematic | `model` |
-| Slicer offset after trim, worst of 2 slicers and 20 seeds | 2.85 mV | 2.43 mV | 3.15 mV | at most 10 mV | schematic | `offset` |
-| Slicer offset before trim, same seeds | 65.9 mV | 68.0 mV | 65.9 mV | (stretch, reported) | schematic | `offset` |
-| `dcoc` integrator offset after and before trim, 20 seeds | 0.95, 18.9 mV | 1.06, 20.2 mV | 1.27, 20.9 mV | (stretch, reported) | schematic | `offset` |
-| Front-end seeds left unbalanced after training, of 20 | 0 | 0 | 0 | 0 | schematic | `balance` |
-| Largest LA offset after training, 5 and 300 µA | 1.36 mV | 4.03 mV | 1.50 mV | at most 10 mV | schematic | `balance` |
-| Lowest `lpf` at 5 µA after training | 5.41 LSB | 5.29 LSB | 4.99 LSB | at least 4 LSB | schematic | `balance` |
-| SAR comparator offset, worst of 20 seeds | 2.50 LSB | 3.69 LSB | no figure | at most 2 LSB | schematic | `sar` |
-| Front-end input noise to 16 GHz (TIA and S2D) | | 1.54 µA rms | | at most 3.5 µA at slow | schematic | `noise` |
-| LA residual with `zero` asserted and 75 mV of input offset | | 0.049 mV | | at most 1 mV | schematic | `la_zero` |
-| Logic bench, failed cases of 14 | 0 | | | 0 | RTL and model | `logic` |
-| Outputs unknown after reset in Icarus | 0 | | | 0 | RTL | `logic` |
+| Figure | Typical | Slow | Fast | Limit | Run |
+|---|---|---|---|---|---|
+| PRBS7 bit errors at 16 Gb/s | 0 in 128 bits | 0 in 128 bits | 0 in 128 bits | 0 in at least 127 | `lane`, 9def115 |
+| Eye width at the slicer input | 0.892 UI | 0.864 UI | 0.948 UI | at least 0.55 UI at slow | `lane`, 9def115 |
+| Eye height at the slicer input, differential | 368.9 mV | 284.2 mV | 339.2 mV | at least 60 mV at slow | `lane`, 9def115 |
+| Model eye height against the transistor eye | 0.14 % | 1.6 % | 0.15 % | at most 20 % | `lane`, 9def115 |
+| Peak-to-peak `lpf` at the SAR input over the compared bits | 0.0053 LSB | 0.0009 LSB | 0.0126 LSB | at most 0.1 LSB | `lane`, 9def115 |
+| Energy per bit, every block with clock buffers | 0.246 pJ/b | 0.200 pJ/b | 0.314 pJ/b | at most 0.6 pJ/b at typical (stretch) | `lane`, 9def115 |
+| Eye width and height with every wire load doubled | | 0.864 UI, 288.2 mV | | | `lane`, 9def115 |
+| Sensitivity at an estimated BER of 1e-12 | -22.37 dBm | -22.27 dBm | -22.79 dBm | at most -20 dBm (-22 stretch) | `model`, fc2367e |
+| Timing margin at an estimated BER of 1e-12, -17 dBm | 0.563 UI | 0.469 UI | 0.672 UI | at least 0.25 UI | `model`, fc2367e |
+| Searched code from the code nearest M_opt, worst of 20 seeds | 1 | 1 | 2 | at most 2 | `model`, fc2367e |
+| Search time at -20 dBm, worst of 20 seeds | 235.1 µs | 235.1 µs | 238.3 µs | at most 500 µs | `model`, fc2367e |
+| CTLE code chosen by training, seeds of 20 | 11, 14 | 10, 9 (11, 9) | 11, 15 | | `model`, fc2367e |
+| Input noise with the `dcoc` sink, M_opt code at -20 dBm | 1.52 µA, 250.9 | 1.54 µA, 251.0 | 1.57 µA, 251.1 | | `model`, fc2367e |
+| Slicer decision noise | 3.73 mV | 4.52 mV | 3.52 mV | | `model`, fc2367e |
+| Slicer offset after trim, worst of 2 slicers and 20 seeds | 2.85 mV | 2.43 mV | 3.15 mV | at most 10 mV | `offset`, 9def115 |
+| Slicer offset before trim, same seeds | 65.9 mV | 68.0 mV | 65.9 mV | (stretch, reported) | `offset`, 9def115 |
+| `dcoc` integrator offset after and before trim, 20 seeds | 0.95, 18.9 mV | 1.06, 20.2 mV | 1.27, 20.9 mV | (stretch, reported) | `offset`, 9def115 |
+| Front-end seeds left unbalanced after training, of 20 | 0 | 0 | 0 | 0 | `balance`, 44a87fa, b223e3c, 9def115 |
+| Largest LA offset after training, 5 and 300 µA | 1.28 mV | 2.57 mV | 1.50 mV | at most 10 mV | `balance`, the same |
+| Lowest `lpf` at 5 µA after training | 4.98 LSB | 5.23 LSB | 4.99 LSB | at least 4 LSB | `balance`, the same |
+| Zeroed LA output residual with mismatch, worst seed | 0.069 mV | 0.229 mV | 25.6 mV | | `balance`, the same |
+| SAR comparator offset, worst of 20 seeds | 1.80 LSB | 1.85 LSB | seeds 1 to 3 only | at most 2 LSB | `sar`, 91e65bf |
+| Front-end input noise to 16 GHz (TIA and S2D) | | 1.54 µA rms | | at most 3.5 µA at slow | `noise`, 9def115 |
+| LA residual with `zero` asserted and 75 mV of input offset | 0.0036 mV | 0.057 mV | 0.0014 mV | at most 1 mV | `la_zero`, d0bd352 |
+| Logic bench, failed cases of 16 | not rerun | | | 0 | `logic` |
 
-Every model rate is an estimate over the 127-bit PRBS7 pattern from Gaussian tails per bit, with the input
-noise of the table, shot noise with excess noise at the searched gain, an assumed 1 mV rms of slicer noise,
-the slicer and `dcoc` residuals after their nominal trims and 0.01 UI rms of jitter. The lane compares 128
-bits after a 32-bit preamble at each corner, which proves no error rate.
+The lane rows come from the whole sign-off run of a clean clone at commit 9def115, which ended in SIGNOFF
+OPEN. They predate the 490 Ω TIA feedback, the `dcoc` changes, the resistor-held LA zeroing, the
+three-stage SAR comparator and the CTLE step, each of which can move them. The lane runs on the merged
+design at 1x and 2x wire load (`make wire2x`) were still running when this page was written, and their
+figures and the energy of every block go into `doc/wire2x.md`. Two later lane runs bracket the changes. At
+typical with the new LA zeroing (working state after a9f371a) the lane gave 0 errors in 128 bits, 0.892 UI,
+369 mV, 0.18 % and 0.2457 pJ/b. At slow at the CTLE code 11 that training found (recorded at 3aa01a5) it gave
+0 errors, 0.724 UI and 272.3 mV.
 
-The figures of the `lane`, `model`, `offset` and `balance` benches are from the whole sign-off run
-(`signoff run signoff/lane.toml`) of a clean clone at commit 9def115 on 2026-12-21, which ended in SIGNOFF OPEN;
-the later commits change only the `sar` bench and documents. The SAR figures come from the `sar` bench's own
-runs before that, because in that sign-off run every conversion of the `sar` bench failed to load its logic
-image (see `signoff/pending`). With the doubled wire load at slow the lane gave 0 errors in 128 bits,
-0.864 UI and 288.2 mV. The lane runs at the codes that training found on
-the model of its own corner: the lane bench runs the
+The `balance` columns come from three runs. At typical (44a87fa) the bench printed every figure but exited 1,
+because the sweep of its worst seed failed, so sign-off counts those rows as not measured. At slow the run is
+on the merged `dcoc` (b223e3c). At fast the only run is that of commit 9def115, before the LA zeroing and
+`dcoc` changes, and it is not repeated yet. The `offset` figures predate the `dcoc` integrator changes. The
+SAR offset at fast is not measured, because the offset staircase of seed 4 stops the solver. The logic bench
+now holds 16 cases, two of them for the CTLE step, and has not been run on the merged design.
+
+Every model rate is an estimate over the 127-bit PRBS7 pattern from Gaussian tails per bit, with the whole
+chain's input noise, shot noise with excess noise at the searched gain, the slicer noise of the table, the
+slicer and `dcoc` residuals after their nominal trims and 0.01 UI rms of jitter, at the CTLE code that most
+seeds chose. The lane compares 128 bits after a 32-bit preamble at each corner, which proves no error rate.
+The lane runs at the codes that training found on the model of its own corner: the lane bench runs the
 model's block runs, then the RTL training in Icarus on them at -20 dBm (seed 1), and then the transistor deck
-at the bias, `dcoc`, front-end and slicer trims that it found. The drive is the same 16.7/66.7 µA at every
-code, so the bias code sets only the optical power that the printed figures refer to. Every mismatch bench
-draws 15 mV of threshold sigma for every transistor, each instance its own draw, over seeds 1 to 20. 
+at the bias, `dcoc`, front-end, slicer and CTLE codes that it found. The drive is the same 16.7/66.7 µA at
+every code, so the bias code sets only the optical power that the printed figures refer to. Every mismatch
+bench draws 15 mV of threshold sigma for every transistor, each instance its own draw, over seeds 1 to 20.
 
 The transistor eye at slow is in `doc/eye_slow.png`, the model's eye at slow and its bathtub at -17 dBm
-are in `doc/model_eye_slow.png` and `doc/model_bathtub_slow.png`, and a training trace at typical in `doc/training_tt.png` (`make plots` makes
-them again). The datasheet (`doc/datasheet.md`) gives the block figures and the power of each block, and
+are in `doc/model_eye_slow.png` and `doc/model_bathtub_slow.png`, and a training trace at typical in
+`doc/training_tt.png` (`make plots` makes them again). The datasheet (`doc/datasheet.md`) gives the block
+figures, the model's figures at each CTLE code and the registers, `doc/wire2x.md` the lane at 1x and 2x wire
+load with the energy of every block, `doc/crossings.md` the benches at the crossed corners, and
 `doc/model.md` describes the model. What is not met or not built yet stands in `signoff/pending` with its
-reason, among it the SAR comparator's offset, the crossed corners, the OpenROAD flow and the planted faults.
+reason, among it the OpenROAD flow and the planted faults.
 
 ## Set-up
 
@@ -87,6 +100,16 @@ Run the transistor lane at the typical corner and print its figures:
 
 ```
 make lane
+```
+
+Run the lane at every corner at 1x and 2x wire load, the block decks with the wire load doubled one block
+at a time, the benches at the crossed corners, and the SAR conversions at 5 and 300 µA:
+
+```
+make wire2x
+make wire2x_blocks
+make crossings
+make sar_sweep
 ```
 
 Run the short tests and then the whole sign-off:
@@ -106,6 +129,7 @@ or SIGNOFF OPEN. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every 
 |---|---|
 | `analog/` | One subcircuit a block, and `lane.sp`, which wires the lane and is included by the benches |
 | `benches/` | The command benches `lane`, `model`, `balance`, `offset`, `sar` and `logic`, the `noise` and `la_zero` decks, and block decks in `benches/blocks/` |
+| `scripts/` | Netlist generators of the demux, SAR string and SAR comparator, corner runs of the block decks, the wire load and crossed-corner sweeps with their reports, and the plots |
 | `benches/standins/` | Behavioural stand-ins used while the lane was first closed, never by sign-off |
 | `rtl/`, `tb/logic/` | The logic, its cocotb cases, the training harness that the model and lane benches call, and the reset test |
 | `model/` | The bit-by-bit model: APD gain and noise, pulse response, limiting amplifier, BER, and the corner parameters |
