@@ -41,7 +41,7 @@ exists yet), and names the bench and the commit of its run. A bench at a corner 
 | Timing margin at an estimated BER of 1e-12, -17 dBm | 0.563 UI | 0.469 UI | 0.672 UI | at least 0.25 UI | `model`, fc2367e |
 | Searched code from the code nearest M_opt, worst of 20 seeds | 1 | 1 | 2 | at most 2 | `model`, fc2367e |
 | Search time at -20 dBm, worst of 20 seeds | 235.1 µs | 235.1 µs | 238.3 µs | at most 500 µs | `model`, fc2367e |
-| CTLE code chosen by training, seeds of 20 | 11, 14 | 10, 9 (11, 9) | 11, 15 | | `model`, fc2367e |
+| CTLE code chosen by training on the model, of 20 seeds | 11 (14 seeds) | 10 (9 seeds, 9 more at 11) | 11 (15 seeds) | | `model`, fc2367e |
 | Input noise with the `dcoc` sink, M_opt code at -20 dBm | 1.52 µA, 250.9 | 1.54 µA, 251.0 | 1.57 µA, 251.1 | | `model`, fc2367e |
 | Slicer decision noise | 3.73 mV | 4.52 mV | 3.52 mV | | `model`, fc2367e |
 | Slicer offset after trim, worst of 2 slicers and 20 seeds | 2.85 mV | 2.43 mV | 3.15 mV | at most 10 mV | `offset`, 9def115 |
@@ -102,15 +102,18 @@ Run the transistor lane at the typical corner and print its figures:
 make lane
 ```
 
-Run the lane at every corner at 1x and 2x wire load, the block decks with the wire load doubled one block
-at a time, the benches at the crossed corners, and the SAR conversions at 5 and 300 µA:
+Run the lane at every corner at 1x and 2x wire load, the lane with one block's wire load doubled at a time,
+the block decks and benches at the crossed corners, and the SAR conversions at 5, 50 and 300 µA (`CORNER`
+picks the corner of the last two, typical by default):
 
 ```
 make wire2x
-make wire2x_blocks
+make wire2x_blocks CORNER=slow
 make crossings
-make sar_sweep
+make sar_sweep CORNER=slow
 ```
+
+`make wire2x` and `make crossings` write `doc/wire2x.md` and `doc/crossings.md` from their run folders.
 
 Run the short tests and then the whole sign-off:
 
@@ -121,7 +124,7 @@ make test
 `make test` runs the tests of the measurement code and the model, prints the open items of
 `signoff/pending`, and runs `signoff run signoff/lane.toml`. It fails unless sign-off ends with SIGNOFF PASS
 or SIGNOFF OPEN. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in
-`signoff/pending`, which is the case today.
+`signoff/pending`, which was the case in the sign-off run at commit 9def115.
 
 ## Layout of the repository
 
