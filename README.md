@@ -30,13 +30,13 @@ exists yet), and names the bench and the commit of its run. A bench at a corner 
 
 | Figure | Typical | Slow | Fast | Limit | Run |
 |---|---|---|---|---|---|
-| PRBS7 bit errors at 16 Gb/s | 0 in 128 bits | 0 in 128 bits | 0 in 128 bits | 0 in at least 127 | `lane`, 9def115 |
-| Eye width at the slicer input | 0.892 UI | 0.864 UI | 0.948 UI | at least 0.55 UI at slow | `lane`, 9def115 |
-| Eye height at the slicer input, differential | 368.9 mV | 284.2 mV | 339.2 mV | at least 60 mV at slow | `lane`, 9def115 |
-| Model eye height against the transistor eye | 0.14 % | 1.6 % | 0.15 % | at most 20 % | `lane`, 9def115 |
-| Peak-to-peak `lpf` at the SAR input over the compared bits | 0.0053 LSB | 0.0009 LSB | 0.0126 LSB | at most 0.1 LSB | `lane`, 9def115 |
-| Energy per bit, every block with clock buffers | 0.246 pJ/b | 0.200 pJ/b | 0.314 pJ/b | at most 0.6 pJ/b at typical (stretch) | `lane`, 9def115 |
-| Eye width and height with every wire load doubled | | 0.864 UI, 288.2 mV | | | `lane`, 9def115 |
+| PRBS7 bit errors at 16 Gb/s, 1x and 2x wire load | 0 and 0 in 128 bits | 0 and 0 in 128 bits | not finished | 0 in at least 127 | `lane`, 20b61fb |
+| Eye width at the slicer input, 1x and 2x | 0.776, 0.888 UI | 0.712, 0.716 UI | not finished | at least 0.55 UI at slow | `lane`, 20b61fb |
+| Eye height at the slicer input, differential, 1x and 2x | 426.4, 435.8 mV | 318.2, 322.9 mV | not finished | at least 60 mV at slow | `lane`, 20b61fb |
+| Model eye height against the transistor eye, 1x and 2x | 3.56, 0.18 % | 2.43, 0.27 % | not finished | at most 20 % | `lane`, 20b61fb |
+| Energy per bit, every block with clock buffers, 1x and 2x | 0.246, 0.248 pJ/b | 0.200, 0.202 pJ/b | not finished | at most 0.6 pJ/b at typical (stretch) | `lane`, 20b61fb |
+| Peak-to-peak `lpf` at the SAR input, 1x | 0.0129 LSB | 0.0022 LSB | not finished | at most 0.1 LSB | `lane`, 20b61fb |
+| CTLE code of the lane run, 1x and 2x | 11, 01 | 11, 11 | not finished |  | `lane`, 20b61fb |
 | Sensitivity at an estimated BER of 1e-12 | -22.37 dBm | -22.27 dBm | -22.79 dBm | at most -20 dBm (-22 stretch) | `model`, fc2367e |
 | Timing margin at an estimated BER of 1e-12, -17 dBm | 0.563 UI | 0.469 UI | 0.672 UI | at least 0.25 UI | `model`, fc2367e |
 | Searched code from the code nearest M_opt, worst of 20 seeds | 1 | 1 | 2 | at most 2 | `model`, fc2367e |
@@ -56,14 +56,14 @@ exists yet), and names the bench and the commit of its run. A bench at a corner 
 | LA residual with `zero` asserted and 75 mV of input offset | 0.0036 mV | 0.057 mV | 0.0014 mV | at most 1 mV | `la_zero`, d0bd352 |
 | Logic bench, failed cases of 16 | not rerun | | | 0 | `logic` |
 
-The lane rows come from the whole sign-off run of a clean clone at commit 9def115, which ended in SIGNOFF
-OPEN. They predate the 490 Ω TIA feedback, the `dcoc` changes, the resistor-held LA zeroing, the
-three-stage SAR comparator and the CTLE step, each of which can move them. The lane runs on the merged
-design at 1x and 2x wire load (`make wire2x`) were still running when this page was written, and their
-figures and the energy of every block go into `doc/wire2x.md`. Two later lane runs bracket the changes. At
-typical with the new LA zeroing (working state after a9f371a) the lane gave 0 errors in 128 bits, 0.892 UI,
-369 mV, 0.18 % and 0.2457 pJ/b. At slow at the CTLE code 11 that training found (recorded at 3aa01a5) it gave
-0 errors, 0.724 UI and 272.3 mV.
+The lane rows come from the runs of `make wire2x` on the merged design (commit 20b61fb), each at its own
+corner and wire load with its own block runs and training, and `doc/wire2x.md` gives all their figures and
+the energy of every block. The fast runs had not finished when this page was written. At typical the 1x run
+trained to CTLE code 11 and the 2x run to 01, so most of the difference between the two is that of the
+code, whose higher boost raises the eye and narrows it. The sign-off run of a clean clone at commit 9def115,
+before the 490 Ω TIA feedback, the `dcoc` changes, the resistor-held LA zeroing, the three-stage SAR
+comparator and the CTLE step, gave 0 errors and 0.892, 0.864 and 0.948 UI at typical, slow and fast at
+code 01.
 
 The `balance` columns come from three runs. At typical (44a87fa) the bench printed every figure but exited 1,
 because the sweep of its worst seed failed, so sign-off counts those rows as not measured. At slow the run is
