@@ -25,7 +25,8 @@ Plan review
      - Blocks the eye, sensitivity and timing margin rows
      - TIA at least 8 GHz with its real input, S2D and each LA stage at least 20 GHz, chain gain at least
        3.5 kOhm, swing plan written as a pulse-response eye.
-     - ``lane`` eye rows at slow (0.864 UI and 284.2 mV in the sign-off run at commit 9def115);
+     - ``lane`` eye rows at slow (0.712 UI and 318.2 mV at the corner's wire load, ``make wire2x`` at
+       commit 20b61fb);
        ``model`` sensitivity and timing margin rows at every corner (-22.27 dBm and 0.469 UI at slow,
        commit fc2367e).
    * - 2
@@ -142,9 +143,11 @@ run on the shortest bench that shows it where the part exists.
        fc2367e). Most of the 20 seeds chose 11 at typical and fast and 10 at slow, where the chosen code's
        eye is 0.58 % below the highest. Each count of 32 words moves the margins by a few trim codes, so
        codes 10 and 11 are not told apart reliably, and the model's slicer noise is that of code 01 at
-       every code. At slow the transistor lane at the trained code 11 gave 0.724 UI and 272.3 mV against
-       0.864 UI and 284.2 mV at 01 (design failures, Trained code against timing margin), because the step
-       weighs the eye height and not its width.
+       every code. In the transistor lane code 11 gave a narrower and lower eye than 01, at slow 0.724 UI
+       and 272.3 mV against 0.864 UI and 284.2 mV (design failures, Trained code against timing margin),
+       and at typical 0.776 UI and 426.4 mV against 0.888 UI and 435.8 mV (``make wire2x`` at commit
+       20b61fb, whose 1x and 2x runs trained to 11 and 01). The step weighs the trim margin, which the
+       model ties to the eye height, and not the width.
    * - 15
      - The handoff from the demux to the 2 GHz logic has no defined capture edge, so some of the eight bits
        can be captured a cycle late.

@@ -90,8 +90,8 @@ the eye centre.
 
 `make wire2x` runs the bench at every corner at the corner's wire load (1x, 0.15 fF) and at twice it (2x),
 each run with its own block runs and training (`signoff sim signoff/lane.toml lane --corner CORNER
---at cwire=...`). The table gives the runs of `make wire2x` at commit 20b61fb in `build/wire2x/`. The fast runs had not finished when this page was written.
-`doc/wire2x.md` is generated from the same run folders and also gives the change that doubling makes to
+--at cwire=...`). The table gives the runs of `make wire2x` at commit 20b61fb in `build/wire2x/`.
+The fast runs had not finished when this page was written. `doc/wire2x.md` is generated from the same run folders and also gives the change that doubling makes to
 each figure, and `make wire2x_blocks` doubles the load one block at a time.
 
 | Figure | Typical 1x | Typical 2x | Slow 1x | Slow 2x | Fast 1x | Fast 2x | Limit |
@@ -112,9 +112,9 @@ each figure, and `make wire2x_blocks` doubles the load one block at a time.
 
 Each run trains on its own block runs, so the codes can differ between 1x and 2x. At typical the 1x run
 chose CTLE code 11 and the 2x run code 01, and most of the change between the two typical columns is that
-of the code rather than of the load. Code 11 gives the higher eye and the narrower one (0.776 against
-0.888 UI at typical), which is the trade of the CTLE step (design failures, Trained code against timing
-margin). The earlier sign-off run at commit 9def115, at code 01 before the changes of this design, gave
+of the code rather than of the load. Code 11 gave a narrower and lower eye than 01 at typical (0.776 UI
+and 426.4 mV against 0.888 UI and 435.8 mV), although the model ranks its eye the highest, as the earlier
+slow run at code 11 did (design failures, Trained code against timing margin). The earlier sign-off run at commit 9def115, at code 01 before the changes of this design, gave
 0.892 UI and 368.9 mV at typical, 0.864 UI and 284.2 mV at slow and 0.948 UI and 339.2 mV at fast, with no
 bit errors.
 
