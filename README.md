@@ -30,13 +30,13 @@ exists yet), and names the bench and the commit of its run. A bench at a corner 
 
 | Figure | Typical | Slow | Fast | Limit | Run |
 |---|---|---|---|---|---|
-| PRBS7 bit errors at 16 Gb/s, 1x and 2x wire load | 0 and 0 in 128 bits | 0 and 0 in 128 bits | not finished | 0 in at least 127 | `lane`, 20b61fb |
-| Eye width at the slicer input, 1x and 2x | 0.776, 0.888 UI | 0.712, 0.716 UI | not finished | at least 0.55 UI at slow | `lane`, 20b61fb |
-| Eye height at the slicer input, differential, 1x and 2x | 426.4, 435.8 mV | 318.2, 322.9 mV | not finished | at least 60 mV at slow | `lane`, 20b61fb |
-| Model eye height against the transistor eye, 1x and 2x | 3.56, 0.18 % | 2.43, 0.27 % | not finished | at most 20 % | `lane`, 20b61fb |
-| Energy per bit, every block with clock buffers, 1x and 2x | 0.246, 0.248 pJ/b | 0.200, 0.202 pJ/b | not finished | at most 0.6 pJ/b at typical (stretch) | `lane`, 20b61fb |
-| Peak-to-peak `lpf` at the SAR input, 1x | 0.0129 LSB | 0.0022 LSB | not finished | at most 0.1 LSB | `lane`, 20b61fb |
-| CTLE code of the lane run, 1x and 2x | 11, 01 | 11, 11 | not finished |  | `lane`, 20b61fb |
+| PRBS7 bit errors at 16 Gb/s, 1x and 2x wire load | 0 and 0 in 128 bits | 0 and 0 in 128 bits | 0 and 0 in 128 bits | 0 in at least 127 | `lane`, 20b61fb |
+| Eye width at the slicer input, 1x and 2x | 0.776, 0.888 UI | 0.712, 0.716 UI | 0.896, 0.896 UI | at least 0.55 UI at slow | `lane`, 20b61fb |
+| Eye height at the slicer input, differential, 1x and 2x | 426.4, 435.8 mV | 318.2, 322.9 mV | 406.2, 406.5 mV | at least 60 mV at slow | `lane`, 20b61fb |
+| Model eye height against the transistor eye, 1x and 2x | 3.56, 0.18 % | 2.43, 0.27 % | 0.75, 0.67 % | at most 20 % | `lane`, 20b61fb |
+| Energy per bit, every block with clock buffers, 1x and 2x | 0.246, 0.248 pJ/b | 0.200, 0.202 pJ/b | 0.314, 0.316 pJ/b | at most 0.6 pJ/b at typical (stretch) | `lane`, 20b61fb |
+| Peak-to-peak `lpf` at the SAR input, 1x | 0.0129 LSB | 0.0022 LSB | 0.0294 LSB | at most 0.1 LSB | `lane`, 20b61fb |
+| CTLE code of the lane run, 1x and 2x | 11, 01 | 11, 11 | 10, 10 |  | `lane`, 20b61fb |
 | Sensitivity at an estimated BER of 1e-12 | -22.37 dBm | -22.27 dBm | -22.79 dBm | at most -20 dBm (-22 stretch) | `model`, fc2367e |
 | Timing margin at an estimated BER of 1e-12, -17 dBm | 0.563 UI | 0.469 UI | 0.672 UI | at least 0.25 UI | `model`, fc2367e |
 | Searched code from the code nearest M_opt, worst of 20 seeds | 1 | 1 | 2 | at most 2 | `model`, fc2367e |
@@ -58,7 +58,7 @@ exists yet), and names the bench and the commit of its run. A bench at a corner 
 
 The lane rows come from the runs of `make wire2x` on the merged design (commit 20b61fb), each at its own
 corner and wire load with its own block runs and training, and `doc/wire2x.md` gives all their figures and
-the energy of every block. The fast runs had not finished when this page was written. At typical the 1x run
+the energy of every block. At typical the 1x run
 trained to CTLE code 11 and the 2x run to 01, so most of the difference between the two is that of the
 code. Code 11 gave the narrower and lower eye in the lane (0.776 UI and 426.4 mV against 0.888 UI and
 435.8 mV), although the model gives it the highest eye. The sign-off run of a clean clone at commit 9def115,

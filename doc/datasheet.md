@@ -91,32 +91,32 @@ the eye centre.
 `make wire2x` runs the bench at every corner at the corner's wire load (1x, 0.15 fF) and at twice it (2x),
 each run with its own block runs and training (`signoff sim signoff/lane.toml lane --corner CORNER
 --at cwire=...`). The table gives the runs of `make wire2x` at commit 20b61fb in `build/wire2x/`.
-The fast runs had not finished when this page was written. `doc/wire2x.md` is generated from the same run folders and also gives the change that doubling makes to
+`doc/wire2x.md` is generated from the same run folders and also gives the change that doubling makes to
 each figure, and `make wire2x_blocks` doubles the load one block at a time.
 
 | Figure | Typical 1x | Typical 2x | Slow 1x | Slow 2x | Fast 1x | Fast 2x | Limit |
 |---|---|---|---|---|---|---|---|
-| Codes found on the model: bias, `dcoc`, front end, slicer A and B, CTLE | 252, 0, 3, -1, 0, 11 | 252, 0, 3, -1, 0, 01 | 252, -2, 1, -1, -1, 11 | 252, -2, 1, -1, -1, 11 | not finished | not finished |  |
-| Bit errors in bits compared | 0 in 128 | 0 in 128 | 0 in 128 | 0 in 128 | not finished | not finished | 0 in at least 127 |
-| Eye width at the slicer input | 0.776 UI | 0.888 UI | 0.712 UI | 0.716 UI | not finished | not finished | at least 0.55 UI at slow |
-| Eye height at the slicer input | 426.4 mV | 435.8 mV | 318.2 mV | 322.9 mV | not finished | not finished | at least 60 mV at slow |
-| Model eye height, and its error against the lane | 441.6 mV, 3.56 % | 435.0 mV, 0.18 % | 326.0 mV, 2.43 % | 323.8 mV, 0.27 % | not finished | not finished | within 20 % |
-| Peak-to-peak `lpf` over the compared bits | 0.0129 LSB | 0.0129 LSB | 0.0022 LSB | 0.0022 LSB | not finished | not finished | at most 0.1 LSB |
-| Energy per bit, supply sources | 0.2460 pJ/b | 0.2477 pJ/b | 0.2003 pJ/b | 0.2018 pJ/b | not finished | not finished | at most 0.6 pJ/b at typical (stretch) |
-| LA output swing, `la_p` and `la_n` | 311, 309 mV | 275, 274 mV | 226, 228 mV | 224, 226 mV | not finished | not finished |  |
-| LA output common mode | 479 mV | 489 mV | 466 mV | 460 mV | not finished | not finished |  |
-| 0° slicer clock from the eye centre | -1.8 ps | +4.1 ps | -10.0 ps | -4.8 ps | not finished | not finished |  |
-| Demux latency, first bit | 478.6 ps | 482.9 ps | 484.5 ps | 490.8 ps | not finished | not finished |  |
-| TIA input | 0.337 V | 0.337 V | 0.325 V | 0.325 V | not finished | not finished | 0.30 to 0.40 V |
-| CPU time of the run | 1296 s | 1281 s | 1193 s | 1187 s | not finished | not finished |  |
+| Codes found on the model: bias, `dcoc`, front end, slicer A and B, CTLE | 252, 0, 3, -1, 0, 11 | 252, 0, 3, -1, 0, 01 | 252, -2, 1, -1, -1, 11 | 252, -2, 1, -1, -1, 11 | 252, 0, 4, -1, 0, 10 | 252, 0, 4, -1, 0, 10 |  |
+| Bit errors in bits compared | 0 in 128 | 0 in 128 | 0 in 128 | 0 in 128 | 0 in 128 | 0 in 128 | 0 in at least 127 |
+| Eye width at the slicer input | 0.776 UI | 0.888 UI | 0.712 UI | 0.716 UI | 0.896 UI | 0.896 UI | at least 0.55 UI at slow |
+| Eye height at the slicer input | 426.4 mV | 435.8 mV | 318.2 mV | 322.9 mV | 406.2 mV | 406.5 mV | at least 60 mV at slow |
+| Model eye height, and its error against the lane | 441.6 mV, 3.56 % | 435.0 mV, 0.18 % | 326.0 mV, 2.43 % | 323.8 mV, 0.27 % | 409.3 mV, 0.75 % | 409.2 mV, 0.67 % | within 20 % |
+| Peak-to-peak `lpf` over the compared bits | 0.0129 LSB | 0.0129 LSB | 0.0022 LSB | 0.0022 LSB | 0.0294 LSB | 0.0294 LSB | at most 0.1 LSB |
+| Energy per bit, supply sources | 0.2460 pJ/b | 0.2477 pJ/b | 0.2003 pJ/b | 0.2018 pJ/b | 0.3140 pJ/b | 0.3159 pJ/b | at most 0.6 pJ/b at typical (stretch) |
+| LA output swing, `la_p` and `la_n` | 311, 309 mV | 275, 274 mV | 226, 228 mV | 224, 226 mV | 268, 268 mV | 268, 268 mV |  |
+| LA output common mode | 479 mV | 489 mV | 466 mV | 460 mV | 519 mV | 519 mV |  |
+| 0° slicer clock from the eye centre | -1.8 ps | +4.1 ps | -10.0 ps | -4.8 ps | +4.0 ps | +6.5 ps |  |
+| Demux latency, first bit | 478.6 ps | 482.9 ps | 484.5 ps | 490.8 ps | 475.1 ps | 478.2 ps |  |
+| TIA input | 0.337 V | 0.337 V | 0.325 V | 0.325 V | 0.350 V | 0.350 V | 0.30 to 0.40 V |
+| CPU time of the run | 1296 s | 1281 s | 1193 s | 1187 s | 1540 s | 1493 s |  |
 
 Each run trains on its own block runs, so the codes can differ between 1x and 2x. At typical the 1x run
 chose CTLE code 11 and the 2x run code 01, and most of the change between the two typical columns is that
 of the code rather than of the load. Code 11 gave a narrower and lower eye than 01 at typical (0.776 UI
 and 426.4 mV against 0.888 UI and 435.8 mV), although the model ranks its eye the highest, as the earlier
-slow run at code 11 did (design failures, Trained code against timing margin). The earlier sign-off run at commit 9def115, at code 01 before the changes of this design, gave
-0.892 UI and 368.9 mV at typical, 0.864 UI and 284.2 mV at slow and 0.948 UI and 339.2 mV at fast, with no
-bit errors.
+slow run at code 11 did (design failures, Trained code against timing margin). The earlier sign-off run
+at commit 9def115, at code 01 before the changes of this design, gave 0.892 UI and 368.9 mV at typical,
+0.864 UI and 284.2 mV at slow and 0.948 UI and 339.2 mV at fast, with no bit errors.
 
 The eye at slow is in `eye_slow.png`, made by `python3 scripts/plot_eye.py RUN doc/eye_slow.png` from the
 slow run folder of the sign-off run at commit 9def115, and the model's eye at slow in `model_eye_slow.png`.
@@ -130,31 +130,31 @@ is the bench's 20 µA into `iref`. `doc/wire2x.md` gives the same table at 2x.
 
 | Block | Typical | Slow | Fast |
 |---|---|---|---|
-| TIA | 54.48 fJ/b | 40.40 fJ/b | not finished |
-| Replica TIA | 13.62 fJ/b | 10.10 fJ/b | not finished |
-| Front-end offset trim (`fetrim`) | 1.71 fJ/b | 1.26 fJ/b | not finished |
-| S2D | 37.91 fJ/b | 31.60 fJ/b | not finished |
-| CTLE | 49.88 fJ/b | 44.92 fJ/b | not finished |
-| LA | 68.12 fJ/b | 54.53 fJ/b | not finished |
-| DCOC, sunk current included | 2.38 fJ/b | 2.15 fJ/b | not finished |
-| Slicer A | 2.50 fJ/b | 2.04 fJ/b | not finished |
-| Slicer B | 2.52 fJ/b | 2.06 fJ/b | not finished |
-| Demux A | 0.75 fJ/b | 0.67 fJ/b | not finished |
-| Demux B | 0.81 fJ/b | 0.72 fJ/b | not finished |
-| Clock buffer clk8 | 1.02 fJ/b | 0.84 fJ/b | not finished |
-| Clock buffer clk8b | 1.02 fJ/b | 0.84 fJ/b | not finished |
-| Clock buffer clk4a | 0.39 fJ/b | 0.33 fJ/b | not finished |
-| Clock buffer clk2a | 0.22 fJ/b | 0.19 fJ/b | not finished |
-| Clock buffer clk4b | 0.39 fJ/b | 0.33 fJ/b | not finished |
-| Clock buffer clk2b | 0.22 fJ/b | 0.19 fJ/b | not finished |
-| Clock buffer of the SAR comparator | 0.04 fJ/b | 0.04 fJ/b | not finished |
-| SAR string | 3.16 fJ/b | 2.75 fJ/b | not finished |
-| SAR comparator | 3.50 fJ/b | 3.08 fJ/b | not finished |
-| Bias | 0.45 fJ/b | 0.41 fJ/b | not finished |
-| Bias reference current (20 µA into `iref`) | 0.88 fJ/b | 0.83 fJ/b | not finished |
-| Sum of the blocks at 1x | 0.2460 pJ/b | 0.2003 pJ/b | not finished |
-| Sum of the blocks at 2x | 0.2477 pJ/b | 0.2018 pJ/b | not finished |
-| Sum against the supply sources at 1x | 1.2e-07 % | 1.4e-07 % | not finished |
+| TIA | 54.48 fJ/b | 40.40 fJ/b | 88.26 fJ/b |
+| Replica TIA | 13.62 fJ/b | 10.10 fJ/b | 22.07 fJ/b |
+| Front-end offset trim (`fetrim`) | 1.71 fJ/b | 1.26 fJ/b | 2.37 fJ/b |
+| S2D | 37.91 fJ/b | 31.60 fJ/b | 46.39 fJ/b |
+| CTLE | 49.88 fJ/b | 44.92 fJ/b | 53.76 fJ/b |
+| LA | 68.12 fJ/b | 54.53 fJ/b | 77.25 fJ/b |
+| DCOC, sunk current included | 2.38 fJ/b | 2.15 fJ/b | 2.67 fJ/b |
+| Slicer A | 2.50 fJ/b | 2.04 fJ/b | 3.19 fJ/b |
+| Slicer B | 2.52 fJ/b | 2.06 fJ/b | 3.21 fJ/b |
+| Demux A | 0.75 fJ/b | 0.67 fJ/b | 0.89 fJ/b |
+| Demux B | 0.81 fJ/b | 0.72 fJ/b | 0.96 fJ/b |
+| Clock buffer clk8 | 1.02 fJ/b | 0.84 fJ/b | 1.30 fJ/b |
+| Clock buffer clk8b | 1.02 fJ/b | 0.84 fJ/b | 1.30 fJ/b |
+| Clock buffer clk4a | 0.39 fJ/b | 0.33 fJ/b | 0.49 fJ/b |
+| Clock buffer clk2a | 0.22 fJ/b | 0.19 fJ/b | 0.28 fJ/b |
+| Clock buffer clk4b | 0.39 fJ/b | 0.33 fJ/b | 0.49 fJ/b |
+| Clock buffer clk2b | 0.22 fJ/b | 0.19 fJ/b | 0.28 fJ/b |
+| Clock buffer of the SAR comparator | 0.04 fJ/b | 0.04 fJ/b | 0.06 fJ/b |
+| SAR string | 3.16 fJ/b | 2.75 fJ/b | 3.52 fJ/b |
+| SAR comparator | 3.50 fJ/b | 3.08 fJ/b | 3.90 fJ/b |
+| Bias | 0.45 fJ/b | 0.41 fJ/b | 0.48 fJ/b |
+| Bias reference current (20 µA into `iref`) | 0.88 fJ/b | 0.83 fJ/b | 0.92 fJ/b |
+| Sum of the blocks at 1x | 0.2460 pJ/b | 0.2003 pJ/b | 0.3140 pJ/b |
+| Sum of the blocks at 2x | 0.2477 pJ/b | 0.2018 pJ/b | 0.3159 pJ/b |
+| Sum against the supply sources at 1x | 1.2e-07 % | 1.4e-07 % | 1.1e-07 % |
 
 ## Model figures
 
@@ -344,6 +344,5 @@ The logic's register port is at `clk_word`. Addresses are word addresses.
 ## Not run yet
 
 The OpenROAD flow of the logic and the planted faults are not built. The `balance` bench has not run at fast
-on the merged design, and the lane's fast runs at 1x and 2x wire load had not finished when this page was
-written. Each open item, and every figure that misses its row or budget, stands in `signoff/pending` with
+on the merged design. Each open item, and every figure that misses its row or budget, stands in `signoff/pending` with
 its reason.
