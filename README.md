@@ -57,14 +57,13 @@ exists yet), and names the bench and the commit of its run. A bench at a corner 
 | Logic bench, failed cases of 16 | not rerun | | | 0 | `logic` |
 
 The lane rows come from the runs of `make wire2x` on the merged design (commit 20b61fb), each at its own
-corner and wire load with its own block runs and training, and `doc/wire2x.md` gives all their figures and
-the energy of every block. At typical the 1x run
-trained to CTLE code 11 and the 2x run to 01, so most of the difference between the two is that of the
-code. Code 11 gave the narrower and lower eye in the lane (0.776 UI and 426.4 mV against 0.888 UI and
-435.8 mV), although the model gives it the highest eye. The sign-off run of a clean clone at commit 9def115,
-before the 490 Ω TIA feedback, the `dcoc` changes, the resistor-held LA zeroing, the three-stage SAR
-comparator and the CTLE step, gave 0 errors and 0.892, 0.864 and 0.948 UI at typical, slow and fast at
-code 01.
+corner and wire load with its own block runs and training, and `doc/wire2x.md` gives all their figures and the
+energy of every block. At typical the 1x run trained to CTLE code 11 and the 2x run to 01, so most of the
+difference between the two is that of the code. Code 11 gave the narrower and lower eye in the lane (0.776 UI
+and 426.4 mV against 0.888 UI and 435.8 mV), although the model gives it the highest eye. The sign-off run of
+a clean clone at commit 9def115, before the 490 Ω TIA feedback, the `dcoc` changes, the resistor-held LA
+zeroing, the three-stage SAR comparator and the CTLE step, gave 0 errors and 0.892, 0.864 and 0.948 UI at
+typical, slow and fast at code 01.
 
 The `balance` columns come from three runs. At typical (44a87fa) the bench printed every figure but exited 1,
 because the sweep of its worst seed failed, so sign-off counts those rows as not measured. At slow the run is

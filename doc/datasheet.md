@@ -124,8 +124,8 @@ The eye is limited by the LA, so its height at each corner is close to the LA's 
 
 ## Power
 
-The energy of every block at the corner's wire load, from the same `make wire2x` runs (commit 20b61fb),
-averaged over the compared bits. The DCOC row includes the sunk photocurrent, and the reference current
+The table gives the energy of every block at the corner's wire load from the same `make wire2x` runs
+(commit 20b61fb), averaged over the compared bits. The DCOC row includes the sunk photocurrent, and the reference current
 is the bench's 20 µA into `iref`. `doc/wire2x.md` gives the same table at 2x.
 
 | Block | Typical | Slow | Fast |
@@ -344,5 +344,6 @@ The logic's register port is at `clk_word`. Addresses are word addresses.
 ## Not run yet
 
 The OpenROAD flow of the logic and the planted faults are not built. The `balance` bench has not run at fast
-on the merged design. Each open item, and every figure that misses its row or budget, stands in `signoff/pending` with
-its reason.
+on the merged design, the `offset` bench has not run since the `dcoc` integrator changed, and the SAR
+comparator's offset over seeds is not measured at fast. Each open item, and every figure that misses its
+row or budget, stands in `signoff/pending` with its reason.
