@@ -73,7 +73,7 @@ Plan review
      - Blocks the search rows
      - Dither the four conversions by quarter LSBs.
      - ``logic`` bench with 1.0 and 2.0 uA of front-end noise and one limit. The search now sums four
-       dithered readings a code, and the ``model`` bench's 20 seeds stop within one code of M_opt at
+       readings a code, each of four dithered conversions, and the ``model`` bench's 20 seeds stop within one code of M_opt at
        typical and slow and within two at fast (commit fc2367e).
    * - 9
      - After ``zero`` is released the loop drives the LA output to minus the integrator's own offset.
