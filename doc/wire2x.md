@@ -10,12 +10,12 @@ cwire 1.5e-16 F at 1x.
 
 | Figure | 1x | 2x | Change | Note |
 |---|---|---|---|---|
-| Eye width at the slicer input (UI) | 0.892 | 0.896 | +0.4 % |  |
-| Eye height at the slicer input (mV) | 368.9 | 369.2 | +0.1 % |  |
+| Eye width at the slicer input (UI) | 0.776 | 0.888 | +14.4 % |  |
+| Eye height at the slicer input (mV) | 426.4 | 435.8 | +2.2 % |  |
 | Bit errors | 0 | 0 | +0 |  |
 | Bits compared | 128 | 128 | +0 |  |
-| Model eye height (mV) | 368.4 | 368.3 | -0.0 % |  |
-| Model eye height against the lane (%) | 0.1405 | 0.2486 | +0.11 points |  |
+| Model eye height (mV) | 441.6 | 435 | -1.5 % |  |
+| Model eye height against the lane (%) | 3.555 | 0.1758 | -3.38 points |  |
 
 Energy per bit at tt:
 
@@ -24,28 +24,28 @@ Energy per bit at tt:
 | TIA | 54.48 | 54.48 | +0.00 |
 | Replica TIA | 13.62 | 13.62 | +0.00 |
 | Front-end offset trim (fetrim) | 1.709 | 1.709 | +0.00 |
-| S2D | 37.85 | 37.85 | +0.00 |
-| CTLE | 49.89 | 49.89 | +0.00 |
-| LA | 68.09 | 68.09 | +0.00 |
-| DCOC, sunk current included | 2.956 | 2.956 | +0.00 |
-| Slicer A | 2.496 | 2.734 | +0.24 |
-| Slicer B | 2.514 | 2.753 | +0.24 |
-| Demux A | 0.7515 | 1.085 | +0.33 |
+| S2D | 37.91 | 37.91 | +0.00 |
+| CTLE | 49.88 | 49.88 | +0.00 |
+| LA | 68.12 | 68.12 | +0.00 |
+| DCOC, sunk current included | 2.38 | 2.38 | +0.00 |
+| Slicer A | 2.503 | 2.738 | +0.23 |
+| Slicer B | 2.521 | 2.757 | +0.24 |
+| Demux A | 0.7513 | 1.085 | +0.33 |
 | Demux B | 0.8081 | 1.169 | +0.36 |
-| Clock buffer clk8 | 1.021 | 1.165 | +0.14 |
-| Clock buffer clk8b | 1.021 | 1.165 | +0.14 |
-| Clock buffer clk4a | 0.3944 | 0.4698 | +0.08 |
-| Clock buffer clk2a | 0.2243 | 0.2622 | +0.04 |
-| Clock buffer clk4b | 0.3938 | 0.4693 | +0.08 |
+| Clock buffer clk8 | 1.023 | 1.166 | +0.14 |
+| Clock buffer clk8b | 1.023 | 1.166 | +0.14 |
+| Clock buffer clk4a | 0.3942 | 0.4699 | +0.08 |
+| Clock buffer clk2a | 0.2244 | 0.2622 | +0.04 |
+| Clock buffer clk4b | 0.3936 | 0.4693 | +0.08 |
 | Clock buffer clk2b | 0.2247 | 0.2626 | +0.04 |
 | Clock buffer of the SAR comparator | 0.04426 | 0.05325 | +0.01 |
 | SAR string | 3.159 | 3.159 | +0.00 |
-| SAR comparator | 2.687 | 2.7 | +0.01 |
+| SAR comparator | 3.499 | 3.513 | +0.01 |
 | Bias | 0.4481 | 0.4481 | +0.00 |
 | Bias reference current (20 µA into iref) | 0.875 | 0.875 | +0.00 |
-| Sum of the blocks (pJ/b) | 0.2457 | 0.2474 | +0.0017 |
-| Supply sources (pJ/b) | 0.2457 | 0.2474 | +0.0017 |
-| Sum against the supply sources (%) | 1.245e-07 | 1.237e-07 | -0.0000 |
+| Sum of the blocks (pJ/b) | 0.246 | 0.2477 | +0.0017 |
+| Supply sources (pJ/b) | 0.246 | 0.2477 | +0.0017 |
+| Sum against the supply sources (%) | 1.243e-07 | 1.234e-07 | -0.0000 |
 
 ## slow
 
@@ -53,42 +53,42 @@ cwire 1.5e-16 F at 1x.
 
 | Figure | 1x | 2x | Change | Note |
 |---|---|---|---|---|
-| Eye width at the slicer input (UI) | not run | not run |  | no comparison |
-| Eye height at the slicer input (mV) | not run | not run |  | no comparison |
-| Bit errors | not run | not run |  | no comparison |
-| Bits compared | not run | not run |  | no comparison |
-| Model eye height (mV) | not run | not run |  | no comparison |
-| Model eye height against the lane (%) | not run | not run |  | no comparison |
+| Eye width at the slicer input (UI) | 0.712 | 0.716 | +0.6 % |  |
+| Eye height at the slicer input (mV) | 318.2 | 322.9 | +1.5 % |  |
+| Bit errors | 0 | 0 | +0 |  |
+| Bits compared | 128 | 128 | +0 |  |
+| Model eye height (mV) | 326 | 323.8 | -0.7 % |  |
+| Model eye height against the lane (%) | 2.432 | 0.2679 | -2.16 points |  |
 
 Energy per bit at slow:
 
 | Block | 1x (fJ/b) | 2x (fJ/b) | Change |
 |---|---|---|---|
-| TIA | not run | not run |  |
-| Replica TIA | not run | not run |  |
-| Front-end offset trim (fetrim) | not run | not run |  |
-| S2D | not run | not run |  |
-| CTLE | not run | not run |  |
-| LA | not run | not run |  |
-| DCOC, sunk current included | not run | not run |  |
-| Slicer A | not run | not run |  |
-| Slicer B | not run | not run |  |
-| Demux A | not run | not run |  |
-| Demux B | not run | not run |  |
-| Clock buffer clk8 | not run | not run |  |
-| Clock buffer clk8b | not run | not run |  |
-| Clock buffer clk4a | not run | not run |  |
-| Clock buffer clk2a | not run | not run |  |
-| Clock buffer clk4b | not run | not run |  |
-| Clock buffer clk2b | not run | not run |  |
-| Clock buffer of the SAR comparator | not run | not run |  |
-| SAR string | not run | not run |  |
-| SAR comparator | not run | not run |  |
-| Bias | not run | not run |  |
-| Bias reference current (20 µA into iref) | not run | not run |  |
-| Sum of the blocks (pJ/b) | not run | not run |  |
-| Supply sources (pJ/b) | not run | not run |  |
-| Sum against the supply sources (%) | not run | not run |  |
+| TIA | 40.4 | 40.4 | +0.00 |
+| Replica TIA | 10.1 | 10.1 | +0.00 |
+| Front-end offset trim (fetrim) | 1.265 | 1.265 | +0.00 |
+| S2D | 31.6 | 31.6 | +0.00 |
+| CTLE | 44.92 | 44.92 | +0.00 |
+| LA | 54.53 | 54.53 | +0.00 |
+| DCOC, sunk current included | 2.147 | 2.147 | +0.00 |
+| Slicer A | 2.044 | 2.256 | +0.21 |
+| Slicer B | 2.056 | 2.268 | +0.21 |
+| Demux A | 0.6681 | 0.9791 | +0.31 |
+| Demux B | 0.7207 | 1.057 | +0.34 |
+| Clock buffer clk8 | 0.84 | 0.9751 | +0.14 |
+| Clock buffer clk8b | 0.84 | 0.9751 | +0.14 |
+| Clock buffer clk4a | 0.3302 | 0.4 | +0.07 |
+| Clock buffer clk2a | 0.1876 | 0.2222 | +0.03 |
+| Clock buffer clk4b | 0.3297 | 0.3993 | +0.07 |
+| Clock buffer clk2b | 0.1881 | 0.2229 | +0.03 |
+| Clock buffer of the SAR comparator | 0.03818 | 0.04694 | +0.01 |
+| SAR string | 2.747 | 2.747 | +0.00 |
+| SAR comparator | 3.078 | 3.091 | +0.01 |
+| Bias | 0.4058 | 0.4058 | +0.00 |
+| Bias reference current (20 µA into iref) | 0.8313 | 0.8313 | +0.00 |
+| Sum of the blocks (pJ/b) | 0.2003 | 0.2018 | +0.0015 |
+| Supply sources (pJ/b) | 0.2003 | 0.2018 | +0.0015 |
+| Sum against the supply sources (%) | 1.383e-07 | 1.371e-07 | -0.0000 |
 
 ## fast
 
@@ -96,50 +96,50 @@ cwire 1.5e-16 F at 1x.
 
 | Figure | 1x | 2x | Change | Note |
 |---|---|---|---|---|
-| Eye width at the slicer input (UI) | not run | not run |  | no comparison |
-| Eye height at the slicer input (mV) | not run | not run |  | no comparison |
-| Bit errors | not run | not run |  | no comparison |
-| Bits compared | not run | not run |  | no comparison |
-| Model eye height (mV) | not run | not run |  | no comparison |
-| Model eye height against the lane (%) | not run | not run |  | no comparison |
+| Eye width at the slicer input (UI) | 0.896 | 0.896 | +0.0 % |  |
+| Eye height at the slicer input (mV) | 406.2 | 406.5 | +0.1 % |  |
+| Bit errors | 0 | 0 | +0 |  |
+| Bits compared | 128 | 128 | +0 |  |
+| Model eye height (mV) | 409.3 | 409.2 | -0.0 % |  |
+| Model eye height against the lane (%) | 0.7518 | 0.6735 | -0.08 points |  |
 
 Energy per bit at fast:
 
 | Block | 1x (fJ/b) | 2x (fJ/b) | Change |
 |---|---|---|---|
-| TIA | not run | not run |  |
-| Replica TIA | not run | not run |  |
-| Front-end offset trim (fetrim) | not run | not run |  |
-| S2D | not run | not run |  |
-| CTLE | not run | not run |  |
-| LA | not run | not run |  |
-| DCOC, sunk current included | not run | not run |  |
-| Slicer A | not run | not run |  |
-| Slicer B | not run | not run |  |
-| Demux A | not run | not run |  |
-| Demux B | not run | not run |  |
-| Clock buffer clk8 | not run | not run |  |
-| Clock buffer clk8b | not run | not run |  |
-| Clock buffer clk4a | not run | not run |  |
-| Clock buffer clk2a | not run | not run |  |
-| Clock buffer clk4b | not run | not run |  |
-| Clock buffer clk2b | not run | not run |  |
-| Clock buffer of the SAR comparator | not run | not run |  |
-| SAR string | not run | not run |  |
-| SAR comparator | not run | not run |  |
-| Bias | not run | not run |  |
-| Bias reference current (20 µA into iref) | not run | not run |  |
-| Sum of the blocks (pJ/b) | not run | not run |  |
-| Supply sources (pJ/b) | not run | not run |  |
-| Sum against the supply sources (%) | not run | not run |  |
+| TIA | 88.26 | 88.26 | +0.00 |
+| Replica TIA | 22.07 | 22.07 | +0.00 |
+| Front-end offset trim (fetrim) | 2.374 | 2.374 | +0.00 |
+| S2D | 46.39 | 46.39 | +0.00 |
+| CTLE | 53.76 | 53.76 | +0.00 |
+| LA | 77.25 | 77.25 | +0.00 |
+| DCOC, sunk current included | 2.666 | 2.666 | +0.00 |
+| Slicer A | 3.186 | 3.453 | +0.27 |
+| Slicer B | 3.208 | 3.478 | +0.27 |
+| Demux A | 0.8904 | 1.264 | +0.37 |
+| Demux B | 0.9552 | 1.358 | +0.40 |
+| Clock buffer clk8 | 1.3 | 1.461 | +0.16 |
+| Clock buffer clk8b | 1.3 | 1.461 | +0.16 |
+| Clock buffer clk4a | 0.4947 | 0.5783 | +0.08 |
+| Clock buffer clk2a | 0.2831 | 0.3245 | +0.04 |
+| Clock buffer clk4b | 0.4941 | 0.5771 | +0.08 |
+| Clock buffer clk2b | 0.2833 | 0.3248 | +0.04 |
+| Clock buffer of the SAR comparator | 0.05545 | 0.06578 | +0.01 |
+| SAR string | 3.515 | 3.515 | +0.00 |
+| SAR comparator | 3.896 | 3.911 | +0.02 |
+| Bias | 0.479 | 0.479 | +0.00 |
+| Bias reference current (20 µA into iref) | 0.9188 | 0.9188 | +0.00 |
+| Sum of the blocks (pJ/b) | 0.314 | 0.3159 | +0.0019 |
+| Supply sources (pJ/b) | 0.314 | 0.3159 | +0.0019 |
+| Sum against the supply sources (%) | 1.073e-07 | 1.072e-07 | -0.0000 |
 
 ## Runs
 
 | Run | Exit code | CPU s | Commit | Folder |
 |---|---|---|---|---|
-| tt 1x | 0 | 1204 | 7623835 | `build/wire2x/tt_1x` |
-| tt 2x | 0 | 1064 | 1278ff1 | `build/wire2x/tt_2x` |
-| slow 1x | not run | | | |
-| slow 2x | not run | | | |
-| fast 1x | not run | | | |
-| fast 2x | not run | | | |
+| tt 1x | 0 | 1296 | 20b61fb | `build/wire2x/tt_1x` |
+| tt 2x | 0 | 1281 | 20b61fb | `build/wire2x/tt_2x` |
+| slow 1x | 0 | 1193 | 20b61fb | `build/wire2x/slow_1x` |
+| slow 2x | 0 | 1187 | 20b61fb | `build/wire2x/slow_2x` |
+| fast 1x | 0 | 1540 | 20b61fb | `build/wire2x/fast_1x` |
+| fast 2x | 0 | 1493 | 20b61fb | `build/wire2x/fast_2x` |
