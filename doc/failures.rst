@@ -1696,6 +1696,31 @@ its transient on Sparse wherever only a KLU setting reached the operating point.
 first setting, ngspice's default Sparse with ``rshunt=1e12``, reaches the operating point, so their transients
 do not change.
 
+Block budgets at the crossed corners
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make crossings`` (commits 00ebbb2 and earlier, table in ``crossings.md``) ran every block deck, the
+``noise``, ``la_zero``, ``lane`` and ``balance`` benches at the four crossings. Every lane and balance row
+held where the lane ran, while some block figures missed the plan's budgets: the TIA gives 346.6 and
+331 ohm and the S2D a gain of 2.38 and 1.97 at ff, 0.665 V, 110 °C and at ss with R and C at 0.8, the LA
+gives 15.1 dB at the latter and 18.7 GHz in its first stage at ff with R and C at 1.2, and the slicer
+resolves 1 mV in 41 to 55 ps. These budgets were written for the three corners and are listed in
+``signoff/pending`` as they stand. The LA output swing follows its resistor loads, because its tails
+come from the reference current, so it runs from 58 mV a side at ss with R and C at 0.8 (an eye of
+104.8 mV) to 437 mV a side at ff with R and C at 1.2 (713.5 mV). Its two outputs stay symmetric within
+4 mV in their high and low levels at every crossing that ran.
+
+Budgets met or looser than the lane needs
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The TIA's 350 ohm at fast is met at 358 ohm since its feedback resistor went to 490 ohm, and the
+``dcoc`` sinks at least 413 µA at every corner and 419 µA at every crossing, so both rows left
+``signoff/pending``. The ``dcoc``'s 0.1 mW besides the sunk current is met at 300 µA, the top of the
+search's range, at every corner (0.083 to 0.098 mW) and crossing (0.084 to 0.095 mW), and is passed only
+between 300 and 419 µA (0.114 mW at typical, 0.125 mW at fast), which no training step or search
+reaches. The lane's energy per bit is 0.200 to 0.316 pJ/b against 0.6 pJ/b, so that row left
+``signoff/pending`` too, with this reason.
+
 LA zero residual below the unit check
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
