@@ -44,17 +44,17 @@ exists yet), and names the bench and the commit of its run. A bench at a corner 
 | CTLE code chosen by training on the model, of 20 seeds | 11 (14 seeds) | 10 (9 seeds, 9 more at 11) | 11 (15 seeds) | | `model`, fc2367e |
 | Input noise with the `dcoc` sink, M_opt code at -20 dBm | 1.52 µA, 250.9 | 1.54 µA, 251.0 | 1.57 µA, 251.1 | | `model`, fc2367e |
 | Slicer decision noise | 3.73 mV | 4.52 mV | 3.52 mV | | `model`, fc2367e |
-| Slicer offset after trim, worst of 2 slicers and 20 seeds | 2.85 mV | 2.43 mV | 3.15 mV | at most 10 mV | `offset`, 9def115 |
-| Slicer offset before trim, same seeds | 65.9 mV | 68.0 mV | 65.9 mV | (stretch, reported) | `offset`, 9def115 |
-| `dcoc` integrator offset after and before trim, 20 seeds | 0.95, 18.9 mV | 1.06, 20.2 mV | 1.27, 20.9 mV | (stretch, reported) | `offset`, 9def115 |
-| Front-end seeds left unbalanced after training, of 20 | 0 | 0 | 0 | 0 | `balance`, 44a87fa, b223e3c, 9def115 |
+| Slicer offset after trim, worst of 2 slicers and 20 seeds | 2.85 mV | 2.43 mV | 3.15 mV | at most 10 mV | `offset`, 00ebbb2 |
+| Slicer offset before trim, same seeds | 65.8 mV | 68.0 mV | 65.8 mV | (stretch, reported) | `offset`, 00ebbb2 |
+| `dcoc` integrator offset after and before trim, 20 seeds | 0.95, 18.9 mV | 1.06, 20.2 mV | 1.27, 20.9 mV | (stretch, reported) | `offset`, 00ebbb2 |
+| Front-end seeds left unbalanced after training, of 20 | 0 | 0 | 0 | 0 | `balance`, 00ebbb2, b223e3c, 9def115 |
 | Largest LA offset after training, 5 and 300 µA | 1.28 mV | 2.57 mV | 1.50 mV | at most 10 mV | `balance`, the same |
 | Lowest `lpf` at 5 µA after training | 4.98 LSB | 5.23 LSB | 4.99 LSB | at least 4 LSB | `balance`, the same |
 | Zeroed LA output residual with mismatch, worst seed | 0.069 mV | 0.229 mV | 25.6 mV | | `balance`, the same |
 | SAR comparator offset, worst of 20 seeds | 1.80 LSB | 1.85 LSB | seeds 1 to 3 only | at most 2 LSB | `sar`, 91e65bf |
 | Front-end input noise to 16 GHz (TIA and S2D) | | 1.54 µA rms | | at most 3.5 µA at slow | `noise`, 9def115 |
 | LA residual with `zero` asserted and 75 mV of input offset | 0.0036 mV | 0.057 mV | 0.0014 mV | at most 1 mV | `la_zero`, d0bd352 |
-| Logic bench, failed cases of 16 | not rerun | | | 0 | `logic` |
+| Logic bench, failed cases of 16 | 2 (cases 15 and 16, CTLE step) | | | 0 | `logic`, 00ebbb2 |
 
 The lane rows come from the runs of `make wire2x` on the merged design (commit 20b61fb), each at its own
 corner and wire load with its own block runs and training, and `doc/wire2x.md` gives all their figures and the
@@ -65,12 +65,14 @@ a clean clone at commit 9def115, before the 490 Ω TIA feedback, the `dcoc` chan
 zeroing, the three-stage SAR comparator and the CTLE step, gave 0 errors and 0.892, 0.864 and 0.948 UI at
 typical, slow and fast at code 01.
 
-The `balance` columns come from three runs. At typical (44a87fa) the bench printed every figure but exited 1,
-because the sweep of its worst seed failed, so sign-off counts those rows as not measured. At slow the run is
-on the merged `dcoc` (b223e3c). At fast the only run is that of commit 9def115, before the LA zeroing and
-`dcoc` changes, and it is not repeated yet. The `offset` figures predate the `dcoc` integrator changes. The
+The `balance` columns come from three runs. At typical (00ebbb2) the bench balanced every seed and wrote its
+worst seed's sweep for the logic bench. At slow the run is on the merged `dcoc` (b223e3c). At fast the only run is that of commit 9def115, before the LA zeroing and
+`dcoc` changes, and it is not repeated yet. The `offset` run on the merged design (00ebbb2) repeats the earlier figures to 0.1 mV. The
 SAR offset at fast is not measured, because the offset staircase of seed 4 stops the solver. The logic bench
-now holds 16 cases, two of them for the CTLE step, and has not been run on the merged design.
+now holds 16 cases, two of them for the CTLE step. On the merged design's corner parameters (00ebbb2) both
+CTLE cases fail and stand in `signoff/pending`: at typical training keeps 01, whose noiseless margin in the
+model is 31 trim codes against 40 at 11, and the forced bias of case 16 no longer gives 01 the narrower
+margin.
 
 Every model rate is an estimate over the 127-bit PRBS7 pattern from Gaussian tails per bit, with the whole
 chain's input noise, shot noise with excess noise at the searched gain, the slicer noise of the table, the

@@ -210,20 +210,18 @@ Each draws 15 mV of threshold sigma for every transistor, each instance its own 
 | Front-end trim codes used, and the offset sigma at the pad | -10 to 25, 22.5 µA | -11 to 22, 15.8 µA | -19 to 30, 39.4 µA | | `balance` |
 | `dcoc` trim codes used | -12 to 21 | -13 to 19 | -15 to 21 | | `balance` |
 | LA output residual while zeroed, worst seed | 0.069 mV | 0.229 mV | 25.6 mV | | `balance` |
-| Run of the `balance` rows | commit 44a87fa | commit b223e3c, 830 s of CPU | sign-off run, commit 9def115 | | |
-| Slicer offset before and after trim, worst of 40 slicers | 65.9, 2.85 mV | 68.0, 2.43 mV | 65.9, 3.15 mV | at most 10 mV after | `offset` |
+| Run of the `balance` rows | commit 00ebbb2, 871 s of CPU | commit b223e3c, 830 s of CPU | sign-off run, commit 9def115 | | |
+| Slicer offset before and after trim, worst of 40 slicers | 65.8, 2.85 mV | 68.0, 2.43 mV | 65.8, 3.15 mV | at most 10 mV after | `offset` |
 | `dcoc` integrator offset before and after trim | 18.9, 0.95 mV | 20.2, 1.06 mV | 20.9, 1.27 mV | | `offset` |
-| Run of the `offset` rows | sign-off run, commit 9def115 | the same | the same | | |
+| Run of the `offset` rows | commit 00ebbb2, 650 s of CPU | the same, 557 s | the same, 658 s | | |
 | SAR comparator offset, worst and sigma | 1.80, 0.94 LSB | 1.85, 0.99 LSB | seeds 1 to 3 only | at most 2 LSB worst | `sar`, commit 91e65bf |
 
-The `balance` run at typical printed every figure, but the bench exited 1 because the sweep of the worst
-seed (seed 16) failed, so sign-off counts its rows as not measured. The sweep now retries on Sparse
-(commit 4fa61cf) and has not been run again. The fast column is from the lane before the resistor-held LA
+The `balance` run at typical balanced every seed and wrote the sweep of its worst seed (seed 16), which runs
+on Sparse since KLU failed its first point. The fast column is from the lane before the resistor-held LA
 zeroing and the `dcoc` changes, and the bench has not been run at fast on the merged design. In the working
 state after commit 8ca478c, outside sign-off, it gave at fast a zeroed residual of 0.045 mV, no unbalanced
-seed, 1.88 mV of LA offset and a lowest `lpf` of 4.59 LSB. The `offset` rows come from before the `dcoc`
-integrator's second stage, zero resistor and capacitor (0e9eaf2) and its branch degeneration (b223e3c)
-changed, which can move its figures. At fast the SAR offset staircase of seed 4 stops the solver with both integration methods, and
+seed, 1.88 mV of LA offset and a lowest `lpf` of 4.59 LSB. The `offset` rows come from the merged design and repeat the figures
+from before the `dcoc` changes to 0.1 mV. At fast the SAR offset staircase of seed 4 stops the solver with both integration methods, and
 seeds 1 to 3 gave -0.15, -1.58 and +0.05 LSB.
 
 ## Block figures
