@@ -54,18 +54,18 @@ Each block's shortest deck in `benches/blocks/` runs through `scripts/block_corn
 | `bias_dc` | Bias power | at most 100 µW | 19.79 | 20.17 | 19.54 | 22.84 |
 | `noise` | Front-end input noise to 16 GHz | at most 3.5 µA | 1.104 | 1.683 | 1.889 | 1.001 |
 | `la_zero` | LA output with zero asserted and 75 mV at its input | at most 1 mV | 0.0008184 | 0.08469 | 0.04568 | 0.001594 |
-| `lane` | Lane PRBS7 bit errors | at most 0 | no record: no run record, the run is still going or was stopped | 0 | 0 | 0 |
-| `lane` | Lane bits compared | at least 127 | no record: no run record, the run is still going or was stopped | 128 | 128 | 128 |
-| `lane` | Lane eye width at the slicer input | at least 0.55 UI | no record: no run record, the run is still going or was stopped | 0.856 | 0.912 | 0.676 |
-| `lane` | Lane eye height at the slicer input | at least 60 mV | no record: no run record, the run is still going or was stopped | 175.6 | 104.8 | 713.5 |
-| `lane` | Model eye height against the lane | at most 20 % | no record: no run record, the run is still going or was stopped | 0.5376 | 1.072 | 5.275 |
-| `lane` | Lane lpf ripple over the compared bits | at most 0.1 LSB | no record: no run record, the run is still going or was stopped | 0.00313 | 0.002506 | 0.02061 |
-| `lane` | LA la_p swing, high minus low level |  | no record: no run record, the run is still going or was stopped | 122.8 | 58.32 | 436.7 |
-| `lane` | LA la_n swing, high minus low level |  | no record: no run record, the run is still going or was stopped | 122.9 | 58.76 | 433.4 |
-| `lane` | LA output common mode in the lane | 450 to 550 mV | no record: no run record, the run is still going or was stopped | 470.9 | 474.8 | 507.9 |
-| `lane` | LA high levels, la_p minus la_n |  | no record: no run record, the run is still going or was stopped | -0.1122 | -1.4 | -0.7428 |
-| `lane` | LA low levels, la_p minus la_n |  | no record: no run record, the run is still going or was stopped | -0.03867 | -0.9641 | -4.045 |
-| `lane` | Lane energy per bit |  | no record: no run record, the run is still going or was stopped | 0.2634 | 0.2057 | 0.3151 |
+| `lane` | Lane PRBS7 bit errors | at most 0 | 0 | 0 | 0 | 0 |
+| `lane` | Lane bits compared | at least 127 | 128 | 128 | 128 | 128 |
+| `lane` | Lane eye width at the slicer input | at least 0.55 UI | 0.772 | 0.856 | 0.912 | 0.676 |
+| `lane` | Lane eye height at the slicer input | at least 60 mV | 584.6 | 175.6 | 104.8 | 713.5 |
+| `lane` | Model eye height against the lane | at most 20 % | 1.078 | 0.5376 | 1.072 | 5.275 |
+| `lane` | Lane lpf ripple over the compared bits | at most 0.1 LSB | 0.01088 | 0.00313 | 0.002506 | 0.02061 |
+| `lane` | LA la_p swing, high minus low level |  | 356.9 | 122.8 | 58.32 | 436.7 |
+| `lane` | LA la_n swing, high minus low level |  | 354.6 | 122.9 | 58.76 | 433.4 |
+| `lane` | LA output common mode in the lane | 450 to 550 mV | 458 | 470.9 | 474.8 | 507.9 |
+| `lane` | LA high levels, la_p minus la_n |  | -3.777 | -0.1122 | -1.4 | -0.7428 |
+| `lane` | LA low levels, la_p minus la_n |  | -6.076 | -0.03867 | -0.9641 | -4.045 |
+| `lane` | Lane energy per bit |  | 0.1806 | 0.2634 | 0.2057 | 0.3151 |
 | `balance` | Front-end seeds left unbalanced after training | at most 0 | 0 | 0 | 0 | 0 |
 | `balance` | Largest LA offset after training | at most 10 mV | 1.79 | 2.072 | 2.563 | 1.456 |
 
@@ -88,7 +88,7 @@ A failed run's note is the first line of its output that gives a reason.
 | ss_cold | `bias_dc` | 0 | 0 | 00ebbb2 | `build/crossings/ss_cold/bias_dc` |  |
 | ss_cold | `noise` | 0 | 2 | 00ebbb2 | `build/crossings/ss_cold/noise` |  |
 | ss_cold | `la_zero` | 0 | 2 | 00ebbb2 | `build/crossings/ss_cold/la_zero` |  |
-| ss_cold | `lane` | no run record, the run is still going or was stopped | | | | |
+| ss_cold | `lane` | 0 | 1937 | b618dc0 | `build/crossings/ss_cold/lane` |  |
 | ss_cold | `balance` | 0 | 1105 | 5ac42cd | `build/crossings/ss_cold/balance` |  |
 | ff_hot_low | `tia_ac` | 0 | 1 | 00ebbb2 | `build/crossings/ff_hot_low/tia_ac` |  |
 | ff_hot_low | `s2d_ac` | 0 | 0 | 00ebbb2 | `build/crossings/ff_hot_low/s2d_ac` |  |
@@ -140,4 +140,5 @@ The lane runs were started as:
 
 - ff_hot_low: `signoff sim signoff/lane.toml lane --corner fast -j 1 --out /work/main/build/crossings/ff_hot_low/lane/signoff --at=vdd=0.665 --at=temp=110 --at=cwire=1.5e-16`
 - ff_rc_high: `signoff sim signoff/lane.toml lane --corner fast -j 1 --out /work/main/build/crossings/ff_rc_high/lane/signoff --at=rscale=1.2 --at=cscale=1.2 --at=cwire=1.5e-16`
+- ss_cold: `signoff sim signoff/lane.toml lane --corner slow -j 1 --out /work/main/build/crossings/ss_cold/lane/signoff --at=temp=0 --at=cwire=1.5e-16`
 - ss_rc_low: `signoff sim signoff/lane.toml lane --corner slow -j 1 --out /work/main/build/crossings/ss_rc_low/lane/signoff --at=rscale=0.8 --at=cscale=0.8 --at=cwire=1.5e-16`
