@@ -1709,7 +1709,7 @@ resolves 1 mV in 41 to 55 ps. These budgets were written for the three corners a
 ``signoff/pending`` as they stand. The LA output swing follows its resistor loads, because its tails
 come from the reference current, so it runs from 58 mV a side at ss with R and C at 0.8 (an eye of
 104.8 mV) to 437 mV a side at ff with R and C at 1.2 (713.5 mV). Its two outputs stay symmetric within
-4 mV in their high and low levels at every crossing that ran.
+6.1 mV in their high and low levels at every crossing.
 
 Budgets met or looser than the lane needs
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
