@@ -82,17 +82,17 @@ def worst_seed(results, nearest):
 
 def trained_ctle(results):
     """CTLE code that most seeds chose (the lower of equal counts), the seeds that chose
-    another, and the mean margin of each code over the seeds."""
+    another, and the mean count of each code's errors over the seeds."""
     if not results:
         raise RuntimeError("training returned no seeds")
     codes = [int(result["ctle_code"]) for result in results]
     counts = [codes.count(code) for code in range(corner.CTLE_CODES)]
     chosen = max(range(corner.CTLE_CODES), key=lambda code: (counts[code], -code))
-    margins = []
+    errors = []
     for code in range(corner.CTLE_CODES):
-        values = [result["ctle_margins"][code] for result in results]
-        margins.append(sum(values) / len(values))
-    return chosen, len(codes) - counts[chosen], margins
+        values = [result["ctle_errors"][code] for result in results]
+        errors.append(sum(values) / len(values))
+    return chosen, len(codes) - counts[chosen], errors
 
 
 def lane_inputs(header, netlist_text, folder, corner_name, vdd):
@@ -153,22 +153,22 @@ def main():
     (folder / "logic_results.json").write_text(json.dumps(
         [{"seed": result["seed"], "stop_code": result["stop_code"],
           "search_time_us": result["search_time_us"], "trims": result["trims"],
-          "ctle_code": result["ctle_code"], "ctle_margins": result["ctle_margins"]}
+          "ctle_code": result["ctle_code"], "ctle_errors": result["ctle_errors"]}
          for result in results], indent=1))
 
-    # Set each code's margin against its eye
-    ctle_code, ctle_others, margins = trained_ctle(results)
+    # Set each code's errors against its eye
+    ctle_code, ctle_others, errors = trained_ctle(results)
     eyes = [corner.noiseless_eye(parameters, code)["height"] * 1e3 for code in range(corner.CTLE_CODES)]
-    widest, highest, shortfall = corner.ctle_choice_shortfall(margins, eyes)
+    fewest, highest, shortfall = corner.ctle_choice_shortfall(errors, eyes)
     report("ctle_code", ctle_code)
     report("ctle_code_other_seeds", ctle_others)
     for code in range(corner.CTLE_CODES):
         report(f"ctle_boost_8g_db_code{code}", parameters["model"]["ctle_boost_8g_db"][code])
-        report(f"ctle_margin_code{code}", margins[code])
+        report(f"ctle_errors_code{code}", errors[code])
         report(f"ctle_eye_mv_code{code}", eyes[code])
     report("ctle_highest_eye_code", highest)
-    report("ctle_widest_margin_code", widest)
-    report("ctle_widest_margin_eye_shortfall_pct", shortfall * 100.0)
+    report("ctle_fewest_errors_code", fewest)
+    report("ctle_fewest_errors_eye_shortfall_pct", shortfall * 100.0)
     report("ctle_trained_eye_shortfall_pct", (eyes[highest] - eyes[ctle_code]) / eyes[highest] * 100.0)
 
     # Evaluate the model at the worst seed's code and the trained CTLE code

@@ -134,8 +134,9 @@ run on the shortest bench that shows it where the part exists.
      - Costs sensitivity at slow and fast
      - The CTLE step of training (state 8, ``rx_ctle``) follows the search. It lowers the bias until the
        eye of the written code fits the slicer trim range, then counts PRBS checker errors on slicer A over
-       the trim range at each of the four codes and keeps the code with the widest error-free run
-       (registers TIMEOUT_CTLE and CTLE_MARGINS, CONTROL bit 3 keeps the written code). The model's block
+       512 words 16 trims above and 16 below the trained trim at each of the four codes and keeps the
+       code with the fewest errors (registers TIMEOUT_CTLE and CTLE_ERRORS, CONTROL bit 3 keeps the
+       written code). The model's block
        runs give the pulses at each code, and the model and the lane run at the trained code.
      - ``logic`` bench cases 15 (each corner against the model's choice) and 16 (a bias where 01 has no
        margin, and the keep bit), not yet run on the merged design; ``model`` figures

@@ -1460,6 +1460,29 @@ and was never the choice.
 The model bench reports the code most seeds chose and the mean margin of each code. Counting
 more words would narrow the spread at the cost of simulation time.
 
+Error-free runs too noisy to rank the codes
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+On the corner parameters of the 490 ohm TIA the logic bench's two CTLE cases failed (logic bench,
+commit 00ebbb2). At typical the step counted error-free runs of 0, 37, 30 and 33 trim codes at
+the four codes where the model expects 19, 31, 36 and 40, and kept 01. A trace of each trial
+against the model's expected errors (case 15 at commit f12c065 with a print of each trial added, not committed)
+showed why. Where the step compares, the slicer sees 135 mV of eye and up to 41 mV rms of noise
+against a trim step of 5.5 mV, so a count of 512 bits expects between 0.1 and 1 error over
+about 20 trim codes at every code. Each trial of the binary search is then close to a coin
+toss, and an edge lands anywhere in that band; code 00 scored 0 because its first count at the
+trained trim, which expects 0.18 errors, saw one.
+
+The step now counts errors rather than searching for an edge. After the bias scout it counts
+slicer A's errors over 512 words at 16 trims above and 16 below the trained trim for each code,
+with the checker relocked at the trained trim before each count, and keeps the code with the
+fewest errors (CTLE_ERRORS). The written code after the scout expects ten or more errors there,
+and a count is close to a Poisson count, so codes whose expectations differ by more than twice
+the root of their sum are told apart. On the same parameters the step counted 96, 20, 30 and 10
+errors at typical against the model's 84.0, 25.1, 15.7 and 10.9, and 255, 108, 53 and 44 at fast
+against 255.0, 110.6, 60.8 and 41.2, and both cases pass. The step takes about 12 000 more data
+cycles, 4.5 s more CPU a training seed in the harness.
+
 Trained code against timing margin
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 

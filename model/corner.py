@@ -191,19 +191,19 @@ def figures(parameters, searched_code, ctle_code=None):
     }
 
 
-def ctle_choice_shortfall(margins, eyes):
-    """Code of the widest margin, code of the highest eye, and how far the first eye falls short.
+def ctle_choice_shortfall(errors, eyes):
+    """Code of the fewest errors, code of the highest eye, and how far the first eye falls short.
 
-    The shortfall is a fraction of the highest eye. Of equal margins the lowest code is taken,
+    The shortfall is a fraction of the highest eye. Of equal counts the lowest code is taken,
     and of equal eyes the lowest code. Lists of four finite numbers are needed.
     """
-    for name, values in (("margins", margins), ("eyes", eyes)):
+    for name, values in (("errors", errors), ("eyes", eyes)):
         if not isinstance(values, (list, tuple)) or len(values) != CTLE_CODES:
             raise ValueError(f"{name} must list the four CTLE codes")
         if not all(isinstance(v, (int, float)) and math.isfinite(v) for v in values):
             raise ValueError(f"{name} holds a value that is not a finite number")
-    widest = max(range(CTLE_CODES), key=lambda code: (margins[code], -code))
+    fewest = min(range(CTLE_CODES), key=lambda code: (errors[code], code))
     highest = max(range(CTLE_CODES), key=lambda code: (eyes[code], -code))
     if eyes[highest] <= 0.0:
         raise ValueError("no CTLE code has an open eye")
-    return widest, highest, (eyes[highest] - eyes[widest]) / eyes[highest]
+    return fewest, highest, (eyes[highest] - eyes[fewest]) / eyes[highest]

@@ -2,9 +2,10 @@
 
 module rx_ctle #(
     parameter int SETTLE_WORDS  = 12,
-    parameter int COUNT_WORDS   = 32,
+    parameter int SCOUT_WORDS   = 32,
+    parameter int COUNT_WORDS   = 512,
     parameter int BACKOFF_CODES = 8,
-    parameter int SCOUT_TRIMS   = 16
+    parameter int OFFSET_TRIMS  = 16
 ) (
     input  logic        clk,
     input  logic        rst_n,
@@ -18,7 +19,7 @@ module rx_ctle #(
     output logic [7:0]  bias_code,
     output logic [1:0]  ctle_code,
     output logic [5:0]  trim_code,
-    output logic [31:0] margins,
+    output logic [31:0] errors,
     output logic [1:0]  result,
     output logic        busy,
     output logic        done
@@ -28,78 +29,71 @@ module rx_ctle #(
     localparam logic [2:0] SETTLE = 3'd1;
     localparam logic [2:0] COUNT  = 3'd2;
     localparam logic [2:0] DECIDE = 3'd3;
-    localparam logic [2:0] NEXT   = 3'd4;
     localparam logic [2:0] HOLD   = 3'd5;
     localparam logic [2:0] RELOCK = 3'd6;
 
-    localparam logic [1:0] CENTRE = 2'd0;
-    localparam logic [1:0] UP     = 2'd1;
-    localparam logic [1:0] DOWN   = 2'd2;
-    localparam logic [1:0] SCOUT  = 2'd3;
+    localparam logic [1:0] SCOUT = 2'd0;
+    localparam logic [1:0] UPPER = 2'd1;
+    localparam logic [1:0] LOWER = 2'd2;
 
-    localparam logic signed [7:0] SCOUT_SPAN = 8'(SCOUT_TRIMS);
-
-    // One past each end of the trim range, taken as failing without a test
-    localparam logic signed [7:0] ABOVE_TOP    = 8'sd32;
-    localparam logic signed [7:0] BELOW_BOTTOM = -8'sd33;
+    localparam logic signed [7:0] OFFSET = 8'(OFFSET_TRIMS);
 
     logic [2:0]        state;
     logic [1:0]        phase;
     logic [15:0]       hold_count;
-    logic [7:0]        count;
+    logic [9:0]        count;
+    logic [9:0]        count_last;
     logic              failed;
+    logic              scout_low;
+    logic [15:0]       tally;
     logic signed [7:0] trim;
     logic signed [7:0] start_trim;
     logic signed [7:0] next_trim;
-    logic signed [7:0] up_pass;
-    logic signed [7:0] up_fail;
-    logic signed [7:0] down_pass;
-    logic signed [7:0] down_fail;
-    logic signed [7:0] up_middle;
-    logic signed [7:0] down_middle;
-    logic [7:0]        margin;
-    logic signed [7:0] scout_high;
-    logic signed [7:0] scout_low;
+    logic signed [7:0] high_trim;
+    logic signed [7:0] low_trim;
     logic signed [7:0] start_high;
 
     // Slicer A decides the even bits of the word
     logic [15:0] even_errors;
+    logic [4:0]  word_errors;
     for (genvar i = 0; i < 16; i++) begin : even
         assign even_errors[i] = error_bits[2 * i];
     end
+    always_comb begin
+        word_errors = 5'd0;
+        for (int i = 0; i < 16; i++) word_errors = word_errors + 5'(even_errors[i]);
+    end
 
-    assign trim_code   = trim[5:0];
-    assign up_middle   = (up_pass + up_fail) >>> 1;
-    assign down_middle = (down_pass + down_fail) >>> 1;
-    assign margin      = 8'(up_pass - down_pass + 8'sd1);
+    assign trim_code = trim[5:0];
 
-    // Trims half the range either side of the trained trim, within the range
-    assign scout_high = start_trim + SCOUT_SPAN > 8'sd31 ? 8'sd31 : start_trim + SCOUT_SPAN;
-    assign scout_low  = start_trim - SCOUT_SPAN < -8'sd32 ? -8'sd32 : start_trim - SCOUT_SPAN;
-    assign start_high = $signed(trained_trim) + SCOUT_SPAN > 8'sd31 ? 8'sd31 : $signed(trained_trim) + SCOUT_SPAN;
+    // The two count trims, half the trim range either side of the trained trim, within the range
+    assign high_trim  = start_trim + OFFSET > 8'sd31 ? 8'sd31 : start_trim + OFFSET;
+    assign low_trim   = start_trim - OFFSET < -8'sd32 ? -8'sd32 : start_trim - OFFSET;
+    assign start_high = $signed(trained_trim) + OFFSET > 8'sd31 ? 8'sd31 : $signed(trained_trim) + OFFSET;
 
-    // Keep the written code unless another code has a strictly wider margin
+    // A scout count is short and fails on one error; a code's count is long and sums its errors
+    assign count_last = phase == SCOUT ? 10'(SCOUT_WORDS - 1) : 10'(COUNT_WORDS - 1);
+
+    // Keep the written code unless another code counted strictly fewer errors
     always_comb begin
         result = written_code;
         for (int k = 0; k < 4; k++)
-            if (margins[8 * k +: 8] > margins[8 * result +: 8]) result = 2'(k);
+            if (errors[8 * k +: 8] < errors[8 * result +: 8]) result = 2'(k);
     end
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             state      <= IDLE;
-            phase      <= CENTRE;
-            count      <= 8'd0;
+            phase      <= SCOUT;
+            count      <= 10'd0;
             failed     <= 1'b0;
+            scout_low  <= 1'b0;
+            tally      <= 16'd0;
             trim       <= 8'sd0;
             start_trim <= 8'sd0;
             next_trim  <= 8'sd0;
-            up_pass    <= 8'sd0;
-            up_fail    <= 8'sd0;
-            down_pass  <= 8'sd0;
-            down_fail  <= 8'sd0;
             ctle_code  <= 2'd0;
-            margins    <= 32'd0;
+            errors     <= 32'd0;
             busy       <= 1'b0;
             done       <= 1'b0;
             hold_count <= 16'd0;
@@ -117,12 +111,13 @@ module rx_ctle #(
                     if (start) begin
                         busy       <= 1'b1;
                         ctle_code  <= written_code;
-                        margins    <= 32'd0;
+                        errors     <= 32'd0;
                         phase      <= SCOUT;
+                        scout_low  <= 1'b0;
                         start_trim <= 8'($signed(trained_trim));
                         trim       <= 8'($signed(trained_trim));
                         next_trim  <= start_high;
-                        count      <= 8'd0;
+                        count      <= 10'd0;
                         hold_count <= 16'd0;
                         state      <= HOLD;
                     end
@@ -130,84 +125,68 @@ module rx_ctle #(
 
                 // Let the code or trim reach the checker and the checker relock
                 SETTLE: begin
-                    count <= count + 8'd1;
-                    if (count >= 8'(SETTLE_WORDS - 1)) begin
-                        count  <= 8'd0;
+                    count <= count + 10'd1;
+                    if (count >= 10'(SETTLE_WORDS - 1)) begin
+                        count  <= 10'd0;
                         failed <= 1'b0;
+                        tally  <= 16'd0;
                         state  <= COUNT;
                     end
                 end
 
                 // Count words, not time; an unlocked checker flags every bit
                 COUNT: begin
-                    if (even_errors != 16'd0) failed <= 1'b1;
-                    count <= count + 8'd1;
-                    if (count >= 8'(COUNT_WORDS - 1)) state <= DECIDE;
+                    if (word_errors != 5'd0) failed <= 1'b1;
+                    if (tally < 16'hFFE0) tally <= tally + 16'(word_errors);
+                    count <= count + 10'd1;
+                    if (count >= count_last) state <= DECIDE;
                 end
 
-                // Lower the bias while the written code is clear half the trim range either
-                // side, then narrow each code's error-free edge above the trained trim and below
+                // Lower the bias while the written code counts no error at either trim, so that
+                // the codes are compared where the eye no longer fills the trim range; then
+                // count each code's errors at the upper trim and at the lower one
                 DECIDE: begin
-                    state <= NEXT;
+                    count <= 10'd0;
+                    trim  <= start_trim;
+                    state <= RELOCK;
                     case (phase)
                         SCOUT: begin
-                            state <= SETTLE;
-                            if (failed || trim < start_trim && bias_code < 8'(BACKOFF_CODES)) begin
-                                phase     <= CENTRE;
-                                trim      <= start_trim;
+                            if (failed || scout_low && bias_code < 8'(BACKOFF_CODES)) begin
+                                phase     <= UPPER;
                                 ctle_code <= 2'd0;
-                            end else if (trim > start_trim) begin
-                                trim <= scout_low;
+                                next_trim <= high_trim;
+                            end else if (!scout_low) begin
+                                scout_low <= 1'b1;
+                                next_trim <= low_trim;
                             end else begin
+                                scout_low  <= 1'b0;
                                 bias_code  <= bias_code - 8'(BACKOFF_CODES);
-                                trim       <= start_trim;
-                                next_trim  <= scout_high;
+                                next_trim  <= high_trim;
                                 hold_count <= 16'd0;
                                 state      <= HOLD;
                             end
                         end
-                        CENTRE: begin
-                            up_pass   <= start_trim;
-                            up_fail   <= ABOVE_TOP;
-                            down_pass <= start_trim;
-                            down_fail <= BELOW_BOTTOM;
-                            phase     <= failed ? DOWN : UP;
-                            if (failed) begin
-                                // An eye closed at the trained trim scores zero
-                                up_pass   <= start_trim - 8'sd1;
-                                down_fail <= start_trim - 8'sd1;
+                        UPPER: begin
+                            errors[8 * ctle_code +: 8] <= tally > 16'd255 ? 8'd255 : tally[7:0];
+                            phase     <= LOWER;
+                            next_trim <= low_trim;
+                        end
+                        default: begin
+                            if (16'(errors[8 * ctle_code +: 8]) + tally > 16'd255)
+                                errors[8 * ctle_code +: 8] <= 8'd255;
+                            else
+                                errors[8 * ctle_code +: 8] <= errors[8 * ctle_code +: 8] + tally[7:0];
+                            phase     <= UPPER;
+                            next_trim <= high_trim;
+                            if (ctle_code == 2'd3) begin
+                                state <= IDLE;
+                                busy  <= 1'b0;
+                                done  <= 1'b1;
+                            end else begin
+                                ctle_code <= ctle_code + 2'd1;
                             end
                         end
-                        UP:      if (failed) up_fail <= trim; else up_pass <= trim;
-                        DOWN:    if (failed) down_fail <= trim; else down_pass <= trim;
                     endcase
-                end
-
-                // Try the middle of the open interval, or finish this code
-                NEXT: begin
-                    count <= 8'd0;
-                    if (phase == UP && up_fail - up_pass > 8'sd1) begin
-                        trim  <= up_middle;
-                        state <= SETTLE;
-                    end else if (phase == UP) begin
-                        phase <= DOWN;
-                    end else if (down_pass - down_fail > 8'sd1) begin
-                        trim  <= down_middle;
-                        state <= SETTLE;
-                    end else begin
-                        phase <= CENTRE;
-                        trim  <= start_trim;
-                        if (ctle_code == 2'd3) begin
-                            margins[8 * ctle_code +: 8] <= margin;
-                            state <= IDLE;
-                            busy  <= 1'b0;
-                            done  <= 1'b1;
-                        end else begin
-                            margins[8 * ctle_code +: 8] <= margin;
-                            ctle_code <= ctle_code + 2'd1;
-                            state     <= SETTLE;
-                        end
-                    end
                 end
 
                 // Let the bias supply settle on the held code, which in forced mode has just
@@ -215,17 +194,17 @@ module rx_ctle #(
                 HOLD: begin
                     hold_count <= hold_count + 16'd1;
                     if (hold_count >= step_wait) begin
-                        count <= 8'd0;
+                        count <= 10'd0;
                         state <= RELOCK;
                     end
                 end
 
-                // Give the checker time to lock again at the trained trim, since the eye
-                // moved with the bias, before the trim leaves it
+                // Give the checker time to lock again at the trained trim, since the last count
+                // may have lost lock or the eye moved with the bias, before the trim leaves it
                 default: begin
-                    count <= count + 8'd1;
-                    if (count >= 8'(2 * SETTLE_WORDS - 1)) begin
-                        count <= 8'd0;
+                    count <= count + 10'd1;
+                    if (count >= 10'(2 * SETTLE_WORDS - 1)) begin
+                        count <= 10'd0;
                         trim  <= next_trim;
                         state <= SETTLE;
                     end

@@ -99,7 +99,7 @@ module rx_logic (
     logic [1:0]  ctle_trial;
     logic [5:0]  ctle_trim;
     logic [7:0]  ctle_bias;
-    logic [31:0] ctle_margins;
+    logic [31:0] ctle_errors;
     logic [1:0]  ctle_result;
     logic [31:0] error_bits;
     logic        flag_ctle;
@@ -119,7 +119,7 @@ module rx_logic (
         .trim_dcoc(reg_trim_dcoc), .trim_slicer0(reg_trim_slicer0), .trim_slicer1(reg_trim_slicer1),
         .trim_front(reg_trim_front), .clear_errors,
         .load_dcoc, .load_slicer0, .load_slicer1, .load_front, .load_ctle, .trim_result(trim_code),
-        .ctle_result, .ctle_margins,
+        .ctle_result, .ctle_errors,
         .locked, .no_limit, .flag_dcoc, .flag_slicer0, .flag_slicer1, .flag_front, .flag_ctle,
         .flag_search(search_timed_out), .search_wait(search_waiting), .prbs_locked,
         .train_state, .bias_code, .prbs_errors
@@ -164,7 +164,7 @@ module rx_logic (
     rx_ctle ctle (
         .clk(clk_word), .rst_n(rst_word_n),
         .start(ctle_start), .abort(ctle_abort), .written_code(ctle_zero), .trained_trim(reg_trim_slicer0),
-        .held_code(forced_mode ? forced_code : search_code), .step_wait, .error_bits, .bias_code(ctle_bias), .ctle_code(ctle_trial), .trim_code(ctle_trim), .margins(ctle_margins),
+        .held_code(forced_mode ? forced_code : search_code), .step_wait, .error_bits, .bias_code(ctle_bias), .ctle_code(ctle_trial), .trim_code(ctle_trim), .errors(ctle_errors),
         .result(ctle_result), .busy(), .done(ctle_done)
     );
 

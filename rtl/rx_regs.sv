@@ -40,7 +40,7 @@ module rx_regs (
     input  logic        load_ctle,
     input  logic [6:0]  trim_result,
     input  logic [1:0]  ctle_result,
-    input  logic [31:0] ctle_margins,
+    input  logic [31:0] ctle_errors,
     input  logic        locked,
     input  logic        no_limit,
     input  logic        flag_dcoc,
@@ -78,7 +78,7 @@ module rx_regs (
     localparam logic [4:0] FRONT_TARGET    = 5'd18;
     localparam logic [4:0] TIMEOUT_FRONT   = 5'd19;
     localparam logic [4:0] TIMEOUT_CTLE    = 5'd20;
-    localparam logic [4:0] CTLE_MARGINS    = 5'd21;
+    localparam logic [4:0] CTLE_ERRORS     = 5'd21;
 
     // Second-difference limit in quarter LSB (sums of four dithered conversions).
     // At M_opt the product P*M^3 is i_n^2/(q*k*R*B_n) whatever the optical power, so the
@@ -95,8 +95,8 @@ module rx_regs (
     // less than one step (about 1 LSB) below it, which keeps lpf above the 4 LSB floor.
     localparam logic [8:0] FRONT_TARGET_RESET = 9'd24;
 
-    // CTLE step: a step wait and two trials of 40 words for each of up to 32 bias steps
-    // down, then four codes of at most 13 trials, about 56 000 cycles at the reset step wait
+    // CTLE step: a step wait and two scout counts of 68 words for each of up to 32 bias steps
+    // down, then two counts of 548 words for each code, about 58 000 cycles at the reset step wait
     localparam logic [23:0] TIMEOUT_CTLE_RESET = 24'd150_000;
 
     // Step wait of 3 us at 500 MHz
@@ -200,7 +200,7 @@ module rx_regs (
             FRONT_TARGET:    rdata = {23'd0, front_target};
             TIMEOUT_FRONT:   rdata = {8'd0, timeout_front};
             TIMEOUT_CTLE:    rdata = {8'd0, timeout_ctle};
-            CTLE_MARGINS:    rdata = ctle_margins;
+            CTLE_ERRORS:     rdata = ctle_errors;
             default:         rdata = 32'd0;
         endcase
     end

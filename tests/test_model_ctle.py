@@ -114,23 +114,23 @@ def test_slicer_samples_separate_ones_from_zeros():
     assert numpy.all(slope >= 0.0)
 
 
-# Widest margin against highest eye
+# Fewest errors against highest eye
 
 def test_choice_known_answer():
-    widest, highest, shortfall = corner.ctle_choice_shortfall([10, 30, 20, 5], [200.0, 180.0, 250.0, 100.0])
-    assert (widest, highest) == (1, 2)
+    fewest, highest, shortfall = corner.ctle_choice_shortfall([10, 3, 20, 50], [200.0, 180.0, 250.0, 100.0])
+    assert (fewest, highest) == (1, 2)
     assert shortfall == pytest.approx(0.28)
 
 
 def test_choice_both_orders():
-    first = corner.ctle_choice_shortfall([30, 10, 5, 20], [180.0, 200.0, 100.0, 250.0])
-    second = corner.ctle_choice_shortfall([20, 5, 10, 30], [250.0, 100.0, 200.0, 180.0])
+    first = corner.ctle_choice_shortfall([3, 10, 50, 20], [180.0, 200.0, 100.0, 250.0])
+    second = corner.ctle_choice_shortfall([20, 50, 10, 3], [250.0, 100.0, 200.0, 180.0])
     assert first[:2] == (0, 3) and second[:2] == (3, 0)
     assert first[2] == pytest.approx(0.28) and second[2] == pytest.approx(0.28)
 
 
 def test_choice_on_the_highest_eye_has_no_shortfall():
-    assert corner.ctle_choice_shortfall([1, 2, 9, 3], [1.0, 2.0, 9.0, 3.0])[2] == 0.0
+    assert corner.ctle_choice_shortfall([9, 8, 1, 3], [1.0, 2.0, 9.0, 3.0])[2] == 0.0
 
 
 def test_choice_ties_take_the_lowest_code():
@@ -152,13 +152,13 @@ def test_choice_garbled_input_fails():
 
 def test_trained_code_is_the_most_chosen():
     bench = load_model_bench()
-    results = [{"ctle_code": code, "ctle_margins": [10, 20, 30, 40]} for code in (2, 2, 1, 3, 2)]
+    results = [{"ctle_code": code, "ctle_errors": [10, 20, 30, 40]} for code in (2, 2, 1, 3, 2)]
     assert bench.trained_ctle(results) == (2, 2, [10.0, 20.0, 30.0, 40.0])
 
 
 def test_trained_code_both_orders_and_ties():
     bench = load_model_bench()
-    forward = [{"ctle_code": code, "ctle_margins": [0, 2 * code, 0, 0]} for code in (1, 1, 3, 3)]
+    forward = [{"ctle_code": code, "ctle_errors": [0, 2 * code, 0, 0]} for code in (1, 1, 3, 3)]
     assert bench.trained_ctle(forward) == (1, 2, [0.0, 4.0, 0.0, 0.0])
     assert bench.trained_ctle(forward[::-1]) == (1, 2, [0.0, 4.0, 0.0, 0.0])
 

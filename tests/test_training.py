@@ -115,7 +115,7 @@ def test_ripple_span():
 
 def result(seed, finished=True):
     return {"seed": seed, "finished": finished, "stop_code": 254, "search_time_us": 220.0,
-            "trims": {}, "ctle_code": 1, "ctle_margins": [64, 64, 64, 64], "flags": {}, "train_state": 5,
+            "trims": {}, "ctle_code": 1, "ctle_errors": [64, 64, 64, 64], "flags": {}, "train_state": 5,
             "states": [], "trace": []}
 
 
@@ -160,12 +160,12 @@ def test_results_missing_key_fails(tmp_path):
         training.read_results(path, [1])
 
 
-# CTLE step fields of STATUS and CTLE_MARGINS
+# CTLE step fields of STATUS and CTLE_ERRORS
 
-def test_margins_known_answer():
+def test_code_errors_known_answer():
     import logic_bus
-    assert logic_bus.margins(0x40_1A_00_2F) == [0x2F, 0x00, 0x1A, 0x40]
-    assert logic_bus.margins(0x2F_00_1A_40) == [0x40, 0x1A, 0x00, 0x2F]
+    assert logic_bus.code_errors(0x40_1A_00_2F) == [0x2F, 0x00, 0x1A, 0x40]
+    assert logic_bus.code_errors(0x2F_00_1A_40) == [0x40, 0x1A, 0x00, 0x2F]
 
 
 def test_status_ctle_state_and_flag():

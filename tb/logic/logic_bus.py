@@ -25,7 +25,7 @@ TRIM_FRONT = 17
 FRONT_TARGET = 18
 TIMEOUT_FRONT = 19
 TIMEOUT_CTLE = 20
-CTLE_MARGINS = 21
+CTLE_ERRORS = 21
 
 # Control bits
 CONTROL_PRBS_ENABLE = 0x4
@@ -89,8 +89,8 @@ async def train(dut, lane, limit_us=800.0, registers=()):
     return start
 
 
-def margins(value):
-    """Margin of each CTLE code in slicer trim codes, code 0 first."""
+def code_errors(value):
+    """Slicer A errors that the CTLE step counted at each code, code 0 first."""
     return [(value >> (8 * code)) & 0xFF for code in range(4)]
 
 

@@ -18,12 +18,12 @@ for path in (str(ROOT), str(HERE)):
 import lane_model  # noqa: E402
 from lane_model import Lane, model_first_limit_code, model_reading, signed  # noqa: E402
 from logic_bus import (CEILING, CONTROL, CONTROL_CTLE_KEEP, CONTROL_PRBS_ENABLE,  # noqa: E402
-                       CTLE_MARGINS, CTLE_ZERO, FORCED_CODE, LIMIT, PRBS_ERRORS, SEARCH_PARK,
+                       CTLE_ERRORS, CTLE_ZERO, FORCED_CODE, LIMIT, PRBS_ERRORS, SEARCH_PARK,
                        SEARCH_WAIT, START_CODE, STATUS, TIMEOUT_CTLE, TIMEOUT_DCOC, TIMEOUT_FRONT,
                        TIMEOUT_SEARCH, TIMEOUT_SLICER0, TIMEOUT_SLICER1, TRAIN_CTLE, TRAIN_DCOC,
                        TRAIN_FRONT, TRAIN_HALTED, TRAIN_LOCKED, TRAIN_SEARCH, TRAIN_SLICER0,
-                       TRAIN_SLICER1, TRIM_DCOC, TRIM_FRONT, TRIM_SLICER0, TRIM_SLICER1, flags,
-                       margins, read, reset, train, write)
+                       TRAIN_SLICER1, TRIM_DCOC, TRIM_FRONT, TRIM_SLICER0, TRIM_SLICER1,
+                       code_errors, flags, read, reset, train, write)
 from model import apd, ber  # noqa: E402
 from rxlane.trim import binary_trim  # noqa: E402
 
@@ -387,56 +387,50 @@ async def case14_pattern_ripple(dut):
     check_stop(status, results, duration)
 
 
-# Slicer A bits of one count of the CTLE step, 32 words of 16
-CTLE_COUNT_BITS = 512
-# Trim codes by which the model's margin at the RTL's code may miss its widest, four at each
-# edge. One count of the step is a single draw, so an edge can move by several codes.
-CTLE_MARGIN_TOLERANCE = 8
+# Slicer A bits of one count of the CTLE step, 512 words of 16, and the trims either side of the
+# trained trim that it counts at
+CTLE_COUNT_BITS = 512 * 16
+CTLE_OFFSET_TRIMS = 16
+CTLE_SATURATION = 255
 CTLE_FORCED_CODE = 216
 
 
-def model_ctle_margins(lane, trained_trim):
-    """Slicer A trim codes without errors at each CTLE code, from the model's eye at the APD gain
-    that the CTLE step compared the codes at.
-
-    A trim is clear when a count of the step is more likely than not to see no error, that is
-    when its expected errors are below ln 2, and the margin is the run of clear trims that holds
-    the trained trim.
-    """
+def model_ctle_errors(lane, trained_trim):
+    """Expected slicer A errors of the CTLE step's two counts at each code, from the model's eye at
+    the APD gain that the step compared the codes at, saturated as the step saturates them."""
+    bits = numpy.array(lane.pattern) * 2 - 1
+    trims = (min(31, trained_trim + CTLE_OFFSET_TRIMS), max(-32, trained_trim - CTLE_OFFSET_TRIMS))
     result = []
     for code in range(4):
         samples, noise = lane.slicer_input(code, lane.data_gains[code])
-        bits = numpy.array(lane.pattern) * 2 - 1
-
-        def clear(trim):
+        expected = 0.0
+        for trim in trims:
             net = lane.slicer_offsets_mv[0] + lane.slicer_trim_mv[trim + 32]
-            rates = ber.tail(bits * (samples + net) / noise)
-            return CTLE_COUNT_BITS / len(bits) * float(rates.sum()) < math.log(2.0)
-
-        if not clear(trained_trim):
-            result.append(0)
-            continue
-        top = trained_trim
-        while top < 31 and clear(top + 1):
-            top += 1
-        bottom = trained_trim
-        while bottom > -32 and clear(bottom - 1):
-            bottom -= 1
-        result.append(top - bottom + 1)
+            expected += CTLE_COUNT_BITS / len(bits) * float(ber.tail(bits * (samples + net) / noise).sum())
+        result.append(min(expected, CTLE_SATURATION))
     return result
 
 
-def model_ctle_choice(margins_by_code, written):
-    """The RTL's rule: the written code unless another has a strictly wider margin."""
+def model_ctle_choice(errors_by_code, written):
+    """The RTL's rule: the written code unless another has strictly fewer errors."""
     best = written
     for code in range(4):
-        if margins_by_code[code] > margins_by_code[best]:
+        if errors_by_code[code] < errors_by_code[best]:
             best = code
     return best
 
 
+def count_spread(first, second):
+    """Two standard deviations of the difference of two error counts of these expected values.
+
+    The errors of a count are independent draws over many bits, so each count is close to a
+    Poisson count and the difference has the variance first + second.
+    """
+    return 2.0 * math.sqrt(first + second)
+
+
 async def ctle_case(dut, name, corner, seed, power_dbm=-20.0, registers=()):
-    """Train with the checker on and return the RTL's code and margins with the model's."""
+    """Train with the checker on and return the RTL's code and counts with the model's."""
     lane = Lane(dut, corner, power_dbm=power_dbm, seed=seed)
     await reset(dut)
     written = await read(dut, CTLE_ZERO)
@@ -444,13 +438,14 @@ async def ctle_case(dut, name, corner, seed, power_dbm=-20.0, registers=()):
     await train(dut, lane, registers=registers)
     status = flags(await read(dut, STATUS))
     code = await read(dut, CTLE_ZERO)
-    found = margins(await read(dut, CTLE_MARGINS))
-    expected = model_ctle_margins(lane, signed(await read(dut, TRIM_SLICER0), 6))
+    found = code_errors(await read(dut, CTLE_ERRORS))
+    expected = model_ctle_errors(lane, signed(await read(dut, TRIM_SLICER0), 6))
     choice = model_ctle_choice(expected, written)
     gains = ", ".join(f"{lane.data_gains[code]:.2f}" for code in range(4))
+    counts = ", ".join(f"{value:.1f}" for value in expected)
     dut._log.info(f"{name} ({corner['corner']}): bias code {status['bias_code']}, gains compared {gains}, "
                   f"states {lane.train_states}, "
-                  f"RTL code {code} margins {found}, model code {choice} margins {expected}, "
+                  f"RTL code {code} errors {found}, model code {choice} expected errors {counts}, "
                   f"{lane.data_words} data cycles")
     return status, written, code, found, expected, choice
 
@@ -458,9 +453,11 @@ async def ctle_case(dut, name, corner, seed, power_dbm=-20.0, registers=()):
 def check_ctle(status, code, found, expected, choice):
     assert status["locked"] == 1, "training did not lock"
     assert status["timeout_ctle"] == 0, "the CTLE step timed out"
-    assert any(found), f"no CTLE code counted a clear trim, margins {found}"
-    assert expected[code] >= expected[choice] - CTLE_MARGIN_TOLERANCE, \
-        f"RTL code {code} (model margin {expected[code]}) against the model's code {choice} ({expected[choice]})"
+    assert min(found) < CTLE_SATURATION, f"every CTLE code saturated its count, errors {found}"
+    assert max(expected) > 0.5, f"the model expects no error at any code, {expected}: the codes were not compared"
+    assert expected[code] - expected[choice] <= count_spread(expected[code], expected[choice]), \
+        (f"RTL code {code} (model {expected[code]:.1f} errors) against the model's code {choice} "
+         f"({expected[choice]:.1f})")
 
 
 @cocotb.test()
@@ -473,15 +470,15 @@ async def case15_ctle_each_corner(dut):
 
 @cocotb.test()
 async def case16_ctle_moves_default(dut):
-    """CTLE code at a forced bias where the default code 01 has the narrower margin, and the keep bit"""
+    """CTLE code at a forced bias where the default code 01 counts clearly more errors, and the keep bit"""
     corner = parameters()
     registers = [(FORCED_CODE, CTLE_FORCED_CODE), (CONTROL, CONTROL_PRBS_ENABLE | 1)]
     status, written, code, found, expected, choice = await ctle_case(
         dut, f"case 16 forced {CTLE_FORCED_CODE}", corner, 54, registers=registers)
     check_ctle(status, code, found, expected, choice)
     assert written == 1, f"CTLE_ZERO resets to {written}, not 01"
-    assert expected[written] < max(expected) - CTLE_MARGIN_TOLERANCE, \
-        f"the model gives the default code a margin of {expected[written]} against {max(expected)}"
+    assert expected[written] - min(expected) > count_spread(expected[written], min(expected)), \
+        f"the model expects {expected[written]:.1f} errors at the default code against {min(expected):.1f}"
     assert code != written, "training kept the default code"
 
     # Keep a written code and skip the step

@@ -9,7 +9,7 @@ HERE = Path(__file__).resolve().parent
 ROOT = HERE.parents[1]
 RTL = sorted((ROOT / "rtl").glob("*.sv"))
 
-RESULT_KEYS = ("seed", "finished", "stop_code", "search_time_us", "trims", "ctle_code", "ctle_margins", "flags",
+RESULT_KEYS = ("seed", "finished", "stop_code", "search_time_us", "trims", "ctle_code", "ctle_errors", "flags",
                "train_state", "states", "trace")
 
 
@@ -29,7 +29,7 @@ def run_training(work_dir, params_path, seeds, power_dbm, breakdown=10.0, regist
     """Run the whole training once per seed on the corner parameters and return one dict per seed.
 
     Each dict holds seed, finished, stop_code, search_time_us, trims (dcoc, front, slicer0, slicer1,
-    signed), ctle_code, ctle_margins (slicer A trim codes without checker errors at each CTLE
+    signed), ctle_code, ctle_errors (slicer A errors that the CTLE step counted at each
     code), flags (locked, no_limit, timeout_dcoc, timeout_front, timeout_slicer0, timeout_slicer1,
     timeout_search, timeout_ctle, search_wait), train_state, states [(time_us, state)] and
     trace [(time_us, bias_code, reading in quarter LSB)], times from the training start.

@@ -8,8 +8,8 @@ import cocotb
 from cocotb.triggers import Timer
 
 import lane_model
-from logic_bus import (CONTROL, CONTROL_PRBS_ENABLE, CONTROL_TRAIN, CTLE_MARGINS, CTLE_ZERO, STATUS, TRAIN_HALTED, TRAIN_LOCKED, TRIM_DCOC, TRIM_FRONT,
-                         TRIM_SLICER0, TRIM_SLICER1, flags, margins, read, reset, write)
+from logic_bus import (CONTROL, CONTROL_PRBS_ENABLE, CONTROL_TRAIN, CTLE_ERRORS, CTLE_ZERO, STATUS, TRAIN_HALTED, TRAIN_LOCKED, TRIM_DCOC, TRIM_FRONT,
+                         TRIM_SLICER0, TRIM_SLICER1, code_errors, flags, read, reset, write)
 
 # Longest training with every time-out at its reset value, with room to spare
 RUN_LIMIT_US = 1500.0
@@ -59,7 +59,7 @@ async def training(dut):
             "search_time_us": search_us,
             "trims": trims,
             "ctle_code": await read(dut, CTLE_ZERO),
-            "ctle_margins": margins(await read(dut, CTLE_MARGINS)),
+            "ctle_errors": code_errors(await read(dut, CTLE_ERRORS)),
             "flags": {name: status[name] for name in ("locked", "no_limit", "timeout_dcoc", "timeout_front",
                                                       "timeout_slicer0", "timeout_slicer1", "timeout_search",
                                                       "timeout_ctle", "search_wait")},
@@ -70,7 +70,7 @@ async def training(dut):
         })
         dut._log.info(f"training seed {seed}: finished {finished}, stop code {status['bias_code']}, "
                       f"search {search_us if search_us is None else round(search_us, 1)} us, trims {trims}, "
-                      f"CTLE code {results[-1]['ctle_code']} margins {results[-1]['ctle_margins']}, "
+                      f"CTLE code {results[-1]['ctle_code']} errors {results[-1]['ctle_errors']}, "
                       f"state {status['train_state']}")
 
         # Write after every seed, so a crash leaves the seeds that ran

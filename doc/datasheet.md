@@ -43,7 +43,7 @@ the far end must send the pattern that CONTROL bit 1 selects.
 | Front-end trim | 7 | With `zero` released and the bias at code 0, a binary search on the reading against FRONT_TARGET sets TRIM_FRONT, so the reading ends less than one step below 6 LSB |
 | Slicer 0 and slicer 1 trims | 2, 3 | With `zero` asserted, a binary search on the ones count of each slicer's bits sets its trim |
 | Bias search | 4 | Hill-climb on the second difference of `lpf` readings (four readings a code, each of four dithered conversions), ending in WAIT or parked with a flag (halted, state 6) |
-| CTLE zero | 8 | Lowers the bias in 8-code steps while the written code stays error-free 16 trims either side of the slicer 0 trim, then counts checker errors on slicer A's bits over the trim range at each of the four codes and loads the code with the widest error-free run into CTLE_ZERO, ending locked (state 5) |
+| CTLE zero | 8 | Lowers the bias in 8-code steps while the written code stays error-free over 32 words 16 trims either side of the slicer 0 trim, then counts checker errors on slicer A's bits over 512 words at each of those two trims for each of the four codes and loads the code with the fewest errors into CTLE_ZERO, ending locked (state 5) |
 
 The front-end trim is made at bias code 0, the smallest photocurrent that a search can reach, so no later
 reading falls below the trimmed level. The CTLE step follows the search because it needs the data path at
@@ -338,7 +338,7 @@ The logic's register port is at `clk_word`. Addresses are word addresses.
 | 18 | FRONT_TARGET | 24 | `lpf` reading that the front-end trim aims at, in quarter LSB (6 LSB) |
 | 19 | TIMEOUT_FRONT | 25000 | Time-out of the front-end trim step in cycles |
 | 20 | TIMEOUT_CTLE | 150000 | Time-out of the CTLE step in cycles |
-| 21 | CTLE_MARGINS | 0 | Read only. Bits 8k+7 to 8k hold the error-free trim run that the CTLE step counted at code k |
+| 21 | CTLE_ERRORS | 0 | Read only. Bits 8k+7 to 8k hold the slicer A errors that the CTLE step counted at code k over its two counts, saturating at 255 |
 
 ## Not run yet
 
