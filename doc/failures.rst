@@ -1480,7 +1480,7 @@ fewest errors (CTLE_ERRORS). The written code after the scout expects ten or mor
 and a count is close to a Poisson count, so codes whose expectations differ by more than twice
 the root of their sum are told apart. On the same parameters the step counted 96, 20, 30 and 10
 errors at typical against the model's 84.0, 25.1, 15.7 and 10.9, and 255, 108, 53 and 44 at fast
-against 255.0, 110.6, 60.8 and 41.2, and both cases pass. The step takes about 12 000 more data
+against 255.0, 110.6, 60.8 and 41.2, and both cases pass (logic bench, commit a1bf676). The step takes about 12 000 more data
 cycles, 4.5 s more CPU a training seed in the harness.
 
 Trained code against timing margin
