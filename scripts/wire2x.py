@@ -18,6 +18,7 @@ CORNERS = ["tt", "slow", "fast"]
 LOADS = {"1x": 1.0, "2x": 2.0}
 
 EYE_ROWS = [
+    ("ctle_code", "CTLE code found by training", ""),
     ("eye_width_ui", "Eye width at the slicer input", "UI"),
     ("eye_height_mv", "Eye height at the slicer input", "mV"),
     ("bit_errors", "Bit errors", ""),
@@ -125,6 +126,13 @@ def eye_table(base, loaded, loaded_label="2x"):
     for figure, label, unit in EYE_ROWS:
         first, second = single(base, figure), single(loaded, figure)
         change, note = "", ""
+        if figure == "ctle_code":
+            cells = [f"{int(value):02b}" if value is not None else value_cell(run, figure)
+                     for value, run in ((first, base), (second, loaded))]
+            if first is not None and second is not None and first != second:
+                note = "trained to another code"
+            lines.append(f"| {label} | {cells[0]} | {cells[1]} | | {note} |")
+            continue
         if first is not None and second is not None:
             if figure in ("bit_errors", "bits_compared"):
                 change = f"{second - first:+g}"

@@ -10,12 +10,13 @@ cwire 1.5e-16 F at 1x.
 
 | Figure | 1x | 2x | Change | Note |
 |---|---|---|---|---|
-| Eye width at the slicer input (UI) | 0.776 | 0.888 | +14.4 % |  |
-| Eye height at the slicer input (mV) | 426.4 | 435.8 | +2.2 % |  |
+| CTLE code found by training | 10 | 10 | |  |
+| Eye width at the slicer input (UI) | 0.824 | 0.824 | +0.0 % |  |
+| Eye height at the slicer input (mV) | 429.4 | 429.6 | +0.0 % |  |
 | Bit errors | 0 | 0 | +0 |  |
 | Bits compared | 128 | 128 | +0 |  |
-| Model eye height (mV) | 441.6 | 435 | -1.5 % |  |
-| Model eye height against the lane (%) | 3.555 | 0.1758 | -3.38 points |  |
+| Model eye height (mV) | 437 | 437.3 | +0.1 % |  |
+| Model eye height against the lane (%) | 1.781 | 1.773 | -0.01 points |  |
 
 Energy per bit at tt:
 
@@ -28,24 +29,24 @@ Energy per bit at tt:
 | CTLE | 49.88 | 49.88 | +0.00 |
 | LA | 68.12 | 68.12 | +0.00 |
 | DCOC, sunk current included | 2.38 | 2.38 | +0.00 |
-| Slicer A | 2.503 | 2.738 | +0.23 |
-| Slicer B | 2.521 | 2.757 | +0.24 |
-| Demux A | 0.7513 | 1.085 | +0.33 |
+| Slicer A | 2.501 | 2.74 | +0.24 |
+| Slicer B | 2.519 | 2.76 | +0.24 |
+| Demux A | 0.7514 | 1.085 | +0.33 |
 | Demux B | 0.8081 | 1.169 | +0.36 |
-| Clock buffer clk8 | 1.023 | 1.166 | +0.14 |
-| Clock buffer clk8b | 1.023 | 1.166 | +0.14 |
+| Clock buffer clk8 | 1.022 | 1.166 | +0.14 |
+| Clock buffer clk8b | 1.022 | 1.166 | +0.14 |
 | Clock buffer clk4a | 0.3942 | 0.4699 | +0.08 |
 | Clock buffer clk2a | 0.2244 | 0.2622 | +0.04 |
-| Clock buffer clk4b | 0.3936 | 0.4693 | +0.08 |
+| Clock buffer clk4b | 0.3937 | 0.4693 | +0.08 |
 | Clock buffer clk2b | 0.2247 | 0.2626 | +0.04 |
-| Clock buffer of the SAR comparator | 0.04426 | 0.05325 | +0.01 |
+| Clock buffer of the SAR comparator | 0.04422 | 0.05325 | +0.01 |
 | SAR string | 3.159 | 3.159 | +0.00 |
 | SAR comparator | 3.499 | 3.513 | +0.01 |
 | Bias | 0.4481 | 0.4481 | +0.00 |
 | Bias reference current (20 µA into iref) | 0.875 | 0.875 | +0.00 |
 | Sum of the blocks (pJ/b) | 0.246 | 0.2477 | +0.0017 |
 | Supply sources (pJ/b) | 0.246 | 0.2477 | +0.0017 |
-| Sum against the supply sources (%) | 1.243e-07 | 1.234e-07 | -0.0000 |
+| Sum against the supply sources (%) | 1.246e-07 | 1.238e-07 | -0.0000 |
 
 ## slow
 
@@ -53,12 +54,13 @@ cwire 1.5e-16 F at 1x.
 
 | Figure | 1x | 2x | Change | Note |
 |---|---|---|---|---|
-| Eye width at the slicer input (UI) | 0.712 | 0.716 | +0.6 % |  |
-| Eye height at the slicer input (mV) | 318.2 | 322.9 | +1.5 % |  |
+| CTLE code found by training | 11 | 10 | | trained to another code |
+| Eye width at the slicer input (UI) | 0.712 | 0.772 | +8.4 % |  |
+| Eye height at the slicer input (mV) | 318.3 | 332.7 | +4.5 % |  |
 | Bit errors | 0 | 0 | +0 |  |
 | Bits compared | 128 | 128 | +0 |  |
-| Model eye height (mV) | 326 | 323.8 | -0.7 % |  |
-| Model eye height against the lane (%) | 2.432 | 0.2679 | -2.16 points |  |
+| Model eye height (mV) | 326 | 325.3 | -0.2 % |  |
+| Model eye height against the lane (%) | 2.41 | 2.223 | -0.19 points |  |
 
 Energy per bit at slow:
 
@@ -70,13 +72,13 @@ Energy per bit at slow:
 | S2D | 31.6 | 31.6 | +0.00 |
 | CTLE | 44.92 | 44.92 | +0.00 |
 | LA | 54.53 | 54.53 | +0.00 |
-| DCOC, sunk current included | 2.147 | 2.147 | +0.00 |
-| Slicer A | 2.044 | 2.256 | +0.21 |
-| Slicer B | 2.056 | 2.268 | +0.21 |
-| Demux A | 0.6681 | 0.9791 | +0.31 |
+| DCOC, sunk current included | 2.149 | 2.147 | -0.00 |
+| Slicer A | 2.044 | 2.255 | +0.21 |
+| Slicer B | 2.056 | 2.266 | +0.21 |
+| Demux A | 0.6681 | 0.9792 | +0.31 |
 | Demux B | 0.7207 | 1.057 | +0.34 |
-| Clock buffer clk8 | 0.84 | 0.9751 | +0.14 |
-| Clock buffer clk8b | 0.84 | 0.9751 | +0.14 |
+| Clock buffer clk8 | 0.84 | 0.9749 | +0.13 |
+| Clock buffer clk8b | 0.84 | 0.9749 | +0.13 |
 | Clock buffer clk4a | 0.3302 | 0.4 | +0.07 |
 | Clock buffer clk2a | 0.1876 | 0.2222 | +0.03 |
 | Clock buffer clk4b | 0.3297 | 0.3993 | +0.07 |
@@ -88,7 +90,7 @@ Energy per bit at slow:
 | Bias reference current (20 µA into iref) | 0.8313 | 0.8313 | +0.00 |
 | Sum of the blocks (pJ/b) | 0.2003 | 0.2018 | +0.0015 |
 | Supply sources (pJ/b) | 0.2003 | 0.2018 | +0.0015 |
-| Sum against the supply sources (%) | 1.383e-07 | 1.371e-07 | -0.0000 |
+| Sum against the supply sources (%) | 1.378e-07 | 1.37e-07 | -0.0000 |
 
 ## fast
 
@@ -96,12 +98,13 @@ cwire 1.5e-16 F at 1x.
 
 | Figure | 1x | 2x | Change | Note |
 |---|---|---|---|---|
-| Eye width at the slicer input (UI) | 0.896 | 0.896 | +0.0 % |  |
-| Eye height at the slicer input (mV) | 406.2 | 406.5 | +0.1 % |  |
+| CTLE code found by training | 11 | 11 | |  |
+| Eye width at the slicer input (UI) | 0.86 | 0.86 | +0.0 % |  |
+| Eye height at the slicer input (mV) | 407.9 | 408.1 | +0.0 % |  |
 | Bit errors | 0 | 0 | +0 |  |
 | Bits compared | 128 | 128 | +0 |  |
-| Model eye height (mV) | 409.3 | 409.2 | -0.0 % |  |
-| Model eye height against the lane (%) | 0.7518 | 0.6735 | -0.08 points |  |
+| Model eye height (mV) | 413.9 | 413.9 | +0.0 % |  |
+| Model eye height against the lane (%) | 1.485 | 1.407 | -0.08 points |  |
 
 Energy per bit at fast:
 
@@ -114,16 +117,16 @@ Energy per bit at fast:
 | CTLE | 53.76 | 53.76 | +0.00 |
 | LA | 77.25 | 77.25 | +0.00 |
 | DCOC, sunk current included | 2.666 | 2.666 | +0.00 |
-| Slicer A | 3.186 | 3.453 | +0.27 |
-| Slicer B | 3.208 | 3.478 | +0.27 |
-| Demux A | 0.8904 | 1.264 | +0.37 |
-| Demux B | 0.9552 | 1.358 | +0.40 |
-| Clock buffer clk8 | 1.3 | 1.461 | +0.16 |
-| Clock buffer clk8b | 1.3 | 1.461 | +0.16 |
-| Clock buffer clk4a | 0.4947 | 0.5783 | +0.08 |
-| Clock buffer clk2a | 0.2831 | 0.3245 | +0.04 |
-| Clock buffer clk4b | 0.4941 | 0.5771 | +0.08 |
-| Clock buffer clk2b | 0.2833 | 0.3248 | +0.04 |
+| Slicer A | 3.188 | 3.456 | +0.27 |
+| Slicer B | 3.21 | 3.481 | +0.27 |
+| Demux A | 0.8903 | 1.264 | +0.37 |
+| Demux B | 0.9551 | 1.358 | +0.40 |
+| Clock buffer clk8 | 1.301 | 1.462 | +0.16 |
+| Clock buffer clk8b | 1.301 | 1.462 | +0.16 |
+| Clock buffer clk4a | 0.4951 | 0.5782 | +0.08 |
+| Clock buffer clk2a | 0.2831 | 0.3243 | +0.04 |
+| Clock buffer clk4b | 0.4943 | 0.5772 | +0.08 |
+| Clock buffer clk2b | 0.2832 | 0.3247 | +0.04 |
 | Clock buffer of the SAR comparator | 0.05545 | 0.06578 | +0.01 |
 | SAR string | 3.515 | 3.515 | +0.00 |
 | SAR comparator | 3.896 | 3.911 | +0.02 |
@@ -131,15 +134,15 @@ Energy per bit at fast:
 | Bias reference current (20 µA into iref) | 0.9188 | 0.9188 | +0.00 |
 | Sum of the blocks (pJ/b) | 0.314 | 0.3159 | +0.0019 |
 | Supply sources (pJ/b) | 0.314 | 0.3159 | +0.0019 |
-| Sum against the supply sources (%) | 1.073e-07 | 1.072e-07 | -0.0000 |
+| Sum against the supply sources (%) | 1.074e-07 | 1.068e-07 | -0.0000 |
 
 ## Runs
 
 | Run | Exit code | CPU s | Commit | Folder |
 |---|---|---|---|---|
-| tt 1x | 0 | 1296 | 20b61fb | `build/wire2x/tt_1x` |
-| tt 2x | 0 | 1281 | 20b61fb | `build/wire2x/tt_2x` |
-| slow 1x | 0 | 1193 | 20b61fb | `build/wire2x/slow_1x` |
-| slow 2x | 0 | 1187 | 20b61fb | `build/wire2x/slow_2x` |
-| fast 1x | 0 | 1540 | 20b61fb | `build/wire2x/fast_1x` |
-| fast 2x | 0 | 1493 | 20b61fb | `build/wire2x/fast_2x` |
+| tt 1x | 0 | 1188 | 8339cff | `build/wire2x/tt_1x` |
+| tt 2x | 0 | 1156 | 8339cff | `build/wire2x/tt_2x` |
+| slow 1x | 0 | 1108 | 8339cff | `build/wire2x/slow_1x` |
+| slow 2x | 0 | 1084 | 8339cff | `build/wire2x/slow_2x` |
+| fast 1x | 0 | 1352 | 8339cff | `build/wire2x/fast_1x` |
+| fast 2x | 0 | 1282 | 8339cff | `build/wire2x/fast_2x` |
