@@ -30,20 +30,20 @@ exists yet), and names the bench and the commit of its run. A bench at a corner 
 
 | Figure | Typical | Slow | Fast | Limit | Run |
 |---|---|---|---|---|---|
-| PRBS7 bit errors at 16 Gb/s, 1x and 2x wire load | 0 and 0 in 128 bits | 0 and 0 in 128 bits | 0 and 0 in 128 bits | 0 in at least 127 | `lane`, 20b61fb |
-| Eye width at the slicer input, 1x and 2x | 0.776, 0.888 UI | 0.712, 0.716 UI | 0.896, 0.896 UI | at least 0.55 UI at slow | `lane`, 20b61fb |
-| Eye height at the slicer input, differential, 1x and 2x | 426.4, 435.8 mV | 318.2, 322.9 mV | 406.2, 406.5 mV | at least 60 mV at slow | `lane`, 20b61fb |
-| Model eye height against the transistor eye, 1x and 2x | 3.56, 0.18 % | 2.43, 0.27 % | 0.75, 0.67 % | at most 20 % | `lane`, 20b61fb |
-| Energy per bit, every block with clock buffers, 1x and 2x | 0.246, 0.248 pJ/b | 0.200, 0.202 pJ/b | 0.314, 0.316 pJ/b | at most 0.6 pJ/b at typical (stretch) | `lane`, 20b61fb |
-| Peak-to-peak `lpf` at the SAR input, 1x | 0.0129 LSB | 0.0022 LSB | 0.0294 LSB | at most 0.1 LSB | `lane`, 20b61fb |
-| CTLE code of the lane run, 1x and 2x | 11, 01 | 11, 11 | 10, 10 |  | `lane`, 20b61fb |
-| Sensitivity at an estimated BER of 1e-12 | -22.37 dBm | -22.27 dBm | -22.79 dBm | at most -20 dBm (-22 stretch) | `model`, fc2367e |
-| Timing margin at an estimated BER of 1e-12, -17 dBm | 0.563 UI | 0.469 UI | 0.672 UI | at least 0.25 UI | `model`, fc2367e |
-| Searched code from the code nearest M_opt, worst of 20 seeds | 1 | 1 | 2 | at most 2 | `model`, fc2367e |
-| Search time at -20 dBm, worst of 20 seeds | 235.1 µs | 235.1 µs | 238.3 µs | at most 500 µs | `model`, fc2367e |
-| CTLE code chosen by training on the model, of 20 seeds | 11 (14 seeds) | 10 (9 seeds, 9 more at 11) | 11 (15 seeds) | | `model`, fc2367e |
-| Input noise with the `dcoc` sink, M_opt code at -20 dBm | 1.52 µA, 250.9 | 1.54 µA, 251.0 | 1.57 µA, 251.1 | | `model`, fc2367e |
-| Slicer decision noise | 3.73 mV | 4.52 mV | 3.52 mV | | `model`, fc2367e |
+| PRBS7 bit errors at 16 Gb/s, 1x and 2x wire load | 0 and 0 in 128 bits | 0 and 0 in 128 bits | 0 and 0 in 128 bits | 0 in at least 127 | `lane`, 8339cff |
+| Eye width at the slicer input, 1x and 2x | 0.824, 0.824 UI | 0.712, 0.772 UI | 0.860, 0.860 UI | at least 0.55 UI at slow | `lane`, 8339cff |
+| Eye height at the slicer input, differential, 1x and 2x | 429.4, 429.6 mV | 318.3, 332.7 mV | 407.9, 408.1 mV | at least 60 mV at slow | `lane`, 8339cff |
+| Model eye height against the transistor eye, 1x and 2x | 1.78, 1.77 % | 2.41, 2.22 % | 1.49, 1.41 % | at most 20 % | `lane`, 8339cff |
+| Energy per bit, every block with clock buffers, 1x and 2x | 0.246, 0.248 pJ/b | 0.200, 0.202 pJ/b | 0.314, 0.316 pJ/b | at most 0.6 pJ/b at typical (stretch) | `lane`, 8339cff |
+| Peak-to-peak `lpf` at the SAR input, 1x | 0.0129 LSB | 0.0022 LSB | 0.0297 LSB | at most 0.1 LSB | `lane`, 8339cff |
+| CTLE code of the lane run, 1x and 2x | 10, 10 | 11, 10 | 11, 11 |  | `lane`, 8339cff |
+| Sensitivity at an estimated BER of 1e-12 | -22.37 dBm | -22.24 dBm | -22.79 dBm | at most -20 dBm (-22 stretch) | `model`, fcba9f0 |
+| Timing margin at an estimated BER of 1e-12, -17 dBm | 0.563 UI | 0.438 UI | 0.672 UI | at least 0.25 UI | `model`, fcba9f0 |
+| Searched code from the code nearest M_opt, worst of 20 seeds | 1 | 1 | 2 | at most 2 | `model`, fcba9f0 |
+| Search time at -20 dBm, worst of 20 seeds | 235.1 µs | 235.1 µs | 238.3 µs | at most 500 µs | `model`, fcba9f0 |
+| CTLE code chosen by training on the model, of 20 seeds | 11 (12 seeds) | 11 (15 seeds) | 11 (15 seeds) | | `model`, fcba9f0 |
+| Input noise with the `dcoc` sink, M_opt code at -20 dBm | 1.52 µA, 250.9 | 1.54 µA, 251.0 | 1.57 µA, 251.1 | | `model`, fcba9f0 |
+| Slicer decision noise | 3.73 mV | 4.52 mV | 3.52 mV | | `model`, fcba9f0 |
 | Slicer offset after trim, worst of 2 slicers and 20 seeds | 2.85 mV | 2.43 mV | 3.15 mV | at most 10 mV | `offset`, 00ebbb2 |
 | Slicer offset before trim, same seeds | 65.8 mV | 68.0 mV | 65.8 mV | (stretch, reported) | `offset`, 00ebbb2 |
 | `dcoc` integrator offset after and before trim, 20 seeds | 0.95, 18.9 mV | 1.06, 20.2 mV | 1.27, 20.9 mV | (stretch, reported) | `offset`, 00ebbb2 |
@@ -54,25 +54,25 @@ exists yet), and names the bench and the commit of its run. A bench at a corner 
 | SAR comparator offset, worst of 20 seeds | 1.80 LSB | 1.85 LSB | seeds 1 to 3 only | at most 2 LSB | `sar`, 91e65bf |
 | Front-end input noise to 16 GHz (TIA and S2D) | | 1.54 µA rms | | at most 3.5 µA at slow | `noise`, 9def115 |
 | LA residual with `zero` asserted and 75 mV of input offset | 0.0036 mV | 0.057 mV | 0.0014 mV | at most 1 mV | `la_zero`, d0bd352 |
-| Logic bench, failed cases of 16 | 2 (cases 15 and 16, CTLE step) | | | 0 | `logic`, 00ebbb2 |
+| Logic bench, failed cases of 16 | 0 | | | 0 | `logic`, a1bf676 |
 
-The lane rows come from the runs of `make wire2x` on the merged design (commit 20b61fb), each at its own
-corner and wire load with its own block runs and training, and `doc/wire2x.md` gives all their figures and the
-energy of every block. At typical the 1x run trained to CTLE code 11 and the 2x run to 01, so most of the
-difference between the two is that of the code. Code 11 gave the narrower and lower eye in the lane (0.776 UI
-and 426.4 mV against 0.888 UI and 435.8 mV), although the model gives it the highest eye. The sign-off run of
-a clean clone at commit 9def115, before the 490 Ω TIA feedback, the `dcoc` changes, the resistor-held LA
-zeroing, the three-stage SAR comparator and the CTLE step, gave 0 errors and 0.892, 0.864 and 0.948 UI at
-typical, slow and fast at code 01.
+The lane rows come from the runs of `make wire2x` at commit 8339cff, each at its own corner and wire load
+with its own block runs and training, and `doc/wire2x.md` gives all their figures and the energy of every
+block. At slow the 1x run trained to CTLE code 11 and the 2x run to 10, so most of the difference between the
+two slow columns is that of the code; at typical and fast both loads trained to the same code and doubling
+moved no eye figure by more than 0.1 %. The runs at commit 20b61fb, with the earlier CTLE step, trained to 11
+at typical and gave 0.776 UI and 426.4 mV against 0.888 UI and 435.8 mV at 01, although the model gives 11 the
+highest eye. The sign-off run of a clean clone at commit 9def115, before the 490 Ω TIA feedback, the `dcoc`
+changes, the resistor-held LA zeroing, the three-stage SAR comparator and the CTLE step, gave 0 errors and
+0.892, 0.864 and 0.948 UI at typical, slow and fast at code 01.
 
 The `balance` columns come from three runs. At typical (00ebbb2) the bench balanced every seed and wrote its
 worst seed's sweep for the logic bench. At slow the run is on the merged `dcoc` (b223e3c). At fast the only run is that of commit 9def115, before the LA zeroing and
 `dcoc` changes, and it is not repeated yet. The `offset` run on the merged design (00ebbb2) repeats the earlier figures to 0.1 mV. The
 SAR offset at fast is not measured, because the offset staircase of seed 4 stops the solver. The logic bench
-now holds 16 cases, two of them for the CTLE step. On the merged design's corner parameters (00ebbb2) both
-CTLE cases fail and stand in `signoff/pending`: at typical training keeps 01, whose noiseless margin in the
-model is 31 trim codes against 40 at 11, and the forced bias of case 16 no longer gives 01 the narrower
-margin.
+holds 16 cases, two of them for the CTLE step, and all pass on the corner parameters of the merged design
+(a1bf676). The step's counts track the model's expected errors at every corner, for example 96, 20, 30 and
+10 errors at typical against an expected 84.0, 25.1, 15.7 and 10.9.
 
 Every model rate is an estimate over the 127-bit PRBS7 pattern from Gaussian tails per bit, with the whole
 chain's input noise, shot noise with excess noise at the searched gain, the slicer noise of the table, the

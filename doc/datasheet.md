@@ -90,33 +90,34 @@ the eye centre.
 
 `make wire2x` runs the bench at every corner at the corner's wire load (1x, 0.15 fF) and at twice it (2x),
 each run with its own block runs and training (`signoff sim signoff/lane.toml lane --corner CORNER
---at cwire=...`). The table gives the runs of `make wire2x` at commit 20b61fb in `build/wire2x/`.
+--at cwire=...`). The table gives the runs of `make wire2x` at commit 8339cff in `build/wire2x/`.
 `doc/wire2x.md` is generated from the same run folders and also gives the change that doubling makes to
 each figure, and `make wire2x_blocks` doubles the load one block at a time.
 
 | Figure | Typical 1x | Typical 2x | Slow 1x | Slow 2x | Fast 1x | Fast 2x | Limit |
 |---|---|---|---|---|---|---|---|
-| Codes found on the model: bias, `dcoc`, front end, slicer A and B, CTLE | 252, 0, 3, -1, 0, 11 | 252, 0, 3, -1, 0, 01 | 252, -2, 1, -1, -1, 11 | 252, -2, 1, -1, -1, 11 | 252, 0, 4, -1, 0, 10 | 252, 0, 4, -1, 0, 10 |  |
+| Codes found on the model: bias, `dcoc`, front end, slicer A and B, CTLE | 252, 0, 3, -1, 0, 10 | 252, 0, 3, -1, 0, 10 | 252, -1, 1, -1, -1, 11 | 252, -2, 1, -1, -1, 10 | 252, 0, 4, -1, 0, 11 | 252, 0, 4, -1, 0, 11 |  |
 | Bit errors in bits compared | 0 in 128 | 0 in 128 | 0 in 128 | 0 in 128 | 0 in 128 | 0 in 128 | 0 in at least 127 |
-| Eye width at the slicer input | 0.776 UI | 0.888 UI | 0.712 UI | 0.716 UI | 0.896 UI | 0.896 UI | at least 0.55 UI at slow |
-| Eye height at the slicer input | 426.4 mV | 435.8 mV | 318.2 mV | 322.9 mV | 406.2 mV | 406.5 mV | at least 60 mV at slow |
-| Model eye height, and its error against the lane | 441.6 mV, 3.56 % | 435.0 mV, 0.18 % | 326.0 mV, 2.43 % | 323.8 mV, 0.27 % | 409.3 mV, 0.75 % | 409.2 mV, 0.67 % | within 20 % |
-| Peak-to-peak `lpf` over the compared bits | 0.0129 LSB | 0.0129 LSB | 0.0022 LSB | 0.0022 LSB | 0.0294 LSB | 0.0294 LSB | at most 0.1 LSB |
+| Eye width at the slicer input | 0.824 UI | 0.824 UI | 0.712 UI | 0.772 UI | 0.860 UI | 0.860 UI | at least 0.55 UI at slow |
+| Eye height at the slicer input | 429.4 mV | 429.6 mV | 318.3 mV | 332.7 mV | 407.9 mV | 408.1 mV | at least 60 mV at slow |
+| Model eye height, and its error against the lane | 437.0 mV, 1.78 % | 437.3 mV, 1.77 % | 326.0 mV, 2.41 % | 325.3 mV, 2.22 % | 413.9 mV, 1.49 % | 413.9 mV, 1.41 % | within 20 % |
+| Peak-to-peak `lpf` over the compared bits | 0.0129 LSB | 0.0128 LSB | 0.0022 LSB | 0.0022 LSB | 0.0297 LSB | 0.0297 LSB | at most 0.1 LSB |
 | Energy per bit, supply sources | 0.2460 pJ/b | 0.2477 pJ/b | 0.2003 pJ/b | 0.2018 pJ/b | 0.3140 pJ/b | 0.3159 pJ/b | at most 0.6 pJ/b at typical (stretch) |
-| LA output swing, `la_p` and `la_n` | 311, 309 mV | 275, 274 mV | 226, 228 mV | 224, 226 mV | 268, 268 mV | 268, 268 mV |  |
-| LA output common mode | 479 mV | 489 mV | 466 mV | 460 mV | 519 mV | 519 mV |  |
-| 0° slicer clock from the eye centre | -1.8 ps | +4.1 ps | -10.0 ps | -4.8 ps | +4.0 ps | +6.5 ps |  |
-| Demux latency, first bit | 478.6 ps | 482.9 ps | 484.5 ps | 490.8 ps | 475.1 ps | 478.2 ps |  |
-| TIA input | 0.337 V | 0.337 V | 0.325 V | 0.325 V | 0.350 V | 0.350 V | 0.30 to 0.40 V |
-| CPU time of the run | 1296 s | 1281 s | 1193 s | 1187 s | 1540 s | 1493 s |  |
+| LA output swing, `la_p` and `la_n` | 298, 296 mV | 299, 297 mV | 226, 227 mV | 211, 213 mV | 290, 290 mV | 290, 290 mV |  |
+| LA output common mode | 481 mV | 488 mV | 466 mV | 457 mV | 518 mV | 518 mV |  |
+| 0° slicer clock from the eye centre | -0.8 ps | +2.8 ps | -10.0 ps | -3.5 ps | +3.3 ps | +5.9 ps |  |
+| Demux latency, first bit | 478.6 ps | 482.9 ps | 484.5 ps | 490.8 ps | 475.1 ps | 478.3 ps |  |
+| TIA input | 0.337 V | 0.337 V | 0.325 V | 0.325 V | 0.351 V | 0.351 V | 0.30 to 0.40 V |
+| CPU time of the run | 1188 s | 1156 s | 1108 s | 1084 s | 1352 s | 1282 s |  |
 
-Each run trains on its own block runs, so the codes can differ between 1x and 2x. At typical the 1x run
-chose CTLE code 11 and the 2x run code 01, and most of the change between the two typical columns is that
-of the code rather than of the load. Code 11 gave a narrower and lower eye than 01 at typical (0.776 UI
-and 426.4 mV against 0.888 UI and 435.8 mV), although the model ranks its eye the highest, as the earlier
-slow run at code 11 did (design failures, Trained code against timing margin). The earlier sign-off run
-at commit 9def115, at code 01 before the changes of this design, gave 0.892 UI and 368.9 mV at typical,
-0.864 UI and 284.2 mV at slow and 0.948 UI and 339.2 mV at fast, with no bit errors.
+Each run trains on its own block runs, so the codes can differ between 1x and 2x. At slow the 1x run
+chose CTLE code 11 and the 2x run code 10, and most of the change between the two slow columns is that of
+the code rather than of the load: 10 gave the wider and higher eye there. The runs at commit 20b61fb, with
+the earlier CTLE step that searched error-free trim edges, trained to 11 at typical and gave 0.776 UI and
+426.4 mV, against 0.888 UI and 435.8 mV at code 01, although the model ranks the eye of 11 the highest
+(design failures, Trained code against timing margin). The earlier sign-off run at commit 9def115, at code
+01 before the changes of this design, gave 0.892 UI and 368.9 mV at typical, 0.864 UI and 284.2 mV at slow
+and 0.948 UI and 339.2 mV at fast, with no bit errors.
 
 The eye at slow is in `eye_slow.png`, made by `python3 scripts/plot_eye.py RUN doc/eye_slow.png` from the
 slow run folder of the sign-off run at commit 9def115, and the model's eye at slow in `model_eye_slow.png`.
@@ -125,7 +126,7 @@ The eye is limited by the LA, so its height at each corner is close to the LA's 
 ## Power
 
 The table gives the energy of every block at the corner's wire load from the same `make wire2x` runs
-(commit 20b61fb), averaged over the compared bits. The DCOC row includes the sunk photocurrent, and the reference current
+(commit 8339cff), averaged over the compared bits. The DCOC row includes the sunk photocurrent, and the reference current
 is the bench's 20 µA into `iref`. `doc/wire2x.md` gives the same table at 2x.
 
 | Block | Typical | Slow | Fast |
@@ -143,7 +144,7 @@ is the bench's 20 µA into `iref`. `doc/wire2x.md` gives the same table at 2x.
 | Demux B | 0.81 fJ/b | 0.72 fJ/b | 0.96 fJ/b |
 | Clock buffer clk8 | 1.02 fJ/b | 0.84 fJ/b | 1.30 fJ/b |
 | Clock buffer clk8b | 1.02 fJ/b | 0.84 fJ/b | 1.30 fJ/b |
-| Clock buffer clk4a | 0.39 fJ/b | 0.33 fJ/b | 0.49 fJ/b |
+| Clock buffer clk4a | 0.39 fJ/b | 0.33 fJ/b | 0.50 fJ/b |
 | Clock buffer clk2a | 0.22 fJ/b | 0.19 fJ/b | 0.28 fJ/b |
 | Clock buffer clk4b | 0.39 fJ/b | 0.33 fJ/b | 0.49 fJ/b |
 | Clock buffer clk2b | 0.22 fJ/b | 0.19 fJ/b | 0.28 fJ/b |
@@ -158,7 +159,7 @@ is the bench's 20 µA into `iref`. `doc/wire2x.md` gives the same table at 2x.
 
 ## Model figures
 
-From `signoff sim signoff/lane.toml model --corner CORNER` at commit fc2367e, the merged design. Every rate
+From `signoff sim signoff/lane.toml model --corner CORNER` at commit fcba9f0. Every rate
 is an estimate over the 127-bit PRBS7 pattern from Gaussian tails per bit, with the chain's input noise,
 shot noise with excess noise at the searched gain, the slicer noise measured in the block runs, the nominal
 trim residuals and 0.01 UI rms of jitter. The search and CTLE figures come from the RTL training on the
@@ -175,28 +176,31 @@ model over 20 noise seeds at -20 dBm, and the rates are taken at the CTLE code t
 | Searched code of the worst seed | 252 | 252 | 253 | |
 | Searched code from the code nearest M_opt | 1 | 1 | 2 | at most 2 |
 | Search time, worst seed | 235.1 µs | 235.1 µs | 238.3 µs | at most 500 µs |
-| Sensitivity at an estimated 1e-12 | -22.37 dBm | -22.27 dBm | -22.79 dBm | at most -20 dBm (-22 stretch) |
-| Timing margin at -17 dBm and an estimated 1e-12 | 0.563 UI | 0.469 UI | 0.672 UI | at least 0.25 UI |
-| Noiseless eye height at the slicer input, trained code | 441.6 mV | 327.9 mV | 413.9 mV | |
-| CPU time of the run, block runs | 898 s, 426 s | 857 s, 372 s | 941 s, 475 s | |
+| Sensitivity at an estimated 1e-12 | -22.37 dBm | -22.24 dBm | -22.79 dBm | at most -20 dBm (-22 stretch) |
+| Timing margin at -17 dBm and an estimated 1e-12 | 0.563 UI | 0.438 UI | 0.672 UI | at least 0.25 UI |
+| Noiseless eye height at the slicer input, trained code | 441.6 mV | 326.0 mV | 413.9 mV | |
+| CPU time of the run, block runs | 674 s, 240 s | 650 s, 222 s | 708 s, 280 s | |
 
-The CTLE step's figures at each code are below. The margin is the mean over the 20 seeds of the error-free
-run of slicer A's trim, in trim codes, at the bias where the step compares. The eye is the model's noiseless
-eye at the searched bias.
+The CTLE step's figures at each code are below. The errors are the mean over the 20 seeds of slicer A's
+errors that the step counted over its two counts of 512 words, 16 trims above and below the trained trim, at
+the bias where the step compares. The eye is the model's noiseless eye at the searched bias.
 
 | CTLE code | Figure | Typical | Slow | Fast |
 |---|---|---|---|---|
-| 00 | Boost at 8 GHz, margin, eye | 8.34 dB, 13.8, 429.1 mV | 5.73 dB, 21.8, 322.9 mV | 6.78 dB, 13.1, 385.4 mV |
-| 01 | Boost at 8 GHz, margin, eye | 10.11 dB, 26.4, 434.8 mV | 6.51 dB, 30.7, 329.8 mV | 9.26 dB, 25.0, 407.5 mV |
-| 10 | Boost at 8 GHz, margin, eye | 11.25 dB, 27.7, 437.0 mV | 7.04 dB, 33.2, 327.9 mV | 10.99 dB, 32.8, 409.3 mV |
-| 11 | Boost at 8 GHz, margin, eye | 11.89 dB, 34.4, 441.6 mV | 7.32 dB, 36.3, 326.0 mV | 12.08 dB, 35.5, 413.9 mV |
-| | Code most seeds chose | 11 (14 of 20) | 10 (9 of 20, 9 more chose 11) | 11 (15 of 20) |
+| 00 | Boost at 8 GHz, errors, eye | 8.34 dB, 116.2, 429.1 mV | 5.73 dB, 105.5, 322.9 mV | 6.78 dB, 137.4, 385.4 mV |
+| 01 | Boost at 8 GHz, errors, eye | 10.11 dB, 44.9, 434.8 mV | 6.51 dB, 39.4, 329.8 mV | 9.26 dB, 53.6, 407.5 mV |
+| 10 | Boost at 8 GHz, errors, eye | 11.25 dB, 31.4, 437.0 mV | 7.04 dB, 26.9, 327.9 mV | 10.99 dB, 29.1, 409.3 mV |
+| 11 | Boost at 8 GHz, errors, eye | 11.89 dB, 23.1, 441.6 mV | 7.32 dB, 21.4, 326.0 mV | 12.08 dB, 20.7, 413.9 mV |
+| | Code most seeds chose | 11 (12 of 20) | 11 (15 of 20) | 11 (15 of 20) |
 | | Code with the highest eye | 11 | 01 | 11 |
-| | Eye of the chosen code below the highest | 0 % | 0.58 % | 0 % |
+| | Eye of the chosen code below the highest | 0 % | 1.17 % | 0 % |
 
-Each trial counts 32 words, so the edges of an error-free run move by a few trim codes from one seed to the
-next, and codes 10 and 11 lie within that spread. The model's noise at the slicer is taken from the noise run
-at code 01 for every code, so the step on the model leans toward the most boost.
+The mean counts fall with the boost at every corner, and the counts of codes 10 and 11 lie within about
+twice the root of their sum of each other, so seeds still split between them; the lane bench trains on the
+first seed, which chose 10 at typical. The model's noise at the slicer is taken from the noise run at code
+01 for every code, and its pulses at the other codes from the AC ratio of each code to 01, so the step on
+the model leans toward the most boost. In the transistor lane the trained code is not always the one with
+the widest eye (Lane figures).
 
 ## Mismatch benches
 
