@@ -138,17 +138,17 @@ run on the shortest bench that shows it where the part exists.
        code with the fewest errors (registers TIMEOUT_CTLE and CTLE_ERRORS, CONTROL bit 3 keeps the
        written code). The model's block
        runs give the pulses at each code, and the model and the lane run at the trained code.
-     - ``logic`` bench cases 15 (each corner against the model's choice) and 16 (a bias where 01 has no
-       margin, and the keep bit), not yet run on the merged design; ``model`` figures
-       ``ctle_margin_code0`` to ``3`` against ``ctle_eye_mv_code0`` to ``3`` at every corner (commit
-       fc2367e). Most of the 20 seeds chose 11 at typical and fast and 10 at slow, where the chosen code's
-       eye is 0.58 % below the highest. Each count of 32 words moves the margins by a few trim codes, so
-       codes 10 and 11 are not told apart reliably, and the model's slicer noise is that of code 01 at
-       every code. In the transistor lane code 11 gave a narrower and lower eye than 01, at slow 0.724 UI
-       and 272.3 mV against 0.864 UI and 284.2 mV (design failures, Trained code against timing margin),
-       and at typical 0.776 UI and 426.4 mV against 0.888 UI and 435.8 mV (``make wire2x`` at commit
-       20b61fb, whose 1x and 2x runs trained to 11 and 01). The step weighs the trim margin, which the
-       model ties to the eye height, and not the width.
+     - ``logic`` bench cases 15 (each corner against the model's expected errors) and 16 (a forced bias
+       where 01 counts clearly more errors than the best code, and the keep bit), both passing at commit
+       a1bf676; ``model`` figures ``ctle_errors_code0`` to ``3`` against ``ctle_eye_mv_code0`` to ``3``
+       at every corner (commit fcba9f0). Most of the 20 seeds chose 11 at every corner (12, 15 and 15 of
+       20), and at slow the chosen code's eye is 1.17 % below the highest. The counts of codes 10 and 11
+       lie within about twice the root of their sum of each other, so seeds split between them, and the
+       model's slicer noise is that of code 01 at every code. In the transistor lane the trained code is
+       not always the widest: at slow code 11 gave 0.712 UI and 318.3 mV and the 2x run at 10 0.772 UI
+       and 332.7 mV (``make wire2x`` at commit 8339cff), and at typical the earlier runs at commit 20b61fb
+       gave 0.776 UI at 11 against 0.888 UI at 01. The step weighs the errors at a fixed threshold shift,
+       which the model ties to the eye height, and not the width.
    * - 15
      - The handoff from the demux to the 2 GHz logic has no defined capture edge, so some of the eight bits
        can be captured a cycle late.
