@@ -15,6 +15,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from rxlane import spice  # noqa: E402
+from rxlane.comparator import ComparatorError, offset_bracket, trial_times  # noqa: E402
 
 OSDI = Path(os.environ.get("PDK_ROOT", "")) / "asap7" / "models" / "osdi" / "bsimcmg.osdi"
 CELLS = ["dcoc", "bias", "sar_dac", "sarcmp", "clkbuf"]
@@ -180,32 +181,6 @@ def reading_error(reading, lpf_v, lsb_v):
     if not lsb_v > 0:
         raise BenchError(f"the LSB must be positive, not {lsb_v}")
     return reading - int(np.floor(4 * lpf_v / lsb_v))
-
-
-def trial_times(time, sar_clock, vdd, start, stop):
-    """Return the rising edges of the comparator clock inside a window."""
-    above = sar_clock >= vdd / 2
-    index = np.nonzero(~above[:-1] & above[1:])[0]
-    fraction = (vdd / 2 - sar_clock[index]) / (sar_clock[index + 1] - sar_clock[index])
-    edges = time[index] + fraction * (time[index + 1] - time[index])
-    return edges[(edges > start) & (edges < stop)]
-
-
-def offset_bracket(differences, decisions):
-    """Return the comparator threshold bracket from input differences and decisions.
-
-    A decision of 1 means the lpf side was taken as the higher. The threshold lies
-    above every difference that gave 0 and below every one that gave 1.
-    """
-    differences = np.asarray(differences, dtype=float)
-    decisions = np.asarray(decisions, dtype=bool)
-    if differences.size == 0 or differences.shape != decisions.shape:
-        raise BenchError("the offset needs one decision for each input difference")
-    if decisions.all() or not decisions.any():
-        raise BenchError("every decision went one way, so the threshold is not bracketed")
-    low = differences[~decisions].max()
-    high = differences[decisions].min()
-    return low, high
 
 
 def settling(time, dac, changes, firings, lsb_v, final_times):
@@ -465,7 +440,7 @@ def main():
         report("seeds", len(offsets))
         usage = resource.getrusage(resource.RUSAGE_CHILDREN)
         report("simulation_cpu_s", usage.ru_utime + usage.ru_stime)
-    except (spice.SimulationError, BenchError) as error:
+    except (spice.SimulationError, BenchError, ComparatorError) as error:
         print(f"sar failed: {error}", file=sys.stderr)
         return 1
     return 0

@@ -70,7 +70,7 @@ def test_offset_bracket_order_does_not_matter():
     ([1e-3, 2e-3], [True]),
 ])
 def test_offset_bracket_fails_without_both_decisions(differences, decisions):
-    with pytest.raises(sar.BenchError):
+    with pytest.raises(sar.ComparatorError):
         sar.offset_bracket(differences, decisions)
 
 
