@@ -849,6 +849,30 @@ of 0.21 V, so the string carries 9.5 uA. The top still
 misses 0.6 V at slow, so the change was taken back. The rest of the fix is a
 bias copy at the reference drain voltage in the bias mirror.
 
+Attempt 3. The head resistor was replaced by a 16-fin ``nmos_slvt`` pass device whose gate is
+driven by a ``pmos_slvt`` pair amplifier (a stack of four ``pbias`` units as its tail, about
+2.5 µA, and 0.5 pF on its output), so that the replica drain follows ``pbias`` with more
+headroom than in Attempt 2. ``scripts/block_corner.py benches/blocks/sar_dac_dc.sp`` on that
+working state (from commit f12c065) gave tops of 0.576 V at slow, 0.511 V at typical and 0.417 V
+at fast, against 0.543, 0.503 and 0.433 V at f12c065. The amplifier held the replica drain 28 mV
+above ``pbias`` at slow and within 8 mV at typical and fast. Slow and fast moved towards the
+figure and typical moved away from it. The dither steps at typical grew from 0.243, 0.481 and
+0.724 LSB to 0.270, 0.535 and 0.804 LSB (0.280, 0.555 and 0.835 LSB at fast), because the
+dither sources are ``pbias`` units with their drains near 0 V that carry about 11 µA, and with
+the head resistor tap 64 rose 0.14 mV less than tap 0 when a dither source was switched on. The
+settling figures did not change. The change was taken back, because typical and the dither steps
+moved the wrong way.
+
+The rest of the error lies in the bias mirror. The nmos unit that feeds the ``pbias`` diode has
+its drain at ``pbias`` (0.206, 0.263 and 0.321 V at slow, typical and fast) while the reference
+drain sits at 0.225, 0.227 and 0.236 V, so the diode carries 9.76, 10.24 and 10.43 µA. A scratch
+deck in which an ideal source held the replica drain exactly at ``pbias`` gave 0.585, 0.513
+and 0.419 V, and a unit held at the reference drain voltage carried 10.00 µA at every corner.
+Because ``pbias`` lies below the reference drain at slow, no cascode under the ``pbias`` diode
+can bring that unit to the reference drain voltage. The fix needs either a ``pbias`` line set by
+an amplifier (which also moves the ``fetrim`` and SAR comparator currents) or a string bias line
+of its own from ``bias``.
+
 Full-scale step settling
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
