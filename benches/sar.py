@@ -21,12 +21,15 @@ OSDI = Path(os.environ.get("PDK_ROOT", "")) / "asap7" / "models" / "osdi" / "bsi
 CELLS = ["dcoc", "bias", "sar_dac", "sarcmp", "clkbuf"]
 
 PERIOD = 2e-9
-MAX_STEP = 10e-12
+MAX_STEP = 100e-12
 SOLVER_OPTIONS = ".option abstol=1e-9 chgtol=1e-16 method=gear"
 SOLVER_FALLBACK = ".option abstol=1e-9 chgtol=1e-16"
+# The direct Newton attempt at the operating point never converges here, so go straight to gmin steps
+OPERATING_POINT_OPTIONS = ".option noopiter gminfactor=1.5"
 CLOCK_EDGE = 10e-12
 START_EDGE = 1e-9
 CONVERSION_CYCLES = 32
+PHASES = 8
 STOP = START_EDGE + (CONVERSION_CYCLES + 1.5) * PERIOD
 
 # Convert at 50 uA only, which lies inside the string's range, because each conversion costs
@@ -42,7 +45,10 @@ STAIR_STEPS = 5
 STAIR_STEP_V = 0.4e-3
 STAIR_FIRST_STEP = -1.5
 STAIR_MOVES = 2
+# Steps of 10 or 20 ps stopped most staircases at slow, where 5 ps stopped none
 STAIR_MAX_STEP = 5e-12
+# End the staircase 10 ps after its last decision is read, before the latch resets
+STAIR_STOP = STAIR_STEPS * PERIOD + 10e-12
 FRONTEND_OHM = 2.8e3
 SETTLE_LSB = 0.125
 NEAR_LSB = 4
@@ -73,15 +79,18 @@ def pulse(name, vdd, delay):
     return f"V{name} {name}_source 0 PULSE(0 {vdd} {delay:.4e} {CLOCK_EDGE:.1e} {CLOCK_EDGE:.1e} {width:.4e} {PERIOD:.4e})"
 
 
+def trial_cycles():
+    """Return the word clock cycles, counted from the first code, in which rx_sar decides a bit."""
+    return [cycle for cycle in range(CONVERSION_CYCLES) if cycle % PHASES != PHASES - 1]
+
+
 def comparator_clock(vdd):
-    """Return PWL points of the comparator clock, one firing a word clock from the first trial to the last."""
+    """Return PWL points of the comparator clock, one firing in each word clock that decides a bit."""
     points = ["0 0"]
-    last = START_EDGE + (CONVERSION_CYCLES - 0.5) * PERIOD
-    edge = START_EDGE + PERIOD / 2
-    while edge <= last:
+    for cycle in trial_cycles():
+        edge = START_EDGE + PERIOD / 2 + cycle * PERIOD
         points.append(f"{edge:.4e} 0 {edge + CLOCK_EDGE:.4e} {vdd} {edge + PERIOD / 2:.4e} {vdd} "
                       f"{edge + PERIOD / 2 + CLOCK_EDGE:.4e} 0")
-        edge += PERIOD
     return " ".join(points)
 
 
@@ -96,7 +105,12 @@ def write_deck(path, header, netlist, image, vdd, sink_ua, waves, sigma=0.0, see
     # Gate leakage of the split comparator pairs does not converge to 1 pA, and Newton then
     # takes 25 iterations a time point. The charge tolerance keeps the time step from
     # collapsing when the latch resets, and gear when it resolves a balanced input at slow.
-    lines += [SOLVER_OPTIONS, ""]
+    lines += [SOLVER_OPTIONS, OPERATING_POINT_OPTIONS]
+
+    # Give the analog time step its usual truncation tolerance
+    # ngspice lowers trtol from 7 to 1 when the deck holds XSPICE devices, and the bridges and the
+    # logic here only pass edges, so the tighter tolerance only multiplied the time points.
+    lines += [".option xtrtol=7", ""]
 
     lines += ["* Supplies and reference",
               f"Vdd vdd 0 {vdd}",
@@ -117,8 +131,9 @@ def write_deck(path, header, netlist, image, vdd, sink_ua, waves, sigma=0.0, see
               "Xdcoc sense_p sense_n 0 0 0 0 0 0 0 sinkd lpf nbias vdd 0 dcoc",
               "Vsinkmeter tia sinkd 0", ""]
 
-    # Stop the comparator clock after the last trial of the reading. At the fast corner a
-    # firing on the held final code, with lpf and the string balanced, stopped the solver.
+    # Fire the comparator only in the cycles where rx_sar takes its decision. In the last cycle
+    # of each conversion the string holds the final code, within a fraction of an LSB of lpf, and
+    # such firings stopped the solver at fast and slow, while rx_sar ignores their decision.
     lines += ["* Clocks, the comparator firing 1 ns after each code change",
               pulse("clkword", vdd, 1e-9),
               "Rclkword clkword_source clkword 50",
@@ -188,6 +203,8 @@ def settling(time, dac, changes, firings, lsb_v, final_times):
 
     The DAC counts as settled once it stays within SETTLE_LSB of the value it holds just
     before the next code change. The error is the distance from that value at the firing, in LSB.
+    The settled time is interpolated between the last sample outside the band and the next one,
+    so that it does not move with the time step.
     """
     if not (len(changes) == len(firings) == len(final_times)) or len(changes) == 0:
         raise BenchError("settling needs a code change, a firing and a final time for each trial")
@@ -196,8 +213,17 @@ def settling(time, dac, changes, firings, lsb_v, final_times):
     for change, firing, final_time in zip(changes, firings, final_times):
         final = np.interp(final_time, time, dac)
         window = (time >= change) & (time <= final_time)
-        outside = np.nonzero(np.abs(dac[window] - final) > SETTLE_LSB * lsb_v)[0]
-        settled = time[window][outside[-1]] if outside.size else change
+        times = time[window]
+        distance = np.abs(dac[window] - final) - SETTLE_LSB * lsb_v
+        outside = np.nonzero(distance > 0)[0]
+        if not outside.size:
+            settled = change
+        elif outside[-1] + 1 < times.size:
+            last = outside[-1]
+            fraction = distance[last] / (distance[last] - distance[last + 1])
+            settled = times[last] + fraction * (times[last + 1] - times[last])
+        else:
+            settled = times[-1]
         margins.append(firing - settled)
         errors.append(abs(np.interp(firing, time, dac) - final) / lsb_v)
     return np.array(margins), np.array(errors)
@@ -207,6 +233,24 @@ def settling_margin(time, dac, changes, firings, lsb_v, final_times):
     """Return the worst settling margin and the worst error at the firing over all trials."""
     margins, errors = settling(time, dac, changes, firings, lsb_v, final_times)
     return margins.min(), errors.max()
+
+
+def mean_power(time, supply_current, vdd, start, stop):
+    """Return the power drawn from a supply between start and stop, averaged over time.
+
+    The current is the ngspice branch current of the supply source, negative when it delivers.
+    """
+    time = np.asarray(time, dtype=float)
+    supply_current = np.asarray(supply_current, dtype=float)
+    if time.shape != supply_current.shape or not stop > start:
+        raise BenchError("the power needs one current sample for each time and a window that is not empty")
+    if time[0] > start or time[-1] < stop:
+        raise BenchError("the power window lies outside the waveform")
+    inside = (time > start) & (time < stop)
+    edges = np.concatenate(([start], time[inside], [stop]))
+    current = np.interp(edges, time, supply_current)
+    charge = np.sum((current[1:] + current[:-1]) / 2 * np.diff(edges))
+    return float(-charge / (stop - start) * vdd)
 
 
 def convert(workdir, header, netlist, vdd, sink_ua, sigma=0.0, seed=None, tag="nominal"):
@@ -234,25 +278,25 @@ def convert(workdir, header, netlist, vdd, sink_ua, sigma=0.0, seed=None, tag="n
     window_start = START_EDGE
     window_stop = START_EDGE + CONVERSION_CYCLES * PERIOD + PERIOD / 2
     firings = trial_times(time, waves["sar_clock"], vdd, window_start, window_stop)
+    if firings.size != len(trial_cycles()):
+        raise BenchError(f"the comparator fired {firings.size} times, not {len(trial_cycles())}")
     changes = firings - PERIOD / 2
     final_times = firings + PERIOD / 2 - 20e-12
     difference = np.interp(firings, time, waves["sense"] - waves["dac"])
     decided = np.interp(firings + PERIOD / 2 - 20e-12, time, waves["decision"]) > vdd / 2
-    keep = np.arange(firings.size) % 8 != 7
     top_v = float(np.mean(waves["tap127"][before]))
     in_range = lpf_v < top_v
-    low, high = offset_bracket(difference[keep], decided[keep]) if in_range else (np.nan, np.nan)
+    low, high = offset_bracket(difference, decided) if in_range else (np.nan, np.nan)
 
     # Measure the disturbance and the settling
     during = (time >= START_EDGE) & (time <= window_stop)
     kickback_lpf = float(np.ptp(waves["lpf"][during]))
     kickback_sense = float(np.ptp(waves["sense"][during]))
-    margins, settle_errors = settling(time, waves["dac"], changes[keep], firings[keep], lsb_v,
-                                      final_times[keep])
-    near = np.abs(difference[keep]) < NEAR_LSB * lsb_v
+    margins, settle_errors = settling(time, waves["dac"], changes, firings, lsb_v, final_times)
+    near = np.abs(difference) < NEAR_LSB * lsb_v
     if not near.any():
         near = np.ones(near.shape, dtype=bool)
-    power = float(-np.mean(waves["supply_sar"][during]) * vdd)
+    power = mean_power(time, waves["supply_sar"], vdd, START_EDGE, window_stop)
     return {"sink_ua": sink_ua, "in_range": in_range, "reading": reading, "lpf_v": lpf_v, "lsb_v": lsb_v, "base_lsb": base_lsb,
             "error_quarter_lsb": reading_error(reading, lpf_v, lsb_v),
             "offset_low_v": float(low), "offset_high_v": float(high),
@@ -266,7 +310,7 @@ def write_offset_decks(folder, header, netlist, vdd, level_v, seed, sigma, low_v
                        step_v=STAIR_STEP_V, solver=SOLVER_OPTIONS):
     """Write the comparator-only decks: a DC sweep of its preamplifier, or a staircase up from low_v."""
     lines = ["* SAR comparator offset", f".option seed={seed}", f".include {header}",
-             f".include {netlist}", "", solver, "",
+             f".include {netlist}", "", solver, OPERATING_POINT_OPTIONS, "",
              "* Supplies and reference",
              f"Vdd vdd 0 {vdd}", "Iref vdd iref 20u", "Xbias iref nbias pbias vdd 0 bias", "",
              "* lpf side at its level, string side through the switch tree resistance",
@@ -286,7 +330,7 @@ def write_offset_decks(folder, header, netlist, vdd, level_v, seed, sigma, low_v
         body = [sweep, "let preamp = v(xcmp.third_p) - v(xcmp.third_n)",
                 "meas dc flip find v(string) when preamp=0", "echo \"preamp_flip_v = $&flip\""]
     else:
-        body = [f"tran 2p {STAIR_STEPS * PERIOD + 1e-9:.4e} 0 {STAIR_MAX_STEP:.1e}",
+        body = [f"tran 2p {STAIR_STOP:.4e} 0 {STAIR_MAX_STEP:.1e}",
                 "set wr_singlescale", "set wr_vecnames", "option numdgt=9",
                 "wrdata offset.dat v(xcmp.sense) v(dacout) v(sarclk) v(cmp)"]
     deck = Path(folder) / ("offset_dc.sp" if low_v is None else "offset_tran.sp")
@@ -351,13 +395,16 @@ def staircase_decisions(folder, header, netlist, vdd, level_v, seed, sigma, low_
         raise BenchError(f"seed {seed}: the staircase stopped with both integration methods")
     names = ["v(xcmp.sense)", "v(dacout)", "v(sarclk)", "v(cmp)"]
     waves = spice.read_wrdata(folder / "offset.dat", names)
-    spice.check_end_time(waves, STAIR_STEPS * PERIOD + 1e-9)
+    spice.check_end_time(waves, STAIR_STOP)
     time = waves["time"]
     firings = trial_times(time, waves["v(sarclk)"], vdd, 0.5e-9, STAIR_STEPS * PERIOD + 0.5e-9)
     if firings.size != STAIR_STEPS:
         raise BenchError(f"seed {seed}: the staircase fired {firings.size} times, not {STAIR_STEPS}")
+    reads = firings + PERIOD / 2 - 20e-12
+    if reads[-1] > time[-1]:
+        raise BenchError(f"seed {seed}: the last decision is read after the staircase ends")
     difference = np.interp(firings, time, waves["v(xcmp.sense)"] - waves["v(dacout)"])
-    decided = np.interp(firings + PERIOD / 2 - 20e-12, time, waves["v(cmp)"]) > vdd / 2
+    decided = np.interp(reads, time, waves["v(cmp)"]) > vdd / 2
     return decided, difference
 
 

@@ -1097,6 +1097,79 @@ typical and took 477 CPU seconds, about a tenth less, because most of the
 time steps fall within 20 ps of the clock and code edges. It was not taken
 either.
 
+At commit f12c065 the bench took 853 CPU seconds at typical (``simulation_cpu_s``), 502 s of
+them in the conversion. The conversion spent 9 s on its operating point (749 Newton iterations,
+most of them in gmin steps) and 493 s on the transient, with 35 157 iterations over 13 277 time
+points (1802 of them rejected) at about 14 ms an iteration, because every iteration loads about
+1070 BSIM-CMG devices. The 1 ns before the first word clock held only 121 points, and the run
+covers the 34 word clocks that one reading of ``rx_sar`` needs (the start, four conversions of
+eight clocks and the done flag), so neither could be cut. 6108 of the 11 475 accepted steps sat
+at the 10 ps limit. Note that ngspice lowers the truncation tolerance ``trtol`` from 7 to 1 when
+a deck holds XSPICE devices, as this one does for the logic and its bridges, so the steps
+between the edges stayed short as well. The conversion deck now sets ``xtrtol=7``, a 100 ps step
+limit and ``noopiter gminfactor=1.5``. The table gives runs of the conversion alone at typical,
+every one read with the settling and power measurements described below.
+
+.. list-table:: Conversion at 50 µA, typical
+   :header-rows: 1
+
+   * - Step limit, trtol
+     - CPU s
+     - Settling margin, ps
+     - Settling error, LSB
+     - Near margin, ps
+     - Near error, LSB
+     - Nominal offset, LSB
+   * - 10 ps, 1 (f12c065)
+     - 502
+     - -318.0
+     - 0.338
+     - -28.6
+     - 0.042
+     - -0.045
+   * - 100 ps, 1
+     - 342
+     - -308.2
+     - 0.322
+     - -28.7
+     - 0.034
+     - -0.041
+   * - 50 ps, 7
+     - 201
+     - -314.8
+     - 0.351
+     - -29.2
+     - 0.051
+     - -0.035
+   * - 100 ps, 7
+     - 185
+     - -313.9
+     - 0.342
+     - -29.0
+     - 0.042
+     - -0.032
+   * - 200 ps, 7
+     - 195
+     - -312.2
+     - 0.340
+     - -29.1
+     - 0.033
+     - -0.013
+
+Every run read 83 with no error, and the kickback stayed at 0.0067 mV on ``lpf`` and 0.025 LSB
+at the comparator input. With 100 ps and ``xtrtol=7`` the conversion at slow stopped at 32.06 ns,
+on the firing in the last clock of the second conversion. There the string holds the final code,
+0.03 LSB from ``lpf`` at typical, and ``rx_sar`` ignores the decision. The comparator clock now
+fires only in the 28 clocks of a reading that decide a bit, and the conversion at slow then ran
+to its end.
+
+Two measurements of the bench read the waveform sample by sample, so they moved with the time
+step. The settled time of a trial was the last sample outside the 1/8 LSB band, and it is now
+interpolated between that sample and the next. The power was the mean of the samples, which
+weights the clock edges, where the steps are short and the current is high. It is now the mean
+over time. On the waveform of f12c065 the settling margin reads -318.0 ps against -311.7 ps by
+the old rule and the power 107.5 µW against 120.2 µW.
+
 Offset seed time
 ~~~~~~~~~~~~~~~~
 
@@ -1113,6 +1186,105 @@ commit 3eb99fd), every seed within 0.01 LSB of the run before, the worst offset 
 1.796 and the spread 0.944 LSB as before. In both runs seed 3 stopped with gear and ran with
 trapezoidal integration, and sign-off voided the ``sar_offset`` row at typical because the bench
 printed that stop.
+
+At commit f12c065 a staircase took 14.7 CPU s (2496 time points at its 5 ps limit, seed 1 at
+typical) and a DC sweep 2.2 s. Both decks now set ``noopiter gminfactor=1.5``, which brings the
+sweep to 1.2 s with the same balance, and the staircase ends 10 ps after its last decision is
+read instead of 1 ns later, so it no longer holds the latch reset at 10 ns. That saves about a
+tenth of its iterations. Larger step limits were tried on the staircase alone and were not
+taken. With trapezoidal integration at 20 ps a staircase took about 6.5 s, 19 of the 20 seeds
+at typical ran and two seeds decided one step differently, but in the whole bench at slow seeds 1,
+2 and 3 stopped at 20 ps with both methods, where 5 ps stopped no seed. Gear at 10 ps stopped all
+five of the seeds tried at typical (3, 4, 6, 8 and 10).
+
+With these changes the bench took 488.5 CPU seconds at typical and 572.6 at slow
+(``signoff sim signoff/lane.toml sar``, working state after commit 364c10e), against 852.6 at
+typical at f12c065. That is still above the 300 s a corner that the sign-off time allows, and the
+20 staircases at 5 ps now take most of it. Every seed at typical gave the offset of f12c065. Seeds
+3, 10, 14 and 19 stopped with gear and ran with trapezoidal integration, where f12c065 stopped 3, 8
+and 10, so sign-off still voids ``sar_offset`` at typical. No run stopped at slow, where the row
+met 1.854 LSB. At fast the conversion read 78 with an error of +1 quarter LSB and the staircase of
+seed 4 stopped with both methods, so the bench failed there as before, in 251 CPU s.
+
+.. list-table:: ``sar`` bench figures
+   :header-rows: 1
+
+   * - Figure
+     - Typical, f12c065
+     - Typical, now
+     - Slow, now
+   * - ``sar_lsb_mv``
+     - 3.933
+     - 3.933
+     - 4.24
+   * - ``string_base_lsb``
+     - 0.4996
+     - 0.4996
+     - 0.4998
+   * - ``sinks_above_range``
+     - 0
+     - 0
+     - 0
+   * - ``reading_error_quarter_lsb``
+     - 0
+     - 0
+     - 0
+   * - ``nominal_offset_lsb``
+     - -0.04504
+     - -0.03242
+     - 0.09845
+   * - ``kickback_lpf_mv``
+     - 0.006663
+     - 0.006665
+     - 0.004535
+   * - ``kickback_input_lsb``
+     - 0.02528
+     - 0.02517
+     - 0.01939
+   * - ``settling_margin_ps``
+     - -311.7
+     - -313.9
+     - -484.1
+   * - ``settling_error_lsb``
+     - 0.3379
+     - 0.3416
+     - 0.5717
+   * - ``near_settling_margin_ps``
+     - -27.91
+     - -29.01
+     - -40.62
+   * - ``near_settling_error_lsb``
+     - 0.04196
+     - 0.04151
+     - 0.08304
+   * - ``power_sar_uw``
+     - 120.2
+     - 107.2
+     - 93.72
+   * - ``offset_level_mv``
+     - 81.87
+     - 81.87
+     - 96.97
+   * - ``offset_worst_lsb``
+     - 1.795
+     - 1.795
+     - 1.854
+   * - ``offset_mean_lsb``
+     - -0.06129
+     - -0.06134
+     - -0.1667
+   * - ``offset_sigma_lsb``
+     - 0.9437
+     - 0.9437
+     - 0.9775
+   * - ``seeds``
+     - 20
+     - 20
+     - 20
+   * - ``simulation_cpu_s``
+     - 852.6
+     - 488.5
+     - 572.6
 
 Bias mirror
 -----------

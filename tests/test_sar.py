@@ -132,3 +132,45 @@ def test_settling_needs_matching_trials():
         sar.settling(time, wave, np.array([0.0, 2e-9]), np.array([1e-9]), LSB, np.array([1.98e-9]))
     with pytest.raises(sar.BenchError):
         sar.settling(time, wave, np.array([]), np.array([]), LSB, np.array([]))
+
+
+def test_settling_margin_does_not_move_with_the_time_step():
+    # A 200 ps constant sampled every 50 ps settles where the 1 ps grid says, within 5 ps
+    tau = 200e-12
+    fine_time, fine_wave = rc_steps(tau, LSB)
+    coarse_time = fine_time[::50]
+    coarse_wave = fine_wave[::50]
+    changes = np.array([0.0, 2e-9])
+    firings = changes + 1e-9
+    finals = changes + 2e-9 - 20e-12
+    fine, _ = sar.settling_margin(fine_time, fine_wave, changes, firings, LSB, finals)
+    coarse, _ = sar.settling_margin(coarse_time, coarse_wave, changes, firings, LSB, finals)
+    assert coarse == pytest.approx(fine, abs=5e-12)
+
+
+def test_mean_power_known_answer():
+    # 100 uA for the first half and 300 uA for the second, sampled unevenly, at 0.7 V
+    time = np.concatenate((np.linspace(0, 1e-9, 1001), np.linspace(1e-9 + 1e-15, 2e-9, 11)))
+    current = np.where(time <= 1e-9, -100e-6, -300e-6)
+    power = sar.mean_power(time, current, 0.7, 0.0, 2e-9)
+    assert power == pytest.approx(0.7 * 200e-6, rel=1e-3)
+
+
+def test_mean_power_window_in_either_place():
+    time = np.linspace(0, 2e-9, 2001)
+    current = np.where(time < 1e-9, -100e-6, -300e-6)
+    first = sar.mean_power(time, current, 0.7, 0.0, 0.9e-9)
+    second = sar.mean_power(time, current, 0.7, 1.1e-9, 2e-9)
+    assert first == pytest.approx(70e-6, rel=1e-6)
+    assert second == pytest.approx(210e-6, rel=1e-6)
+
+
+@pytest.mark.parametrize("time, current, start, stop", [
+    (np.linspace(0, 1e-9, 11), np.zeros(10), 0.0, 1e-9),
+    (np.linspace(0, 1e-9, 11), np.zeros(11), 0.5e-9, 0.5e-9),
+    (np.linspace(0, 1e-9, 11), np.zeros(11), 0.0, 2e-9),
+    (np.linspace(0.2e-9, 1e-9, 11), np.zeros(11), 0.0, 1e-9),
+])
+def test_mean_power_rejects_bad_input(time, current, start, stop):
+    with pytest.raises(sar.BenchError):
+        sar.mean_power(time, current, 0.7, start, stop)
