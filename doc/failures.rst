@@ -1197,22 +1197,27 @@ at typical ran and two seeds decided one step differently, but in the whole benc
 2 and 3 stopped at 20 ps with both methods, where 5 ps stopped no seed. Gear at 10 ps stopped all
 five of the seeds tried at typical (3, 4, 6, 8 and 10).
 
-With these changes the bench took 488.5 CPU seconds at typical and 572.6 at slow
-(``signoff sim signoff/lane.toml sar``, working state after commit 364c10e), against 852.6 at
-typical at f12c065. That is still above the 300 s a corner that the sign-off time allows, and the
-20 staircases at 5 ps now take most of it. Every seed at typical gave the offset of f12c065. Seeds
-3, 10, 14 and 19 stopped with gear and ran with trapezoidal integration, where f12c065 stopped 3, 8
-and 10, so sign-off still voids ``sar_offset`` at typical. No run stopped at slow, where the row
-met 1.854 LSB. At fast the conversion read 78 with an error of +1 quarter LSB and the staircase of
-seed 4 stopped with both methods, so the bench failed there as before, in 251 CPU s.
+With these changes the bench took 487.2 CPU seconds at typical (``signoff sim signoff/lane.toml
+sar``, commit b4c51e5) and 572.6 at slow (the same decks before that commit), against 852.6 at
+typical at f12c065. That is still above the 300 s a corner that the sign-off time allows, and the 20
+staircases at 5 ps now take most of it. Every seed at typical gave the offset of f12c065. Seeds 3,
+10, 14 and 19 stopped with gear and ran with trapezoidal integration, where f12c065 stopped 3, 8 and
+10, so sign-off still voids ``sar_offset`` at typical. No run stopped at slow, where the row met
+1.854 LSB. At fast the conversion read 78 with an error of +1 quarter LSB and the staircase of seed
+4 stopped with both methods, so the bench failed there as before, in 251 CPU s. The conversion of
+f12c065 at fast, run alone in 524 CPU s, read 78 with the same error, so that error is not new. Its
+worst settling margin reads -129.0 ps by the new rule against -51.5 ps now. Both come from the first
+trial, whose string output lingers at the edge of the 1/8 LSB band after the firing: 0.126 LSB at
+2.14 ns in the 10 ps run and 0.112 LSB in the new one. The two waveforms agree within 0.02 LSB
+there, so the margin at fast is set by that small difference and not by a slower string.
 
 .. list-table:: ``sar`` bench figures
    :header-rows: 1
 
    * - Figure
      - Typical, f12c065
-     - Typical, now
-     - Slow, now
+     - Typical, b4c51e5
+     - Slow, b4c51e5 decks
    * - ``sar_lsb_mv``
      - 3.933
      - 3.933
@@ -1283,7 +1288,7 @@ seed 4 stopped with both methods, so the bench failed there as before, in 251 CP
      - 20
    * - ``simulation_cpu_s``
      - 852.6
-     - 488.5
+     - 487.2
      - 572.6
 
 Bias mirror
