@@ -961,7 +961,9 @@ stopped with gear and ran with trapezoidal integration. At fast the
 conversion ran, seeds 1 to 3 gave -0.15, -1.58 and +0.05 LSB, and the staircase of
 seed 4 stopped with both methods, so the offset over seeds is still not
 measured at fast. The change is kept. It adds 20 uA to the comparator, and
-the bench's SAR power is 120 uW at typical.
+the bench's SAR power is 120 uW at typical, averaged over the samples of the
+waveform; averaged over time, as the bench does since commit b4c51e5, it is
+107 uW.
 
 Newton stalls on the split first stage
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
