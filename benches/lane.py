@@ -19,7 +19,10 @@ from rxlane.prbs import prbs7  # noqa: E402
 
 UI = 62.5e-12
 BIT_RATE = 16e9
-PREAMBLE_BITS = 32
+# The drive starts at bit 16 of PRBS7, so the 128 compared bits are PRBS7 bits 32 to 159.
+# Sixteen bits of data ahead of them settle the slicer input to within 1 mV of its later passes.
+PATTERN_START = 16
+PREAMBLE_BITS = 16
 COMPARED_BITS = 128
 LATENCY_WINDOW = (0.1e-9, 1.0e-9)
 EYE_DELAYS = np.arange(0.0, 8 * UI, 0.25e-12)
@@ -51,8 +54,9 @@ CLOCK_EDGE = 10e-12
 REFERENCE_CURRENT = 20e-6
 
 # SAR comparator clock, firing 1 ns after rx_sar changes the code on the word clock
+# Its first edge sits at the start, so that it keeps its place against the compared bits.
 SAR_PERIOD = 2e-9
-SAR_FIRST_EDGE = 1e-9
+SAR_FIRST_EDGE = 0.0
 SAR_START_CODE = 18
 DATA_START = 0.319e-9
 
@@ -117,6 +121,11 @@ def parse_standins(text):
     return blocks
 
 
+def sent_bits(count):
+    """Return the bits that the photodiode sends, PRBS7 from bit PATTERN_START on."""
+    return prbs7(PATTERN_START + count)[PATTERN_START:]
+
+
 def photocurrent_pwl(bits, start):
     """Return PWL points of the photocurrent, held at its average before the data."""
     average = 0.5 * (CURRENT_ONE + CURRENT_ZERO)
@@ -132,13 +141,20 @@ def photocurrent_pwl(bits, start):
     return points
 
 
+def trapezoid(vdd, delay, period):
+    """Return a B-source expression of a PULSE clock with CLOCK_EDGE edges and half-period high."""
+    phase = f"(time-{delay:.6e})"
+    position = f"({phase}-{period:.6e}*floor({phase}/{period:.6e}))"
+    fall_end = period / 2 + CLOCK_EDGE
+    return (f"time < {delay:.6e} ? 0 : {vdd}*max(0, min(1, min({position}/{CLOCK_EDGE:.6e}, "
+            f"({fall_end:.6e}-{position})/{CLOCK_EDGE:.6e})))")
+
+
 def pulse(name, vdd):
     """Return a clock source and its 50 ohm line into a clock buffer input."""
     period = PERIODS[name]
     delay = PHASES[name] % period
-    width = period / 2 - CLOCK_EDGE
-    return (f"V{name} {name}_source 0 PULSE(0 {vdd} {delay:.4e} {CLOCK_EDGE:.1e} {CLOCK_EDGE:.1e} "
-            f"{width:.4e} {period:.4e})\n"
+    return (f"B{name} {name}_source 0 V = {trapezoid(vdd, delay, period)}\n"
             f"R{name} {name}_source {name}_in 50\n")
 
 
@@ -148,10 +164,13 @@ def write_deck(path, header, netlist, settings):
     lines = ["* Lane transient", f".include {header}", f".include {netlist}",
              f".include {settings['lane']}", ""]
 
+    # Drive the clocks and the photocurrent from B sources, because every corner of a PULSE or
+    # PWL source is a breakpoint that cuts the step tenfold, and these made a third of the time
+    # points. The 2 ps step ceiling still puts five points on every 10 ps edge.
     lines.append("* Photodiode current through its pole")
     points = photocurrent_pwl(settings["bits"], settings["data_start"])
-    body = " ".join(f"{time:.6e} {value:.6e}" for time, value in points)
-    lines.append("Iphoto 0 photo PWL(" + body + ")")
+    body = ", ".join(f"{time:.6e}, {value:.6e}" for time, value in points)
+    lines.append("Bphoto 0 photo I = pwl(time, " + body + ")")
     lines.append("Rphoto photo 0 1")
     lines.append(f"Cphoto photo 0 {1 / (2 * np.pi * APD_POLE):.6e}")
     lines.append("Gphoto 0 pad photo 0 1")
@@ -165,9 +184,7 @@ def write_deck(path, header, netlist, settings):
     lines.append("")
 
     lines.append("* SAR clock")
-    width = SAR_PERIOD / 2 - CLOCK_EDGE
-    lines.append(f"Vsar_clk sar_clk_source 0 PULSE(0 {vdd} {SAR_FIRST_EDGE:.4e} {CLOCK_EDGE:.1e} "
-                 f"{CLOCK_EDGE:.1e} {width:.4e} {SAR_PERIOD:.4e})")
+    lines.append(f"Bsar_clk sar_clk_source 0 V = {trapezoid(vdd, SAR_FIRST_EDGE, SAR_PERIOD)}")
     lines.append("Rsar_clk sar_clk_source sar_clk_in 50")
     lines.append("")
 
@@ -413,7 +430,7 @@ def main():
     report("optical_average_dbm", 10 * np.log10(average / (gain * RESPONSIVITY) / 1e-3))
     data_bits = PREAMBLE_BITS + arguments.compared
     stop = arguments.data_start + data_bits * UI + LATENCY_WINDOW[1] + 0.25e-9
-    bits = prbs7(int(np.ceil((stop - arguments.data_start) / UI)) + 1)
+    bits = sent_bits(int(np.ceil((stop - arguments.data_start) / UI)) + 1)
     settings = {"vdd": vdd, "bits": bits, "data_start": arguments.data_start, "stop": stop,
                 "max_step": arguments.max_step, "z_code": int(codes["ctle_code"]),
                 "dcoc_trim": trims["dcoc"], "fe_trim": trims["front"],
