@@ -19,10 +19,7 @@ from rxlane.prbs import prbs7  # noqa: E402
 
 UI = 62.5e-12
 BIT_RATE = 16e9
-# The drive starts at bit 16 of PRBS7, so the 128 compared bits are PRBS7 bits 32 to 159.
-# Sixteen bits of data ahead of them settle the slicer input to within 1 mV of its later passes.
-PATTERN_START = 16
-PREAMBLE_BITS = 16
+PREAMBLE_BITS = 32
 COMPARED_BITS = 128
 LATENCY_WINDOW = (0.1e-9, 1.0e-9)
 EYE_DELAYS = np.arange(0.0, 8 * UI, 0.25e-12)
@@ -54,9 +51,8 @@ CLOCK_EDGE = 10e-12
 REFERENCE_CURRENT = 20e-6
 
 # SAR comparator clock, firing 1 ns after rx_sar changes the code on the word clock
-# Its first edge sits at the start, so that it keeps its place against the compared bits.
 SAR_PERIOD = 2e-9
-SAR_FIRST_EDGE = 0.0
+SAR_FIRST_EDGE = 1e-9
 SAR_START_CODE = 18
 DATA_START = 0.319e-9
 
@@ -121,11 +117,6 @@ def parse_standins(text):
     return blocks
 
 
-def sent_bits(count):
-    """Return the bits that the photodiode sends, PRBS7 from bit PATTERN_START on."""
-    return prbs7(PATTERN_START + count)[PATTERN_START:]
-
-
 def photocurrent_pwl(bits, start):
     """Return PWL points of the photocurrent, held at its average before the data."""
     average = 0.5 * (CURRENT_ONE + CURRENT_ZERO)
@@ -141,21 +132,12 @@ def photocurrent_pwl(bits, start):
     return points
 
 
-def trapezoid(vdd, delay, period):
-    """Return a B-source expression of a PULSE clock with CLOCK_EDGE edges and half-period high."""
-    phase = f"(time-{delay:.6e})"
-    position = f"({phase}-{period:.6e}*floor({phase}/{period:.6e}))"
-    fall_end = period / 2 + CLOCK_EDGE
-    return (f"time < {delay:.6e} ? 0 : {vdd}*max(0, min(1, min({position}/{CLOCK_EDGE:.6e}, "
-            f"({fall_end:.6e}-{position})/{CLOCK_EDGE:.6e})))")
-
-
 def pulse(name, vdd):
     """Return a clock source and its 50 ohm line into a clock buffer input."""
     period = PERIODS[name]
     delay = PHASES[name] % period
-    return (f"B{name} {name}_source 0 V = {trapezoid(vdd, delay, period)}\n"
-            f"R{name} {name}_source {name}_in 50\n")
+    expression = spice.clock_expression(vdd, delay, period, CLOCK_EDGE)
+    return f"B{name} {name}_source 0 V = {expression}\nR{name} {name}_source {name}_in 50\n"
 
 
 def write_deck(path, header, netlist, settings):
@@ -184,7 +166,8 @@ def write_deck(path, header, netlist, settings):
     lines.append("")
 
     lines.append("* SAR clock")
-    lines.append(f"Bsar_clk sar_clk_source 0 V = {trapezoid(vdd, SAR_FIRST_EDGE, SAR_PERIOD)}")
+    expression = spice.clock_expression(vdd, SAR_FIRST_EDGE, SAR_PERIOD, CLOCK_EDGE)
+    lines.append(f"Bsar_clk sar_clk_source 0 V = {expression}")
     lines.append("Rsar_clk sar_clk_source sar_clk_in 50")
     lines.append("")
 
@@ -430,7 +413,7 @@ def main():
     report("optical_average_dbm", 10 * np.log10(average / (gain * RESPONSIVITY) / 1e-3))
     data_bits = PREAMBLE_BITS + arguments.compared
     stop = arguments.data_start + data_bits * UI + LATENCY_WINDOW[1] + 0.25e-9
-    bits = sent_bits(int(np.ceil((stop - arguments.data_start) / UI)) + 1)
+    bits = prbs7(int(np.ceil((stop - arguments.data_start) / UI)) + 1)
     settings = {"vdd": vdd, "bits": bits, "data_start": arguments.data_start, "stop": stop,
                 "max_step": arguments.max_step, "z_code": int(codes["ctle_code"]),
                 "dcoc_trim": trims["dcoc"], "fe_trim": trims["front"],

@@ -43,6 +43,23 @@ def remove_subckts(text, names):
     return "\n".join(kept) + "\n"
 
 
+def clock_expression(high, delay, period, edge):
+    """Return a B-source expression of a clock from 0 to high with linear edges.
+
+    The wave is that of PULSE(0 high delay edge edge period/2-edge period), low before
+    its delay. Unlike a PULSE source it sets no breakpoints, and ngspice cuts the time
+    step tenfold at every breakpoint. high may be a number or a parameter in braces.
+    """
+    if not 0.0 < edge < period / 2:
+        raise ValueError(f"a clock edge of {edge:g} s does not fit a period of {period:g} s")
+    if delay < 0.0:
+        raise ValueError("a clock delay must not be negative")
+    phase = f"(time-{delay:.9e})"
+    position = f"({phase}-{period:.9e}*floor({phase}/{period:.9e}))"
+    ramp = f"min({position}/{edge:.9e}, ({period / 2 + edge:.9e}-{position})/{edge:.9e})"
+    return f"time < {delay:.9e} ? 0 : {high}*max(0, min(1, {ramp}))"
+
+
 def run(deck, workdir, log_path, timeout=None):
     """Run ngspice in batch mode on a deck and return its output text."""
     command = ["ngspice", "-b", str(deck)]

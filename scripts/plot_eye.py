@@ -12,6 +12,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from rxlane import measure, spice  # noqa: E402
+from rxlane.prbs import prbs7  # noqa: E402
 
 
 def load_lane_bench():
@@ -42,7 +43,7 @@ def main():
 
     # Find the eye centre as the bench does
     count = lane.PREAMBLE_BITS + lane.COMPARED_BITS
-    sent = lane.sent_bits(count + 64)
+    sent = prbs7(count + 64)
     sent_times = lane.DATA_START + lane.UI * np.arange(sent.size)
     opening = measure.eye(time, difference / 1e3, sent, sent_times, lane.PREAMBLE_BITS,
                           lane.COMPARED_BITS, lane.UI, lane.EYE_DELAYS)
