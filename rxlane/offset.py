@@ -49,10 +49,10 @@ DCOC_FINE_STEP = 0.1e-3
 SLICER_TABLE_CODES = (-32, -24, -16, -8, -4, -1, 0, 1, 4, 8, 16, 24, 31)
 DCOC_TABLE_CODES = (-32, -16, -8, -1, 0, 1, 8, 16, 31)
 
-# Go straight to gmin stepping in small steps in the nominal integrator deck
+# Go straight to gmin stepping in small steps in the integrator decks
 # Its operating points fail the direct Newton attempt, and dynamic gmin stepping by 1.5 a step
 # converges in fewer iterations than by the default factor of 10.
-NOMINAL_DCOC_OPTIONS = ("* Go straight to gmin stepping in small steps", ".option noopiter gminfactor=1.5", "")
+DCOC_OPTIONS = ("* Go straight to gmin stepping in small steps", ".option noopiter gminfactor=1.5", "")
 
 # Offset loop drift, step above the balance point and its window
 DRIFT_STEP = 1e-3
@@ -621,7 +621,8 @@ def run_seed(header, netlist, vdd, workdir, seed):
         record.update(trim_slicers(session, vdd))
     record["slicer_cpu_s"] = child_cpu() - start
     dcoc_deck = workdir / f"offset_dcoc_seed{seed}.sp"
-    write_deck(dcoc_deck, f"Offset loop integrator, seed {seed}", header, netlist, seed, ["dcoc"])
+    write_deck(dcoc_deck, f"Offset loop integrator, seed {seed}", header, netlist, seed, ["dcoc"],
+               DCOC_OPTIONS)
     start = child_cpu()
     with Session(dcoc_deck, workdir, workdir / f"offset_dcoc_seed{seed}.log") as session:
         record.update(trim_integrator(session, vdd, workdir))
@@ -737,7 +738,7 @@ def nominal(header, netlist_text, vdd, workdir, progress=print):
              f"trim {slicer['trim_mv'][0]:+.2f} mV at -32 and {slicer['trim_mv'][-1]:+.2f} mV at 31")
     deck = workdir / "offset_nominal_dcoc.sp"
     write_deck(deck, "Nominal integrator offset, trim and drift", header, netlist, None, ["dcoc"],
-               NOMINAL_DCOC_OPTIONS)
+               DCOC_OPTIONS)
     with Session(deck, workdir, workdir / "offset_nominal_dcoc.log") as session:
         dcoc = integrator_table(session, vdd, workdir)
     deck = workdir / "offset_nominal_string.sp"
