@@ -60,7 +60,7 @@ DATA_START = 0.319e-9
 # and then not with every solver setting, so the settings below are tried in turn on
 # the operating point alone and the transient takes the first that converges.
 # The first goes straight to gmin stepping by at most 2 a step, which reached the same lpf
-# within 10 nV in 30 to 40 % less time than the direct attempt and steps of 10.
+# within 10 nV in about a third less time than the direct attempt and steps of 10.
 LPF_NODESET = 0.07
 OPERATING_POINT_AIDS = ["rshunt=1e12 noopiter gminfactor=2", "rshunt=1e12", "klu rshunt=1e12",
                         "rshunt=1e10", "klu", "rshunt=1e12 gmin=1e-11"]

@@ -1728,3 +1728,116 @@ LA zero residual below the unit check
 At ss, 0.665 V and 0 °C the ``la_zero`` deck prints 0.00076 mV, and ``signoff sim`` marks the row not
 measured because the value looks as if it lacked its prefix, so the run exits 1. The figure is right,
 because the zeroed LA leaves microvolts, so the bench now lists ``zero_residual_mv`` in ``as_printed``.
+
+Sign-off run time
+-----------------
+
+CPU time of the sign-off run
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The CI must finish within 30 minutes on 8 cores, so the bench jobs of ``signoff run`` must sum to less
+than about 11500 CPU seconds. The sign-off run at commit f12c065 summed to about 14800 s, with 1040 to
+1387 s for each of the four lane jobs, 622 to 694 s for the model, 680 to 911 s for the balance, 578 to
+674 s for the offset and about 900 s for the sar jobs. Earlier work on the block decks and the offset
+bench is described under Block run time and Bench time. The attempts below keep every seed, the 15 mV
+sigma, the 128 compared bits and every printed figure.
+
+Attempt 1. The typical lane deck of that run was cut to 1.5 ns and run with ``rusage``. It took 1182
+accepted and 15 rejected time points, 4211 Newton iterations and 105 s, 83 % of it in device
+evaluation. After every corner of a PULSE or PWL source the step restarted at 0.2 ps and doubled up to
+the 2 ps ceiling, and these corners (about 100 a nanosecond) made about a third of the points.
+``.option minbreak=2p`` left the same 1197 time points, and gear integration took 1322 accepted and 185
+rejected points. Both were taken back.
+
+Attempt 2. The lane bench now drives its clocks and photocurrent from B sources with the same
+piecewise-linear waves, which set no breakpoints (``rxlane.spice.clock_expression``, checked against
+PULSE by ``tests/test_spice.py``). On the 1.5 ns copy the deck took 779 accepted points and 3164
+iterations, and the LA output difference stayed within 2.1 mV of the PULSE deck with its zero
+crossings within 0.18 ps. ``signoff sim signoff/lane.toml lane --corner tt`` at commit 9d699c4 gave the
+figures of the table below. Its operating point and transient ran for 664 s against 993 s in the
+sign-off run, and the bench reported 962 CPU seconds against 1175. The change was kept.
+
+.. list-table:: Lane bench at typical before and after the B sources
+   :header-rows: 1
+
+   * - Figure
+     - f12c065 (sign-off run)
+     - 9d699c4
+   * - Bit errors in 128
+     - 0
+     - 0
+   * - Eye width, UI
+     - 0.776
+     - 0.772
+   * - Eye height, mV
+     - 426.4
+     - 426.4
+   * - Eye centre delay, ps
+     - 82.88
+     - 83.0
+   * - Latency, ps
+     - 478.6
+     - 478.7
+   * - LA swing p and n, mV
+     - 311.1, 309.0
+     - 311.6, 309.2
+   * - LA high and low difference, mV
+     - -1.259, -3.356
+     - -1.069, -3.463
+   * - clk8 from the eye centre, ps
+     - -1.764
+     - -1.729
+   * - Total power, mW
+     - 3.936
+     - 3.936
+   * - ``lpf`` ripple, LSB
+     - 0.01291
+     - 0.01291
+   * - Model eye error, %
+     - 3.555
+     - 3.555
+
+Attempt 3. With the B sources, step ceilings of 3 and 4 ps took 621 and 542 accepted points on the
+1.5 ns copy but rejected 147 and 152, and the LA crossings moved by 0.95 and 2.2 ps, which is 2 and
+4.5 % of the eye width. Both were taken back.
+
+Attempt 4. A preamble of 16 bits that started at PRBS7 bit 16, ahead of the same 128 compared bits,
+cut the transient by 1 ns (commit 33b4b65). The lane bench at typical reported 869 CPU seconds, and the
+eye moved by less than 0.5 %, but ``lpf_ripple_lsb`` fell from 0.0129 to 0.0010 LSB. The first 16 bits
+of the sequence hold three ones, and the offset loop answers them with a fall of ``lpf`` of about
+7 µV a nanosecond that the ripple over the compared bits takes in. Without those bits the row would
+judge a quieter stimulus, so the preamble is again 32 bits from bit 0 (commit 9d699c4).
+
+Attempt 5. The first operating-point aid of the lane bench is now ``rshunt=1e12 noopiter
+gminfactor=2``, with the earlier list behind it (commit 910583a). On the operating-point decks of the
+sign-off run it took 14, 10 and 38 s at typical, slow and fast against 22, 17 and 53 s, and ``lpf``
+moved by 10 nV. The bench solves two operating points, so this saves 14 to 30 s a job. The change was
+kept.
+
+Attempt 6. The balance bench's sessions add ``gminfactor=1.5`` to ``klu noopiter`` (commit 2adf874).
+Seed 1 at typical took 23 s against 32 s in the same conditions, while a factor of 3 took 33 s and
+Sparse in place of KLU 23 s. All 20 seeds at each corner, one session at a time outside sign-off,
+printed every figure of the sign-off run (no unbalanced seed, a worst LA offset of 1.282, 2.574 and
+1.74 mV at typical, slow and fast) in 575, 417 and 527 s, against 824, 680 and 911 s with two sessions
+at a time in the sign-off run. The change was kept.
+
+Attempt 7. The integrator decks of the offset bench's seeds take the nominal deck's
+``noopiter gminfactor=1.5`` (commit 2adf874). Seeds 1 to 3 at typical took 22 s in their integrator
+decks against 28 s. Over the 20 seeds at each corner every integrator code and offset matched the
+sign-off run, apart from 8.19 against 8.20 mV before trim on seed 11 at slow, and the integrator decks
+took 153, 126 and 150 s against 205, 143 and 222 s. The change was kept.
+
+Attempt 8. A B-source clock in the offset bench's slicer deck cut the slicer CPU time of seed 1 at
+typical from 22 to 21 s and moved both trimmed thresholds by 0.1 mV, one step of the bisection. The slicer transients are held by the latch's regeneration rather than by breakpoints (163
+points in a 255 ps transient against 128 at the 2 ps ceiling), so it was taken back.
+
+Attempt 9. The block runs with a gmin factor of 2 in place of 1.5 (``rxlane.blocks.run`` alone at
+typical, one deck at a time) took 22 s for the ``noise`` deck against 24 s but 33 s for ``fetrim``
+against 17 s. A single front-end operating point took 285, 227, 89, 284 and 382 iterations at factors
+of 1.5, 2, 3, 5 and 10, so no factor is faster on every deck. It was taken back.
+
+By the runs of attempts 2 and 5 to 7 the sum falls to about 12000 s, so the figure is still missed by
+about 500 s. The rest lies in the training harness and the block runs. One training seed takes about 18.5 s,
+of which the search takes 10.5 s (the RTL idling with its clocks alone takes 4.2 s over the same
+235 µs), the CTLE step 3.7 s and the zeroed trims 3 s, and the block runs take about 240 s for each of
+the seven lane and model jobs, 65 s of it in the nominal slicer table.
