@@ -1811,8 +1811,10 @@ judge a quieter stimulus, so the preamble is again 32 bits from bit 0 (commit 9d
 Attempt 5. The first operating-point aid of the lane bench is now ``rshunt=1e12 noopiter
 gminfactor=2``, with the earlier list behind it (commit 910583a). On the operating-point decks of the
 sign-off run it took 14, 10 and 38 s at typical, slow and fast against 22, 17 and 53 s, and ``lpf``
-moved by 10 nV. The bench solves two operating points, so this saves 14 to 30 s a job. The change was
-kept.
+moved by 10 nV. The bench solves two operating points, so this saves 14 to 30 s a job. ``benches/lane.py
+--compared 16`` at fast, run outside sign-off on that run's netlist, reached its operating point with
+the new aid at the sign-off run's TIA input (0.3505 V) and ``lpf`` (70.81 mV) and made no bit error.
+The change was kept.
 
 Attempt 6. The balance bench's sessions add ``gminfactor=1.5`` to ``klu noopiter`` (commit 2adf874).
 Seed 1 at typical took 23 s against 32 s in the same conditions, while a factor of 3 took 33 s and
@@ -1835,6 +1837,13 @@ Attempt 9. The block runs with a gmin factor of 2 in place of 1.5 (``rxlane.bloc
 typical, one deck at a time) took 22 s for the ``noise`` deck against 24 s but 33 s for ``fetrim``
 against 17 s. A single front-end operating point took 285, 227, 89, 284 and 382 iterations at factors
 of 1.5, 2, 3, 5 and 10, so no factor is faster on every deck. It was taken back.
+
+Attempt 10. The nominal slicer table bisected each code pair from a bracket on the path of its full
+window, chosen from the shift that the codes already measured predict (interpolated, or mirrored
+about code 0), so that the table stays exactly that of the full windows. ``benches/offset.py --corner
+tt --nominal`` gave the same table to the last digit in 69 transients against 75, because the
+bisection path often runs within 1 mV of the prediction, and no halving can then be skipped. It saved
+about 5 s of each block run and was taken back.
 
 By the runs of attempts 2 and 5 to 7 the sum falls to about 12000 s, so the figure is still missed by
 about 500 s. The rest lies in the training harness and the block runs. One training seed takes about 18.5 s,
