@@ -1845,8 +1845,19 @@ tt --nominal`` gave the same table to the last digit in 69 transients against 75
 bisection path often runs within 1 mV of the prediction, and no halving can then be skipped. It saved
 about 5 s of each block run and was taken back.
 
-By the runs of attempts 2 and 5 to 7 the sum falls to about 12000 s, so the figure is still missed by
-about 500 s. The rest lies in the training harness and the block runs. One training seed takes about 18.5 s,
+Attempt 11. The ``dcoc`` deck of the block runs measured the ``lpf`` drift in two 1.4 µs transients,
+although the corner parameters take the drift rate from the offset method's nominal integrator table
+and read the deck's own value only where that table was missing. The transients, the ``op`` ahead of
+the crossover's ``ac`` analysis (which solves its own operating point) and the placeholder trims for a
+missing offset method are removed, and a missing table now stops the block runs. The ``pulse_large``
+deck reads its gains at 100 and 500 MHz from one ``ac`` sweep instead of two, which saves one
+operating point, and checks the frequencies that it read. ``rxlane.blocks.run`` alone at typical, one
+deck at a time, took 214 s against 238 s (``dcoc`` 9 s against 31 s, ``pulse_large`` 15 s against
+17 s), and the corner parameters at typical, slow and fast equal those of the sign-off run to the
+last digit. The change was kept.
+
+By the runs of attempts 2, 5 to 7 and 11 the sum falls to about 11850 s, so the figure is still
+missed by about 350 s. The rest lies in the training harness and the block runs. One training seed takes about 18.5 s,
 of which the search takes 10.5 s (the RTL idling with its clocks alone takes 4.2 s over the same
 235 µs), the CTLE step 3.7 s and the zeroed trims 3 s, and the block runs take about 240 s for each of
 the seven lane and model jobs, 65 s of it in the nominal slicer table.

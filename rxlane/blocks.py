@@ -33,16 +33,12 @@ LOOP_HZ = 100e6
 NOISE_CURRENTS_UA = (50.0, 125.0, 200.0, 300.0)
 TRANSFER_CURRENTS_UA = (-420.0, 0.0, 4.0)
 LOOP_GAIN_OHM = 2.8e3
-DRIFT_OFFSET_MV = 1.0
-DRIFT_WINDOW_S = (0.3e-6, 1.3e-6)
 SUPPLY_TAU_S = 2e-6 / math.log(100.0)
 FRONT_TRIM_CODES = 128
 FRONT_PLACEHOLDER_STEP_UA = 2.5
 FRONT_TRIM_BASE_A = 100e-6
 # Every eighth code and both ends; the steps change by under 0.1 uA across eight codes
 FRONT_TABLE_CODES = list(range(-64, 64, 8)) + [63]
-DCOC_PLACEHOLDER_STEP_MV = 2.9
-SLICER_PLACEHOLDER_STEP_MV = 2.8
 # The slicer's integration ends once dn and dp have fallen by about the lvt pmos threshold,
 # where the latch's pmos pair turns on and regeneration takes over.
 SLICER_INTEGRATION_DROP_V = 0.2
@@ -165,17 +161,25 @@ def pulse_deck(header, netlist, load_f, swing, waves, with_transfer):
              'echo "la_dc_mv = $&la_dc_mv"',
              'echo "lpf_op_v = $&lpf_op_v"']
     if with_transfer:
+        # One ac analysis at both frequencies, so that its operating point is solved once.
+        # ngspice gives a single point for lin 2, so the sweep holds a third point between them.
         lines += [
             "* Measure the chain gain",
-            f"ac lin 1 {MIDBAND_HZ:.4e} {MIDBAND_HZ:.4e}",
-            "let chain_mid_ohm = abs(v(la_p)-v(la_n))",
-            "let ctle_mid_ohm = abs(v(ctle_p)-v(ctle_n))",
-            "let s2d_mid_ohm = abs(v(s2d_p)-v(s2d_n))",
+            f"ac lin 3 {LOOP_HZ:.4e} {MIDBAND_HZ:.4e}",
+            "let chain_ohm = abs(v(la_p)-v(la_n))",
+            "let ctle_ohm = abs(v(ctle_p)-v(ctle_n))",
+            "let s2d_ohm = abs(v(s2d_p)-v(s2d_n))",
+            "let chain_mid_ohm = chain_ohm[2]",
+            "let ctle_mid_ohm = ctle_ohm[2]",
+            "let s2d_mid_ohm = s2d_ohm[2]",
+            "let chain_low_ohm = chain_ohm[0]",
+            "let gain_low_hz = real(frequency[0])",
+            "let gain_mid_hz = real(frequency[2])",
+            'echo "gain_low_hz = $&gain_low_hz"',
+            'echo "gain_mid_hz = $&gain_mid_hz"',
             'echo "chain_mid_ohm = $&chain_mid_ohm"',
             'echo "ctle_mid_ohm = $&ctle_mid_ohm"',
             'echo "s2d_mid_ohm = $&s2d_mid_ohm"',
-            f"ac lin 1 {LOOP_HZ:.4e} {LOOP_HZ:.4e}",
-            "let chain_low_ohm = abs(v(la_p)-v(la_n))",
             'echo "chain_low_ohm = $&chain_low_ohm"',
         ]
     lines += [
@@ -444,10 +448,10 @@ def noise_deck(header, netlist, load_f):
 def dcoc_deck(header, netlist, table):
     start, stop, step = TRANSFER_CURRENTS_UA
     return f"""\
-* Offset loop transfer, crossover, drift and SAR string
+* Offset loop transfer, crossover and SAR string
 .include {header}
 .include {netlist}
-.param frontend={LOOP_GAIN_OHM} ibase=100u open=1 offset={DRIFT_OFFSET_MV}m
+.param frontend={LOOP_GAIN_OHM} ibase=100u
 
 * Go straight to gmin stepping in small steps, as the front end does
 .option noopiter gminfactor=1.5
@@ -462,11 +466,11 @@ Csarout sarout 0 1f
 * Hold the TIA input at its trip point
 Vtia tia 0 DC 0.35
 
-* Close the loop on the sink current, or open it with a fixed offset
+* Close the loop on the sink current
 Iphoto photo 0 DC {{-ibase}}
 Rphoto photo 0 1 noisy=0
-Bsense_p sense_p 0 V = 0.5 + 0.5*(time < 10n ? frontend*(v(photo) - i(Vsinkmeter)) : offset)
-Bsense_n sense_n 0 V = 0.5 - 0.5*(time < 10n ? frontend*(v(photo) - i(Vsinkmeter)) : offset)
+Bsense_p sense_p 0 V = 0.5 + 0.5*(frontend*(v(photo) - i(Vsinkmeter)))
+Bsense_n sense_n 0 V = 0.5 - 0.5*(frontend*(v(photo) - i(Vsinkmeter)))
 Xdcoc sense_p sense_n 0 0 0 0 0 0 0 sinkd lpf nbias vdd 0 dcoc
 Vsinkmeter tia sinkd 0
 Ccomparator lpf 0 1f
@@ -492,7 +496,6 @@ wrdata {table} sink_ua lpf_v
 
 * Find the crossover at 100 uA
 alter Iphoto ac = 1
-op
 ac dec 40 1k 1g
 let closed_db = db(mag(i(Vsinkmeter)))
 meas ac dc_gain find closed_db at=1k
@@ -500,23 +503,6 @@ let target = dc_gain - 3
 meas ac bandwidth when closed_db=target fall=1
 let crossover_hz = bandwidth
 echo "crossover_hz = $&crossover_hz"
-
-* Open the loop on a fixed offset either side of its null and watch lpf drift
-* The closed loop holds the integrator at its own offset, so the two signs are
-* differenced to leave the drift of the added offset alone.
-alter Iphoto ac = 0
-tran 5n {DRIFT_WINDOW_S[1] + 0.1e-6:.4e}
-meas tran rise_early find v(lpf) at={DRIFT_WINDOW_S[0]:.4e}
-meas tran rise_late find v(lpf) at={DRIFT_WINDOW_S[1]:.4e}
-let rise = rise_late - rise_early
-set rise = "$&rise"
-alterparam offset=-{DRIFT_OFFSET_MV}m
-reset
-tran 5n {DRIFT_WINDOW_S[1] + 0.1e-6:.4e}
-meas tran fall_early find v(lpf) at={DRIFT_WINDOW_S[0]:.4e}
-meas tran fall_late find v(lpf) at={DRIFT_WINDOW_S[1]:.4e}
-let drift_v_per_s = ($rise - (fall_late - fall_early))/2/{DRIFT_WINDOW_S[1] - DRIFT_WINDOW_S[0]:.4e}
-echo "drift_v_per_s = $&drift_v_per_s"
 quit
 .endc
 .end
@@ -692,14 +678,6 @@ def operating_noise(sinks_ua, noise_ua, power_dbm=-20.0):
     return updated, sink
 
 
-def placeholder_trims():
-    codes = numpy.arange(-32, 32)
-    return {
-        "dcoc": {"offset_mv": 0.0, "trim_mv": list(DCOC_PLACEHOLDER_STEP_MV * codes)},
-        "slicer": {"offset_mv": [0.0, 0.0], "trim_mv": list(SLICER_PLACEHOLDER_STEP_MV * codes)},
-    }
-
-
 def run(header, netlist_text, folder, corner, vdd):
     """Run every block deck at the corner and return the corner parameters."""
     folder = Path(folder).resolve()
@@ -740,7 +718,11 @@ def run(header, netlist_text, folder, corner, vdd):
     # Read the pulses and the LA
     large = read_figures(outputs["pulse_large"], ["sink_op_ua", "pad_v", "la_dc_mv", "lpf_op_v",
                                                   "chain_mid_ohm", "ctle_mid_ohm", "s2d_mid_ohm",
-                                                  "chain_low_ohm"], "pulse_large")
+                                                  "chain_low_ohm", "gain_low_hz", "gain_mid_hz"],
+                         "pulse_large")
+    for name, wanted in (("gain_low_hz", LOOP_HZ), ("gain_mid_hz", MIDBAND_HZ)):
+        if abs(large[name] - wanted) > 1e-6 * wanted:
+            raise BlockRunError(f"pulse_large read its gain at {large[name]:g} Hz, not {wanted:g} Hz")
     read_figures(outputs["pulse_small"], ["sink_op_ua"], "pulse_small")
     large_waves = read_table(folder / "pulse_large.dat", ["ctle_v", "la_v"])
     small_waves = read_table(folder / "pulse_small.dat", ["ctle_v", "la_v"])
@@ -765,7 +747,7 @@ def run(header, netlist_text, folder, corner, vdd):
     noise = read_figures(outputs["noise"], names + ["lpf_noise_mv"], "noise")
 
     # Read the dcoc transfer, loop and string
-    dcoc = read_figures(outputs["dcoc"], ["sar_lsb_v", "crossover_hz", "drift_v_per_s"], "dcoc")
+    dcoc = read_figures(outputs["dcoc"], ["sar_lsb_v", "crossover_hz"], "dcoc")
     transfer = read_table(folder / "dcoc_transfer.dat", ["sink_ua", "lpf_v"])
     sink = transfer["sink_ua"]
     rising = numpy.argsort(sink)
@@ -775,22 +757,19 @@ def run(header, netlist_text, folder, corner, vdd):
     if sink.size < 20 or sink[-1] < 300.0:
         raise BlockRunError(f"the dcoc transfer is short: {sink.size} points up to {sink[-1]:.0f} uA")
 
-    # Take the nominal trims from the offset method
+    # Take the nominal trims and the lpf drift rate from the offset method
     nominal = offset_nominal()
     if nominal is None:
-        trims = placeholder_trims()
-        trims["dcoc"]["drift_lsb_per_us_per_mv"] = None
-        notes.append("trims: rxlane/offset.py offers no nominal tables yet, so the dcoc and slicer "
-                     "trim tables are linear placeholders with zero offset")
-    else:
-        print("blocks: running the offset method's nominal tables", flush=True)
-        try:
-            trims = nominal(header, netlist_text, vdd, folder / "offset_nominal",
-                            progress=lambda text: print(f"blocks: {text}", flush=True))
-        except Exception as error:
-            raise BlockRunError(f"the offset method's nominal tables failed: {error}") from error
+        raise BlockRunError("rxlane/offset.py offers no nominal tables, so the slicer and dcoc trims "
+                            "and the lpf drift rate cannot be measured")
+    print("blocks: running the offset method's nominal tables", flush=True)
+    try:
+        trims = nominal(header, netlist_text, vdd, folder / "offset_nominal",
+                        progress=lambda text: print(f"blocks: {text}", flush=True))
+    except Exception as error:
+        raise BlockRunError(f"the offset method's nominal tables failed: {error}") from error
     if trims["dcoc"].get("drift_lsb_per_us_per_mv") is None:
-        trims["dcoc"]["drift_lsb_per_us_per_mv"] = dcoc["drift_v_per_s"] * 1e-6 / dcoc["sar_lsb_v"] / DRIFT_OFFSET_MV
+        raise BlockRunError("the offset method's nominal tables hold no lpf drift rate")
 
     # Take the front-end trim table
     if has_front_trim:

@@ -22,7 +22,7 @@ signoff sim signoff/lane.toml model --corner slow
 | `pulse_large`, `pulse_small` | Response at the CTLE and LA outputs to one 62.5 ps bit of 50 µA and of 5 µA, photodiode pole, junction and pad included, CTLE code 01, and the chain gain at 500 MHz and 100 MHz |
 | `la` | LA differential DC transfer about the CTLE output common mode |
 | `noise` | Input noise at 50, 125, 200 and 300 µA of sink current, at the S2D output (the `noise` deck's method) and at the LA output, and the `lpf` noise from 1 kHz to 10 GHz |
-| `dcoc` | `lpf` against sink current, the SAR string LSB, the loop crossover and the `lpf` drift per mV of integrator input |
+| `dcoc` | `lpf` against sink current, the SAR string LSB and the loop crossover |
 | `fetrim` | Sink current minus photocurrent at every front-end trim code, where the netlist holds `fetrim` |
 | `slicer_noise` | Slicer input noise density in its integration phase and the length of that phase |
 | `comparator/comparator_sweep` | SAR comparator preamplifier balance, gain and input noise at the `lpf` of the operating current |
@@ -33,8 +33,8 @@ transfer at the operating sink current.
 
 The `dcoc` sink stays in place in every deck. A bench loop sets the sink to the photocurrent
 through the `dcoc`'s own integrator, so the operating point needs no search, and the loop is
-far too slow to answer a single bit. The nominal slicer and `dcoc` trim tables come from the
-offset method in `rxlane/offset.py`. The results are written as `corner_parameters_CORNER.json`
+far too slow to answer a single bit. The nominal slicer and `dcoc` trim tables and the `lpf`
+drift per mV of integrator input come from the offset method in `rxlane/offset.py`. The results are written as `corner_parameters_CORNER.json`
 in the run folder, which the training harness in `tb/logic/training.py` reads.
 
 ## Equations
