@@ -1736,11 +1736,11 @@ CPU time of the sign-off run
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The CI must finish within 30 minutes on 8 cores, so the bench jobs of ``signoff run`` must sum to less
-than about 11500 CPU seconds. The sign-off run at commit f12c065 summed to about 14800 s, with 1040 to
-1387 s for each of the four lane jobs, 622 to 694 s for the model, 680 to 911 s for the balance, 578 to
-674 s for the offset and about 900 s for the sar jobs. Earlier work on the block decks and the offset
-bench is described under Block run time and Bench time. The attempts below keep every seed, the 15 mV
-sigma, the 128 compared bits and every printed figure.
+than about 11500 CPU seconds. In the sign-off run at commit f12c065 the benches printed 1040 to 1387 s
+for each of the four lane jobs, 622 to 694 s for the model, 680 to 911 s for the balance, 578 to 674 s
+for the offset and 873 and 921 s for two of the sar jobs, about 14000 s with the logic job and the third
+sar job. Earlier work on the block decks and the offset bench is described under Block run time and
+Bench time. Every change that was kept keeps the seeds, the 15 mV sigma and the 128 compared bits.
 
 Attempt 1. The typical lane deck of that run was cut to 1.5 ns and run with ``rusage``. It took 1182
 accepted and 15 rejected time points, 4211 Newton iterations and 105 s, 83 % of it in device
@@ -1754,8 +1754,10 @@ piecewise-linear waves, which set no breakpoints (``rxlane.spice.clock_expressio
 PULSE by ``tests/test_spice.py``). On the 1.5 ns copy the deck took 779 accepted points and 3164
 iterations, and the LA output difference stayed within 2.1 mV of the PULSE deck with its zero
 crossings within 0.18 ps. ``signoff sim signoff/lane.toml lane --corner tt`` at commit 9d699c4 gave the
-figures of the table below. Its operating point and transient ran for 664 s against 993 s in the
-sign-off run, and the bench reported 962 CPU seconds against 1175. The change was kept.
+figures of the table below. The eye width fell by 0.5 %, and the other figures moved by less than
+0.3 % of their value or of the LA swing. The LA high and low differences, small differences of levels
+near 634 and 324 mV, moved by 0.19 and 0.11 mV. Its operating point and transient ran for 664 s against
+993 s in the sign-off run, and the bench reported 962 CPU seconds against 1175. The change was kept.
 
 .. list-table:: Lane bench at typical before and after the B sources
    :header-rows: 1
@@ -1856,8 +1858,9 @@ deck at a time, took 214 s against 238 s (``dcoc`` 9 s against 31 s, ``pulse_lar
 17 s), and the corner parameters at typical, slow and fast equal those of the sign-off run to the
 last digit. The change was kept.
 
-By the runs of attempts 2, 5 to 7 and 11 the sum falls to about 11850 s, so the figure is still
-missed by about 350 s. The rest lies in the training harness and the block runs. One training seed takes about 18.5 s,
+By the runs of attempts 2, 5 to 7 and 11 the sum falls to about 11800 s, so the figure is still
+missed by about 300 s. These runs were made at a lower load than the sign-off run's eight jobs at a
+time, so the sum that sign-off measures may be higher. The rest lies in the training harness and the block runs. One training seed takes about 18.5 s,
 of which the search takes 10.5 s (the RTL idling with its clocks alone takes 4.2 s over the same
 235 µs), the CTLE step 3.7 s and the zeroed trims 3 s, and the block runs take about 240 s for each of
 the seven lane and model jobs, 65 s of it in the nominal slicer table.
