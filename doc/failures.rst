@@ -1754,8 +1754,8 @@ piecewise-linear waves, which set no breakpoints (``rxlane.spice.clock_expressio
 PULSE by ``tests/test_spice.py``). On the 1.5 ns copy the deck took 779 accepted points and 3164
 iterations, and the LA output difference stayed within 2.1 mV of the PULSE deck with its zero
 crossings within 0.18 ps. ``signoff sim signoff/lane.toml lane --corner tt`` at commit 9d699c4 gave the
-figures of the table below. The eye width fell by 0.5 %, and the other figures moved by less than
-0.3 % of their value or of the LA swing. The LA high and low differences, small differences of levels
+figures of the table below. The eye width fell by 0.5 %, the slicer clocks moved by 0.035 ps against
+the eye centre, and the other figures moved by less than 0.3 % of their value or of the LA swing. The LA high and low differences, small differences of levels
 near 634 and 324 mV, moved by 0.19 and 0.11 mV. Its operating point and transient ran for 664 s against
 993 s in the sign-off run, and the bench reported 962 CPU seconds against 1175. The change was kept.
 
