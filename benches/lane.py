@@ -58,10 +58,12 @@ DATA_START = 0.319e-9
 
 # Newton finds the closed offset loop only from a starting lpf near its 41.7 uA point,
 # and then not with every solver setting, so the settings below are tried in turn on
-# the operating point alone and the transient takes the first that converges
+# the operating point alone and the transient takes the first that converges.
+# The first goes straight to gmin stepping by at most 2 a step, which reached the same lpf
+# within 10 nV in about a third less time than the direct attempt and steps of 10.
 LPF_NODESET = 0.07
-OPERATING_POINT_AIDS = ["rshunt=1e12", "klu rshunt=1e12", "rshunt=1e10", "klu",
-                        "rshunt=1e12 gmin=1e-11"]
+OPERATING_POINT_AIDS = ["rshunt=1e12 noopiter gminfactor=2", "rshunt=1e12", "klu rshunt=1e12",
+                        "rshunt=1e10", "klu", "rshunt=1e12 gmin=1e-11"]
 
 
 def load_model_bench():
@@ -136,10 +138,8 @@ def pulse(name, vdd):
     """Return a clock source and its 50 ohm line into a clock buffer input."""
     period = PERIODS[name]
     delay = PHASES[name] % period
-    width = period / 2 - CLOCK_EDGE
-    return (f"V{name} {name}_source 0 PULSE(0 {vdd} {delay:.4e} {CLOCK_EDGE:.1e} {CLOCK_EDGE:.1e} "
-            f"{width:.4e} {period:.4e})\n"
-            f"R{name} {name}_source {name}_in 50\n")
+    expression = spice.clock_expression(vdd, delay, period, CLOCK_EDGE)
+    return f"B{name} {name}_source 0 V = {expression}\nR{name} {name}_source {name}_in 50\n"
 
 
 def write_deck(path, header, netlist, settings):
@@ -148,10 +148,13 @@ def write_deck(path, header, netlist, settings):
     lines = ["* Lane transient", f".include {header}", f".include {netlist}",
              f".include {settings['lane']}", ""]
 
+    # Drive the clocks and the photocurrent from B sources, because every corner of a PULSE or
+    # PWL source is a breakpoint that cuts the step tenfold, and these made a third of the time
+    # points. The 2 ps step ceiling still puts five points on every 10 ps edge.
     lines.append("* Photodiode current through its pole")
     points = photocurrent_pwl(settings["bits"], settings["data_start"])
-    body = " ".join(f"{time:.6e} {value:.6e}" for time, value in points)
-    lines.append("Iphoto 0 photo PWL(" + body + ")")
+    body = ", ".join(f"{time:.6e}, {value:.6e}" for time, value in points)
+    lines.append("Bphoto 0 photo I = pwl(time, " + body + ")")
     lines.append("Rphoto photo 0 1")
     lines.append(f"Cphoto photo 0 {1 / (2 * np.pi * APD_POLE):.6e}")
     lines.append("Gphoto 0 pad photo 0 1")
@@ -165,9 +168,8 @@ def write_deck(path, header, netlist, settings):
     lines.append("")
 
     lines.append("* SAR clock")
-    width = SAR_PERIOD / 2 - CLOCK_EDGE
-    lines.append(f"Vsar_clk sar_clk_source 0 PULSE(0 {vdd} {SAR_FIRST_EDGE:.4e} {CLOCK_EDGE:.1e} "
-                 f"{CLOCK_EDGE:.1e} {width:.4e} {SAR_PERIOD:.4e})")
+    expression = spice.clock_expression(vdd, SAR_FIRST_EDGE, SAR_PERIOD, CLOCK_EDGE)
+    lines.append(f"Bsar_clk sar_clk_source 0 V = {expression}")
     lines.append("Rsar_clk sar_clk_source sar_clk_in 50")
     lines.append("")
 

@@ -1954,3 +1954,139 @@ LA zero residual below the unit check
 At ss, 0.665 V and 0 °C the ``la_zero`` deck prints 0.00076 mV, and ``signoff sim`` marks the row not
 measured because the value looks as if it lacked its prefix, so the run exits 1. The figure is right,
 because the zeroed LA leaves microvolts, so the bench now lists ``zero_residual_mv`` in ``as_printed``.
+
+Sign-off run time
+-----------------
+
+CPU time of the sign-off run
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The CI must finish within 30 minutes on 8 cores, so the bench jobs of ``signoff run`` must sum to less
+than about 11500 CPU seconds. In the sign-off run at commit f12c065 the benches printed 1040 to 1387 s
+for each of the four lane jobs, 622 to 694 s for the model, 680 to 911 s for the balance, 578 to 674 s
+for the offset and 873 and 921 s for two of the sar jobs, about 14000 s with the logic job and the third
+sar job. Earlier work on the block decks and the offset bench is described under Block run time and
+Bench time. Every change that was kept keeps the seeds, the 15 mV sigma and the 128 compared bits.
+
+Attempt 1. The typical lane deck of that run was cut to 1.5 ns and run with ``rusage``. It took 1182
+accepted and 15 rejected time points, 4211 Newton iterations and 105 s, 83 % of it in device
+evaluation. After every corner of a PULSE or PWL source the step restarted at 0.2 ps and doubled up to
+the 2 ps ceiling, and these corners (about 100 a nanosecond) made about a third of the points.
+``.option minbreak=2p`` left the same 1197 time points, and gear integration took 1322 accepted and 185
+rejected points. Both were taken back.
+
+Attempt 2. The lane bench now drives its clocks and photocurrent from B sources with the same
+piecewise-linear waves, which set no breakpoints (``rxlane.spice.clock_expression``, checked against
+PULSE by ``tests/test_spice.py``). On the 1.5 ns copy the deck took 779 accepted points and 3164
+iterations, and the LA output difference stayed within 2.1 mV of the PULSE deck with its zero
+crossings within 0.18 ps. ``signoff sim signoff/lane.toml lane --corner tt`` at commit 9d699c4 gave the
+figures of the table below. The eye width fell by 0.5 %, the slicer clocks moved by 0.035 ps against
+the eye centre, and the other figures moved by less than 0.3 % of their value or of the LA swing. The LA high and low differences, small differences of levels
+near 634 and 324 mV, moved by 0.19 and 0.11 mV. Its operating point and transient ran for 664 s against
+993 s in the sign-off run, and the bench reported 962 CPU seconds against 1175. The change was kept.
+
+.. list-table:: Lane bench at typical before and after the B sources
+   :header-rows: 1
+
+   * - Figure
+     - f12c065 (sign-off run)
+     - 9d699c4
+   * - Bit errors in 128
+     - 0
+     - 0
+   * - Eye width, UI
+     - 0.776
+     - 0.772
+   * - Eye height, mV
+     - 426.4
+     - 426.4
+   * - Eye centre delay, ps
+     - 82.88
+     - 83.0
+   * - Latency, ps
+     - 478.6
+     - 478.7
+   * - LA swing p and n, mV
+     - 311.1, 309.0
+     - 311.6, 309.2
+   * - LA high and low difference, mV
+     - -1.259, -3.356
+     - -1.069, -3.463
+   * - clk8 from the eye centre, ps
+     - -1.764
+     - -1.729
+   * - Total power, mW
+     - 3.936
+     - 3.936
+   * - ``lpf`` ripple, LSB
+     - 0.01291
+     - 0.01291
+   * - Model eye error, %
+     - 3.555
+     - 3.555
+
+Attempt 3. With the B sources, step ceilings of 3 and 4 ps took 621 and 542 accepted points on the
+1.5 ns copy but rejected 147 and 152, and the LA crossings moved by 0.95 and 2.2 ps, which is 2 and
+4.5 % of the eye width. Both were taken back.
+
+Attempt 4. A preamble of 16 bits that started at PRBS7 bit 16, ahead of the same 128 compared bits,
+cut the transient by 1 ns (commit 33b4b65). The lane bench at typical reported 869 CPU seconds, and the
+eye moved by less than 0.5 %, but ``lpf_ripple_lsb`` fell from 0.0129 to 0.0010 LSB. The first 16 bits
+of the sequence hold three ones, and the offset loop answers them with a fall of ``lpf`` of about
+7 µV a nanosecond that the ripple over the compared bits takes in. Without those bits the row would
+judge a quieter stimulus, so the preamble is again 32 bits from bit 0 (commit 9d699c4).
+
+Attempt 5. The first operating-point aid of the lane bench is now ``rshunt=1e12 noopiter
+gminfactor=2``, with the earlier list behind it (commit 910583a). On the operating-point decks of the
+sign-off run it took 14, 10 and 38 s at typical, slow and fast against 22, 17 and 53 s, and ``lpf``
+moved by 10 nV. The bench solves two operating points, so this saves 14 to 30 s a job. ``benches/lane.py
+--compared 16`` at fast, run outside sign-off on that run's netlist, reached its operating point with
+the new aid at the sign-off run's TIA input (0.3505 V) and ``lpf`` (70.81 mV) and made no bit error.
+The change was kept.
+
+Attempt 6. The balance bench's sessions add ``gminfactor=1.5`` to ``klu noopiter`` (commit 2adf874).
+Seed 1 at typical took 23 s against 32 s in the same conditions, while a factor of 3 took 33 s and
+Sparse in place of KLU 23 s. All 20 seeds at each corner, one session at a time outside sign-off,
+printed every figure of the sign-off run (no unbalanced seed, a worst LA offset of 1.282, 2.574 and
+1.74 mV at typical, slow and fast) in 575, 417 and 527 s, against 824, 680 and 911 s with two sessions
+at a time in the sign-off run. The change was kept.
+
+Attempt 7. The integrator decks of the offset bench's seeds take the nominal deck's
+``noopiter gminfactor=1.5`` (commit 2adf874). Seeds 1 to 3 at typical took 22 s in their integrator
+decks against 28 s. Over the 20 seeds at each corner every integrator code and offset matched the
+sign-off run, apart from 8.19 against 8.20 mV before trim on seed 11 at slow, and the integrator decks
+took 153, 126 and 150 s against 205, 143 and 222 s. The change was kept.
+
+Attempt 8. A B-source clock in the offset bench's slicer deck cut the slicer CPU time of seed 1 at
+typical from 22 to 21 s and moved both trimmed thresholds by 0.1 mV, one step of the bisection. The slicer transients are held by the latch's regeneration rather than by breakpoints (163
+points in a 255 ps transient against 128 at the 2 ps ceiling), so it was taken back.
+
+Attempt 9. The block runs with a gmin factor of 2 in place of 1.5 (``rxlane.blocks.run`` alone at
+typical, one deck at a time) took 22 s for the ``noise`` deck against 24 s but 33 s for ``fetrim``
+against 17 s. A single front-end operating point took 285, 227, 89, 284 and 382 iterations at factors
+of 1.5, 2, 3, 5 and 10, so no factor is faster on every deck. It was taken back.
+
+Attempt 10. The nominal slicer table bisected each code pair from a bracket on the path of its full
+window, chosen from the shift that the codes already measured predict (interpolated, or mirrored
+about code 0), so that the table stays exactly that of the full windows. ``benches/offset.py --corner
+tt --nominal`` gave the same table to the last digit in 69 transients against 75, because the
+bisection path often runs within 1 mV of the prediction, and no halving can then be skipped. It saved
+about 5 s of each block run and was taken back.
+
+Attempt 11. The ``dcoc`` deck of the block runs measured the ``lpf`` drift in two 1.4 µs transients,
+although the corner parameters take the drift rate from the offset method's nominal integrator table
+and read the deck's own value only where that table was missing. The transients, the ``op`` ahead of
+the crossover's ``ac`` analysis (which solves its own operating point) and the placeholder trims for a
+missing offset method are removed, and a missing table now stops the block runs. The ``pulse_large``
+deck reads its gains at 100 and 500 MHz from one ``ac`` sweep instead of two, which saves one
+operating point, and checks the frequencies that it read. ``rxlane.blocks.run`` alone at typical, one
+deck at a time, took 214 s against 238 s (``dcoc`` 9 s against 31 s, ``pulse_large`` 15 s against
+17 s), and the corner parameters at typical, slow and fast equal those of the sign-off run to the
+last digit. The change was kept.
+
+By the runs of attempts 2, 5 to 7 and 11 the sum falls to about 11800 s, so the figure is still
+missed by about 300 s. These runs were made at a lower load than the sign-off run's eight jobs at a
+time, so the sum that sign-off measures may be higher. The rest lies in the training harness and the block runs. One training seed takes about 18.5 s,
+of which the search takes 10.5 s (the RTL idling with its clocks alone takes 4.2 s over the same
+235 µs), the CTLE step 3.7 s and the zeroed trims 3 s, and the block runs take about 240 s for each of
+the seven lane and model jobs, 65 s of it in the nominal slicer table.
