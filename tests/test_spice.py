@@ -1,7 +1,6 @@
 """ngspice deck helper tests"""
 
 import shutil
-import subprocess
 
 import numpy as np
 import pytest
