@@ -44,14 +44,14 @@ exists yet), and names the bench and the commit of its run. A bench at a corner 
 | CTLE code chosen by training on the model, of 20 seeds | 11 (12 seeds) | 11 (15 seeds) | 11 (15 seeds) | | `model`, fcba9f0 |
 | Input noise with the `dcoc` sink, M_opt code at -20 dBm | 1.52 µA, 250.9 | 1.54 µA, 251.0 | 1.57 µA, 251.1 | | `model`, fcba9f0 |
 | Slicer decision noise | 3.73 mV | 4.52 mV | 3.52 mV | | `model`, fcba9f0 |
-| Slicer offset after trim, worst of 2 slicers and 20 seeds | 2.85 mV | 2.43 mV | 3.15 mV | at most 10 mV | `offset`, 00ebbb2 |
-| Slicer offset before trim, same seeds | 65.8 mV | 68.0 mV | 65.8 mV | (stretch, reported) | `offset`, 00ebbb2 |
-| `dcoc` integrator offset after and before trim, 20 seeds | 0.95, 18.9 mV | 1.06, 20.2 mV | 1.27, 20.9 mV | (stretch, reported) | `offset`, 00ebbb2 |
-| Front-end seeds left unbalanced after training, of 20 | 0 | 0 | 0 | 0 | `balance`, 00ebbb2, b223e3c, 9def115 |
-| Largest LA offset after training, 5 and 300 µA | 1.28 mV | 2.57 mV | 1.50 mV | at most 10 mV | `balance`, the same |
-| Lowest `lpf` at 5 µA after training | 4.98 LSB | 5.23 LSB | 4.99 LSB | at least 4 LSB | `balance`, the same |
-| Zeroed LA output residual with mismatch, worst seed | 0.069 mV | 0.229 mV | 25.6 mV | | `balance`, the same |
-| SAR comparator offset, worst of 20 seeds | 1.80 LSB | 1.85 LSB | seeds 1 to 3 only | at most 2 LSB | `sar`, 91e65bf |
+| Slicer offset after trim, worst of 2 slicers and 20 seeds | 2.85 mV | 2.43 mV | 3.15 mV | at most 10 mV | `offset`, 6039a6e |
+| Slicer offset before trim, same seeds | 65.8 mV | 68.0 mV | 65.8 mV | (stretch, reported) | `offset`, 6039a6e |
+| `dcoc` integrator offset after and before trim, 20 seeds | 0.95, 18.9 mV | 1.06, 20.2 mV | 1.27, 20.9 mV | (stretch, reported) | `offset`, 6039a6e |
+| Front-end seeds left unbalanced after training, of 20 | 0 | 0 | 0 | 0 | `balance`, 6039a6e |
+| Largest LA offset after training, 5 and 300 µA | 1.28 mV | 2.57 mV | 1.74 mV | at most 10 mV | `balance`, 6039a6e |
+| Lowest `lpf` at 5 µA after training | 4.98 LSB | 5.23 LSB | 4.31 LSB | at least 4 LSB | `balance`, 6039a6e |
+| Zeroed LA output residual with mismatch, worst seed | 0.069 mV | 0.229 mV | 0.045 mV | | `balance`, 6039a6e |
+| SAR comparator offset, worst of 20 seeds | 1.80 LSB (run voided by solver stops) | 1.85 LSB | no value (seed 4 stops) | at most 2 LSB | `sar`, 6039a6e |
 | Front-end input noise to 16 GHz (TIA and S2D) | | 1.54 µA rms | | at most 3.5 µA at slow | `noise`, 9def115 |
 | LA residual with `zero` asserted and 75 mV of input offset | 0.0036 mV | 0.057 mV | 0.0014 mV | at most 1 mV | `la_zero`, d0bd352 |
 | Logic bench, failed cases of 16 | 0 | | | 0 | `logic`, a1bf676 |
@@ -66,10 +66,13 @@ highest eye. The sign-off run of a clean clone at commit 9def115, before the 490
 changes, the resistor-held LA zeroing, the three-stage SAR comparator and the CTLE step, gave 0 errors and
 0.892, 0.864 and 0.948 UI at typical, slow and fast at code 01.
 
-The `balance` columns come from three runs. At typical (00ebbb2) the bench balanced every seed and wrote its
-worst seed's sweep for the logic bench. At slow the run is on the merged `dcoc` (b223e3c). At fast the only run is that of commit 9def115, before the LA zeroing and
-`dcoc` changes, and it is not repeated yet. The `offset` run on the merged design (00ebbb2) repeats the earlier figures to 0.1 mV. The
-SAR offset at fast is not measured, because the offset staircase of seed 4 stops the solver. The logic bench
+The `offset`, `balance` and `sar` rows come from the sign-off run of a clean clone at commit 6039a6e. Its
+whole `.ci/run` took 1607 s on 8 cores, and sign-off met 19 of its 25 items, with every failing item in
+`signoff/pending`. Its lane runs, after the clock sources became B sources, gave 0.824 UI and 429.4 mV at
+typical, 0.712 UI and 318.1 mV at slow (0.772 UI and 331.6 mV at 2x) and 0.856 UI and 407.9 mV at fast, all
+without errors and within 0.5 % of the runs of `make wire2x`. At typical
+four SAR offset staircases stopped with gear and ran again with trapezoidal integration, and sign-off voids a
+run that prints such a stop; at fast the staircase of seed 4 stops with both methods. The logic bench
 holds 16 cases, two of them for the CTLE step, and all pass on the corner parameters of the merged design
 (a1bf676). The step's counts track the model's expected errors at every corner, for example 96, 20, 30 and
 10 errors at typical against an expected 84.0, 25.1, 15.7 and 10.9.
@@ -126,7 +129,7 @@ make test
 `make test` runs the tests of the measurement code and the model, prints the open items of
 `signoff/pending`, and runs `signoff run signoff/lane.toml`. It fails unless sign-off ends with SIGNOFF PASS
 or SIGNOFF OPEN. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in
-`signoff/pending`, which was the case in the sign-off run at commit 9def115.
+`signoff/pending`, which was the case in the sign-off run at commit 6039a6e.
 
 ## Layout of the repository
 

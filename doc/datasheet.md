@@ -209,24 +209,24 @@ Each draws 15 mV of threshold sigma for every transistor, each instance its own 
 | Figure | Typical | Slow | Fast | Limit | Run |
 |---|---|---|---|---|---|
 | Front-end seeds left unbalanced after training | 0 | 0 | 0 | 0 | `balance` |
-| Largest LA offset after training, 5 and 300 µA | 1.28 mV | 2.57 mV | 1.50 mV | at most 10 mV | `balance` |
-| Lowest `lpf` at 5 µA after training | 4.98 LSB | 5.23 LSB | 4.99 LSB | at least 4 LSB | `balance` |
-| Front-end trim codes used, and the offset sigma at the pad | -10 to 25, 22.5 µA | -11 to 22, 15.8 µA | -19 to 30, 39.4 µA | | `balance` |
-| `dcoc` trim codes used | -12 to 21 | -13 to 19 | -15 to 21 | | `balance` |
-| LA output residual while zeroed, worst seed | 0.069 mV | 0.229 mV | 25.6 mV | | `balance` |
-| Run of the `balance` rows | commit 00ebbb2, 871 s of CPU | commit b223e3c, 830 s of CPU | sign-off run, commit 9def115 | | |
+| Largest LA offset after training, 5 and 300 µA | 1.28 mV | 2.57 mV | 1.74 mV | at most 10 mV | `balance` |
+| Lowest `lpf` at 5 µA after training | 4.98 LSB | 5.23 LSB | 4.31 LSB | at least 4 LSB | `balance` |
+| Front-end trim codes used, and the offset sigma at the pad | -10 to 25, 22.5 µA | -11 to 22, 15.8 µA | -13 to 26, 31.9 µA | | `balance` |
+| `dcoc` trim codes used | -12 to 21 | -13 to 19 | -11 to 20 | | `balance` |
+| LA output residual while zeroed, worst seed | 0.069 mV | 0.229 mV | 0.045 mV | | `balance` |
+| CPU time of the `balance` run | 521 s | 365 s | 516 s | | |
 | Slicer offset before and after trim, worst of 40 slicers | 65.8, 2.85 mV | 68.0, 2.43 mV | 65.8, 3.15 mV | at most 10 mV after | `offset` |
 | `dcoc` integrator offset before and after trim | 18.9, 0.95 mV | 20.2, 1.06 mV | 20.9, 1.27 mV | | `offset` |
-| Run of the `offset` rows | commit 00ebbb2, 650 s of CPU | the same, 557 s | the same, 658 s | | |
-| SAR comparator offset, worst and sigma | 1.80, 0.94 LSB | 1.85, 0.99 LSB | seeds 1 to 3 only | at most 2 LSB worst | `sar`, commit 91e65bf |
+| CPU time of the `offset` run | 598 s | 583 s | 605 s | | |
+| SAR comparator offset, worst and sigma | 1.80, 0.94 LSB (run voided) | 1.85, 0.98 LSB | no value | at most 2 LSB worst | `sar` |
+| CPU time of the `sar` run | 540 s | 603 s | | | |
 
-The `balance` run at typical balanced every seed and wrote the sweep of its worst seed (seed 16), which runs
-on Sparse since KLU failed its first point. The fast column is from the lane before the resistor-held LA
-zeroing and the `dcoc` changes, and the bench has not been run at fast on the merged design. In the working
-state after commit 8ca478c, outside sign-off, it gave at fast a zeroed residual of 0.045 mV, no unbalanced
-seed, 1.88 mV of LA offset and a lowest `lpf` of 4.59 LSB. The `offset` rows come from the merged design and repeat the figures
-from before the `dcoc` changes to 0.1 mV. At fast the SAR offset staircase of seed 4 stops the solver with both integration methods, and
-seeds 1 to 3 gave -0.15, -1.58 and +0.05 LSB.
+Every row is from the sign-off run of a clean clone at commit 6039a6e. The `balance` run at typical balanced
+every seed and wrote the sweep of its worst seed (seed 16), which runs on Sparse since KLU failed its first
+point. At typical four SAR offset staircases (seeds 3, 10, 14 and 19) stopped with gear and ran again with
+trapezoidal integration, and sign-off voids a run that prints such a stop, so the typical value stands in the
+table but not as a met row. At fast the staircase of seed 4 stops the solver with both integration methods and
+the bench gives no value. At slow no staircase stopped.
 
 ## Block figures
 
