@@ -2092,7 +2092,7 @@ of which the search takes 10.5 s (the RTL idling with its clocks alone takes 4.2
 the seven lane and model jobs, 65 s of it in the nominal slicer table.
 
 The sign-off run of a clean clone at commit 6039a6e, with these changes, the sar bench's own (SAR
-comparator, Conversion bench time) and the benches listed longest first in ``signoff/lane.toml``, took 1577 s in
+comparator, Offset seed time) and the benches listed longest first in ``signoff/lane.toml``, took 1577 s in
 sign-off and 1607 s for the whole ``.ci/run``, so the CI fits in 30 minutes. Its jobs printed 772 to
 1030 s of transient for the four lane jobs, 659 to 712 s for the model, 365 to 521 s for the balance,
 583 to 605 s for the offset and 540 and 603 s for the sar jobs at typical and slow.
