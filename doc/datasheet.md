@@ -346,7 +346,7 @@ The logic's register port is at `clk_word`. Addresses are word addresses.
 
 ## Not run yet
 
-The OpenROAD flow of the logic and the planted faults are not built. The `balance` bench has not run at fast
-on the merged design, the `offset` bench has not run since the `dcoc` integrator changed, and the SAR
-comparator's offset over seeds is not measured at fast. Each open item, and every figure that misses its
+The OpenROAD flow of the logic and the planted faults are not built. The SAR comparator's offset over seeds
+is not measured at fast, where one staircase stops the solver, and sign-off voids the typical run because
+four of its staircases stopped once before they ran with trapezoidal integration. Each open item, and every figure that misses its
 row or budget, stands in `signoff/pending` with its reason.
