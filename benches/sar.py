@@ -14,7 +14,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from rxlane import spice  # noqa: E402
+from rxlane import measure, spice  # noqa: E402
 from rxlane.comparator import ComparatorError, offset_bracket, trial_times  # noqa: E402
 
 OSDI = Path(os.environ.get("PDK_ROOT", "")) / "asap7" / "models" / "osdi" / "bsimcmg.osdi"
@@ -235,24 +235,6 @@ def settling_margin(time, dac, changes, firings, lsb_v, final_times):
     return margins.min(), errors.max()
 
 
-def mean_power(time, supply_current, vdd, start, stop):
-    """Return the power drawn from a supply between start and stop, averaged over time.
-
-    The current is the ngspice branch current of the supply source, negative when it delivers.
-    """
-    time = np.asarray(time, dtype=float)
-    supply_current = np.asarray(supply_current, dtype=float)
-    if time.shape != supply_current.shape or not stop > start:
-        raise BenchError("the power needs one current sample for each time and a window that is not empty")
-    if time[0] > start or time[-1] < stop:
-        raise BenchError("the power window lies outside the waveform")
-    inside = (time > start) & (time < stop)
-    edges = np.concatenate(([start], time[inside], [stop]))
-    current = np.interp(edges, time, supply_current)
-    charge = np.sum((current[1:] + current[:-1]) / 2 * np.diff(edges))
-    return float(-charge / (stop - start) * vdd)
-
-
 def convert(workdir, header, netlist, vdd, sink_ua, sigma=0.0, seed=None, tag="nominal"):
     """Convert lpf once at a sink current and return the reading and its waveforms' figures."""
     workdir = Path(workdir)
@@ -296,7 +278,7 @@ def convert(workdir, header, netlist, vdd, sink_ua, sigma=0.0, seed=None, tag="n
     near = np.abs(difference) < NEAR_LSB * lsb_v
     if not near.any():
         near = np.ones(near.shape, dtype=bool)
-    power = mean_power(time, waves["supply_sar"], vdd, START_EDGE, window_stop)
+    power = measure.average_power(time, waves["supply_sar"], vdd, START_EDGE, window_stop)
     return {"sink_ua": sink_ua, "in_range": in_range, "reading": reading, "lpf_v": lpf_v, "lsb_v": lsb_v, "base_lsb": base_lsb,
             "error_quarter_lsb": reading_error(reading, lpf_v, lsb_v),
             "offset_low_v": float(low), "offset_high_v": float(high),
@@ -487,7 +469,7 @@ def main():
         report("seeds", len(offsets))
         usage = resource.getrusage(resource.RUSAGE_CHILDREN)
         report("simulation_cpu_s", usage.ru_utime + usage.ru_stime)
-    except (spice.SimulationError, BenchError, ComparatorError) as error:
+    except (spice.SimulationError, BenchError, ComparatorError, measure.MeasurementError) as error:
         print(f"sar failed: {error}", file=sys.stderr)
         return 1
     return 0

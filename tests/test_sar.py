@@ -146,31 +146,3 @@ def test_settling_margin_does_not_move_with_the_time_step():
     fine, _ = sar.settling_margin(fine_time, fine_wave, changes, firings, LSB, finals)
     coarse, _ = sar.settling_margin(coarse_time, coarse_wave, changes, firings, LSB, finals)
     assert coarse == pytest.approx(fine, abs=5e-12)
-
-
-def test_mean_power_known_answer():
-    # 100 uA for the first half and 300 uA for the second, sampled unevenly, at 0.7 V
-    time = np.concatenate((np.linspace(0, 1e-9, 1001), np.linspace(1e-9 + 1e-15, 2e-9, 11)))
-    current = np.where(time <= 1e-9, -100e-6, -300e-6)
-    power = sar.mean_power(time, current, 0.7, 0.0, 2e-9)
-    assert power == pytest.approx(0.7 * 200e-6, rel=1e-3)
-
-
-def test_mean_power_window_in_either_place():
-    time = np.linspace(0, 2e-9, 2001)
-    current = np.where(time < 1e-9, -100e-6, -300e-6)
-    first = sar.mean_power(time, current, 0.7, 0.0, 0.9e-9)
-    second = sar.mean_power(time, current, 0.7, 1.1e-9, 2e-9)
-    assert first == pytest.approx(70e-6, rel=1e-6)
-    assert second == pytest.approx(210e-6, rel=1e-6)
-
-
-@pytest.mark.parametrize("time, current, start, stop", [
-    (np.linspace(0, 1e-9, 11), np.zeros(10), 0.0, 1e-9),
-    (np.linspace(0, 1e-9, 11), np.zeros(11), 0.5e-9, 0.5e-9),
-    (np.linspace(0, 1e-9, 11), np.zeros(11), 0.0, 2e-9),
-    (np.linspace(0.2e-9, 1e-9, 11), np.zeros(11), 0.0, 1e-9),
-])
-def test_mean_power_rejects_bad_input(time, current, start, stop):
-    with pytest.raises(sar.BenchError):
-        sar.mean_power(time, current, 0.7, start, stop)
