@@ -1701,6 +1701,19 @@ load), against 0.864 UI and 284.2 mV (288.2 mV) in the earlier run at code 01, s
 trained code narrows the eye and lowers it too. A step that weighs the width needs a sampling
 phase that training can move, which the lane does not have.
 
+Reading wrapped above the string's top tap
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``rx_sar`` summed four 7-bit codes and added 5 in 9 bits, so four conversions at code 127 read 513,
+which wrapped to 1. Logic case 20 (``case20_sar_top``, fast corner parameters, where the transfer is
+steepest near the top tap) failed on the RTL of commit 163421b at -13.2 dBm: the climb read 477, then 1 at code
+247, the second difference jumped past the limit and the search waited at code 249 with 427 µA to
+sink, past the sink's 400 µA, with no flag (-12.8 dBm: 422 µA at code 248). The fix saturates the
+reading at 511 whenever a conversion decides the top code, so the ceiling stops the climb, and STATUS
+bit 15 tells that the ceiling stopped the search. The lane model's zeroed integrator now rails at the
+top of the ``lpf`` table instead of at 127.9 LSB, which had hidden the wrap from the ``dcoc`` trim. After
+the fix the case waits at codes 246 and 245 with 326 and 329 µA and the flag set.
+
 Model
 -----
 

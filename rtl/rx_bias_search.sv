@@ -17,7 +17,8 @@ module rx_bias_search (
     output logic        waiting,
     output logic        parked,
     output logic        no_limit,
-    output logic        timed_out
+    output logic        timed_out,
+    output logic        ceiling_stop
 );
 
     localparam logic [2:0] IDLE   = 3'd0;
@@ -115,6 +116,7 @@ module rx_bias_search (
             reading_start    <= 1'b0;
             no_limit         <= 1'b0;
             timed_out        <= 1'b0;
+            ceiling_stop     <= 1'b0;
             readings_taken   <= '0;
             reading_sum      <= '0;
             for (int i = 0; i < 8; i++) history[i] <= '0;
@@ -137,6 +139,7 @@ module rx_bias_search (
                 elapsed          <= 24'd0;
                 no_limit         <= 1'b0;
                 timed_out        <= 1'b0;
+                ceiling_stop     <= 1'b0;
             end else if (state == SETTLE || state == READ || state == DECIDE) begin
                 elapsed <= elapsed + 24'd1;
 
@@ -179,7 +182,8 @@ module rx_bias_search (
 
                             // Step down from the ceiling in one-code steps
                             if (at_ceiling && one_code) begin
-                                state <= WAIT;
+                                state        <= WAIT;
+                                ceiling_stop <= 1'b1;
                                 if (code > 10'sd0) code <= code - 10'sd1;
 
                             // Collect start minus 4 and start minus 2
@@ -191,7 +195,8 @@ module rx_bias_search (
                             end else if (!one_code && (at_ceiling ? valid == 2'd0
                                                                   : first_difference && reaches_limit)) begin
                                 if (base - RESTART_DROP < CODE_FLOOR) begin
-                                    state <= WAIT;
+                                    state        <= WAIT;
+                                    ceiling_stop <= at_ceiling;
                                 end else begin
                                     base  <= base - RESTART_DROP;
                                     code  <= base - RESTART_DROP - 10'sd4;

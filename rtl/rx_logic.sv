@@ -87,6 +87,7 @@ module rx_logic (
     logic        search_parked;
     logic        no_limit;
     logic        search_timed_out;
+    logic        ceiling_stop;
     logic [3:0]  train_state;
     logic        load_dcoc;
     logic        load_slicer0;
@@ -121,7 +122,7 @@ module rx_logic (
         .load_dcoc, .load_slicer0, .load_slicer1, .load_front, .load_ctle, .trim_result(trim_code),
         .ctle_result, .ctle_errors,
         .locked, .no_limit, .flag_dcoc, .flag_slicer0, .flag_slicer1, .flag_front, .flag_ctle,
-        .flag_search(search_timed_out), .search_wait(search_waiting), .prbs_locked,
+        .flag_search(search_timed_out), .search_wait(search_waiting), .ceiling_stop, .prbs_locked,
         .train_state, .bias_code, .prbs_errors
     );
 
@@ -147,7 +148,8 @@ module rx_logic (
         .start(search_start), .start_code, .limit, .ceiling, .step_wait,
         .timeout(timeout_search), .reading_done, .reading,
         .reading_start(search_reading_start), .bias_code(search_code), .state(search_state),
-        .waiting(search_waiting), .parked(search_parked), .no_limit, .timed_out(search_timed_out)
+        .waiting(search_waiting), .parked(search_parked), .no_limit, .timed_out(search_timed_out),
+        .ceiling_stop
     );
 
     rx_train train (

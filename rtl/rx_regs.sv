@@ -50,6 +50,7 @@ module rx_regs (
     input  logic        flag_ctle,
     input  logic        flag_search,
     input  logic        search_wait,
+    input  logic        ceiling_stop,
     input  logic        prbs_locked,
     input  logic [3:0]  train_state,
     input  logic [7:0]  bias_code,
@@ -192,7 +193,7 @@ module rx_regs (
             TRIM_DCOC:       rdata = {26'd0, trim_dcoc};
             TRIM_SLICER0:    rdata = {26'd0, trim_slicer0};
             TRIM_SLICER1:    rdata = {26'd0, trim_slicer1};
-            STATUS:          rdata = {8'd0, bias_code, 2'd0, flag_ctle, train_state[3], flag_front, train_state[2:0],
+            STATUS:          rdata = {8'd0, bias_code, ceiling_stop, 1'b0, flag_ctle, train_state[3], flag_front, train_state[2:0],
                                       prbs_locked, search_wait, flag_search, flag_slicer1,
                                       flag_slicer0, flag_dcoc, no_limit, locked};
             PRBS_ERRORS:     rdata = prbs_errors;

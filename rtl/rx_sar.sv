@@ -15,6 +15,7 @@ module rx_sar (
     logic [2:0] phase;
     logic [1:0] conversion;
     logic [8:0] sum;
+    logic       top;
     logic [6:0] decided;
     logic [2:0] bit_index;
 
@@ -34,6 +35,7 @@ module rx_sar (
             phase      <= 3'd0;
             conversion <= 2'd0;
             sum        <= 9'd0;
+            top        <= 1'b0;
             sar_code   <= 7'd0;
             sar_dither <= 2'd0;
             done       <= 1'b0;
@@ -46,13 +48,17 @@ module rx_sar (
                     phase      <= 3'd0;
                     conversion <= 2'd0;
                     sum        <= 9'd0;
+                    top        <= 1'b0;
                     sar_code   <= 7'b1000000;
                     sar_dither <= 2'd0;
                 end
             end else if (phase != 3'd7) begin
                 sar_code <= decided;
                 phase    <= phase + 3'd1;
-                if (phase == 3'd6) sum <= sum + {2'b00, decided};
+                if (phase == 3'd6) begin
+                    sum <= sum + {2'b00, decided};
+                    if (decided == 7'd127) top <= 1'b1;
+                end
             end else if (conversion == 2'd3) begin
                 busy    <= 1'b0;
                 done    <= 1'b1;
@@ -60,7 +66,9 @@ module rx_sar (
                 // Add back the dither and the string's half-LSB base, so the reading is
                 // floor(4 lpf) in quarter LSB. Tap k of the string sits at k + 1/2 LSB, so
                 // codes taken 0, 1/4, 1/2 and 3/4 LSB up sum to floor(4 lpf) - 5.
-                reading <= sum + 9'd5;
+                // A conversion at the top code reads full scale, because lpf may lie
+                // anywhere above the top tap and 4 x 127 + 5 would not fit.
+                reading <= top ? 9'd511 : sum + 9'd5;
             end else begin
                 conversion <= conversion + 2'd1;
                 sar_dither <= conversion + 2'd1;

@@ -216,6 +216,8 @@ class Lane:
             self.transfer = Transfer(lpf_of_photocurrent[0], lpf_of_photocurrent[1])
         else:
             self.transfer = Transfer(self.sink_table, self.lpf_table)
+        # The zeroed integrator rails where the branch copy reaches the top of its table
+        self.lpf_top_lsb = self.lpf_table[-1] / self.lsb_v
         self.supply_factor = 1.0 - math.exp(-SUBSTEP_S / self.supply_tau_s)
         self.loop_factor = 1.0 - math.exp(-SUBSTEP_S / self.loop_tau_s)
         self.ripple = prbs7_ripple(ripple_lsb) if ripple_lsb > 0.0 else None
@@ -276,7 +278,7 @@ class Lane:
             if self.zero:
                 net_mv = self.dcoc_offset_mv + self.dcoc_trim_mv[self.dcoc_trim + 32]
                 self.drift_lsb += self.drift_rate * net_mv * step * 1e6
-                self.drift_lsb = min(max(self.drift_lsb, 0.0), 127.9)
+                self.drift_lsb = min(max(self.drift_lsb, 0.0), self.lpf_top_lsb)
             self.time += step
 
     def lpf_lsb(self):

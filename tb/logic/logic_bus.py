@@ -107,5 +107,6 @@ def flags(status):
         "train_state": (status >> 8) & 7 | ((status >> 12) & 1) << 3,
         "timeout_front": (status >> 11) & 1,
         "timeout_ctle": (status >> 13) & 1,
+        "ceiling_stop": (status >> 15) & 1,
         "bias_code": (status >> 16) & 0xFF,
     }

@@ -492,3 +492,37 @@ async def case16_ctle_moves_default(dut):
     dut._log.info(f"case 16 keep: states {lane.train_states}, CTLE_ZERO {kept}, locked {status['locked']}")
     assert TRAIN_CTLE not in lane.train_states
     assert kept == 2 and status["locked"] == 1
+
+
+# Sink range of the offset loop at the TIA input
+SINK_RANGE_UA = 400.0
+
+# The fast corner has the steepest lpf transfer near the string's top tap
+TOP_TAP_CORNER = "LOGIC_PARAMETERS_FAST"
+
+
+@cocotb.test()
+async def case20_sar_top(dut):
+    """-13.2 and -12.8 dBm at fast, where lpf climbs past the string's top tap"""
+    corner = parameters(TOP_TAP_CORNER)
+    for power_dbm, seed in ((-13.2, 61), (-12.8, 62)):
+        lane = Lane(dut, corner, power_dbm=power_dbm, seed=seed)
+        await reset(dut)
+        await train(dut, lane)
+        status = flags(await read(dut, STATUS))
+        front = signed(await read(dut, TRIM_FRONT), 7)
+        ceiling = await read(dut, CEILING)
+        stop = status["bias_code"]
+        sink_ua = (1e6 * apd.photocurrent(stop, lane.power_w, lane.breakdown)
+                   + lane.parameters["front"]["sink_offset_ua"][front + 64])
+        top = max(reading for _, _, reading in lane.readings) if lane.readings else None
+        wrapped = [(code, reading) for _, code, reading in lane.readings
+                   if model_reading(lane.parameters, code, lane.power_w, front_trim=front) >= 513 and reading < 480]
+        dut._log.info(f"case 20 {power_dbm:.1f} dBm ({corner['corner']}): front trim {front}, stop code {stop}, sink {sink_ua:.0f} uA, "
+                      f"model reading at stop {model_reading(lane.parameters, stop, lane.power_w, front_trim=front):.0f} "
+                      f"(ceiling {ceiling}), highest reading {top}, readings below the ceiling above the top tap "
+                      f"{wrapped[:4]}, locked {status['locked']}, ceiling stop {status['ceiling_stop']}")
+        assert status["locked"] == 1 and status["search_wait"] == 1, "search did not lock"
+        assert not wrapped, f"readings above the top tap read below the ceiling: {wrapped[:4]}"
+        assert sink_ua <= SINK_RANGE_UA, f"search waits at code {stop} with {sink_ua:.0f} uA to sink"
+        assert status["ceiling_stop"] == 1, "no flag says that the ceiling stopped the search"
