@@ -1714,6 +1714,35 @@ bit 15 tells that the ceiling stopped the search. The lane model's zeroed integr
 top of the ``lpf`` table instead of at 127.9 LSB, which had hidden the wrap from the ``dcoc`` trim. After
 the fix the case waits at codes 246 and 245 with 326 and 329 µA and the flag set.
 
+Zeroed integrator trimmed from its low rail
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+After reset, a front end whose offset is more negative than the code-0 photocurrent holds the loop at
+its low rail, with the sink and ``lpf`` at zero. The lane model had started every zeroed step at 64 LSB
+and so never showed it. ``benches/blocks/dcoc_lift.sp`` puts the block on that rail (integrator at
+0.05 to 0.09 V) and asserts ``zero`` with trim code 10: ``lpf`` reaches one LSB after 34, 17 and 26 µs at
+typical, slow and fast, so the integrator needs 311, 184 and 267 mV µs of net offset before ``lpf`` lifts
+off zero. A trial lasts about 1.1 µs, so every reading of every trial read zero, no trial read a rising
+drift and the trim climbed to +31. The lane model now starts the zeroed integrator where the loop left
+it, down to that depth below the ``lpf`` onset. Logic case 21 (``case21_reset_start``) on the RTL of commit
+163421b, worst balance seed at typical (integrator offset -20.94 mV), ended at TRIM_DCOC +31 against 21,
+with +11.0 mV left at the integrator and training locked with no flag.
+
+The ``dcoc`` trim now drives ``lpf`` to between 56 and 72 LSB at an end code of the trim before each trial,
+reading it back to back, and starts the trial from there. The time-out of the step is 200 µs, so an offset
+that the end code cannot overcome ends in the ``dcoc`` flag. The case then ends at 21 (0.00 mV left) on the
+worst seed and at 0 (-0.44 mV) on the nominal integrator.
+
+Search limit fixed for one noise
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+LIMIT 15 was set for the front end's noise at the corners, so a lane with other noise stops at the same
+code while M_opt moves as i_n^(2/3). At M_opt the second difference follows the noise, about as i_n^1.6
+because the two-code stencil reaches back to codes of lower gain (``model.lpf.search_limit``). Logic case
+22 (``case22_limit_rule``) sets LIMIT by that rule for 1.0 and 2.5 µA at -20 dBm and typical (6 and 26)
+and stops at codes 249 and 254 against M_opt codes 248.4 and 253.1. The datasheet gives the rule and the
+value at each corner.
+
 Model
 -----
 

@@ -52,3 +52,44 @@ class DcocTransfer:
 def lpf_for_code(transfer, code, power_w, breakdown=apd.BREAKDOWN_V):
     """lpf voltage at a bias code, with the loop sinking the average photocurrent."""
     return transfer.lpf_volts(1e6 * apd.photocurrent(code, power_w, breakdown))
+
+
+def search_reading(parameters, code, power_w, breakdown=apd.BREAKDOWN_V, front_trim=0):
+    """Noiseless sum of the four dithered readings at a bias code, in quarter LSB, with the loop settled.
+
+    parameters are corner parameters (front.sink_offset_ua, dcoc_transfer, sar). The code may be
+    fractional.
+    """
+    photo = 1e6 * apd.photocurrent(code, power_w, breakdown)
+    sink = max(0.0, photo + parameters["front"]["sink_offset_ua"][front_trim + 64])
+    lpf = float(numpy.interp(sink, parameters["dcoc_transfer"]["sink_ua"], parameters["dcoc_transfer"]["lpf_v"]))
+    return 4.0 * (lpf + parameters["sar"]["offset_v"]) / parameters["sar"]["lsb_v"]
+
+
+def second_difference(parameters, code, power_w, breakdown=apd.BREAKDOWN_V, front_trim=0):
+    """x(c) - 2 x(c-2) + x(c-4) of the search's readings, in quarter LSB."""
+    def reading(c):
+        return search_reading(parameters, c, power_w, breakdown, front_trim)
+
+    return reading(code) - 2.0 * reading(code - 2) + reading(code - 4)
+
+
+def first_limit_code(parameters, power_w, limit, breakdown=apd.BREAKDOWN_V, front_trim=0):
+    """First code whose noiseless second difference reaches the limit, or None."""
+    for code in range(4, apd.CODE_MAX + 1):
+        if second_difference(parameters, code, power_w, breakdown, front_trim) >= limit:
+            return code
+    return None
+
+
+def search_limit(parameters, input_noise_a, power_w, breakdown=apd.BREAKDOWN_V):
+    """LIMIT for a lane whose input-referred noise is input_noise_a: the second difference at the code of M_opt.
+
+    At M_opt the product P M^3 is i_n^2/(q k R B_n), so the second difference there follows the
+    noise and hardly the optical power. The two-code stencil reaches back to codes of lower
+    gain, so it grows about as i_n^1.6 rather than i_n^2.
+    """
+    code = apd.optimum_code(power_w, input_noise_a, breakdown)
+    if code > apd.CODE_MAX:
+        raise ValueError(f"M_opt code {code:.2f} lies above the code range")
+    return second_difference(parameters, code, power_w, breakdown)

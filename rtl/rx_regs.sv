@@ -100,6 +100,11 @@ module rx_regs (
     // down, then two counts of 548 words for each code, about 58 000 cycles at the reset step wait
     localparam logic [23:0] TIMEOUT_CTLE_RESET = 24'd150_000;
 
+    // dcoc trim time-out of 200 us. From the low rail at reset the zeroed integrator needs the
+    // net offset times time of 180 to 310 mV us before lpf lifts off zero, 30 us at 10 mV, and
+    // each trial then starts from mid-scale.
+    localparam logic [23:0] TIMEOUT_DCOC_RESET = 24'd100_000;
+
     // Step wait of 3 us at 500 MHz
     localparam logic [15:0] STEP_WAIT_RESET = 16'd1500;
 
@@ -117,7 +122,7 @@ module rx_regs (
             start_code      <= 8'd128;
             step_wait       <= STEP_WAIT_RESET;
             drift_wait      <= 16'd500;
-            timeout_dcoc    <= 24'd25_000;
+            timeout_dcoc    <= TIMEOUT_DCOC_RESET;
             timeout_slicer0 <= 24'd5_000;
             timeout_slicer1 <= 24'd5_000;
             timeout_search  <= 24'd250_000;

@@ -23,24 +23,32 @@ module rx_trim #(
     output logic        done
 );
 
-    localparam logic [2:0] IDLE   = 3'd0;
-    localparam logic [2:0] FIRST  = 3'd1;
-    localparam logic [2:0] DRIFT  = 3'd2;
-    localparam logic [2:0] SECOND = 3'd3;
-    localparam logic [2:0] SETTLE = 3'd4;
-    localparam logic [2:0] COUNT  = 3'd5;
-    localparam logic [2:0] DECIDE = 3'd6;
-    localparam logic [2:0] WAIT   = 3'd7;
+    localparam logic [3:0] IDLE   = 4'd0;
+    localparam logic [3:0] FIRST  = 4'd1;
+    localparam logic [3:0] DRIFT  = 4'd2;
+    localparam logic [3:0] SECOND = 4'd3;
+    localparam logic [3:0] SETTLE = 4'd4;
+    localparam logic [3:0] COUNT  = 4'd5;
+    localparam logic [3:0] DECIDE = 4'd6;
+    localparam logic [3:0] WAIT   = 4'd7;
+    localparam logic [3:0] CENTRE = 4'd8;
 
     // Reading of an lpf at SAR full scale, four conversions
     localparam logic [8:0] READING_FULL = 9'd508;
+
+    // Each dcoc trial starts with lpf between 56 and 72 LSB. Below the lpf onset the zeroed
+    // integrator reads zero whichever way it drifts, down to the low rail where reset can leave
+    // it, so a trial from there reads no drift. From mid-scale the six trials can walk lpf by
+    // about 50 LSB at fast before it would reach zero or the top of the string.
+    localparam logic [8:0] CENTRE_LOW  = 9'd224;
+    localparam logic [8:0] CENTRE_HIGH = 9'd288;
     localparam logic [15:0] ONES_HALF = 16'(COUNT_WORDS * 8);
 
     // The front-end trim's first reading follows the jump of the bias code to the
     // search's first code, so it waits four step waits as the search does there.
     localparam logic [1:0] FIRST_EXTRA_WAITS = 2'd3;
 
-    logic [2:0]  state;
+    logic [3:0]  state;
     logic [6:0]  offset_code;
     logic [2:0]  bit_index;
     logic [8:0]  first_reading;
@@ -49,6 +57,8 @@ module rx_trim #(
     logic [1:0]  extra_waits;
     logic        positive;
     logic        wide;
+    logic        centring;
+    logic        centre_up;
 
     // Count this slicer's bits in the word
     function automatic logic [4:0] slicer_ones(input logic [31:0] value, input logic odd);
@@ -58,8 +68,10 @@ module rx_trim #(
         return total;
     endfunction
 
-    // Convert offset binary to two's complement, sign-extending the 6-bit trims
-    assign trim_code = wide ? offset_code ^ 7'b1000000
+    // Convert offset binary to two's complement, sign-extending the 6-bit trims, and drive
+    // the end codes of the range while lpf is centred
+    assign trim_code = centring ? (centre_up ? 7'b0011111 : 7'b1100000)
+                     : wide ? offset_code ^ 7'b1000000
                             : {~offset_code[5], ~offset_code[5], offset_code[4:0]};
 
     always_ff @(posedge clk or negedge rst_n) begin
@@ -73,6 +85,8 @@ module rx_trim #(
             extra_waits   <= 2'd0;
             positive      <= 1'b0;
             wide          <= 1'b0;
+            centring      <= 1'b0;
+            centre_up     <= 1'b0;
             reading_start <= 1'b0;
             busy          <= 1'b0;
             done          <= 1'b0;
@@ -80,8 +94,9 @@ module rx_trim #(
             reading_start <= 1'b0;
             done          <= 1'b0;
             if (abort) begin
-                state <= IDLE;
-                busy  <= 1'b0;
+                state    <= IDLE;
+                busy     <= 1'b0;
+                centring <= 1'b0;
             end else case (state)
                 IDLE: begin
                     if (start) begin
@@ -96,8 +111,25 @@ module rx_trim #(
                         end else if (slicer) begin
                             state <= SETTLE;
                         end else begin
-                            state         <= FIRST;
+                            state         <= CENTRE;
+                            centring      <= 1'b1;
+                            centre_up     <= 1'b1;
                             reading_start <= 1'b1;
+                        end
+                    end
+                end
+
+                // Drive lpf towards mid-scale at an end code, reading it back to back
+                CENTRE: begin
+                    if (reading_done) begin
+                        reading_start <= 1'b1;
+                        if (reading < CENTRE_LOW) begin
+                            centre_up <= 1'b1;
+                        end else if (reading > CENTRE_HIGH) begin
+                            centre_up <= 1'b0;
+                        end else begin
+                            centring <= 1'b0;
+                            state    <= FIRST;
                         end
                     end
                 end
@@ -176,7 +208,8 @@ module rx_trim #(
                         end else if (slicer) begin
                             state <= SETTLE;
                         end else begin
-                            state         <= FIRST;
+                            state         <= CENTRE;
+                            centring      <= 1'b1;
                             reading_start <= 1'b1;
                         end
                     end

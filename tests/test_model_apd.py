@@ -93,3 +93,58 @@ def test_lpf_garbled_table(tmp_path, text):
     path.write_text(text)
     with pytest.raises(ValueError):
         lpf.DcocTransfer(path)
+
+
+# Corner parameters with a linear lpf of 1 mV per uA and a 1 mV LSB
+def linear_parameters(offset_ua=0.0):
+    return {"front": {"sink_offset_ua": [offset_ua] * 128},
+            "dcoc_transfer": {"sink_ua": [0.0, 1000.0], "lpf_v": [0.0, 1.0]},
+            "sar": {"lsb_v": 1e-3, "offset_v": 0.0}}
+
+
+def test_search_reading_linear():
+    power = apd.dbm_to_watts(-20.0)
+    photo_ua = 1e6 * apd.photocurrent(250, power)
+    assert lpf.search_reading(linear_parameters(), 250, power) == pytest.approx(4.0 * photo_ua)
+    assert lpf.search_reading(linear_parameters(-20.0), 250, power) == pytest.approx(4.0 * (photo_ua - 20.0))
+
+
+def test_search_reading_clamps_negative_sink():
+    power = apd.dbm_to_watts(-20.0)
+    assert lpf.search_reading(linear_parameters(-1000.0), 250, power) == 0.0
+
+
+def test_second_difference_linear():
+    power = apd.dbm_to_watts(-20.0)
+    gains = [apd.gain(code) for code in (252, 250, 248)]
+    expected = 4.0 * 1e6 * 0.4 * power * (gains[0] - 2.0 * gains[1] + gains[2])
+    assert lpf.second_difference(linear_parameters(), 252, power) == pytest.approx(expected)
+    assert expected == pytest.approx(16.0 * (32.72 - 2.0 * 25.25 + 20.58), rel=0.01)
+
+
+def test_first_limit_code_linear():
+    power = apd.dbm_to_watts(-20.0)
+    limit = lpf.second_difference(linear_parameters(), 250, power)
+    assert lpf.first_limit_code(linear_parameters(), power, limit) == 250
+    assert lpf.first_limit_code(linear_parameters(), power, 1e9) is None
+
+
+def test_search_limit_follows_noise():
+    power = apd.dbm_to_watts(-20.0)
+    low = lpf.search_limit(linear_parameters(), 1.0e-6, power)
+    high = lpf.search_limit(linear_parameters(), 2.0e-6, power)
+    code = apd.optimum_code(power, 1.0e-6)
+    assert low == pytest.approx(lpf.second_difference(linear_parameters(), code, power))
+    assert 2.0 ** 1.3 < high / low < 2.0 ** 2.0
+
+
+def test_search_limit_above_range():
+    with pytest.raises(ValueError):
+        lpf.search_limit(linear_parameters(), 20e-6, apd.dbm_to_watts(-20.0))
+
+
+def test_search_reading_missing_table():
+    parameters = linear_parameters()
+    del parameters["dcoc_transfer"]
+    with pytest.raises(KeyError):
+        lpf.search_reading(parameters, 250, 1e-5)

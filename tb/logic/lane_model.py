@@ -13,6 +13,8 @@ if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
 from model import apd, ber, corner  # noqa: E402
+from model.lpf import first_limit_code as model_first_limit_code  # noqa: E402,F401
+from model.lpf import search_reading as model_reading  # noqa: E402,F401
 
 SUBSTEP_S = 20e-9
 COMPARE_DELAY_PS = 200
@@ -23,6 +25,10 @@ CTLE_COUNTING = (1, 2, 3, 4, 6)
 PATTERN_BITS = 127
 # Slicer inputs are kept for gains 0.5 % apart
 GAIN_RATIO = 1.005
+
+# Net integrator offset times time that lifts lpf off zero from the offset loop's low rail, in mV us.
+# From benches/blocks/dcoc_lift.sp at each corner, trim codes 10 and 20.
+RAIL_DEPTH_MV_US = {"tt": 311.0, "slow": 184.0, "fast": 267.0}
 
 # Keys read from the corner parameters, with the list length where one is fixed
 REQUIRED = {
@@ -185,11 +191,16 @@ class Lane:
     constant, and lpf is the dcoc transfer of that sink. A reading compares lpf + sar.offset_v
     plus fresh noise with the string code and its dither. Pass lpf_of_photocurrent to replace
     the transfer by a table of lpf against photocurrent at a front-end trim (a mismatch seed).
+
+    While zero is asserted the integrator drifts from where the loop left it. Below the lpf
+    onset it reads zero, down to its low rail, where a loop that needs a negative sink holds it.
+    start_rail puts it on that rail until the first zeroed step, as after reset on a front end
+    whose offset is more negative than the code-0 photocurrent.
     """
 
     def __init__(self, dut, parameters, power_dbm=-20.0, breakdown=apd.BREAKDOWN_V, seed=1,
                  dcoc_offset_mv=None, slicer_offsets_mv=None, lpf_of_photocurrent=None,
-                 ripple_lsb=0.0):
+                 ripple_lsb=0.0, start_rail=False):
         self.dut = dut
         self.parameters = parameters
         self.power_w = apd.dbm_to_watts(power_dbm)
@@ -218,6 +229,8 @@ class Lane:
             self.transfer = Transfer(self.sink_table, self.lpf_table)
         # The zeroed integrator rails where the branch copy reaches the top of its table
         self.lpf_top_lsb = self.lpf_table[-1] / self.lsb_v
+        self.rail_lsb = self.drift_rate * RAIL_DEPTH_MV_US[parameters["corner"]]
+        self.start_rail = start_rail
         self.supply_factor = 1.0 - math.exp(-SUBSTEP_S / self.supply_tau_s)
         self.loop_factor = 1.0 - math.exp(-SUBSTEP_S / self.loop_tau_s)
         self.ripple = prbs7_ripple(ripple_lsb) if ripple_lsb > 0.0 else None
@@ -235,7 +248,7 @@ class Lane:
         self.front_trim = 0
         self.dcoc_trim = 0
         self.zero = False
-        self.drift_lsb = 64.0
+        self.drift_lsb = 0.0
         self.loop_ua = self.loop_target_ua()
         self.codes = []
         self.readings = []
@@ -255,11 +268,27 @@ class Lane:
 
     # Sink current, or photocurrent with the trim's shift for a photocurrent table
     def loop_target_ua(self):
+        return max(0.0, self.loop_demand_ua()) if self.lpf_of_photocurrent is None else self.loop_demand_ua()
+
+    # Current that the loop must sink, negative where it rails low
+    def loop_demand_ua(self):
         photo = self.photocurrent_ua(self.supply_v)
         shift = self.sink_offset_ua[self.front_trim + 64]
         if self.lpf_of_photocurrent is not None:
             return photo + shift - self.sink_offset_ua[64 + self.lpf_of_photocurrent[2]]
-        return max(0.0, photo + shift)
+        return photo + shift
+
+    # Zeroed integrator state in lpf LSB, negative below the lpf onset
+    def integrator_lsb(self):
+        if self.start_rail or self.lpf_of_photocurrent is None and self.loop_demand_ua() < 0.0:
+            return -self.rail_lsb
+        return self.lpf_volts(self.loop_ua) / self.lsb_v
+
+    # Loop current that the zeroed integrator hands back to the closed loop
+    def released_loop_ua(self):
+        lpf_v = max(self.drift_lsb, 0.0) * self.lsb_v
+        x_values, y_values = self.transfer.x_values, self.transfer.y_values
+        return float(numpy.interp(lpf_v, y_values, x_values))
 
     def lpf_volts(self, loop_ua):
         return self.transfer(loop_ua)
@@ -278,12 +307,12 @@ class Lane:
             if self.zero:
                 net_mv = self.dcoc_offset_mv + self.dcoc_trim_mv[self.dcoc_trim + 32]
                 self.drift_lsb += self.drift_rate * net_mv * step * 1e6
-                self.drift_lsb = min(max(self.drift_lsb, 0.0), self.lpf_top_lsb)
+                self.drift_lsb = min(max(self.drift_lsb, -self.rail_lsb), self.lpf_top_lsb)
             self.time += step
 
     def lpf_lsb(self):
         if self.zero:
-            value = self.drift_lsb
+            value = max(self.drift_lsb, 0.0)
         else:
             value = self.lpf_volts(self.loop_ua) / self.lsb_v
             if self.ripple is not None:
@@ -339,9 +368,13 @@ class Lane:
         while True:
             await ValueChange(self.dut.zero)
             self.advance(self.now())
-            self.zero = bool(int(self.dut.zero.value))
-            if self.zero:
-                self.drift_lsb = 64.0
+            zero = bool(int(self.dut.zero.value))
+            if zero and not self.zero:
+                self.drift_lsb = self.integrator_lsb()
+                self.start_rail = False
+            elif self.zero and not zero:
+                self.loop_ua = self.released_loop_ua()
+            self.zero = zero
 
     def slicer_input(self, ctle_code, multiplication=None):
         """Noiseless slicer input and its noise for each pattern bit, in mV, at the present bias
@@ -474,22 +507,3 @@ def prbs7_bits(count, seed=0x7F):
 
 def signed(value, bits):
     return value - (1 << bits) if value & (1 << (bits - 1)) else value
-
-
-def model_reading(parameters, code, power_w, breakdown=apd.BREAKDOWN_V, front_trim=0):
-    """Noiseless reading in quarter LSB at a bias code, with the loop settled."""
-    photo = 1e6 * apd.photocurrent(code, power_w, breakdown)
-    sink = max(0.0, photo + parameters["front"]["sink_offset_ua"][front_trim + 64])
-    lpf = float(numpy.interp(sink, parameters["dcoc_transfer"]["sink_ua"], parameters["dcoc_transfer"]["lpf_v"]))
-    return 4.0 * (lpf + parameters["sar"]["offset_v"]) / parameters["sar"]["lsb_v"]
-
-
-def model_first_limit_code(parameters, power_w, limit, breakdown=apd.BREAKDOWN_V, front_trim=0):
-    """First code whose noiseless second difference, in quarter LSB, reaches the limit."""
-    def reading(code):
-        return model_reading(parameters, code, power_w, breakdown, front_trim)
-
-    for code in range(4, 256):
-        if reading(code) - 2.0 * reading(code - 2) + reading(code - 4) >= limit:
-            return code
-    return None

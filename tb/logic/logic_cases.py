@@ -24,7 +24,7 @@ from logic_bus import (CEILING, CONTROL, CONTROL_CTLE_KEEP, CONTROL_PRBS_ENABLE,
                        TRAIN_FRONT, TRAIN_HALTED, TRAIN_LOCKED, TRAIN_SEARCH, TRAIN_SLICER0,
                        TRAIN_SLICER1, TRIM_DCOC, TRIM_FRONT, TRIM_SLICER0, TRIM_SLICER1,
                        code_errors, flags, read, reset, train, write)
-from model import apd, ber  # noqa: E402
+from model import apd, ber, lpf  # noqa: E402
 from rxlane.trim import binary_trim  # noqa: E402
 
 TRAINING_ORDER = [0, TRAIN_DCOC, TRAIN_FRONT, TRAIN_SLICER0, TRAIN_SLICER1, TRAIN_SEARCH, TRAIN_CTLE,
@@ -526,3 +526,49 @@ async def case20_sar_top(dut):
         assert not wrapped, f"readings above the top tap read below the ceiling: {wrapped[:4]}"
         assert sink_ua <= SINK_RANGE_UA, f"search waits at code {stop} with {sink_ua:.0f} uA to sink"
         assert status["ceiling_stop"] == 1, "no flag says that the ceiling stopped the search"
+
+
+def table_dcoc_trim(path):
+    """The dcoc trim that training set on the seed of a balance table, from its first line."""
+    first = Path(path).read_text().splitlines()[0]
+    assert "dcoc trim" in first, f"{path} names no dcoc trim in its first line"
+    return int(first.split("dcoc trim", 1)[1].split(",", 1)[0])
+
+
+@cocotb.test()
+async def case21_reset_start(dut):
+    """First training after reset with the integrator on its low rail, worst balance seed at -20 dBm"""
+    corner = parameters()
+    path = ROOT / "tests" / "cases" / "balance_worst_seed_tt.csv"
+    table = lane_model.read_photocurrent_transfer(path)
+
+    # Give the integrator the offset that the seed's own dcoc trim cancelled
+    seed_trim = table_dcoc_trim(path)
+    offset_mv = -corner["dcoc"]["trim_mv"][seed_trim + 32]
+    for name, options in (("worst balance seed", {"lpf_of_photocurrent": table, "dcoc_offset_mv": offset_mv}),
+                          ("nominal", {})):
+        lane = Lane(dut, corner, power_dbm=-20.0, seed=71, start_rail=True, **options)
+        await reset(dut)
+        await train(dut, lane)
+        status = flags(await read(dut, STATUS))
+        trim = signed(await read(dut, TRIM_DCOC), 6)
+        want = nearest_trim(lane.dcoc_offset_mv, lane.dcoc_trim_mv)
+        left_mv = lane.dcoc_offset_mv + lane.dcoc_trim_mv[trim + 32]
+        dut._log.info(f"case 21 {name}: integrator offset {lane.dcoc_offset_mv:+.2f} mV, dcoc trim {trim} "
+                      f"against {want}, integrator offset left {left_mv:+.2f} mV, states {lane.train_states}, "
+                      f"locked {status['locked']}, dcoc time-out {status['timeout_dcoc']}")
+        assert status["locked"] == 1 and status["timeout_dcoc"] == 0, "training did not lock"
+        assert abs(trim - want) <= 1, f"dcoc trim {trim} against {want}, {left_mv:+.2f} mV left"
+
+
+@cocotb.test()
+async def case22_limit_rule(dut):
+    """-20 dBm with LIMIT set by the datasheet's rule for 1.0 and 2.5 uA of input noise"""
+    corner = parameters()
+    power_w = apd.dbm_to_watts(-20.0)
+    for noise, seed in ((1.0e-6, 81), (2.5e-6, 82)):
+        limit = round(lpf.search_limit(corner, noise, power_w))
+        _, status, stop, duration, results = await search_case(
+            dut, f"case 22 i_n {noise * 1e6:.1f} uA LIMIT {limit}", -20.0, seed=seed,
+            registers=[(LIMIT, limit)], noise_a=(noise,))
+        check_stop(status, results, duration)
