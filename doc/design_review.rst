@@ -216,3 +216,82 @@ mismatch. Each finding below was fixed in the circuits, logic or benches.
      - ``sar`` bench at every corner, converting through ``rx_sar`` in ``d_cosim`` with mismatch seeds on the
        comparator (worst offset 1.80 LSB at typical and 1.85 LSB at slow, commit 91e65bf; at fast one
        seed's staircase stops the solver).
+
+Review of the second landing
+----------------------------
+
+The second landing was run from a clean clone, its waveform at typical was read, its own model was swept
+over bias codes, its training harness was run at its limits, and the RTL, model and benches were read for
+faults between the parts.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - S1
+     - The model's sensitivity is best at code 255 at every corner, three to four codes above the searched
+       code, because the search is set for the front end's noise while the error rate follows the whole
+       chain's noise at the slicer.
+     - Misses up to 1 dB of sensitivity
+     - Pending: M_opt as the code of best modelled sensitivity, with the limit set for it.
+     - Pending (``model_mopt_noise`` in ``signoff/pending``).
+   * - S2
+     - ``rx_sar`` summed four codes of 127 and 5 in 9 bits, so a reading above the string's top tap wrapped
+       to 1, and the search waited with more current to sink than the sink's range, locked with no flag.
+     - Passes the limit at high power
+     - The reading saturates at 511 when a conversion decides the top code, so the ceiling stops the
+       climb, and STATUS bit 15 tells that the ceiling stopped the search.
+     - ``logic`` case 20 (``case20_sar_top``, fast corner parameters, -13.2 and -12.8 dBm): on the RTL of
+       commit 163421b it waited at code 249 with 427 µA to sink, and after the fix at codes 246 and 245
+       with 326 and 329 µA and the flag set. The ``sar_reading_wraps`` fault undoes the fix.
+   * - S3
+     - After reset a front end more negative than the code-0 photocurrent holds the loop at its low rail,
+       where the zeroed integrator needs 180 to 310 mV µs of net offset before ``lpf`` lifts off zero. No
+       trial read a rising drift and TRIM_DCOC ended at +31 with no flag.
+     - Closes part of the eye on some dice, with no flag
+     - The lane model starts the zeroed integrator where the loop left it, down to its low rail
+       (``benches/blocks/dcoc_lift.sp`` at each corner). The ``dcoc`` trim drives ``lpf`` to mid-scale at an
+       end code before each trial, within a 200 µs time-out.
+     - ``logic`` case 21 (``case21_reset_start``) from the rail on the worst balance seed's transfer: +31
+       against 21 (11.0 mV left) on the RTL of commit 163421b, 21 (0.00 mV left) after the fix.
+   * - S4
+     - The timing margin at -17 dBm scales a 5 µA pulse to six times the largest drive of any transistor
+       run.
+     - The figure has no support at its own amplitude
+     - Pending: pulses from large-signal runs at the rated powers and their searched codes.
+     - Pending (``review_rated_pulses`` in ``signoff/pending``).
+   * - S5
+     - The CTLE step counted errors whether or not the checker was locked.
+     - A step that measured nothing reported success
+     - Pending in this table until the case below passes.
+     - ``logic`` cases 17 and 18.
+   * - S6
+     - Leaving forced-bias mode while locked drove the bias to the search's stale code with STATUS still
+       locked.
+     - Wrong state, link lost with no flag
+     - Pending in this table until the case below passes.
+     - ``logic`` case 19.
+   * - S7
+     - No transistor lane run is a die.
+     - Die-level faults between trims stay unseen
+     - Pending: the lane with mismatch on every transistor at the trims found on that die's own benches.
+     - Pending (``review_die`` in ``signoff/pending``).
+   * - S8
+     - One LIMIT cannot follow a lane whose noise differs from the bench's, because M_opt moves as
+       i_n^(2/3) while the stop code stays.
+     - A user cannot set the limit for another APD or front end
+     - The datasheet gives the rule (the second difference at the M_opt code of the lane's noise,
+       ``model.lpf.search_limit``) and its register value at each corner.
+     - ``logic`` case 22 (``case22_limit_rule``): LIMIT 6 and 26 for 1.0 and 2.5 µA stop at codes 249 and
+       254 against M_opt codes 248.4 and 253.1.
+   * - S9
+     - The offset loop's bandwidth, the data path's low cut-off, runs from 0.90 to 12.46 MHz over the
+       corners, with peaking at two crossings.
+     - Margin on long runs at fast
+     - Pending: a loop bandwidth held within 0.7 to 2.5 MHz with under 1 dB of peaking.
+     - Pending (``review_offset_loop_bandwidth`` in ``signoff/pending``).

@@ -39,11 +39,17 @@ the far end must send the pattern that CONTROL bit 1 selects.
 
 | Step | State | What it does |
 |---|---|---|
-| `dcoc` trim | 1 | With `zero` asserted, a binary search on the sign of the `lpf` drift between two readings sets TRIM_DCOC |
+| `dcoc` trim | 1 | With `zero` asserted, a binary search on the sign of the `lpf` drift between two readings sets TRIM_DCOC. Before each trial the trim drives `lpf` to between 56 and 72 LSB at an end code |
 | Front-end trim | 7 | With `zero` released and the bias at code 0, a binary search on the reading against FRONT_TARGET sets TRIM_FRONT, so the reading ends less than one step below 6 LSB |
 | Slicer 0 and slicer 1 trims | 2, 3 | With `zero` asserted, a binary search on the ones count of each slicer's bits sets its trim |
 | Bias search | 4 | Hill-climb on the second difference of `lpf` readings (four readings a code, each of four dithered conversions), ending in WAIT or parked with a flag (halted, state 6) |
 | CTLE zero | 8 | Lowers the bias in 8-code steps while the written code stays error-free over 32 words 16 trims either side of the slicer 0 trim, then counts checker errors on slicer A's bits over 512 words at each of those two trims for each of the four codes and loads the code with the fewest errors into CTLE_ZERO, ending locked (state 5) |
+
+The `dcoc` trim centres `lpf` before each trial because the part can start it from the offset loop's low
+rail. After reset a front-end offset more negative than the code-0 photocurrent holds the loop there, and the
+zeroed integrator then needs 180 to 310 mV µs of net offset before `lpf` lifts off zero
+(`benches/blocks/dcoc_lift.sp`), far more than one trial gives. An offset that the end code cannot
+overcome ends in the `dcoc` time-out.
 
 The front-end trim is made at bias code 0, the smallest photocurrent that a search can reach, so no later
 reading falls below the trimmed level. The CTLE step follows the search because it needs the data path at
@@ -52,6 +58,27 @@ searched bias every code clears the whole trim range. The written code is kept o
 the searched code when the step ends, and CONTROL bit 3 skips the step and keeps the written code. A
 training trace from the model bench at typical is in `training_tt.png`
 (`signoff sim signoff/lane.toml model --corner tt`).
+
+## Search limit
+
+At the code of M_opt the product P·M³ equals i_n²/(q·k·R·B_n), so the second difference of the
+readings there is set by the lane's input-referred noise i_n and hardly by the optical power. Set LIMIT to
+the second difference at the M_opt code of your lane's noise, 4·S·R·P·(M(c) − 2·M(c−2) + M(c−4)) in
+quarter LSB at c = code of M_opt, where S is the `lpf` slope in LSB per µA (`model.lpf.search_limit`
+computes it from the corner's transfer). Because the two-code difference reaches back to codes of lower
+gain, LIMIT grows about as i_n^1.6. The table gives it at -20 dBm from the corner parameters of commit
+4fa61cf. At -17 and -22 dBm it differs by up to 8 % for i_n up to 2.5 µA.
+
+| i_n | 1.0 µA | 1.5 µA | 2.0 µA | 2.5 µA | 3.0 µA | 4.0 µA |
+|---|---|---|---|---|---|---|
+| Typical | 6.1 | 11.9 | 18.7 | 26.3 | 34.3 | 51.6 |
+| Slow | 6.7 | 13.2 | 20.8 | 29.2 | 38.2 | 56.6 |
+| Fast | 5.8 | 11.3 | 17.8 | 25.0 | 32.6 | 49.0 |
+
+With the front end's own noise (1.52, 1.54 and 1.57 µA at typical, slow and fast) the rule gives 12.2, 13.7
+and 12.2. The reset value of 15 lies less than one code above, which the model bench's search rows hold at every
+corner. Logic case 22 sets LIMIT by the rule for 1.0 and 2.5 µA (6 and 26) and stops within one code of each
+M_opt.
 
 ## Lane ports
 
@@ -328,15 +355,15 @@ The logic's register port is at `clk_word`. Addresses are word addresses.
 |---|---|---|---|
 | 0 | CONTROL | 0 | Bit 0 forced-bias mode, bit 1 PRBS31 in place of PRBS7, bit 2 enables the PRBS generator and checker (they hold while it is clear), bit 3 keeps the written CTLE code and skips the CTLE step, bit 8 starts training |
 | 1 | FORCED_CODE | 0 | Bias code in forced-bias mode |
-| 2 | LIMIT | 15 | Second-difference limit in quarter LSB |
+| 2 | LIMIT | 15 | Second-difference limit in quarter LSB, set by the rule of the search limit section |
 | 3 | CEILING | 480 | `lpf` ceiling in quarter LSB |
 | 4 | START_CODE | 128 | First code of the bias search |
 | 5 | STEP_WAIT | 1500 | Wait after each code step, in `clk_word` cycles (3 µs) |
 | 6 | DRIFT_WAIT | 500 | Wait between the two readings of the `dcoc` trim |
-| 7 to 10 | TIMEOUT_DCOC, TIMEOUT_SLICER0, TIMEOUT_SLICER1, TIMEOUT_SEARCH | 25000, 5000, 5000, 250000 | Time-out of each training step in cycles |
+| 7 to 10 | TIMEOUT_DCOC, TIMEOUT_SLICER0, TIMEOUT_SLICER1, TIMEOUT_SEARCH | 100000, 5000, 5000, 250000 | Time-out of each training step in cycles |
 | 11 | CTLE_ZERO | 01 | `z1 z0`, written by the CTLE step or by the user |
 | 12 to 14 | TRIM_DCOC, TRIM_SLICER0, TRIM_SLICER1 | 0 | Trim codes, written by training or by the user |
-| 15 | STATUS | | Bit 0 locked, 1 no limit, 2 to 5 `dcoc`, slicer 0, slicer 1 and search time-outs, 6 search WAIT, 7 PRBS lock, 12 and 10 to 8 training state, 11 front-end trim time-out, 13 CTLE step time-out, 23 to 16 bias code |
+| 15 | STATUS | | Bit 0 locked, 1 no limit, 2 to 5 `dcoc`, slicer 0, slicer 1 and search time-outs, 6 search WAIT, 7 PRBS lock, 12 and 10 to 8 training state, 11 front-end trim time-out, 13 CTLE step time-out, 15 the `lpf` ceiling stopped the search, 23 to 16 bias code |
 | 16 | PRBS_ERRORS | 0 | PRBS error count, cleared by a write |
 | 17 | TRIM_FRONT | 0 | Front-end trim, 7 bits two's complement, written by training or by the user |
 | 18 | FRONT_TARGET | 24 | `lpf` reading that the front-end trim aims at, in quarter LSB (6 LSB) |
