@@ -185,11 +185,12 @@ class Lane:
     constant, and lpf is the dcoc transfer of that sink. A reading compares lpf + sar.offset_v
     plus fresh noise with the string code and its dither. Pass lpf_of_photocurrent to replace
     the transfer by a table of lpf against photocurrent at a front-end trim (a mismatch seed).
+    Pass checker_off_data to drive the data of the CTLE step with the PRBS checker off too.
     """
 
     def __init__(self, dut, parameters, power_dbm=-20.0, breakdown=apd.BREAKDOWN_V, seed=1,
                  dcoc_offset_mv=None, slicer_offsets_mv=None, lpf_of_photocurrent=None,
-                 ripple_lsb=0.0):
+                 ripple_lsb=0.0, checker_off_data=False):
         self.dut = dut
         self.parameters = parameters
         self.power_w = apd.dbm_to_watts(power_dbm)
@@ -219,6 +220,7 @@ class Lane:
         self.supply_factor = 1.0 - math.exp(-SUBSTEP_S / self.supply_tau_s)
         self.loop_factor = 1.0 - math.exp(-SUBSTEP_S / self.loop_tau_s)
         self.ripple = prbs7_ripple(ripple_lsb) if ripple_lsb > 0.0 else None
+        self.checker_off_data = checker_off_data
         self.pattern = prbs7_bits(PATTERN_BITS)
         self.pattern_index = 0
         self.slicer_inputs = {}
@@ -368,7 +370,7 @@ class Lane:
         return self.slicer_inputs[key]
 
     # Slicer bits from offset, trim and noise while zero is asserted, and PRBS7 through the
-    # model's eye while the CTLE step runs with the checker on
+    # model's eye while the CTLE step runs with the checker on, or with it off if asked
     async def slicers(self):
         from cocotb.triggers import First, RisingEdge, ValueChange
         dut = self.dut
@@ -382,7 +384,7 @@ class Lane:
         rising = RisingEdge(clock)
         while True:
             zero = int(zero_signal.value)
-            data = (int(train.value) == TRAIN_CTLE and int(checker.value) == 1
+            data = (int(train.value) == TRAIN_CTLE and (self.checker_off_data or int(checker.value) == 1)
                     and int(step.value) in CTLE_COUNTING)
             if not zero and not data:
                 await First(ValueChange(zero_signal), ValueChange(train), ValueChange(checker),

@@ -28,6 +28,8 @@ TIMEOUT_CTLE = 20
 CTLE_ERRORS = 21
 
 # Control bits
+CONTROL_FORCED = 0x1
+CONTROL_PRBS31 = 0x2
 CONTROL_PRBS_ENABLE = 0x4
 CONTROL_CTLE_KEEP = 0x8
 CONTROL_TRAIN = 0x100
@@ -107,5 +109,6 @@ def flags(status):
         "train_state": (status >> 8) & 7 | ((status >> 12) & 1) << 3,
         "timeout_front": (status >> 11) & 1,
         "timeout_ctle": (status >> 13) & 1,
+        "ctle_unmeasured": (status >> 14) & 1,
         "bias_code": (status >> 16) & 0xFF,
     }

@@ -17,8 +17,8 @@ for path in (str(ROOT), str(HERE)):
 
 import lane_model  # noqa: E402
 from lane_model import Lane, model_first_limit_code, model_reading, signed  # noqa: E402
-from logic_bus import (CEILING, CONTROL, CONTROL_CTLE_KEEP, CONTROL_PRBS_ENABLE,  # noqa: E402
-                       CTLE_ERRORS, CTLE_ZERO, FORCED_CODE, LIMIT, PRBS_ERRORS, SEARCH_PARK,
+from logic_bus import (CEILING, CONTROL, CONTROL_CTLE_KEEP, CONTROL_FORCED, CONTROL_PRBS31,  # noqa: E402
+                       CONTROL_PRBS_ENABLE, CTLE_ERRORS, CTLE_ZERO, FORCED_CODE, LIMIT, PRBS_ERRORS, SEARCH_PARK,
                        SEARCH_WAIT, START_CODE, STATUS, TIMEOUT_CTLE, TIMEOUT_DCOC, TIMEOUT_FRONT,
                        TIMEOUT_SEARCH, TIMEOUT_SLICER0, TIMEOUT_SLICER1, TRAIN_CTLE, TRAIN_DCOC,
                        TRAIN_FRONT, TRAIN_HALTED, TRAIN_LOCKED, TRAIN_SEARCH, TRAIN_SLICER0,
@@ -492,3 +492,54 @@ async def case16_ctle_moves_default(dut):
     dut._log.info(f"case 16 keep: states {lane.train_states}, CTLE_ZERO {kept}, locked {status['locked']}")
     assert TRAIN_CTLE not in lane.train_states
     assert kept == 2 and status["locked"] == 1
+
+
+# Code written to CTLE_ZERO before a CTLE step that cannot measure, other than the reset code 01
+CTLE_WRITTEN_CODE = 2
+
+
+async def watch_checker(dut, locks):
+    """Record the training state at every lock of the PRBS checker."""
+    while True:
+        await RisingEdge(dut.logic_top.prbs_locked)
+        locks.append(int(dut.logic_top.train.state.value))
+
+
+async def unmeasured_ctle_case(dut, name, seed, control, **options):
+    """Train at a forced bias with a checker that cannot follow the data and check the CTLE step's flag."""
+    lane = Lane(dut, parameters(), power_dbm=-20.0, seed=seed, **options)
+    await reset(dut)
+    await write(dut, CTLE_ZERO, CTLE_WRITTEN_CODE)
+    locks = []
+    watcher = cocotb.start_soon(watch_checker(dut, locks))
+    await train(dut, lane, registers=[(FORCED_CODE, CTLE_FORCED_CODE), (CONTROL, control)])
+    watcher.cancel()
+    status = flags(await read(dut, STATUS))
+    code = await read(dut, CTLE_ZERO)
+    found = code_errors(await read(dut, CTLE_ERRORS))
+    dut._log.info(f"{name}: states {lane.train_states}, {lane.data_words} data cycles, checker locks {locks}, "
+                  f"CTLE_ZERO {code} (written {CTLE_WRITTEN_CODE}), errors {found}, locked {status['locked']}, "
+                  f"ctle_unmeasured {status['ctle_unmeasured']}, timeout_ctle {status['timeout_ctle']}, "
+                  f"bias code {status['bias_code']}")
+    assert TRAIN_CTLE in lane.train_states, "the CTLE step did not run"
+    assert lane.data_words > 0, "the lane drove no data in the CTLE step"
+    assert not locks, f"the checker locked in training states {locks}"
+    assert status["train_state"] == TRAIN_LOCKED and status["locked"] == 1, "training did not end LOCKED"
+    assert status["timeout_ctle"] == 0, "the CTLE step timed out"
+    assert status["ctle_unmeasured"] == 1, "the CTLE step measured nothing and raised no flag"
+    assert code == CTLE_WRITTEN_CODE, f"CTLE_ZERO {code}, not the written {CTLE_WRITTEN_CODE}"
+    assert status["bias_code"] == CTLE_FORCED_CODE
+
+
+@cocotb.test()
+async def case17_ctle_checker_off(dut):
+    """CTLE step on PRBS7 data with the checker off"""
+    await unmeasured_ctle_case(dut, "case 17 checker off", 71, CONTROL_FORCED, checker_off_data=True)
+
+
+@cocotb.test()
+async def case18_ctle_foreign_pattern(dut):
+    """CTLE step with the checker set to PRBS31 on PRBS7 data"""
+    await unmeasured_ctle_case(dut, "case 18 PRBS31 checker", 72,
+                               CONTROL_FORCED | CONTROL_PRBS_ENABLE | CONTROL_PRBS31)
+
