@@ -16,11 +16,13 @@ module rx_ctle #(
     input  logic [7:0]  held_code,
     input  logic [15:0] step_wait,
     input  logic [31:0] error_bits,
+    input  logic        checker_locked,
     output logic [7:0]  bias_code,
     output logic [1:0]  ctle_code,
     output logic [5:0]  trim_code,
     output logic [31:0] errors,
     output logic [1:0]  result,
+    output logic        unmeasured,
     output logic        busy,
     output logic        done
 );
@@ -44,6 +46,7 @@ module rx_ctle #(
     logic [9:0]        count;
     logic [9:0]        count_last;
     logic              failed;
+    logic              checker_seen;
     logic              scout_low;
     logic [15:0]       tally;
     logic signed [7:0] trim;
@@ -81,12 +84,16 @@ module rx_ctle #(
             if (errors[8 * k +: 8] < errors[8 * result +: 8]) result = 2'(k);
     end
 
+    // Every code saturated, so the tie kept the written code without a measurement
+    assign unmeasured = errors == 32'hFFFF_FFFF;
+
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             state      <= IDLE;
             phase      <= SCOUT;
             count      <= 10'd0;
             failed     <= 1'b0;
+            checker_seen <= 1'b0;
             scout_low  <= 1'b0;
             tally      <= 16'd0;
             trim       <= 8'sd0;
@@ -100,6 +107,9 @@ module rx_ctle #(
             bias_code  <= 8'd0;
         end else begin
             done <= 1'b0;
+            // Note a lock while data runs, not one left over into the bias wait
+            if (state != IDLE && state != HOLD && checker_locked) checker_seen <= 1'b1;
+
             if (abort) begin
                 state <= IDLE;
                 busy  <= 1'b0;
@@ -109,17 +119,18 @@ module rx_ctle #(
                 IDLE: begin
                     bias_code <= held_code;
                     if (start) begin
-                        busy       <= 1'b1;
-                        ctle_code  <= written_code;
-                        errors     <= 32'd0;
-                        phase      <= SCOUT;
-                        scout_low  <= 1'b0;
-                        start_trim <= 8'($signed(trained_trim));
-                        trim       <= 8'($signed(trained_trim));
-                        next_trim  <= start_high;
-                        count      <= 10'd0;
-                        hold_count <= 16'd0;
-                        state      <= HOLD;
+                        busy         <= 1'b1;
+                        ctle_code    <= written_code;
+                        errors       <= 32'd0;
+                        checker_seen <= 1'b0;
+                        phase        <= SCOUT;
+                        scout_low    <= 1'b0;
+                        start_trim   <= 8'($signed(trained_trim));
+                        trim         <= 8'($signed(trained_trim));
+                        next_trim    <= start_high;
+                        count        <= 10'd0;
+                        hold_count   <= 16'd0;
+                        state        <= HOLD;
                     end
                 end
 
@@ -134,10 +145,17 @@ module rx_ctle #(
                     end
                 end
 
-                // Count words, not time; an unlocked checker flags every bit
+                // Count words, not time, and errors only while the checker is locked. A word
+                // without lock saturates the count, since the checker drops its lock only on a
+                // word half wrong and cannot lock on wrong data.
                 COUNT: begin
-                    if (word_errors != 5'd0) failed <= 1'b1;
-                    if (tally < 16'hFFE0) tally <= tally + 16'(word_errors);
+                    if (!checker_locked) begin
+                        failed <= 1'b1;
+                        tally  <= 16'hFFE0;
+                    end else begin
+                        if (word_errors != 5'd0) failed <= 1'b1;
+                        if (tally < 16'hFFE0) tally <= tally + 16'(word_errors);
+                    end
                     count <= count + 10'd1;
                     if (count >= count_last) state <= DECIDE;
                 end
@@ -151,7 +169,14 @@ module rx_ctle #(
                     state <= RELOCK;
                     case (phase)
                         SCOUT: begin
-                            if (failed || scout_low && bias_code < 8'(BACKOFF_CODES)) begin
+                            // End at once with every code saturated when the checker has not
+                            // locked since the start, at the held code where the eye is widest
+                            if (!checker_seen) begin
+                                errors <= 32'hFFFF_FFFF;
+                                state  <= IDLE;
+                                busy   <= 1'b0;
+                                done   <= 1'b1;
+                            end else if (failed || scout_low && bias_code < 8'(BACKOFF_CODES)) begin
                                 phase     <= UPPER;
                                 ctle_code <= 2'd0;
                                 next_trim <= high_trim;

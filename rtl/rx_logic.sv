@@ -96,6 +96,7 @@ module rx_logic (
     logic        ctle_start;
     logic        ctle_abort;
     logic        ctle_done;
+    logic        ctle_unmeasured;
     logic [1:0]  ctle_trial;
     logic [5:0]  ctle_trim;
     logic [7:0]  ctle_bias;
@@ -103,6 +104,7 @@ module rx_logic (
     logic [1:0]  ctle_result;
     logic [31:0] error_bits;
     logic        flag_ctle;
+    logic        flag_ctle_unmeasured;
     logic        flag_dcoc;
     logic        flag_slicer0;
     logic        flag_slicer1;
@@ -121,7 +123,7 @@ module rx_logic (
         .load_dcoc, .load_slicer0, .load_slicer1, .load_front, .load_ctle, .trim_result(trim_code),
         .ctle_result, .ctle_errors,
         .locked, .no_limit, .flag_dcoc, .flag_slicer0, .flag_slicer1, .flag_front, .flag_ctle,
-        .flag_search(search_timed_out), .search_wait(search_waiting), .prbs_locked,
+        .flag_ctle_unmeasured, .flag_search(search_timed_out), .search_wait(search_waiting), .prbs_locked,
         .train_state, .bias_code, .prbs_errors
     );
 
@@ -153,19 +155,21 @@ module rx_logic (
     rx_train train (
         .clk(clk_word), .rst_n(rst_word_n),
         .start(train_start), .forced_mode, .timeout_dcoc, .timeout_slicer0, .timeout_slicer1,
-        .timeout_front, .timeout_ctle, .ctle_keep, .ctle_done, .trim_done, .search_waiting, .search_parked,
+        .timeout_front, .timeout_ctle, .ctle_keep, .ctle_done, .ctle_unmeasured, .trim_done, .search_waiting,
+        .search_parked,
         .state(train_state), .zero, .trim_start, .trim_abort, .trim_slicer,
         .trim_front(trim_front_step), .trim_odd,
         .search_start, .ctle_start, .ctle_abort, .load_ctle,
         .load_dcoc, .load_slicer0, .load_slicer1, .load_front,
-        .flag_dcoc, .flag_slicer0, .flag_slicer1, .flag_front, .flag_ctle, .locked
+        .flag_dcoc, .flag_slicer0, .flag_slicer1, .flag_front, .flag_ctle, .flag_ctle_unmeasured, .locked
     );
 
     rx_ctle ctle (
         .clk(clk_word), .rst_n(rst_word_n),
         .start(ctle_start), .abort(ctle_abort), .written_code(ctle_zero), .trained_trim(reg_trim_slicer0),
-        .held_code(forced_mode ? forced_code : search_code), .step_wait, .error_bits, .bias_code(ctle_bias), .ctle_code(ctle_trial), .trim_code(ctle_trim), .errors(ctle_errors),
-        .result(ctle_result), .busy(), .done(ctle_done)
+        .held_code(forced_mode ? forced_code : search_code), .step_wait, .error_bits,
+        .checker_locked(prbs_locked), .bias_code(ctle_bias), .ctle_code(ctle_trial), .trim_code(ctle_trim),
+        .errors(ctle_errors), .result(ctle_result), .unmeasured(ctle_unmeasured), .busy(), .done(ctle_done)
     );
 
     rx_deser deser (

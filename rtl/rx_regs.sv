@@ -48,6 +48,7 @@ module rx_regs (
     input  logic        flag_slicer1,
     input  logic        flag_front,
     input  logic        flag_ctle,
+    input  logic        flag_ctle_unmeasured,
     input  logic        flag_search,
     input  logic        search_wait,
     input  logic        prbs_locked,
@@ -192,7 +193,8 @@ module rx_regs (
             TRIM_DCOC:       rdata = {26'd0, trim_dcoc};
             TRIM_SLICER0:    rdata = {26'd0, trim_slicer0};
             TRIM_SLICER1:    rdata = {26'd0, trim_slicer1};
-            STATUS:          rdata = {8'd0, bias_code, 2'd0, flag_ctle, train_state[3], flag_front, train_state[2:0],
+            STATUS:          rdata = {8'd0, bias_code, 1'b0, flag_ctle_unmeasured, flag_ctle, train_state[3],
+                                      flag_front, train_state[2:0],
                                       prbs_locked, search_wait, flag_search, flag_slicer1,
                                       flag_slicer0, flag_dcoc, no_limit, locked};
             PRBS_ERRORS:     rdata = prbs_errors;

@@ -12,6 +12,7 @@ module rx_train (
     input  logic [23:0] timeout_ctle,
     input  logic        ctle_keep,
     input  logic        ctle_done,
+    input  logic        ctle_unmeasured,
     input  logic        trim_done,
     input  logic        search_waiting,
     input  logic        search_parked,
@@ -35,6 +36,7 @@ module rx_train (
     output logic        flag_slicer1,
     output logic        flag_front,
     output logic        flag_ctle,
+    output logic        flag_ctle_unmeasured,
     output logic        locked
 );
 
@@ -82,6 +84,7 @@ module rx_train (
             flag_slicer1 <= 1'b0;
             flag_front   <= 1'b0;
             flag_ctle    <= 1'b0;
+            flag_ctle_unmeasured <= 1'b0;
         end else begin
             trim_start   <= 1'b0;
             trim_abort   <= 1'b0;
@@ -106,6 +109,7 @@ module rx_train (
                 flag_slicer1 <= 1'b0;
                 flag_front   <= 1'b0;
                 flag_ctle    <= 1'b0;
+                flag_ctle_unmeasured <= 1'b0;
             end else if (trimming) begin
                 elapsed <= elapsed + 24'd1;
 
@@ -168,9 +172,11 @@ module rx_train (
                     state      <= HALTED;
                     ctle_abort <= 1'b1;
                     flag_ctle  <= 1'b1;
+                // Keep the written code and flag it when the step measured nothing
                 end else if (ctle_done) begin
-                    load_ctle <= 1'b1;
-                    state     <= LOCKED;
+                    load_ctle            <= !ctle_unmeasured;
+                    flag_ctle_unmeasured <= ctle_unmeasured;
+                    state                <= LOCKED;
                 end
             end
         end

@@ -31,7 +31,7 @@ def run_training(work_dir, params_path, seeds, power_dbm, breakdown=10.0, regist
     Each dict holds seed, finished, stop_code, search_time_us, trims (dcoc, front, slicer0, slicer1,
     signed), ctle_code, ctle_errors (slicer A errors that the CTLE step counted at each
     code), flags (locked, no_limit, timeout_dcoc, timeout_front, timeout_slicer0, timeout_slicer1,
-    timeout_search, timeout_ctle, search_wait), train_state, states [(time_us, state)] and
+    timeout_search, timeout_ctle, ctle_unmeasured, search_wait), train_state, states [(time_us, state)] and
     trace [(time_us, bias_code, reading in quarter LSB)], times from the training start.
     registers is a list of (address, value) written after reset. The PRBS7 checker is on. A crash, a missing seed or a
     seed that reaches neither LOCKED nor HALTED raises RuntimeError.

@@ -62,7 +62,7 @@ async def training(dut):
             "ctle_errors": code_errors(await read(dut, CTLE_ERRORS)),
             "flags": {name: status[name] for name in ("locked", "no_limit", "timeout_dcoc", "timeout_front",
                                                       "timeout_slicer0", "timeout_slicer1", "timeout_search",
-                                                      "timeout_ctle", "search_wait")},
+                                                      "timeout_ctle", "ctle_unmeasured", "search_wait")},
             "train_state": status["train_state"],
             "states": [((time - start) * 1e6, state) for time, state in lane.state_times if time >= start],
             "trace": [((time - start) * 1e6, code, reading) for time, code, reading in lane.readings
