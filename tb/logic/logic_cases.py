@@ -23,7 +23,7 @@ from logic_bus import (CEILING, CONTROL, CONTROL_CTLE_KEEP, CONTROL_FORCED, CONT
                        TIMEOUT_SEARCH, TIMEOUT_SLICER0, TIMEOUT_SLICER1, TRAIN_CTLE, TRAIN_DCOC,
                        TRAIN_FRONT, TRAIN_HALTED, TRAIN_LOCKED, TRAIN_SEARCH, TRAIN_SLICER0,
                        TRAIN_SLICER1, TRIM_DCOC, TRIM_FRONT, TRIM_SLICER0, TRIM_SLICER1,
-                       code_errors, flags, read, reset, train, write)
+                       code_errors, flags, now_s, read, reset, train, write)
 from model import apd, ber  # noqa: E402
 from rxlane.trim import binary_trim  # noqa: E402
 
@@ -543,3 +543,89 @@ async def case18_ctle_foreign_pattern(dut):
     await unmeasured_ctle_case(dut, "case 18 PRBS31 checker", 72,
                                CONTROL_FORCED | CONTROL_PRBS_ENABLE | CONTROL_PRBS31)
 
+
+FORCED_EXIT_CODE = 201
+
+
+async def wait_for_state(dut, states, limit_us):
+    """Wait for one of the training states, at most limit_us."""
+    start = now_s()
+    while now_s() - start < limit_us * 1e-6 and int(dut.logic_top.train.state.value) not in states:
+        await Timer(1, "us")
+
+
+async def forced_step(dut, lane, name, control):
+    """Write CONTROL, wait 10 ns and return STATUS with the first bias code set after the write."""
+    codes = len(lane.codes)
+    await write(dut, CONTROL, control)
+    await Timer(10, "ns")
+    status = flags(await read(dut, STATUS))
+    first = lane.codes[codes][1] if len(lane.codes) > codes else None
+    search = int(dut.logic_top.search.state.value)
+    dut._log.info(f"case 19 {name}: bias code {status['bias_code']} (first set {first}), train state "
+                  f"{status['train_state']}, locked {status['locked']}, search_wait {status['search_wait']}, "
+                  f"search state {search}")
+    return status, first, search
+
+
+@cocotb.test()
+async def case19_forced_mode_exit(dut):
+    """Forced-bias mode left after lock and during the CTLE step, and entered after lock and during a search"""
+    corner = parameters()
+    lane = Lane(dut, corner, power_dbm=-20.0, seed=73)
+    await reset(dut)
+    start_code = model_first_limit_code(corner, lane.power_w, await read(dut, LIMIT))
+    await train(dut, lane, registers=[(START_CODE, start_code), (FORCED_CODE, FORCED_EXIT_CODE),
+                                      (CONTROL, CONTROL_FORCED)])
+    status = flags(await read(dut, STATUS))
+    dut._log.info(f"case 19 forced training: states {lane.train_states}, bias code {status['bias_code']}, "
+                  f"locked {status['locked']}, start code {start_code}")
+    assert status["train_state"] == TRAIN_LOCKED and status["bias_code"] == FORCED_EXIT_CODE
+
+    # Leave after lock: the search starts again from START_CODE and the lane is unlocked until it waits
+    states = len(lane.train_states)
+    status, first, _ = await forced_step(dut, lane, "left after lock", 0)
+    assert status["locked"] == 0, "still locked after leaving forced mode"
+    assert status["train_state"] == TRAIN_SEARCH and status["search_wait"] == 0
+    assert first == start_code - 4, f"first bias code {first}, not START_CODE minus 4 ({start_code - 4})"
+    await wait_for_state(dut, (TRAIN_LOCKED, TRAIN_HALTED), 300)
+    status = flags(await read(dut, STATUS))
+    stop = int(dut.logic_top.search_code.value)
+    dut._log.info(f"case 19 search again: states {lane.train_states[states:]}, stop code {stop}, "
+                  f"bias code {status['bias_code']}, locked {status['locked']}, search_wait {status['search_wait']}, "
+                  f"M_opt code {optimum(lane):.2f}")
+    assert lane.train_states[states:] == [TRAIN_SEARCH, TRAIN_CTLE, TRAIN_LOCKED]
+    assert status["locked"] == 1 and status["search_wait"] == 1 and status["bias_code"] == stop
+    assert abs(stop - optimum(lane)) <= 2.0
+
+    # Enter after lock: the bias moves at once, the lane stays locked and the search stops
+    status, _, search = await forced_step(dut, lane, "entered after lock", CONTROL_FORCED)
+    assert status["bias_code"] == FORCED_EXIT_CODE
+    assert status["train_state"] == TRAIN_LOCKED and status["locked"] == 1
+    assert status["search_wait"] == 0 and search == 0, "the search still waits in forced mode"
+
+    # Enter during a search: the search stops and the CTLE step runs at the forced code
+    await write(dut, CONTROL, 0)
+    await Timer(10, "us")
+    states = len(lane.train_states)
+    status, _, search = await forced_step(dut, lane, "entered during a search", CONTROL_FORCED)
+    assert status["bias_code"] == FORCED_EXIT_CODE
+    assert status["train_state"] == TRAIN_CTLE and status["locked"] == 0
+    assert status["search_wait"] == 0 and search == 0, "the search did not stop"
+    await wait_for_state(dut, (TRAIN_LOCKED, TRAIN_HALTED), 50)
+    status = flags(await read(dut, STATUS))
+    dut._log.info(f"case 19 after the CTLE step: states {lane.train_states[states:]}, bias code "
+                  f"{status['bias_code']}, locked {status['locked']}, search_wait {status['search_wait']}")
+    assert lane.train_states[states:] == [TRAIN_CTLE, TRAIN_LOCKED]
+    assert status["locked"] == 1 and status["bias_code"] == FORCED_EXIT_CODE and status["search_wait"] == 0
+
+    # Leave during the CTLE step of a forced code
+    await write(dut, CONTROL, 0)
+    await Timer(10, "us")
+    await forced_step(dut, lane, "entered during a search again", CONTROL_FORCED)
+    await Timer(1, "us")
+    assert int(dut.logic_top.train.state.value) == TRAIN_CTLE
+    status, first, _ = await forced_step(dut, lane, "left during the CTLE step", 0)
+    assert status["train_state"] == TRAIN_SEARCH and status["locked"] == 0 and status["search_wait"] == 0
+    assert first == start_code - 4, f"first bias code {first}, not START_CODE minus 4 ({start_code - 4})"
+    assert int(dut.logic_top.ctle.state.value) == 0, "the CTLE step did not stop"
