@@ -4,6 +4,7 @@ module rx_bias_search (
     input  logic        clk,
     input  logic        rst_n,
     input  logic        start,
+    input  logic        abort,
     input  logic [7:0]  start_code,
     input  logic [9:0]  limit,
     input  logic [8:0]  ceiling,
@@ -137,6 +138,10 @@ module rx_bias_search (
                 elapsed          <= 24'd0;
                 no_limit         <= 1'b0;
                 timed_out        <= 1'b0;
+
+            // Stop where the search is, for forced mode
+            end else if (abort) begin
+                state <= IDLE;
             end else if (state == SETTLE || state == READ || state == DECIDE) begin
                 elapsed <= elapsed + 24'd1;
 

@@ -113,26 +113,26 @@ module rx_ctle #(
             if (abort) begin
                 state <= IDLE;
                 busy  <= 1'b0;
+
+            // Start again from any state, at the held code
+            end else if (start) begin
+                bias_code    <= held_code;
+                busy         <= 1'b1;
+                ctle_code    <= written_code;
+                errors       <= 32'd0;
+                checker_seen <= 1'b0;
+                phase        <= SCOUT;
+                scout_low    <= 1'b0;
+                start_trim   <= 8'($signed(trained_trim));
+                trim         <= 8'($signed(trained_trim));
+                next_trim    <= start_high;
+                count        <= 10'd0;
+                hold_count   <= 16'd0;
+                state        <= HOLD;
             end else case (state)
                 // Follow the held code, so that the lane's bias does not move when the
                 // training state hands the bias to this step
-                IDLE: begin
-                    bias_code <= held_code;
-                    if (start) begin
-                        busy         <= 1'b1;
-                        ctle_code    <= written_code;
-                        errors       <= 32'd0;
-                        checker_seen <= 1'b0;
-                        phase        <= SCOUT;
-                        scout_low    <= 1'b0;
-                        start_trim   <= 8'($signed(trained_trim));
-                        trim         <= 8'($signed(trained_trim));
-                        next_trim    <= start_high;
-                        count        <= 10'd0;
-                        hold_count   <= 16'd0;
-                        state        <= HOLD;
-                    end
-                end
+                IDLE: bias_code <= held_code;
 
                 // Let the code or trim reach the checker and the checker relock
                 SETTLE: begin

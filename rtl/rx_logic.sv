@@ -81,6 +81,8 @@ module rx_logic (
     logic        trim_front_step;
     logic        trim_odd;
     logic        search_start;
+    logic        search_abort;
+    logic        forced_bias;
     logic [7:0]  search_code;
     logic [2:0]  search_state;
     logic        search_waiting;
@@ -146,7 +148,7 @@ module rx_logic (
 
     rx_bias_search search (
         .clk(clk_word), .rst_n(rst_word_n),
-        .start(search_start), .start_code, .limit, .ceiling, .step_wait,
+        .start(search_start), .abort(search_abort), .start_code, .limit, .ceiling, .step_wait,
         .timeout(timeout_search), .reading_done, .reading,
         .reading_start(search_reading_start), .bias_code(search_code), .state(search_state),
         .waiting(search_waiting), .parked(search_parked), .no_limit, .timed_out(search_timed_out)
@@ -159,7 +161,7 @@ module rx_logic (
         .search_parked,
         .state(train_state), .zero, .trim_start, .trim_abort, .trim_slicer,
         .trim_front(trim_front_step), .trim_odd,
-        .search_start, .ctle_start, .ctle_abort, .load_ctle,
+        .search_start, .search_abort, .forced_bias, .ctle_start, .ctle_abort, .load_ctle,
         .load_dcoc, .load_slicer0, .load_slicer1, .load_front,
         .flag_dcoc, .flag_slicer0, .flag_slicer1, .flag_front, .flag_ctle, .flag_ctle_unmeasured, .locked
     );
@@ -167,7 +169,7 @@ module rx_logic (
     rx_ctle ctle (
         .clk(clk_word), .rst_n(rst_word_n),
         .start(ctle_start), .abort(ctle_abort), .written_code(ctle_zero), .trained_trim(reg_trim_slicer0),
-        .held_code(forced_mode ? forced_code : search_code), .step_wait, .error_bits,
+        .held_code(forced_bias ? forced_code : search_code), .step_wait, .error_bits,
         .checker_locked(prbs_locked), .bias_code(ctle_bias), .ctle_code(ctle_trial), .trim_code(ctle_trim),
         .errors(ctle_errors), .result(ctle_result), .unmeasured(ctle_unmeasured), .busy(), .done(ctle_done)
     );
@@ -195,6 +197,6 @@ module rx_logic (
     // lower than its first code must never read lpf below the trimmed level, where the sink
     // would clamp at zero and inflate the second difference.
     assign bias_code = train_state == 4'd7 ? 8'd0 : train_state == 4'd8 ? ctle_bias
-                     : forced_mode ? forced_code : search_code;
+                     : forced_bias ? forced_code : search_code;
 
 endmodule

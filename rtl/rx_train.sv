@@ -24,6 +24,8 @@ module rx_train (
     output logic        trim_front,
     output logic        trim_odd,
     output logic        search_start,
+    output logic        search_abort,
+    output logic        forced_bias,
     output logic        ctle_start,
     output logic        ctle_abort,
     output logic        load_ctle,
@@ -53,6 +55,9 @@ module rx_train (
     logic [23:0] elapsed;
     logic [23:0] step_timeout;
     logic        trimming;
+    logic        was_forced;
+    logic        forced_entered;
+    logic        forced_left;
 
     // Release zero for the front-end trim, which reads the closed loop
     assign trimming     = state == DCOC || state == FRONT || state == SLICER0 || state == SLICER1;
@@ -65,6 +70,10 @@ module rx_train (
                         : state == SLICER0 ? timeout_slicer0 : timeout_slicer1;
     assign locked       = state == LOCKED;
 
+    // Forced mode entered during the search or the CTLE step, or left during the CTLE step or after lock
+    assign forced_entered = forced_mode && !was_forced && (state == SEARCH || state == CTLE);
+    assign forced_left    = !forced_mode && was_forced && (state == CTLE || state == LOCKED);
+
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             state        <= IDLE;
@@ -72,6 +81,9 @@ module rx_train (
             trim_start   <= 1'b0;
             trim_abort   <= 1'b0;
             search_start <= 1'b0;
+            search_abort <= 1'b0;
+            forced_bias  <= 1'b0;
+            was_forced   <= 1'b0;
             ctle_start   <= 1'b0;
             ctle_abort   <= 1'b0;
             load_ctle    <= 1'b0;
@@ -89,6 +101,8 @@ module rx_train (
             trim_start   <= 1'b0;
             trim_abort   <= 1'b0;
             search_start <= 1'b0;
+            forced_bias  <= forced_mode;
+            was_forced   <= forced_mode;
             ctle_start   <= 1'b0;
             ctle_abort   <= 1'b0;
             load_ctle    <= 1'b0;
@@ -96,6 +110,10 @@ module rx_train (
             load_slicer0 <= 1'b0;
             load_slicer1 <= 1'b0;
             load_front   <= 1'b0;
+
+            // Stop the search on entering forced mode, so that search_wait reads 1 only while
+            // the bias is the search's code
+            search_abort <= forced_mode && !was_forced;
 
             // Restart from any state
             if (start) begin
@@ -109,6 +127,25 @@ module rx_train (
                 flag_slicer1 <= 1'b0;
                 flag_front   <= 1'b0;
                 flag_ctle    <= 1'b0;
+                flag_ctle_unmeasured <= 1'b0;
+
+            // Search again from the start code on leaving forced mode. The bias stays at the
+            // forced code until the search has taken its start, so it never shows the search's
+            // stale code.
+            end else if (forced_left) begin
+                state                <= SEARCH;
+                search_start         <= 1'b1;
+                forced_bias          <= 1'b1;
+                ctle_abort           <= state == CTLE;
+                flag_ctle_unmeasured <= 1'b0;
+
+            // Stop the search or the CTLE step on entering forced mode, and try the CTLE codes at
+            // the forced code as a training in forced mode does
+            end else if (forced_entered) begin
+                state                <= ctle_keep ? LOCKED : CTLE;
+                ctle_start           <= !ctle_keep;
+                ctle_abort           <= ctle_keep && state == CTLE;
+                elapsed              <= 24'd0;
                 flag_ctle_unmeasured <= 1'b0;
             end else if (trimming) begin
                 elapsed <= elapsed + 24'd1;
