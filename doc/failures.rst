@@ -1701,6 +1701,33 @@ load), against 0.864 UI and 284.2 mV (288.2 mV) in the earlier run at code 01, s
 trained code narrows the eye and lowers it too. A step that weighs the width needs a sampling
 phase that training can move, which the lane does not have.
 
+CTLE step counted with the checker unlocked
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the PRBS checker off, as at reset, or set to PRBS31 on PRBS7 data, the checker never
+locked, every count of the CTLE step saturated at 255 and the tie kept the written code.
+Training ended LOCKED with no flag (``case17_ctle_checker_off`` and
+``case18_ctle_foreign_pattern`` of the logic bench at commit 325d450). ``rx_ctle`` now counts
+errors only while the checker is locked, and a word without lock saturates its count. A step
+whose checker has not locked by the end of its first count ends there, after about 1 600 word
+cycles instead of about 6 000. When every code stands at 255 the step keeps the written code and
+training ends LOCKED with ``ctle_unmeasured`` (STATUS bit 14) set. Both cases pass at commit
+170385c.
+
+Forced mode left while locked
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Leaving forced mode after a training in forced mode set the bias to the search's code, 0 after
+reset, while STATUS still read locked (``case19_forced_mode_exit`` at commit 7fbc73f). Forced
+mode entered during a search left the search stepping its own code on the constant ``lpf`` of
+the forced code. At -20 dBm it climbed past code 255 and training ended HALTED with
+``no_limit`` set (a run outside the bench, not kept). Leaving forced mode during the CTLE step
+or after lock now starts the search again from START_CODE, with locked clear until the search
+waits, and the CTLE step follows unless CONTROL bit 3 is set. The bias stays at the forced code
+until the search has taken its first code. Entering forced mode stops the search, and during
+the search or the CTLE step it runs the CTLE step at the forced code. The case passes at commit
+e8e0407.
+
 Model
 -----
 
