@@ -81,6 +81,8 @@ module rx_logic (
     logic        trim_front_step;
     logic        trim_odd;
     logic        search_start;
+    logic        search_abort;
+    logic        forced_bias;
     logic [7:0]  search_code;
     logic [2:0]  search_state;
     logic        search_waiting;
@@ -97,6 +99,7 @@ module rx_logic (
     logic        ctle_start;
     logic        ctle_abort;
     logic        ctle_done;
+    logic        ctle_unmeasured;
     logic [1:0]  ctle_trial;
     logic [5:0]  ctle_trim;
     logic [7:0]  ctle_bias;
@@ -104,6 +107,7 @@ module rx_logic (
     logic [1:0]  ctle_result;
     logic [31:0] error_bits;
     logic        flag_ctle;
+    logic        flag_ctle_unmeasured;
     logic        flag_dcoc;
     logic        flag_slicer0;
     logic        flag_slicer1;
@@ -122,7 +126,8 @@ module rx_logic (
         .load_dcoc, .load_slicer0, .load_slicer1, .load_front, .load_ctle, .trim_result(trim_code),
         .ctle_result, .ctle_errors,
         .locked, .no_limit, .flag_dcoc, .flag_slicer0, .flag_slicer1, .flag_front, .flag_ctle,
-        .flag_search(search_timed_out), .search_wait(search_waiting), .ceiling_stop, .prbs_locked,
+        .flag_ctle_unmeasured, .flag_search(search_timed_out), .search_wait(search_waiting), .ceiling_stop,
+        .prbs_locked,
         .train_state, .bias_code, .prbs_errors
     );
 
@@ -145,7 +150,7 @@ module rx_logic (
 
     rx_bias_search search (
         .clk(clk_word), .rst_n(rst_word_n),
-        .start(search_start), .start_code, .limit, .ceiling, .step_wait,
+        .start(search_start), .abort(search_abort), .start_code, .limit, .ceiling, .step_wait,
         .timeout(timeout_search), .reading_done, .reading,
         .reading_start(search_reading_start), .bias_code(search_code), .state(search_state),
         .waiting(search_waiting), .parked(search_parked), .no_limit, .timed_out(search_timed_out),
@@ -155,19 +160,21 @@ module rx_logic (
     rx_train train (
         .clk(clk_word), .rst_n(rst_word_n),
         .start(train_start), .forced_mode, .timeout_dcoc, .timeout_slicer0, .timeout_slicer1,
-        .timeout_front, .timeout_ctle, .ctle_keep, .ctle_done, .trim_done, .search_waiting, .search_parked,
+        .timeout_front, .timeout_ctle, .ctle_keep, .ctle_done, .ctle_unmeasured, .trim_done, .search_waiting,
+        .search_parked,
         .state(train_state), .zero, .trim_start, .trim_abort, .trim_slicer,
         .trim_front(trim_front_step), .trim_odd,
-        .search_start, .ctle_start, .ctle_abort, .load_ctle,
+        .search_start, .search_abort, .forced_bias, .ctle_start, .ctle_abort, .load_ctle,
         .load_dcoc, .load_slicer0, .load_slicer1, .load_front,
-        .flag_dcoc, .flag_slicer0, .flag_slicer1, .flag_front, .flag_ctle, .locked
+        .flag_dcoc, .flag_slicer0, .flag_slicer1, .flag_front, .flag_ctle, .flag_ctle_unmeasured, .locked
     );
 
     rx_ctle ctle (
         .clk(clk_word), .rst_n(rst_word_n),
         .start(ctle_start), .abort(ctle_abort), .written_code(ctle_zero), .trained_trim(reg_trim_slicer0),
-        .held_code(forced_mode ? forced_code : search_code), .step_wait, .error_bits, .bias_code(ctle_bias), .ctle_code(ctle_trial), .trim_code(ctle_trim), .errors(ctle_errors),
-        .result(ctle_result), .busy(), .done(ctle_done)
+        .held_code(forced_bias ? forced_code : search_code), .step_wait, .error_bits,
+        .checker_locked(prbs_locked), .bias_code(ctle_bias), .ctle_code(ctle_trial), .trim_code(ctle_trim),
+        .errors(ctle_errors), .result(ctle_result), .unmeasured(ctle_unmeasured), .busy(), .done(ctle_done)
     );
 
     rx_deser deser (
@@ -193,6 +200,6 @@ module rx_logic (
     // lower than its first code must never read lpf below the trimmed level, where the sink
     // would clamp at zero and inflate the second difference.
     assign bias_code = train_state == 4'd7 ? 8'd0 : train_state == 4'd8 ? ctle_bias
-                     : forced_mode ? forced_code : search_code;
+                     : forced_bias ? forced_code : search_code;
 
 endmodule

@@ -17,13 +17,13 @@ for path in (str(ROOT), str(HERE)):
 
 import lane_model  # noqa: E402
 from lane_model import Lane, model_first_limit_code, model_reading, signed  # noqa: E402
-from logic_bus import (CEILING, CONTROL, CONTROL_CTLE_KEEP, CONTROL_PRBS_ENABLE,  # noqa: E402
-                       CTLE_ERRORS, CTLE_ZERO, FORCED_CODE, LIMIT, PRBS_ERRORS, SEARCH_PARK,
+from logic_bus import (CEILING, CONTROL, CONTROL_CTLE_KEEP, CONTROL_FORCED, CONTROL_PRBS31,  # noqa: E402
+                       CONTROL_PRBS_ENABLE, CTLE_ERRORS, CTLE_ZERO, FORCED_CODE, LIMIT, PRBS_ERRORS, SEARCH_PARK,
                        SEARCH_WAIT, START_CODE, STATUS, TIMEOUT_CTLE, TIMEOUT_DCOC, TIMEOUT_FRONT,
                        TIMEOUT_SEARCH, TIMEOUT_SLICER0, TIMEOUT_SLICER1, TRAIN_CTLE, TRAIN_DCOC,
                        TRAIN_FRONT, TRAIN_HALTED, TRAIN_LOCKED, TRAIN_SEARCH, TRAIN_SLICER0,
                        TRAIN_SLICER1, TRIM_DCOC, TRIM_FRONT, TRIM_SLICER0, TRIM_SLICER1,
-                       code_errors, flags, read, reset, train, write)
+                       code_errors, flags, now_s, read, reset, train, write)
 from model import apd, ber, lpf  # noqa: E402
 from rxlane.trim import binary_trim  # noqa: E402
 
@@ -492,6 +492,143 @@ async def case16_ctle_moves_default(dut):
     dut._log.info(f"case 16 keep: states {lane.train_states}, CTLE_ZERO {kept}, locked {status['locked']}")
     assert TRAIN_CTLE not in lane.train_states
     assert kept == 2 and status["locked"] == 1
+
+
+# Code written to CTLE_ZERO before a CTLE step that cannot measure, other than the reset code 01
+CTLE_WRITTEN_CODE = 2
+
+
+async def watch_checker(dut, locks):
+    """Record the training state at every lock of the PRBS checker."""
+    while True:
+        await RisingEdge(dut.logic_top.prbs_locked)
+        locks.append(int(dut.logic_top.train.state.value))
+
+
+async def unmeasured_ctle_case(dut, name, seed, control, **options):
+    """Train at a forced bias with a checker that cannot follow the data and check the CTLE step's flag."""
+    lane = Lane(dut, parameters(), power_dbm=-20.0, seed=seed, **options)
+    await reset(dut)
+    await write(dut, CTLE_ZERO, CTLE_WRITTEN_CODE)
+    locks = []
+    watcher = cocotb.start_soon(watch_checker(dut, locks))
+    await train(dut, lane, registers=[(FORCED_CODE, CTLE_FORCED_CODE), (CONTROL, control)])
+    watcher.cancel()
+    status = flags(await read(dut, STATUS))
+    code = await read(dut, CTLE_ZERO)
+    found = code_errors(await read(dut, CTLE_ERRORS))
+    dut._log.info(f"{name}: states {lane.train_states}, {lane.data_words} data cycles, checker locks {locks}, "
+                  f"CTLE_ZERO {code} (written {CTLE_WRITTEN_CODE}), errors {found}, locked {status['locked']}, "
+                  f"ctle_unmeasured {status['ctle_unmeasured']}, timeout_ctle {status['timeout_ctle']}, "
+                  f"bias code {status['bias_code']}")
+    assert TRAIN_CTLE in lane.train_states, "the CTLE step did not run"
+    assert lane.data_words > 0, "the lane drove no data in the CTLE step"
+    assert not locks, f"the checker locked in training states {locks}"
+    assert status["train_state"] == TRAIN_LOCKED and status["locked"] == 1, "training did not end LOCKED"
+    assert status["timeout_ctle"] == 0, "the CTLE step timed out"
+    assert status["ctle_unmeasured"] == 1, "the CTLE step measured nothing and raised no flag"
+    assert code == CTLE_WRITTEN_CODE, f"CTLE_ZERO {code}, not the written {CTLE_WRITTEN_CODE}"
+    assert status["bias_code"] == CTLE_FORCED_CODE
+
+
+@cocotb.test()
+async def case17_ctle_checker_off(dut):
+    """CTLE step on PRBS7 data with the checker off"""
+    await unmeasured_ctle_case(dut, "case 17 checker off", 71, CONTROL_FORCED, checker_off_data=True)
+
+
+@cocotb.test()
+async def case18_ctle_foreign_pattern(dut):
+    """CTLE step with the checker set to PRBS31 on PRBS7 data"""
+    await unmeasured_ctle_case(dut, "case 18 PRBS31 checker", 72,
+                               CONTROL_FORCED | CONTROL_PRBS_ENABLE | CONTROL_PRBS31)
+
+
+FORCED_EXIT_CODE = 201
+
+
+async def wait_for_state(dut, states, limit_us):
+    """Wait for one of the training states, at most limit_us."""
+    start = now_s()
+    while now_s() - start < limit_us * 1e-6 and int(dut.logic_top.train.state.value) not in states:
+        await Timer(1, "us")
+
+
+async def forced_step(dut, lane, name, control):
+    """Write CONTROL, wait 10 ns and return STATUS with the first bias code set after the write."""
+    codes = len(lane.codes)
+    await write(dut, CONTROL, control)
+    await Timer(10, "ns")
+    status = flags(await read(dut, STATUS))
+    first = lane.codes[codes][1] if len(lane.codes) > codes else None
+    search = int(dut.logic_top.search.state.value)
+    dut._log.info(f"case 19 {name}: bias code {status['bias_code']} (first set {first}), train state "
+                  f"{status['train_state']}, locked {status['locked']}, search_wait {status['search_wait']}, "
+                  f"search state {search}")
+    return status, first, search
+
+
+@cocotb.test()
+async def case19_forced_mode_exit(dut):
+    """Forced-bias mode left after lock and during the CTLE step, and entered after lock and during a search"""
+    corner = parameters()
+    lane = Lane(dut, corner, power_dbm=-20.0, seed=73)
+    await reset(dut)
+    start_code = model_first_limit_code(corner, lane.power_w, await read(dut, LIMIT))
+    await train(dut, lane, registers=[(START_CODE, start_code), (FORCED_CODE, FORCED_EXIT_CODE),
+                                      (CONTROL, CONTROL_FORCED)])
+    status = flags(await read(dut, STATUS))
+    dut._log.info(f"case 19 forced training: states {lane.train_states}, bias code {status['bias_code']}, "
+                  f"locked {status['locked']}, start code {start_code}")
+    assert status["train_state"] == TRAIN_LOCKED and status["bias_code"] == FORCED_EXIT_CODE
+
+    # Leave after lock: the search starts again from START_CODE and the lane is unlocked until it waits
+    states = len(lane.train_states)
+    status, first, _ = await forced_step(dut, lane, "left after lock", 0)
+    assert status["locked"] == 0, "still locked after leaving forced mode"
+    assert status["train_state"] == TRAIN_SEARCH and status["search_wait"] == 0
+    assert first == start_code - 4, f"first bias code {first}, not START_CODE minus 4 ({start_code - 4})"
+    await wait_for_state(dut, (TRAIN_LOCKED, TRAIN_HALTED), 300)
+    status = flags(await read(dut, STATUS))
+    stop = int(dut.logic_top.search_code.value)
+    dut._log.info(f"case 19 search again: states {lane.train_states[states:]}, stop code {stop}, "
+                  f"bias code {status['bias_code']}, locked {status['locked']}, search_wait {status['search_wait']}, "
+                  f"M_opt code {optimum(lane):.2f}")
+    assert lane.train_states[states:] == [TRAIN_SEARCH, TRAIN_CTLE, TRAIN_LOCKED]
+    assert status["locked"] == 1 and status["search_wait"] == 1 and status["bias_code"] == stop
+    assert abs(stop - optimum(lane)) <= 2.0
+
+    # Enter after lock: the bias moves at once, the lane stays locked and the search stops
+    status, _, search = await forced_step(dut, lane, "entered after lock", CONTROL_FORCED)
+    assert status["bias_code"] == FORCED_EXIT_CODE
+    assert status["train_state"] == TRAIN_LOCKED and status["locked"] == 1
+    assert status["search_wait"] == 0 and search == 0, "the search still waits in forced mode"
+
+    # Enter during a search: the search stops and the CTLE step runs at the forced code
+    await write(dut, CONTROL, 0)
+    await Timer(10, "us")
+    states = len(lane.train_states)
+    status, _, search = await forced_step(dut, lane, "entered during a search", CONTROL_FORCED)
+    assert status["bias_code"] == FORCED_EXIT_CODE
+    assert status["train_state"] == TRAIN_CTLE and status["locked"] == 0
+    assert status["search_wait"] == 0 and search == 0, "the search did not stop"
+    await wait_for_state(dut, (TRAIN_LOCKED, TRAIN_HALTED), 50)
+    status = flags(await read(dut, STATUS))
+    dut._log.info(f"case 19 after the CTLE step: states {lane.train_states[states:]}, bias code "
+                  f"{status['bias_code']}, locked {status['locked']}, search_wait {status['search_wait']}")
+    assert lane.train_states[states:] == [TRAIN_CTLE, TRAIN_LOCKED]
+    assert status["locked"] == 1 and status["bias_code"] == FORCED_EXIT_CODE and status["search_wait"] == 0
+
+    # Leave during the CTLE step of a forced code
+    await write(dut, CONTROL, 0)
+    await Timer(10, "us")
+    await forced_step(dut, lane, "entered during a search again", CONTROL_FORCED)
+    await Timer(1, "us")
+    assert int(dut.logic_top.train.state.value) == TRAIN_CTLE
+    status, first, _ = await forced_step(dut, lane, "left during the CTLE step", 0)
+    assert status["train_state"] == TRAIN_SEARCH and status["locked"] == 0 and status["search_wait"] == 0
+    assert first == start_code - 4, f"first bias code {first}, not START_CODE minus 4 ({start_code - 4})"
+    assert int(dut.logic_top.ctle.state.value) == 0, "the CTLE step did not stop"
 
 
 # Sink range of the offset loop at the TIA input
