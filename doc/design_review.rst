@@ -266,16 +266,26 @@ faults between the parts.
      - Pending: pulses from large-signal runs at the rated powers and their searched codes.
      - Pending (``review_rated_pulses`` in ``signoff/pending``).
    * - S5
-     - The CTLE step counted errors whether or not the checker was locked.
+     - The CTLE step counted errors whether or not the checker was locked, so with the checker off or on a
+       pattern it did not follow every count saturated, the tie kept the written code and training ended
+       locked with no flag.
      - A step that measured nothing reported success
-     - Pending in this table until the case below passes.
-     - ``logic`` cases 17 and 18.
+     - ``rx_ctle`` counts only while the checker is locked and ends at the first count if it never locks.
+       When every code saturates it keeps the written code and sets STATUS bit 14, and training ends locked
+       with the flag raised.
+     - ``logic`` cases 17 (``case17_ctle_checker_off``) and 18 (``case18_ctle_foreign_pattern``, PRBS31
+       checker on PRBS7 data): on the RTL of commit 163421b every count was 255 and no flag was raised,
+       after the fix the flag is set and CTLE_ZERO keeps its written 2.
    * - S6
      - Leaving forced-bias mode while locked drove the bias to the search's stale code with STATUS still
        locked.
      - Wrong state, link lost with no flag
-     - Pending in this table until the case below passes.
-     - ``logic`` case 19.
+     - Leaving forced mode during the CTLE step or after lock starts the search again from START_CODE and
+       clears locked until it waits again. Entering it stops the search at once and moves the bias to
+       FORCED_CODE.
+     - ``logic`` case 19 (``case19_forced_mode_exit``): on the RTL of commit 163421b the bias went to code 0
+       still locked and no search started, after the fix the search restarts at START_CODE minus 4 and locks
+       again at 252.
    * - S7
      - No transistor lane run is a die.
      - Die-level faults between trims stay unseen

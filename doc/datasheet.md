@@ -59,6 +59,32 @@ the searched code when the step ends, and CONTROL bit 3 skips the step and keeps
 training trace from the model bench at typical is in `training_tt.png`
 (`signoff sim signoff/lane.toml model --corner tt`).
 
+## Forced-bias mode
+
+CONTROL bit 0 holds the bias at FORCED_CODE in place of the searched code. A training started in forced mode
+skips the search and runs the CTLE step at the forced code. Setting the bit at any time stops the search
+(STATUS bit 6 reads 0) and moves the bias to FORCED_CODE within two `clk_word` cycles. If it is set during
+the search or the CTLE step, the CTLE step runs at the forced code, or with CONTROL bit 3 set the lane locks
+at once. If it is set after lock, the lane stays locked with its trims and CTLE code.
+
+Clearing the bit during the CTLE step or after lock starts the search again from START_CODE. Locked then
+reads 0 and the training state reads 4 until the search reaches WAIT, and the CTLE step follows as in a
+normal training unless CONTROL bit 3 is set. The bias stays at FORCED_CODE until the search sets its first
+code, START_CODE minus 4. Clearing the bit during the trims takes effect when the trims end, where the search
+follows them. A halted or idle lane does not search until training is started again.
+
+## CTLE step flag
+
+The CTLE step counts errors only while the PRBS checker is locked, and a count with any word out of lock
+stands at 255. If the checker has not locked by the end of the first count at the held bias, the step ends
+there, about 3 µs after it began. If every code stands at 255, the step has measured nothing. CTLE_ZERO then
+keeps the written code, CTLE_ERRORS reads 255 at every code, STATUS bit 14 is set, and training ends locked.
+It ends locked rather than halted because the trims and the searched bias are good, and the written code is
+the code that the lane would run without the step. A halt would drop a working link, for example one trained
+on live traffic or with the checker off as at reset. If you need a trained CTLE code, check bit 14 after lock
+and train again with CONTROL bit 2 set and the far end sending the pattern of bit 1. The flag clears when
+training starts and when forced mode is entered or left.
+
 ## Search limit
 
 At the code of M_opt the product P·M³ equals i_n²/(q·k·R·B_n), so the second difference of the
@@ -353,7 +379,7 @@ The logic's register port is at `clk_word`. Addresses are word addresses.
 
 | Address | Register | Reset | Function |
 |---|---|---|---|
-| 0 | CONTROL | 0 | Bit 0 forced-bias mode, bit 1 PRBS31 in place of PRBS7, bit 2 enables the PRBS generator and checker (they hold while it is clear), bit 3 keeps the written CTLE code and skips the CTLE step, bit 8 starts training |
+| 0 | CONTROL | 0 | Bit 0 forced-bias mode (setting it stops the search and moves the bias to FORCED_CODE, clearing it during the CTLE step or after lock starts the search again from START_CODE), bit 1 PRBS31 in place of PRBS7, bit 2 enables the PRBS generator and checker (they hold while it is clear), bit 3 keeps the written CTLE code and skips the CTLE step, bit 8 starts training |
 | 1 | FORCED_CODE | 0 | Bias code in forced-bias mode |
 | 2 | LIMIT | 15 | Second-difference limit in quarter LSB, set by the rule of the search limit section |
 | 3 | CEILING | 480 | `lpf` ceiling in quarter LSB |
@@ -363,13 +389,13 @@ The logic's register port is at `clk_word`. Addresses are word addresses.
 | 7 to 10 | TIMEOUT_DCOC, TIMEOUT_SLICER0, TIMEOUT_SLICER1, TIMEOUT_SEARCH | 100000, 5000, 5000, 250000 | Time-out of each training step in cycles |
 | 11 | CTLE_ZERO | 01 | `z1 z0`, written by the CTLE step or by the user |
 | 12 to 14 | TRIM_DCOC, TRIM_SLICER0, TRIM_SLICER1 | 0 | Trim codes, written by training or by the user |
-| 15 | STATUS | | Bit 0 locked, 1 no limit, 2 to 5 `dcoc`, slicer 0, slicer 1 and search time-outs, 6 search WAIT, 7 PRBS lock, 12 and 10 to 8 training state, 11 front-end trim time-out, 13 CTLE step time-out, 15 the `lpf` ceiling stopped the search, 23 to 16 bias code |
+| 15 | STATUS | | Bit 0 locked, 1 no limit, 2 to 5 `dcoc`, slicer 0, slicer 1 and search time-outs, 6 search WAIT, 7 PRBS lock, 12 and 10 to 8 training state, 11 front-end trim time-out, 13 CTLE step time-out, 14 CTLE step unmeasured (every code saturated, written code kept), 15 the `lpf` ceiling stopped the search, 23 to 16 bias code |
 | 16 | PRBS_ERRORS | 0 | PRBS error count, cleared by a write |
 | 17 | TRIM_FRONT | 0 | Front-end trim, 7 bits two's complement, written by training or by the user |
 | 18 | FRONT_TARGET | 24 | `lpf` reading that the front-end trim aims at, in quarter LSB (6 LSB) |
 | 19 | TIMEOUT_FRONT | 25000 | Time-out of the front-end trim step in cycles |
 | 20 | TIMEOUT_CTLE | 150000 | Time-out of the CTLE step in cycles |
-| 21 | CTLE_ERRORS | 0 | Read only. Bits 8k+7 to 8k hold the slicer A errors that the CTLE step counted at code k over its two counts, saturating at 255 |
+| 21 | CTLE_ERRORS | 0 | Read only. Bits 8k+7 to 8k hold the slicer A errors that the CTLE step counted at code k over its two counts, saturating at 255. Every code reads 255 when the step measured nothing |
 
 ## Not run yet
 
