@@ -20,6 +20,7 @@ SUBSTEP_S = 20e-9
 COMPARE_DELAY_PS = 200
 BIT_RATE = 16e9
 TRAIN_CTLE = 8
+SLICER_TRIMS = (2, 3)
 # States of the CTLE step in which the checker reads data
 CTLE_COUNTING = (1, 2, 3, 4, 6)
 PATTERN_BITS = 127
@@ -419,7 +420,8 @@ class Lane:
         noise_mv = self.slicer_noise_mv
         rising = RisingEdge(clock)
         while True:
-            zero = int(zero_signal.value)
+            # Only the slicer trims read the zeroed slicers' bits
+            zero = int(zero_signal.value) and int(train.value) in SLICER_TRIMS
             data = (int(train.value) == TRAIN_CTLE and (self.checker_off_data or int(checker.value) == 1)
                     and int(step.value) in CTLE_COUNTING)
             if not zero and not data:
