@@ -19,6 +19,7 @@ from model.lpf import search_reading as model_reading  # noqa: E402,F401
 SUBSTEP_S = 20e-9
 COMPARE_DELAY_PS = 200
 BIT_RATE = 16e9
+TRAIN_SEARCH = 4
 TRAIN_CTLE = 8
 SLICER_TRIMS = (2, 3)
 # States of the CTLE step in which the checker reads data
@@ -323,8 +324,15 @@ class Lane:
                 value += self.ripple[int(self.time * BIT_RATE) % 127]
         return value + self.offset_v / self.lsb_v + self.noise_lsb * self.random.standard_normal()
 
+    # Lane model whose routines drive the bench, one at a time
+    active = None
+
     def start(self):
         import cocotb
+        if Lane.active is not None and Lane.active is not self:
+            Lane.active.stop()
+        Lane.active = self
+        self.dut.des_hold.value = 0
         self.tasks = [cocotb.start_soon(routine()) for routine in (
             self.comparator, self.bias_supply, self.trim_watch, self.zero_watch, self.slicers,
             self.state_watch, self.reading_watch)]
@@ -333,6 +341,9 @@ class Lane:
         for task in getattr(self, "tasks", []):
             task.cancel()
         self.tasks = []
+        self.dut.des_hold.value = 0
+        if Lane.active is self:
+            Lane.active = None
 
     # Compare lpf with the string once the DAC has settled
     async def comparator(self):
@@ -488,6 +499,7 @@ class Lane:
             if step in (4, 5) and self.search_end_s is None:
                 self.search_end_s = self.now()
             state = int(train.value)
+            dut.des_hold.value = 1 if state == TRAIN_SEARCH else 0
             if state != self.train_states[-1]:
                 self.train_states.append(state)
                 self.state_times.append((self.now(), state))

@@ -36,7 +36,11 @@ module logic_tb;
     assign sar_tap = {sar_code, sar_dither};
 
     // Clocks, 2 GHz and 500 MHz with common rising edges
-    always #250 clk_des = ~clk_des;
+    // The lane model holds the 2 GHz clock low through the bias search, where nothing reads the
+    // word, because its edges take most of the simulation time there. It restarts in phase.
+    logic des_hold = 1'b0;
+
+    always #250 clk_des = !des_hold && ($time / 250) % 2 == 1;
     always #1000 clk_word = ~clk_word;
 
 endmodule
