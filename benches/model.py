@@ -17,6 +17,7 @@ from model import apd, corner  # noqa: E402
 from rxlane import blocks  # noqa: E402
 
 SEEDS = range(1, 21)
+TRAINING_JOBS = 4
 
 
 class LogicHarnessMissing(RuntimeError):
@@ -57,13 +58,17 @@ def run_logic(parameters_path, power_dbm, seeds, folder):
     training = load_training()
     print(f"model: training and search at {power_dbm:g} dBm on seeds {seeds[0]} to {seeds[-1]}",
           flush=True)
-    results = training.run_training(Path(folder) / "training", parameters_path, list(seeds), power_dbm)
+    # Run the seeds in up to four simulations at once, which shortens the bench but not its CPU time
+    jobs = min(TRAINING_JOBS, os.cpu_count() or 1)
+    results = training.run_training(Path(folder) / "training", parameters_path, list(seeds), power_dbm, jobs=jobs)
     for result in results:
         if result["search_time_us"] is None:
             raise RuntimeError(f"seed {result['seed']} has no search time: the search never "
                                f"reached WAIT or PARK (state {result['train_state']})")
         if not result["flags"].get("locked"):
             print(f"model: seed {result['seed']} did not lock, flags {result['flags']}", flush=True)
+        if result["flags"].get("ctle_unmeasured"):
+            print(f"model: seed {result['seed']} locked with the CTLE step unmeasured", flush=True)
     return results
 
 

@@ -1,6 +1,7 @@
 """Training harness of the model and lane benches."""
 
 import json
+import multiprocessing
 import resource
 import sys
 from pathlib import Path
@@ -25,16 +26,18 @@ def build(work_dir):
     return runner, build_dir
 
 
-def run_training(work_dir, params_path, seeds, power_dbm, breakdown=10.0, registers=()):
+def run_training(work_dir, params_path, seeds, power_dbm, breakdown=10.0, registers=(), jobs=1):
     """Run the whole training once per seed on the corner parameters and return one dict per seed.
 
     Each dict holds seed, finished, stop_code, search_time_us, trims (dcoc, front, slicer0, slicer1,
     signed), ctle_code, ctle_errors (slicer A errors that the CTLE step counted at each
     code), flags (locked, no_limit, timeout_dcoc, timeout_front, timeout_slicer0, timeout_slicer1,
-    timeout_search, timeout_ctle, ctle_unmeasured, search_wait), train_state, states [(time_us, state)] and
+    timeout_search, timeout_ctle, search_wait, ctle_unmeasured), train_state, states [(time_us, state)] and
     trace [(time_us, bias_code, reading in quarter LSB)], times from the training start.
-    registers is a list of (address, value) written after reset. The PRBS7 checker is on. A crash, a missing seed or a
-    seed that reaches neither LOCKED nor HALTED raises RuntimeError.
+    registers is a list of (address, value) written after reset. The PRBS7 checker is on. The seeds run
+    in up to jobs simulations at once, each on its own share of the seeds, and every seed gives the same
+    result whatever the share. A crash, a missing seed or a seed that reaches neither LOCKED nor HALTED
+    raises RuntimeError.
     """
     work_dir = Path(work_dir).resolve()
     work_dir.mkdir(parents=True, exist_ok=True)
@@ -44,31 +47,60 @@ def run_training(work_dir, params_path, seeds, power_dbm, breakdown=10.0, regist
     seeds = [int(seed) for seed in seeds]
     if not seeds:
         raise ValueError("no seeds given")
+    jobs = max(1, min(int(jobs), len(seeds)))
 
     runner, build_dir = build(work_dir)
-    results_path = work_dir / "training_results.json"
-    if results_path.exists():
-        results_path.unlink()
-    request = work_dir / "training_request.json"
-    request.write_text(json.dumps({
-        "parameters": str(params_path), "seeds": seeds, "power_dbm": float(power_dbm),
-        "breakdown": float(breakdown), "registers": [[int(a), int(v)] for a, v in registers],
-        "results": str(results_path),
-    }))
 
     # The runner passes this process's module path to the simulator's Python
     for path in (str(ROOT), str(HERE)):
         if path not in sys.path:
             sys.path.insert(0, path)
-    print(f"training: {len(seeds)} seeds at {power_dbm} dBm, V_BR {breakdown} V, on {params_path}", flush=True)
+    print(f"training: {len(seeds)} seeds at {power_dbm} dBm, V_BR {breakdown} V, on {params_path}, "
+          f"{jobs} simulations at once", flush=True)
+
+    # Deal the seeds into shares, each with its own request, results and folder
+    shares = [seeds[index::jobs] for index in range(jobs)]
+    folders = [work_dir if jobs == 1 else work_dir / f"share{index}" for index in range(jobs)]
+    for share, folder in zip(shares, folders):
+        folder.mkdir(parents=True, exist_ok=True)
+        results_path = folder / "training_results.json"
+        if results_path.exists():
+            results_path.unlink()
+        (folder / "training_request.json").write_text(json.dumps({
+            "parameters": str(params_path), "seeds": share, "power_dbm": float(power_dbm),
+            "breakdown": float(breakdown), "registers": [[int(a), int(v)] for a, v in registers],
+            "results": str(results_path),
+        }))
+
+    def simulate(folder):
+        runner.test(test_module="training_run", hdl_toplevel="logic_tb", build_dir=build_dir,
+                    test_dir=folder, results_xml=str(folder / "training.xml"), timescale=("1ps", "1ps"),
+                    extra_env={"TRAINING_REQUEST": str(folder / "training_request.json")})
+
     started = resource.getrusage(resource.RUSAGE_CHILDREN)
-    runner.test(test_module="training_run", hdl_toplevel="logic_tb", build_dir=build_dir,
-                test_dir=work_dir, results_xml=str(work_dir / "training.xml"), timescale=("1ps", "1ps"),
-                extra_env={"TRAINING_REQUEST": str(request)})
+    if jobs == 1:
+        simulate(folders[0])
+    else:
+        context = multiprocessing.get_context("fork")
+        processes = [context.Process(target=simulate, args=(folder,)) for folder in folders]
+        for process in processes:
+            process.start()
+        for process in processes:
+            process.join()
     ended = resource.getrusage(resource.RUSAGE_CHILDREN)
     seconds = ended.ru_utime + ended.ru_stime - started.ru_utime - started.ru_stime
     print(f"training: simulation took {seconds:.1f} CPU seconds", flush=True)
-    return read_results(results_path, seeds)
+
+    # Put the shares back in seed order
+    results = {}
+    for share, folder in zip(shares, folders):
+        for result in read_results(folder / "training_results.json", share):
+            results[result["seed"]] = result
+    ordered = [results[seed] for seed in seeds]
+    if jobs > 1:
+        (work_dir / "training_results.json").write_text(json.dumps({"parameters": str(params_path),
+                                                                     "seeds": ordered}))
+    return ordered
 
 
 def read_results(path, seeds):
