@@ -35,10 +35,21 @@ module rx_deser (
         end
     end
 
+    // Sample the toggle on the rising clk_des edge. The transfer from clk_word
+    // then has 500 ps against 250 ps to the falling edge, enough for the skew
+    // between the two clock trees, and the toggle is still found on the second
+    // falling edge, so the held word keeps its slot.
+    logic toggle_seen;
+
+    always_ff @(posedge clk_des or negedge des_reset[1]) begin
+        if (!des_reset[1]) toggle_seen <= 1'b0;
+        else toggle_seen <= word_toggle;
+    end
+
     // Assemble four captures on the falling clk_des edge
     logic [31:0] assembly;
     logic [31:0] held;
-    logic [1:0]  toggle_seen;
+    logic        toggle_last;
     logic [1:0]  slot;
 
     // The held word loads on the third falling edge after clk_word rises,
@@ -48,12 +59,12 @@ module rx_deser (
         if (!des_reset[1]) begin
             assembly    <= 32'd0;
             held        <= 32'd0;
-            toggle_seen <= 2'b00;
+            toggle_last <= 1'b0;
             slot        <= 2'd0;
         end else begin
             assembly    <= {capture, assembly[31:8]};
-            toggle_seen <= {toggle_seen[0], word_toggle};
-            slot        <= (toggle_seen[0] ^ toggle_seen[1]) ? 2'd1 : slot + 2'd1;
+            toggle_last <= toggle_seen;
+            slot        <= (toggle_seen ^ toggle_last) ? 2'd1 : slot + 2'd1;
             if (slot == 2'd1) held <= assembly;
         end
     end

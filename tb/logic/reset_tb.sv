@@ -5,7 +5,7 @@
 module reset_tb;
 
     logic        clk_word = 1'b0;
-    logic        clk_des  = 1'b0;
+    logic        clk_des  = 1'b1;
     logic        rst_n    = 1'b0;
     logic [4:0]  addr     = 5'd0;
     logic [31:0] wdata    = 32'd0;
@@ -31,7 +31,8 @@ module reset_tb;
 
     rx_logic dut (.*);
 
-    // Clocks, 2 GHz and 500 MHz with common rising edges
+    // Clocks, 2 GHz and 500 MHz with common rising edges. clk_des starts high,
+    // so that it rises with clk_word at 1 ns and every 2 ns after.
     always #250 clk_des = ~clk_des;
     always #1000 clk_word = ~clk_word;
 
