@@ -1,0 +1,38 @@
+# Receive lane logic on asap7
+
+FLOW_DIR := $(patsubst %/,%,$(dir $(abspath $(lastword $(MAKEFILE_LIST)))))
+export LOGIC_FLOW_DIR := $(FLOW_DIR)
+export LOGIC_SDC := $(FLOW_DIR)/rx_logic.sdc
+
+# Design
+export PLATFORM = asap7
+export DESIGN_NAME = rx_logic
+export DESIGN_NICKNAME = rx_logic
+export VERILOG_FILES = $(sort $(wildcard $(FLOW_DIR)/../rtl/*.sv))
+export SYNTH_HDL_FRONTEND = slang
+export SDC_FILE = $(LOGIC_SDC)
+
+# Corners: synthesise at the slow one in RVT, repair at both
+# Repair may swap a cell to its LVT twin, which the error counter's path needs at the slow corner.
+export CORNER = WC
+export CORNERS = slow fast
+export SLOW_LIB_FILES = $(WC_NLDM_LIB_FILES) $(subst PLACEHOLDER,L,$(WC_NLDM_LIB_FILES_T))
+export FAST_LIB_FILES = $(BC_NLDM_LIB_FILES) $(subst PLACEHOLDER,L,$(BC_NLDM_LIB_FILES_T))
+export ADDITIONAL_LEFS = $(PLATFORM_DIR)/lef/asap7sc7p5t_28_L_1x_220121a.lef
+export ADDITIONAL_GDS = $(PLATFORM_DIR)/gds/asap7sc7p5t_28_L_220121a.gds
+export FILL_CELLS = $(addsuffix R,$(FILL_CELLS_T)) $(addsuffix L,$(FILL_CELLS_T))
+
+# Floorplan and placement
+export CORE_UTILIZATION = 65
+export CORE_ASPECT_RATIO = 1
+export CORE_MARGIN = 2
+export PLACE_DENSITY = 0.70
+
+# Timing repair after the tree, with the port budgets measured on it
+export SKIP_CTS_REPAIR_TIMING = 1
+export POST_CTS_TCL = $(FLOW_DIR)/post_cts.tcl
+export HOLD_SLACK_MARGIN = 20
+export SETUP_SLACK_MARGIN = 10
+
+# Routing has room to spare, so place for timing alone
+export GPL_ROUTABILITY_DRIVEN = 0
