@@ -156,8 +156,10 @@ run on the shortest bench that shows it where the part exists.
      - Every demux output is retimed to the rising 2 GHz edge, and ``rx_deser`` captures on the falling
        edge of its 2 GHz clock.
      - ``benches/blocks/demux_tran.sp`` (skew 3.1 ps at typical), the lane bench, which samples at the
-       falling 2 GHz edge, and the ``logic`` bench's deserialiser case. The flow's input delays are pending
-       with the flow.
+       falling 2 GHz edge, and the ``logic`` bench's deserialiser case. The ``flow`` bench times the capture
+       with the demux outputs' input delays of 38.2 to 68.0 ps after the 2 GHz source edge, which
+       ``scripts/demux_delays.py`` takes from the ``clkbuf`` and ``demux`` decks at slow and fast
+       (``flow/demux_delays.sdc``), at the slow and fast Liberty corners with a 5 % derate.
 
 Review of the first lane
 ------------------------
