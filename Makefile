@@ -2,7 +2,7 @@
 PYTHON ?= python3
 CORNER ?= tt
 
-.PHONY: test check lane logic plots sar_sweep clean wire2x wire2x_blocks crossings
+.PHONY: test check lane logic flow plots sar_sweep clean wire2x wire2x_blocks crossings
 
 # Short tests, then the whole sign-off
 test: check
@@ -17,6 +17,10 @@ lane:
 
 logic:
 	signoff sim signoff/lane.toml logic
+
+# Logic through the OpenROAD flow, timed at the slow and fast Liberty corners
+flow:
+	signoff sim signoff/lane.toml flow --out build/flow
 
 # SAR conversions at 5, 50 and 300 uA, which the sign-off run leaves out for time
 sar_sweep:

@@ -97,9 +97,10 @@ reason, among it the OpenROAD flow and the planted faults.
 
 ## Set-up
 
-The project needs these tools on the path: ngspice 45, Icarus Verilog 13, Yosys, and `signoff`, the
-project's sign-off command. It also needs the ASAP7 kit under `$PDK_ROOT` and the Python packages of
-`requirements.txt`. `.ci/run` installs the packages on a clean machine.
+The project needs these tools on the path: ngspice 45, Icarus Verilog 13, Yosys, OpenROAD, and `signoff`, the
+project's sign-off command. It also needs the ASAP7 kit under `$PDK_ROOT`, the stock OpenROAD flow scripts
+under `$FLOW_HOME` and the Python packages of `requirements.txt`. `.ci/run` installs the packages on a clean
+machine.
 
 Run the transistor lane at the typical corner and print its figures:
 
@@ -120,6 +121,19 @@ make sar_sweep CORNER=slow
 
 `make wire2x` and `make crossings` write `doc/wire2x.md` and `doc/crossings.md` from their run folders.
 
+Take the logic through the stock OpenROAD flow for asap7 to detailed routing, and time the routed layout at
+the slow and fast Liberty corners with a 5 % derate:
+
+```
+make flow
+```
+
+The flow bench (`benches/flow.py`, with `flow/config.mk` and the constraints in `flow/`) runs the flow in its
+own run folder, extracts the routed parasitics and times each corner with its own Liberty loaded. The demux
+input delays in `flow/demux_delays.sdc` are written by `scripts/demux_delays.py` from the `clkbuf` and
+`demux` decks at slow and fast. The flow's `make lvs` fails as installed, so the bench runs no LVS of the
+logic, and neither does sign-off for a configuration of kind `models`.
+
 Run the short tests and then the whole sign-off:
 
 ```
@@ -131,16 +145,28 @@ make test
 or SIGNOFF OPEN. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in
 `signoff/pending`, which was the case in the sign-off run at commit 6039a6e.
 
+Sign-off's fault check applies each patch of `tests/faults/` to a copy of the project and runs the row that it
+names, which must then fail:
+
+| Fault | Slip | Row that catches it |
+|---|---|---|
+| `ctle_zero_capacitor_decade` | CTLE zero capacitor typed as 316 fF in place of 31.6 fF | `sensitivity`, through the model's block runs |
+| `la_zero_divider_mistyped` | One LA zeroing divider resistor typed as 28 kΩ in place of 2.8 kΩ | `la_zero_residual` |
+| `sar_reading_wraps` | The SAR reading summed without its saturation at the top code | `logic_bench` (case 20) |
+| `route_first_iteration` | Detailed routing of the logic stopped after its first iteration | `flow_route` |
+
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | `analog/` | One subcircuit a block, and `lane.sp`, which wires the lane and is included by the benches |
-| `benches/` | The command benches `lane`, `model`, `balance`, `offset`, `sar` and `logic`, the `noise` and `la_zero` decks, and block decks in `benches/blocks/` |
+| `benches/` | The command benches `lane`, `model`, `balance`, `offset`, `sar`, `logic` and `flow`, the `noise` and `la_zero` decks, and block decks in `benches/blocks/` |
+| `flow/` | The OpenROAD flow configuration of the logic and its constraints |
 | `scripts/` | Netlist generators of the demux, SAR string and SAR comparator, corner runs of the block decks, the wire load and crossed-corner sweeps with their reports, and the plots |
 | `benches/standins/` | Behavioural stand-ins used while the lane was first closed, never by sign-off |
 | `rtl/`, `tb/logic/` | The logic, its cocotb cases, the training harness that the model and lane benches call, and the reset test |
 | `model/` | The bit-by-bit model: APD gain and noise, pulse response, limiting amplifier, BER, and the corner parameters |
 | `rxlane/` | Measurement code of the benches: bit recovery, eye and power, block runs of the model, offset and balance methods, trim searches |
 | `signoff/` | The sign-off configuration, the locked limits and the pending list |
+| `tests/` | Tests of the measurement code and the model, their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
 | `doc/` | Datasheet, design review, design failures and plots |
