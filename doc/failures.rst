@@ -1769,6 +1769,18 @@ until the search has taken its first code. Entering forced mode stops the search
 the search or the CTLE step it runs the CTLE step at the forced code. The case passes at commit
 e8e0407.
 
+Word toggle caught on the falling 2 GHz edge
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+In the first routed layout of the logic the transfer of ``rx_deser``'s word toggle from ``clk_word`` to the
+falling ``clk_des`` edge had 250 ps, and the skew between the two clock trees (165 against 88 ps of latency)
+left -1.3 ps of setup slack at the slow corner (``flow`` bench). The toggle is now sampled on the rising
+``clk_des`` edge and compared with its falling-edge copy, so the held word still loads on the third falling
+edge after ``clk_word`` rises, and the worst setup path is the half-cycle path inside ``clk_des`` at +21 ps.
+The logic bench tops started ``clk_des`` low, so ``clk_word`` rose on a falling ``clk_des`` edge although
+their comment said common rising edges. With the new capture and the old phase, logic case 11 counted 18
+errors in place of 1. Both tops now start ``clk_des`` high.
+
 Model
 -----
 
