@@ -23,59 +23,52 @@ Python.
 
 ## Results
 
-Every figure below is from schematic transistors or from the model built on their block runs (no layout
-exists yet), and names the bench and the commit of its run. A bench at a corner is run with
-`signoff sim signoff/lane.toml BENCH --corner CORNER`, and the logic bench, which has no corner, with
-`signoff sim signoff/lane.toml logic`. The runs were made on 2026-12-20 and 2026-12-21.
+Every figure below is from schematic transistors, from the model built on their block runs, or from the
+routed logic (no layout of the analog blocks exists yet), and names the bench and the commit of its run.
+Most come from the sign-off run of a clean clone at commit 1ac9e24 on 2026-12-21. A bench at a corner is run
+with `signoff sim signoff/lane.toml BENCH --corner CORNER`, and the logic and flow benches, which have no
+corner, with `signoff sim signoff/lane.toml logic` and `make flow`.
 
 | Figure | Typical | Slow | Fast | Limit | Run |
 |---|---|---|---|---|---|
-| PRBS7 bit errors at 16 Gb/s, 1x and 2x wire load | 0 and 0 in 128 bits | 0 and 0 in 128 bits | 0 and 0 in 128 bits | 0 in at least 127 | `lane`, 8339cff |
-| Eye width at the slicer input, 1x and 2x | 0.824, 0.824 UI | 0.712, 0.772 UI | 0.860, 0.860 UI | at least 0.55 UI at slow | `lane`, 8339cff |
-| Eye height at the slicer input, differential, 1x and 2x | 429.4, 429.6 mV | 318.3, 332.7 mV | 407.9, 408.1 mV | at least 60 mV at slow | `lane`, 8339cff |
-| Model eye height against the transistor eye, 1x and 2x | 1.78, 1.77 % | 2.41, 2.22 % | 1.49, 1.41 % | at most 20 % | `lane`, 8339cff |
-| Energy per bit, every block with clock buffers, 1x and 2x | 0.246, 0.248 pJ/b | 0.200, 0.202 pJ/b | 0.314, 0.316 pJ/b | at most 0.6 pJ/b at typical (stretch) | `lane`, 8339cff |
-| Peak-to-peak `lpf` at the SAR input, 1x | 0.0129 LSB | 0.0022 LSB | 0.0297 LSB | at most 0.1 LSB | `lane`, 8339cff |
-| CTLE code of the lane run, 1x and 2x | 10, 10 | 11, 10 | 11, 11 |  | `lane`, 8339cff |
-| Sensitivity at an estimated BER of 1e-12 | -22.37 dBm | -22.24 dBm | -22.79 dBm | at most -20 dBm (-22 stretch) | `model`, fcba9f0 |
-| Timing margin at an estimated BER of 1e-12, -17 dBm | 0.563 UI | 0.438 UI | 0.672 UI | at least 0.25 UI | `model`, fcba9f0 |
-| Searched code from the code nearest M_opt, worst of 20 seeds | 1 | 1 | 2 | at most 2 | `model`, fcba9f0 |
-| Search time at -20 dBm, worst of 20 seeds | 235.1 µs | 235.1 µs | 238.3 µs | at most 500 µs | `model`, fcba9f0 |
-| CTLE code chosen by training on the model, of 20 seeds | 11 (12 seeds) | 11 (15 seeds) | 11 (15 seeds) | | `model`, fcba9f0 |
-| Input noise with the `dcoc` sink, M_opt code at -20 dBm | 1.52 µA, 250.9 | 1.54 µA, 251.0 | 1.57 µA, 251.1 | | `model`, fcba9f0 |
-| Slicer decision noise | 3.73 mV | 4.52 mV | 3.52 mV | | `model`, fcba9f0 |
-| Slicer offset after trim, worst of 2 slicers and 20 seeds | 2.85 mV | 2.43 mV | 3.15 mV | at most 10 mV | `offset`, 6039a6e |
-| Slicer offset before trim, same seeds | 65.8 mV | 68.0 mV | 65.8 mV | (stretch, reported) | `offset`, 6039a6e |
-| `dcoc` integrator offset after and before trim, 20 seeds | 0.95, 18.9 mV | 1.06, 20.2 mV | 1.27, 20.9 mV | (stretch, reported) | `offset`, 6039a6e |
-| Front-end seeds left unbalanced after training, of 20 | 0 | 0 | 0 | 0 | `balance`, 6039a6e |
-| Largest LA offset after training, 5 and 300 µA | 1.28 mV | 2.57 mV | 1.74 mV | at most 10 mV | `balance`, 6039a6e |
-| Lowest `lpf` at 5 µA after training | 4.98 LSB | 5.23 LSB | 4.31 LSB | at least 4 LSB | `balance`, 6039a6e |
-| Zeroed LA output residual with mismatch, worst seed | 0.069 mV | 0.229 mV | 0.045 mV | | `balance`, 6039a6e |
-| SAR comparator offset, worst of 20 seeds | 1.80 LSB (run voided by solver stops) | 1.85 LSB | no value (seed 4 stops) | at most 2 LSB | `sar`, 6039a6e |
-| Front-end input noise to 16 GHz (TIA and S2D) | | 1.54 µA rms | | at most 3.5 µA at slow | `noise`, 9def115 |
-| LA residual with `zero` asserted and 75 mV of input offset | 0.0036 mV | 0.057 mV | 0.0014 mV | at most 1 mV | `la_zero`, d0bd352 |
-| Logic bench, failed cases of 16 | 0 | | | 0 | `logic`, a1bf676 |
+| PRBS7 bit errors at 16 Gb/s | 0 in 128 bits | 0 in 128 bits (2x wire: 0) | 0 in 128 bits | 0 in at least 127 | `lane`, 1ac9e24 |
+| Eye width at the slicer input | 0.772 UI | 0.712 UI (2x wire: 0.712 UI) | 0.860 UI | at least 0.55 UI at slow | `lane`, 1ac9e24 |
+| Eye height at the slicer input, differential | 426.4 mV | 318.3 mV (2x wire: 322.8 mV) | 407.7 mV | at least 60 mV at slow | `lane`, 1ac9e24 |
+| Model eye height against the transistor eye | 3.55 % | 2.42 % (2x wire: 0.30 %) | 1.53 % | at most 20 % | `lane`, 1ac9e24 |
+| Energy per bit, every analog block with clock buffers | 0.246 pJ/b | 0.200 pJ/b | 0.314 pJ/b | at most 0.6 pJ/b at typical (stretch) | `lane`, 1ac9e24 |
+| Energy per bit with the routed logic (vectorless) | 0.666 pJ/b | | | | `lane` and `flow`, 1ac9e24 |
+| Peak-to-peak `lpf` at the SAR input | 0.0129 LSB | 0.0022 LSB | 0.0281 LSB | at most 0.1 LSB | `lane`, 1ac9e24 |
+| CTLE code of the lane run | 11 | 11 | 11 | | `lane`, 1ac9e24 |
+| Sensitivity at an estimated BER of 1e-12 | -22.37 dBm | -22.24 dBm | -22.79 dBm | at most -20 dBm (-22 stretch) | `model`, 1ac9e24 |
+| Timing margin at an estimated BER of 1e-12, -17 dBm | 0.563 UI | 0.438 UI | 0.672 UI | at least 0.25 UI | `model`, 1ac9e24 |
+| Searched code from the code nearest M_opt, worst of 20 seeds | 1 | 1 | 2 | at most 2 | `model`, 1ac9e24 |
+| Search time at -20 dBm, worst of 20 seeds | 238.3 µs | 238.3 µs | 238.3 µs | at most 500 µs | `model`, 1ac9e24 |
+| CTLE code chosen by training on the model, of 20 seeds | 11 (13 seeds) | 11 (13 seeds) | 11 (16 seeds) | | `model`, 1ac9e24 |
+| Input noise with the `dcoc` sink, M_opt code at -20 dBm | 1.52 µA, 250.9 | 1.54 µA, 251.0 | 1.57 µA, 251.1 | | `model`, 1ac9e24 |
+| Slicer decision noise | 3.73 mV | 4.52 mV | 3.52 mV | | `model`, 1ac9e24 |
+| Slicer offset after trim, worst of 2 slicers and 20 seeds | 2.85 mV | 2.43 mV | 3.15 mV | at most 10 mV | `offset`, 1ac9e24 |
+| Slicer offset before trim, same seeds | 65.8 mV | 68.0 mV | 65.8 mV | (stretch, reported) | `offset`, 1ac9e24 |
+| `dcoc` integrator offset after and before trim, 20 seeds | 0.95, 18.9 mV | 1.06, 20.2 mV | 1.27, 20.9 mV | (stretch, reported) | `offset`, 1ac9e24 |
+| Front-end seeds left unbalanced after training, of 20 | 0 | 0 | 0 | 0 | `balance`, 1ac9e24 |
+| Largest LA offset after training, 5 and 300 µA | 1.28 mV | 2.57 mV | 1.74 mV | at most 10 mV | `balance`, 1ac9e24 |
+| Lowest `lpf` at 5 µA after training | 4.98 LSB | 5.23 LSB | 4.31 LSB | at least 4 LSB | `balance`, 1ac9e24 |
+| Zeroed LA output residual with mismatch, worst seed | 0.069 mV | 0.229 mV | 0.045 mV | | `balance`, 1ac9e24 |
+| SAR comparator offset, worst of 20 seeds | 1.80 LSB (run voided by solver stops) | 1.85 LSB | no value (a staircase stops) | at most 2 LSB | `sar`, 1ac9e24 |
+| Front-end input noise to 16 GHz (TIA and S2D) | | 1.33 µA rms | | at most 3.5 µA at slow | `noise`, 1ac9e24 |
+| LA residual with `zero` asserted and 75 mV of input offset | 0.0036 mV | 0.057 mV | 0.0014 mV | at most 1 mV | `la_zero`, 1ac9e24 |
+| Logic bench, failed cases of 22 | 0 | | | 0 | `logic`, 1ac9e24 |
+| Setup and hold slack of the routed logic, 5 % derate | | 3.4, 48.3 ps (SS Liberty) | 128.7, 18.9 ps (FF Liberty) | at least 0 | `flow`, 1ac9e24 |
+| Detailed routing violations of the logic | 0 | | | 0 | `flow`, 1ac9e24 |
 
-The lane rows come from the runs of `make wire2x` at commit 8339cff, each at its own corner and wire load
-with its own block runs and training, and `doc/wire2x.md` gives all their figures and the energy of every
-block. At slow the 1x run trained to CTLE code 11 and the 2x run to 10, so most of the difference between the
-two slow columns is that of the code; at typical and fast both loads trained to the same code and doubling
-moved no eye figure by more than 0.1 %. The runs at commit 20b61fb, with the earlier CTLE step, trained to 11
-at typical and gave 0.776 UI and 426.4 mV against 0.888 UI and 435.8 mV at 01, although the model gives 11 the
-highest eye. The sign-off run of a clean clone at commit 9def115, before the 490 Ω TIA feedback, the `dcoc`
-changes, the resistor-held LA zeroing, the three-stage SAR comparator and the CTLE step, gave 0 errors and
-0.892, 0.864 and 0.948 UI at typical, slow and fast at code 01.
-
-The `offset`, `balance` and `sar` rows come from the sign-off run of a clean clone at commit 6039a6e. Its
-whole `.ci/run` took 1607 s on 8 cores, and sign-off met 19 of its 25 items, with every failing item in
-`signoff/pending`. Its lane runs, after the clock sources became B sources, gave 0.824 UI and 429.4 mV at
-typical, 0.712 UI and 318.1 mV at slow (0.772 UI and 331.6 mV at 2x) and 0.856 UI and 407.9 mV at fast, all
-without errors and within 0.5 % of the runs of `make wire2x`. At typical
-four SAR offset staircases stopped with gear and ran again with trapezoidal integration, and sign-off voids a
-run that prints such a stop; at fast the staircase of seed 4 stops with both methods. The logic bench
-holds 16 cases, two of them for the CTLE step, and all pass on the corner parameters of the merged design
-(a1bf676). The step's counts track the model's expected errors at every corner, for example 96, 20, 30 and
-10 errors at typical against an expected 84.0, 25.1, 15.7 and 10.9.
+The lane runs at the codes that training found on the model of its own corner, and every corner trained to
+CTLE code 11 in this run. `make wire2x` at commit 8339cff gives the lane at 1x and 2x wire load at every
+corner and the energy of every block (`doc/wire2x.md`); no eye figure moved by more than 10 % at 2x there. The
+logic bench holds 22 cases, among them one for each repair of the review of the second landing (cases 17 to
+22), and all pass. The CTLE step's counts track the model's expected errors at every corner (cases 15 and 16).
+The logic's power is OpenSTA's vectorless figure at the typical Liberty corner, with the activity that the
+datasheet states, and is likely high. The `sar` row has no value because sign-off voids a run that prints a
+solver stop, which four typical staircases do before they run again with trapezoidal integration, and one fast
+staircase does with both methods.
 
 Every model rate is an estimate over the 127-bit PRBS7 pattern from Gaussian tails per bit, with the whole
 chain's input noise, shot noise with excess noise at the searched gain, the slicer noise of the table, the

@@ -209,6 +209,14 @@ is the bench's 20 µA into `iref`. `doc/wire2x.md` gives the same table at 2x.
 | Sum of the blocks at 1x | 0.2460 pJ/b | 0.2003 pJ/b | 0.3140 pJ/b |
 | Sum of the blocks at 2x | 0.2477 pJ/b | 0.2018 pJ/b | 0.3159 pJ/b |
 | Sum against the supply sources at 1x | 1.2e-07 % | 1.4e-07 % | 1.1e-07 % |
+| Logic (`rx_logic`, routed), 6.72 mW at the typical Liberty corner | 420 fJ/b | not run | not run |
+| Sum of the blocks at 1x with the logic | 0.666 pJ/b | | |
+
+The logic row is OpenSTA's power of the routed logic at 500 MHz from the `flow` bench of the sign-off run of
+commit 1ac9e24, at the kit's typical Liberty corner (0.7 V, 25 °C). It is vectorless, with 0.1 transitions a
+`clk_word` cycle on the word inputs and 0.5 a `clk_des` cycle on the demux inputs propagated through the
+logic, so it is likely high. With it the lane takes 0.666 pJ/b at typical, above the specification's stretch
+figure of 0.6 pJ/b, which the analog blocks and clock buffers alone meet at 0.246 pJ/b.
 
 ## Model figures
 
@@ -373,6 +381,30 @@ demux stages on the slicer output. The B side runs one UI later than the A side.
 | `clk4a_in`, `clk2a_in` | 90 ps, 210 ps |
 | `clk4b_in`, `clk2b_in` | 152.5 ps, 272.5 ps |
 
+## Logic layout
+
+The logic (`rx_logic`) is placed and routed by the stock OpenROAD flow for asap7 (`flow/config.mk`, constraints
+in `flow/rx_logic.sdc`). It is synthesised at the slow corner, repaired at the slow and fast corners, where
+timing repair may use the LVT cells, and routed on M2 to M7. The `flow` bench extracts the routed parasitics
+and times each Liberty corner with its own libraries alone, with a 5 % derate, 20 ps of setup and 10 ps of
+hold uncertainty. The demux outputs arrive 38.2 to 68.0 ps after the 2 GHz source edge, taken from the
+`clkbuf` and `demux` decks at slow and fast by `scripts/demux_delays.py`. The table is from the sign-off run
+of commit 1ac9e24.
+
+| Figure | Value | Limit |
+|---|---|---|
+| Setup slack, slow Liberty corner (SS, 0.63 V, 100 °C) | 3.4 ps | at least 0 |
+| Hold slack, slow Liberty corner | 48.3 ps | at least 0 |
+| Setup slack, fast Liberty corner (FF, 0.77 V, 0 °C) | 128.7 ps | at least 0 |
+| Hold slack, fast Liberty corner | 18.9 ps | at least 0 |
+| Detailed routing violations | 0 | 0 |
+| Cells, without taps and fillers | 8122 | |
+| Power at the typical Liberty corner, vectorless | 6.72 mW | |
+
+The worst setup path is the half-cycle path of the deserialiser's word toggle inside `clk_des`. The flow's
+`make lvs` fails as installed, because the platform gives no CDL netlist of its cells and no KLayout LVS deck,
+so no LVS of the logic is run.
+
 ## Registers
 
 The logic's register port is at `clk_word`. Addresses are word addresses.
@@ -399,7 +431,8 @@ The logic's register port is at `clk_word`. Addresses are word addresses.
 
 ## Not run yet
 
-The OpenROAD flow of the logic and the planted faults are not built. The SAR comparator's offset over seeds
-is not measured at fast, where one staircase stops the solver, and sign-off voids the typical run because
-four of its staircases stopped once before they ran with trapezoidal integration. Each open item, and every figure that misses its
-row or budget, stands in `signoff/pending` with its reason.
+The SAR comparator's offset over seeds is not measured at fast, where one staircase stops the solver, and
+sign-off voids the typical run because some of its staircases stopped once before they ran with trapezoidal
+integration. No layout of the analog blocks exists, and no LVS of the logic is run. The review findings S1,
+S4, S7 and S9 of the design review are not built yet. Each open item, and every figure that misses its row or
+budget, stands in `signoff/pending` with its reason.
