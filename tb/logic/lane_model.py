@@ -9,8 +9,10 @@ from pathlib import Path
 import numpy
 
 ROOT = Path(__file__).resolve().parents[2]
-if str(ROOT) not in sys.path:
-    sys.path.insert(0, str(ROOT))
+# Put the project root first, ahead of a benches folder whose model.py would hide the model package
+if str(ROOT) in sys.path:
+    sys.path.remove(str(ROOT))
+sys.path.insert(0, str(ROOT))
 
 from model import apd, ber, corner  # noqa: E402
 from model.lpf import first_limit_code as model_first_limit_code  # noqa: E402,F401

@@ -12,8 +12,9 @@ from cocotb.triggers import ReadOnly, RisingEdge, Timer
 HERE = Path(__file__).resolve().parent
 ROOT = HERE.parents[1]
 for path in (str(ROOT), str(HERE)):
-    if path not in sys.path:
-        sys.path.insert(0, path)
+    if path in sys.path:
+        sys.path.remove(path)
+    sys.path.insert(0, path)
 
 import lane_model  # noqa: E402
 from lane_model import Lane, model_first_limit_code, model_reading, signed  # noqa: E402

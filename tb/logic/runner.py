@@ -29,10 +29,13 @@ def run_cases(work_dir, corners):
         results.unlink()
     print(f"logic: running the cases on {corners['tt']}", flush=True)
 
-    # The runner passes this process's module path to the simulator's Python
+    # The runner passes this process's module path to the simulator's Python. Put the project
+    # root and this folder first, because the benches folder, where the calling script lies,
+    # holds a model.py that would hide the model package.
     for path in (str(ROOT), str(HERE)):
-        if path not in sys.path:
-            sys.path.insert(0, path)
+        if path in sys.path:
+            sys.path.remove(path)
+        sys.path.insert(0, path)
     runner.test(test_module="logic_cases", hdl_toplevel="logic_tb", build_dir=build_dir,
                 test_dir=work_dir, results_xml=str(results), timescale=("1ps", "1ps"),
                 extra_env={"LOGIC_PARAMETERS": str(corners["tt"]),

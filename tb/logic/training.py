@@ -51,10 +51,13 @@ def run_training(work_dir, params_path, seeds, power_dbm, breakdown=10.0, regist
 
     runner, build_dir = build(work_dir)
 
-    # The runner passes this process's module path to the simulator's Python
+    # The runner passes this process's module path to the simulator's Python. Put the project
+    # root and this folder first, because the benches folder, where the calling script lies,
+    # holds a model.py that would hide the model package.
     for path in (str(ROOT), str(HERE)):
-        if path not in sys.path:
-            sys.path.insert(0, path)
+        if path in sys.path:
+            sys.path.remove(path)
+        sys.path.insert(0, path)
     print(f"training: {len(seeds)} seeds at {power_dbm} dBm, V_BR {breakdown} V, on {params_path}, "
           f"{jobs} simulations at once", flush=True)
 
