@@ -2176,3 +2176,22 @@ comparator, Offset seed time) and the benches listed longest first in ``signoff/
 sign-off and 1607 s for the whole ``.ci/run``, so the CI fits in 30 minutes. Its jobs printed 772 to
 1030 s of transient for the four lane jobs, 659 to 712 s for the model, 365 to 521 s for the balance,
 583 to 605 s for the offset and 540 and 603 s for the sar jobs at typical and slow.
+
+Sign-off run with the flow and the faults
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+This is not fixed. ``.ci/run`` on a clean clone of commit 1ac9e24 took 1:04:50 on 8 cores and 22833 CPU s
+(380 CPU minutes, user and system), against 30 minutes and 180 CPU minutes. The ``spec`` check took 2657 s
+and the ``faults`` check 1203 s after it. The ``flow`` bench alone took 1672 s and 5643 CPU s, of which
+detailed routing with 8 threads took 65 CPU minutes (47 with 3 threads in an earlier run). It started about
+20 minutes into the run, so it ended the ``spec`` check. The faults rerun the model bench at three corners
+and the flow once, stopped after its first routing iteration. The logic holds 8122 cells after repair, 928
+of them the kit's asynchronous-reset flip-flops, whose pin access dominates routing. The next steps are a
+smaller logic (shared time-outs, synchronous reset) and a flow fault that ends before detailed routing.
+
+In the same run the ``sar_reading_wraps`` fault was not caught: in the fault's copy the logic bench's
+simulator found ``benches/model.py`` as the ``model`` package, because a module path that already held the
+project root kept it behind the benches folder, so the bench crashed instead of failing case 20. The logic
+bench and the training harness now put the root first. ``benches/logic.py`` with that module path then passes
+its 22 cases on commit 8f9bde9 and fails case 20 alone on a copy with the fault's patch applied. The whole
+``.ci/run`` was not run again after this fix.
