@@ -136,7 +136,11 @@ make test
 `make test` runs the tests of the measurement code and the model, prints the open items of
 `signoff/pending`, and runs `signoff run signoff/lane.toml`. It fails unless sign-off ends with SIGNOFF PASS
 or SIGNOFF OPEN. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in
-`signoff/pending`, which was the case in the sign-off run at commit 6039a6e.
+`signoff/pending`. The sign-off run at commit 1ac9e24 met 24 of its 25 specification items, with
+`sar_offset` pending, and caught three of the four faults. The fourth crashed the logic bench in its copy of
+the project, which commit 8f9bde9 mends, and the whole run has not been repeated since. That run took 65
+minutes on 8 cores and 380 CPU minutes, far above the 30 minutes and 180 CPU minutes that the project aims at,
+mostly in the flow and its fault.
 
 Sign-off's fault check applies each patch of `tests/faults/` to a copy of the project and runs the row that it
 names, which must then fail:
