@@ -2193,5 +2193,6 @@ In the same run the ``sar_reading_wraps`` fault was not caught: in the fault's c
 simulator found ``benches/model.py`` as the ``model`` package, because a module path that already held the
 project root kept it behind the benches folder, so the bench crashed instead of failing case 20. The logic
 bench and the training harness now put the root first. ``benches/logic.py`` with that module path then passes
-its 22 cases on commit 8f9bde9 and fails case 20 alone on a copy with the fault's patch applied. The whole
-``.ci/run`` was not run again after this fix.
+its 22 cases on commit 8f9bde9 and fails case 20 alone on a copy with the fault's patch applied, and sign-off's
+fault check, run on a configuration that holds the logic bench alone, caught the fault (``logic_bench`` 1, at
+most 0). The whole ``.ci/run`` was not run again after this fix.
