@@ -138,7 +138,7 @@ make test
 or SIGNOFF OPEN. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in
 `signoff/pending`. The sign-off run at commit 1ac9e24 met 24 of its 25 specification items, with
 `sar_offset` pending, and caught three of the four faults. The fourth crashed the logic bench in its copy of
-the project, which commit 8f9bde9 mends, and the whole run has not been repeated since. That run took 65
+the project, which commit 8f9bde9 mends (sign-off's fault check on the logic bench alone then caught it), and the whole run has not been repeated since. That run took 65
 minutes on 8 cores and 380 CPU minutes, far above the 30 minutes and 180 CPU minutes that the project aims at,
 mostly in the flow and its fault.
 
