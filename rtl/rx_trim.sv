@@ -38,8 +38,8 @@ module rx_trim #(
 
     // Each dcoc trial starts with lpf between 56 and 72 LSB. Below the lpf onset the zeroed
     // integrator reads zero whichever way it drifts, down to the low rail where reset can leave
-    // it, so a trial from there reads no drift. From mid-scale the six trials can walk lpf by
-    // about 50 LSB at fast before it would reach zero or the top of the string.
+    // it, so a trial from there reads no drift. One trial at the largest net offset moves lpf by
+    // about 35 LSB at fast, which keeps both readings between zero and the top of the string.
     localparam logic [8:0] CENTRE_LOW  = 9'd224;
     localparam logic [8:0] CENTRE_HIGH = 9'd288;
     localparam logic [15:0] ONES_HALF = 16'(COUNT_WORDS * 8);
