@@ -37,7 +37,7 @@ set_input_delay {*}$word_clock -min 0 [get_ports {addr[*] wdata[*] we}]
 set_input_delay {*}$word_clock -max [expr {0.7 * $word_period}] [get_ports cmp]
 set_input_delay {*}$word_clock -min 0 [get_ports cmp]
 
-# Reset release, synchronous to clk_word at the deserialiser's word registers
+# Reset release, synchronous to clk_word at its reset synchroniser
 set_input_delay {*}$word_clock -max [expr {0.5 * $word_period}] [get_ports rst_n]
 set_input_delay {*}$word_clock -min 0 [get_ports rst_n]
 

@@ -101,7 +101,7 @@ module rx_bias_search (
     assign waiting   = state == WAIT;
     assign parked    = state == PARK;
 
-    always_ff @(posedge clk or negedge rst_n) begin
+    always_ff @(posedge clk) begin
         if (!rst_n) begin
             state            <= IDLE;
             code             <= 10'sd0;

@@ -87,7 +87,7 @@ module rx_ctle #(
     // Every code saturated, so the tie kept the written code without a measurement
     assign unmeasured = errors == 32'hFFFF_FFFF;
 
-    always_ff @(posedge clk or negedge rst_n) begin
+    always_ff @(posedge clk) begin
         if (!rst_n) begin
             state      <= IDLE;
             phase      <= SCOUT;

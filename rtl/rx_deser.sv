@@ -4,6 +4,7 @@ module rx_deser (
     input  logic        clk_des,
     input  logic        clk_word,
     input  logic        rst_n,
+    input  logic        rst_word_n,
     input  logic [3:0]  demux0,
     input  logic [3:0]  demux1,
     output logic [31:0] word
@@ -20,8 +21,8 @@ module rx_deser (
     // Toggle once a word for phase alignment
     logic word_toggle;
 
-    always_ff @(posedge clk_word or negedge rst_n) begin
-        if (!rst_n) word_toggle <= 1'b0;
+    always_ff @(posedge clk_word) begin
+        if (!rst_word_n) word_toggle <= 1'b0;
         else word_toggle <= ~word_toggle;
     end
 
@@ -41,7 +42,7 @@ module rx_deser (
     // falling edge, so the held word keeps its slot.
     logic toggle_seen;
 
-    always_ff @(posedge clk_des or negedge des_reset[1]) begin
+    always_ff @(posedge clk_des) begin
         if (!des_reset[1]) toggle_seen <= 1'b0;
         else toggle_seen <= word_toggle;
     end
@@ -55,7 +56,7 @@ module rx_deser (
     // The held word loads on the third falling edge after clk_word rises,
     // 1.25 ns after that edge and 0.75 ns before the next one, so clk_word
     // takes it as a phase-related transfer with no synchroniser.
-    always_ff @(negedge clk_des or negedge des_reset[1]) begin
+    always_ff @(negedge clk_des) begin
         if (!des_reset[1]) begin
             assembly    <= 32'd0;
             held        <= 32'd0;
@@ -69,8 +70,8 @@ module rx_deser (
         end
     end
 
-    always_ff @(posedge clk_word or negedge rst_n) begin
-        if (!rst_n) word <= 32'd0;
+    always_ff @(posedge clk_word) begin
+        if (!rst_word_n) word <= 32'd0;
         else word <= held;
     end
 

@@ -178,7 +178,7 @@ module rx_logic (
     );
 
     rx_deser deser (
-        .clk_des, .clk_word, .rst_n,
+        .clk_des, .clk_word, .rst_n, .rst_word_n,
         .demux0, .demux1, .word
     );
 

@@ -47,7 +47,7 @@ module rx_prbs #(
     end
 
     // Generator
-    always_ff @(posedge clk or negedge rst_n) begin
+    always_ff @(posedge clk) begin
         if (!rst_n) pattern <= 32'hFFFF_FFFF;
         else if (enable) pattern <= pattern_next;
     end
@@ -65,7 +65,7 @@ module rx_prbs #(
     // Wrong bits of this word, every bit while the checker is off or unlocked
     assign error_bits = enable && locked ? word ^ predicted : 32'hFFFF_FFFF;
 
-    always_ff @(posedge clk or negedge rst_n) begin
+    always_ff @(posedge clk) begin
         if (!rst_n) begin
             previous   <= 32'd0;
             expected   <= 32'd0;

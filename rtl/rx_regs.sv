@@ -110,7 +110,7 @@ module rx_regs (
     localparam logic [15:0] STEP_WAIT_RESET = 16'd1500;
 
     // Registers
-    always_ff @(posedge clk or negedge rst_n) begin
+    always_ff @(posedge clk) begin
         if (!rst_n) begin
             forced_mode     <= 1'b0;
             forced_code     <= 8'd0;

@@ -74,7 +74,7 @@ module rx_train (
     assign forced_entered = forced_mode && !was_forced && (state == SEARCH || state == CTLE);
     assign forced_left    = !forced_mode && was_forced && (state == CTLE || state == LOCKED);
 
-    always_ff @(posedge clk or negedge rst_n) begin
+    always_ff @(posedge clk) begin
         if (!rst_n) begin
             state        <= IDLE;
             elapsed      <= 24'd0;

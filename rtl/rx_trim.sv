@@ -74,7 +74,7 @@ module rx_trim #(
                      : wide ? offset_code ^ 7'b1000000
                             : {~offset_code[5], ~offset_code[5], offset_code[4:0]};
 
-    always_ff @(posedge clk or negedge rst_n) begin
+    always_ff @(posedge clk) begin
         if (!rst_n) begin
             state         <= IDLE;
             offset_code   <= 7'b0100000;
