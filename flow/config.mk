@@ -23,10 +23,14 @@ export ADDITIONAL_GDS = $(PLATFORM_DIR)/gds/asap7sc7p5t_28_L_220121a.gds
 export FILL_CELLS = $(addsuffix R,$(FILL_CELLS_T)) $(addsuffix L,$(FILL_CELLS_T))
 
 # Floorplan and placement
-export CORE_UTILIZATION = 65
+# Pad every cell by a site on each side. Pin access between abutting cells took about 7 CPU
+# minutes at each of global and detailed routing, and the padding needs the lower utilisation.
+export CORE_UTILIZATION = 45
 export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN = 2
-export PLACE_DENSITY = 0.70
+export PLACE_DENSITY = 0.65
+export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 1
+export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
 
 # Timing repair after the tree, with the port budgets measured on it
 export SKIP_CTS_REPAIR_TIMING = 1
@@ -36,3 +40,9 @@ export SETUP_SLACK_MARGIN = 10
 
 # Routing has room to spare, so place for timing alone
 export GPL_ROUTABILITY_DRIVEN = 0
+
+# Route on M2 to M5, which carried all but a few microns of the wire
+export MAX_ROUTING_LAYER = M5
+
+# Skip the flow's own timing reports, since the bench times the routed layout
+export SKIP_REPORT_METRICS = 1
