@@ -28,8 +28,8 @@ module rx_sar (
         if (phase != 3'd6) decided[bit_index - 3'd1] = 1'b1;
     end
 
-    // Run four conversions with dither 0, 1/4, 1/2 and 3/4 LSB. The reset stays asynchronous
-    // here alone, because the conversion bench releases it before the first clock edge.
+    // Run four conversions with dither 0, 1/4, 1/2 and 3/4 LSB. Keep this block's asynchronous
+    // reset, since the conversion bench releases reset before its first clock edge.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             busy       <= 1'b0;
