@@ -62,6 +62,8 @@ DATA_START = 0.319e-9
 # The first goes straight to gmin stepping by at most 2 a step, which reached the same lpf
 # within 10 nV in about a third less time than the direct attempt and steps of 10.
 LPF_NODESET = 0.07
+LATCH_NODESETS = {"xslice_a.state_p": 0, "xslice_a.state_n": 1, "xslice_b.state_p": 0, "xslice_b.state_n": 1,
+                  "xsar_cmp.state": 0, "xsar_cmp.state_bar": 1}
 OPERATING_POINT_AIDS = ["rshunt=1e12 noopiter gminfactor=2", "rshunt=1e12", "klu rshunt=1e12",
                         "rshunt=1e10", "klu", "rshunt=1e12 gmin=1e-11"]
 
@@ -215,6 +217,13 @@ def write_deck(path, header, netlist, settings):
 
     lines.append("* Start the offset loop near its operating point")
     lines.append(f".nodeset v(xlane.lpf)={LPF_NODESET}")
+
+    # Start each slicer's and the SAR comparator's latch in one state. Left balanced, the operating
+    # point lands on their metastable middle, where gmin stepping failed at ff and 0 C after 19
+    # minutes of every fallback; the first clock edges set the latches long before the preamble ends.
+    lines.append("* Start the latches in one state")
+    for node, value in LATCH_NODESETS.items():
+        lines.append(f".nodeset v(xlane.{node})={value * vdd:g}")
     aid = settings["aid"]
     if not settings.get("operating_point_only"):
         # KLU reached the operating point at ss and 0 C where Sparse did not, but its transient then
@@ -394,7 +403,8 @@ def main():
 
     # Find the codes on the model of this corner
     model_bench = load_model_bench()
-    found = model_bench.lane_inputs(header, netlist_text, workdir / "model", os.environ["SIGNOFF_CORNER"], vdd)
+    found = model_bench.lane_inputs(header, netlist_text, workdir / "model", os.environ["SIGNOFF_CORNER"], vdd,
+                                    model_bench.shared_folder(workdir))
     codes = found["codes"]
     if not codes["flags"].get("locked"):
         print(f"lane failed: training did not lock on the model, flags {codes['flags']}", file=sys.stderr)

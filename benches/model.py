@@ -17,7 +17,7 @@ from model import apd, corner  # noqa: E402
 from rxlane import blocks  # noqa: E402
 
 SEEDS = range(1, 21)
-TRAINING_JOBS = 4
+TRAINING_JOBS = int(os.environ.get("TRAINING_JOBS", "4"))
 
 
 class LogicHarnessMissing(RuntimeError):
@@ -100,10 +100,15 @@ def trained_ctle(results):
     return chosen, len(codes) - counts[chosen], errors
 
 
-def lane_inputs(header, netlist_text, folder, corner_name, vdd):
+def shared_folder(folder):
+    """Folder that the benches of one sign-off run share, beside their run folders."""
+    return Path(folder).resolve().parent.parent / "block_runs"
+
+
+def lane_inputs(header, netlist_text, folder, corner_name, vdd, shared=None):
     """Block runs, the model's noiseless eye and the codes that training finds, for the lane bench."""
     folder = Path(folder)
-    parameters, path = blocks.run(header, netlist_text, folder, corner_name, vdd)
+    parameters, path = blocks.run(header, netlist_text, folder, corner_name, vdd, shared)
     found = run_logic(path, corner.SEARCH_POWER_DBM, list(SEEDS)[:1], folder)[0]
     eye = corner.noiseless_eye(parameters, int(found["ctle_code"]))
     return {"parameters": parameters, "parameters_path": path,
@@ -120,7 +125,7 @@ def main():
 
     # Run the blocks
     try:
-        parameters, path = blocks.run(header, netlist, folder, corner_name, vdd)
+        parameters, path = blocks.run(header, netlist, folder, corner_name, vdd, shared_folder(folder))
     except (blocks.BlockRunError, blocks.spice.SimulationError, ValueError) as error:
         print(f"model failed: {error}", file=sys.stderr)
         return 1
