@@ -27,6 +27,8 @@ SLICER_TRIMS = (2, 3)
 # States of the CTLE step in which the checker reads data
 CTLE_COUNTING = (1, 2, 3, 4, 6)
 PATTERN_BITS = 127
+# Weights of a word's four bits, first bit lowest
+BIT_WEIGHTS = numpy.array([1, 2, 4, 8])
 # Slicer inputs are kept for gains 0.5 % apart
 GAIN_RATIO = 1.005
 
@@ -360,7 +362,11 @@ class Lane:
             self.advance(self.now())
             # Tap k of the string sits at k + 1/2 LSB
             dac_lsb = int(code.value) + 0.5 + int(dither.value) / 4.0
-            cmp.value = 1 if self.lpf_lsb() > dac_lsb else 0
+            decision = 1 if self.lpf_lsb() > dac_lsb else 0
+
+            # Write only a change, since every write costs a simulator callback
+            if int(cmp.value) != decision:
+                cmp.value = decision
 
     async def bias_supply(self):
         from cocotb.triggers import ValueChange
@@ -476,9 +482,8 @@ class Lane:
             index = (self.pattern_index + numpy.arange(32)) % PATTERN_BITS
             values = samples[index] + noise[index] * self.random.standard_normal(32) + numpy.tile(nets, 16)
             self.pattern_index = (self.pattern_index + 32) % PATTERN_BITS
-            ones = (values > 0.0).tolist()
-            self.data_bits = [(sum(ones[8 * c + 2 * i] << i for i in range(4)),
-                               sum(ones[8 * c + 2 * i + 1] << i for i in range(4))) for c in range(4)]
+            words = (values > 0.0).reshape(4, 4, 2).astype(int).transpose(0, 2, 1) @ BIT_WEIGHTS
+            self.data_bits = [tuple(pair) for pair in words.tolist()]
         even, odd = self.data_bits.pop(0)
         self.data_words += 1
         dut.demux0.value = even

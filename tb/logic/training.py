@@ -75,10 +75,13 @@ def run_training(work_dir, params_path, seeds, power_dbm, breakdown=10.0, regist
             "results": str(results_path),
         }))
 
+    # Leave the modules unrewritten for assertions, since the training asserts nothing and the
+    # rewriting of every imported module costs about a second a simulation
     def simulate(folder):
         runner.test(test_module="training_run", hdl_toplevel="logic_tb", build_dir=build_dir,
                     test_dir=folder, results_xml=str(folder / "training.xml"), timescale=("1ps", "1ps"),
-                    extra_env={"TRAINING_REQUEST": str(folder / "training_request.json")})
+                    extra_env={"TRAINING_REQUEST": str(folder / "training_request.json"),
+                               "COCOTB_REWRITE_ASSERTION_FILES": ""})
 
     started = resource.getrusage(resource.RUSAGE_CHILDREN)
     if jobs == 1:
