@@ -219,8 +219,9 @@ def write_deck(path, header, netlist, settings):
     lines.append(f".nodeset v(xlane.lpf)={LPF_NODESET}")
 
     # Start each slicer's and the SAR comparator's latch in one state. Left balanced, the operating
-    # point lands on their metastable middle, where gmin stepping failed at ff and 0 C after 19
-    # minutes of every fallback; the first clock edges set the latches long before the preamble ends.
+    # point lands on their metastable middle, where the first solver setting's gmin and source
+    # stepping failed at fast and took 19 minutes to do so. The first clock edges set the latches
+    # long before the preamble ends.
     lines.append("* Start the latches in one state")
     for node, value in LATCH_NODESETS.items():
         lines.append(f".nodeset v(xlane.{node})={value * vdd:g}")
