@@ -101,8 +101,10 @@ def trained_ctle(results):
 
 
 def shared_folder(folder):
-    """Folder that the benches of one sign-off run share, beside their run folders."""
-    return Path(folder).resolve().parent.parent / "block_runs"
+    """Folder that the benches of one sign-off run share beside their run folders, which sign-off
+    lays out as spec/BENCH/CORNER, or None for a run folder laid out otherwise."""
+    spec = Path(folder).resolve().parent.parent
+    return spec / "block_runs" if spec.name == "spec" else None
 
 
 def lane_inputs(header, netlist_text, folder, corner_name, vdd, shared=None):
