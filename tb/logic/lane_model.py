@@ -27,8 +27,6 @@ SLICER_TRIMS = (2, 3)
 # States of the CTLE step in which the checker reads data
 CTLE_COUNTING = (1, 2, 3, 4, 6)
 PATTERN_BITS = 127
-# Weights of a word's four bits, first bit lowest
-BIT_WEIGHTS = numpy.array([1, 2, 4, 8])
 # Slicer inputs are kept for gains 0.5 % apart
 GAIN_RATIO = 1.005
 
@@ -482,8 +480,9 @@ class Lane:
             index = (self.pattern_index + numpy.arange(32)) % PATTERN_BITS
             values = samples[index] + noise[index] * self.random.standard_normal(32) + numpy.tile(nets, 16)
             self.pattern_index = (self.pattern_index + 32) % PATTERN_BITS
-            words = (values > 0.0).reshape(4, 4, 2).astype(int).transpose(0, 2, 1) @ BIT_WEIGHTS
-            self.data_bits = [tuple(pair) for pair in words.tolist()]
+            ones = (values > 0.0).tolist()
+            self.data_bits = [(sum(ones[8 * c + 2 * i] << i for i in range(4)),
+                               sum(ones[8 * c + 2 * i + 1] << i for i in range(4))) for c in range(4)]
         even, odd = self.data_bits.pop(0)
         self.data_words += 1
         dut.demux0.value = even
