@@ -2245,8 +2245,9 @@ of 32-bit ANDs, are evaluated at every word. A function of six rounds of shifted
 checked against the masks over 10000 words of both patterns, took 7.4 s over the same 300 µs. The RTL was
 not changed.
 
-``signoff sim signoff/lane.toml lane model -j 2`` at commit 33be500 (the training in one simulation a job)
-printed every row figure of the sign-off run. The lane jobs ran first and made the block runs, and the
+``signoff sim signoff/lane.toml lane model -j 2``, started at commit 33be500 (the training in one
+simulation a job), printed every row figure of the sign-off run. The jobs that started later ran commit
+71c989d, which adds only the check of the run folders' layout. The lane jobs ran first and made the block runs, and the
 model jobs read them. Every trim, code and count of the 20 seeds at each corner equals the sign-off run's,
 and the search times differ by under 1e-12 µs, from the seeds' other start times in one simulation. The
 lane transient, 570 to 850 s of device evaluation, and the 20 training seeds, about 420 s, now hold most
@@ -2257,7 +2258,7 @@ of the time, against a goal of 500 s for a lane job and 350 s for a model job.
 
    * - Job
      - 1ac9e24 (sign-off run)
-     - 33be500
+     - 33be500 and 71c989d
    * - lane at typical, slow, fast
      - 867, 791, 1876
      - 968, 891, 1060
@@ -2271,6 +2272,6 @@ of the time, against a goal of 500 s for a lane job and 350 s for a model job.
      - 6260
      - 5027
 
-The machine ran other jobs at a load of 5 to 10 on its 8 cores throughout, and the block runs of the model
-at typical took 252 s there against 217 s in the sign-off run, so the lane jobs at typical and slow, which
-changed only in their operating points, took about 100 s more than in the sign-off run.
+The machine ran other jobs at a load of 5 to 10 on its 8 cores throughout. The block runs of the model at
+typical took 252 s in a run of their own under that load against 217 s in the sign-off run, and the lane
+jobs at typical and slow, which changed only in their latch start, took about 100 s more than there.
