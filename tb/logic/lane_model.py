@@ -360,7 +360,11 @@ class Lane:
             self.advance(self.now())
             # Tap k of the string sits at k + 1/2 LSB
             dac_lsb = int(code.value) + 0.5 + int(dither.value) / 4.0
-            cmp.value = 1 if self.lpf_lsb() > dac_lsb else 0
+            decision = 1 if self.lpf_lsb() > dac_lsb else 0
+
+            # Write only a change, since every write costs a simulator callback
+            if int(cmp.value) != decision:
+                cmp.value = decision
 
     async def bias_supply(self):
         from cocotb.triggers import ValueChange
