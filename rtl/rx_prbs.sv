@@ -15,19 +15,18 @@ module rx_prbs #(
     output logic [31:0] error_bits
 );
 
-    // Dependence of each bit of the next word on the previous word, earliest bit at bit 0.
-    // Each output bit is then one XOR over a fixed mask, which keeps the simulator fast.
-    function automatic logic [1023:0] step_masks(input int tap_near, input int tap_far);
-        logic [2047:0] rows;
-        rows = '0;
-        for (int j = 0; j < 32; j++) rows[32 * j + j] = 1'b1;
-        for (int j = 32; j < 64; j++)
-            rows[32 * j +: 32] = rows[32 * (j - tap_near) +: 32] ^ rows[32 * (j - tap_far) +: 32];
-        return rows[2047:1024];
+    // Next word of the sequence, earliest bit at bit 0. Each pass fills the new word from
+    // the taps, and the passes resolve the taps that fall inside the new word itself.
+    function automatic logic [31:0] extend(input logic [31:0] value, input logic long);
+        logic [63:0] joined;
+        joined = {32'd0, value};
+        if (long) begin
+            for (int k = 0; k < 2; k++) joined[63:32] = joined[35:4] ^ joined[32:1];
+        end else begin
+            for (int k = 0; k < 6; k++) joined[63:32] = joined[57:26] ^ joined[56:25];
+        end
+        return joined[63:32];
     endfunction
-
-    localparam logic [1023:0] MASKS7  = step_masks(6, 7);
-    localparam logic [1023:0] MASKS31 = step_masks(28, 31);
 
     function automatic logic [5:0] ones(input logic [31:0] value);
         logic [5:0] total;
@@ -41,10 +40,8 @@ module rx_prbs #(
     logic [31:0] predicted;
     logic [31:0] reference;
 
-    for (genvar i = 0; i < 32; i++) begin : step
-        assign pattern_next[i] = ^(pattern & (prbs31 ? MASKS31[32 * i +: 32] : MASKS7[32 * i +: 32]));
-        assign predicted[i]    = ^(reference & (prbs31 ? MASKS31[32 * i +: 32] : MASKS7[32 * i +: 32]));
-    end
+    always_comb pattern_next = extend(pattern, prbs31);
+    always_comb predicted    = extend(reference, prbs31);
 
     // Generator
     always_ff @(posedge clk) begin
