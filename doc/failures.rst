@@ -2200,78 +2200,16 @@ most 0). The whole ``.ci/run`` was not run again after this fix.
 Lane and model bench time
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
-In the sign-off run at commit 1ac9e24 the lane bench printed 867, 791, 1876 and 771 CPU s at typical,
-slow, fast and slow with 2x wire, and the model bench 653, 628 and 674 s at typical, slow and fast. Each
-of the seven jobs made the block runs of its corner, about 220 s, and the lane and model jobs of a corner
-made the same ones. The model's 20 training seeds took about 21 s each.
-
-Attempt 1. At fast the lane bench's first operating-point aid, ``rshunt=1e12 noopiter gminfactor=2``,
-failed after dynamic gmin stepping, true gmin stepping, source stepping and the transient operating point,
-19 minutes in all, and the second aid took 43 s. The operating points of every corner held both slicers'
-SR latches and the SAR comparator's latch on their metastable middle (``state_p`` and ``state_n`` both at
-0.336 V at fast and 0.324 V at typical), because the circuit is symmetric and its clocks are low at time
-zero. Gmin stepping then failed at fast with singular matrices at the slicers' trim varactors. The lane
-deck now sets each latch one node low and the other at the supply by ``.nodeset``. On the operating-point
-deck of that run the first aid then converged at fast in 52 s (1994 iterations), and at typical and slow
-in 14 and 12 s as before, with ``lpf`` within 10, 26 and 90 nV of the sign-off run. The rest of the
-difference between fast and typical lies in the transient: on a 1.5 ns copy of the sign-off run's decks,
-fast took 856 accepted and 150 rejected time points and 3859 Newton iterations against 780, 34 and 3157
-at typical, most of the short steps within 30 ps after a slicer clock edge, where the faster latches
-regenerate. ``signoff sim signoff/lane.toml lane --corner fast`` at commit 610a788 reported 1217 CPU s
-against 1876, with every figure of the sign-off run apart from the slicer clocks against the eye centre
-(3.52 and 3.545 ps against 3.551 and 3.506 ps) and the latency (475.2 against 475.3 ps). Against that
-run's waves the LA outputs stayed within 6.3 mV, at their edges on another time grid, ``lpf`` within
-17 nV, and no slicer or demux output differed by more than 0.1 V at any time. The change was kept.
-
-Attempt 2. The block runs of one sign-off run are now made once for each input
-(``rxlane.blocks.run`` with the folder ``spec/block_runs`` beside the run folders). The decks take the
-subcircuits that they instantiate in one fixed order, so the lane's netlist, which also holds the demux,
-gives the same deck text as the model's. The first job of an input takes a lock named by a hash of that
-text, the corner header, the model cards that it includes, the supply, the device model and the Python
-of ``rxlane`` and ``model``, simulates and keeps the corner parameters. Any other job with the same hash
-waits for the lock and reads them. A failed run keeps nothing, and a fault's copy or a changed netlist has
-another hash and runs its own. The corner parameters of the model bench at typical (commit 610a788)
-equal those of the sign-off run to the last digit. The change was kept.
-
-Attempt 3. The training simulations no longer rewrite the imported modules for assertions (the training
-asserts nothing), which cut the start of each simulation from 2.1 to 1.0 CPU s, and the model's SAR
-comparator writes its decision only when it changes. Seeds 1 and 2 at typical gave the same trims,
-codes, states and reading traces as before. The change was kept. A seed at typical then took 1 s to
-start, 1 s in the ``dcoc`` trim, 1.9 s in the front-end trim, 0.5 s in the slicer trims, 10.7 s in the
-search and 8.9 s in the CTLE step. Most of the search is the RTL's PRBS checker, which is on from the
-start of the training: a plain Icarus run of the logic with the checker on and the 2 GHz clock held took
-11.9 s over 300 µs against 2.5 s with the checker off. Its next-word masks, 64 continuous XOR reductions
-of 32-bit ANDs, are evaluated at every word. A function of six rounds of shifted XORs (two for PRBS31),
-checked against the masks over 10000 words of both patterns, took 7.4 s over the same 300 µs. The RTL was
-not changed.
-
-``signoff sim signoff/lane.toml lane model -j 2``, started at commit 33be500 (the training in one
-simulation a job), printed every row figure of the sign-off run. The jobs that started later ran commit
-71c989d, which adds only the check of the run folders' layout. The lane jobs ran first and made the block runs, and the
-model jobs read them. Every trim, code and count of the 20 seeds at each corner equals the sign-off run's,
-and the search times differ by under 1e-12 µs, from the seeds' other start times in one simulation. The
-lane transient, 570 to 850 s of device evaluation, and the 20 training seeds, about 420 s, now hold most
-of the time, against a goal of 500 s for a lane job and 350 s for a model job.
-
-.. list-table:: CPU seconds of the lane and model jobs
-   :header-rows: 1
-
-   * - Job
-     - 1ac9e24 (sign-off run)
-     - 33be500 and 71c989d
-   * - lane at typical, slow, fast
-     - 867, 791, 1876
-     - 968, 891, 1060
-   * - lane at slow with 2x wire
-     - 771
-     - 799
-   * - model at typical, slow, fast
-     - 653, 628, 674
-     - 420, 447, 442
-   * - sum
-     - 6260
-     - 5027
-
-The machine ran other jobs at a load of 5 to 10 on its 8 cores throughout. The block runs of the model at
-typical took 252 s in a run of their own under that load against 217 s in the sign-off run, and the lane
-jobs at typical and slow, which changed only in their latch start, took about 100 s more than there.
+At commit 1ac9e24 the lane bench took 867, 791, 1876 and 771 CPU s (typical, slow, fast, slow with 2x
+wire) and the model bench 653, 628 and 674 s. At fast the lane's first operating-point aid failed after
+19 minutes, because every corner's operating point held both slicer latches and the SAR comparator's latch
+on their metastable middle (both nodes at 0.336 V at fast), and gmin stepping then failed at the slicers'
+trim varactors. The lane deck now starts each latch with one node low by ``.nodeset``. The aid then
+converges at fast in 52 s, ``lpf`` moves by under 0.1 uV, and the LA outputs stay within 6.3 mV of the old
+waves, at their edges only. The lane and model jobs of a corner also made the same block runs. They now
+share them through ``spec/block_runs``, keyed by a hash of every input, so a fault's changed netlist runs
+its own. ``signoff sim signoff/lane.toml lane model -j 2`` at commit 71c989d printed every row figure of the
+sign-off run and the same trims and codes seed by seed, in 968, 891, 1060 and 799 CPU s for the lane and
+420, 447 and 442 s for the model, on a machine loaded with other jobs. The RTL PRBS checker then held most
+of a training seed's time, so its next word is now one function of shifted XORs instead of 64 mask
+reductions, equal to the masks on 40000 words of both patterns in Icarus.
