@@ -120,11 +120,12 @@ def write_deck(path, seed, header, netlist, vdd, string=False):
         lines.append(f"Vlevel_{name} {name} 0 {vdd * value}")
     # Newton alone never reaches the closed loop from zero, so skip it. Fewer gmin steps than the
     # default ten were faster on most points but failed on several seeds. Dynamic gmin stepping by
-    # at most 1.5 a step cut the CPU time of a seed by about a quarter against the default factor of 10.
+    # at most 1.5 a step cut the CPU time of a seed by about a quarter against the default factor of 10,
+    # and by at most 2 a step took about a third fewer iterations again than 1.5.
     # Zero optran times drop the transient that ngspice runs after failed gmin and source stepping.
     # It took minutes on a few points, where Sparse then solved in seconds.
     lines += ["", ".control", f"pre_osdi {OSDI}", "set num_threads=1",
-              "option klu noopiter gminfactor=1.5", "optran 0 1 1 0 0 0", ".endc", ".end"]
+              "option klu noopiter gminfactor=2", "optran 0 1 1 0 0 0", ".endc", ".end"]
     Path(path).write_text("\n".join(lines) + "\n")
 
 

@@ -33,6 +33,12 @@ THRESHOLD_DECISIONS = 1
 # trim code widens with the code.
 BEFORE_WINDOW = 0.128
 AFTER_WINDOW = 0.0064
+# Window of a trimmed slicer
+# The trim keeps the largest code at which the shorted inputs give no more ones than zeros,
+# so the trimmed flip lies between zero and one trim step above it. The window spans 6.3 mV,
+# which six bisections take under RESOLUTION where the 12.8 mV of AFTER_WINDOW took eight.
+TRIMMED_LOW = -1.5e-3
+TRIMMED_HIGH = 4.8e-3
 NOMINAL_STEP = 2.6e-3
 WINDOW_BASE = 4.8e-3
 WINDOW_PER_CODE = 0.8e-3
@@ -44,6 +50,9 @@ DCOC_WINDOW = 0.128
 DCOC_TRIMMED_WINDOW = 0.016
 DCOC_COARSE_STEP = 4e-3
 DCOC_FINE_STEP = 0.1e-3
+# The untrimmed integrator flips near its trim code times this step, where a window of
+# DCOC_TRIMMED_WINDOW is swept on the same coarse grid before the whole of DCOC_WINDOW
+DCOC_NOMINAL_STEP = 1.0e-3
 
 # Trim codes measured for the nominal tables
 SLICER_TABLE_CODES = (-32, -24, -16, -8, -4, -1, 0, 1, 4, 8, 16, 24, 31)
@@ -53,6 +62,11 @@ DCOC_TABLE_CODES = (-32, -16, -8, -1, 0, 1, 8, 16, 31)
 # Its operating points fail the direct Newton attempt, and dynamic gmin stepping by 1.5 a step
 # converges in fewer iterations than by the default factor of 10.
 DCOC_OPTIONS = ("* Go straight to gmin stepping in small steps", ".option noopiter gminfactor=1.5", "")
+
+# Go straight to gmin stepping by at most 2 a step in the integrator decks of the seeds
+# Their operating points take about a third fewer iterations than by 1.5. The nominal tables
+# keep 1.5, so that the figures the model takes stay as they were.
+DCOC_SEED_OPTIONS = ("* Go straight to gmin stepping by at most 2 a step", ".option noopiter gminfactor=2", "")
 
 # Offset loop drift, step above the balance point and its window
 DRIFT_STEP = 1e-3
@@ -479,11 +493,15 @@ class Integrator:
         """
         self.session.command(f"alter vzero dc={0.0 if released else self.vdd:.6g}")
 
-    def threshold(self, code, window=DCOC_WINDOW):
-        """Return the sense difference at which the drift reverses, in volts."""
+    def threshold(self, code, window=DCOC_WINDOW, centre=0.0):
+        """Return the sense difference at which the drift reverses, in volts.
+
+        The coarse sweep runs from centre - window to centre + window, and the fine
+        sweep between the two coarse points either side of the reversal.
+        """
         self.set_code(code)
         self.release(True)
-        difference, integrator = self.sweep(-window, window, DCOC_COARSE_STEP)
+        difference, integrator = self.sweep(centre - window, centre + window, DCOC_COARSE_STEP)
         above = np.nonzero(integrator > self.vdd / 2)[0]
         crossing(difference, integrator, self.vdd / 2)
         low = difference[above[0] - 1] - DCOC_FINE_STEP
@@ -583,18 +601,28 @@ def trim_slicers(session, vdd):
     windows = [code_window(code) for code in codes]
     before = pair_thresholds(pair, [0, 0], [centre for centre, _ in windows],
                              [width for _, width in windows], BEFORE_RESOLUTION)
-    after = pair_thresholds(pair, codes, [0.0, 0.0], AFTER_WINDOW)
+    after = pair_thresholds(pair, codes, [(TRIMMED_LOW + TRIMMED_HIGH) / 2] * 2,
+                            (TRIMMED_HIGH - TRIMMED_LOW) / 2)
     return {"slicer_codes": codes,
             "slicer_before_mv": input_offsets_mv(before),
             "slicer_after_mv": input_offsets_mv(after),
             "transients": pair.transients}
 
 
+def dcoc_centre(code):
+    """Return the coarse grid point nearest the untrimmed integrator's flip for a trim code."""
+    return round(code * DCOC_NOMINAL_STEP / DCOC_COARSE_STEP) * DCOC_COARSE_STEP
+
+
 def trim_integrator(session, vdd, workdir):
     """Trim the integrator, then return its offset before and after trim in millivolts."""
     integrator = Integrator(session, vdd, workdir)
     code = lockstep_trims(1, integrator.too_high)[0]
-    before = integrator.threshold(0)
+    try:
+        before = integrator.threshold(0, DCOC_TRIMMED_WINDOW, dcoc_centre(code))
+    except MeasurementError as error:
+        print(f"widening the untrimmed integrator window: {error}", file=sys.stderr, flush=True)
+        before = integrator.threshold(0)
     try:
         after = integrator.threshold(code, DCOC_TRIMMED_WINDOW)
     except MeasurementError as error:
@@ -622,7 +650,7 @@ def run_seed(header, netlist, vdd, workdir, seed):
     record["slicer_cpu_s"] = child_cpu() - start
     dcoc_deck = workdir / f"offset_dcoc_seed{seed}.sp"
     write_deck(dcoc_deck, f"Offset loop integrator, seed {seed}", header, netlist, seed, ["dcoc"],
-               DCOC_OPTIONS)
+               DCOC_SEED_OPTIONS)
     start = child_cpu()
     with Session(dcoc_deck, workdir, workdir / f"offset_dcoc_seed{seed}.log") as session:
         record.update(trim_integrator(session, vdd, workdir))

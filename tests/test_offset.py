@@ -108,6 +108,34 @@ def test_lockstep_matches_single_searches():
     assert alone[0] in (-5, -6) and alone[1] in (8, 9)
 
 
+def test_trimmed_window_holds_the_trimmed_flip():
+    for step in (2.3e-3, 3.5e-3):
+        for untrimmed in (-0.0613, -0.0123, 0.0, 0.0042, 0.0587):
+            code = binary_trim(lambda trial: untrimmed - step * trial < 0)
+            flip = untrimmed - step * code
+            assert 0.0 <= flip < step
+            calls = []
+
+            def decide(inputs):
+                calls.append(inputs)
+                return [value > flip for value in inputs]
+            found = offset.find_thresholds(decide, [offset.TRIMMED_LOW], [offset.TRIMMED_HIGH],
+                                           offset.RESOLUTION)
+            assert found[0] == pytest.approx(flip, abs=offset.RESOLUTION / 2)
+            assert len(calls) == 8
+
+
+def test_dcoc_centre_on_the_coarse_grid():
+    assert offset.dcoc_centre(0) == 0.0
+    assert offset.dcoc_centre(-14) == pytest.approx(-0.016)
+    assert offset.dcoc_centre(13) == pytest.approx(0.012)
+    assert offset.dcoc_centre(21) == pytest.approx(0.020)
+    for code in range(-32, 32):
+        steps = offset.dcoc_centre(code) / offset.DCOC_COARSE_STEP
+        assert steps == pytest.approx(round(steps))
+        assert abs(offset.dcoc_centre(code)) + offset.DCOC_TRIMMED_WINDOW <= offset.DCOC_WINDOW
+
+
 def test_lockstep_garbled_evaluation_fails():
     with pytest.raises(offset.MeasurementError):
         offset.lockstep_trims(2, lambda codes: [True])
