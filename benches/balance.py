@@ -46,8 +46,8 @@ WORKERS = 2
 
 # Starting aids for an operating point that fails, kept for the rest of the seed once used.
 # Shunts of 1 Gohm or more leave the solved point the loop's own.
-# KLU missed seed 1 at typical where Sparse solved it, so Sparse is tried first
-OPERATING_POINT_AIDS = ["sparse", "rshunt=1e12", "rshunt=1e10"]
+# The decks solve with Sparse, which solved every point that KLU missed, so KLU is tried first
+OPERATING_POINT_AIDS = ["klu", "rshunt=1e12", "rshunt=1e10"]
 VALUE = re.compile(r"^\s*(\S+)\s*=\s*(\S+)\s*$")
 
 
@@ -121,11 +121,14 @@ def write_deck(path, seed, header, netlist, vdd, string=False):
     # Newton alone never reaches the closed loop from zero, so skip it. Fewer gmin steps than the
     # default ten were faster on most points but failed on several seeds. Dynamic gmin stepping by
     # at most 1.5 a step cut the CPU time of a seed by about a quarter against the default factor of 10,
-    # and by at most 2 a step took about a third fewer iterations again than 1.5.
+    # and by at most 2 a step took a tenth fewer iterations again.
+    # Solve with Sparse. KLU took a little less time an iteration, but missed the operating point of
+    # two or three seeds of 20 at typical, and each miss cost as much as a whole seed before Sparse
+    # solved it.
     # Zero optran times drop the transient that ngspice runs after failed gmin and source stepping.
     # It took minutes on a few points, where Sparse then solved in seconds.
     lines += ["", ".control", f"pre_osdi {OSDI}", "set num_threads=1",
-              "option klu noopiter gminfactor=2", "optran 0 1 1 0 0 0", ".endc", ".end"]
+              "option sparse noopiter gminfactor=2", "optran 0 1 1 0 0 0", ".endc", ".end"]
     Path(path).write_text("\n".join(lines) + "\n")
 
 
