@@ -35,8 +35,8 @@ BEFORE_WINDOW = 0.128
 AFTER_WINDOW = 0.0064
 # Window of a trimmed slicer
 # The trim keeps the largest code at which the shorted inputs give no more ones than zeros,
-# so the trimmed flip lies between zero and one trim step above it. The window spans 6.3 mV,
-# which six bisections take under RESOLUTION where the 12.8 mV of AFTER_WINDOW took eight.
+# so the trimmed flip lies between zero and one trim step. The window spans 6.3 mV, which
+# six bisections take under RESOLUTION where the 12.8 mV of AFTER_WINDOW took eight.
 TRIMMED_LOW = -1.5e-3
 TRIMMED_HIGH = 4.8e-3
 NOMINAL_STEP = 2.6e-3
