@@ -120,15 +120,14 @@ def write_deck(path, seed, header, netlist, vdd, string=False):
         lines.append(f"Vlevel_{name} {name} 0 {vdd * value}")
     # Newton alone never reaches the closed loop from zero, so skip it. Fewer gmin steps than the
     # default ten were faster on most points but failed on several seeds. Dynamic gmin stepping by
-    # at most 1.5 a step cut the CPU time of a seed by about a quarter against the default factor of 10,
-    # and by at most 2 a step took a tenth fewer iterations again.
-    # Solve with Sparse. KLU took a little less time an iteration, but missed an operating point on
-    # two or three seeds of 20 at typical, and each miss cost more than a whole seed before Sparse
-    # solved the point.
+    # at most 1.5 a step cut the CPU time of a seed by about a quarter against the default factor of 10.
+    # Solve with Sparse. KLU took about 5 % fewer iterations a seed, but missed an operating point on
+    # two seeds of 20 at typical and one at fast, and each miss cost more than a whole seed before
+    # Sparse solved the point.
     # Zero optran times drop the transient that ngspice runs after failed gmin and source stepping.
     # It took minutes on a few points, where Sparse then solved in seconds.
     lines += ["", ".control", f"pre_osdi {OSDI}", "set num_threads=1",
-              "option sparse noopiter gminfactor=2", "optran 0 1 1 0 0 0", ".endc", ".end"]
+              "option sparse noopiter gminfactor=1.5", "optran 0 1 1 0 0 0", ".endc", ".end"]
     Path(path).write_text("\n".join(lines) + "\n")
 
 
