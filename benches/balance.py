@@ -46,8 +46,8 @@ WORKERS = 2
 
 # Starting aids for an operating point that fails, kept for the rest of the seed once used.
 # Shunts of 1 Gohm or more leave the solved point the loop's own.
-# Sparse solved the points that KLU missed, so the decks solve with Sparse and KLU is the first aid
-OPERATING_POINT_AIDS = ["klu", "rshunt=1e12", "rshunt=1e10"]
+# KLU missed seed 1 at typical where Sparse solved it, so Sparse is tried first
+OPERATING_POINT_AIDS = ["sparse", "rshunt=1e12", "rshunt=1e10"]
 VALUE = re.compile(r"^\s*(\S+)\s*=\s*(\S+)\s*$")
 
 
@@ -121,13 +121,10 @@ def write_deck(path, seed, header, netlist, vdd, string=False):
     # Newton alone never reaches the closed loop from zero, so skip it. Fewer gmin steps than the
     # default ten were faster on most points but failed on several seeds. Dynamic gmin stepping by
     # at most 1.5 a step cut the CPU time of a seed by about a quarter against the default factor of 10.
-    # Solve with Sparse. KLU took about 5 % fewer iterations a seed, but missed an operating point on
-    # two seeds of 20 at typical and one at fast, and each miss cost more than a whole seed before
-    # Sparse solved the point.
     # Zero optran times drop the transient that ngspice runs after failed gmin and source stepping.
     # It took minutes on a few points, where Sparse then solved in seconds.
     lines += ["", ".control", f"pre_osdi {OSDI}", "set num_threads=1",
-              "option sparse noopiter gminfactor=1.5", "optran 0 1 1 0 0 0", ".endc", ".end"]
+              "option klu noopiter gminfactor=1.5", "optran 0 1 1 0 0 0", ".endc", ".end"]
     Path(path).write_text("\n".join(lines) + "\n")
 
 
@@ -339,7 +336,8 @@ def write_transfer(record, workdir, header, netlist, vdd, lsb, path):
     try:
         front.set_levels("dcoc_trim", DCOC_BITS, record["dcoc_code"])
         front.set_levels("fe_trim", FE_BITS, record["fe_code"])
-        lines = session.send(["set wr_singlescale", "set wr_vecnames", "option numdgt=7",
+        # The sweep's first point runs on Sparse, which solved the operating points that KLU failed
+        lines = session.send(["option sparse", "set wr_singlescale", "set wr_vecnames", "option numdgt=7",
                               f"dc iphoto {LOW_CURRENT:.6e} {HIGH_CURRENT:.6e} {SWEEP_STEP:.6e}",
                               "let sink_ua = i(vsinkmeter)*1e6", "let lpf_v = v(lpf)",
                               f"wrdata {table} sink_ua lpf_v"])
