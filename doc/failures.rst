@@ -2189,6 +2189,27 @@ and the flow once, stopped after its first routing iteration. The logic holds 81
 of them the kit's asynchronous-reset flip-flops, whose pin access dominates routing. The next steps are a
 smaller logic (shared time-outs, synchronous reset) and a flow fault that ends before detailed routing.
 
+Attempt 1. Every register of the logic behind the two reset synchronisers now resets synchronously, so
+synthesis maps them to plain flip-flops (commit 34a9dfb). The ``rx_sar`` control keeps its asynchronous
+reset, because the SAR bench releases reset before the first clock edge. At 50 % utilisation the flow bench
+took 4847 CPU s with 3 threads and met every flow row, so the flip-flops were not what made routing slow.
+
+Attempt 2. The flow pads every cell by one site in global and detailed placement at 45 % utilisation and
+routes on M2 to M5 (commit e01c64f). Pin access fell from about 8 CPU minutes to about one, at both global
+and detailed routing, and the clean-up pass on the last few violations went away. The flow bench took 3771
+CPU s with 3 threads (1876 s on a shared machine), with a setup and hold slack of 20.1 and 51.4 ps at slow
+and 129.6 and 21.3 ps at fast and no violation. Its three full detailed-routing passes still take 975, 1179
+and 610 CPU s whatever the utilisation, padding or top layer. The layout fault now stops routing after
+iteration 0 and left 1672 violations in 1799 CPU s (commit 1c288d3), against 2883 CPU s for a stop after
+iteration 1.
+
+Attempt 3. The offset bench bisects a trimmed slicer's flip in a window from 1.5 mV below zero to 4.8 mV
+above it, since the trim leaves the flip between zero and one trim step, and sweeps the untrimmed
+integrator 16 mV either side of its trim code before the whole range (commit e04b2d2). At typical, seeds 1
+to 3 took 10 % fewer Newton iterations, every trim code of the 20 seeds at each corner stayed the same, and
+the offsets after trim moved by at most 0.07 mV, inside the bisection's 0.1 mV. Sparse in place of KLU and
+gmin steps of 2 in the balance bench cost more at fast than they saved at typical and were taken back.
+
 In the same run the ``sar_reading_wraps`` fault was not caught: in the fault's copy the logic bench's
 simulator found ``benches/model.py`` as the ``model`` package, because a module path that already held the
 project root kept it behind the benches folder, so the bench crashed instead of failing case 20. The logic

@@ -385,7 +385,9 @@ demux stages on the slicer output. The B side runs one UI later than the A side.
 
 The logic (`rx_logic`) is placed and routed by the stock OpenROAD flow for asap7 (`flow/config.mk`, constraints
 in `flow/rx_logic.sdc`). It is synthesised at the slow corner, repaired at the slow and fast corners, where
-timing repair may use the LVT cells, and routed on M2 to M7. The `flow` bench extracts the routed parasitics
+timing repair may use the LVT cells, placed at 45 % utilisation with one site of padding on each side of
+every cell, and routed on M2 to M5. The padding keeps pin access cheap, which otherwise took most of the
+router's time. The `flow` bench extracts the routed parasitics
 and times each Liberty corner with its own libraries alone, with a 5 % derate, 20 ps of setup and 10 ps of
 hold uncertainty. The demux outputs arrive 38.2 to 68.0 ps after the 2 GHz source edge, taken from the
 `clkbuf` and `demux` decks at slow and fast by `scripts/demux_delays.py`. The table is from the sign-off run
@@ -407,7 +409,10 @@ so no LVS of the logic is run.
 
 ## Registers
 
-The logic's register port is at `clk_word`. Addresses are word addresses.
+The logic's register port is at `clk_word`. Addresses are word addresses. The logic resets synchronously in
+each clock domain behind a two-flop synchroniser that asserts at once and releases on that domain's clock,
+and the SAR control resets asynchronously. Hold `rst_n` low for at least one `clk_word` cycle with both
+clocks running.
 
 | Address | Register | Reset | Function |
 |---|---|---|---|
