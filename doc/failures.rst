@@ -2210,6 +2210,15 @@ to 3 took 10 % fewer Newton iterations, every trim code of the 20 seeds at each 
 the offsets after trim moved by at most 0.07 mV, inside the bisection's 0.1 mV. Sparse in place of KLU and
 gmin steps of 2 in the balance bench cost more at fast than they saved at typical and were taken back.
 
+``.ci/run`` on a clean clone of commit d0d1f96, with these attempts and those of the lane and model bench
+time below, took 47:14 on 8 cores and 18047 CPU s (301 CPU minutes), against 1:04:50 and 380 before. It
+ended SIGNOFF OPEN with all four faults caught. The flow bench took 3964 CPU s (50 CPU minutes of detailed
+routing with 8 threads) and the layout fault 1983, the four lane jobs 3794, the model jobs 1136 and their
+rerun in the CTLE fault 1864, the balance jobs 1558, the offset jobs 1733 and the sar jobs at typical and
+slow 1215. The figure is still missed by about 120 CPU minutes. The flow's full routing passes scale with
+the 7415 cells of the logic, so the next step is a smaller logic, and the mismatch benches' slicer
+transients, cold operating points and SAR conversion hold most of the rest.
+
 In the same run the ``sar_reading_wraps`` fault was not caught: in the fault's copy the logic bench's
 simulator found ``benches/model.py`` as the ``model`` package, because a module path that already held the
 project root kept it behind the benches folder, so the bench crashed instead of failing case 20. The logic
