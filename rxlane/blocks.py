@@ -684,12 +684,7 @@ def operating_noise(sinks_ua, noise_ua, power_dbm=-20.0):
 def block_netlist(netlist_text):
     """The subcircuits that the block decks instantiate, in one fixed order, so that the decks of
     every bench at a corner read the same text whatever other cells its netlist holds."""
-    bodies = {}
-    for found in re.finditer(r"^\s*\.subckt\s+(\S+).*?^\s*\.ends\b[^\n]*", netlist_text,
-                             re.IGNORECASE | re.MULTILINE | re.DOTALL):
-        bodies[found.group(1).lower()] = found.group(0)
-    outside = re.sub(r"^\s*\.subckt\s.*?^\s*\.ends\b[^\n]*", "", netlist_text,
-                     flags=re.IGNORECASE | re.MULTILINE | re.DOTALL)
+    bodies, outside = spice.subckt_bodies(netlist_text)
     if any(line.strip() and not line.lstrip().startswith("*") for line in outside.splitlines()):
         raise BlockRunError("the netlist holds lines outside its subcircuits")
 

@@ -23,6 +23,15 @@ def subckt_names(text):
             re.finditer(r"^\s*\.subckt\s+(\S+)", text, re.IGNORECASE | re.MULTILINE)]
 
 
+SUBCKT_BODY = re.compile(r"^\s*\.subckt\s+(\S+).*?^\s*\.ends\b[^\n]*", re.IGNORECASE | re.MULTILINE | re.DOTALL)
+
+
+def subckt_bodies(text):
+    """Return each .subckt ... .ends block by its lower-case name, and the text outside them."""
+    bodies = {found.group(1).lower(): found.group(0) for found in SUBCKT_BODY.finditer(text)}
+    return bodies, SUBCKT_BODY.sub("", text)
+
+
 def remove_subckts(text, names):
     """Drop the .subckt ... .ends blocks whose names are listed."""
     wanted = {name.lower() for name in names}
