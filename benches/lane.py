@@ -152,7 +152,7 @@ def write_deck(path, header, netlist, settings):
 
     # Drive the clocks and the photocurrent from B sources, because every corner of a PULSE or
     # PWL source is a breakpoint that cuts the step tenfold, and these made a third of the time
-    # points. The 2 ps step ceiling still puts five points on every 10 ps edge.
+    # points. Under the step ceiling the truncation error control still takes short steps on the edges.
     lines.append("* Photodiode current through its pole")
     points = photocurrent_pwl(settings["bits"], settings["data_start"])
     body = ", ".join(f"{time:.6e}, {value:.6e}" for time, value in points)
@@ -358,8 +358,11 @@ def main():
     parser.add_argument("--standins", default=os.environ.get("LANE_STANDINS", ""),
                         help="all, or blocks to replace by behavioural stand-ins")
     parser.add_argument("--compared", type=int, default=COMPARED_BITS)
-    # A 2 ps step ceiling halves the run time against 1 ps and moved the slow eye by 0.4 mV
-    parser.add_argument("--max-step", type=float, default=2e-12)
+    # A 2 ps step ceiling halved the run time against 1 ps and moved the slow eye by 0.4 mV. A 3 ps
+    # ceiling took 3932 time points at slow and 4973 at fast, against 5794 and 6187 at 2 ps in the
+    # sign-off run of 8af1c15, and moved the eyes by at most 1.3 mV and 0.004 UI. At 4 ps the fast
+    # transient stopped 22 ps in, where the first clock edges set the latches.
+    parser.add_argument("--max-step", type=float, default=3e-12)
     parser.add_argument("--data-start", type=float, default=DATA_START)
     parser.add_argument("--phases", default=os.environ.get("LANE_PHASES", ""),
                         help="clock phases in ps after clk8, as clk4a=94,clk2a=281")

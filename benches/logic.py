@@ -32,12 +32,14 @@ def main():
     os.chdir(work_dir)
     print(f"logic: working in {work_dir}", flush=True)
 
-    for tool in ("iverilog", "vvp"):
+    # The cases run in Verilator and the reset test in Icarus
+    for tool in ("verilator", "iverilog", "vvp"):
         if shutil.which(tool) is None:
             print(f"logic: {tool} not found", flush=True)
             return 2
-    version = subprocess.run(["iverilog", "-V"], capture_output=True, text=True).stdout.splitlines()
-    print(f"logic: {shutil.which('iverilog')}, {version[0] if version else 'no version'}", flush=True)
+    for tool, flag in (("verilator", "--version"), ("iverilog", "-V")):
+        version = subprocess.run([tool, flag], capture_output=True, text=True).stdout.splitlines()
+        print(f"logic: {shutil.which(tool)}, {version[0] if version else 'no version'}", flush=True)
 
     # Stop on a missing input, with no stand-in in its place
     missing = [str(path) for path in CORNERS.values() if not path.exists()]

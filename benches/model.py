@@ -60,7 +60,8 @@ def run_logic(parameters_path, power_dbm, seeds, folder):
           flush=True)
     # Run the seeds in up to four simulations at once, which shortens the bench but not its CPU time
     jobs = min(TRAINING_JOBS, os.cpu_count() or 1)
-    results = training.run_training(Path(folder) / "training", parameters_path, list(seeds), power_dbm, jobs=jobs)
+    results = training.run_training(Path(folder) / "training", parameters_path, list(seeds), power_dbm, jobs=jobs,
+                                    shared=shared_folder(folder))
     for result in results:
         if result["search_time_us"] is None:
             raise RuntimeError(f"seed {result['seed']} has no search time: the search never "

@@ -72,7 +72,7 @@ module rx_ctle #(
     // The two count trims, half the trim range either side of the trained trim, within the range
     assign high_trim  = start_trim + OFFSET > 8'sd31 ? 8'sd31 : start_trim + OFFSET;
     assign low_trim   = start_trim - OFFSET < -8'sd32 ? -8'sd32 : start_trim - OFFSET;
-    assign start_high = $signed(trained_trim) + OFFSET > 8'sd31 ? 8'sd31 : $signed(trained_trim) + OFFSET;
+    assign start_high = 8'($signed(trained_trim)) + OFFSET > 8'sd31 ? 8'sd31 : 8'($signed(trained_trim)) + OFFSET;
 
     // A scout count is short and fails on one error; a code's count is long and sums its errors
     assign count_last = phase == SCOUT ? 10'(SCOUT_WORDS - 1) : 10'(COUNT_WORDS - 1);

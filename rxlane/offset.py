@@ -24,7 +24,10 @@ CLOCK_EDGE = 10e-12
 FIRST_EDGE = 25e-12
 SAMPLE_AFTER_EDGE = 100e-12
 TRAN_STEP = "1p"
-TRAN_MAX_STEP = "2p"
+# A 4 ps step ceiling took 355 CPU s for the 20 seeds at typical against 554 s at 2 ps, with untrimmed
+# slicer offsets at most 0.6 mV apart, but at fast a slicer transient's time step collapsed. 3 ps ran
+# the 20 seeds at fast in 446 CPU s.
+TRAN_MAX_STEP = "3p"
 TRIM_DECISIONS = 1
 THRESHOLD_DECISIONS = 1
 

@@ -424,9 +424,12 @@ class Lane:
         return self.slicer_inputs[key]
 
     # Slicer bits from offset, trim and noise while zero is asserted, and PRBS7 through the
-    # model's eye while the CTLE step runs with the checker on, or with it off if asked
+    # model's eye while the CTLE step runs with the checker on, or with it off if asked.
+    # Everything is read and written on the falling 2 GHz edge, where no state of the logic
+    # changes, so the model sees the same values in any simulator; the deserialiser captures
+    # a write on the next falling edge.
     async def slicers(self):
-        from cocotb.triggers import First, RisingEdge, ValueChange
+        from cocotb.triggers import FallingEdge, First, ValueChange
         dut = self.dut
         train = dut.logic_top.train.state
         checker = dut.logic_top.prbs_enable
@@ -435,7 +438,8 @@ class Lane:
         trims = (dut.trim_slicer0, dut.trim_slicer1)
         demux = (dut.demux0, dut.demux1)
         noise_mv = self.slicer_noise_mv
-        rising = RisingEdge(clock)
+        falling = FallingEdge(clock)
+        await falling
         while True:
             # Only the slicer trims read the zeroed slicers' bits
             zero = int(zero_signal.value) and int(train.value) in SLICER_TRIMS
@@ -444,15 +448,15 @@ class Lane:
             if not zero and not data:
                 await First(ValueChange(zero_signal), ValueChange(train), ValueChange(checker),
                             ValueChange(step))
+                await falling
                 continue
             if not zero:
                 # Drive a whole word before the conditions are read again
                 self.advance(self.now())
                 for _ in range(4):
-                    await rising
                     self.drive_data()
+                    await falling
                 continue
-            await rising
 
             # Draw slicer A's four bits, then slicer B's, from one call
             draws = self.random.standard_normal(8).tolist()
@@ -463,6 +467,7 @@ class Lane:
                     if net + noise_mv * draws[4 * slicer + i] > 0.0:
                         word |= 1 << i
                 demux[slicer].value = word
+            await falling
 
     def drive_data(self):
         """Eight PRBS7 bits of one 2 GHz cycle, even bits to slicer A and odd bits to slicer B.

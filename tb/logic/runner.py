@@ -11,7 +11,7 @@ RTL = sorted((ROOT / "rtl").glob("*.sv"))
 
 
 def run_cases(work_dir, corners):
-    """Run the cocotb cases in Icarus and return the passed, failed and crashed case names.
+    """Run the cocotb cases in Verilator and return the passed, failed and crashed case names.
 
     corners maps tt, slow and fast to their corner parameters; the cases run on tt and take
     the input noise of the other two.
@@ -20,10 +20,12 @@ def run_cases(work_dir, corners):
 
     work_dir = Path(work_dir)
     build_dir = work_dir / "cocotb_build"
-    runner = get_runner("icarus")
+    # Verilator runs the cases about twice as fast as Icarus; the reset test, which looks for
+    # unknown values that Verilator does not have, runs in Icarus
+    runner = get_runner("verilator")
     print(f"logic: building {len(RTL)} RTL files and the bench top in {build_dir}", flush=True)
     runner.build(sources=RTL + [HERE / "logic_tb.sv"], hdl_toplevel="logic_tb",
-                 build_dir=build_dir, build_args=["-g2012"], timescale=("1ps", "1ps"), always=True)
+                 build_dir=build_dir, build_args=["--timing"], timescale=("1ps", "1ps"), always=True)
     results = work_dir / "cases.xml"
     if results.exists():
         results.unlink()

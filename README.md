@@ -75,7 +75,7 @@ chain's input noise, shot noise with excess noise at the searched gain, the slic
 slicer and `dcoc` residuals after their nominal trims and 0.01 UI rms of jitter, at the CTLE code that most
 seeds chose. The lane compares 128 bits after a 32-bit preamble at each corner, which proves no error rate.
 The lane runs at the codes that training found on the model of its own corner: the lane bench runs the
-model's block runs, then the RTL training in Icarus on them at -20 dBm (seed 1), and then the transistor deck
+model's block runs, then the RTL training in Verilator on them at -20 dBm (seed 1), and then the transistor deck
 at the bias, `dcoc`, front-end, slicer and CTLE codes that it found. The drive is the same 16.7/66.7 µA at
 every code, so the bias code sets only the optical power that the printed figures refer to. Every mismatch
 bench draws 15 mV of threshold sigma for every transistor, each instance its own draw, over seeds 1 to 20.
@@ -86,14 +86,14 @@ are in `doc/model_eye_slow.png` and `doc/model_bathtub_slow.png`, and a training
 figures, the model's figures at each CTLE code and the registers, `doc/wire2x.md` the lane at 1x and 2x wire
 load with the energy of every block, `doc/crossings.md` the benches at the crossed corners, and
 `doc/model.md` describes the model. What is not met or not built yet stands in `signoff/pending` with its
-reason, among it the OpenROAD flow and the planted faults.
+reason.
 
 ## Set-up
 
-The project needs these tools on the path: ngspice 45, Icarus Verilog 13, Yosys, OpenROAD, and `signoff`, the
-project's sign-off command. It also needs the ASAP7 kit under `$PDK_ROOT`, the stock OpenROAD flow scripts
-under `$FLOW_HOME` and the Python packages of `requirements.txt`. `.ci/run` installs the packages on a clean
-machine.
+The project needs these tools on the path: ngspice 45, Icarus Verilog 13, Verilator 5 with a C++ compiler,
+Yosys, OpenROAD, and `signoff`, the project's sign-off command. It also needs the ASAP7 kit under `$PDK_ROOT`,
+the stock OpenROAD flow scripts under `$FLOW_HOME` and the Python packages of `requirements.txt`. `.ci/run`
+installs the packages on a clean machine.
 
 Run the transistor lane at the typical corner and print its figures:
 
@@ -151,7 +151,7 @@ names, which must then fail:
 | `ctle_zero_capacitor_decade` | CTLE zero capacitor typed as 316 fF in place of 31.6 fF | `sensitivity`, through the model's block runs |
 | `la_zero_divider_mistyped` | One LA zeroing divider resistor typed as 28 kΩ in place of 2.8 kΩ | `la_zero_residual` |
 | `sar_reading_wraps` | The SAR reading summed without its saturation at the top code | `logic_bench` (case 20) |
-| `route_first_iteration` | Detailed routing of the logic stopped after its first pass (iteration 0) | `flow_route` |
+| `utilisation_raised_with_padding` | Core utilisation raised from 45 % to 90 % with the padding of every cell left in, so global placement stops on 128 % | `flow_route`, which has no figure when the flow stops |
 
 ## Layout of the repository
 
