@@ -53,15 +53,17 @@ def load_training():
     return module
 
 
-def run_logic(parameters_path, power_dbm, seeds, folder):
-    """Training and the bias search in the RTL on the corner parameters, one result a seed."""
+def run_logic(parameters_path, power_dbm, seeds, folder, shared=None):
+    """Training and the bias search in the RTL on the corner parameters, one result a seed.
+
+    A shared folder holds the logic build for the benches of a sign-off run."""
     training = load_training()
     print(f"model: training and search at {power_dbm:g} dBm on seeds {seeds[0]} to {seeds[-1]}",
           flush=True)
     # Run the seeds in up to four simulations at once, which shortens the bench but not its CPU time
     jobs = min(TRAINING_JOBS, os.cpu_count() or 1)
     results = training.run_training(Path(folder) / "training", parameters_path, list(seeds), power_dbm, jobs=jobs,
-                                    shared=shared_folder(folder))
+                                    shared=shared)
     for result in results:
         if result["search_time_us"] is None:
             raise RuntimeError(f"seed {result['seed']} has no search time: the search never "
@@ -112,7 +114,7 @@ def lane_inputs(header, netlist_text, folder, corner_name, vdd, shared=None):
     """Block runs, the model's noiseless eye and the codes that training finds, for the lane bench."""
     folder = Path(folder)
     parameters, path = blocks.run(header, netlist_text, folder, corner_name, vdd, shared)
-    found = run_logic(path, corner.SEARCH_POWER_DBM, list(SEEDS)[:1], folder)[0]
+    found = run_logic(path, corner.SEARCH_POWER_DBM, list(SEEDS)[:1], folder, shared)[0]
     eye = corner.noiseless_eye(parameters, int(found["ctle_code"]))
     return {"parameters": parameters, "parameters_path": path,
             "model_eye_height_mv": eye["height"] * 1e3, "codes": found}
@@ -151,7 +153,7 @@ def main():
 
     # Run training and the search
     try:
-        results = run_logic(path, corner.SEARCH_POWER_DBM, list(SEEDS), folder)
+        results = run_logic(path, corner.SEARCH_POWER_DBM, list(SEEDS), folder, shared_folder(folder))
     except (LogicHarnessMissing, RuntimeError) as error:
         print(f"model: {error}", file=sys.stderr, flush=True)
         provisional = corner.figures(parameters, nearest)

@@ -119,7 +119,9 @@ def run_training(work_dir, params_path, seeds, power_dbm, breakdown=10.0, regist
     # Leave the modules unrewritten for assertions, since the training asserts nothing and the
     # rewriting of every imported module costs about a second a simulation
     def simulate(folder):
-        runner.test(test_module="training_run", hdl_toplevel="logic_tb", build_dir=build_dir,
+        # The language is given, since a runner that took a shared build has no sources to infer it from
+        runner.test(test_module="training_run", hdl_toplevel="logic_tb", hdl_toplevel_lang="verilog",
+                    build_dir=build_dir,
                     test_dir=folder, results_xml=str(folder / "training.xml"), timescale=("1ps", "1ps"),
                     extra_env={"TRAINING_REQUEST": str(folder / "training_request.json"),
                                "COCOTB_REWRITE_ASSERTION_FILES": ""})
