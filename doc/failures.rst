@@ -1375,7 +1375,7 @@ Time step ceiling
 The slicer transients ran with a 2 ps step ceiling. Against 1 ps it moved the
 thresholds of seed 1 at typical by 0.12 to 0.14 mV and took 40 % less CPU time.
 This is below the 10 mV row by two orders and is accepted. They now run with
-3 ps (Sign-off run time, attempt 4). A 4 ps ceiling moved the untrimmed
+3 ps (Sign-off run with the flow and the faults, attempt 4). A 4 ps ceiling moved the untrimmed
 thresholds of the 20 seeds at typical by at most 0.6 mV and took 36 % less CPU
 time, but at fast a slicer transient's time step collapsed.
 
@@ -2237,15 +2237,16 @@ figures. The flow bench took 3541 CPU s and the layout fault 1359, the four lane
 1416.
 
 Attempt 4. The training harness and the logic bench run in Verilator, after the lane model's reads moved to
-the falling 2 GHz edge (Training reads at the clock edge): the model bench's training at typical took 128
-CPU s in a bench run against 311 s in the 8af1c15 run, and the logic bench's 22 cases 153 s of wall time
-against 275 s. The lane transient and the offset bench's
-slicer transients run with a 3 ps step ceiling in place of 2 ps. The lane at slow then took 3932 time
-points against 5794 and at fast 4973 against 6187, with the eyes within 1.3 mV and 0.004 UI of the 2 ps
-runs; at 4 ps both the lane and a slicer transient at fast stopped on a collapsed time step. The offset
-bench took 446 CPU s for the 20 seeds at fast. The layout fault now raises the core utilisation to 90 % with
-the cell padding left in, so that global placement stops on 127.6 % utilisation after 177 CPU s of the flow
-(flow bench on a patched copy); the fault it replaces stopped detailed routing after iteration 0 and left
+the falling 2 GHz edge (Training reads at the clock edge): at commit b8fde23 the model bench's training at
+typical took 130 CPU s against 311 s in the 8af1c15 run, and the logic bench's 22 cases 97 s of wall time
+against 275 s. The lane transient and the offset bench's slicer transients run with a 3 ps step ceiling in
+place of 2 ps. The lane at slow then took 3932 time points against 5794 and at fast 4973 against 6187, with
+the eyes within 1.3 mV and 0.004 UI of the 2 ps runs; at 4 ps both the lane and a slicer transient at fast
+stopped on a collapsed time step. In the bench runs at b8fde23 the lane jobs took 569, 643, 944 and 631 CPU s
+(typical, slow, fast, slow with 2x wire) and the offset jobs 417, 401 and 423 s, against 944, 886, 1148 and
+862 s and about 577 s a corner in the 8af1c15 run. The layout fault now raises the core utilisation to 90 %
+with the cell padding left in, so that global placement stops on 127.6 % utilisation after 177 CPU s of the
+flow (flow bench on a patched copy); the fault it replaces stopped detailed routing after iteration 0 and left
 1593 violations in 1359 CPU s. Global placement without timing drive was tried and taken back: it gave 7929
 cells after repair and 3874 CPU s for the flow bench, against 7415 and 3541.
 
@@ -2270,17 +2271,18 @@ Training reads at the clock edge
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The training of seed 1 at typical, on the corner parameters of the sign-off run of commit 8af1c15, counted
-CTLE errors of 255, 151, 90 and 52 at codes 00 to 11 in Verilator against 84, 28, 15 and 9 in Icarus, with
-the same search trace, trims and trained code. The lane model read the training and CTLE states, the CTLE
-code and the slicer trims, and wrote the demux bits, in a callback on the rising 2 GHz edge, where the
-logic's state changes. There Icarus gives the values before the edge and Verilator those after it, so the
-model started and stopped its data one word apart in the two simulators. The words were the same, but the
-scout counts, which stop at the first window with an error, ended at another bias code, and every code then
-counted at another gain. The model now reads and writes on the falling 2 GHz edge, where no state of the
-logic changes, and the deserialiser captures each write on the next falling edge. Seed 1 then gives the
-same search, trims, code and counts (255, 151, 90 and 52) in both simulators. The training harness and the
-logic bench now run in Verilator. Seed 1 took 7.5 s against 21 s in Icarus on the same machine. The model
-bench's 20 seeds at typical took 128 CPU s in a bench run, against 311 s in the sign-off run of 8af1c15,
-which shared the machine with seven other jobs, and the logic bench passed its 22 cases in 153 s of wall
-time against 275 s. On a copy with the ``sar_reading_wraps`` fault's patch applied the Verilator logic bench fails case 20
-alone. The reset test, which looks for unknown values that Verilator does not have, stays in Icarus.
+CTLE errors of 255, 151, 90 and 52 at codes 00 to 11 in Verilator against 84, 28, 15 and 9 in Icarus, with the
+same search trace, trims and trained code. The lane model read the training and CTLE states, the CTLE code and
+the slicer trims, and wrote the demux bits, in a callback on the rising 2 GHz edge, where the logic's state
+changes. There Icarus gives the values before the edge and Verilator those after it, so the model started and
+stopped its data one word apart in the two simulators. The words were the same, but the scout counts, which
+stop at the first window with an error, ended at another bias code, and every code then counted at another
+gain. The model now reads and writes on the falling 2 GHz edge, where no state of the logic changes, and the
+deserialiser captures each write on the next falling edge. Seed 1 then gives the same search, trims, code and
+counts (255, 151, 90 and 52) in both simulators. The training harness and the logic bench now run in
+Verilator. Seed 1 took 7.5 s against 21 s in Icarus on the same machine, on the tree of 8af1c15. In the bench
+runs at commit b8fde23 the model bench's 20 seeds at typical took 130 CPU s, against 311 s in the sign-off run
+of 8af1c15, which shared the machine with seven other jobs, and the logic bench passed its 22 cases in 97 s of
+wall time against 275 s. On a copy with the ``sar_reading_wraps`` fault's patch applied the Verilator logic
+bench fails case 20 alone. The reset test, which looks for unknown values that Verilator does not have, stays
+in Icarus.

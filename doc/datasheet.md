@@ -172,6 +172,12 @@ the earlier CTLE step that searched error-free trim edges, trained to 11 at typi
 01 before the changes of this design, gave 0.892 UI and 368.9 mV at typical, 0.864 UI and 284.2 mV at slow
 and 0.948 UI and 339.2 mV at fast, with no bit errors.
 
+From commit b8fde23 the lane transient runs with a 3 ps step ceiling in place of 2 ps. The bench runs at that
+commit (`signoff sim signoff/lane.toml lane model offset logic -j 8` on a clean clone) trained every corner to
+code 11 and gave 0.772 UI and 426.4 mV at typical, 0.712 UI and 317.0 mV at slow (2x wire: 0.712 UI and 321.4
+mV) and 0.856 UI and 407.7 mV at fast, with no bit errors, against 0.772 UI and 426.4 mV, 0.712 UI and 318.3 mV
+(2x: 322.8 mV) and 0.860 UI and 407.7 mV with the 2 ps ceiling in the sign-off run of d0d1f96.
+
 The eye at slow is in `eye_slow.png`, made by `python3 scripts/plot_eye.py RUN doc/eye_slow.png` from the
 slow run folder of the sign-off run at commit 9def115, and the model's eye at slow in `model_eye_slow.png`.
 The eye is limited by the LA, so its height at each corner is close to the LA's limited swing.
@@ -264,6 +270,12 @@ first seed, which chose 10 at typical. The model's noise at the slicer is taken 
 the model leans toward the most boost. In the transistor lane the trained code is not always the one with
 the widest eye (Lane figures).
 
+The lane model now reads and drives the logic on the falling 2 GHz edge (design failures, Training reads at
+the clock edge), and the training runs in Verilator. The model bench at commit b8fde23 (typical) and 31a7d0a
+(slow and fast) gave the sensitivity, timing margin and searched codes of the table, a search time of 238.3
+µs at every corner, mean counts at codes 00 to 11 of 129.9, 54.2, 32.4 and 25.6 at typical, 111.2, 49.0,
+31.5 and 27.4 at slow and 148.1, 54.9, 29.7 and 19.2 at fast, and code 11 on 12, 12 and 14 of the 20 seeds.
+
 ## Mismatch benches
 
 Each draws 15 mV of threshold sigma for every transistor, each instance its own draw, over seeds 1 to 20.
@@ -289,6 +301,10 @@ point. At typical four SAR offset staircases (seeds 3, 10, 14 and 19) stopped wi
 trapezoidal integration, and sign-off voids a run that prints such a stop, so the typical value stands in the
 table but not as a met row. At fast the staircase of seed 4 stops the solver with both integration methods and
 the bench gives no value. At slow no staircase stopped.
+
+From commit b8fde23 the offset bench's slicer transients run with a 3 ps step ceiling. At that commit the
+worst slicer offsets before and after trim were 65.6 and 2.59 mV at typical, 68.2 and 2.49 mV at slow and 65.2
+and 3.47 mV at fast, the `dcoc` figures were those of the table, and the runs took 417, 401 and 423 CPU s.
 
 ## Block figures
 
