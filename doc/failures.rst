@@ -2244,11 +2244,16 @@ place of 2 ps. The lane at slow then took 3932 time points against 5794 and at f
 the eyes within 1.3 mV and 0.004 UI of the 2 ps runs; at 4 ps both the lane and a slicer transient at fast
 stopped on a collapsed time step. In the bench runs at b8fde23 the lane jobs took 569, 643, 944 and 631 CPU s
 (typical, slow, fast, slow with 2x wire) and the offset jobs 417, 401 and 423 s, against 944, 886, 1148 and
-862 s and about 577 s a corner in the 8af1c15 run. The layout fault now raises the core utilisation to 90 %
-with the cell padding left in, so that global placement stops on 127.6 % utilisation after 177 CPU s of the
-flow (flow bench on a patched copy); the fault it replaces stopped detailed routing after iteration 0 and left
-1593 violations in 1359 CPU s. Global placement without timing drive was tried and taken back: it gave 7929
-cells after repair and 3874 CPU s for the flow bench, against 7415 and 3541.
+862 s and about 577 s a corner in the 8af1c15 run. A layout fault that raised the core utilisation to 90 %
+with the cell padding left in stopped global placement on 127.6 % utilisation after 177 CPU s of the flow.
+``.ci/run`` on a clean clone of commit deb4b38, which had it in place of the fault that stops detailed routing
+after iteration 0, took 34:14 on 8 cores and 12313 CPU s (205 CPU minutes), with the flow bench at 3888 CPU s,
+the lane jobs at 2796, the offset jobs at 1017, the balance jobs at 1411 and the CTLE fault at 1092. Its fault
+check failed on that fault: sign-off counts a fault as caught only when its row goes from pass to fail, and a
+flow that stops gives the row no value. The fault that stops detailed routing after iteration 0, with its 1593
+violations in about 1360 CPU s, is back, which puts the run at about 225 CPU minutes. Global placement without
+timing drive was tried and taken back: it gave 7929 cells after repair and 3874 CPU s for the flow bench,
+against 7415 and 3541.
 
 Lane and model bench time
 ~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -144,9 +144,11 @@ SIGNOFF OPEN. It met 24 of its 25 specification items, with `sar_offset` pending
 of that commit. It took 40 minutes and 269 CPU minutes (user and system), above the 30 minutes and 180 CPU
 minutes that the project aims at. The flow bench took 59 CPU minutes, the four lane jobs 64, the balance,
 offset and sar jobs 79, the model jobs 18 and the faults about 45. Since then the training and the logic
-bench run in Verilator, the lane and slicer transients with a 3 ps step ceiling, and the layout fault stops
-in global placement. In the bench runs above the lane jobs took 569 to 944 CPU s, the offset jobs 401 to
-423 s and the model jobs 297 to 429 s (design failures, "Sign-off run with the flow and the faults").
+bench run in Verilator and the lane and slicer transients with a 3 ps step ceiling. The `.ci/run` of commit
+deb4b38 took 34 minutes and 205 CPU minutes, but with a layout fault that stopped in global placement, which
+its fault check did not count as caught because the flow row then has no value; the fault that stops routing
+after iteration 0 is back and adds about 20 CPU minutes (design failures, "Sign-off run with the flow and the
+faults").
 
 Sign-off's fault check applies each patch of `tests/faults/` to a copy of the project and runs the row that it
 names, which must then fail:
@@ -156,7 +158,7 @@ names, which must then fail:
 | `ctle_zero_capacitor_decade` | CTLE zero capacitor typed as 316 fF in place of 31.6 fF | `sensitivity`, through the model's block runs |
 | `la_zero_divider_mistyped` | One LA zeroing divider resistor typed as 28 kΩ in place of 2.8 kΩ | `la_zero_residual` |
 | `sar_reading_wraps` | The SAR reading summed without its saturation at the top code | `logic_bench` (case 20) |
-| `utilisation_raised_with_padding` | Core utilisation raised from 45 % to 90 % with the padding of every cell left in, so global placement stops on 128 % | `flow_route`, which has no figure when the flow stops |
+| `route_first_iteration` | Detailed routing of the logic stopped after its first pass (iteration 0) | `flow_route` |
 
 ## Layout of the repository
 
