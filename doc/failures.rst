@@ -2250,10 +2250,15 @@ with the cell padding left in stopped global placement on 127.6 % utilisation af
 after iteration 0, took 34:14 on 8 cores and 12313 CPU s (205 CPU minutes), with the flow bench at 3888 CPU s,
 the lane jobs at 2796, the offset jobs at 1017, the balance jobs at 1411 and the CTLE fault at 1092. Its fault
 check failed on that fault: sign-off counts a fault as caught only when its row goes from pass to fail, and a
-flow that stops gives the row no value. The fault that stops detailed routing after iteration 0, with its 1593
-violations in about 1360 CPU s, is back, which puts the run at about 225 CPU minutes. Global placement without
-timing drive was tried and taken back: it gave 7929 cells after repair and 3874 CPU s for the flow bench,
-against 7415 and 3541.
+flow that stops gives the row no value. The fault that stops detailed routing after iteration 0 is back.
+``.ci/run`` on a clean clone of commit b7979dd, with it, ended SIGNOFF OPEN with 24 of 25 items and all four
+faults caught, and took 43:54 and 15567 CPU s (259 CPU minutes): the flow bench 4186 CPU s and its fault 1907,
+the lane jobs 3267, the offset jobs 1360, the balance jobs 1562 and the CTLE fault 1009. Its lane, offset,
+balance, sar and flow jobs took 7 to 38 % more CPU than the same jobs in the run of deb4b38 two hours earlier,
+with nothing else of this project running beside either run and no change between the two commits but the
+layout fault's patch and text, so the two runs differ by the layout fault (1907 against 177 CPU s) and by the
+machine's speed at the time. Global placement without timing drive was tried and taken back: it gave 7929
+cells after repair and 3874 CPU s for the flow bench, against 7415 and 3541.
 
 Lane and model bench time
 ~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -139,16 +139,15 @@ make test
 `make test` runs the tests of the measurement code and the model, prints the open items of
 `signoff/pending`, and runs `signoff run signoff/lane.toml`. It fails unless sign-off ends with SIGNOFF PASS
 or SIGNOFF OPEN. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in
-`signoff/pending`. The `.ci/run` of a clean clone at commit 8af1c15, with an empty HOME on 8 cores, ended
-SIGNOFF OPEN. It met 24 of its 25 specification items, with `sar_offset` pending, and caught all four faults
-of that commit. It took 40 minutes and 269 CPU minutes (user and system), above the 30 minutes and 180 CPU
-minutes that the project aims at. The flow bench took 59 CPU minutes, the four lane jobs 64, the balance,
-offset and sar jobs 79, the model jobs 18 and the faults about 45. Since then the training and the logic
-bench run in Verilator and the lane and slicer transients with a 3 ps step ceiling. The `.ci/run` of commit
-deb4b38 took 34 minutes and 205 CPU minutes, but with a layout fault that stopped in global placement, which
-its fault check did not count as caught because the flow row then has no value; the fault that stops routing
-after iteration 0 is back and adds about 20 CPU minutes (design failures, "Sign-off run with the flow and the
-faults").
+`signoff/pending`. The `.ci/run` of a clean clone at commit b7979dd, with an empty HOME on 8 cores, ended
+SIGNOFF OPEN. It met 24 of its 25 specification items, with `sar_offset` pending, and caught all four faults.
+It took 44 minutes and 259 CPU minutes (user and system), above the 30 minutes and 180 CPU minutes that the
+project aims at. The flow bench took 70 CPU minutes and its layout fault 32, the four lane jobs 54, the
+balance and offset jobs 49, the sar jobs at typical and slow 20 and the CTLE fault 17. A run of commit deb4b38
+two hours earlier took 34 minutes and 205 CPU minutes with a layout fault that stopped in global placement,
+which the fault check did not count as caught because the flow row then has no value; the lane, offset,
+balance, sar and flow jobs of b7979dd took 7 to 38 % more CPU than the same jobs there (design failures,
+"Sign-off run with the flow and the faults").
 
 Sign-off's fault check applies each patch of `tests/faults/` to a copy of the project and runs the row that it
 names, which must then fail:
