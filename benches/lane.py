@@ -14,7 +14,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from rxlane import levels, measure, spice, wiring  # noqa: E402
+from rxlane import blocks, levels, measure, spice, wiring  # noqa: E402
 from rxlane.prbs import prbs7  # noqa: E402
 
 UI = 62.5e-12
@@ -408,7 +408,7 @@ def main():
     # Find the codes on the model of this corner
     model_bench = load_model_bench()
     found = model_bench.lane_inputs(header, netlist_text, workdir / "model", os.environ["SIGNOFF_CORNER"], vdd,
-                                    model_bench.shared_folder(workdir))
+                                    blocks.shared_folder(workdir))
     codes = found["codes"]
     if not codes["flags"].get("locked"):
         print(f"lane failed: training did not lock on the model, flags {codes['flags']}", file=sys.stderr)

@@ -10,6 +10,10 @@ import tempfile
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from rxlane.blocks import shared_folder  # noqa: E402
+
 CORNERS = {corner: ROOT / "tests" / "cases" / f"corner_parameters_{corner}.json" for corner in ("tt", "slow", "fast")}
 
 
@@ -48,7 +52,7 @@ def main():
         return 2
 
     runner = load_runner()
-    passed, failed, crashed = runner.run_cases(work_dir, CORNERS)
+    passed, failed, crashed = runner.run_cases(work_dir, CORNERS, shared_folder(work_dir))
     print(f"logic: {len(passed)} cases passed, {len(failed)} failed, {len(crashed)} crashed", flush=True)
     for name in failed:
         print(f"logic: failed {name}", flush=True)

@@ -103,13 +103,6 @@ def trained_ctle(results):
     return chosen, len(codes) - counts[chosen], errors
 
 
-def shared_folder(folder):
-    """Folder that the benches of one sign-off run share beside their run folders, which sign-off
-    lays out as spec/BENCH/CORNER, or None for a run folder laid out otherwise."""
-    spec = Path(folder).resolve().parent.parent
-    return spec / "block_runs" if spec.name == "spec" else None
-
-
 def lane_inputs(header, netlist_text, folder, corner_name, vdd, shared=None):
     """Block runs, the model's noiseless eye and the codes that training finds, for the lane bench."""
     folder = Path(folder)
@@ -130,7 +123,7 @@ def main():
 
     # Run the blocks
     try:
-        parameters, path = blocks.run(header, netlist, folder, corner_name, vdd, shared_folder(folder))
+        parameters, path = blocks.run(header, netlist, folder, corner_name, vdd, blocks.shared_folder(folder))
     except (blocks.BlockRunError, blocks.spice.SimulationError, ValueError) as error:
         print(f"model failed: {error}", file=sys.stderr)
         return 1
@@ -153,7 +146,7 @@ def main():
 
     # Run training and the search
     try:
-        results = run_logic(path, corner.SEARCH_POWER_DBM, list(SEEDS), folder, shared_folder(folder))
+        results = run_logic(path, corner.SEARCH_POWER_DBM, list(SEEDS), folder, blocks.shared_folder(folder))
     except (LogicHarnessMissing, RuntimeError) as error:
         print(f"model: {error}", file=sys.stderr, flush=True)
         provisional = corner.figures(parameters, nearest)

@@ -726,6 +726,13 @@ def run_key(header, netlist_text, corner, vdd):
     return digest.hexdigest()
 
 
+def shared_folder(folder):
+    """Folder that the benches of one sign-off run share beside their run folders, which sign-off
+    lays out as spec/BENCH/CORNER, or None for a run folder laid out otherwise."""
+    spec = Path(folder).resolve().parent.parent
+    return spec / "block_runs" if spec.name == "spec" else None
+
+
 def run(header, netlist_text, folder, corner, vdd, shared=None):
     """Corner parameters from every block deck at the corner.
 

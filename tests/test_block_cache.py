@@ -110,13 +110,6 @@ def test_garbled_kept_parameters_fail(inputs, tmp_path):
 
 
 def test_shared_folder_beside_the_run_folders(tmp_path):
-    import importlib.util
-    from pathlib import Path
-
     print("checking that the shared folder lies beside sign-off's run folders, and nowhere else")
-    path = Path(__file__).resolve().parent.parent / "benches" / "model.py"
-    spec = importlib.util.spec_from_file_location("model_bench", path)
-    bench = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(bench)
-    assert bench.shared_folder(tmp_path / "out" / "spec" / "lane" / "tt") == tmp_path / "out" / "spec" / "block_runs"
-    assert bench.shared_folder(tmp_path / "lane" / "tt") is None
+    assert blocks.shared_folder(tmp_path / "out" / "spec" / "lane" / "tt") == tmp_path / "out" / "spec" / "block_runs"
+    assert blocks.shared_folder(tmp_path / "lane" / "tt") is None

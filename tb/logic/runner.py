@@ -10,22 +10,20 @@ ROOT = HERE.parents[1]
 RTL = sorted((ROOT / "rtl").glob("*.sv"))
 
 
-def run_cases(work_dir, corners):
+def run_cases(work_dir, corners, shared=None):
     """Run the cocotb cases in Verilator and return the passed, failed and crashed case names.
 
     corners maps tt, slow and fast to their corner parameters; the cases run on tt and take
-    the input noise of the other two.
+    the input noise of the other two. A shared folder holds the logic build that the training of
+    the model and lane benches also takes. The reset test, which looks for unknown values that
+    Verilator does not have, runs in Icarus.
     """
-    from cocotb_tools.runner import get_runner
+    if str(HERE) not in sys.path:
+        sys.path.insert(0, str(HERE))
+    import training
 
     work_dir = Path(work_dir)
-    build_dir = work_dir / "cocotb_build"
-    # Verilator runs the cases about twice as fast as Icarus; the reset test, which looks for
-    # unknown values that Verilator does not have, runs in Icarus
-    runner = get_runner("verilator")
-    print(f"logic: building {len(RTL)} RTL files and the bench top in {build_dir}", flush=True)
-    runner.build(sources=RTL + [HERE / "logic_tb.sv"], hdl_toplevel="logic_tb",
-                 build_dir=build_dir, build_args=["--timing"], timescale=("1ps", "1ps"), always=True)
+    runner, build_dir = training.build(work_dir, shared)
     results = work_dir / "cases.xml"
     if results.exists():
         results.unlink()
@@ -38,7 +36,8 @@ def run_cases(work_dir, corners):
         if path in sys.path:
             sys.path.remove(path)
         sys.path.insert(0, path)
-    runner.test(test_module="logic_cases", hdl_toplevel="logic_tb", build_dir=build_dir,
+    runner.test(test_module="logic_cases", hdl_toplevel="logic_tb", hdl_toplevel_lang="verilog",
+                build_dir=build_dir,
                 test_dir=work_dir, results_xml=str(results), timescale=("1ps", "1ps"),
                 extra_env={"LOGIC_PARAMETERS": str(corners["tt"]),
                            "LOGIC_PARAMETERS_SLOW": str(corners["slow"]),

@@ -24,12 +24,15 @@ BUILD_ARGS = ["--timing"]
 
 
 def build_key():
-    """Hash of every input of the build: sources, bench top, arguments and Verilator's version."""
+    """Hash of every input of the build: sources, bench top, arguments, and the versions of Verilator and
+    of cocotb, whose VPI library and main file the build links."""
+    from importlib.metadata import version as package_version
+
     digest = hashlib.sha256()
     for path in RTL + [HERE / "logic_tb.sv"]:
         digest.update(path.name.encode() + b"\0" + path.read_bytes() + b"\0")
     version = subprocess.run(["verilator", "--version"], capture_output=True, text=True, check=True).stdout
-    digest.update(" ".join(BUILD_ARGS + [version]).encode())
+    digest.update(" ".join(BUILD_ARGS + [version, package_version("cocotb")]).encode())
     return digest.hexdigest()
 
 
@@ -54,9 +57,9 @@ def build(work_dir, shared=None):
     with open(str(build_dir) + ".lock", "w") as lock:
         fcntl.flock(lock, fcntl.LOCK_EX)
         if shared is not None and done.exists():
-            print(f"training: took the logic build {build_dir}", flush=True)
+            print(f"logic build: took {build_dir}", flush=True)
             return runner, build_dir
-        print(f"training: building {len(RTL)} RTL files and the bench top in {build_dir}", flush=True)
+        print(f"logic build: building {len(RTL)} RTL files and the bench top in {build_dir}", flush=True)
         if done.exists():
             done.unlink()
         runner.build(sources=RTL + [HERE / "logic_tb.sv"], hdl_toplevel="logic_tb", build_dir=build_dir,
