@@ -407,8 +407,7 @@ def main():
 
     # Find the codes on the model of this corner
     model_bench = load_model_bench()
-    found = model_bench.lane_inputs(header, netlist_text, workdir / "model", os.environ["SIGNOFF_CORNER"], vdd,
-                                    blocks.shared_folder(workdir))
+    found = model_bench.lane_inputs(header, netlist_text, workdir / "model", os.environ["SIGNOFF_CORNER"], vdd)
     codes = found["codes"]
     if not codes["flags"].get("locked"):
         print(f"lane failed: training did not lock on the model, flags {codes['flags']}", file=sys.stderr)

@@ -12,8 +12,6 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from rxlane.blocks import shared_folder  # noqa: E402
-
 CORNERS = {corner: ROOT / "tests" / "cases" / f"corner_parameters_{corner}.json" for corner in ("tt", "slow", "fast")}
 
 
@@ -52,7 +50,7 @@ def main():
         return 2
 
     runner = load_runner()
-    passed, failed, crashed = runner.run_cases(work_dir, CORNERS, shared_folder(work_dir))
+    passed, failed, crashed = runner.run_cases(work_dir, CORNERS)
     print(f"logic: {len(passed)} cases passed, {len(failed)} failed, {len(crashed)} crashed", flush=True)
     for name in failed:
         print(f"logic: failed {name}", flush=True)

@@ -53,17 +53,14 @@ def load_training():
     return module
 
 
-def run_logic(parameters_path, power_dbm, seeds, folder, shared=None):
-    """Training and the bias search in the RTL on the corner parameters, one result a seed.
-
-    A shared folder holds the logic build for the benches of a sign-off run."""
+def run_logic(parameters_path, power_dbm, seeds, folder):
+    """Training and the bias search in the RTL on the corner parameters, one result a seed."""
     training = load_training()
     print(f"model: training and search at {power_dbm:g} dBm on seeds {seeds[0]} to {seeds[-1]}",
           flush=True)
     # Run the seeds in up to four simulations at once, which shortens the bench but not its CPU time
     jobs = min(TRAINING_JOBS, os.cpu_count() or 1)
-    results = training.run_training(Path(folder) / "training", parameters_path, list(seeds), power_dbm, jobs=jobs,
-                                    shared=shared)
+    results = training.run_training(Path(folder) / "training", parameters_path, list(seeds), power_dbm, jobs=jobs)
     for result in results:
         if result["search_time_us"] is None:
             raise RuntimeError(f"seed {result['seed']} has no search time: the search never "
@@ -103,11 +100,11 @@ def trained_ctle(results):
     return chosen, len(codes) - counts[chosen], errors
 
 
-def lane_inputs(header, netlist_text, folder, corner_name, vdd, shared=None):
+def lane_inputs(header, netlist_text, folder, corner_name, vdd):
     """Block runs, the model's noiseless eye and the codes that training finds, for the lane bench."""
     folder = Path(folder)
-    parameters, path = blocks.run(header, netlist_text, folder, corner_name, vdd, shared)
-    found = run_logic(path, corner.SEARCH_POWER_DBM, list(SEEDS)[:1], folder, shared)[0]
+    parameters, path = blocks.run(header, netlist_text, folder, corner_name, vdd)
+    found = run_logic(path, corner.SEARCH_POWER_DBM, list(SEEDS)[:1], folder)[0]
     eye = corner.noiseless_eye(parameters, int(found["ctle_code"]))
     return {"parameters": parameters, "parameters_path": path,
             "model_eye_height_mv": eye["height"] * 1e3, "codes": found}
@@ -123,7 +120,7 @@ def main():
 
     # Run the blocks
     try:
-        parameters, path = blocks.run(header, netlist, folder, corner_name, vdd, blocks.shared_folder(folder))
+        parameters, path = blocks.run(header, netlist, folder, corner_name, vdd)
     except (blocks.BlockRunError, blocks.spice.SimulationError, ValueError) as error:
         print(f"model failed: {error}", file=sys.stderr)
         return 1
@@ -146,7 +143,7 @@ def main():
 
     # Run training and the search
     try:
-        results = run_logic(path, corner.SEARCH_POWER_DBM, list(SEEDS), folder, blocks.shared_folder(folder))
+        results = run_logic(path, corner.SEARCH_POWER_DBM, list(SEEDS), folder)
     except (LogicHarnessMissing, RuntimeError) as error:
         print(f"model: {error}", file=sys.stderr, flush=True)
         provisional = corner.figures(parameters, nearest)

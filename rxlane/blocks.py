@@ -1,8 +1,6 @@
 """Block runs of the model at one corner"""
 
 import concurrent.futures
-import fcntl
-import hashlib
 import importlib
 import json
 import math
@@ -704,74 +702,14 @@ def block_netlist(netlist_text):
     return "* Block cells\n" + "".join(f"* {name}\n{bodies[name]}\n\n" for name in ordered)
 
 
-def run_key(header, netlist_text, corner, vdd):
-    """Hash of every input of the block runs: netlist, corner header and the model cards that it
-    includes, supply, device model and the code that writes the decks and reads the results."""
-    digest = hashlib.sha256()
-
-    def add(label, data):
-        digest.update(f"{label}\n{len(data)}\n".encode() + data)
-
-    header_text = Path(header).read_text()
-    add("corner", f"{corner} {float(vdd)!r}".encode())
-    add("netlist", netlist_text.encode())
-    add("header", header_text.encode())
-    for found in re.finditer(r"^\s*\.(?:include|lib)\s+[\"']?([^\s\"']+)", header_text,
-                             re.IGNORECASE | re.MULTILINE):
-        card = Path(header).parent / found.group(1)
-        add(f"card {card}", card.read_bytes())
-    add("device model", osdi_line().encode())
-    for source in sorted(list((ROOT / "rxlane").glob("*.py")) + list((ROOT / "model").glob("*.py"))):
-        add(str(source.relative_to(ROOT)), source.read_bytes())
-    return digest.hexdigest()
-
-
-def shared_folder(folder):
-    """Folder that the benches of one sign-off run share beside their run folders, which sign-off
-    lays out as spec/BENCH/CORNER, or None for a run folder laid out otherwise."""
-    spec = Path(folder).resolve().parent.parent
-    return spec / "block_runs" if spec.name == "spec" else None
-
-
-def run(header, netlist_text, folder, corner, vdd, shared=None):
-    """Corner parameters from every block deck at the corner.
-
-    With a shared folder, the benches of one sign-off run make the block runs of an input once:
-    the first takes a lock on the hash of every input, simulates and keeps the parameters, and
-    any other waits for the lock and reads them. A failed run keeps nothing.
-    """
+def run(header, netlist_text, folder, corner, vdd):
+    """Corner parameters from every block deck at the corner, simulated in this run folder."""
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     netlist_text = block_netlist(netlist_text)
     path = folder / f"corner_parameters_{corner}.json"
-    if shared is None:
-        simulate(header, netlist_text, folder, corner, vdd)
-        return json.loads(path.read_text()), path
-
-    # Take the lock of this input
-    shared = Path(shared).resolve()
-    shared.mkdir(parents=True, exist_ok=True)
-    key = run_key(header, netlist_text, corner, vdd)
-    kept = shared / f"{corner}_{key}.json"
-    with open(shared / f"{corner}_{key}.lock", "w") as lock:
-        print(f"blocks: waiting for the block runs of input {key[:12]} in {shared}", flush=True)
-        fcntl.flock(lock, fcntl.LOCK_EX)
-
-        # Read the parameters that another bench made
-        if kept.exists():
-            text = kept.read_text()
-            path.write_text(text)
-            print(f"blocks: took the block runs of input {key[:12]} from {kept}", flush=True)
-            return json.loads(text), path
-
-        # Make and keep them
-        simulate(header, netlist_text, folder, corner, vdd)
-        text = path.read_text()
-        partial = kept.with_suffix(".partial")
-        partial.write_text(text)
-        os.replace(partial, kept)
-        print(f"blocks: kept the block runs of input {key[:12]} in {kept}", flush=True)
-        return json.loads(text), path
+    simulate(header, netlist_text, folder, corner, vdd)
+    return json.loads(path.read_text()), path
 
 
 def simulate(header, netlist_text, folder, corner, vdd):

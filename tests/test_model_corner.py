@@ -174,7 +174,7 @@ def test_unfinished_search_fails(tmp_path):
 
     class Training:
         @staticmethod
-        def run_training(work_dir, params_path, seeds, power_dbm, jobs=1, shared=None):
+        def run_training(work_dir, params_path, seeds, power_dbm, jobs=1):
             return [{"seed": 1, "stop_code": 250, "search_time_us": None, "trims": {},
                      "flags": {"locked": 0}, "train_state": 6}]
 

@@ -194,13 +194,3 @@ def test_transfer_known_answer():
     assert transfer(15.0) == 2.5
     assert transfer(-1.0) == 1.0
     assert transfer(25.0) == 2.0
-
-
-def test_build_key_follows_sources(tmp_path, monkeypatch):
-    source = tmp_path / "rx_a.sv"
-    source.write_text("module rx_a; endmodule\n")
-    monkeypatch.setattr(training, "RTL", [source])
-    first = training.build_key()
-    assert training.build_key() == first
-    source.write_text("module rx_a; logic x; endmodule\n")
-    assert training.build_key() != first

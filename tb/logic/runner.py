@@ -10,12 +10,11 @@ ROOT = HERE.parents[1]
 RTL = sorted((ROOT / "rtl").glob("*.sv"))
 
 
-def run_cases(work_dir, corners, shared=None):
+def run_cases(work_dir, corners):
     """Run the cocotb cases in Verilator and return the passed, failed and crashed case names.
 
     corners maps tt, slow and fast to their corner parameters; the cases run on tt and take
-    the input noise of the other two. A shared folder holds the logic build that the training of
-    the model and lane benches also takes. The reset test, which looks for unknown values that
+    the input noise of the other two. The reset test, which looks for unknown values that
     Verilator does not have, runs in Icarus.
     """
     if str(HERE) not in sys.path:
@@ -23,7 +22,7 @@ def run_cases(work_dir, corners, shared=None):
     import training
 
     work_dir = Path(work_dir)
-    runner, build_dir = training.build(work_dir, shared)
+    runner, build_dir = training.build(work_dir)
     results = work_dir / "cases.xml"
     if results.exists():
         results.unlink()

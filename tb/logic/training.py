@@ -1,7 +1,5 @@
 """Training harness of the model and lane benches."""
 
-import fcntl
-import hashlib
 import json
 import multiprocessing
 import resource
@@ -23,53 +21,19 @@ SIMULATOR = "verilator"
 BUILD_ARGS = ["--timing"]
 
 
-def build_key():
-    """Hash of every input of the build: sources, bench top, arguments, and the versions of Verilator and
-    of cocotb, whose VPI library and main file the build links."""
-    from importlib.metadata import version as package_version
-
-    digest = hashlib.sha256()
-    for path in RTL + [HERE / "logic_tb.sv"]:
-        digest.update(path.name.encode() + b"\0" + path.read_bytes() + b"\0")
-    version = subprocess.run(["verilator", "--version"], capture_output=True, text=True, check=True).stdout
-    digest.update(" ".join(BUILD_ARGS + [version, package_version("cocotb")]).encode())
-    return digest.hexdigest()
-
-
-def build(work_dir, shared=None):
-    """Build the RTL and the bench top in Verilator and return the runner and the build folder.
-
-    With a shared folder, the benches of one sign-off run build each input once: the first takes
-    a lock on the hash of the build's inputs and builds, and any other waits for the lock and
-    takes the build. A failed build keeps nothing.
-    """
+def build(work_dir):
+    """Build the RTL and the bench top in Verilator in the run folder and return the runner and the build folder."""
     from cocotb_tools.runner import get_runner
 
     runner = get_runner(SIMULATOR)
-    if shared is None:
-        build_dir = Path(work_dir) / "logic_build"
-    else:
-        shared = Path(shared).resolve()
-        shared.mkdir(parents=True, exist_ok=True)
-        key = build_key()
-        build_dir = shared / f"logic_build_{key[:16]}"
-    done = build_dir / "built"
-    with open(str(build_dir) + ".lock", "w") as lock:
-        fcntl.flock(lock, fcntl.LOCK_EX)
-        if shared is not None and done.exists():
-            print(f"logic build: took {build_dir}", flush=True)
-            return runner, build_dir
-        print(f"logic build: building {len(RTL)} RTL files and the bench top in {build_dir}", flush=True)
-        if done.exists():
-            done.unlink()
-        runner.build(sources=RTL + [HERE / "logic_tb.sv"], hdl_toplevel="logic_tb", build_dir=build_dir,
-                     build_args=BUILD_ARGS, timescale=("1ps", "1ps"), always=True)
-        done.write_text("built\n")
+    build_dir = Path(work_dir) / "logic_build"
+    print(f"logic build: building {len(RTL)} RTL files and the bench top in {build_dir}", flush=True)
+    runner.build(sources=RTL + [HERE / "logic_tb.sv"], hdl_toplevel="logic_tb", build_dir=build_dir,
+                 build_args=BUILD_ARGS, timescale=("1ps", "1ps"), always=True)
     return runner, build_dir
 
 
-def run_training(work_dir, params_path, seeds, power_dbm, breakdown=10.0, registers=(), jobs=1,
-                 shared=None):
+def run_training(work_dir, params_path, seeds, power_dbm, breakdown=10.0, registers=(), jobs=1):
     """Run the whole training once per seed on the corner parameters and return one dict per seed.
 
     Each dict holds seed, finished, stop_code, search_time_us, trims (dcoc, front, slicer0, slicer1,
@@ -79,7 +43,7 @@ def run_training(work_dir, params_path, seeds, power_dbm, breakdown=10.0, regist
     trace [(time_us, bias_code, reading in quarter LSB)], times from the training start.
     registers is a list of (address, value) written after reset. The PRBS7 checker is on. The seeds run
     in up to jobs simulations at once, each on its own share of the seeds, and every seed gives the same
-    result whatever the share. A shared folder holds one build for the benches of a sign-off run.
+    result whatever the share.
     A crash, a missing seed or a seed that reaches neither LOCKED nor HALTED
     raises RuntimeError.
     """
@@ -93,7 +57,7 @@ def run_training(work_dir, params_path, seeds, power_dbm, breakdown=10.0, regist
         raise ValueError("no seeds given")
     jobs = max(1, min(int(jobs), len(seeds)))
 
-    runner, build_dir = build(work_dir, shared)
+    runner, build_dir = build(work_dir)
 
     # The runner passes this process's module path to the simulator's Python. Put the project
     # root and this folder first, because the benches folder, where the calling script lies,
@@ -122,7 +86,6 @@ def run_training(work_dir, params_path, seeds, power_dbm, breakdown=10.0, regist
     # Leave the modules unrewritten for assertions, since the training asserts nothing and the
     # rewriting of every imported module costs about a second a simulation
     def simulate(folder):
-        # The language is given, since a runner that took a shared build has no sources to infer it from
         runner.test(test_module="training_run", hdl_toplevel="logic_tb", hdl_toplevel_lang="verilog",
                     build_dir=build_dir,
                     test_dir=folder, results_xml=str(folder / "training.xml"), timescale=("1ps", "1ps"),
