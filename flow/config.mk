@@ -22,6 +22,11 @@ export ADDITIONAL_LEFS = $(PLATFORM_DIR)/lef/asap7sc7p5t_28_L_1x_220121a.lef
 export ADDITIONAL_GDS = $(PLATFORM_DIR)/gds/asap7sc7p5t_28_L_220121a.gds
 export FILL_CELLS = $(addsuffix R,$(FILL_CELLS_T)) $(addsuffix L,$(FILL_CELLS_T))
 
+# Flip-flops of drive x1
+# Synthesis mapped all 834 rising-edge registers to the x4 flip-flop, whose pins made detailed
+# routing a quarter longer. The kit's list is restated, since the platform sets its own after this file.
+override export DONT_USE_CELLS = *x1p*_ASAP7* *xp*_ASAP7* SDF* ICG* DFFHQx4_ASAP7_75t_* DFFLQx4_ASAP7_75t_*
+
 # Floorplan and placement
 # Pad every cell by a site on each side. Pin access between abutting cells took about 7 CPU
 # minutes at each of global and detailed routing, and the padding needs the lower utilisation.
