@@ -236,6 +236,10 @@ def write_deck(path, header, netlist, settings):
     # The split pairs of the SAR comparator do not converge to 1 pA of gate leakage, and the
     # time step collapses when its latch resets unless the charge tolerance is 0.1 aC
     lines.append(".option abstol=1e-9 chgtol=1e-16")
+
+    # Loosen the truncation error control. At fast the default of 7 rejected 1215 of 6188 time
+    # points, and 25 rejected 52 of 3939 in 39 % less CPU time with the same eye, errors and energy.
+    lines.append(".option trtol=25")
     lines.append("")
 
     lines.append("* Logic input load")
