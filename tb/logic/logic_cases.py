@@ -1,5 +1,6 @@
 """Logic bench cases around the lane model."""
 
+import copy
 import math
 import os
 import sys
@@ -7,7 +8,7 @@ from pathlib import Path
 
 import cocotb
 import numpy
-from cocotb.triggers import ReadOnly, RisingEdge, Timer
+from cocotb.triggers import ClockCycles, First, ReadOnly, RisingEdge, Timer, ValueChange
 
 HERE = Path(__file__).resolve().parent
 ROOT = HERE.parents[1]
@@ -17,9 +18,10 @@ for path in (str(ROOT), str(HERE)):
     sys.path.insert(0, path)
 
 import lane_model  # noqa: E402
-from lane_model import Lane, model_first_limit_code, model_reading, signed  # noqa: E402
+from lane_model import PATTERN_BITS, Lane, model_first_limit_code, model_reading, signed  # noqa: E402
 from logic_bus import (CEILING, CONTROL, CONTROL_CTLE_KEEP, CONTROL_FORCED, CONTROL_PRBS31,  # noqa: E402
-                       CONTROL_PRBS_ENABLE, CTLE_ERRORS, CTLE_ZERO, FORCED_CODE, LIMIT, PRBS_ERRORS, SEARCH_PARK,
+                       CONTROL_PRBS_ENABLE, CONTROL_TRAIN, CTLE_ERRORS, CTLE_ZERO, DRIFT_WAIT, FORCED_CODE, LIMIT,
+                       PRBS_ERRORS, SEARCH_PARK,
                        SEARCH_WAIT, START_CODE, STATUS, TIMEOUT_CTLE, TIMEOUT_DCOC, TIMEOUT_FRONT,
                        TIMEOUT_SEARCH, TIMEOUT_SLICER0, TIMEOUT_SLICER1, TRAIN_CTLE, TRAIN_DCOC,
                        TRAIN_FRONT, TRAIN_HALTED, TRAIN_LOCKED, TRAIN_SEARCH, TRAIN_SLICER0,
@@ -710,3 +712,246 @@ async def case22_limit_rule(dut):
             dut, f"case 22 i_n {noise * 1e6:.1f} uA LIMIT {limit}", -20.0, seed=seed,
             registers=[(LIMIT, limit)], noise_a=(noise,))
         check_stop(status, results, duration)
+
+
+# Slicer A errors of the unlocked-word case: the first from this word of a count's trim on, then
+# one every SENT_SPACING words, and the word of the count that is sent with every bit wrong
+SENT_FIRST_WORD = 16
+SENT_SPACING = 8
+UNLOCKED_WORD = 400
+
+
+class SentErrorLane(Lane):
+    """Lane that sends PRBS7 without noise in the CTLE step, with a set number of slicer A errors at
+    each code and count trim.
+
+    errors maps (code, side) to the errors of each count there, side being "upper" or "lower" for
+    the trims above and below the trained slicer 0 trim. At the pairs in unlocked, one word of the
+    count is sent with every bit wrong, which drops the checker's lock until it locks again.
+    """
+
+    def __init__(self, dut, parameters, errors, unlocked=(), **options):
+        super().__init__(dut, parameters, **options)
+        self.errors = dict(errors)
+        self.unlocked = set(unlocked)
+        self.window = None
+        self.window_words = 0
+        self.sent = []
+
+    def drive_data(self):
+        dut = self.dut
+        if not self.data_bits:
+            # Find the code and the side of the trained trim
+            code = int(dut.z1.value) * 2 + int(dut.z0.value)
+            trim = signed(int(dut.trim_slicer0.value), 6)
+            trained = signed(int(dut.logic_top.reg_trim_slicer0.value), 6)
+            side = "upper" if trim > trained else "lower" if trim < trained else None
+            if (code, side) != self.window:
+                self.window, self.window_words = (code, side), 0
+                if side is not None:
+                    self.sent.append([code, side, 0, False])
+            bits = [self.pattern[(self.pattern_index + i) % PATTERN_BITS] for i in range(32)]
+            self.pattern_index = (self.pattern_index + 32) % PATTERN_BITS
+
+            # Flip one even bit, which slicer A decides, or the whole word
+            if side is not None:
+                offset = self.window_words - SENT_FIRST_WORD
+                if (offset >= 0 and offset % SENT_SPACING == 0
+                        and offset // SENT_SPACING < self.errors.get(self.window, 0)):
+                    bits[0] ^= 1
+                    self.sent[-1][2] += 1
+                if self.window in self.unlocked and self.window_words == UNLOCKED_WORD:
+                    bits = [1 - bit for bit in bits]
+                    self.sent[-1][3] = True
+            self.window_words += 1
+            self.data_bits = [(sum(bits[8 * c + 2 * i] << i for i in range(4)),
+                               sum(bits[8 * c + 2 * i + 1] << i for i in range(4))) for c in range(4)]
+        even, odd = self.data_bits.pop(0)
+        self.data_words += 1
+        dut.demux0.value = even
+        dut.demux1.value = odd
+
+
+@cocotb.test()
+async def case23_ctle_unlocked_word(dut):
+    """CTLE step where code 00 counts 40 errors and loses the checker's lock in its lower count, the others 20"""
+    errors = {(0, "upper"): 40}
+    for code in (1, 2, 3):
+        errors.update({(code, "upper"): 10, (code, "lower"): 10})
+    lane = SentErrorLane(dut, parameters(), errors, unlocked={(0, "lower")}, power_dbm=-20.0, seed=91)
+    await reset(dut)
+    written = await read(dut, CTLE_ZERO)
+    await train(dut, lane, registers=[(FORCED_CODE, CTLE_FORCED_CODE),
+                                      (CONTROL, CONTROL_PRBS_ENABLE | CONTROL_FORCED)])
+    status = flags(await read(dut, STATUS))
+    code = await read(dut, CTLE_ZERO)
+    found = code_errors(await read(dut, CTLE_ERRORS))
+    sent = ", ".join(f"{c}/{side} {count}{' and a wrong word' if wrong else ''}" for c, side, count, wrong in lane.sent)
+    dut._log.info(f"case 23 unlocked word: states {lane.train_states}, counts sent (code/trim) {sent}, "
+                  f"CTLE_ZERO {code} (written {written}), errors {found}, locked {status['locked']}, "
+                  f"ctle_unmeasured {status['ctle_unmeasured']}, timeout_ctle {status['timeout_ctle']}")
+    assert status["train_state"] == TRAIN_LOCKED and status["timeout_ctle"] == 0, "the CTLE step did not end"
+    assert code != 0, f"the step chose code 00, whose lower count lost the checker's lock (errors {found})"
+    assert found == [CTLE_SATURATION, 20, 20, 20], f"errors {found}, not 255 at code 00 and 20 at the others"
+    assert code == written and status["ctle_unmeasured"] == 0
+
+
+# Integrator offset and drift wait of the restart case. A dcoc trial next to the trimmed code then
+# drifts by at least 2 quarter LSB, so the lane without noise decides every trial the same way from
+# any start, and the trimmed code is not 0, which a stale trim result would hide.
+RESTART_DCOC_OFFSET_MV = 6.0
+RESTART_DRIFT_WAIT = 2000
+
+
+def noiseless(corner):
+    """Corner parameters with no SAR or slicer noise."""
+    corner = copy.deepcopy(corner)
+    corner["sar"]["noise_v"] = 0.0
+    corner["slicer"]["noise_mv"] = 0.0
+    return corner
+
+
+async def next_state(dut, states, limit_us):
+    """Wait for the training to enter one of the states, at most limit_us, and return its state."""
+    signal = dut.logic_top.train.state
+    end = now_s() + limit_us * 1e-6
+    while now_s() < end:
+        await First(ValueChange(signal), Timer(max(1, round((end - now_s()) * 1e9)), "ns"))
+        if int(signal.value) in states:
+            break
+    return int(signal.value)
+
+
+async def read_trims(dut):
+    """TRIM_DCOC, TRIM_FRONT, TRIM_SLICER0 and TRIM_SLICER1, signed."""
+    return (signed(await read(dut, TRIM_DCOC), 6), signed(await read(dut, TRIM_FRONT), 7),
+            signed(await read(dut, TRIM_SLICER0), 6), signed(await read(dut, TRIM_SLICER1), 6))
+
+
+async def restarted_training(dut, corner, step=None, delay=None):
+    """Train with the CTLE code kept until the trims end, writing CONTROL bit 8 again once delay has
+    passed in the step.
+
+    Return the lane, the state, the trims, the training states from the restart, the bias codes set
+    from the restart to the end of the trims, and the bias code at the restart.
+    """
+    lane = Lane(dut, corner, power_dbm=-20.0, seed=92, dcoc_offset_mv=RESTART_DCOC_OFFSET_MV)
+    await reset(dut)
+    await write(dut, DRIFT_WAIT, RESTART_DRIFT_WAIT)
+    lane.start()
+    await write(dut, CONTROL, CONTROL_CTLE_KEEP | CONTROL_TRAIN)
+    since, codes, held = 0, 0, None
+    if step is not None:
+        state = await next_state(dut, (step, TRAIN_HALTED), 600)
+        assert state == step, f"training reached state {state}, not {step}"
+        await delay
+        assert int(dut.logic_top.train.state.value) == step, "the step ended before the restart"
+        since, codes, held = len(lane.train_states), len(lane.codes), int(dut.bias_code.value)
+        await write(dut, CONTROL, CONTROL_CTLE_KEEP | CONTROL_TRAIN)
+    state = await next_state(dut, (TRAIN_SEARCH, TRAIN_LOCKED, TRAIN_HALTED), 600)
+    set_codes = [code for _, code in lane.codes[codes:]]
+    return lane, state, await read_trims(dut), lane.train_states[since:], set_codes, held
+
+
+@cocotb.test()
+async def case24_restart_during_trims(dut):
+    """Training restarted during a slicer trim, the front-end trim and the search, against an uninterrupted one"""
+    corner = noiseless(parameters())
+    _, state, reference, _, _, _ = await restarted_training(dut, corner)
+    dut._log.info(f"case 24 uninterrupted: trims dcoc, front, slicer 0, slicer 1 {reference}, state {state}")
+    assert state == TRAIN_SEARCH, f"the uninterrupted training ended its trims in state {state}"
+
+    # Restart each step, and let the search after the last restart run to lock
+    misses = []
+    for step, delay, name in ((TRAIN_SLICER0, ClockCycles(dut.clk_word, 120), "slicer 0 trim"),
+                              (TRAIN_FRONT, Timer(16, "us"), "front-end trim"),
+                              (TRAIN_SEARCH, Timer(40, "us"), "search")):
+        lane, state, trims, order, codes, held = await restarted_training(dut, corner, step, delay)
+        text = (f"case 24 restart during the {name}: states after it {order}, trims {trims}, "
+                f"bias code {held} at the restart, {len(codes)} codes set in the trims {codes[:8]}")
+        if step == TRAIN_SEARCH:
+            # Only the front-end trim moves the bias, to code 0 and back
+            if set(codes) - {0, held}:
+                misses.append(f"{name}: the bias moved to {codes[:8]} in the trims after the restart")
+            if state == TRAIN_SEARCH:
+                state = await next_state(dut, (TRAIN_LOCKED, TRAIN_HALTED), 500)
+            status = flags(await read(dut, STATUS))
+            text += f", then state {state}, bias code {status['bias_code']}, search_wait {status['search_wait']}"
+            if state != TRAIN_LOCKED or status["search_wait"] != 1:
+                misses.append(f"{name}: the search after the restart did not lock")
+        dut._log.info(text)
+        if order[:5] != TRAINING_ORDER[1:6]:
+            misses.append(f"{name}: states {order} after the restart")
+        if trims != reference:
+            misses.append(f"{name}: trims {trims} against {reference}")
+    assert not misses, "; ".join(misses)
+
+
+# STATUS bits of the flags: no limit, the time-outs, CTLE unmeasured and the ceiling stop
+STATUS_FLAGS = 0x2 | 0x3C | 0x800 | 0x2000 | 0x4000 | 0x8000
+
+
+@cocotb.test()
+async def case25_flags_of_last_training(dut):
+    """Search time-out, then a training in forced mode with the CTLE code kept"""
+    lane = Lane(dut, parameters(), power_dbm=-20.0, seed=93)
+    await reset(dut)
+    await train(dut, lane, registers=[(TIMEOUT_SEARCH, 50_000)])
+    first = await read(dut, STATUS)
+    dut._log.info(f"case 25 first training: states {lane.train_states}, flags {first & STATUS_FLAGS:016b}")
+    assert flags(first)["timeout_search"] == 1 and flags(first)["train_state"] == TRAIN_HALTED
+
+    # Train again in forced mode on the same lane
+    states = len(lane.train_states)
+    await write(dut, FORCED_CODE, FORCED_EXIT_CODE)
+    await write(dut, CONTROL, CONTROL_FORCED | CONTROL_CTLE_KEEP | CONTROL_TRAIN)
+    state = await next_state(dut, (TRAIN_LOCKED, TRAIN_HALTED), 400)
+    second = await read(dut, STATUS)
+    dut._log.info(f"case 25 forced training: states {lane.train_states[states:]}, state {state}, "
+                  f"bias code {flags(second)['bias_code']}, flags {second & STATUS_FLAGS:016b}")
+    assert state == TRAIN_LOCKED and flags(second)["bias_code"] == FORCED_EXIT_CODE
+    assert second & STATUS_FLAGS == 0, f"flags {second & STATUS_FLAGS:016b} after a training that raised none"
+
+
+class CeilingStepLane(Lane):
+    """Lane whose lpf reads below_lsb through the search below step_code and above_lsb from it on, a
+    stand-in for an lpf that meets the ceiling between two codes of the search."""
+
+    def __init__(self, dut, parameters, below_lsb, above_lsb, step_code, **options):
+        super().__init__(dut, parameters, **options)
+        self.below_lsb = below_lsb
+        self.above_lsb = above_lsb
+        self.step_code = step_code
+
+    def lpf_lsb(self):
+        if self.zero or int(self.dut.logic_top.train.state.value) != TRAIN_SEARCH:
+            return super().lpf_lsb()
+        value = self.below_lsb if int(self.dut.bias_code.value) < self.step_code else self.above_lsb
+        return value + self.offset_v / self.lsb_v + self.noise_lsb * self.random.standard_normal()
+
+
+# Start code whose search base is the lowest, and the code from which lpf reads above the ceiling
+CEILING_START_CODE = 4
+CEILING_STEP_CODE = 2
+
+
+@cocotb.test()
+async def case26_ceiling_at_second_reading(dut):
+    """Search from START_CODE 4 with lpf under the ceiling at code 0 and at it from code 2"""
+    await reset(dut)
+    ceiling_lsb = await read(dut, CEILING) / 4.0
+    lane = CeilingStepLane(dut, parameters(), ceiling_lsb - 3.0, ceiling_lsb + 3.0, CEILING_STEP_CODE,
+                           power_dbm=-20.0, seed=94)
+    await train(dut, lane, registers=[(START_CODE, CEILING_START_CODE), (CONTROL, CONTROL_CTLE_KEEP)])
+    status = flags(await read(dut, STATUS))
+    stop = status["bias_code"]
+    start = lane.search_start_s or 0.0
+    codes = [code for time, code in lane.codes if time >= start]
+    read_codes = sorted({code for time, code, _ in lane.readings if time >= start})
+    dut._log.info(f"case 26 ceiling {ceiling_lsb:.0f} LSB from code {CEILING_STEP_CODE}: codes set in the search "
+                  f"{codes}, codes read {read_codes}, stop code {stop}, search_wait {status['search_wait']}, "
+                  f"ceiling stop {status['ceiling_stop']}, locked {status['locked']}")
+    assert status["locked"] == 1 and status["search_wait"] == 1, "search did not lock"
+    assert status["ceiling_stop"] == 1, "no flag says that the ceiling stopped the search"
+    assert 255 not in codes, f"the search stepped below code 0 to bias code 255 ({codes})"
+    assert stop < CEILING_STEP_CODE, f"search waits at code {stop}, at or above the ceiling"
