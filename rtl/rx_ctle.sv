@@ -196,8 +196,10 @@ module rx_ctle #(
                             phase     <= LOWER;
                             next_trim <= low_trim;
                         end
+                        // Sum the two counts in 17 bits, since a count that lost lock holds
+                        // 0xFFE0 or more and would wrap in 16 bits to a small sum
                         default: begin
-                            if (16'(errors[8 * ctle_code +: 8]) + tally > 16'd255)
+                            if (17'(errors[8 * ctle_code +: 8]) + 17'(tally) > 17'd255)
                                 errors[8 * ctle_code +: 8] <= 8'd255;
                             else
                                 errors[8 * ctle_code +: 8] <= errors[8 * ctle_code +: 8] + tally[7:0];
