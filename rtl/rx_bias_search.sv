@@ -5,6 +5,7 @@ module rx_bias_search (
     input  logic        rst_n,
     input  logic        start,
     input  logic        abort,
+    input  logic        clear,
     input  logic [7:0]  start_code,
     input  logic [9:0]  limit,
     input  logic [8:0]  ceiling,
@@ -142,10 +143,14 @@ module rx_bias_search (
                 timed_out        <= 1'b0;
                 ceiling_stop     <= 1'b0;
 
-            // Stop where the search is, for forced mode
-            end else if (abort) begin
+            // Stop where the search is, for forced mode, and clear the flags for a new training
+            end else if (abort || clear) begin
                 state        <= IDLE;
                 ceiling_stop <= 1'b0;
+                if (clear) begin
+                    no_limit  <= 1'b0;
+                    timed_out <= 1'b0;
+                end
             end else if (state == SETTLE || state == READ || state == DECIDE) begin
                 elapsed <= elapsed + 24'd1;
 

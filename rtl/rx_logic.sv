@@ -82,6 +82,7 @@ module rx_logic (
     logic        trim_odd;
     logic        search_start;
     logic        search_abort;
+    logic        search_clear;
     logic        forced_bias;
     logic [7:0]  search_code;
     logic [2:0]  search_state;
@@ -150,7 +151,7 @@ module rx_logic (
 
     rx_bias_search search (
         .clk(clk_word), .rst_n(rst_word_n),
-        .start(search_start), .abort(search_abort), .start_code, .limit, .ceiling, .step_wait,
+        .start(search_start), .abort(search_abort), .clear(search_clear), .start_code, .limit, .ceiling, .step_wait,
         .timeout(timeout_search), .reading_done, .reading,
         .reading_start(search_reading_start), .bias_code(search_code), .state(search_state),
         .waiting(search_waiting), .parked(search_parked), .no_limit, .timed_out(search_timed_out),
@@ -164,7 +165,7 @@ module rx_logic (
         .search_parked,
         .state(train_state), .zero, .trim_start, .trim_abort, .trim_slicer,
         .trim_front(trim_front_step), .trim_odd,
-        .search_start, .search_abort, .forced_bias, .ctle_start, .ctle_abort, .load_ctle,
+        .search_start, .search_abort, .search_clear, .forced_bias, .ctle_start, .ctle_abort, .load_ctle,
         .load_dcoc, .load_slicer0, .load_slicer1, .load_front,
         .flag_dcoc, .flag_slicer0, .flag_slicer1, .flag_front, .flag_ctle, .flag_ctle_unmeasured, .locked
     );

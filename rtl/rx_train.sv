@@ -25,6 +25,7 @@ module rx_train (
     output logic        trim_odd,
     output logic        search_start,
     output logic        search_abort,
+    output logic        search_clear,
     output logic        forced_bias,
     output logic        ctle_start,
     output logic        ctle_abort,
@@ -82,6 +83,7 @@ module rx_train (
             trim_abort   <= 1'b0;
             search_start <= 1'b0;
             search_abort <= 1'b0;
+            search_clear <= 1'b0;
             forced_bias  <= 1'b0;
             was_forced   <= 1'b0;
             ctle_start   <= 1'b0;
@@ -101,6 +103,7 @@ module rx_train (
             trim_start   <= 1'b0;
             trim_abort   <= 1'b0;
             search_start <= 1'b0;
+            search_clear <= 1'b0;
             forced_bias  <= forced_mode;
             was_forced   <= forced_mode;
             ctle_start   <= 1'b0;
@@ -115,13 +118,15 @@ module rx_train (
             // the bias is the search's code
             search_abort <= forced_mode && !was_forced;
 
-            // Restart from any state
+            // Restart from any state, stopping the search and the CTLE step and clearing every
+            // step's flags
             if (start) begin
                 state        <= DCOC;
                 elapsed      <= 24'd0;
                 trim_start   <= 1'b1;
                 trim_abort   <= 1'b0;
-                ctle_abort   <= state == CTLE;
+                search_clear <= 1'b1;
+                ctle_abort   <= 1'b1;
                 flag_dcoc    <= 1'b0;
                 flag_slicer0 <= 1'b0;
                 flag_slicer1 <= 1'b0;
@@ -161,8 +166,9 @@ module rx_train (
                         default: flag_slicer1 <= 1'b1;
                     endcase
 
-                // Keep the result and move on
-                end else if (trim_done) begin
+                // Keep the result and move on. A done in the cycle of a start belongs to the
+                // plan that the start replaced.
+                end else if (trim_done && !trim_start) begin
                     elapsed <= 24'd0;
                     case (state)
                         DCOC: begin

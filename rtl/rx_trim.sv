@@ -93,31 +93,36 @@ module rx_trim #(
         end else begin
             reading_start <= 1'b0;
             done          <= 1'b0;
-            if (abort) begin
+
+            // Take a start in any state and ahead of an abort, so that a restarted training
+            // does not finish the plan of the step that it left
+            if (start) begin
+                busy          <= 1'b1;
+                wide          <= front;
+                offset_code   <= front ? 7'b1000000 : 7'b0100000;
+                bit_index     <= front ? 3'd6 : 3'd5;
+                first_reading <= 9'd0;
+                count         <= 16'd0;
+                ones          <= 16'd0;
+                extra_waits   <= FIRST_EXTRA_WAITS;
+                positive      <= 1'b0;
+                centring      <= 1'b0;
+                centre_up     <= 1'b1;
+                if (front) begin
+                    state <= WAIT;
+                end else if (slicer) begin
+                    state <= SETTLE;
+                end else begin
+                    state         <= CENTRE;
+                    centring      <= 1'b1;
+                    reading_start <= 1'b1;
+                end
+            end else if (abort) begin
                 state    <= IDLE;
                 busy     <= 1'b0;
                 centring <= 1'b0;
             end else case (state)
-                IDLE: begin
-                    if (start) begin
-                        busy        <= 1'b1;
-                        wide        <= front;
-                        offset_code <= front ? 7'b1000000 : 7'b0100000;
-                        bit_index   <= front ? 3'd6 : 3'd5;
-                        count       <= 16'd0;
-                        extra_waits <= FIRST_EXTRA_WAITS;
-                        if (front) begin
-                            state <= WAIT;
-                        end else if (slicer) begin
-                            state <= SETTLE;
-                        end else begin
-                            state         <= CENTRE;
-                            centring      <= 1'b1;
-                            centre_up     <= 1'b1;
-                            reading_start <= 1'b1;
-                        end
-                    end
-                end
+                IDLE: ;
 
                 // Drive lpf towards mid-scale at an end code, reading it back to back
                 CENTRE: begin
