@@ -92,6 +92,11 @@ module rx_bias_search (
     assign start_wide    = ($signed({2'b00, start_code}) < CODE_FLOOR) ? CODE_FLOOR
                                                                         : $signed({2'b00, start_code});
 
+    // Step down by steps codes, no lower than code 0
+    function automatic logic signed [9:0] lower(input logic signed [9:0] value, input logic signed [9:0] steps);
+        return value >= steps ? value - steps : 10'sd0;
+    endfunction
+
     // Choose the next code of the climb
     always_comb begin
         if (!one_code || !climbing && code == leave_code - 10'sd3) next_code = code + 10'sd2;
@@ -195,7 +200,7 @@ module rx_bias_search (
                             if (at_ceiling && one_code) begin
                                 state        <= WAIT;
                                 ceiling_stop <= 1'b1;
-                                if (code > 10'sd0) code <= code - 10'sd1;
+                                code         <= lower(code, 10'sd1);
 
                             // Collect start minus 4 and start minus 2
                             end else if (!one_code && valid != 2'd2 && !at_ceiling) begin
@@ -214,6 +219,14 @@ module rx_bias_search (
                                     valid <= 2'd0;
                                 end
 
+                            // Wait at the first code when the ceiling comes at the second. The
+                            // one-code climb would begin three codes down, below code 0 from a
+                            // base of 4, and the first code was read under the ceiling.
+                            end else if (!one_code && at_ceiling && valid == 2'd1) begin
+                                state        <= WAIT;
+                                ceiling_stop <= 1'b1;
+                                code         <= lower(code, 10'sd2);
+
                             // Leave two-code steps at half the limit or at the ceiling.
                             // The code below a two-code step was never read, so the step
                             // down from the ceiling waits for the one-code climb.
@@ -221,7 +234,7 @@ module rx_bias_search (
                                 one_code         <= 1'b1;
                                 first_difference <= 1'b0;
                                 leave_code       <= code;
-                                code             <= code - 10'sd3;
+                                code             <= lower(code, 10'sd3);
 
                             // Stop at the first code that reaches the limit
                             end else if (climbing && reaches_limit) begin
