@@ -1745,6 +1745,7 @@ because the two-code stencil reaches back to codes of lower gain (``model.lpf.se
 22 (``case22_limit_rule``) sets LIMIT by that rule for 1.0 and 2.5 µA at -20 dBm and typical (6 and 26)
 and stops at codes 249 and 254 against M_opt codes 248.4 and 253.1. The datasheet gives the rule and the
 value at each corner.
+
 CTLE step counted with the checker unlocked
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
@@ -1783,6 +1784,55 @@ edge after ``clk_word`` rises, and the worst setup path is the half-cycle path i
 The logic bench tops started ``clk_des`` low, so ``clk_word`` rose on a falling ``clk_des`` edge although
 their comment said common rising edges. With the new capture and the old phase, logic case 11 counted 18
 errors in place of 1. Both tops now start ``clk_des`` high.
+
+CTLE count wrapped by an unlocked word
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``rx_ctle`` added a code's lower count to its upper count in 16 bits. A word without the checker's lock
+sets a count to 0xFFE0, so 40 errors and one unlocked word summed to 8. Logic case 23
+(``case23_ctle_unlocked_word``) sends code 00 40 slicer A errors in its upper count and one word with every
+bit wrong in its lower count, and 20 errors to each other code. On the RTL of commit dd97dd6 the step counted
+8, 20, 20 and 20 errors, chose code 00 and ended locked with STATUS bit 14 clear. The two counts are now
+summed in 17 bits, so a code that lost lock or counted more than 255 errors stands at 255. The case then
+counts 255, 20, 20 and 20 and keeps the written code 01 (logic bench, commit cc22dbe).
+
+Training restarted during a trim
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``rx_trim`` took a start only when idle, so a training restarted by CONTROL bit 8 during a trim left the old
+plan running. It decided its next bits on the inputs of the ``dcoc`` step and finished there, and training
+loaded its code into TRIM_DCOC with no flag. A restart during the search left the search stepping the bias
+and starting SAR conversions through the trims. Logic case 24 (``case24_restart_during_trims``) restarts a
+lane without SAR or slicer noise, so that every decision repeats, during the slicer 0 trim, the front-end
+trim and the search, and compares the trims with those of an uninterrupted training (``dcoc`` -7, front end
+3, slicers 0 and 0). On the RTL of commit dd97dd6, TRIM_DCOC read 8 after the slicer restart and 0 after the
+front-end restart, and after the search restart the bias stepped through codes 139, 141 and 142 in the
+``dcoc`` trim. ``rx_trim`` now takes a start in any state and ahead of an abort, and training ignores a done
+from the plan that a start replaced. A start of training also stops the search and the CTLE step. Every
+restart then ends with the uninterrupted trims, the bias moves only to code 0 and back for the front-end
+trim, and the search after the last restart locks at code 252 (logic bench, commit cc22dbe).
+
+Search flags kept over a new training
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The search's no-limit, time-out and ceiling flags cleared only when a search started, so a training without
+a search reported the failure of an earlier one. Logic case 25 (``case25_flags_of_last_training``) lets a
+search time out (TIMEOUT_SEARCH 50 000) and then trains in forced mode with CONTROL bit 3 set. On the RTL of
+commit dd97dd6 the second training ended locked with STATUS bit 5 still set. A start of training now clears
+the search's flags with those of the other steps, and the case reads no flag after the second training
+(logic bench, commit cc22dbe).
+
+Search below code 0 from a base of 4
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+From a search base of 4 (START_CODE of 4 or less, or restarts lower down to 4), a first reading under the
+ceiling and a second at it left the two-code steps three codes down, at code -1, which the bias output
+shows as 255. Logic case 26 (``case26_ceiling_at_second_reading``) starts at code 4 on a stand-in ``lpf``
+3 LSB under the ceiling below code 2 and 3 LSB above it from code 2. On the RTL of commit dd97dd6 the
+search set codes 2 and 255 and waited at bias code 255 with STATUS bit 15 set, and training ended locked.
+The search now waits at its first code, which read under the ceiling, when the ceiling comes at the second,
+and every step down stops at code 0. The case then waits at code 0 with the flag (logic bench, commit
+cc22dbe).
 
 Model
 -----

@@ -59,15 +59,16 @@ corner, with `signoff sim signoff/lane.toml logic` and `make flow`.
 | SAR comparator offset, worst of 20 seeds | 1.80 LSB (run voided by solver stops) | 1.85 LSB | no value (a staircase stops) | at most 2 LSB | `sar`, d0d1f96 |
 | Front-end input noise to 16 GHz (TIA and S2D) | | 1.33 µA rms | | at most 3.5 µA at slow | `noise`, d0d1f96 |
 | LA residual with `zero` asserted and 75 mV of input offset | 0.0036 mV | 0.057 mV | 0.0014 mV | at most 1 mV | `la_zero`, d0d1f96 |
-| Logic bench, failed cases of 22 | 0 | | | 0 | `logic`, b8fde23 |
+| Logic bench, failed cases of 26 | 0 | | | 0 | `logic`, cc22dbe |
 | Setup and hold slack of the routed logic, 5 % derate | | 20.1, 54.9 ps (SS Liberty) | 129.7, 19.6 ps (FF Liberty) | at least 0 | `flow`, d0d1f96 |
 | Detailed routing violations of the logic | 0 | | | 0 | `flow`, d0d1f96 |
 
 The lane runs at the codes that training found on the model of its own corner, and every corner trained to
 CTLE code 11 in this run. `make wire2x` at commit 8339cff gives the lane at 1x and 2x wire load at every
 corner and the energy of every block (`doc/wire2x.md`); no eye figure moved by more than 10 % at 2x there. The
-logic bench holds 22 cases, among them one for each repair of the review of the second landing (cases 17 to
-22), and all pass. The CTLE step's counts track the model's expected errors at every corner (cases 15 and 16).
+logic bench holds 26 cases, among them one for each repair of the reviews of the second and third landings
+(cases 17 to 26), and all pass. The CTLE step's counts track the model's expected errors at every corner
+(cases 15 and 16).
 The logic's power is OpenSTA's vectorless figure at the typical Liberty corner, with the activity that the
 datasheet states, and is an estimate rather than a bound. The `sar` row has no value because sign-off voids a run that prints a
 solver stop, which four typical staircases do before they run again with trapezoidal integration, and one fast

@@ -59,6 +59,14 @@ the searched code when the step ends, and CONTROL bit 3 skips the step and keeps
 training trace from the model bench at typical is in `training_tt.png`
 (`signoff sim signoff/lane.toml model --corner tt`).
 
+The search begins at START_CODE minus 4, with a START_CODE below 4 taken as 4, and never sets a code below 0.
+If the `lpf` ceiling (CEILING) is met at the search's second code, the search waits at its first code, which
+read under the ceiling, and sets STATUS bit 15.
+
+Writing bit 8 again restarts training from the `dcoc` trim in any state. The trim, search or CTLE step that
+was running stops, so a restarted training ends with the trims of an uninterrupted one. Every flag of the training steps (STATUS bits 1 to 5, 11 and 13 to 15) clears when
+training starts, so STATUS reports only the last training.
+
 ## Forced-bias mode
 
 CONTROL bit 0 holds the bias at FORCED_CODE in place of the searched code. A training started in forced mode
