@@ -64,8 +64,9 @@ If the `lpf` ceiling (CEILING) is met at the search's second code, the search wa
 read under the ceiling, and sets STATUS bit 15.
 
 Writing bit 8 again restarts training from the `dcoc` trim in any state. The trim, search or CTLE step that
-was running stops, so a restarted training ends with the trims of an uninterrupted one. Every flag of the training steps (STATUS bits 1 to 5, 11 and 13 to 15) clears when
-training starts, so STATUS reports only the last training.
+was running stops, so a restarted training ends with the trims of an uninterrupted one. Every flag of the
+training steps (STATUS bits 1 to 5, 11 and 13 to 15) clears when training starts, so STATUS reports only the
+last training.
 
 ## Forced-bias mode
 
