@@ -5,6 +5,7 @@ module rx_bias_search (
     input  logic        rst_n,
     input  logic        start,
     input  logic        abort,
+    input  logic        clear,
     input  logic [7:0]  start_code,
     input  logic [9:0]  limit,
     input  logic [8:0]  ceiling,
@@ -91,6 +92,11 @@ module rx_bias_search (
     assign start_wide    = ($signed({2'b00, start_code}) < CODE_FLOOR) ? CODE_FLOOR
                                                                         : $signed({2'b00, start_code});
 
+    // Step down by steps codes, no lower than code 0
+    function automatic logic signed [9:0] lower(input logic signed [9:0] value, input logic signed [9:0] steps);
+        return value >= steps ? value - steps : 10'sd0;
+    endfunction
+
     // Choose the next code of the climb
     always_comb begin
         if (!one_code || !climbing && code == leave_code - 10'sd3) next_code = code + 10'sd2;
@@ -142,10 +148,14 @@ module rx_bias_search (
                 timed_out        <= 1'b0;
                 ceiling_stop     <= 1'b0;
 
-            // Stop where the search is, for forced mode
-            end else if (abort) begin
+            // Stop where the search is, for forced mode, and clear the flags for a new training
+            end else if (abort || clear) begin
                 state        <= IDLE;
                 ceiling_stop <= 1'b0;
+                if (clear) begin
+                    no_limit  <= 1'b0;
+                    timed_out <= 1'b0;
+                end
             end else if (state == SETTLE || state == READ || state == DECIDE) begin
                 elapsed <= elapsed + 24'd1;
 
@@ -190,7 +200,7 @@ module rx_bias_search (
                             if (at_ceiling && one_code) begin
                                 state        <= WAIT;
                                 ceiling_stop <= 1'b1;
-                                if (code > 10'sd0) code <= code - 10'sd1;
+                                code         <= lower(code, 10'sd1);
 
                             // Collect start minus 4 and start minus 2
                             end else if (!one_code && valid != 2'd2 && !at_ceiling) begin
@@ -209,6 +219,14 @@ module rx_bias_search (
                                     valid <= 2'd0;
                                 end
 
+                            // Wait at the first code when the ceiling comes at the second. The
+                            // one-code climb would begin three codes down, below code 0 from a
+                            // base of 4, and the first code was read under the ceiling.
+                            end else if (!one_code && at_ceiling && valid == 2'd1) begin
+                                state        <= WAIT;
+                                ceiling_stop <= 1'b1;
+                                code         <= lower(code, 10'sd2);
+
                             // Leave two-code steps at half the limit or at the ceiling.
                             // The code below a two-code step was never read, so the step
                             // down from the ceiling waits for the one-code climb.
@@ -216,7 +234,7 @@ module rx_bias_search (
                                 one_code         <= 1'b1;
                                 first_difference <= 1'b0;
                                 leave_code       <= code;
-                                code             <= code - 10'sd3;
+                                code             <= lower(code, 10'sd3);
 
                             // Stop at the first code that reaches the limit
                             end else if (climbing && reaches_limit) begin
