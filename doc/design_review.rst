@@ -307,3 +307,65 @@ faults between the parts.
      - Margin on long runs at fast
      - Pending: a loop bandwidth held within 0.7 to 2.5 MHz with under 1 dB of peaking.
      - Pending (``review_offset_loop_bandwidth`` in ``signoff/pending``).
+
+Review of the third landing
+---------------------------
+
+The third landing was run from a clean clone with an empty HOME on 8 cores and pinned to two CPUs, the
+flow bench and one lane deck were run alone, and the logic was read for faults at limits, error paths and
+mode changes. Each training case below was run first on the RTL as it landed, where it failed, and then on
+the repaired RTL.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - T1
+     - ``rx_ctle`` added a code's lower count to its upper count in 16 bits, so an unlocked word (0xFFE0)
+       and 40 errors summed to 8, and the step chose the worst code with no flag.
+     - Wrong CTLE code, no flag
+     - The counts are summed in 17 bits, so a code that lost lock or counted over 255 errors saturates.
+     - ``logic`` case 23 (``case23_ctle_unlocked_word``): counts 8, 20, 20, 20 and code 00 chosen on the
+       landed RTL, 255, 20, 20, 20 and the written code kept after the fix (commit cc22dbe).
+   * - T2
+     - A training restart during a trim left ``rx_trim`` finishing its old plan, whose result was loaded
+       into TRIM_DCOC, and a restart during the search left the search stepping the bias through the trims.
+     - Wrong trim, no flag
+     - ``rx_trim`` takes a start in any state and ahead of an abort, and a start of training stops the
+       search and the CTLE step.
+     - ``logic`` case 24 (``case24_restart_during_trims``): TRIM_DCOC 8 and 0 against -7, and the bias
+       stepping during the trims, on the landed RTL. After the fix every restart ends with the trims of an
+       uninterrupted training (commit cc22dbe).
+   * - T3
+     - The search's flags survived a new training, so a forced training with the keep bit after a search
+       time-out ended locked with STATUS bit 5 set.
+     - STATUS reports an earlier training
+     - Every step's flags clear when training starts.
+     - ``logic`` case 25 (``case25_flags_of_last_training``): bit 5 set on the landed RTL, no flag after the
+       fix (commit cc22dbe).
+   * - T4
+     - From a search base of 4, a ceiling met at the second reading stepped to code -1, and the search
+       waited at bias code 255 with the ceiling flag.
+     - Highest APD bias at high power
+     - The search waits at its first code when the ceiling comes at the second, and no step goes below 0.
+     - ``logic`` case 26 (``case26_ceiling_at_second_reading``): codes 2 and 255 on the landed RTL, a wait
+       at code 0 with STATUS bit 15 after the fix (commit cc22dbe).
+   * - T5
+     - The lane, model and logic benches shared block runs and one Verilator build through a store keyed
+       by a hash of their inputs.
+     - A bench's figure could come from another bench's run
+     - The store and its test are gone, and every job makes its block runs and its build in its own run
+       folder (commit 2931c24).
+     - The sign-off run of the two-core ``.ci/run`` below, whose lane, model and logic run folders each
+       hold their own block runs and build.
+   * - T6
+     - CI pinned to two CPUs took 119.6 minutes, 27 seconds inside its limit.
+     - Risks every landing on a 2-core machine
+     - Flip-flops of drive x1 in the flow, a looser truncation error tolerance in the lane deck, SAR offsets
+       by single decisions in place of staircases (design failures, "Sign-off run on two cores").
+     - T6_RUN

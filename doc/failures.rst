@@ -2327,6 +2327,13 @@ sign-off run and the same trims and codes seed by seed, in 968, 891, 1060 and 79
 of a training seed's time, so its next word is now one function of shifted XORs instead of 64 mask
 reductions, equal to the masks on 40000 words of both patterns in Icarus.
 
+The store broke the rule that benches share no results, since a lane figure could rest on block runs that
+the model job made, and the logic bench and the training of the model shared one Verilator build in the
+same way. Both are gone (commit 2931c24). Every lane, model and logic job makes its block runs and its
+Verilator build in its own run folder. The model bench at typical then took 172 CPU s alone, of which 96 s
+were its block runs and 53 s its training, with the same sensitivity (-22.37 dBm), searched code (252) and
+search time (238.3 us) as before.
+
 Training reads at the clock edge
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
