@@ -16,6 +16,7 @@ sys.path.insert(0, str(ROOT))
 
 from rxlane import measure, spice  # noqa: E402
 from rxlane.comparator import ComparatorError, offset_bracket, trial_times  # noqa: E402
+from rxlane.offset import Session  # noqa: E402
 
 OSDI = Path(os.environ.get("PDK_ROOT", "")) / "asap7" / "models" / "osdi" / "bsimcmg.osdi"
 CELLS = ["dcoc", "bias", "sar_dac", "sarcmp", "clkbuf"]
@@ -23,7 +24,7 @@ CELLS = ["dcoc", "bias", "sar_dac", "sarcmp", "clkbuf"]
 PERIOD = 2e-9
 MAX_STEP = 100e-12
 SOLVER_OPTIONS = ".option abstol=1e-9 chgtol=1e-16 method=gear"
-SOLVER_FALLBACK = ".option abstol=1e-9 chgtol=1e-16"
+DECISION_SOLVER = ".option abstol=1e-9 chgtol=1e-16"
 # The direct Newton attempt at the operating point never converges here, so go straight to gmin steps
 OPERATING_POINT_OPTIONS = ".option noopiter gminfactor=1.5"
 CLOCK_EDGE = 10e-12
@@ -39,16 +40,21 @@ OFFSET_SINK_UA = 50
 SEEDS = tuple(range(1, 21))
 SIGMA_V = 15e-3
 OFFSET_SPAN_V = 40e-3
-# Five steps from 1.5 steps below the preamplifier balance held the flip of every seed at typical,
-# and a window that misses it moves along by four steps before the steps are widened
-STAIR_STEPS = 5
-STAIR_STEP_V = 0.4e-3
-STAIR_FIRST_STEP = -1.5
-STAIR_MOVES = 2
-# Steps of 10 or 20 ps stopped most staircases at slow, where 5 ps stopped none
-STAIR_MAX_STEP = 5e-12
-# End the staircase 10 ps after its last decision is read, before the latch resets
-STAIR_STOP = STAIR_STEPS * PERIOD + 10e-12
+# Offset decisions on a 0.4 mV grid of string voltages, half a step either side of the balance
+GRID_STEP_V = 0.4e-3
+# Fire 50 ps after the operating point and read the held decision 200 ps after the firing.
+# The latch had resolved 50 to 76 ps after the firing at every corner, and the clock buffer
+# delays the firing by under 30 ps.
+DECISION_EDGE = 50e-12
+DECISION_READ = 200e-12
+DECISION_STOP = DECISION_EDGE + DECISION_READ + 50e-12
+# A read within this fraction of half the supply from mid-rail counts as unresolved
+RESOLVED = 0.6
+# Integrate the decisions by the trapezoidal rule with steps of at most 4 ps
+# With 5 ps the time step collapsed about 20 ps after the firing in 6 of the 20 seeds at
+# typical by gear and in 13 at fast by the trapezoidal rule, 5 of them by gear as well.
+# With 4 ps every decision of the 20 seeds ran at typical, slow and fast.
+DECISION_MAX_STEP = 4e-12
 FRONTEND_OHM = 2.8e3
 SETTLE_LSB = 0.125
 NEAR_LSB = 4
@@ -288,111 +294,162 @@ def convert(workdir, header, netlist, vdd, sink_ua, sigma=0.0, seed=None, tag="n
             "near_settling_error_lsb": float(settle_errors[near].max()), "power_w": power}
 
 
-def write_offset_decks(folder, header, netlist, vdd, level_v, seed, sigma, low_v=None,
-                       step_v=STAIR_STEP_V, solver=SOLVER_OPTIONS):
-    """Write the comparator-only decks: a DC sweep of its preamplifier, or a staircase up from low_v."""
+def write_decision_deck(folder, header, netlist, vdd, level_v, seed, sigma):
+    """Write the comparator alone with the string side on a DC source and one clock firing."""
     lines = ["* SAR comparator offset", f".option seed={seed}", f".include {header}",
-             f".include {netlist}", "", solver, OPERATING_POINT_OPTIONS, "",
+             f".include {netlist}", "", DECISION_SOLVER, OPERATING_POINT_OPTIONS, "",
              "* Supplies and reference",
              f"Vdd vdd 0 {vdd}", "Iref vdd iref 20u", "Xbias iref nbias pbias vdd 0 bias", "",
              "* lpf side at its level, string side through the switch tree resistance",
-             f"Vlevel lpf 0 {level_v}",
-             f"Vstring string 0 {level_v}" if low_v is None else
-             "Vstring string 0 PWL(" + staircase(low_v, step_v) + ")",
-             "Rstring string dacout 50k", "Cstring dacout 0 2f", ""]
-    if low_v is None:
-        lines += ["* Hold the latch in reset", "Vclock clk_source 0 0"]
-    else:
-        lines += ["* Clock at 500 MHz", pulse("clk", vdd, 1e-9).replace("Vclk", "Vclock")]
-    lines += ["Rclock clk_source clk_in 50", "Xclkbuf clk_in sarclk vdd 0 clkbuf",
-              f"Xcmp lpf dacout sarclk cmp pbias vdd 0 sarcmp sigma={sigma}", "Ccmp cmp 0 1f",
-              f".ic v(xcmp.state)={vdd} v(xcmp.state_bar)=0", ""]
-    if low_v is None:
-        sweep = f"dc Vstring {level_v - OFFSET_SPAN_V:.6f} {level_v + OFFSET_SPAN_V:.6f} 0.001"
-        body = [sweep, "let preamp = v(xcmp.third_p) - v(xcmp.third_n)",
-                "meas dc flip find v(string) when preamp=0", "echo \"preamp_flip_v = $&flip\""]
-    else:
-        body = [f"tran 2p {STAIR_STOP:.4e} 0 {STAIR_MAX_STEP:.1e}",
-                "set wr_singlescale", "set wr_vecnames", "option numdgt=9",
-                "wrdata offset.dat v(xcmp.sense) v(dacout) v(sarclk) v(cmp)"]
-    deck = Path(folder) / ("offset_dc.sp" if low_v is None else "offset_tran.sp")
-    deck.write_text("\n".join(lines + [".control", f"pre_osdi {OSDI}", "set num_threads=1", *body,
-                                       "quit", ".endc", ".end"]) + "\n")
+             f"Vlevel lpf 0 {level_v}", f"Vstring string 0 {level_v}",
+             "Rstring string dacout 50k", "Cstring dacout 0 2f", "",
+             "* Clock low at the operating point, then one rising edge",
+             pulse("clk", vdd, DECISION_EDGE).replace("Vclk", "Vclock"),
+             "Rclock clk_source clk_in 50", "Xclkbuf clk_in sarclk vdd 0 clkbuf",
+             f"Xcmp lpf dacout sarclk cmp pbias vdd 0 sarcmp sigma={sigma}", "Ccmp cmp 0 1f",
+             f".ic v(xcmp.state)={vdd} v(xcmp.state_bar)=0", "", ".end"]
+    deck = Path(folder) / "offset_decision.sp"
+    deck.write_text("\n".join(lines) + "\n")
     return deck
 
 
-def staircase(low_v, step_v=STAIR_STEP_V):
-    """Return PWL points that step the string side up from low_v by step_v each clock."""
-    points = []
-    for step in range(STAIR_STEPS):
-        value = low_v + step * step_v
-        start = step * PERIOD + 0.1e-9 if step else 0.0
-        points.append(f"{start:.4e} {value:.6f} {(step + 1) * PERIOD + 0.05e-9:.4e} {value:.6f}")
-    return " ".join(points)
+def grid_voltage(centre_v, index):
+    """Return the string voltage of a grid index, index 0 lying half a step above the balance."""
+    return round(centre_v + (index + 0.5) * GRID_STEP_V, 6)
+
+
+def read_decision(waves, vdd, read_after=DECISION_READ):
+    """Return the decision and the input difference (lpf minus string) of a one-firing transient."""
+    time = waves["time"]
+    firings = trial_times(time, waves["v(sarclk)"], vdd, 0.0, time[-1])
+    if firings.size != 1:
+        raise BenchError(f"the comparator fired {firings.size} times in a decision, not once")
+    read = firings[0] + read_after
+    if read > time[-1]:
+        raise BenchError(f"the decision is read at {read * 1e12:.1f} ps, after the transient ends")
+    output = float(np.interp(read, time, waves["v(cmp)"]))
+    if abs(output - vdd / 2) < RESOLVED * vdd / 2:
+        raise BenchError(f"the comparator output is {output:.3f} V when read, so it has not resolved")
+    difference = float(np.interp(firings[0], time, waves["v(xcmp.sense)"] - waves["v(dacout)"]))
+    return output > vdd / 2, difference
+
+
+def flip_indices(decide, limit):
+    """Return the adjacent grid indices between which decide(index) turns from true to false.
+
+    decide is tried at index -1 first, half a step below the balance, then at indices that
+    double their distance from it until the decision changes, and the last pair is bisected.
+    Every index tried lies within limit of zero.
+    """
+    decisions = {}
+
+    def trial(index):
+        if index not in decisions:
+            decisions[index] = bool(decide(index))
+        return decisions[index]
+
+    # Walk away from the balance until the decision changes
+    start = -1
+    first = trial(start)
+    direction = 1 if first else -1
+    same = start
+    reach = 1
+    while True:
+        other = start + direction * reach
+        if abs(other) > limit:
+            other = direction * limit
+        if trial(other) != first:
+            break
+        if other == direction * limit:
+            side = "above" if first else "below"
+            raise BenchError(f"every decision up to {limit} steps {side} the balance went one way")
+        same = other
+        reach *= 2
+
+    # Bisect between the last index on each side
+    while abs(other - same) > 1:
+        middle = (other + same) // 2
+        if trial(middle) == first:
+            same = middle
+        else:
+            other = middle
+    low, high = sorted((same, other))
+    return low, high, decisions
+
+
+class Decisions:
+    """Single comparator decisions at DC string voltages in one ngspice session."""
+
+    def __init__(self, session, folder, vdd, seed):
+        self.session = session
+        self.folder = Path(folder)
+        self.vdd = vdd
+        self.seed = seed
+        self.points = 0
+
+    def balance(self, level_v):
+        """Return the string voltage at which the preamplifier outputs balance, by a DC sweep."""
+        self.session.command(f"dc vstring {level_v - OFFSET_SPAN_V:.6f} {level_v + OFFSET_SPAN_V:.6f} 0.001\n"
+                             "let preamp = v(xcmp.third_p) - v(xcmp.third_n)\n"
+                             "meas dc flip find v(string) when preamp=0")
+        try:
+            return self.session.values(["flip"])[0]
+        except spice.SimulationError as error:
+            raise BenchError(f"seed {self.seed}: the preamplifier does not balance within the sweep") from error
+
+    def decide(self, string_v):
+        """Fire the comparator once with the string at string_v and return the decision and difference.
+
+        A transient that stops runs once more by gear, and the stop is printed.
+        """
+        self.session.command(f"alter vstring dc={string_v:.6f}")
+        try:
+            waves = self.transient()
+        except spice.SimulationError as error:
+            print(f"seed {self.seed}: the decision at {string_v * 1e3:.3f} mV stopped ({error}), "
+                  f"trying again by gear", file=sys.stderr, flush=True)
+            self.session.command("option method=gear")
+            try:
+                waves = self.transient()
+            finally:
+                self.session.command("option method=trap")
+        return read_decision(waves, self.vdd)
+
+    def transient(self):
+        path = self.folder / "offset_decision.dat"
+        if path.exists():
+            path.unlink()
+        self.session.command(f"tran 2p {DECISION_STOP:.4e} 0 {DECISION_MAX_STEP:.1e}")
+        self.session.command(f"wrdata {path} v(xcmp.sense) v(dacout) v(sarclk) v(cmp)")
+        waves = spice.read_wrdata(path, ["v(xcmp.sense)", "v(dacout)", "v(sarclk)", "v(cmp)"])
+        spice.check_end_time(waves, DECISION_STOP)
+        self.points += waves["time"].size
+        return waves
 
 
 def comparator_offset(workdir, header, netlist, vdd, level_v, seed, sigma=SIGMA_V):
-    """Return the comparator threshold bracket (lpf minus string at the flip) for one seed."""
+    """Return the comparator threshold bracket (lpf minus string at the flip) and the decision count."""
     folder = Path(workdir) / f"offset_seed{seed}"
     folder.mkdir(exist_ok=True)
+    deck = write_decision_deck(folder, header, netlist, vdd, level_v, seed, sigma)
+    with Session(deck, folder, folder / "offset_session.log") as session:
+        comparator = Decisions(session, folder, vdd, seed)
+        centre = comparator.balance(level_v)
+        differences = {}
 
-    # Find the preamplifier balance by a DC sweep
-    deck = write_offset_decks(folder, header, netlist, vdd, level_v, seed, sigma)
-    output = spice.run(deck, folder, folder / "offset_dc.log")
-    found = re.search(r"preamp_flip_v = (\S+)", output)
-    if not found:
-        raise BenchError(f"seed {seed}: the preamplifier does not balance within the sweep")
-    centre = float(found.group(1))
+        def decide(index):
+            decided, differences[index] = comparator.decide(grid_voltage(centre, index))
+            return decided
 
-    # Step the string across the balance, one decision a clock
-    # The latch adds its own offset behind the preamplifier gain. A window whose decisions all
-    # go one way moves four steps that way, sharing one step with the last, and after
-    # STAIR_MOVES moves the steps are widened four times about the balance again.
-    # Gear stopped on some seeds where trapezoidal integration runs, and the other way round,
-    # so a staircase that stops is run once more with the other method.
-    for step_v in (STAIR_STEP_V, 4 * STAIR_STEP_V, 16 * STAIR_STEP_V):
-        low = centre + STAIR_FIRST_STEP * step_v
-        for move in range(STAIR_MOVES + 1):
-            decided, difference = staircase_decisions(folder, header, netlist, vdd, level_v, seed, sigma,
-                                                      low, step_v)
-            if decided.any() and not decided.all():
-                return offset_bracket(difference, decided)
-            # Move up when every decision took lpf as the higher, so the flip lies above the window
-            low += (STAIR_STEPS - 1) * step_v * (1 if decided.all() else -1)
-            print(f"seed {seed}: every decision went one way with {step_v * 1e3:.1f} mV steps",
-                  file=sys.stderr, flush=True)
-    raise BenchError(f"seed {seed}: no staircase brackets the threshold")
-
-
-def staircase_decisions(folder, header, netlist, vdd, level_v, seed, sigma, low_v, step_v):
-    """Run one staircase up from low_v and return the decisions and input differences at its firings."""
-    for solver in (SOLVER_OPTIONS, SOLVER_FALLBACK):
-        deck = write_offset_decks(folder, header, netlist, vdd, level_v, seed, sigma, low_v, step_v, solver)
-        try:
-            spice.run(deck, folder, folder / "offset_tran.log")
-            break
-        except spice.SimulationError as error:
-            print(f"seed {seed}: staircase stopped ({error}), trying again", file=sys.stderr, flush=True)
-    else:
-        raise BenchError(f"seed {seed}: the staircase stopped with both integration methods")
-    names = ["v(xcmp.sense)", "v(dacout)", "v(sarclk)", "v(cmp)"]
-    waves = spice.read_wrdata(folder / "offset.dat", names)
-    spice.check_end_time(waves, STAIR_STOP)
-    time = waves["time"]
-    firings = trial_times(time, waves["v(sarclk)"], vdd, 0.5e-9, STAIR_STEPS * PERIOD + 0.5e-9)
-    if firings.size != STAIR_STEPS:
-        raise BenchError(f"seed {seed}: the staircase fired {firings.size} times, not {STAIR_STEPS}")
-    reads = firings + PERIOD / 2 - 20e-12
-    if reads[-1] > time[-1]:
-        raise BenchError(f"seed {seed}: the last decision is read after the staircase ends")
-    difference = np.interp(firings, time, waves["v(xcmp.sense)"] - waves["v(dacout)"])
-    decided = np.interp(reads, time, waves["v(cmp)"]) > vdd / 2
-    return decided, difference
+        _, _, decisions = flip_indices(decide, int(round(OFFSET_SPAN_V / GRID_STEP_V)))
+    indices = sorted(decisions)
+    low, high = offset_bracket([differences[index] for index in indices], [decisions[index] for index in indices])
+    return low, high, len(indices), comparator.points
 
 
 def nominal_offset(workdir, header, netlist, vdd, level_v):
     """Return the comparator offset without mismatch (lpf minus string at the flip, volts)."""
-    low, high = comparator_offset(workdir, header, netlist, vdd, level_v, seed=1, sigma=0.0)
+    low, high, _, _ = comparator_offset(workdir, header, netlist, vdd, level_v, seed=1, sigma=0.0)
     return (low + high) / 2
 
 
@@ -458,10 +515,10 @@ def main():
         level = min(results, key=lambda result: abs(result["sink_ua"] - OFFSET_SINK_UA))["lpf_v"]
         offsets = []
         for seed in SEEDS:
-            low, high = comparator_offset(workdir, header, netlist, vdd, level, seed)
+            low, high, count, points = comparator_offset(workdir, header, netlist, vdd, level, seed)
             offsets.append((low + high) / 2 / lsb)
-            print(f"seed {seed}: offset {offsets[-1]:+.2f} LSB, bracket {(high - low) / lsb:.2f} LSB",
-                  file=sys.stderr, flush=True)
+            print(f"seed {seed}: offset {offsets[-1]:+.3f} LSB, bracket {(high - low) / lsb:.3f} LSB, "
+                  f"{count} decisions, {points} time points", file=sys.stderr, flush=True)
         report("offset_level_mv", level * 1e3)
         report("offset_worst_lsb", max(abs(value) for value in offsets))
         report("offset_mean_lsb", float(np.mean(offsets)))
