@@ -146,3 +146,180 @@ def test_settling_margin_does_not_move_with_the_time_step():
     fine, _ = sar.settling_margin(fine_time, fine_wave, changes, firings, LSB, finals)
     coarse, _ = sar.settling_margin(coarse_time, coarse_wave, changes, firings, LSB, finals)
     assert coarse == pytest.approx(fine, abs=5e-12)
+
+
+# Offset by single decisions
+
+def grid_comparator(centre, level, threshold):
+    """A comparator that takes lpf as the higher when lpf minus the string exceeds threshold."""
+    differences = {}
+
+    def decide(index):
+        differences[index] = level - sar.grid_voltage(centre, index)
+        return differences[index] > threshold
+    return decide, differences
+
+
+@pytest.mark.parametrize("threshold", [3.1e-3, -5.3e-3, 0.05e-3, -0.25e-3])
+def test_flip_bracket_known_answer(threshold):
+    centre = level = 0.08
+    decide, differences = grid_comparator(centre, level, threshold)
+    low, high, decisions = sar.flip_indices(decide, 100)
+    assert high == low + 1
+    assert decisions[low] and not decisions[high]
+    indices = sorted(decisions)
+    bottom, top = sar.offset_bracket([differences[index] for index in indices],
+                                     [decisions[index] for index in indices])
+    assert top - bottom == pytest.approx(sar.GRID_STEP_V, abs=2e-6)
+    assert (bottom + top) / 2 == pytest.approx(threshold, abs=sar.GRID_STEP_V / 2 + 1e-6)
+
+
+def test_flip_bracket_starts_at_the_balance():
+    # A flip between the two grid points either side of the balance takes two decisions
+    decide, _ = grid_comparator(0.08, 0.08, 0.0)
+    low, high, decisions = sar.flip_indices(decide, 100)
+    assert (low, high) == (-1, 0)
+    assert sorted(decisions) == [-1, 0]
+
+
+def test_flip_bracket_takes_few_decisions():
+    # 25 steps away needs the walk out to 31 and five bisections, not one decision a step
+    decide, _ = grid_comparator(0.08, 0.08, -10.1e-3)
+    low, high, decisions = sar.flip_indices(decide, 100)
+    assert (low, high) == (24, 25)
+    assert len(decisions) <= 12
+
+
+@pytest.mark.parametrize("answer", [True, False])
+def test_flip_bracket_fails_when_the_comparator_never_flips(answer):
+    with pytest.raises(sar.BenchError):
+        sar.flip_indices(lambda index: answer, 100)
+
+
+def test_flip_bracket_fails_beyond_its_limit():
+    decide, _ = grid_comparator(0.08, 0.08, -30e-3)
+    with pytest.raises(sar.BenchError):
+        sar.flip_indices(decide, 50)
+    assert sar.flip_indices(decide, 100)[:2] == (74, 75)
+
+
+def test_grid_voltage_is_the_staircase_grid():
+    assert sar.grid_voltage(0.0819268, -1) == pytest.approx(0.081727, abs=1e-9)
+    assert sar.grid_voltage(0.0819268, 0) == pytest.approx(0.082127, abs=1e-9)
+    assert sar.grid_voltage(0.0819268, 2) == pytest.approx(0.082927, abs=1e-9)
+
+
+VDD = 0.7
+
+
+def decision_waves(decided=False, difference=-0.3e-3, firings=(70e-12,), flip=(120e-12, 130e-12),
+                   stop=sar.DECISION_STOP):
+    """A decision transient: a 60 ps clock pulse at each firing, and cmp falls unless decided."""
+    time = np.arange(0.0, stop + 0.5e-12, 1e-12)
+    clock = np.zeros_like(time)
+    for firing in firings:
+        rise = np.clip((time - firing) / 20e-12 + 0.5, 0.0, 1.0)
+        fall = np.clip((firing + 60e-12 - time) / 20e-12 + 0.5, 0.0, 1.0)
+        clock = np.maximum(clock, np.minimum(rise, fall) * VDD)
+    output = np.full_like(time, VDD)
+    if not decided:
+        output = np.interp(time, flip, [VDD, 0.0])
+    sense = np.full_like(time, 0.08)
+    return {"time": time, "v(sarclk)": clock, "v(cmp)": output,
+            "v(xcmp.sense)": sense, "v(dacout)": sense - difference}
+
+
+@pytest.mark.parametrize("decided, difference", [(False, -0.3e-3), (True, 0.45e-3)])
+def test_read_decision_known_answer(decided, difference):
+    found, measured = sar.read_decision(decision_waves(decided, difference), VDD)
+    assert found == decided
+    assert measured == pytest.approx(difference, abs=1e-9)
+
+
+def test_read_decision_fails_unresolved():
+    waves = decision_waves(flip=(200e-12, 400e-12))
+    with pytest.raises(sar.BenchError):
+        sar.read_decision(waves, VDD)
+
+
+@pytest.mark.parametrize("firings", [(), (70e-12, 150e-12)])
+def test_read_decision_needs_one_firing(firings):
+    with pytest.raises(sar.BenchError):
+        sar.read_decision(decision_waves(firings=firings), VDD)
+
+
+def test_read_decision_fails_when_read_after_the_end():
+    with pytest.raises(sar.BenchError):
+        sar.read_decision(decision_waves(stop=200e-12), VDD)
+
+
+class FakeSession:
+    """Answers the commands of Decisions the way ngspice would, with chosen waveforms."""
+
+    def __init__(self, waves=None, text=None, stops=0, flip=None):
+        self.waves = waves
+        self.text = text
+        self.stops = stops
+        self.flip = flip
+        self.commands = []
+
+    def command(self, text):
+        self.commands.append(text)
+        if text.startswith("tran") and self.stops:
+            self.stops -= 1
+            raise sar.spice.SimulationError("ngspice reported an error: Timestep too small")
+        if text.startswith("wrdata"):
+            path = Path(text.split()[1])
+            if self.text is not None:
+                path.write_text(self.text)
+            else:
+                names = ["v(xcmp.sense)", "v(dacout)", "v(sarclk)", "v(cmp)"]
+                rows = np.column_stack([self.waves["time"]] + [self.waves[name] for name in names])
+                np.savetxt(path, rows, header=" ".join(["time"] + names), comments="")
+        return ""
+
+    def values(self, expressions):
+        if self.flip is None:
+            raise sar.spice.SimulationError("ngspice reported an error: no such vector flip")
+        return [self.flip]
+
+
+def test_decision_from_a_session(tmp_path):
+    session = FakeSession(decision_waves(True, 0.2e-3))
+    decided, difference = sar.Decisions(session, tmp_path, VDD, 1).decide(0.0818)
+    assert decided
+    assert difference == pytest.approx(0.2e-3, abs=1e-9)
+    assert session.commands[0] == "alter vstring dc=0.081800"
+
+
+def test_decision_runs_again_by_gear_after_a_stop(tmp_path, capsys):
+    session = FakeSession(decision_waves(False), stops=1)
+    decided, _ = sar.Decisions(session, tmp_path, VDD, 4).decide(0.0818)
+    assert not decided
+    assert "option method=gear" in session.commands
+    assert session.commands[-1] != "option method=gear"
+    assert "stopped" in capsys.readouterr().err
+
+
+def test_decision_fails_when_both_methods_stop(tmp_path):
+    with pytest.raises(sar.spice.SimulationError):
+        sar.Decisions(FakeSession(decision_waves(), stops=2), tmp_path, VDD, 4).decide(0.0818)
+
+
+@pytest.mark.parametrize("text", ["", "time v(cmp)\n1e-12 0.7\n2e-12 garbled\n",
+                                  "time v(xcmp.sense) v(dacout) v(sarclk)\n0 0.08 0.08 0\n3e-10 0.08 0.08 0\n"])
+def test_decision_fails_on_garbled_output(tmp_path, text):
+    with pytest.raises(sar.spice.SimulationError):
+        sar.Decisions(FakeSession(text=text), tmp_path, VDD, 1).decide(0.0818)
+
+
+def test_decision_fails_on_a_short_transient(tmp_path):
+    session = FakeSession(decision_waves(stop=sar.DECISION_STOP - 50e-12))
+    with pytest.raises(sar.spice.SimulationError):
+        sar.Decisions(session, tmp_path, VDD, 1).decide(0.0818)
+
+
+def test_balance_from_a_session(tmp_path):
+    assert sar.Decisions(FakeSession(flip=0.0819268), tmp_path, VDD, 1).balance(0.0818) == 0.0819268
+    with pytest.raises(sar.BenchError):
+        sar.Decisions(FakeSession(), tmp_path, VDD, 1).balance(0.0818)
