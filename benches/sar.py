@@ -43,8 +43,8 @@ OFFSET_SPAN_V = 40e-3
 # Offset decisions on a 0.4 mV grid of string voltages, half a step either side of the balance
 GRID_STEP_V = 0.4e-3
 # Fire 50 ps after the operating point and read the held decision 200 ps after the firing.
-# The latch had resolved 50 to 76 ps after the firing at every corner, and the clock buffer
-# delays the firing by under 30 ps.
+# In the last decision of every seed the output had resolved 40 to 76 ps after the firing at
+# each corner, and the clock buffer delays the firing by under 30 ps.
 DECISION_EDGE = 50e-12
 DECISION_READ = 200e-12
 DECISION_STOP = DECISION_EDGE + DECISION_READ + 50e-12
@@ -428,7 +428,7 @@ class Decisions:
 
 
 def comparator_offset(workdir, header, netlist, vdd, level_v, seed, sigma=SIGMA_V):
-    """Return the comparator threshold bracket (lpf minus string at the flip) and the decision count."""
+    """Return the threshold bracket (lpf minus string at the flip), the decisions taken and their time points."""
     folder = Path(workdir) / f"offset_seed{seed}"
     folder.mkdir(exist_ok=True)
     deck = write_decision_deck(folder, header, netlist, vdd, level_v, seed, sigma)

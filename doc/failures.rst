@@ -965,6 +965,15 @@ the bench's SAR power is 120 uW at typical, averaged over the samples of the
 waveform; averaged over time, as the bench does since commit b4c51e5, it is
 107 uW.
 
+At fast the offset misses the limit. This is not fixed. Since the bench finds each offset from
+single decisions (Offset by single decisions), every seed is measured at fast as well, and the worst
+gives 2.065 LSB against 2 LSB (seed 11, ``sar`` bench at fast, commit 97d2c9a), with seeds 15 and
+18 at 1.922 and 1.921 LSB. Typical gives 1.798 LSB and slow 1.852 LSB. The offset in millivolts
+hardly moves between corners (seed 11 gives 7.07 mV at typical and 6.98 mV at fast), but the LSB
+at fast is 3.379 mV against 3.933 mV at typical. The staircase of seed 11 stops at fast, so the
+old bench could not show the miss. More gain ahead of the latch or more parallel instances in the
+first stage would bring the worst seed under 2 LSB.
+
 Newton stalls on the split first stage
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
@@ -1065,6 +1074,16 @@ currents of the model are not the cause. The copies were not kept, because the k
 the product's models. The collapse to a step of 6e-24 s within 50 ps of a clock edge points at the
 charge of the BSIM-CMG model near the latch's switching point, which the design cannot change, so
 the bench keeps its options and falls back from gear to trapezoidal integration.
+
+Attempt 4. The offset staircases are replaced by single decisions (Offset by single decisions).
+With the 5 ps step limit those stopped in the same way, about 20 ps after the firing, by gear on
+6 of the 20 seeds at typical and by the trapezoidal rule on 13 seeds at fast (5 of them by gear as
+well). Every stop collapsed the step to 6.25e-24 s with "trouble with node iref". The seven fast
+decisions that stopped ran with step limits of 4, 3, 2 and 1 ps. The decisions therefore run by the
+trapezoidal rule with a 4 ps limit, and no decision stopped over the 20 seeds at typical, slow or
+fast (``sar`` bench, commits 7b06706 and 97d2c9a). Gear stays as a fallback that prints the stop,
+and no run needed it. The conversion deck keeps gear with its 100 ps limit. The cause of the
+collapse is still not found.
 
 Logic one clock late in the conversion bench
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -1292,6 +1311,188 @@ there, so the margin at fast is set by that small difference and not by a slower
      - 852.6
      - 487.2
      - 572.6
+
+Offset by single decisions
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The offset staircases held most of the ``sar`` bench's time. At commit c5dce4a the bench took
+257.8 CPU seconds at typical (user and system of ``signoff sim signoff/lane.toml sar --corner tt``),
+and 234.4 s at slow. The conversion at 50 uA, run alone, takes about 79 CPU s at typical, so the
+20 seeds took about 180 s. The 20 final staircases at typical held 43 776 time points at their
+5 ps limit, and seeds 3, 10, 14 and 19 stopped with gear and ran again with trapezoidal
+integration, so sign-off voided the run.
+
+Each seed now runs in one interactive ngspice session (``Session`` of ``rxlane/offset.py``), which
+parses the deck and its draws once. The DC sweep finds the preamplifier balance as before. Each
+decision is then an operating point with the clock low and the string side at a DC voltage on the
+staircase's grid (0.4 mV steps, half a step either side of the balance), followed by a 300 ps
+transient with one rising clock edge at 50 ps. The decision is read 200 ps after the firing. In
+the last decision of every seed, which lies within a grid step of the threshold, the output had
+resolved 40 to 76 ps after the firing at each corner, and an output that has not resolved when it
+is read fails the bench. The hold latch starts on the side that the staircase held before its
+first 0. The first decision lies half a step below the balance, the next ones double their
+distance from it until the decision changes, and the last pair is bisected, so a seed takes 2 to 7
+decisions. The bench prints the count and the time points of each seed.
+
+At typical the new method gives every seed the same grid interval as the staircase, within
+0.003 LSB. At slow it does for 19 seeds, and seed 18 lies one grid step (0.092 LSB) higher. At fast,
+where 9 of the 20 staircases stop with both methods (``comparator_offset`` of commit c5dce4a run on
+its own on the decks of the fast run), the 11 seeds that ran agree within 0.009 LSB. The other
+figures of the bench did not move.
+
+.. list-table:: Offset at typical, staircase (c5dce4a) and single decisions (7b06706), LSB
+   :header-rows: 1
+
+   * - Seed
+     - Staircase
+     - Single decisions
+     - Decisions
+     - Time points
+   * - 1
+     - -0.114
+     - -0.113
+     - 3
+     - 279
+   * - 2
+     - -1.285
+     - -1.284
+     - 3
+     - 279
+   * - 3
+     - -0.082
+     - -0.081
+     - 2
+     - 186
+   * - 4
+     - -0.387
+     - -0.386
+     - 2
+     - 186
+   * - 5
+     - +0.377
+     - +0.378
+     - 2
+     - 186
+   * - 6
+     - -0.870
+     - -0.869
+     - 3
+     - 279
+   * - 7
+     - +0.804
+     - +0.805
+     - 5
+     - 465
+   * - 8
+     - -1.070
+     - -1.069
+     - 3
+     - 279
+   * - 9
+     - +0.601
+     - +0.602
+     - 5
+     - 465
+   * - 10
+     - -0.503
+     - -0.503
+     - 2
+     - 186
+   * - 11
+     - +1.795
+     - +1.798
+     - 2
+     - 186
+   * - 12
+     - +0.064
+     - +0.065
+     - 2
+     - 186
+   * - 13
+     - -0.183
+     - -0.182
+     - 2
+     - 186
+   * - 14
+     - -0.738
+     - -0.738
+     - 2
+     - 186
+   * - 15
+     - +1.543
+     - +1.544
+     - 2
+     - 186
+   * - 16
+     - -1.119
+     - -1.118
+     - 3
+     - 279
+   * - 17
+     - -0.267
+     - -0.266
+     - 3
+     - 279
+   * - 18
+     - -1.553
+     - -1.552
+     - 2
+     - 186
+   * - 19
+     - +1.326
+     - +1.326
+     - 5
+     - 465
+   * - 20
+     - +0.436
+     - +0.437
+     - 3
+     - 279
+
+The 20 seeds took 5208 time points against 43 776. The whole bench took 108.2 CPU seconds at
+typical against 257.8 (commit 7b06706), 113.6 s at slow against 234.4, and 130.0 s at fast (commit
+97d2c9a for slow and fast). No run printed a solver stop, so sign-off judges the row at every
+corner. It is met at typical and slow and missed at fast (Offset over seeds).
+
+.. list-table:: ``sar`` offset figures by corner
+   :header-rows: 1
+
+   * - Figure
+     - Typical, c5dce4a
+     - Typical, 7b06706
+     - Slow, c5dce4a
+     - Slow, 97d2c9a
+     - Fast, 97d2c9a
+   * - ``offset_level_mv``
+     - 81.87
+     - 81.87
+     - 96.97
+     - 96.97
+     - 65.85
+   * - ``offset_worst_lsb``
+     - 1.795
+     - 1.798
+     - 1.854
+     - 1.852
+     - 2.065
+   * - ``offset_mean_lsb``
+     - -0.06134
+     - -0.06043
+     - -0.1667
+     - -0.1643
+     - -0.07395
+   * - ``offset_sigma_lsb``
+     - 0.9437
+     - 0.9438
+     - 0.9775
+     - 0.9702
+     - 1.128
+   * - ``simulation_cpu_s``
+     - 255.5
+     - 106.6
+     - 232.3
+     - 111.9
+     - 128.2
 
 Bias mirror
 -----------

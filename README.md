@@ -56,7 +56,7 @@ corner, with `signoff sim signoff/lane.toml logic` and `make flow`.
 | Largest LA offset after training, 5 and 300 µA | 1.28 mV | 2.57 mV | 1.74 mV | at most 10 mV | `balance`, d0d1f96 |
 | Lowest `lpf` at 5 µA after training | 4.98 LSB | 5.23 LSB | 4.31 LSB | at least 4 LSB | `balance`, d0d1f96 |
 | Zeroed LA output residual with mismatch, worst seed | 0.069 mV | 0.229 mV | 0.045 mV | | `balance`, d0d1f96 |
-| SAR comparator offset, worst of 20 seeds | 1.80 LSB (run voided by solver stops) | 1.85 LSB | no value (a staircase stops) | at most 2 LSB | `sar`, d0d1f96 |
+| SAR comparator offset, worst of 20 seeds | 1.80 LSB | 1.85 LSB | 2.07 LSB (misses) | at most 2 LSB | `sar`, 7b06706 and 97d2c9a |
 | Front-end input noise to 16 GHz (TIA and S2D) | | 1.33 µA rms | | at most 3.5 µA at slow | `noise`, d0d1f96 |
 | LA residual with `zero` asserted and 75 mV of input offset | 0.0036 mV | 0.057 mV | 0.0014 mV | at most 1 mV | `la_zero`, d0d1f96 |
 | Logic bench, failed cases of 22 | 0 | | | 0 | `logic`, b8fde23 |
@@ -69,9 +69,10 @@ corner and the energy of every block (`doc/wire2x.md`); no eye figure moved by m
 logic bench holds 22 cases, among them one for each repair of the review of the second landing (cases 17 to
 22), and all pass. The CTLE step's counts track the model's expected errors at every corner (cases 15 and 16).
 The logic's power is OpenSTA's vectorless figure at the typical Liberty corner, with the activity that the
-datasheet states, and is an estimate rather than a bound. The `sar` row has no value because sign-off voids a run that prints a
-solver stop, which four typical staircases do before they run again with trapezoidal integration, and one fast
-staircase does with both methods.
+datasheet states, and is an estimate rather than a bound. The `sar` row misses its limit at fast, where seed
+11 gives 2.07 LSB. The comparator's offset in millivolts is about that at typical, but the LSB at fast is
+3.38 mV against 3.93 mV. The bench finds each seed's offset from single comparator decisions, and these
+stopped the solver at no corner.
 
 Every model rate is an estimate over the 127-bit PRBS7 pattern from Gaussian tails per bit, with the whole
 chain's input noise, shot noise with excess noise at the searched gain, the slicer noise of the table, the

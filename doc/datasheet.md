@@ -292,15 +292,16 @@ Each draws 15 mV of threshold sigma for every transistor, each instance its own 
 | Slicer offset before and after trim, worst of 40 slicers | 65.8, 2.85 mV | 68.0, 2.43 mV | 65.8, 3.15 mV | at most 10 mV after | `offset` |
 | `dcoc` integrator offset before and after trim | 18.9, 0.95 mV | 20.2, 1.06 mV | 20.9, 1.27 mV | | `offset` |
 | CPU time of the `offset` run | 598 s | 583 s | 605 s | | |
-| SAR comparator offset, worst and sigma | 1.80, 0.94 LSB (run voided) | 1.85, 0.98 LSB | no value | at most 2 LSB worst | `sar` |
-| CPU time of the `sar` run | 540 s | 603 s | | | |
+| SAR comparator offset, worst and sigma | 1.80, 0.94 LSB | 1.85, 0.97 LSB | 2.07, 1.13 LSB (misses) | at most 2 LSB worst | `sar` |
+| CPU time of the `sar` run | 108 s | 114 s | 130 s | | |
 
-Every row is from the sign-off run of a clean clone at commit 6039a6e. The `balance` run at typical balanced
-every seed and wrote the sweep of its worst seed (seed 16), which runs on Sparse since KLU failed its first
-point. At typical four SAR offset staircases (seeds 3, 10, 14 and 19) stopped with gear and ran again with
-trapezoidal integration, and sign-off voids a run that prints such a stop, so the typical value stands in the
-table but not as a met row. At fast the staircase of seed 4 stops the solver with both integration methods and
-the bench gives no value. At slow no staircase stopped.
+Every row is from the sign-off run of a clean clone at commit 6039a6e, except the two `sar` rows, which are
+from `signoff sim signoff/lane.toml sar` at commit 7b06706 (typical) and 97d2c9a (slow and fast), each run
+alone. The `balance` run at typical balanced every seed and wrote the sweep of its worst seed (seed 16), which
+runs on Sparse since KLU failed its first point. The `sar` bench finds each seed's SAR comparator offset from
+single decisions, and no decision stopped the solver at any corner. At fast the worst seed misses the 2 LSB
+limit, because the LSB there is 3.38 mV against 3.93 mV at typical while the offset in millivolts is about the
+same.
 
 From commit b8fde23 the offset bench's slicer transients run with a 3 ps step ceiling. At that commit the
 worst slicer offsets before and after trim were 65.6 and 2.59 mV at typical, 68.2 and 2.49 mV at slow and 65.2
@@ -453,8 +454,7 @@ clocks running.
 
 ## Not run yet
 
-The SAR comparator's offset over seeds is not measured at fast, where one staircase stops the solver, and
-sign-off voids the typical run because some of its staircases stopped once before they ran with trapezoidal
-integration. No layout of the analog blocks exists, and no LVS of the logic is run. The review findings S1,
+The SAR comparator's offset over seeds misses its limit at fast, and no design change for it is built yet.
+No layout of the analog blocks exists, and no LVS of the logic is run. The review findings S1,
 S4, S7 and S9 of the design review are not built yet. Each open item, and every figure that misses its row or
 budget, stands in `signoff/pending` with its reason.
