@@ -2511,6 +2511,73 @@ layout fault's patch and text, so the two runs differ by the layout fault (1907 
 machine's speed at the time. Global placement without timing drive was tried and taken back: it gave 7929
 cells after repair and 3874 CPU s for the flow bench, against 7415 and 3541.
 
+Sign-off run on two cores
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+CI can land on a machine of two cores and has 120 minutes. ``.ci/run`` of a clean clone of commit 3707560,
+pinned to two CPUs with ``NUM_CORES=2``, took 119.6 minutes and 232.7 CPU minutes, with the flow started
+42 minutes in. The table gives each job's own CPU time (user and system), each run alone with two threads
+where the job has threads, before and after the changes below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 20 30
+
+   * - Job
+     - Before
+     - After
+     - Runs
+   * - ``flow`` bench
+     - 1607 s
+     - 1203 s, 1296 s
+     - commits 2931c24 and c5dce4a, and 4152e16 with the training repairs
+   * - ``route_first_iteration`` fault
+     - 425 s
+     - 677 s
+     - commits 2931c24 and 4605689
+   * - ``lane`` deck at fast
+     - 309 s
+     - 188 s
+     - commit 2931c24, truncation error tolerance 7 and 25
+   * - ``lane`` at typical, both wire loads
+     -
+     - 613 s
+     - commit 4605689
+   * - ``model`` at typical
+     -
+     - 172 s
+     - commit 2931c24, 96 s of it block runs
+   * - ``sar`` at typical, slow, fast
+     - 258, 234 s, no value
+     - 108, 114, 130 s
+     - commits c5dce4a and 97d2c9a
+   * - ``logic``
+     - 63 s
+     - 71 s
+     - commits c5dce4a (22 cases) and cc22dbe (26 cases)
+
+Synthesis mapped all 834 rising-edge registers to DFFHQx4, the largest flip-flop, whose pins crowd detailed
+routing. With the x4 flip-flops on the flow's list of cells not to use, the registers map to DFFHQNx1, the
+logic holds 7402 cells, and routing converges in fewer passes, with the same slack (20.9 and 60.5 ps at
+slow, 135.0 and 19.7 ps at fast) and no violation. The layout fault, which stops routing after its first
+iteration, still leaves 1611 violations, and its first iteration now costs more. A global route that
+lowers the capacity of the lower metals cut the first iteration's violations from 1130 to about 700 on the
+x4 flip-flops, but with the x1 flip-flops the flow took 1475 to 1697 CPU s, so it was not kept.
+
+At fast the lane deck rejected 1215 of 6188 time points at ngspice's default truncation error tolerance of
+7. At 25 it rejected 52 of 3939, and the eye, errors, energy and ``lpf`` ripple at typical are the same to
+four digits (lane bench at typical, commit 4605689). The SAR bench finds each seed's offset from two to five
+single decisions in place of a staircase (Offset by single decisions).
+
+``.ci/run`` of a clean clone of commit 2e0486e with an empty HOME, pinned to two CPUs with ``NUM_CORES=2``,
+took 51:52 and 6085 CPU s (101 CPU minutes), against 119.6 minutes and 232.7 CPU minutes at commit 3707560.
+It ended SIGNOFF OPEN with 24 of 25 specification items met (``sar_offset`` misses at fast) and all four
+faults caught. The rows took 2444 s and the faults 654 s after them. Its jobs printed these CPU times: the
+lane 317, 283, 283 and 366 s (typical, slow, slow with 2x wire, fast), the model 199, 159 and 169 s, the
+offset 164, 154 and 216 s, the balance 224, 180 and 246 s, the sar 128, 116 and 125 s, and the flow 1405 s
+in 1275 s of wall time. Among the faults, the CTLE fault's model jobs took 154, 174 and 173 s and the layout
+fault 677 s.
+
 Lane and model bench time
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 

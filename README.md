@@ -24,44 +24,41 @@ Python.
 ## Results
 
 Every figure below is from schematic transistors, from the model built on their block runs, or from the
-routed logic (no layout of the analog blocks exists yet), and names the bench and the commit of its run.
-The rows marked d0d1f96 come from the sign-off run of a clean clone at that commit on 2026-12-21; the lane,
-model, offset and logic rows from `signoff sim signoff/lane.toml lane model offset logic -j 8` on a clean clone
-of commit b8fde23 started on 2026-12-21, with the model at slow and fast again at commit 31a7d0a, whose training
-takes the shared logic build without failing (the run at b8fde23 failed there). A bench at a corner is run
-with `signoff sim signoff/lane.toml BENCH --corner CORNER`, and the logic and flow benches, which have no
-corner, with `signoff sim signoff/lane.toml logic` and `make flow`.
+routed logic (no layout of the analog blocks exists yet). Each comes from the sign-off run of `.ci/run` on a
+clean clone of commit 2e0486e, pinned to two CPUs, on 2026-12-22. A bench at a corner is run with
+`signoff sim signoff/lane.toml BENCH --corner CORNER`, and the logic and flow benches, which have no corner,
+with `signoff sim signoff/lane.toml logic` and `make flow`.
 
 | Figure | Typical | Slow | Fast | Limit | Run |
 |---|---|---|---|---|---|
-| PRBS7 bit errors at 16 Gb/s | 0 in 128 bits | 0 in 128 bits (2x wire: 0) | 0 in 128 bits | 0 in at least 127 | `lane`, b8fde23 |
-| Eye width at the slicer input | 0.772 UI | 0.712 UI (2x wire: 0.712 UI) | 0.856 UI | at least 0.55 UI at slow | `lane`, b8fde23 |
-| Eye height at the slicer input, differential | 426.4 mV | 317.0 mV (2x wire: 321.4 mV) | 407.7 mV | at least 60 mV at slow | `lane`, b8fde23 |
-| Model eye height against the transistor eye | 3.56 % | 2.82 % (2x wire: 0.75 %) | 1.53 % | at most 20 % | `lane`, b8fde23 |
-| Energy per bit, every analog block with clock buffers | 0.246 pJ/b | 0.200 pJ/b | 0.314 pJ/b | at most 0.6 pJ/b at typical (stretch) | `lane`, b8fde23 |
-| Energy per bit with the routed logic (vectorless) | 0.347 pJ/b | | | | `lane` and `flow`, d0d1f96 |
-| Peak-to-peak `lpf` at the SAR input | 0.0129 LSB | 0.0022 LSB | 0.0281 LSB | at most 0.1 LSB | `lane`, b8fde23 |
-| CTLE code of the lane run | 11 | 11 | 11 | | `lane`, b8fde23 |
-| Sensitivity at an estimated BER of 1e-12 | -22.37 dBm | -22.24 dBm | -22.79 dBm | at most -20 dBm (-22 stretch) | `model`, b8fde23 and 31a7d0a |
-| Timing margin at an estimated BER of 1e-12, -17 dBm | 0.563 UI | 0.438 UI | 0.672 UI | at least 0.25 UI | `model`, b8fde23 and 31a7d0a |
-| Searched code from the code nearest M_opt, worst of 20 seeds | 1 | 1 | 2 | at most 2 | `model`, b8fde23 and 31a7d0a |
-| Search time at -20 dBm, worst of 20 seeds | 238.3 µs | 238.3 µs | 238.3 µs | at most 500 µs | `model`, b8fde23 and 31a7d0a |
-| CTLE code chosen by training on the model, of 20 seeds | 11 (12 seeds) | 11 (12 seeds) | 11 (14 seeds) | | `model`, b8fde23 and 31a7d0a |
-| Input noise with the `dcoc` sink, M_opt code at -20 dBm | 1.52 µA, 250.9 | 1.54 µA, 251.0 | 1.57 µA, 251.1 | | `model`, b8fde23 and 31a7d0a |
-| Slicer decision noise | 3.73 mV | 4.52 mV | 3.52 mV | | `model`, b8fde23 and 31a7d0a |
-| Slicer offset after trim, worst of 2 slicers and 20 seeds | 2.59 mV | 2.49 mV | 3.47 mV | at most 10 mV | `offset`, b8fde23 |
-| Slicer offset before trim, same seeds | 65.6 mV | 68.2 mV | 65.2 mV | (stretch, reported) | `offset`, b8fde23 |
-| `dcoc` integrator offset after and before trim, 20 seeds | 0.95, 18.9 mV | 1.06, 20.2 mV | 1.27, 20.9 mV | (stretch, reported) | `offset`, b8fde23 |
-| Front-end seeds left unbalanced after training, of 20 | 0 | 0 | 0 | 0 | `balance`, d0d1f96 |
-| Largest LA offset after training, 5 and 300 µA | 1.28 mV | 2.57 mV | 1.74 mV | at most 10 mV | `balance`, d0d1f96 |
-| Lowest `lpf` at 5 µA after training | 4.98 LSB | 5.23 LSB | 4.31 LSB | at least 4 LSB | `balance`, d0d1f96 |
-| Zeroed LA output residual with mismatch, worst seed | 0.069 mV | 0.229 mV | 0.045 mV | | `balance`, d0d1f96 |
-| SAR comparator offset, worst of 20 seeds | 1.80 LSB | 1.85 LSB | 2.07 LSB (misses) | at most 2 LSB | `sar`, 7b06706 and 97d2c9a |
-| Front-end input noise to 16 GHz (TIA and S2D) | | 1.33 µA rms | | at most 3.5 µA at slow | `noise`, d0d1f96 |
-| LA residual with `zero` asserted and 75 mV of input offset | 0.0036 mV | 0.057 mV | 0.0014 mV | at most 1 mV | `la_zero`, d0d1f96 |
-| Logic bench, failed cases of 26 | 0 | | | 0 | `logic`, cc22dbe |
-| Setup and hold slack of the routed logic, 5 % derate | | 20.1, 54.9 ps (SS Liberty) | 129.7, 19.6 ps (FF Liberty) | at least 0 | `flow`, d0d1f96 |
-| Detailed routing violations of the logic | 0 | | | 0 | `flow`, d0d1f96 |
+| PRBS7 bit errors at 16 Gb/s | 0 in 128 bits | 0 in 128 bits (2x wire: 0) | 0 in 128 bits | 0 in at least 127 | sign-off run, 2e0486e |
+| Eye width at the slicer input | 0.772 UI | 0.712 UI (2x wire: 0.712 UI) | 0.856 UI | at least 0.55 UI at slow | sign-off run, 2e0486e |
+| Eye height at the slicer input, differential | 426.4 mV | 317.5 mV (2x wire: 321.1 mV) | 407.7 mV | at least 60 mV at slow | sign-off run, 2e0486e |
+| Model eye height against the transistor eye | 3.56 % | 2.68 % (2x wire: 0.84 %) | 1.53 % | at most 20 % | sign-off run, 2e0486e |
+| Energy per bit, every analog block with clock buffers | 0.246 pJ/b | 0.200 pJ/b | 0.314 pJ/b | at most 0.6 pJ/b at typical (stretch) | sign-off run, 2e0486e |
+| Energy per bit with the routed logic (vectorless) | 0.360 pJ/b | | | | sign-off run, 2e0486e |
+| Peak-to-peak `lpf` at the SAR input | 0.0129 LSB | 0.0022 LSB | 0.0281 LSB | at most 0.1 LSB | sign-off run, 2e0486e |
+| CTLE code of the lane run | 11 | 11 | 11 | | sign-off run, 2e0486e |
+| Sensitivity at an estimated BER of 1e-12 | -22.37 dBm | -22.24 dBm | -22.79 dBm | at most -20 dBm (-22 stretch) | sign-off run, 2e0486e |
+| Timing margin at an estimated BER of 1e-12, -17 dBm | 0.563 UI | 0.438 UI | 0.672 UI | at least 0.25 UI | sign-off run, 2e0486e |
+| Searched code from the code nearest M_opt, worst of 20 seeds | 1 | 1 | 2 | at most 2 | sign-off run, 2e0486e |
+| Search time at -20 dBm, worst of 20 seeds | 238.3 µs | 238.3 µs | 238.3 µs | at most 500 µs | sign-off run, 2e0486e |
+| CTLE code chosen by training on the model, of 20 seeds | 11 (12 seeds) | 11 (12 seeds) | 11 (14 seeds) | | sign-off run, 2e0486e |
+| Input noise with the `dcoc` sink, M_opt code at -20 dBm | 1.52 µA, 250.9 | 1.54 µA, 251.0 | 1.57 µA, 251.1 | | sign-off run, 2e0486e |
+| Slicer decision noise | 3.73 mV | 4.52 mV | 3.52 mV | | sign-off run, 2e0486e |
+| Slicer offset after trim, worst of 2 slicers and 20 seeds | 2.59 mV | 2.49 mV | 3.47 mV | at most 10 mV | sign-off run, 2e0486e |
+| Slicer offset before trim, same seeds | 65.6 mV | 68.2 mV | 65.2 mV | (stretch, reported) | sign-off run, 2e0486e |
+| `dcoc` integrator offset after and before trim, 20 seeds | 0.95, 18.9 mV | 1.06, 20.2 mV | 1.27, 20.9 mV | (stretch, reported) | sign-off run, 2e0486e |
+| Front-end seeds left unbalanced after training, of 20 | 0 | 0 | 0 | 0 | sign-off run, 2e0486e |
+| Largest LA offset after training, 5 and 300 µA | 1.28 mV | 2.57 mV | 1.74 mV | at most 10 mV | sign-off run, 2e0486e |
+| Lowest `lpf` at 5 µA after training | 4.98 LSB | 5.23 LSB | 4.31 LSB | at least 4 LSB | sign-off run, 2e0486e |
+| Zeroed LA output residual with mismatch, worst seed | 0.069 mV | 0.229 mV | 0.045 mV | | sign-off run, 2e0486e |
+| SAR comparator offset, worst of 20 seeds | 1.80 LSB | 1.85 LSB | 2.07 LSB (misses) | at most 2 LSB | sign-off run, 2e0486e |
+| Front-end input noise to 16 GHz (TIA and S2D) | | 1.33 µA rms | | at most 3.5 µA at slow | sign-off run, 2e0486e |
+| LA residual with `zero` asserted and 75 mV of input offset | 0.0036 mV | 0.057 mV | 0.0014 mV | at most 1 mV | sign-off run, 2e0486e |
+| Logic bench, failed cases of 26 | 0 | | | 0 | sign-off run, 2e0486e |
+| Setup and hold slack of the routed logic, 5 % derate | | 24.1, 57.3 ps (SS Liberty) | 135.1, 18.5 ps (FF Liberty) | at least 0 | sign-off run, 2e0486e |
+| Detailed routing violations of the logic | 0 | | | 0 | sign-off run, 2e0486e |
 
 The lane runs at the codes that training found on the model of its own corner, and every corner trained to
 CTLE code 11 in this run. `make wire2x` at commit 8339cff gives the lane at 1x and 2x wire load at every
@@ -141,15 +138,12 @@ make test
 `make test` runs the tests of the measurement code and the model, prints the open items of
 `signoff/pending`, and runs `signoff run signoff/lane.toml`. It fails unless sign-off ends with SIGNOFF PASS
 or SIGNOFF OPEN. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in
-`signoff/pending`. The `.ci/run` of a clean clone at commit b7979dd, with an empty HOME on 8 cores, ended
-SIGNOFF OPEN. It met 24 of its 25 specification items, with `sar_offset` pending, and caught all four faults.
-It took 44 minutes and 259 CPU minutes (user and system), above the 30 minutes and 180 CPU minutes that the
-project aims at. The flow bench took 70 CPU minutes and its layout fault 32, the four lane jobs 54, the
-balance and offset jobs 49, the sar jobs at typical and slow 20 and the CTLE fault 17. A run of commit deb4b38
-two hours earlier took 34 minutes and 205 CPU minutes with a layout fault that stopped in global placement,
-which the fault check did not count as caught because the flow row then has no value; the lane, offset,
-balance, sar and flow jobs of b7979dd took 7 to 38 % more CPU than the same jobs there (design failures,
-"Sign-off run with the flow and the faults").
+`signoff/pending`. The `.ci/run` of a clean clone at commit 2e0486e with an empty HOME, pinned to two CPUs
+(`taskset -c 0,1 env NUM_CORES=2 bash .ci/run`), ended SIGNOFF OPEN. It met 24 of its 25 specification items,
+with `sar_offset` pending, and caught all four faults. It took 52 minutes and 101 CPU minutes (user and
+system), within CI's 120 minutes on a machine of two cores. The flow bench took 1405 CPU s, the four lane
+jobs 1247 s and the faults 654 s of wall time after the rows (design failures, "Sign-off run on two cores").
+The time of this commit on 8 cores was not measured.
 
 Sign-off's fault check applies each patch of `tests/faults/` to a copy of the project and runs the row that it
 names, which must then fail:
