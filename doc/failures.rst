@@ -2516,8 +2516,10 @@ Sign-off run on two cores
 
 CI can land on a machine of two cores and has 120 minutes. ``.ci/run`` of a clean clone of commit 3707560,
 pinned to two CPUs with ``NUM_CORES=2``, took 119.6 minutes and 232.7 CPU minutes, with the flow started
-42 minutes in. The table gives each job's own CPU time (user and system), each run alone with two threads
-where the job has threads, before and after the changes below.
+42 minutes in. The table gives each job's own CPU time (user and system) in single bench runs, with two
+threads where the job has threads, before and after the changes below. The flow and layout fault runs of
+commits 2931c24 and c5dce4a shared the machine with other flow runs, and the rest ran beside at most two
+other benches.
 
 .. list-table::
    :header-rows: 1
