@@ -59,6 +59,8 @@ module rx_trim #(
     logic        wide;
     logic        centring;
     logic        centre_up;
+    logic [3:0]  first_step;
+    logic [3:0]  next_step;
 
     // Count this slicer's bits in the word
     function automatic logic [4:0] slicer_ones(input logic [31:0] value, input logic odd);
@@ -73,6 +75,15 @@ module rx_trim #(
     assign trim_code = centring ? (centre_up ? 7'b0011111 : 7'b1100000)
                      : wide ? offset_code ^ 7'b1000000
                             : {~offset_code[5], ~offset_code[5], offset_code[4:0]};
+
+    // Begin each trial bit: the front end waits out its settling, a slicer settles, and a dcoc
+    // trial first centres lpf
+    function automatic logic [3:0] trial_step(input logic front_trim, input logic slicer_trim);
+        return front_trim ? WAIT : slicer_trim ? SETTLE : CENTRE;
+    endfunction
+
+    assign first_step = trial_step(front, slicer);
+    assign next_step  = trial_step(wide, slicer);
 
     always_ff @(posedge clk) begin
         if (!rst_n) begin
@@ -106,17 +117,10 @@ module rx_trim #(
                 ones          <= 16'd0;
                 extra_waits   <= FIRST_EXTRA_WAITS;
                 positive      <= 1'b0;
-                centring      <= 1'b0;
                 centre_up     <= 1'b1;
-                if (front) begin
-                    state <= WAIT;
-                end else if (slicer) begin
-                    state <= SETTLE;
-                end else begin
-                    state         <= CENTRE;
-                    centring      <= 1'b1;
-                    reading_start <= 1'b1;
-                end
+                state         <= first_step;
+                centring      <= first_step == CENTRE;
+                reading_start <= first_step == CENTRE;
             end else if (abort) begin
                 state    <= IDLE;
                 busy     <= 1'b0;
@@ -208,15 +212,9 @@ module rx_trim #(
                         offset_code[bit_index - 3'd1] <= 1'b1;
                         bit_index                     <= bit_index - 3'd1;
                         count                         <= 16'd0;
-                        if (wide) begin
-                            state <= WAIT;
-                        end else if (slicer) begin
-                            state <= SETTLE;
-                        end else begin
-                            state         <= CENTRE;
-                            centring      <= 1'b1;
-                            reading_start <= 1'b1;
-                        end
+                        state                         <= next_step;
+                        centring                      <= next_step == CENTRE;
+                        reading_start                 <= next_step == CENTRE;
                     end
                 end
             endcase

@@ -470,28 +470,31 @@ class Lane:
             await falling
 
     def drive_data(self):
-        """Eight PRBS7 bits of one 2 GHz cycle, even bits to slicer A and odd bits to slicer B.
-
-        The code and trims are read once a word, since they change only on clk_word, and the
-        bits of a whole word are decided at once.
-        """
-        dut = self.dut
+        """Drive one 2 GHz cycle of the word, even bits to slicer A and odd bits to slicer B."""
         if not self.data_bits:
-            code = int(dut.z1.value) * 2 + int(dut.z0.value)
-            samples, noise = self.slicer_input(code)
-            trims = (int(dut.trim_slicer0.value), int(dut.trim_slicer1.value))
-            nets = numpy.array([offset + self.slicer_trim_mv[signed(trim, 6) + 32]
-                                for offset, trim in zip(self.slicer_offsets_mv, trims)])
-            index = (self.pattern_index + numpy.arange(32)) % PATTERN_BITS
-            values = samples[index] + noise[index] * self.random.standard_normal(32) + numpy.tile(nets, 16)
-            self.pattern_index = (self.pattern_index + 32) % PATTERN_BITS
-            ones = (values > 0.0).tolist()
+            ones = self.word_bits()
             self.data_bits = [(sum(ones[8 * c + 2 * i] << i for i in range(4)),
                                sum(ones[8 * c + 2 * i + 1] << i for i in range(4))) for c in range(4)]
         even, odd = self.data_bits.pop(0)
         self.data_words += 1
-        dut.demux0.value = even
-        dut.demux1.value = odd
+        self.dut.demux0.value = even
+        self.dut.demux1.value = odd
+
+    def word_bits(self):
+        """Decide the 32 PRBS7 bits of the next word.
+
+        The code and trims are read once a word, since they change only on clk_word.
+        """
+        dut = self.dut
+        code = int(dut.z1.value) * 2 + int(dut.z0.value)
+        samples, noise = self.slicer_input(code)
+        trims = (int(dut.trim_slicer0.value), int(dut.trim_slicer1.value))
+        nets = numpy.array([offset + self.slicer_trim_mv[signed(trim, 6) + 32]
+                            for offset, trim in zip(self.slicer_offsets_mv, trims)])
+        index = (self.pattern_index + numpy.arange(32)) % PATTERN_BITS
+        values = samples[index] + noise[index] * self.random.standard_normal(32) + numpy.tile(nets, 16)
+        self.pattern_index = (self.pattern_index + 32) % PATTERN_BITS
+        return (values > 0.0).tolist()
 
     async def state_watch(self):
         from cocotb.triggers import First, ValueChange

@@ -738,38 +738,33 @@ class SentErrorLane(Lane):
         self.window_words = 0
         self.sent = []
 
-    def drive_data(self):
+    def word_bits(self):
         dut = self.dut
-        if not self.data_bits:
-            # Find the code and the side of the trained trim
-            code = int(dut.z1.value) * 2 + int(dut.z0.value)
-            trim = signed(int(dut.trim_slicer0.value), 6)
-            trained = signed(int(dut.logic_top.reg_trim_slicer0.value), 6)
-            side = "upper" if trim > trained else "lower" if trim < trained else None
-            if (code, side) != self.window:
-                self.window, self.window_words = (code, side), 0
-                if side is not None:
-                    self.sent.append([code, side, 0, False])
-            bits = [self.pattern[(self.pattern_index + i) % PATTERN_BITS] for i in range(32)]
-            self.pattern_index = (self.pattern_index + 32) % PATTERN_BITS
 
-            # Flip one even bit, which slicer A decides, or the whole word
+        # Find the code and the side of the trained trim
+        code = int(dut.z1.value) * 2 + int(dut.z0.value)
+        trim = signed(int(dut.trim_slicer0.value), 6)
+        trained = signed(int(dut.logic_top.reg_trim_slicer0.value), 6)
+        side = "upper" if trim > trained else "lower" if trim < trained else None
+        if (code, side) != self.window:
+            self.window, self.window_words = (code, side), 0
             if side is not None:
-                offset = self.window_words - SENT_FIRST_WORD
-                if (offset >= 0 and offset % SENT_SPACING == 0
-                        and offset // SENT_SPACING < self.errors.get(self.window, 0)):
-                    bits[0] ^= 1
-                    self.sent[-1][2] += 1
-                if self.window in self.unlocked and self.window_words == UNLOCKED_WORD:
-                    bits = [1 - bit for bit in bits]
-                    self.sent[-1][3] = True
-            self.window_words += 1
-            self.data_bits = [(sum(bits[8 * c + 2 * i] << i for i in range(4)),
-                               sum(bits[8 * c + 2 * i + 1] << i for i in range(4))) for c in range(4)]
-        even, odd = self.data_bits.pop(0)
-        self.data_words += 1
-        dut.demux0.value = even
-        dut.demux1.value = odd
+                self.sent.append([code, side, 0, False])
+        bits = [self.pattern[(self.pattern_index + i) % PATTERN_BITS] for i in range(32)]
+        self.pattern_index = (self.pattern_index + 32) % PATTERN_BITS
+
+        # Flip one even bit, which slicer A decides, or the whole word
+        if side is not None:
+            offset = self.window_words - SENT_FIRST_WORD
+            if (offset >= 0 and offset % SENT_SPACING == 0
+                    and offset // SENT_SPACING < self.errors.get(self.window, 0)):
+                bits[0] ^= 1
+                self.sent[-1][2] += 1
+            if self.window in self.unlocked and self.window_words == UNLOCKED_WORD:
+                bits = [1 - bit for bit in bits]
+                self.sent[-1][3] = True
+        self.window_words += 1
+        return bits
 
 
 @cocotb.test()
