@@ -368,5 +368,5 @@ the repaired RTL.
      - Risks every landing on a 2-core machine
      - Flip-flops of drive x1 in the flow, a looser truncation error tolerance in the lane deck, SAR offsets
        by single decisions in place of staircases (design failures, "Sign-off run on two cores").
-     - ``.ci/run`` of a clean clone of commit 2e0486e pinned to two CPUs: 51:52 and 101 CPU minutes, SIGNOFF
+     - ``.ci/run`` of a clean clone of commit 74793bd pinned to two CPUs: 51:19 and 100 CPU minutes, SIGNOFF
        OPEN with all four faults caught.

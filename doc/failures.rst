@@ -2571,14 +2571,15 @@ At fast the lane deck rejected 1215 of 6188 time points at ngspice's default tru
 four digits (lane bench at typical, commit 4605689). The SAR bench finds each seed's offset from two to five
 single decisions in place of a staircase (Offset by single decisions).
 
-``.ci/run`` of a clean clone of commit 2e0486e with an empty HOME, pinned to two CPUs with ``NUM_CORES=2``,
-took 51:52 and 6085 CPU s (101 CPU minutes), against 119.6 minutes and 232.7 CPU minutes at commit 3707560.
+``.ci/run`` of a clean clone of commit 74793bd with an empty HOME, pinned to two CPUs with ``NUM_CORES=2``,
+took 51:19 and 6017 CPU s (100 CPU minutes), against 119.6 minutes and 232.7 CPU minutes at commit 3707560.
 It ended SIGNOFF OPEN with 24 of 25 specification items met (``sar_offset`` misses at fast) and all four
-faults caught. The rows took 2444 s and the faults 654 s after them. Its jobs printed these CPU times: the
-lane 317, 283, 283 and 366 s (typical, slow, slow with 2x wire, fast), the model 199, 159 and 169 s, the
-offset 164, 154 and 216 s, the balance 224, 180 and 246 s, the sar 128, 116 and 125 s, and the flow 1405 s
-in 1275 s of wall time. Among the faults, the CTLE fault's model jobs took 154, 174 and 173 s and the layout
-fault 677 s.
+faults caught. The rows took 2440 s and the faults 621 s after them. Its jobs printed these CPU times: the
+lane 328, 311, 308 and 382 s (typical, slow, slow with 2x wire, fast), the model 160, 138 and 156 s, the
+offset 215, 206 and 184 s, the balance 231, 159 and 224 s, the sar 126, 106 and 114 s, and the flow 1384 s
+in 1212 s of wall time. Among the faults, the CTLE fault's model jobs took 149, 134 and 162 s and the layout
+fault 670 s. The run of commit 2e0486e, with the same logic before a refactor of the trim's first step,
+took 51:52 and 6085 CPU s with the same figures but the flow's.
 
 Lane and model bench time
 ~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -25,40 +25,40 @@ Python.
 
 Every figure below is from schematic transistors, from the model built on their block runs, or from the
 routed logic (no layout of the analog blocks exists yet). Each comes from the sign-off run of `.ci/run` on a
-clean clone of commit 2e0486e, pinned to two CPUs, on 2026-12-22. A bench at a corner is run with
+clean clone of commit 74793bd, pinned to two CPUs, on 2026-12-22. A bench at a corner is run with
 `signoff sim signoff/lane.toml BENCH --corner CORNER`, and the logic and flow benches, which have no corner,
 with `signoff sim signoff/lane.toml logic` and `make flow`.
 
 | Figure | Typical | Slow | Fast | Limit | Run |
 |---|---|---|---|---|---|
-| PRBS7 bit errors at 16 Gb/s | 0 in 128 bits | 0 in 128 bits (2x wire: 0) | 0 in 128 bits | 0 in at least 127 | sign-off run, 2e0486e |
-| Eye width at the slicer input | 0.772 UI | 0.712 UI (2x wire: 0.712 UI) | 0.856 UI | at least 0.55 UI at slow | sign-off run, 2e0486e |
-| Eye height at the slicer input, differential | 426.4 mV | 317.5 mV (2x wire: 321.1 mV) | 407.7 mV | at least 60 mV at slow | sign-off run, 2e0486e |
-| Model eye height against the transistor eye | 3.56 % | 2.68 % (2x wire: 0.84 %) | 1.53 % | at most 20 % | sign-off run, 2e0486e |
-| Energy per bit, every analog block with clock buffers | 0.246 pJ/b | 0.200 pJ/b | 0.314 pJ/b | at most 0.6 pJ/b at typical (stretch) | sign-off run, 2e0486e |
-| Energy per bit with the routed logic (vectorless) | 0.360 pJ/b | | | | sign-off run, 2e0486e |
-| Peak-to-peak `lpf` at the SAR input | 0.0129 LSB | 0.0022 LSB | 0.0281 LSB | at most 0.1 LSB | sign-off run, 2e0486e |
-| CTLE code of the lane run | 11 | 11 | 11 | | sign-off run, 2e0486e |
-| Sensitivity at an estimated BER of 1e-12 | -22.37 dBm | -22.24 dBm | -22.79 dBm | at most -20 dBm (-22 stretch) | sign-off run, 2e0486e |
-| Timing margin at an estimated BER of 1e-12, -17 dBm | 0.563 UI | 0.438 UI | 0.672 UI | at least 0.25 UI | sign-off run, 2e0486e |
-| Searched code from the code nearest M_opt, worst of 20 seeds | 1 | 1 | 2 | at most 2 | sign-off run, 2e0486e |
-| Search time at -20 dBm, worst of 20 seeds | 238.3 µs | 238.3 µs | 238.3 µs | at most 500 µs | sign-off run, 2e0486e |
-| CTLE code chosen by training on the model, of 20 seeds | 11 (12 seeds) | 11 (12 seeds) | 11 (14 seeds) | | sign-off run, 2e0486e |
-| Input noise with the `dcoc` sink, M_opt code at -20 dBm | 1.52 µA, 250.9 | 1.54 µA, 251.0 | 1.57 µA, 251.1 | | sign-off run, 2e0486e |
-| Slicer decision noise | 3.73 mV | 4.52 mV | 3.52 mV | | sign-off run, 2e0486e |
-| Slicer offset after trim, worst of 2 slicers and 20 seeds | 2.59 mV | 2.49 mV | 3.47 mV | at most 10 mV | sign-off run, 2e0486e |
-| Slicer offset before trim, same seeds | 65.6 mV | 68.2 mV | 65.2 mV | (stretch, reported) | sign-off run, 2e0486e |
-| `dcoc` integrator offset after and before trim, 20 seeds | 0.95, 18.9 mV | 1.06, 20.2 mV | 1.27, 20.9 mV | (stretch, reported) | sign-off run, 2e0486e |
-| Front-end seeds left unbalanced after training, of 20 | 0 | 0 | 0 | 0 | sign-off run, 2e0486e |
-| Largest LA offset after training, 5 and 300 µA | 1.28 mV | 2.57 mV | 1.74 mV | at most 10 mV | sign-off run, 2e0486e |
-| Lowest `lpf` at 5 µA after training | 4.98 LSB | 5.23 LSB | 4.31 LSB | at least 4 LSB | sign-off run, 2e0486e |
-| Zeroed LA output residual with mismatch, worst seed | 0.069 mV | 0.229 mV | 0.045 mV | | sign-off run, 2e0486e |
-| SAR comparator offset, worst of 20 seeds | 1.80 LSB | 1.85 LSB | 2.07 LSB (misses) | at most 2 LSB | sign-off run, 2e0486e |
-| Front-end input noise to 16 GHz (TIA and S2D) | | 1.33 µA rms | | at most 3.5 µA at slow | sign-off run, 2e0486e |
-| LA residual with `zero` asserted and 75 mV of input offset | 0.0036 mV | 0.057 mV | 0.0014 mV | at most 1 mV | sign-off run, 2e0486e |
-| Logic bench, failed cases of 26 | 0 | | | 0 | sign-off run, 2e0486e |
-| Setup and hold slack of the routed logic, 5 % derate | | 24.1, 57.3 ps (SS Liberty) | 135.1, 18.5 ps (FF Liberty) | at least 0 | sign-off run, 2e0486e |
-| Detailed routing violations of the logic | 0 | | | 0 | sign-off run, 2e0486e |
+| PRBS7 bit errors at 16 Gb/s | 0 in 128 bits | 0 in 128 bits (2x wire: 0) | 0 in 128 bits | 0 in at least 127 | sign-off run, 74793bd |
+| Eye width at the slicer input | 0.772 UI | 0.712 UI (2x wire: 0.712 UI) | 0.856 UI | at least 0.55 UI at slow | sign-off run, 74793bd |
+| Eye height at the slicer input, differential | 426.4 mV | 317.5 mV (2x wire: 321.1 mV) | 407.7 mV | at least 60 mV at slow | sign-off run, 74793bd |
+| Model eye height against the transistor eye | 3.56 % | 2.68 % (2x wire: 0.84 %) | 1.53 % | at most 20 % | sign-off run, 74793bd |
+| Energy per bit, every analog block with clock buffers | 0.246 pJ/b | 0.200 pJ/b | 0.314 pJ/b | at most 0.6 pJ/b at typical (stretch) | sign-off run, 74793bd |
+| Energy per bit with the routed logic (vectorless) | 0.362 pJ/b | | | | sign-off run, 74793bd |
+| Peak-to-peak `lpf` at the SAR input | 0.0129 LSB | 0.0022 LSB | 0.0281 LSB | at most 0.1 LSB | sign-off run, 74793bd |
+| CTLE code of the lane run | 11 | 11 | 11 | | sign-off run, 74793bd |
+| Sensitivity at an estimated BER of 1e-12 | -22.37 dBm | -22.24 dBm | -22.79 dBm | at most -20 dBm (-22 stretch) | sign-off run, 74793bd |
+| Timing margin at an estimated BER of 1e-12, -17 dBm | 0.563 UI | 0.438 UI | 0.672 UI | at least 0.25 UI | sign-off run, 74793bd |
+| Searched code from the code nearest M_opt, worst of 20 seeds | 1 | 1 | 2 | at most 2 | sign-off run, 74793bd |
+| Search time at -20 dBm, worst of 20 seeds | 238.3 µs | 238.3 µs | 238.3 µs | at most 500 µs | sign-off run, 74793bd |
+| CTLE code chosen by training on the model, of 20 seeds | 11 (12 seeds) | 11 (12 seeds) | 11 (14 seeds) | | sign-off run, 74793bd |
+| Input noise with the `dcoc` sink, M_opt code at -20 dBm | 1.52 µA, 250.9 | 1.54 µA, 251.0 | 1.57 µA, 251.1 | | sign-off run, 74793bd |
+| Slicer decision noise | 3.73 mV | 4.52 mV | 3.52 mV | | sign-off run, 74793bd |
+| Slicer offset after trim, worst of 2 slicers and 20 seeds | 2.59 mV | 2.49 mV | 3.47 mV | at most 10 mV | sign-off run, 74793bd |
+| Slicer offset before trim, same seeds | 65.6 mV | 68.2 mV | 65.2 mV | (stretch, reported) | sign-off run, 74793bd |
+| `dcoc` integrator offset after and before trim, 20 seeds | 0.95, 18.9 mV | 1.06, 20.2 mV | 1.27, 20.9 mV | (stretch, reported) | sign-off run, 74793bd |
+| Front-end seeds left unbalanced after training, of 20 | 0 | 0 | 0 | 0 | sign-off run, 74793bd |
+| Largest LA offset after training, 5 and 300 µA | 1.28 mV | 2.57 mV | 1.74 mV | at most 10 mV | sign-off run, 74793bd |
+| Lowest `lpf` at 5 µA after training | 4.98 LSB | 5.23 LSB | 4.31 LSB | at least 4 LSB | sign-off run, 74793bd |
+| Zeroed LA output residual with mismatch, worst seed | 0.069 mV | 0.229 mV | 0.045 mV | | sign-off run, 74793bd |
+| SAR comparator offset, worst of 20 seeds | 1.80 LSB | 1.85 LSB | 2.07 LSB (misses) | at most 2 LSB | sign-off run, 74793bd |
+| Front-end input noise to 16 GHz (TIA and S2D) | | 1.33 µA rms | | at most 3.5 µA at slow | sign-off run, 74793bd |
+| LA residual with `zero` asserted and 75 mV of input offset | 0.0036 mV | 0.057 mV | 0.0014 mV | at most 1 mV | sign-off run, 74793bd |
+| Logic bench, failed cases of 26 | 0 | | | 0 | sign-off run, 74793bd |
+| Setup and hold slack of the routed logic, 5 % derate | | 30.4, 54.9 ps (SS Liberty) | 134.0, 19.6 ps (FF Liberty) | at least 0 | sign-off run, 74793bd |
+| Detailed routing violations of the logic | 0 | | | 0 | sign-off run, 74793bd |
 
 The lane runs at the codes that training found on the model of its own corner, and every corner trained to
 CTLE code 11 in this run. `make wire2x` at commit 8339cff gives the lane at 1x and 2x wire load at every
@@ -138,11 +138,11 @@ make test
 `make test` runs the tests of the measurement code and the model, prints the open items of
 `signoff/pending`, and runs `signoff run signoff/lane.toml`. It fails unless sign-off ends with SIGNOFF PASS
 or SIGNOFF OPEN. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in
-`signoff/pending`. The `.ci/run` of a clean clone at commit 2e0486e with an empty HOME, pinned to two CPUs
+`signoff/pending`. The `.ci/run` of a clean clone at commit 74793bd with an empty HOME, pinned to two CPUs
 (`taskset -c 0,1 env NUM_CORES=2 bash .ci/run`), ended SIGNOFF OPEN. It met 24 of its 25 specification items,
-with `sar_offset` pending, and caught all four faults. It took 52 minutes and 101 CPU minutes (user and
-system), within CI's 120 minutes on a machine of two cores. The flow bench took 1405 CPU s, the four lane
-jobs 1247 s and the faults 654 s of wall time after the rows (design failures, "Sign-off run on two cores").
+with `sar_offset` pending, and caught all four faults. It took 51 minutes and 100 CPU minutes (user and
+system), within CI's 120 minutes on a machine of two cores. The flow bench took 1384 CPU s, the four lane
+jobs 1329 s and the faults 621 s of wall time after the rows (design failures, "Sign-off run on two cores").
 The time of this commit on 8 cores was not measured.
 
 Sign-off's fault check applies each patch of `tests/faults/` to a copy of the project and runs the row that it

@@ -224,13 +224,13 @@ is the bench's 20 µA into `iref`. `doc/wire2x.md` gives the same table at 2x.
 | Sum of the blocks at 1x | 0.2460 pJ/b | 0.2003 pJ/b | 0.3140 pJ/b |
 | Sum of the blocks at 2x | 0.2477 pJ/b | 0.2018 pJ/b | 0.3159 pJ/b |
 | Sum against the supply sources at 1x | 1.2e-07 % | 1.4e-07 % | 1.1e-07 % |
-| Logic (`rx_logic`, routed), 1.83 mW at the typical Liberty corner | 114 fJ/b | not run | not run |
-| Sum of the blocks at 1x with the logic | 0.360 pJ/b | | |
+| Logic (`rx_logic`, routed), 1.86 mW at the typical Liberty corner | 116 fJ/b | not run | not run |
+| Sum of the blocks at 1x with the logic | 0.362 pJ/b | | |
 
 The logic row is OpenSTA's power of the routed logic at 500 MHz from the `flow` bench of the sign-off run of
-commit 2e0486e, at the kit's typical Liberty corner (0.7 V, 25 °C). It is vectorless, with 0.1 transitions a
+commit 74793bd, at the kit's typical Liberty corner (0.7 V, 25 °C). It is vectorless, with 0.1 transitions a
 `clk_word` cycle on the word inputs and 0.5 a `clk_des` cycle on the demux inputs propagated through the
-logic, so it is an estimate rather than a bound. With it the lane takes 0.360 pJ/b at typical, within the
+logic, so it is an estimate rather than a bound. With it the lane takes 0.362 pJ/b at typical, within the
 specification's stretch figure of 0.6 pJ/b. Before the logic reset synchronously, the same activity on `rst_n`
 reached every flip-flop through its asynchronous clear and gave 6.72 mW (commit 1ac9e24).
 
@@ -418,18 +418,18 @@ router's time. The `flow` bench extracts the routed parasitics
 and times each Liberty corner with its own libraries alone, with a 5 % derate, 20 ps of setup and 10 ps of
 hold uncertainty. The demux outputs arrive 38.2 to 68.0 ps after the 2 GHz source edge, taken from the
 `clkbuf` and `demux` decks at slow and fast by `scripts/demux_delays.py`. The table is from the sign-off run
-of commit 2e0486e. Synthesis is kept off the x4 flip-flops, so every register is a DFFHQNx1 or DFFLQNx1,
+of commit 74793bd. Synthesis is kept off the x4 flip-flops, so every register is a DFFHQNx1 or DFFLQNx1,
 which routes in fewer passes.
 
 | Figure | Value | Limit |
 |---|---|---|
-| Setup slack, slow Liberty corner (SS, 0.63 V, 100 °C) | 24.1 ps | at least 0 |
-| Hold slack, slow Liberty corner | 57.3 ps | at least 0 |
-| Setup slack, fast Liberty corner (FF, 0.77 V, 0 °C) | 135.1 ps | at least 0 |
-| Hold slack, fast Liberty corner | 18.5 ps | at least 0 |
+| Setup slack, slow Liberty corner (SS, 0.63 V, 100 °C) | 30.4 ps | at least 0 |
+| Hold slack, slow Liberty corner | 54.9 ps | at least 0 |
+| Setup slack, fast Liberty corner (FF, 0.77 V, 0 °C) | 134.0 ps | at least 0 |
+| Hold slack, fast Liberty corner | 19.6 ps | at least 0 |
 | Detailed routing violations | 0 | 0 |
-| Cells, without taps and fillers | 7509 | |
-| Power at the typical Liberty corner, vectorless | 1.83 mW | |
+| Cells, without taps and fillers | 7430 | |
+| Power at the typical Liberty corner, vectorless | 1.86 mW | |
 
 The worst setup path is the half-cycle path of the deserialiser's word toggle inside `clk_des`. The flow's
 `make lvs` fails as installed, because the platform gives no CDL netlist of its cells and no KLayout LVS deck,
