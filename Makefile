@@ -31,9 +31,14 @@ REVISION = $(shell git rev-parse --short HEAD)
 plots:
 	signoff sim signoff/lane.toml model --corner slow --out build/plots/model_slow
 	signoff sim signoff/lane.toml model --corner tt --out build/plots/model_tt
+	signoff sim signoff/lane.toml model --corner fast --out build/plots/model_fast
 	signoff sim signoff/lane.toml lane --corner slow --out build/plots/lane_slow
 	$(PYTHON) scripts/plot_model.py build/plots/model_slow/spec/model/slow --eye doc/model_eye_slow.png \
 		--bathtub doc/model_bathtub_slow.png --label "model bench, slow, $(REVISION)"
+	$(PYTHON) scripts/plot_sweep.py build/plots/model_tt/spec/model/tt build/plots/model_slow/spec/model/slow \
+		build/plots/model_fast/spec/model/fast --png doc/sensitivity_codes.png --label "model bench, $(REVISION)"
+	$(PYTHON) scripts/plot_noise.py build/plots/model_slow/spec/model/slow --png doc/noise_blocks_slow.png \
+		--label "model bench, slow, $(REVISION)"
 	$(PYTHON) scripts/plot_training.py build/plots/model_tt/spec/model/tt/training/training_results.json \
 		doc/training_tt.png --title "Training at -20 dBm, typical model, seed 1, $(REVISION)"
 	$(PYTHON) scripts/plot_eye.py build/plots/lane_slow/spec/lane/slow doc/eye_slow.png \

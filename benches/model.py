@@ -13,10 +13,14 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from model import apd, corner  # noqa: E402
+from model import apd, corner, lpf  # noqa: E402
 from rxlane import blocks  # noqa: E402
 
 SEEDS = range(1, 21)
+SWEEP_CODES = list(range(230, apd.CODE_MAX + 1))
+# A pulse run stands for powers within this of its own
+RATED_TOLERANCE_DB = 0.5
+RATED_RUNS = 3
 TRAINING_JOBS = int(os.environ.get("TRAINING_JOBS", "4"))
 
 
@@ -100,6 +104,53 @@ def trained_ctle(results):
     return chosen, len(codes) - counts[chosen], errors
 
 
+class RatedRuns:
+    """Pulse runs at the levels of an optical power and bias code, in the bench's run folder."""
+
+    def __init__(self, header, folder, parameters, vdd, ctle_code):
+        self.header = header
+        self.folder = Path(folder)
+        self.parameters = parameters
+        self.vdd = vdd
+        self.ctle_code = ctle_code
+        self.limiter, _ = corner.amplifier(parameters)
+        self.runs = {}
+
+    def pulse(self, power_dbm, code):
+        key = (round(power_dbm, 2), int(code))
+        if key not in self.runs:
+            name = f"rated_{len(self.runs)}"
+            zero, one = corner.levels(key[0], key[1])
+            print(f"model: pulse run {name} at {key[0]:.2f} dBm and code {key[1]}, "
+                  f"{zero * 1e6:.1f} to {one * 1e6:.1f} uA", flush=True)
+            self.runs[key] = blocks.rated_pulse(self.header, self.folder / "blocks_netlist.sp",
+                                                self.folder / "rated", name,
+                                                self.parameters["model"]["la_load_f"], (zero, one),
+                                                self.ctle_code, self.vdd)
+        return self.runs[key]
+
+    def link(self, power_dbm, code):
+        return corner.rated_link(self.parameters, self.pulse(power_dbm, code), code, limiter=self.limiter)
+
+    def sensitivity(self, code, start_dbm):
+        """Power of a pulse run at the code whose own sensitivity lies within RATED_TOLERANCE_DB of it."""
+        power = round(start_dbm, 2)
+        for _ in range(RATED_RUNS):
+            found = self.link(power, code).sensitivity_dbm()
+            if abs(found - power) <= RATED_TOLERANCE_DB:
+                return power
+            power = round(found, 2)
+        raise RuntimeError(f"no pulse run within {RATED_TOLERANCE_DB} dB of its own sensitivity "
+                           f"at code {code} in {RATED_RUNS} runs")
+
+    def summary(self):
+        """Levels and CTLE peak of each run, the peak against the small-signal pulse's at the CTLE code."""
+        small = max(corner.ctle_pulse(self.parameters, "ctle_pulse_small_v_per_a", self.ctle_code))
+        return [{"power_dbm": power, "code": code, "zero_ua": run["zero_a"] * 1e6, "one_ua": run["one_a"] * 1e6,
+                 "sink_ua": run["sink_op_ua"], "ctle_peak_ratio": max(run["ctle_v_per_a"]) / small}
+                for (power, code), run in self.runs.items()]
+
+
 def lane_inputs(header, netlist_text, folder, corner_name, vdd):
     """Block runs, the model's noiseless eye and the codes that training finds, for the lane bench."""
     folder = Path(folder)
@@ -154,7 +205,6 @@ def main():
         print("model failed: no searched code, so sensitivity_dbm, timing_margin_ui, "
               "search_code_error and search_time_us are not printed", file=sys.stderr)
         return 1
-    searched, code_error, search_time = worst_seed(results, nearest)
     (folder / "logic_results.json").write_text(json.dumps(
         [{"seed": result["seed"], "stop_code": result["stop_code"],
           "search_time_us": result["search_time_us"], "trims": result["trims"],
@@ -176,19 +226,66 @@ def main():
     report("ctle_fewest_errors_eye_shortfall_pct", shortfall * 100.0)
     report("ctle_trained_eye_shortfall_pct", (eyes[highest] - eyes[ctle_code]) / eyes[highest] * 100.0)
 
-    # Evaluate the model at the worst seed's code and the trained CTLE code
-    result = corner.figures(parameters, searched, ctle_code)
-    print(f"model: {result['bits']}-bit PRBS7 pattern, Gaussian tails per bit, estimates with "
-          f"{result['ber_noise_a'] * 1e6:.3g} uA rms input noise, shot noise at M = {result['gain']:.3g}, "
+    # Take the small-signal figures at the middle seed's code
+    codes = sorted(int(result["stop_code"]) for result in results)
+    middle = codes[len(codes) // 2]
+    small = corner.figures(parameters, middle, ctle_code)
+    print(f"model: small-signal figures at code {middle}, the pulses scaled from 5 and 50 uA", flush=True)
+    report("sensitivity_small_signal_dbm", small["sensitivity_dbm"])
+    report("timing_margin_small_signal_ui", small["timing_margin_ui"])
+
+    # Find the code of best sensitivity on a pulse at the levels of the sensitivity
+    rated = RatedRuns(header, folder, parameters, vdd, ctle_code)
+    guess = rated.sensitivity(middle, small["sensitivity_dbm"])
+    sweep_codes, sweep_dbm, best = corner.code_sweep(parameters, rated.pulse(guess, middle), SWEEP_CODES)
+    searched, code_error, search_time = worst_seed(results, best)
+    report("best_code", best)
+    report("best_code_sensitivity_dbm", sweep_dbm[sweep_codes.index(best)])
+    report("best_code_at_range_top", int(best == apd.CODE_MAX))
+    report("rule_limit", lpf.search_limit(parameters, corner.slicer_noise(parameters, ctle_code)[0],
+                                          apd.dbm_to_watts(corner.SEARCH_POWER_DBM)))
+    report("best_code_limit", lpf.second_difference(parameters, best, apd.dbm_to_watts(corner.SEARCH_POWER_DBM)))
+
+    # Take the sensitivity at the worst seed's code from a pulse at its own levels
+    power = rated.sensitivity(searched, guess)
+    sensitivity = rated.link(power, searched).sensitivity_dbm()
+    noise, _ = corner.slicer_noise(parameters, ctle_code)
+    print(f"model: {corner.PATTERN_BITS}-bit PRBS7 pattern, Gaussian tails per bit, estimates with "
+          f"{noise * 1e6:.3g} uA rms input-referred noise at the slicer, shot noise at M = {apd.gain(searched):.3g}, "
           f"{parameters['slicer']['noise_mv']:g} mV slicer noise, "
-          f"{result['threshold_offset_mv']:.3g} mV threshold offset and 0.01 UI rms jitter", flush=True)
+          f"{corner.threshold_offset_mv(parameters):.3g} mV threshold offset and 0.01 UI rms jitter", flush=True)
+
+    # Search at the margin's power and take the margin at each end of its codes
+    margin_results = run_logic(path, corner.MARGIN_POWER_DBM, list(SEEDS), folder / "margin")
+    margin_codes = sorted({int(result["stop_code"]) for result in margin_results})
+    margin_power = apd.dbm_to_watts(corner.MARGIN_POWER_DBM)
+    margins = {}
+    for code in sorted({margin_codes[0], margin_codes[-1]}):
+        margins[code] = rated.link(corner.MARGIN_POWER_DBM, code).timing_margin_ui(margin_power)
+        report(f"timing_margin_code{code}_ui", margins[code])
+    margin_code = min(margins, key=lambda code: (margins[code], code))
+
     report("searched_code", searched)
-    report("sensitivity_dbm", result["sensitivity_dbm"])
-    report("timing_margin_ui", result["timing_margin_ui"])
+    report("sensitivity_dbm", sensitivity)
+    report("sensitivity_run_dbm", power)
+    report("margin_code_lowest", margin_codes[0])
+    report("margin_code_highest", margin_codes[-1])
+    report("timing_margin_ui", margins[margin_code])
     report("search_code_error", code_error)
     report("search_time_us", search_time)
-    report("eye_height_mv", result["model_eye_height_mv"])
-    report("bits_simulated", result["bits"])
+    report("eye_height_mv", small["model_eye_height_mv"])
+    report("bits_simulated", corner.PATTERN_BITS)
+    positions, rates = rated.link(corner.MARGIN_POWER_DBM, margin_code).bathtub(margin_power)
+    (folder / "model_results.json").write_text(json.dumps({
+        "corner": corner_name, "ctle_code": ctle_code, "searched_codes": codes, "searched_code": searched,
+        "best_code": best, "sweep_codes": sweep_codes, "sweep_sensitivity_dbm": sweep_dbm,
+        "sensitivity_dbm": sensitivity, "sensitivity_run_dbm": power, "margin_code": margin_code,
+        "margin_codes": margin_codes, "timing_margin_ui": margins[margin_code],
+        "bathtub_ui": list(positions), "bathtub_ber": list(rates), "runs": rated.summary()}, indent=1))
+    for run in rated.summary():
+        print(f"model: pulse at {run['power_dbm']:.2f} dBm, code {run['code']}, {run['zero_ua']:.1f} to "
+              f"{run['one_ua']:.1f} uA: CTLE peak {run['ctle_peak_ratio']:.3f} of the small-signal pulse's",
+              flush=True)
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     report("cpu_s", usage.ru_utime + usage.ru_stime + time.process_time())
     print(f"model: done in {time.time() - started:.0f} s", flush=True)

@@ -4,7 +4,7 @@ import math
 
 import numpy
 
-from model import apd, pulse
+from model import apd, chain, pulse
 
 TARGET_BER = 1e-12
 EXTINCTION_DB = 6.0
@@ -138,6 +138,131 @@ class Link:
         delays = self.search_delays()
         rates = self.worst_ber(average_w, delays)
         return (delays - self.centre_index) / self.pulse.samples_per_ui, rates
+
+    def timing_margin_ui(self, average_w, target=TARGET_BER):
+        """Width of the bathtub at the target around its lowest point, in UI."""
+        positions, rates = self.bathtub(average_w)
+        best = int(numpy.argmin(rates))
+        if rates[best] > target:
+            return 0.0
+        low = best
+        while low > 0 and rates[low - 1] <= target:
+            low -= 1
+        high = best
+        while high < rates.size - 1 and rates[high + 1] <= target:
+            high += 1
+        if low == 0 or high == rates.size - 1:
+            raise ValueError("the bathtub is open across the whole search window")
+        return (high - low + 1) / self.pulse.samples_per_ui
+
+
+class RatedLink:
+    """Signal and noise at the LA input of a lane, on a CTLE pulse run at a rated power's levels.
+
+    The CTLE output pulse, in volts per ampere of photocurrent swing, comes from a transistor run
+    at the levels of the power it was run at, so the front end's and CTLE's compression there is in
+    it. Another code or power scales it by its own swing. The LA only limits what its input already
+    decides, so errors are counted at its input, after its pole and delay and with the offset loop
+    nulling its output. The slicer's noise and offset are referred back through the LA's
+    small-signal gain, and the input-referred noise and shot noise forward through the CTLE's gain.
+    """
+
+    def __init__(self, ctle_pulse, bits, limiter, multiplication, ctle_gain_ohm, input_noise_a,
+                 slicer_noise_v=0.0, offset_v=0.0, jitter_ui=JITTER_UI, extinction_db=EXTINCTION_DB):
+        if input_noise_a < 0.0 or slicer_noise_v < 0.0 or jitter_ui < 0.0:
+            raise ValueError("noise and jitter must not be negative")
+        if ctle_gain_ohm <= 0.0 or multiplication < 1.0:
+            raise ValueError("the CTLE gain must be positive and the multiplication at least 1")
+        la_gain = limiter.small_signal_gain()
+        if la_gain <= 0.0:
+            raise ValueError("the LA has no small-signal gain")
+        self.pulse = ctle_pulse
+        self.bits = numpy.asarray(bits, dtype=int)
+        self.limiter = limiter
+        self.multiplication = multiplication
+        self.ctle_gain_ohm = ctle_gain_ohm
+        self.input_noise_a = input_noise_a
+        self.slicer_noise_v = slicer_noise_v / la_gain
+        self.offset_v = offset_v / la_gain
+        self.jitter_ui = jitter_ui
+        self.extinction_db = extinction_db
+        self.unit_wave = pulse.pattern_wave(ctle_pulse.values, self.bits, ctle_pulse.samples_per_ui)
+        self._waves = {}
+
+    def swing_a(self, average_w):
+        power_one, power_zero = optical_levels(average_w, self.extinction_db)
+        return self.multiplication * apd.RESPONSIVITY * (power_one - power_zero)
+
+    def wave(self, average_w):
+        """LA input after its pole and delay at a power, shifted so that the LA output averages zero."""
+        key = float(average_w)
+        if key not in self._waves:
+            wave = self.unit_wave * self.swing_a(average_w)
+            shift = chain.balance(wave, self.limiter)
+            self._waves = {key: self.limiter.filter(wave - shift, self.pulse.step)}
+        return self._waves[key]
+
+    def _samples(self, wave, delay_steps):
+        spu = self.pulse.samples_per_ui
+        index = (numpy.arange(self.bits.size) * spu)[None, :] + numpy.asarray(delay_steps, dtype=int)[:, None]
+        return wave[index % wave.size]
+
+    def ber(self, average_w, delay_steps, offset_sign=1.0):
+        """Estimated BER at each delay (grid steps after the bit start) for one offset sign."""
+        power_one, power_zero = optical_levels(average_w, self.extinction_db)
+        delay_steps = numpy.atleast_1d(numpy.asarray(delay_steps, dtype=int))
+        wave = self.wave(average_w)
+        signal = self._samples(wave, delay_steps) - offset_sign * self.offset_v
+
+        # Carry the input and shot noise through the CTLE
+        shot_one = shot_noise_variance(apd.RESPONSIVITY * power_one, self.multiplication)
+        shot_zero = shot_noise_variance(apd.RESPONSIVITY * power_zero, self.multiplication)
+        ones = self.bits == 1
+        current = self.input_noise_a ** 2 + numpy.where(ones, shot_one, shot_zero)
+        spread = self.ctle_gain_ohm ** 2 * current[None, :] + self.slicer_noise_v ** 2
+
+        # Convert jitter to noise through the local slope of each bit
+        slope = 0.5 * (self._samples(wave, delay_steps + 1) - self._samples(wave, delay_steps - 1))
+        jitter = (slope * self.jitter_ui * self.pulse.samples_per_ui) ** 2
+        sigma = numpy.sqrt(spread + jitter)
+        errors = numpy.where(ones, tail(signal / sigma), tail(-signal / sigma))
+        return errors.mean(axis=1)
+
+    def worst_ber(self, average_w, delay_steps):
+        return numpy.maximum(self.ber(average_w, delay_steps, 1.0), self.ber(average_w, delay_steps, -1.0))
+
+    def centre_index(self, average_w):
+        """Delay of the widest noiseless opening, in grid steps."""
+        lowest_one, highest_zero = pulse.eye_opening(self.wave(average_w), self.bits, self.pulse.samples_per_ui)
+        return int(numpy.argmax(lowest_one - highest_zero))
+
+    def search_delays(self, average_w):
+        spu = self.pulse.samples_per_ui
+        return self.centre_index(average_w) + numpy.arange(-spu, spu + 1)
+
+    def best_ber(self, average_w):
+        return float(self.worst_ber(average_w, self.search_delays(average_w)).min())
+
+    def sensitivity_dbm(self, target=TARGET_BER, power_range_dbm=POWER_RANGE_DBM):
+        """Average power at which the best phase reaches the target BER."""
+        low, high = power_range_dbm
+        if self.best_ber(apd.dbm_to_watts(high)) > target:
+            raise ValueError(f"BER stays above {target:g} up to {high} dBm")
+        if self.best_ber(apd.dbm_to_watts(low)) <= target:
+            raise ValueError(f"BER is below {target:g} already at {low} dBm")
+        for _ in range(40):
+            middle = 0.5 * (low + high)
+            if self.best_ber(apd.dbm_to_watts(middle)) > target:
+                low = middle
+            else:
+                high = middle
+        return high
+
+    def bathtub(self, average_w):
+        """Delays in UI from the eye centre and the worst-sign BER at each."""
+        delays = self.search_delays(average_w)
+        centre = self.centre_index(average_w)
+        return (delays - centre) / self.pulse.samples_per_ui, self.worst_ber(average_w, delays)
 
     def timing_margin_ui(self, average_w, target=TARGET_BER):
         """Width of the bathtub at the target around its lowest point, in UI."""

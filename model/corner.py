@@ -207,3 +207,50 @@ def ctle_choice_shortfall(errors, eyes):
     if eyes[highest] <= 0.0:
         raise ValueError("no CTLE code has an open eye")
     return fewest, highest, (eyes[highest] - eyes[fewest]) / eyes[highest]
+
+
+def levels(power_dbm, code, breakdown=apd.BREAKDOWN_V):
+    """Zero and one photocurrents at the pad for an average power and bias code."""
+    power_one, power_zero = ber.optical_levels(apd.dbm_to_watts(power_dbm))
+    current = apd.RESPONSIVITY * apd.gain(code, breakdown)
+    return current * power_zero, current * power_one
+
+
+def slicer_noise(parameters, ctle_code):
+    """Input-referred noise at the slicer and the chain's midband gain at a CTLE code."""
+    table = parameters["model"].get("noise_by_code")
+    if not isinstance(table, list) or len(table) != CTLE_CODES:
+        raise ValueError("the corner parameters hold no model.noise_by_code for the four CTLE codes")
+    entry = table[ctle_code]
+    noise, gain = entry.get("input_noise_a"), entry.get("chain_mid_ohm")
+    for name, value in (("input_noise_a", noise), ("chain_mid_ohm", gain)):
+        if not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0.0:
+            raise ValueError(f"model.noise_by_code[{ctle_code}] holds an unusable {name}: {value!r}")
+    return noise, gain
+
+
+def rated_link(parameters, rated, code, breakdown=apd.BREAKDOWN_V, limiter=None):
+    """Link at a bias code on a pulse run at a rated power's levels (rxlane.blocks.rated_pulse).
+
+    The pulse per ampere of swing holds the compression of the levels it was run at; another
+    code or power scales it by its own swing.
+    """
+    ctle_code = rated["ctle_code"]
+    if limiter is None:
+        limiter, _ = amplifier(parameters)
+    noise, chain_gain = slicer_noise(parameters, ctle_code)
+    return ber.RatedLink(_pulse(rated["ctle_v_per_a"], rated["step_s"]), prbs7(PATTERN_BITS), limiter,
+                         apd.gain(code, breakdown), chain_gain / limiter.small_signal_gain(), noise,
+                         slicer_noise_v=parameters["slicer"]["noise_mv"] * 1e-3,
+                         offset_v=threshold_offset_mv(parameters) * 1e-3)
+
+
+def code_sweep(parameters, rated, codes, breakdown=apd.BREAKDOWN_V):
+    """Sensitivity at each bias code on one rated pulse, and the code of the lowest.
+
+    Of equal sensitivities the lower code is taken, because it has the smaller shot noise.
+    """
+    limiter, _ = amplifier(parameters)
+    sensitivities = [rated_link(parameters, rated, code, breakdown, limiter).sensitivity_dbm() for code in codes]
+    best = min(range(len(codes)), key=lambda index: (sensitivities[index], codes[index]))
+    return list(codes), sensitivities, codes[best]

@@ -69,14 +69,16 @@ def osdi_line():
 
 # Deck texts
 
-def front_end(header, netlist, load_f, swing=0.0, base=LANE_ZERO_A, frozen=False):
+def front_end(header, netlist, load_f, swing=0.0, base=LANE_ZERO_A, frozen=False, sink=None):
     """Photodiode, pad, TIA through LA, and the dcoc sink closed by a bench loop.
 
     The loop's error passes a 160 MHz pole that keeps the sink's own capacitive
     current out of it. A frozen loop has the pole at 160 Hz instead, for the
     transients, because the fast loop stops the transient on the data edges.
+    The loop sinks the base photocurrent unless another sink current is given.
     """
     loop_filter_ohm = 1e9 if frozen else 1e3
+    sink_value = "{ibase}" if sink is None else f"{sink:.6e}"
     return f"""\
 .include {header}
 .include {netlist}
@@ -119,7 +121,7 @@ Cslicer_n la_n 0 {load_f:.4e}
 * Sink the base photocurrent through the dcoc
 * The bench closes the loop on the sink current itself, so the operating point needs no search,
 * and the loop is far too slow to answer a single pulse.
-Iloop 0 loop DC {{ibase}}
+Iloop 0 loop DC {sink_value}
 Floop loop 0 Vsinkmeter 1
 Rloopgain loop 0 {{frontend}} noisy=0
 Rloop loop loop_low {loop_filter_ohm:g} noisy=0
@@ -192,6 +194,71 @@ def pulse_deck(header, netlist, load_f, swing, waves, with_transfer):
         f"wrdata {waves}.dat ctle_v la_v",
         "quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+def rated_pulse_deck(header, netlist, load_f, levels, ctle_code, vdd, waves):
+    """One-bit pulse from the zero level to the one level of an optical power, with the sink at the average.
+
+    The chain then starts where a long run of zeros leaves it in a pattern, and swings as far as
+    a one does, so that the TIA's, CTLE's and LA's compression at that power is in the pulse.
+    """
+    zero, one = levels
+    lines = ["* Chain pulse at the levels of an optical power",
+             front_end(header, netlist, load_f, one - zero, zero, frozen=True, sink=0.5 * (zero + one)),
+             "* The default solver stops the transient within its first femtoseconds, and KLU does not.",
+             ".option klu",
+             ".control", osdi_line(), "set num_threads=1",
+             f"alter Vz1 dc = {vdd if ctle_code & 2 else 0:g}",
+             f"alter Vz0 dc = {vdd if ctle_code & 1 else 0:g}",
+             "op",
+             "let sink_op_ua = i(Vsinkmeter)*1e6",
+             "let la_dc_mv = (v(la_p)-v(la_n))*1e3",
+             "let ctle_dc_mv = (v(ctle_p)-v(ctle_n))*1e3",
+             'echo "sink_op_ua = $&sink_op_ua"',
+             'echo "la_dc_mv = $&la_dc_mv"',
+             'echo "ctle_dc_mv = $&ctle_dc_mv"',
+             "* Drive one bit",
+             f"tran 1p {PULSE_STOP:.4e} 0 1p",
+             "let ctle_v = v(ctle_p)-v(ctle_n)",
+             "let la_v = v(la_p)-v(la_n)",
+             "set wr_singlescale", "set wr_vecnames", "option numdgt=9",
+             f"wrdata {waves}.dat ctle_v la_v",
+             "quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def rated_pulse(header, netlist, folder, name, load_f, levels, ctle_code, vdd):
+    """Run the pulse at the zero and one photocurrents of a power and return it per ampere of swing.
+
+    netlist is the block netlist file of the run folder. The result holds the levels, the
+    CTLE code, the grid step, the CTLE and LA output pulses in volts per ampere of swing,
+    and the operating point's sink current and CTLE and LA outputs.
+    """
+    zero, one = (float(level) for level in levels)
+    if not 0.0 <= zero < one:
+        raise BlockRunError(f"the pulse levels {zero:g} and {one:g} A do not rise from zero or above")
+    if ctle_code not in range(CTLE_CODES):
+        raise BlockRunError(f"CTLE code {ctle_code!r} is not 0 to 3")
+    folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    waves_stem = folder / name
+    output = run_deck(name, rated_pulse_deck(Path(header).resolve(), Path(netlist).resolve(), load_f,
+                                             (zero, one), ctle_code, vdd, waves_stem), folder)
+    figures = read_figures(output, ["sink_op_ua", "la_dc_mv", "ctle_dc_mv"], name)
+
+    # Hold the run to the average that it was given
+    average_ua = 0.5e6 * (zero + one)
+    if abs(figures["sink_op_ua"] - average_ua) > 0.01 * average_ua:
+        raise BlockRunError(f"{name}: the loop sinks {figures['sink_op_ua']:.2f} uA, not the "
+                            f"average {average_ua:.2f} uA")
+    waves = read_table(Path(f"{waves_stem}.dat"), ["ctle_v", "la_v"])
+    swing = one - zero
+    ctle = pulse_from_waves(waves, "ctle_v", swing)
+    la = pulse_from_waves(waves, "la_v", swing)
+    return {"zero_a": zero, "one_a": one, "ctle_code": ctle_code, "step_s": ctle.step,
+            "ctle_v_per_a": list(ctle.values), "la_v_per_a": list(la.values),
+            "sink_op_ua": figures["sink_op_ua"], "ctle_dc_mv": figures["ctle_dc_mv"],
+            "la_dc_mv": figures["la_dc_mv"]}
 
 
 def load_deck(header, netlist):
