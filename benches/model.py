@@ -176,6 +176,15 @@ def main():
     report("ctle_fewest_errors_eye_shortfall_pct", shortfall * 100.0)
     report("ctle_trained_eye_shortfall_pct", (eyes[highest] - eyes[ctle_code]) / eyes[highest] * 100.0)
 
+    # Report the noise at the slicer by block at the trained code
+    noise = model["noise_by_code"][ctle_code]
+    report("noise_slicer_mv", noise["slicer_noise_v"] * 1e3)
+    report("noise_input_ua", noise["input_noise_a"] * 1e6)
+    for block, value in noise["blocks_v"].items():
+        report(f"noise_{block}_mv", value * 1e3)
+        report(f"noise_{block}_pct", 100.0 * (value / noise["slicer_noise_v"]) ** 2)
+    report("noise_boost_share_pct", noise["boost_share"] * 100.0)
+
     # Evaluate the model at the worst seed's code and the trained CTLE code
     result = corner.figures(parameters, searched, ctle_code)
     print(f"model: {result['bits']}-bit PRBS7 pattern, Gaussian tails per bit, estimates with "

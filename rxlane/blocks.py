@@ -50,6 +50,16 @@ CTLE_CODES = 4
 # 0.5 GHz steps to 200 GHz cover the FFT bins of the padded pulses where they carry energy
 CTLE_AC_POINTS = 400
 CTLE_AC_STOP_HZ = 200e9
+NOISE_STOP_HZ = 16e9
+NOISE_GROUPS = ("tia", "replica", "s2d", "ctle", "la", "dcoc", "bias")
+FRONT_GROUPS = ("tia", "replica", "s2d", "dcoc", "bias")
+NOISE_SUM_TOLERANCE = 0.01
+# ngspice lists each device's total and then its generators under the device name with one of
+# these suffixes, so a name that is a listed device plus one of them is not a device of its own.
+NOISE_GENERATORS = {"thermal", "1overf", "shot", "id", "igs", "igd", "igb", "igbs", "igbd", "rd", "rs",
+                    "rg", "corl", "rb", "rc", "re", "ib", "ic"}
+DEVICE_NOISE = re.compile(r"^onoise_total_(\S+)\s*=\s*(\S+)$")
+TOTAL_NOISE = re.compile(r"^onoise_total\s*=\s*(\S+)$")
 
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 BLOCKS = ["tia", "s2d", "ctle", "la", "dcoc", "slicer", "bias", "sar_dac", "sarcmp", "clkbuf"]
@@ -446,6 +456,157 @@ def noise_deck(header, netlist, load_f):
     return "\n".join(lines) + "\n"
 
 
+def noise_blocks_deck(header, netlist, load_f, sink_ua, vdd):
+    """Chain gain, front-end noise and the LA output noise by device at each CTLE code,
+    at one sink current. Each code's per-device list lies between two echoed markers."""
+    lines = ["* Noise at the slicer by block", front_end(header, netlist, load_f),
+             ".control", osdi_line(), "set num_threads=1",
+             f"alterparam ibase={sink_ua:.6g}u", "reset", "op",
+             "let sink_ua = i(Vsinkmeter)*1e6",
+             'echo "noise_blocks_sink_ua = $&sink_ua"']
+    for code in range(CTLE_CODES):
+        lines += [
+            f"* Code {code >> 1}{code & 1}",
+            f"alter Vz1 dc = {vdd if code & 2 else 0:g}",
+            f"alter Vz0 dc = {vdd if code & 1 else 0:g}",
+            f"ac lin 1 {MIDBAND_HZ:.4e} {MIDBAND_HZ:.4e}",
+            "let zchain = abs(v(la_p)-v(la_n))",
+            "let zs2d = abs(v(s2d_p)-v(s2d_n))",
+            f'echo "code{code}_chain_mid_ohm = $&zchain"',
+            f'echo "code{code}_s2d_mid_ohm = $&zs2d"',
+            f"noise v(s2d_p,s2d_n) Itest dec 40 1meg {NOISE_STOP_HZ:.4e}",
+            f"setplot noise{4 * code + 2}",
+            f'echo "code{code}_s2d_noise_v = $&onoise_total"',
+            # The trailing 1 asks ngspice for the totals of every device
+            f"noise v(la_p,la_n) Itest dec 40 1meg {NOISE_STOP_HZ:.4e} 1",
+            f"setplot noise{4 * code + 4}",
+            f'echo "noise_devices_begin = {code}"',
+            "print all",
+            f'echo "noise_devices_end = {code}"',
+        ]
+    lines += ["quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def device_section(output, code):
+    """Lines that one code's print all gave between its markers."""
+    begin = f"noise_devices_begin = {code}"
+    end = f"noise_devices_end = {code}"
+    lines = [line.strip() for line in output.splitlines()]
+    if lines.count(begin) != 1 or lines.count(end) != 1:
+        raise BlockRunError(f"the noise by block run holds no single device list for code {code}")
+    first, last = lines.index(begin), lines.index(end)
+    if last < first:
+        raise BlockRunError(f"the device list of code {code} ends before it begins")
+    return lines[first + 1:last]
+
+
+def device_noise(lines):
+    """Printed output noise total and each device's own total, both in V rms.
+
+    Generators are told from devices by their suffix on a listed device name, and only
+    the devices are kept. A noise line that does not read, a repeated device or a
+    missing total raises.
+    """
+    total = None
+    printed = {}
+    for line in lines:
+        line = line.strip()
+        if not line.startswith("onoise_total"):
+            continue
+        found = TOTAL_NOISE.match(line)
+        name = None
+        if not found:
+            found = DEVICE_NOISE.match(line)
+            if not found:
+                raise BlockRunError(f"a noise line does not read: {line}")
+            name = found.group(1).lower()
+        try:
+            value = float(found.groups()[-1])
+        except ValueError:
+            raise BlockRunError(f"a noise line holds no number: {line}") from None
+        if not math.isfinite(value) or value < 0.0:
+            raise BlockRunError(f"a noise line holds no rms value: {line}")
+        if name is None:
+            if total is not None:
+                raise BlockRunError("the device list prints onoise_total twice")
+            total = value
+        else:
+            printed.setdefault(name, []).append(value)
+    if total is None:
+        raise BlockRunError("the device list prints no onoise_total")
+
+    # Keep the devices and drop their generators
+    devices = {}
+    for name, values in printed.items():
+        stem, _, suffix = name.rpartition("_")
+        if stem in printed and suffix in NOISE_GENERATORS:
+            continue
+        if len(values) != 1:
+            raise BlockRunError(f"the device list prints device {name} {len(values)} times")
+        devices[name] = values[0]
+    if not devices:
+        raise BlockRunError("the device list prints no device")
+    return total, devices
+
+
+def instance_group(device):
+    """Block group of a printed device name such as n.xtia.nup or r.xctle.rload_p."""
+    path = device.split(".")
+    if len(path) > 1 and len(path[0]) == 1:
+        path = path[1:]
+    top = path[0] if len(path) > 1 else ""
+    if top.startswith("x") and top[1:] in NOISE_GROUPS:
+        return top[1:]
+    return "bench"
+
+
+def block_noise(total, devices):
+    """Noise at the output summed in power by block, each in V rms.
+
+    Raises when the blocks do not give the printed total within NOISE_SUM_TOLERANCE.
+    """
+    power = {group: 0.0 for group in NOISE_GROUPS + ("bench",)}
+    for device, value in devices.items():
+        power[instance_group(device)] += value ** 2
+    summed = math.sqrt(sum(power.values()))
+    if total <= 0.0 or abs(summed - total) > NOISE_SUM_TOLERANCE * total:
+        raise BlockRunError(f"the devices sum to {summed:.4g} V rms against the printed total {total:.4g} V rms")
+    return {group: math.sqrt(value) for group, value in power.items()}
+
+
+def code_noise(chain_mid_ohm, total_v, blocks_v, front_input_noise_a):
+    """One CTLE code's entry of noise_by_code.
+
+    The boost share is the part of the total power that the front-end blocks add above
+    their own input noise carried at the chain's midband gain.
+    """
+    if not chain_mid_ohm > 0.0 or not total_v > 0.0 or not front_input_noise_a > 0.0:
+        raise BlockRunError("the noise by block run gave no chain gain, total or front-end noise")
+    front_power = sum(blocks_v[group] ** 2 for group in FRONT_GROUPS)
+    boost = (front_power - (front_input_noise_a * chain_mid_ohm) ** 2) / total_v ** 2
+    return {"chain_mid_ohm": chain_mid_ohm, "slicer_noise_v": total_v,
+            "input_noise_a": total_v / chain_mid_ohm, "blocks_v": dict(blocks_v),
+            "front_input_noise_a": front_input_noise_a, "boost_share": boost}
+
+
+def noise_by_code(output):
+    """noise_by_code entries for codes 0 to 3 from the noise by block run's output."""
+    names = []
+    for code in range(CTLE_CODES):
+        names += [f"code{code}_chain_mid_ohm", f"code{code}_s2d_mid_ohm", f"code{code}_s2d_noise_v"]
+    figures = read_figures(output, names, "noise_blocks")
+    entries = []
+    for code in range(CTLE_CODES):
+        total, devices = device_noise(device_section(output, code))
+        s2d_ohm = figures[f"code{code}_s2d_mid_ohm"]
+        if not s2d_ohm > 0.0:
+            raise BlockRunError(f"the noise by block run gave no S2D gain at code {code}")
+        entries.append(code_noise(figures[f"code{code}_chain_mid_ohm"], total, block_noise(total, devices),
+                                  figures[f"code{code}_s2d_noise_v"] / s2d_ohm))
+    return entries
+
+
 def dcoc_deck(header, netlist, table):
     start, stop, step = TRANSFER_CURRENTS_UA
     return f"""\
@@ -829,6 +990,10 @@ def simulate(header, netlist_text, folder, corner, vdd):
     input_noise, operating_ua = operating_noise(sinks, front_noise)
     chain_input_noise = float(numpy.interp(operating_ua, sinks, chain_noise)) * 1e-6
 
+    # Split the slicer's noise by block at the operating current
+    by_code = noise_by_code(run_deck("noise_blocks", noise_blocks_deck(header, netlist, load_f, operating_ua, vdd),
+                                     folder))
+
     # Run the SAR comparator alone at the lpf of the operating current
     level_v = float(numpy.interp(operating_ua, sink, lpf_v))
     print(f"blocks: running the SAR comparator at lpf {level_v * 1e3:.1f} mV", flush=True)
@@ -862,6 +1027,7 @@ def simulate(header, netlist_text, folder, corner, vdd):
             "noise_sink_ua": list(sinks),
             "noise_front_ua": list(front_noise),
             "noise_chain_ua": list(chain_noise),
+            "noise_by_code": by_code,
             "chain_mid_ohm": large["chain_mid_ohm"],
             "ctle_mid_ohm": large["ctle_mid_ohm"],
             "s2d_mid_ohm": large["s2d_mid_ohm"],
@@ -898,6 +1064,10 @@ def simulate(header, netlist_text, folder, corner, vdd):
     print(f"blocks: SAR comparator threshold {threshold['offset_v'] * 1e3:+.3f} mV "
           f"({threshold['offset_v'] / lsb:+.3f} LSB, bracket {threshold['bracket_v'] * 1e3:.2f} mV), "
           f"noise {threshold['noise_v'] * 1e3:.2f} mV rms", flush=True)
+    for code, entry in enumerate(by_code):
+        print(f"blocks: code {code >> 1}{code & 1} noise at the slicer {entry['slicer_noise_v'] * 1e3:.1f} mV rms, "
+              f"{entry['input_noise_a'] * 1e6:.2f} uA at the input, boost share {entry['boost_share'] * 100:.0f} %",
+              flush=True)
     path = folder / f"corner_parameters_{corner}.json"
     path.write_text(json.dumps(parameters, indent=1))
     print(f"blocks: wrote {path}", flush=True)
