@@ -226,6 +226,15 @@ def main():
     report("ctle_fewest_errors_eye_shortfall_pct", shortfall * 100.0)
     report("ctle_trained_eye_shortfall_pct", (eyes[highest] - eyes[ctle_code]) / eyes[highest] * 100.0)
 
+    # Report the noise at the slicer by block at the trained code
+    by_block = model["noise_by_code"][ctle_code]
+    report("noise_slicer_mv", by_block["slicer_noise_v"] * 1e3)
+    report("noise_input_ua", by_block["input_noise_a"] * 1e6)
+    for block, value in by_block["blocks_v"].items():
+        report(f"noise_{block}_mv", value * 1e3)
+        report(f"noise_{block}_pct", 100.0 * (value / by_block["slicer_noise_v"]) ** 2)
+    report("noise_boost_share_pct", by_block["boost_share"] * 100.0)
+
     # Take the small-signal figures at the middle seed's code
     codes = sorted(int(result["stop_code"]) for result in results)
     middle = codes[len(codes) // 2]
