@@ -2,7 +2,7 @@
 PYTHON ?= python3
 CORNER ?= tt
 
-.PHONY: test check lane logic flow plots sar_sweep clean wire2x wire2x_blocks crossings
+.PHONY: test check lane lane17 logic flow plots sar_sweep clean wire2x wire2x_blocks crossings
 
 # Short tests, then the whole sign-off
 test: check
@@ -14,6 +14,10 @@ check:
 # Transistor lane at one corner
 lane:
 	signoff sim signoff/lane.toml lane --corner $(CORNER)
+
+# Transistor lane at the -17 dBm levels and the code searched there, at one corner
+lane17:
+	signoff sim signoff/lane.toml lane_margin --corner $(CORNER) --out build/lane17_$(CORNER)
 
 logic:
 	signoff sim signoff/lane.toml logic

@@ -14,7 +14,8 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from rxlane import blocks, levels, measure, spice, wiring  # noqa: E402
+from model import corner  # noqa: E402
+from rxlane import blocks, drive, levels, measure, spice, wiring  # noqa: E402
 from rxlane.prbs import prbs7  # noqa: E402
 
 UI = 62.5e-12
@@ -66,6 +67,13 @@ LATCH_NODESETS = {"xslice_a.state_p": 0, "xslice_a.state_n": 1, "xslice_b.state_
                   "xsar_cmp.state": 0, "xsar_cmp.state_bar": 1}
 OPERATING_POINT_AIDS = ["rshunt=1e12 noopiter gminfactor=2", "rshunt=1e12", "klu rshunt=1e12",
                         "rshunt=1e10", "klu", "rshunt=1e12 gmin=1e-11"]
+
+# Offset loop at an optical power
+# The sink carries the photocurrent and the front-end offset at the trained trim code. The block
+# runs give that offset to a few tens of nA, so a sink 2 % away is a wrong operating point.
+# The loop's time constant is microseconds, so lpf must hold within 0.1 SAR LSB over the run.
+SINK_TOLERANCE = 0.02
+LPF_DRIFT_LIMIT_LSB = 0.1
 
 
 def load_model_bench():
@@ -121,13 +129,13 @@ def parse_standins(text):
     return blocks
 
 
-def photocurrent_pwl(bits, start):
+def photocurrent_pwl(bits, start, one=CURRENT_ONE, zero=CURRENT_ZERO):
     """Return PWL points of the photocurrent, held at its average before the data."""
-    average = 0.5 * (CURRENT_ONE + CURRENT_ZERO)
+    average = 0.5 * (one + zero)
     points = [(0.0, average)]
     previous = average
     for index, bit in enumerate(bits):
-        level = CURRENT_ONE if bit else CURRENT_ZERO
+        level = one if bit else zero
         begin = start + index * UI
         if level != previous:
             points.append((begin, previous))
@@ -154,7 +162,7 @@ def write_deck(path, header, netlist, settings):
     # PWL source is a breakpoint that cuts the step tenfold, and these made a third of the time
     # points. Under the step ceiling the truncation error control still takes short steps on the edges.
     lines.append("* Photodiode current through its pole")
-    points = photocurrent_pwl(settings["bits"], settings["data_start"])
+    points = photocurrent_pwl(settings["bits"], settings["data_start"], *settings["currents"])
     body = ", ".join(f"{time:.6e}, {value:.6e}" for time, value in points)
     lines.append("Bphoto 0 photo I = pwl(time, " + body + ")")
     lines.append("Rphoto photo 0 1")
@@ -216,7 +224,7 @@ def write_deck(path, header, netlist, settings):
     lines.append("")
 
     lines.append("* Start the offset loop near its operating point")
-    lines.append(f".nodeset v(xlane.lpf)={LPF_NODESET}")
+    lines.append(f".nodeset v(xlane.lpf)={settings['lpf_nodeset']:.6g}")
 
     # Start each slicer's and the SAR comparator's latch in one state. Left balanced, the operating
     # point lands on their metastable middle, where the first solver setting's gmin and source
@@ -250,14 +258,21 @@ def write_deck(path, header, netlist, settings):
     vectors = [f"let {name} = v({name})" for name in OUTPUTS]
     vectors += [f"let {name} = v(xlane.{name})" for name in PROBES]
     vectors += ["let pad_voltage = v(pad)"]
+    if settings.get("sink_meter"):
+        vectors += ["let photo_current = v(photo)", "let sink_current = i(v.xlane.vmeter_sink)"]
     vectors += [f"let supply_{group} = i(vsupply_{group})" for group in SUPPLIES]
     # Turn each meter's current to the supply sources' sign, negative while it delivers
     vectors += [f"let meter_{name} = -i(v.xlane.vmeter_{name})" for name in settings["meters"]]
     names = (OUTPUTS + PROBES + ["pad_voltage"] + [f"supply_{group}" for group in SUPPLIES]
              + [f"meter_{name}" for name in settings["meters"]])
+    if settings.get("sink_meter"):
+        names += ["photo_current", "sink_current"]
     if settings.get("operating_point_only"):
+        prints = ["print v(xlane.lpf)"]
+        if settings.get("sink_meter"):
+            prints += ["print v(photo)", "print i(v.xlane.vmeter_sink)"]
         lines += [".control", f"pre_osdi {OSDI}", "set num_threads=1", "op",
-                  "print v(xlane.lpf)", "quit", ".endc", ".end"]
+                  *prints, "quit", ".endc", ".end"]
         Path(path).write_text("\n".join(lines) + "\n")
         return names
     lines += [".control", f"pre_osdi {OSDI}", "set num_threads=1",
@@ -357,6 +372,40 @@ def measure_lane(waves, settings):
     return opening["height"] * 1e3
 
 
+def searched_inputs(model_bench, header, netlist_text, folder, vdd, power_dbm):
+    """Block runs and the codes that training and the search find at an optical power, seed 1."""
+    folder = Path(folder)
+    parameters, path = blocks.run(header, netlist_text, folder, os.environ["SIGNOFF_CORNER"], vdd)
+    found = model_bench.run_logic(path, power_dbm, [1], folder)[0]
+    one, zero = drive.photocurrents(power_dbm, int(found["stop_code"]))
+    eye = corner.noiseless_eye(parameters, int(found["ctle_code"]), swing_a=one - zero)
+    return {"parameters": parameters, "parameters_path": path,
+            "model_eye_height_mv": eye["height"] * 1e3, "codes": found}
+
+
+def check_offset_loop(waves, settings, parameters, front_trim):
+    """Check that the dcoc sinks the photocurrent at the start and over the compared bits, and that lpf holds."""
+    time = waves["time"]
+    start = settings["data_start"] + UI * PREAMBLE_BITS
+    stop = start + settings["compared"] * UI
+    window = (time >= start) & (time <= stop)
+    expected = drive.expected_sink(parameters, waves["photo_current"][0], front_trim)
+    shortfall = drive.sink_balance(expected, waves["sink_current"][0], SINK_TOLERANCE)
+    report("start_sink_shortfall_pct", shortfall * 100)
+    photocurrent = drive.window_mean(time, waves["photo_current"], start, stop)
+    sink = drive.window_mean(time, waves["sink_current"], start, stop)
+    expected = drive.expected_sink(parameters, photocurrent, front_trim)
+    report("window_photocurrent_ua", photocurrent * 1e6)
+    report("window_sink_ua", sink * 1e6)
+    report("window_sink_shortfall_pct", drive.sink_balance(expected, sink, SINK_TOLERANCE) * 100)
+    drift = (np.interp(stop, time, waves["lpf"]) - waves["lpf"][0]) / settings["sar_lsb_v"]
+    report("lpf_drift_lsb", drift)
+    report("pad_ripple_mv", np.ptp(waves["pad_voltage"][window]) * 1e3)
+    if abs(drift) > LPF_DRIFT_LIMIT_LSB:
+        raise drive.DriveError(f"lpf moved {drift:+.3f} LSB from the operating point over the run, "
+                               f"more than {LPF_DRIFT_LIMIT_LSB:g} LSB")
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--standins", default=os.environ.get("LANE_STANDINS", ""),
@@ -372,7 +421,10 @@ def main():
                         help="clock phases in ps after clk8, as clk4a=94,clk2a=281")
     parser.add_argument("--wire-doubled", default=os.environ.get("LANE_WIRE_DOUBLED", ""),
                         help="all, or blocks whose own nets and output nets carry twice cwire")
+    parser.add_argument("--power-dbm", type=float, default=None,
+                        help="average optical power; without it the lane takes the 50 uA drive")
     arguments = parser.parse_args()
+    power_dbm = arguments.power_dbm
     standins = parse_standins(arguments.standins)
     set_phases(arguments.phases)
     try:
@@ -404,6 +456,10 @@ def main():
     if standins:
         print(f"stand-ins: {', '.join(standins)}", file=sys.stderr)
 
+    # Meter the dcoc sink at an optical power
+    if power_dbm is not None:
+        lane_text = drive.meter_sink(lane_text)
+
     # Meter each instance's supply in a copy of the lane
     lane_text, meters = wiring.meter_supplies(lane_text)
     lane = workdir / "lane_metered.sp"
@@ -411,7 +467,11 @@ def main():
 
     # Find the codes on the model of this corner
     model_bench = load_model_bench()
-    found = model_bench.lane_inputs(header, netlist_text, workdir / "model", os.environ["SIGNOFF_CORNER"], vdd)
+    if power_dbm is None:
+        found = model_bench.lane_inputs(header, netlist_text, workdir / "model", os.environ["SIGNOFF_CORNER"],
+                                        vdd)
+    else:
+        found = searched_inputs(model_bench, header, netlist_text, workdir / "model", vdd, power_dbm)
     codes = found["codes"]
     if not codes["flags"].get("locked"):
         print(f"lane failed: training did not lock on the model, flags {codes['flags']}", file=sys.stderr)
@@ -426,10 +486,35 @@ def main():
 
     # Set the drive
     gain = apd_gain(code)
-    average = 0.5 * (CURRENT_ONE + CURRENT_ZERO)
+    currents = (CURRENT_ONE, CURRENT_ZERO)
+    if power_dbm is not None:
+        try:
+            currents = drive.photocurrents(power_dbm, code)
+        except drive.DriveError as error:
+            print(f"lane failed: {error}", file=sys.stderr)
+            return 1
+    average = 0.5 * sum(currents)
+    if power_dbm is not None:
+        report("power_dbm", power_dbm)
     report("bias_code", code)
     report("apd_gain", gain)
     report("optical_average_dbm", 10 * np.log10(average / (gain * RESPONSIVITY) / 1e-3))
+
+    # Start lpf where the dcoc transfer sinks the average and the front-end offset
+    # The fixed start was found at 41.7 uA and lies 0.25 V low at the -17 dBm levels.
+    lpf_nodeset = LPF_NODESET
+    if power_dbm is not None:
+        report("current_one_ua", currents[0] * 1e6)
+        report("current_zero_ua", currents[1] * 1e6)
+        report("current_average_ua", average * 1e6)
+        try:
+            sink = drive.expected_sink(found["parameters"], average, trims["front"])
+            lpf_nodeset = drive.lpf_for_sink(found["parameters"]["dcoc_transfer"], sink)
+        except drive.DriveError as error:
+            print(f"lane failed: {error}", file=sys.stderr)
+            return 1
+        report("expected_sink_ua", sink * 1e6)
+        report("lpf_nodeset_v", lpf_nodeset)
     data_bits = PREAMBLE_BITS + arguments.compared
     stop = arguments.data_start + data_bits * UI + LATENCY_WINDOW[1] + 0.25e-9
     bits = prbs7(int(np.ceil((stop - arguments.data_start) / UI)) + 1)
@@ -438,7 +523,8 @@ def main():
                 "dcoc_trim": trims["dcoc"], "fe_trim": trims["front"],
                 "slice_a_trim": trims["slicer0"], "slice_b_trim": trims["slicer1"],
                 "compared": arguments.compared, "sar_lsb_v": found["parameters"]["sar"]["lsb_v"],
-                "waves": workdir / "lane.dat", "lane": lane, "meters": list(meters)}
+                "waves": workdir / "lane.dat", "lane": lane, "meters": list(meters),
+                "currents": currents, "lpf_nodeset": lpf_nodeset, "sink_meter": power_dbm is not None}
 
     # Find solver settings that reach the operating point
     operating_deck = workdir / "lane_op.sp"
@@ -464,6 +550,24 @@ def main():
     settings["sar_code"] = int(np.clip(np.floor(float(lpf_match.group(1)) / settings["sar_lsb_v"] - 0.5) - 2, 0, 127))
     report("sar_code", settings["sar_code"])
 
+    # Check that the dcoc sinks the photocurrent at the operating point
+    if settings["sink_meter"]:
+        report("operating_lpf_v", float(lpf_match.group(1)))
+        photo_match = re.search(r"v\(photo\)\s*=\s*(\S+)", output)
+        sink_match = re.search(r"i\(v\.xlane\.vmeter_sink\)\s*=\s*(\S+)", output)
+        if not photo_match or not sink_match:
+            print("lane failed: the operating point printed no photocurrent or sink current", file=sys.stderr)
+            return 1
+        report("operating_photocurrent_ua", float(photo_match.group(1)) * 1e6)
+        report("operating_sink_ua", float(sink_match.group(1)) * 1e6)
+        try:
+            expected = drive.expected_sink(found["parameters"], float(photo_match.group(1)), trims["front"])
+            shortfall = drive.sink_balance(expected, float(sink_match.group(1)), SINK_TOLERANCE)
+        except drive.DriveError as error:
+            print(f"lane failed: operating point: {error}", file=sys.stderr)
+            return 1
+        report("operating_sink_shortfall_pct", shortfall * 100)
+
     # Simulate
     deck = workdir / "lane.sp"
     names = write_deck(deck, header, netlist, settings)
@@ -473,11 +577,13 @@ def main():
         waves = spice.read_wrdata(settings["waves"], names)
         spice.check_end_time(waves, stop)
         eye_height_mv = measure_lane(waves, settings)
+        if settings["sink_meter"]:
+            check_offset_loop(waves, settings, found["parameters"], trims["front"])
         report("model_eye_height_mv", found["model_eye_height_mv"])
         report("model_eye_error_pct", abs(found["model_eye_height_mv"] - eye_height_mv) / eye_height_mv * 100)
         usage = resource.getrusage(resource.RUSAGE_CHILDREN)
         report("simulation_cpu_s", usage.ru_utime + usage.ru_stime)
-    except (spice.SimulationError, measure.MeasurementError) as error:
+    except (spice.SimulationError, measure.MeasurementError, drive.DriveError) as error:
         print(f"lane failed: {error}", file=sys.stderr)
         return 1
     return 0
