@@ -141,6 +141,10 @@ def photocurrent_pwl(bits, start, one=CURRENT_ONE, zero=CURRENT_ZERO):
             points.append((begin, previous))
             points.append((begin + EDGE, level))
         previous = level
+
+    # Hold the last level to the end, because pwl() in a B source extrapolates its last segment,
+    # which is otherwise the last edge, and ramped the photocurrent to milliamperes after it
+    points.append((start + len(bits) * UI, previous))
     return points
 
 

@@ -174,3 +174,12 @@ def test_photocurrent_pwl_default_drive():
     assert points[0][1] == pytest.approx(41.7e-6)
     assert max(value for _, value in points) == pytest.approx(66.7e-6)
     assert min(value for _, value in points) == pytest.approx(16.7e-6)
+
+
+def test_photocurrent_pwl_holds_the_last_level():
+    lane = load_lane_bench()
+    points = lane.photocurrent_pwl(np.array([0, 1, 1, 1]), 1e-9, 400e-6, 100e-6)
+    assert points[-1] == (pytest.approx(1e-9 + 4 * lane.UI), pytest.approx(400e-6))
+    assert points[-2][1] == pytest.approx(400e-6)
+    times = [time for time, _ in points]
+    assert times == sorted(times)
