@@ -401,9 +401,10 @@ class Lane:
         """Noiseless slicer input and its noise for each pattern bit, in mV, at the present bias
         or at a given APD gain.
 
-        The input noise (the larger of front-end and chain, plus the multiplied shot noise of
-        the bit's level) is taken to the CTLE output by its midband gain and through the LA by
-        its local slope at the bit, then the slicer noise is added.
+        The input-referred noise at the slicer at the CTLE code, plus the multiplied shot noise of
+        the bit's level, is taken to the CTLE output by the chain's midband gain at that code over
+        the LA's small-signal gain, and through the LA by its local slope at the bit, then the
+        slicer noise is added.
         """
         if multiplication is None:
             multiplication = apd.gain_at_voltage(self.supply_v, self.breakdown)
@@ -415,10 +416,10 @@ class Lane:
             one_w, zero_w = ber.optical_levels(self.power_w)
             swing = multiplication * apd.RESPONSIVITY * (one_w - zero_w)
             samples, slope = corner.slicer_samples(self.parameters, ctle_code, swing, self.pattern, self.limiter)
-            noise_a = corner.noise_for_ber(self.parameters)
+            noise_a, chain_ohm = corner.slicer_noise(self.parameters, ctle_code)
             levels = numpy.where(numpy.array(self.pattern) == 1, one_w, zero_w) * apd.RESPONSIVITY
             shot = numpy.array([ber.shot_noise_variance(level, multiplication) for level in levels])
-            ctle_v = numpy.sqrt(noise_a ** 2 + shot) * self.parameters["model"]["ctle_mid_ohm"]
+            ctle_v = numpy.sqrt(noise_a ** 2 + shot) * chain_ohm / self.limiter.small_signal_gain()
             noise_mv = numpy.hypot(slope * ctle_v * 1e3, self.slicer_noise_mv)
             self.slicer_inputs[key] = (samples * 1e3, noise_mv)
         return self.slicer_inputs[key]

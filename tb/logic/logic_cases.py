@@ -27,7 +27,7 @@ from logic_bus import (CEILING, CONTROL, CONTROL_CTLE_KEEP, CONTROL_FORCED, CONT
                        TRAIN_FRONT, TRAIN_HALTED, TRAIN_LOCKED, TRAIN_SEARCH, TRAIN_SLICER0,
                        TRAIN_SLICER1, TRIM_DCOC, TRIM_FRONT, TRIM_SLICER0, TRIM_SLICER1,
                        code_errors, flags, now_s, read, reset, train, write)
-from model import apd, ber, lpf  # noqa: E402
+from model import apd, ber, corner as model_corner, lpf  # noqa: E402
 from rxlane.trim import binary_trim  # noqa: E402
 
 TRAINING_ORDER = [0, TRAIN_DCOC, TRAIN_FRONT, TRAIN_SLICER0, TRAIN_SLICER1, TRAIN_SEARCH, TRAIN_CTLE,
@@ -46,7 +46,13 @@ def optimum(lane, input_noise_a=None):
     return apd.optimum_code(lane.power_w, input_noise_a or lane.input_noise_a, lane.breakdown)
 
 
-async def search_case(dut, name, power_dbm, seed=1, registers=(), corner=None, noise_a=(), **options):
+def slicer_noise(corner, ctle_code):
+    """Input-referred noise at the slicer at a CTLE code, the noise that the reset LIMIT is set for."""
+    return model_corner.slicer_noise(corner, ctle_code)[0]
+
+
+async def search_case(dut, name, power_dbm, seed=1, registers=(), corner=None, noise_a=(), noise_corner=None,
+                      **options):
     corner = corner or parameters()
     lane = Lane(dut, corner, power_dbm=power_dbm, seed=seed, **options)
     await reset(dut)
@@ -56,7 +62,8 @@ async def search_case(dut, name, power_dbm, seed=1, registers=(), corner=None, n
     assert lane.search_start_s is not None and lane.search_end_s is not None, "search did not finish"
     duration_us = (lane.search_end_s - lane.search_start_s) * 1e6
     results = []
-    for noise in noise_a or (corner["input_noise_a"],):
+    ctle_code = await read(dut, CTLE_ZERO)
+    for noise in noise_a or (slicer_noise(noise_corner or corner, ctle_code),):
         code = optimum(lane, noise)
         results.append((noise, code, abs(stop - code) <= 2.0))
     text = ", ".join(f"i_n {n * 1e6:.2f} uA M_opt code {o:.2f}" for n, o, _ in results)
@@ -89,11 +96,11 @@ async def case02_minus17dbm(dut):
 
 @cocotb.test()
 async def case03_front_end_noise(dut):
-    """-20 dBm with the input noise of the slow and fast corners and one limit"""
+    """-20 dBm with the slicer noise of the slow and fast corners and one limit"""
     for seed, corner in ((3, "LOGIC_PARAMETERS_SLOW"), (4, "LOGIC_PARAMETERS_FAST")):
-        noise = parameters(corner)["input_noise_a"]
         _, status, stop, duration, results = await search_case(
-            dut, f"case 3 -20 dBm i_n {noise * 1e6:.2f} uA", -20.0, seed=seed, noise_a=(noise,))
+            dut, f"case 3 -20 dBm, the slicer noise of {parameters(corner)['corner']}", -20.0, seed=seed,
+            noise_corner=parameters(corner))
         check_stop(status, results, duration)
 
 
