@@ -62,9 +62,6 @@ Nfirst_source_n5 middle_n first_control vdd vdd pmos_lvt nfin=4  $ one of 8, mat
 Nfirst_source_n6 middle_n first_control vdd vdd pmos_lvt nfin=4  $ one of 8, matches Nfirst_source_p
 Nfirst_source_n7 middle_n first_control vdd vdd pmos_lvt nfin=4  $ one of 8, matches Nfirst_source_p
 
-* Band-limit the first stage
-Cfilter middle_p middle_n {4f*cscale}  $ first stage pole near 12 GHz, so the chain stops passing the boosted noise out to 16 GHz
-
 * Amplify in the second stage
 Nsecond_p0 outn middle_p second_tail vss nmos_lvt nfin=4  $ one of 16, 6 mS together at 8 uA a fin, light load on the first stage
 Nsecond_p1 outn middle_p second_tail vss nmos_lvt nfin=4  $ one of 16, 6 mS together at 8 uA a fin, light load on the first stage
