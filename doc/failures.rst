@@ -2057,6 +2057,120 @@ multiplies the noise current of its diode. M_opt at -20 dBm then moves to 47 to 
 254 to 255, at the top of the code range. This is a finding for the ``dcoc`` block and is not
 fixed in the model. The M_opt that the search is held to uses this noise.
 
+Noise at the slicer boosted above Nyquist
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The model bench splits the noise at the LA output by block at each CTLE code (``noise_by_code``, printed
+at the trained code as ``noise_<block>_mv`` and ``noise_<block>_pct``). At slow and commit 607bd97 the
+trained code 11 gives 33.9 mV rms at the LA output, 3.88 µA over the midband gain. The TIA gives 65 % of
+the power (its feedback resistor 19 % and the inverter 46 %), the S2D 20 %, the ``dcoc`` sink 7.5 %, the
+CTLE 5.4 % and the LA 1.4 %. Of the whole, 79 % is the front end's noise lifted by the CTLE above what it
+would give at the midband gain, so the chain input noise that the error rate uses (3.64 µA at code 01) is
+well above the front end's own 1.54 µA.
+
+Attempt 1. A 4 fF capacitor across the LA's first stage outputs put a pole near 12 GHz. At commit 04c9ab7
+the model bench at slow gave 3.03 µA of chain input noise (3.64 µA before) and 28.6 mV at the slicer (33.9
+mV), but the sensitivity fell from -22.24 to -21.68 dBm, the eye from 326 to 287 mV and the timing margin
+from 0.438 to 0.391 UI. With the old chain noise put back into the corner parameters of that run, the
+sensitivity is -21.36 dBm, so the pole cost about 0.9 dB through the pulse and gave back about 0.3 dB of
+noise. The pole takes the CTLE's lift near 8 GHz with the noise above it, and at slow the sensitivity
+depends on the pulse as much as on the noise. It was taken back.
+
+Attempt 2. The TIA inverter went from 16 to 17 fins a device and the feedback resistor from 490 to 530
+ohm, which lowers the inverter's channel noise and the resistor's current noise at the pad. ``tia_ac``
+gives 567 ohm and 8.9 GHz at slow (519 ohm and 9.0 GHz before), 484 ohm and 13.7 GHz at typical and 390
+ohm and 19.4 GHz at fast, no peaking, and 1.87 mW for the TIA and replica at fast against 1.9 mW (1.76 mW
+before). The chain gains about 8 %, so the noise at the slicer in volts rises while the input noise
+falls. The runs below are at commit 47fb1da, against 607bd97 for the model and the ``noise`` bench
+and the sign-off run of 74793bd for the lane. The change was kept.
+
+.. list-table:: Attempt 2, before and after
+   :header-rows: 1
+
+   * - Figure
+     - Typical
+     - Slow
+     - Fast
+   * - Sensitivity (``model``)
+     - -22.37 to -22.51 dBm
+     - -22.24 to -22.34 dBm
+     - -22.79 to -22.92 dBm
+   * - Chain input noise, ``chain_input_noise_ua`` (``model``)
+     - 4.44 to 4.19 µA
+     - 3.64 to 3.41 µA
+     - 4.32 to 4.07 µA
+   * - Noise at the slicer at the trained code 11 (``model``)
+     - 55.7 to 57.4 mV, 4.99 to 4.72 µA
+     - 33.9 to 34.8 mV, 3.88 to 3.65 µA
+     - 49.7 to 51.2 mV, 5.25 to 4.96 µA
+   * - Model eye height
+     - 441.6 to 469.1 mV
+     - 326.0 to 346.6 mV
+     - 413.9 to 443.5 mV
+   * - Timing margin (``model``)
+     - 0.563 to 0.547 UI
+     - 0.438 to 0.422 UI
+     - 0.672 to 0.656 UI
+   * - Input noise (``noise``, at most 3.5 µA)
+     - 1.27 to 1.19 µA
+     - 1.33 to 1.25 µA
+     - 1.29 to 1.21 µA
+   * - Lane eye width and height
+     - 0.772 to 0.768 UI, 426.4 to 452.7 mV
+     - 0.712 to 0.712 UI, 317.5 to 339.3 mV
+     - 0.856 to 0.856 UI, 407.7 to 435.8 mV
+   * - Lane bit errors
+     - 0 of 128
+     - 0 of 128
+     - 0 of 128
+   * - Lane energy
+     - 0.246 to 0.250 pJ/b
+     - 0.200 to 0.204 pJ/b
+     - 0.314 to 0.321 pJ/b
+
+With every wire load doubled, the lane at slow gives 0.708 UI and 342.4 mV (0.712 UI and 321.1 mV
+before). The model agreement is 3.6, 2.1 and 1.8 % at typical, slow and fast.
+
+.. list-table:: Share of the noise power at the LA output by block, trained code 11, 607bd97 and 47fb1da
+   :header-rows: 1
+
+   * - Block
+     - Typical
+     - Slow
+     - Fast
+   * - TIA
+     - 65.7, 66.2 %
+     - 65.4, 66.2 %
+     - 56.9, 57.6 %
+   * - S2D
+     - 17.6, 16.5 %
+     - 20.3, 19.2 %
+     - 21.2, 20.0 %
+   * - ``dcoc`` sink
+     - 11.3, 12.1 %
+     - 7.5, 8.2 %
+     - 13.4, 14.5 %
+   * - CTLE
+     - 4.8, 4.5 %
+     - 5.4, 5.1 %
+     - 7.5, 7.1 %
+   * - LA
+     - 0.7, 0.7 %
+     - 1.4, 1.3 %
+     - 0.9, 0.9 %
+   * - Replica, bias and bench
+     - under 0.01 %
+     - under 0.01 %
+     - under 0.01 %
+   * - Boost share
+     - 86.1, 86.4 %
+     - 78.8, 79.0 %
+     - 83.2, 83.6 %
+
+The balance bench at slow (commit 47fb1da) left 0 of 20 seeds unbalanced with a largest LA offset of 2.58
+mV and a lowest ``lpf`` of 5.46 LSB at 5 µA (0, 2.57 mV and 5.23 LSB in the sign-off run of 74793bd).
+The ``la_zero`` residual at slow is 0.057 mV.
+
 Transient stopped at its start
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 

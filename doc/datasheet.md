@@ -9,7 +9,7 @@ figure comes from a run made before a change that can move it, the table says so
 
 ## Operation
 
-The APD current enters the shunt-feedback TIA (490 Ω feedback) at the pad. A quarter-size replica TIA with no
+The APD current enters the shunt-feedback TIA (530 Ω feedback) at the pad. A quarter-size replica TIA with no
 input current gives the trip point, which the S2D low-passes below 2 MHz and subtracts from the TIA output.
 The CTLE restores the high frequencies lost to the APD pole and the pad, with its zero set by a two-bit code
 that training chooses, and the two-stage LA drives both StrongARM slicers. The slicers sample on the two
@@ -241,6 +241,9 @@ is an estimate over the 127-bit PRBS7 pattern from Gaussian tails per bit, with 
 shot noise with excess noise at the searched gain, the slicer noise measured in the block runs, the nominal
 trim residuals and 0.01 UI rms of jitter. The search and CTLE figures come from the RTL training on the
 model over 20 noise seeds at -20 dBm, and the rates are taken at the CTLE code that most seeds chose.
+The table predates the TIA's 17 fins and 530 Ω feedback. At commit 47fb1da the model bench gives
+-22.51, -22.34 and -22.92 dBm of sensitivity and 4.19, 3.41 and 4.07 µA of chain input noise at typical,
+slow and fast (design failures, Model).
 
 | Figure | Typical | Slow | Fast | Limit |
 |---|---|---|---|---|
@@ -326,11 +329,11 @@ zeroing switch (below).
 
 | Block | Figure | Typical | Slow | Fast | Budget |
 |---|---|---|---|---|---|
-| TIA (`tia_ac`, commit cc2cb6b) | Transimpedance | 444 Ω | 519 Ω | 358 Ω | at least 350 Ω |
-| | Bandwidth with its real input | 14.0 GHz | 9.0 GHz | 20.0 GHz | at least 8 GHz |
-| | Input noise to 8 GHz, 400 Ω feedback | 0.79 µA | 1.00 µA | 0.75 µA | at most 2 µA |
-| | Trip point, 400 Ω feedback | 0.337 V | 0.326 V | 0.351 V | 0.30 to 0.40 V |
-| | Power, TIA and replica | 1.09 mW | 0.81 mW | 1.76 mW | at most 1.9 mW |
+| TIA (`tia_ac`, commit 47fb1da) | Transimpedance | 484 Ω | 567 Ω | 390 Ω | at least 350 Ω |
+| | Bandwidth with its real input | 13.7 GHz | 8.9 GHz | 19.4 GHz | at least 8 GHz |
+| | Input noise to 8 GHz | 0.69 µA | 0.89 µA | 0.65 µA | at most 2 µA |
+| | Trip point | 0.337 V | 0.326 V | 0.351 V | 0.30 to 0.40 V |
+| | Power, TIA and replica | 1.15 mW | 0.86 mW | 1.87 mW | at most 1.9 mW |
 | S2D (`s2d_ac`, `s2d_cm`) | Gain | 3.23 | 2.74 | 3.22 | at least 2.5 |
 | | Bandwidth | 28.8 GHz | 25.6 GHz | 34.3 GHz | at least 20 GHz |
 | | Output common mode, input at 0.30 and 0.40 V | 0.511, 0.498 V | 0.471, 0.451 V | 0.547, 0.539 V | 0.45 to 0.55 V |
@@ -377,8 +380,9 @@ zeroing switch (below).
 | Bias (`bias_dc`) | nbias unit at 0.15 and 0.35 V drain | 9.0, 10.6 µA | 8.7, 10.8 µA | 9.1, 10.5 µA | 10 µA |
 | | Power | 0.021 mW | 0.020 mW | 0.022 mW | at most 0.1 mW |
 
-The TIA's noise and trip point were last run with the 400 Ω feedback resistor, and the 490 Ω resistor left its
-power unchanged. The chain gained about 24 % with it, so the integrator capacitor and the front-end stand-in
+The TIA's 17 fins a device and 530 Ω feedback lower the noise at the slicer (design failures, Model). The
+step from 490 to 530 Ω adds about 8 % to the chain gain, and the front-end stand-in of `dcoc_step` was left as it is. The
+chain gained about 24 % with the earlier step from 400 to 490 Ω, so the integrator capacitor and the front-end stand-in
 of `dcoc_step` were scaled with it. The `dcoc_step` -3 dB point at fast is not a real change of speed,
 because the closed loop there runs flat near -3 dB from 4 to 8 MHz, and a small lift moves the crossing far
 along that shelf. With the zeroing switch the LA bandwidth falls by 0.2 to 0.3 GHz at typical and slow. The
@@ -387,8 +391,8 @@ about 2.3 dB over corners, codes and the input common mode against the 2 dB wind
 offset loop and CTLE).
 
 The front-end input noise, the TIA and S2D output noise to 16 GHz over the midband transimpedance, is
-1.54 µA rms at slow against 3.5 µA (`signoff sim signoff/lane.toml noise --corner slow`, sign-off run at
-commit 9def115, before the 490 Ω feedback).
+1.25 µA rms at slow against 3.5 µA, and 1.19 and 1.21 µA at typical and fast (`signoff sim
+signoff/lane.toml noise`, commit 47fb1da).
 
 `make crossings` runs the block decks and the `noise`, `la_zero`, `lane` and `balance` benches at the
 crossings of the specification's ranges (ss at 0 °C, ff at 0.665 V and 110 °C, and both with the passives

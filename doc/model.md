@@ -27,9 +27,28 @@ signoff sim signoff/lane.toml model --corner slow
 | `slicer_noise` | Slicer input noise density in its integration phase and the length of that phase |
 | `comparator/comparator_sweep` | SAR comparator preamplifier balance, gain and input noise at the `lpf` of the operating current |
 | `comparator/comparator_staircase` | SAR comparator threshold from one decision a clock on a string staircase across that balance |
+| `noise_blocks` | At the operating sink current and each CTLE code: the chain gain at 500 MHz, the S2D output noise over the S2D gain, and the LA output noise to 16 GHz with every device's total |
 
-The comparator runs follow the others, because their `lpf` level comes from the `dcoc`
-transfer at the operating sink current.
+The comparator runs and `noise_blocks` follow the others, because the comparator's `lpf` level
+comes from the `dcoc` transfer at the operating sink current and `noise_blocks` runs at that current.
+
+`noise_blocks` sums the device totals in power by instance (`tia`, `replica`, `s2d`, `ctle`, `la`,
+`dcoc`, `bias`, and `bench` for anything else) into `model.noise_by_code`, one entry a code (z1·2 + z0).
+The bench fails when the instances do not give the printed total within 1 % or when a noise line does
+not read. ngspice lists each device's generators under the device's name with a suffix such as
+`_thermal` or `_id`, and these are left out so that no device counts twice.
+
+| Key | Meaning |
+|---|---|
+| `chain_mid_ohm` | Chain gain from the pad to the LA output at 500 MHz |
+| `slicer_noise_v` | LA output noise to 16 GHz, V rms |
+| `input_noise_a` | `slicer_noise_v` over `chain_mid_ohm` |
+| `blocks_v` | Each instance's share at the LA output, V rms |
+| `front_input_noise_a` | S2D output noise to 16 GHz over the S2D gain at 500 MHz |
+| `boost_share` | (Power of `tia`, `replica`, `s2d`, `dcoc` and `bias` at the LA output - (`front_input_noise_a` · `chain_mid_ohm`)²) / `slicer_noise_v`² |
+
+The bench prints these at the trained CTLE code as `noise_slicer_mv`, `noise_input_ua`,
+`noise_<block>_mv`, `noise_<block>_pct` (share of the power) and `noise_boost_share_pct`.
 
 The `dcoc` sink stays in place in every deck. A bench loop sets the sink to the photocurrent
 through the `dcoc`'s own integrator, so the operating point needs no search, and the loop is
