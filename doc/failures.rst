@@ -1547,6 +1547,31 @@ B source. ngspice pastes the value without brackets, so ``1-{2*edge-1}*x``
 became ``1-2*1-1*x`` and the track and hold had negative conductance, which
 stopped the transient at 1.36 ns. The parameter is now bracketed.
 
+Sink check at the -17 dBm levels
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first check of ``lane_margin`` held the ``dcoc`` sink to 2 % of the
+photocurrent, and the typical run stopped at its operating point with
+205.98 µA sunk against 201.54 µA. The extra 4.44 µA is the front-end offset at
+the trained trim code 1, which the block runs' front-end table gives as
+4.47 µA and which the sink carries by design. The bench now compares the sink
+with the photocurrent plus the table's offset at the trained code, and the
+typical run gives 0.016 % at the operating point (``lane_margin``, typical,
+commit 30cbf97).
+
+Photocurrent ramp after the last edge
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The photocurrent of the lane bench is ``pwl()`` in a B source, which
+extrapolates its last segment past its last point. The points ended with the
+last edge of the pattern at 11.33 ns, so the photocurrent kept rising at the
+edge's slope and reached 3.37 mA at the end of the run at 11.57 ns, with the
+pad at 0.89 V (``lane_margin``, typical, commit 30cbf97). The compared bits
+end at 10.32 ns and their outputs by about 10.8 ns, so only ``lpf_end_v`` read
+the ramp. The points now hold the last level to the end of the last bit, and
+the same run at commit 9d013a9 ends at 321 µA with the pad at 0.342 V and
+gives the same errors, eye and ``lpf`` figures.
+
 Offset bench
 ------------
 

@@ -103,6 +103,13 @@ Run the transistor lane at the typical corner and print its figures:
 make lane
 ```
 
+Run the lane at -17 dBm, with the photocurrents of that power at the bias code that training and the search
+find there, at one corner (`CORNER`, typical by default):
+
+```
+make lane17 CORNER=slow
+```
+
 Run the lane at every corner at 1x and 2x wire load, the lane with one block's wire load doubled at a time,
 the block decks and benches at the crossed corners, and the SAR conversions at 5, 50 and 300 µA (`CORNER`
 picks the corner of the last two, typical by default):
