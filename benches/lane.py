@@ -71,9 +71,10 @@ OPERATING_POINT_AIDS = ["rshunt=1e12 noopiter gminfactor=2", "rshunt=1e12", "klu
 # Offset loop at an optical power
 # The sink carries the photocurrent and the front-end offset at the trained trim code. The block
 # runs give that offset to a few tens of nA, so a sink 2 % away is a wrong operating point.
-# The loop's time constant is microseconds, so lpf must hold within 0.1 SAR LSB over the run.
+# Over the compared bits, a whole PRBS7 period, the balanced loop held the mean LA output
+# within 1.5 % of its mean magnitude at every corner, and an LA held at a rail reads 100 %.
 SINK_TOLERANCE = 0.02
-LPF_DRIFT_LIMIT_LSB = 0.1
+LA_IMBALANCE_LIMIT = 0.1
 
 
 def load_model_bench():
@@ -388,7 +389,7 @@ def searched_inputs(model_bench, header, netlist_text, folder, vdd, power_dbm):
 
 
 def check_offset_loop(waves, settings, parameters, front_trim):
-    """Check that the dcoc sinks the photocurrent at the start and over the compared bits, and that lpf holds."""
+    """Check that the dcoc sinks the photocurrent at the start and over the compared bits, and balances the LA."""
     time = waves["time"]
     start = settings["data_start"] + UI * PREAMBLE_BITS
     stop = start + settings["compared"] * UI
@@ -402,12 +403,14 @@ def check_offset_loop(waves, settings, parameters, front_trim):
     report("window_photocurrent_ua", photocurrent * 1e6)
     report("window_sink_ua", sink * 1e6)
     report("window_sink_shortfall_pct", drive.sink_balance(expected, sink, SINK_TOLERANCE) * 100)
-    drift = (np.interp(stop, time, waves["lpf"]) - waves["lpf"][0]) / settings["sar_lsb_v"]
-    report("lpf_drift_lsb", drift)
+    report("lpf_drift_lsb", (np.interp(stop, time, waves["lpf"]) - waves["lpf"][0]) / settings["sar_lsb_v"])
     report("pad_ripple_mv", np.ptp(waves["pad_voltage"][window]) * 1e3)
-    if abs(drift) > LPF_DRIFT_LIMIT_LSB:
-        raise drive.DriveError(f"lpf moved {drift:+.3f} LSB from the operating point over the run, "
-                               f"more than {LPF_DRIFT_LIMIT_LSB:g} LSB")
+    imbalance = drive.imbalance(time, waves["la_p"] - waves["la_n"], start, stop)
+    report("la_imbalance_pct", imbalance * 100)
+    if abs(imbalance) > LA_IMBALANCE_LIMIT:
+        raise drive.DriveError(f"the mean LA output over the compared bits is {imbalance * 100:+.1f} % of "
+                               f"its magnitude, more than {LA_IMBALANCE_LIMIT * 100:g} %, so the offset loop "
+                               "is not balanced")
 
 
 def main():

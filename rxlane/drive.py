@@ -110,3 +110,11 @@ def window_mean(time, wave, start, stop):
     grid = np.concatenate(([start], time[inside], [stop]))
     values = np.interp(grid, time, wave)
     return float(np.sum(0.5 * (values[1:] + values[:-1]) * np.diff(grid)) / (stop - start))
+
+
+def imbalance(time, difference, start, stop):
+    """Return the mean of a differential waveform over its mean magnitude, between two times."""
+    magnitude = window_mean(time, np.abs(np.asarray(difference, dtype=float)), start, stop)
+    if magnitude <= 0.0:
+        raise DriveError("the differential waveform is zero over the window")
+    return window_mean(time, difference, start, stop) / magnitude

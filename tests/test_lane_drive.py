@@ -183,3 +183,22 @@ def test_photocurrent_pwl_holds_the_last_level():
     assert points[-2][1] == pytest.approx(400e-6)
     times = [time for time, _ in points]
     assert times == sorted(times)
+
+
+# Take the imbalance of a limited square wave in both signs
+def test_imbalance_known_answer():
+    time = np.linspace(0.0, 1.0, 1001)
+    square = np.where(time < 0.6, 0.4, -0.4)
+    assert drive.imbalance(time, square, 0.0, 1.0) == pytest.approx(0.2, abs=2e-3)
+    assert drive.imbalance(time, -square, 0.0, 1.0) == pytest.approx(-0.2, abs=2e-3)
+    assert drive.imbalance(time, np.full(time.size, -0.4), 0.0, 1.0) == pytest.approx(-1.0)
+
+
+def test_imbalance_of_bad_input_fails():
+    time = np.linspace(0.0, 1.0, 11)
+    with pytest.raises(drive.DriveError):
+        drive.imbalance(time, np.zeros(11), 0.0, 1.0)
+    with pytest.raises(drive.DriveError):
+        drive.imbalance(time, np.full(11, math.nan), 0.0, 1.0)
+    with pytest.raises(drive.DriveError):
+        drive.imbalance(time, np.ones(11), 0.5, 2.0)
