@@ -1559,6 +1559,15 @@ with the photocurrent plus the table's offset at the trained code, and the
 typical run gives 0.016 % at the operating point (``lane_margin``, typical,
 commit 30cbf97).
 
+The first check of the transient held ``lpf`` within 0.1 LSB of its operating
+point over the run. At fast ``lpf`` fell by 0.093 LSB (``lane_margin``, fast,
+commit 9d013a9), because the first 32 bits of the pattern hold 22 zeros and
+kept the LA output about 150 mV low on average for 2 ns, which the loop
+integrates. That is the loop following the data and not a wrong start, so the
+bench now takes the mean LA output over the compared bits, a whole PRBS7
+period, against its mean magnitude, and fails above 10 %. The waveforms of
+those runs give -0.63, -1.47 and -0.13 % at typical, slow and fast.
+
 Photocurrent ramp after the last edge
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
