@@ -429,7 +429,7 @@ def main():
     parser.add_argument("--wire-doubled", default=os.environ.get("LANE_WIRE_DOUBLED", ""),
                         help="all, or blocks whose own nets and output nets carry twice cwire")
     parser.add_argument("--power-dbm", type=float, default=None,
-                        help="average optical power; without it the lane takes the 50 uA drive")
+                        help="average optical power; without it the lane takes the specification's 50 uA drive")
     arguments = parser.parse_args()
     power_dbm = arguments.power_dbm
     standins = parse_standins(arguments.standins)
@@ -508,7 +508,7 @@ def main():
     report("optical_average_dbm", 10 * np.log10(average / (gain * RESPONSIVITY) / 1e-3))
 
     # Start lpf where the dcoc transfer sinks the average and the front-end offset
-    # The fixed start was found at 41.7 uA and lies 0.25 V low at the -17 dBm levels.
+    # The fixed start was found at 41.7 uA and lies 0.19 to 0.31 V low at the -17 dBm levels.
     lpf_nodeset = LPF_NODESET
     if power_dbm is not None:
         report("current_one_ua", currents[0] * 1e6)
