@@ -84,11 +84,12 @@ module rx_regs (
 
     // Second-difference limit in quarter LSB (sums of four dithered conversions).
     // At M_opt the product P*M^3 is i_n^2/(q*k*R*B_n) whatever the optical power, so the
-    // second difference at the code of M_opt is one value for a given front end. With the
-    // filtered dcoc sink, i_n is 1.70 to 1.76 uA over the corners and M_opt at -20 dBm
-    // falls on codes 251.5 to 251.7. The noiseless second difference is 11.7 to 13.8 at
-    // code 251 and 16.2 to 19.2 at code 252, so 15 stops the climb at 251 to 253.
-    localparam logic [9:0] LIMIT_RESET = 10'd15;
+    // limit follows the lane's noise at the slicer, 3.4 to 4.2 uA input-referred at the
+    // trained CTLE code 01, for which the datasheet's rule gives 46 to 55 at -20 dBm, at
+    // M_opt codes 254.2 to 254.8. Those values leave no limit in the code range below about
+    // -21.5 dBm, so the reset value is 30: at -20 dBm it stops the climb at code 254, within
+    // one code of the best modelled sensitivity, and it holds a limit down to about -23 dBm.
+    localparam logic [9:0] LIMIT_RESET = 10'd30;
 
     // lpf ceiling at 120 LSB, below SAR full scale at 127
     localparam logic [8:0] CEILING_RESET = 9'd480;

@@ -403,6 +403,10 @@ CTLE_COUNT_BITS = 512 * 16
 CTLE_OFFSET_TRIMS = 16
 CTLE_SATURATION = 255
 CTLE_FORCED_CODE = 216
+# With each code's own noise at the slicer, code 01 counts clearly more than 10 and 11 only near
+# saturation, which the slow corner reaches at -22 dBm and bias code 226
+CTLE_MOVE_CODE = 226
+CTLE_MOVE_POWER_DBM = -22.0
 
 
 def model_ctle_errors(lane, trained_trim):
@@ -482,9 +486,10 @@ async def case15_ctle_each_corner(dut):
 async def case16_ctle_moves_default(dut):
     """CTLE code at a forced bias where the default code 01 counts clearly more errors, and the keep bit"""
     corner = parameters()
-    registers = [(FORCED_CODE, CTLE_FORCED_CODE), (CONTROL, CONTROL_PRBS_ENABLE | 1)]
+    registers = [(FORCED_CODE, CTLE_MOVE_CODE), (CONTROL, CONTROL_PRBS_ENABLE | 1)]
     status, written, code, found, expected, choice = await ctle_case(
-        dut, f"case 16 forced {CTLE_FORCED_CODE}", corner, 54, registers=registers)
+        dut, f"case 16 forced {CTLE_MOVE_CODE} at {CTLE_MOVE_POWER_DBM:g} dBm", parameters("LOGIC_PARAMETERS_SLOW"),
+        54, power_dbm=CTLE_MOVE_POWER_DBM, registers=registers)
     check_ctle(status, code, found, expected, choice)
     assert written == 1, f"CTLE_ZERO resets to {written}, not 01"
     assert expected[written] - min(expected) > count_spread(expected[written], min(expected)), \
@@ -601,12 +606,13 @@ async def case19_forced_mode_exit(dut):
     await wait_for_state(dut, (TRAIN_LOCKED, TRAIN_HALTED), 300)
     status = flags(await read(dut, STATUS))
     stop = int(dut.logic_top.search_code.value)
+    best = optimum(lane, slicer_noise(lane.parameters, await read(dut, CTLE_ZERO)))
     dut._log.info(f"case 19 search again: states {lane.train_states[states:]}, stop code {stop}, "
                   f"bias code {status['bias_code']}, locked {status['locked']}, search_wait {status['search_wait']}, "
-                  f"M_opt code {optimum(lane):.2f}")
+                  f"M_opt code {best:.2f}")
     assert lane.train_states[states:] == [TRAIN_SEARCH, TRAIN_CTLE, TRAIN_LOCKED]
     assert status["locked"] == 1 and status["search_wait"] == 1 and status["bias_code"] == stop
-    assert abs(stop - optimum(lane)) <= 2.0
+    assert abs(stop - best) <= 2.0
 
     # Enter after lock: the bias moves at once, the lane stays locked and the search stops
     status, _, search = await forced_step(dut, lane, "entered after lock", CONTROL_FORCED)

@@ -97,22 +97,32 @@ training starts and when forced mode is entered or left.
 ## Search limit
 
 At the code of M_opt the product P·M³ equals i_n²/(q·k·R·B_n), so the second difference of the
-readings there is set by the lane's input-referred noise i_n and hardly by the optical power. Set LIMIT to
-the second difference at the M_opt code of your lane's noise, 4·S·R·P·(M(c) − 2·M(c−2) + M(c−4)) in
-quarter LSB at c = code of M_opt, where S is the `lpf` slope in LSB per µA (`model.lpf.search_limit`
-computes it from the corner's transfer). Because the two-code difference reaches back to codes of lower
-gain, LIMIT grows about as i_n^1.6. The table gives it at -20 dBm from the corner parameters of commit
-4fa61cf. At -17 and -22 dBm it differs by up to 8 % for i_n up to 2.5 µA.
+readings there is set by the lane's input-referred noise i_n and hardly by the optical power. The noise
+that sets the error rate is the whole chain's at the slicer input, referred to the pad through the chain's
+midband gain at the trained CTLE code (Model figures), not the front end's alone: the CTLE's boost of the
+front end's high-frequency noise makes it two to three times larger. Set LIMIT to the second difference at
+the M_opt code of that noise, 4·S·R·P·(M(c) − 2·M(c−2) + M(c−4)) in quarter LSB at c = code of M_opt, where
+S is the `lpf` slope in LSB per µA (`model.lpf.search_limit` computes it from the corner's transfer).
+Because the two-code difference reaches back to codes of lower gain, LIMIT grows about as i_n^1.6. The
+table gives it at -20 dBm from the corner parameters of the model bench's runs at commit 6e88261
+(`tests/cases/`).
 
-| i_n | 1.0 µA | 1.5 µA | 2.0 µA | 2.5 µA | 3.0 µA | 4.0 µA |
+| i_n | 1.0 µA | 2.0 µA | 3.0 µA | 3.5 µA | 4.0 µA | 4.5 µA |
 |---|---|---|---|---|---|---|
-| Typical | 6.1 | 11.9 | 18.7 | 26.3 | 34.3 | 51.6 |
-| Slow | 6.7 | 13.2 | 20.8 | 29.2 | 38.2 | 56.6 |
-| Fast | 5.8 | 11.3 | 17.8 | 25.0 | 32.6 | 49.0 |
+| Typical | 6.1 | 18.7 | 34.3 | 42.8 | 51.6 | 60.6 |
+| Slow | 6.7 | 20.8 | 38.2 | 47.4 | 56.6 | 65.5 |
+| Fast | 5.8 | 17.8 | 32.6 | 40.7 | 49.0 | 57.6 |
 
-With the front end's own noise (1.52, 1.54 and 1.57 µA at typical, slow and fast) the rule gives 12.2, 13.7
-and 12.2. The reset value of 15 lies less than one code above, which the model bench's search rows hold at every
-corner. Logic case 22 sets LIMIT by the rule for 1.0 and 2.5 µA (6 and 26) and stops within one code of each
+With the lane's noise at the slicer at CTLE code 01, which training chooses at every corner (4.19, 3.42
+and 4.08 µA at typical, slow and fast), the rule gives 55.0, 45.8 and 50.3, at M_opt codes 254.8, 254.2
+and 254.7. Near the top of the code range one code moves the gain by 15 to 25 %, and the second difference
+at codes 253, 254 and 255 is 24.9, 38.0 and 62.4 at typical, 27.7, 42.1 and 67.2 at slow and 23.7, 36.1 and
+59.3 at fast. A limit of 45 or more would stop the climb at code 255, but the second difference falls with
+the optical power, so it would leave no limit within the code range below about -21.5 dBm, where the search
+parks with the no-limit flag. The reset value is therefore 30: at -20 dBm it stops the climb at code 254 at
+every corner, within one code of the model's best sensitivity (Model figures), and a limit stays within the
+code range down to about -23 dBm. For a lane whose noise puts M_opt lower in the code range, set LIMIT by the
+rule. Logic case 22 sets LIMIT by the rule for 1.0 and 2.5 µA (6 and 26) and stops within one code of each
 M_opt.
 
 ## Lane ports
@@ -450,7 +460,7 @@ clocks running.
 |---|---|---|---|
 | 0 | CONTROL | 0 | Bit 0 forced-bias mode (setting it stops the search and moves the bias to FORCED_CODE, clearing it during the CTLE step or after lock starts the search again from START_CODE), bit 1 PRBS31 in place of PRBS7, bit 2 enables the PRBS generator and checker (they hold while it is clear), bit 3 keeps the written CTLE code and skips the CTLE step, bit 8 starts training |
 | 1 | FORCED_CODE | 0 | Bias code in forced-bias mode |
-| 2 | LIMIT | 15 | Second-difference limit in quarter LSB, set by the rule of the search limit section |
+| 2 | LIMIT | 30 | Second-difference limit in quarter LSB, set by the rule of the search limit section |
 | 3 | CEILING | 480 | `lpf` ceiling in quarter LSB |
 | 4 | START_CODE | 128 | First code of the bias search |
 | 5 | STEP_WAIT | 1500 | Wait after each code step, in `clk_word` cycles (3 µs) |
