@@ -251,9 +251,16 @@ def main():
     report("best_code", best)
     report("best_code_sensitivity_dbm", sweep_dbm[sweep_codes.index(best)])
     report("best_code_at_range_top", int(best == apd.CODE_MAX))
-    report("rule_limit", lpf.search_limit(parameters, corner.slicer_noise(parameters, ctle_code)[0],
-                                          apd.dbm_to_watts(corner.SEARCH_POWER_DBM)))
-    report("best_code_limit", lpf.second_difference(parameters, best, apd.dbm_to_watts(corner.SEARCH_POWER_DBM)))
+    search_w = apd.dbm_to_watts(corner.SEARCH_POWER_DBM)
+    rule_code = apd.optimum_code(search_w, corner.slicer_noise(parameters, ctle_code)[0])
+    report("rule_mopt_code", rule_code)
+    if rule_code <= apd.CODE_MAX:
+        report("rule_limit", lpf.search_limit(parameters, corner.slicer_noise(parameters, ctle_code)[0], search_w))
+    else:
+        print("model: M_opt of the noise at the slicer lies above the code range, so the search limit rule "
+              "has no code to take the second difference at", flush=True)
+        report("top_code_limit", lpf.second_difference(parameters, apd.CODE_MAX, search_w))
+    report("best_code_limit", lpf.second_difference(parameters, best, search_w))
 
     # Take the sensitivity at the worst seed's code from a pulse at its own levels
     power = rated.sensitivity(searched, guess)

@@ -84,11 +84,12 @@ module rx_regs (
 
     // Second-difference limit in quarter LSB (sums of four dithered conversions).
     // At M_opt the product P*M^3 is i_n^2/(q*k*R*B_n) whatever the optical power, so the
-    // limit follows the lane's noise at the slicer, 3.4 to 4.2 uA input-referred at the
-    // trained CTLE code 01, for which the datasheet's rule gives 46 to 55 at -20 dBm, at
-    // M_opt codes 254.2 to 254.8. Those values leave no limit in the code range below about
-    // -21.5 dBm, so the reset value is 30: at -20 dBm it stops the climb at code 254, within
-    // one code of the best modelled sensitivity, and it holds a limit down to about -23 dBm.
+    // limit follows the lane's noise at the slicer, 3.4 to 4.6 uA input-referred at the
+    // CTLE codes that training chooses, for which the datasheet's rule gives 46 to 59 at
+    // -20 dBm, at M_opt codes 254.2 to 255.0. Those values leave no limit in the code range
+    // below about -21.5 dBm, so the reset value is 30: at -20 dBm it stops the climb at code
+    // 254, within one code of the best modelled sensitivity, and it holds a limit in the code
+    // range down to about -23 dBm.
     localparam logic [9:0] LIMIT_RESET = 10'd30;
 
     // lpf ceiling at 120 LSB, below SAR full scale at 127
