@@ -1579,7 +1579,10 @@ pad at 0.89 V (``lane_margin``, typical, commit 30cbf97). The compared bits
 end at 10.32 ns and their outputs by about 10.8 ns, so only ``lpf_end_v`` read
 the ramp. The points now hold the last level to the end of the last bit, and
 the same run at commit 9d013a9 ends at 321 µA with the pad at 0.342 V and
-gives the same errors, eye and ``lpf`` figures.
+gives the same errors, eye and ``lpf`` figures. The specification's drive had
+the same ramp, which took the pad to 0.373 V at the end. The ``lane`` bench at
+typical prints the same 91 figures to four digits at commits 42919f1 and
+804e311, CPU time aside, with 3873 time points in both.
 
 Offset bench
 ------------
