@@ -2072,6 +2072,28 @@ The search now waits at its first code, which read under the ceiling, when the c
 and every step down stops at code 0. The case then waits at code 0 with the flag (logic bench, commit
 cc22dbe).
 
+
+Search limit for the noise at the slicer
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the limit set for the noise at the slicer the rule gives 46 to 55 at -20 dBm. A reset value
+of 45 failed logic case 4: at -22 dBm the second difference at code 255 is about 39, so the search
+reached the top of the range, parked with the no-limit flag and never locked (logic bench at commit
+d349a13 before the change). The reset value is 30, which stops at code 254 at -20 dBm and passes
+every case (Datasheet, Search limit). At 30 the noiseless second difference keeps 2.3 to 6.3 quarter
+LSB below the limit at code 253 and 6.1 to 12.1 above it at code 254 over the corners, against up
+to 2 of quantisation.
+
+Logic cases judged against the front end's M_opt
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the limit of 30, case 19 stopped at 255 and missed the front end's M_opt code 250.64 by 4.36.
+Cases 1 to 3 and 19 now judge the stop against the M_opt of the noise at the slicer at the trained
+CTLE code. Case 16 needs a forced bias where the default code 01 counts clearly more errors, which
+at typical with each code's own noise no longer holds (31.8 expected errors at 01, the fewest);
+it now runs on the slow corner's parameters at -22 dBm and bias code 226, where the model expects
+238.6 at 01 against 193.6 at 11. The logic bench passed its 26 cases at commit d349a13.
+
 Model
 -----
 
@@ -2232,12 +2254,30 @@ dropped an ``alter`` of the photocurrent, which is now a parameter. The run read
 CTLE noise the same at every code
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-This is not fixed. The pulses at codes other than 01 come from the pulse runs at 01 through
-the ratio of the chain's AC transfer at each code to that at 01, from the pad to the CTLE and
-to the LA outputs. The input noise at the slicer uses the noise run at 01 for every code, so
-the extra noise that a higher boost passes is not in the model, and the CTLE step on the model
-leans toward the most boost. The large pulse takes the same linear ratio, so any compression of
-the CTLE that differs between codes is not in it either.
+The noise at the slicer was taken from the noise run at code 01 for every code, so the CTLE step
+on the model leaned toward the most boost and chose 11 at every corner. The noise run now gives
+each code's own noise (``noise_by_code``), and both the model's rates and the lane model's CTLE
+step take it, so training on the model chooses 01 at typical and slow and 10 at fast (``model``
+bench at commit 299a736). The pulses at codes other than 01 still come from the 01 pulse runs
+through the AC ratio of each code (``model_ctle_codes`` in ``signoff/pending``).
+
+Rated pulses linearised through the LA
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first model on the pulses run at a rated power's levels took each bit's noise at the slicer
+through the LA's local slope at that bit, and gave -24.82 dBm of sensitivity at typical against
+-22.37 dBm from the small-signal pulse, because a bit that drives the LA into limiting then
+carries almost no noise while the noise at the LA input can still flip it. Errors are now counted
+at the LA input, after its pole and delay, which gives -22.66 dBm on the same run (pulse runs at
+-22.37 and -17 dBm, typical, corner parameters of commit 74793bd).
+
+Search limit rule above the code range
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The model bench stopped with an error at fast when training chose CTLE code 10, because the noise
+at the slicer there (4.60 µA) puts M_opt at code 255.0, above the code range, where the rule has no
+code to take the second difference at. The bench now prints the rule's M_opt code and, above the
+range, the second difference at code 255 (59.3 at fast, ``model`` bench at commit 299a736).
 
 Jitter out in the tails
 ~~~~~~~~~~~~~~~~~~~~~~~

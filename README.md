@@ -83,8 +83,10 @@ every code, so the bias code sets only the optical power that the printed figure
 bench draws 15 mV of threshold sigma for every transistor, each instance its own draw, over seeds 1 to 20.
 
 The transistor eye at slow is in `doc/eye_slow.png`, the model's eye at slow and its bathtub at -17 dBm
-are in `doc/model_eye_slow.png` and `doc/model_bathtub_slow.png`, and a training trace at typical in
-`doc/training_tt.png` (`make plots` makes them again). The datasheet (`doc/datasheet.md`) gives the block
+are in `doc/model_eye_slow.png` and `doc/model_bathtub_slow.png`, the model's sensitivity against bias code
+at each corner in `doc/sensitivity_codes.png`, the noise at the slicer by block at slow in
+`doc/noise_blocks_slow.png`, and a training trace at typical in `doc/training_tt.png`. `make plots` makes
+them again from fresh runs and needs matplotlib besides `requirements.txt` (`pip install matplotlib==3.11.2`). The datasheet (`doc/datasheet.md`) gives the block
 figures, the model's figures at each CTLE code and the registers, `doc/wire2x.md` the lane at 1x and 2x wire
 load with the energy of every block, `doc/crossings.md` the benches at the crossed corners, and
 `doc/model.md` describes the model. What is not met or not built yet stands in `signoff/pending` with its
