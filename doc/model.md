@@ -63,16 +63,31 @@ The APD gain follows the Miller form of `model/apd.py`. Each bit level carries s
 photocurrent of that level. The optical levels are set by the average power and a 6 dB
 extinction ratio.
 
-Signal, noise and threshold offset are referred to the TIA input current through the chain
-gain at 500 MHz. The signal is the 5 µA pulse at the LA output over its amplitude and that
-gain, repeated over the pattern with its mean removed, because the offset loop holds the LA
-output's average at zero. The thermal noise is the larger of two figures at the -20 dBm
-operating current: the `noise` deck's method with the sink in place, and the whole chain's
-noise at the LA output over the same gain. The second includes the CTLE's high-frequency
-boost and is the larger at every corner. The threshold offset is the worse slicer's residual
+The rates stand on pulses run at the levels of the power they are quoted at. For a power and a
+bias code the bench runs one bit from the zero level to the one level of that power's
+photocurrents, with the `dcoc` sink held at their average, so the chain starts where a long run
+of zeros leaves it and swings as far as a one does, at the CTLE code that training chose
+(`rated_N` decks in the run folder's `rated/`). The CTLE output pulse, per ampere of swing,
+repeated over the pattern and shifted so that the LA's output averages zero as the offset loop
+holds it, then passes the LA's pole and delay. Errors are counted there, at the LA input,
+because the LA's limiting keeps the sign that its input already has. Another power or code
+scales the pulse by its own swing. The noise at the slicer at the trained CTLE code
+(`noise_by_code`, input-referred) and the shot noise reach the LA input through the chain's
+midband gain over the LA's small-signal gain, and the slicer's noise and the threshold offset
+are referred back to it through that gain. The threshold offset is the worse slicer's residual
 after its binary trim plus the `dcoc` residual, both from the nominal tables with no mismatch,
-and both signs are evaluated. Jitter of
-0.01 UI rms adds to each bit's noise through the slope of that bit's waveform.
+and both signs are evaluated. Jitter of 0.01 UI rms adds to each bit's noise through the slope
+of that bit's waveform.
+
+The sensitivity comes from a pulse run at the worst seed's code and at a power within 0.5 dB
+of the sensitivity that the run itself gives, found in up to three runs from the small-signal
+estimate. The code of best sensitivity comes from a sweep of codes 230 to 255 on the pulse run
+at the middle seed's code. The search runs again at -17 dBm over the 20 seeds, and the timing
+margin is the smaller of those at the lowest and highest codes found there, each on a pulse
+run at the -17 dBm levels. The bench also prints the small-signal figures of the earlier
+model (`sensitivity_small_signal_dbm`, `timing_margin_small_signal_ui`), which take the 5 µA
+pulse at the LA output scaled to any power, and each pulse run's CTLE peak against the
+small-signal pulse's, which shows the compression at its levels.
 
 The slicer's decision noise comes from the `slicer_noise` deck, because ngspice's devices are
 silent in transient. With the clock held in evaluate and the latch nodes `dn` and `dp` held at
@@ -99,14 +114,17 @@ over the 127 bits.
 
 | Figure | Definition |
 |---|---|
-| `sensitivity_dbm` | Average power at which the best phase reaches 1e-12, at the searched bias |
-| `timing_margin_ui` | Width of the bathtub at 1e-12 and -17 dBm, at the bias searched at -20 dBm |
-| `search_code_error` | Worst seed's searched code minus the code nearest M_opt, in codes |
+| `sensitivity_dbm` | Average power at which the best phase reaches 1e-12, at the worst seed's code searched at -20 dBm |
+| `timing_margin_ui` | Width of the bathtub at 1e-12 and -17 dBm, the smaller at the lowest and highest codes searched at -17 dBm |
+| `best_code` | Code of the lowest sensitivity over codes 230 to 255 |
+| `search_code_error` | Distance of the worst seed's code searched at -20 dBm from `best_code`, in codes |
 | `search_time_us` | Longest search of the 20 seeds |
 | `eye_height_mv` | Noiseless eye at the slicer input for the lane's 50 µA drive |
 
-M_opt = (i_n²/(q·k·R·P_in·B_n))^(1/3) uses the `noise` deck's figure with the sink, solved
-together with the sink current that M_opt sets at -20 dBm.
+The bench prints two forms of M_opt = (i_n²/(q·k·R·P_in·B_n))^(1/3) beside the sweep:
+`optimum_code` with the front end's noise (the `noise` deck's figure with the sink, solved together
+with the sink current that M_opt sets at -20 dBm), and `rule_mopt_code` with the noise at the slicer,
+which the search limit rule of the datasheet uses (`rule_limit`).
 
 The noiseless eye is built from the 50 µA CTLE pulse, passed through the LA's DC transfer and
 then through one pole and delay fitted to the two small pulses. It is measured as the `lane`
@@ -118,12 +136,14 @@ Without `fetrim` in the netlist the front-end trim table is a
 line of 2.5 µA a code, and without the offset method the trim tables are lines with zero
 offset. The bench prints a line for each of these.
 
-The pulse responses are small-signal at the CTLE output, so the model does not follow the
-CTLE's compression at powers far above the lane drive.
+A pulse run at one power stands for powers within 0.5 dB of it, and the code sweep scales one
+run's pulse over codes whose swing differs by up to a factor of 2.3. The superposed pulses follow
+an isolated bit exactly and overstate long runs where the chain compresses. The LA's own limiting
+is left out of the error count, so its shorter memory after a limited run is not credited.
 
 ## Plots
 
-`scripts/plot_model.py` draws the noiseless eye and the -17 dBm bathtub from a run folder.
-`doc/model_eye_slow.png` and `doc/model_bathtub_slow.png` are from
-`signoff sim signoff/lane.toml model --corner slow` at the commit that added them. That run
-had no training harness, so its bathtub is at the code nearest M_opt and its title says so.
+`make plots` runs the model bench at every corner and the lane at slow, and draws from them the
+noiseless eye and the -17 dBm bathtub at slow (`scripts/plot_model.py`), the sensitivity against
+bias code at each corner with the searched and best codes marked (`scripts/plot_sweep.py`) and
+the noise at the slicer by block at slow (`scripts/plot_noise.py`). Each title names the commit.
