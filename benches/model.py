@@ -4,6 +4,7 @@
 import argparse
 import importlib.util
 import json
+import math
 import os
 import resource
 import sys
@@ -13,7 +14,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from model import apd, corner, lpf  # noqa: E402
+from model import apd, ber, corner, lpf  # noqa: E402
 from rxlane import blocks  # noqa: E402
 
 SEEDS = range(1, 21)
@@ -115,6 +116,7 @@ class RatedRuns:
         self.ctle_code = ctle_code
         self.limiter, _ = corner.amplifier(parameters)
         self.runs = {}
+        self.clamped = []
 
     def pulse(self, power_dbm, code):
         key = (round(power_dbm, 2), int(code))
@@ -132,14 +134,31 @@ class RatedRuns:
     def link(self, power_dbm, code):
         return corner.rated_link(self.parameters, self.pulse(power_dbm, code), code, limiter=self.limiter)
 
+    def highest_power_dbm(self, code):
+        """Highest average power whose photocurrent at the code lies in the sink's measured range."""
+        sink_a = max(self.parameters["dcoc_transfer"]["sink_ua"]) * 1e-6
+        power = 10.0 * math.log10(sink_a / (apd.RESPONSIVITY * apd.gain(code)) / 1e-3)
+        return math.floor(power * 100.0) / 100.0
+
     def sensitivity(self, code, start_dbm):
-        """Power of a pulse run at the code whose own sensitivity lies within RATED_TOLERANCE_DB of it."""
-        power = round(start_dbm, 2)
+        """Power of a pulse run at the code whose own sensitivity lies within RATED_TOLERANCE_DB of it.
+
+        A sensitivity above the highest power that the sink can take stands on the pulse run at that
+        power, and the run says so.
+        """
+        top = self.highest_power_dbm(code)
+        power = min(round(start_dbm, 2), top)
         for _ in range(RATED_RUNS):
-            found = self.link(power, code).sensitivity_dbm()
+            found = corner.sensitivity_or_top(self.link(power, code))
             if abs(found - power) <= RATED_TOLERANCE_DB:
                 return power
-            power = round(found, 2)
+            if found > top and power == top:
+                print(f"model: the sensitivity at code {code} lies above {top:.2f} dBm, the highest power whose "
+                      f"average photocurrent the sink's measured range takes, so it stands on the pulse run there",
+                      flush=True)
+                self.clamped.append(code)
+                return power
+            power = min(round(found, 2), top)
         raise RuntimeError(f"no pulse run within {RATED_TOLERANCE_DB} dB of its own sensitivity "
                            f"at code {code} in {RATED_RUNS} runs")
 
@@ -264,7 +283,10 @@ def main():
 
     # Take the sensitivity at the worst seed's code from a pulse at its own levels
     power = rated.sensitivity(searched, guess)
-    sensitivity = rated.link(power, searched).sensitivity_dbm()
+    sensitivity = corner.sensitivity_or_top(rated.link(power, searched))
+    if sensitivity >= ber.POWER_RANGE_DBM[1]:
+        print(f"model: the estimated BER stays above 1e-12 up to {ber.POWER_RANGE_DBM[1]:g} dBm, so the "
+              f"sensitivity is printed as that top of the searched range", flush=True)
     noise, _ = corner.slicer_noise(parameters, ctle_code)
     print(f"model: {corner.PATTERN_BITS}-bit PRBS7 pattern, Gaussian tails per bit, estimates with "
           f"{noise * 1e6:.3g} uA rms input-referred noise at the slicer, shot noise at M = {apd.gain(searched):.3g}, "
@@ -284,6 +306,7 @@ def main():
     report("searched_code", searched)
     report("sensitivity_dbm", sensitivity)
     report("sensitivity_run_dbm", power)
+    report("sensitivity_run_clamped", int(searched in rated.clamped))
     report("margin_code_lowest", margin_codes[0])
     report("margin_code_highest", margin_codes[-1])
     report("timing_margin_ui", margins[margin_code])

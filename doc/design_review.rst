@@ -240,8 +240,16 @@ faults between the parts.
        code, because the search is set for the front end's noise while the error rate follows the whole
        chain's noise at the slicer.
      - Misses up to 1 dB of sensitivity
-     - Pending: M_opt as the code of best modelled sensitivity, with the limit set for it.
-     - Pending (``model_mopt_noise`` in ``signoff/pending``).
+     - The noise at the slicer is measured by block at each CTLE code, and the model takes it at the
+       trained code. The bench sweeps codes 230 to 255 for the code of best sensitivity, and LIMIT is 30
+       from the datasheet's rule for the noise at the slicer, held below the rule's 46 to 59 so that a
+       limit stays in the code range down to about -23 dBm. The TIA's 17 fins and 530 Ω lowered the noise
+       by 6 %; a pole after the CTLE was taken back. M_opt stays at codes 254.2 to 255.0
+       (``model_mopt_range`` in ``signoff/pending``).
+     - ``model`` in the sign-off run of commit aa23fd0: best code 255 at every corner, the worst seed at
+       254, ``search_code_error`` 1, sensitivity -23.34, -23.18 and -22.72 dBm at the searched code, and
+       the noise table by block of the datasheet (Model figures). Logic cases 1 to 3 and 19 judge the stop
+       against the M_opt of the noise at the slicer.
    * - S2
      - ``rx_sar`` summed four codes of 127 and 5 in 9 bits, so a reading above the string's top tap wrapped
        to 1, and the search waited with more current to sink than the sink's range, locked with no flag.
@@ -265,8 +273,13 @@ faults between the parts.
      - The timing margin at -17 dBm scales a 5 µA pulse to six times the largest drive of any transistor
        run.
      - The figure has no support at its own amplitude
-     - Pending: pulses from large-signal runs at the rated powers and their searched codes.
-     - Pending (``review_rated_pulses`` in ``signoff/pending``).
+     - The model bench runs the search again at -17 dBm, and takes the timing margin on CTLE pulses run
+       at the -17 dBm levels (105 to 490 µA at the pad) at the lowest and highest codes found there, and
+       the sensitivity on a pulse run within 0.5 dB of its own result. The ``lane_margin`` bench runs the
+       transistor lane at the -17 dBm levels at the code that the search finds there.
+     - ``model`` in the sign-off run of commit aa23fd0: 0.688, 0.625 and 0.672 UI at codes 252 to 253,
+       with the CTLE peak within 6 % of its small-signal peak; ``lane_margin`` at every corner in the
+       same run (Datasheet, Lane at -17 dBm).
    * - S5
      - The CTLE step counted errors whether or not the checker was locked, so with the checker off or on a
        pattern it did not follow every count saturated, the tie kept the written code and training ended

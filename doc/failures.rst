@@ -2271,6 +2271,17 @@ carries almost no noise while the noise at the LA input can still flip it. Error
 at the LA input, after its pole and delay, which gives -22.66 dBm on the same run (pulse runs at
 -22.37 and -17 dBm, typical, corner parameters of commit 74793bd).
 
+Sensitivity beyond the sink's range
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The planted CTLE fault (``ctle_zero_capacitor_decade``) was not caught in the sign-off run of commit
+aa23fd0: its small-signal sensitivity of -14.65 dBm led the pulse runs to -3.19 dBm, whose 8.9 mA average
+the bench loop could not sink, and the model bench stopped with an error in place of a failing figure. A
+pulse run now goes no higher than the power whose average photocurrent at the code lies within the
+``dcoc`` transfer's measured range, a sensitivity above it stands on the run there and says so, and a BER
+that stays above 1e-12 up to 0 dBm prints 0 dBm, the top of the searched range. With the fault applied the
+bench then printed 0 dBm at typical (``model`` bench, commit aa23fd0 with the fix, run alone).
+
 Search limit rule above the code range
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 

@@ -14,6 +14,10 @@ POWER_RANGE_DBM = (-40.0, 0.0)
 _erfc = numpy.frompyfunc(math.erfc, 1, 1)
 
 
+class NoSensitivity(ValueError):
+    """The BER stays above the target up to the top of the power range."""
+
+
 def tail(x):
     """Gaussian tail probability Q(x)."""
     return 0.5 * numpy.asarray(_erfc(numpy.asarray(x, dtype=float) / math.sqrt(2.0)), dtype=float)
@@ -122,7 +126,7 @@ class Link:
         """Average power at which the best phase reaches the target BER."""
         low, high = power_range_dbm
         if self.best_ber(apd.dbm_to_watts(high)) > target:
-            raise ValueError(f"BER stays above {target:g} up to {high} dBm")
+            raise NoSensitivity(f"BER stays above {target:g} up to {high} dBm")
         if self.best_ber(apd.dbm_to_watts(low)) <= target:
             raise ValueError(f"BER is below {target:g} already at {low} dBm")
         for _ in range(40):
@@ -247,7 +251,7 @@ class RatedLink:
         """Average power at which the best phase reaches the target BER."""
         low, high = power_range_dbm
         if self.best_ber(apd.dbm_to_watts(high)) > target:
-            raise ValueError(f"BER stays above {target:g} up to {high} dBm")
+            raise NoSensitivity(f"BER stays above {target:g} up to {high} dBm")
         if self.best_ber(apd.dbm_to_watts(low)) <= target:
             raise ValueError(f"BER is below {target:g} already at {low} dBm")
         for _ in range(40):

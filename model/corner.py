@@ -245,12 +245,20 @@ def rated_link(parameters, rated, code, breakdown=apd.BREAKDOWN_V, limiter=None)
                          offset_v=threshold_offset_mv(parameters) * 1e-3)
 
 
+def sensitivity_or_top(link):
+    """Sensitivity of a link, or the top of the power range where the BER stays above the target there."""
+    try:
+        return link.sensitivity_dbm()
+    except ber.NoSensitivity:
+        return ber.POWER_RANGE_DBM[1]
+
+
 def code_sweep(parameters, rated, codes, breakdown=apd.BREAKDOWN_V):
     """Sensitivity at each bias code on one rated pulse, and the code of the lowest.
 
     Of equal sensitivities the lower code is taken, because it has the smaller shot noise.
     """
     limiter, _ = amplifier(parameters)
-    sensitivities = [rated_link(parameters, rated, code, breakdown, limiter).sensitivity_dbm() for code in codes]
+    sensitivities = [sensitivity_or_top(rated_link(parameters, rated, code, breakdown, limiter)) for code in codes]
     best = min(range(len(codes)), key=lambda index: (sensitivities[index], codes[index]))
     return list(codes), sensitivities, codes[best]

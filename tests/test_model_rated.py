@@ -107,3 +107,11 @@ def test_sweep_moves_up_with_noise():
         bests.append(best)
     # More noise at the slicer puts the optimum at a higher gain
     assert bests[1] > bests[0]
+
+
+def test_no_sensitivity_gives_range_top():
+    # A signal far under the noise never reaches 1e-12 within the power range
+    link = square_link(noise_a=1.0)
+    with pytest.raises(ber.NoSensitivity):
+        link.sensitivity_dbm()
+    assert corner.sensitivity_or_top(link) == ber.POWER_RANGE_DBM[1]

@@ -25,43 +25,46 @@ Python.
 
 Every figure below is from schematic transistors, from the model built on their block runs, or from the
 routed logic (no layout of the analog blocks exists yet). Each comes from the sign-off run of `.ci/run` on a
-clean clone of commit 74793bd, pinned to two CPUs, on 2026-12-22. A bench at a corner is run with
+clean clone of commit aa23fd0, pinned to two CPUs, on 2026-12-22. A bench at a corner is run with
 `signoff sim signoff/lane.toml BENCH --corner CORNER`, and the logic and flow benches, which have no corner,
 with `signoff sim signoff/lane.toml logic` and `make flow`.
 
 | Figure | Typical | Slow | Fast | Limit | Run |
 |---|---|---|---|---|---|
-| PRBS7 bit errors at 16 Gb/s | 0 in 128 bits | 0 in 128 bits (2x wire: 0) | 0 in 128 bits | 0 in at least 127 | sign-off run, 74793bd |
-| Eye width at the slicer input | 0.772 UI | 0.712 UI (2x wire: 0.712 UI) | 0.856 UI | at least 0.55 UI at slow | sign-off run, 74793bd |
-| Eye height at the slicer input, differential | 426.4 mV | 317.5 mV (2x wire: 321.1 mV) | 407.7 mV | at least 60 mV at slow | sign-off run, 74793bd |
-| Model eye height against the transistor eye | 3.56 % | 2.68 % (2x wire: 0.84 %) | 1.53 % | at most 20 % | sign-off run, 74793bd |
-| Energy per bit, every analog block with clock buffers | 0.246 pJ/b | 0.200 pJ/b | 0.314 pJ/b | at most 0.6 pJ/b at typical (stretch) | sign-off run, 74793bd |
-| Energy per bit with the routed logic (vectorless) | 0.362 pJ/b | | | | sign-off run, 74793bd |
-| Peak-to-peak `lpf` at the SAR input | 0.0129 LSB | 0.0022 LSB | 0.0281 LSB | at most 0.1 LSB | sign-off run, 74793bd |
-| CTLE code of the lane run | 11 | 11 | 11 | | sign-off run, 74793bd |
-| Sensitivity at an estimated BER of 1e-12 | -22.37 dBm | -22.24 dBm | -22.79 dBm | at most -20 dBm (-22 stretch) | sign-off run, 74793bd |
-| Timing margin at an estimated BER of 1e-12, -17 dBm | 0.563 UI | 0.438 UI | 0.672 UI | at least 0.25 UI | sign-off run, 74793bd |
-| Searched code from the code nearest M_opt, worst of 20 seeds | 1 | 1 | 2 | at most 2 | sign-off run, 74793bd |
-| Search time at -20 dBm, worst of 20 seeds | 238.3 µs | 238.3 µs | 238.3 µs | at most 500 µs | sign-off run, 74793bd |
-| CTLE code chosen by training on the model, of 20 seeds | 11 (12 seeds) | 11 (12 seeds) | 11 (14 seeds) | | sign-off run, 74793bd |
-| Input noise with the `dcoc` sink, M_opt code at -20 dBm | 1.52 µA, 250.9 | 1.54 µA, 251.0 | 1.57 µA, 251.1 | | sign-off run, 74793bd |
-| Slicer decision noise | 3.73 mV | 4.52 mV | 3.52 mV | | sign-off run, 74793bd |
-| Slicer offset after trim, worst of 2 slicers and 20 seeds | 2.59 mV | 2.49 mV | 3.47 mV | at most 10 mV | sign-off run, 74793bd |
-| Slicer offset before trim, same seeds | 65.6 mV | 68.2 mV | 65.2 mV | (stretch, reported) | sign-off run, 74793bd |
-| `dcoc` integrator offset after and before trim, 20 seeds | 0.95, 18.9 mV | 1.06, 20.2 mV | 1.27, 20.9 mV | (stretch, reported) | sign-off run, 74793bd |
-| Front-end seeds left unbalanced after training, of 20 | 0 | 0 | 0 | 0 | sign-off run, 74793bd |
-| Largest LA offset after training, 5 and 300 µA | 1.28 mV | 2.57 mV | 1.74 mV | at most 10 mV | sign-off run, 74793bd |
-| Lowest `lpf` at 5 µA after training | 4.98 LSB | 5.23 LSB | 4.31 LSB | at least 4 LSB | sign-off run, 74793bd |
-| Zeroed LA output residual with mismatch, worst seed | 0.069 mV | 0.229 mV | 0.045 mV | | sign-off run, 74793bd |
-| SAR comparator offset, worst of 20 seeds | 1.80 LSB | 1.85 LSB | 2.07 LSB (misses) | at most 2 LSB | sign-off run, 74793bd |
-| Front-end input noise to 16 GHz (TIA and S2D) | | 1.33 µA rms | | at most 3.5 µA at slow | sign-off run, 74793bd |
-| LA residual with `zero` asserted and 75 mV of input offset | 0.0036 mV | 0.057 mV | 0.0014 mV | at most 1 mV | sign-off run, 74793bd |
-| Logic bench, failed cases of 26 | 0 | | | 0 | sign-off run, 74793bd |
-| Setup and hold slack of the routed logic, 5 % derate | | 30.4, 54.9 ps (SS Liberty) | 134.0, 19.6 ps (FF Liberty) | at least 0 | sign-off run, 74793bd |
-| Detailed routing violations of the logic | 0 | | | 0 | sign-off run, 74793bd |
+| PRBS7 bit errors at 16 Gb/s | 0 in 128 bits | 0 in 128 bits (2x wire: 0) | 0 in 128 bits | 0 in at least 127 | sign-off run, aa23fd0 |
+| Eye width at the slicer input | 0.972 UI | 0.852 UI (2x wire: 0.772 UI) | 0.896 UI | at least 0.55 UI at slow | sign-off run, aa23fd0 |
+| Eye height at the slicer input, differential | 468.0 mV | 352.4 mV (2x wire: 352.8 mV) | 434.5 mV | at least 60 mV at slow | sign-off run, aa23fd0 |
+| Model eye height against the transistor eye | 2.43 % | 0.47 % (2x wire: 1.27 %) | 0.92 % | at most 20 % | sign-off run, aa23fd0 |
+| Energy per bit, every analog block with clock buffers | 0.250 pJ/b | 0.204 pJ/b | 0.321 pJ/b | at most 0.6 pJ/b at typical (stretch) | sign-off run, aa23fd0 |
+| Energy per bit with the routed logic (vectorless) | 0.365 pJ/b | | | | sign-off run, aa23fd0 |
+| Peak-to-peak `lpf` at the SAR input | 0.0139 LSB | 0.0024 LSB | 0.0296 LSB | at most 0.1 LSB | sign-off run, aa23fd0 |
+| CTLE code of the lane run | 00 | 01 | 10 | | sign-off run, aa23fd0 |
+| Sensitivity at an estimated BER of 1e-12 | -23.34 dBm | -23.18 dBm | -22.72 dBm | at most -20 dBm (-22 stretch) | sign-off run, aa23fd0 |
+| Timing margin at an estimated BER of 1e-12, -17 dBm | 0.688 UI | 0.625 UI | 0.672 UI | at least 0.25 UI | sign-off run, aa23fd0 |
+| Searched code from the code of best sensitivity, worst of 20 seeds | 1 (254 against 255) | 1 (254 against 255) | 1 (254 against 255) | at most 2 | sign-off run, aa23fd0 |
+| Search time at -20 dBm, worst of 20 seeds | 238.3 µs | 238.3 µs | 238.3 µs | at most 500 µs | sign-off run, aa23fd0 |
+| CTLE code chosen by training on the model, of 20 seeds | 01 (11 seeds) | 01 (8 seeds) | 10 (9 seeds) | | sign-off run, aa23fd0 |
+| Noise at the slicer referred to the pad, and its M_opt code at -20 dBm | 4.19 µA, 254.8 | 3.42 µA, 254.2 | 4.60 µA, 255.0 | | sign-off run, aa23fd0 |
+| Slicer decision noise | 3.73 mV | 4.52 mV | 3.52 mV | | sign-off run, aa23fd0 |
+| Slicer offset after trim, worst of 2 slicers and 20 seeds | 2.59 mV | 2.49 mV | 3.47 mV | at most 10 mV | sign-off run, aa23fd0 |
+| Slicer offset before trim, same seeds | 65.6 mV | 68.2 mV | 65.2 mV | (stretch, reported) | sign-off run, aa23fd0 |
+| `dcoc` integrator offset after and before trim, 20 seeds | 0.95, 18.9 mV | 1.06, 20.2 mV | 1.27, 20.9 mV | (stretch, reported) | sign-off run, aa23fd0 |
+| Front-end seeds left unbalanced after training, of 20 | 0 | 0 | 0 | 0 | sign-off run, aa23fd0 |
+| Largest LA offset after training, 5 and 300 µA | 1.28 mV | 2.58 mV | 1.74 mV | at most 10 mV | sign-off run, aa23fd0 |
+| Lowest `lpf` at 5 µA after training | 4.99 LSB | 5.46 LSB | 4.72 LSB | at least 4 LSB | sign-off run, aa23fd0 |
+| Zeroed LA output residual with mismatch, worst seed | 0.069 mV | 0.229 mV | 0.045 mV | | sign-off run, aa23fd0 |
+| SAR comparator offset, worst of 20 seeds | 1.80 LSB | 1.85 LSB | 2.07 LSB (misses) | at most 2 LSB | sign-off run, aa23fd0 |
+| Front-end input noise to 16 GHz (TIA and S2D) | | 1.25 µA rms | | at most 3.5 µA at slow | sign-off run, aa23fd0 |
+| LA residual with `zero` asserted and 75 mV of input offset | 0.0036 mV | 0.057 mV | 0.0014 mV | at most 1 mV | sign-off run, aa23fd0 |
+| Logic bench, failed cases of 26 | 0 | | | 0 | sign-off run, aa23fd0 |
+| Setup and hold slack of the routed logic, 5 % derate | | 20.3, 55.0 ps (SS Liberty) | 134.4, 19.7 ps (FF Liberty) | at least 0 | sign-off run, aa23fd0 |
+| Detailed routing violations of the logic | 0 | | | 0 | sign-off run, aa23fd0 |
+| PRBS7 bit errors at -17 dBm, code searched there | 0 in 128 bits (code 252) | 0 in 128 bits (code 252) | 0 in 128 bits (code 253) | 0 in at least 127 (project row) | sign-off run, aa23fd0 |
+| Eye width and height at -17 dBm | 0.940 UI, 840.2 mV | 0.832 UI, 789.8 mV | 0.940 UI, 851.3 mV | (stretch, reported) | sign-off run, aa23fd0 |
 
-The lane runs at the codes that training found on the model of its own corner, and every corner trained to
-CTLE code 11 in this run. `make wire2x` at commit 8339cff gives the lane at 1x and 2x wire load at every
+The lane runs at the codes that training found on the model of its own corner, CTLE codes 00, 01 and 10 at
+typical, slow and fast in this run, and the `lane_margin` bench runs it at the -17 dBm levels at the bias code
+that the search finds at that power. `make wire2x` at commit 8339cff gives the lane at 1x and 2x wire load at every
 corner and the energy of every block (`doc/wire2x.md`); no eye figure moved by more than 10 % at 2x there. The
 logic bench holds 26 cases, among them one for each repair of the reviews of the second and third landings
 (cases 17 to 26), and all pass. The CTLE step's counts track the model's expected errors at every corner
@@ -73,9 +76,11 @@ datasheet states, and is an estimate rather than a bound. The `sar` row misses i
 stopped the solver at no corner.
 
 Every model rate is an estimate over the 127-bit PRBS7 pattern from Gaussian tails per bit, with the whole
-chain's input noise, shot noise with excess noise at the searched gain, the slicer noise of the table, the
-slicer and `dcoc` residuals after their nominal trims and 0.01 UI rms of jitter, at the CTLE code that most
-seeds chose. The lane compares 128 bits after a 32-bit preamble at each corner, which proves no error rate.
+chain's noise at the slicer at the trained CTLE code, shot noise with excess noise at the searched gain, the
+slicer noise of the table, the slicer and `dcoc` residuals after their nominal trims and 0.01 UI rms of
+jitter, at the CTLE code that most seeds chose, on CTLE pulses run at the levels of the power and code that
+each rate is quoted at. The model's sensitivity is best at code 255, the top of the bias code range, at every
+corner, and the search stops one code below it. The lane compares 128 bits after a 32-bit preamble at each corner, which proves no error rate.
 The lane runs at the codes that training found on the model of its own corner: the lane bench runs the
 model's block runs, then the RTL training in Verilator on them at -20 dBm (seed 1), and then the transistor deck
 at the bias, `dcoc`, front-end, slicer and CTLE codes that it found. The drive is the same 16.7/66.7 µA at
@@ -147,12 +152,12 @@ make test
 `make test` runs the tests of the measurement code and the model, prints the open items of
 `signoff/pending`, and runs `signoff run signoff/lane.toml`. It fails unless sign-off ends with SIGNOFF PASS
 or SIGNOFF OPEN. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in
-`signoff/pending`. The `.ci/run` of a clean clone at commit 74793bd with an empty HOME, pinned to two CPUs
-(`taskset -c 0,1 env NUM_CORES=2 bash .ci/run`), ended SIGNOFF OPEN. It met 24 of its 25 specification items,
-with `sar_offset` pending, and caught all four faults. It took 51 minutes and 100 CPU minutes (user and
-system), within CI's 120 minutes on a machine of two cores. The flow bench took 1384 CPU s, the four lane
-jobs 1329 s and the faults 621 s of wall time after the rows (design failures, "Sign-off run on two cores").
-The time of this commit on 8 cores was not measured.
+`signoff/pending`. The `.ci/run` of a clean clone at commit aa23fd0 with an empty HOME, pinned to two CPUs
+(`taskset -c 0,1 env NUM_CORES=2 bash .ci/run`), met 26 of its 27 specification items, with `sar_offset`
+pending, and took 70 minutes and 137 CPU minutes (user and system), within CI's 120 minutes on a machine of two
+cores. It caught three of its four faults: the model bench stopped with an error on the CTLE fault, which the
+next commit repairs (design failures, Sensitivity beyond the sink's range), and the model bench then printed
+0 dBm at typical and fast with the fault applied.
 
 Sign-off's fault check applies each patch of `tests/faults/` to a copy of the project and runs the row that it
 names, which must then fail:

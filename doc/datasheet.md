@@ -201,6 +201,34 @@ The eye at slow is in `eye_slow.png`, made by `python3 scripts/plot_eye.py RUN d
 slow run folder of the sign-off run at commit 9def115, and the model's eye at slow in `model_eye_slow.png`.
 The eye is limited by the LA, so its height at each corner is close to the LA's limited swing.
 
+In the sign-off run of commit aa23fd0, with the TIA's 17 fins and 530 Ω and with training on each CTLE code's
+own noise, the lane trained at bias code 254 to CTLE codes 00, 01 and 10 and gave 0.972 UI and 468.0 mV at
+typical, 0.852 UI and 352.4 mV at slow (2x wire: 0.772 UI and 352.8 mV) and 0.896 UI and 434.5 mV at fast, with
+no bit errors, 0.250, 0.204 and 0.321 pJ/b, and model eye errors of 2.43, 0.47 and 0.92 %.
+
+### Lane at -17 dBm
+
+The `lane_margin` bench (`make lane17 CORNER=...`) runs the training and the search at -17 dBm on the
+model (seed 1) and drives the lane with the photocurrents of -17 dBm at the code found there, at 6 dB
+extinction. The table is from the sign-off run of a clean clone at commit aa23fd0.
+
+| Figure | Typical | Slow | Fast |
+|---|---|---|---|
+| Bias code searched at -17 dBm, and M | 252, 32.7 | 252, 32.7 | 253, 38.4 |
+| Zero and one photocurrents at the pad | 104.9, 417.4 µA | 104.9, 417.4 µA | 123.1, 490.1 µA |
+| CTLE code | 01 | 10 | 00 |
+| Bit errors in bits compared | 0 in 128 | 0 in 128 | 0 in 128 |
+| Eye width and height at the slicer input | 0.940 UI, 840.2 mV | 0.832 UI, 789.8 mV | 0.940 UI, 851.3 mV |
+| Model eye height and its error against the lane | 833.7 mV, 0.78 % | 797.6 mV, 0.99 % | 842.7 mV, 1.01 % |
+| Peak-to-peak `lpf` over the compared bits | 0.039 LSB | 0.007 LSB | 0.095 LSB |
+| Energy per bit | 0.252 pJ/b | 0.204 pJ/b | 0.324 pJ/b |
+| CPU time of the run | 322 s | 317 s | 390 s |
+
+The LA limits at these levels, so the eye height is the LA's limited swing. The bench fails when the
+`dcoc` sink is more than 2 % from the photocurrent and the front-end trim's offset at the operating point,
+at the start of the transient or over the compared bits, or when the LA output's mean over the compared
+bits is more than 10 % of its magnitude.
+
 ## Power
 
 The table gives the energy of every block at the corner's wire load from the same `make wire2x` runs
@@ -246,57 +274,79 @@ reached every flip-flop through its asynchronous clear and gave 6.72 mW (commit 
 
 ## Model figures
 
-From `signoff sim signoff/lane.toml model --corner CORNER` at commit fcba9f0. Every rate
-is an estimate over the 127-bit PRBS7 pattern from Gaussian tails per bit, with the chain's input noise,
-shot noise with excess noise at the searched gain, the slicer noise measured in the block runs, the nominal
-trim residuals and 0.01 UI rms of jitter. The search and CTLE figures come from the RTL training on the
-model over 20 noise seeds at -20 dBm, and the rates are taken at the CTLE code that most seeds chose.
-The table predates the TIA's 17 fins and 530 Ω feedback. At commit 47fb1da the model bench gives
--22.51, -22.34 and -22.92 dBm of sensitivity and 4.19, 3.41 and 4.07 µA of chain input noise at typical,
-slow and fast (design failures, Model).
+From the model bench in the sign-off run of a clean clone at commit aa23fd0. Every rate is an estimate
+over the 127-bit PRBS7 pattern from Gaussian tails per bit, with the whole chain's noise at the slicer at
+the trained CTLE code, shot noise with excess noise at the searched gain, the slicer noise measured in the
+block runs, the nominal trim residuals and 0.01 UI rms of jitter, on CTLE pulses run at the levels of the
+power and code that each figure is quoted at (`doc/model.md`). The search and CTLE figures come from the
+RTL training on the model over 20 noise seeds, and the rates are taken at the CTLE code that most seeds
+chose.
 
 | Figure | Typical | Slow | Fast | Limit |
 |---|---|---|---|---|
-| Input noise to 16 GHz, TIA, S2D and the `dcoc` sink at its -20 dBm current (113 to 115 µA) | 1.52 µA | 1.54 µA | 1.57 µA | |
-| Input noise of the whole chain at the slicer, referred to the pad | 4.44 µA | 3.64 µA | 4.32 µA | |
-| Chain gain, pad to slicer input | 10.56 kΩ | 8.31 kΩ | 9.09 kΩ | |
+| Input noise to 16 GHz, TIA, S2D and the `dcoc` sink at its -20 dBm current | 1.44 µA | 1.45 µA | 1.49 µA | |
+| Noise at the slicer input, trained CTLE code | 48.2 mV | 31.0 mV | 46.2 mV | |
+| The same referred to the pad through the chain's midband gain | 4.19 µA | 3.42 µA | 4.60 µA | |
+| Chain gain, pad to slicer input, code 01 | 11.52 kΩ | 9.10 kΩ | 9.91 kΩ | |
 | Slicer decision noise | 3.73 mV | 4.52 mV | 3.52 mV | |
-| SAR comparator threshold and noise, no mismatch | +0.009, 0.75 mV | +0.014, 1.27 mV | -0.007, 0.75 mV | |
-| Code of M_opt at -20 dBm | 250.9 | 251.0 | 251.1 | |
-| Searched code of the worst seed | 252 | 252 | 253 | |
-| Searched code from the code nearest M_opt | 1 | 1 | 2 | at most 2 |
-| Search time, worst seed | 235.1 µs | 235.1 µs | 238.3 µs | at most 500 µs |
-| Sensitivity at an estimated 1e-12 | -22.37 dBm | -22.24 dBm | -22.79 dBm | at most -20 dBm (-22 stretch) |
-| Timing margin at -17 dBm and an estimated 1e-12 | 0.563 UI | 0.438 UI | 0.672 UI | at least 0.25 UI |
-| Noiseless eye height at the slicer input, trained code | 441.6 mV | 326.0 mV | 413.9 mV | |
-| CPU time of the run, block runs | 674 s, 240 s | 650 s, 222 s | 708 s, 280 s | |
+| CTLE code most seeds chose | 01 (11 of 20) | 01 (8 of 20) | 10 (9 of 20) | |
+| Code of M_opt at -20 dBm, front end's noise | 250.6 | 250.7 | 250.8 | |
+| Code of M_opt at -20 dBm, noise at the slicer | 254.8 | 254.2 | 255.0 | |
+| Code of best sensitivity (sweep of codes 230 to 255) | 255 (-23.46 dBm) | 255 (-23.19 dBm) | 255 (-22.85 dBm) | |
+| Searched code of the worst seed at -20 dBm | 254 | 254 | 254 | |
+| Searched code from the code of best sensitivity | 1 | 1 | 1 | at most 2 |
+| Search time, worst seed | 238.3 µs | 238.3 µs | 238.3 µs | at most 500 µs |
+| Sensitivity at an estimated 1e-12, searched code | -23.34 dBm | -23.18 dBm | -22.72 dBm | at most -20 dBm (-22 stretch) |
+| Power of the pulse run for the sensitivity | -23.43 dBm | -23.27 dBm | -23.02 dBm | |
+| Codes searched at -17 dBm, lowest and highest | 252, 252 | 252, 252 | 252, 253 | |
+| Timing margin at -17 dBm and an estimated 1e-12 | 0.688 UI | 0.625 UI | 0.672 UI | at least 0.25 UI |
+| The same two on the small-signal pulse scaled to the power | -22.81 dBm, 0.625 UI | -22.66 dBm, 0.516 UI | -23.02 dBm, 0.688 UI | |
+| CTLE peak at the -17 dBm levels against the small-signal pulse's | 1.053 | 1.069 | 0.964, 0.944 | |
+| Noiseless eye height at the slicer input, trained code, 50 µA drive | 462.5 mV | 350.7 mV | 438.5 mV | |
+
+The sensitivity improves up to the top of the bias code range at every corner, because with the
+CTLE's boost the noise at the slicer is two to three times the front end's own, which puts M_opt at
+codes 254.2 to 255.0. The search limit of 30 stops one code below the best code (Search limit). At the
+-17 dBm levels the pad carries 105 to 417 µA at code 252 and 123 to 490 µA at code 253, and the CTLE's
+pulse peak there stays within 6 % of its small-signal peak, so the front end and CTLE hardly compress
+at the power the timing margin is rated at. `doc/sensitivity_codes.png` plots the sweep at each corner.
+
+### Noise at the slicer by block
+
+Each block's share of the noise power at the slicer input at the trained CTLE code and the -20 dBm
+operating current, from the `noise_blocks` deck of the same runs. The boost share is the part of the
+power that the CTLE's boost of the front end's noise adds over the front end's noise at the chain's
+midband gain. `doc/noise_blocks_slow.png` shows the slow column referred to the pad.
+
+| Block | Typical | Slow | Fast |
+|---|---|---|---|
+| TIA | 39.2 mV, 65.9 % | 25.1 mV, 65.7 % | 34.9 mV, 56.9 % |
+| S2D | 19.0 mV, 15.5 % | 13.4 mV, 18.7 % | 20.3 mV, 19.4 % |
+| `dcoc` sink | 16.0 mV, 11.0 % | 8.4 mV, 7.3 % | 17.3 mV, 14.0 % |
+| CTLE | 12.4 mV, 6.6 % | 8.0 mV, 6.7 % | 13.7 mV, 8.8 % |
+| LA | 4.6 mV, 0.9 % | 4.0 mV, 1.7 % | 4.7 mV, 1.1 % |
+| Bias and replica TIA | 0.3 mV, under 0.01 % | 0.2 mV, under 0.01 % | 0.4 mV, under 0.01 % |
+| Total | 48.2 mV | 31.0 mV | 46.2 mV |
+| Boost share | 80.7 % | 73.7 % | 80.0 % |
+
+The TIA's noise dominates because the CTLE lifts it where the TIA's input-referred current noise rises
+with frequency. A pole near 12 GHz after the CTLE lowered the noise by 17 % but cost more in the pulse,
+and the TIA's 17 fins and 530 Ω feedback, which are kept, lowered it by 6 % (Design failures, Model).
 
 The CTLE step's figures at each code are below. The errors are the mean over the 20 seeds of slicer A's
 errors that the step counted over its two counts of 512 words, 16 trims above and below the trained trim, at
-the bias where the step compares. The eye is the model's noiseless eye at the searched bias.
+the bias where the step compares. The eye is the model's noiseless eye at the lane's drive.
 
 | CTLE code | Figure | Typical | Slow | Fast |
 |---|---|---|---|---|
-| 00 | Boost at 8 GHz, errors, eye | 8.34 dB, 116.2, 429.1 mV | 5.73 dB, 105.5, 322.9 mV | 6.78 dB, 137.4, 385.4 mV |
-| 01 | Boost at 8 GHz, errors, eye | 10.11 dB, 44.9, 434.8 mV | 6.51 dB, 39.4, 329.8 mV | 9.26 dB, 53.6, 407.5 mV |
-| 10 | Boost at 8 GHz, errors, eye | 11.25 dB, 31.4, 437.0 mV | 7.04 dB, 26.9, 327.9 mV | 10.99 dB, 29.1, 409.3 mV |
-| 11 | Boost at 8 GHz, errors, eye | 11.89 dB, 23.1, 441.6 mV | 7.32 dB, 21.4, 326.0 mV | 12.08 dB, 20.7, 413.9 mV |
-| | Code most seeds chose | 11 (12 of 20) | 11 (15 of 20) | 11 (15 of 20) |
-| | Code with the highest eye | 11 | 01 | 11 |
-| | Eye of the chosen code below the highest | 0 % | 1.17 % | 0 % |
+| 00 | Boost at 8 GHz, errors, eye | 8.29 dB, 60.7, 456.6 mV | 5.67 dB, 84.4, 343.9 mV | 6.74 dB, 83.0, 411.8 mV |
+| 01 | Boost at 8 GHz, errors, eye | 10.06 dB, 40.4, 462.5 mV | 6.44 dB, 46.8, 350.7 mV | 9.22 dB, 63.2, 436.4 mV |
+| 10 | Boost at 8 GHz, errors, eye | 11.21 dB, 42.2, 464.7 mV | 6.97 dB, 42.6, 349.8 mV | 10.94 dB, 58.1, 438.5 mV |
+| 11 | Boost at 8 GHz, errors, eye | 11.84 dB, 44.7, 469.1 mV | 7.26 dB, 45.2, 346.6 mV | 12.04 dB, 65.2, 443.5 mV |
 
-The mean counts fall with the boost at every corner, and the counts of codes 10 and 11 lie within about
-twice the root of their sum of each other, so seeds still split between them; the lane bench trains on the
-first seed, which chose 10 at typical. The model's noise at the slicer is taken from the noise run at code
-01 for every code, and its pulses at the other codes from the AC ratio of each code to 01, so the step on
-the model leans toward the most boost. In the transistor lane the trained code is not always the one with
-the widest eye (Lane figures).
-
-The lane model now reads and drives the logic on the falling 2 GHz edge (design failures, Training reads at
-the clock edge), and the training runs in Verilator. The model bench at commit b8fde23 (typical) and 31a7d0a
-(slow and fast) gave the sensitivity, timing margin and searched codes of the table, a search time of 238.3
-µs at every corner, mean counts at codes 00 to 11 of 129.9, 54.2, 32.4 and 25.6 at typical, 111.2, 49.0,
-31.5 and 27.4 at slow and 148.1, 54.9, 29.7 and 19.2 at fast, and code 11 on 12, 12 and 14 of the 20 seeds.
+With each code's own noise at the slicer the counts no longer fall with the boost, and the codes 01 to
+11 lie within about twice the root of their sums of each other, so seeds split among them. The pulses at
+codes other than 01 still come from the 01 runs through the AC ratio of each code.
 
 ## Mismatch benches
 
