@@ -113,9 +113,10 @@ table gives it at -20 dBm from the corner parameters of the model bench's runs a
 | Slow | 6.7 | 20.8 | 38.2 | 47.4 | 56.6 | 65.5 |
 | Fast | 5.8 | 17.8 | 32.6 | 40.7 | 49.0 | 57.6 |
 
-With the lane's noise at the slicer at CTLE code 01, which training chooses at every corner (4.19, 3.42
-and 4.08 µA at typical, slow and fast), the rule gives 55.0, 45.8 and 50.3, at M_opt codes 254.8, 254.2
-and 254.7. Near the top of the code range one code moves the gain by 15 to 25 %, and the second difference
+With the lane's noise at the slicer at the CTLE code that training chooses (01 at typical and slow with
+4.19 and 3.42 µA, 10 at fast with 4.60 µA), the rule gives 55.0 and 45.8 at M_opt codes 254.8 and 254.2,
+and at fast M_opt lies at code 255.0, where the second difference is 59.3 (model bench, sign-off run of
+commit aa23fd0). Near the top of the code range one code moves the gain by 15 to 25 %, and the second difference
 at codes 253, 254 and 255 is 24.9, 38.0 and 62.4 at typical, 27.7, 42.1 and 67.2 at slow and 23.7, 36.1 and
 59.3 at fast. A limit of 45 or more would stop the climb at code 255, but the second difference falls with
 the optical power, so it would leave no limit within the code range below about -21.5 dBm, where the search
