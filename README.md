@@ -157,7 +157,9 @@ or SIGNOFF OPEN. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every 
 pending, and took 70 minutes and 137 CPU minutes (user and system), within CI's 120 minutes on a machine of two
 cores. It caught three of its four faults: the model bench stopped with an error on the CTLE fault, which the
 next commit repairs (design failures, Sensitivity beyond the sink's range), and the model bench then printed
-0 dBm at typical and fast with the fault applied.
+0 dBm at typical and fast with the fault applied. The `.ci/run` of a clean clone at commit 50e6064, which holds that repair, with an
+empty HOME on 8 cores ended SIGNOFF OPEN with the same 26 of 27 items and all four faults caught, in 24 minutes
+and 149 CPU minutes.
 
 Sign-off's fault check applies each patch of `tests/faults/` to a copy of the project and runs the row that it
 names, which must then fail:
