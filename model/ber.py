@@ -51,7 +51,61 @@ def optical_levels(average_w, extinction_db=EXTINCTION_DB):
     return 2.0 * average_w * ratio / (ratio + 1.0), 2.0 * average_w / (ratio + 1.0)
 
 
-class Link:
+class _Rates:
+    """Worst-sign BER, sensitivity and bathtub of a link whose ber() and eye_centre() are its own."""
+
+    def worst_ber(self, average_w, delay_steps):
+        """BER at each delay with the threshold offset of the worse sign."""
+        return numpy.maximum(self.ber(average_w, delay_steps, 1.0),
+                             self.ber(average_w, delay_steps, -1.0))
+
+    def search_delays(self, average_w):
+        """Delays from one UI before to one UI after the noiseless eye centre."""
+        spu = self.pulse.samples_per_ui
+        return self.eye_centre(average_w) + numpy.arange(-spu, spu + 1)
+
+    def best_ber(self, average_w):
+        return float(self.worst_ber(average_w, self.search_delays(average_w)).min())
+
+    def sensitivity_dbm(self, target=TARGET_BER, power_range_dbm=POWER_RANGE_DBM):
+        """Average power at which the best phase reaches the target BER."""
+        low, high = power_range_dbm
+        if self.best_ber(apd.dbm_to_watts(high)) > target:
+            raise NoSensitivity(f"BER stays above {target:g} up to {high} dBm")
+        if self.best_ber(apd.dbm_to_watts(low)) <= target:
+            raise ValueError(f"BER is below {target:g} already at {low} dBm")
+        for _ in range(40):
+            middle = 0.5 * (low + high)
+            if self.best_ber(apd.dbm_to_watts(middle)) > target:
+                low = middle
+            else:
+                high = middle
+        return high
+
+    def bathtub(self, average_w):
+        """Delays in UI from the eye centre and the worst-sign BER at each."""
+        delays = self.search_delays(average_w)
+        centre = self.eye_centre(average_w)
+        return (delays - centre) / self.pulse.samples_per_ui, self.worst_ber(average_w, delays)
+
+    def timing_margin_ui(self, average_w, target=TARGET_BER):
+        """Width of the bathtub at the target around its lowest point, in UI."""
+        positions, rates = self.bathtub(average_w)
+        best = int(numpy.argmin(rates))
+        if rates[best] > target:
+            return 0.0
+        low = best
+        while low > 0 and rates[low - 1] <= target:
+            low -= 1
+        high = best
+        while high < rates.size - 1 and rates[high + 1] <= target:
+            high += 1
+        if low == 0 or high == rates.size - 1:
+            raise ValueError("the bathtub is open across the whole search window")
+        return (high - low + 1) / self.pulse.samples_per_ui
+
+
+class Link(_Rates):
     """Input-referred signal, noise and threshold of one lane at one bias.
 
     The pulse is the chain's small-signal response to a one-UI input current
@@ -109,58 +163,12 @@ class Link:
         errors = numpy.where(ones, tail(signal / sigma_one), tail(-signal / sigma_zero))
         return errors.mean(axis=1)
 
-    def worst_ber(self, average_w, delay_steps):
-        """BER at each delay with the threshold offset of the worse sign."""
-        return numpy.maximum(self.ber(average_w, delay_steps, 1.0),
-                             self.ber(average_w, delay_steps, -1.0))
-
-    def search_delays(self):
-        """Delays from one UI before to one UI after the noiseless eye centre."""
-        spu = self.pulse.samples_per_ui
-        return self.centre_index + numpy.arange(-spu, spu + 1)
-
-    def best_ber(self, average_w):
-        return float(self.worst_ber(average_w, self.search_delays()).min())
-
-    def sensitivity_dbm(self, target=TARGET_BER, power_range_dbm=POWER_RANGE_DBM):
-        """Average power at which the best phase reaches the target BER."""
-        low, high = power_range_dbm
-        if self.best_ber(apd.dbm_to_watts(high)) > target:
-            raise NoSensitivity(f"BER stays above {target:g} up to {high} dBm")
-        if self.best_ber(apd.dbm_to_watts(low)) <= target:
-            raise ValueError(f"BER is below {target:g} already at {low} dBm")
-        for _ in range(40):
-            middle = 0.5 * (low + high)
-            if self.best_ber(apd.dbm_to_watts(middle)) > target:
-                low = middle
-            else:
-                high = middle
-        return high
-
-    def bathtub(self, average_w):
-        """Delays in UI from the eye centre and the worst-sign BER at each."""
-        delays = self.search_delays()
-        rates = self.worst_ber(average_w, delays)
-        return (delays - self.centre_index) / self.pulse.samples_per_ui, rates
-
-    def timing_margin_ui(self, average_w, target=TARGET_BER):
-        """Width of the bathtub at the target around its lowest point, in UI."""
-        positions, rates = self.bathtub(average_w)
-        best = int(numpy.argmin(rates))
-        if rates[best] > target:
-            return 0.0
-        low = best
-        while low > 0 and rates[low - 1] <= target:
-            low -= 1
-        high = best
-        while high < rates.size - 1 and rates[high + 1] <= target:
-            high += 1
-        if low == 0 or high == rates.size - 1:
-            raise ValueError("the bathtub is open across the whole search window")
-        return (high - low + 1) / self.pulse.samples_per_ui
+    def eye_centre(self, average_w):
+        """Delay of the widest noiseless opening, in grid steps, the same at every power."""
+        return self.centre_index
 
 
-class RatedLink:
+class RatedLink(_Rates):
     """Signal and noise at the LA input of a lane, on a CTLE pulse run at a rated power's levels.
 
     The CTLE output pulse, in volts per ampere of photocurrent swing, comes from a transistor run
@@ -186,8 +194,8 @@ class RatedLink:
         self.multiplication = multiplication
         self.ctle_gain_ohm = ctle_gain_ohm
         self.input_noise_a = input_noise_a
-        self.slicer_noise_v = slicer_noise_v / la_gain
-        self.offset_v = offset_v / la_gain
+        self.slicer_noise_in_v = slicer_noise_v / la_gain
+        self.offset_in_v = offset_v / la_gain
         self.jitter_ui = jitter_ui
         self.extinction_db = extinction_db
         self.unit_wave = pulse.pattern_wave(ctle_pulse.values, self.bits, ctle_pulse.samples_per_ui)
@@ -216,14 +224,14 @@ class RatedLink:
         power_one, power_zero = optical_levels(average_w, self.extinction_db)
         delay_steps = numpy.atleast_1d(numpy.asarray(delay_steps, dtype=int))
         wave = self.wave(average_w)
-        signal = self._samples(wave, delay_steps) - offset_sign * self.offset_v
+        signal = self._samples(wave, delay_steps) - offset_sign * self.offset_in_v
 
         # Carry the input and shot noise through the CTLE
         shot_one = shot_noise_variance(apd.RESPONSIVITY * power_one, self.multiplication)
         shot_zero = shot_noise_variance(apd.RESPONSIVITY * power_zero, self.multiplication)
         ones = self.bits == 1
         current = self.input_noise_a ** 2 + numpy.where(ones, shot_one, shot_zero)
-        spread = self.ctle_gain_ohm ** 2 * current[None, :] + self.slicer_noise_v ** 2
+        spread = self.ctle_gain_ohm ** 2 * current[None, :] + self.slicer_noise_in_v ** 2
 
         # Convert jitter to noise through the local slope of each bit
         slope = 0.5 * (self._samples(wave, delay_steps + 1) - self._samples(wave, delay_steps - 1))
@@ -232,54 +240,7 @@ class RatedLink:
         errors = numpy.where(ones, tail(signal / sigma), tail(-signal / sigma))
         return errors.mean(axis=1)
 
-    def worst_ber(self, average_w, delay_steps):
-        return numpy.maximum(self.ber(average_w, delay_steps, 1.0), self.ber(average_w, delay_steps, -1.0))
-
-    def centre_index(self, average_w):
-        """Delay of the widest noiseless opening, in grid steps."""
+    def eye_centre(self, average_w):
+        """Delay of the widest noiseless opening at a power, in grid steps."""
         lowest_one, highest_zero = pulse.eye_opening(self.wave(average_w), self.bits, self.pulse.samples_per_ui)
         return int(numpy.argmax(lowest_one - highest_zero))
-
-    def search_delays(self, average_w):
-        spu = self.pulse.samples_per_ui
-        return self.centre_index(average_w) + numpy.arange(-spu, spu + 1)
-
-    def best_ber(self, average_w):
-        return float(self.worst_ber(average_w, self.search_delays(average_w)).min())
-
-    def sensitivity_dbm(self, target=TARGET_BER, power_range_dbm=POWER_RANGE_DBM):
-        """Average power at which the best phase reaches the target BER."""
-        low, high = power_range_dbm
-        if self.best_ber(apd.dbm_to_watts(high)) > target:
-            raise NoSensitivity(f"BER stays above {target:g} up to {high} dBm")
-        if self.best_ber(apd.dbm_to_watts(low)) <= target:
-            raise ValueError(f"BER is below {target:g} already at {low} dBm")
-        for _ in range(40):
-            middle = 0.5 * (low + high)
-            if self.best_ber(apd.dbm_to_watts(middle)) > target:
-                low = middle
-            else:
-                high = middle
-        return high
-
-    def bathtub(self, average_w):
-        """Delays in UI from the eye centre and the worst-sign BER at each."""
-        delays = self.search_delays(average_w)
-        centre = self.centre_index(average_w)
-        return (delays - centre) / self.pulse.samples_per_ui, self.worst_ber(average_w, delays)
-
-    def timing_margin_ui(self, average_w, target=TARGET_BER):
-        """Width of the bathtub at the target around its lowest point, in UI."""
-        positions, rates = self.bathtub(average_w)
-        best = int(numpy.argmin(rates))
-        if rates[best] > target:
-            return 0.0
-        low = best
-        while low > 0 and rates[low - 1] <= target:
-            low -= 1
-        high = best
-        while high < rates.size - 1 and rates[high + 1] <= target:
-            high += 1
-        if low == 0 or high == rates.size - 1:
-            raise ValueError("the bathtub is open across the whole search window")
-        return (high - low + 1) / self.pulse.samples_per_ui

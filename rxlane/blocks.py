@@ -159,6 +159,17 @@ Cw_pbias pbias 0 {{cwire}}
 """
 
 
+def drive_one_bit(waves):
+    """Control lines that run the pulse transient and write the CTLE and LA outputs."""
+    return ["* Drive one bit",
+            f"tran 1p {PULSE_STOP:.4e} 0 1p",
+            "let ctle_v = v(ctle_p)-v(ctle_n)",
+            "let la_v = v(la_p)-v(la_n)",
+            "set wr_singlescale", "set wr_vecnames", "option numdgt=9",
+            f"wrdata {waves}.dat ctle_v la_v",
+            "quit", ".endc", ".end"]
+
+
 def pulse_deck(header, netlist, load_f, swing, waves, with_transfer):
     lines = ["* Front-end and chain pulse response",
              front_end(header, netlist, load_f, swing, frozen=True),
@@ -195,14 +206,7 @@ def pulse_deck(header, netlist, load_f, swing, waves, with_transfer):
             'echo "s2d_mid_ohm = $&s2d_mid_ohm"',
             'echo "chain_low_ohm = $&chain_low_ohm"',
         ]
-    lines += [
-        "* Drive one bit",
-        f"tran 1p {PULSE_STOP:.4e} 0 1p",
-        "let ctle_v = v(ctle_p)-v(ctle_n)",
-        "let la_v = v(la_p)-v(la_n)",
-        "set wr_singlescale", "set wr_vecnames", "option numdgt=9",
-        f"wrdata {waves}.dat ctle_v la_v",
-        "quit", ".endc", ".end"]
+    lines += drive_one_bit(waves)
     return "\n".join(lines) + "\n"
 
 
@@ -226,14 +230,7 @@ def rated_pulse_deck(header, netlist, load_f, levels, ctle_code, vdd, waves):
              "let ctle_dc_mv = (v(ctle_p)-v(ctle_n))*1e3",
              'echo "sink_op_ua = $&sink_op_ua"',
              'echo "la_dc_mv = $&la_dc_mv"',
-             'echo "ctle_dc_mv = $&ctle_dc_mv"',
-             "* Drive one bit",
-             f"tran 1p {PULSE_STOP:.4e} 0 1p",
-             "let ctle_v = v(ctle_p)-v(ctle_n)",
-             "let la_v = v(la_p)-v(la_n)",
-             "set wr_singlescale", "set wr_vecnames", "option numdgt=9",
-             f"wrdata {waves}.dat ctle_v la_v",
-             "quit", ".endc", ".end"]
+             'echo "ctle_dc_mv = $&ctle_dc_mv"'] + drive_one_bit(waves)
     return "\n".join(lines) + "\n"
 
 

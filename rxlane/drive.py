@@ -5,7 +5,7 @@ import re
 
 import numpy as np
 
-from model import apd, ber
+from model import apd, corner
 from rxlane import wiring
 
 
@@ -19,10 +19,8 @@ def photocurrents(power_dbm, code):
         raise DriveError(f"optical power {power_dbm!r} dBm is not a number")
     if int(code) != code or not 0 <= code <= apd.CODE_MAX:
         raise DriveError(f"bias code {code!r} is outside 0 .. {apd.CODE_MAX}")
-    power_one, power_zero = ber.optical_levels(apd.dbm_to_watts(power_dbm))
-    multiplication = apd.gain(int(code))
-    return (multiplication * apd.RESPONSIVITY * power_one,
-            multiplication * apd.RESPONSIVITY * power_zero)
+    zero, one = corner.levels(power_dbm, int(code))
+    return one, zero
 
 
 def lpf_for_sink(transfer, sink_a):
