@@ -65,6 +65,10 @@ module rx_bias_search (
     // Readings by the low three bits of their code
     logic [SUM_WIDTH-1:0] history [0:7];
 
+    // LIMIT and CEILING as they stood at the start
+    logic [9:0]        limit_held;
+    logic [8:0]        ceiling_held;
+
     logic signed [SUM_WIDTH+2:0] difference;
     logic signed [SUM_WIDTH+2:0] limit_wide;
     logic signed [9:0]  next_code;
@@ -85,10 +89,10 @@ module rx_bias_search (
                       - $signed({2'b00, history[slot_two], 1'b0})
                       + $signed({3'b000, history[slot_four]});
 
-    assign limit_wide    = $signed({2'b00, limit, {SUM_SHIFT{1'b0}}});
+    assign limit_wide    = $signed({2'b00, limit_held, {SUM_SHIFT{1'b0}}});
     assign reaches_limit = difference >= limit_wide;
     assign reaches_half  = (difference <<< 1) >= limit_wide;
-    assign at_ceiling    = history[slot_now] >= {ceiling, {SUM_SHIFT{1'b0}}};
+    assign at_ceiling    = history[slot_now] >= {ceiling_held, {SUM_SHIFT{1'b0}}};
     assign start_wide    = ($signed({2'b00, start_code}) < CODE_FLOOR) ? CODE_FLOOR
                                                                         : $signed({2'b00, start_code});
 
@@ -116,6 +120,8 @@ module rx_bias_search (
             one_code         <= 1'b0;
             climbing         <= 1'b0;
             first_difference <= 1'b0;
+            limit_held       <= 10'd0;
+            ceiling_held     <= 9'd0;
             valid            <= 2'd0;
             wait_count       <= 16'd0;
             extra_waits      <= 2'd0;
@@ -138,6 +144,8 @@ module rx_bias_search (
                 one_code         <= 1'b0;
                 climbing         <= 1'b0;
                 first_difference <= 1'b1;
+                limit_held       <= limit;
+                ceiling_held     <= ceiling;
                 valid            <= 2'd0;
                 wait_count       <= 16'd0;
                 extra_waits      <= FIRST_EXTRA_WAITS;
@@ -196,58 +204,57 @@ module rx_bias_search (
                         default: begin
                             state <= SETTLE;
 
+                            // Restart lower from a ceiling, or from a limit at the start code, met
+                            // before the search has climbed from its start. Near saturation the
+                            // difference falls and turns negative, so a start above the limit can
+                            // show a small difference and only a restart lower finds the limit.
+                            if (first_difference && (at_ceiling || !one_code && valid == 2'd2 && reaches_limit)) begin
+                                if (base - RESTART_DROP >= CODE_FLOOR) begin
+                                    base     <= base - RESTART_DROP;
+                                    code     <= base - RESTART_DROP - 10'sd4;
+                                    valid    <= 2'd0;
+                                    one_code <= 1'b0;
+                                    climbing <= 1'b0;
+
+                                // Wait at the floor, on the code below that read under the ceiling
+                                end else begin
+                                    state        <= WAIT;
+                                    ceiling_stop <= at_ceiling;
+                                    if (at_ceiling && one_code) code <= lower(code, 10'sd1);
+                                    else if (at_ceiling && valid != 2'd0) code <= lower(code, 10'sd2);
+                                end
+
                             // Step down from the ceiling in one-code steps
-                            if (at_ceiling && one_code) begin
+                            end else if (at_ceiling && one_code) begin
                                 state        <= WAIT;
                                 ceiling_stop <= 1'b1;
                                 code         <= lower(code, 10'sd1);
 
                             // Collect start minus 4 and start minus 2
-                            end else if (!one_code && valid != 2'd2 && !at_ceiling) begin
+                            end else if (!one_code && valid != 2'd2) begin
                                 valid <= valid + 2'd1;
                                 code  <= code + 10'sd2;
-
-                            // Restart lower from a first reading at the ceiling or a start code at the limit
-                            end else if (!one_code && (at_ceiling ? valid == 2'd0
-                                                                  : first_difference && reaches_limit)) begin
-                                if (base - RESTART_DROP < CODE_FLOOR) begin
-                                    state        <= WAIT;
-                                    ceiling_stop <= at_ceiling;
-                                end else begin
-                                    base  <= base - RESTART_DROP;
-                                    code  <= base - RESTART_DROP - 10'sd4;
-                                    valid <= 2'd0;
-                                end
-
-                            // Wait at the first code when the ceiling comes at the second. The
-                            // one-code climb would begin three codes down, below code 0 from a
-                            // base of 4, and the first code was read under the ceiling.
-                            end else if (!one_code && at_ceiling && valid == 2'd1) begin
-                                state        <= WAIT;
-                                ceiling_stop <= 1'b1;
-                                code         <= lower(code, 10'sd2);
 
                             // Leave two-code steps at half the limit or at the ceiling.
                             // The code below a two-code step was never read, so the step
                             // down from the ceiling waits for the one-code climb.
                             end else if (!one_code && (at_ceiling || reaches_half)) begin
-                                one_code         <= 1'b1;
-                                first_difference <= 1'b0;
-                                leave_code       <= code;
-                                code             <= lower(code, 10'sd3);
+                                one_code   <= 1'b1;
+                                leave_code <= code;
+                                code       <= lower(code, 10'sd3);
 
                             // Stop at the first code that reaches the limit
                             end else if (climbing && reaches_limit) begin
                                 state <= WAIT;
 
-                            // Park past the top of the range
+                            // Park past the top of the range on the highest code read, which
+                            // read under the ceiling, so the lane keeps its highest usable gain
                             end else if (next_code > 10'sd255) begin
                                 state    <= PARK;
-                                code     <= $signed({2'b00, start_code});
                                 no_limit <= 1'b1;
 
                             end else begin
-                                first_difference <= 1'b0;
+                                if (next_code >= base) first_difference <= 1'b0;
                                 if (one_code && code == leave_code - 10'sd1) climbing <= 1'b1;
                                 code <= next_code;
                             end

@@ -43,10 +43,11 @@ module rx_prbs #(
     always_comb pattern_next = extend(pattern, prbs31);
     always_comb predicted    = extend(reference, prbs31);
 
-    // Generator
+    // Generator. A switch of polynomial can leave the new one's state all zero, its fixed point, so
+    // the generator starts again from all ones in place of a zero word.
     always_ff @(posedge clk) begin
         if (!rst_n) pattern <= 32'hFFFF_FFFF;
-        else if (enable) pattern <= pattern_next;
+        else if (enable) pattern <= pattern_next == 32'd0 ? 32'hFFFF_FFFF : pattern_next;
     end
 
     // Checker

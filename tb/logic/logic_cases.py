@@ -8,7 +8,7 @@ from pathlib import Path
 
 import cocotb
 import numpy
-from cocotb.triggers import ClockCycles, First, ReadOnly, RisingEdge, Timer, ValueChange
+from cocotb.triggers import ClockCycles, FallingEdge, First, ReadOnly, RisingEdge, Timer, ValueChange
 
 HERE = Path(__file__).resolve().parent
 ROOT = HERE.parents[1]
@@ -146,6 +146,16 @@ async def case04_odd_stop(dut):
     assert stop == odd, f"stop code {stop} against the model's odd code {odd}"
 
 
+async def highest_read_below_ceiling(dut, lane):
+    """Highest code that the search read where the model reads under CEILING, or None."""
+    ceiling = await read(dut, CEILING)
+    front = signed(await read(dut, TRIM_FRONT), 7)
+    start = lane.search_start_s or 0.0
+    below = [code for time, code, _ in lane.readings if time >= start
+             and model_reading(lane.parameters, code, lane.power_w, lane.breakdown, front_trim=front) < ceiling]
+    return max(below) if below else None
+
+
 @cocotb.test()
 async def case05_no_limit(dut):
     """V_BR 10.8 V reaches no limit"""
@@ -154,13 +164,13 @@ async def case05_no_limit(dut):
     await train(dut, lane)
     status = flags(await read(dut, STATUS))
     start_code = await read(dut, START_CODE)
-    top = max(c for _, c in lane.codes)
+    top = await highest_read_below_ceiling(dut, lane)
     dut._log.info(f"case 5 V_BR 10.8 V: parked at {status['bias_code']} (start {start_code}), "
-                  f"highest code {top}, no_limit {status['no_limit']}, "
+                  f"highest code read below the ceiling {top}, no_limit {status['no_limit']}, "
                   f"WAIT entered {SEARCH_WAIT in lane.search_states}")
     assert status["no_limit"] == 1
     assert status["timeout_search"] == 0
-    assert status["bias_code"] == start_code
+    assert status["bias_code"] == top
     assert int(dut.logic_top.search.state.value) == SEARCH_PARK
     assert SEARCH_WAIT not in lane.search_states
     assert status["locked"] == 0
@@ -579,7 +589,7 @@ async def forced_step(dut, lane, name, control):
     search = int(dut.logic_top.search.state.value)
     dut._log.info(f"case 19 {name}: bias code {status['bias_code']} (first set {first}), train state "
                   f"{status['train_state']}, locked {status['locked']}, search_wait {status['search_wait']}, "
-                  f"search state {search}")
+                  f"search state {search}, ctle_unmeasured {status['ctle_unmeasured']}")
     return status, first, search
 
 
@@ -609,16 +619,19 @@ async def case19_forced_mode_exit(dut):
     best = optimum(lane, slicer_noise(lane.parameters, await read(dut, CTLE_ZERO)))
     dut._log.info(f"case 19 search again: states {lane.train_states[states:]}, stop code {stop}, "
                   f"bias code {status['bias_code']}, locked {status['locked']}, search_wait {status['search_wait']}, "
-                  f"M_opt code {best:.2f}")
+                  f"M_opt code {best:.2f}, ctle_unmeasured {status['ctle_unmeasured']}")
     assert lane.train_states[states:] == [TRAIN_SEARCH, TRAIN_CTLE, TRAIN_LOCKED]
     assert status["locked"] == 1 and status["search_wait"] == 1 and status["bias_code"] == stop
     assert abs(stop - best) <= 2.0
+    assert status["ctle_unmeasured"] == 1, "the CTLE step with the checker off raised no flag"
 
-    # Enter after lock: the bias moves at once, the lane stays locked and the search stops
+    # Enter after lock: the bias moves at once, the lane stays locked with its unmeasured CTLE code
+    # and flag, and the search stops
     status, _, search = await forced_step(dut, lane, "entered after lock", CONTROL_FORCED)
     assert status["bias_code"] == FORCED_EXIT_CODE
     assert status["train_state"] == TRAIN_LOCKED and status["locked"] == 1
     assert status["search_wait"] == 0 and search == 0, "the search still waits in forced mode"
+    assert status["ctle_unmeasured"] == 1, "entering forced mode after lock cleared the CTLE flag"
 
     # Enter during a search: the search stops and the CTLE step runs at the forced code
     await write(dut, CONTROL, 0)
@@ -963,3 +976,176 @@ async def case26_ceiling_at_second_reading(dut):
     assert status["ceiling_stop"] == 1, "no flag says that the ceiling stopped the search"
     assert 255 not in codes, f"the search stepped below code 0 to bias code 255 ({codes})"
     assert stop < CEILING_STEP_CODE, f"search waits at code {stop}, at or above the ceiling"
+
+
+# Powers and high start codes of the restart case, with the limit that they were found at. At -14 dBm
+# the start code reads at the ceiling, and at -16 dBm it also reaches the limit there.
+HIGH_STARTS = ((-14.0, 249), (-16.0, 252))
+HIGH_START_LIMIT = 6
+
+
+@cocotb.test()
+async def case27_high_start(dut):
+    """LIMIT 6 at -14 and -16 dBm from START_CODE 128 and from a start code at the ceiling"""
+    # Run without SAR noise, which spreads the stop at LIMIT 6 over about four codes, so that both
+    # starts climb on the same readings
+    corner = noiseless(parameters())
+    misses = []
+    for index, (power_dbm, high) in enumerate(HIGH_STARTS):
+        power_w = apd.dbm_to_watts(power_dbm)
+        stops = {}
+        for start in (128, high):
+            lane = Lane(dut, corner, power_dbm=power_dbm, seed=101 + 2 * index + (start != 128))
+            await reset(dut)
+            await train(dut, lane, registers=[(LIMIT, HIGH_START_LIMIT), (START_CODE, start)])
+            status = flags(await read(dut, STATUS))
+            front = signed(await read(dut, TRIM_FRONT), 7)
+            ceiling = await read(dut, CEILING)
+            stops[start] = status["bias_code"]
+
+            def reading(code):
+                return model_reading(corner, code, power_w, front_trim=front)
+
+            first = model_first_limit_code(corner, power_w, HIGH_START_LIMIT, front_trim=front)
+            difference = reading(start) - 2.0 * reading(start - 2) + reading(start - 4)
+            search = [code for time, code in lane.codes if time >= (lane.search_start_s or 0.0)]
+            dut._log.info(f"case 27 {power_dbm:g} dBm from {start}: codes set {search[:6]} ... {search[-4:]}, "
+                          f"stop code {status['bias_code']}, search_wait {status['search_wait']}, ceiling stop "
+                          f"{status['ceiling_stop']}, model reading at the start {reading(start):.0f} (ceiling "
+                          f"{ceiling}), difference there {difference:.1f}, model first code at the limit {first}")
+            assert status["locked"] == 1 and status["search_wait"] == 1, "search did not lock"
+            if start == high:
+                assert reading(start) >= ceiling, f"the model reads {reading(start):.0f} at the start code"
+        if abs(stops[high] - stops[128]) > 1 or first is None or stops[high] > first + 1:
+            misses.append(f"{power_dbm:g} dBm: stop code {stops[high]} from {high} against {stops[128]} from 128 "
+                          f"and the model's {first}")
+    assert not misses, "; ".join(misses)
+
+
+def prbs_word(word, long):
+    """Word after a PRBS7 or PRBS31 word, earliest bit at bit 0, as the generator extends it."""
+    bits = [(word >> i) & 1 for i in range(32)]
+    taps = (28, 31) if long else (6, 7)
+    for _ in range(32):
+        bits.append(bits[-taps[0]] ^ bits[-taps[1]])
+    return sum(bit << i for i, bit in enumerate(bits[32:]))
+
+
+async def pattern_words(dut, count):
+    """The generator's next count words, one a clk_word cycle."""
+    words = []
+    for _ in range(count):
+        await FallingEdge(dut.clk_word)
+        words.append(int(dut.pattern.value))
+    return words
+
+
+@cocotb.test()
+async def case28_prbs_switch_to_zero(dut):
+    """PRBS31 to PRBS7 in the cycle whose next word has bits 31 to 25 at zero"""
+    await reset(dut)
+    await write(dut, CONTROL, CONTROL_PRBS_ENABLE | CONTROL_PRBS31)
+
+    # Write PRBS7 so that it takes effect with that word
+    for cycle in range(4096):
+        await FallingEdge(dut.clk_word)
+        word = int(dut.pattern.value)
+        if prbs_word(word, True) >> 25 == 0:
+            break
+    else:
+        raise AssertionError("no PRBS31 word with bits 31 to 25 at zero in 4096 cycles")
+    switched = prbs_word(word, True)
+    dut.addr.value = CONTROL
+    dut.wdata.value = CONTROL_PRBS_ENABLE
+    dut.we.value = 1
+    await FallingEdge(dut.clk_word)
+    dut.we.value = 0
+    assert int(dut.pattern.value) == switched, "the generator left PRBS31 before the write"
+
+    # Count zero words on PRBS7, then on PRBS31 again
+    words = await pattern_words(dut, 1000)
+    short_zeros = words.count(0)
+    breaks = sum(after != prbs_word(before, False) for before, after in zip(words, words[1:]))
+    await write(dut, CONTROL, CONTROL_PRBS_ENABLE | CONTROL_PRBS31)
+    long_zeros = (await pattern_words(dut, 1000)).count(0)
+    dut._log.info(f"case 28 switch after cycle {cycle} at word {switched:08x}: {short_zeros} zero words of 1000 "
+                  f"on PRBS7 ({breaks} words off the PRBS7 sequence after the first), {long_zeros} of 1000 on "
+                  f"PRBS31 after it")
+    assert short_zeros == 0 and long_zeros == 0, f"{short_zeros} and {long_zeros} zero words"
+    assert breaks == 0, f"{breaks} words off the PRBS7 sequence"
+
+
+# Start code and limits of the live-limit case, and the ceiling written in its second run, below every
+# reading of the one-code climb
+LIVE_START_CODE = 236
+LIVE_WRITTEN_LIMIT = 6
+LIVE_CEILING_DROP = 40
+
+
+@cocotb.test()
+async def case29_limit_written_in_search(dut):
+    """LIMIT 6, then a low CEILING, written as the one-code climb begins at -20 dBm from START_CODE 236"""
+    corner = parameters()
+    power_w = apd.dbm_to_watts(-20.0)
+    misses = []
+    for seed, address in ((111, LIMIT), (112, CEILING)):
+        lane = Lane(dut, corner, power_dbm=-20.0, seed=seed)
+        await reset(dut)
+        limit = await read(dut, LIMIT)
+        await write(dut, START_CODE, LIVE_START_CODE)
+        lane.start()
+        await write(dut, CONTROL, CONTROL_TRAIN)
+
+        # Write as the search steps back for its one-code climb
+        await RisingEdge(dut.logic_top.search.one_code)
+        climb = int(dut.logic_top.search_code.value)
+        front = signed(int(dut.logic_top.reg_trim_front.value), 7)
+        if address == LIMIT:
+            value = LIVE_WRITTEN_LIMIT
+        else:
+            value = int(model_reading(corner, climb, power_w, front_trim=front)) - LIVE_CEILING_DROP
+        await write(dut, address, value)
+        await wait_for_state(dut, (TRAIN_LOCKED, TRAIN_HALTED), 600)
+        status = flags(await read(dut, STATUS))
+        stop = status["bias_code"]
+        first = model_first_limit_code(corner, power_w, limit, front_trim=front)
+        name = "LIMIT" if address == LIMIT else "CEILING"
+        dut._log.info(f"case 29 {name} {value} written at code {climb}: stop code {stop}, model first code at "
+                      f"LIMIT {limit} {first}, search_wait {status['search_wait']}, ceiling stop "
+                      f"{status['ceiling_stop']}, locked {status['locked']}")
+        if status["locked"] != 1 or status["search_wait"] != 1:
+            misses.append(f"{name}: search did not lock")
+        if first is None or abs(stop - first) > 1 or status["ceiling_stop"] != 0:
+            misses.append(f"{name} {value} written at code {climb}: stop code {stop} against {first} at LIMIT "
+                          f"{limit}, ceiling stop {status['ceiling_stop']}")
+    assert not misses, "; ".join(misses)
+
+
+# Breakdown voltages a little above nominal, at which the reset LIMIT is met nowhere in the code range
+HIGH_BREAKDOWNS = (10.05, 10.1)
+
+
+@cocotb.test()
+async def case30_no_headroom(dut):
+    """V_BR 10.05 and 10.1 V at -20 dBm, with little or no limit in the code range"""
+    corner = parameters()
+    misses = []
+    for seed, breakdown in zip((121, 122), HIGH_BREAKDOWNS):
+        lane = Lane(dut, corner, power_dbm=-20.0, breakdown=breakdown, seed=seed)
+        await reset(dut)
+        await train(dut, lane)
+        status = flags(await read(dut, STATUS))
+        stop = status["bias_code"]
+        noise = slicer_noise(corner, await read(dut, CTLE_ZERO))
+        best = min(optimum(lane, noise), apd.CODE_MAX)
+        highest = await highest_read_below_ceiling(dut, lane)
+        waited = status["search_wait"] == 1 and status["locked"] == 1 and abs(stop - best) <= 2.0
+        held = status["no_limit"] == 1 and stop == highest
+        dut._log.info(f"case 30 V_BR {breakdown} V: stop code {stop}, best code in range {best:.2f}, highest code "
+                      f"read below the ceiling {highest}, search_wait {status['search_wait']}, no_limit "
+                      f"{status['no_limit']}, locked {status['locked']}, gain at the stop "
+                      f"{apd.gain(stop, breakdown):.1f}")
+        if not waited and not held:
+            misses.append(f"V_BR {breakdown} V: stop code {stop} with no_limit {status['no_limit']}, against "
+                          f"{best:.2f} or the highest code read {highest}")
+    assert not misses, "; ".join(misses)

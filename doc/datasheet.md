@@ -60,8 +60,17 @@ training trace from the model bench at typical is in `training_tt.png`
 (`signoff sim signoff/lane.toml model --corner tt`).
 
 The search begins at START_CODE minus 4, with a START_CODE below 4 taken as 4, and never sets a code below 0.
-If the `lpf` ceiling (CEILING) is met at the search's second code, the search waits at its first code, which
-read under the ceiling, and sets STATUS bit 15.
+It takes LIMIT and CEILING when it starts, so a write during a search applies from the next one. Near the
+`lpf` ceiling the second difference falls and turns negative, so a start code above the limit can read a
+small difference. Before the search has climbed from its start code, a reading at the ceiling, or a second
+difference at the limit at the start code, therefore restarts it eight codes lower. A START_CODE below 12
+leaves no room for the restart, and the search then waits at a code that read under the ceiling, or at its
+first code if none did, and sets STATUS bit 15 when the ceiling stopped it.
+
+If the climb passes code 255 without meeting the limit, the search parks at the highest code that it read,
+which read under the ceiling, and sets STATUS bit 1. The lane keeps its highest usable gain, and training
+halts with the flag, so you can lower LIMIT and train again. A search time-out parks at
+START_CODE and sets STATUS bit 5.
 
 Writing bit 8 again restarts training from the `dcoc` trim in any state. The trim, search or CTLE step that
 was running stops, so a restarted training ends with the trims of an uninterrupted one. Every flag of the
@@ -92,7 +101,9 @@ It ends locked rather than halted because the trims and the searched bias are go
 the code that the lane would run without the step. A halt would drop a working link, for example one trained
 on live traffic or with the checker off as at reset. If you need a trained CTLE code, check bit 14 after lock
 and train again with CONTROL bit 2 set and the far end sending the pattern of bit 1. The flag clears when
-training starts and when forced mode is entered or left.
+training starts and when a change of CONTROL bit 0 stops the search or the CTLE step or starts the search
+again. Entering forced mode after lock leaves it set, because the lane keeps the CTLE code that the step did
+not measure.
 
 ## Search limit
 
@@ -120,11 +131,11 @@ commit aa23fd0). Near the top of the code range one code moves the gain by 15 to
 at codes 253, 254 and 255 is 24.9, 38.0 and 62.4 at typical, 27.7, 42.1 and 67.2 at slow and 23.7, 36.1 and
 59.3 at fast. A limit of 45 or more would stop the climb at code 255, but the second difference falls with
 the optical power, so it would leave no limit within the code range below about -21.5 dBm, where the search
-parks with the no-limit flag. The reset value is therefore 30: at -20 dBm it stops the climb at code 254 at
-every corner, within one code of the model's best sensitivity (Model figures), and a limit stays within the
-code range down to about -23 dBm. For a lane whose noise puts M_opt lower in the code range, set LIMIT by the
-rule. Logic case 22 sets LIMIT by the rule for 1.0 and 2.5 µA (6 and 26) and stops within one code of each
-M_opt.
+parks at its highest code with the no-limit flag. The reset value is therefore 30: at -20 dBm it stops the
+climb at code 254 at every corner, within one code of the model's best sensitivity (Model figures), and a
+limit stays within the code range down to about -23 dBm. For a lane whose noise puts M_opt lower in the code
+range, set LIMIT by the rule. Logic case 22 sets LIMIT by the rule for 1.0 and 2.5 µA (6 and 26) and stops
+within one code of each M_opt.
 
 ## Lane ports
 
@@ -509,17 +520,17 @@ clocks running.
 
 | Address | Register | Reset | Function |
 |---|---|---|---|
-| 0 | CONTROL | 0 | Bit 0 forced-bias mode (setting it stops the search and moves the bias to FORCED_CODE, clearing it during the CTLE step or after lock starts the search again from START_CODE), bit 1 PRBS31 in place of PRBS7, bit 2 enables the PRBS generator and checker (they hold while it is clear), bit 3 keeps the written CTLE code and skips the CTLE step, bit 8 starts training |
+| 0 | CONTROL | 0 | Bit 0 forced-bias mode (setting it stops the search and moves the bias to FORCED_CODE, clearing it during the CTLE step or after lock starts the search again from START_CODE), bit 1 PRBS31 in place of PRBS7 (a switch that would leave the generator at all zeros restarts it from all ones), bit 2 enables the PRBS generator and checker (they hold while it is clear), bit 3 keeps the written CTLE code and skips the CTLE step, bit 8 starts training |
 | 1 | FORCED_CODE | 0 | Bias code in forced-bias mode |
-| 2 | LIMIT | 30 | Second-difference limit in quarter LSB, set by the rule of the search limit section |
-| 3 | CEILING | 480 | `lpf` ceiling in quarter LSB |
+| 2 | LIMIT | 30 | Second-difference limit in quarter LSB, set by the rule of the search limit section. The search takes it when it starts |
+| 3 | CEILING | 480 | `lpf` ceiling in quarter LSB. The search takes it when it starts |
 | 4 | START_CODE | 128 | First code of the bias search |
 | 5 | STEP_WAIT | 1500 | Wait after each code step, in `clk_word` cycles (3 µs) |
 | 6 | DRIFT_WAIT | 500 | Wait between the two readings of the `dcoc` trim |
 | 7 to 10 | TIMEOUT_DCOC, TIMEOUT_SLICER0, TIMEOUT_SLICER1, TIMEOUT_SEARCH | 100000, 5000, 5000, 250000 | Time-out of each training step in cycles |
 | 11 | CTLE_ZERO | 01 | `z1 z0`, written by the CTLE step or by the user |
 | 12 to 14 | TRIM_DCOC, TRIM_SLICER0, TRIM_SLICER1 | 0 | Trim codes, written by training or by the user |
-| 15 | STATUS | | Bit 0 locked, 1 no limit, 2 to 5 `dcoc`, slicer 0, slicer 1 and search time-outs, 6 search WAIT, 7 PRBS lock, 12 and 10 to 8 training state, 11 front-end trim time-out, 13 CTLE step time-out, 14 CTLE step unmeasured (every code saturated, written code kept), 15 the `lpf` ceiling stopped the search, 23 to 16 bias code |
+| 15 | STATUS | | Bit 0 locked, 1 no limit (the search parked at the highest code that it read), 2 to 5 `dcoc`, slicer 0, slicer 1 and search time-outs, 6 search WAIT, 7 PRBS lock, 12 and 10 to 8 training state, 11 front-end trim time-out, 13 CTLE step time-out, 14 CTLE step unmeasured (every code saturated, written code kept), 15 the `lpf` ceiling stopped the search, 23 to 16 bias code |
 | 16 | PRBS_ERRORS | 0 | PRBS error count, cleared by a write |
 | 17 | TRIM_FRONT | 0 | Front-end trim, 7 bits two's complement, written by training or by the user |
 | 18 | FRONT_TARGET | 24 | `lpf` reading that the front-end trim aims at, in quarter LSB (6 LSB) |
