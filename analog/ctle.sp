@@ -109,6 +109,43 @@ Ninject_n7 outn control vdd vdd pmos_lvt nfin=4  $ one of 10, matches Ninject_p
 Ninject_n8 outn control vdd vdd pmos_lvt nfin=4  $ one of 10, matches Ninject_p
 Ninject_n9 outn control vdd vdd pmos_lvt nfin=4  $ one of 10, matches Ninject_p
 
+* Limit the band
+* Gate capacitance is used in place of a kit capacitor, which would move the pole by x1.56 at fast.
+* It rises at ff and falls at ss as the loads fall and rise, so the pole holds at every corner. The pole
+* is below the plan's 12 GHz on purpose, to keep the boost above Nyquist from lifting noise at the slicer.
+Nband_p0 vss outp vss vss nmos_slvt nfin=16  $ one of 16, 17 fF of gate against the 650 ohm load, a pole near 12 GHz at every corner
+Nband_p1 vss outp vss vss nmos_slvt nfin=16  $ one of 16, 17 fF of gate against the 650 ohm load, a pole near 12 GHz at every corner
+Nband_p2 vss outp vss vss nmos_slvt nfin=16  $ one of 16, 17 fF of gate against the 650 ohm load, a pole near 12 GHz at every corner
+Nband_p3 vss outp vss vss nmos_slvt nfin=16  $ one of 16, 17 fF of gate against the 650 ohm load, a pole near 12 GHz at every corner
+Nband_p4 vss outp vss vss nmos_slvt nfin=16  $ one of 16, 17 fF of gate against the 650 ohm load, a pole near 12 GHz at every corner
+Nband_p5 vss outp vss vss nmos_slvt nfin=16  $ one of 16, 17 fF of gate against the 650 ohm load, a pole near 12 GHz at every corner
+Nband_p6 vss outp vss vss nmos_slvt nfin=16  $ one of 16, 17 fF of gate against the 650 ohm load, a pole near 12 GHz at every corner
+Nband_p7 vss outp vss vss nmos_slvt nfin=16  $ one of 16, 17 fF of gate against the 650 ohm load, a pole near 12 GHz at every corner
+Nband_p8 vss outp vss vss nmos_slvt nfin=16  $ one of 16, 17 fF of gate against the 650 ohm load, a pole near 12 GHz at every corner
+Nband_p9 vss outp vss vss nmos_slvt nfin=16  $ one of 16, 17 fF of gate against the 650 ohm load, a pole near 12 GHz at every corner
+Nband_p10 vss outp vss vss nmos_slvt nfin=16  $ one of 16, 17 fF of gate against the 650 ohm load, a pole near 12 GHz at every corner
+Nband_p11 vss outp vss vss nmos_slvt nfin=16  $ one of 16, 17 fF of gate against the 650 ohm load, a pole near 12 GHz at every corner
+Nband_p12 vss outp vss vss nmos_slvt nfin=16  $ one of 16, 17 fF of gate against the 650 ohm load, a pole near 12 GHz at every corner
+Nband_p13 vss outp vss vss nmos_slvt nfin=16  $ one of 16, 17 fF of gate against the 650 ohm load, a pole near 12 GHz at every corner
+Nband_p14 vss outp vss vss nmos_slvt nfin=16  $ one of 16, 17 fF of gate against the 650 ohm load, a pole near 12 GHz at every corner
+Nband_p15 vss outp vss vss nmos_slvt nfin=16  $ one of 16, 17 fF of gate against the 650 ohm load, a pole near 12 GHz at every corner
+Nband_n0 vss outn vss vss nmos_slvt nfin=16  $ one of 16, matches Nband_p
+Nband_n1 vss outn vss vss nmos_slvt nfin=16  $ one of 16, matches Nband_p
+Nband_n2 vss outn vss vss nmos_slvt nfin=16  $ one of 16, matches Nband_p
+Nband_n3 vss outn vss vss nmos_slvt nfin=16  $ one of 16, matches Nband_p
+Nband_n4 vss outn vss vss nmos_slvt nfin=16  $ one of 16, matches Nband_p
+Nband_n5 vss outn vss vss nmos_slvt nfin=16  $ one of 16, matches Nband_p
+Nband_n6 vss outn vss vss nmos_slvt nfin=16  $ one of 16, matches Nband_p
+Nband_n7 vss outn vss vss nmos_slvt nfin=16  $ one of 16, matches Nband_p
+Nband_n8 vss outn vss vss nmos_slvt nfin=16  $ one of 16, matches Nband_p
+Nband_n9 vss outn vss vss nmos_slvt nfin=16  $ one of 16, matches Nband_p
+Nband_n10 vss outn vss vss nmos_slvt nfin=16  $ one of 16, matches Nband_p
+Nband_n11 vss outn vss vss nmos_slvt nfin=16  $ one of 16, matches Nband_p
+Nband_n12 vss outn vss vss nmos_slvt nfin=16  $ one of 16, matches Nband_p
+Nband_n13 vss outn vss vss nmos_slvt nfin=16  $ one of 16, matches Nband_p
+Nband_n14 vss outn vss vss nmos_slvt nfin=16  $ one of 16, matches Nband_p
+Nband_n15 vss outn vss vss nmos_slvt nfin=16  $ one of 16, matches Nband_p
+
 * Sense the output common mode
 Rsense_p outp sense {10k*rscale}  $ 15 times the load, little gain loss
 Rsense_n outn sense {10k*rscale}  $ matches Rsense_p

@@ -14,7 +14,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from model import corner  # noqa: E402
+from model import apd, corner  # noqa: E402
 from rxlane import blocks, drive, levels, measure, spice, wiring  # noqa: E402
 from rxlane.prbs import prbs7  # noqa: E402
 
@@ -83,12 +83,6 @@ def load_model_bench():
     module = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(module)
     return module
-
-
-def apd_gain(code):
-    """Return the Miller gain of the photodiode at a bias code."""
-    voltage = 4.05 + 0.023 * code
-    return 1.0 / (1.0 - (voltage / BREAKDOWN) ** 2)
 
 
 def signed_bits(code, bits=6):
@@ -492,7 +486,7 @@ def main():
     report("ctle_code", codes["ctle_code"])
 
     # Set the drive
-    gain = apd_gain(code)
+    gain = apd.gain(code, BREAKDOWN)
     currents = (CURRENT_ONE, CURRENT_ZERO)
     if power_dbm is not None:
         try:

@@ -8,6 +8,8 @@ import math
 import os
 import resource
 import sys
+
+import numpy
 import time
 from pathlib import Path
 
@@ -16,6 +18,7 @@ sys.path.insert(0, str(ROOT))
 
 from model import apd, ber, corner, lpf  # noqa: E402
 from rxlane import blocks  # noqa: E402
+from rxlane.prbs import prbs7  # noqa: E402
 
 SEEDS = range(1, 21)
 SWEEP_CODES = list(range(230, apd.CODE_MAX + 1))
@@ -106,33 +109,37 @@ def trained_ctle(results):
 
 
 class RatedRuns:
-    """Pulse runs at the levels of an optical power and bias code, in the bench's run folder."""
+    """Step runs at the levels of an optical power, bias code and CTLE code, in the bench's run folder."""
 
-    def __init__(self, header, folder, parameters, vdd, ctle_code):
+    def __init__(self, header, folder, parameters, vdd):
         self.header = header
         self.folder = Path(folder)
         self.parameters = parameters
         self.vdd = vdd
-        self.ctle_code = ctle_code
         self.limiter, _ = corner.amplifier(parameters)
         self.runs = {}
         self.clamped = []
 
-    def pulse(self, power_dbm, code):
-        key = (round(power_dbm, 2), int(code))
+    def pulse(self, power_dbm, code, ctle_code, kind="pattern"):
+        """A run of the pattern, or of the steps of both edges, at a power and codes."""
+        key = (kind, round(power_dbm, 2), int(code), int(ctle_code))
         if key not in self.runs:
             name = f"rated_{len(self.runs)}"
-            zero, one = corner.levels(key[0], key[1])
-            print(f"model: pulse run {name} at {key[0]:.2f} dBm and code {key[1]}, "
+            zero, one = corner.levels(key[1], key[2])
+            print(f"model: {kind} run {name} at {key[1]:.2f} dBm, code {key[2]} and CTLE code {key[3]:02b}, "
                   f"{zero * 1e6:.1f} to {one * 1e6:.1f} uA", flush=True)
-            self.runs[key] = blocks.rated_pulse(self.header, self.folder / "blocks_netlist.sp",
-                                                self.folder / "rated", name,
-                                                self.parameters["model"]["la_load_f"], (zero, one),
-                                                self.ctle_code, self.vdd)
+            arguments = (self.header, self.folder / "blocks_netlist.sp", self.folder / "rated", name,
+                         self.parameters["model"]["la_load_f"], (zero, one), key[3], self.vdd)
+            if kind == "pattern":
+                self.runs[key] = blocks.rated_pattern(*arguments, prbs7(corner.PATTERN_BITS))
+            else:
+                self.runs[key] = blocks.rated_pulse(*arguments)
         return self.runs[key]
 
-    def link(self, power_dbm, code):
-        return corner.rated_link(self.parameters, self.pulse(power_dbm, code), code, limiter=self.limiter)
+    def link(self, power_dbm, code, ctle_code, run_code=None, kind="pattern"):
+        """Link at a bias code on the run at a power and run code (the bias code unless given)."""
+        run = self.pulse(power_dbm, code if run_code is None else run_code, ctle_code, kind)
+        return corner.rated_link(self.parameters, run, code, limiter=self.limiter)
 
     def highest_power_dbm(self, code):
         """Highest average power whose photocurrent at the code lies in the sink's measured range."""
@@ -140,34 +147,68 @@ class RatedRuns:
         power = 10.0 * math.log10(sink_a / (apd.RESPONSIVITY * apd.gain(code)) / 1e-3)
         return math.floor(power * 100.0) / 100.0
 
-    def sensitivity(self, code, start_dbm):
-        """Power of a pulse run at the code whose own sensitivity lies within RATED_TOLERANCE_DB of it.
+    def sensitivity(self, code, ctle_code, start_dbm, kind="pattern"):
+        """Sensitivity at the codes on runs at its own levels, and the power of the run it stands on.
 
-        A sensitivity above the highest power that the sink can take stands on the pulse run at that
-        power, and the run says so.
+        A run whose own sensitivity lies within RATED_TOLERANCE_DB of its power gives it. Where the
+        compression at higher levels keeps the runs from agreeing, the runs that pass and fail at
+        their own power are bisected, and the lowest power shown to pass is taken. A sensitivity
+        above the highest power that the sink can take stands on the run at that power.
         """
         top = self.highest_power_dbm(code)
         power = min(round(start_dbm, 2), top)
-        for _ in range(RATED_RUNS):
-            found = corner.sensitivity_or_top(self.link(power, code))
+        passing = failing = None
+        for _ in range(RATED_RUNS + 1):
+            found = corner.sensitivity_or_top(self.link(power, code, ctle_code, kind=kind))
             if abs(found - power) <= RATED_TOLERANCE_DB:
-                return power
+                return found, power
             if found > top and power == top:
                 print(f"model: the sensitivity at code {code} lies above {top:.2f} dBm, the highest power whose "
-                      f"average photocurrent the sink's measured range takes, so it stands on the pulse run there",
+                      f"average photocurrent the sink's measured range takes, so it stands on the run there",
                       flush=True)
                 self.clamped.append(code)
-                return power
-            power = min(round(found, 2), top)
-        raise RuntimeError(f"no pulse run within {RATED_TOLERANCE_DB} dB of its own sensitivity "
-                           f"at code {code} in {RATED_RUNS} runs")
+                return found, power
+            if found < power:
+                passing = power if passing is None else min(passing, power)
+            else:
+                failing = power if failing is None else max(failing, power)
+            if passing is not None and failing is not None:
+                power = round(0.5 * (passing + failing), 2)
+            else:
+                power = min(round(found, 2), top)
+        if passing is None:
+            raise RuntimeError(f"no run passes at its own power at codes {code} and {ctle_code:02b} "
+                               f"in {RATED_RUNS + 1} runs")
+        print(f"model: the runs at codes {code} and {ctle_code:02b} do not agree within {RATED_TOLERANCE_DB} dB, "
+              f"so the sensitivity is the lowest power shown to pass at its own levels, {passing:.2f} dBm",
+              flush=True)
+        return passing, passing
 
     def summary(self):
-        """Levels and CTLE peak of each run, the peak against the small-signal pulse's at the CTLE code."""
-        small = max(corner.ctle_pulse(self.parameters, "ctle_pulse_small_v_per_a", self.ctle_code))
-        return [{"power_dbm": power, "code": code, "zero_ua": run["zero_a"] * 1e6, "one_ua": run["one_a"] * 1e6,
-                 "sink_ua": run["sink_op_ua"], "ctle_peak_ratio": max(run["ctle_v_per_a"]) / small}
-                for (power, code), run in self.runs.items()]
+        """Levels of each run, with the peaks of the rising and falling one-bit pulses of a step run
+        against the small-signal pulse's at its CTLE code."""
+        table = []
+        for (kind, power, code, ctle_code), run in self.runs.items():
+            entry = {"kind": kind, "power_dbm": power, "code": code, "ctle_code": ctle_code,
+                     "zero_ua": run["zero_a"] * 1e6, "one_ua": run["one_a"] * 1e6, "sink_ua": run["sink_op_ua"]}
+            if kind == "steps":
+                small = max(corner.ctle_pulse(self.parameters, "ctle_pulse_small_v_per_a", ctle_code))
+                for edge in ("rise", "fall"):
+                    entry[f"{edge}_peak_ratio"] = max(step_pulse(run[f"ctle_{edge}_v_per_a"], run["step_s"])) / small
+            table.append(entry)
+        return table
+
+
+def step_pulse(values, step):
+    """One-bit pulse of a step response, the step less itself one UI later."""
+    values = numpy.asarray(values, dtype=float)
+    shift = int(round(corner.pulse.UI / step))
+    return values - numpy.concatenate((numpy.zeros(shift), values[:-shift]))
+
+
+def worst_pair(sensitivities):
+    """Pair of codes whose figure is the worst, the higher of equal ones."""
+    return max(sensitivities, key=lambda pair: (sensitivities[pair], pair))
 
 
 def lane_inputs(header, netlist_text, folder, corner_name, vdd):
@@ -262,69 +303,101 @@ def main():
     report("sensitivity_small_signal_dbm", small["sensitivity_dbm"])
     report("timing_margin_small_signal_ui", small["timing_margin_ui"])
 
-    # Find the code of best sensitivity on a pulse at the levels of the sensitivity
-    rated = RatedRuns(header, folder, parameters, vdd, ctle_code)
-    guess = rated.sensitivity(middle, small["sensitivity_dbm"])
-    sweep_codes, sweep_dbm, best = corner.code_sweep(parameters, rated.pulse(guess, middle), SWEEP_CODES)
+    # Find the code of best sensitivity on step runs at the levels of the sensitivity; the step runs build each
+    # bit from the pulse of its own edge and screen, and only the worst pair is run as the pattern itself
+    rated = RatedRuns(header, folder, parameters, vdd)
+    _, guess = rated.sensitivity(middle, ctle_code, small["sensitivity_dbm"], kind="steps")
+    sweep_codes, sweep_dbm, best = corner.code_sweep(parameters, rated.pulse(guess, middle, ctle_code, kind="steps"),
+                                                     SWEEP_CODES)
     searched, code_error, search_time = worst_seed(results, best)
     report("best_code", best)
     report("best_code_sensitivity_dbm", sweep_dbm[sweep_codes.index(best)])
     report("best_code_at_range_top", int(best == apd.CODE_MAX))
+    report("shot_bandwidth_ghz", corner.shot_bandwidth(parameters, ctle_code) * 1e-9)
+    report("noise_stop_ghz", model["noise_by_code"][ctle_code]["stop_hz"] * 1e-9)
+    report("aperture_ps", corner.aperture(parameters) * 1e12)
     search_w = apd.dbm_to_watts(corner.SEARCH_POWER_DBM)
-    rule_code = apd.optimum_code(search_w, corner.slicer_noise(parameters, ctle_code)[0])
+    rule_noise = corner.slicer_noise(parameters, ctle_code)[0]
+    rule_bandwidth = corner.shot_bandwidth(parameters, ctle_code)
+    rule_code = apd.optimum_code(search_w, rule_noise, bandwidth=rule_bandwidth)
     report("rule_mopt_code", rule_code)
     if rule_code <= apd.CODE_MAX:
-        report("rule_limit", lpf.search_limit(parameters, corner.slicer_noise(parameters, ctle_code)[0], search_w))
+        report("rule_limit", lpf.search_limit(parameters, rule_noise, search_w, bandwidth=rule_bandwidth))
     else:
         print("model: M_opt of the noise at the slicer lies above the code range, so the search limit rule "
               "has no code to take the second difference at", flush=True)
         report("top_code_limit", lpf.second_difference(parameters, apd.CODE_MAX, search_w))
     report("best_code_limit", lpf.second_difference(parameters, best, search_w))
+    report("best_code_headroom", apd.CODE_MAX - best)
 
-    # Take the sensitivity at the worst seed's code from a pulse at its own levels
-    power = rated.sensitivity(searched, guess)
-    sensitivity = corner.sensitivity_or_top(rated.link(power, searched))
+    # Screen every pair of searched and trained codes on one run at each CTLE code
+    pairs = sorted({(int(result["stop_code"]), int(result["ctle_code"])) for result in results})
+    screened = {}
+    for code, ctle in pairs:
+        screened[(code, ctle)] = corner.sensitivity_or_top(rated.link(guess, code, ctle, run_code=middle,
+                                                                      kind="steps"))
+        print(f"model: codes {code} and {ctle:02b} screened at {screened[(code, ctle)]:.2f} dBm", flush=True)
+
+    # Take the worst pair's sensitivity from pattern runs at its own levels
+    pair_code, pair_ctle = worst_pair(screened)
+    sensitivity, power = rated.sensitivity(pair_code, pair_ctle, screened[(pair_code, pair_ctle)])
     if sensitivity >= ber.POWER_RANGE_DBM[1]:
         print(f"model: the estimated BER stays above 1e-12 up to {ber.POWER_RANGE_DBM[1]:g} dBm, so the "
               f"sensitivity is printed as that top of the searched range", flush=True)
-    noise, _ = corner.slicer_noise(parameters, ctle_code)
+    noise, _ = corner.slicer_noise(parameters, pair_ctle)
     print(f"model: {corner.PATTERN_BITS}-bit PRBS7 pattern, Gaussian tails per bit, estimates with "
-          f"{noise * 1e6:.3g} uA rms input-referred noise at the slicer, shot noise at M = {apd.gain(searched):.3g}, "
+          f"{noise * 1e6:.3g} uA rms input-referred noise at the slicer over a {corner.aperture(parameters) * 1e12:.3g} ps "
+          f"aperture, shot noise at M = {apd.gain(pair_code):.3g} in "
+          f"{corner.shot_bandwidth(parameters, pair_ctle) * 1e-9:.3g} GHz, "
           f"{parameters['slicer']['noise_mv']:g} mV slicer noise, "
           f"{corner.threshold_offset_mv(parameters):.3g} mV threshold offset and 0.01 UI rms jitter", flush=True)
 
-    # Search at the margin's power and take the margin at each end of its codes
+    # Search at the margin's power and screen every pair of its codes
     margin_results = run_logic(path, corner.MARGIN_POWER_DBM, list(SEEDS), folder / "margin")
-    margin_codes = sorted({int(result["stop_code"]) for result in margin_results})
+    margin_pairs = sorted({(int(result["stop_code"]), int(result["ctle_code"])) for result in margin_results})
+    margin_codes = sorted({code for code, _ in margin_pairs})
+    margin_middle = sorted(int(result["stop_code"]) for result in margin_results)[len(margin_results) // 2]
     margin_power = apd.dbm_to_watts(corner.MARGIN_POWER_DBM)
     margins = {}
-    for code in sorted({margin_codes[0], margin_codes[-1]}):
-        margins[code] = rated.link(corner.MARGIN_POWER_DBM, code).timing_margin_ui(margin_power)
-        report(f"timing_margin_code{code}_ui", margins[code])
-    margin_code = min(margins, key=lambda code: (margins[code], code))
+    for code, ctle in margin_pairs:
+        margins[(code, ctle)] = rated.link(corner.MARGIN_POWER_DBM, code, ctle, run_code=margin_middle,
+                                           kind="steps").timing_margin_ui(margin_power)
+        print(f"model: codes {code} and {ctle:02b} screened at a {margins[(code, ctle)]:.3f} UI margin", flush=True)
+    margin_code, margin_ctle = min(margins, key=lambda pair: (margins[pair], pair))
+    margin = rated.link(corner.MARGIN_POWER_DBM, margin_code, margin_ctle).timing_margin_ui(margin_power)
 
     report("searched_code", searched)
+    report("sensitivity_code", pair_code)
+    report("sensitivity_ctle_code", pair_ctle)
+    report("sensitivity_pairs", len(pairs))
     report("sensitivity_dbm", sensitivity)
     report("sensitivity_run_dbm", power)
-    report("sensitivity_run_clamped", int(searched in rated.clamped))
+    report("sensitivity_run_clamped", int(pair_code in rated.clamped))
     report("margin_code_lowest", margin_codes[0])
     report("margin_code_highest", margin_codes[-1])
-    report("timing_margin_ui", margins[margin_code])
+    report("margin_code", margin_code)
+    report("margin_ctle_code", margin_ctle)
+    report("margin_pairs", len(margin_pairs))
+    report("timing_margin_ui", margin)
     report("search_code_error", code_error)
     report("search_time_us", search_time)
     report("eye_height_mv", small["model_eye_height_mv"])
     report("bits_simulated", corner.PATTERN_BITS)
-    positions, rates = rated.link(corner.MARGIN_POWER_DBM, margin_code).bathtub(margin_power)
+    positions, rates = rated.link(corner.MARGIN_POWER_DBM, margin_code, margin_ctle).bathtub(margin_power)
     (folder / "model_results.json").write_text(json.dumps({
         "corner": corner_name, "ctle_code": ctle_code, "searched_codes": codes, "searched_code": searched,
         "best_code": best, "sweep_codes": sweep_codes, "sweep_sensitivity_dbm": sweep_dbm,
+        "pairs": [list(pair) for pair in pairs], "sensitivity_code": pair_code, "sensitivity_ctle_code": pair_ctle,
         "sensitivity_dbm": sensitivity, "sensitivity_run_dbm": power, "margin_code": margin_code,
-        "margin_codes": margin_codes, "timing_margin_ui": margins[margin_code],
+        "margin_ctle_code": margin_ctle, "margin_pairs": [list(pair) for pair in margin_pairs],
+        "margin_codes": margin_codes, "timing_margin_ui": margin,
         "bathtub_ui": list(positions), "bathtub_ber": list(rates), "runs": rated.summary()}, indent=1))
     for run in rated.summary():
-        print(f"model: pulse at {run['power_dbm']:.2f} dBm, code {run['code']}, {run['zero_ua']:.1f} to "
-              f"{run['one_ua']:.1f} uA: CTLE peak {run['ctle_peak_ratio']:.3f} of the small-signal pulse's",
-              flush=True)
+        if run["kind"] == "steps":
+            print(f"model: steps at {run['power_dbm']:.2f} dBm, code {run['code']}, CTLE code {run['ctle_code']:02b}, "
+                  f"{run['zero_ua']:.1f} to {run['one_ua']:.1f} uA: rising and falling pulse peaks "
+                  f"{run['rise_peak_ratio']:.3f} and {run['fall_peak_ratio']:.3f} of the small-signal pulse's",
+                  flush=True)
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     report("cpu_s", usage.ru_utime + usage.ru_stime + time.process_time())
     print(f"model: done in {time.time() - started:.0f} s", flush=True)

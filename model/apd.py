@@ -4,7 +4,10 @@ import math
 
 ELECTRON_CHARGE = 1.602176634e-19
 BREAKDOWN_V = 10.0
-BIAS_OFFSET_V = 4.05
+# The bias supply's offset puts the top code at M = 98.3, under the specification's bound of
+# M = 100, so that the best gain of the chain with its own shot-noise bandwidth (M of 30 to 39)
+# lies four codes below the top, where a breakdown 0.5 % above nominal still meets its limit.
+BIAS_OFFSET_V = 4.084
 BIAS_STEP_V = 0.023
 RESPONSIVITY = 0.4
 IONISATION_RATIO = 0.02
@@ -53,5 +56,5 @@ def code_for_gain(multiplication, breakdown=BREAKDOWN_V):
     return (voltage - BIAS_OFFSET_V) / BIAS_STEP_V
 
 
-def optimum_code(power_w, input_noise_a, breakdown=BREAKDOWN_V):
-    return code_for_gain(optimum_gain(power_w, input_noise_a), breakdown)
+def optimum_code(power_w, input_noise_a, breakdown=BREAKDOWN_V, bandwidth=NOISE_BANDWIDTH):
+    return code_for_gain(optimum_gain(power_w, input_noise_a, bandwidth=bandwidth), breakdown)

@@ -38,7 +38,12 @@ def q_for_ber(ber):
 
 def shot_noise_variance(level_current_a, multiplication, k=apd.IONISATION_RATIO,
                         bandwidth=apd.NOISE_BANDWIDTH):
-    """Multiplied shot noise 2 q M^2 F I_p B_n of one level, I_p unmultiplied."""
+    """Multiplied shot noise 2 q M^2 F I_p B_n of one level, I_p unmultiplied.
+
+    B_n is the noise bandwidth of white current at the pad through the APD's pole, the chain
+    and the slicer's aperture, over the midband gain squared. The 8 GHz default serves only
+    the specification's formula for M_opt.
+    """
     if level_current_a < 0.0:
         raise ValueError("photocurrent must not be negative")
     return (2.0 * apd.ELECTRON_CHARGE * multiplication ** 2 * apd.excess_noise(multiplication, k)
@@ -114,9 +119,13 @@ class Link(_Rates):
     """
 
     def __init__(self, input_pulse, bits, multiplication, input_noise_a, slicer_noise_a=0.0,
-                 offset_a=0.0, jitter_ui=JITTER_UI, extinction_db=EXTINCTION_DB):
+                 offset_a=0.0, jitter_ui=JITTER_UI, extinction_db=EXTINCTION_DB,
+                 shot_bandwidth_hz=apd.NOISE_BANDWIDTH):
         if input_noise_a < 0.0 or slicer_noise_a < 0.0 or jitter_ui < 0.0:
             raise ValueError("noise and jitter must not be negative")
+        if not shot_bandwidth_hz > 0.0:
+            raise ValueError("the shot noise bandwidth must be positive")
+        self.shot_bandwidth_hz = shot_bandwidth_hz
         self.pulse = input_pulse
         self.bits = numpy.asarray(bits, dtype=int)
         self.multiplication = multiplication
@@ -147,8 +156,10 @@ class Link(_Rates):
         power_one, power_zero = optical_levels(average_w, self.extinction_db)
         swing = self.multiplication * apd.RESPONSIVITY * (power_one - power_zero)
         base = self.input_noise_a ** 2 + self.slicer_noise_a ** 2
-        shot_one = shot_noise_variance(apd.RESPONSIVITY * power_one, self.multiplication)
-        shot_zero = shot_noise_variance(apd.RESPONSIVITY * power_zero, self.multiplication)
+        shot_one = shot_noise_variance(apd.RESPONSIVITY * power_one, self.multiplication,
+                                       bandwidth=self.shot_bandwidth_hz)
+        shot_zero = shot_noise_variance(apd.RESPONSIVITY * power_zero, self.multiplication,
+                                        bandwidth=self.shot_bandwidth_hz)
         delay_steps = numpy.atleast_1d(numpy.asarray(delay_steps, dtype=float))
         signal = swing * self._samples(delay_steps) - offset_sign * self.offset_a
 
@@ -169,36 +180,46 @@ class Link(_Rates):
 
 
 class RatedLink(_Rates):
-    """Signal and noise at the LA input of a lane, on a CTLE pulse run at a rated power's levels.
+    """Signal and noise at the LA input of a lane, on the CTLE output of the pattern at a rated power's levels.
 
-    The CTLE output pulse, in volts per ampere of photocurrent swing, comes from a transistor run
-    at the levels of the power it was run at, so the front end's and CTLE's compression there is in
-    it. Another code or power scales it by its own swing. The LA only limits what its input already
-    decides, so errors are counted at its input, after its pole and delay and with the offset loop
-    nulling its output. The slicer's noise and offset are referred back through the LA's
-    small-signal gain, and the input-referred noise and shot noise forward through the CTLE's gain.
+    The CTLE output of the repeated pattern, in volts per ampere of photocurrent swing, comes from
+    transistor runs between the levels of the power it was run at, so the front end's and CTLE's
+    compression there, on each edge, is in it. Another code or power scales it by its own swing.
+    The LA only limits what its input already decides, so errors are counted at its input, after
+    its pole and delay, averaged over the slicer's aperture and with the offset loop nulling its
+    output. The slicer's noise and offset are referred back through the LA's small-signal gain.
+    The input-referred circuit noise, already weighted by the aperture, and the shot noise in the
+    chain's own noise bandwidth are carried forward through the CTLE's gain.
     """
 
-    def __init__(self, ctle_pulse, bits, limiter, multiplication, ctle_gain_ohm, input_noise_a,
-                 slicer_noise_v=0.0, offset_v=0.0, jitter_ui=JITTER_UI, extinction_db=EXTINCTION_DB):
+    def __init__(self, pattern, bits, limiter, multiplication, ctle_gain_ohm, input_noise_a, shot_bandwidth_hz,
+                 aperture_s=0.0, slicer_noise_v=0.0, offset_v=0.0, jitter_ui=JITTER_UI,
+                 extinction_db=EXTINCTION_DB):
         if input_noise_a < 0.0 or slicer_noise_v < 0.0 or jitter_ui < 0.0:
             raise ValueError("noise and jitter must not be negative")
         if ctle_gain_ohm <= 0.0 or multiplication < 1.0:
             raise ValueError("the CTLE gain must be positive and the multiplication at least 1")
+        if not shot_bandwidth_hz > 0.0 or aperture_s < 0.0:
+            raise ValueError("the shot noise bandwidth must be positive and the aperture not negative")
+        bits = numpy.asarray(bits, dtype=int)
+        if pattern.values.size != bits.size * pattern.samples_per_ui:
+            raise ValueError("the pattern response does not span one period of the pattern")
         la_gain = limiter.small_signal_gain()
         if la_gain <= 0.0:
             raise ValueError("the LA has no small-signal gain")
-        self.pulse = ctle_pulse
-        self.bits = numpy.asarray(bits, dtype=int)
+        self.pulse = pattern
+        self.bits = bits
         self.limiter = limiter
         self.multiplication = multiplication
         self.ctle_gain_ohm = ctle_gain_ohm
         self.input_noise_a = input_noise_a
+        self.shot_bandwidth_hz = shot_bandwidth_hz
+        self.aperture_s = aperture_s
         self.slicer_noise_in_v = slicer_noise_v / la_gain
         self.offset_in_v = offset_v / la_gain
         self.jitter_ui = jitter_ui
         self.extinction_db = extinction_db
-        self.unit_wave = pulse.pattern_wave(ctle_pulse.values, self.bits, ctle_pulse.samples_per_ui)
+        self.unit_wave = pattern.values
         self._waves = {}
 
     def swing_a(self, average_w):
@@ -211,7 +232,8 @@ class RatedLink(_Rates):
         if key not in self._waves:
             wave = self.unit_wave * self.swing_a(average_w)
             shift = chain.balance(wave, self.limiter)
-            self._waves = {key: self.limiter.filter(wave - shift, self.pulse.step)}
+            filtered = self.limiter.filter(wave - shift, self.pulse.step)
+            self._waves = {key: chain.aperture(filtered, self.pulse.step, self.aperture_s)}
         return self._waves[key]
 
     def _samples(self, wave, delay_steps):
@@ -227,8 +249,10 @@ class RatedLink(_Rates):
         signal = self._samples(wave, delay_steps) - offset_sign * self.offset_in_v
 
         # Carry the input and shot noise through the CTLE
-        shot_one = shot_noise_variance(apd.RESPONSIVITY * power_one, self.multiplication)
-        shot_zero = shot_noise_variance(apd.RESPONSIVITY * power_zero, self.multiplication)
+        shot_one = shot_noise_variance(apd.RESPONSIVITY * power_one, self.multiplication,
+                                       bandwidth=self.shot_bandwidth_hz)
+        shot_zero = shot_noise_variance(apd.RESPONSIVITY * power_zero, self.multiplication,
+                                        bandwidth=self.shot_bandwidth_hz)
         ones = self.bits == 1
         current = self.input_noise_a ** 2 + numpy.where(ones, shot_one, shot_zero)
         spread = self.ctle_gain_ohm ** 2 * current[None, :] + self.slicer_noise_in_v ** 2

@@ -96,3 +96,11 @@ def slicer_wave(ctle_pulse, bits, amplifier):
 def noiseless_eye(ctle_pulse, bits, amplifier):
     wave = slicer_wave(ctle_pulse, bits, amplifier)
     return pulse.eye(wave, bits, ctle_pulse.step, ctle_pulse.ui, ctle_pulse.samples_per_ui)
+
+
+def aperture(wave, step, aperture_s):
+    """Periodic wave averaged over the slicer's aperture, centred on each sample."""
+    if aperture_s < 0.0:
+        raise ValueError("the aperture must not be negative")
+    frequency = numpy.fft.fftfreq(wave.size, step)
+    return numpy.real(numpy.fft.ifft(numpy.fft.fft(wave) * numpy.sinc(frequency * aperture_s)))

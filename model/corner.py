@@ -122,9 +122,9 @@ def noiseless_eye(parameters, ctle_code=None, swing_a=None):
 def slicer_samples(parameters, ctle_code, swing_a, bits, limiter=None):
     """Slicer input of every bit of a repeated pattern at the eye centre, and the LA's gain there.
 
-    Returns the noiseless samples in volts and, for each bit, the LA's local DC slope at its
-    input, by which input noise at the CTLE output reaches the slicer. Pass the LA from
-    amplifier() to save its fit.
+    Returns the noiseless samples in volts, averaged over the slicer's aperture, and, for each
+    bit, the LA's local DC slope at its input, by which input noise at the CTLE output reaches
+    the slicer. Pass the LA from amplifier() to save its fit.
     """
     model = parameters["model"]
     bits = numpy.asarray(bits, dtype=int)
@@ -134,7 +134,8 @@ def slicer_samples(parameters, ctle_code, swing_a, bits, limiter=None):
                    model["pulse_step_s"]).scaled(swing_a)
     wave = pulse.pattern_wave(large.values, bits, large.samples_per_ui)
     shift = chain.balance(wave, limiter)
-    output = limiter.filter(limiter.static(wave - shift), large.step)
+    output = chain.aperture(limiter.filter(limiter.static(wave - shift), large.step), large.step,
+                            aperture(parameters))
     lowest_one, highest_zero = pulse.eye_opening(output, bits, large.samples_per_ui)
     centre = int(numpy.argmax(lowest_one - highest_zero))
     samples = pulse.samples_at(output, bits.size, centre, large.samples_per_ui)
@@ -153,10 +154,12 @@ def link(parameters, code, breakdown=apd.BREAKDOWN_V, ctle_code=None):
     gain = model["chain_mid_ohm"]
     input_pulse = _pulse(ctle_pulse(parameters, "la_pulse_small_v_per_a", ctle_code),
                          model["pulse_step_s"]).scaled(1.0 / gain)
+    bandwidth = shot_bandwidth(parameters, model.get("ctle_run_code", 1) if ctle_code is None else ctle_code)
     return ber.Link(input_pulse, prbs7(PATTERN_BITS), apd.gain(code, breakdown),
                     noise_for_ber(parameters),
                     slicer_noise_a=parameters["slicer"]["noise_mv"] * 1e-3 / gain,
-                    offset_a=threshold_offset_mv(parameters) * 1e-3 / gain)
+                    offset_a=threshold_offset_mv(parameters) * 1e-3 / gain,
+                    shot_bandwidth_hz=bandwidth)
 
 
 def optimum_code(parameters, power_dbm=SEARCH_POWER_DBM):
@@ -229,19 +232,47 @@ def slicer_noise(parameters, ctle_code):
     return noise, gain
 
 
-def rated_link(parameters, rated, code, breakdown=apd.BREAKDOWN_V, limiter=None):
-    """Link at a bias code on a pulse run at a rated power's levels (rxlane.blocks.rated_pulse).
+def shot_bandwidth(parameters, ctle_code):
+    """Noise bandwidth of white current at the pad through the chain at a CTLE code."""
+    table = parameters["model"].get("noise_by_code")
+    if not isinstance(table, list) or len(table) != CTLE_CODES:
+        raise ValueError("the corner parameters hold no model.noise_by_code for the four CTLE codes")
+    value = table[ctle_code].get("shot_bandwidth_hz")
+    if not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0.0:
+        raise ValueError(f"model.noise_by_code[{ctle_code}] holds an unusable shot_bandwidth_hz: {value!r}")
+    return float(value)
 
-    The pulse per ampere of swing holds the compression of the levels it was run at; another
+
+def aperture(parameters):
+    """The slicer's aperture, its integration time."""
+    value = parameters["model"].get("slicer_integration_s")
+    if not isinstance(value, (int, float)) or not math.isfinite(value) or not 0.0 < value < pulse.UI:
+        raise ValueError(f"the corner parameters hold an unusable model.slicer_integration_s: {value!r}")
+    return float(value)
+
+
+def rated_link(parameters, rated, code, breakdown=apd.BREAKDOWN_V, limiter=None):
+    """Link at a bias code on a run at a rated power's levels, of the pattern itself
+    (rxlane.blocks.rated_pattern) or of the step of each edge (rxlane.blocks.rated_pulse).
+
+    The run per ampere of swing holds the compression of the levels it was run at; another
     code or power scales it by its own swing.
     """
     ctle_code = rated["ctle_code"]
     if limiter is None:
         limiter, _ = amplifier(parameters)
     noise, chain_gain = slicer_noise(parameters, ctle_code)
-    return ber.RatedLink(_pulse(rated["ctle_v_per_a"], rated["step_s"]), prbs7(PATTERN_BITS), limiter,
-                         apd.gain(code, breakdown), chain_gain / limiter.small_signal_gain(), noise,
-                         slicer_noise_v=parameters["slicer"]["noise_mv"] * 1e-3,
+    bits = prbs7(PATTERN_BITS)
+    if "ctle_pattern_v_per_a" in rated:
+        values = numpy.asarray(rated["ctle_pattern_v_per_a"], dtype=float)
+    else:
+        rise = _pulse(rated["ctle_rise_v_per_a"], rated["step_s"])
+        fall = _pulse(rated["ctle_fall_v_per_a"], rated["step_s"])
+        values = pulse.edge_wave(rise.values, fall.values, bits, rise.samples_per_ui)
+    pattern = pulse.PulseResponse(rated["step_s"] * numpy.arange(values.size), values)
+    return ber.RatedLink(pattern, bits, limiter, apd.gain(code, breakdown),
+                         chain_gain / limiter.small_signal_gain(), noise, shot_bandwidth(parameters, ctle_code),
+                         aperture(parameters), slicer_noise_v=parameters["slicer"]["noise_mv"] * 1e-3,
                          offset_v=threshold_offset_mv(parameters) * 1e-3)
 
 

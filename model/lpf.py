@@ -82,14 +82,14 @@ def first_limit_code(parameters, power_w, limit, breakdown=apd.BREAKDOWN_V, fron
     return None
 
 
-def search_limit(parameters, input_noise_a, power_w, breakdown=apd.BREAKDOWN_V):
+def search_limit(parameters, input_noise_a, power_w, breakdown=apd.BREAKDOWN_V, bandwidth=apd.NOISE_BANDWIDTH):
     """LIMIT for a lane whose input-referred noise is input_noise_a: the second difference at the code of M_opt.
 
     At M_opt the product P M^3 is i_n^2/(q k R B_n), so the second difference there follows the
     noise and hardly the optical power. The two-code stencil reaches back to codes of lower
     gain, so it grows about as i_n^1.6 rather than i_n^2.
     """
-    code = apd.optimum_code(power_w, input_noise_a, breakdown)
+    code = apd.optimum_code(power_w, input_noise_a, breakdown, bandwidth)
     if code > apd.CODE_MAX:
         raise ValueError(f"M_opt code {code:.2f} lies above the code range")
     return second_difference(parameters, code, power_w, breakdown)

@@ -108,3 +108,61 @@ def single_pole_pulse(time, tau, ui=UI):
     late = time - ui
     fall = numpy.where(late > 0.0, 1.0 - numpy.exp(-numpy.clip(late, 0.0, None) / tau), 0.0)
     return rise - fall
+
+
+def _folded(values, period):
+    """Fold a response longer than the pattern onto one period."""
+    folded = numpy.zeros(period)
+    for start in range(0, values.size, period):
+        piece = values[start:start + period]
+        folded[:piece.size] += piece
+    return folded
+
+
+# A slow drift common to both steps of a run at the slow corner leaves their values 2.6 % apart
+# at the end of the run (model bench, -17 dBm, code 249, CTLE code 00); the pattern run itself
+# gives the final figures, and the steps only screen the codes
+FINAL_TOLERANCE = 0.04
+
+
+def edge_wave(rise_values, fall_values, bits, samples_per_ui=SAMPLES_PER_UI, settle_samples=None):
+    """Periodic response to a repeated bit pattern built from the step of each edge.
+
+    rise_values is the response to a step from the zero level to the one level and
+    fall_values the response to the step from the one level back to zero, negated, so
+    that both rise to the same final value. Every 0 to 1 edge starts a rising step and
+    every 1 to 0 edge a falling one. The final value of each step is the mean of its last
+    settle_samples (one UI unless given), and the two must agree within FINAL_TOLERANCE.
+    """
+    bits = numpy.asarray(bits, dtype=int)
+    if bits.ndim != 1 or bits.size < 2 or not numpy.all((bits == 0) | (bits == 1)):
+        raise ValueError("the pattern needs at least two bits of 0 and 1")
+    if not (numpy.any(bits == 1) and numpy.any(bits == 0)):
+        raise ValueError("the pattern needs both ones and zeros")
+    rise = numpy.asarray(rise_values, dtype=float)
+    fall = numpy.asarray(fall_values, dtype=float)
+    settle = samples_per_ui if settle_samples is None else settle_samples
+    for name, values in (("rising", rise), ("falling", fall)):
+        if values.ndim != 1 or values.size < 2 * settle:
+            raise ValueError(f"the {name} step is shorter than two settling windows")
+        if not numpy.all(numpy.isfinite(values)):
+            raise ValueError(f"the {name} step holds a value that is not finite")
+    rise_final = rise[-settle:].mean()
+    fall_final = fall[-settle:].mean()
+    if rise_final <= 0.0 or fall_final <= 0.0:
+        raise ValueError("a step does not settle to a positive value")
+    if abs(rise_final - fall_final) > FINAL_TOLERANCE * max(rise_final, fall_final):
+        raise ValueError(f"the rising step settles to {rise_final:.4g} and the falling one to {fall_final:.4g}")
+    final = 0.5 * (rise_final + fall_final)
+
+    # Place the settled levels and each edge's approach to them
+    period = bits.size * samples_per_ui
+    previous = numpy.roll(bits, 1)
+    rising = numpy.zeros(period)
+    falling = numpy.zeros(period)
+    rising[::samples_per_ui] = (bits == 1) & (previous == 0)
+    falling[::samples_per_ui] = (bits == 0) & (previous == 1)
+    levels = final * numpy.repeat(bits.astype(float), samples_per_ui)
+    approach = (numpy.fft.fft(rising) * numpy.fft.fft(_folded(rise - rise_final, period))
+                - numpy.fft.fft(falling) * numpy.fft.fft(_folded(fall - fall_final, period)))
+    return levels + numpy.real(numpy.fft.ifft(approach))

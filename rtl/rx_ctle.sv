@@ -77,15 +77,26 @@ module rx_ctle #(
     // A scout count is short and fails on one error; a code's count is long and sums its errors
     assign count_last = phase == SCOUT ? 10'(SCOUT_WORDS - 1) : 10'(COUNT_WORDS - 1);
 
-    // Keep the written code unless another code counted strictly fewer errors
-    always_comb begin
-        result = written_code;
-        for (int k = 0; k < 4; k++)
-            if (errors[8 * k +: 8] < errors[8 * result +: 8]) result = 2'(k);
-    end
-
-    // Every code saturated, so the tie kept the written code without a measurement
+    // Every code saturated, so the written code is kept without a measurement
     assign unmeasured = errors == 32'hFFFF_FFFF;
+
+    // Take the least boost whose count is within half of the fewest and four errors more. The
+    // counts run at a bias that the step lowers until the written code makes errors, where the
+    // APD's shot noise, which passes the boost as the signal does, is smaller than at the
+    // searched bias; so a code of more boost is taken only where it counts clearly fewer errors.
+    // A saturated count (255, or a count that lost the checker's lock) is never taken.
+    logic [7:0]  fewest;
+    logic [9:0]  near;
+    always_comb begin
+        fewest = errors[7:0];
+        for (int k = 1; k < 4; k++)
+            if (errors[8 * k +: 8] < fewest) fewest = errors[8 * k +: 8];
+        near = 10'(fewest) + 10'(fewest >> 1) + 10'd4;
+        result = 2'd3;
+        for (int k = 3; k >= 0; k--)
+            if (errors[8 * k +: 8] != 8'hFF && 10'(errors[8 * k +: 8]) <= near) result = 2'(k);
+        if (unmeasured) result = written_code;
+    end
 
     always_ff @(posedge clk) begin
         if (!rst_n) begin

@@ -83,14 +83,13 @@ module rx_regs (
     localparam logic [4:0] CTLE_ERRORS     = 5'd21;
 
     // Second-difference limit in quarter LSB (sums of four dithered conversions).
-    // At M_opt the product P*M^3 is i_n^2/(q*k*R*B_n) whatever the optical power, so the
-    // limit follows the lane's noise at the slicer, 3.4 to 4.6 uA input-referred at the
-    // CTLE codes that training chooses, for which the datasheet's rule gives 46 to 59 at
-    // -20 dBm, at M_opt codes 254.2 to 255.0. Those values leave no limit in the code range
-    // below about -21.5 dBm, so the reset value is 30: at -20 dBm it stops the climb at code
-    // 254, within one code of the best modelled sensitivity, and it holds a limit in the code
-    // range down to about -23 dBm.
-    localparam logic [9:0] LIMIT_RESET = 10'd30;
+    // The model's best sensitivity at -20 dBm, swept over bias codes on runs at the levels of the
+    // sensitivity, lies at gains of 33 to 39, below M_opt of the noise at the slicer (about 42),
+    // codes 250 to 252 of the bias supply. The second difference at -20 dBm is 14 to 16 at
+    // code 250 and 19 to 23 at code 251, so the reset value of 17 stops the climb at 250 to 251,
+    // within two codes of the best and four below the top code, where a breakdown 0.5 % above
+    // nominal still meets its limit in the code range.
+    localparam logic [9:0] LIMIT_RESET = 10'd17;
 
     // lpf ceiling at 120 LSB, below SAR full scale at 127
     localparam logic [8:0] CEILING_RESET = 9'd480;

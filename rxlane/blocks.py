@@ -28,6 +28,10 @@ LANE_SWING_A = 50e-6
 SMALL_SWING_A = 5e-6
 PULSE_START = 0.1e-9
 PULSE_STOP = 0.8e-9
+# A step runs on until its last UI has settled
+STEP_STOP = 1.2e-9
+# A pattern run is led in by the pattern's last bits, which outlast the chain's memory
+PATTERN_LEAD_BITS = 24
 MIDBAND_HZ = 500e6
 LOOP_HZ = 100e6
 NOISE_CURRENTS_UA = (50.0, 125.0, 200.0, 300.0)
@@ -50,7 +54,15 @@ CTLE_CODES = 4
 # 0.5 GHz steps to 200 GHz cover the FFT bins of the padded pulses where they carry energy
 CTLE_AC_POINTS = 400
 CTLE_AC_STOP_HZ = 200e9
-NOISE_STOP_HZ = 16e9
+# The S2D's own noise, which the boost share compares with, stops at 16 GHz as the front-end row
+# does; the LA output's noise runs to 100 GHz and is weighted by the slicer's aperture, so that it
+# reaches past where the chain is 20 dB down at every corner and code.
+FRONT_NOISE_STOP_HZ = 16e9
+NOISE_STOP_HZ = 100e9
+# The chain's noise is integrated up to where it is this far below its midband gain
+CHAIN_STOP_RATIO = 0.1
+# A noise spectrum whose plain integral misses ngspice's own total by more than this is misread
+SPECTRUM_TOLERANCE = 0.03
 NOISE_GROUPS = ("tia", "replica", "s2d", "ctle", "la", "dcoc", "bias")
 FRONT_GROUPS = ("tia", "replica", "s2d", "dcoc", "bias")
 NOISE_SUM_TOLERANCE = 0.01
@@ -79,8 +91,12 @@ def osdi_line():
 
 # Deck texts
 
-def front_end(header, netlist, load_f, swing=0.0, base=LANE_ZERO_A, frozen=False, sink=None):
+def front_end(header, netlist, load_f, swing=0.0, base=LANE_ZERO_A, frozen=False, sink=None, step=False,
+              photo=None):
     """Photodiode, pad, TIA through LA, and the dcoc sink closed by a bench loop.
+
+    The photocurrent steps by swing for one UI, or for good when step is set, or follows
+    the source text photo when it is given.
 
     The loop's error passes a 160 MHz pole that keeps the sink's own capacitive
     current out of it. A frozen loop has the pole at 160 Hz instead, for the
@@ -89,6 +105,13 @@ def front_end(header, netlist, load_f, swing=0.0, base=LANE_ZERO_A, frozen=False
     """
     loop_filter_ohm = 1e9 if frozen else 1e3
     sink_value = "{ibase}" if sink is None else f"{sink:.6e}"
+    if photo is not None:
+        pass
+    elif step:
+        photo = f"PWL(0 {{ibase}} {PULSE_START:.4e} {{ibase}} {PULSE_START + EDGE:.4e} {{ibase+swing}})"
+    else:
+        photo = (f"PWL(0 {{ibase}} {PULSE_START:.4e} {{ibase}} {PULSE_START + EDGE:.4e} {{ibase+swing}}\n"
+                 f"+ {PULSE_START + UI:.4e} {{ibase+swing}} {PULSE_START + UI + EDGE:.4e} {{ibase}})")
     return f"""\
 .include {header}
 .include {netlist}
@@ -105,8 +128,7 @@ Iref vdd iref 20u
 Xbias iref nbias pbias vdd 0 bias
 
 * Photodiode through its pole into junction and pad
-Iphoto 0 photo PWL(0 {{ibase}} {PULSE_START:.4e} {{ibase}} {PULSE_START + EDGE:.4e} {{ibase+swing}}
-+ {PULSE_START + UI:.4e} {{ibase+swing}} {PULSE_START + UI + EDGE:.4e} {{ibase}})
+Iphoto 0 photo {photo}
 Rphoto photo 0 1 noisy=0
 Cphoto photo 0 {1.0 / (2.0 * math.pi * APD_POLE):.6e}
 Gphoto 0 pad photo 0 1
@@ -159,10 +181,10 @@ Cw_pbias pbias 0 {{cwire}}
 """
 
 
-def drive_one_bit(waves):
+def drive_one_bit(waves, stop=PULSE_STOP):
     """Control lines that run the pulse transient and write the CTLE and LA outputs."""
     return ["* Drive one bit",
-            f"tran 1p {PULSE_STOP:.4e} 0 1p",
+            f"tran 1p {stop:.4e} 0 1p",
             "let ctle_v = v(ctle_p)-v(ctle_n)",
             "let la_v = v(la_p)-v(la_n)",
             "set wr_singlescale", "set wr_vecnames", "option numdgt=9",
@@ -210,15 +232,14 @@ def pulse_deck(header, netlist, load_f, swing, waves, with_transfer):
     return "\n".join(lines) + "\n"
 
 
-def rated_pulse_deck(header, netlist, load_f, levels, ctle_code, vdd, waves):
-    """One-bit pulse from the zero level to the one level of an optical power, with the sink at the average.
+def rated_step_deck(header, netlist, load_f, start, end, ctle_code, vdd, waves):
+    """Step of the photocurrent from one level of an optical power to the other, with the sink at the average.
 
-    The chain then starts where a long run of zeros leaves it in a pattern, and swings as far as
-    a one does, so that the TIA's, CTLE's and LA's compression at that power is in the pulse.
+    The chain starts where a long run of one level leaves it in a pattern and settles at the
+    other, so that the TIA's, CTLE's and LA's compression at that power, on that edge, is in it.
     """
-    zero, one = levels
-    lines = ["* Chain pulse at the levels of an optical power",
-             front_end(header, netlist, load_f, one - zero, zero, frozen=True, sink=0.5 * (zero + one)),
+    lines = ["* Chain step between the levels of an optical power",
+             front_end(header, netlist, load_f, end - start, start, frozen=True, sink=0.5 * (start + end), step=True),
              "* The default solver stops the transient within its first femtoseconds, and KLU does not.",
              ".option klu",
              ".control", osdi_line(), "set num_threads=1",
@@ -230,16 +251,85 @@ def rated_pulse_deck(header, netlist, load_f, levels, ctle_code, vdd, waves):
              "let ctle_dc_mv = (v(ctle_p)-v(ctle_n))*1e3",
              'echo "sink_op_ua = $&sink_op_ua"',
              'echo "la_dc_mv = $&la_dc_mv"',
-             'echo "ctle_dc_mv = $&ctle_dc_mv"'] + drive_one_bit(waves)
+             'echo "ctle_dc_mv = $&ctle_dc_mv"'] + drive_one_bit(waves, STEP_STOP)
     return "\n".join(lines) + "\n"
 
 
+def pattern_source(bits, zero, one, lead_bits=PATTERN_LEAD_BITS):
+    """PWL text of the repeated pattern between two photocurrents, led in by its own last bits.
+
+    The lead starts the run where the pattern's end leaves it, and the pattern's first bit
+    starts at PULSE_START plus the lead.
+    """
+    bits = [int(bit) for bit in bits]
+    if len(bits) < 2 or any(bit not in (0, 1) for bit in bits):
+        raise BlockRunError("the pattern needs at least two bits of 0 and 1")
+    sequence = bits[len(bits) - lead_bits:] + bits
+    level = [zero, one]
+    points = [(0.0, level[sequence[0]])]
+    time = PULSE_START
+    for previous, bit in zip(sequence, sequence[1:]):
+        time += UI
+        if bit != previous:
+            points += [(time, level[previous]), (time + EDGE, level[bit])]
+    text = " ".join(f"{when:.6e} {value:.6e}" for when, value in points)
+    return f"PWL({text})", PULSE_START + lead_bits * UI, time + UI
+
+
+def rated_pattern_deck(header, netlist, load_f, levels, ctle_code, vdd, bits, waves):
+    """The pattern between the levels of an optical power, with the sink at the average."""
+    zero, one = levels
+    source, _, stop = pattern_source(bits, zero, one)
+    lines = ["* Chain pattern at the levels of an optical power",
+             front_end(header, netlist, load_f, 0.0, zero, frozen=True, sink=0.5 * (zero + one), photo=source),
+             "* The default solver stops the transient within its first femtoseconds, and KLU does not.",
+             ".option klu",
+             ".control", osdi_line(), "set num_threads=1",
+             f"alter Vz1 dc = {vdd if ctle_code & 2 else 0:g}",
+             f"alter Vz0 dc = {vdd if ctle_code & 1 else 0:g}",
+             "op",
+             "let sink_op_ua = i(Vsinkmeter)*1e6",
+             'echo "sink_op_ua = $&sink_op_ua"'] + drive_one_bit(waves, stop)
+    return "\n".join(lines) + "\n"
+
+
+def rated_pattern(header, netlist, folder, name, load_f, levels, ctle_code, vdd, bits):
+    """Run the repeated pattern between the zero and one photocurrents of a power.
+
+    The result holds the levels, the CTLE code, the grid step and one period of the CTLE
+    output in volts per ampere of swing, on a grid of pulse.SAMPLES_PER_UI a bit from the
+    first bit's start.
+    """
+    zero, one = (float(level) for level in levels)
+    if not 0.0 <= zero < one:
+        raise BlockRunError(f"the pattern levels {zero:g} and {one:g} A do not rise from zero or above")
+    if ctle_code not in range(CTLE_CODES):
+        raise BlockRunError(f"CTLE code {ctle_code!r} is not 0 to 3")
+    folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    stem = folder / name
+    output = run_deck(name, rated_pattern_deck(Path(header).resolve(), Path(netlist).resolve(), load_f,
+                                               (zero, one), ctle_code, vdd, bits, stem), folder)
+    figures = read_figures(output, ["sink_op_ua"], name)
+    average_ua = 0.5e6 * (zero + one)
+    if abs(figures["sink_op_ua"] - average_ua) > 0.01 * average_ua:
+        raise BlockRunError(f"{name}: the loop sinks {figures['sink_op_ua']:.2f} uA, not the average {average_ua:.2f} uA")
+    waves = read_table(Path(f"{stem}.dat"), ["ctle_v", "la_v"])
+    _, first, stop = pattern_source(bits, zero, one)
+    spice.check_end_time(waves, stop)
+    step = UI / pulse.SAMPLES_PER_UI
+    grid = first + step * numpy.arange(len(bits) * pulse.SAMPLES_PER_UI)
+    period = numpy.interp(grid, waves["time"], waves["ctle_v"]) / (one - zero)
+    return {"zero_a": zero, "one_a": one, "ctle_code": ctle_code, "step_s": step,
+            "ctle_pattern_v_per_a": list(period), "sink_op_ua": figures["sink_op_ua"]}
+
+
 def rated_pulse(header, netlist, folder, name, load_f, levels, ctle_code, vdd):
-    """Run the pulse at the zero and one photocurrents of a power and return it per ampere of swing.
+    """Run the rising and falling steps between the zero and one photocurrents of a power.
 
     netlist is the block netlist file of the run folder. The result holds the levels, the
-    CTLE code, the grid step, the CTLE and LA output pulses in volts per ampere of swing,
-    and the operating point's sink current and CTLE and LA outputs.
+    CTLE code, the grid step, the CTLE output's rising and falling steps in volts per ampere
+    of swing (the falling one negated, so that both rise), and each run's operating point.
     """
     zero, one = (float(level) for level in levels)
     if not 0.0 <= zero < one:
@@ -248,24 +338,25 @@ def rated_pulse(header, netlist, folder, name, load_f, levels, ctle_code, vdd):
         raise BlockRunError(f"CTLE code {ctle_code!r} is not 0 to 3")
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
-    waves_stem = folder / name
-    output = run_deck(name, rated_pulse_deck(Path(header).resolve(), Path(netlist).resolve(), load_f,
-                                             (zero, one), ctle_code, vdd, waves_stem), folder)
-    figures = read_figures(output, ["sink_op_ua", "la_dc_mv", "ctle_dc_mv"], name)
-
-    # Hold the run to the average that it was given
+    result = {"zero_a": zero, "one_a": one, "ctle_code": ctle_code}
     average_ua = 0.5e6 * (zero + one)
-    if abs(figures["sink_op_ua"] - average_ua) > 0.01 * average_ua:
-        raise BlockRunError(f"{name}: the loop sinks {figures['sink_op_ua']:.2f} uA, not the "
-                            f"average {average_ua:.2f} uA")
-    waves = read_table(Path(f"{waves_stem}.dat"), ["ctle_v", "la_v"])
-    swing = one - zero
-    ctle = pulse_from_waves(waves, "ctle_v", swing)
-    la = pulse_from_waves(waves, "la_v", swing)
-    return {"zero_a": zero, "one_a": one, "ctle_code": ctle_code, "step_s": ctle.step,
-            "ctle_v_per_a": list(ctle.values), "la_v_per_a": list(la.values),
-            "sink_op_ua": figures["sink_op_ua"], "ctle_dc_mv": figures["ctle_dc_mv"],
-            "la_dc_mv": figures["la_dc_mv"]}
+    for edge, (start, end) in (("rise", (zero, one)), ("fall", (one, zero))):
+        stem = folder / f"{name}_{edge}"
+        output = run_deck(f"{name}_{edge}", rated_step_deck(Path(header).resolve(), Path(netlist).resolve(),
+                                                             load_f, start, end, ctle_code, vdd, stem), folder)
+        figures = read_figures(output, ["sink_op_ua", "la_dc_mv", "ctle_dc_mv"], f"{name}_{edge}")
+
+        # Hold the run to the average that it was given
+        if abs(figures["sink_op_ua"] - average_ua) > 0.01 * average_ua:
+            raise BlockRunError(f"{name}_{edge}: the loop sinks {figures['sink_op_ua']:.2f} uA, not the "
+                                f"average {average_ua:.2f} uA")
+        waves = read_table(Path(f"{stem}.dat"), ["ctle_v", "la_v"])
+        ctle = pulse_from_waves(waves, "ctle_v", end - start, STEP_STOP)
+        result.update({"step_s": ctle.step, f"ctle_{edge}_v_per_a": list(ctle.values),
+                       f"sink_op_ua_{edge}": figures["sink_op_ua"], f"ctle_dc_mv_{edge}": figures["ctle_dc_mv"],
+                       f"la_dc_mv_{edge}": figures["la_dc_mv"]})
+    result["sink_op_ua"] = result["sink_op_ua_rise"]
+    return result
 
 
 def load_deck(header, netlist):
@@ -520,11 +611,13 @@ def noise_deck(header, netlist, load_f):
     return "\n".join(lines) + "\n"
 
 
-def noise_blocks_deck(header, netlist, load_f, sink_ua, vdd):
+def noise_blocks_deck(header, netlist, load_f, sink_ua, vdd, spectrum_stem):
     """Chain gain, front-end noise and the LA output noise by device at each CTLE code,
-    at one sink current. Each code's per-device list lies between two echoed markers."""
+    at one sink current. Each code's per-device list lies between two echoed markers, and
+    its LA output spectrum is written to spectrum_stem_CODE.dat."""
     lines = ["* Noise at the slicer by block", front_end(header, netlist, load_f),
              ".control", osdi_line(), "set num_threads=1",
+             "set wr_singlescale", "set wr_vecnames", "option numdgt=9",
              f"alterparam ibase={sink_ua:.6g}u", "reset", "op",
              "let sink_ua = i(Vsinkmeter)*1e6",
              'echo "noise_blocks_sink_ua = $&sink_ua"']
@@ -538,11 +631,13 @@ def noise_blocks_deck(header, netlist, load_f, sink_ua, vdd):
             "let zs2d = abs(v(s2d_p)-v(s2d_n))",
             f'echo "code{code}_chain_mid_ohm = $&zchain"',
             f'echo "code{code}_s2d_mid_ohm = $&zs2d"',
-            f"noise v(s2d_p,s2d_n) Itest dec 40 1meg {NOISE_STOP_HZ:.4e}",
+            f"noise v(s2d_p,s2d_n) Itest dec 40 1meg {FRONT_NOISE_STOP_HZ:.4e}",
             f"setplot noise{4 * code + 2}",
             f'echo "code{code}_s2d_noise_v = $&onoise_total"',
             # The trailing 1 asks ngspice for the totals of every device
             f"noise v(la_p,la_n) Itest dec 40 1meg {NOISE_STOP_HZ:.4e} 1",
+            f"setplot noise{4 * code + 3}",
+            f"wrdata {spectrum_stem}_{code}.dat onoise_spectrum",
             f"setplot noise{4 * code + 4}",
             f'echo "noise_devices_begin = {code}"',
             "print all",
@@ -639,23 +734,115 @@ def block_noise(total, devices):
     return {group: math.sqrt(value) for group, value in power.items()}
 
 
-def code_noise(chain_mid_ohm, total_v, blocks_v, front_input_noise_a):
+def aperture_weight(frequency, aperture_s):
+    """Power transfer of the slicer's aperture, a window of its integration time."""
+    return numpy.sinc(numpy.asarray(frequency, dtype=float) * aperture_s) ** 2
+
+
+def chain_stop_hz(frequency, magnitude, midband):
+    """First frequency above the response's peak where it falls CHAIN_STOP_RATIO below midband."""
+    frequency = numpy.asarray(frequency, dtype=float)
+    magnitude = numpy.asarray(magnitude, dtype=float)
+    if frequency.ndim != 1 or frequency.shape != magnitude.shape or frequency.size < 2:
+        raise BlockRunError("the chain transfer needs matching frequency and magnitude lists")
+    if not (numpy.all(numpy.isfinite(frequency)) and numpy.all(numpy.isfinite(magnitude))) or not midband > 0.0:
+        raise BlockRunError("the chain transfer holds a value that is not finite or no midband gain")
+    if numpy.any(numpy.diff(frequency) <= 0.0):
+        raise BlockRunError("the chain transfer's frequencies do not rise")
+    level = CHAIN_STOP_RATIO * midband
+    peak = int(numpy.argmax(magnitude))
+    below = numpy.nonzero(magnitude[peak:] <= level)[0]
+    if below.size == 0:
+        raise BlockRunError(f"the chain stays above {level:.4g} up to {frequency[-1]:.4g} Hz")
+    index = peak + int(below[0])
+    if index == 0:
+        raise BlockRunError("the chain is below its stop level at its first frequency")
+    # Interpolate the crossing on a log scale of the magnitude
+    high, low = magnitude[index - 1], magnitude[index]
+    fraction = math.log(high / level) / math.log(high / low) if low > 0.0 else 1.0
+    return float(frequency[index - 1] + fraction * (frequency[index] - frequency[index - 1]))
+
+
+def _integral(frequency, power, stop_hz):
+    """Trapezoidal integral of a power density from the first frequency up to stop_hz."""
+    keep = frequency < stop_hz
+    grid = numpy.append(frequency[keep], stop_hz)
+    values = numpy.append(power[keep], numpy.interp(stop_hz, frequency, power))
+    return float(numpy.trapezoid(values, grid))
+
+
+def shot_bandwidth_hz(frequency, transfer, midband, aperture_s, stop_hz, apd_pole_hz=APD_POLE):
+    """Noise bandwidth of white current at the pad, through the APD pole, the chain and the aperture.
+
+    transfer is the chain's complex transimpedance from the pad at each frequency. The
+    integral runs from zero, where the first frequency's value is held, to stop_hz, over the
+    midband gain squared.
+    """
+    frequency = numpy.asarray(frequency, dtype=float)
+    magnitude = numpy.abs(numpy.asarray(transfer, dtype=complex))
+    if frequency.ndim != 1 or frequency.shape != magnitude.shape or frequency.size < 2:
+        raise BlockRunError("the chain transfer needs matching frequency and transfer lists")
+    if not (numpy.all(numpy.isfinite(frequency)) and numpy.all(numpy.isfinite(magnitude))):
+        raise BlockRunError("the chain transfer holds a value that is not finite")
+    if not midband > 0.0 or not aperture_s >= 0.0 or not stop_hz > frequency[0] or not apd_pole_hz > 0.0:
+        raise BlockRunError("the shot bandwidth needs a midband gain, an aperture, a stop and an APD pole")
+    if stop_hz > frequency[-1]:
+        raise BlockRunError(f"the chain transfer ends at {frequency[-1]:.4g} Hz, below the stop at {stop_hz:.4g} Hz")
+    grid = numpy.concatenate(([0.0], frequency))
+    gain = numpy.concatenate(([magnitude[0]], magnitude)) / midband
+    power = gain ** 2 / (1.0 + (grid / apd_pole_hz) ** 2) * aperture_weight(grid, aperture_s)
+    return _integral(grid, power, stop_hz)
+
+
+def weighted_noise_v(frequency, density, aperture_s, stop_hz):
+    """Output noise in V rms of a density in V per root hertz, weighted by the aperture up to stop_hz."""
+    frequency = numpy.asarray(frequency, dtype=float)
+    density = numpy.asarray(density, dtype=float)
+    if frequency.ndim != 1 or frequency.shape != density.shape or frequency.size < 2:
+        raise BlockRunError("the noise spectrum needs matching frequency and density lists")
+    if not (numpy.all(numpy.isfinite(frequency)) and numpy.all(numpy.isfinite(density))) or numpy.any(density < 0.0):
+        raise BlockRunError("the noise spectrum holds a value that is not a finite density")
+    if numpy.any(numpy.diff(frequency) <= 0.0):
+        raise BlockRunError("the noise spectrum's frequencies do not rise")
+    if not frequency[0] < stop_hz <= frequency[-1]:
+        raise BlockRunError(f"the noise spectrum from {frequency[0]:.4g} to {frequency[-1]:.4g} Hz "
+                            f"does not hold the stop at {stop_hz:.4g} Hz")
+    return math.sqrt(_integral(frequency, density ** 2 * aperture_weight(frequency, aperture_s), stop_hz))
+
+
+def code_noise(chain_mid_ohm, total_v, blocks_v, front_input_noise_a, weighted_v=None, shot_hz=None,
+               stop_hz=None, aperture_s=None):
     """One CTLE code's entry of noise_by_code.
 
-    The boost share is the part of the total power that the front-end blocks add above
-    their own input noise carried at the chain's midband gain.
+    The noise at the slicer is the aperture-weighted total when it is given, and each block's
+    share of it is its share of the plain total. The boost share is the part of the total power
+    that the front-end blocks add above their own input noise carried at the chain's midband gain.
     """
     if not chain_mid_ohm > 0.0 or not total_v > 0.0 or not front_input_noise_a > 0.0:
         raise BlockRunError("the noise by block run gave no chain gain, total or front-end noise")
+    slicer_v = total_v if weighted_v is None else weighted_v
+    if not slicer_v > 0.0:
+        raise BlockRunError("the weighted noise at the slicer is not positive")
+    scale = slicer_v / total_v
     front_power = sum(blocks_v[group] ** 2 for group in FRONT_GROUPS)
     boost = (front_power - (front_input_noise_a * chain_mid_ohm) ** 2) / total_v ** 2
-    return {"chain_mid_ohm": chain_mid_ohm, "slicer_noise_v": total_v,
-            "input_noise_a": total_v / chain_mid_ohm, "blocks_v": dict(blocks_v),
-            "front_input_noise_a": front_input_noise_a, "boost_share": boost}
+    entry = {"chain_mid_ohm": chain_mid_ohm, "slicer_noise_v": slicer_v,
+             "input_noise_a": slicer_v / chain_mid_ohm,
+             "blocks_v": {group: value * scale for group, value in blocks_v.items()},
+             "front_input_noise_a": front_input_noise_a, "boost_share": boost,
+             "plain_noise_v": total_v}
+    if shot_hz is not None:
+        entry.update({"shot_bandwidth_hz": shot_hz, "stop_hz": stop_hz, "aperture_s": aperture_s})
+    return entry
 
 
-def noise_by_code(output):
-    """noise_by_code entries for codes 0 to 3 from the noise by block run's output."""
+def noise_by_code(output, spectra=None, transfers=None, aperture_s=None):
+    """noise_by_code entries for codes 0 to 3 from the noise by block run's output.
+
+    With the LA output spectra of the run and the chain transfers from the pad at each code
+    (frequency, la_re, la_im), each entry holds the aperture-weighted noise at the slicer up
+    to where the chain is 20 dB down, and the shot noise bandwidth to the same stop.
+    """
     names = []
     for code in range(CTLE_CODES):
         names += [f"code{code}_chain_mid_ohm", f"code{code}_s2d_mid_ohm", f"code{code}_s2d_noise_v"]
@@ -666,8 +853,21 @@ def noise_by_code(output):
         s2d_ohm = figures[f"code{code}_s2d_mid_ohm"]
         if not s2d_ohm > 0.0:
             raise BlockRunError(f"the noise by block run gave no S2D gain at code {code}")
+        weighted = shot = stop = None
+        if spectra is not None:
+            frequency, density = spectra[code]["frequency"], spectra[code]["onoise_spectrum"]
+            plain = weighted_noise_v(frequency, density, 0.0, frequency[-1])
+            if abs(plain - total) > SPECTRUM_TOLERANCE * total:
+                raise BlockRunError(f"the LA output spectrum of code {code} integrates to {plain:.4g} V rms "
+                                    f"against the printed total {total:.4g} V rms")
+            table = transfers[code]
+            transfer = table["la_re"] + 1j * table["la_im"]
+            midband = float(numpy.interp(MIDBAND_HZ, table["frequency"], numpy.abs(transfer)))
+            stop = chain_stop_hz(table["frequency"], numpy.abs(transfer), midband)
+            shot = shot_bandwidth_hz(table["frequency"], transfer, midband, aperture_s, stop)
+            weighted = weighted_noise_v(frequency, density, aperture_s, stop)
         entries.append(code_noise(figures[f"code{code}_chain_mid_ohm"], total, block_noise(total, devices),
-                                  figures[f"code{code}_s2d_noise_v"] / s2d_ohm))
+                                  figures[f"code{code}_s2d_noise_v"] / s2d_ohm, weighted, shot, stop, aperture_s))
     return entries
 
 
@@ -858,9 +1058,9 @@ def read_table(path, names):
         raise BlockRunError(str(error)) from error
 
 
-def pulse_from_waves(waves, name, swing):
+def pulse_from_waves(waves, name, swing, stop=PULSE_STOP):
     time = waves["time"]
-    spice.check_end_time(waves, PULSE_STOP)
+    spice.check_end_time(waves, stop)
     before = time <= PULSE_START
     if numpy.count_nonzero(before) < 2:
         raise BlockRunError("the pulse run holds no baseline before the pulse")
@@ -1055,8 +1255,12 @@ def simulate(header, netlist_text, folder, corner, vdd):
     chain_input_noise = float(numpy.interp(operating_ua, sinks, chain_noise)) * 1e-6
 
     # Split the slicer's noise by block at the operating current
-    by_code = noise_by_code(run_deck("noise_blocks", noise_blocks_deck(header, netlist, load_f, operating_ua, vdd),
-                                     folder))
+    spectrum_stem = folder / "noise_spectrum"
+    blocks_output = run_deck("noise_blocks", noise_blocks_deck(header, netlist, load_f, operating_ua, vdd,
+                                                               spectrum_stem), folder)
+    spectra = [read_table(Path(f"{spectrum_stem}_{code}.dat"), ["frequency", "onoise_spectrum"])
+               for code in range(CTLE_CODES)]
+    by_code = noise_by_code(blocks_output, spectra, code_tables, slicer["slicer_integration_s"])
 
     # Run the SAR comparator alone at the lpf of the operating current
     level_v = float(numpy.interp(operating_ua, sink, lpf_v))
@@ -1130,7 +1334,8 @@ def simulate(header, netlist_text, folder, corner, vdd):
           f"noise {threshold['noise_v'] * 1e3:.2f} mV rms", flush=True)
     for code, entry in enumerate(by_code):
         print(f"blocks: code {code >> 1}{code & 1} noise at the slicer {entry['slicer_noise_v'] * 1e3:.1f} mV rms, "
-              f"{entry['input_noise_a'] * 1e6:.2f} uA at the input, boost share {entry['boost_share'] * 100:.0f} %",
+              f"{entry['input_noise_a'] * 1e6:.2f} uA at the input, boost share {entry['boost_share'] * 100:.0f} %, "
+              f"shot noise bandwidth {entry['shot_bandwidth_hz'] * 1e-9:.1f} GHz to {entry['stop_hz'] * 1e-9:.1f} GHz",
               flush=True)
     path = folder / f"corner_parameters_{corner}.json"
     path.write_text(json.dumps(parameters, indent=1))

@@ -26,19 +26,19 @@ def standin_transfer():
 
 
 # Check the levels against values typed by hand
-# At -17 dBm and 6 dB the powers are 31.894 and 8.011 uW, and code 252 gives 9.846 V and M = 32.72.
+# At -17 dBm and 6 dB the powers are 31.894 and 8.011 uW, and code 252 gives 9.880 V and M = 41.92.
 def test_photocurrents_at_minus_17_dbm():
     one, zero = drive.photocurrents(-17.0, 252)
-    assert one == pytest.approx(417.4e-6, rel=1e-3)
-    assert zero == pytest.approx(104.85e-6, rel=1e-3)
-    assert 0.5 * (one + zero) == pytest.approx(261.1e-6, rel=1e-3)
+    assert one == pytest.approx(534.8e-6, rel=1e-3)
+    assert zero == pytest.approx(134.3e-6, rel=1e-3)
+    assert 0.5 * (one + zero) == pytest.approx(334.5e-6, rel=1e-3)
 
 
-# At -20 dBm the powers are 15.985 and 4.015 uW, and code 0 gives 4.05 V and M = 1.196
+# At -20 dBm the powers are 15.985 and 4.015 uW, and code 0 gives 4.084 V and M = 1.200
 def test_photocurrents_at_code_0():
     one, zero = drive.photocurrents(-20.0, 0)
-    assert one == pytest.approx(7.649e-6, rel=1e-3)
-    assert zero == pytest.approx(1.921e-6, rel=1e-3)
+    assert one == pytest.approx(7.674e-6, rel=1e-3)
+    assert zero == pytest.approx(1.927e-6, rel=1e-3)
 
 
 def test_photocurrents_rise_with_power_and_code():

@@ -10,14 +10,14 @@ CASES = Path(__file__).resolve().parent / "cases"
 
 
 # Check the Miller gain against the code table
-@pytest.mark.parametrize("code, gain", [(0, 1.2), (250, 25.0), (252, 33.0), (255, 59.0)])
+@pytest.mark.parametrize("code, gain", [(0, 1.2), (250, 30.4), (252, 41.9), (255, 98.3)])
 def test_gain_table(code, gain):
     assert apd.gain(code) == pytest.approx(gain, rel=0.02)
 
 
 def test_gain_rises_with_code():
     assert apd.gain(251) > apd.gain(250)
-    assert apd.gain(250) / apd.gain(249) == pytest.approx(1.12, abs=0.03)
+    assert apd.gain(250) / apd.gain(249) == pytest.approx(1.137, abs=0.005)
 
 
 def test_gain_at_breakdown_fails():
@@ -26,7 +26,7 @@ def test_gain_at_breakdown_fails():
 
 
 def test_no_limit_breakdown():
-    assert apd.gain(255, breakdown=10.8) == pytest.approx(6.3, abs=0.1)
+    assert apd.gain(255, breakdown=10.8) == pytest.approx(6.61, abs=0.01)
 
 
 # Check M_opt at -20 dBm and 1.2 uA, typed from the formula by hand
@@ -51,7 +51,7 @@ def test_optimum_gain_needs_light():
 def test_code_for_gain_inverts_gain():
     for code in (100, 249, 252):
         assert apd.code_for_gain(apd.gain(code)) == pytest.approx(code, abs=1e-9)
-    assert apd.optimum_code(apd.dbm_to_watts(-20.0), 1.2e-6) == pytest.approx(249.6, abs=0.1)
+    assert apd.optimum_code(apd.dbm_to_watts(-20.0), 1.2e-6) == pytest.approx(248.1, abs=0.1)
 
 
 def test_excess_noise():
@@ -60,7 +60,7 @@ def test_excess_noise():
 
 
 def test_photocurrent():
-    assert apd.photocurrent(250, 10e-6) == pytest.approx(25.25 * 0.4 * 10e-6, rel=1e-3)
+    assert apd.photocurrent(250, 10e-6) == pytest.approx(30.37 * 0.4 * 10e-6, rel=1e-3)
 
 
 # Check the lpf table reader on the linear stand-in
@@ -119,7 +119,7 @@ def test_second_difference_linear():
     gains = [apd.gain(code) for code in (252, 250, 248)]
     expected = 4.0 * 1e6 * 0.4 * power * (gains[0] - 2.0 * gains[1] + gains[2])
     assert lpf.second_difference(linear_parameters(), 252, power) == pytest.approx(expected)
-    assert expected == pytest.approx(16.0 * (32.72 - 2.0 * 25.25 + 20.58), rel=0.01)
+    assert expected == pytest.approx(16.0 * (41.92 - 2.0 * 30.37 + 23.84), rel=0.01)
 
 
 def test_first_limit_code_linear():

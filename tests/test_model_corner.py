@@ -37,6 +37,8 @@ def synthetic_parameters():
             "la_in_v": [-0.3, -0.03, 0.03, 0.3],
             "la_out_v": [-0.3, -0.3, 0.3, 0.3],
             "large_swing_a": 50e-6,
+            "slicer_integration_s": 12e-12,
+            "noise_by_code": [{"input_noise_a": 2e-6, "chain_mid_ohm": 5000.0, "shot_bandwidth_hz": 8e9}] * 4,
         },
     }
 
@@ -82,8 +84,8 @@ def test_optimum_code_of_known_noise():
     parameters = synthetic_parameters()
     parameters["input_noise_a"] = 1.2e-6
     real, nearest = corner.optimum_code(parameters)
-    assert real == pytest.approx(249.6, abs=0.1)
-    assert nearest == 250
+    assert real == pytest.approx(248.1, abs=0.1)
+    assert nearest == 248
 
 
 def test_missing_parameters_file_fails(tmp_path):

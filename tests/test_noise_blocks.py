@@ -3,6 +3,7 @@
 import math
 from pathlib import Path
 
+import numpy
 import pytest
 
 from rxlane import blocks
@@ -111,7 +112,7 @@ def test_run_output_known_answer():
     assert len(entries) == blocks.CTLE_CODES
     for code, entry in enumerate(entries):
         assert set(entry) == {"chain_mid_ohm", "slicer_noise_v", "input_noise_a", "blocks_v",
-                              "front_input_noise_a", "boost_share"}
+                              "front_input_noise_a", "boost_share", "plain_noise_v"}
         assert entry["chain_mid_ohm"] == 10000.0 + 1000.0 * code
         assert entry["front_input_noise_a"] == pytest.approx(1e-6)
         assert entry["input_noise_a"] == pytest.approx(6.164414e-3 / (10000.0 + 1000.0 * code))
@@ -124,3 +125,112 @@ def test_run_output_without_a_code_fails():
     output = run_output(section("noise_devices.txt")).replace("code3_chain_mid_ohm = 13000", "")
     with pytest.raises(blocks.BlockRunError):
         blocks.noise_by_code(output)
+
+
+# Weight by the aperture and the chain's stop
+FREQUENCY = numpy.linspace(1e6, 100e9, 20001)
+
+
+def single_pole(corner_hz, frequency=FREQUENCY):
+    return 1.0 / (1.0 + 1j * frequency / corner_hz)
+
+
+def test_single_pole_noise_bandwidth():
+    print("noise bandwidth of a single pole at 5 GHz")
+    frequency = numpy.linspace(1e6, 5e12, 500001)
+    bandwidth = blocks.shot_bandwidth_hz(frequency, single_pole(5e9, frequency), 1.0, 0.0, 5e12, apd_pole_hz=1e18)
+    assert bandwidth == pytest.approx(math.pi / 2.0 * 5e9, rel=2e-3)
+
+
+def test_flat_chain_with_the_apd_pole():
+    print("noise bandwidth of a flat chain behind the APD pole")
+    frequency = numpy.linspace(1e6, 3.5e12, 500001)
+    bandwidth = blocks.shot_bandwidth_hz(frequency, numpy.ones(frequency.size), 1.0, 0.0, 3.5e12)
+    assert bandwidth == pytest.approx(math.pi / 2.0 * blocks.APD_POLE, rel=2e-3)
+
+
+def test_aperture_alone_passes_half_its_inverse():
+    print("noise bandwidth of a flat chain through a 12.5 ps window")
+    frequency = numpy.linspace(1e6, 4e12, 400001)
+    bandwidth = blocks.shot_bandwidth_hz(frequency, numpy.ones(frequency.size), 1.0, 12.5e-12, 4e12,
+                                         apd_pole_hz=1e18)
+    assert bandwidth == pytest.approx(1.0 / (2.0 * 12.5e-12), rel=1e-2)
+    # A window is zero at multiples of its inverse
+    assert blocks.aperture_weight([80e9], 12.5e-12)[0] == pytest.approx(0.0, abs=1e-12)
+
+
+def test_bandwidth_follows_midband_gain():
+    plain = blocks.shot_bandwidth_hz(FREQUENCY, single_pole(5e9), 1.0, 0.0, 50e9)
+    assert blocks.shot_bandwidth_hz(FREQUENCY, 2.0 * single_pole(5e9), 1.0, 0.0, 50e9) == pytest.approx(4.0 * plain)
+
+
+def test_stop_of_a_single_pole():
+    print("20 dB point of a single pole at 5 GHz")
+    stop = blocks.chain_stop_hz(FREQUENCY, numpy.abs(single_pole(5e9)), 1.0)
+    assert stop == pytest.approx(math.sqrt(99.0) * 5e9, rel=1e-3)
+
+
+def test_stop_lies_above_the_peak():
+    # A response that starts 20 dB down and peaks later stops only after its peak
+    response = numpy.abs(single_pole(3e9) ** 2 * (0.05 + 1j * FREQUENCY / 2e9))
+    stop = blocks.chain_stop_hz(FREQUENCY, response, 1.0)
+    assert stop > FREQUENCY[numpy.argmax(response)]
+    assert numpy.interp(stop, FREQUENCY, response) == pytest.approx(0.1, rel=1e-2)
+
+
+def test_bad_transfer_fails():
+    with pytest.raises(blocks.BlockRunError):
+        blocks.chain_stop_hz(FREQUENCY, numpy.ones(FREQUENCY.size), 1.0)
+    garbled = single_pole(5e9)
+    garbled[100] = numpy.nan
+    with pytest.raises(blocks.BlockRunError):
+        blocks.shot_bandwidth_hz(FREQUENCY, garbled, 1.0, 0.0, 50e9)
+    with pytest.raises(blocks.BlockRunError):
+        blocks.shot_bandwidth_hz(FREQUENCY, single_pole(5e9), 1.0, 0.0, 200e9)
+    with pytest.raises(blocks.BlockRunError):
+        blocks.shot_bandwidth_hz(FREQUENCY[:10], single_pole(5e9), 1.0, 0.0, 50e9)
+
+
+def test_weighted_noise_known_answer():
+    print("a flat 10 nV per root hertz to 25 GHz")
+    density = numpy.full(FREQUENCY.size, 10e-9)
+    assert blocks.weighted_noise_v(FREQUENCY, density, 0.0, 25e9) == pytest.approx(10e-9 * math.sqrt(25e9 - 1e6))
+    weighted = blocks.weighted_noise_v(FREQUENCY, density, 12.5e-12, 80e9)
+    assert weighted < blocks.weighted_noise_v(FREQUENCY, density, 0.0, 80e9)
+    with pytest.raises(blocks.BlockRunError):
+        blocks.weighted_noise_v(FREQUENCY, -density, 0.0, 25e9)
+    with pytest.raises(blocks.BlockRunError):
+        blocks.weighted_noise_v(FREQUENCY, density, 0.0, 200e9)
+
+
+def flat_spectra(total_v):
+    density = numpy.full(FREQUENCY.size, total_v / math.sqrt(FREQUENCY[-1] - FREQUENCY[0]))
+    return [{"frequency": FREQUENCY, "onoise_spectrum": density}] * blocks.CTLE_CODES
+
+
+def transfers(corner_hz):
+    table = {"frequency": FREQUENCY, "la_re": single_pole(corner_hz).real * 1e4,
+             "la_im": single_pole(corner_hz).imag * 1e4}
+    return [table] * blocks.CTLE_CODES
+
+
+def test_run_output_weighted_known_answer():
+    print("reading a run output with flat spectra and a 5 GHz chain")
+    total = 6.164414e-3
+    entries = blocks.noise_by_code(run_output(section("noise_devices.txt")), flat_spectra(total), transfers(5e9), 0.0)
+    # The midband gain is read at 500 MHz, 0.995 of the DC gain, so the stop lies at 10 times the pole
+    stop = 50e9
+    midband = abs(single_pole(5e9, blocks.MIDBAND_HZ))
+    for entry in entries:
+        assert entry["stop_hz"] == pytest.approx(stop, rel=2e-3)
+        assert entry["slicer_noise_v"] == pytest.approx(total * math.sqrt((stop - 1e6) / (100e9 - 1e6)), rel=2e-3)
+        assert entry["shot_bandwidth_hz"] == pytest.approx(
+            blocks.shot_bandwidth_hz(FREQUENCY, single_pole(5e9), midband, 0.0, stop), rel=1e-3)
+        # Each block keeps its share of the plain total
+        assert entry["blocks_v"]["tia"] / entry["slicer_noise_v"] == pytest.approx(5e-3 / total, rel=1e-6)
+
+
+def test_spectrum_against_its_total_fails():
+    with pytest.raises(blocks.BlockRunError, match="spectrum"):
+        blocks.noise_by_code(run_output(section("noise_devices.txt")), flat_spectra(2.0 * 6.164414e-3),
+                             transfers(5e9), 0.0)

@@ -402,7 +402,7 @@ class Lane:
         or at a given APD gain.
 
         The input-referred noise at the slicer at the CTLE code, plus the multiplied shot noise of
-        the bit's level, is taken to the CTLE output by the chain's midband gain at that code over
+        the bit's level in the chain's own noise bandwidth at that code, is taken to the CTLE output by the chain's midband gain at that code over
         the LA's small-signal gain, and through the LA by its local slope at the bit, then the
         slicer noise is added.
         """
@@ -418,7 +418,9 @@ class Lane:
             samples, slope = corner.slicer_samples(self.parameters, ctle_code, swing, self.pattern, self.limiter)
             noise_a, chain_ohm = corner.slicer_noise(self.parameters, ctle_code)
             levels = numpy.where(numpy.array(self.pattern) == 1, one_w, zero_w) * apd.RESPONSIVITY
-            shot = numpy.array([ber.shot_noise_variance(level, multiplication) for level in levels])
+            bandwidth = corner.shot_bandwidth(self.parameters, ctle_code)
+            shot = numpy.array([ber.shot_noise_variance(level, multiplication, bandwidth=bandwidth)
+                                for level in levels])
             ctle_v = numpy.sqrt(noise_a ** 2 + shot) * chain_ohm / self.limiter.small_signal_gain()
             noise_mv = numpy.hypot(slope * ctle_v * 1e3, self.slicer_noise_mv)
             self.slicer_inputs[key] = (samples * 1e3, noise_mv)

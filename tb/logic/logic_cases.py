@@ -42,8 +42,29 @@ def parameters(name="LOGIC_PARAMETERS"):
     return lane_model.load_parameters(os.environ[name])
 
 
-def optimum(lane, input_noise_a=None):
-    return apd.optimum_code(lane.power_w, input_noise_a or lane.input_noise_a, lane.breakdown)
+def m_opt(lane, input_noise_a=None, ctle_code=None):
+    """M_opt, with the shot noise in the chain's own bandwidth at a CTLE code, or in 8 GHz."""
+    bandwidth = apd.NOISE_BANDWIDTH if ctle_code is None else model_corner.shot_bandwidth(lane.parameters, ctle_code)
+    return apd.optimum_gain(lane.power_w, input_noise_a or lane.input_noise_a, bandwidth=bandwidth)
+
+
+def best_ratio(corner):
+    """Ratio of the model's best gain to M_opt at -20 dBm at the corner's trained CTLE code.
+
+    The model bench sweeps the bias code on runs at the levels of the sensitivity, and its best
+    code (in the corner parameters) lies below M_opt's, so the cases judge a stop against M_opt
+    scaled by this ratio. A missing record fails the case.
+    """
+    best = corner["best_code"]
+    noise = slicer_noise(corner, best["ctle_code"])
+    bandwidth = model_corner.shot_bandwidth(corner, best["ctle_code"])
+    return apd.gain(best["code"]) / apd.optimum_gain(apd.dbm_to_watts(best["power_dbm"]), noise, bandwidth=bandwidth)
+
+
+def optimum(lane, input_noise_a=None, ctle_code=None):
+    """Code of the best gain: M_opt scaled by the ratio of the model's best gain to it (best_ratio)."""
+    gain = m_opt(lane, input_noise_a, ctle_code) * best_ratio(lane.parameters)
+    return apd.code_for_gain(gain, lane.breakdown)
 
 
 def slicer_noise(corner, ctle_code):
@@ -52,7 +73,7 @@ def slicer_noise(corner, ctle_code):
 
 
 async def search_case(dut, name, power_dbm, seed=1, registers=(), corner=None, noise_a=(), noise_corner=None,
-                      **options):
+                      scaled=True, **options):
     corner = corner or parameters()
     lane = Lane(dut, corner, power_dbm=power_dbm, seed=seed, **options)
     await reset(dut)
@@ -64,9 +85,10 @@ async def search_case(dut, name, power_dbm, seed=1, registers=(), corner=None, n
     results = []
     ctle_code = await read(dut, CTLE_ZERO)
     for noise in noise_a or (slicer_noise(noise_corner or corner, ctle_code),):
-        code = optimum(lane, noise)
+        code = optimum(lane, noise, ctle_code) if scaled else apd.code_for_gain(m_opt(lane, noise, ctle_code),
+                                                                               lane.breakdown)
         results.append((noise, code, abs(stop - code) <= 2.0))
-    text = ", ".join(f"i_n {n * 1e6:.2f} uA M_opt code {o:.2f}" for n, o, _ in results)
+    text = ", ".join(f"i_n {n * 1e6:.2f} uA {'best' if scaled else 'M_opt'} code {o:.2f}" for n, o, _ in results)
     dut._log.info(f"{name} ({corner['corner']}): stop code {stop}, {text}, search {duration_us:.1f} us, "
                   f"front trim {signed(await read(dut, TRIM_FRONT), 7)}, locked {status['locked']}")
     return lane, status, stop, duration_us, results
@@ -76,7 +98,7 @@ def check_stop(status, results, duration_us):
     assert status["locked"] == 1, "search did not lock"
     assert status["search_wait"] == 1, "search not in WAIT"
     for noise, code, good in results:
-        assert good, f"stop code more than 2 codes from M_opt code {code:.2f} at i_n {noise * 1e6:.2f} uA"
+        assert good, f"stop code more than 2 codes from the reference code {code:.2f} at i_n {noise * 1e6:.2f} uA"
     assert duration_us <= 500.0, f"search took {duration_us:.1f} us"
 
 
@@ -105,10 +127,10 @@ async def case03_front_end_noise(dut):
 
 
 def odd_stop_power(corner, limit, front_trim):
-    """Power from -22 to -21 dBm whose first code at the limit is odd, with the widest margin."""
+    """Power from -23 to -19 dBm whose first code at the limit is odd, with the widest margin."""
     best = None
-    for step in range(11):
-        power_dbm = -22.0 + 0.1 * step
+    for step in range(41):
+        power_dbm = -23.0 + 0.1 * step
         power_w = apd.dbm_to_watts(power_dbm)
         code = model_first_limit_code(corner, power_w, limit, front_trim=front_trim)
         if code is None or code % 2 == 0:
@@ -136,7 +158,7 @@ async def case04_odd_stop(dut):
 
     # Repeat where the model puts the limit on an odd code
     best = odd_stop_power(lane.parameters, limit, front)
-    assert best is not None, "no power from -22 to -21 dBm puts the limit on an odd code"
+    assert best is not None, "no power from -23 to -19 dBm puts the limit on an odd code"
     power_dbm, margin, odd = best
     lane, status, stop, duration, results = await search_case(
         dut, f"case 4 {power_dbm:.1f} dBm", power_dbm, seed=13)
@@ -211,7 +233,11 @@ async def case07_ceiling(dut):
         def reading(code):
             return model_reading(lane.parameters, code, lane.power_w, front_trim=front)
 
+        # A model reading within one quarter LSB of the ceiling, the dither step, can fall on either side
+        # of it in the search's own readings, which carry the SAR comparator's noise
         ceiling_code = next(c for c in range(256) if reading(c) >= ceiling)
+        if reading(ceiling_code) - ceiling < 1.0:
+            ceiling_code += 1
         limit_code = model_first_limit_code(lane.parameters, lane.power_w, limit, front_trim=front)
         dut._log.info(f"case 7 {power_dbm:.0f} dBm: front trim {front}, model reaches the ceiling at code "
                       f"{ceiling_code} and the limit at {limit_code}, last codes set {last_codes}, stop code "
@@ -413,10 +439,11 @@ CTLE_COUNT_BITS = 512 * 16
 CTLE_OFFSET_TRIMS = 16
 CTLE_SATURATION = 255
 CTLE_FORCED_CODE = 216
-# With each code's own noise at the slicer, code 01 counts clearly more than 10 and 11 only near
-# saturation, which the slow corner reaches at -22 dBm and bias code 226
-CTLE_MOVE_CODE = 226
-CTLE_MOVE_POWER_DBM = -22.0
+# The step takes a code of more boost than 01 only where 01 counts more than half again the fewest
+# and four more, which with each code's own noise at the slicer the slow corner reaches only near
+# saturation: at -20 dBm and bias code 204 the model expects 255, 255, 236.6 and 230.8 errors
+CTLE_MOVE_CODE = 204
+CTLE_MOVE_POWER_DBM = -20.0
 
 
 def model_ctle_errors(lane, trained_trim):
@@ -436,12 +463,13 @@ def model_ctle_errors(lane, trained_trim):
 
 
 def model_ctle_choice(errors_by_code, written):
-    """The RTL's rule: the written code unless another has strictly fewer errors."""
-    best = written
-    for code in range(4):
-        if errors_by_code[code] < errors_by_code[best]:
-            best = code
-    return best
+    """The RTL's rule: the lowest code whose errors are within half of the fewest and four more and
+    below saturation, or the written code when every code saturated its count."""
+    if all(errors >= CTLE_SATURATION for errors in errors_by_code):
+        return written
+    fewest = min(errors_by_code)
+    return min(code for code in range(4)
+               if errors_by_code[code] < CTLE_SATURATION and errors_by_code[code] <= 1.5 * fewest + 4.0)
 
 
 def count_spread(first, second):
@@ -494,7 +522,8 @@ async def case15_ctle_each_corner(dut):
 
 @cocotb.test()
 async def case16_ctle_moves_default(dut):
-    """CTLE code at a forced bias where the default code 01 counts clearly more errors, and the keep bit"""
+    """CTLE code at a forced bias where the default code 01 counts clearly more errors than the step's
+    rule takes, and the keep bit"""
     corner = parameters()
     registers = [(FORCED_CODE, CTLE_MOVE_CODE), (CONTROL, CONTROL_PRBS_ENABLE | 1)]
     status, written, code, found, expected, choice = await ctle_case(
@@ -502,7 +531,9 @@ async def case16_ctle_moves_default(dut):
         54, power_dbm=CTLE_MOVE_POWER_DBM, registers=registers)
     check_ctle(status, code, found, expected, choice)
     assert written == 1, f"CTLE_ZERO resets to {written}, not 01"
-    assert expected[written] - min(expected) > count_spread(expected[written], min(expected)), \
+    threshold = 1.5 * min(expected) + 4.0
+    assert expected[written] >= CTLE_SATURATION or \
+        expected[written] - threshold > count_spread(expected[written], min(expected)), \
         f"the model expects {expected[written]:.1f} errors at the default code against {min(expected):.1f}"
     assert code != written, "training kept the default code"
 
@@ -616,10 +647,11 @@ async def case19_forced_mode_exit(dut):
     await wait_for_state(dut, (TRAIN_LOCKED, TRAIN_HALTED), 300)
     status = flags(await read(dut, STATUS))
     stop = int(dut.logic_top.search_code.value)
-    best = optimum(lane, slicer_noise(lane.parameters, await read(dut, CTLE_ZERO)))
+    ctle_code = await read(dut, CTLE_ZERO)
+    best = optimum(lane, slicer_noise(lane.parameters, ctle_code), ctle_code)
     dut._log.info(f"case 19 search again: states {lane.train_states[states:]}, stop code {stop}, "
                   f"bias code {status['bias_code']}, locked {status['locked']}, search_wait {status['search_wait']}, "
-                  f"M_opt code {best:.2f}, ctle_unmeasured {status['ctle_unmeasured']}")
+                  f"best code {best:.2f}, ctle_unmeasured {status['ctle_unmeasured']}")
     assert lane.train_states[states:] == [TRAIN_SEARCH, TRAIN_CTLE, TRAIN_LOCKED]
     assert status["locked"] == 1 and status["search_wait"] == 1 and status["bias_code"] == stop
     assert abs(stop - best) <= 2.0
@@ -733,10 +765,10 @@ async def case22_limit_rule(dut):
     corner = parameters()
     power_w = apd.dbm_to_watts(-20.0)
     for noise, seed in ((1.0e-6, 81), (2.5e-6, 82)):
-        limit = round(lpf.search_limit(corner, noise, power_w))
+        limit = round(lpf.search_limit(corner, noise, power_w, bandwidth=model_corner.shot_bandwidth(corner, 1)))
         _, status, stop, duration, results = await search_case(
             dut, f"case 22 i_n {noise * 1e6:.1f} uA LIMIT {limit}", -20.0, seed=seed,
-            registers=[(LIMIT, limit)], noise_a=(noise,))
+            registers=[(LIMIT, limit)], noise_a=(noise,), scaled=False)
         check_stop(status, results, duration)
 
 

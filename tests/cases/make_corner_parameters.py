@@ -37,8 +37,15 @@ def main():
         if len(found) != 1:
             sys.exit(f"the model run at {corner} left {len(found)} corner parameter files")
 
-        # Copy the block runs' parameters with their origin
+        # Copy the block runs' parameters with their origin, and the code of best sensitivity that the
+        # bench's code sweep found at -20 dBm at the trained CTLE code
         parameters = json.loads(found[0].read_text())
+        results = found[0].parent / "model_results.json"
+        if not results.exists():
+            sys.exit(f"the model run at {corner} left no {results.name}")
+        swept = json.loads(results.read_text())
+        parameters["best_code"] = {"power_dbm": -20.0, "code": int(swept["best_code"]),
+                                   "ctle_code": int(swept["ctle_code"])}
         parameters["generated_by"] = (f"benches/model.py block runs at {corner}, "
                                       f"copied by tests/cases/make_corner_parameters.py")
         target = HERE / f"corner_parameters_{corner}.json"
