@@ -383,3 +383,107 @@ the repaired RTL.
        by single decisions in place of staircases (design failures, "Sign-off run on two cores").
      - ``.ci/run`` of a clean clone of commit 74793bd pinned to two CPUs: 51:19 and 100 CPU minutes, SIGNOFF
        OPEN with all four faults caught.
+
+Review of the fourth landing
+----------------------------
+
+The fourth landing (commit 8f51402) was read for faults between the model and the logic. The model findings
+were shown on the project's own block runs and corner parameters, the logic findings on short benches
+around the landed RTL. Each logic case below was run first on the RTL as it landed, where it failed, and
+then on the repaired RTL, in the logic bench at the typical corner parameters. The model runs are model
+bench runs of commit e525efc (``signoff sim signoff/lane.toml model --corner CORNER``) unless named
+otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - U1
+     - The shot noise was counted in 8 GHz at the midband gain, beside circuit noise integrated through the
+       boosted chain, so the model's sensitivity was 0.8 to 3.3 dB better than the lane's.
+     - Sensitivity row met by a model fault
+     - Each CTLE code's shot-noise bandwidth comes from the noise runs of the block runs (white current at
+       the pad through the APD pole and the chain, over the midband gain squared) and is used in the rated
+       link, the lane model of the logic bench and the search limit rule.
+     - ``tests/test_noise_blocks.py`` (a single pole gives π/2 times its pole, a flat chain with the APD
+       pole gives the pole's); ``model`` prints ``shot_bandwidth_ghz``: 13.7, 7.2 and 11.6 GHz at typical, slow and fast at the trained codes 01, 00 and 01 at typical, slow and fast
+       at the trained code.
+   * - U2
+     - The rated pulse was stepped up from the zero level only, while the falling pulse at the same levels
+       peaks 10 to 18 % lower.
+     - Sensitivity and margin optimistic by 0.2 to 0.5 dB
+     - Screening runs build each bit from the step of its own edge, and the worst pair's sensitivity and
+       margin come from the pattern itself run at its own levels through the front end.
+     - ``tests/test_model_rated.py`` (edge wave of a linear chain equals its pulse pattern, a slow falling
+       edge lifts the zeros after it); ``model`` prints the rising and falling peaks of every step run.
+   * - U3
+     - The bench quoted the worst seed's bias code at the CTLE code that most seeds chose.
+     - Worst die not quoted
+     - Every pair of searched bias code and trained CTLE code among the 20 seeds is screened at -20 and
+       -17 dBm, and the worst pair is run as the pattern.
+     - ``model`` prints ``sensitivity_code``, ``sensitivity_ctle_code``, ``margin_code``,
+       ``margin_ctle_code`` and the number of pairs: 2, 4 and 1 pairs at -20 dBm and 2, 5 and 2 at -17 dBm at typical, slow and fast.
+   * - U4
+     - The noise run stopped at 16 GHz while the LA and the slicer's aperture pass noise to 30 to 43 GHz.
+     - Noise at the slicer low by 5 to 23 %
+     - The noise is run to 100 GHz, integrated to where the chain is 20 dB down with the slicer's aperture
+       as a sinc² weight, and the pulse passes the same aperture. The front-end noise row keeps its own
+       definition (TIA and S2D to 16 GHz).
+     - ``tests/test_noise_blocks.py`` (aperture weight, stop of a single pole, weighted known answer);
+       ``model`` prints ``noise_stop_ghz`` and ``aperture_ps``: 36.1, 27.6 and 44.9 GHz, 13.7, 16.9 and 11.6 ps.
+   * - U1 to U4
+     - On the corrected model the landed design missed the sensitivity and timing rows: -13.24 and
+       -14.51 dBm, 0.281 and 0 UI at typical and fast, at codes 254 and CTLE 11.
+     - Misses the sensitivity and timing rows
+     - A pole near 12 GHz on the CTLE outputs, a CTLE step that takes the least boost whose count is within
+       reach of the fewest, and a bias range whose top code gives M = 98.3, with LIMIT 17 (Design failures,
+       "Sensitivity with the shot noise through the chain", three attempts).
+     - ``model`` sensitivity and timing rows: -20.79, -20.96 and -21.60 dBm at the worst pairs (251, 01), (250, 01) and (251, 01), and 0.500, 0.344 and 0.594 UI at (249, 01), (249, 10) and (249, 01), at typical, slow and fast.
+   * - U5
+     - Only a ceiling at the search's first reading restarted it lower. At -14 dBm and LIMIT 6 the search
+       waited at 247 with the ceiling flag from START_CODE 249, whose reading was at the ceiling. At
+       -16 dBm from 252 it waited at 251, because the start code's second difference, far above the
+       limit, was passed over at the ceiling.
+     - Passes the limit
+     - A reading at the ceiling, or a limit at the start code, met before the search has climbed from its
+       start restarts it eight codes lower. Below a START_CODE of 12 it waits at a code that read under
+       the ceiling, so case 26 still waits at code 0 with the flag.
+     - ``logic`` case 27 (``case27_high_start``, without SAR noise): 247 and 251 on the landed RTL against
+       242 and 244 from START_CODE 128; after the fix (commit b7dd68b) and on the bias range of commit
+       e525efc, 240 and 243 from the high starts and from 128 alike.
+   * - U6
+     - Switching CONTROL from PRBS31 to PRBS7 in a cycle whose next word has bits 31 to 25 at zero, about
+       one switch in 128, left the generator at all zeros, a fixed point of both polynomials, until reset.
+     - Generator hangs, no flag
+     - The generator loads all ones in place of a zero word.
+     - ``logic`` case 28 (``case28_prbs_switch_to_zero``): 1000 zero words of 1000 on PRBS7, and 1000 of
+       1000 on PRBS31 after it, on the landed RTL, none after the fix (commit b7dd68b).
+   * - U7
+     - LIMIT and CEILING were read live. At -20 dBm from START_CODE 236 with LIMIT 30, LIMIT 6 written as
+       the one-code climb began at code 249 gave a wait at 252, and a CEILING under that code's reading a
+       wait at 248 with the ceiling flag, where LIMIT 30 alone stops at 254.
+     - Passes the limit in force
+     - The search takes LIMIT and CEILING when it starts (Datasheet, Training).
+     - ``logic`` case 29 (``case29_limit_written_in_search``): 252 and 248 on the landed RTL; after the fix
+       (commit b7dd68b) and with LIMIT 17 (commit e525efc), both writes at code 245 leave the stop at 251,
+       the model's first code at LIMIT 17.
+   * - U8
+     - The nominal search stopped at 254, one code below the top. With V_BR at 10.05 and 10.1 V (typical
+       parameters, -20 dBm) it read up to codes 255 and 254 and parked at 128 (gain 1.9) with the no-limit
+       flag.
+     - The lane loses its sensitivity on an APD a little off nominal (flagged)
+     - With no limit in the range the search parks at the highest code that it read under the ceiling,
+       with the no-limit flag (commit b7dd68b). The bias range moved up and LIMIT 17 put the nominal stop
+       at 250 or 251, four or five codes below the top, at every corner (commit e525efc).
+     - ``logic`` case 30 (``case30_no_headroom``): 128 at both on the landed RTL; at commit e525efc a wait at
+       253 and 255 against the best codes in range 254.2 and 255.0; case 5 (V_BR 10.8 V) holds 254 with
+       the flag; ``model`` ``searched_code`` and ``best_code_headroom``: worst seeds at 251, 250 and 251, best codes 251, 252 and 252.
+
+The datasheet said that STATUS bit 14 (CTLE step unmeasured) clears when forced mode is entered, while
+entering forced mode after lock leaves it set. The lane keeps the unmeasured CTLE code then, so the flag
+stays, and the datasheet now says so. Case 19 checks it.

@@ -2230,6 +2230,52 @@ The balance bench at slow (commit 47fb1da) left 0 of 20 seeds unbalanced with a 
 mV and a lowest ``lpf`` of 5.46 LSB at 5 µA (0, 2.57 mV and 5.23 LSB in the sign-off run of 74793bd).
 The ``la_zero`` residual at slow is 0.057 mV.
 
+Sensitivity with the shot noise through the chain
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The model counted the APD's shot noise in 8 GHz at the midband gain, beside circuit noise integrated through
+the boosted chain. It now takes each CTLE code's own shot-noise bandwidth from the noise runs (white current
+at the pad through the APD pole and the chain, over the midband gain squared), integrates the noise to where
+the chain is 20 dB down with the slicer's aperture as a sinc² weight, gives the pulse the same aperture,
+builds each bit from the pulse of its own edge, runs the worst pair of searched bias code and trained CTLE
+code among the 20 seeds as the pattern itself at its own levels, and quotes that worst pair at -20 and
+-17 dBm. On that model the landed design missed the sensitivity and timing rows. The runs below are model
+bench runs of the working state after commit b7dd68b, each named by its build folder.
+
+Before any change (``build/m3_tt``, ``build/m3_fast``): training chose CTLE code 11 at typical and 10 at
+fast, where the noise at the slicer is 5.10 and 5.66 µA input-referred with 27.6 and 21.9 GHz of
+shot-noise bandwidth. The worst pair (code 254, CTLE 11) gave -13.24 and -14.51 dBm, each above the highest
+power whose average the sink's measured range takes, and the timing margin was 0.281 and 0 UI. At code
+254 the shot noise on the ones was three times the circuit noise.
+
+Attempt 1, a band limit (``build/c1_tt``, ``build/c1_fast``). Gate capacitance on the CTLE outputs
+(``analog/ctle.sp``, 16 devices of 16 fins a side against the 650 ohm loads) puts a pole near 12 GHz that
+moves with the loads over the corners. The noise at the slicer at the trained code fell to 3.57 µA and
+13.7 GHz at typical (code 01) and 4.05 µA and 15.8 GHz at fast (code 10), and the small-signal sensitivity
+to -21.32 and -21.05 dBm. But 9 and 10 of the 20 seeds still trained to codes 10 or 11, the worst pair
+(254, 11) gave -14.54 dBm at typical and -18.09 dBm at fast, and the margin 0.188 UI at typical. The sweep
+of bias codes put the best sensitivity at code 252 at every corner, two below the search's stop. Kept.
+
+Attempt 2, the CTLE step's choice and the search limit (``build/r2/model_*``). The CTLE step counts at a
+bias lowered until the written code makes errors, where the shot noise that the boost lifts is small, so
+codes 01 to 11 counted within the spread of a count (for example 43, 44 and 48 at typical) and the seeds
+split among them. The step now takes the lowest code whose count is within half of the fewest and four
+more, and LIMIT resets to 10 in place of 30. Every seed trained to 00 or 01 and stopped at 250 or 251,
+and the sensitivity was -20.75, -20.80 and -21.29 dBm and the margin 0.500, 0.328 and 0.516 UI at typical,
+slow and fast. The best code was 252 at typical and 253 at slow and fast, three codes from the stop, and
+the stop, three codes below the top code, gave no headroom for a breakdown above nominal.
+
+Attempt 3, the bias supply's range (``build/r3/model_*``, then the model bench at commit e525efc). The
+supply's offset moved from 4.05 to 4.084 V, so the top code gives M = 98.3 in place of 59, under the
+specification's bound of 100, and the best gains (35 to 42) lie 1.5 codes lower in the range. LIMIT resets
+to 17. The logic bench then showed that a saturated count of 255 fell within half of a fewest of 180, so
+the step could take a code whose count had lost the checker's lock (case 16); a saturated count is now
+never taken. At commit e525efc the search stops at 250 or 251 at every corner, within two codes of the
+best code (251, 252 and 252), and the sensitivity is -20.79, -20.96 and -21.60 dBm and the margin 0.500,
+0.344 and 0.594 UI at typical, slow and fast. The -22 dBm stretch is missed by 1.2, 1.0 and 0.4 dB. The
+lane at slow at that commit gives 0 errors in 128 bits, 0.964 UI and 312.2 mV at CTLE code 00 and bias
+code 250, with the model's eye 4.0 % from it.
+
 Transient stopped at its start
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 

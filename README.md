@@ -24,8 +24,12 @@ Python.
 ## Results
 
 Every figure below is from schematic transistors, from the model built on their block runs, or from the
-routed logic (no layout of the analog blocks exists yet). Each comes from the sign-off run of `.ci/run` on a
-clean clone of commit aa23fd0, pinned to two CPUs, on 2026-12-22. A bench at a corner is run with
+routed logic (no layout of the analog blocks exists yet). The model rows come from the model bench at commit
+e525efc, run on 2026-12-23; the other rows come from the sign-off run of `.ci/run` on a clean clone of
+commit aa23fd0, pinned to two CPUs, on 2026-12-22, before the CTLE's band limit, the CTLE step's rule and
+the bias supply's range of commit e525efc, which move the lane's codes and eye. At commit e525efc the lane at
+slow gives 0 errors in 128 bits, 0.964 UI and 312.2 mV (0.964 UI and 305.7 mV at 2x wire), 4.0 % from the
+model's eye, 0.2035 pJ/b, at bias code 250 and CTLE code 00. A bench at a corner is run with
 `signoff sim signoff/lane.toml BENCH --corner CORNER`, and the logic and flow benches, which have no corner,
 with `signoff sim signoff/lane.toml logic` and `make flow`.
 
@@ -39,12 +43,12 @@ with `signoff sim signoff/lane.toml logic` and `make flow`.
 | Energy per bit with the routed logic (vectorless) | 0.365 pJ/b | | | | sign-off run, aa23fd0 |
 | Peak-to-peak `lpf` at the SAR input | 0.0139 LSB | 0.0024 LSB | 0.0296 LSB | at most 0.1 LSB | sign-off run, aa23fd0 |
 | CTLE code of the lane run | 00 | 01 | 10 | | sign-off run, aa23fd0 |
-| Sensitivity at an estimated BER of 1e-12 | -23.34 dBm | -23.18 dBm | -22.72 dBm | at most -20 dBm (-22 stretch) | sign-off run, aa23fd0 |
-| Timing margin at an estimated BER of 1e-12, -17 dBm | 0.688 UI | 0.625 UI | 0.672 UI | at least 0.25 UI | sign-off run, aa23fd0 |
-| Searched code from the code of best sensitivity, worst of 20 seeds | 1 (254 against 255) | 1 (254 against 255) | 1 (254 against 255) | at most 2 | sign-off run, aa23fd0 |
-| Search time at -20 dBm, worst of 20 seeds | 238.3 µs | 238.3 µs | 238.3 µs | at most 500 µs | sign-off run, aa23fd0 |
-| CTLE code chosen by training on the model, of 20 seeds | 01 (11 seeds) | 01 (8 seeds) | 10 (9 seeds) | | sign-off run, aa23fd0 |
-| Noise at the slicer referred to the pad, and its M_opt code at -20 dBm | 4.19 µA, 254.8 | 3.42 µA, 254.2 | 4.60 µA, 255.0 | | sign-off run, aa23fd0 |
+| Sensitivity at an estimated BER of 1e-12, worst pair of searched and trained codes | -20.79 dBm | -20.96 dBm | -21.60 dBm | at most -20 dBm (-22 stretch, missed) | model bench, e525efc |
+| Timing margin at an estimated BER of 1e-12, -17 dBm, worst pair | 0.500 UI | 0.344 UI | 0.594 UI | at least 0.25 UI | model bench, e525efc |
+| Searched code from the code of best sensitivity, worst of 20 seeds | 0 (251 against 251) | 2 (250 against 252) | 1 (251 against 252) | at most 2 | model bench, e525efc |
+| Search time at -20 dBm, worst of 20 seeds | 235.1 µs | 235.1 µs | 235.1 µs | at most 500 µs | model bench, e525efc |
+| CTLE code chosen by training on the model, of 20 seeds | 01 (18 seeds) | 00 (11 seeds) | 01 (20 seeds) | | model bench, e525efc |
+| Noise at the slicer referred to the pad, its shot-noise bandwidth and M_opt code at -20 dBm | 3.57 µA, 13.7 GHz, 252.0 | 2.79 µA, 7.2 GHz, 252.2 | 3.67 µA, 11.6 GHz, 252.4 | | model bench, e525efc |
 | Slicer decision noise | 3.73 mV | 4.52 mV | 3.52 mV | | sign-off run, aa23fd0 |
 | Slicer offset after trim, worst of 2 slicers and 20 seeds | 2.59 mV | 2.49 mV | 3.47 mV | at most 10 mV | sign-off run, aa23fd0 |
 | Slicer offset before trim, same seeds | 65.6 mV | 68.2 mV | 65.2 mV | (stretch, reported) | sign-off run, aa23fd0 |
@@ -66,9 +70,9 @@ The lane runs at the codes that training found on the model of its own corner, C
 typical, slow and fast in this run, and the `lane_margin` bench runs it at the -17 dBm levels at the bias code
 that the search finds at that power. `make wire2x` at commit 8339cff gives the lane at 1x and 2x wire load at every
 corner and the energy of every block (`doc/wire2x.md`); no eye figure moved by more than 10 % at 2x there. The
-logic bench holds 26 cases, among them one for each repair of the reviews of the second and third landings
-(cases 17 to 26), and all pass. The CTLE step's counts track the model's expected errors at every corner
-(cases 15 and 16).
+logic bench holds 30 cases, among them one for each logic repair of the reviews of the second, third and
+fourth landings (cases 17 to 30), and all 30 pass in the logic bench run of commit e525efc. The CTLE step's
+counts track the model's expected errors at every corner (cases 15 and 16).
 The logic's power is OpenSTA's vectorless figure at the typical Liberty corner, with the activity that the
 datasheet states, and is an estimate rather than a bound. The `sar` row misses its limit at fast, where seed
 11 gives 2.07 LSB. The comparator's offset in millivolts is about that at typical, but the LSB at fast is
@@ -76,11 +80,13 @@ datasheet states, and is an estimate rather than a bound. The `sar` row misses i
 stopped the solver at no corner.
 
 Every model rate is an estimate over the 127-bit PRBS7 pattern from Gaussian tails per bit, with the whole
-chain's noise at the slicer at the trained CTLE code, shot noise with excess noise at the searched gain, the
-slicer noise of the table, the slicer and `dcoc` residuals after their nominal trims and 0.01 UI rms of
-jitter, at the CTLE code that most seeds chose, on CTLE pulses run at the levels of the power and code that
-each rate is quoted at. The model's sensitivity is best at code 255, the top of the bias code range, at every
-corner, and the search stops one code below it. The lane compares 128 bits after a 32-bit preamble at each corner, which proves no error rate.
+chain's noise at the slicer at each CTLE code integrated to where the chain is 20 dB down and weighted by the
+slicer's aperture, the APD's shot noise with excess noise at the searched gain in that code's own noise
+bandwidth through the chain, the slicer noise of the table, the slicer and `dcoc` residuals after their
+nominal trims and 0.01 UI rms of jitter. Every pair of searched bias code and trained CTLE code among the
+20 seeds is screened, and the worst pair is quoted from the pattern itself run through the front end at the
+levels of its power. The model's sensitivity is best at codes 251 to 252 and the search stops at 250 or 251,
+four or five codes below the top of the bias code range. The lane compares 128 bits after a 32-bit preamble at each corner, which proves no error rate.
 The lane runs at the codes that training found on the model of its own corner: the lane bench runs the
 model's block runs, then the RTL training in Verilator on them at -20 dBm (seed 1), and then the transistor deck
 at the bias, `dcoc`, front-end, slicer and CTLE codes that it found. The drive is the same 16.7/66.7 µA at

@@ -43,7 +43,7 @@ the far end must send the pattern that CONTROL bit 1 selects.
 | Front-end trim | 7 | With `zero` released and the bias at code 0, a binary search on the reading against FRONT_TARGET sets TRIM_FRONT, so the reading ends less than one step below 6 LSB |
 | Slicer 0 and slicer 1 trims | 2, 3 | With `zero` asserted, a binary search on the ones count of each slicer's bits sets its trim |
 | Bias search | 4 | Hill-climb on the second difference of `lpf` readings (four readings a code, each of four dithered conversions), ending in WAIT or parked with a flag (halted, state 6) |
-| CTLE zero | 8 | Lowers the bias in 8-code steps while the written code stays error-free over 32 words 16 trims either side of the slicer 0 trim, then counts checker errors on slicer A's bits over 512 words at each of those two trims for each of the four codes and loads the code with the fewest errors into CTLE_ZERO, ending locked (state 5) |
+| CTLE zero | 8 | Lowers the bias in 8-code steps while the written code stays error-free over 32 words 16 trims either side of the slicer 0 trim, then counts checker errors on slicer A's bits over 512 words at each of those two trims for each of the four codes and loads the lowest code whose errors are within half of the fewest and four more into CTLE_ZERO, ending locked (state 5) |
 
 The `dcoc` trim centres `lpf` before each trial because the part can start it from the offset loop's low
 rail. After reset a front-end offset more negative than the code-0 photocurrent holds the loop there, and the
@@ -54,8 +54,11 @@ overcome ends in the `dcoc` time-out.
 The front-end trim is made at bias code 0, the smallest photocurrent that a search can reach, so no later
 reading falls below the trimmed level. The CTLE step follows the search because it needs the data path at
 its working gain with the checker locked, and it compares the codes at a lowered bias because at the
-searched bias every code clears the whole trim range. The written code is kept on a tie, the bias returns to
-the searched code when the step ends, and CONTROL bit 3 skips the step and keeps the written code. A
+searched bias every code clears the whole trim range. At that lowered bias the APD's shot noise, which passes
+the CTLE's boost as the signal does, is smaller than at the searched bias, so a code of more boost is taken
+only where it counts clearly fewer errors: of the codes whose count is at most one and a half times the
+fewest and four more, the lowest. The written code is kept when every code saturated its count, the bias
+returns to the searched code when the step ends, and CONTROL bit 3 skips the step and keeps the written code. A
 training trace from the model bench at typical is in `training_tt.png`
 (`signoff sim signoff/lane.toml model --corner tt`).
 
@@ -107,35 +110,30 @@ not measure.
 
 ## Search limit
 
-At the code of M_opt the product P·M³ equals i_n²/(q·k·R·B_n), so the second difference of the
-readings there is set by the lane's input-referred noise i_n and hardly by the optical power. The noise
-that sets the error rate is the whole chain's at the slicer input, referred to the pad through the chain's
-midband gain at the trained CTLE code (Model figures), not the front end's alone: the CTLE's boost of the
-front end's high-frequency noise makes it two to three times larger. Set LIMIT to the second difference at
-the M_opt code of that noise, 4·S·R·P·(M(c) − 2·M(c−2) + M(c−4)) in quarter LSB at c = code of M_opt, where
-S is the `lpf` slope in LSB per µA (`model.lpf.search_limit` computes it from the corner's transfer).
-Because the two-code difference reaches back to codes of lower gain, LIMIT grows about as i_n^1.6. The
-table gives it at -20 dBm from the corner parameters of the model bench's runs at commit 6e88261
-(`tests/cases/`).
+The bias supply sets the APD's reverse voltage to 4.084 V + 23 mV · code, so code 255 gives M = 98.3,
+under the specification's bound of 100, and one code near the top moves the gain by 14 to 45 %. The noise
+that sets the error rate is the whole chain's at the slicer, referred to the pad through the chain's
+midband gain at the trained CTLE code (Model figures), and its shot noise passes the chain in that code's
+own noise bandwidth, 7 to 14 GHz at the trained codes, not in 8 GHz. M_opt of that noise,
+(i_n²/(q·k·R·P·B_n))^(1/3) with that bandwidth, lies at codes 252.0 to 252.4 at -20 dBm, and the model's best
+sensitivity on runs at the levels of the sensitivity lies at codes 251 to 252, a gain of 0.84 to 0.96 times
+M_opt. The second difference of the readings, 4·S·R·P·(M(c) − 2·M(c−2) + M(c−4)) in quarter LSB, where S is
+the `lpf` slope in LSB per µA (`model.lpf.second_difference`), is at -20 dBm:
 
-| i_n | 1.0 µA | 2.0 µA | 3.0 µA | 3.5 µA | 4.0 µA | 4.5 µA |
-|---|---|---|---|---|---|---|
-| Typical | 6.1 | 18.7 | 34.3 | 42.8 | 51.6 | 60.6 |
-| Slow | 6.7 | 20.8 | 38.2 | 47.4 | 56.6 | 65.5 |
-| Fast | 5.8 | 17.8 | 32.6 | 40.7 | 49.0 | 57.6 |
+| Code | 249 | 250 | 251 | 252 | 253 |
+|---|---|---|---|---|---|
+| Typical | 10.6 | 14.5 | 20.4 | 30.2 | 47.6 |
+| Slow | 11.8 | 16.1 | 22.7 | 33.6 | 52.5 |
+| Fast | 10.1 | 13.8 | 19.4 | 28.7 | 45.2 |
 
-With the lane's noise at the slicer at the CTLE code that training chooses (01 at typical and slow with
-4.19 and 3.42 µA, 10 at fast with 4.60 µA), the rule gives 55.0 and 45.8 at M_opt codes 254.8 and 254.2,
-and at fast M_opt lies at code 255.0, where the second difference is 59.3 (model bench, sign-off run of
-commit aa23fd0). Near the top of the code range one code moves the gain by 15 to 25 %, and the second difference
-at codes 253, 254 and 255 is 24.9, 38.0 and 62.4 at typical, 27.7, 42.1 and 67.2 at slow and 23.7, 36.1 and
-59.3 at fast. A limit of 45 or more would stop the climb at code 255, but the second difference falls with
-the optical power, so it would leave no limit within the code range below about -21.5 dBm, where the search
-parks at its highest code with the no-limit flag. The reset value is therefore 30: at -20 dBm it stops the
-climb at code 254 at every corner, within one code of the model's best sensitivity (Model figures), and a
-limit stays within the code range down to about -23 dBm. For a lane whose noise puts M_opt lower in the code
-range, set LIMIT by the rule. Logic case 22 sets LIMIT by the rule for 1.0 and 2.5 µA (6 and 26) and stops
-within one code of each M_opt.
+The table is from the corner parameters of the model bench's runs at commit e525efc (`tests/cases/`). The
+reset value of LIMIT, 17, lies between the second differences at codes 250 and 251 at every corner, so the
+climb stops at 250 or 251, within two codes of the best code and four or five codes below the top code.
+An APD whose breakdown is 0.5 % above nominal then still meets the limit at 253, and one 1 % above at 255
+(logic case 30). For another lane, set LIMIT between the second differences at the two codes below the code
+of its M_opt; M_opt moves as i_n^(2/3), and the second difference at M_opt grows about as i_n^1.6
+(`model.lpf.search_limit` gives it at the M_opt code). Logic case 22 sets LIMIT at the M_opt code for 1.0
+and 2.5 µA (4 and 17) and stops within 1.2 codes of each M_opt.
 
 ## Lane ports
 
@@ -218,6 +216,11 @@ own noise, the lane trained at bias code 254 to CTLE codes 00, 01 and 10 and gav
 typical, 0.852 UI and 352.4 mV at slow (2x wire: 0.772 UI and 352.8 mV) and 0.896 UI and 434.5 mV at fast, with
 no bit errors, 0.250, 0.204 and 0.321 pJ/b, and model eye errors of 2.43, 0.47 and 0.92 %.
 
+At commit e525efc, with the CTLE's band limit, the CTLE step's rule and the bias supply's range, the lane at
+slow (`signoff sim signoff/lane.toml lane --corner slow`) trained at bias code 250 to CTLE code 00 and gave
+0.964 UI and 312.2 mV (2x wire: 0.964 UI and 305.7 mV), no bit errors in 128, 0.2035 pJ/b and a model eye
+error of 4.0 %. The other corners were not run at that commit before this datasheet was written.
+
 ### Lane at -17 dBm
 
 The `lane_margin` bench (`make lane17 CORNER=...`) runs the training and the search at -17 dBm on the
@@ -232,6 +235,9 @@ extinction. The table is from the sign-off run of a clean clone at commit aa23fd
 | Bit errors in bits compared | 0 in 128 | 0 in 128 | 0 in 128 |
 | Eye width and height at the slicer input | 0.940 UI, 840.2 mV | 0.832 UI, 789.8 mV | 0.940 UI, 851.3 mV |
 | Model eye height and its error against the lane | 833.7 mV, 0.78 % | 797.6 mV, 0.99 % | 842.7 mV, 1.01 % |
+
+At commit e525efc the bench at slow searched code 249 (M = 26.7), drove 85.6 and 340.7 µA at CTLE code 00
+and gave no bit errors in 128, 0.936 UI and 761.3 mV, with the model's eye 1.29 % from it.
 | Peak-to-peak `lpf` over the compared bits | 0.039 LSB | 0.007 LSB | 0.095 LSB |
 | Energy per bit | 0.252 pJ/b | 0.204 pJ/b | 0.324 pJ/b |
 | CPU time of the run | 322 s | 317 s | 390 s |
@@ -286,64 +292,70 @@ reached every flip-flop through its asynchronous clear and gave 6.72 mW (commit 
 
 ## Model figures
 
-From the model bench in the sign-off run of a clean clone at commit aa23fd0. Every rate is an estimate
-over the 127-bit PRBS7 pattern from Gaussian tails per bit, with the whole chain's noise at the slicer at
-the trained CTLE code, shot noise with excess noise at the searched gain, the slicer noise measured in the
-block runs, the nominal trim residuals and 0.01 UI rms of jitter, on CTLE pulses run at the levels of the
-power and code that each figure is quoted at (`doc/model.md`). The search and CTLE figures come from the
-RTL training on the model over 20 noise seeds, and the rates are taken at the CTLE code that most seeds
-chose.
+From the model bench at commit e525efc (`signoff sim signoff/lane.toml model --corner CORNER`), run on
+2026-12-23. Every rate is an estimate over the 127-bit PRBS7 pattern from Gaussian tails per bit. The
+circuit noise at the slicer is the whole chain's, run to 100 GHz and integrated to where the chain is 20 dB
+down with the slicer's aperture as a sinc² weight, and referred to the pad through the chain's midband
+gain at each CTLE code. The APD's shot noise, with its excess noise at the searched gain, passes the chain
+in that code's own noise bandwidth. The slicer noise measured in the block runs, the nominal trim residuals
+and 0.01 UI rms of jitter are added, and the pulse passes the same aperture (`doc/model.md`). The search and
+CTLE figures come from the RTL training on the model over 20 noise seeds. Every pair of searched bias code
+and trained CTLE code among the seeds is screened on steps of both edges run at the levels of the power,
+and the worst pair is quoted, from the pattern itself run through the front end at its own levels.
 
 | Figure | Typical | Slow | Fast | Limit |
 |---|---|---|---|---|
-| Input noise to 16 GHz, TIA, S2D and the `dcoc` sink at its -20 dBm current | 1.44 µA | 1.45 µA | 1.49 µA | |
-| Noise at the slicer input, trained CTLE code | 48.2 mV | 31.0 mV | 46.2 mV | |
-| The same referred to the pad through the chain's midband gain | 4.19 µA | 3.42 µA | 4.60 µA | |
-| Chain gain, pad to slicer input, code 01 | 11.52 kΩ | 9.10 kΩ | 9.91 kΩ | |
-| Slicer decision noise | 3.73 mV | 4.52 mV | 3.52 mV | |
-| CTLE code most seeds chose | 01 (11 of 20) | 01 (8 of 20) | 10 (9 of 20) | |
-| Code of M_opt at -20 dBm, front end's noise | 250.6 | 250.7 | 250.8 | |
-| Code of M_opt at -20 dBm, noise at the slicer | 254.8 | 254.2 | 255.0 | |
-| Code of best sensitivity (sweep of codes 230 to 255) | 255 (-23.46 dBm) | 255 (-23.19 dBm) | 255 (-22.85 dBm) | |
-| Searched code of the worst seed at -20 dBm | 254 | 254 | 254 | |
-| Searched code from the code of best sensitivity | 1 | 1 | 1 | at most 2 |
-| Search time, worst seed | 238.3 µs | 238.3 µs | 238.3 µs | at most 500 µs |
-| Sensitivity at an estimated 1e-12, searched code | -23.34 dBm | -23.18 dBm | -22.72 dBm | at most -20 dBm (-22 stretch) |
-| Power of the pulse run for the sensitivity | -23.43 dBm | -23.27 dBm | -23.02 dBm | |
-| Codes searched at -17 dBm, lowest and highest | 252, 252 | 252, 252 | 252, 253 | |
-| Timing margin at -17 dBm and an estimated 1e-12 | 0.688 UI | 0.625 UI | 0.672 UI | at least 0.25 UI |
-| The same two on the small-signal pulse scaled to the power | -22.81 dBm, 0.625 UI | -22.66 dBm, 0.516 UI | -23.02 dBm, 0.688 UI | |
-| CTLE peak at the -17 dBm levels against the small-signal pulse's | 1.053 | 1.069 | 0.964, 0.944 | |
-| Noiseless eye height at the slicer input, trained code, 50 µA drive | 462.5 mV | 350.7 mV | 438.5 mV | |
+| Input noise to 16 GHz, TIA, S2D and the `dcoc` sink at its -20 dBm current | 1.38 µA | 1.40 µA | 1.42 µA | |
+| Noise at the slicer input, trained CTLE code, aperture-weighted | 41.1 mV | 24.8 mV | 36.3 mV | |
+| The same referred to the pad through the chain's midband gain | 3.57 µA | 2.79 µA | 3.67 µA | |
+| Shot-noise bandwidth at the trained code | 13.7 GHz | 7.2 GHz | 11.6 GHz | |
+| Noise integrated to, and the slicer's aperture | 36.1 GHz, 13.7 ps | 27.6 GHz, 16.9 ps | 44.9 GHz, 11.6 ps | |
+| Chain gain, pad to slicer input, code 01 | 11.51 kΩ | 9.09 kΩ | 9.90 kΩ | |
+| CTLE code most seeds chose, and seeds on another | 01, 2 | 00, 9 | 01, 0 | |
+| Code of M_opt at -20 dBm, noise at the slicer with its shot-noise bandwidth | 252.0 | 252.2 | 252.4 | |
+| Code of best sensitivity (sweep of codes 230 to 255 on steps) | 251 (-20.60 dBm) | 252 (-21.78 dBm) | 252 (-21.64 dBm) | |
+| Searched code of the worst seed at -20 dBm | 251 | 250 | 251 | |
+| Searched code from the code of best sensitivity | 0 | 2 | 1 | at most 2 |
+| Search time, worst seed | 235.1 µs | 235.1 µs | 235.1 µs | at most 500 µs |
+| Pairs of searched and trained codes at -20 dBm, and the worst | 2, (251, 01) | 4, (250, 01) | 1, (251, 01) | |
+| Sensitivity at an estimated 1e-12, worst pair, pattern run | -20.79 dBm | -20.96 dBm | -21.60 dBm | at most -20 dBm (-22 stretch) |
+| Power of the pattern run for the sensitivity | -20.60 dBm | -21.01 dBm | -21.60 dBm | |
+| Codes searched at -17 dBm, lowest and highest | 249, 249 | 248, 249 | 249, 250 | |
+| Pairs at -17 dBm, and the worst | 2, (249, 01) | 5, (249, 10) | 2, (249, 01) | |
+| Timing margin at -17 dBm and an estimated 1e-12, worst pair, pattern run | 0.500 UI | 0.344 UI | 0.594 UI | at least 0.25 UI |
+| The same two on the small-signal pulse scaled to the power | -21.39 dBm, 0.516 UI | -21.67 dBm, 0.563 UI | -22.04 dBm, 0.594 UI | |
+| Rising and falling step peaks at -17 dBm, code 249, code 01, against the small-signal pulse's | 1.054, 0.910 | 1.095, 0.885 | 0.982, 0.934 | |
+| Noiseless eye height at the slicer input, trained code, 50 µA drive | 457.5 mV | 299.6 mV | 433.5 mV | |
 
-The sensitivity improves up to the top of the bias code range at every corner, because with the
-CTLE's boost the noise at the slicer is two to three times the front end's own, which puts M_opt at
-codes 254.2 to 255.0. The search limit of 30 stops one code below the best code (Search limit). At the
--17 dBm levels the pad carries 105 to 417 µA at code 252 and 123 to 490 µA at code 253, and the CTLE's
-pulse peak there stays within 6 % of its small-signal peak, so the front end and CTLE hardly compress
-at the power the timing margin is rated at. `doc/sensitivity_codes.png` plots the sweep at each corner.
+The sensitivity lies within 0.3 dB of its best over codes 249 to 253 at every corner and falls off above,
+by 0.7 to 1.4 dB at code 255, where the shot noise, which grows as M²·F, outweighs the circuit noise
+(`doc/sensitivity_codes.png`). The
+falling step at the -17 dBm levels peaks 7 to 12 % below the small-signal pulse and the rising one up to
+10 % above it, so the figures stand on runs at their own levels of both edges and of the pattern, not on
+the small-signal pulse. The -22 dBm stretch is missed at every corner.
 
 ### Noise at the slicer by block
 
 Each block's share of the noise power at the slicer input at the trained CTLE code and the -20 dBm
-operating current, from the `noise_blocks` deck of the same runs. The boost share is the part of the
-power that the CTLE's boost of the front end's noise adds over the front end's noise at the chain's
-midband gain. `doc/noise_blocks_slow.png` shows the slow column referred to the pad.
+operating current, from the `noise_blocks` deck of the same runs, integrated as above. The boost share is
+the part of the power that the CTLE's boost of the front end's noise adds over the front end's noise at the
+chain's midband gain. `doc/noise_blocks_slow.png` shows the slow column referred to the pad.
 
-| Block | Typical | Slow | Fast |
+| Block | Typical (01) | Slow (00) | Fast (01) |
 |---|---|---|---|
-| TIA | 39.2 mV, 65.9 % | 25.1 mV, 65.7 % | 34.9 mV, 56.9 % |
-| S2D | 19.0 mV, 15.5 % | 13.4 mV, 18.7 % | 20.3 mV, 19.4 % |
-| `dcoc` sink | 16.0 mV, 11.0 % | 8.4 mV, 7.3 % | 17.3 mV, 14.0 % |
-| CTLE | 12.4 mV, 6.6 % | 8.0 mV, 6.7 % | 13.7 mV, 8.8 % |
-| LA | 4.6 mV, 0.9 % | 4.0 mV, 1.7 % | 4.7 mV, 1.1 % |
+| TIA | 32.9 mV, 64.2 % | 19.2 mV, 59.7 % | 27.6 mV, 57.8 % |
+| S2D | 16.9 mV, 16.9 % | 11.4 mV, 21.0 % | 15.4 mV, 17.9 % |
+| `dcoc` sink | 12.6 mV, 9.4 % | 6.0 mV, 5.9 % | 11.8 mV, 10.5 % |
+| CTLE | 10.9 mV, 7.0 % | 7.2 mV, 8.4 % | 11.8 mV, 10.6 % |
+| LA | 6.4 mV, 2.5 % | 5.5 mV, 5.0 % | 6.6 mV, 3.3 % |
 | Bias and replica TIA | 0.3 mV, under 0.01 % | 0.2 mV, under 0.01 % | 0.4 mV, under 0.01 % |
-| Total | 48.2 mV | 31.0 mV | 46.2 mV |
-| Boost share | 80.7 % | 73.7 % | 80.0 % |
+| Total | 41.1 mV | 24.8 mV | 36.3 mV |
+| Boost share | 77.4 % | 64.7 % | 72.9 % |
 
 The TIA's noise dominates because the CTLE lifts it where the TIA's input-referred current noise rises
-with frequency. A pole near 12 GHz after the CTLE lowered the noise by 17 % but cost more in the pulse,
-and the TIA's 17 fins and 530 Ω feedback, which are kept, lowered it by 6 % (Design failures, Model).
+with frequency. The gate capacitance on the CTLE's outputs puts a pole near 12 GHz, which took the noise at
+the slicer at the trained code from 5.10 to 3.57 µA at typical and from 5.66 to 4.05 µA at fast
+(Design failures, Sensitivity with the shot noise through the chain).
 
 The CTLE step's figures at each code are below. The errors are the mean over the 20 seeds of slicer A's
 errors that the step counted over its two counts of 512 words, 16 trims above and below the trained trim, at
@@ -351,14 +363,16 @@ the bias where the step compares. The eye is the model's noiseless eye at the la
 
 | CTLE code | Figure | Typical | Slow | Fast |
 |---|---|---|---|---|
-| 00 | Boost at 8 GHz, errors, eye | 8.29 dB, 60.7, 456.6 mV | 5.67 dB, 84.4, 343.9 mV | 6.74 dB, 83.0, 411.8 mV |
-| 01 | Boost at 8 GHz, errors, eye | 10.06 dB, 40.4, 462.5 mV | 6.44 dB, 46.8, 350.7 mV | 9.22 dB, 63.2, 436.4 mV |
-| 10 | Boost at 8 GHz, errors, eye | 11.21 dB, 42.2, 464.7 mV | 6.97 dB, 42.6, 349.8 mV | 10.94 dB, 58.1, 438.5 mV |
-| 11 | Boost at 8 GHz, errors, eye | 11.84 dB, 44.7, 469.1 mV | 7.26 dB, 45.2, 346.6 mV | 12.04 dB, 65.2, 443.5 mV |
+| 00 | Boost at 8 GHz, errors, eye | 6.58 dB, 89.4, 445.3 mV | 4.21 dB, 54.0, 299.6 mV | 4.91 dB, 164.1, 357.6 mV |
+| 01 | Boost at 8 GHz, errors, eye | 8.29 dB, 48.1, 457.5 mV | 5.00 dB, 36.5, 313.9 mV | 7.31 dB, 42.9, 433.5 mV |
+| 10 | Boost at 8 GHz, errors, eye | 9.41 dB, 45.2, 460.8 mV | 5.55 dB, 35.2, 314.7 mV | 8.96 dB, 42.4, 436.9 mV |
+| 11 | Boost at 8 GHz, errors, eye | 10.04 dB, 51.3, 464.5 mV | 5.86 dB, 40.3, 310.0 mV | 10.01 dB, 48.3, 442.2 mV |
 
-With each code's own noise at the slicer the counts no longer fall with the boost, and the codes 01 to
-11 lie within about twice the root of their sums of each other, so seeds split among them. The pulses at
-codes other than 01 still come from the 01 runs through the AC ratio of each code.
+The codes 01 to 11 count within the spread of a count of each other, and more boost lifts the shot noise at
+the searched bias more than at the step's lowered bias, so the step takes the lowest code within half of
+the fewest and four more: 01 at typical and fast on 18 and 20 seeds, and at slow 00 on 11 seeds and 01 on
+9, where 00 counts 54.0 against 35.2. The pulses at codes other than 01 still come from the 01 runs through
+the AC ratio of each code.
 
 ## Mismatch benches
 
@@ -410,12 +424,12 @@ zeroing switch (below).
 | | Bandwidth | 28.8 GHz | 25.6 GHz | 34.3 GHz | at least 20 GHz |
 | | Output common mode, input at 0.30 and 0.40 V | 0.511, 0.498 V | 0.471, 0.451 V | 0.547, 0.539 V | 0.45 to 0.55 V |
 | | Power | 0.58 mW | 0.48 mW | 0.72 mW | at most 0.8 mW |
-| CTLE (`ctle_ac`) | Code that puts the zero in its window | 01 | 01 | 10 | |
-| | Zero at that code | 1.94 GHz | 1.78 GHz | 1.93 GHz | 1.5 to 2.5 GHz |
-| | Peak over DC at that code | 13.9 dB | 12.8 dB | 13.7 dB | 12 to 14 dB |
-| | Zero and peak at the reset code 01 | 1.94 GHz, 13.9 dB | 1.78 GHz, 12.8 dB | 2.61 GHz, 13.3 dB | |
-| | Peak over DC, four codes, input common mode 0.45 V (commit 9d85fa6) | **11.91 to 12.43 dB** | **11.49 to 11.74 dB** | **11.64 to 12.86 dB** | 12 to 14 dB |
-| | Peak over DC, four codes, input common mode 0.55 V (commit 9d85fa6) | **14.85 to 15.07 dB** | **14.70 to 15.12 dB** | | 12 to 14 dB |
+| CTLE (`ctle_ac`, commit e525efc, with the band limit) | Code that puts the zero in its window | 01 | 01 | 10 | |
+| | Zero at that code | 2.00 GHz | 1.81 GHz | 1.99 GHz | 1.5 to 2.5 GHz |
+| | Peak over DC at that code | **9.7 dB** | **9.4 dB** | **9.8 dB** | 12 to 14 dB |
+| | Boost at 8 GHz, codes 00 to 11 | 7.0 to 11.5 dB | 7.7 to 10.4 dB | 5.0 to 10.5 dB | |
+| | Peak over DC, four codes, input common mode 0.45 V | | **8.0 to 9.4 dB** | | 12 to 14 dB |
+| | Peak over DC, four codes, input common mode 0.55 V | | **11.5 to 12.0 dB** | | 12 to 14 dB |
 | | DC gain | 0.52 | 0.57 | 0.49 | at least 0.4 |
 | | Power | 0.74 mW | 0.67 mW | 0.81 mW | at most 1.0 mW |
 | LA (`la_ac`, `la_zero`) | Gain | 22.5 dB | 18.3 dB | 23.8 dB | at least 18 dB |
@@ -522,7 +536,7 @@ clocks running.
 |---|---|---|---|
 | 0 | CONTROL | 0 | Bit 0 forced-bias mode (setting it stops the search and moves the bias to FORCED_CODE, clearing it during the CTLE step or after lock starts the search again from START_CODE), bit 1 PRBS31 in place of PRBS7 (a switch that would leave the generator at all zeros restarts it from all ones), bit 2 enables the PRBS generator and checker (they hold while it is clear), bit 3 keeps the written CTLE code and skips the CTLE step, bit 8 starts training |
 | 1 | FORCED_CODE | 0 | Bias code in forced-bias mode |
-| 2 | LIMIT | 30 | Second-difference limit in quarter LSB, set by the rule of the search limit section. The search takes it when it starts |
+| 2 | LIMIT | 17 | Second-difference limit in quarter LSB, set by the rule of the search limit section. The search takes it when it starts |
 | 3 | CEILING | 480 | `lpf` ceiling in quarter LSB. The search takes it when it starts |
 | 4 | START_CODE | 128 | First code of the bias search |
 | 5 | STEP_WAIT | 1500 | Wait after each code step, in `clk_word` cycles (3 µs) |

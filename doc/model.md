@@ -27,7 +27,7 @@ signoff sim signoff/lane.toml model --corner slow
 | `slicer_noise` | Slicer input noise density in its integration phase and the length of that phase |
 | `comparator/comparator_sweep` | SAR comparator preamplifier balance, gain and input noise at the `lpf` of the operating current |
 | `comparator/comparator_staircase` | SAR comparator threshold from one decision a clock on a string staircase across that balance |
-| `noise_blocks` | At the operating sink current and each CTLE code: the chain gain at 500 MHz, the S2D output noise over the S2D gain, and the LA output noise to 16 GHz with every device's total |
+| `noise_blocks` | At the operating sink current and each CTLE code: the chain gain at 500 MHz, the S2D output noise over the S2D gain to 16 GHz, the LA output noise spectrum to 100 GHz with every device's total, and the transfer from the pad to the LA output |
 
 The comparator runs and `noise_blocks` follow the others, because the comparator's `lpf` level
 comes from the `dcoc` transfer at the operating sink current and `noise_blocks` runs at that current.
@@ -41,9 +41,12 @@ not read. ngspice lists each device's generators under the device's name with a 
 | Key | Meaning |
 |---|---|
 | `chain_mid_ohm` | Chain gain from the pad to the LA output at 500 MHz |
-| `slicer_noise_v` | LA output noise to 16 GHz, V rms |
+| `slicer_noise_v` | LA output noise integrated to where the chain is 20 dB down, weighted by the slicer's aperture (sinc²), V rms |
+| `plain_noise_v` | The same without the aperture's weight |
+| `shot_bandwidth_hz` | Noise bandwidth of white current at the pad, through the APD pole and the chain to the LA output, over `chain_mid_ohm` squared, to the same stop and with the same weight |
+| `stop_hz`, `aperture_s` | Where the chain is 20 dB down from its midband, and the slicer's aperture |
 | `input_noise_a` | `slicer_noise_v` over `chain_mid_ohm` |
-| `blocks_v` | Each instance's share at the LA output, V rms |
+| `blocks_v` | Each instance's share at the LA output, V rms, scaled to the weighted total |
 | `front_input_noise_a` | S2D output noise to 16 GHz over the S2D gain at 500 MHz |
 | `boost_share` | (Power of `tia`, `replica`, `s2d`, `dcoc` and `bias` at the LA output - (`front_input_noise_a` · `chain_mid_ohm`)²) / `slicer_noise_v`² |
 
@@ -58,36 +61,37 @@ in the run folder, which the training harness in `tb/logic/training.py` reads.
 
 ## Equations
 
-The APD gain follows the Miller form of `model/apd.py`. Each bit level carries shot noise
-2qM²F·I_p·B_n with F = kM + (1 - k)(2 - 1/M), k = 0.02, B_n = 8 GHz and I_p the unmultiplied
-photocurrent of that level. The optical levels are set by the average power and a 6 dB
-extinction ratio.
+The APD gain follows the Miller form of `model/apd.py`, with the reverse voltage 4.084 V + 23 mV · code.
+Each bit level carries shot noise 2qM²F·I_p·B_n with F = kM + (1 - k)(2 - 1/M), k = 0.02 and I_p the
+unmultiplied photocurrent of that level. B_n is the shot-noise bandwidth of the CTLE code (`shot_bandwidth_hz`),
+because the shot noise enters at the pad and passes the APD pole and the chain as the circuit noise beside it
+does; a chain flat to the APD's 3.5 GHz pole gives π/2 times the pole. The optical levels are set by the
+average power and a 6 dB extinction ratio.
 
-The rates stand on pulses run at the levels of the power they are quoted at. For a power and a
-bias code the bench runs one bit from the zero level to the one level of that power's
-photocurrents, with the `dcoc` sink held at their average, so the chain starts where a long run
-of zeros leaves it and swings as far as a one does, at the CTLE code that training chose
-(`rated_N` decks in the run folder's `rated/`). The CTLE output pulse, per ampere of swing,
-repeated over the pattern and shifted so that the LA's output averages zero as the offset loop
-holds it, then passes the LA's pole and delay. Errors are counted there, at the LA input,
-because the LA's limiting keeps the sign that its input already has. Another power or code
-scales the pulse by its own swing. The noise at the slicer at the trained CTLE code
-(`noise_by_code`, input-referred) and the shot noise reach the LA input through the chain's
-midband gain over the LA's small-signal gain, and the slicer's noise and the threshold offset
-are referred back to it through that gain. The threshold offset is the worse slicer's residual
-after its binary trim plus the `dcoc` residual, both from the nominal tables with no mismatch,
-and both signs are evaluated. Jitter of 0.01 UI rms adds to each bit's noise through the slope
-of that bit's waveform.
+The rates stand on transistor runs at the levels of the power they are quoted at, with the `dcoc` sink held
+at the levels' average. A step run steps the photocurrent from the zero level to the one level and another
+from the one level to the zero level at the pair's CTLE code (`rated_N_rise` and `rated_N_fall` in the run
+folder's `rated/`), and each bit of the pattern is built from the step of its own edge (`model.pulse.edge_wave`).
+A pattern run drives the 127-bit PRBS7 pattern itself after a 24-bit lead and keeps one period
+(`rated_N`). The CTLE output, per ampere of swing, shifted so that the LA's output averages zero as
+the offset loop holds it, then passes the LA's pole and delay and the slicer's aperture. Errors are counted
+there, at the LA input, because the LA's limiting keeps the sign that its input already has. Another power or
+code scales the run by its own swing. The circuit noise at the slicer at the CTLE code (`noise_by_code`,
+input-referred) and the shot noise reach the LA input through the chain's midband gain over the LA's
+small-signal gain, and the slicer's noise and the threshold offset are referred back to it through that gain.
+The threshold offset is the worse slicer's residual after its binary trim plus the `dcoc` residual, both from
+the nominal tables with no mismatch, and both signs are evaluated. Jitter of 0.01 UI rms adds to each bit's
+noise through the slope of that bit's waveform.
 
-The sensitivity comes from a pulse run at the worst seed's code and at a power within 0.5 dB
-of the sensitivity that the run itself gives, found in up to three runs from the small-signal
-estimate. The code of best sensitivity comes from a sweep of codes 230 to 255 on the pulse run
-at the middle seed's code. The search runs again at -17 dBm over the 20 seeds, and the timing
-margin is the smaller of those at the lowest and highest codes found there, each on a pulse
-run at the -17 dBm levels. The bench also prints the small-signal figures of the earlier
-model (`sensitivity_small_signal_dbm`, `timing_margin_small_signal_ui`), which take the 5 µA
-pulse at the LA output scaled to any power, and each pulse run's CTLE peak against the
-small-signal pulse's, which shows the compression at its levels.
+The bench screens every pair of searched bias code and trained CTLE code among the 20 seeds on step runs at
+the levels of a first estimate of the sensitivity, and quotes the worst pair from pattern runs at a power
+within 0.5 dB of the sensitivity that the run itself gives, found in up to four runs. The code of best
+sensitivity comes from a sweep of codes 230 to 255 on the step run at the middle seed's code. The search runs
+again at -17 dBm over the 20 seeds, every pair is screened on step runs at the -17 dBm levels, and the timing
+margin is the worst pair's on a pattern run. The bench also prints the small-signal figures of the earlier
+model (`sensitivity_small_signal_dbm`, `timing_margin_small_signal_ui`), which take the 5 µA pulse at the LA
+output scaled to any power, and each step run's rising and falling CTLE peaks against the small-signal
+pulse's, which show the compression at its levels.
 
 The slicer's decision noise comes from the `slicer_noise` deck, because ngspice's devices are
 silent in transient. With the clock held in evaluate and the latch nodes `dn` and `dp` held at
