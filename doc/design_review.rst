@@ -414,8 +414,8 @@ otherwise.
        pole gives the pole's); ``model`` prints ``shot_bandwidth_ghz``: 13.7, 7.2 and 11.6 GHz at typical, slow and fast at the trained codes 01, 00 and 01 at typical, slow and fast
        at the trained code.
    * - U2
-     - The rated pulse was stepped up from the zero level only, while the falling pulse at the same levels
-       peaks 10 to 18 % lower.
+     - The rated pulse was stepped up from the zero level only, while the falling pulse at the -17 dBm
+       levels peaks 10 to 18 % below the small-signal pulse.
      - Sensitivity and margin optimistic by 0.2 to 0.5 dB
      - Screening runs build each bit from the step of its own edge, and the worst pair's sensitivity and
        margin come from the pattern itself run at its own levels through the front end.
@@ -430,7 +430,7 @@ otherwise.
        ``margin_ctle_code`` and the number of pairs: 2, 4 and 1 pairs at -20 dBm and 2, 5 and 2 at -17 dBm at typical, slow and fast.
    * - U4
      - The noise run stopped at 16 GHz while the LA and the slicer's aperture pass noise to 30 to 43 GHz.
-     - Noise at the slicer low by 5 to 23 %
+     - Noise at the slicer low by 4 to 19 %
      - The noise is run to 100 GHz, integrated to where the chain is 20 dB down with the slicer's aperture
        as a sinc² weight, and the pulse passes the same aperture. The front-end noise row keeps its own
        definition (TIA and S2D to 16 GHz).

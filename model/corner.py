@@ -169,14 +169,19 @@ def optimum_code(parameters, power_dbm=SEARCH_POWER_DBM):
 
 
 def figures(parameters, searched_code, ctle_code=None):
-    """Sensitivity, timing margin and eye of the lane at the searched bias code and CTLE code."""
+    """Sensitivity, timing margin and eye of the lane at the searched bias code and CTLE code.
+
+    Where the estimated BER stays above the target over the whole power range, the sensitivity is
+    the top of that range (sensitivity_or_top), so a lane that cannot be received prints a figure
+    that fails its row rather than stopping the bench.
+    """
     lane = link(parameters, searched_code, ctle_code=ctle_code)
     margin_power = apd.dbm_to_watts(MARGIN_POWER_DBM)
     eye = noiseless_eye(parameters, ctle_code)
     positions, rates = lane.bathtub(margin_power)
     real_code, nearest = optimum_code(parameters)
     return {
-        "sensitivity_dbm": lane.sensitivity_dbm(),
+        "sensitivity_dbm": sensitivity_or_top(lane),
         "timing_margin_ui": lane.timing_margin_ui(margin_power),
         "model_eye_height_mv": eye["height"] * 1e3,
         "model_eye_width_ui": eye["width"],

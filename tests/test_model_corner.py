@@ -5,7 +5,7 @@ import json
 import numpy
 import pytest
 
-from model import apd, corner, pulse
+from model import apd, ber, corner, pulse
 from rxlane import blocks
 
 UI = pulse.UI
@@ -69,6 +69,16 @@ def test_figures_of_synthetic_lane():
     assert -30.0 < result["sensitivity_dbm"] < -15.0
     assert 0.0 < result["timing_margin_ui"] < 1.0
     assert result["ber_noise_a"] == pytest.approx(2.0e-6)
+
+
+def test_figures_of_a_lane_that_cannot_be_received():
+    parameters = synthetic_parameters()
+    for entry in parameters["model"]["noise_by_code"]:
+        entry["input_noise_a"] = 1e-3
+    parameters["model"]["chain_input_noise_a"] = 1e-3
+    result = corner.figures(parameters, corner.optimum_code(parameters)[1])
+    assert result["sensitivity_dbm"] == ber.POWER_RANGE_DBM[1]
+    assert result["timing_margin_ui"] == 0.0
 
 
 def test_sensitivity_worsens_with_noise():
