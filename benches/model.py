@@ -16,7 +16,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from model import apd, ber, corner, lpf  # noqa: E402
+from model import apd, ber, corner, lpf, pulse  # noqa: E402
 from rxlane import blocks  # noqa: E402
 from rxlane.prbs import prbs7  # noqa: E402
 
@@ -133,7 +133,14 @@ class RatedRuns:
             if kind == "pattern":
                 self.runs[key] = blocks.rated_pattern(*arguments, prbs7(corner.PATTERN_BITS))
             else:
-                self.runs[key] = blocks.rated_pulse(*arguments)
+                run = blocks.rated_pulse(*arguments)
+                try:
+                    corner.rated_link(self.parameters, run, key[2], limiter=self.limiter)
+                    self.runs[key] = run
+                except pulse.StepsDisagree as error:
+                    # Steps that have not settled by the end of their run give no edge wave
+                    print(f"model: {error} in {name}, so the codes are run as the pattern", flush=True)
+                    self.runs[key] = self.pulse(power_dbm, code, ctle_code, kind="pattern")
         return self.runs[key]
 
     def link(self, power_dbm, code, ctle_code, run_code=None, kind="pattern"):
@@ -191,7 +198,7 @@ class RatedRuns:
         for (kind, power, code, ctle_code), run in self.runs.items():
             entry = {"kind": kind, "power_dbm": power, "code": code, "ctle_code": ctle_code,
                      "zero_ua": run["zero_a"] * 1e6, "one_ua": run["one_a"] * 1e6, "sink_ua": run["sink_op_ua"]}
-            if kind == "steps":
+            if kind == "steps" and "ctle_rise_v_per_a" in run:
                 small = max(corner.ctle_pulse(self.parameters, "ctle_pulse_small_v_per_a", ctle_code))
                 for edge in ("rise", "fall"):
                     entry[f"{edge}_peak_ratio"] = max(step_pulse(run[f"ctle_{edge}_v_per_a"], run["step_s"])) / small
@@ -393,7 +400,7 @@ def main():
         "margin_codes": margin_codes, "timing_margin_ui": margin,
         "bathtub_ui": list(positions), "bathtub_ber": list(rates), "runs": rated.summary()}, indent=1))
     for run in rated.summary():
-        if run["kind"] == "steps":
+        if "rise_peak_ratio" in run:
             print(f"model: steps at {run['power_dbm']:.2f} dBm, code {run['code']}, CTLE code {run['ctle_code']:02b}, "
                   f"{run['zero_ua']:.1f} to {run['one_ua']:.1f} uA: rising and falling pulse peaks "
                   f"{run['rise_peak_ratio']:.3f} and {run['fall_peak_ratio']:.3f} of the small-signal pulse's",

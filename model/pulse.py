@@ -119,6 +119,10 @@ def _folded(values, period):
     return folded
 
 
+class StepsDisagree(ValueError):
+    """The rising and falling steps of a run do not settle to one final value within the run."""
+
+
 # A slow drift common to both steps of a run at the slow corner leaves their values 2.6 % apart
 # at the end of the run (model bench, -17 dBm, code 249, CTLE code 00); the pattern run itself
 # gives the final figures, and the steps only screen the codes
@@ -152,7 +156,7 @@ def edge_wave(rise_values, fall_values, bits, samples_per_ui=SAMPLES_PER_UI, set
     if rise_final <= 0.0 or fall_final <= 0.0:
         raise ValueError("a step does not settle to a positive value")
     if abs(rise_final - fall_final) > FINAL_TOLERANCE * max(rise_final, fall_final):
-        raise ValueError(f"the rising step settles to {rise_final:.4g} and the falling one to {fall_final:.4g}")
+        raise StepsDisagree(f"the rising step settles to {rise_final:.4g} and the falling one to {fall_final:.4g}")
     final = 0.5 * (rise_final + fall_final)
 
     # Place the settled levels and each edge's approach to them
