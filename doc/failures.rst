@@ -2276,6 +2276,17 @@ best code (251, 252 and 252), and the sensitivity is -20.79, -20.96 and -21.60 d
 lane at slow at that commit gives 0 errors in 128 bits, 0.964 UI and 312.2 mV at CTLE code 00 and bias
 code 250, with the model's eye 4.0 % from it.
 
+Planted CTLE fault stopped the model bench
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+In the sign-off run of commit cc2b895 the planted CTLE fault (``ctle_zero_capacitor_decade``) stopped the
+model bench at slow twice over: the small-signal figures raised where the estimated BER stays above 1e-12 up
+to 0 dBm, and then the rising and falling steps of the fault's slow tail settled to 848 and 791 V/A by the end
+of their run, too far apart for an edge wave. The fault's sensitivity row then gave no value at slow, so the
+fault was not counted as caught. The small-signal figures now take the top of the power range, and a pair
+whose steps disagree is run as the pattern itself. With both, the faulted model at slow ran to its end and
+gave -7.95 dBm and 0 UI (model bench on a copy with the fault's patch, commit 761ac28).
+
 Transient stopped at its start
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 

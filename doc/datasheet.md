@@ -219,7 +219,10 @@ no bit errors, 0.250, 0.204 and 0.321 pJ/b, and model eye errors of 2.43, 0.47 a
 At commit e525efc, with the CTLE's band limit, the CTLE step's rule and the bias supply's range, the lane at
 slow (`signoff sim signoff/lane.toml lane --corner slow`) trained at bias code 250 to CTLE code 00 and gave
 0.964 UI and 312.2 mV (2x wire: 0.964 UI and 305.7 mV), no bit errors in 128, 0.2035 pJ/b and a model eye
-error of 4.0 %. The other corners were not run at that commit before this datasheet was written.
+error of 4.0 %. In the sign-off run of commit cc2b895 the lane trained at bias codes 251, 250 and 251 to
+CTLE codes 01, 00 and 01 and gave 0.872 UI and 463.2 mV at typical, 0.964 UI and 312.2 mV at slow and
+0.936 UI and 435.2 mV at fast, with no bit errors, 0.250, 0.204 and 0.321 pJ/b, and model eye errors of
+1.23, 4.03 and 0.41 %.
 
 ### Lane at -17 dBm
 
@@ -237,7 +240,10 @@ extinction. The table is from the sign-off run of a clean clone at commit aa23fd
 | Model eye height and its error against the lane | 833.7 mV, 0.78 % | 797.6 mV, 0.99 % | 842.7 mV, 1.01 % |
 
 At commit e525efc the bench at slow searched code 249 (M = 26.7), drove 85.6 and 340.7 µA at CTLE code 00
-and gave no bit errors in 128, 0.936 UI and 761.3 mV, with the model's eye 1.29 % from it.
+and gave no bit errors in 128, 0.936 UI and 761.3 mV, with the model's eye 1.29 % from it. In the sign-off
+run of commit cc2b895 every corner searched code 249 at -17 dBm and gave no bit errors in 128, with
+0.912 UI and 832.5 mV at typical (CTLE 01), 0.936 UI and 761.3 mV at slow (00) and 0.956 UI and 841.3 mV at
+fast (01).
 | Peak-to-peak `lpf` over the compared bits | 0.039 LSB | 0.007 LSB | 0.095 LSB |
 | Energy per bit | 0.252 pJ/b | 0.204 pJ/b | 0.324 pJ/b |
 | CPU time of the run | 322 s | 317 s | 390 s |
