@@ -2255,6 +2255,9 @@ moves with the loads over the corners. The noise at the slicer at the trained co
 to -21.32 and -21.05 dBm. But 9 and 10 of the 20 seeds still trained to codes 10 or 11, the worst pair
 (254, 11) gave -14.54 dBm at typical and -18.09 dBm at fast, and the margin 0.188 UI at typical. The sweep
 of bias codes put the best sensitivity at code 252 at every corner, two below the search's stop. Kept.
+The capacitors raised the balance bench's largest LA offset after training from 1.28 to 6.24 mV at
+typical (the same bench on a copy of commit 31982a1 with the CTLE netlist of 8f51402), within the 10 mV
+row; the mechanism is not run down.
 
 Attempt 2, the CTLE step's choice and the search limit (``build/r2/model_*``). The CTLE step counts at a
 bias lowered until the written code makes errors, where the shot noise that the boost lifts is small, so

@@ -65,7 +65,10 @@ and flow benches, which have no corner, with `signoff sim signoff/lane.toml logi
 | Eye width and height at -17 dBm | 0.912 UI, 832.5 mV | 0.936 UI, 761.3 mV | 0.956 UI, 841.3 mV | (stretch, reported) | sign-off run, cc2b895 |
 
 The largest LA offset after training rose from 1.28, 2.58 and 1.74 mV in the sign-off run of commit aa23fd0
-to 6.24, 5.06 and 5.68 mV, within its 10 mV limit; the cause is not yet run down.
+to 6.24, 5.06 and 5.68 mV, within its 10 mV limit. It comes with the CTLE's band-limit gate capacitors: the
+balance bench at typical with the CTLE netlist of commit 8f51402 in place gives 1.28 mV (balance bench on a
+copy of commit 31982a1); by what mechanism those capacitors, which carry mismatch as every transistor does,
+move the offset is not run down.
 
 The lane runs at the codes that training found on the model of its own corner, CTLE codes 01, 00 and 01 at
 typical, slow and fast in this run, and the `lane_margin` bench runs it at the -17 dBm levels at the bias code
