@@ -28,7 +28,10 @@ routed logic (no layout of the analog blocks exists yet). Each comes from the si
 clean clone of commit cc2b895, pinned to two CPUs, on 2026-12-23 (80 minutes). That run's verdict was
 SIGNOFF FAIL, because the planted CTLE fault stopped the model bench at slow before it printed a
 sensitivity; commit c0baa6b makes that bench print the top of its power range there, which moves no figure
-below. A bench at a corner is run with `signoff sim signoff/lane.toml BENCH --corner CORNER`, and the logic
+below. The sign-off run of a clean clone of commit 761ac28, pinned to two CPUs with an empty HOME, ended
+SIGNOFF OPEN with exit 0, 26 of 27 rows met (`sar_offset` pending) and all four planted faults caught, in
+95:15 and 178 CPU minutes; the faults took 24 minutes of it, most of them the planted CTLE fault's model
+runs at three corners. A bench at a corner is run with `signoff sim signoff/lane.toml BENCH --corner CORNER`, and the logic
 and flow benches, which have no corner, with `signoff sim signoff/lane.toml logic` and `make flow`.
 
 | Figure | Typical | Slow | Fast | Limit | Run |
