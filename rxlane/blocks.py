@@ -31,7 +31,7 @@ PULSE_STOP = 0.8e-9
 # A step runs on until its last UI has settled
 STEP_STOP = 1.2e-9
 # A pattern run is led in by the pattern's last bits, which outlast the chain's memory
-PATTERN_LEAD_BITS = 24
+PATTERN_PREFIX_BITS = 24
 MIDBAND_HZ = 500e6
 LOOP_HZ = 100e6
 NOISE_CURRENTS_UA = (50.0, 125.0, 200.0, 300.0)
@@ -232,6 +232,17 @@ def pulse_deck(header, netlist, load_f, swing, waves, with_transfer):
     return "\n".join(lines) + "\n"
 
 
+def rated_control(ctle_code, vdd):
+    """Solver, CTLE code and operating point of a deck run at the levels of an optical power."""
+    return ["* The default solver stops the transient within its first femtoseconds, and KLU does not.",
+            ".option klu",
+            ".control", osdi_line(), "set num_threads=1",
+            f"alter Vz1 dc = {vdd if ctle_code & 2 else 0:g}",
+            f"alter Vz0 dc = {vdd if ctle_code & 1 else 0:g}",
+            "op",
+            "let sink_op_ua = i(Vsinkmeter)*1e6"]
+
+
 def rated_step_deck(header, netlist, load_f, start, end, ctle_code, vdd, waves):
     """Step of the photocurrent from one level of an optical power to the other, with the sink at the average.
 
@@ -240,13 +251,7 @@ def rated_step_deck(header, netlist, load_f, start, end, ctle_code, vdd, waves):
     """
     lines = ["* Chain step between the levels of an optical power",
              front_end(header, netlist, load_f, end - start, start, frozen=True, sink=0.5 * (start + end), step=True),
-             "* The default solver stops the transient within its first femtoseconds, and KLU does not.",
-             ".option klu",
-             ".control", osdi_line(), "set num_threads=1",
-             f"alter Vz1 dc = {vdd if ctle_code & 2 else 0:g}",
-             f"alter Vz0 dc = {vdd if ctle_code & 1 else 0:g}",
-             "op",
-             "let sink_op_ua = i(Vsinkmeter)*1e6",
+             *rated_control(ctle_code, vdd),
              "let la_dc_mv = (v(la_p)-v(la_n))*1e3",
              "let ctle_dc_mv = (v(ctle_p)-v(ctle_n))*1e3",
              'echo "sink_op_ua = $&sink_op_ua"',
@@ -255,16 +260,16 @@ def rated_step_deck(header, netlist, load_f, start, end, ctle_code, vdd, waves):
     return "\n".join(lines) + "\n"
 
 
-def pattern_source(bits, zero, one, lead_bits=PATTERN_LEAD_BITS):
-    """PWL text of the repeated pattern between two photocurrents, led in by its own last bits.
+def pattern_source(bits, zero, one, prefix_bits=PATTERN_PREFIX_BITS):
+    """PWL text of the repeated pattern between two photocurrents, preceded by its own last bits.
 
-    The lead starts the run where the pattern's end leaves it, and the pattern's first bit
-    starts at PULSE_START plus the lead.
+    The prefix starts the run where the pattern's end leaves it, and the pattern's first bit
+    starts at PULSE_START plus the prefix.
     """
     bits = [int(bit) for bit in bits]
     if len(bits) < 2 or any(bit not in (0, 1) for bit in bits):
         raise BlockRunError("the pattern needs at least two bits of 0 and 1")
-    sequence = bits[len(bits) - lead_bits:] + bits
+    sequence = bits[len(bits) - prefix_bits:] + bits
     level = [zero, one]
     points = [(0.0, level[sequence[0]])]
     time = PULSE_START
@@ -273,7 +278,7 @@ def pattern_source(bits, zero, one, lead_bits=PATTERN_LEAD_BITS):
         if bit != previous:
             points += [(time, level[previous]), (time + EDGE, level[bit])]
     text = " ".join(f"{when:.6e} {value:.6e}" for when, value in points)
-    return f"PWL({text})", PULSE_START + lead_bits * UI, time + UI
+    return f"PWL({text})", PULSE_START + prefix_bits * UI, time + UI
 
 
 def rated_pattern_deck(header, netlist, load_f, levels, ctle_code, vdd, bits, waves):
@@ -282,13 +287,7 @@ def rated_pattern_deck(header, netlist, load_f, levels, ctle_code, vdd, bits, wa
     source, _, stop = pattern_source(bits, zero, one)
     lines = ["* Chain pattern at the levels of an optical power",
              front_end(header, netlist, load_f, 0.0, zero, frozen=True, sink=0.5 * (zero + one), photo=source),
-             "* The default solver stops the transient within its first femtoseconds, and KLU does not.",
-             ".option klu",
-             ".control", osdi_line(), "set num_threads=1",
-             f"alter Vz1 dc = {vdd if ctle_code & 2 else 0:g}",
-             f"alter Vz0 dc = {vdd if ctle_code & 1 else 0:g}",
-             "op",
-             "let sink_op_ua = i(Vsinkmeter)*1e6",
+             *rated_control(ctle_code, vdd),
              'echo "sink_op_ua = $&sink_op_ua"'] + drive_one_bit(waves, stop)
     return "\n".join(lines) + "\n"
 

@@ -193,10 +193,10 @@ def test_aperture_known_answer():
 
 
 def test_pattern_source_known_answer():
-    source, first, stop = blocks.pattern_source([1, 0, 0, 1], 10e-6, 40e-6, lead_bits=2)
+    source, first, stop = blocks.pattern_source([1, 0, 0, 1], 10e-6, 40e-6, prefix_bits=2)
     values = [float(field) for field in source[4:-1].split()]
     points = list(zip(values[0::2], values[1::2]))
-    # Lead 0 1, then 1 0 0 1: edges at the lead's second bit, the pattern's second bit and its last
+    # Prefix 0 1, then 1 0 0 1: edges at the prefix's second bit, the pattern's second bit and its last
     assert points[0] == (0.0, 10e-6)
     assert [round(time / UI, 3) for time, _ in points[1::2]] == [round((blocks.PULSE_START + k * UI) / UI, 3)
                                                                  for k in (1, 3, 5)]

@@ -72,7 +72,7 @@ The rates stand on transistor runs at the levels of the power they are quoted at
 at the levels' average. A step run steps the photocurrent from the zero level to the one level and another
 from the one level to the zero level at the pair's CTLE code (`rated_N_rise` and `rated_N_fall` in the run
 folder's `rated/`), and each bit of the pattern is built from the step of its own edge (`model.pulse.edge_wave`).
-A pattern run drives the 127-bit PRBS7 pattern itself after a 24-bit lead and keeps one period
+A pattern run drives the 127-bit PRBS7 pattern itself after a 24-bit prefix of its own last bits and keeps one period
 (`rated_N`). The CTLE output, per ampere of swing, shifted so that the LA's output averages zero as
 the offset loop holds it, then passes the LA's pole and delay and the slicer's aperture. Errors are counted
 there, at the LA input, because the LA's limiting keeps the sign that its input already has. Another power or
