@@ -2,7 +2,7 @@
 PYTHON ?= python3
 CORNER ?= tt
 
-.PHONY: test check lane lane17 logic flow plots sar_sweep clean wire2x wire2x_blocks crossings
+.PHONY: test check lane lane17 lane31 logic flow plots sar_sweep clean wire2x wire2x_blocks crossings
 
 # Short tests, then the whole sign-off
 test: check
@@ -18,6 +18,11 @@ lane:
 # Transistor lane at the -17 dBm levels and the code searched there, at one corner
 lane17:
 	signoff sim signoff/lane.toml lane_margin --corner $(CORNER) --out build/lane17_$(CORNER)
+
+# Transistor lane on the stretch of PRBS31 that holds its 31 ones and 28 zeros, at fast and slow
+lane31:
+	LANE_PATTERN=prbs31 signoff sim signoff/lane.toml lane --corner fast --out build/lane31_fast
+	LANE_PATTERN=prbs31 signoff sim signoff/lane.toml lane --corner slow --out build/lane31_slow
 
 logic:
 	signoff sim signoff/lane.toml logic

@@ -5,10 +5,10 @@
 * Low-pass and short the sense inputs
 * The LA outputs keep tens of mV of mismatch residual while zeroed, so the integrator is zeroed at its own gates.
 * The series resistors carry no current in use, and the pole keeps the data pattern out of the pair.
-Rsense_p sense_p gate_p {200k*rscale}  $ 32 MHz with the gate capacitance, drops 0.3 mV of a 41 mV residual while zeroed
+Rsense_p sense_p gate_p {200k*rscale}  $ 130 MHz with the gate capacitance, far above the loop; drops 0.3 mV of a 41 mV residual while zeroed
 Rsense_n sense_n gate_n {200k*rscale}  $ matches Rsense_p
-Cgate_p gate_p vss {25f*cscale}
-Cgate_n gate_n vss {25f*cscale}
+Cgate_p gate_p vss {6f*cscale}  $ keeps the 8 GHz pattern out of the pair, 1/60 of it at the gate
+Cgate_n gate_n vss {6f*cscale}  $ matches Cgate_p
 Nzero_invert_up zero_b zero vdd vdd pmos_lvt nfin=1  $ drives only switch gates
 Nzero_invert_down zero_b zero vss vss nmos_lvt nfin=1  $ drives only switch gates
 Nshort_up gate_p zero_b gate_n vdd pmos_lvt nfin=4  $ about 3 kohm at the 0.5 V common mode
@@ -221,24 +221,82 @@ Rtrim5_right right trimright5 {150k*rscale}  $ matches the left arm
 Nswitch5_right trimright5 trim5 vss vss nmos_lvt nfin=4  $ matches the left switch
 
 * Centre the trim range
-* The folded pair sits about 4 mV off with no mismatch, which used four codes of the negative range.
-Rcentre right vss {600k*rscale}  $ four units of 0.14 uA from the right diode load
+* With no mismatch the folded pair sits off by the drop between its two fold outputs at the second
+* stage's gate, so the right load gives up enough current to centre it.
+Rcentre right vss {1.76meg*rscale}  $ about 1.4 units of 0.14 uA, which leaves under 0.2 mV at 20 and 300 uA
 
 * Integrate into the branch gate
-Nintegrate vint drive vss vss nmos_lvt nfin=1  $ second stage for a DC gain above 60 dB
-Nintegrateload vint pbiasl vdd vdd pmos_lvt nfin=1  $ 10 uA load
-Cint vint miller {20p*cscale}  $ 0.74 MHz crossover at slow with the chain's 10.6 kohm gain
-Rzero miller drive {16k*rscale}  $ cancels the feed-forward through Cint, which peaked the loop by 18 dB at typical
+* The second stage takes its current from the constant-gm bias below, so its 1/gm tracks the nulling
+* resistor at every corner and the zero stays several times above the loop's crossover.
+Nintegrate vint drive vss vss nmos_rvt nfin=16  $ 10 uA at 0.63 uA a fin, the bias diode's density, so its gm is about 4 ln(8)/Rgm; regular threshold holds drive near 0.31 V, where the folds balance
+Nintegrateload vint pcg loadsource vdd pmos_lvt nfin=16  $ four times the bias mirror, 10 uA
+Rloadsource vdd loadsource {1k*rscale}  $ 10 mV keeps the load saturated with vint 0.12 V under the supply
+Cint vint miller {32.2p*cscale}  $ sets the loop bandwidth with the pair and the branch, 0.71 MHz at slow and 2.46 MHz at fast
+Rzero miller drive {3.0k*rscale}  $ equals 1/gm of the second stage within 0.1 kohm at every corner, so the zero lies beyond 40 MHz
 
-* Make the local pmos bias
-Npsource pbiasl ibias vss vss nmos_lvt nfin=1  $ 10 uA
-Npdiode pbiasl pbiasl vdd vdd pmos_lvt nfin=1  $ local pmos bias at 10 uA a fin
+* Make the constant-gm bias
+* A beta multiplier in weak inversion runs at n UT ln(8)/Rgm, so a device at its density has a gm of ln(8)/Rgm.
+* Matched devices are split into parallel instances so that their mismatch averages like one large device.
+Nbeta_diode0 ngate ngate vss vss nmos_rvt nfin=1  $ one of 4, 0.63 uA each in weak inversion, the second stage's type
+Nbeta_diode1 ngate ngate vss vss nmos_rvt nfin=1  $ one of 4, 0.63 uA each in weak inversion
+Nbeta_diode2 ngate ngate vss vss nmos_rvt nfin=1  $ one of 4, 0.63 uA each in weak inversion
+Nbeta_diode3 ngate ngate vss vss nmos_rvt nfin=1  $ one of 4, 0.63 uA each in weak inversion
+Nbeta_wide0 pcg ngate rgm vss nmos_rvt nfin=1  $ one of 32, eight times the diode's width
+Nbeta_wide1 pcg ngate rgm vss nmos_rvt nfin=1  $ one of 32, eight times the diode's width
+Nbeta_wide2 pcg ngate rgm vss nmos_rvt nfin=1  $ one of 32, eight times the diode's width
+Nbeta_wide3 pcg ngate rgm vss nmos_rvt nfin=1  $ one of 32, eight times the diode's width
+Nbeta_wide4 pcg ngate rgm vss nmos_rvt nfin=1  $ one of 32, eight times the diode's width
+Nbeta_wide5 pcg ngate rgm vss nmos_rvt nfin=1  $ one of 32, eight times the diode's width
+Nbeta_wide6 pcg ngate rgm vss nmos_rvt nfin=1  $ one of 32, eight times the diode's width
+Nbeta_wide7 pcg ngate rgm vss nmos_rvt nfin=1  $ one of 32, eight times the diode's width
+Nbeta_wide8 pcg ngate rgm vss nmos_rvt nfin=1  $ one of 32, eight times the diode's width
+Nbeta_wide9 pcg ngate rgm vss nmos_rvt nfin=1  $ one of 32, eight times the diode's width
+Nbeta_wide10 pcg ngate rgm vss nmos_rvt nfin=1  $ one of 32, eight times the diode's width
+Nbeta_wide11 pcg ngate rgm vss nmos_rvt nfin=1  $ one of 32, eight times the diode's width
+Nbeta_wide12 pcg ngate rgm vss nmos_rvt nfin=1  $ one of 32, eight times the diode's width
+Nbeta_wide13 pcg ngate rgm vss nmos_rvt nfin=1  $ one of 32, eight times the diode's width
+Nbeta_wide14 pcg ngate rgm vss nmos_rvt nfin=1  $ one of 32, eight times the diode's width
+Nbeta_wide15 pcg ngate rgm vss nmos_rvt nfin=1  $ one of 32, eight times the diode's width
+Nbeta_wide16 pcg ngate rgm vss nmos_rvt nfin=1  $ one of 32, eight times the diode's width
+Nbeta_wide17 pcg ngate rgm vss nmos_rvt nfin=1  $ one of 32, eight times the diode's width
+Nbeta_wide18 pcg ngate rgm vss nmos_rvt nfin=1  $ one of 32, eight times the diode's width
+Nbeta_wide19 pcg ngate rgm vss nmos_rvt nfin=1  $ one of 32, eight times the diode's width
+Nbeta_wide20 pcg ngate rgm vss nmos_rvt nfin=1  $ one of 32, eight times the diode's width
+Nbeta_wide21 pcg ngate rgm vss nmos_rvt nfin=1  $ one of 32, eight times the diode's width
+Nbeta_wide22 pcg ngate rgm vss nmos_rvt nfin=1  $ one of 32, eight times the diode's width
+Nbeta_wide23 pcg ngate rgm vss nmos_rvt nfin=1  $ one of 32, eight times the diode's width
+Nbeta_wide24 pcg ngate rgm vss nmos_rvt nfin=1  $ one of 32, eight times the diode's width
+Nbeta_wide25 pcg ngate rgm vss nmos_rvt nfin=1  $ one of 32, eight times the diode's width
+Nbeta_wide26 pcg ngate rgm vss nmos_rvt nfin=1  $ one of 32, eight times the diode's width
+Nbeta_wide27 pcg ngate rgm vss nmos_rvt nfin=1  $ one of 32, eight times the diode's width
+Nbeta_wide28 pcg ngate rgm vss nmos_rvt nfin=1  $ one of 32, eight times the diode's width
+Nbeta_wide29 pcg ngate rgm vss nmos_rvt nfin=1  $ one of 32, eight times the diode's width
+Nbeta_wide30 pcg ngate rgm vss nmos_rvt nfin=1  $ one of 32, eight times the diode's width
+Nbeta_wide31 pcg ngate rgm vss nmos_rvt nfin=1  $ one of 32, eight times the diode's width
+Rgm rgm vss {23.8k*rscale}  $ 2.5 uA at the 60 mV of n UT ln(8)
+Nbeta_mirror0 ngate pcg betasource_a vdd pmos_lvt nfin=1  $ one of 4, feeds the diode one to one
+Nbeta_mirror1 ngate pcg betasource_a vdd pmos_lvt nfin=1  $ one of 4, feeds the diode one to one
+Nbeta_mirror2 ngate pcg betasource_a vdd pmos_lvt nfin=1  $ one of 4, feeds the diode one to one
+Nbeta_mirror3 ngate pcg betasource_a vdd pmos_lvt nfin=1  $ one of 4, feeds the diode one to one
+Nbeta_load0 pcg pcg betasource_b vdd pmos_lvt nfin=1  $ one of 4, pmos diode of the multiplier
+Nbeta_load1 pcg pcg betasource_b vdd pmos_lvt nfin=1  $ one of 4, pmos diode of the multiplier
+Nbeta_load2 pcg pcg betasource_b vdd pmos_lvt nfin=1  $ one of 4, pmos diode of the multiplier
+Nbeta_load3 pcg pcg betasource_b vdd pmos_lvt nfin=1  $ one of 4, pmos diode of the multiplier
+Rbetasource_a vdd betasource_a {4k*rscale}  $ 10 mV, the drop of the second stage load, so the load copies four to one
+Rbetasource_b vdd betasource_b {4k*rscale}  $ matches Rbetasource_a
+Cpcg pcg vdd {100f*cscale}  $ holds the pmos gate against the second stage's swing
+* Start the multiplier
+* With no current pcg sits at the supply, the copy is off and the kick pulls the diode up. Once the
+* multiplier runs, the copy holds startsense at the supply and the kick is off.
+Nstart_copy startsense pcg vdd vdd pmos_lvt nfin=1  $ about 2.5 uA once running, far above the resistor's 0.7 uA
+Rstart startsense vss {1meg*rscale}  $ pulls startsense to ground with no current
+Nstart_kick ngate startsense vdd vdd pmos_lvt nfin=1  $ injects into the diode only while startsense is low
 
 * Filter the branch gate
-* The integrator passes the LA output pattern to vint through its Miller zero, about 13 mV peak to peak at slow.
-* This pole keeps the pattern out of the sink and lpf and sits above four times the slow crossover.
-Rfilter vint bgate {100k*rscale}  $ 5.9 MHz with Cfilter at typical and 4.1 MHz at slow
-Cfilter bgate vss {270f*cscale}
+* The nulling resistor is small, so little of the pattern reaches vint. This pole takes the GHz rest off the
+* branch gate and lies far above the loop, where it adds no phase at the crossover.
+Rfilter vint bgate {100k*rscale}  $ 400 MHz with Cfilter
+Cfilter bgate vss {4f*cscale}  $ sets the pole with Rfilter
 
 * Convert to the branch current
 * The branch load and its lpf copy are split into parallel stacks so that their ratio averages like large devices.
@@ -293,8 +351,8 @@ Nndiodebottom3 diodestack3 ndrain vss vss nmos_lvt nfin=1  $ 6.25 uA a fin at th
 * Filter the sink gate
 * The sink copies the diode sixteen times over, and with it the noise of the diode, the copy and the
 * branch. This pole takes that noise out of the band while staying well above the loop's crossover.
-Rsinkfilter ndrain sgate {10k*rscale}  $ 20 MHz with Csinkfilter, its own noise 0.15 uA at the pad
-Csinkfilter sgate vss {800f*cscale}  $ sets the pole with Rsinkfilter
+Rsinkfilter ndrain sgate {10k*rscale}  $ 40 MHz with Csinkfilter, its own noise 0.15 uA at the pad
+Csinkfilter sgate vss {400f*cscale}  $ 40 MHz, 16 times the fast bandwidth for its phase, where 20 MHz widened the fast loop by 30 %
 Nsink0 sink sgate sinkstack0 vss nmos_lvt nfin=4  $ one of 16 stacked pairs, so the TIA input voltage moves the current less
 Nsinkbottom0 sinkstack0 sgate vss vss nmos_lvt nfin=4  $ 16 times the diode together, 400 uA at 6.25 uA a fin
 Nsink1 sink sgate sinkstack1 vss nmos_lvt nfin=4  $ one of 16 stacked pairs, so the TIA input voltage moves the current less
@@ -413,7 +471,13 @@ Cw_drive drive vss {cwire}
 Cw_turn turn vss {cwire}
 Cw_vint vint vss {cwire}
 Cw_miller miller vss {cwire}
-Cw_pbiasl pbiasl vss {cwire}
+Cw_pcg pcg vss {cwire}
+Cw_ngate ngate vss {cwire}
+Cw_rgm rgm vss {cwire}
+Cw_betasource_a betasource_a vss {cwire}
+Cw_betasource_b betasource_b vss {cwire}
+Cw_loadsource loadsource vss {cwire}
+Cw_startsense startsense vss {cwire}
 Cw_bdrain bdrain vss {cwire}
 Cw_bsource bsource vss {cwire}
 Cw_trimleft0 trimleft0 vss {cwire}

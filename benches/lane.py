@@ -16,12 +16,14 @@ sys.path.insert(0, str(ROOT))
 
 from model import apd, corner  # noqa: E402
 from rxlane import blocks, drive, levels, measure, spice, wiring  # noqa: E402
-from rxlane.prbs import prbs7  # noqa: E402
+from rxlane.prbs import longest_run, prbs7, prbs31_long_runs  # noqa: E402
 
 UI = 62.5e-12
 BIT_RATE = 16e9
 PREAMBLE_BITS = 32
 COMPARED_BITS = 128
+# The PRBS31 segment's 31 ones start this many bits into the compared bits, so both long runs are compared
+LONG_RUN_LEAD = 16
 LATENCY_WINDOW = (0.1e-9, 1.0e-9)
 EYE_DELAYS = np.arange(0.0, 8 * UI, 0.25e-12)
 
@@ -422,6 +424,9 @@ def main():
                         help="clock phases in ps after clk8, as clk4a=94,clk2a=281")
     parser.add_argument("--wire-doubled", default=os.environ.get("LANE_WIRE_DOUBLED", ""),
                         help="all, or blocks whose own nets and output nets carry twice cwire")
+    parser.add_argument("--pattern", choices=("prbs7", "prbs31"), default=os.environ.get("LANE_PATTERN", "prbs7"),
+                        help="prbs31 sends the stretch of PRBS31 that holds its 31 ones and 28 zeros, "
+                             f"the ones from compared bit {LONG_RUN_LEAD}")
     parser.add_argument("--power-dbm", type=float, default=None,
                         help="average optical power; without it the lane takes the specification's 50 uA drive")
     arguments = parser.parse_args()
@@ -518,7 +523,13 @@ def main():
         report("lpf_nodeset_v", lpf_nodeset)
     data_bits = PREAMBLE_BITS + arguments.compared
     stop = arguments.data_start + data_bits * UI + LATENCY_WINDOW[1] + 0.25e-9
-    bits = prbs7(int(np.ceil((stop - arguments.data_start) / UI)) + 1)
+    count = int(np.ceil((stop - arguments.data_start) / UI)) + 1
+    if arguments.pattern == "prbs31":
+        bits = prbs31_long_runs(count, PREAMBLE_BITS + LONG_RUN_LEAD)
+    else:
+        bits = prbs7(count)
+    report("pattern_prbs", 31 if arguments.pattern == "prbs31" else 7)
+    report("longest_run_bits", longest_run(bits[PREAMBLE_BITS:PREAMBLE_BITS + arguments.compared]))
     settings = {"vdd": vdd, "bits": bits, "data_start": arguments.data_start, "stop": stop,
                 "max_step": arguments.max_step, "z_code": int(codes["ctle_code"]),
                 "dcoc_trim": trims["dcoc"], "fe_trim": trims["front"],
@@ -580,8 +591,13 @@ def main():
         eye_height_mv = measure_lane(waves, settings)
         if settings["sink_meter"]:
             check_offset_loop(waves, settings, found["parameters"], trims["front"])
-        report("model_eye_height_mv", found["model_eye_height_mv"])
-        report("model_eye_error_pct", abs(found["model_eye_height_mv"] - eye_height_mv) / eye_height_mv * 100)
+        if arguments.pattern == "prbs7":
+            report("model_eye_height_mv", found["model_eye_height_mv"])
+            report("model_eye_error_pct", abs(found["model_eye_height_mv"] - eye_height_mv) / eye_height_mv * 100)
+        else:
+            # The model's noiseless eye is of the repeated PRBS7, so it is printed apart from this pattern's
+            print("lane: the model eye below is the repeated PRBS7's, not this pattern's", file=sys.stderr)
+            report("model_prbs7_eye_height_mv", found["model_eye_height_mv"])
         usage = resource.getrusage(resource.RUSAGE_CHILDREN)
         report("simulation_cpu_s", usage.ru_utime + usage.ru_stime)
     except (spice.SimulationError, measure.MeasurementError, drive.DriveError) as error:

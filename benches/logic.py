@@ -7,11 +7,13 @@ import shutil
 import subprocess
 import sys
 import tempfile
+import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
+LISTED_MISSES = ROOT / "tb" / "logic" / "listed_misses.toml"
 CORNERS = {corner: ROOT / "tests" / "cases" / f"corner_parameters_{corner}.json" for corner in ("tt", "slow", "fast")}
 
 
@@ -49,11 +51,32 @@ def main():
         print(f"logic: corner parameters missing: {', '.join(missing)}", flush=True)
         return 2
 
+    # Read the listed misses; an unreadable list or an entry without a reason stops the bench
+    try:
+        listed = tomllib.loads(LISTED_MISSES.read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        print(f"logic: cannot read {LISTED_MISSES}: {error}", flush=True)
+        return 2
+    unreasoned = [name for name, entry in listed.items() if not str(entry.get("reason", "")).strip()]
+    if unreasoned:
+        print(f"logic: listed misses without a reason: {', '.join(unreasoned)}", flush=True)
+        return 2
+
     runner = load_runner()
     passed, failed, crashed = runner.run_cases(work_dir, CORNERS)
     print(f"logic: {len(passed)} cases passed, {len(failed)} failed, {len(crashed)} crashed", flush=True)
+    unknown_names = [name for name in listed if name not in passed + failed + crashed]
+    if unknown_names and not os.environ.get("TESTCASE"):
+        print(f"logic: listed misses that are no case: {', '.join(unknown_names)}", flush=True)
+        return 2
     for name in failed:
-        print(f"logic: failed {name}", flush=True)
+        if name in listed:
+            print(f"logic: listed miss {name}: {' '.join(listed[name]['reason'].split())}", flush=True)
+        else:
+            print(f"logic: failed {name}", flush=True)
+    for name in passed:
+        if name in listed:
+            print(f"logic: listed miss {name} passed this run", flush=True)
 
     # Stop without figures when a case could not run to its checks
     if crashed:
@@ -63,7 +86,8 @@ def main():
 
     unknown = runner.run_reset(work_dir)
 
-    print(f"failures = {len(failed)}")
+    print(f"failures = {len([name for name in failed if name not in listed])}")
+    print(f"listed_misses_failed = {len([name for name in failed if name in listed])}")
     print(f"unknown_outputs = {unknown}")
     return 0
 

@@ -18,13 +18,15 @@ sys.path.insert(0, str(ROOT))
 
 from model import apd, ber, corner, lpf, pulse  # noqa: E402
 from rxlane import blocks  # noqa: E402
-from rxlane.prbs import prbs7  # noqa: E402
+from rxlane.prbs import prbs7, prbs31_long_runs  # noqa: E402
 
 SEEDS = range(1, 21)
 SWEEP_CODES = list(range(230, apd.CODE_MAX + 1))
 # A pulse run stands for powers within this of its own
 RATED_TOLERANCE_DB = 0.5
 RATED_RUNS = 3
+# Bits of the PRBS31 stretch, its 31 ones at the middle; the loop forgets a run in about 1000 bits at fast
+LONG_SEGMENT_BITS = 4096
 TRAINING_JOBS = int(os.environ.get("TRAINING_JOBS", "4"))
 
 
@@ -146,7 +148,7 @@ class RatedRuns:
     def link(self, power_dbm, code, ctle_code, run_code=None, kind="pattern"):
         """Link at a bias code on the run at a power and run code (the bias code unless given)."""
         run = self.pulse(power_dbm, code if run_code is None else run_code, ctle_code, kind)
-        return corner.rated_link(self.parameters, run, code, limiter=self.limiter)
+        return corner.rated_link(self.parameters, run, code, limiter=self.limiter, high_pass=True)
 
     def highest_power_dbm(self, code):
         """Highest average power whose photocurrent at the code lies in the sink's measured range."""
@@ -358,6 +360,27 @@ def main():
           f"{corner.shot_bandwidth(parameters, pair_ctle) * 1e-9:.3g} GHz, "
           f"{parameters['slicer']['noise_mv']:g} mV slicer noise, "
           f"{corner.threshold_offset_mv(parameters):.3g} mV threshold offset and 0.01 UI rms jitter", flush=True)
+
+    # The same pair on the stretch of PRBS31 that holds its 31 ones and 28 zeros, against PRBS7, on one step run
+    report("loop_bandwidth_mhz", 1e-6 / (2.0 * math.pi * parameters["loop"]["tau_s"]))
+    report("loop_high_pass_mhz", corner.high_pass_corner(parameters) * 1e-6)
+    steps = rated.pulse(power, pair_code, pair_ctle, kind="steps")
+    if "ctle_rise_v_per_a" in steps:
+        long_bits = prbs31_long_runs(LONG_SEGMENT_BITS, LONG_SEGMENT_BITS // 2)
+        short = corner.sensitivity_or_top(corner.rated_link(parameters, steps, pair_code, limiter=rated.limiter,
+                                                            high_pass=True))
+        long = corner.sensitivity_or_top(corner.rated_link(parameters, steps, pair_code, limiter=rated.limiter,
+                                                           bits=long_bits, high_pass=True))
+        print(f"model: codes {pair_code} and {pair_ctle:02b} on the step run at {power:.2f} dBm, with the loop's "
+              f"high-pass at {corner.high_pass_corner(parameters) * 1e-6:.3g} MHz: {LONG_SEGMENT_BITS} bits of PRBS31 "
+              f"with its 31 ones and 28 zeros need {long:.2f} dBm, the {corner.PATTERN_BITS}-bit PRBS7 {short:.2f} dBm",
+              flush=True)
+        report("sensitivity_prbs7_steps_dbm", short)
+        report("sensitivity_prbs31_dbm", long)
+        report("prbs31_penalty_db", long - short)
+    else:
+        print(f"model: the steps of codes {pair_code} and {pair_ctle:02b} at {power:.2f} dBm disagree, so the PRBS31 "
+              "stretch, which only a step run can build, has no sensitivity", flush=True)
 
     # Search at the margin's power and screen every pair of its codes
     margin_results = run_logic(path, corner.MARGIN_POWER_DBM, list(SEEDS), folder / "margin")

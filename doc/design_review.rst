@@ -318,8 +318,14 @@ faults between the parts.
      - The offset loop's bandwidth, the data path's low cut-off, runs from 0.90 to 12.46 MHz over the
        corners, with peaking at two crossings.
      - Margin on long runs at fast
-     - Pending: a loop bandwidth held within 0.7 to 2.5 MHz with under 1 dB of peaking.
-     - Pending (``review_offset_loop_bandwidth`` in ``signoff/pending``).
+     - The integrator's second stage runs from a constant-gm bias, so its nulling resistor tracks its
+       1/gm, and the filters in the loop lie 16 times or more above it (Design failures, Loop bandwidth
+       over the corners). The lane bench takes a PRBS31 stretch with the sequence's 31 ones and 28 zeros
+       (``make lane31``), and the model passes the loop's high-pass.
+     - ``dcoc_step`` (project rows ``dcoc_bandwidth`` and ``dcoc_peaking``): 0.712 to 2.470 MHz at 121 µA
+       over the three corners and four crossings with no peaking. ``lane`` on the PRBS31 stretch: 0 errors in
+       128 bits at fast and slow. At 300 µA the loop reaches 3.24 MHz at fast, outside the window
+       (``review_offset_loop_bandwidth`` in ``signoff/pending``).
 
 Review of the third landing
 ---------------------------

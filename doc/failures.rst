@@ -542,6 +542,22 @@ the Miller capacitor is now 8 kohm, which cancels that path, and the capacitor i
 crossover of 0.80 MHz at slow, 1.75 MHz at typical and 3.2 MHz at fast with no
 peaking, and at most 0.017 LSB left at the end of the 3 µs wait.
 
+Loop bandwidth over the corners
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+What failed: ``benches/blocks/dcoc_step.sp`` gave a closed-loop -3 dB point of 0.90, 2.66 and
+12.46 MHz at slow, typical and fast, with 2.0 and 4.3 dB of peaking at the crossings with R and C
+x1.2 at fast and x0.8 at slow. Cause: the 16 kohm nulling resistor followed ``rscale`` while the
+second stage's 1/gm followed the temperature, which left a zero between 1.6 and 2.6 MHz, at the
+crossover, and a shelf at fast; the branch-gate and sink filters (5.9 and 20 MHz) added phase.
+Fix: the second stage runs from a beta-multiplier constant-gm bias, so its 1/gm equals the 3.0 kohm
+nulling resistor within 0.1 kohm at every corner; the branch-gate, sink and input filters moved to
+400, 40 and 130 MHz, a regular-threshold second stage holds the folds balanced, and 32.2 pF centres
+the loop. Run: the step deck at the three corners and the four crossings of doc/crossings.md (Datasheet,
+Block figures). What stays: slow and fast lie 3.47 times apart against the window's 3.57, because the
+pair's weak-inversion transconductance, the branch's partly degenerated one and the capacitor all fall
+at slow (hot, R and C x1.2); at 300 µA the loop runs 1.3 times faster, 3.24 MHz at fast.
+
 Front-end offset trim
 ---------------------
 

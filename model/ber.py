@@ -189,12 +189,13 @@ class RatedLink(_Rates):
     its pole and delay, averaged over the slicer's aperture and with the offset loop nulling its
     output. The slicer's noise and offset are referred back through the LA's small-signal gain.
     The input-referred circuit noise, already weighted by the aperture, and the shot noise in the
-    chain's own noise bandwidth are carried forward through the CTLE's gain.
+    chain's own noise bandwidth are carried forward through the CTLE's gain. With high_pass_hz the
+    pattern passes the offset loop's first-order high-pass, whose droop shows on long runs.
     """
 
     def __init__(self, pattern, bits, limiter, multiplication, ctle_gain_ohm, input_noise_a, shot_bandwidth_hz,
                  aperture_s=0.0, slicer_noise_v=0.0, offset_v=0.0, jitter_ui=JITTER_UI,
-                 extinction_db=EXTINCTION_DB):
+                 extinction_db=EXTINCTION_DB, high_pass_hz=0.0):
         if input_noise_a < 0.0 or slicer_noise_v < 0.0 or jitter_ui < 0.0:
             raise ValueError("noise and jitter must not be negative")
         if ctle_gain_ohm <= 0.0 or multiplication < 1.0:
@@ -219,7 +220,9 @@ class RatedLink(_Rates):
         self.offset_in_v = offset_v / la_gain
         self.jitter_ui = jitter_ui
         self.extinction_db = extinction_db
-        self.unit_wave = pattern.values
+        # The offset loop's high-pass acts on the photocurrent; the chain passes it at the CTLE output alike
+        self.high_pass_hz = high_pass_hz
+        self.unit_wave = pulse.high_pass(pattern.values, pattern.step, high_pass_hz) if high_pass_hz else pattern.values
         self._waves = {}
 
     def swing_a(self, average_w):

@@ -256,21 +256,26 @@ def aperture(parameters):
     return float(value)
 
 
-def rated_link(parameters, rated, code, breakdown=apd.BREAKDOWN_V, limiter=None):
+def rated_link(parameters, rated, code, breakdown=apd.BREAKDOWN_V, limiter=None, bits=None, high_pass=False):
     """Link at a bias code on a run at a rated power's levels, of the pattern itself
     (rxlane.blocks.rated_pattern) or of the step of each edge (rxlane.blocks.rated_pulse).
 
     The run per ampere of swing holds the compression of the levels it was run at; another
-    code or power scales it by its own swing.
+    code or power scales it by its own swing. A step run builds any pattern bits (PRBS7 unless
+    given); a pattern run is its own PRBS7. With high_pass the pattern passes the offset loop's
+    high-pass at 300 uA with the chain's gain, model.high_pass_hz.
     """
     ctle_code = rated["ctle_code"]
     if limiter is None:
         limiter, _ = amplifier(parameters)
     noise, chain_gain = slicer_noise(parameters, ctle_code)
-    bits = prbs7(PATTERN_BITS)
     if "ctle_pattern_v_per_a" in rated:
+        if bits is not None:
+            raise ValueError("a pattern run is its own PRBS7 and cannot give other bits")
+        bits = prbs7(PATTERN_BITS)
         values = numpy.asarray(rated["ctle_pattern_v_per_a"], dtype=float)
     else:
+        bits = prbs7(PATTERN_BITS) if bits is None else numpy.asarray(bits, dtype=int)
         rise = _pulse(rated["ctle_rise_v_per_a"], rated["step_s"])
         fall = _pulse(rated["ctle_fall_v_per_a"], rated["step_s"])
         values = pulse.edge_wave(rise.values, fall.values, bits, rise.samples_per_ui)
@@ -278,7 +283,16 @@ def rated_link(parameters, rated, code, breakdown=apd.BREAKDOWN_V, limiter=None)
     return ber.RatedLink(pattern, bits, limiter, apd.gain(code, breakdown),
                          chain_gain / limiter.small_signal_gain(), noise, shot_bandwidth(parameters, ctle_code),
                          aperture(parameters), slicer_noise_v=parameters["slicer"]["noise_mv"] * 1e-3,
-                         offset_v=threshold_offset_mv(parameters) * 1e-3)
+                         offset_v=threshold_offset_mv(parameters) * 1e-3,
+                         high_pass_hz=high_pass_corner(parameters) if high_pass else 0.0)
+
+
+def high_pass_corner(parameters):
+    """The offset loop's closed-loop corner at 300 uA with the chain's own gain, in Hz."""
+    value = parameters["model"].get("high_pass_hz")
+    if not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0.0:
+        raise ValueError(f"the corner parameters hold an unusable model.high_pass_hz: {value!r}")
+    return float(value)
 
 
 def sensitivity_or_top(link):

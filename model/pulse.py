@@ -1,5 +1,7 @@
 """Pulse responses and the noiseless eye"""
 
+import math
+
 import numpy
 
 UI = 62.5e-12
@@ -170,3 +172,21 @@ def edge_wave(rise_values, fall_values, bits, samples_per_ui=SAMPLES_PER_UI, set
     approach = (numpy.fft.fft(rising) * numpy.fft.fft(_folded(rise - rise_final, period))
                 - numpy.fft.fft(falling) * numpy.fft.fft(_folded(fall - fall_final, period)))
     return levels + numpy.real(numpy.fft.ifft(approach))
+
+
+def high_pass(values, step, corner_hz):
+    """One period of a periodic wave through a first-order high-pass, j f / (j f + corner_hz).
+
+    The offset loop sinks the photocurrent's average, so the data path passes it less this
+    low-pass share; its mean is taken out, and corner_hz = 0 only takes out the mean.
+    """
+    wave = numpy.asarray(values, dtype=float)
+    if wave.ndim != 1 or wave.size < 2 or not numpy.all(numpy.isfinite(wave)):
+        raise ValueError("the wave needs two finite samples or more")
+    if not (math.isfinite(corner_hz) and corner_hz >= 0.0) or not step > 0.0:
+        raise ValueError("the corner must be finite and not negative, and the step positive")
+    spectrum = numpy.fft.rfft(wave)
+    frequency = numpy.fft.rfftfreq(wave.size, step)
+    response = numpy.zeros(frequency.size, dtype=complex)
+    response[1:] = 1j * frequency[1:] / (1j * frequency[1:] + corner_hz)
+    return numpy.fft.irfft(spectrum * response, wave.size)

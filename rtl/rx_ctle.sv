@@ -80,10 +80,12 @@ module rx_ctle #(
     // Every code saturated, so the written code is kept without a measurement
     assign unmeasured = errors == 32'hFFFF_FFFF;
 
-    // Take the least boost whose count is within half of the fewest and four errors more. The
+    // Take the least boost whose count is at most twice the fewest and eight errors more. The
     // counts run at a bias that the step lowers until the written code makes errors, where the
     // APD's shot noise, which passes the boost as the signal does, is smaller than at the
     // searched bias; so a code of more boost is taken only where it counts clearly fewer errors.
+    // Half again the fewest and four more let a count's own spread pick more boost on some
+    // seeds at slow, where that code needs 1.1 dB more light.
     // A saturated count (255, or a count that lost the checker's lock) is never taken.
     logic [7:0]  fewest;
     logic [9:0]  near;
@@ -91,7 +93,7 @@ module rx_ctle #(
         fewest = errors[7:0];
         for (int k = 1; k < 4; k++)
             if (errors[8 * k +: 8] < fewest) fewest = errors[8 * k +: 8];
-        near = 10'(fewest) + 10'(fewest >> 1) + 10'd4;
+        near = 10'(fewest) + 10'(fewest) + 10'd8;
         result = 2'd3;
         for (int k = 3; k >= 0; k--)
             if (errors[8 * k +: 8] != 8'hFF && 10'(errors[8 * k +: 8]) <= near) result = 2'(k);

@@ -103,8 +103,8 @@ module rx_regs (
     localparam logic [23:0] TIMEOUT_CTLE_RESET = 24'd150_000;
 
     // dcoc trim time-out of 200 us. From the low rail at reset the zeroed integrator needs the
-    // net offset times time of 180 to 310 mV us before lpf lifts off zero, 30 us at 10 mV, and
-    // each trial then starts from mid-scale.
+    // net offset times time of 530 to 700 mV us before lpf lifts off zero, 23 us at an end code's
+    // 31 mV, and each trial then starts from mid-scale.
     localparam logic [23:0] TIMEOUT_DCOC_RESET = 24'd100_000;
 
     // Step wait of 3 us at 500 MHz

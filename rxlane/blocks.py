@@ -870,6 +870,18 @@ def noise_by_code(output, spectra=None, transfers=None, aperture_s=None):
     return entries
 
 
+def crossover_lines(name):
+    """Control lines that print the closed loop's -3 dB point under name, from its own ac analysis."""
+    return "\n".join([
+        "ac dec 40 1k 1g",
+        "let closed_db = db(mag(i(Vsinkmeter)))",
+        f"meas ac {name}_dc find closed_db at=1k",
+        f"let target = {name}_dc - 3",
+        f"meas ac {name}_at when closed_db=target fall=1",
+        f"let {name} = {name}_at",
+        f'echo "{name} = $&{name}"'])
+
+
 def dcoc_deck(header, netlist, table):
     start, stop, step = TRANSFER_CURRENTS_UA
     return f"""\
@@ -919,15 +931,11 @@ let sink_ua = i(Vsinkmeter)*1e6
 let lpf_v = v(lpf)
 wrdata {table} sink_ua lpf_v
 
-* Find the crossover at 100 uA
+* Find the crossover at 100 uA, and at 300 uA, near the photocurrent at the sensitivity, where the loop runs fastest
 alter Iphoto ac = 1
-ac dec 40 1k 1g
-let closed_db = db(mag(i(Vsinkmeter)))
-meas ac dc_gain find closed_db at=1k
-let target = dc_gain - 3
-meas ac bandwidth when closed_db=target fall=1
-let crossover_hz = bandwidth
-echo "crossover_hz = $&crossover_hz"
+{crossover_lines("crossover_hz")}
+alter Iphoto dc = -300u
+{crossover_lines("crossover_300ua_hz")}
 quit
 .endc
 .end
@@ -1205,7 +1213,7 @@ def simulate(header, netlist_text, folder, corner, vdd):
     noise = read_figures(outputs["noise"], names + ["lpf_noise_mv"], "noise")
 
     # Read the dcoc transfer, loop and string
-    dcoc = read_figures(outputs["dcoc"], ["sar_lsb_v", "crossover_hz"], "dcoc")
+    dcoc = read_figures(outputs["dcoc"], ["sar_lsb_v", "crossover_hz", "crossover_300ua_hz"], "dcoc")
     transfer = read_table(folder / "dcoc_transfer.dat", ["sink_ua", "lpf_v"])
     sink = transfer["sink_ua"]
     rising = numpy.argsort(sink)
@@ -1271,7 +1279,9 @@ def simulate(header, netlist_text, folder, corner, vdd):
         raise BlockRunError(f"the SAR comparator run failed: {error}") from error
 
     lsb = dcoc["sar_lsb_v"]
+    # The loop's crossover scales with the chain's low-frequency gain in front of the dcoc
     loop_crossover = dcoc["crossover_hz"] * large["chain_low_ohm"] / LOOP_GAIN_OHM
+    high_pass_hz = dcoc["crossover_300ua_hz"] * large["chain_low_ohm"] / LOOP_GAIN_OHM
     lpf_noise_v = noise["lpf_noise_mv"] * 1e-3
     parameters = {
         "corner": corner,
@@ -1299,6 +1309,7 @@ def simulate(header, netlist_text, folder, corner, vdd):
             "ctle_mid_ohm": large["ctle_mid_ohm"],
             "s2d_mid_ohm": large["s2d_mid_ohm"],
             "chain_low_ohm": large["chain_low_ohm"],
+            "high_pass_hz": high_pass_hz,
             "tia_input_v": large["pad_v"],
             "la_load_f": load_f,
             "la_dc_mv": large["la_dc_mv"],

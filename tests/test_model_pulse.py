@@ -89,3 +89,42 @@ def test_limiter_balances_offset():
 def test_garbled_la_transfer_fails(inputs, outputs):
     with pytest.raises(ValueError):
         chain.LimitingAmplifier(inputs, outputs)
+
+
+def test_high_pass_at_its_corner_passes_0707_with_45_degrees_lead():
+    step = 1e-9
+    count = 4000
+    time = step * numpy.arange(count)
+    frequency = 1.0 / (count * step) * 5
+    wave = numpy.sin(2 * numpy.pi * frequency * time)
+    out = pulse.high_pass(wave, step, frequency)
+    expected = numpy.sqrt(0.5) * numpy.sin(2 * numpy.pi * frequency * time + numpy.pi / 4)
+    assert numpy.allclose(out, expected, atol=1e-9)
+
+
+def test_high_pass_takes_out_the_mean_and_passes_far_above():
+    step = 1e-9
+    count = 1000
+    time = step * numpy.arange(count)
+    fast = numpy.sin(2 * numpy.pi * 100e6 * time)
+    out = pulse.high_pass(fast + 3.0, step, 10e3)
+    assert numpy.allclose(out, fast, atol=1e-3)
+    assert abs(pulse.high_pass(fast + 3.0, step, 0.0).mean()) < 1e-12
+
+
+def test_high_pass_droops_a_long_run():
+    # 1000 samples high then 1000 low, corner far below: the high half falls by about 2 pi f t
+    step = 1e-9
+    wave = numpy.concatenate([numpy.ones(1000), -numpy.ones(1000)])
+    out = pulse.high_pass(wave, step, 1e3)
+    assert out[0] > out[999] > 0.0
+    assert (out[0] - out[999]) == pytest.approx(2 * numpy.pi * 1e3 * 999e-9 * 1.0, rel=0.05)
+
+
+def test_high_pass_refuses_bad_input():
+    with pytest.raises(ValueError):
+        pulse.high_pass([1.0], 1e-9, 1e6)
+    with pytest.raises(ValueError):
+        pulse.high_pass([1.0, numpy.nan], 1e-9, 1e6)
+    with pytest.raises(ValueError):
+        pulse.high_pass([1.0, 0.0], 1e-9, -1.0)

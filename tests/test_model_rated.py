@@ -7,7 +7,7 @@ import pytest
 
 from model import apd, ber, chain, corner, pulse
 from rxlane import blocks
-from rxlane.prbs import prbs7
+from rxlane.prbs import prbs7, prbs31_long_runs
 from test_model_corner import synthetic_parameters
 
 UI = pulse.UI
@@ -211,3 +211,48 @@ def test_pattern_that_does_not_span_a_period_fails():
     limiter = chain.LimitingAmplifier([-1.0, 0.0, 1.0], [-10.0, 0.0, 10.0])
     with pytest.raises(ValueError, match="period"):
         ber.RatedLink(short, prbs7(127), limiter, 10.0, GAIN_OHM, 1e-6, 10e9)
+
+
+def long_run_link(high_pass_hz):
+    """The square lane of square_link on the PRBS31 stretch with its 31 ones, through a high-pass."""
+    bits = prbs31_long_runs(1024, 512)
+    levels = GAIN_OHM * numpy.repeat(bits, 64).astype(float)
+    pattern = pulse.PulseResponse(STEP * numpy.arange(levels.size), levels)
+    limiter = chain.LimitingAmplifier([-1.0, 0.0, 1.0], [-10.0, 0.0, 10.0])
+    return ber.RatedLink(pattern, bits, limiter, 1.0, GAIN_OHM, 2e-6, 12e9, jitter_ui=0.0,
+                         high_pass_hz=high_pass_hz)
+
+
+def test_high_pass_droops_the_long_runs():
+    plain, slow, fast = (long_run_link(hz) for hz in (0.0, 2e6, 20e6))
+    run = slice(512 * 64, (512 + 31) * 64)
+    # The last one of the 31 ones sits lower than the first by 1 - exp(-2 pi f t) of its height over
+    # the mean, half the swing
+    for link, hz in ((slow, 2e6), (fast, 20e6)):
+        wave = link.unit_wave[run]
+        drop = (wave[32] - wave[-32]) / GAIN_OHM
+        assert drop == pytest.approx(0.5 * (1.0 - math.exp(-2 * math.pi * hz * 30 * UI)), rel=0.05)
+    assert numpy.ptp(plain.unit_wave[run]) == 0.0
+    # More droop needs more light
+    power = apd.dbm_to_watts(-17.0)
+    assert plain.ber(power, [32])[0] < slow.ber(power, [32])[0] < fast.ber(power, [32])[0]
+
+
+def test_rated_link_takes_bits_only_from_a_step_run():
+    parameters = synthetic_parameters()
+    parameters["model"]["noise_by_code"] = [{"input_noise_a": 2e-6, "chain_mid_ohm": 5000.0,
+                                             "shot_bandwidth_hz": 12e9}] * 4
+    steps = numpy.cumsum(parameters["model"]["ctle_pulse_small_v_per_a"]) * STEP / UI
+    rated = {"ctle_code": 1, "step_s": STEP, "ctle_rise_v_per_a": list(steps), "ctle_fall_v_per_a": list(steps),
+             "zero_a": 10e-6, "one_a": 40e-6}
+    bits = prbs31_long_runs(512, 256)
+    link = corner.rated_link(parameters, rated, 200, bits=bits)
+    assert numpy.array_equal(link.bits, bits)
+    pattern_run = {"ctle_code": 1, "step_s": STEP, "ctle_pattern_v_per_a": [0.0] * (127 * 64)}
+    with pytest.raises(ValueError, match="PRBS7"):
+        corner.rated_link(parameters, pattern_run, 200, bits=bits)
+    # The high-pass needs its corner in the parameters
+    with pytest.raises(ValueError, match="high_pass_hz"):
+        corner.rated_link(parameters, rated, 200, high_pass=True)
+    parameters["model"]["high_pass_hz"] = 2e6
+    assert corner.rated_link(parameters, rated, 200, high_pass=True).high_pass_hz == 2e6

@@ -31,8 +31,8 @@ PATTERN_BITS = 127
 GAIN_RATIO = 1.005
 
 # Net integrator offset times time that lifts lpf off zero from the offset loop's low rail, in mV us.
-# From benches/blocks/dcoc_lift.sp at each corner, trim codes 10 and 20.
-RAIL_DEPTH_MV_US = {"tt": 311.0, "slow": 184.0, "fast": 267.0}
+# From benches/blocks/dcoc_lift.sp at each corner, trim codes 10 and 20, with the 32.2 pF integrator.
+RAIL_DEPTH_MV_US = {"tt": 697.0, "slow": 692.0, "fast": 531.0}
 
 # Keys read from the corner parameters, with the list length where one is fixed
 REQUIRED = {

@@ -156,15 +156,28 @@ async def case04_odd_stop(dut):
     dut._log.info(f"case 4 -22 dBm: model first code at the limit {first}, stop code {stop}")
     check_stop(status, results, duration)
 
-    # Repeat where the model puts the limit on an odd code
-    best = odd_stop_power(lane.parameters, limit, front)
-    assert best is not None, "no power from -23 to -19 dBm puts the limit on an odd code"
-    power_dbm, margin, odd = best
-    lane, status, stop, duration, results = await search_case(
-        dut, f"case 4 {power_dbm:.1f} dBm", power_dbm, seed=13)
-    dut._log.info(f"case 4 {power_dbm:.1f} dBm: model first code at the limit {odd} "
-                  f"(margin {margin:.2f} quarter LSB), stop code {stop}")
-    check_stop(status, results, duration)
+    # Repeat where the model puts the limit on an odd code. The power is chosen at the front trim of
+    # the last run, and the run trains its own; the model's code is taken at the trim it trained, and
+    # where that code is even the power is chosen again at that trim.
+    for attempt in range(3):
+        best = odd_stop_power(lane.parameters, limit, front)
+        assert best is not None, "no power from -23 to -19 dBm puts the limit on an odd code"
+        power_dbm = best[0]
+        lane, status, stop, duration, results = await search_case(
+            dut, f"case 4 {power_dbm:.1f} dBm", power_dbm, seed=13)
+        trained = signed(await read(dut, TRIM_FRONT), 7)
+        odd = model_first_limit_code(lane.parameters, lane.power_w, limit, front_trim=trained)
+        dut._log.info(f"case 4 {power_dbm:.1f} dBm, chosen at front trim {front}: trained front trim {trained}, "
+                      f"model first code at the limit there {odd}, stop code {stop}")
+        check_stop(status, results, duration)
+        last = [(code, reading, model_reading(lane.parameters, code, lane.power_w, front_trim=trained))
+                for _, code, reading in lane.readings[-24:]]
+        dut._log.info("case 4 last readings (code, read, model): " +
+                      ", ".join(f"({code}, {read}, {model:.1f})" for code, read, model in last))
+        if odd is not None and odd % 2 == 1:
+            break
+        front = trained
+    assert odd is not None and odd % 2 == 1, f"three powers left the model's first code at the limit even ({odd})"
     assert stop == odd, f"stop code {stop} against the model's odd code {odd}"
 
 
@@ -439,8 +452,8 @@ CTLE_COUNT_BITS = 512 * 16
 CTLE_OFFSET_TRIMS = 16
 CTLE_SATURATION = 255
 CTLE_FORCED_CODE = 216
-# The step takes a code of more boost than 01 only where 01 counts more than half again the fewest
-# and four more, which with each code's own noise at the slicer the slow corner reaches only near
+# The step takes a code of more boost than 01 only where 01 counts more than twice the fewest
+# and eight more, which with each code's own noise at the slicer the slow corner reaches only near
 # saturation: at -20 dBm and bias code 204 the model expects 255, 255, 236.6 and 230.8 errors
 CTLE_MOVE_CODE = 204
 CTLE_MOVE_POWER_DBM = -20.0
@@ -463,13 +476,13 @@ def model_ctle_errors(lane, trained_trim):
 
 
 def model_ctle_choice(errors_by_code, written):
-    """The RTL's rule: the lowest code whose errors are within half of the fewest and four more and
+    """The RTL's rule: the lowest code whose errors are at most twice the fewest and eight more and
     below saturation, or the written code when every code saturated its count."""
     if all(errors >= CTLE_SATURATION for errors in errors_by_code):
         return written
     fewest = min(errors_by_code)
     return min(code for code in range(4)
-               if errors_by_code[code] < CTLE_SATURATION and errors_by_code[code] <= 1.5 * fewest + 4.0)
+               if errors_by_code[code] < CTLE_SATURATION and errors_by_code[code] <= 2.0 * fewest + 8.0)
 
 
 def count_spread(first, second):
@@ -531,7 +544,7 @@ async def case16_ctle_moves_default(dut):
         54, power_dbm=CTLE_MOVE_POWER_DBM, registers=registers)
     check_ctle(status, code, found, expected, choice)
     assert written == 1, f"CTLE_ZERO resets to {written}, not 01"
-    threshold = 1.5 * min(expected) + 4.0
+    threshold = 2.0 * min(expected) + 8.0
     assert expected[written] >= CTLE_SATURATION or \
         expected[written] - threshold > count_spread(expected[written], min(expected)), \
         f"the model expects {expected[written]:.1f} errors at the default code against {min(expected):.1f}"

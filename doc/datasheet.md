@@ -43,11 +43,11 @@ the far end must send the pattern that CONTROL bit 1 selects.
 | Front-end trim | 7 | With `zero` released and the bias at code 0, a binary search on the reading against FRONT_TARGET sets TRIM_FRONT, so the reading ends less than one step below 6 LSB |
 | Slicer 0 and slicer 1 trims | 2, 3 | With `zero` asserted, a binary search on the ones count of each slicer's bits sets its trim |
 | Bias search | 4 | Hill-climb on the second difference of `lpf` readings (four readings a code, each of four dithered conversions), ending in WAIT or parked with a flag (halted, state 6) |
-| CTLE zero | 8 | Lowers the bias in 8-code steps while the written code stays error-free over 32 words 16 trims either side of the slicer 0 trim, then counts checker errors on slicer A's bits over 512 words at each of those two trims for each of the four codes and loads the lowest code whose errors are within half of the fewest and four more into CTLE_ZERO, ending locked (state 5) |
+| CTLE zero | 8 | Lowers the bias in 8-code steps while the written code stays error-free over 32 words 16 trims either side of the slicer 0 trim, then counts checker errors on slicer A's bits over 512 words at each of those two trims for each of the four codes and loads the lowest code whose errors are at most twice the fewest and eight more into CTLE_ZERO, ending locked (state 5) |
 
 The `dcoc` trim centres `lpf` before each trial because the part can start it from the offset loop's low
 rail. After reset a front-end offset more negative than the code-0 photocurrent holds the loop there, and the
-zeroed integrator then needs 180 to 310 mV µs of net offset before `lpf` lifts off zero
+zeroed integrator then needs 530 to 700 mV µs of net offset before `lpf` lifts off zero
 (`benches/blocks/dcoc_lift.sp`), far more than one trial gives. An offset that the end code cannot
 overcome ends in the `dcoc` time-out.
 
@@ -447,12 +447,15 @@ zeroing switch (below).
 | DCOC (`dcoc_transfer`, commit 111bc4e) | `lpf` slope, lowest over 20 to 300 µA | **0.348 LSB/µA** | **0.25 LSB/µA** | **0.337 LSB/µA** | at least 0.38 LSB/µA |
 | | `lpf` at 300 µA | 116.4 LSB | **123.6 LSB** | 110.5 LSB | inside 120 LSB |
 | | Largest sink current | 419 µA | 413 µA | 419 µA | at least 400 µA |
-| DCOC (`dcoc_transfer`, commit 0e9eaf2) | Power besides the sunk current, at 300 µA | 0.091 mW | 0.083 mW | 0.098 mW | at most 0.1 mW |
-| | The same at the top of the sink range | **0.114 mW** | 0.098 mW | **0.125 mW** | at most 0.1 mW |
+| DCOC (`dcoc_transfer`, commit D16) | Power besides the sunk current, at 300 µA | 0.090 mW | 0.085 mW | 0.099 mW | at most 0.1 mW |
+| | The same at the top of the sink range | **0.114 mW** | **0.103 mW** | **0.125 mW** | at most 0.1 mW |
 | DCOC (`dcoc_transfer`, commit b223e3c) | Integrator output at 300 µA | | 0.501 V | | 0.1 V under the supply |
-| DCOC (`dcoc_step`, commit b223e3c) | Closed-loop -3 dB point through the front-end stand-in | 2.66 MHz | 0.90 MHz | 12.5 MHz | 0.7 to 1 MHz at slow |
-| DCOC (`dcoc_step`, commit 0e9eaf2) | `lpf` error at the end of the 3 µs wait | at most 0.018 LSB | at most 0.018 LSB | at most 0.018 LSB | at most 0.25 LSB |
-| DCOC (`dcoc_sink_noise`, commit 111bc4e) | Sink current noise, 10 MHz to 16 GHz, at 300 µA | 0.82 µA | | | |
+| DCOC (`dcoc_step`, commit D16) | Closed-loop -3 dB point at 121 µA through the 10.6 kΩ front-end stand-in | 1.498 MHz | 0.712 MHz | 2.470 MHz | 0.7 to 2.5 MHz (project row `dcoc_bandwidth`) |
+| | Peaking of the same closed loop | 0 dB | 0 dB | 0 dB | under 1 dB (project row `dcoc_peaking`) |
+| | The same -3 dB point at 300 µA | 1.930 MHz | 0.858 MHz | 3.239 MHz | |
+| | `lpf` error at the end of the 3 µs wait | 0.011 LSB | 0.019 LSB | 0.010 LSB | at most 0.25 LSB |
+| DCOC (`dcoc_sink_noise`, commit D16) | Sink current noise, 10 MHz to 16 GHz, at 300 µA | 0.95 µA | 0.89 µA | 1.10 µA | |
+| DCOC (`dcoc_lift`, commit D16) | Net offset times time that lifts `lpf` off the low rail | 697 mV µs | 692 mV µs | 531 mV µs | |
 | Slicer (`slicer_tran`) | Time to resolve 1 mV | **42.1 ps** | **55.2 ps** | 34.9 ps | at most 40 ps |
 | | Trim range | 84.8 mV | **74.4 mV** | 96.1 mV | about 90 mV |
 | | Largest trim step | **3.10 mV** | 2.65 mV | **3.55 mV** | at most 3 mV |
@@ -475,12 +478,23 @@ zeroing switch (below).
 The TIA's 17 fins a device and 530 Ω feedback lower the noise at the slicer (design failures, Model). The
 step from 490 to 530 Ω adds about 8 % to the chain gain, and the front-end stand-in of `dcoc_step` was left as it is. The
 chain gained about 24 % with the earlier step from 400 to 490 Ω, so the integrator capacitor and the front-end stand-in
-of `dcoc_step` were scaled with it. The `dcoc_step` -3 dB point at fast is not a real change of speed,
-because the closed loop there runs flat near -3 dB from 4 to 8 MHz, and a small lift moves the crossing far
-along that shelf. With the zeroing switch the LA bandwidth falls by 0.2 to 0.3 GHz at typical and slow. The
+of `dcoc_step` were scaled with it. The `dcoc` loop's -3 dB point through that stand-in holds 0.7 to 2.5 MHz
+at 121 µA at every corner and at the four crossings (below); the loop runs faster with the sink current, and
+with the chain's own gain at 100 µA the model bench's block runs give 0.52, 1.36 and 1.97 MHz at slow, typical
+and fast (`loop_bandwidth_mhz`, commit D16). With the zeroing switch the LA bandwidth falls by 0.2 to 0.3 GHz at typical and slow. The
 `dcoc` slope and its power at the top of the sink range miss their budgets, and the CTLE's peak ratio spans
 about 2.3 dB over corners, codes and the input common mode against the 2 dB window (design failures, DC
 offset loop and CTLE).
+
+The offset loop at the crossings of doc/crossings.md, from `benches/blocks/dcoc_step.sp` through
+`scripts/block_corner.py` with each crossing's `--at` values at commit D16 (doc/crossings.md itself
+predates the change and was not run again):
+
+| Figure | ss, 0.665 V, 0 °C | ff, 0.665 V, 110 °C | ss, 110 °C, R and C x0.8 | ff, 0 °C, R and C x1.2 | Window |
+|---|---|---|---|---|---|
+| -3 dB point at 121 µA | 1.202 MHz | 1.431 MHz | 1.379 MHz | 1.255 MHz | 0.7 to 2.5 MHz |
+| Peaking at 121 µA | 0 dB | 0 dB | 0 dB | 0 dB | under 1 dB |
+| -3 dB point at 300 µA | 1.559 MHz | 1.929 MHz | 1.800 MHz | 1.554 MHz | |
 
 The front-end input noise, the TIA and S2D output noise to 16 GHz over the midband transimpedance, is
 1.25 µA rms at slow against 3.5 µA, and 1.19 and 1.21 µA at typical and fast (`signoff sim
