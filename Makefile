@@ -2,7 +2,7 @@
 PYTHON ?= python3
 CORNER ?= tt
 
-.PHONY: test check lane lane17 lane31 logic flow plots sar_sweep clean wire2x wire2x_blocks crossings
+.PHONY: test check lane lane17 lane31 dice dice_survey logic flow plots sar_sweep clean wire2x wire2x_blocks crossings
 
 # Short tests, then the whole sign-off
 test: check
@@ -20,9 +20,28 @@ lane17:
 	signoff sim signoff/lane.toml lane_margin --corner $(CORNER) --out build/lane17_$(CORNER)
 
 # Transistor lane on the stretch of PRBS31 that holds its 31 ones and 28 zeros, at fast and slow
+# The row model_agreement is of the repeated PRBS7 and stays unmeasured on this pattern, so each
+# signoff sim exits 1 and make goes on (the leading -); read bit_errors and the eye in each run.
 lane31:
-	LANE_PATTERN=prbs31 signoff sim signoff/lane.toml lane --corner fast --out build/lane31_fast
-	LANE_PATTERN=prbs31 signoff sim signoff/lane.toml lane --corner slow --out build/lane31_slow
+	-LANE_PATTERN=prbs31 signoff sim signoff/lane.toml lane --corner fast --out build/lane31_fast
+	-LANE_PATTERN=prbs31 signoff sim signoff/lane.toml lane --corner slow --out build/lane31_slow
+
+# Dice at typical (rxlane.die): every transistor of every lane instance its own 15 mV threshold draw.
+# dice_survey runs the front-end and slicer trim searches on dice 1 to 20; dice runs the transistor
+# lane of each die in DICE at the trims that the searches find on that die's own decks.
+# DICE: from the survey of commit c84aafb plus the die code, die 9 has the largest LA offset after the
+# front end's search, die 4 the largest untrimmed slicer offset, die 19 the largest slicer code and
+# die 10 the largest untrimmed integrator offset.
+DICE ?= 9 4 19 10
+dice_survey:
+	BALANCE_DICE=1 signoff sim signoff/lane.toml balance --corner tt --out build/dice_survey_balance
+	OFFSET_DICE=1 OFFSET_SEEDS=$(shell seq -s, 1 20) signoff sim signoff/lane.toml offset --corner tt \
+		--out build/dice_survey_offset
+
+dice: $(addprefix die_,$(DICE))
+
+die_%:
+	LANE_DIE=$* signoff sim signoff/lane.toml lane --corner tt --out build/dice/die$*
 
 logic:
 	signoff sim signoff/lane.toml logic

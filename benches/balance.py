@@ -3,6 +3,7 @@
 
 import argparse
 import concurrent.futures
+import json
 import os
 import re
 import resource
@@ -16,6 +17,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from rxlane import balance, spice  # noqa: E402
+from rxlane import die as die_draws  # noqa: E402
 from rxlane.trim import binary_trim  # noqa: E402
 
 OSDI = Path(os.environ.get("PDK_ROOT", "")) / "asap7" / "models" / "osdi" / "bsimcmg.osdi"
@@ -80,32 +82,53 @@ def bit_names(prefix, bits):
     return [f"{prefix}{bit}" for bit in range(bits - 1, -1, -1)]
 
 
-def write_deck(path, seed, header, netlist, vdd, string=False):
-    """Write the front end of the lane with its trim levels as sources that the search alters."""
+def block_names(die):
+    """Return the subcircuit that each instance of the deck places: a die's own copies, or the blocks."""
+    blocks = {"xbias": "bias", "xtia": "tia", "xreplica": "tia", "xfetrim": "fetrim", "xs2d": "s2d",
+              "xctle": "ctle", "xla": "la", "xdcoc": "dcoc", "xsar": "sar_dac"}
+    if not die:
+        return blocks
+    return {instance: die_draws.copy_name(block, instance) if instance != "xsar" else block
+            for instance, block in blocks.items()}
+
+
+def write_deck(path, seed, header, netlist, vdd, string=False, die=False):
+    """Write the front end of the lane with its trim levels as sources that the search alters.
+
+    With die set, the netlist holds the copies of a die (rxlane.die) and the deck places the
+    copies of the lane instances of the same names; their draws are fixed, so no seed is set.
+    """
     fe = " ".join(bit_names("fe_trim", FE_BITS))
     dcoc = " ".join(bit_names("dcoc_trim", DCOC_BITS))
+    names = block_names(die)
+    if die:
+        title, option = f"* Front-end balance, die {seed}", ""
+    elif seed:
+        title, option = f"* Front-end balance, seed {seed}", f".option seed={seed}"
+    else:
+        title, option = "* Front-end balance without mismatch", ""
     lines = [
-        f"* Front-end balance, seed {seed}" if seed else "* Front-end balance without mismatch",
-        f".option seed={seed}" if seed else "",
+        title,
+        option,
         f".include {header}",
         f".include {netlist}",
         "",
         "* Supply and reference",
         f"Vsupply vdd 0 {vdd}",
         "Ireference vdd iref 20u",
-        "Xbias iref nbias pbias vdd 0 bias",
+        f"Xbias iref nbias pbias vdd 0 {names['xbias']}",
         "",
         "* Photocurrent into the pad",
         f"Iphoto 0 pad DC {LOW_CURRENT:.6e}",
         "",
         "* Front end as placed in the lane",
-        "Xtia pad tia_out vdd 0 tia size=1",
-        "Xreplica replica_in replica_out vdd 0 tia size=0.25",
-        f"Xfetrim {fe} replica_in nbias pbias vdd 0 fetrim",
-        "Xs2d tia_out replica_out s2d_p s2d_n nbias vdd 0 s2d",
-        "Xctle s2d_p s2d_n z1 z0 ctle_p ctle_n nbias vdd 0 ctle",
-        "Xla ctle_p ctle_n zero la_p la_n nbias vdd 0 la",
-        f"Xdcoc la_p la_n zero {dcoc} sink lpf nbias vdd 0 dcoc",
+        f"Xtia pad tia_out vdd 0 {names['xtia']} size=1",
+        f"Xreplica replica_in replica_out vdd 0 {names['xreplica']} size=0.25",
+        f"Xfetrim {fe} replica_in nbias pbias vdd 0 {names['xfetrim']}",
+        f"Xs2d tia_out replica_out s2d_p s2d_n nbias vdd 0 {names['xs2d']}",
+        f"Xctle s2d_p s2d_n z1 z0 ctle_p ctle_n nbias vdd 0 {names['xctle']}",
+        f"Xla ctle_p ctle_n zero la_p la_n nbias vdd 0 {names['xla']}",
+        f"Xdcoc la_p la_n zero {dcoc} sink lpf nbias vdd 0 {names['xdcoc']}",
         "Vsinkmeter pad sink 0",
         "",
     ]
@@ -299,13 +322,14 @@ def string_lsb(workdir, header, netlist, vdd):
     return point["v(xsar.tap128)"] / 128
 
 
-def run_seed(seed, workdir, header, netlist, vdd, target, lsb):
-    """Train one seed and return its record."""
-    deck = workdir / f"balance_{seed}.sp"
-    write_deck(deck, seed, header, netlist, vdd)
-    session = Session(deck, workdir / f"balance_{seed}.log")
+def run_seed(seed, workdir, header, netlist, vdd, target, lsb, die=False):
+    """Train one seed, or one die's front end, and return its record."""
+    stem = f"balance_die{seed}" if die else f"balance_{seed}"
+    deck = workdir / f"{stem}.sp"
+    write_deck(deck, seed, header, netlist, vdd, die=die)
+    session = Session(deck, workdir / f"{stem}.log")
     front = FrontEnd(session, vdd, lsb)
-    record = {"seed": seed, "converged": False, "lsb_v": lsb}
+    record = {"seed": seed, "die": die, "converged": False, "lsb_v": lsb}
     try:
         record["dcoc_code"], record["fe_code"], offset, low, record["zero_residual_mv"] = train(front, target)
         if offset is not None:
@@ -329,7 +353,7 @@ def write_transfer(record, workdir, header, netlist, vdd, lsb, path):
     """Sweep the photocurrent of a trained seed and write its sink current and lpf."""
     seed = record["seed"]
     deck = workdir / f"balance_{seed}_sweep.sp"
-    write_deck(deck, seed, header, netlist, vdd)
+    write_deck(deck, seed, header, netlist, vdd, die=record.get("die", False))
     session = Session(deck, workdir / f"balance_{seed}_sweep.log")
     front = FrontEnd(session, vdd, lsb)
     table = workdir / "sweep.txt"
@@ -361,12 +385,13 @@ def write_transfer(record, workdir, header, netlist, vdd, lsb, path):
 def describe(record):
     """Print one trained seed as it finishes."""
     seed = record["seed"]
+    label = "die" if record.get("die") else "seed"
     if not record["converged"]:
-        print(f"seed {seed}: no operating point at {record.get('failed_at')} "
+        print(f"{label} {seed}: no operating point at {record.get('failed_at')} "
               f"after {record['cpu_s']:.0f} s of CPU", file=sys.stderr, flush=True)
         return
     reasons = balance.faults(record, FE_BITS, DCOC_BITS)
-    print(f"seed {seed}: dcoc {record['dcoc_code']} front {record['fe_code']} "
+    print(f"{label} {seed}: dcoc {record['dcoc_code']} front {record['fe_code']} "
           f"lpf {record['low_lpf_v'] / record['lsb_v']:.2f} LSB at 5 uA, "
           f"sink {record['low_sink_ua']:.1f} and {record['high_sink_ua']:.1f} uA, "
           f"LA {record['low_la_mv']:.2f} and {record['high_la_mv']:.2f} mV, "
@@ -381,11 +406,19 @@ def report(name, value, digits=4):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--target", type=int, default=FRONT_TARGET, help="FRONT_TARGET in quarter LSB")
-    parser.add_argument("--seeds", type=int, default=len(SEEDS), help="first seeds only (development)")
+    parser.add_argument("--seeds", type=int, default=int(os.environ.get("BALANCE_SEEDS", len(SEEDS))),
+                        help="first seeds or dice only")
     parser.add_argument("--write-worst", action="store_true",
                         default=os.environ.get("BALANCE_WRITE_WORST") == "1",
                         help="write the lowest seed's lpf transfer into tests/cases")
+    parser.add_argument("--workers", type=int, default=int(os.environ.get("BALANCE_WORKERS", WORKERS)),
+                        help="ngspice sessions at a time")
+    parser.add_argument("--dice", action="store_true", default=os.environ.get("BALANCE_DICE") == "1",
+                        help="train dice of rxlane.die, each block instance its own fixed draws, "
+                             "instead of the seeds of ngspice's agauss")
     arguments = parser.parse_args()
+    if arguments.dice and arguments.write_worst:
+        raise SystemExit("--write-worst writes the transfer of a seed, not of a die")
 
     # Take the corner's header and netlist from sign-off
     try:
@@ -403,6 +436,15 @@ def main():
         raise SystemExit(f"the netlist lacks {', '.join(missing)}")
     netlist = workdir / "balance_netlist.sp"
     netlist.write_text(with_mismatch(netlist_text, MISMATCH_BLOCKS))
+    seeds = list(SEEDS)[:arguments.seeds]
+    netlists = {seed: netlist for seed in seeds}
+    if arguments.dice:
+        lane_text = (ROOT / "analog" / "lane.sp").read_text()
+        for seed in seeds:
+            netlists[seed] = workdir / f"balance_die{seed}_netlist.sp"
+            wanted = [instance for instance in block_names(False) if instance != "xsar"]
+            netlists[seed].write_text(die_draws.die_netlist(netlist_text, lane_text, seed, wanted=wanted)[0])
+        report("dice", 1)
     nominal = workdir / "balance_nominal.sp"
     nominal.write_text(netlist_text)
 
@@ -415,10 +457,10 @@ def main():
     print(f"SAR LSB {lsb * 1e3:.3f} mV", file=sys.stderr, flush=True)
 
     # Train every seed, two ngspice sessions at a time
-    seeds = list(SEEDS)[:arguments.seeds]
     records = []
-    with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
-        futures = [pool.submit(run_seed, seed, workdir, header, netlist, vdd, arguments.target, lsb)
+    with concurrent.futures.ThreadPoolExecutor(arguments.workers) as pool:
+        futures = [pool.submit(run_seed, seed, workdir, header, netlists[seed], vdd, arguments.target, lsb,
+                               arguments.dice)
                    for seed in seeds]
         try:
             for future in concurrent.futures.as_completed(futures):
@@ -430,6 +472,7 @@ def main():
                 future.cancel()
             return 1
     records.sort(key=lambda record: record["seed"])
+    (workdir / "balance_records.json").write_text(json.dumps(records, indent=1) + "\n")
 
     # Report the figures
     unbalanced = [record["seed"] for record in records if balance.faults(record, FE_BITS, DCOC_BITS)]

@@ -15,7 +15,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from model import apd, corner  # noqa: E402
-from rxlane import blocks, drive, levels, measure, spice, wiring  # noqa: E402
+from rxlane import blocks, die, drive, levels, measure, offset, spice, wiring  # noqa: E402
 from rxlane.prbs import longest_run, prbs7, prbs31_long_runs  # noqa: E402
 
 UI = 62.5e-12
@@ -79,12 +79,51 @@ SINK_TOLERANCE = 0.02
 LA_IMBALANCE_LIMIT = 0.1
 
 
-def load_model_bench():
-    """Import the model bench, whose block runs and training give the lane its codes."""
-    spec = importlib.util.spec_from_file_location("model_bench", ROOT / "benches" / "model.py")
+def load_bench(name):
+    """Import another bench of the project as a module."""
+    spec = importlib.util.spec_from_file_location(f"{name}_bench", ROOT / "benches" / f"{name}.py")
     module = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(module)
     return module
+
+
+def load_model_bench():
+    """Import the model bench, whose block runs and training give the lane its codes."""
+    return load_bench("model")
+
+
+def die_trims(seed, header, netlist, nominal, vdd, folder):
+    """Run the trim searches on one die's own transistor decks and return its trims and figures.
+
+    The front end's search (benches/balance.py) trims the dcoc integrator with zero asserted
+    and then the front end at 5 uA, on the die's copies of the lane's front-end instances; the
+    slicer search (rxlane.offset) trims both slicers on the die's copies of Xslice_a, Xslice_b,
+    Xclk8 and Xclk8b. Both are the searches of the balance and offset benches.
+    """
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    balance_bench = load_bench("balance")
+    lsb = balance_bench.string_lsb(folder, header, nominal, vdd)
+    front = balance_bench.run_seed(seed, folder, header, netlist, vdd, balance_bench.FRONT_TARGET, lsb, die=True)
+    balance_bench.describe(front)
+    if not front["converged"]:
+        raise die.DieError(f"the front-end search of die {seed} found no operating point at {front.get('failed_at')}")
+    faults = balance_bench.balance.faults(front, balance_bench.FE_BITS, balance_bench.DCOC_BITS)
+    slicers = offset.trim_die_slicers(header, netlist, vdd, folder, seed)
+    print(f"die {seed}: slicer codes {slicers['slicer_codes']}, before {slicers['slicer_before_mv']} mV, "
+          f"after {slicers['slicer_after_mv']} mV", file=sys.stderr, flush=True)
+    trims = {"dcoc": int(front["dcoc_code"]), "front": int(front["fe_code"]),
+             "slicer0": int(slicers["slicer_codes"][0]), "slicer1": int(slicers["slicer_codes"][1])}
+    figures = {"die_unbalanced": len(faults),
+               "die_lpf_low_lsb": front["low_lpf_v"] / lsb,
+               "die_la_offset_low_mv": front["low_la_mv"], "die_la_offset_high_mv": front["high_la_mv"],
+               "die_slice_a_before_mv": slicers["slicer_before_mv"][0],
+               "die_slice_b_before_mv": slicers["slicer_before_mv"][1],
+               "die_slice_a_after_mv": slicers["slicer_after_mv"][0],
+               "die_slice_b_after_mv": slicers["slicer_after_mv"][1]}
+    if faults:
+        print(f"die {seed}: unbalanced: {'; '.join(faults)}", file=sys.stderr, flush=True)
+    return trims, figures
 
 
 def signed_bits(code, bits=6):
@@ -320,7 +359,7 @@ def measure_lane(waves, settings):
     pair = levels.pair_levels(time, waves["la_p"], waves["la_n"], sent, sent_times, PREAMBLE_BITS,
                               settings["compared"], opening["centre"])
     for key in ("p_high", "p_low", "n_high", "n_low", "p_swing", "n_swing", "common_mode",
-                "high_difference", "low_difference"):
+                "high_difference", "low_difference", "offset"):
         report(f"la_{key}_mv", pair[key] * 1e3)
 
     # Compare the slicer clocks with the eye centre
@@ -427,6 +466,9 @@ def main():
     parser.add_argument("--pattern", choices=("prbs7", "prbs31"), default=os.environ.get("LANE_PATTERN", "prbs7"),
                         help="prbs31 sends the stretch of PRBS31 that holds its 31 ones and 28 zeros, "
                              f"the ones from compared bit {LONG_RUN_LEAD}")
+    parser.add_argument("--die", type=int, default=int(os.environ.get("LANE_DIE", "0")),
+                        help="run die N of rxlane.die, every transistor its own 15 mV threshold draw, "
+                             "at the trims that the searches find on that die's own decks")
     parser.add_argument("--power-dbm", type=float, default=None,
                         help="average optical power; without it the lane takes the specification's 50 uA drive")
     arguments = parser.parse_args()
@@ -448,6 +490,8 @@ def main():
         raise SystemExit(f"{error.args[0]} is not set; run the bench with signoff sim")
     if not OSDI.is_file():
         raise SystemExit(f"no BSIM-CMG model at {OSDI}; set PDK_ROOT to the kit's root")
+    if arguments.die and (standins or arguments.wire_doubled):
+        raise SystemExit("a die runs on its own transistors, without stand-ins or doubled wire")
     netlist_text = swap_standins(netlist_text, standins)
     missing = [block for block in LANE_BLOCKS if block not in spice.subckt_names(netlist_text)]
     if missing:
@@ -459,6 +503,11 @@ def main():
         lane_text = wiring.double_lane_wire(lane_text, doubled)
     netlist = workdir / "lane_netlist.sp"
     netlist.write_text(netlist_text)
+    if arguments.die:
+        die_text, lane_text = die.die_netlist(netlist_text, lane_text, arguments.die)
+        netlist = workdir / "lane_die_netlist.sp"
+        netlist.write_text(die_text)
+        report("die", arguments.die)
     if standins:
         print(f"stand-ins: {', '.join(standins)}", file=sys.stderr)
 
@@ -483,6 +532,15 @@ def main():
         print(f"lane failed: training did not lock on the model, flags {codes['flags']}", file=sys.stderr)
         return 1
     trims = codes["trims"]
+    if arguments.die:
+        try:
+            trims, figures = die_trims(arguments.die, header, netlist, workdir / "lane_netlist.sp", vdd,
+                                       workdir / "die")
+        except (die.DieError, spice.SimulationError, offset.MeasurementError) as error:
+            print(f"lane failed: {error}", file=sys.stderr)
+            return 1
+        for name, value in figures.items():
+            report(name, value)
     code = int(codes["stop_code"])
     report("dcoc_trim", trims["dcoc"])
     report("front_trim", trims["front"])

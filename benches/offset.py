@@ -45,11 +45,14 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", choices=sorted(CORNERS), help="compose the corner here (development)")
     parser.add_argument("--out", help="run folder (development)")
-    parser.add_argument("--seeds", help="comma-separated seeds (development)")
+    parser.add_argument("--seeds", default=os.environ.get("OFFSET_SEEDS"), help="comma-separated seeds or dice")
     parser.add_argument("--nominal", action="store_true",
                         help="print the nominal tables of the model as JSON instead")
     parser.add_argument("--dcoc-codes", help="print the integrator offset of each seed at these "
                         "comma-separated trim codes instead (development)")
+    parser.add_argument("--dice", action="store_true", default=os.environ.get("OFFSET_DICE") == "1",
+                        help="trim dice of rxlane.die, each block instance its own fixed draws, "
+                             "instead of the seeds of ngspice's agauss")
     arguments = parser.parse_args()
 
     # Take or compose the header and netlist
@@ -94,8 +97,17 @@ def main():
             return 0
 
         # Trim and measure every seed
-        progress(f"trimming {len(seeds)} seeds in {workdir}")
-        records = offset.run_seeds(header, netlist_text, vdd, workdir, seeds, progress=progress)
+        if arguments.dice:
+            progress(f"trimming {len(seeds)} dice in {workdir}")
+            lane_text = (ROOT / "analog" / "lane.sp").read_text()
+            records = offset.run_dice(header, netlist_text, lane_text, vdd, workdir, seeds, progress=progress)
+            report("dice", 1)
+        else:
+            progress(f"trimming {len(seeds)} seeds in {workdir}")
+            records = offset.run_seeds(header, netlist_text, vdd, workdir, seeds, progress=progress)
+        (Path(workdir) / "offset_records.json").write_text(
+            json.dumps([{key: value for key, value in record.items() if key not in ("transients", "analyses")}
+                        for record in records], indent=1, default=float) + "\n")
         figures = offset.summarize(records)
     except (spice.SimulationError, offset.MeasurementError) as error:
         print(f"offset failed: {error}", file=sys.stderr)

@@ -304,8 +304,14 @@ faults between the parts.
    * - S7
      - No transistor lane run is a die.
      - Die-level faults between trims stay unseen
-     - Pending: the lane with mismatch on every transistor at the trims found on that die's own benches.
-     - Pending (``review_die`` in ``signoff/pending``).
+     - A die is one set of draws, each lane instance its own copy of its block (``rxlane/die.py``), so the
+       trim searches' decks place the same transistors as the lane; the lane bench with ``LANE_DIE`` runs the
+       front end's and the slicers' searches on the die's own copies and then the lane at those trims.
+     - ``make dice`` at typical on the working tree of commit c84aafb with the die code: dice 9, 4, 19 and 10
+       (largest LA offset after training, largest untrimmed slicer offset, largest slicer code, largest
+       integrator offset of ``make dice_survey`` over dice 1 to 20) each 0 errors in 128 bits, eyes 287.6 to
+       425.2 mV against 457.2 mV matched (Datasheet, Dice). The model overstates dice 9 and 4 by 31.2 and
+       54.8 % (``die_model_agreement`` in ``signoff/pending``).
    * - S8
      - One LIMIT cannot follow a lane whose noise differs from the bench's, because M_opt moves as
        i_n^(2/3) while the stop code stays.
@@ -322,9 +328,9 @@ faults between the parts.
        1/gm, and the filters in the loop lie 16 times or more above it (Design failures, Loop bandwidth
        over the corners). The lane bench takes a PRBS31 stretch with the sequence's 31 ones and 28 zeros
        (``make lane31``), and the model passes the loop's high-pass.
-     - ``dcoc_step`` (project rows ``dcoc_bandwidth`` and ``dcoc_peaking``): 0.712 to 2.470 MHz at 121 µA
-       over the three corners and four crossings with no peaking. ``lane`` on the PRBS31 stretch: 0 errors in
-       128 bits at fast and slow. At 300 µA the loop reaches 3.24 MHz at fast, outside the window
+     - ``dcoc_step`` at commit c84aafb (project rows ``dcoc_bandwidth`` and ``dcoc_peaking``): 0.712 to
+       2.470 MHz at 121 µA over the three corners and four crossings with no peaking. ``make lane31`` on a
+       clean clone of commit c84aafb: 0 errors in 128 bits at fast and slow. At 300 µA the loop reaches 3.24 MHz at fast, outside the window
        (``review_offset_loop_bandwidth`` in ``signoff/pending``).
 
 Review of the third landing

@@ -1600,6 +1600,21 @@ the same ramp, which took the pad to 0.373 V at the end. The ``lane`` bench at
 typical prints the same 91 figures to four digits at commits 42919f1 and
 804e311, CPU time aside, with 3873 time points in both.
 
+Dice against the matched model
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+What failed: the transistor lane of a die (every transistor its own 15 mV threshold draw, at the trims
+that the searches find on the die's own copies) is error-free, but its eye at typical is 287.6 to 425.2
+mV against 457.2 mV without mismatch and the model's 445.3 mV, so the model overstates dice 9 and 4 by
+31.2 and 54.8 % against the 20 % of the model agreement row. Cause: not traced yet. The LA's swing a side
+falls to 158 to 216 mV against 233 mV while its supply power stays within 12 % of the matched lane's, and
+die 9's two sides swing 170 and 184 mV; the tails, the bias reference and the LA's common-mode error
+amplifiers are one instance and one draw each, where the input pairs and loads average 8 to 16 draws.
+Fix: not built; the next attempt traces the swing to its devices on a die's LA deck, splits those into
+instances that average their draws, and runs the model on a die's own block figures. Run: ``make dice``
+on the working tree of commit c84aafb with the die code (Datasheet, Dice). Pending as
+``die_model_agreement``.
+
 Offset bench
 ------------
 

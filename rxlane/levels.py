@@ -12,7 +12,8 @@ def pair_levels(time, positive, negative, sent, sent_times, first, count, delay)
     level is its mean over the bits that drive it high (ones for the positive side,
     zeros for the negative side), and its low level the mean over the other bits.
     Return a dict of the four levels, each side's swing, the common mode (mean of the four levels) and the
-    differences of the two sides' high and low levels (positive minus negative), in volts.
+    differences of the two sides' high and low levels (positive minus negative), and the output
+    offset, the middle of the differential levels of ones and zeros, in volts.
     """
     time, positive = _check_wave(time, positive)
     _, negative = _check_wave(time, negative)
@@ -35,4 +36,6 @@ def pair_levels(time, positive, negative, sent, sent_times, first, count, delay)
     levels["common_mode"] = 0.25 * (levels["p_high"] + levels["p_low"] + levels["n_high"] + levels["n_low"])
     levels["high_difference"] = levels["p_high"] - levels["n_high"]
     levels["low_difference"] = levels["p_low"] - levels["n_low"]
+    # Output offset: the middle of the differential one and zero levels
+    levels["offset"] = 0.5 * ((levels["p_high"] - levels["n_low"]) + (levels["p_low"] - levels["n_high"]))
     return levels

@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from rxlane import spice
+from rxlane import die, spice
 from rxlane.trim import binary_trim
 
 SEEDS = tuple(range(1, 21))
@@ -232,14 +232,15 @@ def _seed_line(seed):
     return [f".option seed={seed}"] if seed is not None else []
 
 
-def slicer_lines():
+def slicer_lines(names=None):
     """Return the slicer pair with its clock buffers and level sources."""
+    names = names or {}
     lines = ["* Clock both slicers at 8 GHz through their own buffers",
              f"Vclock clock_source 0 pulse(0 {{vdd}} {CLOCK_DELAY:.4g} {CLOCK_EDGE:.4g} "
              f"{CLOCK_EDGE:.4g} {CLOCK_PERIOD / 2 - CLOCK_EDGE:.4g} {CLOCK_PERIOD:.4g})"]
     for side in ("a", "b"):
         lines += [f"Rclock_{side} clock_source clock_in_{side} 50",
-                  f"Xclock_{side} clock_in_{side} clock_{side} vdd 0 clkbuf"]
+                  f"Xclock_{side} clock_in_{side} clock_{side} vdd 0 {names.get(f'xclock_{side}', 'clkbuf')}"]
     lines.append("")
     for side in ("a", "b"):
         lines.append(f"* Slicer {side.upper()} at the zeroed LA output")
@@ -252,15 +253,16 @@ def slicer_lines():
         lines += [f"Vtrim_{side}{bit} trim_{side}{bit} 0 0" for bit in range(5, -1, -1)]
         trims = " ".join(f"trim_{side}{bit}" for bit in range(5, -1, -1))
         lines += [f"Xslicer_{side} in_p_{side} in_n_{side} clock_{side} {trims} "
-                  f"out_p_{side} out_n_{side} vdd 0 slicer",
+                  f"out_p_{side} out_n_{side} vdd 0 {names.get(f'xslicer_{side}', 'slicer')}",
                   f"Cload_p_{side} out_p_{side} 0 2f",
                   f"Cload_n_{side} out_n_{side} 0 2f", ""]
     return lines
 
 
-def dcoc_lines():
+def dcoc_lines(names=None):
     """Return the offset loop integrator with its bias and level sources."""
-    lines = ["* Bias", "Iref vdd iref 20u", "Xbias iref nbias pbias vdd 0 bias", "",
+    names = names or {}
+    lines = ["* Bias", "Iref vdd iref 20u", f"Xbias iref nbias pbias vdd 0 {names.get('xbias', 'bias')}", "",
              "* Sense inputs at the zeroed LA output, sink at the TIA input",
              "Vdifference difference 0 0",
              "Esense_p sense_p 0 vol='vdd*5/7 + v(difference)/2'",
@@ -269,19 +271,23 @@ def dcoc_lines():
              "Vtia tia 0 0.35"]
     lines += [f"Vtrim_d{bit} trim_d{bit} 0 0" for bit in range(5, -1, -1)]
     trims = " ".join(f"trim_d{bit}" for bit in range(5, -1, -1))
-    lines += [f"Xdcoc sense_p sense_n zero {trims} tia lpf nbias vdd 0 dcoc",
+    lines += [f"Xdcoc sense_p sense_n zero {trims} tia lpf nbias vdd 0 {names.get('xdcoc', 'dcoc')}",
               "Ccomparator lpf 0 1f", ""]
     return lines
 
 
-def write_deck(path, title, header, netlist, seed, parts, options=()):
-    """Write a deck of the slicer pair, the offset loop or both."""
+def write_deck(path, title, header, netlist, seed, parts, options=(), names=None):
+    """Write a deck of the slicer pair, the offset loop or both.
+
+    names maps the deck's instances to the subcircuits that they place, where a die's
+    copies stand for the blocks; seed is None for a die, whose draws are fixed.
+    """
     lines = [f"* {title}", *_seed_line(seed), f".include {header}", f".include {netlist}",
              "", *options, "Vdd vdd 0 {vdd}", ""]
     if "slicer" in parts:
-        lines += slicer_lines()
+        lines += slicer_lines(names)
     if "dcoc" in parts:
-        lines += dcoc_lines()
+        lines += dcoc_lines(names)
     if "string" in parts:
         lines += ["* Bias and the SAR string", "Iref vdd iref 20u", "Xbias iref nbias pbias vdd 0 bias",
                   "Xsar 0 0 0 0 0 0 0 0 0 sar_out pbias vdd 0 sar_dac", "Csar_out sar_out 0 1f", ""]
@@ -661,6 +667,57 @@ def run_seed(header, netlist, vdd, workdir, seed):
     return record
 
 
+# Deck instances of a die and the lane instances whose copies they place
+DIE_INSTANCES = {"xclock_a": ("clkbuf", "xclk8"), "xclock_b": ("clkbuf", "xclk8b"),
+                 "xslicer_a": ("slicer", "xslice_a"), "xslicer_b": ("slicer", "xslice_b"),
+                 "xbias": ("bias", "xbias"), "xdcoc": ("dcoc", "xdcoc")}
+
+
+def die_names():
+    """Return the copy of a die that each instance of the slicer and integrator decks places."""
+    return {instance: die.copy_name(block, lane_instance)
+            for instance, (block, lane_instance) in DIE_INSTANCES.items()}
+
+
+def trim_die_slicers(header, netlist, vdd, workdir, seed):
+    """Trim and measure both slicers of one die, on its copies of Xslice_a, Xslice_b, Xclk8 and Xclk8b."""
+    deck = workdir / f"offset_slicer_die{seed}.sp"
+    write_deck(deck, f"Slicer offset, die {seed}", header, netlist, None, ["slicer"], names=die_names())
+    start = child_cpu()
+    with Session(deck, workdir, workdir / f"offset_slicer_die{seed}.log") as session:
+        record = trim_slicers(session, vdd)
+    record["slicer_cpu_s"] = child_cpu() - start
+    return record
+
+
+def run_dice(header, netlist_text, lane_text, vdd, workdir, seeds=SEEDS, progress=print):
+    """Run the trimmed offset method on dice of rxlane.die and return one record a die.
+
+    Each die's slicer pair and integrator are its own copies of the lane's instances,
+    so the two decks hold the same transistors as the lane of that die.
+    """
+    workdir = Path(workdir).resolve()
+    workdir.mkdir(parents=True, exist_ok=True)
+    header = Path(header).resolve()
+    records = []
+    for seed in seeds:
+        netlist = workdir / f"offset_die{seed}_netlist.sp"
+        wanted = [lane_instance for _, lane_instance in DIE_INSTANCES.values()]
+        netlist.write_text(die.die_netlist(netlist_text, lane_text, seed, wanted=wanted)[0])
+        record = {"seed": seed, "die": True}
+        record.update(trim_die_slicers(header, netlist, vdd, workdir, seed))
+        deck = workdir / f"offset_dcoc_die{seed}.sp"
+        write_deck(deck, f"Offset loop integrator, die {seed}", header, netlist, None, ["dcoc"],
+                   DCOC_SEED_OPTIONS, names=die_names())
+        start = child_cpu()
+        with Session(deck, workdir, workdir / f"offset_dcoc_die{seed}.log") as session:
+            record.update(trim_integrator(session, vdd, workdir))
+        record["dcoc_cpu_s"] = child_cpu() - start
+        progress(describe(f"die {seed}", record))
+        records.append(record)
+    return records
+
+
 def integrator_codes(header, netlist_text, vdd, workdir, seed, codes):
     """Return the integrator offset of one seed at each listed trim code, in millivolts."""
     workdir, netlist = _prepare(workdir, netlist_text, mismatch=True)
@@ -670,6 +727,16 @@ def integrator_codes(header, netlist_text, vdd, workdir, seed, codes):
     with Session(deck, workdir, workdir / f"offset_dcoc_codes_seed{seed}.log") as session:
         integrator = Integrator(session, vdd, workdir)
         return {code: input_offsets_mv([integrator.threshold(code)])[0] for code in codes}
+
+
+def describe(label, record):
+    """Return one line on the trims and offsets of a seed or die."""
+    return (f"{label}: slicer codes {record['slicer_codes'][0]:+d} {record['slicer_codes'][1]:+d}, "
+            f"before {record['slicer_before_mv'][0]:+.2f} {record['slicer_before_mv'][1]:+.2f} mV, "
+            f"after {record['slicer_after_mv'][0]:+.2f} {record['slicer_after_mv'][1]:+.2f} mV; "
+            f"dcoc code {record['dcoc_code']:+d}, before {record['dcoc_before_mv']:+.2f} mV, "
+            f"after {record['dcoc_after_mv']:+.2f} mV; "
+            f"{record['slicer_cpu_s']:.0f} s and {record['dcoc_cpu_s']:.0f} s of CPU")
 
 
 def run_seeds(header, netlist_text, vdd, workdir, seeds=SEEDS, progress=print):
@@ -683,12 +750,7 @@ def run_seeds(header, netlist_text, vdd, workdir, seeds=SEEDS, progress=print):
     records = []
     for seed in seeds:
         record = run_seed(Path(header).resolve(), netlist, vdd, workdir, seed)
-        progress(f"seed {seed}: slicer codes {record['slicer_codes'][0]:+d} {record['slicer_codes'][1]:+d}, "
-                 f"before {record['slicer_before_mv'][0]:+.2f} {record['slicer_before_mv'][1]:+.2f} mV, "
-                 f"after {record['slicer_after_mv'][0]:+.2f} {record['slicer_after_mv'][1]:+.2f} mV; "
-                 f"dcoc code {record['dcoc_code']:+d}, before {record['dcoc_before_mv']:+.2f} mV, "
-                 f"after {record['dcoc_after_mv']:+.2f} mV; "
-                 f"{record['slicer_cpu_s']:.0f} s and {record['dcoc_cpu_s']:.0f} s of CPU")
+        progress(describe(f"seed {seed}", record))
         records.append(record)
     return records
 

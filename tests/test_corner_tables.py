@@ -214,6 +214,7 @@ def test_levels_of_a_known_pair():
     assert result["common_mode"] == pytest.approx(0.467)
     assert result["high_difference"] == pytest.approx(0.004)
     assert result["low_difference"] == pytest.approx(0.004)
+    assert result["offset"] == pytest.approx(0.004)
 
 
 def test_swapped_sides_turn_the_differences_round():
@@ -221,6 +222,7 @@ def test_swapped_sides_turn_the_differences_round():
     time, positive, negative, sent_times = pair(bits, 0.55, 0.38, shift=0.004)
     result = levels.pair_levels(time, negative, positive, 1 - bits, sent_times, 16, 128, UI / 2)
     assert result["high_difference"] == pytest.approx(-0.004)
+    assert result["offset"] == pytest.approx(-0.004)
 
 
 def test_levels_need_both_bit_values_and_a_full_window():

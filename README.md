@@ -67,6 +67,23 @@ and flow benches, which have no corner, with `signoff sim signoff/lane.toml logi
 | PRBS7 bit errors at -17 dBm, code searched there | 0 in 128 bits (code 249, CTLE 01) | 0 in 128 bits (code 249, CTLE 00) | 0 in 128 bits (code 249, CTLE 01) | 0 in at least 127 (project row) | sign-off run, cc2b895 |
 | Eye width and height at -17 dBm | 0.912 UI, 832.5 mV | 0.936 UI, 761.3 mV | 0.956 UI, 841.3 mV | (stretch, reported) | sign-off run, cc2b895 |
 
+Commit c84aafb moved the offset loop and the CTLE step's rule, and its figures stand apart from the table
+until the next sign-off run. The loop's -3 dB point through the step bench's front-end stand-in at 121 µA is
+1.498, 0.712 and 2.470 MHz at typical, slow and fast with no peaking (project rows `dcoc_bandwidth` and
+`dcoc_peaking`, `signoff sim signoff/lane.toml dcoc_step`). `make lane31` on a clean clone carries the stretch
+of PRBS31 with its 31 ones and 28 zeros with 0 errors in 128 bits at fast (0.996 UI, 437.1 mV) and slow
+(0.992 UI, 342.8 mV). The model bench gives -20.78, -20.97 and -21.55 dBm at typical, slow and fast. The lane at
+typical (`signoff sim signoff/lane.toml lane --corner tt`, on the tree of the dice below) trains to CTLE code
+00 and gives 0 errors in 128 bits, 0.968 UI and 457.2 mV, 2.6 % from the model. The logic bench passes 29 of
+its 30 cases; case 4 is a listed miss (`logic_case04_odd_stop`).
+
+`make dice` runs the transistor lane of dice at typical, each transistor of each lane instance its own
+15 mV threshold draw, at the trims that the front end's and the slicers' searches find on that die's own
+copies of its blocks (`rxlane/die.py`; Datasheet, Dice). Dice 9, 4, 19 and 10, the worst of `make
+dice_survey` over dice 1 to 20 for LA offset after training, untrimmed slicer offset, slicer code and
+integrator offset, each give 0 errors in 128 bits; their eyes are 287.6 to 425.2 mV against 457.2 mV without
+mismatch, so the model of matched blocks overstates two of them by more than 20 % (`die_model_agreement`).
+
 The largest LA offset after training rose from 1.28, 2.58 and 1.74 mV in the sign-off run of commit aa23fd0
 to 6.24, 5.06 and 5.68 mV, within its 10 mV limit. It comes with the CTLE's band-limit gate capacitors: the
 balance bench at typical with the CTLE netlist of commit 8f51402 in place gives 1.28 mV (balance bench on a
@@ -129,6 +146,19 @@ find there, at one corner (`CORNER`, typical by default):
 ```
 make lane17 CORNER=slow
 ```
+
+Run the lane on the stretch of PRBS31 with its 31-bit runs at fast and slow, the trim searches on dice 1 to 20
+at typical, and the lane of each die of `DICE` (9, 4, 19 and 10 by default) at typical at its own trims
+(`make -j4 dice` runs four dice at once):
+
+```
+make lane31
+make dice_survey
+make -j4 dice
+```
+
+`make lane31` reads `bit_errors` and the eye in each run: the model agreement row is of the repeated PRBS7
+and stays unmeasured on this pattern, so `signoff sim` exits 1 there.
 
 Run the lane at every corner at 1x and 2x wire load, the lane with one block's wire load doubled at a time,
 the block decks and benches at the crossed corners, and the SAR conversions at 5, 50 and 300 µA (`CORNER`

@@ -253,6 +253,70 @@ The LA limits at these levels, so the eye height is the LA's limited swing. The 
 at the start of the transient or over the compared bits, or when the LA output's mean over the compared
 bits is more than 10 % of its magnitude.
 
+## Offset loop and long runs
+
+The offset loop's closed-loop -3 dB point is the data path's low cut-off. Through the 10.6 kΩ front-end
+stand-in of `benches/dcoc_step.sp` at 121 µA it is 1.498, 0.712 and 2.470 MHz at typical, slow and fast with
+no peaking (project rows `dcoc_bandwidth`, 0.7 to 2.5 MHz, and `dcoc_peaking`, under 1 dB), and 1.20 to
+1.43 MHz at the four crossings (Block figures). At 300 µA the same bench gives 1.93, 0.86 and 3.24 MHz. The
+model bench's block runs close the same loop with the chain's own low-frequency gain: 1.36, 0.52 and
+1.97 MHz at 100 µA and 1.76, 0.64 and 2.64 MHz at 300 µA (`loop_bandwidth_mhz`, `loop_high_pass_mhz`,
+commit c84aafb). The model passes its patterns through the 300 µA figure as a first-order high-pass.
+
+`make lane31` runs the transistor lane at fast and slow on the stretch of PRBS31 that holds the sequence's
+31 ones and the 28 zeros after them, the ones from the 16th compared bit; the rest of the bench is as for
+PRBS7. The model bench quotes, for its worst pair of codes at typical, slow and fast, the sensitivity of a
+4096-bit stretch with those runs at its middle against the repeated PRBS7, both on the step run of that pair
+at the quoted sensitivity's power and through the loop's high-pass. The rate is the mean over the bits of
+each pattern, so the few bits after the long runs weigh little; PRBS31's stretch comes out lower than PRBS7
+at every corner.
+
+| Figure | Typical | Slow | Fast | Run |
+|---|---|---|---|---|
+| Lane on the PRBS31 stretch: bit errors | | 0 in 128 bits | 0 in 128 bits | `make lane31`, commit c84aafb |
+| Lane on the PRBS31 stretch: eye width and height at the slicer input | | 0.992 UI, 342.8 mV | 0.996 UI, 437.1 mV | same |
+| Longest run in the compared bits | | 31 bits | 31 bits | same |
+| Model sensitivity, 4096-bit PRBS31 stretch | -20.86 dBm | -21.29 dBm | -21.69 dBm | model bench, commit c84aafb |
+| Model sensitivity, 127-bit PRBS7, same step run | -20.58 dBm | -20.97 dBm | -21.51 dBm | same |
+
+## Dice
+
+A die here is one set of threshold draws, 15 mV of sigma on every transistor of every lane instance, each
+its own draw, fixed by the die's number (`rxlane/die.py`). Each instance of the lane gets its own copy of its
+block with those draws, so the block decks of the trim searches place the same transistors as the lane of
+that die; the `balance` and `offset` benches take dice in place of their seeds with `BALANCE_DICE=1` and
+`OFFSET_DICE=1`. Die N is not seed N of those benches, whose draws ngspice makes in each deck's own order.
+`make dice_survey` runs the front end's search and the slicer and integrator trims on dice 1 to 20 at typical
+(`balance`, 181 CPU s; `offset`, 190 CPU s, at the working tree of commit c84aafb with the die code). All 20
+balance; the largest LA offset after the front end's search is 2.10 mV (die 9), the lowest `lpf` at 5 µA 4.92
+LSB (die 14), the largest untrimmed slicer offset 49.95 mV (die 4, codes -18 and -14), the largest slicer
+code -19 (die 19) and the largest untrimmed integrator offset 24.97 mV (die 10). The integrator codes that
+the front end's search finds with zero asserted and those of the integrator deck agree within one code on
+every die.
+
+`make dice` runs the transistor lane at typical for each die of `DICE` (9, 4, 19 and 10). The lane bench with
+`LANE_DIE=N` first runs, in its own run folder, the front end's search (integrator with zero asserted, then
+front end at 5 µA, as `balance`) and the slicer trims (as `offset`) on that die's own copies, then runs the
+lane with the die's copies at those trims. The CTLE and bias codes are those that training finds on the
+model of matched blocks (00 and 251). The LA output offset is the middle of the differential levels of ones
+and zeros at the eye centre.
+
+| Die | Why | `dcoc`, front-end, slicer A and B trims | Bit errors | Eye width and height at the slicer input | LA swing a side | LA output offset | Model eye over the die's |
+|---|---|---|---|---|---|---|---|
+| 9 | largest LA offset after training (1.84 and 2.10 mV at 5 and 300 µA) | 20, 0, 3, -3 | 0 in 128 | 0.984 UI, 339.3 mV | 170, 184 mV | 1.83 mV | 31.2 % |
+| 4 | largest untrimmed slicer offset (49.95 and 35.02 mV) | 14, 3, -18, -14 | 0 in 128 | 0.936 UI, 287.6 mV | 158, 159 mV | -1.67 mV | 54.8 % |
+| 19 | largest slicer code (-19, 47.99 mV) | -8, -7, 3, -19 | 0 in 128 | 0.972 UI, 425.2 mV | 216, 217 mV | -2.45 mV | 4.7 % |
+| 10 | largest untrimmed integrator offset (24.97 mV) | -17, -11, -2, 10 | 0 in 128 | 0.960 UI, 387.1 mV | 197, 199 mV | 1.14 mV | 15.0 % |
+| matched | the lane without mismatch | 1, 3, 0, 0 | 0 in 128 | 0.968 UI, 457.2 mV | 233, 232 mV | -2.24 mV | 2.6 % |
+
+All rows are runs of `signoff sim signoff/lane.toml lane --corner tt` on the working tree of commit c84aafb
+with the die code (the matched row without `LANE_DIE`), 290 to 358 CPU s each. The same runs at 2x wire
+gave 0 errors on every die, with trims equal but for die 4's slicer A (-19). Every die is error-free with
+its own trims, and every trimmed slicer sits within 2.5 mV of zero. The dice's LA swing is 68 to 93 % of the
+matched lane's, so their eyes are 63 to 93 % as high, and the model of matched blocks overstates the eye of
+dice 9 and 4 by more than the 20 % of the model agreement row; that the model's sensitivity holds on a die
+is not shown (Design failures, Dice against the matched model).
+
 ## Power
 
 The table gives the energy of every block at the corner's wire load from the same `make wire2x` runs
@@ -447,15 +511,15 @@ zeroing switch (below).
 | DCOC (`dcoc_transfer`, commit 111bc4e) | `lpf` slope, lowest over 20 to 300 µA | **0.348 LSB/µA** | **0.25 LSB/µA** | **0.337 LSB/µA** | at least 0.38 LSB/µA |
 | | `lpf` at 300 µA | 116.4 LSB | **123.6 LSB** | 110.5 LSB | inside 120 LSB |
 | | Largest sink current | 419 µA | 413 µA | 419 µA | at least 400 µA |
-| DCOC (`dcoc_transfer`, commit D16) | Power besides the sunk current, at 300 µA | 0.090 mW | 0.085 mW | 0.099 mW | at most 0.1 mW |
+| DCOC (`dcoc_transfer`, commit c84aafb) | Power besides the sunk current, at 300 µA | 0.090 mW | 0.085 mW | 0.099 mW | at most 0.1 mW |
 | | The same at the top of the sink range | **0.114 mW** | **0.103 mW** | **0.125 mW** | at most 0.1 mW |
 | DCOC (`dcoc_transfer`, commit b223e3c) | Integrator output at 300 µA | | 0.501 V | | 0.1 V under the supply |
-| DCOC (`dcoc_step`, commit D16) | Closed-loop -3 dB point at 121 µA through the 10.6 kΩ front-end stand-in | 1.498 MHz | 0.712 MHz | 2.470 MHz | 0.7 to 2.5 MHz (project row `dcoc_bandwidth`) |
+| DCOC (`dcoc_step`, commit c84aafb) | Closed-loop -3 dB point at 121 µA through the 10.6 kΩ front-end stand-in | 1.498 MHz | 0.712 MHz | 2.470 MHz | 0.7 to 2.5 MHz (project row `dcoc_bandwidth`) |
 | | Peaking of the same closed loop | 0 dB | 0 dB | 0 dB | under 1 dB (project row `dcoc_peaking`) |
 | | The same -3 dB point at 300 µA | 1.930 MHz | 0.858 MHz | 3.239 MHz | |
 | | `lpf` error at the end of the 3 µs wait | 0.011 LSB | 0.019 LSB | 0.010 LSB | at most 0.25 LSB |
-| DCOC (`dcoc_sink_noise`, commit D16) | Sink current noise, 10 MHz to 16 GHz, at 300 µA | 0.95 µA | 0.89 µA | 1.10 µA | |
-| DCOC (`dcoc_lift`, commit D16) | Net offset times time that lifts `lpf` off the low rail | 697 mV µs | 692 mV µs | 531 mV µs | |
+| DCOC (`dcoc_sink_noise`, commit c84aafb) | Sink current noise, 10 MHz to 16 GHz, at 300 µA | 0.95 µA | 0.89 µA | 1.10 µA | |
+| DCOC (`dcoc_lift`, commit c84aafb) | Net offset times time that lifts `lpf` off the low rail | 697 mV µs | 692 mV µs | 531 mV µs | |
 | Slicer (`slicer_tran`) | Time to resolve 1 mV | **42.1 ps** | **55.2 ps** | 34.9 ps | at most 40 ps |
 | | Trim range | 84.8 mV | **74.4 mV** | 96.1 mV | about 90 mV |
 | | Largest trim step | **3.10 mV** | 2.65 mV | **3.55 mV** | at most 3 mV |
@@ -481,13 +545,13 @@ chain gained about 24 % with the earlier step from 400 to 490 Ω, so the integra
 of `dcoc_step` were scaled with it. The `dcoc` loop's -3 dB point through that stand-in holds 0.7 to 2.5 MHz
 at 121 µA at every corner and at the four crossings (below); the loop runs faster with the sink current, and
 with the chain's own gain at 100 µA the model bench's block runs give 0.52, 1.36 and 1.97 MHz at slow, typical
-and fast (`loop_bandwidth_mhz`, commit D16). With the zeroing switch the LA bandwidth falls by 0.2 to 0.3 GHz at typical and slow. The
+and fast (`loop_bandwidth_mhz`, commit c84aafb). With the zeroing switch the LA bandwidth falls by 0.2 to 0.3 GHz at typical and slow. The
 `dcoc` slope and its power at the top of the sink range miss their budgets, and the CTLE's peak ratio spans
 about 2.3 dB over corners, codes and the input common mode against the 2 dB window (design failures, DC
 offset loop and CTLE).
 
 The offset loop at the crossings of doc/crossings.md, from `benches/blocks/dcoc_step.sp` through
-`scripts/block_corner.py` with each crossing's `--at` values at commit D16 (doc/crossings.md itself
+`scripts/block_corner.py` with each crossing's `--at` values at commit c84aafb (doc/crossings.md itself
 predates the change and was not run again):
 
 | Figure | ss, 0.665 V, 0 °C | ff, 0.665 V, 110 °C | ss, 110 °C, R and C x0.8 | ff, 0 °C, R and C x1.2 | Window |
@@ -575,6 +639,6 @@ clocks running.
 ## Not run yet
 
 The SAR comparator's offset over seeds misses its limit at fast, and no design change for it is built yet.
-No layout of the analog blocks exists, and no LVS of the logic is run. The review findings S1,
-S4, S7 and S9 of the design review are not built yet. Each open item, and every figure that misses its row or
+No layout of the analog blocks exists, and no LVS of the logic is run. The review findings S1
+and S4 of the design review are not built yet, and the model's agreement with a die is open (Dice). Each open item, and every figure that misses its row or
 budget, stands in `signoff/pending` with its reason.
