@@ -29,7 +29,7 @@ lane31:
 # Dice at typical (rxlane.die): every transistor of every lane instance its own 15 mV threshold draw.
 # dice_survey runs the front-end and slicer trim searches on dice 1 to 20; dice runs the transistor
 # lane of each die in DICE at the trims that the searches find on that die's own decks.
-# DICE: from the survey of commit c84aafb plus the die code, die 9 has the largest LA offset after the
+# DICE: from the survey at commit 054c4a8, die 9 has the largest LA offset after the
 # front end's search, die 4 the largest untrimmed slicer offset, die 19 the largest slicer code and
 # die 10 the largest untrimmed integrator offset.
 DICE ?= 9 4 19 10

@@ -307,7 +307,7 @@ faults between the parts.
      - A die is one set of draws, each lane instance its own copy of its block (``rxlane/die.py``), so the
        trim searches' decks place the same transistors as the lane; the lane bench with ``LANE_DIE`` runs the
        front end's and the slicers' searches on the die's own copies and then the lane at those trims.
-     - ``make dice`` at typical on the working tree of commit c84aafb with the die code: dice 9, 4, 19 and 10
+     - ``make dice`` at typical on commit 054c4a8: dice 9, 4, 19 and 10
        (largest LA offset after training, largest untrimmed slicer offset, largest slicer code, largest
        integrator offset of ``make dice_survey`` over dice 1 to 20) each 0 errors in 128 bits, eyes 287.6 to
        425.2 mV against 457.2 mV matched (Datasheet, Dice). The model overstates dice 9 and 4 by 31.2 and

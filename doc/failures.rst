@@ -1612,7 +1612,7 @@ die 9's two sides swing 170 and 184 mV; the tails, the bias reference and the LA
 amplifiers are one instance and one draw each, where the input pairs and loads average 8 to 16 draws.
 Fix: not built; the next attempt traces the swing to its devices on a die's LA deck, splits those into
 instances that average their draws, and runs the model on a die's own block figures. Run: ``make dice``
-on the working tree of commit c84aafb with the die code (Datasheet, Dice). Pending as
+on commit 054c4a8 (Datasheet, Dice). Pending as
 ``die_model_agreement``.
 
 Offset bench

@@ -73,7 +73,7 @@ until the next sign-off run. The loop's -3 dB point through the step bench's fro
 `dcoc_peaking`, `signoff sim signoff/lane.toml dcoc_step`). `make lane31` on a clean clone carries the stretch
 of PRBS31 with its 31 ones and 28 zeros with 0 errors in 128 bits at fast (0.996 UI, 437.1 mV) and slow
 (0.992 UI, 342.8 mV). The model bench gives -20.78, -20.97 and -21.55 dBm at typical, slow and fast. The lane at
-typical (`signoff sim signoff/lane.toml lane --corner tt`, on the tree of the dice below) trains to CTLE code
+typical (`signoff sim signoff/lane.toml lane --corner tt`, at commit 054c4a8) trains to CTLE code
 00 and gives 0 errors in 128 bits, 0.968 UI and 457.2 mV, 2.6 % from the model. The logic bench passes 29 of
 its 30 cases; case 4 is a listed miss (`logic_case04_odd_stop`).
 

@@ -287,7 +287,7 @@ block with those draws, so the block decks of the trim searches place the same t
 that die; the `balance` and `offset` benches take dice in place of their seeds with `BALANCE_DICE=1` and
 `OFFSET_DICE=1`. Die N is not seed N of those benches, whose draws ngspice makes in each deck's own order.
 `make dice_survey` runs the front end's search and the slicer and integrator trims on dice 1 to 20 at typical
-(`balance`, 181 CPU s; `offset`, 190 CPU s, at the working tree of commit c84aafb with the die code). All 20
+(`balance`, 192 CPU s; `offset`, 183 CPU s, at commit 054c4a8). All 20
 balance; the largest LA offset after the front end's search is 2.10 mV (die 9), the lowest `lpf` at 5 µA 4.92
 LSB (die 14), the largest untrimmed slicer offset 49.95 mV (die 4, codes -18 and -14), the largest slicer
 code -19 (die 19) and the largest untrimmed integrator offset 24.97 mV (die 10). The integrator codes that
@@ -309,8 +309,7 @@ and zeros at the eye centre.
 | 10 | largest untrimmed integrator offset (24.97 mV) | -17, -11, -2, 10 | 0 in 128 | 0.960 UI, 387.1 mV | 197, 199 mV | 1.14 mV | 15.0 % |
 | matched | the lane without mismatch | 1, 3, 0, 0 | 0 in 128 | 0.968 UI, 457.2 mV | 233, 232 mV | -2.24 mV | 2.6 % |
 
-All rows are runs of `signoff sim signoff/lane.toml lane --corner tt` on the working tree of commit c84aafb
-with the die code (the matched row without `LANE_DIE`), 290 to 358 CPU s each. The same runs at 2x wire
+All rows are runs of `signoff sim signoff/lane.toml lane --corner tt` on commit 054c4a8 (the matched row without `LANE_DIE`), 290 to 358 CPU s each, made on the tree that became that commit before two changes that only share code (a line printer and a netlist splitter); the survey's trims of die 4's slicers and integrator and die 1's front end came out the same when run again at the commit. The same runs at 2x wire
 gave 0 errors on every die, with trims equal but for die 4's slicer A (-19). Every die is error-free with
 its own trims, and every trimmed slicer sits within 2.5 mV of zero. The dice's LA swing is 68 to 93 % of the
 matched lane's, so their eyes are 63 to 93 % as high, and the model of matched blocks overstates the eye of
