@@ -25,6 +25,11 @@ PERIOD = 2e-9
 MAX_STEP = 100e-12
 SOLVER_OPTIONS = ".option abstol=1e-9 chgtol=1e-16 method=gear"
 DECISION_SOLVER = ".option abstol=1e-9 chgtol=1e-16"
+# A conversion whose time step collapses runs once more at a tenth of the default relative tolerance.
+# At slow (commit 054c4a8) the 50 uA conversion fired the comparator 0.14 mV from balance at 28 ns and
+# stopped there by gear, by the trapezoidal rule, at a 20 ps step ceiling, with maxord 2, itl4 200 and
+# 1 Tohm shunts alike; at reltol 1e-4 it ran to the end.
+RETRY_OPTIONS = ".option reltol=1e-4"
 # The direct Newton attempt at the operating point never converges here, so go straight to gmin steps
 OPERATING_POINT_OPTIONS = ".option noopiter gminfactor=1.5"
 CLOCK_EDGE = 10e-12
@@ -100,8 +105,8 @@ def comparator_clock(vdd):
     return " ".join(points)
 
 
-def write_deck(path, header, netlist, image, vdd, sink_ua, waves, sigma=0.0, seed=None):
-    """Write one conversion of lpf at a sink current through rx_sar."""
+def write_deck(path, header, netlist, image, vdd, sink_ua, waves, sigma=0.0, seed=None, retry=False):
+    """Write one conversion of lpf at a sink current through rx_sar, with the retry's tolerance if set."""
     lines = ["* SAR conversion"]
     if seed is not None:
         lines.append(f".option seed={seed}")
@@ -117,6 +122,8 @@ def write_deck(path, header, netlist, image, vdd, sink_ua, waves, sigma=0.0, see
     # ngspice lowers trtol from 7 to 1 when the deck holds XSPICE devices, and the bridges and the
     # logic here only pass edges, so the tighter tolerance only multiplied the time points.
     lines += [".option xtrtol=7", ""]
+    if retry:
+        lines += [RETRY_OPTIONS, ""]
 
     lines += ["* Supplies and reference",
               f"Vdd vdd 0 {vdd}",
@@ -250,7 +257,16 @@ def convert(workdir, header, netlist, vdd, sink_ua, sigma=0.0, seed=None, tag="n
     deck = workdir / f"sar_{tag}.sp"
     waves_path = workdir / f"sar_{tag}.dat"
     names = write_deck(deck, header, netlist, image, vdd, sink_ua, waves_path, sigma, seed)
-    output = spice.run(deck, workdir, workdir / f"sar_{tag}.log")
+    try:
+        output = spice.run(deck, workdir, workdir / f"sar_{tag}.log")
+    except spice.SimulationError as error:
+        if "timestep too small" not in str(error).lower():
+            raise
+        # The stop itself stays in the first run's log
+        print(f"conversion at {sink_ua:g} uA: its time step collapsed (sar_{tag}.log); converting again "
+              f"with {RETRY_OPTIONS}", file=sys.stderr, flush=True)
+        write_deck(deck, header, netlist, image, vdd, sink_ua, waves_path, sigma, seed, retry=True)
+        output = spice.run(deck, workdir, workdir / f"sar_{tag}_retry.log")
     waves = spice.read_wrdata(waves_path, names)
     spice.check_end_time(waves, STOP)
     reading = read_reading(output)

@@ -1101,6 +1101,15 @@ fast (``sar`` bench, commits 7b06706 and 97d2c9a). Gear stays as a fallback that
 and no run needed it. The conversion deck keeps gear with its 100 ps limit. The cause of the
 collapse is still not found.
 
+Attempt 5. With the offset loop of commit c84aafb, ``lpf`` at 50 µA at slow sits at 96.2 mV, and the
+conversion fires the comparator 0.14 mV from balance at 28 ns, where its step collapsed to 1.25e-22 s
+(sign-off run of commit c2ae6b6, the bench failing at slow). That stop stayed by the trapezoidal rule,
+at a 20 ps step ceiling, with ``maxord=2``, ``itl4=200`` and with 1 Tohm shunts; at ``reltol=1e-4``
+the conversion ran to the end and read within one quarter LSB. A conversion whose step collapses now
+runs once more at that tolerance and says so, and the bench at slow gives its figures again, the
+offset 1.851 LSB worst of 20 seeds (``signoff sim signoff/lane.toml sar --corner slow`` at the commit
+that adds the retry). The cause of the collapse is still not found.
+
 Logic one clock late in the conversion bench
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
