@@ -54,23 +54,43 @@ flow:
 sar_sweep:
 	SAR_SINKS=5,50,300 signoff sim signoff/lane.toml sar --corner $(CORNER) --out build/sar_sweep_$(CORNER)
 
-# Plots of doc/ from fresh runs of the model and lane benches
+# Plots of doc/ from fresh runs of the model, lane and flow benches
+# The lane bench at slow also runs the lane at doubled wire load, for the rows that sit there.
+# The channel plot runs its own AC decks on the model runs' netlists, and the layout plot draws
+# the routed logic with the klayout module of PYTHON_EXE.
 REVISION = $(shell git rev-parse --short HEAD)
+PLOTS ?= build/plots
+KLAYOUT_PYTHON ?= $(PYTHON_EXE)
+LEF = $(FLOW_HOME)/platforms/asap7/lef
 plots:
-	signoff sim signoff/lane.toml model --corner slow --out build/plots/model_slow
-	signoff sim signoff/lane.toml model --corner tt --out build/plots/model_tt
-	signoff sim signoff/lane.toml model --corner fast --out build/plots/model_fast
-	signoff sim signoff/lane.toml lane --corner slow --out build/plots/lane_slow
-	$(PYTHON) scripts/plot_model.py build/plots/model_slow/spec/model/slow --eye doc/model_eye_slow.png \
-		--bathtub doc/model_bathtub_slow.png --label "model bench, slow, $(REVISION)"
-	$(PYTHON) scripts/plot_sweep.py build/plots/model_tt/spec/model/tt build/plots/model_slow/spec/model/slow \
-		build/plots/model_fast/spec/model/fast --png doc/sensitivity_codes.png --label "model bench, $(REVISION)"
-	$(PYTHON) scripts/plot_noise.py build/plots/model_slow/spec/model/slow --png doc/noise_blocks_slow.png \
+	signoff sim signoff/lane.toml model --corner slow --out $(PLOTS)/model_slow
+	signoff sim signoff/lane.toml model --corner tt --out $(PLOTS)/model_tt
+	signoff sim signoff/lane.toml model --corner fast --out $(PLOTS)/model_fast
+	signoff sim signoff/lane.toml lane --corner slow --out $(PLOTS)/lane_slow
+	signoff sim signoff/lane.toml lane --corner tt --out $(PLOTS)/lane_tt
+	signoff sim signoff/lane.toml flow --out $(PLOTS)/flow
+	$(PYTHON) scripts/plot_channel.py $(PLOTS)/model_slow/spec/model/slow $(PLOTS)/model_tt/spec/model/tt \
+		$(PLOTS)/model_fast/spec/model/fast --work $(PLOTS)/channel --png doc/channel.png \
+		--label "AC run of the model bench's block netlists at slow, tt and fast, $(REVISION)"
+	$(PYTHON) scripts/plot_eye.py $(PLOTS)/lane_slow/spec/lane/slow --png doc/eye_slow.png \
+		--label "lane bench, slow, $(REVISION)"
+	$(PYTHON) scripts/plot_eye.py $(PLOTS)/lane_tt/spec/lane/tt --png doc/eye_tt.png \
+		--label "lane bench, tt, $(REVISION)"
+	$(PYTHON) scripts/plot_model.py $(PLOTS)/model_slow/spec/model/slow --png doc/model_eye_slow.png \
 		--label "model bench, slow, $(REVISION)"
-	$(PYTHON) scripts/plot_training.py build/plots/model_tt/spec/model/tt/training/training_results.json \
-		doc/training_tt.png --title "Training at -20 dBm, typical model, seed 1, $(REVISION)"
-	$(PYTHON) scripts/plot_eye.py build/plots/lane_slow/spec/lane/slow doc/eye_slow.png \
-		--title "Slicer input, slow corner, lane bench, $(REVISION)"
+	$(PYTHON) scripts/plot_model.py $(PLOTS)/model_tt/spec/model/tt --png doc/model_eye_tt.png \
+		--label "model bench, tt, $(REVISION)"
+	$(PYTHON) scripts/plot_bathtub.py $(PLOTS)/model_slow/spec/model/slow $(PLOTS)/model_tt/spec/model/tt \
+		$(PLOTS)/model_fast/spec/model/fast --png doc/model_bathtub.png --label "model bench, $(REVISION)"
+	$(PYTHON) scripts/plot_training.py $(PLOTS)/model_tt/spec/model/tt/training/training_results.json \
+		--png doc/training_tt.png --label "-20 dBm, model bench, tt, $(REVISION)"
+	$(PYTHON) scripts/plot_sweep.py $(PLOTS)/model_tt/spec/model/tt $(PLOTS)/model_slow/spec/model/slow \
+		$(PLOTS)/model_fast/spec/model/fast --png doc/sensitivity_codes.png --label "model bench, $(REVISION)"
+	$(PYTHON) scripts/plot_noise.py $(PLOTS)/model_slow/spec/model/slow --png doc/noise_blocks_slow.png \
+		--label "model bench, slow, $(REVISION)"
+	$(PYTHON) scripts/plot_layout.py $(PLOTS)/flow --work $(PLOTS)/layout --png doc/routed_logic.png \
+		--klayout-python "$(KLAYOUT_PYTHON)" --lef $(LEF)/asap7_tech_1x_201209.lef \
+		$(addprefix --lef ,$(wildcard $(LEF)/asap7sc7p5t_28_*_1x_*.lef)) --label "flow bench, $(REVISION)"
 
 # Lane at 1x and 2x wire load at every corner, with its datasheet section
 # A lane run holds two ngspice processes during its block runs, so JOBS 4 fills the 8 cores.

@@ -18,7 +18,7 @@ sys.path.insert(0, str(ROOT))
 
 from rxlane import balance, spice  # noqa: E402
 from rxlane import die as die_draws  # noqa: E402
-from rxlane.trim import binary_trim  # noqa: E402
+from model.trim import binary_trim  # noqa: E402
 
 OSDI = Path(os.environ.get("PDK_ROOT", "")) / "asap7" / "models" / "osdi" / "bsimcmg.osdi"
 MISMATCH_BLOCKS = ["tia", "fetrim", "s2d", "ctle", "la", "dcoc", "bias"]

@@ -28,7 +28,7 @@ set num_threads=1
 
 * Find the closed loop -3 dB point at 121 uA, the data path's low cut-off, and its peaking
 op
-let lsb = (v(xsar.tap127) - v(xsar.tap0))/127
+let lsb = (v(xsar.xupper.xupper.xupper.xupper.xupper.three_quarter) - v(xsar.tap0))/127
 let lpf_lsb_per_ua = v(lpf)/121/lsb
 ac dec 40 1k 1g
 let closed = mag(i(Vsinkmeter))

@@ -16,7 +16,7 @@ sys.path.insert(0, str(ROOT))
 
 from model import apd, corner  # noqa: E402
 from rxlane import blocks, die, drive, levels, measure, offset, spice, wiring  # noqa: E402
-from rxlane.prbs import longest_run, prbs7, prbs31_long_runs  # noqa: E402
+from model.prbs import longest_run, prbs7, prbs31_long_runs  # noqa: E402
 
 UI = 62.5e-12
 BIT_RATE = 16e9

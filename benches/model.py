@@ -18,7 +18,7 @@ sys.path.insert(0, str(ROOT))
 
 from model import apd, ber, corner, lpf, pulse  # noqa: E402
 from rxlane import blocks  # noqa: E402
-from rxlane.prbs import prbs7, prbs31_long_runs  # noqa: E402
+from model.prbs import prbs7, prbs31_long_runs  # noqa: E402
 
 SEEDS = range(1, 21)
 SWEEP_CODES = list(range(230, apd.CODE_MAX + 1))

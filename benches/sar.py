@@ -60,6 +60,13 @@ RESOLVED = 0.6
 # typical by gear and in 13 at fast by the trapezoidal rule, 5 of them by gear as well.
 # With 4 ps every decision of the 20 seeds ran at typical, slow and fast.
 DECISION_MAX_STEP = 4e-12
+# Balance the comparator at DC by bisection on operating points to 10 uV, about 0.003 LSB
+BALANCE_TOLERANCE_V = 10e-6
+LATCH_SPAN_V = 60e-3
+LATCH_CELL = "sarcmp_latch"
+LATCH_PATH = "xcmp.xlatch."
+LISTED_DEVICE = re.compile(r"^\s*\d+\s*:\s*n\.(\S+)\s(.*)$", re.IGNORECASE | re.MULTILINE)
+LISTED_DRAW = re.compile(r"\bdelvtrand=\s*(\S+)", re.IGNORECASE)
 FRONTEND_OHM = 2.8e3
 SETTLE_LSB = 0.125
 NEAR_LSB = 4
@@ -67,7 +74,7 @@ CODE_BITS = 7
 READING = re.compile(r"sar reading (\d+) at (\d+) ps")
 PROBES = {"lpf": "lpf", "sense": "xcmp.sense", "dac": "dacout", "sar_clock": "sarclk",
           "decision": "cmp", "code_clock": "clkword", "tap0": "xdac.tap0",
-          "tap127": "xdac.tap127"}
+          "tap127": "xdac.xupper.xupper.xupper.xupper.xupper.three_quarter"}
 
 
 class BenchError(RuntimeError):
@@ -393,6 +400,112 @@ def flip_indices(decide, limit):
     return low, high, decisions
 
 
+def bisect_balance(function, low, high, tolerance):
+    """Return where function crosses zero between low and high, its slope there and the calls made.
+
+    The two ends must give opposite signs. The bracket is halved until it is narrower than
+    tolerance, and the crossing is interpolated inside the last bracket.
+    """
+    if not high > low or not tolerance > 0:
+        raise BenchError(f"cannot bisect between {low} and {high} to {tolerance}")
+    values = {}
+
+    def value(point):
+        result = float(function(point))
+        if not np.isfinite(result):
+            raise BenchError(f"the balance gave {result} at {point}")
+        values[point] = result
+        return result
+
+    low_value, high_value = value(low), value(high)
+    if (low_value > 0) == (high_value > 0):
+        raise BenchError(f"no balance between {low:.6g} and {high:.6g}: both ends give the same sign "
+                         f"({low_value:.3g}, {high_value:.3g})")
+    while high - low > tolerance:
+        middle = (low + high) / 2
+        middle_value = value(middle)
+        if (middle_value > 0) == (low_value > 0):
+            low, low_value = middle, middle_value
+        else:
+            high, high_value = middle, middle_value
+    slope = (high_value - low_value) / (high - low)
+    return low - low_value / slope, slope, len(values)
+
+
+def listed_draws(listing, path):
+    """Return {device: threshold shift} of the transistors under an instance path in a listing of the expanded deck."""
+    draws = {}
+    for name, rest in LISTED_DEVICE.findall(listing):
+        if not name.lower().startswith(path):
+            continue
+        found = LISTED_DRAW.search(rest)
+        if found:
+            draws[name.lower()[len(path):]] = float(found.group(1))
+    if not draws:
+        raise BenchError(f"the expanded deck lists no drawn transistor under {path}")
+    return draws
+
+
+def drawn_latch(netlist_text, draws, name="sarcmp_latch_drawn"):
+    """Return the latch subcircuit under a new name with each matched transistor's shift written in."""
+    bodies, _ = spice.subckt_bodies(netlist_text)
+    if LATCH_CELL not in bodies:
+        raise BenchError(f"the netlist lacks {LATCH_CELL}")
+    lines = bodies[LATCH_CELL].strip().splitlines()
+    lines[0] = re.sub(rf"(?i)(\.subckt\s+){LATCH_CELL}\b", rf"\g<1>{name}", lines[0])
+    lines[-1] = f".ends {name}"
+    used = set()
+    for index, line in enumerate(lines):
+        code, mark, comment = line.partition("$")
+        if not code.lstrip()[:1].lower() == "n" or "delvtrand" not in code.lower():
+            continue
+        device = code.split()[0].lower()
+        if device not in draws:
+            raise BenchError(f"no draw is listed for {device} of the latch")
+        used.add(device)
+        code = re.sub(r"(?i)delvtrand\s*=\s*(\{[^}]*\}|\S+)", f"delvtrand={draws[device]:.9e}", code)
+        lines[index] = code + mark + comment
+    unused = sorted(set(draws) - used)
+    if unused:
+        raise BenchError(f"draws listed for {', '.join(unused)} have no matched transistor in the latch")
+    return "\n".join(lines) + "\n"
+
+
+def write_latch_deck(folder, header, latch_text, vdd, common_v):
+    """Write the latch alone with its clock in evaluation and each decision node held at 0 V by a meter."""
+    lines = ["* SAR latch balance", f".include {header}", latch_text, OPERATING_POINT_OPTIONS, "",
+             "* Supply, clock held in evaluation, inputs at the preamplifier's output level",
+             f"Vdd vdd 0 {vdd}", "Vclock clock_n 0 0",
+             f"Vinp inp 0 {common_v:.6f}", f"Vinn inn 0 {common_v:.6f}", "",
+             "* Hold the decision nodes where the reset leaves them",
+             "Xlatch inp inn clock_n decide_p decide_n vdd 0 sarcmp_latch_drawn",
+             "Vdecide_p decide_p 0 0", "Vdecide_n decide_n 0 0", "", ".end"]
+    deck = Path(folder) / "latch_balance.sp"
+    deck.write_text("\n".join(lines) + "\n")
+    return deck
+
+
+def latch_offset(folder, header, netlist_text, vdd, common_v, draws):
+    """Return the latch's input difference (inp minus inn) at its balance and the operating points taken.
+
+    Evaluation starts from decision nodes at 0 V, where the nmos pair is off, and the latch takes
+    the side whose pmos path charges its node faster. With both nodes held at 0 V the operating
+    point is unique, and the balance is the input at which the two paths carry equal currents.
+    The nmos pair's mismatch is left out, since it acts only once the nodes pass its threshold.
+    """
+    deck = write_latch_deck(folder, header, drawn_latch(netlist_text, draws), vdd, common_v)
+    with Session(deck, folder, Path(folder) / "latch_session.log") as session:
+
+        def imbalance(difference):
+            session.command(f"alter vinp dc={common_v + difference / 2:.9f}\n"
+                            f"alter vinn dc={common_v - difference / 2:.9f}\nop")
+            charging = session.values(["i(vdecide_p)", "i(vdecide_n)"])
+            return charging[0] - charging[1]
+
+        offset, _, count = bisect_balance(imbalance, -LATCH_SPAN_V, LATCH_SPAN_V, BALANCE_TOLERANCE_V)
+    return offset, count
+
+
 class Decisions:
     """Single comparator decisions at DC string voltages in one ngspice session."""
 
@@ -412,6 +525,31 @@ class Decisions:
             return self.session.values(["flip"])[0]
         except spice.SimulationError as error:
             raise BenchError(f"seed {self.seed}: the preamplifier does not balance within the sweep") from error
+
+    def preamplifier(self, string_v):
+        """Return the preamplifier's output (third_n minus third_p), its common level and the input
+        difference (lpf minus string) at the operating point with the string at string_v and the clock low."""
+        self.session.command(f"alter vstring dc={string_v:.9f}\nop\n"
+                             "let preamp = v(xcmp.third_n) - v(xcmp.third_p)\n"
+                             "let common = (v(xcmp.third_n) + v(xcmp.third_p))/2\n"
+                             "let difference = v(xcmp.sense) - v(dacout)")
+        return self.session.values(["preamp", "common", "difference"])
+
+    def dc_offset(self, level_v, header, netlist_text):
+        """Return the input difference at which the comparator balances at DC, the latch's share of it
+        and the operating points taken.
+
+        The latch's own balance, taken on a copy with this seed's draws, is the preamplifier output
+        at which the comparator balances, so the string is bisected to that output.
+        """
+        _, common, _ = self.preamplifier(level_v)
+        draws = listed_draws(self.session.command("listing e"), LATCH_PATH)
+        latch_v, latch_points = latch_offset(self.folder, header, netlist_text, self.vdd, common, draws)
+        string_v, slope, points = bisect_balance(lambda string: self.preamplifier(string)[0] - latch_v,
+                                                 level_v - OFFSET_SPAN_V, level_v + OFFSET_SPAN_V,
+                                                 BALANCE_TOLERANCE_V)
+        difference = self.preamplifier(string_v)[2]
+        return difference, -latch_v / slope, latch_points + points + 2
 
     def decide(self, string_v):
         """Fire the comparator once with the string at string_v and return the decision and difference.
@@ -444,12 +582,14 @@ class Decisions:
 
 
 def comparator_offset(workdir, header, netlist, vdd, level_v, seed, sigma=SIGMA_V):
-    """Return the threshold bracket (lpf minus string at the flip), the decisions taken and their time points."""
+    """Return the threshold bracket (lpf minus string at the flip), the decisions taken, their time
+    points, and the DC balance with the latch's share of it and its operating points."""
     folder = Path(workdir) / f"offset_seed{seed}"
     folder.mkdir(exist_ok=True)
     deck = write_decision_deck(folder, header, netlist, vdd, level_v, seed, sigma)
     with Session(deck, folder, folder / "offset_session.log") as session:
         comparator = Decisions(session, folder, vdd, seed)
+        dc, latch, operating_points = comparator.dc_offset(level_v, header, Path(netlist).read_text())
         centre = comparator.balance(level_v)
         differences = {}
 
@@ -460,13 +600,8 @@ def comparator_offset(workdir, header, netlist, vdd, level_v, seed, sigma=SIGMA_
         _, _, decisions = flip_indices(decide, int(round(OFFSET_SPAN_V / GRID_STEP_V)))
     indices = sorted(decisions)
     low, high = offset_bracket([differences[index] for index in indices], [decisions[index] for index in indices])
-    return low, high, len(indices), comparator.points
-
-
-def nominal_offset(workdir, header, netlist, vdd, level_v):
-    """Return the comparator offset without mismatch (lpf minus string at the flip, volts)."""
-    low, high, _, _ = comparator_offset(workdir, header, netlist, vdd, level_v, seed=1, sigma=0.0)
-    return (low + high) / 2
+    return {"low": low, "high": high, "decisions": len(indices), "time_points": comparator.points,
+            "dc": dc, "latch": latch, "operating_points": operating_points}
 
 
 def report(name, value, digits=4):
@@ -530,15 +665,25 @@ def main():
         # Find the comparator threshold with mismatch, at lpf's level for the offset sink current
         level = min(results, key=lambda result: abs(result["sink_ua"] - OFFSET_SINK_UA))["lpf_v"]
         offsets = []
+        balances = []
+        latches = []
         for seed in SEEDS:
-            low, high, count, points = comparator_offset(workdir, header, netlist, vdd, level, seed)
-            offsets.append((low + high) / 2 / lsb)
-            print(f"seed {seed}: offset {offsets[-1]:+.3f} LSB, bracket {(high - low) / lsb:.3f} LSB, "
-                  f"{count} decisions, {points} time points", file=sys.stderr, flush=True)
+            found = comparator_offset(workdir, header, netlist, vdd, level, seed)
+            offsets.append((found["low"] + found["high"]) / 2 / lsb)
+            balances.append(found["dc"] / lsb)
+            latches.append(found["latch"] / lsb)
+            print(f"seed {seed}: offset {offsets[-1]:+.3f} LSB, bracket {(found['high'] - found['low']) / lsb:.3f} "
+                  f"LSB, {found['decisions']} decisions, {found['time_points']} time points; DC balance "
+                  f"{balances[-1]:+.3f} LSB, latch {latches[-1]:+.3f} LSB of it, {found['operating_points']} "
+                  f"operating points", file=sys.stderr, flush=True)
         report("offset_level_mv", level * 1e3)
         report("offset_worst_lsb", max(abs(value) for value in offsets))
         report("offset_mean_lsb", float(np.mean(offsets)))
         report("offset_sigma_lsb", float(np.std(offsets, ddof=1)))
+        report("offset_dc_worst_lsb", max(abs(value) for value in balances))
+        report("offset_dc_sigma_lsb", float(np.std(balances, ddof=1)))
+        report("offset_dc_gap_lsb", max(abs(dc - decided) for dc, decided in zip(balances, offsets)))
+        report("offset_latch_worst_lsb", max(abs(value) for value in latches))
         report("seeds", len(offsets))
         usage = resource.getrusage(resource.RUSAGE_CHILDREN)
         report("simulation_cpu_s", usage.ru_utime + usage.ru_stime)

@@ -305,8 +305,9 @@ faults between the parts.
      - No transistor lane run is a die.
      - Die-level faults between trims stay unseen
      - A die is one set of draws, each lane instance its own copy of its block (``rxlane/die.py``), so the
-       trim searches' decks place the same transistors as the lane; the lane bench with ``LANE_DIE`` runs the
-       front end's and the slicers' searches on the die's own copies and then the lane at those trims.
+       trim searches' decks place the same transistors as the lane. A subcircuit that a block places, such as
+       a demux latch, is copied for each instance path with its own draws. The lane bench with ``LANE_DIE``
+       runs the front end's and the slicers' searches on the die's own copies and then the lane at those trims.
      - ``make dice`` at typical on commit 054c4a8: dice 9, 4, 19 and 10
        (largest LA offset after training, largest untrimmed slicer offset, largest slicer code, largest
        integrator offset of ``make dice_survey`` over dice 1 to 20) each 0 errors in 128 bits, eyes 287.6 to
@@ -392,7 +393,7 @@ the repaired RTL.
      - CI pinned to two CPUs took 119.6 minutes, 27 seconds inside its limit.
      - Risks every landing on a 2-core machine
      - Flip-flops of drive x1 in the flow, a looser truncation error tolerance in the lane deck, SAR offsets
-       by single decisions in place of staircases (design failures, "Sign-off run on two cores").
+       by single decisions in place of staircases (Design failures, "Sign-off run on two cores").
      - ``.ci/run`` of a clean clone of commit 74793bd pinned to two CPUs: 51:19 and 100 CPU minutes, SIGNOFF
        OPEN with all four faults caught.
 

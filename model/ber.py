@@ -56,6 +56,23 @@ def optical_levels(average_w, extinction_db=EXTINCTION_DB):
     return 2.0 * average_w * ratio / (ratio + 1.0), 2.0 * average_w / (ratio + 1.0)
 
 
+def bathtub_width(rates, step_ui, target=TARGET_BER):
+    """Width in UI of the span at or under the target around the lowest rate of a bathtub."""
+    rates = numpy.asarray(rates, dtype=float)
+    best = int(numpy.argmin(rates))
+    if rates[best] > target:
+        return 0.0
+    low = best
+    while low > 0 and rates[low - 1] <= target:
+        low -= 1
+    high = best
+    while high < rates.size - 1 and rates[high + 1] <= target:
+        high += 1
+    if low == 0 or high == rates.size - 1:
+        raise ValueError("the bathtub is open across the whole search window")
+    return (high - low + 1) * step_ui
+
+
 class _Rates:
     """Worst-sign BER, sensitivity and bathtub of a link whose ber() and eye_centre() are its own."""
 
@@ -95,19 +112,8 @@ class _Rates:
 
     def timing_margin_ui(self, average_w, target=TARGET_BER):
         """Width of the bathtub at the target around its lowest point, in UI."""
-        positions, rates = self.bathtub(average_w)
-        best = int(numpy.argmin(rates))
-        if rates[best] > target:
-            return 0.0
-        low = best
-        while low > 0 and rates[low - 1] <= target:
-            low -= 1
-        high = best
-        while high < rates.size - 1 and rates[high + 1] <= target:
-            high += 1
-        if low == 0 or high == rates.size - 1:
-            raise ValueError("the bathtub is open across the whole search window")
-        return (high - low + 1) / self.pulse.samples_per_ui
+        _, rates = self.bathtub(average_w)
+        return bathtub_width(rates, 1 / self.pulse.samples_per_ui, target)
 
 
 class Link(_Rates):

@@ -7,8 +7,8 @@ from pathlib import Path
 import numpy
 
 from model import apd, ber, chain, pulse
-from rxlane.prbs import prbs7
-from rxlane.trim import binary_trim
+from model.prbs import prbs7
+from model.trim import binary_trim
 
 PATTERN_BITS = 127
 SEARCH_POWER_DBM = -20.0

@@ -9,8 +9,8 @@ from pathlib import Path
 
 import numpy as np
 
+from model.trim import binary_trim
 from rxlane import die, spice
-from rxlane.trim import binary_trim
 
 SEEDS = tuple(range(1, 21))
 SIGMA = "15m"

@@ -2,6 +2,8 @@
 
 import re
 
+from rxlane.spice import subckt_bodies
+
 # Lane nets and the block whose output or input node each one is
 NET_OWNERS = {
     "tia_out": "tia", "replica_in": "tia", "replica_out": "tia",
@@ -36,25 +38,43 @@ def parse_blocks(text):
 
 
 def double_subckt_wire(netlist, blocks):
-    """Return the cell netlist with {cwire} doubled inside the listed subcircuits."""
+    """Return the cell netlist with {cwire} doubled inside the listed subcircuits and every one they place."""
     wanted = {block.lower() for block in blocks}
-    found = set()
+    bodies, _ = subckt_bodies(netlist)
+    missing = wanted - set(bodies)
+    if missing:
+        raise ValueError(f"the netlist lacks {', '.join(sorted(missing))}")
+    placed = {name: placed_subckts(body) for name, body in bodies.items()}
+
+    # Follow the instances down from the listed blocks
+    doubled = set()
+    pending = sorted(wanted)
+    while pending:
+        name = pending.pop()
+        if name in doubled:
+            continue
+        if name not in bodies:
+            raise ValueError(f"the netlist lacks {name}, which a doubled block places")
+        doubled.add(name)
+        pending.extend(placed[name])
+
+    # A subcircuit shared with a block at 1x cannot carry both loads
+    for name in sorted(set(bodies) - doubled):
+        shared = sorted(placed[name] & doubled)
+        if shared:
+            raise ValueError(f"{', '.join(shared)} is placed by {name} as well, whose wire load is not doubled")
+
     lines = []
     inside = None
     for line in netlist.splitlines():
         start = re.match(r"^\s*\.subckt\s+(\S+)", line, re.IGNORECASE)
         if start:
             inside = start.group(1).lower()
-            if inside in wanted:
-                found.add(inside)
         elif re.match(r"^\s*\.ends\b", line, re.IGNORECASE):
             inside = None
-        if inside in wanted:
+        if inside in doubled:
             line = line.replace("{cwire}", "{2*cwire}")
         lines.append(line)
-    missing = wanted - found
-    if missing:
-        raise ValueError(f"the netlist lacks {', '.join(sorted(missing))}")
     return "\n".join(lines) + "\n"
 
 
@@ -83,6 +103,39 @@ def statements(text):
         else:
             result.append([line])
     return result
+
+
+TOKEN = re.compile(r"[^\s{]*\{[^}]*\}\S*|\S+")
+
+
+def placed_subckt(statement):
+    """Return where an X statement names its subcircuit: (line, start, end, name).
+
+    The name is the last field before the parameters (name=value, name = value or params:).
+    """
+    fields = []
+    for number, line in enumerate(statement):
+        code = line.split("$")[0]
+        skip = 1 if number and code.startswith("+") else 0
+        fields += [(number, found.start() + skip, found.end() + skip, found.group(0))
+                   for found in TOKEN.finditer(code[skip:])]
+    if not fields or not fields[0][3].lower().startswith("x"):
+        raise ValueError(f"not an instance: {statement[0].strip()}")
+    end = len(fields)
+    for index, field in enumerate(fields):
+        text = field[3]
+        if text.lower() == "params:" or "=" in text:
+            end = index - 1 if text.startswith("=") else index
+            break
+    if end < 2:
+        raise ValueError(f"instance {fields[0][3]} names no subcircuit")
+    return fields[end - 1]
+
+
+def placed_subckts(body):
+    """Return the lower-case names of the subcircuits that a netlist text places."""
+    return {placed_subckt(statement)[3].lower() for statement in statements(body)
+            if statement[0].lstrip()[:1].lower() == "x"}
 
 
 def meter_supplies(lane):

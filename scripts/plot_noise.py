@@ -15,8 +15,15 @@ def read_run(run):
     results = run / "model_results.json"
     if len(found) != 1 or not results.exists():
         raise SystemExit(f"{run} holds no single corner parameters file and model_results.json")
-    code = json.loads(results.read_text())["ctle_code"]
-    table = json.loads(found[0].read_text())["model"].get("noise_by_code")
+    print(f"reading {found[0]}")
+    print(f"reading {results}")
+    try:
+        code = int(json.loads(results.read_text())["ctle_code"])
+        table = json.loads(found[0].read_text())["model"].get("noise_by_code")
+    except (json.JSONDecodeError, KeyError, TypeError, ValueError, AttributeError) as error:
+        raise SystemExit(f"{run} holds unreadable results or parameters: {error}")
+    if not 0 <= code < 4:
+        raise SystemExit(f"{results} gives CTLE code {code}")
     if not isinstance(table, list) or len(table) != 4:
         raise SystemExit(f"{found[0]} holds no noise by block for the four CTLE codes")
     entry = table[code]
@@ -26,6 +33,14 @@ def read_run(run):
     return code, entry
 
 
+def referred(entry):
+    """Blocks from the noisiest down and their noise referred to the pad in uA rms."""
+    if not entry["chain_mid_ohm"] > 0.0:
+        raise SystemExit(f"the chain's midband gain is {entry['chain_mid_ohm']} ohm")
+    blocks = sorted(entry["blocks_v"], key=lambda name: -entry["blocks_v"][name])
+    return blocks, [entry["blocks_v"][name] / entry["chain_mid_ohm"] * 1e6 for name in blocks]
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("run", help="model bench run folder")
@@ -33,28 +48,24 @@ def main():
     parser.add_argument("--label", required=True, help="the run that made the figure, for its title")
     arguments = parser.parse_args()
 
-    import matplotlib
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
+    code, entry = read_run(arguments.run)
+
+    from plotting import pyplot, save
+    plt = pyplot()
 
     # Refer each block's noise to the pad through the chain's midband gain
-    code, entry = read_run(arguments.run)
-    blocks = sorted(entry["blocks_v"], key=lambda name: -entry["blocks_v"][name])
-    values = [entry["blocks_v"][name] / entry["chain_mid_ohm"] * 1e6 for name in blocks]
+    blocks, values = referred(entry)
     total = entry["input_noise_a"] * 1e6
     for name, value in zip(blocks, values):
         print(f"{name}: {value:.2f} uA")
-    figure, axis = plt.subplots(figsize=(5, 3.2), dpi=100)
+    figure, axis = plt.subplots(figsize=(8, 5), dpi=100)
     axis.bar(blocks, values, color="tab:blue")
     axis.set_ylabel("input-referred noise at the slicer (uA rms)")
     axis.set_title(f"Noise at the slicer by block, CTLE code {code >> 1}{code & 1}: {total:.2f} uA in all,\n"
                    f"{entry['boost_share'] * 100:.0f} % of the power from the CTLE's boost of the front end, "
-                   f"{arguments.label}", fontsize=7)
+                   f"{arguments.label}", fontsize=9)
     axis.grid(alpha=0.3, axis="y")
-    figure.tight_layout()
-    figure.savefig(arguments.png, metadata=METADATA)
-    plt.close(figure)
-    print(f"wrote {arguments.png}")
+    save(figure, arguments.png, METADATA)
 
 
 if __name__ == "__main__":

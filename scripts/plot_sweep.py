@@ -14,7 +14,11 @@ def read_run(run):
     path = Path(run) / "model_results.json"
     if not path.exists():
         raise SystemExit(f"{run} holds no model_results.json, so the bench did not reach its sweep")
-    results = json.loads(path.read_text())
+    print(f"reading {path}")
+    try:
+        results = json.loads(path.read_text())
+    except json.JSONDecodeError as error:
+        raise SystemExit(f"{path} is not JSON: {error}")
     for key in ("corner", "sweep_codes", "sweep_sensitivity_dbm", "searched_code", "best_code"):
         if key not in results:
             raise SystemExit(f"{path} holds no {key}")
@@ -30,14 +34,14 @@ def main():
     parser.add_argument("--label", required=True, help="the runs that made the figure, for its title")
     arguments = parser.parse_args()
 
-    import matplotlib
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
+    every = [read_run(run) for run in arguments.runs]
+
+    from plotting import pyplot, save
+    plt = pyplot()
 
     # Plot each corner's sweep with its searched and best codes
-    figure, axis = plt.subplots(figsize=(5.5, 3.6), dpi=100)
-    for run in arguments.runs:
-        results = read_run(run)
+    figure, axis = plt.subplots(figsize=(8, 5), dpi=100)
+    for results in every:
         name = results["corner"]
         codes = results["sweep_codes"]
         values = results["sweep_sensitivity_dbm"]
@@ -52,13 +56,10 @@ def main():
     axis.set_xlabel("APD bias code")
     axis.set_ylabel("sensitivity at BER 1e-12 (dBm)")
     axis.set_title(f"Model sensitivity against bias code, o searched at -20 dBm (worst of 20 seeds), "
-                   f"x best\n{arguments.label}", fontsize=7)
-    axis.legend(fontsize=7)
+                   f"x best\n{arguments.label}", fontsize=9)
+    axis.legend(fontsize=8)
     axis.grid(alpha=0.3)
-    figure.tight_layout()
-    figure.savefig(arguments.png, metadata=METADATA)
-    plt.close(figure)
-    print(f"wrote {arguments.png}")
+    save(figure, arguments.png, METADATA)
 
 
 if __name__ == "__main__":

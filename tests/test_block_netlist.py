@@ -1,5 +1,7 @@
 """Block netlist tests"""
 
+from pathlib import Path
+
 import pytest
 
 from rxlane import blocks
@@ -13,6 +15,13 @@ def test_unused_subcircuit_dropped():
     text = blocks.block_netlist(CELLS + DEMUX)
     assert "demux" not in text
     assert sorted(blocks.spice.subckt_names(text)) == sorted(blocks.BLOCKS + ["fetrim"])
+
+
+def test_demux_latches_dropped_with_the_demux():
+    print("checking that the demux's latches leave the block netlist along with the demux")
+    demux = (Path(__file__).resolve().parent.parent / "analog" / "demux.sp").read_text()
+    names = blocks.spice.subckt_names(blocks.block_netlist(CELLS + demux))
+    assert sorted(names) == sorted(blocks.BLOCKS + ["fetrim"])
 
 
 def test_instantiated_subcircuit_kept():

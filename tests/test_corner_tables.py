@@ -9,7 +9,7 @@ import pytest
 
 from rxlane import levels, tables, wiring
 from rxlane.measure import MeasurementError
-from rxlane.prbs import prbs7
+from model.prbs import prbs7
 
 ROOT = Path(__file__).resolve().parent.parent
 UI = 62.5e-12
@@ -140,6 +140,25 @@ def test_subckt_doubling_touches_only_the_listed_block():
 def test_subckt_doubling_of_a_missing_block_fails():
     with pytest.raises(ValueError):
         wiring.double_subckt_wire(NETLIST, ["ctle"])
+
+
+def test_subckt_doubling_follows_the_instances_of_a_block():
+    print("checking that the latches of the demux carry the demux's doubled wire load")
+    text = (ROOT / "analog" / "demux.sp").read_text() + NETLIST
+    doubled = wiring.double_subckt_wire(text, ["demux"])
+    assert doubled.count("{2*cwire}") == text.count("{cwire}") - 2
+    assert "Cw_a a vss {cwire}" in doubled and "Cw_b b vss {cwire}" in doubled
+    assert wiring.double_subckt_wire(text, ["la"]).count("{2*cwire}") == 1
+
+
+def test_subckt_doubling_of_a_shared_or_missing_subcircuit_fails():
+    unit = ".subckt unit a b\nCw_u a b {cwire}\n.ends unit\n"
+    shared = NETLIST.replace("Cw_a a", "Xunit a b unit size=1\nCw_a a") + unit
+    with pytest.raises(ValueError, match="unit"):
+        wiring.double_subckt_wire(shared.replace("Cw_b b", "Xunit b a unit\nCw_b b"), ["la"])
+    with pytest.raises(ValueError, match="unit"):
+        wiring.double_subckt_wire(shared.replace(".subckt unit", ".subckt other"), ["tia"])
+    assert wiring.double_subckt_wire(shared, ["tia"]).count("{2*cwire}") == 2
 
 
 def test_every_lane_wire_line_has_an_owner_and_all_blocks_double_all():

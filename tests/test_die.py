@@ -100,3 +100,84 @@ def test_a_missing_block_or_instance_fails():
         die.die_netlist(blocks_text(), lane_text(), 1, wanted=["xnothing"])
     with pytest.raises(die.DieError):
         die.lane_instances("* nothing here\nR1 a b 1k\n")
+
+
+NESTED = (".subckt inner a b vdd vss gain=1\n"
+          "Nup a b vdd vdd pmos_lvt nfin={gain}  $ pullup\n"
+          "Ndown a b vss vss nmos_lvt nfin=1\n"
+          "Cw_a a vss {cwire}\n"
+          ".ends inner\n"
+          ".subckt outer in out vdd vss\n"
+          "Nclock mid in vss vss nmos_lvt nfin=2\n"
+          "Xfirst in mid vdd vss inner gain=2  $ first stage\n"
+          "Xsecond mid\n"
+          "+ out vdd vss inner gain = {3*1}\n"
+          ".ends outer\n")
+NESTED_LANE = ".subckt lane in out vdd vss\nXleft in mid vdd vss outer\nXright mid out vdd vss outer\n.ends lane\n"
+
+
+def test_a_flat_block_keeps_its_draws():
+    print("checking a flat block's copy against known draws of die 9")
+    assert list(die.draws(9, "xslice_a", 3)) == pytest.approx([4.651804374e-03, -9.264387803e-03, 1.613522731e-02],
+                                                             rel=1e-8)
+    body = (".subckt pair a b vdd vss\n"
+            "Nleft a b vss vss nmos_rvt nfin=2\n"
+            "Nright b a vss vss nmos_rvt nfin=2\n"
+            ".ends pair\n")
+    assert die.block_copy(body, "pair", "xpair", 9) == (".subckt pair_die_xpair a b vdd vss\n"
+                                                        "Nleft a b vss vss nmos_rvt nfin=2 delvtrand=-1.977109e-02\n"
+                                                        "Nright b a vss vss nmos_rvt nfin=2 delvtrand=2.413549e-02\n"
+                                                        ".ends pair\n")
+
+
+def test_a_nested_block_draws_for_its_inner_transistors():
+    print("checking that the subcircuits a block places are copied with their own draws")
+    netlist, lane = die.die_netlist(NESTED, NESTED_LANE, 4)
+    outer = copy_of(netlist, "outer_die_xleft")
+    assert shifts(outer) == pytest.approx(list(die.draws(4, "xleft", 1)), rel=1e-6)
+    assert "Xfirst in mid vdd vss inner_die_xleft_xfirst gain=2  $ first stage\n" in outer
+    assert "Xsecond mid\n+ out vdd vss inner_die_xleft_xsecond gain = {3*1}\n" in outer
+    for path in ("xleft/xfirst", "xleft/xsecond", "xright/xfirst", "xright/xsecond"):
+        inner = copy_of(netlist, die.copy_name("inner", path))
+        assert inner.startswith(f".subckt inner_die_{path.replace('/', '_')} a b vdd vss gain=1\n")
+        assert "nfin={gain} delvtrand=" in inner
+        assert shifts(inner) == pytest.approx(list(die.draws(4, path, 2)), rel=1e-6)
+    assert die.lane_instances(lane) == {"xleft": "outer_die_xleft", "xright": "outer_die_xright"}
+    assert "\n.subckt inner a b vdd vss gain=1\n" in "\n" + netlist
+
+
+def test_two_instances_of_one_subcircuit_draw_apart():
+    print("checking that every instance path of a shared subcircuit has its own draws")
+    netlist, _ = die.die_netlist(NESTED, NESTED_LANE, 4)
+    paths = ["xleft/xfirst", "xleft/xsecond", "xright/xfirst", "xright/xsecond"]
+    values = [tuple(shifts(copy_of(netlist, die.copy_name("inner", path)))) for path in paths]
+    assert len(set(values)) == len(paths)
+    assert all(abs(value) < 0.1 for pair in values for value in pair)
+
+
+def test_the_demux_latches_carry_the_draws_of_both_demuxes():
+    print("checking that every transistor of both demuxes gets a draw of its own")
+    netlist, _ = die.die_netlist(blocks_text(), lane_text(), 9)
+    for instance in ("xdemux_a", "xdemux_b"):
+        copies = re.findall(rf"^\.subckt \S+_die_{instance}(?:_\S+)? .*?^\.ends", netlist, re.MULTILINE | re.DOTALL)
+        assert len(copies) == 16
+        assert sum(copy.count("delvtrand=") for copy in copies) == 154
+        demux = copy_of(netlist, f"demux_die_{instance}")
+        assert f"demux_latch_die_{instance}_xeven_master\n" in demux
+        assert not re.search(r" demux_latch(_out)?\s*$", demux, re.MULTILINE)
+    first = shifts(copy_of(netlist, "demux_latch_die_xdemux_a_xeven_master"))
+    assert first != shifts(copy_of(netlist, "demux_latch_die_xdemux_b_xeven_master"))
+    assert first != shifts(copy_of(netlist, "demux_latch_die_xdemux_a_xeven_slave"))
+
+
+def test_an_undefined_or_recursive_subcircuit_fails():
+    print("checking that an instance of an unknown or enclosing subcircuit stops the die")
+    with pytest.raises(die.DieError, match="missing"):
+        die.die_netlist(NESTED.replace("vss inner gain=2", "vss missing gain=2"), NESTED_LANE, 1)
+    with pytest.raises(die.DieError):
+        die.block_copy(NESTED.split(".ends inner\n")[1], "outer", "xouter", 1)
+    looped = NESTED.replace("Ndown a b vss vss nmos_lvt nfin=1", "Xloop a b vdd vss outer")
+    with pytest.raises(die.DieError, match="inside itself"):
+        die.die_netlist(looped, NESTED_LANE, 1)
+    with pytest.raises(die.DieError):
+        die.die_netlist(".subckt outer a\nXonly a\n.ends outer\n", NESTED_LANE, 1)

@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 from rxlane import measure, spice
-from rxlane.prbs import prbs7
+from model.prbs import prbs7
 
 UI = 62.5e-12
 CASES = Path(__file__).resolve().parent / "cases"

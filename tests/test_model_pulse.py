@@ -6,7 +6,7 @@ import numpy
 import pytest
 
 from model import chain, pulse
-from rxlane.prbs import prbs7
+from model.prbs import prbs7
 
 UI = pulse.UI
 

@@ -7,7 +7,7 @@ import pytest
 
 from model import apd, ber, chain, corner, pulse
 from rxlane import blocks
-from rxlane.prbs import prbs7, prbs31_long_runs
+from model.prbs import prbs7, prbs31_long_runs
 from test_model_corner import synthetic_parameters
 
 UI = pulse.UI

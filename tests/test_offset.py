@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 from rxlane import offset
-from rxlane.trim import binary_trim
+from model.trim import binary_trim
 
 
 def comparators(*thresholds):

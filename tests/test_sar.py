@@ -1,5 +1,6 @@
 """SAR bench measurements"""
 
+import re
 import sys
 from pathlib import Path
 
@@ -323,3 +324,113 @@ def test_balance_from_a_session(tmp_path):
     assert sar.Decisions(FakeSession(flip=0.0819268), tmp_path, VDD, 1).balance(0.0818) == 0.0819268
     with pytest.raises(sar.BenchError):
         sar.Decisions(FakeSession(), tmp_path, VDD, 1).balance(0.0818)
+
+
+@pytest.mark.parametrize("slope, root", [(3.0, 0.0123), (-70.0, -0.007)])
+def test_bisect_balance_known_answer_in_both_directions(slope, root):
+    found, measured_slope, calls = sar.bisect_balance(lambda x: slope * (x - root), -0.04, 0.04, 10e-6)
+    assert found == pytest.approx(root, abs=1e-9)
+    assert measured_slope == pytest.approx(slope)
+    assert calls <= 16
+
+
+def test_bisect_balance_curved_function_within_tolerance():
+    found, _, _ = sar.bisect_balance(lambda x: np.tanh(200 * (x - 2.5e-3)) + 0.1 * (x - 2.5e-3), -0.04, 0.04,
+                                     10e-6)
+    assert found == pytest.approx(2.5e-3, abs=10e-6)
+
+
+@pytest.mark.parametrize("function, low, high", [(lambda x: x + 1.0, -0.04, 0.04),
+                                                 (lambda x: float("nan"), -0.04, 0.04),
+                                                 (lambda x: x, 0.04, -0.04)])
+def test_bisect_balance_fails_without_a_crossing(function, low, high):
+    with pytest.raises(sar.BenchError):
+        sar.bisect_balance(function, low, high, 10e-6)
+
+
+LATCH_DEVICES = ["ninp_0", "ninn_0", "ncross_p_down_3"]
+LISTING = """\
+    12 : n.xcmp.xfirst0.ninp_0 xcmp.first_n xcmp.sense xcmp.xfirst0.source vdd pmos_lvt nfin=1 delvtrand=   4.0e-03
+    13 : n.xcmp.xlatch.ntail xcmp.xlatch.tail xcmp.clock_n vdd vdd pmos_lvt nfin=8
+    14 : n.xcmp.xlatch.ninp_0 xcmp.xlatch.drain_p xcmp.third_n xcmp.xlatch.tail vdd pmos_lvt nfin=2 delvtrand=  -1.25e-02
+    15 : n.xcmp.xlatch.ninn_0 xcmp.xlatch.drain_n xcmp.third_p xcmp.xlatch.tail vdd pmos_lvt nfin=2 delvtrand=   3.5e-03
+    16 : n.xcmp.xlatch.ncross_p_down_3 xcmp.decide_p xcmp.decide_n 0 0 nmos_lvt nfin=1 delvtrand=  7.0e-04
+    17 : r.xcmp.rfilter lpf xcmp.sense   5.0e+04
+"""
+LATCH = """\
+.subckt sarcmp_latch inp inn clock_n decide_p decide_n vdd vss sigma=0
+Ntail tail clock_n vdd vdd pmos_lvt nfin=8  $ tail switch
+Ninp_0 drain_p inp tail vdd pmos_lvt nfin=2 delvtrand={agauss(0, sigma, 1)}  $ input
+Ninn_0 drain_n inn tail vdd pmos_lvt nfin=2 delvtrand={agauss(0, sigma, 1)}  $ input
+Ncross_p_down_3 decide_p decide_n vss vss nmos_lvt nfin=1 delvtrand={agauss(0, sigma, 1)}  $ cross
+.ends sarcmp_latch
+"""
+
+
+def test_listed_draws_of_the_latch():
+    draws = sar.listed_draws(LISTING, sar.LATCH_PATH)
+    assert draws == {"ninp_0": -12.5e-3, "ninn_0": 3.5e-3, "ncross_p_down_3": 0.7e-3}
+
+
+def test_listed_draws_fail_without_the_instance():
+    with pytest.raises(sar.BenchError):
+        sar.listed_draws(LISTING.replace("xcmp.xlatch.", "xcmp.xother."), sar.LATCH_PATH)
+
+
+def test_drawn_latch_writes_each_draw():
+    text = sar.drawn_latch(LATCH, sar.listed_draws(LISTING, sar.LATCH_PATH))
+    assert text.startswith(".subckt sarcmp_latch_drawn inp inn")
+    assert text.rstrip().endswith(".ends sarcmp_latch_drawn")
+    assert "agauss" not in text
+    assert "Ninp_0 drain_p inp tail vdd pmos_lvt nfin=2 delvtrand=-1.250000000e-02  $ input" in text
+    assert "delvtrand=7.000000000e-04" in text
+    assert "Ntail tail clock_n vdd vdd pmos_lvt nfin=8  $" in text
+
+
+def test_drawn_latch_of_the_comparator_takes_every_matched_device():
+    netlist = "\n" + (Path(__file__).resolve().parent.parent / "analog" / "sarcmp.sp").read_text()
+    body = sar.spice.subckt_bodies(netlist)[0]["sarcmp_latch"]
+    names = [line.split()[0].lower() for line in body.splitlines() if "agauss" in line]
+    text = sar.drawn_latch(netlist, {name: 1e-3 * index for index, name in enumerate(names)})
+    assert text.count("delvtrand=") == len(names) > 0
+    assert text.startswith(".subckt sarcmp_latch_drawn ")
+
+
+@pytest.mark.parametrize("draws", [{"ninp_0": 1e-3, "ninn_0": 2e-3},
+                                   {"ninp_0": 1e-3, "ninn_0": 2e-3, "ncross_p_down_3": 0.0, "nextra": 1e-3}])
+def test_drawn_latch_fails_on_a_missing_or_extra_draw(draws):
+    with pytest.raises(sar.BenchError):
+        sar.drawn_latch(LATCH, draws)
+
+
+class BalanceSession:
+    """Answers operating points of a preamplifier whose output falls by gain per volt of string."""
+
+    def __init__(self, level, threshold, gain):
+        self.level = level
+        self.threshold = threshold
+        self.gain = gain
+        self.string = None
+
+    def command(self, text):
+        if text.startswith("listing"):
+            return LISTING
+        found = re.match(r"alter vstring dc=(\S+)", text)
+        if found:
+            self.string = float(found.group(1))
+        return ""
+
+    def values(self, expressions):
+        assert expressions == ["preamp", "common", "difference"]
+        return [self.gain * (self.threshold - self.string), 0.18, self.level - self.string]
+
+
+@pytest.mark.parametrize("latch_v", [2e-3, -2e-3])
+def test_dc_offset_refers_the_latch_back_through_the_gain(tmp_path, monkeypatch, latch_v):
+    # Preamplifier balances with the string 3 mV above lpf; the latch needs latch_v at its input
+    monkeypatch.setattr(sar, "latch_offset", lambda *arguments: (latch_v, 9))
+    session = BalanceSession(0.08, 0.083, 50.0)
+    difference, share, points = sar.Decisions(session, tmp_path, VDD, 1).dc_offset(0.08, "header", LATCH)
+    assert share == pytest.approx(latch_v / 50.0, abs=1e-8)
+    assert difference == pytest.approx(-3e-3 + latch_v / 50.0, abs=1e-6)
+    assert points > 9

@@ -42,7 +42,7 @@ pre_osdi $PDK_ROOT/asap7/models/osdi/bsimcmg.osdi
 set num_threads=1
 echo dcoc_lift: running code 10
 tran 10n 120u
-let lsb = mean(v(xsar.tap127) - v(xsar.tap0))/127
+let lsb = mean(v(xsar.xupper.xupper.xupper.xupper.xupper.three_quarter) - v(xsar.tap0))/127
 meas tran rail find v(xdcoc.vint) at=0.9u
 meas tran lift10 when v(lpf)=lsb rise=1
 meas tran onset10 find v(xdcoc.vint) when v(lpf)=lsb rise=1
@@ -63,7 +63,7 @@ alter vtrim3 dc=0
 alter vtrim2 dc=$&vs
 alter vtrim1 dc=0
 tran 10n 60u
-let lsb = mean(v(xsar.tap127) - v(xsar.tap0))/127
+let lsb = mean(v(xsar.xupper.xupper.xupper.xupper.xupper.three_quarter) - v(xsar.tap0))/127
 meas tran lift20 when v(lpf)=lsb rise=1
 meas tran onset20 find v(xdcoc.vint) when v(lpf)=lsb rise=1
 let lift_code20_us = (lift20 - 1.5u)*1e6

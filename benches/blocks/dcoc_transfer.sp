@@ -40,7 +40,7 @@ set wr_vecnames
 
 * Sweep the photocurrent over the sink range
 dc Iphoto -420u 0 2u
-let lsb = mean(v(xsar.tap127) - v(xsar.tap0))/127
+let lsb = mean(v(xsar.xupper.xupper.xupper.xupper.xupper.three_quarter) - v(xsar.tap0))/127
 let sink_ua = i(Vsinkmeter)*1e6
 let lpf_v = v(lpf)
 let residual_mv = (v(sense_p) - v(sense_n))*1e3

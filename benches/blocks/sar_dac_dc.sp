@@ -32,136 +32,137 @@ pre_osdi $PDK_ROOT/asap7/models/osdi/bsimcmg.osdi
 set num_threads=1
 
 * Read the string taps
+* A tap inside a half is named by its path through the halves of the string.
 op
 let level = vector(129)
 let level[0] = v(xdac.tap0)
-let level[1] = v(xdac.tap1)
-let level[2] = v(xdac.tap2)
-let level[3] = v(xdac.tap3)
-let level[4] = v(xdac.tap4)
-let level[5] = v(xdac.tap5)
-let level[6] = v(xdac.tap6)
-let level[7] = v(xdac.tap7)
-let level[8] = v(xdac.tap8)
-let level[9] = v(xdac.tap9)
-let level[10] = v(xdac.tap10)
-let level[11] = v(xdac.tap11)
-let level[12] = v(xdac.tap12)
-let level[13] = v(xdac.tap13)
-let level[14] = v(xdac.tap14)
-let level[15] = v(xdac.tap15)
-let level[16] = v(xdac.tap16)
-let level[17] = v(xdac.tap17)
-let level[18] = v(xdac.tap18)
-let level[19] = v(xdac.tap19)
-let level[20] = v(xdac.tap20)
-let level[21] = v(xdac.tap21)
-let level[22] = v(xdac.tap22)
-let level[23] = v(xdac.tap23)
-let level[24] = v(xdac.tap24)
-let level[25] = v(xdac.tap25)
-let level[26] = v(xdac.tap26)
-let level[27] = v(xdac.tap27)
-let level[28] = v(xdac.tap28)
-let level[29] = v(xdac.tap29)
-let level[30] = v(xdac.tap30)
-let level[31] = v(xdac.tap31)
+let level[1] = v(xdac.xlower.xlower.xlower.xlower.xlower.quarter)
+let level[2] = v(xdac.xlower.xlower.xlower.xlower.quarter)
+let level[3] = v(xdac.xlower.xlower.xlower.xlower.xlower.three_quarter)
+let level[4] = v(xdac.xlower.xlower.xlower.quarter)
+let level[5] = v(xdac.xlower.xlower.xlower.xlower.xupper.quarter)
+let level[6] = v(xdac.xlower.xlower.xlower.xlower.three_quarter)
+let level[7] = v(xdac.xlower.xlower.xlower.xlower.xupper.three_quarter)
+let level[8] = v(xdac.xlower.xlower.quarter)
+let level[9] = v(xdac.xlower.xlower.xlower.xupper.xlower.quarter)
+let level[10] = v(xdac.xlower.xlower.xlower.xupper.quarter)
+let level[11] = v(xdac.xlower.xlower.xlower.xupper.xlower.three_quarter)
+let level[12] = v(xdac.xlower.xlower.xlower.three_quarter)
+let level[13] = v(xdac.xlower.xlower.xlower.xupper.xupper.quarter)
+let level[14] = v(xdac.xlower.xlower.xlower.xupper.three_quarter)
+let level[15] = v(xdac.xlower.xlower.xlower.xupper.xupper.three_quarter)
+let level[16] = v(xdac.xlower.quarter)
+let level[17] = v(xdac.xlower.xlower.xupper.xlower.xlower.quarter)
+let level[18] = v(xdac.xlower.xlower.xupper.xlower.quarter)
+let level[19] = v(xdac.xlower.xlower.xupper.xlower.xlower.three_quarter)
+let level[20] = v(xdac.xlower.xlower.xupper.quarter)
+let level[21] = v(xdac.xlower.xlower.xupper.xlower.xupper.quarter)
+let level[22] = v(xdac.xlower.xlower.xupper.xlower.three_quarter)
+let level[23] = v(xdac.xlower.xlower.xupper.xlower.xupper.three_quarter)
+let level[24] = v(xdac.xlower.xlower.three_quarter)
+let level[25] = v(xdac.xlower.xlower.xupper.xupper.xlower.quarter)
+let level[26] = v(xdac.xlower.xlower.xupper.xupper.quarter)
+let level[27] = v(xdac.xlower.xlower.xupper.xupper.xlower.three_quarter)
+let level[28] = v(xdac.xlower.xlower.xupper.three_quarter)
+let level[29] = v(xdac.xlower.xlower.xupper.xupper.xupper.quarter)
+let level[30] = v(xdac.xlower.xlower.xupper.xupper.three_quarter)
+let level[31] = v(xdac.xlower.xlower.xupper.xupper.xupper.three_quarter)
 let level[32] = v(xdac.tap32)
-let level[33] = v(xdac.tap33)
-let level[34] = v(xdac.tap34)
-let level[35] = v(xdac.tap35)
-let level[36] = v(xdac.tap36)
-let level[37] = v(xdac.tap37)
-let level[38] = v(xdac.tap38)
-let level[39] = v(xdac.tap39)
-let level[40] = v(xdac.tap40)
-let level[41] = v(xdac.tap41)
-let level[42] = v(xdac.tap42)
-let level[43] = v(xdac.tap43)
-let level[44] = v(xdac.tap44)
-let level[45] = v(xdac.tap45)
-let level[46] = v(xdac.tap46)
-let level[47] = v(xdac.tap47)
-let level[48] = v(xdac.tap48)
-let level[49] = v(xdac.tap49)
-let level[50] = v(xdac.tap50)
-let level[51] = v(xdac.tap51)
-let level[52] = v(xdac.tap52)
-let level[53] = v(xdac.tap53)
-let level[54] = v(xdac.tap54)
-let level[55] = v(xdac.tap55)
-let level[56] = v(xdac.tap56)
-let level[57] = v(xdac.tap57)
-let level[58] = v(xdac.tap58)
-let level[59] = v(xdac.tap59)
-let level[60] = v(xdac.tap60)
-let level[61] = v(xdac.tap61)
-let level[62] = v(xdac.tap62)
-let level[63] = v(xdac.tap63)
+let level[33] = v(xdac.xlower.xupper.xlower.xlower.xlower.quarter)
+let level[34] = v(xdac.xlower.xupper.xlower.xlower.quarter)
+let level[35] = v(xdac.xlower.xupper.xlower.xlower.xlower.three_quarter)
+let level[36] = v(xdac.xlower.xupper.xlower.quarter)
+let level[37] = v(xdac.xlower.xupper.xlower.xlower.xupper.quarter)
+let level[38] = v(xdac.xlower.xupper.xlower.xlower.three_quarter)
+let level[39] = v(xdac.xlower.xupper.xlower.xlower.xupper.three_quarter)
+let level[40] = v(xdac.xlower.xupper.quarter)
+let level[41] = v(xdac.xlower.xupper.xlower.xupper.xlower.quarter)
+let level[42] = v(xdac.xlower.xupper.xlower.xupper.quarter)
+let level[43] = v(xdac.xlower.xupper.xlower.xupper.xlower.three_quarter)
+let level[44] = v(xdac.xlower.xupper.xlower.three_quarter)
+let level[45] = v(xdac.xlower.xupper.xlower.xupper.xupper.quarter)
+let level[46] = v(xdac.xlower.xupper.xlower.xupper.three_quarter)
+let level[47] = v(xdac.xlower.xupper.xlower.xupper.xupper.three_quarter)
+let level[48] = v(xdac.xlower.three_quarter)
+let level[49] = v(xdac.xlower.xupper.xupper.xlower.xlower.quarter)
+let level[50] = v(xdac.xlower.xupper.xupper.xlower.quarter)
+let level[51] = v(xdac.xlower.xupper.xupper.xlower.xlower.three_quarter)
+let level[52] = v(xdac.xlower.xupper.xupper.quarter)
+let level[53] = v(xdac.xlower.xupper.xupper.xlower.xupper.quarter)
+let level[54] = v(xdac.xlower.xupper.xupper.xlower.three_quarter)
+let level[55] = v(xdac.xlower.xupper.xupper.xlower.xupper.three_quarter)
+let level[56] = v(xdac.xlower.xupper.three_quarter)
+let level[57] = v(xdac.xlower.xupper.xupper.xupper.xlower.quarter)
+let level[58] = v(xdac.xlower.xupper.xupper.xupper.quarter)
+let level[59] = v(xdac.xlower.xupper.xupper.xupper.xlower.three_quarter)
+let level[60] = v(xdac.xlower.xupper.xupper.three_quarter)
+let level[61] = v(xdac.xlower.xupper.xupper.xupper.xupper.quarter)
+let level[62] = v(xdac.xlower.xupper.xupper.xupper.three_quarter)
+let level[63] = v(xdac.xlower.xupper.xupper.xupper.xupper.three_quarter)
 let level[64] = v(xdac.tap64)
-let level[65] = v(xdac.tap65)
-let level[66] = v(xdac.tap66)
-let level[67] = v(xdac.tap67)
-let level[68] = v(xdac.tap68)
-let level[69] = v(xdac.tap69)
-let level[70] = v(xdac.tap70)
-let level[71] = v(xdac.tap71)
-let level[72] = v(xdac.tap72)
-let level[73] = v(xdac.tap73)
-let level[74] = v(xdac.tap74)
-let level[75] = v(xdac.tap75)
-let level[76] = v(xdac.tap76)
-let level[77] = v(xdac.tap77)
-let level[78] = v(xdac.tap78)
-let level[79] = v(xdac.tap79)
-let level[80] = v(xdac.tap80)
-let level[81] = v(xdac.tap81)
-let level[82] = v(xdac.tap82)
-let level[83] = v(xdac.tap83)
-let level[84] = v(xdac.tap84)
-let level[85] = v(xdac.tap85)
-let level[86] = v(xdac.tap86)
-let level[87] = v(xdac.tap87)
-let level[88] = v(xdac.tap88)
-let level[89] = v(xdac.tap89)
-let level[90] = v(xdac.tap90)
-let level[91] = v(xdac.tap91)
-let level[92] = v(xdac.tap92)
-let level[93] = v(xdac.tap93)
-let level[94] = v(xdac.tap94)
-let level[95] = v(xdac.tap95)
+let level[65] = v(xdac.xupper.xlower.xlower.xlower.xlower.quarter)
+let level[66] = v(xdac.xupper.xlower.xlower.xlower.quarter)
+let level[67] = v(xdac.xupper.xlower.xlower.xlower.xlower.three_quarter)
+let level[68] = v(xdac.xupper.xlower.xlower.quarter)
+let level[69] = v(xdac.xupper.xlower.xlower.xlower.xupper.quarter)
+let level[70] = v(xdac.xupper.xlower.xlower.xlower.three_quarter)
+let level[71] = v(xdac.xupper.xlower.xlower.xlower.xupper.three_quarter)
+let level[72] = v(xdac.xupper.xlower.quarter)
+let level[73] = v(xdac.xupper.xlower.xlower.xupper.xlower.quarter)
+let level[74] = v(xdac.xupper.xlower.xlower.xupper.quarter)
+let level[75] = v(xdac.xupper.xlower.xlower.xupper.xlower.three_quarter)
+let level[76] = v(xdac.xupper.xlower.xlower.three_quarter)
+let level[77] = v(xdac.xupper.xlower.xlower.xupper.xupper.quarter)
+let level[78] = v(xdac.xupper.xlower.xlower.xupper.three_quarter)
+let level[79] = v(xdac.xupper.xlower.xlower.xupper.xupper.three_quarter)
+let level[80] = v(xdac.xupper.quarter)
+let level[81] = v(xdac.xupper.xlower.xupper.xlower.xlower.quarter)
+let level[82] = v(xdac.xupper.xlower.xupper.xlower.quarter)
+let level[83] = v(xdac.xupper.xlower.xupper.xlower.xlower.three_quarter)
+let level[84] = v(xdac.xupper.xlower.xupper.quarter)
+let level[85] = v(xdac.xupper.xlower.xupper.xlower.xupper.quarter)
+let level[86] = v(xdac.xupper.xlower.xupper.xlower.three_quarter)
+let level[87] = v(xdac.xupper.xlower.xupper.xlower.xupper.three_quarter)
+let level[88] = v(xdac.xupper.xlower.three_quarter)
+let level[89] = v(xdac.xupper.xlower.xupper.xupper.xlower.quarter)
+let level[90] = v(xdac.xupper.xlower.xupper.xupper.quarter)
+let level[91] = v(xdac.xupper.xlower.xupper.xupper.xlower.three_quarter)
+let level[92] = v(xdac.xupper.xlower.xupper.three_quarter)
+let level[93] = v(xdac.xupper.xlower.xupper.xupper.xupper.quarter)
+let level[94] = v(xdac.xupper.xlower.xupper.xupper.three_quarter)
+let level[95] = v(xdac.xupper.xlower.xupper.xupper.xupper.three_quarter)
 let level[96] = v(xdac.tap96)
-let level[97] = v(xdac.tap97)
-let level[98] = v(xdac.tap98)
-let level[99] = v(xdac.tap99)
-let level[100] = v(xdac.tap100)
-let level[101] = v(xdac.tap101)
-let level[102] = v(xdac.tap102)
-let level[103] = v(xdac.tap103)
-let level[104] = v(xdac.tap104)
-let level[105] = v(xdac.tap105)
-let level[106] = v(xdac.tap106)
-let level[107] = v(xdac.tap107)
-let level[108] = v(xdac.tap108)
-let level[109] = v(xdac.tap109)
-let level[110] = v(xdac.tap110)
-let level[111] = v(xdac.tap111)
-let level[112] = v(xdac.tap112)
-let level[113] = v(xdac.tap113)
-let level[114] = v(xdac.tap114)
-let level[115] = v(xdac.tap115)
-let level[116] = v(xdac.tap116)
-let level[117] = v(xdac.tap117)
-let level[118] = v(xdac.tap118)
-let level[119] = v(xdac.tap119)
-let level[120] = v(xdac.tap120)
-let level[121] = v(xdac.tap121)
-let level[122] = v(xdac.tap122)
-let level[123] = v(xdac.tap123)
-let level[124] = v(xdac.tap124)
-let level[125] = v(xdac.tap125)
-let level[126] = v(xdac.tap126)
-let level[127] = v(xdac.tap127)
+let level[97] = v(xdac.xupper.xupper.xlower.xlower.xlower.quarter)
+let level[98] = v(xdac.xupper.xupper.xlower.xlower.quarter)
+let level[99] = v(xdac.xupper.xupper.xlower.xlower.xlower.three_quarter)
+let level[100] = v(xdac.xupper.xupper.xlower.quarter)
+let level[101] = v(xdac.xupper.xupper.xlower.xlower.xupper.quarter)
+let level[102] = v(xdac.xupper.xupper.xlower.xlower.three_quarter)
+let level[103] = v(xdac.xupper.xupper.xlower.xlower.xupper.three_quarter)
+let level[104] = v(xdac.xupper.xupper.quarter)
+let level[105] = v(xdac.xupper.xupper.xlower.xupper.xlower.quarter)
+let level[106] = v(xdac.xupper.xupper.xlower.xupper.quarter)
+let level[107] = v(xdac.xupper.xupper.xlower.xupper.xlower.three_quarter)
+let level[108] = v(xdac.xupper.xupper.xlower.three_quarter)
+let level[109] = v(xdac.xupper.xupper.xlower.xupper.xupper.quarter)
+let level[110] = v(xdac.xupper.xupper.xlower.xupper.three_quarter)
+let level[111] = v(xdac.xupper.xupper.xlower.xupper.xupper.three_quarter)
+let level[112] = v(xdac.xupper.three_quarter)
+let level[113] = v(xdac.xupper.xupper.xupper.xlower.xlower.quarter)
+let level[114] = v(xdac.xupper.xupper.xupper.xlower.quarter)
+let level[115] = v(xdac.xupper.xupper.xupper.xlower.xlower.three_quarter)
+let level[116] = v(xdac.xupper.xupper.xupper.quarter)
+let level[117] = v(xdac.xupper.xupper.xupper.xlower.xupper.quarter)
+let level[118] = v(xdac.xupper.xupper.xupper.xlower.three_quarter)
+let level[119] = v(xdac.xupper.xupper.xupper.xlower.xupper.three_quarter)
+let level[120] = v(xdac.xupper.xupper.three_quarter)
+let level[121] = v(xdac.xupper.xupper.xupper.xupper.xlower.quarter)
+let level[122] = v(xdac.xupper.xupper.xupper.xupper.quarter)
+let level[123] = v(xdac.xupper.xupper.xupper.xupper.xlower.three_quarter)
+let level[124] = v(xdac.xupper.xupper.xupper.three_quarter)
+let level[125] = v(xdac.xupper.xupper.xupper.xupper.xupper.quarter)
+let level[126] = v(xdac.xupper.xupper.xupper.xupper.three_quarter)
+let level[127] = v(xdac.xupper.xupper.xupper.xupper.xupper.three_quarter)
 let level[128] = v(xdac.tap128)
 let lsb = (level[127] - level[0])/127
 let dnl = abs((level[1,127] - level[0,126])/lsb - 1)

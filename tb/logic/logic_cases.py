@@ -17,8 +17,6 @@ for path in (str(ROOT), str(HERE)):
         sys.path.remove(path)
     sys.path.insert(0, path)
 
-import lane_model  # noqa: E402
-from lane_model import PATTERN_BITS, Lane, model_first_limit_code, model_reading, signed  # noqa: E402
 from logic_bus import (CEILING, CONTROL, CONTROL_CTLE_KEEP, CONTROL_FORCED, CONTROL_PRBS31,  # noqa: E402
                        CONTROL_PRBS_ENABLE, CONTROL_TRAIN, CTLE_ERRORS, CTLE_ZERO, DRIFT_WAIT, FORCED_CODE, LIMIT,
                        PRBS_ERRORS, SEARCH_PARK,
@@ -27,8 +25,11 @@ from logic_bus import (CEILING, CONTROL, CONTROL_CTLE_KEEP, CONTROL_FORCED, CONT
                        TRAIN_FRONT, TRAIN_HALTED, TRAIN_LOCKED, TRAIN_SEARCH, TRAIN_SLICER0,
                        TRAIN_SLICER1, TRIM_DCOC, TRIM_FRONT, TRIM_SLICER0, TRIM_SLICER1,
                        code_errors, flags, now_s, read, reset, train, write)
-from model import apd, ber, corner as model_corner, lpf  # noqa: E402
-from rxlane.trim import binary_trim  # noqa: E402
+from model import apd, ber, corner as model_corner, lane as lane_model, lpf  # noqa: E402
+from model.lane import PATTERN_BITS, Lane, signed  # noqa: E402
+from model.lpf import first_limit_code as model_first_limit_code  # noqa: E402
+from model.lpf import search_reading as model_reading  # noqa: E402
+from model.trim import binary_trim  # noqa: E402
 
 TRAINING_ORDER = [0, TRAIN_DCOC, TRAIN_FRONT, TRAIN_SLICER0, TRAIN_SLICER1, TRAIN_SEARCH, TRAIN_CTLE,
                   TRAIN_LOCKED]
@@ -395,7 +396,7 @@ async def watch_trials(dut, trials):
 
 @cocotb.test()
 async def case12_trim_python_copy(dut):
-    """rxlane.trim.binary_trim gives the RTL's code for the RTL's own decisions"""
+    """model.trim.binary_trim gives the RTL's code for the RTL's own decisions"""
     lane = Lane(dut, parameters(), power_dbm=-20.0, seed=21, dcoc_offset_mv=-14.0,
                 slicer_offsets_mv=(23.0, -31.0))
     trials = {}

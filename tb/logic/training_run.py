@@ -2,14 +2,23 @@
 
 import json
 import os
+import sys
 from pathlib import Path
 
 import cocotb
 from cocotb.triggers import Timer
 
-import lane_model
-from logic_bus import (CONTROL, CONTROL_PRBS_ENABLE, CONTROL_TRAIN, CTLE_ERRORS, CTLE_ZERO, STATUS, TRAIN_HALTED, TRAIN_LOCKED, TRIM_DCOC, TRIM_FRONT,
+HERE = Path(__file__).resolve().parent
+ROOT = HERE.parents[1]
+# Put the project root and this folder first, ahead of a benches folder whose model.py would hide the model package
+for path in (str(ROOT), str(HERE)):
+    if path in sys.path:
+        sys.path.remove(path)
+    sys.path.insert(0, path)
+
+from logic_bus import (CONTROL, CONTROL_PRBS_ENABLE, CONTROL_TRAIN, CTLE_ERRORS, CTLE_ZERO, STATUS, TRAIN_HALTED, TRAIN_LOCKED, TRIM_DCOC, TRIM_FRONT,  # noqa: E402
                          TRIM_SLICER0, TRIM_SLICER1, code_errors, flags, read, reset, write)
+from model import lane as lane_model  # noqa: E402
 
 # Longest training with every time-out at its reset value, with room to spare
 RUN_LIMIT_US = 1500.0

@@ -3,20 +3,11 @@
 import bisect
 import json
 import math
-import sys
 from pathlib import Path
 
 import numpy
 
-ROOT = Path(__file__).resolve().parents[2]
-# Put the project root first, ahead of a benches folder whose model.py would hide the model package
-if str(ROOT) in sys.path:
-    sys.path.remove(str(ROOT))
-sys.path.insert(0, str(ROOT))
-
-from model import apd, ber, corner  # noqa: E402
-from model.lpf import first_limit_code as model_first_limit_code  # noqa: E402,F401
-from model.lpf import search_reading as model_reading  # noqa: E402,F401
+from model import apd, ber, corner
 
 SUBSTEP_S = 20e-9
 COMPARE_DELAY_PS = 200

@@ -3,7 +3,7 @@
 import numpy as np
 import pytest
 
-from rxlane.prbs import longest_run, prbs7, prbs31, prbs31_long_runs
+from model.prbs import longest_run, prbs7, prbs31, prbs31_long_runs
 
 
 def test_first_bits_from_all_ones():

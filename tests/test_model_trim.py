@@ -2,7 +2,7 @@
 
 import pytest
 
-from rxlane.trim import binary_trim
+from model.trim import binary_trim
 
 
 # Land next to a threshold in both directions

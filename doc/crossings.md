@@ -13,16 +13,16 @@ Each block's shortest deck in `benches/blocks/` runs through `scripts/block_corn
 
 | Bench | Figure | Budget | ss, 0.665 V, 0 °C | ff, 0.665 V, 110 °C | ss, 0.665 V, 110 °C, R and C x0.8 | ff, 0.735 V, 0 °C, R and C x1.2 |
 |---|---|---|---|---|---|---|
-| `tia_ac` | TIA transimpedance | at least 350 Ω | 528.2 | **346.6** miss | **331** miss | 546.5 |
-| `tia_ac` | TIA bandwidth | at least 8 GHz | 10.07 | 16.03 | 12.86 | 13.27 |
-| `tia_ac` | TIA input noise to 8 GHz | at most 2 µA | 0.7561 | 0.8639 | 0.9815 | 0.6223 |
+| `tia_ac` | TIA transimpedance | at least 350 Ω | 577.5 | 378.6 | 364.3 | 593.9 |
+| `tia_ac` | TIA bandwidth | at least 8 GHz | 10.03 | 15.59 | 12.89 | 12.74 |
+| `tia_ac` | TIA input noise to 8 GHz | at most 2 µA | 0.7205 | 0.823 | 0.9263 | 0.5981 |
 | `tia_ac` | TIA trip point | 0.3 to 0.4 V | 0.3238 | 0.3217 | 0.3258 | 0.3509 |
-| `tia_ac` | TIA and replica power | at most 1.9 mW | 0.5389 | 1.384 | 0.806 | 1.761 |
+| `tia_ac` | TIA and replica power | at most 1.9 mW | 0.5726 | 1.471 | 0.8564 | 1.871 |
 | `s2d_ac` | S2D gain | at least 2.5 | 3.438 | **2.378** miss | **1.968** miss | 4.494 |
 | `s2d_ac` | S2D bandwidth | at least 20 GHz | 24.3 | 35.81 | 35.86 | 24.47 |
 | `s2d_ac` | S2D output common mode | 0.45 to 0.55 V | 0.4746 | 0.482 | 0.4818 | 0.5252 |
 | `s2d_ac` | S2D power | at most 0.8 mW | 0.4546 | 0.6141 | 0.5645 | 0.6138 |
-| `ctle_ac` | CTLE codes with the zero at 1.5 to 2.5 GHz and 12 to 14 dB peak | at least 1 | 1 | 4 | 2 | 1 |
+| `ctle_ac` | CTLE codes with the zero at 1.5 to 2.5 GHz and 12 to 14 dB peak | at least 1 | **0** miss | **0** miss | **0** miss | **0** miss |
 | `ctle_ac` | CTLE DC gain, lowest code | at least 0.4 | 0.4582 | 0.4143 | 0.4382 | 0.4639 |
 | `ctle_ac` | CTLE power | at most 1 mW | 0.7081 | 0.7488 | 0.7196 | 0.8119 |
 | `la_ac` | LA gain | at least 18 dB | 22.71 | 18.86 | **15.12** miss | 27.51 |
@@ -30,12 +30,14 @@ Each block's shortest deck in `benches/blocks/` runs through `scripts/block_corn
 | `la_ac` | LA second stage bandwidth | at least 20 GHz | 23.71 | 32.52 | 30.86 | 24.98 |
 | `la_ac` | LA output common mode | 0.45 to 0.55 V | 0.4722 | 0.4729 | 0.4753 | 0.522 |
 | `la_ac` | LA power | at most 2 mW | 0.8383 | 1.002 | 0.8589 | 1.164 |
-| `dcoc_step` | DCOC crossover (0.7 to 1 MHz at slow) |  | 2.237 | 2.223 | 4.94 | 12.58 |
+| `dcoc_step` | DCOC closed-loop -3 dB point at 121 µA | 0.7 to 2.5 MHz | 1.202 | 1.431 | 1.379 | 1.255 |
+| `dcoc_step` | DCOC closed-loop peaking at 121 µA | at most 1 dB | 0 | 0 | 0 | 0 |
+| `dcoc_step` | DCOC closed-loop -3 dB point at 300 µA |  | 1.559 | 1.929 | 1.8 | 1.554 |
 | `dcoc_transfer` | lpf at 300 µA, inside the string's 127 LSB | at most 127 LSB | 125.2 | 111.7 | **129.6** miss | 104.8 |
-| `dcoc_transfer` | lpf slope, lowest | at least 0.38 LSB/µA | **0.2889** miss | **0.3467** miss | 0.4145 | **0.2967** miss |
-| `dcoc_transfer` | DCOC largest sink | at least 400 µA | 419.3 | 419.9 | 419.4 | 419.6 |
-| `dcoc_transfer` | DCOC power at 300 µA, besides the sunk current | at most 0.1 mW | 0.08391 | 0.08865 | 0.0881 | 0.09534 |
-| `dcoc_step` | DCOC lpf error after the 3 µs wait | at most 0.25 LSB | 0.01139 | 0.009692 | 0.009968 | 0.008241 |
+| `dcoc_transfer` | lpf slope, lowest | at least 0.38 LSB/µA | **0.2883** miss | **0.3466** miss | 0.4143 | **0.2966** miss |
+| `dcoc_transfer` | DCOC largest sink | at least 400 µA | 419.8 | 420.4 | 420.3 | 419.8 |
+| `dcoc_transfer` | DCOC power at 300 µA, besides the sunk current | at most 0.1 mW | 0.08108 | 0.09424 | 0.09534 | 0.08965 |
+| `dcoc_step` | DCOC lpf error after the 3 µs wait | at most 0.25 LSB | 0.0137 | 0.01089 | 0.01258 | 0.0113 |
 | `slicer_tran` | Slicer time to resolve 1 mV | at most 40 ps | **50.84** miss | **41.32** miss | **55.16** miss | 34.92 |
 | `slicer_tran` | Slicer trim range (about 90 mV) |  | 71.71 | 98.32 | 74.4 | 96.11 |
 | `slicer_tran` | Slicer largest trim step | at most 3 mV | 2.641 | **3.551** miss | 2.649 | **3.548** miss |
@@ -52,22 +54,22 @@ Each block's shortest deck in `benches/blocks/` runs through `scripts/block_corn
 | `bias_dc` | Bias nbias unit at 0.15 V drain (10 µA) |  | 8.947 | 8.953 | 8.297 | 9.682 |
 | `bias_dc` | Bias nbias unit at 0.35 V drain (10 µA) |  | 10.66 | 10.7 | 10.29 | 11.22 |
 | `bias_dc` | Bias power | at most 100 µW | 19.79 | 20.17 | 19.54 | 22.84 |
-| `noise` | Front-end input noise to 16 GHz | at most 3.5 µA | 1.104 | 1.683 | 1.889 | 1.001 |
+| `noise` | Front-end input noise to 16 GHz | at most 3.5 µA | 1.043 | 1.574 | 1.762 | 0.9387 |
 | `la_zero` | LA output with zero asserted and 75 mV at its input | at most 1 mV | 0.0008184 | 0.08469 | 0.04568 | 0.001594 |
-| `lane` | Lane PRBS7 bit errors | at most 0 | 0 | 0 | 0 | 0 |
-| `lane` | Lane bits compared | at least 127 | 128 | 128 | 128 | 128 |
-| `lane` | Lane eye width at the slicer input | at least 0.55 UI | 0.772 | 0.856 | 0.912 | 0.676 |
-| `lane` | Lane eye height at the slicer input | at least 60 mV | 584.6 | 175.6 | 104.8 | 713.5 |
-| `lane` | Model eye height against the lane | at most 20 % | 1.078 | 0.5376 | 1.072 | 5.275 |
-| `lane` | Lane lpf ripple over the compared bits | at most 0.1 LSB | 0.01088 | 0.00313 | 0.002506 | 0.02061 |
-| `lane` | LA la_p swing, high minus low level |  | 356.9 | 122.8 | 58.32 | 436.7 |
-| `lane` | LA la_n swing, high minus low level |  | 354.6 | 122.9 | 58.76 | 433.4 |
-| `lane` | LA output common mode in the lane | 450 to 550 mV | 458 | 470.9 | 474.8 | 507.9 |
-| `lane` | LA high levels, la_p minus la_n |  | -3.777 | -0.1122 | -1.4 | -0.7428 |
-| `lane` | LA low levels, la_p minus la_n |  | -6.076 | -0.03867 | -0.9641 | -4.045 |
-| `lane` | Lane energy per bit |  | 0.1806 | 0.2634 | 0.2057 | 0.3151 |
-| `balance` | Front-end seeds left unbalanced after training | at most 0 | 0 | 0 | 0 | 0 |
-| `balance` | Largest LA offset after training | at most 10 mV | 1.79 | 2.072 | 2.563 | 1.456 |
+| `lane` | Lane PRBS7 bit errors | at most 0 | run failed, no figure | 0 | 0 | 0 |
+| `lane` | Lane bits compared | at least 127 | run failed, no figure | 128 | 128 | 128 |
+| `lane` | Lane eye width at the slicer input | at least 0.55 UI | run failed, no figure | 0.94 | 0.936 | 0.884 |
+| `lane` | Lane eye height at the slicer input | at least 60 mV | run failed, no figure | 176.5 | 98.01 | 772 |
+| `lane` | Model eye height against the lane | at most 20 % | run failed, no figure | 3.26 | 0.3496 | 3.068 |
+| `lane` | Lane lpf ripple over the compared bits | at most 0.1 LSB | run failed, no figure | 0.002231 | 0.002121 | 0.008079 |
+| `lane` | LA la_p swing, high minus low level |  | run failed, no figure | 94.27 | 54.16 | 422.3 |
+| `lane` | LA la_n swing, high minus low level |  | run failed, no figure | 94.16 | 54.97 | 422.7 |
+| `lane` | LA output common mode in the lane | 450 to 550 mV | run failed, no figure | 466.5 | 472.3 | 505.5 |
+| `lane` | LA high levels, la_p minus la_n |  | run failed, no figure | -1.689 | 2.51 | -0.8444 |
+| `lane` | LA low levels, la_p minus la_n |  | run failed, no figure | -1.799 | 3.315 | -0.3673 |
+| `lane` | Lane energy per bit |  | run failed, no figure | 0.2692 | 0.2092 | 0.3212 |
+| `balance` | Front-end seeds left unbalanced after training | at most 0 | **1** miss (run failed) | 0 | 0 | **1** miss (run failed) |
+| `balance` | Largest LA offset after training | at most 10 mV | **11.84** miss (run failed) | 5.758 | 4.403 | **11.02** miss (run failed) |
 
 ## Runs
 
@@ -75,70 +77,70 @@ A failed run's note is the first line of its output that gives a reason.
 
 | Crossing | Bench | Exit code | CPU s | Commit | Folder | Note |
 |---|---|---|---|---|---|---|
-| ss_cold | `tia_ac` | 0 | 2 | 20b61fb | `build/crossings/ss_cold/tia_ac` |  |
-| ss_cold | `s2d_ac` | 0 | 1 | 20b61fb | `build/crossings/ss_cold/s2d_ac` |  |
-| ss_cold | `ctle_ac` | 0 | 15 | 20b61fb | `build/crossings/ss_cold/ctle_ac` |  |
-| ss_cold | `la_ac` | 0 | 1 | 20b61fb | `build/crossings/ss_cold/la_ac` |  |
-| ss_cold | `dcoc_step` | 0 | 16 | 20b61fb | `build/crossings/ss_cold/dcoc_step` |  |
-| ss_cold | `dcoc_transfer` | 0 | 23 | 20b61fb | `build/crossings/ss_cold/dcoc_transfer` |  |
-| ss_cold | `slicer_tran` | 0 | 155 | cb10380 | `build/crossings/ss_cold/slicer_tran` |  |
-| ss_cold | `demux_tran` | 0 | 23 | 00ebbb2 | `build/crossings/ss_cold/demux_tran` |  |
-| ss_cold | `sar_dac_dc` | 0 | 87 | 00ebbb2 | `build/crossings/ss_cold/sar_dac_dc` |  |
-| ss_cold | `clkbuf_tran` | 0 | 17 | 00ebbb2 | `build/crossings/ss_cold/clkbuf_tran` |  |
-| ss_cold | `bias_dc` | 0 | 0 | 00ebbb2 | `build/crossings/ss_cold/bias_dc` |  |
-| ss_cold | `noise` | 0 | 2 | 00ebbb2 | `build/crossings/ss_cold/noise` |  |
-| ss_cold | `la_zero` | 0 | 2 | 00ebbb2 | `build/crossings/ss_cold/la_zero` |  |
-| ss_cold | `lane` | 0 | 1937 | b618dc0 | `build/crossings/ss_cold/lane` |  |
-| ss_cold | `balance` | 0 | 1105 | 5ac42cd | `build/crossings/ss_cold/balance` |  |
-| ff_hot_low | `tia_ac` | 0 | 1 | 00ebbb2 | `build/crossings/ff_hot_low/tia_ac` |  |
-| ff_hot_low | `s2d_ac` | 0 | 0 | 00ebbb2 | `build/crossings/ff_hot_low/s2d_ac` |  |
-| ff_hot_low | `ctle_ac` | 0 | 12 | 00ebbb2 | `build/crossings/ff_hot_low/ctle_ac` |  |
-| ff_hot_low | `la_ac` | 0 | 1 | 00ebbb2 | `build/crossings/ff_hot_low/la_ac` |  |
-| ff_hot_low | `dcoc_step` | 0 | 8 | 00ebbb2 | `build/crossings/ff_hot_low/dcoc_step` |  |
-| ff_hot_low | `dcoc_transfer` | 0 | 12 | 00ebbb2 | `build/crossings/ff_hot_low/dcoc_transfer` |  |
-| ff_hot_low | `slicer_tran` | 0 | 155 | 00ebbb2 | `build/crossings/ff_hot_low/slicer_tran` |  |
-| ff_hot_low | `demux_tran` | 0 | 22 | 00ebbb2 | `build/crossings/ff_hot_low/demux_tran` |  |
-| ff_hot_low | `sar_dac_dc` | 0 | 87 | 00ebbb2 | `build/crossings/ff_hot_low/sar_dac_dc` |  |
-| ff_hot_low | `clkbuf_tran` | 0 | 22 | 00ebbb2 | `build/crossings/ff_hot_low/clkbuf_tran` |  |
-| ff_hot_low | `bias_dc` | 0 | 0 | 00ebbb2 | `build/crossings/ff_hot_low/bias_dc` |  |
-| ff_hot_low | `noise` | 0 | 2 | 00ebbb2 | `build/crossings/ff_hot_low/noise` |  |
-| ff_hot_low | `la_zero` | 0 | 2 | 00ebbb2 | `build/crossings/ff_hot_low/la_zero` |  |
-| ff_hot_low | `lane` | 0 | 1359 | 5ac42cd | `build/crossings/ff_hot_low/lane` |  |
-| ff_hot_low | `balance` | 0 | 686 | 5ac42cd+changes | `build/crossings/ff_hot_low/balance` |  |
-| ss_rc_low | `tia_ac` | 0 | 1 | 00ebbb2 | `build/crossings/ss_rc_low/tia_ac` |  |
-| ss_rc_low | `s2d_ac` | 0 | 0 | 00ebbb2 | `build/crossings/ss_rc_low/s2d_ac` |  |
-| ss_rc_low | `ctle_ac` | 0 | 14 | 00ebbb2 | `build/crossings/ss_rc_low/ctle_ac` |  |
-| ss_rc_low | `la_ac` | 0 | 1 | 00ebbb2 | `build/crossings/ss_rc_low/la_ac` |  |
-| ss_rc_low | `dcoc_step` | 0 | 15 | 00ebbb2 | `build/crossings/ss_rc_low/dcoc_step` |  |
-| ss_rc_low | `dcoc_transfer` | 0 | 24 | 00ebbb2 | `build/crossings/ss_rc_low/dcoc_transfer` |  |
-| ss_rc_low | `slicer_tran` | 0 | 174 | 00ebbb2 | `build/crossings/ss_rc_low/slicer_tran` |  |
-| ss_rc_low | `demux_tran` | 0 | 26 | 00ebbb2 | `build/crossings/ss_rc_low/demux_tran` |  |
-| ss_rc_low | `sar_dac_dc` | 0 | 92 | 00ebbb2 | `build/crossings/ss_rc_low/sar_dac_dc` |  |
-| ss_rc_low | `clkbuf_tran` | 0 | 22 | 00ebbb2 | `build/crossings/ss_rc_low/clkbuf_tran` |  |
-| ss_rc_low | `bias_dc` | 0 | 0 | 00ebbb2 | `build/crossings/ss_rc_low/bias_dc` |  |
-| ss_rc_low | `noise` | 0 | 3 | 00ebbb2 | `build/crossings/ss_rc_low/noise` |  |
-| ss_rc_low | `la_zero` | 0 | 3 | 00ebbb2 | `build/crossings/ss_rc_low/la_zero` |  |
-| ss_rc_low | `lane` | 0 | 1197 | 196466c | `build/crossings/ss_rc_low/lane` |  |
-| ss_rc_low | `balance` | 0 | 606 | 20b61fb | `build/crossings/ss_rc_low/balance` |  |
-| ff_rc_high | `tia_ac` | 0 | 2 | 00ebbb2 | `build/crossings/ff_rc_high/tia_ac` |  |
-| ff_rc_high | `s2d_ac` | 0 | 1 | 00ebbb2 | `build/crossings/ff_rc_high/s2d_ac` |  |
-| ff_rc_high | `ctle_ac` | 0 | 15 | 00ebbb2 | `build/crossings/ff_rc_high/ctle_ac` |  |
-| ff_rc_high | `la_ac` | 0 | 1 | 00ebbb2 | `build/crossings/ff_rc_high/la_ac` |  |
-| ff_rc_high | `dcoc_step` | 0 | 20 | 00ebbb2 | `build/crossings/ff_rc_high/dcoc_step` |  |
-| ff_rc_high | `dcoc_transfer` | 0 | 29 | 00ebbb2 | `build/crossings/ff_rc_high/dcoc_transfer` |  |
-| ff_rc_high | `slicer_tran` | 0 | 159 | 00ebbb2 | `build/crossings/ff_rc_high/slicer_tran` |  |
-| ff_rc_high | `demux_tran` | 0 | 25 | 00ebbb2 | `build/crossings/ff_rc_high/demux_tran` |  |
-| ff_rc_high | `sar_dac_dc` | 0 | 94 | 00ebbb2+changes | `build/crossings/ff_rc_high/sar_dac_dc` |  |
-| ff_rc_high | `clkbuf_tran` | 0 | 20 | 05402ab+changes | `build/crossings/ff_rc_high/clkbuf_tran` |  |
-| ff_rc_high | `bias_dc` | 0 | 0 | b992da4 | `build/crossings/ff_rc_high/bias_dc` |  |
-| ff_rc_high | `noise` | 0 | 2 | b992da4 | `build/crossings/ff_rc_high/noise` |  |
-| ff_rc_high | `la_zero` | 0 | 3 | b992da4 | `build/crossings/ff_rc_high/la_zero` |  |
-| ff_rc_high | `lane` | 0 | 1618 | 20b61fb | `build/crossings/ff_rc_high/lane` |  |
-| ff_rc_high | `balance` | 0 | 1272 | 20b61fb | `build/crossings/ff_rc_high/balance` |  |
+| ss_cold | `tia_ac` | 0 | 1 | 588be06 | `build/crossings/ss_cold/tia_ac` |  |
+| ss_cold | `s2d_ac` | 0 | 0 | 588be06 | `build/crossings/ss_cold/s2d_ac` |  |
+| ss_cold | `ctle_ac` | 0 | 11 | 588be06 | `build/crossings/ss_cold/ctle_ac` |  |
+| ss_cold | `la_ac` | 0 | 0 | 588be06 | `build/crossings/ss_cold/la_ac` |  |
+| ss_cold | `dcoc_step` | 0 | 12 | 588be06 | `build/crossings/ss_cold/dcoc_step` |  |
+| ss_cold | `dcoc_transfer` | 0 | 16 | 588be06 | `build/crossings/ss_cold/dcoc_transfer` |  |
+| ss_cold | `slicer_tran` | 0 | 107 | 588be06 | `build/crossings/ss_cold/slicer_tran` |  |
+| ss_cold | `demux_tran` | 0 | 17 | 588be06 | `build/crossings/ss_cold/demux_tran` |  |
+| ss_cold | `sar_dac_dc` | 0 | 54 | 588be06 | `build/crossings/ss_cold/sar_dac_dc` |  |
+| ss_cold | `clkbuf_tran` | 0 | 13 | 588be06 | `build/crossings/ss_cold/clkbuf_tran` |  |
+| ss_cold | `bias_dc` | 0 | 0 | 588be06 | `build/crossings/ss_cold/bias_dc` |  |
+| ss_cold | `noise` | 0 | 1 | 588be06 | `build/crossings/ss_cold/noise` |  |
+| ss_cold | `la_zero` | 0 | 2 | 588be06 | `build/crossings/ss_cold/la_zero` |  |
+| ss_cold | `lane` | 1 | 284 | 588be06 | `build/crossings/ss_cold/lane` | lane slow cwire=1.5e-16 temp=0.0: the command of bench lane exited with 1: lane failed: ngspice reported an error: Error: Transient op failed, timestep too small (see /tmp/crossings_wt/build/crossi... |
+| ss_cold | `balance` | 1 | 358 | 588be06 | `build/crossings/ss_cold/balance` | row balance_seeds, missed on the schematic: 1 (at most 0) at slow temp=0.0 |
+| ff_hot_low | `tia_ac` | 0 | 1 | 588be06 | `build/crossings/ff_hot_low/tia_ac` |  |
+| ff_hot_low | `s2d_ac` | 0 | 0 | 588be06 | `build/crossings/ff_hot_low/s2d_ac` |  |
+| ff_hot_low | `ctle_ac` | 0 | 8 | 588be06 | `build/crossings/ff_hot_low/ctle_ac` |  |
+| ff_hot_low | `la_ac` | 0 | 0 | 588be06 | `build/crossings/ff_hot_low/la_ac` |  |
+| ff_hot_low | `dcoc_step` | 0 | 14 | 588be06 | `build/crossings/ff_hot_low/dcoc_step` |  |
+| ff_hot_low | `dcoc_transfer` | 0 | 17 | 588be06 | `build/crossings/ff_hot_low/dcoc_transfer` |  |
+| ff_hot_low | `slicer_tran` | 0 | 87 | 588be06 | `build/crossings/ff_hot_low/slicer_tran` |  |
+| ff_hot_low | `demux_tran` | 0 | 12 | 588be06 | `build/crossings/ff_hot_low/demux_tran` |  |
+| ff_hot_low | `sar_dac_dc` | 0 | 48 | 588be06 | `build/crossings/ff_hot_low/sar_dac_dc` |  |
+| ff_hot_low | `clkbuf_tran` | 0 | 8 | 588be06 | `build/crossings/ff_hot_low/clkbuf_tran` |  |
+| ff_hot_low | `bias_dc` | 0 | 0 | 588be06 | `build/crossings/ff_hot_low/bias_dc` |  |
+| ff_hot_low | `noise` | 0 | 1 | 588be06 | `build/crossings/ff_hot_low/noise` |  |
+| ff_hot_low | `la_zero` | 0 | 2 | 588be06 | `build/crossings/ff_hot_low/la_zero` |  |
+| ff_hot_low | `lane` | 0 | 466 | 588be06 | `build/crossings/ff_hot_low/lane` |  |
+| ff_hot_low | `balance` | 0 | 319 | 588be06 | `build/crossings/ff_hot_low/balance` |  |
+| ss_rc_low | `tia_ac` | 0 | 1 | 588be06 | `build/crossings/ss_rc_low/tia_ac` |  |
+| ss_rc_low | `s2d_ac` | 0 | 0 | 588be06 | `build/crossings/ss_rc_low/s2d_ac` |  |
+| ss_rc_low | `ctle_ac` | 0 | 8 | 588be06 | `build/crossings/ss_rc_low/ctle_ac` |  |
+| ss_rc_low | `la_ac` | 0 | 0 | 588be06 | `build/crossings/ss_rc_low/la_ac` |  |
+| ss_rc_low | `dcoc_step` | 0 | 13 | 588be06 | `build/crossings/ss_rc_low/dcoc_step` |  |
+| ss_rc_low | `dcoc_transfer` | 0 | 17 | 588be06 | `build/crossings/ss_rc_low/dcoc_transfer` |  |
+| ss_rc_low | `slicer_tran` | 0 | 100 | 588be06 | `build/crossings/ss_rc_low/slicer_tran` |  |
+| ss_rc_low | `demux_tran` | 0 | 15 | 588be06 | `build/crossings/ss_rc_low/demux_tran` |  |
+| ss_rc_low | `sar_dac_dc` | 0 | 58 | 588be06 | `build/crossings/ss_rc_low/sar_dac_dc` |  |
+| ss_rc_low | `clkbuf_tran` | 0 | 11 | 588be06 | `build/crossings/ss_rc_low/clkbuf_tran` |  |
+| ss_rc_low | `bias_dc` | 0 | 0 | 588be06 | `build/crossings/ss_rc_low/bias_dc` |  |
+| ss_rc_low | `noise` | 0 | 1 | 588be06 | `build/crossings/ss_rc_low/noise` |  |
+| ss_rc_low | `la_zero` | 0 | 1 | 588be06 | `build/crossings/ss_rc_low/la_zero` |  |
+| ss_rc_low | `lane` | 0 | 453 | 588be06 | `build/crossings/ss_rc_low/lane` |  |
+| ss_rc_low | `balance` | 0 | 258 | 588be06 | `build/crossings/ss_rc_low/balance` |  |
+| ff_rc_high | `tia_ac` | 0 | 1 | 588be06 | `build/crossings/ff_rc_high/tia_ac` |  |
+| ff_rc_high | `s2d_ac` | 0 | 1 | 588be06 | `build/crossings/ff_rc_high/s2d_ac` |  |
+| ff_rc_high | `ctle_ac` | 0 | 10 | 588be06 | `build/crossings/ff_rc_high/ctle_ac` |  |
+| ff_rc_high | `la_ac` | 0 | 0 | 588be06 | `build/crossings/ff_rc_high/la_ac` |  |
+| ff_rc_high | `dcoc_step` | 0 | 16 | 588be06 | `build/crossings/ff_rc_high/dcoc_step` |  |
+| ff_rc_high | `dcoc_transfer` | 0 | 19 | 588be06 | `build/crossings/ff_rc_high/dcoc_transfer` |  |
+| ff_rc_high | `slicer_tran` | 0 | 92 | 588be06 | `build/crossings/ff_rc_high/slicer_tran` |  |
+| ff_rc_high | `demux_tran` | 0 | 12 | 588be06 | `build/crossings/ff_rc_high/demux_tran` |  |
+| ff_rc_high | `sar_dac_dc` | 0 | 46 | 588be06 | `build/crossings/ff_rc_high/sar_dac_dc` |  |
+| ff_rc_high | `clkbuf_tran` | 0 | 14 | 588be06 | `build/crossings/ff_rc_high/clkbuf_tran` |  |
+| ff_rc_high | `bias_dc` | 0 | 0 | 588be06 | `build/crossings/ff_rc_high/bias_dc` |  |
+| ff_rc_high | `noise` | 0 | 2 | 588be06 | `build/crossings/ff_rc_high/noise` |  |
+| ff_rc_high | `la_zero` | 0 | 2 | 588be06 | `build/crossings/ff_rc_high/la_zero` |  |
+| ff_rc_high | `lane` | 0 | 590 | 588be06 | `build/crossings/ff_rc_high/lane` |  |
+| ff_rc_high | `balance` | 1 | 375 | 588be06 | `build/crossings/ff_rc_high/balance` | row balance_seeds, missed on the schematic: 1 (at most 0) at fast cscale=1.2 rscale=1.2 |
 
 The lane runs were started as:
 
-- ff_hot_low: `signoff sim signoff/lane.toml lane --corner fast -j 1 --out /work/main/build/crossings/ff_hot_low/lane/signoff --at=vdd=0.665 --at=temp=110 --at=cwire=1.5e-16`
-- ff_rc_high: `signoff sim signoff/lane.toml lane --corner fast -j 1 --out /work/main/build/crossings/ff_rc_high/lane/signoff --at=rscale=1.2 --at=cscale=1.2 --at=cwire=1.5e-16`
-- ss_cold: `signoff sim signoff/lane.toml lane --corner slow -j 1 --out /work/main/build/crossings/ss_cold/lane/signoff --at=temp=0 --at=cwire=1.5e-16`
-- ss_rc_low: `signoff sim signoff/lane.toml lane --corner slow -j 1 --out /work/main/build/crossings/ss_rc_low/lane/signoff --at=rscale=0.8 --at=cscale=0.8 --at=cwire=1.5e-16`
+- ff_hot_low: `signoff sim signoff/lane.toml lane --corner fast -j 1 --out /tmp/crossings_wt/build/crossings/ff_hot_low/lane/signoff --at=vdd=0.665 --at=temp=110 --at=cwire=1.5e-16`
+- ff_rc_high: `signoff sim signoff/lane.toml lane --corner fast -j 1 --out /tmp/crossings_wt/build/crossings/ff_rc_high/lane/signoff --at=rscale=1.2 --at=cscale=1.2 --at=cwire=1.5e-16`
+- ss_cold: `signoff sim signoff/lane.toml lane --corner slow -j 1 --out /tmp/crossings_wt/build/crossings/ss_cold/lane/signoff --at=temp=0 --at=cwire=1.5e-16`
+- ss_rc_low: `signoff sim signoff/lane.toml lane --corner slow -j 1 --out /tmp/crossings_wt/build/crossings/ss_rc_low/lane/signoff --at=rscale=0.8 --at=cscale=0.8 --at=cwire=1.5e-16`

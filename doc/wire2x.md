@@ -10,43 +10,43 @@ cwire 1.5e-16 F at 1x.
 
 | Figure | 1x | 2x | Change | Note |
 |---|---|---|---|---|
-| CTLE code found by training | 10 | 10 | |  |
-| Eye width at the slicer input (UI) | 0.824 | 0.824 | +0.0 % |  |
-| Eye height at the slicer input (mV) | 429.4 | 429.6 | +0.0 % |  |
+| CTLE code found by training | 00 | 00 | |  |
+| Eye width at the slicer input (UI) | 0.968 | 0.968 | +0.0 % |  |
+| Eye height at the slicer input (mV) | 457.2 | 462.3 | +1.1 % |  |
 | Bit errors | 0 | 0 | +0 |  |
 | Bits compared | 128 | 128 | +0 |  |
-| Model eye height (mV) | 437 | 437.3 | +0.1 % |  |
-| Model eye height against the lane (%) | 1.781 | 1.773 | -0.01 points |  |
+| Model eye height (mV) | 445.3 | 446.2 | +0.2 % |  |
+| Model eye height against the lane (%) | 2.607 | 3.487 | +0.88 points |  |
 
 Energy per bit at tt:
 
 | Block | 1x (fJ/b) | 2x (fJ/b) | Change |
 |---|---|---|---|
-| TIA | 54.48 | 54.48 | +0.00 |
-| Replica TIA | 13.62 | 13.62 | +0.00 |
+| TIA | 57.87 | 57.87 | +0.00 |
+| Replica TIA | 14.47 | 14.47 | +0.00 |
 | Front-end offset trim (fetrim) | 1.709 | 1.709 | +0.00 |
-| S2D | 37.91 | 37.91 | +0.00 |
-| CTLE | 49.88 | 49.88 | +0.00 |
-| LA | 68.12 | 68.12 | +0.00 |
-| DCOC, sunk current included | 2.38 | 2.38 | +0.00 |
-| Slicer A | 2.501 | 2.74 | +0.24 |
-| Slicer B | 2.519 | 2.76 | +0.24 |
-| Demux A | 0.7514 | 1.085 | +0.33 |
-| Demux B | 0.8081 | 1.169 | +0.36 |
-| Clock buffer clk8 | 1.022 | 1.166 | +0.14 |
-| Clock buffer clk8b | 1.022 | 1.166 | +0.14 |
-| Clock buffer clk4a | 0.3942 | 0.4699 | +0.08 |
-| Clock buffer clk2a | 0.2244 | 0.2622 | +0.04 |
-| Clock buffer clk4b | 0.3937 | 0.4693 | +0.08 |
-| Clock buffer clk2b | 0.2247 | 0.2626 | +0.04 |
-| Clock buffer of the SAR comparator | 0.04422 | 0.05325 | +0.01 |
+| S2D | 37.94 | 37.94 | +0.00 |
+| CTLE | 49.87 | 49.87 | +0.00 |
+| LA | 68.1 | 68.1 | +0.00 |
+| DCOC, sunk current included | 2.28 | 2.28 | +0.00 |
+| Slicer A | 2.5 | 2.74 | +0.24 |
+| Slicer B | 2.518 | 2.758 | +0.24 |
+| Demux A | 0.7522 | 1.086 | +0.33 |
+| Demux B | 0.8087 | 1.17 | +0.36 |
+| Clock buffer clk8 | 1.025 | 1.173 | +0.15 |
+| Clock buffer clk8b | 1.025 | 1.173 | +0.15 |
+| Clock buffer clk4a | 0.3968 | 0.4729 | +0.08 |
+| Clock buffer clk2a | 0.2264 | 0.2641 | +0.04 |
+| Clock buffer clk4b | 0.3969 | 0.4725 | +0.08 |
+| Clock buffer clk2b | 0.2269 | 0.2648 | +0.04 |
+| Clock buffer of the SAR comparator | 0.04434 | 0.05383 | +0.01 |
 | SAR string | 3.159 | 3.159 | +0.00 |
 | SAR comparator | 3.499 | 3.513 | +0.01 |
 | Bias | 0.4481 | 0.4481 | +0.00 |
 | Bias reference current (20 µA into iref) | 0.875 | 0.875 | +0.00 |
-| Sum of the blocks (pJ/b) | 0.246 | 0.2477 | +0.0017 |
-| Supply sources (pJ/b) | 0.246 | 0.2477 | +0.0017 |
-| Sum against the supply sources (%) | 1.246e-07 | 1.238e-07 | -0.0000 |
+| Sum of the blocks (pJ/b) | 0.2501 | 0.2519 | +0.0018 |
+| Supply sources (pJ/b) | 0.2501 | 0.2519 | +0.0018 |
+| Sum against the supply sources (%) | 1.224e-07 | 1.217e-07 | -0.0000 |
 
 ## slow
 
@@ -54,43 +54,43 @@ cwire 1.5e-16 F at 1x.
 
 | Figure | 1x | 2x | Change | Note |
 |---|---|---|---|---|
-| CTLE code found by training | 11 | 10 | | trained to another code |
-| Eye width at the slicer input (UI) | 0.712 | 0.772 | +8.4 % |  |
-| Eye height at the slicer input (mV) | 318.3 | 332.7 | +4.5 % |  |
+| CTLE code found by training | 00 | 00 | |  |
+| Eye width at the slicer input (UI) | 0.964 | 0.96 | -0.4 % |  |
+| Eye height at the slicer input (mV) | 312.1 | 305.5 | -2.1 % |  |
 | Bit errors | 0 | 0 | +0 |  |
 | Bits compared | 128 | 128 | +0 |  |
-| Model eye height (mV) | 326 | 325.3 | -0.2 % |  |
-| Model eye height against the lane (%) | 2.41 | 2.223 | -0.19 points |  |
+| Model eye height (mV) | 299.2 | 297.2 | -0.7 % |  |
+| Model eye height against the lane (%) | 4.119 | 2.719 | -1.40 points |  |
 
 Energy per bit at slow:
 
 | Block | 1x (fJ/b) | 2x (fJ/b) | Change |
 |---|---|---|---|
-| TIA | 40.4 | 40.4 | +0.00 |
-| Replica TIA | 10.1 | 10.1 | +0.00 |
+| TIA | 42.92 | 42.92 | +0.00 |
+| Replica TIA | 10.73 | 10.73 | +0.00 |
 | Front-end offset trim (fetrim) | 1.265 | 1.265 | +0.00 |
-| S2D | 31.6 | 31.6 | +0.00 |
-| CTLE | 44.92 | 44.92 | +0.00 |
-| LA | 54.53 | 54.53 | +0.00 |
-| DCOC, sunk current included | 2.149 | 2.147 | -0.00 |
-| Slicer A | 2.044 | 2.255 | +0.21 |
-| Slicer B | 2.056 | 2.266 | +0.21 |
-| Demux A | 0.6681 | 0.9792 | +0.31 |
-| Demux B | 0.7207 | 1.057 | +0.34 |
-| Clock buffer clk8 | 0.84 | 0.9749 | +0.13 |
-| Clock buffer clk8b | 0.84 | 0.9749 | +0.13 |
-| Clock buffer clk4a | 0.3302 | 0.4 | +0.07 |
-| Clock buffer clk2a | 0.1876 | 0.2222 | +0.03 |
-| Clock buffer clk4b | 0.3297 | 0.3993 | +0.07 |
-| Clock buffer clk2b | 0.1881 | 0.2229 | +0.03 |
-| Clock buffer of the SAR comparator | 0.03818 | 0.04694 | +0.01 |
+| S2D | 31.62 | 31.62 | +0.00 |
+| CTLE | 44.9 | 44.9 | +0.00 |
+| LA | 54.52 | 54.52 | +0.00 |
+| DCOC, sunk current included | 2.143 | 2.143 | +0.00 |
+| Slicer A | 2.043 | 2.256 | +0.21 |
+| Slicer B | 2.055 | 2.267 | +0.21 |
+| Demux A | 0.6689 | 0.9801 | +0.31 |
+| Demux B | 0.7216 | 1.058 | +0.34 |
+| Clock buffer clk8 | 0.8442 | 0.9795 | +0.14 |
+| Clock buffer clk8b | 0.8441 | 0.9796 | +0.14 |
+| Clock buffer clk4a | 0.3326 | 0.4019 | +0.07 |
+| Clock buffer clk2a | 0.1887 | 0.2232 | +0.03 |
+| Clock buffer clk4b | 0.3321 | 0.4011 | +0.07 |
+| Clock buffer clk2b | 0.1893 | 0.2238 | +0.03 |
+| Clock buffer of the SAR comparator | 0.03863 | 0.04726 | +0.01 |
 | SAR string | 2.747 | 2.747 | +0.00 |
-| SAR comparator | 3.078 | 3.091 | +0.01 |
+| SAR comparator | 3.079 | 3.091 | +0.01 |
 | Bias | 0.4058 | 0.4058 | +0.00 |
 | Bias reference current (20 µA into iref) | 0.8313 | 0.8313 | +0.00 |
-| Sum of the blocks (pJ/b) | 0.2003 | 0.2018 | +0.0015 |
-| Supply sources (pJ/b) | 0.2003 | 0.2018 | +0.0015 |
-| Sum against the supply sources (%) | 1.378e-07 | 1.37e-07 | -0.0000 |
+| Sum of the blocks (pJ/b) | 0.2034 | 0.205 | +0.0016 |
+| Supply sources (pJ/b) | 0.2034 | 0.205 | +0.0016 |
+| Sum against the supply sources (%) | 1.354e-07 | 1.348e-07 | -0.0000 |
 
 ## fast
 
@@ -98,51 +98,51 @@ cwire 1.5e-16 F at 1x.
 
 | Figure | 1x | 2x | Change | Note |
 |---|---|---|---|---|
-| CTLE code found by training | 11 | 11 | |  |
-| Eye width at the slicer input (UI) | 0.86 | 0.86 | +0.0 % |  |
-| Eye height at the slicer input (mV) | 407.9 | 408.1 | +0.0 % |  |
+| CTLE code found by training | 01 | 01 | |  |
+| Eye width at the slicer input (UI) | 0.936 | 0.936 | +0.0 % |  |
+| Eye height at the slicer input (mV) | 436.4 | 436.3 | -0.0 % |  |
 | Bit errors | 0 | 0 | +0 |  |
 | Bits compared | 128 | 128 | +0 |  |
-| Model eye height (mV) | 413.9 | 413.9 | +0.0 % |  |
-| Model eye height against the lane (%) | 1.485 | 1.407 | -0.08 points |  |
+| Model eye height (mV) | 433.6 | 433.1 | -0.1 % |  |
+| Model eye height against the lane (%) | 0.6442 | 0.7475 | +0.10 points |  |
 
 Energy per bit at fast:
 
 | Block | 1x (fJ/b) | 2x (fJ/b) | Change |
 |---|---|---|---|
-| TIA | 88.26 | 88.26 | +0.00 |
-| Replica TIA | 22.07 | 22.07 | +0.00 |
+| TIA | 93.71 | 93.71 | +0.00 |
+| Replica TIA | 23.43 | 23.43 | +0.00 |
 | Front-end offset trim (fetrim) | 2.374 | 2.374 | +0.00 |
-| S2D | 46.39 | 46.39 | +0.00 |
+| S2D | 46.35 | 46.35 | +0.00 |
 | CTLE | 53.76 | 53.76 | +0.00 |
-| LA | 77.25 | 77.25 | +0.00 |
-| DCOC, sunk current included | 2.666 | 2.666 | +0.00 |
-| Slicer A | 3.188 | 3.456 | +0.27 |
-| Slicer B | 3.21 | 3.481 | +0.27 |
-| Demux A | 0.8903 | 1.264 | +0.37 |
-| Demux B | 0.9551 | 1.358 | +0.40 |
-| Clock buffer clk8 | 1.301 | 1.462 | +0.16 |
-| Clock buffer clk8b | 1.301 | 1.462 | +0.16 |
-| Clock buffer clk4a | 0.4951 | 0.5782 | +0.08 |
-| Clock buffer clk2a | 0.2831 | 0.3243 | +0.04 |
-| Clock buffer clk4b | 0.4943 | 0.5772 | +0.08 |
-| Clock buffer clk2b | 0.2832 | 0.3247 | +0.04 |
-| Clock buffer of the SAR comparator | 0.05545 | 0.06578 | +0.01 |
+| LA | 77.23 | 77.23 | +0.00 |
+| DCOC, sunk current included | 2.657 | 2.657 | +0.00 |
+| Slicer A | 3.194 | 3.456 | +0.26 |
+| Slicer B | 3.216 | 3.481 | +0.26 |
+| Demux A | 0.8936 | 1.267 | +0.37 |
+| Demux B | 0.9583 | 1.361 | +0.40 |
+| Clock buffer clk8 | 1.306 | 1.465 | +0.16 |
+| Clock buffer clk8b | 1.306 | 1.465 | +0.16 |
+| Clock buffer clk4a | 0.5023 | 0.5861 | +0.08 |
+| Clock buffer clk2a | 0.2843 | 0.3268 | +0.04 |
+| Clock buffer clk4b | 0.5008 | 0.5852 | +0.08 |
+| Clock buffer clk2b | 0.2845 | 0.3265 | +0.04 |
+| Clock buffer of the SAR comparator | 0.05546 | 0.0661 | +0.01 |
 | SAR string | 3.515 | 3.515 | +0.00 |
-| SAR comparator | 3.896 | 3.911 | +0.02 |
+| SAR comparator | 3.899 | 3.914 | +0.02 |
 | Bias | 0.479 | 0.479 | +0.00 |
 | Bias reference current (20 µA into iref) | 0.9188 | 0.9188 | +0.00 |
-| Sum of the blocks (pJ/b) | 0.314 | 0.3159 | +0.0019 |
-| Supply sources (pJ/b) | 0.314 | 0.3159 | +0.0019 |
-| Sum against the supply sources (%) | 1.074e-07 | 1.068e-07 | -0.0000 |
+| Sum of the blocks (pJ/b) | 0.3208 | 0.3227 | +0.0019 |
+| Supply sources (pJ/b) | 0.3208 | 0.3227 | +0.0019 |
+| Sum against the supply sources (%) | 1.05e-07 | 1.046e-07 | -0.0000 |
 
 ## Runs
 
 | Run | Exit code | CPU s | Commit | Folder |
 |---|---|---|---|---|
-| tt 1x | 0 | 1188 | 8339cff | `build/wire2x/tt_1x` |
-| tt 2x | 0 | 1156 | 8339cff | `build/wire2x/tt_2x` |
-| slow 1x | 0 | 1108 | 8339cff | `build/wire2x/slow_1x` |
-| slow 2x | 0 | 1084 | 8339cff | `build/wire2x/slow_2x` |
-| fast 1x | 0 | 1352 | 8339cff | `build/wire2x/fast_1x` |
-| fast 2x | 0 | 1282 | 8339cff | `build/wire2x/fast_2x` |
+| tt 1x | 0 | 473 | 588be06 | `build/wire2x/tt_1x` |
+| tt 2x | 0 | 496 | 588be06 | `build/wire2x/tt_2x` |
+| slow 1x | 0 | 471 | 588be06 | `build/wire2x/slow_1x` |
+| slow 2x | 0 | 384 | 588be06 | `build/wire2x/slow_2x` |
+| fast 1x | 0 | 440 | 588be06 | `build/wire2x/fast_1x` |
+| fast 2x | 0 | 424 | 588be06 | `build/wire2x/fast_2x` |
