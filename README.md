@@ -29,7 +29,11 @@ logic. No layout of the analog blocks exists yet. Unless the last column says ot
 sign-off run of `.ci/run` on a clean clone of commit 588be06 with an empty HOME, pinned to two CPUs. That run
 ended SIGNOFF OPEN with exit 0: 28 of its 29 specification rows were met, `sar_offset` is pending, and all
 four planted faults were caught. The 2x wire figures come from `make wire2x` at the same commit
-(`doc/wire2x.md`).
+(`doc/wire2x.md`). The row of the searched code from M_opt comes from the specification's checks alone
+(`signoff run signoff/lane.toml --only spec`) on a clean clone of commit 481e092 with an empty HOME on 8
+cores. That run ended with 28 of 29 rows met and `sar_offset` pending, and it gave the same figures as every
+other row of this table that comes from the sign-off run except three at fast: the lane's eye height is
+436.3 mV, its LA output offset at the eye centre -0.30 mV and the model's error against it 0.62 %.
 
 | Figure | Typical | Slow | Fast | Limit | Run |
 |---|---|---|---|---|---|
@@ -45,12 +49,13 @@ four planted faults were caught. The 2x wire figures come from `make wire2x` at 
 | Sensitivity at an estimated BER of 1e-12, worst pair of searched and trained codes (model) | -20.78 dBm | -20.97 dBm | -21.55 dBm | at most -20 dBm (-22 stretch, missed) | sign-off run |
 | Timing margin at an estimated BER of 1e-12 and -17 dBm, worst pair (model) | 0.500 UI | 0.453 UI | 0.578 UI | at least 0.25 UI | sign-off run |
 | Noise at the slicer referred to the pad at the trained code (model) | 3.31 µA | 2.81 µA | 3.70 µA | | sign-off run |
-| Searched code from the code of best sensitivity, worst of 20 seeds (model) | 1 | 2 | 1 | at most 2 | sign-off run |
+| Searched code from the code of M_opt, i_n the front-end noise with the `dcoc` sink at its -20 dBm current, B_n = 8 GHz, worst of 20 seeds (model) | 1.9 (251 against 249.1) | 1.9 (251 against 249.1) | 1.6 (251 against 249.4) | at most 2 | specification's checks, commit 481e092 |
+| Searched code from the code of best sensitivity, worst of 20 seeds (model) | 1 | 2 | 1 | (project figure, which the sign-off row `bias_search_codes` holds to 2) | sign-off run |
 | Search time at -20 dBm, worst of 20 seeds (model) | 235.1 µs | 235.1 µs | 235.1 µs | at most 500 µs | sign-off run |
 | PRBS7 bit errors at -17 dBm at the code searched there (bias, CTLE) | 0 in 128 (249, 00) | 0 in 128 (249, 01) | 0 in 128 (249, 01) | 0 in at least 127 (project row) | sign-off run |
 | Eye width and height at -17 dBm | 0.972 UI, 835.2 mV | 0.880 UI, 758.3 mV | 0.956 UI, 841.5 mV | (stretch, reported) | sign-off run |
 | PRBS31 stretch with its 31 ones and 28 zeros: bit errors, eye | | 0 in 128, 0.992 UI, 342.8 mV | 0 in 128, 0.996 UI, 437.1 mV | | `make lane31`, commit c84aafb |
-| Offset loop -3 dB point and peaking at 121 µA | 1.498 MHz, 0 dB | 0.712 MHz, 0 dB | 2.470 MHz, 0 dB | 0.7 to 2.5 MHz, under 1 dB (project rows) | sign-off run |
+| Offset loop -3 dB point and peaking at 121 µA through the 10.6 kΩ front-end stand-in, and the -3 dB point with the chain's own gain at 100 µA (model bench) | 1.498 MHz, 0 dB; 1.362 MHz | 0.712 MHz, 0 dB; 0.523 MHz | 2.470 MHz, 0 dB; 1.975 MHz | 0.7 to 2.5 MHz, under 1 dB through the stand-in (project rows) | sign-off run |
 | Slicer offset after and before trim, worst of 40 slicers | 2.59, 65.6 mV | 2.49, 68.2 mV | 3.47, 65.2 mV | at most 10 mV after | sign-off run |
 | `dcoc` integrator offset after and before trim, 20 seeds | 1.13, 19.6 mV | 0.79, 19.2 mV | 1.63, 22.9 mV | (reported) | sign-off run |
 | Front-end seeds left unbalanced after training, of 20 | 0 | 0 | 0 | 0 | sign-off run |
@@ -85,7 +90,7 @@ loading at the same time; the run of commit c2ae6b6 on a quiet machine took 78:3
 | S2D | `analog/s2d.sp` | `s2d_ac`, `s2d_cm` | gain 3.23, 2.74 and 3.22, 28.8, 25.6 and 34.3 GHz | gain at two crossed corners, and its replica source against its tail on dice (`die_model_agreement`) |
 | CTLE | `analog/ctle.sp` | `ctle_ac` | peak over DC 9.7, 9.4 and 9.8 dB at the code that puts the zero in 1.5 to 2.5 GHz | peak against the plan's 12 to 14 dB (`budget_ctle_low_cm`), codes side by side in the lane (`model_ctle_codes`) |
 | LA | `analog/la.sp` | `la_ac`, `la_zero` | gain 22.5, 18.3 and 23.8 dB, zeroed residual 0.0036, 0.057 and 0.0014 mV | |
-| Offset loop | `analog/dcoc.sp` | `dcoc_step`, `dcoc_transfer`, `offset` | -3 dB point 1.498, 0.712 and 2.470 MHz at 121 µA with no peaking | `lpf` slope (`budget_dcoc_slope`), bandwidth at 300 µA (`review_offset_loop_bandwidth`) |
+| Offset loop | `analog/dcoc.sp` | `dcoc_step`, `dcoc_transfer`, `offset` | -3 dB point 1.498, 0.712 and 2.470 MHz at 121 µA through the 10.6 kΩ front-end stand-in with no peaking, and 1.362, 0.523 and 1.975 MHz at 100 µA with the chain's own gain (model bench) | `lpf` slope (`budget_dcoc_slope`), bandwidth at 300 µA (`review_offset_loop_bandwidth`) |
 | Slicers | `analog/slicer.sp` | `slicer_tran`, `offset` | 1 mV resolves in 42.1, 55.2 and 34.9 ps, offset after trim at most 3.47 mV | resolve time and trim step against their budgets (`budget_slicer_resolve`, `budget_slicer_trim`) |
 | Demux | `analog/demux.sp` | `demux_tran` | output 31.1, 43.1 and 24.3 ps after the buffered 2 GHz edge, no capture error | |
 | Clock buffers | `analog/clkbuf.sp` | `clkbuf_tran` | 8 GHz duty cycle 50.5, 50.9 and 50.4 % | |

@@ -119,9 +119,12 @@ the error rate is the whole chain's at the slicer, referred to the pad through t
 trained CTLE code (Model figures). Its shot noise passes the chain in that code's own noise bandwidth, 7 to 12
 GHz at the trained codes, not in 8 GHz. M_opt of that noise, (i_n²/(q·k·R·P·B_n))^(1/3) with that bandwidth,
 lies at codes 252.3 to 252.4 at -20 dBm, and the model's best sensitivity on runs at the levels of the
-sensitivity lies at code 252 at every corner, just under M_opt (sign-off run of commit 588be06). The second
-difference of the readings, 4·S·R·P·(M(c) − 2·M(c−2) + M(c−4)) in quarter LSB, where S is the `lpf` slope in
-LSB per µA (`model.lpf.second_difference`), is at -20 dBm:
+sensitivity lies at code 252 at every corner, just under M_opt (sign-off run of commit 588be06). The
+specification's bias-search row is met with i_n the front end's input noise with the `dcoc` sink at its -20
+dBm current, which carries the average photocurrent at the TIA input unmultiplied (1.42 to 1.49 µA, M_opt with
+B_n = 8 GHz at codes 249.1 to 249.4, every searched code within 1.9 codes, Model figures), while the noise at
+the slicer sets LIMIT. The second difference of the readings, 4·S·R·P·(M(c) − 2·M(c−2) + M(c−4)) in quarter
+LSB, where S is the `lpf` slope in LSB per µA (`model.lpf.second_difference`), is at -20 dBm:
 
 | Code | 249 | 250 | 251 | 252 | 253 |
 |---|---|---|---|---|---|
@@ -154,7 +157,7 @@ and 2.5 µA (4 and 17) and stops within 1.2 codes of each M_opt.
 | `dcoc_trim5` to `dcoc_trim0` | in | CMOS | Integrator offset trim, two's complement |
 | `fe_trim6` to `fe_trim0` | in | CMOS | Front-end offset trim on the replica input, two's complement, a positive code raises the sink current |
 | `slice_a_trim5` to `slice_a_trim0`, `slice_b_trim5` to `slice_b_trim0` | in | CMOS | Slicer offset trims, two's complement |
-| `sar_clk_in` | in | CMOS | SAR comparator clock at 500 MHz, firing on its rising edge |
+| `sar_clk_in` | in | CMOS | SAR comparator clock at 500 MHz, firing on its rising edge, rising half a period after the rising edge of `clk_word` |
 | `sar_code6` to `sar_code0`, `sar_dither1`, `sar_dither0` | in | CMOS | SAR string code and quarter-LSB dither from `rx_sar` |
 | `sar_cmp` | out | CMOS | SAR decision, high when `lpf` is above the string |
 | `qa0` to `qa3`, `qb0` to `qb3` | out | CMOS | Demux outputs at 2 Gb/s, `qa0` earliest, A even bits and B odd bits |
@@ -332,7 +335,9 @@ the block runs, the nominal trim residuals and 0.01 UI rms of jitter are added, 
 aperture (Bit-by-bit model). The search and CTLE figures come from the RTL training on the model over 20 noise
 seeds. Every pair of searched bias code and trained CTLE code among the seeds is screened on steps of both
 edges run at the levels of the power, and the worst pair is quoted from the pattern itself run through the
-front end at its own levels. The table is from the sign-off run of commit 588be06.
+front end at its own levels. The table is from the sign-off run of commit 588be06. The rows of M_opt with
+B_n = 8 GHz and of the 20 seeds' codes are from the sign-off run of the specification's checks at commit
+481e092, which gives the same figures as the other rows.
 
 | Figure | Typical | Slow | Fast | Limit |
 |---|---|---|---|---|
@@ -344,9 +349,12 @@ front end at its own levels. The table is from the sign-off run of commit 588be0
 | Noise integrated to, and the slicer's aperture | 36.6 GHz, 13.7 ps | 27.6 GHz, 16.9 ps | 44.9 GHz, 11.6 ps | |
 | Chain gain, pad to slicer input, code 01 | 11.51 kΩ | 9.07 kΩ | 9.90 kΩ | |
 | Code of M_opt at -20 dBm, noise at the slicer with its shot-noise bandwidth | 252.3 | 252.3 | 252.4 | |
+| Code of M_opt at -20 dBm, i_n the front-end noise with the `dcoc` sink at its -20 dBm current, B_n = 8 GHz | 249.1 | 249.1 | 249.4 | |
 | Code of best sensitivity (sweep of codes 230 to 255 on steps) | 252 (-22.09 dBm) | 252 (-21.76 dBm) | 252 (-21.62 dBm) | |
-| Searched code of the worst seed at -20 dBm | 251 | 250 | 251 | |
-| Searched code from the code of best sensitivity | 1 | 2 | 1 | at most 2 |
+| Searched code of the seed farthest from the code of best sensitivity at -20 dBm | 251 | 250 | 251 | |
+| Searched codes of the 20 seeds at -20 dBm | 251 on 20 | 250 on 4, 251 on 16 | 251 on 20 | |
+| Searched code from the code of M_opt, i_n the front-end noise with the `dcoc` sink at its -20 dBm current, B_n = 8 GHz, worst of 20 seeds | 1.9 | 1.9 | 1.6 | at most 2 |
+| Searched code from the code of best sensitivity (project figure, which the sign-off row `bias_search_codes` holds to 2) | 1 | 2 | 1 | |
 | Search time, worst seed | 235.1 µs | 235.1 µs | 235.1 µs | at most 500 µs |
 | Pairs of searched and trained codes at -20 dBm, and the worst | 2, (251, 01) | 3, (251, 01) | 1, (251, 01) | |
 | Sensitivity at an estimated 1e-12, worst pair, pattern run | -20.78 dBm | -20.97 dBm | -21.55 dBm | at most -20 dBm (-22 stretch) |
