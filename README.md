@@ -29,11 +29,11 @@ logic. No layout of the analog blocks exists yet. Unless the last column says ot
 sign-off run of `.ci/run` on a clean clone of commit 588be06 with an empty HOME, pinned to two CPUs. That run
 ended SIGNOFF OPEN with exit 0: 28 of its 29 specification rows were met, `sar_offset` is pending, and all
 four planted faults were caught. The 2x wire figures come from `make wire2x` at the same commit
-(`doc/wire2x.md`). The row of the searched code from M_opt comes from the specification's checks alone
-(`signoff run signoff/lane.toml --only spec`) on a clean clone of commit 481e092 with an empty HOME on 8
-cores. That run ended with 28 of 29 rows met and `sar_offset` pending, and it gave the same figures as every
-other row of this table that comes from the sign-off run except three at fast: the lane's eye height is
-436.3 mV, its LA output offset at the eye centre -0.30 mV and the model's error against it 0.62 %.
+(`doc/wire2x.md`). The row of the searched code from M_opt comes from the same sign-off run on a clean clone
+of commit 716beda, which also ended SIGNOFF OPEN with 28 of 29 rows met and all four faults caught, and gave
+the same figures as every other row of this table that comes from the sign-off run except three at fast: the
+lane's eye height is 436.3 mV, its LA output offset at the eye centre -0.30 mV and the model's error against
+it 0.62 %.
 
 | Figure | Typical | Slow | Fast | Limit | Run |
 |---|---|---|---|---|---|
@@ -49,7 +49,7 @@ other row of this table that comes from the sign-off run except three at fast: t
 | Sensitivity at an estimated BER of 1e-12, worst pair of searched and trained codes (model) | -20.78 dBm | -20.97 dBm | -21.55 dBm | at most -20 dBm (-22 stretch, missed) | sign-off run |
 | Timing margin at an estimated BER of 1e-12 and -17 dBm, worst pair (model) | 0.500 UI | 0.453 UI | 0.578 UI | at least 0.25 UI | sign-off run |
 | Noise at the slicer referred to the pad at the trained code (model) | 3.31 µA | 2.81 µA | 3.70 µA | | sign-off run |
-| Searched code from the code of M_opt, i_n the front-end noise with the `dcoc` sink at its -20 dBm current, B_n = 8 GHz, worst of 20 seeds (model) | 1.9 (251 against 249.1) | 1.9 (251 against 249.1) | 1.6 (251 against 249.4) | at most 2 | specification's checks, commit 481e092 |
+| Searched code from the code of M_opt, i_n the front-end noise with the `dcoc` sink at its -20 dBm current, B_n = 8 GHz, worst of 20 seeds (model) | 1.9 (251 against 249.1) | 1.9 (251 against 249.1) | 1.6 (251 against 249.4) | at most 2 | sign-off run, commit 716beda |
 | Searched code from the code of best sensitivity, worst of 20 seeds (model) | 1 | 2 | 1 | (project figure, which the sign-off row `bias_search_codes` holds to 2) | sign-off run |
 | Search time at -20 dBm, worst of 20 seeds (model) | 235.1 µs | 235.1 µs | 235.1 µs | at most 500 µs | sign-off run |
 | PRBS7 bit errors at -17 dBm at the code searched there (bias, CTLE) | 0 in 128 (249, 00) | 0 in 128 (249, 01) | 0 in 128 (249, 01) | 0 in at least 127 (project row) | sign-off run |
@@ -79,7 +79,8 @@ every transistor, each instance its own draw, over seeds 1 to 20, and `make dice
 drawn the same way.
 
 The sign-off run above took 96:36 and 180 CPU minutes (user and system) on a machine that other runs were
-loading at the same time; the run of commit c2ae6b6 on a quiet machine took 78:34 and 147 CPU minutes.
+loading at the same time; the run of commit c2ae6b6 on a quiet machine took 78:34 and 147 CPU minutes. The
+run of commit 716beda on a quiet machine took 2:24:35 and 269 CPU minutes.
 
 ## Blocks
 

@@ -336,8 +336,8 @@ aperture (Bit-by-bit model). The search and CTLE figures come from the RTL train
 seeds. Every pair of searched bias code and trained CTLE code among the seeds is screened on steps of both
 edges run at the levels of the power, and the worst pair is quoted from the pattern itself run through the
 front end at its own levels. The table is from the sign-off run of commit 588be06. The rows of M_opt with
-B_n = 8 GHz and of the 20 seeds' codes are from the sign-off run of the specification's checks at commit
-481e092, which gives the same figures as the other rows.
+B_n = 8 GHz and of the 20 seeds' codes are from the sign-off run of commit 716beda, which gives the same
+figures as the other rows.
 
 | Figure | Typical | Slow | Fast | Limit |
 |---|---|---|---|---|
